@@ -1,0 +1,172 @@
+# -----------------------------------------------------------------------------
+# spicetools.py    deck helpers shared by the command benches
+# -----------------------------------------------------------------------------
+
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+
+KIT_CELLS = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+NGSPICE_ERROR = re.compile(
+    r"^\s*(error|fatal|.*\berror:|.*could not find|.*unknown subckt|.*singular matrix"
+    r"|.*timestep too small|.*no such vector|.*failed!|.*is not available|.*simulation\(s\) aborted)",
+    re.IGNORECASE,
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# Paths
+def _existing(variable):
+    value = os.environ.get(variable)
+    if not value:
+        raise SimulationError(f"{variable} is not set: run the bench through signoff")
+    if not pathlib.Path(value).is_file():
+        raise SimulationError(f"{variable} names a missing file: {value}")
+    return value
+
+
+def header():
+    return _existing("SIGNOFF_HEADER")
+
+
+def netlist():
+    return _existing("SIGNOFF_NETLIST")
+
+
+def kit_cells():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    path = pathlib.Path(root) / os.environ.get("PDK", "sky130A") / KIT_CELLS
+    if not path.is_file():
+        raise SimulationError(f"kit cell netlist missing: {path}")
+    return str(path)
+
+
+def work_folder(name=""):
+    base = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ".")
+    folder = base / name if name else base
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "")
+
+
+# Clock sources
+def edge_times(period, duty, delay, stop, seed=1, jitter=0.0):
+    """Rising and falling edge times of a clock, with seeded Gaussian edge jitter."""
+    if period <= 0 or not 0 < duty < 1 or stop <= delay:
+        raise ValueError("clock needs period > 0, 0 < duty < 1 and stop after delay")
+    count = int(np.ceil((stop - delay) / period)) + 1
+    rises = delay + period * np.arange(count)
+    falls = rises + duty * period
+    if jitter:
+        generator = np.random.default_rng(seed)
+        rises = rises + generator.normal(0.0, jitter, count)
+        falls = falls + generator.normal(0.0, jitter, count)
+    return rises, falls
+
+
+def pwl_points(rises, falls, rise, vhigh="{vdd}"):
+    """PWL (time, value) pairs for a clock that starts low."""
+    points = [("0", "0")]
+    for up, down in zip(rises, falls):
+        points += [(f"{up:.6e}", "0"), (f"{up + rise:.6e}", vhigh),
+                   (f"{down:.6e}", vhigh), (f"{down + rise:.6e}", "0")]
+    return points
+
+
+def clock_source(name, node, period, duty, delay, stop, rise=40e-12, seed=1, jitter=0.0,
+                 supply="VDD", ground="VSS"):
+    """A seeded PWL clock through a kit clkbuf_4, so the block sees a real driver."""
+    rises, falls = edge_times(period, duty, delay, stop, seed, jitter)
+    points = pwl_points(rises, falls, rise)
+    lines = [f"V{name} {name}_src {ground} PWL("]
+    for index in range(0, len(points), 4):
+        chunk = " ".join(f"{t} {v}" for t, v in points[index:index + 4])
+        lines.append(f"+ {chunk}")
+    lines.append("+ )")
+    lines.append(f"X{name}_buf {name}_src {ground} {ground} {supply} {supply} {node} "
+                 "sky130_fd_sc_hd__clkbuf_4")
+    return "\n".join(lines)
+
+
+def deck_preamble(title, include_kit_cells=True):
+    """Title, corner header, project cells and kit cells."""
+    lines = [f"* {title}", f".include {header()}", f".include {netlist()}"]
+    if include_kit_cells:
+        lines.append(f".include {kit_cells()}")
+    return "\n".join(lines)
+
+
+# Running ngspice
+def run_ngspice(deck_text, folder, name, timeout_count=None):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log.write_text(result.stdout)
+    problems = [line for line in result.stdout.splitlines() if NGSPICE_ERROR.match(line)]
+    if result.returncode != 0 or problems:
+        detail = "; ".join(problems[:5]) or f"exit code {result.returncode}"
+        raise SimulationError(f"ngspice failed on {deck}: {detail}")
+    return result.stdout
+
+
+def read_wrdata(path, names):
+    """Columns written by `wrdata` (time, value pairs per vector) as a dict of arrays."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"missing simulation output {path}")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"unreadable simulation output {path}: {error}") from error
+    if table.shape[1] != 2 * len(names) or table.shape[0] < 2:
+        raise MeasurementError(
+            f"{path} has {table.shape[1]} columns and {table.shape[0]} rows, "
+            f"expected {2 * len(names)} columns for {names}")
+    data = {"time": table[:, 0]}
+    for index, vector in enumerate(names):
+        data[vector] = table[:, 2 * index + 1]
+    return data
+
+
+# Waveform measures
+def crossings(time, value, level, edge="rise"):
+    """Linearly interpolated times at which value crosses level on the given edge."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasurementError("crossings needs two equal-length arrays of at least two points")
+    if not np.all(np.isfinite(value)):
+        raise MeasurementError("waveform holds non-finite values")
+    above = value >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def figure(name, value):
+    if value is None or not np.isfinite(value):
+        raise MeasurementError(f"figure {name} has no finite value")
+    print(f"{name} = {value:.6g}", flush=True)

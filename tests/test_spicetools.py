@@ -1,0 +1,103 @@
+# -----------------------------------------------------------------------------
+# test_spicetools.py    known answers for the shared deck helpers
+# -----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from benches import spicetools
+
+
+# Crossings
+def test_ramp_crossing_is_interpolated():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 0.0, 1.8, 1.8])
+    assert spicetools.crossings(time, value, 0.9, "rise") == pytest.approx([1.5])
+    assert spicetools.crossings(time, value, 0.45, "rise") == pytest.approx([1.25])
+
+
+def test_edges_are_not_swapped():
+    time = np.linspace(0, 10, 1001)
+    value = np.where((time % 4) < 2, 1.8, 0.0)
+    rises = spicetools.crossings(time, value, 0.9, "rise")
+    falls = spicetools.crossings(time, value, 0.9, "fall")
+    assert rises == pytest.approx([3.995, 7.995], abs=1e-6)
+    assert falls == pytest.approx([1.995, 5.995, 9.995], abs=1e-6)
+
+
+def test_crossings_reject_bad_input():
+    with pytest.raises(spicetools.MeasurementError):
+        spicetools.crossings([0.0], [0.0], 0.5)
+    with pytest.raises(spicetools.MeasurementError):
+        spicetools.crossings([0.0, 1.0], [0.0, np.nan], 0.5)
+    with pytest.raises(ValueError):
+        spicetools.crossings([0.0, 1.0], [0.0, 1.0], 0.5, "up")
+
+
+# Clock edges
+def test_clock_edges_follow_period_and_duty():
+    rises, falls = spicetools.edge_times(1.25e-9, 0.45, 1e-9, 6e-9)
+    assert np.diff(rises) == pytest.approx(np.full(len(rises) - 1, 1.25e-9))
+    assert falls - rises == pytest.approx(np.full(len(rises), 0.5625e-9))
+    assert rises[0] == pytest.approx(1e-9)
+
+
+def test_clock_jitter_is_seeded():
+    first = spicetools.edge_times(1e-9, 0.5, 0, 20e-9, seed=3, jitter=1e-12)
+    second = spicetools.edge_times(1e-9, 0.5, 0, 20e-9, seed=3, jitter=1e-12)
+    other = spicetools.edge_times(1e-9, 0.5, 0, 20e-9, seed=4, jitter=1e-12)
+    assert np.array_equal(first[0], second[0])
+    assert not np.array_equal(first[0], other[0])
+
+
+def test_clock_rejects_bad_duty():
+    with pytest.raises(ValueError):
+        spicetools.edge_times(1e-9, 1.5, 0, 5e-9)
+
+
+# Output files and figures
+def test_wrdata_columns(tmp_path):
+    path = tmp_path / "out.txt"
+    path.write_text("0 1 0 2\n1 3 1 4\n")
+    data = spicetools.read_wrdata(path, ["a", "b"])
+    assert data["a"] == pytest.approx([1, 3])
+    assert data["b"] == pytest.approx([2, 4])
+
+
+def test_wrdata_missing_or_garbled(tmp_path):
+    with pytest.raises(spicetools.MeasurementError):
+        spicetools.read_wrdata(tmp_path / "none.txt", ["a"])
+    path = tmp_path / "bad.txt"
+    path.write_text("0 1 x\n")
+    with pytest.raises(spicetools.MeasurementError):
+        spicetools.read_wrdata(path, ["a"])
+    path.write_text("0 1 0 2\n1 3 1 4\n")
+    with pytest.raises(spicetools.MeasurementError):
+        spicetools.read_wrdata(path, ["a"])
+
+
+def test_figure_refuses_missing_value(capsys):
+    spicetools.figure("delay_ps", 12.5)
+    assert capsys.readouterr().out == "delay_ps = 12.5\n"
+    with pytest.raises(spicetools.MeasurementError):
+        spicetools.figure("delay_ps", float("nan"))
+
+
+def test_missing_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(spicetools.SimulationError):
+        spicetools.header()
+
+
+# ngspice errors
+def test_ngspice_error_is_raised(tmp_path):
+    deck = "* bad\nV1 a 0 1\nX1 a b nosuch\n.control\ntran 1n 10n\nquit\n.endc\n.end\n"
+    with pytest.raises(spicetools.SimulationError):
+        spicetools.run_ngspice(deck, tmp_path, "bad")
+
+
+def test_failed_measure_is_raised(tmp_path):
+    deck = ("* meas\nV1 a 0 1\nR1 a 0 1k\n.control\ntran 1n 10n\n"
+            "meas tran x when v(a)=5\nquit\n.endc\n.end\n")
+    with pytest.raises(spicetools.SimulationError):
+        spicetools.run_ngspice(deck, tmp_path, "meas")

@@ -1,0 +1,45 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {receiver.sch   CMOS clock input receiver} 40 -520 0 0 0.4 0.4 {}
+T {first stage small: input load under 5 fF} 40 -470 0 0 0.25 0.25 {}
+T {Wp/Wn = 2 for equal edges: duty distortion under 10 ps} 40 -445 0 0 0.25 0.25 {}
+T {second stage 2.5x: drives up to 10 fF of fanout} 380 -470 0 0 0.25 0.25 {}
+N 160 -300 160 -200 {lab=A}
+N 200 -270 200 -230 {lab=mid}
+N 440 -300 440 -200 {lab=mid}
+N 480 -270 480 -230 {lab=Y}
+N 200 -250 440 -250 {lab=mid}
+N 480 -250 560 -250 {lab=Y}
+N 80 -250 160 -250 {lab=A}
+C {devices/ipin.sym} 80 -250 0 0 {name=p1 lab=A}
+C {devices/opin.sym} 560 -250 0 0 {name=p2 lab=Y}
+C {devices/iopin.sym} 60 -400 0 1 {name=p3 lab=VDD}
+C {devices/iopin.sym} 60 -100 0 1 {name=p4 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 180 -300 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 180 -200 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 460 -300 0 0 {name=M3 L=0.15 W=2.1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 -200 0 0 {name=M4 L=0.15 W=1.05 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -330 0 0 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 200 -300 0 1 {name=l2 lab=VDD}
+C {devices/lab_pin.sym} 200 -170 0 0 {name=l3 lab=VSS}
+C {devices/lab_pin.sym} 200 -200 0 1 {name=l4 lab=VSS}
+C {devices/lab_pin.sym} 480 -330 0 0 {name=l5 lab=VDD}
+C {devices/lab_pin.sym} 480 -300 0 1 {name=l6 lab=VDD}
+C {devices/lab_pin.sym} 480 -170 0 0 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 480 -200 0 1 {name=l8 lab=VSS}

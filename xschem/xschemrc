@@ -1,0 +1,3 @@
+# project xschemrc: kit settings, then the project's own symbol folder
+source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
