@@ -24,3 +24,51 @@ $(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 
 clean:
 	rm -rf $(BUILD)
+
+# Co-simulation library and logic tests
+COSIM_DIR   := $(BUILD)/cosim
+COSIM_SO    := $(COSIM_DIR)/deskew_cosim.so
+COSIM_SRC   := cosim/deskew_cosim.sv rtl/deskew_ctrl.sv
+COSIM_PORTS := VL_DATA(,stimulus,18,0)VL_DATA(8,status,7,0)VL_DATA(,coarse,31,0)VL_DATA(,fine,31,0)
+
+.PHONY: reset-test cosim-smoke
+
+cosim: $(COSIM_SO)
+
+# vlnggen names its library after a .v source and exits 0 on a failed
+# compile, so a .v file includes the sources and every step is checked here.
+$(COSIM_SO): $(COSIM_SRC)
+	rm -rf $(COSIM_DIR) && mkdir -p $(COSIM_DIR)
+	printf '`include "%s"\n' $(abspath $(COSIM_SRC)) > $(COSIM_DIR)/deskew_cosim.v
+	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module deskew_cosim deskew_cosim.v \
+	    > vlnggen.log 2>&1
+	@test -s $@ || { tail -20 $(COSIM_DIR)/vlnggen.log; exit 1; }
+	@test "$$(cat $(COSIM_DIR)/deskew_cosim_obj_dir/inputs.h \
+	    $(COSIM_DIR)/deskew_cosim_obj_dir/outputs.h | grep VL_DATA | tr -d ' \n')" \
+	    = '$(COSIM_PORTS)' \
+	    || { rm -f $@; echo "d_cosim port order differs from cosim/deskew_cosim.sv"; exit 1; }
+
+cosim-smoke: $(COSIM_SO)
+	python3 tests/cosim/run_smoke.py
+
+reset-test:
+	python3 -m pytest -q tests/test_reset.py
+
+# Tests and signoff
+CONFIG := signoff/kei_deskew.toml
+
+.PHONY: model-test loop
+
+model-test:
+	python3 -m pytest -q
+
+test: all model-test
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+signoff: all
+	signoff run $(CONFIG)
+
+# Main job: the transistor loop at the typical corner
+loop: all
+	signoff sim $(CONFIG) loop --corner tt_27C_1v80

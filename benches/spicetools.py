@@ -10,6 +10,7 @@ import subprocess
 import numpy as np
 
 KIT_CELLS = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 NGSPICE_ERROR = re.compile(
     r"^\s*(error|fatal|.*\berror:|.*could not find|.*unknown subckt|.*singular matrix"
     r"|.*timestep too small|.*no such vector|.*failed!|.*is not available|.*simulation\(s\) aborted)",
@@ -116,6 +117,7 @@ def run_ngspice(deck_text, folder, name, timeout_count=None):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log.write_text(result.stdout)

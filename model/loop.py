@@ -1,0 +1,179 @@
+# -----------------------------------------------------------------------------
+# loop.py    edge-by-edge model of the closed de-skew loop
+# -----------------------------------------------------------------------------
+
+import bisect
+import dataclasses
+import math
+
+from model.control import CTRL, INTERVAL, CtrlInputs, DeskewCtrl, State
+
+SCLK_PER_CLKDIV = 8
+
+
+# -----------------------------------------------------------------------------
+# Code path
+# -----------------------------------------------------------------------------
+
+class CodePath:
+    """Codes seen by the line over time. An edge keeps the codes it entered with."""
+
+    def __init__(self, coarse=0, fine=0, sel=0):
+        self.times = [-math.inf]
+        self.codes = [(coarse, fine, sel)]
+
+    def apply(self, time, codes):
+        if time < self.times[-1]:
+            raise ValueError("code changes must come in time order")
+        if codes != self.codes[-1]:
+            self.times.append(time)
+            self.codes.append(codes)
+
+    def at(self, time):
+        return self.codes[bisect.bisect_right(self.times, time) - 1]
+
+
+# -----------------------------------------------------------------------------
+# Edge equations
+# -----------------------------------------------------------------------------
+
+def clk0_pulse(figures, clock, path, cycle):
+    """CLK0 rise and fall launched by CLKI cycle `cycle`."""
+    start = cycle * clock.period_ps
+    sel = path.at(start)[2]
+    source = start + (clock.high_ps if sel else 0.0)
+    coarse, fine, _ = path.at(source)
+    rise = source + figures.path_delay_ps(coarse, fine)
+    high = clock.period_ps - clock.high_ps if sel else clock.high_ps
+    return rise, rise + high
+
+
+def launching_cycles(figures, clock, time):
+    """CLKI cycles whose CLK0 pulse can have an edge near `time`."""
+    period = clock.period_ps
+    first = math.floor((time - figures.longest_ps - 3 * period) / period)
+    last = math.floor((time - figures.shortest_ps + 2 * period) / period)
+    return range(first, last + 1)
+
+
+def fb_high(figures, clock, path, time):
+    """Detector view of DCLK0 at a REF edge: level set by the latest edge before it."""
+    shift = figures.pd_offset_ps - figures.mirror_skew_ps
+    latest, level = -math.inf, False
+    for cycle in launching_cycles(figures, clock, time):
+        rise, fall = clk0_pulse(figures, clock, path, cycle)
+        if latest < rise + shift <= time:
+            latest, level = rise + shift, True
+        if latest < fall + shift <= time:
+            latest, level = fall + shift, False
+    return level
+
+
+def judgment(figures, clock, path, time):
+    """Judgment flop output at `time`: SCLK sampled on the latest DCLK0 fall.
+
+    A positive judge_offset_ps means that the flop captures before its clock edge.
+    """
+    latest = -math.inf
+    for cycle in launching_cycles(figures, clock, time):
+        fall = clk0_pulse(figures, clock, path, cycle)[1] - figures.mirror_skew_ps
+        if latest < fall <= time:
+            latest = fall
+    if latest == -math.inf:
+        raise ValueError("no DCLK0 fall before the sample")
+    return clock.sclk_high(latest - figures.judge_offset_ps)
+
+
+def clk0_error(figures, clock, path, time):
+    """CLK0 rise nearest to the SCLK rise at `time`, less that time."""
+    errors = [clk0_pulse(figures, clock, path, cycle)[0] - time
+              for cycle in launching_cycles(figures, clock, time)]
+    return min(errors, key=abs)
+
+
+# -----------------------------------------------------------------------------
+# Closed loop
+# -----------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Record:
+    """Codes and flags after one CLKDIV edge. error_ps is CLK0 less SCLK at the REF
+    edge before it."""
+
+    edge: int
+    state: State
+    coarse: int
+    fine: int
+    sel: int
+    lock: int
+    lol: int
+    cal_fail: int
+    code_ps: float
+    error_ps: float
+
+    @property
+    def cycle(self):
+        return self.edge * SCLK_PER_CLKDIV
+
+
+class Loop:
+    """Blocks and controller, stepped one CLKDIV edge at a time.
+
+    CLKDIV edge k is SCLK rise 8k. The detector, judgment flop and monitor outputs
+    that the controller samples there come from the edges before it, and codes
+    written there reach the line code_delay_ps later.
+    """
+
+    def __init__(self, figures, clock, ctrl=None, codes=(0, 0, 0)):
+        self.figures = figures
+        self.clock = clock
+        self.ctrl = ctrl or DeskewCtrl()
+        self.path = CodePath(*codes)
+        self.edge = 0
+        self.records = []
+
+    def sampled_inputs(self):
+        figures, clock, path = self.figures, self.clock, self.path
+        now = clock.sclk_rise(self.edge * SCLK_PER_CLKDIV)
+        reference = clock.sclk_rise(self.edge * SCLK_PER_CLKDIV - 1)
+        error = clk0_error(figures, clock, path, reference)
+        return {
+            "early":     int(fb_high(figures, clock, path, reference)),
+            "judge":     int(judgment(figures, clock, path, now)),
+            "mon_early": int(error < -figures.monitor_early_ps),
+            "mon_late":  int(error > figures.monitor_late_ps),
+        }, now, error
+
+    def step(self, **host):
+        """One CLKDIV edge. host holds rst_n, update_en and register-port inputs."""
+        sampled, now, error = self.sampled_inputs()
+        out = self.ctrl.step(CtrlInputs(**host, **sampled))
+        codes = (out.coarse_code, out.fine_code, out.sel)
+        self.path.apply(now + self.figures.code_delay_ps, codes)
+        record = Record(self.edge, out.state, out.coarse_code, out.fine_code, out.sel,
+                        out.lock, out.lol, out.cal_fail,
+                        self.figures.code_ps(out.coarse_code, out.fine_code), error)
+        self.records.append(record)
+        self.edge += 1
+        return record
+
+    def write(self, address, data, update_en=1):
+        return self.step(update_en=update_en, reg_addr=address, reg_wdata=data, reg_write=1)
+
+    def start(self, interval=3, registers=(), preset=False):
+        """Reset, write the registers and enable. Returns the enabling edge."""
+        self.step(rst_n=0)
+        if interval != 3:
+            self.write(INTERVAL, interval)
+        for address, data in registers:
+            self.write(address, data)
+        self.write(CTRL, 0x03 if preset else 0x01)
+        return self.edge - 1
+
+    def run_until(self, done, limit, update_en=1):
+        """Steps until done(record) holds. Returns that record, or None at the limit."""
+        for _ in range(limit):
+            record = self.step(update_en=update_en)
+            if done(record):
+                return record
+        return None

@@ -1,0 +1,335 @@
+# -----------------------------------------------------------------------------
+# test_model_control.py    controller twin against scripted inputs
+# -----------------------------------------------------------------------------
+
+import pytest
+
+from model import control
+from model.control import CtrlInputs, DeskewCtrl, State
+
+
+def started(preset=False, **registers):
+    ctrl = DeskewCtrl()
+    ctrl.step(CtrlInputs(rst_n=0))
+    for address, data in registers.items():
+        ctrl.step(CtrlInputs(reg_addr=getattr(control, address), reg_wdata=data, reg_write=1))
+    ctrl.step(CtrlInputs(reg_addr=control.CTRL, reg_wdata=0x03 if preset else 0x01,
+                         reg_write=1))
+    return ctrl
+
+
+def plant(needed_ps, unit_ps=100.0, step_ps=10.0, judge=1):
+    """Ideal line and detector: early while the codes add no more than needed_ps."""
+    def inputs(out, **extra):
+        delay = out.coarse_code * unit_ps + out.fine_code * step_ps
+        return CtrlInputs(early=int(delay <= needed_ps), judge=judge, **extra)
+    return inputs
+
+
+def run(ctrl, inputs, edges, until=None):
+    out = ctrl.outputs()
+    trace = []
+    for _ in range(edges):
+        out = ctrl.step(inputs(out))
+        trace.append(out)
+        if until and until(out):
+            break
+    return trace
+
+
+def first(trace, state):
+    return next(index for index, out in enumerate(trace) if out.state == state)
+
+
+# -----------------------------------------------------------------------------
+# Registers
+# -----------------------------------------------------------------------------
+
+def test_reset_values_read_back():
+    ctrl = DeskewCtrl()
+    ctrl.step(CtrlInputs(rst_n=0))
+    expected = {0: 0x00, 1: 0x00, 2: 0, 3: 0, 4: 14, 5: 3, 6: 0x64, 7: 16, 8: 0, 9: 0}
+    assert {address: ctrl.read(address) for address in expected} == expected
+    assert ctrl.read(12) == 0
+
+
+def test_register_writes_are_masked_and_interval_zero_reads_one():
+    ctrl = DeskewCtrl()
+    for address, data in ((4, 0xFF), (5, 0x08), (7, 0xE5), (9, 0xFE)):
+        ctrl.step(CtrlInputs(reg_addr=address, reg_wdata=data, reg_write=1))
+    assert [ctrl.read(address) for address in (4, 5, 7, 9)] == [31, 1, 5, 0]
+    ctrl.step(CtrlInputs(reg_addr=1, reg_wdata=0xFF, reg_write=1))
+    assert ctrl.read(1) == 0
+
+
+def test_status_holds_flags_and_state():
+    ctrl = started()
+    assert ctrl.read(control.STATUS) == int(State.SETTLE) << 4
+    ctrl.cal_fail, ctrl.lol = 1, 1
+    assert ctrl.read(control.STATUS) == (int(State.SETTLE) << 4) | 0b0110
+
+
+def test_disable_returns_to_idle_and_keeps_codes():
+    ctrl = started()
+    run(ctrl, plant(930.0), 40)
+    coarse, fine = ctrl.coarse_code, ctrl.fine_code
+    out = ctrl.step(CtrlInputs(reg_addr=control.CTRL, reg_wdata=0x00, reg_write=1))
+    assert out.state == State.IDLE and (out.coarse_code, out.fine_code) == (coarse, fine)
+    assert out.lock == 0
+
+
+def test_thermometer_outputs():
+    out = control.CtrlOutputs(9, 3, 0, 0, 0, 0, 0, 0, State.CSAR)
+    assert out.coarse == 0x1FF and out.fine == 0b111
+
+
+# -----------------------------------------------------------------------------
+# Decision timing
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("interval", [3, 5])
+def test_decision_uses_sample_taken_one_edge_before(interval):
+    """CSAR's first trial is written on the edge that leaves JUDGE. Only an early
+    pulse at edge k+N-1 is seen by the decision at edge k+N."""
+    for pulse_offset, kept in ((interval - 1, True), (interval - 2, False), (interval, False)):
+        ctrl = started(INTERVAL=interval)
+        trace = run(ctrl, lambda out: CtrlInputs(judge=1), 200,
+                    until=lambda out: out.state == State.CSAR)
+        assert trace[-1].coarse_code == 16
+        outs = [ctrl.step(CtrlInputs(early=int(offset == pulse_offset)))
+                for offset in range(1, interval + 1)]
+        assert outs[-1].coarse_code == (24 if kept else 8)
+        assert all(out.coarse_code == 16 for out in outs[:-1])
+
+
+def test_settle_and_judgment_take_four_and_three_intervals():
+    ctrl = started()
+    trace = run(ctrl, plant(500.0), 40)
+    assert first(trace, State.JUDGE) == 3
+    assert first(trace, State.CSAR) == 3 + 3 * 3
+
+
+@pytest.mark.parametrize("samples, sel", [((1, 1, 0), 0), ((0, 1, 0), 1), ((1, 0, 1), 0),
+                                          ((0, 0, 1), 1)])
+def test_judgment_majority(samples, sel):
+    ctrl = started()
+    run(ctrl, lambda out: CtrlInputs(), 4)
+    judged = iter(samples)
+    out = None
+    for edge in range(9):
+        value = next(judged) if edge % 3 == 1 else 0
+        out = ctrl.step(CtrlInputs(judge=value))
+    assert out.state == State.CSAR and out.sel == sel
+
+
+# -----------------------------------------------------------------------------
+# Successive approximation
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("needed, coarse, fine", [(930.0, 9, 3), (310.0, 3, 1), (1590.0, 15, 9)])
+def test_sar_finds_last_early_codes(needed, coarse, fine):
+    ctrl = started()
+    trace = run(ctrl, plant(needed), 200, until=lambda out: out.state == State.TRACK)
+    assert (trace[-1].coarse_code, trace[-1].fine_code) == (coarse, fine)
+    assert first(trace, State.FSAR) - first(trace, State.CSAR) == 15
+
+
+def test_zero_sar_result_tries_code_zero_then_inverts_sel():
+    ctrl = started()
+    trace = run(ctrl, plant(-1.0), 200, until=lambda out: out.cal_fail)
+    exits = [index + 1 for index, out in enumerate(trace[:-1])
+             if out.state == State.CZERO and trace[index + 1].state != State.CZERO]
+    assert all(out.coarse_code == 0 for out in trace if out.state == State.CZERO)
+    assert len(exits) == 2
+    assert trace[exits[0]].state == State.CSAR and trace[exits[0]].sel == 1
+    assert trace[-1].cal_fail == 1 and trace[-1].state == State.IDLE
+    assert sum(1 for out in trace if out.state == State.CSAR and out.coarse_code == 16) == 6
+
+
+def test_every_trial_early_walks_up_from_zero():
+    ctrl = started()
+    early_then_late = plant(520.0)
+    trace = run(ctrl, lambda out: CtrlInputs(early=int(out.state != State.CWALK
+                                                       and out.state != State.FSAR) or
+                                             early_then_late(out).early),
+                200, until=lambda out: out.state == State.TRACK)
+    walk = [out.coarse_code for out in trace if out.state == State.CWALK]
+    assert walk[0] == 0 and max(walk) == 6
+    assert trace[-1].coarse_code == 5
+
+
+def test_walk_to_31_still_early_sets_cal_fail():
+    ctrl = started()
+    trace = run(ctrl, lambda out: CtrlInputs(early=1), 400, until=lambda out: out.cal_fail)
+    walk = [out.coarse_code for out in trace if out.state == State.CWALK]
+    assert walk[-1] == 31 and trace[-1].state == State.IDLE and trace[-1].cal_fail
+    assert len(trace) == 1 + 3 + 9 + 15 + 32 * 3
+
+
+def test_new_start_clears_cal_fail():
+    ctrl = started()
+    run(ctrl, lambda out: CtrlInputs(early=1), 400, until=lambda out: out.cal_fail)
+    out = ctrl.step(CtrlInputs(reg_addr=control.CTRL, reg_wdata=0x01, reg_write=1))
+    assert out.cal_fail == 0 and out.state == State.SETTLE
+
+
+# -----------------------------------------------------------------------------
+# Tracking
+# -----------------------------------------------------------------------------
+
+def test_lock_on_second_reversal_with_two_votes_a_move():
+    ctrl = started()
+    trace = run(ctrl, plant(975.0), 300, until=lambda out: out.lock)
+    track = trace[first(trace, State.TRACK):]
+    fines = [out.fine_code for out in track]
+    assert fines[0] == 7
+    moves = [index for index in range(1, len(fines)) if fines[index] != fines[index - 1]]
+    assert [track[index].fine_code for index in moves] == [8, 7, 8]
+    assert [moves[0], moves[1] - moves[0], moves[2] - moves[1]] == [6, 6, 6]
+    assert track[-1].state == State.LOCKED and track[-1].lock
+
+
+def test_dither_is_one_step():
+    ctrl = started()
+    trace = run(ctrl, plant(975.0), 300)
+    locked = [out.fine_code for out in trace if out.lock]
+    assert len(locked) > 100 and set(locked) == {7, 8}
+
+
+def carried_state(first_lock, fine=27):
+    ctrl = DeskewCtrl()
+    ctrl.load(10, fine, 0, locked=first_lock)
+    return ctrl
+
+
+@pytest.mark.parametrize("update_en, coarse, fine", [(1, 11, 14), (0, 10, 28)])
+def test_carry_waits_for_update_enable_after_first_lock(update_en, coarse, fine):
+    ctrl = carried_state(first_lock=1)
+    ctrl.update_meta = ctrl.upd_s = update_en
+    out = None
+    for _ in range(6):
+        out = ctrl.step(CtrlInputs(early=1, update_en=update_en))
+    assert (out.coarse_code, out.fine_code) == (coarse, fine)
+
+
+def test_carry_is_free_before_first_lock():
+    ctrl = carried_state(first_lock=0)
+    for _ in range(6):
+        out = ctrl.step(CtrlInputs(early=1, update_en=0))
+    assert (out.coarse_code, out.fine_code) == (11, 14)
+
+
+def test_carry_down_adds_k():
+    ctrl = carried_state(first_lock=0, fine=4)
+    for _ in range(6):
+        out = ctrl.step(CtrlInputs(early=0))
+    assert (out.coarse_code, out.fine_code) == (9, 17)
+
+
+@pytest.mark.parametrize("coarse, fine, early", [(0, 0, 0), (31, 31, 1)])
+def test_range_end_reruns_cold_start(coarse, fine, early):
+    ctrl = DeskewCtrl()
+    ctrl.load(coarse, fine, 0, locked=True)
+    ctrl.lol = 1
+    outs = [ctrl.step(CtrlInputs(early=early)) for _ in range(6)]
+    assert outs[-1].state == State.SETTLE and outs[-1].lock == 0 and ctrl.first_lock == 0
+    assert (outs[-1].coarse_code, outs[-1].fine_code, outs[-1].lol) == (0, 0, 1)
+
+
+# -----------------------------------------------------------------------------
+# Monitor and reacquisition
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("flags, trips", [((1, 1, 1, 0, 0, 0, 1, 0), False),
+                                          ((1, 0, 1, 0, 1, 1), True),
+                                          ((1, 1, 1, 1), True)])
+def test_monitor_needs_four_hits_in_six(flags, trips):
+    ctrl = DeskewCtrl()
+    ctrl.load(12, 10, 0, locked=True)
+    states = []
+    for flag in flags + (0,):
+        states.append(ctrl.step(CtrlInputs(early=1, mon_late=flag)).state)
+    assert (State.REACQ in states) == trips
+    if trips:
+        assert ctrl.lol == 1 and ctrl.lock == 0
+
+
+def test_monitor_is_disarmed_in_track():
+    ctrl = DeskewCtrl()
+    ctrl.load(12, 10, 0, locked=False)
+    states = {ctrl.step(CtrlInputs(early=0, mon_early=1)).state for _ in range(5)}
+    assert State.REACQ not in states
+
+
+def tripped(coarse=12):
+    ctrl = DeskewCtrl()
+    ctrl.load(coarse, 10, 0, locked=True)
+    for _ in range(5):
+        out = ctrl.step(CtrlInputs(mon_early=1, early=1))
+    assert out.state == State.REACQ
+    return ctrl, out
+
+
+def test_reacquisition_clears_fine_then_walks_up_and_steps_back():
+    ctrl, out = tripped()
+    assert out.fine_code == 10
+    out = ctrl.step(CtrlInputs(early=1))
+    assert out.fine_code == 0 and out.coarse_code == 12
+    trace = run(ctrl, lambda out: CtrlInputs(early=int(out.coarse_code <= 14)), 30,
+                until=lambda out: out.state == State.FSAR)
+    walk = [out.coarse_code for out in trace]
+    assert sorted(set(walk)) == [12, 13, 14, 15] and walk.index(15) < len(walk) - 1
+    assert trace[-1].coarse_code == 14 and trace[-1].fine_code == 16
+
+
+def test_reacquisition_walks_down_and_stays_on_first_early_code():
+    ctrl, _ = tripped()
+    trace = run(ctrl, lambda out: CtrlInputs(early=int(out.coarse_code <= 9)), 40,
+                until=lambda out: out.state == State.FSAR)
+    assert trace[0].fine_code == 0 and trace[0].coarse_code == 12
+    assert trace[-1].coarse_code == 9
+
+
+def test_reacquisition_waits_for_update_enable():
+    ctrl, _ = tripped()
+    trace = run(ctrl, lambda out: CtrlInputs(early=1, update_en=0), 12)
+    assert all(out.coarse_code == 12 for out in trace)
+    out = None
+    for edge in range(3):
+        out = ctrl.step(CtrlInputs(early=1, update_en=1))
+    assert out.coarse_code == 13
+
+
+def test_twelve_moves_without_reversal_rerun_cold_start():
+    ctrl, _ = tripped(coarse=14)
+    trace = run(ctrl, lambda out: CtrlInputs(early=1), 60,
+                until=lambda out: out.state == State.SETTLE)
+    walk = [out.coarse_code for out in trace if out.state == State.REACQ]
+    assert max(walk) == 26 and trace[-1].state == State.SETTLE
+    assert trace[-1].lol == 1
+
+
+def test_walk_beyond_zero_reruns_cold_start():
+    ctrl, _ = tripped(coarse=2)
+    trace = run(ctrl, lambda out: CtrlInputs(early=0), 30,
+                until=lambda out: out.state == State.SETTLE)
+    assert min(out.coarse_code for out in trace[:-1]) == 0
+    assert trace[-1].state == State.SETTLE
+
+
+def test_preset_start_loads_codes_and_walks_with_monitor_disarmed():
+    ctrl = started(preset=True, PRESET_COARSE=5, PRESET_FINE=7, PRESET_SEL=1)
+    out = ctrl.outputs()
+    assert (out.state, out.coarse_code, out.fine_code, out.sel) == (State.REACQ, 5, 7, 1)
+    assert ctrl.first_lock == 0
+    out = ctrl.step(CtrlInputs(early=1, update_en=0))
+    assert out.fine_code == 0
+    trace = run(ctrl, lambda out: CtrlInputs(early=1, update_en=0), 3)
+    assert trace[-1].coarse_code == 6
+
+
+def test_lock_clears_loss_of_lock():
+    ctrl, _ = tripped()
+    trace = run(ctrl, plant(1234.0), 300, until=lambda out: out.lock)
+    assert trace[-1].lock == 1 and trace[-1].lol == 0
+    assert any(out.lol for out in trace[:-1])
