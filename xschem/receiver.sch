@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {receiver.sch   CMOS clock input receiver} 40 -520 0 0 0.4 0.4 {}
-T {first stage small: input load under 5 fF} 40 -470 0 0 0.25 0.25 {}
-T {Wp/Wn = 2 for equal edges: duty distortion under 10 ps} 40 -445 0 0 0.25 0.25 {}
-T {second stage 2.5x: drives up to 10 fF of fanout} 380 -470 0 0 0.25 0.25 {}
+T {first stage: about 4 fF input, under the 5 fF budget} 40 -470 0 0 0.25 0.25 {}
+T {Wp/Wn 2.2 then 1.9: duty distortion centred between -40 and 125 C} 40 -445 0 0 0.25 0.25 {}
+T {second stage 2.4x: drives the adjuster and detector inputs} 380 -470 0 0 0.25 0.25 {}
 N 160 -300 160 -200 {lab=A}
 N 200 -270 200 -230 {lab=mid}
 N 440 -300 440 -200 {lab=mid}
@@ -19,19 +19,19 @@ C {devices/ipin.sym} 80 -250 0 0 {name=p1 lab=A}
 C {devices/opin.sym} 560 -250 0 0 {name=p2 lab=Y}
 C {devices/iopin.sym} 60 -400 0 1 {name=p3 lab=VDD}
 C {devices/iopin.sym} 60 -100 0 1 {name=p4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 180 -300 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 180 -300 0 0 {name=M1 L=0.15 W=2.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 180 -200 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 180 -200 0 0 {name=M2 L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -300 0 0 {name=M3 L=0.15 W=2.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 460 -300 0 0 {name=M3 L=0.15 W=4.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 460 -200 0 0 {name=M4 L=0.15 W=1.05 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 460 -200 0 0 {name=M4 L=0.15 W=2.4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

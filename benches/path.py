@@ -1,0 +1,374 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# path.py    receiver, phase adjuster and output mirror timing
+# -----------------------------------------------------------------------------
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+try:
+    from benches import spicetools as st
+except ImportError:
+    import spicetools as st
+
+MeasurementError = st.MeasurementError
+
+PERIOD = 1.25e-9
+DUTY = 0.45
+SETTLE_CYCLES = 3
+MODE_CYCLES = 6
+SWEEP_STEP = 2e-12
+SWEEP_START = -120e-12
+SWEEP_STOP = 40e-12
+
+# Wire and next-stage estimates (F)
+WIRE_CKM = 2e-15
+WIRE_CLK0 = 4e-15
+WIRE_DCLK0 = 1e-15
+DETECTOR_INPUT = 4e-15
+MONITOR_FLOP = 3e-15
+LOGIC_INPUT = 2e-15
+
+WAVES = ["clki", "cki", "sclk", "ref", "dclk0", "fb", "ckm", "clk0", "judge", "i(vref_probe)"]
+
+
+# -----------------------------------------------------------------------------
+# Measurement functions
+# -----------------------------------------------------------------------------
+
+def _times(values, what):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{what}: no edges")
+    return values
+
+
+def edge_delays(starts, ends, limit):
+    """Delay from each start edge to the first end edge after it, no later than limit."""
+    starts = _times(starts, "start edges")
+    ends = _times(ends, "end edges")
+    delays = []
+    for start in starts:
+        later = ends[ends > start]
+        if later.size and later[0] - start <= limit:
+            delays.append(later[0] - start)
+    if not delays:
+        raise MeasurementError("no end edge follows a start edge within the limit")
+    return np.array(delays)
+
+
+def high_times(rises, falls, limit):
+    """Width of each high pulse: a rising edge to the next falling edge."""
+    return edge_delays(rises, falls, limit)
+
+
+def duty_distortion(in_rises, in_falls, out_rises, out_falls, period):
+    """Mean output high time less mean input high time (s)."""
+    width_in = high_times(in_rises, in_falls, period)
+    width_out = high_times(out_rises, out_falls, period)
+    return float(width_out.mean() - width_in.mean())
+
+
+def paired_skew(first, second, window):
+    """Mean of first minus second, each first edge paired with the nearest second edge."""
+    first = _times(first, "first edges")
+    second = _times(second, "second edges")
+    differences = []
+    for edge in first:
+        nearest = second[np.argmin(np.abs(second - edge))]
+        if abs(nearest - edge) > window:
+            raise MeasurementError(f"edge at {edge:.4e} s has no partner within {window:.1e} s")
+        differences.append(edge - nearest)
+    return float(np.mean(differences))
+
+
+def input_capacitance(time, current, rises, vdd, period):
+    """Charge drawn on each rising input edge over the swing (F).
+
+    Each edge is integrated from a fifth of a period before it to three tenths after.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    rises = _times(rises, "input rising edges")
+    if time.shape != current.shape or time.size < 2 or not np.all(np.isfinite(current)):
+        raise MeasurementError("current and time must be finite and of equal length")
+    values = []
+    for rise in rises:
+        inside = (time >= rise - 0.2 * period) & (time <= rise + 0.3 * period)
+        if rise - 0.2 * period < time[0] or rise + 0.3 * period > time[-1] or inside.sum() < 3:
+            continue
+        values.append(np.trapezoid(current[inside], time[inside]) / vdd)
+    if not values:
+        raise MeasurementError("no whole rising edge to integrate")
+    capacitance = float(np.mean(values))
+    if capacitance <= 0:
+        raise MeasurementError("input draws no charge on its rising edge")
+    return capacitance
+
+
+def worst_magnitude(values):
+    """The entry of largest magnitude, sign kept."""
+    values = np.asarray(list(values), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasurementError("no finite values to compare")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def judgments(time, fb, ref, judge, vdd, period):
+    """REF-rise minus FB-fall offset and the sampled JUDGE level for every FB falling edge.
+
+    JUDGE is read just before the next FB fall, so it holds the decision of this one.
+    """
+    level = vdd / 2
+    fb_falls = st.crossings(time, fb, level, "fall")
+    ref_rises = _times(st.crossings(time, ref, level, "rise"), "REF rising edges")
+    if fb_falls.size < 3:
+        raise MeasurementError("fewer than three FB falling edges")
+    offsets, decisions = [], []
+    for this, following in zip(fb_falls[:-1], fb_falls[1:]):
+        nearest = ref_rises[np.argmin(np.abs(ref_rises - this))]
+        if abs(nearest - this) > 0.4 * period:
+            continue
+        read = following - 0.05 * period
+        offsets.append(nearest - this)
+        decisions.append(bool(np.interp(read, time, judge) > level))
+    if len(offsets) < 2:
+        raise MeasurementError("no REF edge lies near an FB falling edge")
+    return np.array(offsets), np.array(decisions)
+
+
+def decision_point(offsets, decisions):
+    """Offset at which JUDGE turns from 1 (REF early) to 0 (REF late).
+
+    Midway between the latest offset still judged 1 and the earliest judged 0. The
+    sweep must hold both answers and change answer exactly once.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    decisions = np.asarray(decisions, dtype=bool)
+    if offsets.size != decisions.size or offsets.size < 2:
+        raise MeasurementError("offsets and decisions must be equal and at least two")
+    order = np.argsort(offsets)
+    offsets, decisions = offsets[order], decisions[order]
+    if decisions.all() or not decisions.any():
+        raise MeasurementError("the sweep never crosses the decision point")
+    changes = np.count_nonzero(decisions[1:] != decisions[:-1])
+    if changes != 1 or not decisions[0]:
+        raise MeasurementError(f"JUDGE is not monotonic in the offset ({changes} changes)")
+    last_one = offsets[decisions].max()
+    first_zero = offsets[~decisions].min()
+    return float(0.5 * (last_one + first_zero))
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+def _fixture(sel_source, clki_clock, sclk_clock):
+    """The signal path as the top connects it, with the lines replaced by a wire."""
+    return f"""
+VDD VDD 0 {{vdd}}
+VSS VSS 0 0
+
+* clocks
+{clki_clock}
+{sclk_clock}
+
+* code bit SEL through a kit buffer
+{sel_source}
+Xsel_buf sel_src VSS VSS VDD VDD sel sky130_fd_sc_hd__buf_2
+
+* receivers
+Xrx_in  clki  cki  VDD VSS receiver
+Vref_probe sclk sclk_rx 0
+Xrx_ref sclk_rx ref VDD VSS receiver
+Xrx_fb  dclk0 fb   VDD VSS receiver
+Xrx_div sclk  div  VDD VSS receiver
+Cdiv    div   VSS  {LOGIC_INPUT}
+Xmon_sclk_rx sclk mon_sclk VDD VSS receiver
+Cmon_sclk mon_sclk VSS {MONITOR_FLOP}
+
+* phase adjuster, then the mirror straight from CKM
+Xadj cki ref fb sel judge ckm VDD VSS phase_adjuster
+Xjudge_buf judge VSS VSS VDD VDD judge_out sky130_fd_sc_hd__buf_2
+Cckm_wire ckm VSS {WIRE_CKM}
+Xmirror ckm clk0 dclk0 VDD VSS output_mirror
+
+* CLK0 load and monitor tap
+XCload clk0 VSS sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
+Cclk0_wire clk0 VSS {WIRE_CLK0}
+Xmon_clk0_rx clk0 mon_clk0 VDD VSS receiver
+Cmon_clk0 mon_clk0 VSS {MONITOR_FLOP}
+Cdclk0_wire dclk0 VSS {WIRE_DCLK0}
+
+* detector inputs, estimated until the detector is placed here
+Cref_detector ref VSS {DETECTOR_INPUT}
+Cfb_detector  fb  VSS {DETECTOR_INPUT}
+"""
+
+
+def path_deck(stop, switch):
+    """SEL low, then high from `switch`, with CLKI and SCLK in phase."""
+    clki = st.clock_source("clki", "clki", PERIOD, DUTY, 0.5e-9, stop, seed=1)
+    sclk = st.clock_source("sclk", "sclk", PERIOD, DUTY, 0.5e-9, stop, seed=2)
+    sel = f"Vsel sel_src VSS PWL(0 0 {switch:.4e} 0 {switch + 50e-12:.4e} {{vdd}})"
+    vectors = " ".join(name if "(" in name else f"v({name})" for name in WAVES)
+    return (st.deck_preamble("signal path: receivers, phase adjuster, output mirror")
+            + _fixture(sel, clki, sclk) + f"""
+.control
+set num_threads=1
+set wr_singlescale
+option method=trap
+tran 5p {stop:.4e}
+wrdata path.txt {vectors}
+.endc
+.end
+""")
+
+
+def judge_deck(stop, sclk_delay):
+    """SCLK one sweep step slower than CLKI, so REF walks across FB's falling edge."""
+    clki = st.clock_source("clki", "clki", PERIOD, DUTY, 0.5e-9, stop, seed=1)
+    sclk = st.clock_source("sclk", "sclk", PERIOD + SWEEP_STEP, DUTY, sclk_delay, stop, seed=2)
+    sel = "Vsel sel_src VSS 0"
+    return (st.deck_preamble("judgment flop decision point")
+            + _fixture(sel, clki, sclk) + f"""
+.control
+set num_threads=1
+set wr_singlescale
+option method=trap
+tran 10p {stop:.4e}
+wrdata judge.txt v(fb) v(ref) v(judge)
+.endc
+.end
+""")
+
+
+def read_single_scale(path, names):
+    """wrdata with wr_singlescale: one time column, then one column a vector."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"missing simulation output {path}")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"unreadable simulation output {path}: {error}") from error
+    if table.shape[1] != len(names) + 1 or table.shape[0] < 2:
+        raise MeasurementError(f"{path} has {table.shape[1]} columns, expected {len(names) + 1}")
+    data = {"time": table[:, 0]}
+    data.update({name: table[:, index + 1] for index, name in enumerate(names)})
+    return data
+
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
+
+def edges(data, name, level, edge, after=0.0, before=np.inf):
+    times = st.crossings(data["time"], data[name], level, edge)
+    times = times[(times > after) & (times < before)]
+    if times.size < 2:
+        raise MeasurementError(f"{name} has fewer than two {edge} edges in the window")
+    return times
+
+
+def measure_path(data, vdd, switch):
+    level = vdd / 2
+    start = 0.5e-9 + SETTLE_CYCLES * PERIOD
+    stop = data["time"][-1]
+    figures = {}
+
+    # receivers
+    delays, distortion, rising = [], [], {}
+    for source, output in [("clki", "cki"), ("sclk", "ref"), ("dclk0", "fb")]:
+        for edge in ("rise", "fall"):
+            delays.append(edge_delays(edges(data, source, level, edge, start, switch),
+                                      edges(data, output, level, edge, start, switch),
+                                      0.4 * PERIOD).mean())
+        rising[output] = delays[-2]
+        distortion.append(duty_distortion(edges(data, source, level, "rise", start, switch),
+                                          edges(data, source, level, "fall", start, switch),
+                                          edges(data, output, level, "rise", start, switch),
+                                          edges(data, output, level, "fall", start, switch), PERIOD))
+    figures["receiver_delay_ps"] = max(delays) * 1e12
+    figures["receiver_duty_ps"] = worst_magnitude(distortion) * 1e12
+    figures["receiver_fb_ref_ps"] = (rising["fb"] - rising["ref"]) * 1e12
+    figures["receiver_input_ff"] = input_capacitance(
+        data["time"], data["i(vref_probe)"], edges(data, "sclk", level, "rise", start, switch),
+        vdd, PERIOD) * 1e15
+
+    # polarity mux, each CKM edge against the CKI edge that caused it
+    windows = [(start, switch), (switch + 2 * PERIOD, stop)]
+    mux = {}
+    for sel, (after, before) in enumerate(windows):
+        for out_edge in ("rise", "fall"):
+            in_edge = out_edge if sel == 0 else ("fall" if out_edge == "rise" else "rise")
+            mux[sel, out_edge] = edge_delays(edges(data, "cki", level, in_edge, after, before),
+                                             edges(data, "ckm", level, out_edge, after, before),
+                                             0.4 * PERIOD).mean()
+    figures["mux_mismatch_ps"] = worst_magnitude(
+        [mux[0, edge] - mux[1, edge] for edge in ("rise", "fall")]) * 1e12
+
+    # mirror, SEL low
+    figures["mirror_skew_ps"] = paired_skew(edges(data, "clk0", level, "rise", start, switch),
+                                            edges(data, "dclk0", level, "rise", start, switch),
+                                            0.25 * PERIOD) * 1e12
+    figures["mirror_skew_fall_ps"] = paired_skew(edges(data, "clk0", level, "fall", start, switch),
+                                                 edges(data, "dclk0", level, "fall", start, switch),
+                                                 0.25 * PERIOD) * 1e12
+
+    # insertion with SEL low, and where FB falls for the sweep
+    figures["insertion_ps"] = edge_delays(edges(data, "clki", level, "rise", start, switch),
+                                          edges(data, "clk0", level, "rise", start, switch),
+                                          PERIOD).mean() * 1e12
+    fb_lag = edge_delays(edges(data, "clki", level, "fall", start, switch),
+                         edges(data, "fb", level, "fall", start, switch), PERIOD).mean()
+    return figures, fb_lag
+
+
+def measure(folder, vdd):
+    """Path figures at this corner; judge_offset_ps is REF rise minus FB fall at the switch."""
+    folder = pathlib.Path(folder)
+
+    # path run
+    switch = 0.5e-9 + (SETTLE_CYCLES + MODE_CYCLES) * PERIOD
+    stop = switch + (2 + MODE_CYCLES) * PERIOD
+    st.run_ngspice(path_deck(stop, switch), folder, "path")
+    data = read_single_scale(folder / "path.txt", WAVES)
+    figures, fb_lag = measure_path(data, vdd, switch)
+
+    # judgment sweep: the first REF rise lands SWEEP_START after an FB fall
+    cycles = int(np.ceil((SWEEP_STOP - SWEEP_START) / SWEEP_STEP))
+    first_fall = 0.5e-9 + (SETTLE_CYCLES + DUTY) * PERIOD + fb_lag
+    ref_lag = figures["receiver_delay_ps"] * 1e-12
+    sclk_delay = first_fall + SWEEP_START - ref_lag - SETTLE_CYCLES * PERIOD
+    while sclk_delay < 0.2e-9:
+        sclk_delay += PERIOD + SWEEP_STEP
+    stop = sclk_delay + (SETTLE_CYCLES + cycles + 2) * (PERIOD + SWEEP_STEP)
+    st.run_ngspice(judge_deck(stop, sclk_delay), folder, "judge")
+    sweep = read_single_scale(folder / "judge.txt", ["fb", "ref", "judge"])
+    after = sweep["time"] > 0.5e-9 + SETTLE_CYCLES * PERIOD
+    offsets, decisions = judgments(sweep["time"][after], sweep["fb"][after], sweep["ref"][after],
+                                   sweep["judge"][after], vdd, PERIOD)
+    figures["judge_offset_ps"] = decision_point(offsets, decisions) * 1e12
+    return figures
+
+
+def main():
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(vdd):
+        raise st.SimulationError("SIGNOFF_VDD is not set: run the bench through signoff")
+    figures = measure(st.work_folder(), vdd)
+    for name in ["receiver_delay_ps", "receiver_duty_ps", "receiver_input_ff", "mux_mismatch_ps",
+                 "mirror_skew_ps", "judge_offset_ps", "insertion_ps", "mirror_skew_fall_ps",
+                 "receiver_fb_ref_ps"]:
+        st.figure(name, figures[name])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (st.SimulationError, MeasurementError) as error:
+        print(f"path: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,211 @@
+# -----------------------------------------------------------------------------
+# test_path.py    known answers for the signal-path bench measures
+# -----------------------------------------------------------------------------
+
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from benches import path  # noqa: E402
+from benches.spicetools import MeasurementError  # noqa: E402
+
+PERIOD = 1.25e-9
+VDD = 1.8
+EDGE = 30e-12
+
+
+def clock(time, rises, falls, edge=EDGE, vdd=VDD):
+    """Trapezoidal clock starting low, 50% points at the given times."""
+    points_t, points_v = [time[0]], [0.0]
+    for up, down in zip(rises, falls):
+        points_t += [up - edge / 2, up + edge / 2, down - edge / 2, down + edge / 2]
+        points_v += [0.0, vdd, vdd, 0.0]
+    points_t.append(time[-1])
+    points_v.append(0.0)
+    return np.interp(time, points_t, points_v)
+
+
+# -----------------------------------------------------------------------------
+# Delays and duty
+# -----------------------------------------------------------------------------
+
+def test_edge_delays_known_answer():
+    starts = 1e-9 + PERIOD * np.arange(4)
+    delays = path.edge_delays(starts, starts + 37e-12, 0.4 * PERIOD)
+    assert delays == pytest.approx(np.full(4, 37e-12))
+
+
+def test_edge_delays_skip_earlier_and_distant_edges():
+    starts = np.array([1e-9, 2e-9])
+    ends = np.array([0.9e-9, 1.05e-9, 2.8e-9])
+    assert path.edge_delays(starts, ends, 0.2e-9) == pytest.approx([50e-12])
+
+
+def test_edge_delays_without_partner_raise():
+    with pytest.raises(MeasurementError):
+        path.edge_delays(np.array([1e-9]), np.array([2e-9]), 0.2e-9)
+    with pytest.raises(MeasurementError):
+        path.edge_delays(np.array([]), np.array([1e-9]), 0.2e-9)
+
+
+def test_duty_distortion_sign_and_size():
+    rises = 1e-9 + PERIOD * np.arange(5)
+    in_falls = rises + 0.45 * PERIOD
+    out_falls = rises + 40e-12 + 0.45 * PERIOD + 8e-12
+    wider = path.duty_distortion(rises, in_falls, rises + 40e-12, out_falls, PERIOD)
+    assert wider == pytest.approx(8e-12)
+    narrower = path.duty_distortion(rises + 40e-12, out_falls, rises, in_falls, PERIOD)
+    assert narrower == pytest.approx(-8e-12)
+
+
+def test_duty_distortion_from_waveforms():
+    time = np.arange(0, 8e-9, 1e-12)
+    rises = 1e-9 + PERIOD * np.arange(5)
+    a = clock(time, rises, rises + 0.45 * PERIOD)
+    y = clock(time, rises + 60e-12, rises + 0.45 * PERIOD + 66e-12)
+    level = VDD / 2
+    result = path.duty_distortion(path.st.crossings(time, a, level, "rise"),
+                                  path.st.crossings(time, a, level, "fall"),
+                                  path.st.crossings(time, y, level, "rise"),
+                                  path.st.crossings(time, y, level, "fall"), PERIOD)
+    assert result == pytest.approx(6e-12, abs=0.2e-12)
+
+
+# -----------------------------------------------------------------------------
+# Skew and worst cases
+# -----------------------------------------------------------------------------
+
+def test_paired_skew_sign():
+    second = 1e-9 + PERIOD * np.arange(6)
+    assert path.paired_skew(second + 7e-12, second, 0.3e-9) == pytest.approx(7e-12)
+    assert path.paired_skew(second, second + 7e-12, 0.3e-9) == pytest.approx(-7e-12)
+
+
+def test_paired_skew_missing_partner_raises():
+    with pytest.raises(MeasurementError):
+        path.paired_skew(np.array([1e-9, 5e-9]), np.array([1e-9]), 0.3e-9)
+
+
+def test_worst_magnitude_both_orders():
+    assert path.worst_magnitude([3.0, -5.0]) == -5.0
+    assert path.worst_magnitude([-5.0, 3.0]) == -5.0
+    assert path.worst_magnitude([5.0, -3.0]) == 5.0
+    assert path.worst_magnitude([-3.0, 5.0]) == 5.0
+
+
+def test_worst_magnitude_garbled_raises():
+    with pytest.raises(MeasurementError):
+        path.worst_magnitude([])
+    with pytest.raises(MeasurementError):
+        path.worst_magnitude([1.0, np.nan])
+
+
+# -----------------------------------------------------------------------------
+# Judgment flop decision point
+# -----------------------------------------------------------------------------
+
+def judgment_waves(threshold, step=2e-12, start=-100e-12, cycles=60):
+    """FB falling edges with REF walking across them and an ideal flop deciding at threshold."""
+    time = np.arange(0, (cycles + 3) * PERIOD, 1e-12)
+    fb_rises = 0.2e-9 + PERIOD * np.arange(cycles + 2)
+    fb_falls = fb_rises + 0.45 * PERIOD
+    offsets = start + step * np.arange(cycles + 2)
+    ref_rises = fb_falls + offsets
+    fb = clock(time, fb_rises, fb_falls)
+    ref = clock(time, ref_rises, ref_rises + 0.45 * PERIOD)
+    decided = offsets < threshold
+    steps_t, steps_v = [0.0], [0.0]
+    for fall, value in zip(fb_falls, decided):
+        steps_t += [fall + 40e-12, fall + 40e-12 + EDGE]
+        steps_v += [steps_v[-1], VDD if value else 0.0]
+    judge = np.interp(time, steps_t, steps_v)
+    return time, fb, ref, judge
+
+
+def test_decision_point_known_answer():
+    time, fb, ref, judge = judgment_waves(-31e-12)
+    offsets, decisions = path.judgments(time, fb, ref, judge, VDD, PERIOD)
+    assert offsets[0] == pytest.approx(-100e-12, abs=0.5e-12)
+    assert decisions[0] and not decisions[-1]
+    assert path.decision_point(offsets, decisions) == pytest.approx(-31e-12, abs=1.5e-12)
+
+
+def test_decision_point_follows_a_late_threshold():
+    time, fb, ref, judge = judgment_waves(12e-12)
+    offsets, decisions = path.judgments(time, fb, ref, judge, VDD, PERIOD)
+    assert path.decision_point(offsets, decisions) == pytest.approx(12e-12, abs=1.5e-12)
+
+
+def test_decision_point_order_of_samples_does_not_matter():
+    offsets = np.array([10e-12, -20e-12, 0.0, -10e-12])
+    decisions = np.array([False, True, False, True])
+    assert path.decision_point(offsets, decisions) == pytest.approx(-5e-12)
+
+
+def test_decision_point_without_crossing_raises():
+    with pytest.raises(MeasurementError):
+        path.decision_point([-10e-12, 0.0, 10e-12], [True, True, True])
+    with pytest.raises(MeasurementError):
+        path.decision_point([-10e-12, 0.0, 10e-12], [False, False, False])
+
+
+def test_decision_point_inverted_or_noisy_raises():
+    with pytest.raises(MeasurementError):
+        path.decision_point([-10e-12, 0.0, 10e-12], [False, False, True])
+    with pytest.raises(MeasurementError):
+        path.decision_point([-20e-12, -10e-12, 0.0, 10e-12], [True, False, True, False])
+
+
+def test_decision_point_garbled_input_raises():
+    with pytest.raises(MeasurementError):
+        path.decision_point([0.0, 1e-12], [True])
+
+
+def test_judgments_flat_fb_raises():
+    time = np.arange(0, 5e-9, 1e-12)
+    flat = np.zeros_like(time)
+    with pytest.raises(MeasurementError):
+        path.judgments(time, flat, flat, flat, VDD, PERIOD)
+
+
+def test_read_single_scale_missing_file_raises(tmp_path):
+    with pytest.raises(MeasurementError):
+        path.read_single_scale(tmp_path / "absent.txt", ["a"])
+
+
+# -----------------------------------------------------------------------------
+# Input capacitance
+# -----------------------------------------------------------------------------
+
+def test_input_capacitance_known_answer():
+    time = np.arange(0, 6e-9, 1e-12)
+    rises = 1e-9 + PERIOD * np.arange(4)
+    voltage = clock(time, rises, rises + 0.45 * PERIOD)
+    current = 4e-15 * np.gradient(voltage, time)
+    capacitance = path.input_capacitance(time, current, rises, VDD, PERIOD)
+    assert capacitance == pytest.approx(4e-15, rel=0.02)
+
+
+def test_input_capacitance_wrong_sign_or_no_edge_raises():
+    time = np.arange(0, 6e-9, 1e-12)
+    rises = 1e-9 + PERIOD * np.arange(4)
+    voltage = clock(time, rises, rises + 0.45 * PERIOD)
+    with pytest.raises(MeasurementError):
+        path.input_capacitance(time, -4e-15 * np.gradient(voltage, time), rises, VDD, PERIOD)
+    with pytest.raises(MeasurementError):
+        path.input_capacitance(time, np.zeros_like(time), np.array([]), VDD, PERIOD)
+
+
+def test_read_single_scale_garbled_file_raises(tmp_path):
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1 2\n1e-12 oops 3\n")
+    with pytest.raises(MeasurementError):
+        path.read_single_scale(garbled, ["a", "b"])
+    short = tmp_path / "short.txt"
+    short.write_text("0 1\n1e-12 2\n")
+    with pytest.raises(MeasurementError):
+        path.read_single_scale(short, ["a", "b"])
