@@ -1,0 +1,185 @@
+# -----------------------------------------------------------------------------
+# test_phase_detector.py    known answers for detector and divider measures
+# -----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from benches import divider
+from benches import phase_detector as detector
+from benches import spicetools
+
+VDD = 1.8
+
+
+def square(time, period, duty, delay, rise=20e-12):
+    """A trapezoid clock that starts low, rising at delay + k * period."""
+    phase = np.mod(time - delay, period)
+    up = np.clip(phase / rise, 0, 1)
+    down = np.clip((phase - duty * period) / rise, 0, 1)
+    wave = VDD * (up - down)
+    wave[time < delay] = 0.0
+    return wave
+
+
+# -----------------------------------------------------------------------------
+# Sampling and skew
+# -----------------------------------------------------------------------------
+
+def test_levels_are_interpolated():
+    time = np.array([0.0, 1e-9, 2e-9])
+    value = np.array([0.0, 1.8, 1.8])
+    assert detector.levels_at(time, value, [0.25e-9, 1.5e-9]) == pytest.approx([0.45, 1.8])
+
+
+def test_levels_reject_bad_input():
+    time = np.array([0.0, 1e-9])
+    with pytest.raises(spicetools.MeasurementError):
+        detector.levels_at(time, [0.0, 1.8], [2e-9])
+    with pytest.raises(spicetools.MeasurementError):
+        detector.levels_at(time, [0.0], [0.5e-9])
+    with pytest.raises(spicetools.MeasurementError):
+        detector.levels_at(time, [0.0, 1.8], [])
+
+
+def test_decision_reads_the_last_sample():
+    time = np.linspace(0, 4e-9, 4001)
+    early = np.where(time < 2.5e-9, 0.0, VDD)
+    assert detector.decision(time, early, [1e-9, 2e-9, 3e-9], VDD) is True
+    assert detector.decision(time, VDD - early, [1e-9, 2e-9, 3e-9], VDD) is False
+
+
+def test_decision_rejects_a_level_between_rails():
+    time = np.linspace(0, 4e-9, 401)
+    early = np.full_like(time, 0.5 * VDD)
+    with pytest.raises(spicetools.MeasurementError):
+        detector.decision(time, early, [1e-9, 2e-9, 3e-9], VDD)
+    with pytest.raises(spicetools.MeasurementError):
+        detector.decision(time, early, [1e-9], VDD)
+
+
+@pytest.mark.parametrize("skew", [-7e-12, 13e-12])
+def test_skew_has_the_sign_of_fb_late(skew):
+    time = np.linspace(0, 5e-9, 50001)
+    ref = square(time, 1.25e-9, 0.45, 0.3e-9)
+    fb = square(time, 1.25e-9, 0.45, 0.3e-9 + skew)
+    level = 0.5 * VDD
+    found = detector.edge_skew(spicetools.crossings(time, ref, level, "rise"),
+                               spicetools.crossings(time, fb, level, "rise"))
+    assert found == pytest.approx(skew, abs=0.05e-12)
+
+
+def test_skew_rejects_unpaired_edges():
+    ref = np.array([1e-9, 2e-9, 3e-9])
+    with pytest.raises(spicetools.MeasurementError):
+        detector.edge_skew(ref, ref + 0.5e-9)
+    with pytest.raises(spicetools.MeasurementError):
+        detector.edge_skew(ref, np.array([1e-9]))
+
+
+# -----------------------------------------------------------------------------
+# Bisection
+# -----------------------------------------------------------------------------
+
+def threshold_detector(thresholds, fixtures, sense=1):
+    """EARLY while the skew seen at the receivers lies below each copy's threshold."""
+    thresholds = np.asarray(thresholds)
+    fixtures = np.asarray(fixtures)
+
+    def decide(skews):
+        seen = np.asarray(skews) + fixtures
+        return sense * (seen - thresholds) < 0, seen
+    return decide
+
+
+@pytest.mark.parametrize("thresholds", [[3.7e-12, -5.2e-12], [-5.2e-12, 3.7e-12]])
+def test_bisection_finds_each_threshold(thresholds):
+    fixtures = [0.4e-12, -0.3e-12]
+    found = detector.bisect_switch(threshold_detector(thresholds, fixtures),
+                                   [-24.125e-12] * 2, [24e-12] * 2, 0.5e-12)
+    assert found == pytest.approx(thresholds, abs=0.25e-12)
+
+
+def test_bisection_rejects_a_swapped_sense():
+    with pytest.raises(spicetools.MeasurementError):
+        detector.bisect_switch(threshold_detector([2e-12], [0.0], sense=-1),
+                               [-24.125e-12], [24e-12], 0.5e-12)
+
+
+def test_bisection_rejects_a_threshold_out_of_range():
+    with pytest.raises(spicetools.MeasurementError):
+        detector.bisect_switch(threshold_detector([30e-12], [0.0]), [-24.125e-12], [24e-12], 0.5e-12)
+    with pytest.raises(ValueError):
+        detector.bisect_switch(threshold_detector([0.0], [0.0]), [1e-12], [-1e-12], 0.5e-12)
+
+
+# -----------------------------------------------------------------------------
+# Corner header
+# -----------------------------------------------------------------------------
+
+def test_mismatch_header_switches_mismatch_on(tmp_path, monkeypatch):
+    header = tmp_path / "header.sp"
+    header.write_text(".param MC_MM_SWITCH=0\n.option seed=1 \n.temp 27\n.param vdd=1.71\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    text = open(detector.mismatch_header(tmp_path, 23)).read()
+    assert ".param MC_MM_SWITCH=1" in text and ".option seed=23" in text
+    assert "seed=1 " not in text
+    assert detector.vdd_of(str(header)) == pytest.approx(1.71)
+
+
+def test_header_without_mismatch_switch_fails(tmp_path, monkeypatch):
+    header = tmp_path / "header.sp"
+    header.write_text(".temp 27\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    with pytest.raises(spicetools.SimulationError):
+        detector.mismatch_header(tmp_path, 23)
+    with pytest.raises(spicetools.MeasurementError):
+        detector.vdd_of(str(header))
+
+
+# -----------------------------------------------------------------------------
+# Divider measures
+# -----------------------------------------------------------------------------
+
+PERIOD = 1.25e-9
+
+
+def divider_waves(ratio, swing=1.0, delay=0.3e-9):
+    time = np.linspace(0, 40 * PERIOD, 40001)
+    clock = square(time, PERIOD, 0.45, 0.2e-9)
+    out = swing * square(time, ratio * PERIOD, 0.5, 0.2e-9 + delay)
+    return time, clock, out
+
+
+def test_divide_by_eight_passes():
+    time, clock, out = divider_waves(8)
+    rises = spicetools.crossings(time, clock, 0.5 * VDD, "rise")
+    assert divider.divides(time, out, rises, VDD, settle=4)
+
+
+@pytest.mark.parametrize("ratio", [4, 16])
+def test_wrong_ratio_fails(ratio):
+    time, clock, out = divider_waves(ratio)
+    rises = spicetools.crossings(time, clock, 0.5 * VDD, "rise")
+    assert not divider.divides(time, out, rises, VDD, settle=4)
+
+
+def test_short_swing_fails():
+    time, clock, out = divider_waves(8)
+    rises = spicetools.crossings(time, clock, 0.5 * VDD, "rise")
+    assert not divider.divides(time, 0.3 * VDD + 0.6 * out, rises, VDD, settle=4)
+
+
+def test_divider_needs_enough_input_edges():
+    time, clock, out = divider_waves(8)
+    rises = spicetools.crossings(time, clock, 0.5 * VDD, "rise")
+    with pytest.raises(spicetools.MeasurementError):
+        divider.divides(time, out, rises[:10], VDD, settle=4)
+
+
+def test_divider_delay_is_from_the_latest_input_rise():
+    in_rises = 0.2e-9 + PERIOD * np.arange(40)
+    out_rises = in_rises[::8] + 0.3e-9
+    assert divider.delay(in_rises, out_rises) == pytest.approx(0.3e-9)
+    with pytest.raises(spicetools.MeasurementError):
+        divider.delay(in_rises, [])
