@@ -7,10 +7,7 @@ import sys
 
 import numpy as np
 
-try:
-    from benches import spicetools as tools
-except ImportError:
-    import spicetools as tools
+from benches import spicetools as tools
 
 MeasurementError = tools.MeasurementError
 

@@ -9,10 +9,7 @@ import sys
 
 import numpy as np
 
-try:
-    from benches import spicetools as tools
-except ImportError:
-    import spicetools as tools
+from benches import spicetools as tools
 
 MeasurementError = tools.MeasurementError
 

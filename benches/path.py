@@ -9,10 +9,7 @@ import sys
 
 import numpy as np
 
-try:
-    from benches import spicetools as st
-except ImportError:
-    import spicetools as st
+from benches import spicetools as st
 
 MeasurementError = st.MeasurementError
 

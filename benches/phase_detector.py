@@ -11,10 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-try:
-    from benches import spicetools as tools
-except ImportError:
-    import spicetools as tools
+from benches import spicetools as tools
 
 MeasurementError = tools.MeasurementError
 

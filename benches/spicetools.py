@@ -10,7 +10,7 @@ import subprocess
 import numpy as np
 
 KIT_CELLS = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\noption klu\n"
 NGSPICE_ERROR = re.compile(
     r"^\s*(error|fatal|.*\berror:|.*could not find|.*unknown subckt|.*singular matrix"
     r"|.*timestep too small|.*no such vector|.*failed!|.*is not available|.*simulation\(s\) aborted)",

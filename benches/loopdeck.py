@@ -1,0 +1,188 @@
+# -----------------------------------------------------------------------------
+# loopdeck.py    closed-loop transistor deck and its trace
+# -----------------------------------------------------------------------------
+
+import dataclasses
+import os
+import pathlib
+
+import numpy as np
+
+from benches import spicetools
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TOP = ROOT / "spice" / "kei_deskew.spice"
+COSIM = ROOT / "build" / "cosim" / "deskew_cosim.so"
+LOAD_SIDE_UM = 10.0          # 10 x 10 um MIM, about 200 fF: the DQS launch load
+BRIDGE_DELAY = "10p"
+RESET_RELEASE = 12e-9
+
+# Vector bits of the co-simulated logic, most significant first in each list
+INPUT_BITS = (["clk", "rst_n", "update_en", "early", "judge", "mon_early", "mon_late",
+               "preset_start"]
+              + [f"preset_coarse{bit}" for bit in range(4, -1, -1)]
+              + [f"preset_fine{bit}" for bit in range(4, -1, -1)]
+              + ["preset_sel"])
+OUTPUT_BITS = (["sel", "lock", "lol", "cal_fail"] + [f"state{bit}" for bit in range(3, -1, -1)]
+               + [f"c{bit}" for bit in range(31, -1, -1)]
+               + [f"f{bit}" for bit in range(31, -1, -1)])
+CODE_BUFFER = "sky130_fd_sc_hd__buf_1"
+TRACE = ["coarse", "fine", "sel", "lock", "lol", "cal_fail", "state"]
+
+
+@dataclasses.dataclass
+class Stimulus:
+    period: float                 # s
+    duty: float
+    skew: float                   # SCLK rising edge after CLKI's, s
+    step_time: float              # SCLK source delayed from here on
+    step: float                   # s
+    stop: float
+    preset_coarse: int
+    preset_fine: int
+    preset_sel: int = 0
+    seed: int = 1
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+def _sclk_source(stimulus, supply, ground):
+    rises, falls = spicetools.edge_times(stimulus.period, stimulus.duty,
+                                         stimulus.period + stimulus.skew, stimulus.stop,
+                                         seed=stimulus.seed + 1)
+    rises = np.where(rises >= stimulus.step_time, rises + stimulus.step, rises)
+    falls = np.where(rises >= stimulus.step_time, falls + stimulus.step, falls)
+    points = spicetools.pwl_points(rises, falls, 40e-12)
+    lines = [f"Vsclk sclk_src {ground} PWL("]
+    for index in range(0, len(points), 4):
+        lines.append("+ " + " ".join(f"{t} {v}" for t, v in points[index:index + 4]))
+    lines.append("+ )")
+    lines.append(f"Xsclk_buf sclk_src {ground} {ground} {supply} {supply} sclk "
+                 "sky130_fd_sc_hd__clkbuf_4")
+    return "\n".join(lines)
+
+
+def _constant(name, value):
+    return f"V{name} {name} 0 {'{vdd}' if value else '0'}"
+
+
+def deck(stimulus, title, cosim=COSIM, stop=None):
+    stop = stimulus.stop if stop is None else stop
+    coarse_pins = " ".join(f"c{bit}" for bit in range(31, -1, -1))
+    fine_pins = " ".join(f"f{bit}" for bit in range(31, -1, -1))
+    lines = [spicetools.deck_preamble(title), f".include {TOP}", ""]
+
+    lines += ["* Supplies: the IP alone on vdd_ip, so its power is read apart",
+              "Vip vdd_ip 0 {vdd}", "Vbench vdd_bench 0 {vdd}", ""]
+
+    lines += ["* Clocks", spicetools.clock_source(
+        "clki", "clki", stimulus.period, stimulus.duty, stimulus.period, stimulus.stop,
+        seed=stimulus.seed, supply="vdd_bench", ground="0"),
+        _sclk_source(stimulus, "vdd_bench", "0"), ""]
+
+    lines += ["* Device under test",
+              f"Xdut clki sclk clk0 {coarse_pins}",
+              f"+ {fine_pins}",
+              "+ sel early judge mon_early mon_late clkdiv vdd_ip 0 kei_deskew",
+              f"Xload clk0 0 sky130_fd_pr__cap_mim_m3_1 W={LOAD_SIDE_UM} L={LOAD_SIDE_UM} MF=1",
+              ""]
+
+    lines += ["* Logic inputs: the synchroniser flops' pins as kit buffer loads"]
+    for net in ["clkdiv", "early", "judge", "mon_early", "mon_late"]:
+        lines.append(f"Xin_{net} {net} 0 0 vdd_bench vdd_bench {net}_load sky130_fd_sc_hd__buf_2")
+    lines += ["Vrst rst_n 0 PWL(0 0 {:.4e} 0 {:.4e} {{vdd}})".format(
+        RESET_RELEASE, RESET_RELEASE + 100e-12), _constant("update_en", 1),
+        _constant("preset_start", 1)]
+    for bit in range(5):
+        lines.append(_constant(f"preset_coarse{bit}", (stimulus.preset_coarse >> bit) & 1))
+        lines.append(_constant(f"preset_fine{bit}", (stimulus.preset_fine >> bit) & 1))
+    lines += [_constant("preset_sel", stimulus.preset_sel), ""]
+
+    analog_in = " ".join(["clkdiv"] + INPUT_BITS[1:])
+    digital_in = " ".join(f"d_{name}" for name in INPUT_BITS)
+    digital_out = " ".join(f"d_{name}" for name in OUTPUT_BITS)
+    analog_out = " ".join(f"a_{name}" for name in OUTPUT_BITS)
+    lines += ["* Logic, compiled by Verilator",
+              f"Aadc [{analog_in}]", f"+ [{digital_in}] adc_in",
+              f"Alogic [{digital_in}]", f"+ [{digital_out}] logic",
+              f"Adac [{digital_out}]", f"+ [{analog_out}] dac_out",
+              ".model adc_in adc_bridge(in_low={vdd/2} in_high={vdd/2} "
+              f"rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY})",
+              f'.model logic d_cosim(simulation="{cosim}" delay=100p)',
+              ".model dac_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} "
+              "input_load=1f t_rise=100p t_fall=100p)",
+              ""]
+
+    lines += ["* Codes reach the IP through kit buffers"]
+    for name in [f"c{bit}" for bit in range(32)] + [f"f{bit}" for bit in range(32)] + ["sel"]:
+        lines.append(f"Xbuf_{name} a_{name} 0 0 vdd_bench vdd_bench {name} {CODE_BUFFER}")
+    lines.append("")
+
+    coarse_sum = " + ".join(f"v(a_c{bit})" for bit in range(32))
+    fine_sum = " + ".join(f"v(a_f{bit})" for bit in range(32))
+    state_sum = " + ".join(f"{1 << bit}*v(a_state{bit})" for bit in range(4))
+    saved = (["sclk", "clk0", "clkdiv", "vip#branch", "a_sel", "a_lock", "a_lol", "a_cal_fail"]
+             + [f"a_c{bit}" for bit in range(32)] + [f"a_f{bit}" for bit in range(32)]
+             + [f"a_state{bit}" for bit in range(4)])
+    # XSPICE drops trtol to 1 for the whole circuit when any A device is present.
+    # The bridges carry explicit delays, so the analog default of 7 is restored.
+    # Bypass skips the static code buffers and idle line units, about a sixth of
+    # the run time.
+    lines += [".csparam vdd={vdd}", ".control", "set num_threads=1", "set xtrtol=7",
+              "option method=trap bypass=1",
+              "save " + " ".join(saved),
+              f"tran 1n {stop:.4e}",
+              "wrdata edges.txt v(sclk) v(clk0) v(clkdiv) vip#branch",
+              "linearize",
+              f"let coarse = ({coarse_sum})/vdd",
+              f"let fine = ({fine_sum})/vdd",
+              f"let state = ({state_sum})/vdd",
+              "let sel = v(a_sel)/vdd", "let lock = v(a_lock)/vdd",
+              "let lol = v(a_lol)/vdd", "let cal_fail = v(a_cal_fail)/vdd",
+              "wrdata trace.txt " + " ".join(TRACE),
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# -----------------------------------------------------------------------------
+# Trace
+# -----------------------------------------------------------------------------
+def read_trace(folder):
+    folder = pathlib.Path(folder)
+    edges = spicetools.read_wrdata(folder / "edges.txt", ["sclk", "clk0", "clkdiv", "current"])
+    trace = spicetools.read_wrdata(folder / "trace.txt", TRACE)
+    for name in ["coarse", "fine", "state"]:
+        trace[name] = np.rint(trace[name]).astype(int)
+    for name in ["sel", "lock", "lol", "cal_fail"]:
+        trace[name] = trace[name] > 0.5
+    return edges, trace
+
+
+# -----------------------------------------------------------------------------
+# Open loop: fixed codes, no logic
+# -----------------------------------------------------------------------------
+def open_loop_deck(stimulus, title):
+    coarse_pins = " ".join(f"c{bit}" for bit in range(31, -1, -1))
+    fine_pins = " ".join(f"f{bit}" for bit in range(31, -1, -1))
+    lines = [spicetools.deck_preamble(title), f".include {TOP}", "",
+             "Vip vdd_ip 0 {vdd}", "Vbench vdd_bench 0 {vdd}", "",
+             spicetools.clock_source("clki", "clki", stimulus.period, stimulus.duty,
+                                     stimulus.period, stimulus.stop, seed=stimulus.seed,
+                                     supply="vdd_bench", ground="0"),
+             _sclk_source(stimulus, "vdd_bench", "0"), "",
+             f"Xdut clki sclk clk0 {coarse_pins}", f"+ {fine_pins}",
+             "+ sel early judge mon_early mon_late clkdiv vdd_ip 0 kei_deskew",
+             f"Xload clk0 0 sky130_fd_pr__cap_mim_m3_1 W={LOAD_SIDE_UM} L={LOAD_SIDE_UM} MF=1"]
+    for net in ["clkdiv", "early", "judge", "mon_early", "mon_late"]:
+        lines.append(f"Xin_{net} {net} 0 0 vdd_bench vdd_bench {net}_load sky130_fd_sc_hd__buf_2")
+    codes = ([(f"c{bit}", bit < stimulus.preset_coarse) for bit in range(32)]
+             + [(f"f{bit}", bit < stimulus.preset_fine) for bit in range(32)]
+             + [("sel", stimulus.preset_sel)])
+    for name, value in codes:
+        lines.append(_constant(f"a_{name}", value))
+        lines.append(f"Xbuf_{name} a_{name} 0 0 vdd_bench vdd_bench {name} {CODE_BUFFER}")
+    lines += [".control", "set num_threads=1", "option method=trap", "save clki clk0",
+              f"tran 10p {stimulus.stop:.4e}", "wrdata open_loop.txt v(clki) v(clk0)",
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
