@@ -29,7 +29,7 @@ clean:
 COSIM_DIR   := $(BUILD)/cosim
 COSIM_SO    := $(COSIM_DIR)/deskew_cosim.so
 COSIM_SRC   := cosim/deskew_cosim.sv rtl/deskew_ctrl.sv
-COSIM_PORTS := VL_DATA(,stimulus,18,0)VL_DATA(8,status,7,0)VL_DATA(,coarse,31,0)VL_DATA(,fine,31,0)
+COSIM_PORTS := VL_DATA(,stimulus,21,0)VL_DATA(8,status,7,0)VL_DATA(,coarse,31,0)VL_DATA(,fine,31,0)
 
 .PHONY: reset-test cosim-smoke
 

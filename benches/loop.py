@@ -29,6 +29,12 @@ SLICE_CYCLES = 20
 FULL_RUN_MINUTES = 30
 TYPICAL = "tt_27C_1v80"
 
+# At 800 MHz a code change reaches EARLY within 7 ns at tt (code buffers 0.3 ns,
+# a period to enter the line, 3.1 ns of path, a period to the next REF edge and
+# the resolving flop), inside one CLKDIV period. The bench therefore programs a
+# decision interval of 2, and the model's replay uses the same.
+INTERVAL = 2
+
 
 # -----------------------------------------------------------------------------
 # Block figures at this corner
@@ -124,7 +130,8 @@ def model_bench(folder):
 # -----------------------------------------------------------------------------
 def plan(figures):
     replay = runs.bench_sequence(figures, period_ps=PERIOD * 1e12, duty=DUTY,
-                                 step_ps=STEP * 1e12, settled_edges=WINDOW_EDGES)
+                                 step_ps=STEP * 1e12, settled_edges=WINDOW_EDGES,
+                                 interval=INTERVAL)
     if replay.lock_cycle is None or replay.relock_cycle is None:
         raise MeasurementError("the model's replay of the bench sequence does not relock")
     start = loopdeck.RESET_RELEASE
@@ -134,7 +141,8 @@ def plan(figures):
     coarse, fine, sel = replay.preset
     stimulus = loopdeck.Stimulus(period=PERIOD, duty=DUTY, skew=replay.clock.skew_ps * 1e-12,
                                  step_time=step_time, step=STEP, stop=stop,
-                                 preset_coarse=coarse, preset_fine=fine, preset_sel=sel)
+                                 preset_coarse=coarse, preset_fine=fine, preset_sel=sel,
+                                 interval=INTERVAL)
     return stimulus, replay
 
 
@@ -230,7 +238,7 @@ def report(folder, figures, stimulus):
                           duty=DUTY)
     clock = Clock(PERIOD * 1e12, DUTY, skew)
     agreement, _ = runs.relock_agreement(figures, clock, int(coarse[0]), int(fine[0]), sel,
-                                         True, STEP * 1e12, measured)
+                                         True, STEP * 1e12, measured, interval=INTERVAL)
     tools.figure("model_error_pct", agreement.error_pct)
     tools.figure("model_error_max_ps", agreement.largest_ps)
     return 0

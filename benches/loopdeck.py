@@ -15,6 +15,7 @@ TOP = ROOT / "spice" / "kei_deskew.spice"
 COSIM = ROOT / "build" / "cosim" / "deskew_cosim.so"
 LOAD_SIDE_UM = 10.0          # 10 x 10 um MIM, about 200 fF: the DQS launch load
 BRIDGE_DELAY = "10p"
+MAX_STEP = "20p"
 RESET_RELEASE = 12e-9
 
 # Vector bits of the co-simulated logic, most significant first in each list
@@ -22,7 +23,8 @@ INPUT_BITS = (["clk", "rst_n", "update_en", "early", "judge", "mon_early", "mon_
                "preset_start"]
               + [f"preset_coarse{bit}" for bit in range(4, -1, -1)]
               + [f"preset_fine{bit}" for bit in range(4, -1, -1)]
-              + ["preset_sel"])
+              + ["preset_sel"]
+              + [f"interval{bit}" for bit in range(2, -1, -1)])
 OUTPUT_BITS = (["sel", "lock", "lol", "cal_fail"] + [f"state{bit}" for bit in range(3, -1, -1)]
                + [f"c{bit}" for bit in range(31, -1, -1)]
                + [f"f{bit}" for bit in range(31, -1, -1)])
@@ -41,6 +43,7 @@ class Stimulus:
     preset_coarse: int
     preset_fine: int
     preset_sel: int = 0
+    interval: int = 3
     seed: int = 1
 
 
@@ -97,7 +100,10 @@ def deck(stimulus, title, cosim=COSIM, stop=None):
     for bit in range(5):
         lines.append(_constant(f"preset_coarse{bit}", (stimulus.preset_coarse >> bit) & 1))
         lines.append(_constant(f"preset_fine{bit}", (stimulus.preset_fine >> bit) & 1))
-    lines += [_constant("preset_sel", stimulus.preset_sel), ""]
+    lines.append(_constant("preset_sel", stimulus.preset_sel))
+    for bit in range(3):
+        lines.append(_constant(f"interval{bit}", (stimulus.interval >> bit) & 1))
+    lines.append("")
 
     analog_in = " ".join(["clkdiv"] + INPUT_BITS[1:])
     digital_in = " ".join(f"d_{name}" for name in INPUT_BITS)
@@ -128,11 +134,12 @@ def deck(stimulus, title, cosim=COSIM, stop=None):
     # XSPICE drops trtol to 1 for the whole circuit when any A device is present.
     # The bridges carry explicit delays, so the analog default of 7 is restored.
     # Bypass skips the static code buffers and idle line units, about a sixth of
-    # the run time.
+    # the run time. Steps of 40 ps or more slow a 3 ns path by up to 80 ps, so
+    # the step is capped at 20 ps (0.6% slow against 10 ps steps, for 10% more time).
     lines += [".csparam vdd={vdd}", ".control", "set num_threads=1", "set xtrtol=7",
               "option method=trap bypass=1",
               "save " + " ".join(saved),
-              f"tran 1n {stop:.4e}",
+              f"tran 1n {stop:.4e} 0 {MAX_STEP}",
               "wrdata edges.txt v(sclk) v(clk0) v(clkdiv) vip#branch",
               "linearize",
               f"let coarse = ({coarse_sum})/vdd",

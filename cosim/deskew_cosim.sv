@@ -7,7 +7,7 @@
 // them (narrow ports first), and the Makefile checks that order on each build.
 
 module deskew_cosim (
-    input  logic [18:0] stimulus,
+    input  logic [21:0] stimulus,
     output logic [7:0]  status,
     output logic [31:0] coarse,
     output logic [31:0] fine
@@ -20,24 +20,26 @@ module deskew_cosim (
     logic       clk, rst_n, update_en, early, judge, mon_early, mon_late;
     logic       preset_start, preset_sel;
     logic [4:0] preset_coarse, preset_fine;
+    logic [2:0] interval;
 
-    assign clk           = stimulus[18];
-    assign rst_n         = stimulus[17];
-    assign update_en     = stimulus[16];
-    assign early         = stimulus[15];
-    assign judge         = stimulus[14];
-    assign mon_early     = stimulus[13];
-    assign mon_late      = stimulus[12];
-    assign preset_start  = stimulus[11];
-    assign preset_coarse = stimulus[10:6];
-    assign preset_fine   = stimulus[5:1];
-    assign preset_sel    = stimulus[0];
+    assign clk           = stimulus[21];
+    assign rst_n         = stimulus[20];
+    assign update_en     = stimulus[19];
+    assign early         = stimulus[18];
+    assign judge         = stimulus[17];
+    assign mon_early     = stimulus[16];
+    assign mon_late      = stimulus[15];
+    assign preset_start  = stimulus[14];
+    assign preset_coarse = stimulus[13:9];
+    assign preset_fine   = stimulus[8:4];
+    assign preset_sel    = stimulus[3];
+    assign interval      = stimulus[2:0];
 
     // -------------------------------------------------------------------------
     // Start-up host
     // -------------------------------------------------------------------------
 
-    localparam logic [2:0] HOST_DONE = 3'd4;
+    localparam logic [2:0] HOST_DONE = 3'd5;
 
     logic [2:0] host_step;
     logic [3:0] reg_addr;
@@ -58,7 +60,8 @@ module deskew_cosim (
             3'd0:    begin reg_addr = 4'd7; reg_wdata = {3'd0, preset_coarse}; end
             3'd1:    begin reg_addr = 4'd8; reg_wdata = {3'd0, preset_fine};   end
             3'd2:    begin reg_addr = 4'd9; reg_wdata = {7'd0, preset_sel};    end
-            3'd3:    begin reg_addr = 4'd0; reg_wdata = {6'd0, preset_start, 1'b1}; end
+            3'd3:    begin reg_addr = 4'd5; reg_wdata = {5'd0, interval};      end
+            3'd4:    begin reg_addr = 4'd0; reg_wdata = {6'd0, preset_start, 1'b1}; end
             default: begin reg_addr = 4'd1; reg_wdata = 8'd0;                  end
         endcase
     end

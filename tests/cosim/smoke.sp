@@ -41,19 +41,25 @@ Vpf2  pf2_a     0 0
 Vpf1  pf1_a     0 0
 Vpf0  pf0_a     0 0
 Vpsel psel_a    0 0
+Viv2  iv2_a     0 0
+Viv1  iv1_a     0 {vdd}
+Viv0  iv0_a     0 {vdd}
 
 * -----------------------------------------------------------------------------
 * Logic
 * -----------------------------------------------------------------------------
 * Bridge delays are set because XSPICE defaults them to 1 ns.
 Ain [clk_a rst_a upd_a early_a judge_a mon_e_a mon_l_a pstart_a
-+    pc4_a pc3_a pc2_a pc1_a pc0_a pf4_a pf3_a pf2_a pf1_a pf0_a psel_a]
++    pc4_a pc3_a pc2_a pc1_a pc0_a pf4_a pf3_a pf2_a pf1_a pf0_a psel_a
++    iv2_a iv1_a iv0_a]
 +   [clk_d rst_d upd_d early_d judge_d mon_e_d mon_l_d pstart_d
-+    pc4_d pc3_d pc2_d pc1_d pc0_d pf4_d pf3_d pf2_d pf1_d pf0_d psel_d] adc_in
++    pc4_d pc3_d pc2_d pc1_d pc0_d pf4_d pf3_d pf2_d pf1_d pf0_d psel_d
++    iv2_d iv1_d iv0_d] adc_in
 .model adc_in adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)
 
 Alogic [clk_d rst_d upd_d early_d judge_d mon_e_d mon_l_d pstart_d
-+       pc4_d pc3_d pc2_d pc1_d pc0_d pf4_d pf3_d pf2_d pf1_d pf0_d psel_d]
++       pc4_d pc3_d pc2_d pc1_d pc0_d pf4_d pf3_d pf2_d pf1_d pf0_d psel_d
++       iv2_d iv1_d iv0_d]
 +      [sel_d lock_d lol_d cal_fail_d st3_d st2_d st1_d st0_d
 +       dc31 dc30 dc29 dc28 dc27 dc26 dc25 dc24 dc23 dc22 dc21 dc20 dc19 dc18 dc17 dc16
 +       dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0

@@ -1,0 +1,118 @@
+..  ---------------------------------------------------------------------------
+..  design_failures.rst    failures met in design, with cause and fix
+..  ---------------------------------------------------------------------------
+
+===============
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. Figures are from schematic runs
+at the corner named.
+
+1 Signal path
+=============
+
+**Model bin stop in the output mirror.** An nfet of W = 6 um split into two fingers
+at L = 0.15 um fell in the kit's 5 to 7 um bin, which stops with "u0 at current
+temperature is not positive" at ff -40 C (at ss, W = 2 to 7 um in 4 to 8 fingers fails
+too). Fix: one finger up to 7 um and 4 um fingers above.
+
+**Slow replica.** A DCLK0 replica with its own quarter-width predriver ran 9 to 17 ps
+behind CLK0 across corners. Fix: the predriver is shared and only the last stage is
+copied at a quarter, with the same fingers. The skew is now under 2 ps.
+
+**Slow DCLK0 edges.** DCLK0 edges of 60 ps against SCLK's 20 ps made rx_fb 17 ps
+slower than rx_ref, an error that the loop cannot calibrate out. Fix: the mirror's
+output stages were doubled, giving about 37 ps edges. rx_fb minus rx_ref is within
+2 ps at tt.
+
+**Polarity mux mismatch.** A one-inverter branch against a two-inverter branch gave
+37 ps between the SEL paths at tt, and a cross-coupled pair still left 28 ps at ss.
+Fix: an always-on pass gate ahead of the single inverter matches the first inverter of
+the other branch, and a PMOS was trimmed to 1.92 um. The worst mismatch is 4.4 ps (ff).
+
+**Receiver delay over budget.** The two-inverter receiver takes 72 ps at tt and 97 ps
+at ss with its real fanout of 6 to 10 fF, against the plan's 60 ps. Within two
+inverters and a 5 fF input no sizing meets both. Not fixed: the receiver delay appears
+in both rx_ref and rx_fb and cancels in the loop, and it adds to the insertion delay,
+which the line covers.
+
+**Monitor flop hysteresis.** The master-slave flop of the monitor showed about 16 ps
+of hysteresis (100 ps sweeping down, 116 ps sweeping up), because charge in the slave
+pushed on an undecided master. Fix: a buffer inverter between master and slave. The
+trip is now the same in both sweep directions.
+
+**Monitor flags read too early.** Two of 30 mismatch samples read a flag between the
+rails, because the master resolves slowly near the trip (about 45 ps time constant at
+tt) and the bench read the flags at the flop clock's falling edge. Fix: the flags are
+read at 0.9 of the cycle, where the logic's synchroniser samples them.
+
+**Monitor bench measured its own driver.** A clkbuf_4 driving 200 fF put CLK0 about
+380 ps late, so the sweep measured the driver rather than the monitor. Fix: CLK0 gets
+the same kit buffer and 5 fF wire load as SCLK. The real mirror moves the trips by
+about 4 ps at tt.
+
+2 Delay lines
+=============
+
+**Slow coarse unit.** With L = 0.30 um in the coarse NAND gates the unit took 270 ps at
+tt, beyond the slow-corner budget of 200 ps. Fix: minimum length in the three path
+NAND gates, for 108 ps at tt.
+
+**Coarse fine steps.** Fine loads of 0.6 x 0.5 um gate capacitors gave steps of 32 to
+43 ps. Fix: minimum gate capacitors and 2.4/3.6 um line stages, for a mean step of
+7.9 ps at tt.
+
+**Enable latch held both paths.** Code 1 measured the same as code 0, because the code
+changed 1 ns before the measured edge while the L = 1 um make-before-break enables were
+still holding both paths on. Fix: the enables use L = 0.5 um, and the bench changes
+codes 3 ns ahead of the measured edge.
+
+**Time-step scatter.** With ngspice's default truncation tolerance (trtol 7) the unit
+delays scattered by about 20 ps, from time steps of about 30 ps across the edges. Fix:
+the line bench runs with trtol 1.
+
+3 Phase detector and divider
+============================
+
+**Slow arbiter reset.** The first reset, small series PMOS stacks gated by REF and FB,
+took 400 ps at tt, longer than the shortest both-low window at ss (about 375 ps). Fix:
+1.26 um stacks switched by a shared both-low signal.
+
+**Hold latch loaded the arbiter.** A NAND hold latch on the arbiter nodes loaded them by
+its state, so an exact tie went to whichever input won last. Fix: inverters isolate the
+nodes from a NOR latch.
+
+**Reset fought the decision.** With the shared reset alone, the reset fought the first
+pull-down for about 60 ps, both nodes fell together and device mismatch decided. Two of
+30 mismatch copies fell outside 24 ps. Fix: an input-gated PMOS in series with each
+reset device. The mismatch sigma is now 2.1 ps.
+
+**Correlated mismatch copies.** The two 30-copy mismatch decks shared one seed, so copy
+k drew the same devices as copy k + 15. Fix: a seed for each deck.
+
+**Stale EARLY at high duty (open).** The arbiter re-arms only while REF and FB are both
+low. With duties that add up to more than 100% (SCLK at 60% with SEL 0) and FB about
+half a period off, they are never both low, so EARLY keeps its last decision. This was
+seen at tt, 60% duty, FB 625 ps off. Not fixed yet. It does not arise near lock, where
+the transistor loop runs, but a SAR trial far from lock can read a stale EARLY.
+
+4 Logic and co-simulation
+=========================
+
+**Wide co-simulation port.** A single 72-bit output vector does not compile in
+ngspice's vlnggen shim, and ports wider than 32 bits are unsafe there. Fix: three
+output vectors (status, coarse, fine) in Verilator's own order, and ``make cosim``
+fails when that order changes.
+
+**Silent build failure.** vlnggen exits 0 when the compile fails and names its library
+only after a .v source. Fix: a generated .v file that includes the sources, and a check
+that the library exists.
+
+**Lock without alignment went unseen.** A copy of the logic with EARLY inverted still
+raised lock in the logic bench, with a CLK0 error of 618 to 1,560 ps. Fix: every lock
+case also checks the error over 16 edges and that lock stays high.
+
+**Reset test blind spot.** The first reset test missed a flop without reset, because
+the start sequence rewrites it. Fix: outputs are checked in IDLE before the start, and
+a copy with the reset removed reports one unknown output.
