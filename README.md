@@ -32,7 +32,7 @@ Two commands set everything up on a fresh machine of this project's kind (SKY130
 on the path). The first runs the main job, the transistor loop at the typical corner,
 and prints its figures:
 
-    bash .ci/run && make loop
+    bash .ci/setup && make loop
 
 The second passes the tests (the model's pytest suite, then `signoff run` on
 `signoff/kei_deskew.toml`, then the list of open items):
