@@ -33,16 +33,8 @@ STEP        = "10p"
 
 def flag_levels(time, value, instants, vdd):
     """A flag as booleans at the given instants; a level between the rails is an error."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
     instants = np.asarray(instants, dtype=float)
-    if time.size < 2 or time.shape != value.shape:
-        raise MeasurementError("a waveform needs equal time and value arrays of two points or more")
-    if instants.size == 0:
-        raise MeasurementError("no reading instants")
-    if instants.min() < time[0] or instants.max() > time[-1]:
-        raise MeasurementError("a reading instant lies outside the waveform")
-    levels = np.interp(instants, time, value)
+    levels = tools.levels_at(time, value, instants)
     unresolved = (levels > 0.2 * vdd) & (levels < 0.8 * vdd)
     if np.any(unresolved):
         raise MeasurementError(f"flag between the rails at {instants[unresolved]}: {levels[unresolved]}")

@@ -36,25 +36,11 @@ SEED       = 11
 # Measures
 # -----------------------------------------------------------------------------
 
-def levels_at(time, value, instants):
-    """Waveform values at the given instants, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    instants = np.asarray(instants, dtype=float)
-    if time.size < 2 or time.shape != value.shape:
-        raise MeasurementError("a waveform needs equal time and value arrays of two points or more")
-    if instants.size == 0:
-        raise MeasurementError("no sampling instants")
-    if instants.min() < time[0] or instants.max() > time[-1]:
-        raise MeasurementError("a sampling instant lies outside the waveform")
-    return np.interp(instants, time, value)
-
-
 def decision(time, early, ref_falls, vdd, count=1):
     """EARLY as a logic level just before the last REF falls, each showing the decision before it."""
     if len(ref_falls) < count + 1:
         raise MeasurementError(f"{len(ref_falls)} REF falls, need {count + 1}")
-    levels = levels_at(time, early, ref_falls[-count:])
+    levels = tools.levels_at(time, early, ref_falls[-count:])
     if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
         raise MeasurementError(f"EARLY is not at a rail when sampled: {levels}")
     return bool(levels[-1] > 0.5 * vdd)

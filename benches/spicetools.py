@@ -168,6 +168,20 @@ def crossings(time, value, level, edge="rise"):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def levels_at(time, value, instants):
+    """Waveform values at the given instants, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if time.size < 2 or time.shape != value.shape:
+        raise MeasurementError("a waveform needs equal time and value arrays of two points or more")
+    if instants.size == 0:
+        raise MeasurementError("no sampling instants")
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasurementError("a sampling instant lies outside the waveform")
+    return np.interp(instants, time, value)
+
+
 def figure(name, value):
     if value is None or not np.isfinite(value):
         raise MeasurementError(f"figure {name} has no finite value")

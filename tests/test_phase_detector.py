@@ -29,17 +29,17 @@ def square(time, period, duty, delay, rise=20e-12):
 def test_levels_are_interpolated():
     time = np.array([0.0, 1e-9, 2e-9])
     value = np.array([0.0, 1.8, 1.8])
-    assert detector.levels_at(time, value, [0.25e-9, 1.5e-9]) == pytest.approx([0.45, 1.8])
+    assert spicetools.levels_at(time, value, [0.25e-9, 1.5e-9]) == pytest.approx([0.45, 1.8])
 
 
 def test_levels_reject_bad_input():
     time = np.array([0.0, 1e-9])
     with pytest.raises(spicetools.MeasurementError):
-        detector.levels_at(time, [0.0, 1.8], [2e-9])
+        spicetools.levels_at(time, [0.0, 1.8], [2e-9])
     with pytest.raises(spicetools.MeasurementError):
-        detector.levels_at(time, [0.0], [0.5e-9])
+        spicetools.levels_at(time, [0.0], [0.5e-9])
     with pytest.raises(spicetools.MeasurementError):
-        detector.levels_at(time, [0.0, 1.8], [])
+        spicetools.levels_at(time, [0.0, 1.8], [])
 
 
 def test_decision_reads_the_last_sample():
