@@ -1,0 +1,78 @@
+# -----------------------------------------------------------------------------
+# plots.py    datasheet plots from a loop bench run folder
+# -----------------------------------------------------------------------------
+
+import argparse
+import json
+import pathlib
+import sys
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from benches import loopdeck, spicetools  # noqa: E402
+
+PERIOD = 1.25e-9
+
+
+def lock_transient(run, out, label):
+    edges, trace = loopdeck.read_trace(run)
+    vdd = float(np.max(edges["sclk"]))
+    sclk = spicetools.crossings(edges["time"], edges["sclk"], vdd / 2, "rise")
+    clk0 = spicetools.crossings(edges["time"], edges["clk0"], vdd / 2, "rise")
+    index = np.clip(np.searchsorted(clk0, sclk), 1, clk0.size - 1)
+    nearest = np.where(np.abs(clk0[index - 1] - sclk) < np.abs(clk0[index] - sclk),
+                       clk0[index - 1], clk0[index])
+    error = (nearest - sclk) * 1e12
+    keep = np.abs(error) < PERIOD * 1e12 / 2
+
+    figure, axes = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
+    axes[0].step(trace["time"] * 1e9, trace["coarse"], where="post", label="coarse")
+    axes[0].step(trace["time"] * 1e9, trace["fine"], where="post", label="fine")
+    axes[0].set_ylabel("code")
+    axes[0].legend(loc="upper right")
+    axes[1].plot(sclk[keep] * 1e9, error[keep], ".", markersize=2)
+    axes[1].set_ylabel("CLK0 - SCLK (ps)")
+    axes[1].set_ylim(-400, 400)
+    axes[2].step(trace["time"] * 1e9, trace["lock"], where="post", label="lock")
+    axes[2].step(trace["time"] * 1e9, 1.5 + trace["lol"], where="post", label="lol")
+    axes[2].set_yticks([])
+    axes[2].legend(loc="upper right")
+    axes[2].set_xlabel("time (ns)")
+    figure.suptitle(label, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def tuning_curves(blocks, out, label):
+    figures = json.loads(pathlib.Path(blocks).read_text())
+    figure, axes = plt.subplots(1, 2, figsize=(7, 3))
+    axes[0].plot(np.array(figures["coarse_delay_ps"]) / 1000, ".-")
+    axes[0].set_xlabel("coarse code")
+    axes[0].set_ylabel("CLKI to CLK0 (ns)")
+    axes[1].plot(figures["fine_delay_ps"], ".-")
+    axes[1].set_xlabel("fine code")
+    axes[1].set_ylabel("added delay (ps)")
+    figure.suptitle(label, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("loop_folder", help="the loop bench's folder of one corner")
+    parser.add_argument("label", help="the run that made the data, printed on each plot")
+    arguments = parser.parse_args()
+    folder = pathlib.Path(arguments.loop_folder)
+    here = pathlib.Path(__file__).resolve().parent
+    lock_transient(folder / "run", here / "lock_transient.png", arguments.label)
+    tuning_curves(folder / "blocks" / "block_figures.json", here / "tuning_curves.png",
+                  arguments.label)
+
+
+if __name__ == "__main__":
+    main()
