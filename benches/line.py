@@ -7,22 +7,32 @@ import sys
 
 import numpy as np
 
-try:
-    from benches import spicetools as tools
-except ImportError:
-    import spicetools as tools
+from benches import spicetools as tools
 
 MeasurementError = tools.MeasurementError
 
-CODES      = 32
-MID_COARSE = 16
-PERIOD     = 24e-9
-FIRST_EDGE = 4e-9
-STEP       = 1e-9
+CODES = 32
+
+# Typical delays from CLKI to CLK0 (s) and the slow-corner factor that sizes the slots
+MIN_DELAY   = 1.1e-9
+COARSE_UNIT = 110e-12
+FINE_UNIT   = 10e-12
+SLOW        = 2.2
+
+# One pulse per code setting
+PULSE       = 0.5e-9
+MARGIN      = 0.5e-9
+FIRST_EDGE  = 3e-9
+PRINT_STEP  = 0.5e-9
 
 # Codes change well ahead of the measured edge. A coarse unit keeps both of its
 # paths on for a while after a change, and an edge inside that window is early.
-CODE_LEAD  = 3e-9
+CODE_LEAD   = 2.5e-9
+
+# The default charge tolerance (10 fC) is larger than a gate's charge, so the step
+# control barely acts and code 31 comes out 650 ps short. At 0.1 fC it is 25 ps
+# long against a 1 ps maximum step, at about the cost of trtol=1.
+TRAN_OPTIONS = "method=trap chgtol=1e-16 bypass=1"
 
 
 # -----------------------------------------------------------------------------
@@ -40,16 +50,18 @@ def _series(delays, count=None):
     return values
 
 
-def edge_delays(reference, output, starts, window):
-    """Delay from each chosen reference rise to the first output rise after it."""
+def edge_delays(reference, output, starts, stops):
+    """Delay from the one reference rise in each slot to the one output rise after it."""
     reference = np.asarray(reference, dtype=float)
     output = np.asarray(output, dtype=float)
+    if len(starts) != len(stops):
+        raise MeasurementError("slot starts and stops differ in number")
     delays = []
-    for start in starts:
-        chosen = reference[(reference >= start) & (reference < start + window)]
+    for start, stop in zip(starts, stops):
+        chosen = reference[(reference >= start) & (reference < stop)]
         if chosen.size != 1:
             raise MeasurementError(f"{chosen.size} reference rises in the slot at {start:.4g} s")
-        later = output[(output > chosen[0]) & (output < start + window)]
+        later = output[(output > chosen[0]) & (output < stop)]
         if later.size != 1:
             raise MeasurementError(f"{later.size} output rises after the reference at {chosen[0]:.4g} s")
         delays.append(later[0] - chosen[0])
@@ -90,21 +102,39 @@ def smallest_shift(delays, span=4):
     return float(np.min(values[span:] - values[:-span]))
 
 
+def common_start(first, second, tolerance):
+    """Shared code-0 delay of two decks, which must agree within tolerance."""
+    if not (np.isfinite(first) and np.isfinite(second)):
+        raise MeasurementError("code-0 delay missing")
+    if abs(first - second) > tolerance:
+        raise MeasurementError(f"code-0 delays of the two sweeps differ: {first:.4g} and {second:.4g}")
+    return (first + second) / 2
+
+
 # -----------------------------------------------------------------------------
 # Code schedule
 # -----------------------------------------------------------------------------
 
-def schedule(full=True):
-    """(coarse, fine) settings, in order: coarse sweep, range corner, fine sweeps."""
-    settings = [(0, 0)]
-    settings += [(coarse, 0) for coarse in range(CODES)]
-    settings.append((CODES - 1, CODES - 1))
-    if full:
-        settings += [(MID_COARSE, fine) for fine in range(CODES - 1, -1, -1)]
-        settings += [(0, fine) for fine in range(CODES)]
-    else:
-        settings += [(MID_COARSE, CODES - 1), (0, CODES - 1)]
-    return settings
+def schedule(line, full=True):
+    """Codes of the swept line, in order. The first setting settles the path from the operating point."""
+    if line == "coarse":
+        return [0] + list(range(CODES))
+    if line == "fine":
+        return [0] + (list(range(CODES)) if full else [0, CODES - 1])
+    raise ValueError(f"line must be 'coarse' or 'fine', not {line!r}")
+
+
+def slots(line, codes):
+    """Start and stop time of each code's slot, sized for the slow corner."""
+    unit = COARSE_UNIT if line == "coarse" else FINE_UNIT
+    starts, stops = [], []
+    time = FIRST_EDGE - CODE_LEAD
+    for code in codes:
+        length = CODE_LEAD + PULSE + SLOW * (MIN_DELAY + unit * code) + MARGIN
+        starts.append(time)
+        stops.append(time + length)
+        time += length
+    return np.array(starts), np.array(stops)
 
 
 def mismatch_sample():
@@ -130,21 +160,33 @@ def code_source(name, values, times):
     return lines
 
 
+def pulse_source(name, node, rises, width):
+    """One clock pulse per slot through a kit clkbuf_4."""
+    points = tools.pwl_points(rises, np.asarray(rises) + width, 40e-12)
+    lines = [f"V{name} {name}_src VSS PWL("]
+    for index in range(0, len(points), 4):
+        lines.append("+ " + " ".join(f"{t} {v}" for t, v in points[index:index + 4]))
+    lines += ["+ )", f"X{name}_buf {name}_src VSS VSS VDD VDD {node} sky130_fd_sc_hd__clkbuf_4"]
+    return lines
+
+
 # -----------------------------------------------------------------------------
 # Deck
 # -----------------------------------------------------------------------------
 
-def deck(settings):
-    changes = [FIRST_EDGE - CODE_LEAD + index * PERIOD for index in range(len(settings))]
-    stop = FIRST_EDGE + len(settings) * PERIOD
-    coarse_bits = " ".join(f"C{bit}" for bit in range(CODES - 1, -1, -1))
-    fine_bits = " ".join(f"F{bit}" for bit in range(CODES - 1, -1, -1))
+def deck(line, codes, options=TRAN_OPTIONS):
+    starts, stops = slots(line, codes)
+    rises = starts + CODE_LEAD
+    # The other line's bits stay low, so they are tied to VSS rather than buffered
+    swept = "C" if line == "coarse" else "F"
+    coarse_bits = " ".join(f"C{bit}" if swept == "C" else "VSS" for bit in range(CODES - 1, -1, -1))
+    fine_bits = " ".join(f"F{bit}" if swept == "F" else "VSS" for bit in range(CODES - 1, -1, -1))
 
-    lines = [tools.deck_preamble("coarse and fine line, code sweep"), ""]
+    lines = [tools.deck_preamble(f"{line} line, code sweep"), ""]
 
     # Supplies and clock
     lines += ["VVDD VDD 0 {vdd}", "VVSS VSS 0 0"]
-    lines.append(tools.clock_source("clk", "clki", PERIOD, 0.5, FIRST_EDGE, stop))
+    lines += pulse_source("clk", "clki", rises, PULSE)
 
     # Path under test
     lines += [
@@ -162,53 +204,55 @@ def deck(settings):
     # Code bits
     lines.append("")
     for bit in range(CODES):
-        lines += code_source(f"C{bit}", [thermometer(c, bit) for c, _ in settings], changes)
-        lines += code_source(f"F{bit}", [thermometer(f, bit) for _, f in settings], changes)
+        lines += code_source(f"{swept}{bit}", [thermometer(code, bit) for code in codes], starts)
 
+    stop = stops[-1]
     lines += [
         "",
         ".save v(clki) v(CLK0)",
         ".control",
         "set num_threads=1",
-        "* the default trtol leaves about 20 ps of scatter on a unit delay",
-        "option method=trap trtol=1",
-        f"tran {STEP:.3g} {stop:.6e}",
-        "wrdata line.dat v(clki) v(CLK0)",
+        f"option {options}",
+        f"tran {PRINT_STEP:.3g} {stop:.6e}",
+        f"wrdata {line}.dat v(clki) v(CLK0)",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", changes
+    return "\n".join(lines) + "\n", starts, stops
 
 
 # -----------------------------------------------------------------------------
 # Run
 # -----------------------------------------------------------------------------
 
-def measure_codes(folder, full=True):
-    """Delay in ps from the receiver input to CLK0 for every coarse and fine code."""
-    settings = schedule(full)
-    text, changes = deck(settings)
-    tools.run_ngspice(text, folder, "line")
-    wave = tools.read_wrdata(f"{folder}/line.dat", ["clki", "clk0"])
+def sweep(folder, line, codes):
+    """Delay in ps from the receiver input to CLK0 at each code of one line, less the first."""
+    text, starts, stops = deck(line, codes)
+    tools.run_ngspice(text, folder, line)
+    wave = tools.read_wrdata(f"{folder}/{line}.dat", ["clki", "clk0"])
 
     vdd = float(np.max(wave["clki"]))
     if vdd < 1.0:
         raise MeasurementError(f"clock input never reaches a logic high ({vdd:.3g} V)")
     reference = tools.crossings(wave["time"], wave["clki"], vdd / 2, "rise")
     output = tools.crossings(wave["time"], wave["clk0"], vdd / 2, "rise")
+    return edge_delays(reference, output, starts, stops)[1:] * 1e12
 
-    delays = edge_delays(reference, output, changes, PERIOD) * 1e12
-    # The first setting only lets the path settle from the operating point
-    table = dict(zip(settings[1:], delays[1:]))
 
-    fine_codes = range(CODES) if full else (0, CODES - 1)
+def measure_codes(folder, full=True):
+    """Delay in ps from the receiver input to CLK0 for every coarse code and the fine codes.
+
+    The fine line only switches loads, so its sweep runs once, at coarse code 0,
+    and the longest delay adds its range to coarse code 31.
+    """
+    coarse = sweep(folder, "coarse", schedule("coarse"))
+    fine = sweep(folder, "fine", schedule("fine", full))
+    minimum = common_start(coarse[0], fine[0], 5.0)
     return {
-        "coarse_ps":        np.array([table[(code, 0)] for code in range(CODES)]),
-        "fine_ps":          np.array([table[(MID_COARSE, code)] for code in fine_codes]),
-        "fine_low_ps":      np.array([table[(0, code)] for code in fine_codes]),
-        "fine_coarse_code": MID_COARSE,
-        "min_delay_ps":     table[(0, 0)],
-        "max_delay_ps":     table[(CODES - 1, CODES - 1)],
+        "coarse_ps":    coarse,
+        "fine_ps":      fine,
+        "min_delay_ps": minimum,
+        "max_delay_ps": coarse[-1] + fine[-1] - fine[0],
     }
 
 
@@ -216,17 +260,17 @@ def main():
     # A mismatch sample is judged on the fine range alone, so it skips the inner fine codes
     full = not mismatch_sample()
     codes = measure_codes(tools.work_folder("line"), full)
-    fine_sweeps = [codes["fine_low_ps"], codes["fine_ps"]]
+    fine = codes["fine_ps"]
 
     if full:
-        tools.figure("fine_step_ps", max(largest_step(sweep) for sweep in fine_sweeps))
-    tools.figure("fine_range_coarse", fine_range_over_coarse(fine_sweeps, codes["coarse_ps"]))
+        tools.figure("fine_step_ps", largest_step(fine))
+    tools.figure("fine_range_coarse", fine_range_over_coarse([fine], codes["coarse_ps"]))
     tools.figure("range_ns", (codes["max_delay_ps"] - codes["min_delay_ps"]) / 1000)
     tools.figure("coarse4_ps", smallest_shift(codes["coarse_ps"], 4))
 
     tools.figure("coarse_unit_ps", mean_step(codes["coarse_ps"]))
     if full:
-        tools.figure("fine_step_mean_ps", np.mean([mean_step(sweep) for sweep in fine_sweeps]))
+        tools.figure("fine_step_mean_ps", mean_step(fine))
     tools.figure("min_delay_ps", codes["min_delay_ps"])
     return 0
 

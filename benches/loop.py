@@ -107,8 +107,20 @@ def block_figures(folder):
 # -----------------------------------------------------------------------------
 # Model bench
 # -----------------------------------------------------------------------------
+def print_blocks(figures):
+    coarse = np.asarray(figures.coarse_delay_ps)
+    fine = np.asarray(figures.fine_delay_ps)
+    tools.figure("min_delay_ps", figures.min_delay_ps)
+    tools.figure("coarse_unit_ps", float(np.mean(np.diff(coarse))))
+    tools.figure("fine_step_mean_ps", float(np.mean(np.diff(fine))))
+    tools.figure("pd_offset_ps", figures.pd_offset_ps)
+    tools.figure("judge_offset_ps", figures.judge_offset_ps)
+    tools.figure("mirror_skew_ps", figures.mirror_skew_ps)
+
+
 def model_bench(folder):
     figures = block_figures(folder)
+    print_blocks(figures)
     sweep = runs.cold_start_sweep(figures)
     tools.figure("lock_unlocked_points", sweep.unlocked)
     tools.figure("lock_points", sweep.total)

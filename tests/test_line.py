@@ -2,16 +2,11 @@
 # test_line.py    known answers for the line bench measures
 # -----------------------------------------------------------------------------
 
-import pathlib
-import sys
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-
-from benches import line  # noqa: E402
-from benches.spicetools import MeasurementError  # noqa: E402
+from benches import line
+from benches.spicetools import MeasurementError
 
 # Coarse line of 110 ps units and a fine line of 8 ps steps
 COARSE = 540.0 + 110.0 * np.arange(32)
@@ -25,24 +20,35 @@ FINE = 540.0 + 8.0 * np.arange(32)
 def test_edge_delays_pair_each_slot():
     reference = np.array([1e-9, 11e-9, 21e-9])
     output = np.array([1.6e-9, 11.7e-9, 21.9e-9])
-    delays = line.edge_delays(reference, output, [0.5e-9, 10.5e-9, 20.5e-9], 10e-9)
+    delays = line.edge_delays(reference, output, [0.5e-9, 10.5e-9, 20.5e-9],
+                              [10.5e-9, 20.5e-9, 30.5e-9])
     assert delays == pytest.approx([0.6e-9, 0.7e-9, 0.9e-9])
 
 
 def test_edge_delays_ignore_output_before_reference():
     reference = np.array([1e-9])
     output = np.array([0.8e-9, 1.5e-9])
-    assert line.edge_delays(reference, output, [0.5e-9], 10e-9) == pytest.approx([0.5e-9])
+    assert line.edge_delays(reference, output, [0.5e-9], [10e-9]) == pytest.approx([0.5e-9])
+
+
+def test_edge_delays_output_past_the_slot_raises():
+    with pytest.raises(MeasurementError):
+        line.edge_delays(np.array([1e-9]), np.array([3e-9]), [0.5e-9], [2.5e-9])
 
 
 def test_edge_delays_missing_output_raises():
     with pytest.raises(MeasurementError):
-        line.edge_delays(np.array([1e-9]), np.array([]), [0.5e-9], 10e-9)
+        line.edge_delays(np.array([1e-9]), np.array([]), [0.5e-9], [10e-9])
 
 
 def test_edge_delays_extra_output_raises():
     with pytest.raises(MeasurementError):
-        line.edge_delays(np.array([1e-9]), np.array([1.2e-9, 1.3e-9]), [0.5e-9], 10e-9)
+        line.edge_delays(np.array([1e-9]), np.array([1.2e-9, 1.3e-9]), [0.5e-9], [10e-9])
+
+
+def test_edge_delays_unequal_slots_raise():
+    with pytest.raises(MeasurementError):
+        line.edge_delays(np.array([1e-9]), np.array([1.2e-9]), [0.5e-9], [])
 
 
 # -----------------------------------------------------------------------------
@@ -125,11 +131,32 @@ def test_short_coarse_series_raises():
 # -----------------------------------------------------------------------------
 
 def test_schedule_covers_every_code():
-    settings = line.schedule()
-    assert {(code, 0) for code in range(32)} <= set(settings)
-    assert {(0, code) for code in range(32)} <= set(settings)
-    assert {(line.MID_COARSE, code) for code in range(32)} <= set(settings)
-    assert (31, 31) in settings
+    assert line.schedule("coarse")[1:] == list(range(32))
+    assert line.schedule("fine")[1:] == list(range(32))
+    assert line.schedule("fine", full=False)[1:] == [0, 31]
+    with pytest.raises(ValueError):
+        line.schedule("medium")
+
+
+def test_slots_follow_each_other_and_grow_with_the_code():
+    starts, stops = line.slots("coarse", range(32))
+    assert np.all(stops > starts)
+    assert starts[1:] == pytest.approx(stops[:-1])
+    lengths = stops - starts
+    assert np.all(np.diff(lengths) > 0)
+    # Every slot holds the slow-corner delay after its rising edge
+    slow = line.SLOW * (line.MIN_DELAY + line.COARSE_UNIT * np.arange(32))
+    assert np.all(lengths - line.CODE_LEAD - slow > line.PULSE)
+
+
+def test_common_start_known_answer():
+    assert line.common_start(1096.0, 1098.0, 5.0) == pytest.approx(1097.0)
+
+
+@pytest.mark.parametrize("first, second", [(1096.0, 1110.0), (1096.0, np.nan)])
+def test_common_start_disagreement_raises(first, second):
+    with pytest.raises(MeasurementError):
+        line.common_start(first, second, 5.0)
 
 
 def test_thermometer_convention():

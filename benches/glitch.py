@@ -1,0 +1,225 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# glitch.py    CLK0 during coarse code steps and carries
+# -----------------------------------------------------------------------------
+
+import sys
+
+import numpy as np
+
+from benches import line, loopmeasure
+from benches import spicetools as tools
+
+MeasurementError = tools.MeasurementError
+
+PERIOD     = 1.25e-9
+DUTY       = 0.45
+PHASES     = 16
+FIRST_EDGE = 1e-9
+
+# Codes either side of each change: a unit step, and a carry with the fine code 14 down
+BASE  = (16, 20)
+STEP  = (17, 20)
+CARRY = (17, 6)
+
+# Codes change every period, far more often than the logic changes them, to keep
+# the run short. This holds only while a unit's enables settle inside a period.
+TOGGLE = 1
+
+# A hold gives the steady position. Edges that enter in its last periods can still
+# meet the next change inside the line, so they are left out.
+HOLD   = 7
+TAIL   = 3
+
+TRAN_OPTIONS = line.TRAN_OPTIONS
+
+
+# -----------------------------------------------------------------------------
+# Measures
+# -----------------------------------------------------------------------------
+
+def steady_delay(reference, output, start, stop, guess, period):
+    """Median delay of the output rises in [start, stop], each paired to put it nearest guess."""
+    reference = np.asarray(reference, dtype=float)
+    output = np.asarray(output, dtype=float)
+    chosen = output[(output >= start) & (output <= stop)]
+    if chosen.size < 2 or reference.size == 0:
+        raise MeasurementError(f"too few edges for a steady delay in [{start:.4g}, {stop:.4g}] s")
+    delays = np.array([nearest_delay(reference, edge, [guess]) for edge in chosen])
+    if np.any(np.abs(delays - guess) > period / 2):
+        raise MeasurementError("a steady edge lies more than half a period from the guess")
+    if np.ptp(delays) > 0.02 * period:
+        raise MeasurementError(f"the delay is not steady in [{start:.4g}, {stop:.4g}] s")
+    return float(np.median(delays))
+
+
+def nearest_delay(reference, edge, positions):
+    """Delay from the input rise that puts an output edge nearest one of the positions."""
+    candidates = edge - np.asarray(reference, dtype=float)
+    candidates = candidates[candidates > 0]
+    if candidates.size == 0 or len(positions) == 0:
+        raise MeasurementError(f"no input rise before the output edge at {edge:.4g} s")
+    offsets = candidates[:, None] - np.asarray(positions, dtype=float)[None, :]
+    index = np.unravel_index(np.argmin(np.abs(offsets)), offsets.shape)
+    return float(candidates[index[0]])
+
+
+def largest_shift(reference, output, positions):
+    """Largest distance of an output rise from the nearer of the steady positions."""
+    output = np.asarray(output, dtype=float)
+    if output.size == 0:
+        raise MeasurementError("no output edges to judge")
+    positions = np.asarray(positions, dtype=float)
+    shifts = [np.min(np.abs(nearest_delay(reference, edge, positions) - positions)) for edge in output]
+    return float(np.max(shifts))
+
+
+def missing_pulses(reference, output, delay, cutoff):
+    """Input rises before cutoff less the output rises before cutoff plus one delay."""
+    reference = np.asarray(reference, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if reference.size == 0:
+        raise MeasurementError("no input rises")
+    return int(np.sum(reference < cutoff) - np.sum(output < cutoff + delay))
+
+
+# -----------------------------------------------------------------------------
+# Stimulus
+# -----------------------------------------------------------------------------
+
+def change_times(first, phases=PHASES, toggle=TOGGLE, period=PERIOD):
+    """Times of alternate away and back changes, each direction once at every phase."""
+    times = []
+    for index in range(2 * phases):
+        times.append(first + index * toggle * period + (index // 2) * period / phases)
+    return np.array(times)
+
+
+def plan():
+    """Code settings with their start times, and the windows the measures use."""
+    settings, times, windows = [BASE], [0.0], {}
+    time = FIRST_EDGE + HOLD * PERIOD
+    windows["base"] = (FIRST_EDGE + 1.5 * PERIOD, time - TAIL * PERIOD)
+
+    for name, target in (("step", STEP), ("carry", CARRY)):
+        changes = change_times(time)
+        for index, change in enumerate(changes):
+            settings.append(target if index % 2 == 0 else BASE)
+            times.append(change)
+        hold_start = changes[-1] + TOGGLE * PERIOD
+        settings.append(target)
+        times.append(hold_start)
+        hold_stop = hold_start + HOLD * PERIOD
+        settings.append(BASE)
+        times.append(hold_stop)
+        windows[name] = (time, hold_stop + TOGGLE * PERIOD)
+        windows[name + "_hold"] = (hold_start + 2 * PERIOD, hold_stop - TAIL * PERIOD)
+        time = hold_stop + TOGGLE * PERIOD
+
+    return settings, np.array(times), windows, time + HOLD * PERIOD
+
+
+def bit_source(name, values, times):
+    """A toggling code bit through its kit buffer, or a rail when it never changes."""
+    if all(value == values[0] for value in values):
+        return [], "VDD" if values[0] else "VSS"
+    return line.code_source(name, values, times), name
+
+
+def deck(settings, times, stop):
+    lines = [tools.deck_preamble("coarse code steps and carries at 800 MHz"), ""]
+
+    # Supplies and clock
+    lines += ["VVDD VDD 0 {vdd}", "VVSS VSS 0 0"]
+    lines.append(tools.clock_source("clk", "clki", PERIOD, DUTY, FIRST_EDGE, stop))
+
+    # Code bits
+    nets = {}
+    for prefix, column in (("C", 0), ("F", 1)):
+        for bit in range(line.CODES):
+            values = [line.thermometer(setting[column], bit) for setting in settings]
+            source, nets[prefix, bit] = bit_source(f"{prefix}{bit}", values, times)
+            lines += source
+    coarse_bits = " ".join(nets["C", bit] for bit in range(line.CODES - 1, -1, -1))
+    fine_bits = " ".join(nets["F", bit] for bit in range(line.CODES - 1, -1, -1))
+
+    # Path under test
+    lines += [
+        "",
+        "Xrx_in clki cki VDD VSS receiver",
+        f"Xcoarse cki {coarse_bits} mid VDD VSS coarse_line",
+        f"Xfine mid {fine_bits} ckm VDD VSS fine_line",
+        "Xmirror ckm CLK0 DCLK0 VDD VSS output_mirror",
+        "Xclk0_load CLK0 VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10",
+        "Xrx_fb DCLK0 fb VDD VSS receiver",
+        "Cfb fb VSS 6f",
+        "",
+        ".save v(clki) v(CLK0)",
+        ".control",
+        "set num_threads=1",
+        f"option {TRAN_OPTIONS}",
+        f"tran {PERIOD / 4:.4g} {stop:.6e}",
+        "wrdata glitch.dat v(clki) v(CLK0)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# -----------------------------------------------------------------------------
+# Run
+# -----------------------------------------------------------------------------
+
+def main():
+    settings, times, windows, stop = plan()
+    folder = tools.work_folder("glitch")
+    tools.run_ngspice(deck(settings, times, stop), folder, "glitch")
+    wave = tools.read_wrdata(folder / "glitch.dat", ["clki", "clk0"])
+
+    vdd = float(np.max(wave["clki"]))
+    if vdd < 1.0:
+        raise MeasurementError(f"clock input never reaches a logic high ({vdd:.3g} V)")
+    reference = tools.crossings(wave["time"], wave["clki"], vdd / 2, "rise")
+    output = tools.crossings(wave["time"], wave["clk0"], vdd / 2, "rise")
+
+    # Steady positions
+    # The base delay pairs edges by count, because nothing changes before the first output edge.
+    if output.size == 0:
+        raise MeasurementError("CLK0 never rises")
+    start, stop_base = windows["base"]
+    guess = output[0] - reference[0]
+    base = steady_delay(reference, output, start + guess, stop_base + guess, guess, PERIOD)
+
+    # Displacements
+    shifts, steps = [], {}
+    for name in ("step", "carry"):
+        hold_start, hold_stop = windows[name + "_hold"]
+        target = steady_delay(reference, output, hold_start + base, hold_stop + base, base, PERIOD)
+        first, last = windows[name]
+        judged = output[(output >= first + base) & (output <= last + base)]
+        shifts.append(largest_shift(reference, judged, [base, target]))
+        steps[name] = target - base
+
+    # Pulse count
+    # The cutoff sits half a period after an input rise whose output edge lies inside the run.
+    settled = reference[reference + base + PERIOD < stop]
+    if settled.size == 0:
+        raise MeasurementError("the run ends before any edge leaves the line")
+    missing = missing_pulses(reference, output, base, settled[-1] + PERIOD / 2)
+    runts = loopmeasure.runt_pulses(wave["time"], wave["clk0"], 0.1 * vdd, 0.9 * vdd, PERIOD,
+                                    start=windows["step"][0])
+
+    tools.figure("glitch_runts", runts)
+    tools.figure("glitch_shift_max_ps", 1e12 * max(shifts))
+    tools.figure("glitch_missing_pulses", missing)
+    tools.figure("glitch_step_ps", 1e12 * steps["step"])
+    tools.figure("glitch_carry_ps", 1e12 * steps["carry"])
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (tools.SimulationError, MeasurementError) as error:
+        print(f"glitch: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,115 @@
+# -----------------------------------------------------------------------------
+# test_glitch.py    known answers for the glitch bench measures
+# -----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from benches import glitch
+from benches.spicetools import MeasurementError
+
+PERIOD = 1.25e-9
+INPUT = 1e-9 + PERIOD * np.arange(40)
+BASE = 2.9e-9
+TARGET = 3.01e-9
+
+
+# -----------------------------------------------------------------------------
+# Steady delay
+# -----------------------------------------------------------------------------
+
+def test_steady_delay_pairs_across_periods():
+    output = INPUT + BASE
+    delay = glitch.steady_delay(INPUT, output, 10e-9, 20e-9, 2.8e-9, PERIOD)
+    assert delay == pytest.approx(BASE)
+
+
+def test_steady_delay_moving_edges_raise():
+    output = INPUT + BASE + 1e-12 * 20 * np.arange(40)
+    with pytest.raises(MeasurementError):
+        glitch.steady_delay(INPUT, output, 10e-9, 20e-9, BASE, PERIOD)
+
+
+def test_steady_delay_empty_window_raises():
+    with pytest.raises(MeasurementError):
+        glitch.steady_delay(INPUT, INPUT + BASE, 100e-9, 110e-9, BASE, PERIOD)
+
+
+# -----------------------------------------------------------------------------
+# Displacement
+# -----------------------------------------------------------------------------
+
+def test_nearest_delay_picks_the_right_period():
+    edge = INPUT[10] + BASE
+    assert glitch.nearest_delay(INPUT, edge, [BASE]) == pytest.approx(BASE)
+    assert glitch.nearest_delay(INPUT, edge, [BASE - PERIOD]) == pytest.approx(BASE - PERIOD)
+
+
+def test_largest_shift_known_answer():
+    output = INPUT + BASE
+    output[20:] = INPUT[20:] + TARGET
+    output[19] = INPUT[19] + BASE - 40e-12
+    output[25] = INPUT[25] + TARGET + 15e-12
+    shift = glitch.largest_shift(INPUT, output[5:], [BASE, TARGET])
+    assert shift == pytest.approx(40e-12)
+
+
+def test_largest_shift_edge_between_positions_takes_the_nearer():
+    output = np.array([INPUT[12] + BASE + 80e-12])
+    # 80 ps past the base and 30 ps short of the target
+    assert glitch.largest_shift(INPUT, output, [BASE, TARGET]) == pytest.approx(30e-12)
+
+
+def test_largest_shift_without_edges_raises():
+    with pytest.raises(MeasurementError):
+        glitch.largest_shift(INPUT, [], [BASE, TARGET])
+
+
+# -----------------------------------------------------------------------------
+# Pulse count
+# -----------------------------------------------------------------------------
+
+def test_missing_pulses_counts_a_swallowed_pulse():
+    output = np.delete(INPUT + BASE, 17)
+    cutoff = INPUT[30] + PERIOD / 2
+    assert glitch.missing_pulses(INPUT, INPUT + BASE, BASE, cutoff) == 0
+    assert glitch.missing_pulses(INPUT, output, BASE, cutoff) == 1
+
+
+def test_missing_pulses_extra_pulse_is_negative():
+    output = np.sort(np.append(INPUT + BASE, INPUT[17] + BASE + 0.2e-9))
+    assert glitch.missing_pulses(INPUT, output, BASE, INPUT[30] + PERIOD / 2) == -1
+
+
+def test_missing_pulses_without_input_raises():
+    with pytest.raises(MeasurementError):
+        glitch.missing_pulses([], INPUT, BASE, 10e-9)
+
+
+# -----------------------------------------------------------------------------
+# Stimulus
+# -----------------------------------------------------------------------------
+
+def test_change_times_cover_every_phase_both_ways():
+    times = glitch.change_times(10e-9)
+    phases = np.round(((times - 10e-9) % PERIOD) / PERIOD * glitch.PHASES).astype(int) % glitch.PHASES
+    assert sorted(phases[0::2]) == list(range(glitch.PHASES))
+    assert sorted(phases[1::2]) == list(range(glitch.PHASES))
+    assert np.all(np.diff(times) > 0.99 * glitch.TOGGLE * PERIOD)
+
+
+def test_plan_alternates_and_ends_on_the_base():
+    settings, times, windows, stop = glitch.plan()
+    assert settings[0] == glitch.BASE and settings[-1] == glitch.BASE
+    assert np.all(np.diff(times) > 0)
+    assert stop > times[-1]
+    assert glitch.STEP in settings and glitch.CARRY in settings
+    for start, end in windows.values():
+        assert end > start
+
+
+def test_bit_source_ties_a_constant_bit_to_a_rail():
+    assert glitch.bit_source("C3", [1, 1, 1], [0, 1, 2]) == ([], "VDD")
+    assert glitch.bit_source("C30", [0, 0], [0, 1]) == ([], "VSS")
+    lines, net = glitch.bit_source("C16", [0, 1, 0], [0, 1e-9, 2e-9])
+    assert net == "C16" and any("buf_2" in text for text in lines)
