@@ -116,3 +116,29 @@ case also checks the error over 16 edges and that lock stays high.
 **Reset test blind spot.** The first reset test missed a flop without reset, because
 the start sequence rewrites it. Fix: outputs are checked in IDLE before the start, and
 a copy with the reset removed reports one unknown output.
+
+5 Simulation of the loop
+========================
+
+**Delays that follow the time step.** ngspice's default charge tolerance (1e-14 C) is
+larger than the charge on these nodes, so step control hardly acts. With default
+options code 31 of the line came out 650 ps short of a 1 ps step reference. Fix: the
+line bench runs with chgtol = 1e-16, which is 25 ps off the reference at code 31.
+
+**Long closed-loop run.** The first 55 ns slice of the closed loop took 548 s, because
+XSPICE drops trtol to 1 for the whole circuit and the default solver is Sparse 1.3.
+Fix: KLU for every deck, trtol restored to 7 for the analog part (the bridges carry
+explicit delays), bypass for the static code buffers and idle line units. The slice
+then took 156 s.
+
+**Loose steps slow the path.** With trtol 7 and no step cap the open-loop path at
+coarse 16, fine 16 came out 115 ps slow against 10 ps steps, 80 ps slow with 40 ps
+steps and 19 ps slow with 20 ps steps. Fix: the loop deck caps the step at 20 ps for
+10% more run time. The loop locks against its own detector, so the offset moves its
+lock codes slightly and not its alignment.
+
+**Multi-unit coarse jump (open).** A jump from coarse 9 to 31 in one write made one
+extra CLK0 pulse 2.8 ns after the change, seen only with a 1 ps step. It suggests a
+marginal race in the coarse unit's enables. The logic moves the coarse code by one unit
+at a time after the first lock, so the loop does not meet it, but the glitch bench has
+no multi-unit case yet.

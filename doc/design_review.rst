@@ -30,8 +30,9 @@ test or run that covers it now. A cover marked pending is not built yet and stan
      - high
      - Every decision is taken a whole decision interval (a register, 3 CLKDIV cycles by
        default) after the last code write, on a sample taken one edge before.
-     - ``tests/test_model_control.py``: SAR ends at coarse 9 at 320 MHz and at coarse 3 at
-       800 MHz, 45% duty with 400 ps needed. Model cold-start sweep (bench ``model``).
+     - ``tests/test_model_control.py`` and the logic bench (RTL against the model): SAR
+       ends at coarse 9 at 320 MHz and at coarse 3 at 800 MHz, 45% duty with 400 ps
+       needed. Model cold-start sweep (bench ``model``).
    * - 2
      - ss: decisions on samples from before the last move walk the code three steps peak
        to peak, so half the dither alone is 27 ps.
@@ -66,8 +67,11 @@ test or run that covers it now. A cover marked pending is not built yet and stan
      - high
      - Fine steps apply at any time. After the first lock every coarse change waits for
        the host input update_en (DQS idle). The coarse unit is glitch-free.
-     - Bench ``loop`` counts CLK0 runt pulses after lock (``clk0_runts``). The line
-       bench with a carry at 16 phases is pending.
+     - Bench ``loop`` counts CLK0 runt pulses after lock (``clk0_runts``). Bench
+       ``glitch`` applies a unit step and a carry at 16 phases each way at 800 MHz: no
+       runt at tt, and an edge moves by up to 110 ps during a carry, which update_en
+       keeps away from DQS. It has no row, so ``signoff run`` does not run it; ss, ff and
+       a multi-unit jump are not run yet.
    * - 6
      - REF drove two flop clocks, the judgment data and the divider, FB one data input:
        8 to 12 fF more, 9 to 13 ps at ss. A master-slave sampler captures 68 to 123 ps
