@@ -139,6 +139,6 @@ lock codes slightly and not its alignment.
 
 **Multi-unit coarse jump (open).** A jump from coarse 9 to 31 in one write made one
 extra CLK0 pulse 2.8 ns after the change, seen only with a 1 ps step. It suggests a
-marginal race in the coarse unit's enables. The logic moves the coarse code by one unit
-at a time after the first lock, so the loop does not meet it, but the glitch bench has
-no multi-unit case yet.
+marginal race in the coarse unit's enables. Only the coarse SAR before the first lock
+jumps by several units, while DQS is not launched yet; after the first lock the coarse
+code moves one unit at a time. The glitch bench has no multi-unit case yet.
