@@ -192,8 +192,10 @@ def loop_bench(folder):
               file=sys.stderr)
         return 0
 
+    # The long run gets scheduling priority over the short benches that share
+    # the machine, so that it ends inside the bench's time limit.
     log = tools.run_ngspice(loopdeck.deck(stimulus, f"kei-deskew loop, {tools.corner_name()}"),
-                            folder / "run", "loop")
+                            folder / "run", "loop", priority=10)
     tools.figure("run_minutes", analysis_seconds(log) / 60)
     return report(folder / "run", figures, stimulus)
 

@@ -111,14 +111,17 @@ def deck_preamble(title, include_kit_cells=True):
 
 
 # Running ngspice
-def run_ngspice(deck_text, folder, name, timeout_count=None):
+def run_ngspice(deck_text, folder, name, priority=0):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+    command = ["ngspice", "-b", deck.name]
+    if priority:
+        command = ["nice", "-n", str(-priority)] + command
+    result = subprocess.run(command, cwd=folder,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log.write_text(result.stdout)
     problems = [line for line in result.stdout.splitlines() if NGSPICE_ERROR.match(line)]
