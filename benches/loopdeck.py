@@ -148,6 +148,7 @@ def deck(stimulus, title, cosim=COSIM, stop=None):
               "let sel = v(a_sel)/vdd", "let lock = v(a_lock)/vdd",
               "let lol = v(a_lol)/vdd", "let cal_fail = v(a_cal_fail)/vdd",
               "wrdata trace.txt " + " ".join(TRACE),
+              "rusage all",
               "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
