@@ -218,3 +218,47 @@ reg_rdata). The registers are listed below with their reset values.
      - SEL of a preset start
 
 The self-test and its selftest_fail flag are not built yet.
+
+6 Verification
+==============
+
+Every figure is judged by the ``signoff`` command against the specification's limits.
+The benches below run at tt_27C_1v80, ss_125C_1v71 and ff_m40C_1v89 on schematic
+netlists, with junction areas and estimated wire loads. The measured figures, each with
+its source, are tabled in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+     - Figures
+   * - line
+     - receiver, coarse line, fine line and output mirror into 200 fF, one edge per code
+       (20 mismatch samples at tt)
+     - fine_step_ps, fine_range_coarse, range_ns, coarse4_ps
+   * - monitor
+     - CLK0 swept against SCLK at 800 MHz, both signs (30 mismatch samples at tt)
+     - trip_min_ps, trip_max_ps
+   * - model
+     - block figures measured at the corner, then the model's cold-start sweep over
+       320 to 800 MHz, 40 to 60% duty and 24 skews
+     - lock_cycles
+   * - loop
+     - block figures, a 20-cycle slice of the whole deck, then at tt the closed
+       transistor loop with the logic co-simulated: presets 300 ps early at 800 MHz and
+       45% duty, lock, 24 CLKDIV cycles, SCLK delayed by 200 ps, relock
+     - locked, relocked, lol_flagged, power_mw, model_error_pct, tracking_error_ps
+   * - logic
+     - deskew_ctrl in Icarus, its loops closed around the model, and the reset test
+     - failures, calibration_failure_flagged, reset_unknown_outputs
+
+The loop bench programs a decision interval of 2 CLKDIV cycles, which the path allows at
+800 MHz at tt (a code change reaches EARLY within about 7 ns), and the model replays the
+sequence with the same interval. The closed-loop deck caps the time step at 20 ps, which
+makes the path about 0.6% slow against 10 ps steps. The loop locks against its own
+detector, so this moves its lock codes and not its alignment.
+
+The detector's mismatch offset is measured by the phase_detector bench with 30 copies
+in one deck (6.4 ps worst at tt). It is not yet summed into a static error, because the
+specification takes that row with the extracted fine line.
