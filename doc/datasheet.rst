@@ -260,5 +260,5 @@ makes the path about 0.6% slow against 10 ps steps. The loop locks against its o
 detector, so this moves its lock codes and not its alignment.
 
 The detector's mismatch offset is measured by the phase_detector bench with 30 copies
-in one deck (6.4 ps worst at tt). It is not yet summed into a static error, because the
+in one deck (6.4 ps worst at tt, in a run of that bench with PD_MISMATCH=1 outside CI, schematic). It is not yet summed into a static error, because the
 specification takes that row with the extracted fine line.

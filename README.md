@@ -32,26 +32,26 @@ extracted fine line, so the loop prints its schematic tracking error under anoth
 
 | Figure | Specification | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | Source |
 |---|---|---|---|---|---|
-| lock from presets 300 ps off, 800 MHz, 45% | locks | LOCK_TT | two-run form, not built | two-run form, not built | loop, schematic |
-| relock after a 200 ps SCLK step | relocks | RELOCK_TT | not run | not run | loop, schematic |
-| loss of lock flagged by the monitor | flagged | LOL_TT | not run | not run | loop, schematic |
-| tracking error, mean plus half the dither (ps) | static error under 45 with the extracted fine line and detector mismatch | TRACK_TT | not run | not run | loop, schematic |
-| power at 800 MHz while locked (mW) | under 6 at tt | POWER_TT | | | loop, schematic |
-| model against transistors after the step (%) | under 20 | MODEL_TT | not run | not run | loop and model |
-| CLK0 runt pulses after lock | none | RUNTS_TT | | | loop, schematic |
+| lock from presets 300 ps off, 800 MHz, 45% | locks | locked | two-run form, not built | two-run form, not built | loop, schematic |
+| relock after a 200 ps SCLK step | relocks | RElocked | not run | not run | loop, schematic |
+| loss of lock flagged by the monitor | flagged | flagged | not run | not run | loop, schematic |
+| tracking error, mean plus half the dither (ps) | static error under 45 with the extracted fine line and detector mismatch | 6.6 | not run | not run | loop, schematic |
+| power at 800 MHz while locked (mW) | under 6 at tt | 3.60 | | | loop, schematic |
+| model against transistors after the step (%) | under 20 | 10.6 | not run | not run | loop and model |
+| CLK0 runt pulses after lock | none | 0 | | | loop, schematic |
 | fine step, largest (ps) | under 30 | 10.5 | 12.3 | 8.9 | line, schematic |
 | fine range over the largest coarse step | at least 1.2 | 2.23 | 2.01 | 2.34 | line, schematic |
-| fine range, worst of 20 mismatch samples | at least 1.2 | FINE_MM | | | line, schematic |
+| fine range, worst of 20 mismatch samples | at least 1.2 | 2.05 | | | line, schematic |
 | coarse plus fine range (ns) | at least 1.875 | 3.54 | 4.66 | 2.76 | line, schematic |
 | CLK0 shift for four coarse units, smallest (ps) | at least 250 | 422 | 554 | 328 | line, schematic |
-| monitor trip, smaller and larger (ps) | 55 to 180 | MON_TT | MON_SS | MON_FF | monitor, schematic |
-| monitor trip, smallest of 30 mismatch samples (ps) | at least 55 | MON_MM | | | monitor, schematic |
-| cold-start lock, worst over rate, duty and skew (SCLK cycles) | under 1,000 | COLD_TT | COLD_SS | COLD_FF | model, block figures of the corner |
-| logic bench failures, calibration failure flagged, unknown outputs after reset | 0, 1, 0 | LOGIC | | | logic (RTL in Icarus around the model) |
+| monitor trip, smaller and larger (ps) | 55 to 180 | 101.0, 101.7 | 108.5, 109.2 | 88.6, 88.6 | monitor, schematic |
+| monitor trip, smallest of 30 mismatch samples (ps) | at least 55 | 83.6 | | | monitor, schematic |
+| cold-start lock, worst over rate, duty and skew (SCLK cycles) | under 1,000 | 680 | 680 | 680 | model, block figures of the corner |
+| logic bench failures, calibration failure flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic (RTL in Icarus around the model) |
 
-The 20-cycle slices of the whole transistor deck gave SLICE_TT, SLICE_SS and SLICE_FF
+The 20-cycle slices of the whole transistor deck gave 3.84, 3.45 and 4.01
 seconds of CPU per SCLK cycle at tt, ss and ff (measured while the other benches shared
-the machine), which project RUN_TT, RUN_SS and RUN_FF minutes for runs of 985, 985 and
+the machine), which project 63, 57 and 70 minutes for runs of 985, 985 and
 1,049 SCLK cycles. Every corner is past 30 minutes, so ss and ff take the specification's
 two-run form, which is not built yet. The typical corner still runs whole, because its row
 lock_typical holds the first closed loop. Open items are listed in `signoff/pending`.
@@ -82,6 +82,12 @@ that failed is listed in `signoff/pending`, which holds every row, cell and faul
 the specification that is not met or not built yet, each with its reason.
 
 ## Layout of the repository
+
+Lock at tt in that run: lock rose 363 ns after reset release (the model's replay gave
+372 ns), the 24 CLKDIV cycles before the step gave a mean CLK0-to-SCLK offset of
+-2.0 ps with 9.2 ps of dither, and lock rose again 361 ns after the step. The
+transistor run took 59 minutes of CPU. `doc/lock_transient.png` and
+`doc/tuning_curves.png` are drawn by `doc/plots.py` from that run.
 
 | Folder | Contents |
 |---|---|
