@@ -69,6 +69,18 @@ test: all model-test
 signoff: all
 	signoff run $(CONFIG)
 
+# Crossings: each block's shortest bench at the corners the ranges allow
+CROSSING_BENCHES := path line phase_detector divider monitor
+
+.PHONY: crossings
+
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	    signoff sim benches/crossings.toml $$bench 2>&1 | tee $(BUILD)/crossings/$$bench.log \
+	        || status=1; \
+	done; exit $$status
+
 # Main job: the transistor loop at the typical corner
 loop: all
 	signoff sim $(CONFIG) loop --corner tt_27C_1v80
