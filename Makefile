@@ -77,8 +77,9 @@ CROSSING_BENCHES := path line phase_detector divider monitor
 crossings: all
 	@mkdir -p $(BUILD)/crossings
 	@status=0; for bench in $(CROSSING_BENCHES); do \
-	    signoff sim benches/crossings.toml $$bench 2>&1 | tee $(BUILD)/crossings/$$bench.log \
+	    signoff sim benches/crossings.toml $$bench > $(BUILD)/crossings/$$bench.log 2>&1 \
 	        || status=1; \
+	    cat $(BUILD)/crossings/$$bench.log; \
 	done; exit $$status
 
 # Main job: the transistor loop at the typical corner
