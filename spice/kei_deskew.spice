@@ -38,14 +38,17 @@ Xmonitor SCLK CLK0 MON_EARLY MON_LATE VDD VSS monitor
 * -----------------------------------------------------------------------------
 * Estimated wire loads
 * -----------------------------------------------------------------------------
-* REF and FB run side by side to the detector and adjuster, so their wires
-* are equal and any difference shows one for one in the static error.
-Cwire_cki        cki        VSS 3f
-Cwire_ref        ref        VSS 4f
-Cwire_fb         fb         VSS 4f
-Cwire_ckm        ckm        VSS 2f
-Cwire_coarse_out coarse_out VSS 2f
-Cwire_fine_out   fine_out   VSS 2f
-Cwire_dclk0      dclk0      VSS 2f
-Cwire_sclk_div   sclk_div   VSS 2f
+* 0.1 fF per um of expected route, the length beside each. REF and FB run side
+* by side to the detector and adjuster, so their wires are equal and any
+* difference shows one for one in the static error.
+Cwire_sclk       SCLK       VSS 5f      $ 50 um to rx_ref, rx_div and the monitor
+Cwire_cki        cki        VSS 3f      $ 30 um
+Cwire_ref        ref        VSS 4f      $ 40 um
+Cwire_fb         fb         VSS 4f      $ 40 um
+Cwire_ckm        ckm        VSS 2f      $ 20 um
+Cwire_coarse_out coarse_out VSS 2f      $ 20 um
+Cwire_fine_out   fine_out   VSS 2f      $ 20 um
+Cwire_clk0       CLK0       VSS 3f      $ 30 um to the monitor tap
+Cwire_dclk0      dclk0      VSS 2f      $ 20 um
+Cwire_sclk_div   sclk_div   VSS 2f      $ 20 um
 .ends kei_deskew

@@ -285,3 +285,197 @@ C {devices/lab_pin.sym} 520 350 0 0 {name=l230 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 480 320 0 0 {name=l231 sig_type=std_logic lab=fwd32}
 C {devices/lab_pin.sym} 520 320 0 1 {name=l232 sig_type=std_logic lab=VDD}
 T {dummy gate on fwd32: unit 31 sees the load of a next unit} 300 260 0 0 0.25 0.25 {}
+T {estimated wire loads} 40 470 0 0 0.3 0.3 {}
+T {0.1 fF per um of expected route, to VSS. A net between neighbouring devices in a cell is 3 um (0.3 fF)} 40 510 0 0 0.2 0.2 {}
+T {and a net between line units 15 um (1.5 fF). Ports are loaded on the sheet above.} 40 530 0 0 0.2 0.2 {}
+T {Series-stack nodes get none, because their shared diffusion is already in ad and as.} 40 550 0 0 0.2 0.2 {}
+T {fwd32 runs to the dummy gates as if to a next unit.} 40 570 0 0 0.2 0.2 {}
+C {devices/capa.sym} 80 670 0 0 {name=C_fwd1 m=1 value=1.5f}
+C {devices/lab_pin.sym} 80 640 0 1 {name=l233 lab=fwd1}
+C {devices/lab_pin.sym} 80 700 0 1 {name=l234 lab=VSS}
+C {devices/capa.sym} 200 670 0 0 {name=C_fwd2 m=1 value=1.5f}
+C {devices/lab_pin.sym} 200 640 0 1 {name=l235 lab=fwd2}
+C {devices/lab_pin.sym} 200 700 0 1 {name=l236 lab=VSS}
+C {devices/capa.sym} 320 670 0 0 {name=C_fwd3 m=1 value=1.5f}
+C {devices/lab_pin.sym} 320 640 0 1 {name=l237 lab=fwd3}
+C {devices/lab_pin.sym} 320 700 0 1 {name=l238 lab=VSS}
+C {devices/capa.sym} 440 670 0 0 {name=C_fwd4 m=1 value=1.5f}
+C {devices/lab_pin.sym} 440 640 0 1 {name=l239 lab=fwd4}
+C {devices/lab_pin.sym} 440 700 0 1 {name=l240 lab=VSS}
+C {devices/capa.sym} 560 670 0 0 {name=C_fwd5 m=1 value=1.5f}
+C {devices/lab_pin.sym} 560 640 0 1 {name=l241 lab=fwd5}
+C {devices/lab_pin.sym} 560 700 0 1 {name=l242 lab=VSS}
+C {devices/capa.sym} 680 670 0 0 {name=C_fwd6 m=1 value=1.5f}
+C {devices/lab_pin.sym} 680 640 0 1 {name=l243 lab=fwd6}
+C {devices/lab_pin.sym} 680 700 0 1 {name=l244 lab=VSS}
+C {devices/capa.sym} 800 670 0 0 {name=C_fwd7 m=1 value=1.5f}
+C {devices/lab_pin.sym} 800 640 0 1 {name=l245 lab=fwd7}
+C {devices/lab_pin.sym} 800 700 0 1 {name=l246 lab=VSS}
+C {devices/capa.sym} 920 670 0 0 {name=C_fwd8 m=1 value=1.5f}
+C {devices/lab_pin.sym} 920 640 0 1 {name=l247 lab=fwd8}
+C {devices/lab_pin.sym} 920 700 0 1 {name=l248 lab=VSS}
+C {devices/capa.sym} 1040 670 0 0 {name=C_fwd9 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1040 640 0 1 {name=l249 lab=fwd9}
+C {devices/lab_pin.sym} 1040 700 0 1 {name=l250 lab=VSS}
+C {devices/capa.sym} 1160 670 0 0 {name=C_fwd10 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1160 640 0 1 {name=l251 lab=fwd10}
+C {devices/lab_pin.sym} 1160 700 0 1 {name=l252 lab=VSS}
+C {devices/capa.sym} 1280 670 0 0 {name=C_fwd11 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1280 640 0 1 {name=l253 lab=fwd11}
+C {devices/lab_pin.sym} 1280 700 0 1 {name=l254 lab=VSS}
+C {devices/capa.sym} 1400 670 0 0 {name=C_fwd12 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1400 640 0 1 {name=l255 lab=fwd12}
+C {devices/lab_pin.sym} 1400 700 0 1 {name=l256 lab=VSS}
+C {devices/capa.sym} 1520 670 0 0 {name=C_fwd13 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1520 640 0 1 {name=l257 lab=fwd13}
+C {devices/lab_pin.sym} 1520 700 0 1 {name=l258 lab=VSS}
+C {devices/capa.sym} 1640 670 0 0 {name=C_fwd14 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1640 640 0 1 {name=l259 lab=fwd14}
+C {devices/lab_pin.sym} 1640 700 0 1 {name=l260 lab=VSS}
+C {devices/capa.sym} 1760 670 0 0 {name=C_fwd15 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1760 640 0 1 {name=l261 lab=fwd15}
+C {devices/lab_pin.sym} 1760 700 0 1 {name=l262 lab=VSS}
+C {devices/capa.sym} 1880 670 0 0 {name=C_fwd16 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1880 640 0 1 {name=l263 lab=fwd16}
+C {devices/lab_pin.sym} 1880 700 0 1 {name=l264 lab=VSS}
+C {devices/capa.sym} 80 810 0 0 {name=C_fwd17 m=1 value=1.5f}
+C {devices/lab_pin.sym} 80 780 0 1 {name=l265 lab=fwd17}
+C {devices/lab_pin.sym} 80 840 0 1 {name=l266 lab=VSS}
+C {devices/capa.sym} 200 810 0 0 {name=C_fwd18 m=1 value=1.5f}
+C {devices/lab_pin.sym} 200 780 0 1 {name=l267 lab=fwd18}
+C {devices/lab_pin.sym} 200 840 0 1 {name=l268 lab=VSS}
+C {devices/capa.sym} 320 810 0 0 {name=C_fwd19 m=1 value=1.5f}
+C {devices/lab_pin.sym} 320 780 0 1 {name=l269 lab=fwd19}
+C {devices/lab_pin.sym} 320 840 0 1 {name=l270 lab=VSS}
+C {devices/capa.sym} 440 810 0 0 {name=C_fwd20 m=1 value=1.5f}
+C {devices/lab_pin.sym} 440 780 0 1 {name=l271 lab=fwd20}
+C {devices/lab_pin.sym} 440 840 0 1 {name=l272 lab=VSS}
+C {devices/capa.sym} 560 810 0 0 {name=C_fwd21 m=1 value=1.5f}
+C {devices/lab_pin.sym} 560 780 0 1 {name=l273 lab=fwd21}
+C {devices/lab_pin.sym} 560 840 0 1 {name=l274 lab=VSS}
+C {devices/capa.sym} 680 810 0 0 {name=C_fwd22 m=1 value=1.5f}
+C {devices/lab_pin.sym} 680 780 0 1 {name=l275 lab=fwd22}
+C {devices/lab_pin.sym} 680 840 0 1 {name=l276 lab=VSS}
+C {devices/capa.sym} 800 810 0 0 {name=C_fwd23 m=1 value=1.5f}
+C {devices/lab_pin.sym} 800 780 0 1 {name=l277 lab=fwd23}
+C {devices/lab_pin.sym} 800 840 0 1 {name=l278 lab=VSS}
+C {devices/capa.sym} 920 810 0 0 {name=C_fwd24 m=1 value=1.5f}
+C {devices/lab_pin.sym} 920 780 0 1 {name=l279 lab=fwd24}
+C {devices/lab_pin.sym} 920 840 0 1 {name=l280 lab=VSS}
+C {devices/capa.sym} 1040 810 0 0 {name=C_fwd25 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1040 780 0 1 {name=l281 lab=fwd25}
+C {devices/lab_pin.sym} 1040 840 0 1 {name=l282 lab=VSS}
+C {devices/capa.sym} 1160 810 0 0 {name=C_fwd26 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1160 780 0 1 {name=l283 lab=fwd26}
+C {devices/lab_pin.sym} 1160 840 0 1 {name=l284 lab=VSS}
+C {devices/capa.sym} 1280 810 0 0 {name=C_fwd27 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1280 780 0 1 {name=l285 lab=fwd27}
+C {devices/lab_pin.sym} 1280 840 0 1 {name=l286 lab=VSS}
+C {devices/capa.sym} 1400 810 0 0 {name=C_fwd28 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1400 780 0 1 {name=l287 lab=fwd28}
+C {devices/lab_pin.sym} 1400 840 0 1 {name=l288 lab=VSS}
+C {devices/capa.sym} 1520 810 0 0 {name=C_fwd29 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1520 780 0 1 {name=l289 lab=fwd29}
+C {devices/lab_pin.sym} 1520 840 0 1 {name=l290 lab=VSS}
+C {devices/capa.sym} 1640 810 0 0 {name=C_fwd30 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1640 780 0 1 {name=l291 lab=fwd30}
+C {devices/lab_pin.sym} 1640 840 0 1 {name=l292 lab=VSS}
+C {devices/capa.sym} 1760 810 0 0 {name=C_fwd31 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1760 780 0 1 {name=l293 lab=fwd31}
+C {devices/lab_pin.sym} 1760 840 0 1 {name=l294 lab=VSS}
+C {devices/capa.sym} 1880 810 0 0 {name=C_fwd32 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1880 780 0 1 {name=l295 lab=fwd32}
+C {devices/lab_pin.sym} 1880 840 0 1 {name=l296 lab=VSS}
+C {devices/capa.sym} 80 950 0 0 {name=C_ret1 m=1 value=1.5f}
+C {devices/lab_pin.sym} 80 920 0 1 {name=l297 lab=ret1}
+C {devices/lab_pin.sym} 80 980 0 1 {name=l298 lab=VSS}
+C {devices/capa.sym} 200 950 0 0 {name=C_ret2 m=1 value=1.5f}
+C {devices/lab_pin.sym} 200 920 0 1 {name=l299 lab=ret2}
+C {devices/lab_pin.sym} 200 980 0 1 {name=l300 lab=VSS}
+C {devices/capa.sym} 320 950 0 0 {name=C_ret3 m=1 value=1.5f}
+C {devices/lab_pin.sym} 320 920 0 1 {name=l301 lab=ret3}
+C {devices/lab_pin.sym} 320 980 0 1 {name=l302 lab=VSS}
+C {devices/capa.sym} 440 950 0 0 {name=C_ret4 m=1 value=1.5f}
+C {devices/lab_pin.sym} 440 920 0 1 {name=l303 lab=ret4}
+C {devices/lab_pin.sym} 440 980 0 1 {name=l304 lab=VSS}
+C {devices/capa.sym} 560 950 0 0 {name=C_ret5 m=1 value=1.5f}
+C {devices/lab_pin.sym} 560 920 0 1 {name=l305 lab=ret5}
+C {devices/lab_pin.sym} 560 980 0 1 {name=l306 lab=VSS}
+C {devices/capa.sym} 680 950 0 0 {name=C_ret6 m=1 value=1.5f}
+C {devices/lab_pin.sym} 680 920 0 1 {name=l307 lab=ret6}
+C {devices/lab_pin.sym} 680 980 0 1 {name=l308 lab=VSS}
+C {devices/capa.sym} 800 950 0 0 {name=C_ret7 m=1 value=1.5f}
+C {devices/lab_pin.sym} 800 920 0 1 {name=l309 lab=ret7}
+C {devices/lab_pin.sym} 800 980 0 1 {name=l310 lab=VSS}
+C {devices/capa.sym} 920 950 0 0 {name=C_ret8 m=1 value=1.5f}
+C {devices/lab_pin.sym} 920 920 0 1 {name=l311 lab=ret8}
+C {devices/lab_pin.sym} 920 980 0 1 {name=l312 lab=VSS}
+C {devices/capa.sym} 1040 950 0 0 {name=C_ret9 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1040 920 0 1 {name=l313 lab=ret9}
+C {devices/lab_pin.sym} 1040 980 0 1 {name=l314 lab=VSS}
+C {devices/capa.sym} 1160 950 0 0 {name=C_ret10 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1160 920 0 1 {name=l315 lab=ret10}
+C {devices/lab_pin.sym} 1160 980 0 1 {name=l316 lab=VSS}
+C {devices/capa.sym} 1280 950 0 0 {name=C_ret11 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1280 920 0 1 {name=l317 lab=ret11}
+C {devices/lab_pin.sym} 1280 980 0 1 {name=l318 lab=VSS}
+C {devices/capa.sym} 1400 950 0 0 {name=C_ret12 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1400 920 0 1 {name=l319 lab=ret12}
+C {devices/lab_pin.sym} 1400 980 0 1 {name=l320 lab=VSS}
+C {devices/capa.sym} 1520 950 0 0 {name=C_ret13 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1520 920 0 1 {name=l321 lab=ret13}
+C {devices/lab_pin.sym} 1520 980 0 1 {name=l322 lab=VSS}
+C {devices/capa.sym} 1640 950 0 0 {name=C_ret14 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1640 920 0 1 {name=l323 lab=ret14}
+C {devices/lab_pin.sym} 1640 980 0 1 {name=l324 lab=VSS}
+C {devices/capa.sym} 1760 950 0 0 {name=C_ret15 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1760 920 0 1 {name=l325 lab=ret15}
+C {devices/lab_pin.sym} 1760 980 0 1 {name=l326 lab=VSS}
+C {devices/capa.sym} 1880 950 0 0 {name=C_ret16 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1880 920 0 1 {name=l327 lab=ret16}
+C {devices/lab_pin.sym} 1880 980 0 1 {name=l328 lab=VSS}
+C {devices/capa.sym} 80 1090 0 0 {name=C_ret17 m=1 value=1.5f}
+C {devices/lab_pin.sym} 80 1060 0 1 {name=l329 lab=ret17}
+C {devices/lab_pin.sym} 80 1120 0 1 {name=l330 lab=VSS}
+C {devices/capa.sym} 200 1090 0 0 {name=C_ret18 m=1 value=1.5f}
+C {devices/lab_pin.sym} 200 1060 0 1 {name=l331 lab=ret18}
+C {devices/lab_pin.sym} 200 1120 0 1 {name=l332 lab=VSS}
+C {devices/capa.sym} 320 1090 0 0 {name=C_ret19 m=1 value=1.5f}
+C {devices/lab_pin.sym} 320 1060 0 1 {name=l333 lab=ret19}
+C {devices/lab_pin.sym} 320 1120 0 1 {name=l334 lab=VSS}
+C {devices/capa.sym} 440 1090 0 0 {name=C_ret20 m=1 value=1.5f}
+C {devices/lab_pin.sym} 440 1060 0 1 {name=l335 lab=ret20}
+C {devices/lab_pin.sym} 440 1120 0 1 {name=l336 lab=VSS}
+C {devices/capa.sym} 560 1090 0 0 {name=C_ret21 m=1 value=1.5f}
+C {devices/lab_pin.sym} 560 1060 0 1 {name=l337 lab=ret21}
+C {devices/lab_pin.sym} 560 1120 0 1 {name=l338 lab=VSS}
+C {devices/capa.sym} 680 1090 0 0 {name=C_ret22 m=1 value=1.5f}
+C {devices/lab_pin.sym} 680 1060 0 1 {name=l339 lab=ret22}
+C {devices/lab_pin.sym} 680 1120 0 1 {name=l340 lab=VSS}
+C {devices/capa.sym} 800 1090 0 0 {name=C_ret23 m=1 value=1.5f}
+C {devices/lab_pin.sym} 800 1060 0 1 {name=l341 lab=ret23}
+C {devices/lab_pin.sym} 800 1120 0 1 {name=l342 lab=VSS}
+C {devices/capa.sym} 920 1090 0 0 {name=C_ret24 m=1 value=1.5f}
+C {devices/lab_pin.sym} 920 1060 0 1 {name=l343 lab=ret24}
+C {devices/lab_pin.sym} 920 1120 0 1 {name=l344 lab=VSS}
+C {devices/capa.sym} 1040 1090 0 0 {name=C_ret25 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1040 1060 0 1 {name=l345 lab=ret25}
+C {devices/lab_pin.sym} 1040 1120 0 1 {name=l346 lab=VSS}
+C {devices/capa.sym} 1160 1090 0 0 {name=C_ret26 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1160 1060 0 1 {name=l347 lab=ret26}
+C {devices/lab_pin.sym} 1160 1120 0 1 {name=l348 lab=VSS}
+C {devices/capa.sym} 1280 1090 0 0 {name=C_ret27 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1280 1060 0 1 {name=l349 lab=ret27}
+C {devices/lab_pin.sym} 1280 1120 0 1 {name=l350 lab=VSS}
+C {devices/capa.sym} 1400 1090 0 0 {name=C_ret28 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1400 1060 0 1 {name=l351 lab=ret28}
+C {devices/lab_pin.sym} 1400 1120 0 1 {name=l352 lab=VSS}
+C {devices/capa.sym} 1520 1090 0 0 {name=C_ret29 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1520 1060 0 1 {name=l353 lab=ret29}
+C {devices/lab_pin.sym} 1520 1120 0 1 {name=l354 lab=VSS}
+C {devices/capa.sym} 1640 1090 0 0 {name=C_ret30 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1640 1060 0 1 {name=l355 lab=ret30}
+C {devices/lab_pin.sym} 1640 1120 0 1 {name=l356 lab=VSS}
+C {devices/capa.sym} 1760 1090 0 0 {name=C_ret31 m=1 value=1.5f}
+C {devices/lab_pin.sym} 1760 1060 0 1 {name=l357 lab=ret31}
+C {devices/lab_pin.sym} 1760 1120 0 1 {name=l358 lab=VSS}

@@ -196,3 +196,19 @@ T {Enables cross-coupled, so en_fwd and en_turn are never low together} 200 -250
 T {(make before break). A code change by one unit then ORs the old and the new path} 200 -230 0 0 0.25 0.25 {}
 T {for the overlap, and RET_OUT cannot glitch at any clock phase.} 200 -210 0 0 0.25 0.25 {}
 T {L = 0.5 um: the overlap (three slow gates) outlasts the three fast gates of the new path} 200 -190 0 0 0.25 0.25 {}
+T {estimated wire loads} 40 200 0 0 0.3 0.3 {}
+T {0.1 fF per um of expected route, to VSS. A net between neighbouring devices in a cell is 3 um (0.3 fF)} 40 240 0 0 0.2 0.2 {}
+T {and a net between line units 15 um (1.5 fF). Ports are loaded on the sheet above.} 40 260 0 0 0.2 0.2 {}
+T {Series-stack nodes get none, because their shared diffusion is already in ad and as.} 40 280 0 0 0.2 0.2 {}
+C {devices/capa.sym} 80 380 0 0 {name=C_en_fwd m=1 value=0.3f}
+C {devices/lab_pin.sym} 80 350 0 1 {name=l89 lab=en_fwd}
+C {devices/lab_pin.sym} 80 410 0 1 {name=l90 lab=VSS}
+C {devices/capa.sym} 200 380 0 0 {name=C_en_turn m=1 value=0.3f}
+C {devices/lab_pin.sym} 200 350 0 1 {name=l91 lab=en_turn}
+C {devices/lab_pin.sym} 200 410 0 1 {name=l92 lab=VSS}
+C {devices/capa.sym} 320 380 0 0 {name=C_en_bar m=1 value=0.3f}
+C {devices/lab_pin.sym} 320 350 0 1 {name=l93 lab=en_bar}
+C {devices/lab_pin.sym} 320 410 0 1 {name=l94 lab=VSS}
+C {devices/capa.sym} 440 380 0 0 {name=C_turn m=1 value=0.3f}
+C {devices/lab_pin.sym} 440 350 0 1 {name=l95 lab=turn}
+C {devices/lab_pin.sym} 440 410 0 1 {name=l96 lab=VSS}

@@ -438,3 +438,41 @@ C {devices/lab_pin.sym} 2560 -440 0 1 {name=l136 lab=VSS}
 T {static inverter restores OUT} 2480 -360 0 0 0.25 0.25 {}
 T {1.26/0.64 um q1 and q2 inverters drive four clock gates of the next stage} 1040 -80 0 0 0.25 0.25 {}
 T {1.68/0.84 um OUT inverter gives a full swing into the logic clock buffer} 1940 -80 0 0 0.25 0.25 {}
+T {estimated wire loads} 40 40 0 0 0.3 0.3 {}
+T {0.1 fF per um of expected route, to VSS. A net between neighbouring devices in a cell is 3 um (0.3 fF)} 40 80 0 0 0.2 0.2 {}
+T {and a net between line units 15 um (1.5 fF). Ports are loaded on the sheet above.} 40 100 0 0 0.2 0.2 {}
+T {Series-stack nodes get none, because their shared diffusion is already in ad and as.} 40 120 0 0 0.2 0.2 {}
+T {q1 and q2 run 10 um to the clock gates of the next stage.} 40 140 0 0 0.2 0.2 {}
+C {devices/capa.sym} 80 240 0 0 {name=C_qb1 m=1 value=0.3f}
+C {devices/lab_pin.sym} 80 210 0 1 {name=l137 lab=qb1}
+C {devices/lab_pin.sym} 80 270 0 1 {name=l138 lab=VSS}
+C {devices/capa.sym} 200 240 0 0 {name=C_n1 m=1 value=0.3f}
+C {devices/lab_pin.sym} 200 210 0 1 {name=l139 lab=n1}
+C {devices/lab_pin.sym} 200 270 0 1 {name=l140 lab=VSS}
+C {devices/capa.sym} 320 240 0 0 {name=C_m1 m=1 value=0.3f}
+C {devices/lab_pin.sym} 320 210 0 1 {name=l141 lab=m1}
+C {devices/lab_pin.sym} 320 270 0 1 {name=l142 lab=VSS}
+C {devices/capa.sym} 440 240 0 0 {name=C_qb2 m=1 value=0.3f}
+C {devices/lab_pin.sym} 440 210 0 1 {name=l143 lab=qb2}
+C {devices/lab_pin.sym} 440 270 0 1 {name=l144 lab=VSS}
+C {devices/capa.sym} 560 240 0 0 {name=C_n2 m=1 value=0.3f}
+C {devices/lab_pin.sym} 560 210 0 1 {name=l145 lab=n2}
+C {devices/lab_pin.sym} 560 270 0 1 {name=l146 lab=VSS}
+C {devices/capa.sym} 680 240 0 0 {name=C_m2 m=1 value=0.3f}
+C {devices/lab_pin.sym} 680 210 0 1 {name=l147 lab=m2}
+C {devices/lab_pin.sym} 680 270 0 1 {name=l148 lab=VSS}
+C {devices/capa.sym} 800 240 0 0 {name=C_qb3 m=1 value=0.3f}
+C {devices/lab_pin.sym} 800 210 0 1 {name=l149 lab=qb3}
+C {devices/lab_pin.sym} 800 270 0 1 {name=l150 lab=VSS}
+C {devices/capa.sym} 920 240 0 0 {name=C_n3 m=1 value=0.3f}
+C {devices/lab_pin.sym} 920 210 0 1 {name=l151 lab=n3}
+C {devices/lab_pin.sym} 920 270 0 1 {name=l152 lab=VSS}
+C {devices/capa.sym} 1040 240 0 0 {name=C_m3 m=1 value=0.3f}
+C {devices/lab_pin.sym} 1040 210 0 1 {name=l153 lab=m3}
+C {devices/lab_pin.sym} 1040 270 0 1 {name=l154 lab=VSS}
+C {devices/capa.sym} 1160 240 0 0 {name=C_q1 m=1 value=1f}
+C {devices/lab_pin.sym} 1160 210 0 1 {name=l155 lab=q1}
+C {devices/lab_pin.sym} 1160 270 0 1 {name=l156 lab=VSS}
+C {devices/capa.sym} 1280 240 0 0 {name=C_q2 m=1 value=1f}
+C {devices/lab_pin.sym} 1280 210 0 1 {name=l157 lab=q2}
+C {devices/lab_pin.sym} 1280 270 0 1 {name=l158 lab=VSS}

@@ -58,7 +58,11 @@ C {devices/lab_pin.sym} 900 -550 0 0 {name=l31 lab=clk0_late}
 C {devices/lab_pin.sym} 1020 -570 0 1 {name=l32 lab=EARLY}
 C {devices/lab_pin.sym} 960 -610 0 0 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 960 -510 0 0 {name=l34 lab=VSS}
-T {estimated wire loads} 200 -300 0 0 0.25 0.25 {}
+T {estimated wire loads} 40 -400 0 0 0.3 0.3 {}
+T {0.1 fF per um of expected route, to VSS. A net between neighbouring devices in a cell is 3 um (0.3 fF)} 40 -360 0 0 0.2 0.2 {}
+T {and a net between line units 15 um (1.5 fF). Ports are loaded on the sheet above.} 40 -340 0 0 0.2 0.2 {}
+T {Series-stack nodes get none, because their shared diffusion is already in ad and as.} 40 -320 0 0 0.2 0.2 {}
+T {sclk_rx and clk0_rx run 20 um to an offset and a replica, the other nets 10 um to a flop.} 40 -300 0 0 0.2 0.2 {}
 C {devices/capa.sym} 240 -200 0 0 {name=C_sclk_rx m=1 value=2f}
 C {devices/lab_pin.sym} 240 -230 0 1 {name=l35 lab=sclk_rx}
 C {devices/lab_pin.sym} 240 -170 0 1 {name=l36 lab=VSS}

@@ -215,3 +215,34 @@ C {devices/lab_pin.sym} 1300 -350 0 1 {name=l93 lab=QN}
 C {devices/lab_pin.sym} 1260 -320 0 0 {name=l94 lab=c}
 C {devices/lab_pin.sym} 1300 -290 0 1 {name=l95 lab=VSS}
 C {devices/lab_pin.sym} 1300 -320 0 1 {name=l96 lab=VSS}
+T {estimated wire loads} 40 -170 0 0 0.3 0.3 {}
+T {0.1 fF per um of expected route, to VSS. A net between neighbouring devices in a cell is 3 um (0.3 fF)} 40 -130 0 0 0.2 0.2 {}
+T {and a net between line units 15 um (1.5 fF). Ports are loaded on the sheet above.} 40 -110 0 0 0.2 0.2 {}
+T {Series-stack nodes get none, because their shared diffusion is already in ad and as.} 40 -90 0 0 0.2 0.2 {}
+C {devices/capa.sym} 80 10 0 0 {name=C_ckb m=1 value=0.3f}
+C {devices/lab_pin.sym} 80 -20 0 1 {name=l97 lab=ckb}
+C {devices/lab_pin.sym} 80 40 0 1 {name=l98 lab=VSS}
+C {devices/capa.sym} 200 10 0 0 {name=C_ckd m=1 value=0.3f}
+C {devices/lab_pin.sym} 200 -20 0 1 {name=l99 lab=ckd}
+C {devices/lab_pin.sym} 200 40 0 1 {name=l100 lab=VSS}
+C {devices/capa.sym} 320 10 0 0 {name=C_a m=1 value=0.3f}
+C {devices/lab_pin.sym} 320 -20 0 1 {name=l101 lab=a}
+C {devices/lab_pin.sym} 320 40 0 1 {name=l102 lab=VSS}
+C {devices/capa.sym} 440 10 0 0 {name=C_b m=1 value=0.3f}
+C {devices/lab_pin.sym} 440 -20 0 1 {name=l103 lab=b}
+C {devices/lab_pin.sym} 440 40 0 1 {name=l104 lab=VSS}
+C {devices/capa.sym} 560 10 0 0 {name=C_fm m=1 value=0.3f}
+C {devices/lab_pin.sym} 560 -20 0 1 {name=l105 lab=fm}
+C {devices/lab_pin.sym} 560 40 0 1 {name=l106 lab=VSS}
+C {devices/capa.sym} 680 10 0 0 {name=C_bb m=1 value=0.3f}
+C {devices/lab_pin.sym} 680 -20 0 1 {name=l107 lab=bb}
+C {devices/lab_pin.sym} 680 40 0 1 {name=l108 lab=VSS}
+C {devices/capa.sym} 800 10 0 0 {name=C_c m=1 value=0.3f}
+C {devices/lab_pin.sym} 800 -20 0 1 {name=l109 lab=c}
+C {devices/lab_pin.sym} 800 40 0 1 {name=l110 lab=VSS}
+C {devices/capa.sym} 920 10 0 0 {name=C_q m=1 value=0.3f}
+C {devices/lab_pin.sym} 920 -20 0 1 {name=l111 lab=q}
+C {devices/lab_pin.sym} 920 40 0 1 {name=l112 lab=VSS}
+C {devices/capa.sym} 1040 10 0 0 {name=C_fs m=1 value=0.3f}
+C {devices/lab_pin.sym} 1040 -20 0 1 {name=l113 lab=fs}
+C {devices/lab_pin.sym} 1040 40 0 1 {name=l114 lab=VSS}

@@ -64,3 +64,13 @@ C {devices/lab_pin.sym} 1020 -810 0 1 {name=l20 lab=Y}
 C {devices/lab_pin.sym} 980 -780 0 0 {name=l21 lab=rc}
 C {devices/lab_pin.sym} 1020 -750 0 1 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 1020 -780 0 1 {name=l23 lab=VSS}
+T {estimated wire loads} 40 -490 0 0 0.3 0.3 {}
+T {0.1 fF per um of expected route, to VSS. A net between neighbouring devices in a cell is 3 um (0.3 fF)} 40 -450 0 0 0.2 0.2 {}
+T {and a net between line units 15 um (1.5 fF). Ports are loaded on the sheet above.} 40 -430 0 0 0.2 0.2 {}
+T {Series-stack nodes get none, because their shared diffusion is already in ad and as.} 40 -410 0 0 0.2 0.2 {}
+C {devices/capa.sym} 80 -310 0 0 {name=C_drive m=1 value=0.3f}
+C {devices/lab_pin.sym} 80 -340 0 1 {name=l24 lab=drive}
+C {devices/lab_pin.sym} 80 -280 0 1 {name=l25 lab=VSS}
+C {devices/capa.sym} 200 -310 0 0 {name=C_rc m=1 value=0.3f}
+C {devices/lab_pin.sym} 200 -340 0 1 {name=l26 lab=rc}
+C {devices/lab_pin.sym} 200 -280 0 1 {name=l27 lab=VSS}

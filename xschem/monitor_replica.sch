@@ -43,3 +43,10 @@ C {devices/lab_pin.sym} 420 -810 0 1 {name=l13 lab=Y}
 C {devices/lab_pin.sym} 380 -780 0 0 {name=l14 lab=drive}
 C {devices/lab_pin.sym} 420 -750 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 420 -780 0 1 {name=l16 lab=VSS}
+T {estimated wire loads} 40 -630 0 0 0.3 0.3 {}
+T {0.1 fF per um of expected route, to VSS. A net between neighbouring devices in a cell is 3 um (0.3 fF)} 40 -590 0 0 0.2 0.2 {}
+T {and a net between line units 15 um (1.5 fF). Ports are loaded on the sheet above.} 40 -570 0 0 0.2 0.2 {}
+T {Series-stack nodes get none, because their shared diffusion is already in ad and as.} 40 -550 0 0 0.2 0.2 {}
+C {devices/capa.sym} 80 -450 0 0 {name=C_drive m=1 value=0.3f}
+C {devices/lab_pin.sym} 80 -480 0 1 {name=l17 lab=drive}
+C {devices/lab_pin.sym} 80 -420 0 1 {name=l18 lab=VSS}

@@ -103,3 +103,17 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -250 0 0 {name=C1 model=cap_mim_m3_1 W=4.
 C {devices/lab_pin.sym} 1600 -280 0 1 {name=l46 lab=DCLK0}
 C {devices/lab_pin.sym} 1600 -220 0 1 {name=l47 lab=VSS}
 T {quarter of the CLK0 load, same MIM type} 1560 -340 0 0 0.25 0.25 {}
+T {estimated wire loads} 40 -30 0 0 0.3 0.3 {}
+T {0.1 fF per um of expected route, to VSS. A net between neighbouring devices in a cell is 3 um (0.3 fF)} 40 10 0 0 0.2 0.2 {}
+T {and a net between line units 15 um (1.5 fF). Ports are loaded on the sheet above.} 40 30 0 0 0.2 0.2 {}
+T {Series-stack nodes get none, because their shared diffusion is already in ad and as.} 40 50 0 0 0.2 0.2 {}
+T {drv3 runs 10 um along both output stages.} 40 70 0 0 0.2 0.2 {}
+C {devices/capa.sym} 80 170 0 0 {name=C_drv1 m=1 value=0.3f}
+C {devices/lab_pin.sym} 80 140 0 1 {name=l48 lab=drv1}
+C {devices/lab_pin.sym} 80 200 0 1 {name=l49 lab=VSS}
+C {devices/capa.sym} 200 170 0 0 {name=C_drv2 m=1 value=0.3f}
+C {devices/lab_pin.sym} 200 140 0 1 {name=l50 lab=drv2}
+C {devices/lab_pin.sym} 200 200 0 1 {name=l51 lab=VSS}
+C {devices/capa.sym} 320 170 0 0 {name=C_drv3 m=1 value=1f}
+C {devices/lab_pin.sym} 320 140 0 1 {name=l52 lab=drv3}
+C {devices/lab_pin.sym} 320 200 0 1 {name=l53 lab=VSS}

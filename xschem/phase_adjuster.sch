@@ -451,3 +451,52 @@ C {devices/lab_pin.sym} 1620 -160 0 1 {name=l213 lab=JUDGE}
 C {devices/lab_pin.sym} 1580 -130 0 0 {name=l214 lab=sa}
 C {devices/lab_pin.sym} 1620 -100 0 1 {name=l215 lab=VSS}
 C {devices/lab_pin.sym} 1620 -130 0 1 {name=l216 lab=VSS}
+T {estimated wire loads} 40 240 0 0 0.3 0.3 {}
+T {0.1 fF per um of expected route, to VSS. A net between neighbouring devices in a cell is 3 um (0.3 fF)} 40 280 0 0 0.2 0.2 {}
+T {and a net between line units 15 um (1.5 fF). Ports are loaded on the sheet above.} 40 300 0 0 0.2 0.2 {}
+T {Series-stack nodes get none, because their shared diffusion is already in ad and as.} 40 320 0 0 0.2 0.2 {}
+C {devices/capa.sym} 80 420 0 0 {name=C_cka m=1 value=0.3f}
+C {devices/lab_pin.sym} 80 390 0 1 {name=l217 lab=cka}
+C {devices/lab_pin.sym} 80 450 0 1 {name=l218 lab=VSS}
+C {devices/capa.sym} 200 420 0 0 {name=C_ckb m=1 value=0.3f}
+C {devices/lab_pin.sym} 200 390 0 1 {name=l219 lab=ckb}
+C {devices/lab_pin.sym} 200 450 0 1 {name=l220 lab=VSS}
+C {devices/capa.sym} 320 420 0 0 {name=C_ckd m=1 value=0.3f}
+C {devices/lab_pin.sym} 320 390 0 1 {name=l221 lab=ckd}
+C {devices/lab_pin.sym} 320 450 0 1 {name=l222 lab=VSS}
+C {devices/capa.sym} 440 420 0 0 {name=C_ckt m=1 value=0.3f}
+C {devices/lab_pin.sym} 440 390 0 1 {name=l223 lab=ckt}
+C {devices/lab_pin.sym} 440 450 0 1 {name=l224 lab=VSS}
+C {devices/capa.sym} 560 420 0 0 {name=C_seln m=1 value=0.3f}
+C {devices/lab_pin.sym} 560 390 0 1 {name=l225 lab=seln}
+C {devices/lab_pin.sym} 560 450 0 1 {name=l226 lab=VSS}
+C {devices/capa.sym} 680 420 0 0 {name=C_selp m=1 value=0.3f}
+C {devices/lab_pin.sym} 680 390 0 1 {name=l227 lab=selp}
+C {devices/lab_pin.sym} 680 450 0 1 {name=l228 lab=VSS}
+C {devices/capa.sym} 800 420 0 0 {name=C_refn m=1 value=0.3f}
+C {devices/lab_pin.sym} 800 390 0 1 {name=l229 lab=refn}
+C {devices/lab_pin.sym} 800 450 0 1 {name=l230 lab=VSS}
+C {devices/capa.sym} 920 420 0 0 {name=C_refp m=1 value=0.3f}
+C {devices/lab_pin.sym} 920 390 0 1 {name=l231 lab=refp}
+C {devices/lab_pin.sym} 920 450 0 1 {name=l232 lab=VSS}
+C {devices/capa.sym} 1040 420 0 0 {name=C_fbd m=1 value=0.3f}
+C {devices/lab_pin.sym} 1040 390 0 1 {name=l233 lab=fbd}
+C {devices/lab_pin.sym} 1040 450 0 1 {name=l234 lab=VSS}
+C {devices/capa.sym} 1160 420 0 0 {name=C_fbp m=1 value=0.3f}
+C {devices/lab_pin.sym} 1160 390 0 1 {name=l235 lab=fbp}
+C {devices/lab_pin.sym} 1160 450 0 1 {name=l236 lab=VSS}
+C {devices/capa.sym} 1280 420 0 0 {name=C_fbn m=1 value=0.3f}
+C {devices/lab_pin.sym} 1280 390 0 1 {name=l237 lab=fbn}
+C {devices/lab_pin.sym} 1280 450 0 1 {name=l238 lab=VSS}
+C {devices/capa.sym} 1400 420 0 0 {name=C_ma m=1 value=0.3f}
+C {devices/lab_pin.sym} 1400 390 0 1 {name=l239 lab=ma}
+C {devices/lab_pin.sym} 1400 450 0 1 {name=l240 lab=VSS}
+C {devices/capa.sym} 1520 420 0 0 {name=C_mb m=1 value=0.3f}
+C {devices/lab_pin.sym} 1520 390 0 1 {name=l241 lab=mb}
+C {devices/lab_pin.sym} 1520 450 0 1 {name=l242 lab=VSS}
+C {devices/capa.sym} 1640 420 0 0 {name=C_sa m=1 value=0.3f}
+C {devices/lab_pin.sym} 1640 390 0 1 {name=l243 lab=sa}
+C {devices/lab_pin.sym} 1640 450 0 1 {name=l244 lab=VSS}
+C {devices/capa.sym} 1760 420 0 0 {name=C_sb m=1 value=0.3f}
+C {devices/lab_pin.sym} 1760 390 0 1 {name=l245 lab=sb}
+C {devices/lab_pin.sym} 1760 450 0 1 {name=l246 lab=VSS}

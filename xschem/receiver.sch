@@ -43,3 +43,11 @@ C {devices/lab_pin.sym} 480 -330 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 480 -300 0 1 {name=l6 lab=VDD}
 C {devices/lab_pin.sym} 480 -170 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 480 -200 0 1 {name=l8 lab=VSS}
+C {devices/lab_pin.sym} 320 -250 0 0 {name=l9 lab=mid}
+T {estimated wire loads} 40 20 0 0 0.3 0.3 {}
+T {0.1 fF per um of expected route, to VSS. A net between neighbouring devices in a cell is 3 um (0.3 fF)} 40 60 0 0 0.2 0.2 {}
+T {and a net between line units 15 um (1.5 fF). Ports are loaded on the sheet above.} 40 80 0 0 0.2 0.2 {}
+T {Series-stack nodes get none, because their shared diffusion is already in ad and as.} 40 100 0 0 0.2 0.2 {}
+C {devices/capa.sym} 80 200 0 0 {name=C_mid m=1 value=0.3f}
+C {devices/lab_pin.sym} 80 170 0 1 {name=l10 lab=mid}
+C {devices/lab_pin.sym} 80 230 0 1 {name=l11 lab=VSS}
