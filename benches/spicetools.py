@@ -6,6 +6,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 
 import numpy as np
 
@@ -61,6 +62,16 @@ def work_folder(name=""):
 
 def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "")
+
+
+def mismatch_sample():
+    """True in a mismatch sample, which has a seed and MC_MM_SWITCH=1 in its header."""
+    with open(header()) as text:
+        switched = "MC_MM_SWITCH=1" in text.read().replace(" ", "")
+    seeded = bool(os.environ.get("SIGNOFF_SEED"))
+    if switched and not seeded:
+        raise SimulationError("the header switches mismatch on but SIGNOFF_SEED is not set")
+    return switched
 
 
 # Clock sources
@@ -189,3 +200,14 @@ def figure(name, value):
     if value is None or not np.isfinite(value):
         raise MeasurementError(f"figure {name} has no finite value")
     print(f"{name} = {value:.6g}", flush=True)
+
+
+# Command line
+def run_bench(main, name, errors=()):
+    """Run a bench's main and exit 1 when a simulation or a measurement fails."""
+    try:
+        status = main()
+    except (SimulationError, MeasurementError, *errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+    sys.exit(status or 0)

@@ -101,3 +101,52 @@ def test_failed_measure_is_raised(tmp_path):
             "meas tran x when v(a)=5\nquit\n.endc\n.end\n")
     with pytest.raises(spicetools.SimulationError):
         spicetools.run_ngspice(deck, tmp_path, "meas")
+
+
+# Mismatch samples
+@pytest.mark.parametrize("switch, seed, expected", [("0", "", False), ("0", "3", False), ("1", "3", True)])
+def test_mismatch_sample_reads_header_and_seed(tmp_path, monkeypatch, switch, seed, expected):
+    header = tmp_path / "header.spice"
+    header.write_text(f".param MC_MM_SWITCH = {switch}\n.option seed=3\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    assert spicetools.mismatch_sample() is expected
+
+
+def test_mismatch_without_seed_raises(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=1\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    with pytest.raises(spicetools.SimulationError):
+        spicetools.mismatch_sample()
+
+
+# Bench exit
+def failing(error):
+    def main():
+        raise error
+    return main
+
+
+@pytest.mark.parametrize("error", [spicetools.SimulationError("no netlist"),
+                                   spicetools.MeasurementError("no edge")])
+def test_run_bench_turns_failures_into_exit_1(error, capsys):
+    with pytest.raises(SystemExit) as stop:
+        spicetools.run_bench(failing(error), "bench")
+    assert stop.value.code == 1
+    assert capsys.readouterr().err == f"bench: {error}\n"
+
+
+def test_run_bench_passes_status_and_other_errors():
+    with pytest.raises(SystemExit) as stop:
+        spicetools.run_bench(lambda: None, "bench")
+    assert stop.value.code == 0
+    with pytest.raises(SystemExit) as stop:
+        spicetools.run_bench(lambda: 3, "bench")
+    assert stop.value.code == 3
+    with pytest.raises(KeyError):
+        spicetools.run_bench(failing(KeyError("x")), "bench")
+    with pytest.raises(SystemExit) as stop:
+        spicetools.run_bench(failing(ValueError("x")), "bench", (ValueError,))
+    assert stop.value.code == 1
