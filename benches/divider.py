@@ -3,7 +3,7 @@
 # divider.py    divide-by-8 through rx_div at both rate ends
 # -----------------------------------------------------------------------------
 
-import sys
+import pathlib
 
 import numpy as np
 
@@ -13,14 +13,15 @@ MeasurementError = tools.MeasurementError
 
 RATIO      = 8
 PERIODS    = {"320": 3.125e-9, "800": 1.25e-9}
-DUTY       = 0.45
+DUTIES     = (0.40, 0.45, 0.60)
+DELAY_DUTY = 0.45
 FIRST_EDGE = 0.5e-9
-CYCLES     = 56
+CYCLES     = 112
 SETTLE     = 16
 TOLERANCE  = 0.02
 WIRE       = "2f"
-# Each rate runs from three power-up states: the operating point, every qb
-# held at mid-rail, and alternating rails.
+# Each rate and duty runs from three power-up states: the operating point,
+# every qb held at mid-rail, and alternating rails.
 STARTS     = {"op": None, "mid": ("0.5", "0.5", "0.5"), "alternate": ("1", "0", "1")}
 
 
@@ -66,19 +67,55 @@ def delay(in_rises, out_rises):
     return float(np.mean(delays))
 
 
+def period_ratios(time, out, in_rises, vdd, settle=SETTLE):
+    """Each whole OUT period after settling in input periods, and how many whole periods fit.
+
+    The input period is the median spacing of the input rises.
+    """
+    time = np.asarray(time, dtype=float)
+    in_rises = np.asarray(in_rises, dtype=float)
+    if in_rises.size <= settle + 2 * RATIO:
+        raise MeasurementError(f"{in_rises.size} input rises, need more than {settle + 2 * RATIO}")
+    period = float(np.median(np.diff(in_rises)))
+    start = in_rises[settle]
+    rises = tools.crossings(time, out, 0.5 * vdd, "rise")
+    rises = rises[rises > start]
+    expected = int((time[-1] - start) // (RATIO * period)) - 1
+    return np.diff(rises) / period, expected
+
+
+def ratio_errors(ratios, expected, ratio=RATIO, tolerance=TOLERANCE):
+    """OUT periods that are not `ratio` input periods within tolerance, missing periods included."""
+    ratios = np.asarray(ratios, dtype=float)
+    if not np.all(np.isfinite(ratios)):
+        raise MeasurementError("period ratios hold non-finite values")
+    wrong = int(np.count_nonzero(np.abs(ratios - ratio) > tolerance))
+    return wrong + max(0, int(expected) - ratios.size)
+
+
 # -----------------------------------------------------------------------------
 # Deck
 # -----------------------------------------------------------------------------
 
+def copies():
+    return [(start, duty) for duty in DUTIES for start in STARTS]
+
+
+def copy_name(start, duty):
+    return f"{start}_{round(100 * duty)}"
+
+
 def divider_deck(period, output):
     stop = FIRST_EDGE + CYCLES * period
-    lines = [f"* divider at {1e-6 / period:.0f} MHz from {len(STARTS)} power-up states",
+    lines = [f"* divider at {1e-6 / period:.0f} MHz, {len(DUTIES)} duties from {len(STARTS)} power-up states",
              f".include {tools.header()}", f".include {tools.netlist()}", f".include {tools.kit_cells()}",
              ".options method=trap",
              "Vdd VDD 0 {vdd}", "Vss VSS 0 0"]
     vectors = []
-    for name, levels in STARTS.items():
-        lines += [tools.clock_source(f"sclk_{name}", f"sclk_{name}", period, DUTY, FIRST_EDGE, stop),
+    for start, duty in copies():
+        name = copy_name(start, duty)
+        levels = STARTS[start]
+        lines += [tools.clock_source(f"sclk_{name}", f"sclk_{name}", period, duty, FIRST_EDGE, stop),
                   f"Xrx_div_{name} sclk_{name} in_{name} VDD VSS receiver",
                   f"Cwire_in_{name} in_{name} VSS {WIRE}",
                   f"Xdivide_{name} in_{name} out_{name} VDD VSS divider",
@@ -92,19 +129,32 @@ def divider_deck(period, output):
     return "\n".join(lines) + "\n", vectors
 
 
-def run_rate(folder, rate, vdd):
-    period = PERIODS[rate]
-    deck, vectors = divider_deck(period, f"divider_{rate}.txt")
-    tools.run_ngspice(deck, folder, f"divider_{rate}")
-    data = tools.read_wrdata(folder / f"divider_{rate}.txt", vectors)
-    time, ok, delays = data["time"], True, []
-    for name in STARTS:
+def judge_rate(data, vdd):
+    """Swing check, period ratios, expected period count and delays of every copy in one run."""
+    time, ok, ratios, expected, delays = data["time"], True, [], 0, []
+    for start, duty in copies():
+        name = copy_name(start, duty)
         in_rises = tools.crossings(time, data[f"v(in_{name})"], 0.5 * vdd, "rise")
         out = data[f"v(out_{name})"]
         ok = divides(time, out, in_rises, vdd) and ok
-        out_rises = tools.crossings(time, out, 0.5 * vdd, "rise")
-        delays.append(delay(in_rises, out_rises[out_rises > in_rises[SETTLE]]))
-    return ok, delays
+        copy_ratios, copy_expected = period_ratios(time, out, in_rises, vdd)
+        ratios.append(copy_ratios)
+        expected += copy_expected
+        if duty == DELAY_DUTY:
+            out_rises = tools.crossings(time, out, 0.5 * vdd, "rise")
+            delays.append(delay(in_rises, out_rises[out_rises > in_rises[SETTLE]]))
+    return ok, np.concatenate(ratios), expected, delays
+
+
+def read_rate(folder, rate, vdd):
+    vectors = [f"v({node}_{copy_name(start, duty)})" for start, duty in copies() for node in ("in", "out")]
+    return judge_rate(tools.read_wrdata(pathlib.Path(folder) / f"divider_{rate}.txt", vectors), vdd)
+
+
+def run_rate(folder, rate, vdd):
+    deck, _ = divider_deck(PERIODS[rate], f"divider_{rate}.txt")
+    tools.run_ngspice(deck, folder, f"divider_{rate}")
+    return read_rate(folder, rate, vdd)
 
 
 # -----------------------------------------------------------------------------
@@ -122,15 +172,18 @@ def corner_vdd():
 def main():
     folder = tools.work_folder("divider")
     vdd = corner_vdd()
-    slow_ok, slow_delays = run_rate(folder, "320", vdd)
-    fast_ok, _ = run_rate(folder, "800", vdd)
-    tools.figure("divider_ok", 1 if slow_ok and fast_ok else 0)
-    tools.figure("divider_delay_ps", 1e12 * float(np.mean(slow_delays)))
+    results = {rate: run_rate(folder, rate, vdd) for rate in PERIODS}
+    ratios = np.concatenate([result[1] for result in results.values()])
+    errors = sum(ratio_errors(result[1], result[2]) for result in results.values())
+    if ratios.size == 0:
+        raise MeasurementError("no whole CLKDIV period at either rate")
+
+    tools.figure("ratio_errors", errors)
+    tools.figure("divide_ratio_min", float(ratios.min()))
+    tools.figure("divide_ratio_max", float(ratios.max()))
+    tools.figure("divider_ok", 1 if all(result[0] for result in results.values()) else 0)
+    tools.figure("divider_delay_ps", 1e12 * float(np.mean(results["320"][3])))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (tools.SimulationError, MeasurementError) as error:
-        print(f"divider bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    tools.run_bench(main, "divider")
