@@ -3,8 +3,6 @@
 # glitch.py    CLK0 during coarse code steps and carries
 # -----------------------------------------------------------------------------
 
-import sys
-
 import numpy as np
 
 from benches import line, loopmeasure
@@ -218,8 +216,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (tools.SimulationError, MeasurementError) as error:
-        print(f"glitch: {error}", file=sys.stderr)
-        sys.exit(1)
+    tools.run_bench(main, "glitch")
