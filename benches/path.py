@@ -5,7 +5,6 @@
 
 import os
 import pathlib
-import sys
 
 import numpy as np
 
@@ -17,15 +16,25 @@ PERIOD = 1.25e-9
 DUTY = 0.45
 SETTLE_CYCLES = 3
 MODE_CYCLES = 6
-SWEEP_STEP = 2e-12
 SWEEP_START = -120e-12
 SWEEP_STOP = 40e-12
+FALL_START = -100e-12
+FALL_STOP = 100e-12
 
-# Wire and next-stage estimates (F)
+# Each decision point is found by a coarse walk over its whole span, then a
+# fine walk either side of the coarse answer.
+COARSE_WALK = 8e-12
+FINE_WALK = 1e-12
+FINE_HALF_SPAN = 8e-12
+
+# Wires as in the top, and next-stage estimates (F)
+WIRE_CKI = 3e-15
+WIRE_REF = 4e-15
+WIRE_FB = 4e-15
 WIRE_CKM = 2e-15
 WIRE_CLK0 = 4e-15
-WIRE_DCLK0 = 1e-15
-DETECTOR_INPUT = 4e-15
+WIRE_DCLK0 = 2e-15
+WIRE_SCLK_DIV = 2e-15
 MONITOR_FLOP = 3e-15
 LOGIC_INPUT = 2e-15
 
@@ -114,49 +123,64 @@ def worst_magnitude(values):
     return float(values[np.argmax(np.abs(values))])
 
 
-def judgments(time, fb, ref, judge, vdd, period):
-    """REF-rise minus FB-fall offset and the sampled JUDGE level for every FB falling edge.
-
-    JUDGE is read just before the next FB fall, so it holds the decision of this one.
-    """
-    level = vdd / 2
-    fb_falls = st.crossings(time, fb, level, "fall")
-    ref_rises = _times(st.crossings(time, ref, level, "rise"), "REF rising edges")
-    if fb_falls.size < 3:
-        raise MeasurementError("fewer than three FB falling edges")
+def _sampled(time, clock_falls, data_edges, judge, level, period, what):
+    """Data edge minus clock fall, and JUDGE read just before the next clock fall."""
+    data_edges = _times(data_edges, what)
+    if clock_falls.size < 3:
+        raise MeasurementError("fewer than three clock falling edges")
     offsets, decisions = [], []
-    for this, following in zip(fb_falls[:-1], fb_falls[1:]):
-        nearest = ref_rises[np.argmin(np.abs(ref_rises - this))]
+    for this, following in zip(clock_falls[:-1], clock_falls[1:]):
+        nearest = data_edges[np.argmin(np.abs(data_edges - this))]
         if abs(nearest - this) > 0.4 * period:
             continue
         read = following - 0.05 * period
         offsets.append(nearest - this)
         decisions.append(bool(np.interp(read, time, judge) > level))
     if len(offsets) < 2:
-        raise MeasurementError("no REF edge lies near an FB falling edge")
+        raise MeasurementError(f"no {what} lies near a clock falling edge")
     return np.array(offsets), np.array(decisions)
 
 
-def decision_point(offsets, decisions):
-    """Offset at which JUDGE turns from 1 (REF early) to 0 (REF late).
+def judgments(time, fb, ref, judge, vdd, period):
+    """REF-rise minus FB-fall offset and the sampled JUDGE level for every FB falling edge.
 
-    Midway between the latest offset still judged 1 and the earliest judged 0. The
-    sweep must hold both answers and change answer exactly once.
+    JUDGE is read just before the next FB fall, so it holds the decision of this one.
+    """
+    level = vdd / 2
+    return _sampled(time, st.crossings(time, fb, level, "fall"),
+                    st.crossings(time, ref, level, "rise"), judge, level, period, "REF rising edge")
+
+
+def fall_judgments(time, dclk0, sclk, judge, vdd, period):
+    """SCLK-fall minus DCLK0-fall offset and the sampled JUDGE level for every DCLK0 falling edge.
+
+    Both are taken at the IP's own nodes, ahead of rx_ref and rx_fb.
+    """
+    level = vdd / 2
+    return _sampled(time, st.crossings(time, dclk0, level, "fall"),
+                    st.crossings(time, sclk, level, "fall"), judge, level, period, "SCLK falling edge")
+
+
+def decision_point(offsets, decisions, first=True):
+    """Offset at which JUDGE changes from `first`, its value at the smallest offsets.
+
+    Midway between the last offset judged `first` and the earliest judged
+    otherwise. The sweep must hold both answers and change answer exactly once.
     """
     offsets = np.asarray(offsets, dtype=float)
     decisions = np.asarray(decisions, dtype=bool)
     if offsets.size != decisions.size or offsets.size < 2:
         raise MeasurementError("offsets and decisions must be equal and at least two")
     order = np.argsort(offsets)
-    offsets, decisions = offsets[order], decisions[order]
+    offsets, decisions = offsets[order], decisions[order] == first
     if decisions.all() or not decisions.any():
         raise MeasurementError("the sweep never crosses the decision point")
     changes = np.count_nonzero(decisions[1:] != decisions[:-1])
     if changes != 1 or not decisions[0]:
         raise MeasurementError(f"JUDGE is not monotonic in the offset ({changes} changes)")
-    last_one = offsets[decisions].max()
-    first_zero = offsets[~decisions].min()
-    return float(0.5 * (last_one + first_zero))
+    last_first = offsets[decisions].max()
+    first_other = offsets[~decisions].min()
+    return float(0.5 * (last_first + first_other))
 
 
 # -----------------------------------------------------------------------------
@@ -182,8 +206,10 @@ Xrx_in  clki  cki  VDD VSS receiver
 Vref_probe sclk sclk_rx 0
 Xrx_ref sclk_rx ref VDD VSS receiver
 Xrx_fb  dclk0 fb   VDD VSS receiver
-Xrx_div sclk  div  VDD VSS receiver
-Cdiv    div   VSS  {LOGIC_INPUT}
+Xrx_div sclk  sclk_div VDD VSS receiver
+Cwire_cki      cki      VSS {WIRE_CKI}
+Cwire_sclk_div sclk_div VSS {WIRE_SCLK_DIV}
+Cdivider_input sclk_div VSS {LOGIC_INPUT}
 Xmon_sclk_rx sclk mon_sclk VDD VSS receiver
 Cmon_sclk mon_sclk VSS {MONITOR_FLOP}
 
@@ -200,9 +226,11 @@ Xmon_clk0_rx clk0 mon_clk0 VDD VSS receiver
 Cmon_clk0 mon_clk0 VSS {MONITOR_FLOP}
 Cdclk0_wire dclk0 VSS {WIRE_DCLK0}
 
-* detector inputs, estimated until the detector is placed here
-Cref_detector ref VSS {DETECTOR_INPUT}
-Cfb_detector  fb  VSS {DETECTOR_INPUT}
+* phase detector on REF and FB
+Cwire_ref ref VSS {WIRE_REF}
+Cwire_fb  fb  VSS {WIRE_FB}
+Xdetect ref fb early VDD VSS phase_detector
+Xearly_buf early VSS VSS VDD VDD early_out sky130_fd_sc_hd__buf_2
 """
 
 
@@ -225,11 +253,12 @@ wrdata path.txt {vectors}
 """)
 
 
-def judge_deck(stop, sclk_delay):
-    """SCLK one sweep step slower than CLKI, so REF walks across FB's falling edge."""
+def judge_deck(stop, sclk_delay, name, vectors, step):
+    """SCLK one walk step slower than CLKI, so its edges walk across FB's falling edge."""
     clki = st.clock_source("clki", "clki", PERIOD, DUTY, 0.5e-9, stop, seed=1)
-    sclk = st.clock_source("sclk", "sclk", PERIOD + SWEEP_STEP, DUTY, sclk_delay, stop, seed=2)
+    sclk = st.clock_source("sclk", "sclk", PERIOD + step, DUTY, sclk_delay, stop, seed=2)
     sel = "Vsel sel_src VSS 0"
+    saved = " ".join(f"v({vector})" for vector in vectors)
     return (st.deck_preamble("judgment flop decision point")
             + _fixture(sel, clki, sclk) + f"""
 .control
@@ -237,7 +266,7 @@ set num_threads=1
 set wr_singlescale
 option method=trap
 tran 10p {stop:.4e}
-wrdata judge.txt v(fb) v(ref) v(judge)
+wrdata {name}.txt {saved}
 .endc
 .end
 """)
@@ -319,13 +348,58 @@ def measure_path(data, vdd, switch):
     figures["insertion_ps"] = edge_delays(edges(data, "clki", level, "rise", start, switch),
                                           edges(data, "clk0", level, "rise", start, switch),
                                           PERIOD).mean() * 1e12
-    fb_lag = edge_delays(edges(data, "clki", level, "fall", start, switch),
-                         edges(data, "fb", level, "fall", start, switch), PERIOD).mean()
-    return figures, fb_lag
+    # How long after its own REF rise and SCLK fall each FB and DCLK0 fall comes.
+    # CLKI and SCLK run in phase here, so the walks below place SCLK from these.
+    lags = {"ref_fb": edge_delays(edges(data, "ref", level, "rise", start, switch),
+                                  edges(data, "fb", level, "fall", start, switch), PERIOD).mean(),
+            "sclk_dclk0": edge_delays(edges(data, "sclk", level, "fall", start, switch),
+                                      edges(data, "dclk0", level, "fall", start, switch), PERIOD).mean()}
+    return figures, lags
+
+
+def sweep_start(first_edge, offset, sclk_share, step):
+    """SCLK source delay that puts its edge at sclk_share of a period `offset` after first_edge.
+
+    first_edge is the source time of a zero offset in the settled cycle, and
+    SCLK runs one step slower than CLKI.
+    """
+    slow = PERIOD + step
+    delay = first_edge + offset - sclk_share * slow - SETTLE_CYCLES * slow
+    while delay < 0.2e-9:
+        delay += slow
+    return delay
+
+
+def judge_sweep(folder, name, delay, span, vectors, step):
+    cycles = int(np.ceil(span / step))
+    stop = delay + (SETTLE_CYCLES + cycles + 2) * (PERIOD + step)
+    st.run_ngspice(judge_deck(stop, delay, name, vectors, step), folder, name)
+    sweep = read_single_scale(folder / f"{name}.txt", list(vectors))
+    after = sweep["time"] > 0.5e-9 + SETTLE_CYCLES * PERIOD
+    return {key: values[after] for key, values in sweep.items()}
+
+
+def find_decision(folder, name, first_edge, sclk_share, span, vectors, pairing, first):
+    """Decision point of one edge pairing, from a coarse walk and a fine one."""
+    low, high = span
+    for stage, step in (("coarse", COARSE_WALK), ("fine", FINE_WALK)):
+        delay = sweep_start(first_edge, low, sclk_share, step)
+        sweep = judge_sweep(folder, f"{name}_{stage}", delay, high - low, vectors, step)
+        offsets, decisions = pairing(sweep)
+        point = decision_point(offsets, decisions, first)
+        low, high = point - FINE_HALF_SPAN, point + FINE_HALF_SPAN
+    return point
 
 
 def measure(folder, vdd):
-    """Path figures at this corner; judge_offset_ps is REF rise minus FB fall at the switch."""
+    """Path figures at this corner.
+
+    judge_offset_ps is REF's rise minus FB's fall where JUDGE switches.
+    judge_fall_offset_ps is SCLK's fall minus DCLK0's fall where JUDGE
+    switches, both at the IP's nodes ahead of their receivers. JUDGE reads 1
+    above it (SCLK still high when DCLK0 falls), so a positive figure means
+    SCLK must fall that much after DCLK0 to be judged high.
+    """
     folder = pathlib.Path(folder)
 
     # path run
@@ -333,22 +407,25 @@ def measure(folder, vdd):
     stop = switch + (2 + MODE_CYCLES) * PERIOD
     st.run_ngspice(path_deck(stop, switch), folder, "path")
     data = read_single_scale(folder / "path.txt", WAVES)
-    figures, fb_lag = measure_path(data, vdd, switch)
+    figures, lags = measure_path(data, vdd, switch)
+    sclk_rise = 0.5e-9 + SETTLE_CYCLES * PERIOD
+    sclk_fall = sclk_rise + DUTY * PERIOD
 
-    # judgment sweep: the first REF rise lands SWEEP_START after an FB fall
-    cycles = int(np.ceil((SWEEP_STOP - SWEEP_START) / SWEEP_STEP))
-    first_fall = 0.5e-9 + (SETTLE_CYCLES + DUTY) * PERIOD + fb_lag
-    ref_lag = figures["receiver_delay_ps"] * 1e-12
-    sclk_delay = first_fall + SWEEP_START - ref_lag - SETTLE_CYCLES * PERIOD
-    while sclk_delay < 0.2e-9:
-        sclk_delay += PERIOD + SWEEP_STEP
-    stop = sclk_delay + (SETTLE_CYCLES + cycles + 2) * (PERIOD + SWEEP_STEP)
-    st.run_ngspice(judge_deck(stop, sclk_delay), folder, "judge")
-    sweep = read_single_scale(folder / "judge.txt", ["fb", "ref", "judge"])
-    after = sweep["time"] > 0.5e-9 + SETTLE_CYCLES * PERIOD
-    offsets, decisions = judgments(sweep["time"][after], sweep["fb"][after], sweep["ref"][after],
-                                   sweep["judge"][after], vdd, PERIOD)
-    figures["judge_offset_ps"] = decision_point(offsets, decisions) * 1e12
+    # REF rise across FB fall
+    def rising(sweep):
+        return judgments(sweep["time"], sweep["fb"], sweep["ref"], sweep["judge"], vdd, PERIOD)
+
+    figures["judge_offset_ps"] = 1e12 * find_decision(
+        folder, "judge", sclk_rise + lags["ref_fb"], 0.0, (SWEEP_START, SWEEP_STOP),
+        ("fb", "ref", "judge"), rising, True)
+
+    # SCLK fall across DCLK0 fall
+    def falling(sweep):
+        return fall_judgments(sweep["time"], sweep["dclk0"], sweep["sclk"], sweep["judge"], vdd, PERIOD)
+
+    figures["judge_fall_offset_ps"] = 1e12 * find_decision(
+        folder, "judge_fall", sclk_fall + lags["sclk_dclk0"], DUTY, (FALL_START, FALL_STOP),
+        ("dclk0", "sclk", "judge"), falling, False)
     return figures
 
 
@@ -359,13 +436,9 @@ def main():
     figures = measure(st.work_folder(), vdd)
     for name in ["receiver_delay_ps", "receiver_duty_ps", "receiver_input_ff", "mux_mismatch_ps",
                  "mirror_skew_ps", "judge_offset_ps", "insertion_ps", "mirror_skew_fall_ps",
-                 "receiver_fb_ref_ps"]:
+                 "receiver_fb_ref_ps", "judge_fall_offset_ps"]:
         st.figure(name, figures[name])
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (st.SimulationError, MeasurementError) as error:
-        print(f"path: {error}", file=sys.stderr)
-        sys.exit(1)
+    st.run_bench(main, "path")

@@ -165,6 +165,67 @@ def test_decision_point_garbled_input_raises():
         path.decision_point([0.0, 1e-12], [True])
 
 
+def fall_waves(threshold, step=2e-12, start=-100e-12, cycles=100):
+    """DCLK0 falling edges with SCLK's fall walking across them, at 45% duty.
+
+    An ideal flop reads SCLK at DCLK0's fall shifted by the threshold, so JUDGE
+    is 1 where SCLK falls more than the threshold after DCLK0.
+    """
+    time = np.arange(0, (cycles + 3) * PERIOD, 1e-12)
+    dclk0_rises = 0.2e-9 + PERIOD * np.arange(cycles + 2)
+    dclk0_falls = dclk0_rises + 0.45 * PERIOD
+    offsets = start + step * np.arange(cycles + 2)
+    sclk_falls = dclk0_falls + offsets
+    dclk0 = clock(time, dclk0_rises, dclk0_falls)
+    sclk = clock(time, sclk_falls - 0.45 * PERIOD, sclk_falls)
+    decided = offsets > threshold
+    steps_t, steps_v = [0.0], [0.0]
+    for fall, value in zip(dclk0_falls, decided):
+        steps_t += [fall + 90e-12, fall + 90e-12 + EDGE]
+        steps_v += [steps_v[-1], VDD if value else 0.0]
+    judge = np.interp(time, steps_t, steps_v)
+    return time, dclk0, sclk, judge
+
+
+@pytest.mark.parametrize("threshold", [23e-12, -41e-12])
+def test_fall_decision_point_known_answer(threshold):
+    time, dclk0, sclk, judge = fall_waves(threshold)
+    offsets, decisions = path.fall_judgments(time, dclk0, sclk, judge, VDD, PERIOD)
+    assert offsets[0] == pytest.approx(-100e-12, abs=0.5e-12)
+    assert offsets[-1] > 80e-12
+    assert not decisions[0] and decisions[-1]
+    point = path.decision_point(offsets, decisions, first=False)
+    assert point == pytest.approx(threshold, abs=1.5e-12)
+
+
+def test_fall_judgments_use_falling_edges():
+    """SCLK's rises lie 0.45 period from DCLK0's falls, so pairing them would fail."""
+    time, dclk0, sclk, judge = fall_waves(23e-12)
+    offsets, _ = path.fall_judgments(time, dclk0, sclk, judge, VDD, PERIOD)
+    assert np.all(np.abs(offsets) < 0.2e-9)
+    with pytest.raises(MeasurementError):
+        path.fall_judgments(time, dclk0, np.zeros_like(sclk), judge, VDD, PERIOD)
+
+
+def test_fall_decision_point_with_rising_order_raises():
+    time, dclk0, sclk, judge = fall_waves(23e-12)
+    offsets, decisions = path.fall_judgments(time, dclk0, sclk, judge, VDD, PERIOD)
+    with pytest.raises(MeasurementError):
+        path.decision_point(offsets, decisions)
+
+
+@pytest.mark.parametrize("step", [path.COARSE_WALK, path.FINE_WALK])
+def test_sweep_start_puts_the_edge_at_the_offset(step):
+    first_edge = 4.8e-9
+    for share in (0.0, path.DUTY):
+        delay = path.sweep_start(first_edge, -100e-12, share, step)
+        slow = path.PERIOD + step
+        edges = delay + slow * (np.arange(12) + share)
+        nearest = edges[np.argmin(np.abs(edges - first_edge))]
+        assert nearest - first_edge == pytest.approx(-100e-12, abs=1e-15)
+        assert delay >= 0.2e-9
+
+
 def test_judgments_flat_fb_raises():
     time = np.arange(0, 5e-9, 1e-12)
     flat = np.zeros_like(time)
