@@ -17,12 +17,19 @@ class State(enum.IntEnum):
     TRACK = 7
     LOCKED = 8
     REACQ = 9
+    SELFTEST = 10
 
 
 class Walk(enum.IntEnum):
     CLEAR = 0
     FIRST = 1
     MOVE = 2
+
+
+class Test(enum.IntEnum):
+    MOVE = 0
+    TRIP = 1
+    CLEAR = 2
 
 
 # Register map
@@ -37,6 +44,12 @@ PRESET_COARSE = 7
 PRESET_FINE = 8
 PRESET_SEL = 9
 
+# CTRL bits
+CTRL_START = 0x01
+CTRL_PRESET = 0x02
+CTRL_TRACK = 0x04
+CTRL_SELFTEST = 0x08
+
 RESET_REGISTERS = {
     CTRL:          0x00,
     CARRY_K:       14,
@@ -47,7 +60,7 @@ RESET_REGISTERS = {
     PRESET_SEL:    0,
 }
 WRITE_MASKS = {
-    CTRL:          0x03,
+    CTRL:          0x0F,
     CARRY_K:       0x1F,
     INTERVAL:      0x07,
     MON_PERSIST:   0xFF,
@@ -57,10 +70,13 @@ WRITE_MASKS = {
 }
 
 SETTLE_CYCLES = 4
-WALK_LIMIT = 12
+RESET_SYNC_EDGES = 2
+WALK_LIMIT = 4
 AGE_MAX = 7
 CARRY_HIGH = 28
 CARRY_LOW = 3
+TEST_TOP = 27
+TEST_STEP = 4
 CODE_MAX = 31
 UP = 1
 DOWN = -1
@@ -120,20 +136,26 @@ class DeskewCtrl:
 
     def reset(self):
         self.registers = dict(RESET_REGISTERS)
+        self.held_start = 0
+        self.released = 0
+        self._reset_sequencer()
 
+    def _reset_sequencer(self):
         self.early_s = self.judge_s = 0
         self.mon_early_s = self.mon_late_s = 0
         self.update_meta = self.upd_s = 0
 
         self.state = State.IDLE
         self.coarse_code = self.fine_code = self.sel = 0
-        self.lock = self.lol = self.cal_fail = 0
+        self.lock = self.lol = self.cal_fail = self.selftest_fail = 0
         self.first_lock = 0
+        self.test_armed = 0
         self.age = 0
 
         self.sar_bit = 0
         self.sar_result = 0
         self.second_pass = 0
+        self.rerun = 0
         self.judge_count = self.judge_ones = 0
         self.previous_vote = None
         self.previous_move = None
@@ -141,15 +163,18 @@ class DeskewCtrl:
         self.walk = Walk.CLEAR
         self.walk_up = 0
         self.walk_moves = 0
+        self.test = Test.MOVE
+        self.test_down = 0
         self.history = 0
 
     def load(self, coarse_code, fine_code, sel, locked, update_en=1):
         """Start in tracking at given codes, as a replay of a run caught at that point."""
         self.reset()
+        self.released = RESET_SYNC_EDGES
         self.coarse_code, self.fine_code, self.sel = coarse_code, fine_code, sel
         self.state = State.LOCKED if locked else State.TRACK
         self.lock = self.first_lock = int(bool(locked))
-        self.registers[CTRL] = 0x01
+        self.registers[CTRL] = CTRL_START
         self.update_meta = self.upd_s = update_en
 
     # Register block
@@ -159,7 +184,7 @@ class DeskewCtrl:
 
     def read(self, address):
         if address == STATUS:
-            return (self.lock | self.lol << 1 | self.cal_fail << 2 | 0 << 3
+            return (self.lock | self.lol << 1 | self.cal_fail << 2 | self.selftest_fail << 3
                     | int(self.state) << 4)
         if address == COARSE:
             return self.coarse_code
@@ -171,7 +196,7 @@ class DeskewCtrl:
 
     def outputs(self, reg_addr=0):
         return CtrlOutputs(self.coarse_code, self.fine_code, self.sel, self.lock, self.lol,
-                           self.cal_fail, 0, self.read(reg_addr), self.state)
+                           self.cal_fail, self.selftest_fail, self.read(reg_addr), self.state)
 
     # Clock edge
     def step(self, inputs):
@@ -179,43 +204,71 @@ class DeskewCtrl:
             self.reset()
             return self.outputs(inputs.reg_addr)
 
-        cleared = self._sequence()
+        running = self.released == RESET_SYNC_EDGES
+        ctrl_write = inputs.reg_write and inputs.reg_addr == CTRL
 
-        # A CTRL write overrides whatever the sequencer did on this edge.
-        if inputs.reg_write and inputs.reg_addr == CTRL:
-            cleared = self._start(inputs.reg_wdata) or cleared
+        # The sequencer stays in reset for two edges after the release.
+        if running:
+            cleared = self._sequence()
+
+            # A CTRL write, or one held over the release, overrides the sequencer.
+            if ctrl_write:
+                cleared = self._start(inputs.reg_wdata) or cleared
+            elif self.held_start:
+                cleared = self._start(self.registers[CTRL]) or cleared
+
+            self.age = 0 if cleared else min(self.age + 1, AGE_MAX)
+            if self.state != State.LOCKED:
+                self.history = 0
+
+            # Synchronisers
+            self.early_s = inputs.early
+            self.judge_s = inputs.judge
+            self.mon_early_s = inputs.mon_early
+            self.mon_late_s = inputs.mon_late
+            self.upd_s, self.update_meta = self.update_meta, inputs.update_en
+
+        # Register block, reset by rst_n alone
+        if ctrl_write:
+            self.held_start = int(not running and bool(inputs.reg_wdata & CTRL_START))
+        elif running:
+            self.held_start = 0
         if inputs.reg_write and inputs.reg_addr in WRITE_MASKS:
             self.registers[inputs.reg_addr] = inputs.reg_wdata & WRITE_MASKS[inputs.reg_addr]
-
-        self.age = 0 if cleared else min(self.age + 1, AGE_MAX)
-        if self.state != State.LOCKED:
-            self.history = 0
-
-        # Synchronisers
-        self.early_s = inputs.early
-        self.judge_s = inputs.judge
-        self.mon_early_s = inputs.mon_early
-        self.mon_late_s = inputs.mon_late
-        self.upd_s, self.update_meta = self.update_meta, inputs.update_en
+        self.released = min(self.released + 1, RESET_SYNC_EDGES)
 
         return self.outputs(inputs.reg_addr)
 
     def _start(self, data):
         self.lock = 0
         self.history = 0
-        if not data & 0x01:
+        if not data & CTRL_START:
             self.state = State.IDLE
             return False
-        self.cal_fail = self.lol = self.first_lock = 0
-        if data & 0x02:
+        self.cal_fail = self.selftest_fail = self.lol = self.first_lock = 0
+        self.test_armed = 0
+        if data & CTRL_PRESET:
             self.coarse_code = self.registers[PRESET_COARSE]
             self.fine_code = self.registers[PRESET_FINE]
             self.sel = self.registers[PRESET_SEL]
-            self.state = State.REACQ
-            self.walk = Walk.CLEAR
+            if data & CTRL_SELFTEST:
+                self.state = State.SELFTEST
+                self.test = Test.MOVE
+            elif data & CTRL_TRACK:
+                self._enter_track()
+            else:
+                self.state = State.REACQ
+                self.walk = Walk.CLEAR
         else:
-            self._enter_settle()
+            self.state = State.SETTLE
+            self.coarse_code = self.fine_code = self.sel = 0
+            self.test_armed = 1
         return True
+
+    @property
+    def coarse_allowed(self):
+        """After the first lock every coarse or SEL change waits for update_en."""
+        return not self.first_lock or self.upd_s
 
     # -------------------------------------------------------------------------
     # Sequencer
@@ -227,19 +280,21 @@ class DeskewCtrl:
         state = self.state
 
         if state == State.SETTLE:
-            if self.age >= SETTLE_CYCLES - 1:
-                self.state = State.JUDGE
-                self.judge_count = self.judge_ones = 0
-                return True
-            return False
+            return self._settle()
 
         if state in (State.TRACK, State.LOCKED):
             return self._track(decide)
 
         if state == State.REACQ:
-            return self._reacquire(decide)
+            return self._reacquire(decide and self.coarse_allowed)
 
-        if not decide or state == State.IDLE:
+        if state == State.SELFTEST:
+            return self._self_test(decide)
+
+        if state == State.FSAR:
+            return self._fine_sar(decide)
+
+        if state == State.IDLE or not (decide and self.coarse_allowed):
             return False
 
         if state == State.JUDGE:
@@ -247,6 +302,7 @@ class DeskewCtrl:
                 ones = self.judge_ones + self.judge_s
                 self.sel = 0 if ones >= 2 else 1
                 self.second_pass = 0
+                self.rerun = 0
                 self._enter_csar()
             else:
                 self.judge_count += 1
@@ -285,18 +341,39 @@ class DeskewCtrl:
             else:
                 self._late_at_zero()
 
-        elif state == State.FSAR:
-            result = self._kept_bit()
-            if self.sar_bit > 0:
-                self.sar_bit -= 1
-                self.fine_code = result | (1 << self.sar_bit)
-            else:
-                self.fine_code = result
-                self.state = State.TRACK
-                self.previous_vote = None
-                self.previous_move = None
-                self.reversals = 0
+        return True
 
+    def _settle(self):
+        # Codes left from tracking are held until a coarse change is allowed.
+        if self.coarse_code or self.fine_code or self.sel:
+            if self.coarse_allowed:
+                self.coarse_code = self.fine_code = self.sel = 0
+                return True
+            return False
+        if self.age >= SETTLE_CYCLES - 1:
+            self.state = State.JUDGE
+            self.judge_count = self.judge_ones = 0
+            return True
+        return False
+
+    def _fine_sar(self, decide):
+        kept = self.sar_result | (1 << self.sar_bit) if self.early_s else self.sar_result
+        bottom = self.sar_bit == 0 and self.coarse_code == 0 and kept <= CARRY_LOW and not self.rerun
+        if not decide or (bottom and not self.coarse_allowed):
+            return False
+
+        result = self._kept_bit()
+        if self.sar_bit > 0:
+            self.sar_bit -= 1
+            self.fine_code = result | (1 << self.sar_bit)
+        elif bottom:
+            # No room to track down at coarse 0, so the other SEL is tried once.
+            self.sel ^= 1
+            self.rerun = 1
+            self._enter_csar()
+        else:
+            self.fine_code = result
+            self._enter_track()
         return True
 
     def _kept_bit(self):
@@ -317,11 +394,6 @@ class DeskewCtrl:
         self.state = State.IDLE
 
     # State entries, each writing its first codes on the entering edge
-    def _enter_settle(self):
-        self.state = State.SETTLE
-        self.coarse_code = self.fine_code = self.sel = 0
-        self.lock = self.first_lock = 0
-
     def _enter_csar(self):
         self.state = State.CSAR
         self.sar_bit, self.sar_result = 4, 0
@@ -332,17 +404,28 @@ class DeskewCtrl:
         self.sar_bit, self.sar_result = 4, 0
         self.fine_code = 16
 
+    def _enter_track(self):
+        self.state = State.TRACK
+        self.previous_vote = None
+        self.previous_move = None
+        self.reversals = 0
+
     # -------------------------------------------------------------------------
     # Tracking, carry and monitor
     # -------------------------------------------------------------------------
 
     def _track(self, decide):
-        if self.state == State.LOCKED and self.first_lock and self._monitor_trips():
-            self.lol, self.lock = 1, 0
-            self.history = 0
-            self.state = State.REACQ
-            self.walk = Walk.CLEAR
-            return True
+        if self.state == State.LOCKED:
+            shifted = self._shift_history()
+            hits = self.registers[MON_PERSIST] & 0x0F
+            if (self.first_lock and not self.selftest_fail
+                    and bin(shifted).count("1") >= hits):
+                self.lol, self.lock = 1, 0
+                self.history = 0
+                self.state = State.REACQ
+                self.walk = Walk.CLEAR
+                return True
+            self.history = shifted
 
         if not decide:
             return False
@@ -354,8 +437,8 @@ class DeskewCtrl:
 
         if (vote == UP and self.fine_code == CODE_MAX and self.coarse_code == CODE_MAX
                 or vote == DOWN and self.fine_code == 0 and self.coarse_code == 0):
-            self.history = 0
-            self._enter_settle()
+            self.lock, self.lol = 0, 1
+            self.state = State.SETTLE
             return True
 
         self.previous_vote = None
@@ -364,8 +447,13 @@ class DeskewCtrl:
         reversal = self.previous_move is not None and vote != self.previous_move
         self.previous_move = vote
         if self.state == State.TRACK and reversal:
-            self.reversals += 1
-            if self.reversals == 2:
+            if not self.reversals:
+                self.reversals = 1
+            elif self.test_armed:
+                self.test_armed = 0
+                self.state = State.SELFTEST
+                self.test = Test.MOVE
+            else:
                 self.state = State.LOCKED
                 self.lock = self.first_lock = 1
                 self.lol = 0
@@ -373,35 +461,66 @@ class DeskewCtrl:
 
     def _move(self, direction):
         moved = self.fine_code + direction
-        carry_allowed = not self.first_lock or self.upd_s
         carry_k = self.registers[CARRY_K]
-        if moved >= CARRY_HIGH and self.coarse_code < CODE_MAX and carry_allowed:
+        if moved >= CARRY_HIGH and self.coarse_code < CODE_MAX and self.coarse_allowed:
             self.coarse_code += 1
             moved -= carry_k
-        elif moved <= CARRY_LOW and self.coarse_code > 0 and carry_allowed:
+        elif moved <= CARRY_LOW and self.coarse_code > 0 and self.coarse_allowed:
             self.coarse_code -= 1
             moved += carry_k
         self.fine_code = clamp(moved)
 
-    def _monitor_trips(self):
-        persist = self.registers[MON_PERSIST]
-        hits, window = persist & 0x0F, persist >> 4
+    def _shift_history(self):
+        window = self.registers[MON_PERSIST] >> 4
         flag = self.mon_early_s | self.mon_late_s
-        self.history = ((self.history << 1) | flag) & thermometer(window)
-        return bin(self.history).count("1") >= hits
+        return ((self.history << 1) | flag) & thermometer(window)
+
+    # -------------------------------------------------------------------------
+    # Self-test
+    # -------------------------------------------------------------------------
+
+    def _self_test(self, decide):
+        flagged = self.mon_early_s | self.mon_late_s
+
+        if self.test == Test.MOVE:
+            if not self.upd_s:
+                return False
+            self.test_down = int(self.coarse_code > TEST_TOP)
+            self.coarse_code += -TEST_STEP if self.test_down else TEST_STEP
+            self.test = Test.TRIP
+            return True
+
+        if self.test == Test.TRIP:
+            if not (decide and self.upd_s):
+                return False
+            if not flagged:
+                self.selftest_fail = 1
+            self.coarse_code += TEST_STEP if self.test_down else -TEST_STEP
+            self.test = Test.CLEAR
+            return True
+
+        if not decide:
+            return False
+        if flagged:
+            self.selftest_fail = 1
+        self.lock = self.first_lock = 1
+        self.lol = 0
+        self.previous_vote = None
+        self.state = State.LOCKED
+        return True
 
     # -------------------------------------------------------------------------
     # Reacquisition walk
     # -------------------------------------------------------------------------
 
-    def _reacquire(self, decide):
+    def _reacquire(self, ready):
         if self.walk == Walk.CLEAR:
             self.fine_code = 0
             self.walk = Walk.FIRST
             self.walk_moves = 0
             return True
 
-        if not decide or (self.first_lock and not self.upd_s):
+        if not ready:
             return False
 
         if self.walk == Walk.FIRST:
@@ -417,7 +536,9 @@ class DeskewCtrl:
 
         target = self.coarse_code + (UP if self.early_s else DOWN)
         if self.walk_moves == WALK_LIMIT or not 0 <= target <= CODE_MAX:
-            self._enter_settle()
+            self.lock = 0
+            self.state = State.SETTLE
+            self.coarse_code = self.fine_code = self.sel = 0
         else:
             self.coarse_code = target
             self.walk_moves += 1

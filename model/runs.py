@@ -3,18 +3,20 @@
 # -----------------------------------------------------------------------------
 
 import dataclasses
+import random
 
 import numpy as np
 
 from model.compare import trajectory_agreement
-from model.control import (INTERVAL, PRESET_COARSE, PRESET_FINE, PRESET_SEL, DeskewCtrl,
-                           State)
+from model.control import (CARRY_LOW, INTERVAL, PRESET_COARSE, PRESET_FINE, PRESET_SEL,
+                           DeskewCtrl, State)
 from model.figures import CODES, Clock
 from model.loop import SCLK_PER_CLKDIV, Loop
 
 SWEEP_MHZ = (320.0, 440.0, 560.0, 680.0, 800.0)
 SWEEP_DUTIES = (0.40, 0.50, 0.60)
 SWEEP_SKEWS = 24
+RELOCK_LIMIT_CYCLES = 1000
 
 
 def trajectory(records):
@@ -50,6 +52,7 @@ class ColdStart:
     cal_fail: bool
     records: list
     start_edge: int
+    selftest_fail: bool = False
 
     @property
     def trajectory(self):
@@ -69,7 +72,7 @@ def cold_start(figures, clock, interval=3, limit_cycles=4000, update_en=1):
     if ended is not None and ended.lock:
         lock_cycle = (ended.edge - start) * SCLK_PER_CLKDIV
     return ColdStart(lock_cycle, bool(ended is not None and ended.cal_fail),
-                     loop.records, start)
+                     loop.records, start, bool(loop.ctrl.selftest_fail))
 
 
 @dataclasses.dataclass(frozen=True)
@@ -102,6 +105,126 @@ def cold_start_sweep(figures, frequencies_mhz=SWEEP_MHZ, duties=SWEEP_DUTIES,
     locked = [point for point in points if point[3] is not None]
     worst = max(locked, key=lambda point: point[3]) if locked else None
     return Sweep(worst[3] if worst else None, len(points) - len(locked), points, worst)
+
+
+@dataclasses.dataclass(frozen=True)
+class RandomStarts:
+    worst_lock_cycles: object
+    unlocked: int
+    bottom_locks: int
+    selftest_failures: int
+    points: list
+
+    @property
+    def total(self):
+        return len(self.points)
+
+
+def random_cold_starts(figures, starts=2000, seed=1, frequencies_mhz=(320.0, 800.0),
+                       duties=(0.40, 0.60), limit_cycles=4000):
+    """Cold starts at random rate, duty and skew, drawn uniformly with a fixed seed.
+
+    points holds (MHz, duty, skew ps, lock cycle or None, coarse, fine, sel) at the
+    end of each run. A bottom lock is a lock at coarse 0 with the fine code at or
+    below the carry threshold, which leaves no room to track down.
+    """
+    generator = random.Random(seed)
+    points, bottom, failed_tests = [], 0, 0
+    for _ in range(starts):
+        frequency = generator.uniform(*frequencies_mhz)
+        duty = generator.uniform(*duties)
+        period = 1e6 / frequency
+        skew = generator.uniform(0.0, period)
+        result = cold_start(figures, Clock(period, duty, skew), limit_cycles=limit_cycles)
+        final = result.records[-1]
+        points.append((frequency, duty, skew, result.lock_cycle, final.coarse, final.fine,
+                       final.sel))
+        if result.lock_cycle is not None and final.coarse == 0 and final.fine <= CARRY_LOW:
+            bottom += 1
+        failed_tests += result.selftest_fail
+    cycles = [point[3] for point in points if point[3] is not None]
+    return RandomStarts(max(cycles) if cycles else None, len(points) - len(cycles), bottom,
+                        failed_tests, points)
+
+
+# -----------------------------------------------------------------------------
+# Relock after a disturbance
+# -----------------------------------------------------------------------------
+
+RELOCK_STARTS = ((4, 8, 0), (16, 16, 0), (27, 24, 1))
+RELOCK_SKEW_STEPS = (0.05, 0.15, 0.3, 0.5, 0.7, 0.9, 1.0)
+RELOCK_MHZ = (320.0, 560.0, 800.0)
+RELOCK_DUTIES = (0.40, 0.60)
+
+
+@dataclasses.dataclass(frozen=True)
+class Relocks:
+    worst_cycles: object
+    failures: int
+    points: list
+    worst_point: object
+
+    @property
+    def total(self):
+        return len(self.points)
+
+
+def relock_cycles(records, error_limit_ps):
+    """SCLK cycles from edge 0 to the edge where lock rises again, 0 if lock never fell.
+
+    None when lock is low at the end or the final error exceeds error_limit_ps.
+    """
+    if not records:
+        raise ValueError("relock_cycles needs at least one record")
+    final = records[-1]
+    if not final.lock or abs(final.error_ps) > error_limit_ps:
+        return None
+    dropped = next((record.edge for record in records if not record.lock), None)
+    if dropped is None:
+        return 0
+    return next(record.cycle for record in records[dropped:] if record.lock) - records[0].cycle
+
+
+def disturbances(period_ps, duty, skew_steps=RELOCK_SKEW_STEPS, frequencies_mhz=RELOCK_MHZ,
+                 duties=RELOCK_DUTIES):
+    """(label, period ps, duty, added SCLK delay ps) for one starting clock."""
+    cases = []
+    for fraction in skew_steps:
+        for sign in (1, -1):
+            cases.append(("skew %+.2f period" % (sign * fraction), period_ps, duty,
+                          sign * fraction * period_ps))
+    for frequency in frequencies_mhz:
+        if abs(1e6 / frequency - period_ps) > 1.0:
+            cases.append(("rate %.0f MHz" % frequency, 1e6 / frequency, duty, 0.0))
+    for changed in duties:
+        if abs(changed - duty) > 1e-9:
+            cases.append(("duty %.0f%%" % (100 * changed), period_ps, changed, 0.0))
+    return cases
+
+
+def relock_sweep(figures, starts=RELOCK_STARTS, start_mhz=(320.0, 800.0), start_duty=0.50,
+                 edges=None, **options):
+    """Worst relock over disturbances from locked states, each a replay in tracking.
+
+    The controller is loaded locked at each start's codes with SCLK aligned to them,
+    and the clock is then changed before the first edge. points holds (start MHz,
+    codes, label, cycles or None). Every point that is not locked at the end, or
+    locked far from SCLK, counts as a failure.
+    """
+    edges = edges or 2 * RELOCK_LIMIT_CYCLES // SCLK_PER_CLKDIV
+    points = []
+    for frequency in start_mhz:
+        period = 1e6 / frequency
+        for coarse, fine, sel in starts:
+            skew = lock_skew(figures, coarse, fine, period, sel, start_duty)
+            for label, new_period, duty, delta in disturbances(period, start_duty, **options):
+                clock = Clock(new_period, duty, skew + delta)
+                records = replay_from_state(figures, clock, coarse, fine, sel, True, 0.0, edges)
+                cycles = relock_cycles(records, figures.monitor_late_ps)
+                points.append((frequency, (coarse, fine, sel), label, cycles))
+    relocked = [point for point in points if point[3] is not None]
+    worst = max(relocked, key=lambda point: point[3]) if relocked else None
+    return Relocks(worst[3] if worst else None, len(points) - len(relocked), points, worst)
 
 
 # -----------------------------------------------------------------------------

@@ -11,6 +11,8 @@ from model.control import CtrlInputs, DeskewCtrl, State
 def started(preset=False, **registers):
     ctrl = DeskewCtrl()
     ctrl.step(CtrlInputs(rst_n=0))
+    for _ in range(control.RESET_SYNC_EDGES):
+        ctrl.step(CtrlInputs())
     for address, data in registers.items():
         ctrl.step(CtrlInputs(reg_addr=getattr(control, address), reg_wdata=data, reg_write=1))
     ctrl.step(CtrlInputs(reg_addr=control.CTRL, reg_wdata=0x03 if preset else 0x01,
@@ -227,13 +229,73 @@ def test_carry_down_adds_k():
 
 
 @pytest.mark.parametrize("coarse, fine, early", [(0, 0, 0), (31, 31, 1)])
-def test_range_end_reruns_cold_start(coarse, fine, early):
+def test_range_end_raises_lol_and_reruns_calibration(coarse, fine, early):
     ctrl = DeskewCtrl()
     ctrl.load(coarse, fine, 0, locked=True)
-    ctrl.lol = 1
     outs = [ctrl.step(CtrlInputs(early=early)) for _ in range(6)]
-    assert outs[-1].state == State.SETTLE and outs[-1].lock == 0 and ctrl.first_lock == 0
-    assert (outs[-1].coarse_code, outs[-1].fine_code, outs[-1].lol) == (0, 0, 1)
+    assert outs[-1].state == State.SETTLE and outs[-1].lock == 0 and outs[-1].lol == 1
+    assert ctrl.first_lock == 1
+    out = ctrl.step(CtrlInputs(early=early))
+    assert (out.coarse_code, out.fine_code, out.sel) == (0, 0, 0)
+
+
+def test_range_end_holds_codes_until_update_enable():
+    ctrl = DeskewCtrl()
+    ctrl.load(31, 31, 1, locked=True, update_en=0)
+    trace = [ctrl.step(CtrlInputs(early=1, update_en=0)) for _ in range(40)]
+    assert trace[-1].state == State.SETTLE and trace[-1].lol == 1 and trace[-1].lock == 0
+    assert {(out.coarse_code, out.fine_code, out.sel) for out in trace} == {(31, 31, 1)}
+    trace = [ctrl.step(CtrlInputs(early=1, update_en=1)) for _ in range(3)]
+    assert [(out.coarse_code, out.sel) for out in trace] == [(31, 1), (31, 1), (0, 0)]
+
+
+def test_recalibration_after_lock_waits_for_update_enable():
+    ctrl = DeskewCtrl()
+    ctrl.load(0, 0, 0, locked=True, update_en=0)
+    trace = [ctrl.step(CtrlInputs(early=0, judge=0, update_en=0)) for _ in range(60)]
+    assert trace[-1].state == State.JUDGE
+    assert {(out.coarse_code, out.sel) for out in trace} == {(0, 0)}
+    trace = run(ctrl, lambda out: CtrlInputs(judge=0, update_en=1), 20,
+                until=lambda out: out.state == State.CSAR)
+    assert trace[-1].sel == 1 and trace[-1].coarse_code == 16
+
+
+def bottom_plant(out, **extra):
+    """Lock needs 10 ps with SEL 0 and 1,000 ps with SEL 1."""
+    needed = 1000.0 if out.sel else 10.0
+    delay = out.coarse_code * 100 + out.fine_code * 9
+    return CtrlInputs(early=int(delay <= needed), judge=1, **extra)
+
+
+def test_bottom_of_range_inverts_sel_and_reruns_coarse_sar_once():
+    ctrl = started()
+    trace = run(ctrl, bottom_plant, 300, until=lambda out: out.state == State.TRACK)
+    fsar_ends = [index for index in range(1, len(trace))
+                 if trace[index - 1].state == State.FSAR and trace[index].state != State.FSAR]
+    assert len(fsar_ends) == 2
+    rerun = trace[fsar_ends[0]]
+    assert rerun.state == State.CSAR and rerun.sel == 1 and rerun.coarse_code == 16
+    assert (trace[-1].coarse_code, trace[-1].fine_code, trace[-1].sel) == (10, 0, 1)
+
+
+def test_bottom_of_range_rerun_happens_once():
+    ctrl = started()
+    trace = run(ctrl, lambda out: CtrlInputs(early=int(out.coarse_code * 100
+                                                       + out.fine_code * 9 <= 10), judge=1),
+                300, until=lambda out: out.state == State.TRACK)
+    assert sum(1 for index in range(1, len(trace)) if trace[index].state == State.CSAR
+               and trace[index - 1].state == State.FSAR) == 1
+    assert (trace[-1].coarse_code, trace[-1].fine_code) == (0, 1)
+
+
+def test_bottom_of_range_rerun_waits_for_update_enable():
+    ctrl = started()
+    run(ctrl, bottom_plant, 300, until=lambda out: out.state == State.FSAR)
+    ctrl.first_lock = 1
+    trace = run(ctrl, lambda out: bottom_plant(out, update_en=0), 60)
+    assert trace[-1].state == State.FSAR and {out.sel for out in trace} == {0}
+    trace = run(ctrl, lambda out: bottom_plant(out, update_en=1), 4)
+    assert trace[-1].state == State.CSAR and trace[-1].sel == 1
 
 
 # -----------------------------------------------------------------------------
@@ -300,13 +362,13 @@ def test_reacquisition_waits_for_update_enable():
     assert out.coarse_code == 13
 
 
-def test_twelve_moves_without_reversal_rerun_cold_start():
+def test_walk_limit_without_reversal_reruns_calibration():
     ctrl, _ = tripped(coarse=14)
     trace = run(ctrl, lambda out: CtrlInputs(early=1), 60,
                 until=lambda out: out.state == State.SETTLE)
     walk = [out.coarse_code for out in trace if out.state == State.REACQ]
-    assert max(walk) == 26 and trace[-1].state == State.SETTLE
-    assert trace[-1].lol == 1
+    assert max(walk) == 14 + control.WALK_LIMIT and trace[-1].state == State.SETTLE
+    assert trace[-1].lol == 1 and ctrl.first_lock == 1
 
 
 def test_walk_beyond_zero_reruns_cold_start():
@@ -333,3 +395,127 @@ def test_lock_clears_loss_of_lock():
     trace = run(ctrl, plant(1234.0), 300, until=lambda out: out.lock)
     assert trace[-1].lock == 1 and trace[-1].lol == 0
     assert any(out.lol for out in trace[:-1])
+
+
+# -----------------------------------------------------------------------------
+# Self-test
+# -----------------------------------------------------------------------------
+
+def monitor_plant(needed_ps, trips=True, clears=True):
+    """Ideal line whose monitor flags an error beyond 100 ps, optionally broken."""
+    def inputs(out, **extra):
+        error = out.coarse_code * 100 + out.fine_code * 10 - needed_ps
+        flag = int(abs(error) > 100.0)
+        if not trips:
+            flag = 0
+        if not clears:
+            flag = 1 if out.state == State.SELFTEST else flag
+        return CtrlInputs(early=int(error <= 0), judge=1, mon_late=flag, **extra)
+    return inputs
+
+
+def through_self_test(needed_ps, **plant):
+    ctrl = started()
+    trace = run(ctrl, monitor_plant(needed_ps, **plant), 400, until=lambda out: out.lock)
+    return ctrl, trace, [out for out in trace if out.state == State.SELFTEST]
+
+
+@pytest.mark.parametrize("needed, moved", [(975.0, 13), (2975.0, 25)])
+def test_self_test_moves_four_units_and_restores(needed, moved):
+    ctrl, trace, test = through_self_test(needed)
+    start = test[0].coarse_code
+    assert {out.coarse_code for out in test} == {start, moved}
+    assert test[-1].coarse_code == start and trace[-1].coarse_code == start
+    assert trace[-1].lock == 1 and trace[-1].state == State.LOCKED
+    assert trace[-1].selftest_fail == 0 and ctrl.read(control.STATUS) & 0x08 == 0
+    assert len(test) <= 8
+
+
+@pytest.mark.parametrize("plant", [dict(trips=False), dict(clears=False)])
+def test_self_test_failure_is_flagged_and_monitor_disarmed(plant):
+    ctrl, trace, _ = through_self_test(975.0, **plant)
+    assert trace[-1].lock == 1 and trace[-1].selftest_fail == 1
+    assert ctrl.read(control.STATUS) & 0x08
+    trace = run(ctrl, lambda out: CtrlInputs(early=0, mon_early=1), 20)
+    assert all(out.state == State.LOCKED for out in trace)
+
+
+def test_self_test_coarse_moves_wait_for_update_enable():
+    ctrl = started()
+    plant = monitor_plant(975.0)
+    run(ctrl, plant, 400, until=lambda out: out.state == State.SELFTEST)
+    start = ctrl.coarse_code
+    held = run(ctrl, lambda out: plant(out, update_en=0), 30)
+    assert {out.coarse_code for out in held} <= {start, start + 4}
+    assert held[-1].state == State.SELFTEST
+    trace = run(ctrl, plant, 30, until=lambda out: out.lock)
+    assert trace[-1].lock and trace[-1].coarse_code == start and not trace[-1].selftest_fail
+
+
+def test_self_test_is_skipped_after_a_preset_start():
+    ctrl = started(preset=True, PRESET_COARSE=8)
+    trace = run(ctrl, monitor_plant(975.0), 400, until=lambda out: out.lock)
+    assert trace[-1].lock and all(out.state != State.SELFTEST for out in trace)
+
+
+# -----------------------------------------------------------------------------
+# Preset variants
+# -----------------------------------------------------------------------------
+
+def test_tracking_preset_keeps_codes_and_tracks_at_once():
+    ctrl = started(preset=False, PRESET_COARSE=9, PRESET_FINE=12, PRESET_SEL=1)
+    out = ctrl.step(CtrlInputs(reg_addr=control.CTRL, reg_wdata=0x07, reg_write=1))
+    assert (out.state, out.coarse_code, out.fine_code, out.sel, out.lock) == (
+        State.TRACK, 9, 12, 1, 0)
+    assert ctrl.first_lock == 0 and ctrl.read(control.CTRL) == 0x07
+    trace = [ctrl.step(CtrlInputs(early=0, mon_late=1)) for _ in range(6)]
+    assert [out.fine_code for out in trace] == [12, 12, 12, 12, 12, 11]
+    assert all(out.state == State.TRACK for out in trace)
+
+
+def test_self_test_preset_runs_from_the_preset_codes():
+    ctrl = started(PRESET_COARSE=29, PRESET_FINE=5)
+    out = ctrl.step(CtrlInputs(reg_addr=control.CTRL, reg_wdata=0x0B, reg_write=1))
+    assert (out.state, out.coarse_code, out.fine_code) == (State.SELFTEST, 29, 5)
+    trace = run(ctrl, lambda out: CtrlInputs(mon_early=int(out.coarse_code != 29)), 12,
+                until=lambda out: out.lock)
+    assert [out.coarse_code for out in trace][:2] == [25, 25]
+    assert trace[-1].lock and trace[-1].coarse_code == 29 and not trace[-1].selftest_fail
+
+
+# -----------------------------------------------------------------------------
+# Reset release and update_en
+# -----------------------------------------------------------------------------
+
+def test_sequencer_leaves_reset_two_edges_after_release_and_keeps_held_writes():
+    ctrl = DeskewCtrl()
+    ctrl.step(CtrlInputs(rst_n=0))
+    first = ctrl.step(CtrlInputs(reg_addr=control.PRESET_COARSE, reg_wdata=5, reg_write=1))
+    second = ctrl.step(CtrlInputs(reg_addr=control.CTRL, reg_wdata=0x03, reg_write=1))
+    assert first.state == second.state == State.IDLE
+    assert ctrl.read(control.PRESET_COARSE) == 5 and ctrl.held_start == 1
+    out = ctrl.step(CtrlInputs(early=1))
+    assert (out.state, out.coarse_code) == (State.REACQ, 5) and ctrl.held_start == 0
+
+
+def test_start_written_after_release_is_immediate():
+    ctrl = DeskewCtrl()
+    ctrl.step(CtrlInputs(rst_n=0))
+    for _ in range(control.RESET_SYNC_EDGES):
+        ctrl.step(CtrlInputs())
+    out = ctrl.step(CtrlInputs(reg_addr=control.CTRL, reg_wdata=0x01, reg_write=1))
+    assert out.state == State.SETTLE and ctrl.held_start == 0
+
+
+@pytest.mark.parametrize("low, changes", [(2, []), (3, []), (4, [5]), (5, [5]), (9, [5])])
+def test_no_coarse_change_two_edges_after_update_enable_falls(low, changes):
+    """The carry falls due at edge 5. update_en is first seen low at edge `low`, and
+    a coarse change is still allowed on that edge and the next, never later."""
+    ctrl = carried_state(first_lock=1)
+    seen = []
+    for edge in range(40):
+        before = ctrl.coarse_code
+        out = ctrl.step(CtrlInputs(early=1, update_en=int(edge < low)))
+        if out.coarse_code != before:
+            seen.append(edge)
+    assert seen == changes

@@ -56,7 +56,8 @@ def stimulus(seed, edges):
             inputs["rst_n"] = 0
         elif edge == 1 or draw < 0.006:
             inputs.update(reg_addr=0, reg_write=1,
-                          reg_wdata=1 if edge == 1 else generator.choice([1, 1, 1, 3, 3, 0, 2]))
+                          reg_wdata=1 if edge == 1 else generator.choice(
+                              [1, 1, 1, 3, 3, 7, 11, 15, 5, 0, 2]))
         elif draw < 0.012:
             inputs.update(reg_addr=generator.choice([4, 5, 6, 7, 8, 9, 1, 2, 12]), reg_write=1)
         elif draw < 0.013:
@@ -65,8 +66,9 @@ def stimulus(seed, edges):
 
         out = ctrl.step(CtrlInputs(**inputs))
         visited.add(out.state)
-        if out.cal_fail:
-            visited.add("cal_fail")
+        for flag in ("cal_fail", "selftest_fail"):
+            if getattr(out, flag):
+                visited.add(flag)
         lines.append(" ".join(str(inputs[name]) for name in FIELDS))
         expected.append(f"{out.reg_rdata} {out.coarse} {out.fine} {out.sel} {out.lock} "
                         f"{out.lol} {out.cal_fail} {out.selftest_fail}")
@@ -81,7 +83,7 @@ def test_twin_matches_rtl_edge_for_edge(seed, tmp_path):
     assert RTL.is_file(), f"missing {RTL}"
 
     lines, expected, visited = stimulus(seed, 20000)
-    assert len(visited) == len(State) + 1, f"stimulus left out {set(State) - visited}"
+    assert len(visited) == len(State) + 2, f"stimulus left out {set(State) - visited}"
     (tmp_path / "stimulus.txt").write_text("\n".join(lines) + "\n")
     subprocess.run([iverilog, "-g2012", "-o", "lockstep", str(BENCH), str(RTL)],
                    cwd=tmp_path, check=True, capture_output=True)

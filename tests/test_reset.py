@@ -14,6 +14,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "deskew_ctrl.sv", ROOT / "tests" / "reset" / "tb_reset.sv"]
 FIGURE = re.compile(r"^reset_unknown_outputs = (\d+)$", re.MULTILINE)
+STARTS = re.compile(r"^reset_release_starts = (\d+) of (\d+)$", re.MULTILINE)
 VERSION = re.compile(r"Icarus Verilog version (\d+)\.")
 ICARUS_MAJOR = 13
 
@@ -72,6 +73,10 @@ def test_no_unknown_output_after_reset(tmp_path):
     unknown, log = run_reset_test(tmp_path)
     print(log)
     assert unknown == 0, log
+    found = STARTS.findall(log)
+    assert len(found) == 1, log
+    started, releases = map(int, found[0])
+    assert releases == 3 and started == releases, log
 
 
 if __name__ == "__main__":

@@ -9,12 +9,12 @@ import os
 import cocotb
 from cocotb.triggers import Timer
 
-from model.control import (CARRY_K, COARSE, CTRL, FINE, INTERVAL, MON_PERSIST,
-                           PRESET_COARSE, PRESET_FINE, PRESET_SEL, STATUS, CtrlInputs,
-                           State)
+from model.control import (CARRY_K, COARSE, CTRL, CTRL_PRESET, CTRL_SELFTEST, CTRL_START,
+                           CTRL_TRACK, FINE, INTERVAL, MON_PERSIST, PRESET_COARSE, PRESET_FINE,
+                           PRESET_SEL, STATUS, CtrlInputs, State)
 from model.figures import Clock, default_figures, typical_figures
 from model.loop import SCLK_PER_CLKDIV, Loop
-from model.runs import bench_setup
+from model.runs import bench_setup, lock_skew
 
 HALF_PERIOD_NS = 5
 LOCK_LIMIT_CYCLES = 1000
@@ -103,6 +103,7 @@ class RtlLoop:
         self.dut = dut
         self.model = Loop(figures, clock)
         self.records = []
+        self.monitor = None
         dut.clk.value = 0
 
     @property
@@ -117,6 +118,8 @@ class RtlLoop:
         dut, model = self.dut, self.model
         host.setdefault("reg_addr", STATUS)
         sampled, now, error = model.sampled_inputs()
+        if self.monitor is not None:
+            sampled.update(mon_early=self.monitor, mon_late=self.monitor)
         inputs = CtrlInputs(**host, **sampled)
         for name, value in dataclasses.asdict(inputs).items():
             getattr(dut, name).value = value
@@ -133,6 +136,8 @@ class RtlLoop:
             "lock":     level(dut.lock),
             "lol":      level(dut.lol),
             "cal_fail": level(dut.cal_fail),
+            "selftest_fail": level(dut.selftest_fail),
+            "update_en": inputs.update_en,
             "state":    None if status is None else State(status >> 4),
             "error_ps": error,
         }
@@ -148,17 +153,19 @@ class RtlLoop:
     async def write(self, address, data):
         return await self.step(reg_addr=address, reg_wdata=data, reg_write=1)
 
-    async def start(self, registers=(), preset=False):
+    async def start(self, registers=(), preset=False, ctrl=None):
         """Reset, register writes and enable. Returns the enabling edge."""
         await self.step(rst_n=0)
         for address, data in registers:
             await self.write(address, data)
-        await self.write(CTRL, 0x03 if preset else 0x01)
+        if ctrl is None:
+            ctrl = CTRL_START | CTRL_PRESET if preset else CTRL_START
+        await self.write(CTRL, ctrl)
         return self.edge - 1
 
-    async def run_until(self, done, limit):
+    async def run_until(self, done, limit, **host):
         for _ in range(limit):
-            record = await self.step()
+            record = await self.step(**host)
             if done(record):
                 return record
         return None
@@ -350,43 +357,276 @@ async def preset_step_relock(dut):
 # Register block
 # -----------------------------------------------------------------------------
 
+# Written values and what each reads back; STATUS, COARSE and FINE ignore writes
+REGISTER_WRITES = {
+    CTRL:          ((0x0E, 0x0E), (0xF0, 0x00)),
+    STATUS:        ((0xFF, 0x00),),
+    COARSE:        ((0xFF, 0x00),),
+    FINE:          ((0xFF, 0x00),),
+    CARRY_K:       ((0xFF, 0x1F), (0x05, 0x05)),
+    INTERVAL:      ((0x00, 0x01), (0xFF, 0x07), (0x05, 0x05)),
+    MON_PERSIST:   ((0x31, 0x31), (0xFF, 0xFF)),
+    PRESET_COARSE: ((0xFF, 0x1F), (0x0B, 0x0B)),
+    PRESET_FINE:   ((0xFF, 0x1F), (0x06, 0x06)),
+    PRESET_SEL:    ((0xFF, 0x01), (0xFE, 0x00)),
+}
+REGISTER_NAMES = {CTRL: "ctrl", STATUS: "status", COARSE: "coarse", FINE: "fine",
+                  CARRY_K: "carry_k", INTERVAL: "interval", MON_PERSIST: "mon_persist",
+                  PRESET_COARSE: "preset_coarse", PRESET_FINE: "preset_fine",
+                  PRESET_SEL: "preset_sel"}
+
+
+async def register_case(dut, address):
+    checks = Checks(dut, "register_" + REGISTER_NAMES[address])
+    rtl = RtlLoop(dut, typical_figures(), Clock(1250.0, 0.5, 300.0))
+    await rtl.step(rst_n=0)
+    for _ in range(2):
+        await rtl.step()
+
+    value = await read_register(dut, address)
+    checks.check("reset", value == RESET_VALUES[address],
+                 "reads 0x%02x after reset, expected 0x%02x" % (value, RESET_VALUES[address]))
+    for data, expected in REGISTER_WRITES[address]:
+        await rtl.write(address, data)
+        value = await read_register(dut, address)
+        checks.check("write_%02x" % data, value == expected,
+                     "written 0x%02x reads 0x%02x, expected 0x%02x" % (data, value, expected))
+    checks.close()
+
+
+def register_test(address):
+    async def case(dut):
+        await register_case(dut, address)
+    case.__name__ = case.__qualname__ = "register_" + REGISTER_NAMES[address]
+    return cocotb.test()(case)
+
+
+for _address in REGISTER_NAMES:
+    globals()["register_" + REGISTER_NAMES[_address]] = register_test(_address)
+
+
 @cocotb.test()
-async def register_block(dut):
-    checks = Checks(dut, "register_block")
+async def register_unmapped(dut):
+    checks = Checks(dut, "register_unmapped")
+    rtl = RtlLoop(dut, typical_figures(), Clock(1250.0, 0.5, 300.0))
+    await rtl.step(rst_n=0)
+    for address in range(10, 16):
+        await rtl.write(address, 0xFF)
+        value = await read_register(dut, address)
+        checks.check("read_%d" % address, value == 0,
+                     "unmapped address %d reads 0x%02x" % (address, value))
+    checks.close()
+
+
+@cocotb.test()
+async def register_codes_and_preset_start(dut):
+    checks = Checks(dut, "register_codes_and_preset_start")
     rtl = RtlLoop(dut, typical_figures(), Clock(1250.0, 0.5, 300.0))
     await rtl.step(rst_n=0)
 
-    # Reset values
-    for address, expected in RESET_VALUES.items():
-        value = await read_register(dut, address)
-        checks.check("reset_%d" % address, value == expected,
-                     "register %d reads 0x%02x after reset, expected 0x%02x"
-                     % (address, value, expected))
-
-    # INTERVAL 0 reads 1
-    await rtl.write(INTERVAL, 0)
-    value = await read_register(dut, INTERVAL)
-    checks.check("interval_zero", value == 1, "INTERVAL written 0 reads %d, expected 1" % value)
-    await rtl.write(INTERVAL, 3)
-
-    # Writable fields
-    for address, data, mask in ((CARRY_K, 0xFF, 0x1F), (MON_PERSIST, 0x31, 0xFF)):
-        await rtl.write(address, data)
-        value = await read_register(dut, address)
-        checks.check("write_%d" % address, value == data & mask,
-                     "register %d written 0x%02x reads 0x%02x" % (address, data, value))
-    await rtl.write(CARRY_K, RESET_VALUES[CARRY_K])
-    await rtl.write(MON_PERSIST, RESET_VALUES[MON_PERSIST])
-
-    # Presets loaded on a preset start
-    for address, data in ((PRESET_COARSE, 21), (PRESET_FINE, 7), (PRESET_SEL, 1)):
-        await rtl.write(address, data)
-    started = await rtl.write(CTRL, 0x03)
+    # Writes in the two edges of the reset release are kept
+    await rtl.write(PRESET_COARSE, 21)
+    await rtl.write(PRESET_FINE, 7)
+    await rtl.write(PRESET_SEL, 1)
+    started = await rtl.write(CTRL, CTRL_START | CTRL_PRESET)
     checks.check("preset_codes",
                  (started["coarse"], started["fine"], started["sel"]) == (21, 7, 1),
                  "codes after a preset start: coarse %d, fine %d, sel %d; expected 21, 7, 1"
                  % (started["coarse"], started["fine"], started["sel"]))
+    readback = (await read_register(dut, COARSE), await read_register(dut, FINE))
+    checks.check("code_registers", readback == (21, 7),
+                 "COARSE and FINE read %d, %d; expected 21, 7" % readback)
     following = await rtl.step()
     checks.check("preset_state", following["state"] == State.REACQ,
                  "state after a preset start: %s, expected REACQ" % following["state"].name)
+    checks.close()
+
+
+@cocotb.test()
+async def reset_release_holds_start(dut):
+    checks = Checks(dut, "reset_release_holds_start")
+    rtl = RtlLoop(dut, typical_figures(), Clock(1250.0, 0.5, 300.0))
+    await rtl.step(rst_n=0)
+    await rtl.write(CTRL, CTRL_START)
+    second = await rtl.step()
+    checks.check("held", second["state"] == State.IDLE,
+                 "state on the second edge after release: %s" % second["state"].name)
+    third = await rtl.step()
+    checks.check("start", third["state"] == State.SETTLE,
+                 "state on the third edge after release: %s, expected SETTLE"
+                 % third["state"].name)
+    checks.close()
+
+
+# -----------------------------------------------------------------------------
+# Range end and update_en
+# -----------------------------------------------------------------------------
+
+RANGE_END_PERIOD_PS = 3125.0
+RANGE_END_DUTY = 0.40
+RANGE_END_SKEW_PS = 545.0
+RANGE_END_STEP_PS = -30.0
+UPDATE_LOW_EDGES = 60
+
+
+@cocotb.test()
+async def range_end_waits_for_update_enable(dut):
+    # DCLK0 falls 5 ps before SCLK at minimum codes, so a cold start used to lock
+    # at coarse 0, fine 1, SEL 0. The tracking preset starts there directly.
+    checks = Checks(dut, "range_end_waits_for_update_enable")
+    figures = typical_figures()
+    clock = Clock(RANGE_END_PERIOD_PS, RANGE_END_DUTY, RANGE_END_SKEW_PS)
+    rtl = RtlLoop(dut, figures, clock)
+    await rtl.start(registers=((PRESET_COARSE, 0), (PRESET_FINE, 1), (PRESET_SEL, 0)),
+                    ctrl=CTRL_START | CTRL_PRESET | CTRL_TRACK)
+    locked = await rtl.run_until(lambda record: record["lock"], 100)
+    if not checks.check("lock", locked is not None and locked["coarse"] == 0
+                        and locked["sel"] == 0,
+                        "no lock after the tracking preset" if locked is None else
+                        "lock at coarse %d, fine %d, sel %d"
+                        % (locked["coarse"], locked["fine"], locked["sel"])):
+        checks.close()
+        return
+
+    rtl.model.clock = clock.with_step(rtl.edge * SCLK_PER_CLKDIV + 1, RANGE_END_STEP_PS)
+    held = [await rtl.step(update_en=0) for _ in range(UPDATE_LOW_EDGES)]
+    changes = sum(1 for before, after in zip([locked] + held, held)
+                  if (before["coarse"], before["sel"]) != (after["coarse"], after["sel"]))
+    worst = max(abs(record["error_ps"]) for record in held)
+    checks.check("codes_held", changes == 0,
+                 "%d coarse or SEL changes with update_en low, worst error %.0f ps"
+                 % (changes, worst))
+    checks.check("lol", held[-1]["lol"] == 1 and held[-1]["lock"] == 0,
+                 "after %d edges with update_en low: lol %d, lock %d"
+                 % (UPDATE_LOW_EDGES, held[-1]["lol"], held[-1]["lock"]))
+
+    released = rtl.edge
+    relocked = await rtl.run_until(lambda record: record["lock"],
+                                   LOCK_LIMIT_CYCLES // SCLK_PER_CLKDIV)
+    checks.check("relock", relocked is not None and not (relocked["coarse"] == 0
+                                                         and relocked["fine"] <= 3),
+                 "no relock within %d SCLK cycles of update_en rising" % LOCK_LIMIT_CYCLES
+                 if relocked is None else
+                 "relock after %d SCLK cycles at coarse %d, fine %d, sel %d"
+                 % ((relocked["edge"] - released) * SCLK_PER_CLKDIV, relocked["coarse"],
+                    relocked["fine"], relocked["sel"]))
+    checks.close()
+
+
+CARRY_PRESET = (10, 26, 0)
+CARRY_LOCK_FINE = 31
+UPDATE_LIMIT_CLKDIV = 4
+
+
+@cocotb.test()
+async def carry_at_update_enable_limit(dut):
+    # Lock is taken at the preset codes through the self-test preset, so that the
+    # carry that follows comes after the first lock. update_en then falls at every
+    # offset around that carry.
+    checks = Checks(dut, "carry_at_update_enable_limit")
+    figures = typical_figures()
+    period = 1250.0
+    coarse, fine, sel = CARRY_PRESET
+    clock = Clock(period, 0.5, lock_skew(figures, coarse, CARRY_LOCK_FINE, period))
+    clkdiv_ps = SCLK_PER_CLKDIV * period
+    latest, boundary, blocked = -1.0, 0, 0
+
+    for offset in range(12):
+        rtl = RtlLoop(dut, figures, clock)
+        await rtl.start(registers=((PRESET_COARSE, coarse), (PRESET_FINE, fine),
+                                   (PRESET_SEL, sel)),
+                        ctrl=CTRL_START | CTRL_PRESET | CTRL_SELFTEST)
+        locked = await rtl.run_until(lambda record: record["lock"], 40)
+        if locked is None:
+            checks.check("lock_%d" % offset, False, "no lock after the self-test preset")
+            continue
+        low = rtl.edge + offset
+        trace = [locked]
+        for _ in range(40):
+            trace.append(await rtl.step(update_en=int(rtl.edge < low)))
+        moves = [after["edge"] for before, after in zip(trace, trace[1:])
+                 if after["coarse"] != before["coarse"]]
+        fall_ps = clock.sclk_rise((low - 1) * SCLK_PER_CLKDIV)
+        late = [edge for edge in moves if edge >= low]
+        for edge in late:
+            arrival = clock.sclk_rise(edge * SCLK_PER_CLKDIV) + figures.code_delay_ps
+            latest = max(latest, (arrival - fall_ps) / clkdiv_ps)
+            boundary += edge == low + 1
+        blocked += not moves
+        checks.check("offset_%d" % offset, all(edge <= low + 1 for edge in moves),
+                     "update_en first low at edge %d, coarse moves at edges %s"
+                     % (low, moves))
+
+    checks.check("limit", latest < UPDATE_LIMIT_CLKDIV,
+                 "latest coarse change reaches the line %.2f CLKDIV cycles after update_en "
+                 "falls, limit %d" % (latest, UPDATE_LIMIT_CLKDIV))
+    checks.check("exercised", boundary > 0 and blocked > 0,
+                 "%d runs carried on the last allowed edge, %d runs blocked the carry"
+                 % (boundary, blocked))
+    checks.close()
+
+
+# -----------------------------------------------------------------------------
+# Self-test and presets
+# -----------------------------------------------------------------------------
+
+async def self_test_case(dut, name, monitor, expect_fail):
+    checks = Checks(dut, name)
+    figures = typical_figures()
+    period = 1e6 / 560.0
+    rtl = RtlLoop(dut, figures, Clock(period, 0.5, 0.37 * period))
+    rtl.monitor = monitor
+    start = await rtl.start()
+    locked = await rtl.run_until(lambda record: record["lock"],
+                                 LOCK_LIMIT_CYCLES // SCLK_PER_CLKDIV)
+    if not checks.check("lock", locked is not None,
+                        "no lock within %d SCLK cycles" % LOCK_LIMIT_CYCLES if locked is None
+                        else "lock after %d SCLK cycles"
+                        % ((locked["edge"] - start) * SCLK_PER_CLKDIV)):
+        checks.close()
+        return
+
+    test = [record for record in rtl.records if record["state"] == State.SELFTEST]
+    codes = sorted({record["coarse"] for record in test})
+    checks.check("coarse_step", len(codes) == 2 and codes[1] - codes[0] == 4
+                 and locked["coarse"] == test[0]["coarse"],
+                 "coarse codes in the self-test %s, %d at lock" % (codes, locked["coarse"]))
+    checks.check("selftest_fail", locked["selftest_fail"] == int(expect_fail),
+                 "selftest_fail %d at lock, expected %d" % (locked["selftest_fail"], expect_fail))
+    status = await read_register(dut, STATUS)
+    checks.check("status", bool(status & 0x08) == expect_fail and status & 0x01,
+                 "STATUS 0x%02x" % status)
+    checks.close()
+
+
+@cocotb.test()
+async def self_test_pass(dut):
+    await self_test_case(dut, "self_test_pass", None, False)
+
+
+@cocotb.test()
+async def self_test_monitor_never_trips(dut):
+    await self_test_case(dut, "self_test_monitor_never_trips", 0, True)
+
+
+@cocotb.test()
+async def tracking_preset(dut):
+    checks = Checks(dut, "tracking_preset")
+    figures = typical_figures()
+    period = 1250.0
+    clock = Clock(period, 0.5, lock_skew(figures, 12, 9, period) + 4.0)
+    rtl = RtlLoop(dut, figures, clock)
+    rtl.monitor = 1
+    await rtl.start(registers=((PRESET_COARSE, 12), (PRESET_FINE, 5), (PRESET_SEL, 0)),
+                    ctrl=CTRL_START | CTRL_PRESET | CTRL_TRACK)
+    first = await rtl.step()
+    checks.check("entry", (first["state"], first["coarse"], first["fine"], first["lock"])
+                 == (State.TRACK, 12, 5, 0),
+                 "after the start: %s, coarse %d, fine %d, lock %d"
+                 % (first["state"].name, first["coarse"], first["fine"], first["lock"]))
+    trace = [await rtl.step() for _ in range(9)]
+    fines = [record["fine"] for record in trace]
+    checks.check("moves", fines[-1] >= 6 and all(record["state"] == State.TRACK
+                                                  for record in trace),
+                 "fine codes %s over 9 edges with the monitor flagging" % fines)
     checks.close()
