@@ -330,3 +330,31 @@ def relock_agreement(figures, clock, coarse, fine, sel, locked, step_ps, measure
                                 len(measured_ps), **options)
     model_ps = [record.code_ps for record in records]
     return trajectory_agreement(model_ps, measured_ps), records
+
+
+# -----------------------------------------------------------------------------
+# Full sweeps
+# -----------------------------------------------------------------------------
+
+def main():
+    """Full cold-start and relock sweeps at the three corner-like figure sets."""
+    from model.figures import fast_figures, slow_figures, typical_figures
+
+    starts = tuple((coarse, fine, sel) for coarse in (1, 4, 10, 16, 22, 27, 30)
+                   for fine in (6, 20) for sel in (0, 1))
+    steps = (0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
+    for name, figures in (("ff", fast_figures()), ("tt", typical_figures()),
+                          ("ss", slow_figures())):
+        cold = random_cold_starts(figures)
+        print(f"{name}_cold_worst_cycles = {cold.worst_lock_cycles}")
+        print(f"{name}_cold_unlocked = {cold.unlocked}")
+        print(f"{name}_cold_bottom_locks = {cold.bottom_locks}")
+        print(f"{name}_cold_selftest_failures = {cold.selftest_failures}")
+        relocks = relock_sweep(figures, starts=starts, skew_steps=steps, frequencies_mhz=SWEEP_MHZ)
+        print(f"{name}_relock_worst_cycles = {relocks.worst_cycles}")
+        print(f"{name}_relock_failures = {relocks.failures} of {relocks.total}")
+        print(f"{name}_relock_worst_point = {relocks.worst_point}")
+
+
+if __name__ == "__main__":
+    main()

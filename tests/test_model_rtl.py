@@ -83,7 +83,8 @@ def test_twin_matches_rtl_edge_for_edge(seed, tmp_path):
     assert RTL.is_file(), f"missing {RTL}"
 
     lines, expected, visited = stimulus(seed, 20000)
-    assert len(visited) == len(State) + 2, f"stimulus left out {set(State) - visited}"
+    wanted = set(State) | {"cal_fail", "selftest_fail"}
+    assert visited == wanted, f"stimulus left out {wanted - visited}"
     (tmp_path / "stimulus.txt").write_text("\n".join(lines) + "\n")
     subprocess.run([iverilog, "-g2012", "-o", "lockstep", str(BENCH), str(RTL)],
                    cwd=tmp_path, check=True, capture_output=True)
