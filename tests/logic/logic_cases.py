@@ -471,8 +471,8 @@ UPDATE_LOW_EDGES = 60
 
 @cocotb.test()
 async def range_end_waits_for_update_enable(dut):
-    # DCLK0 falls 5 ps before SCLK at minimum codes, so a cold start used to lock
-    # at coarse 0, fine 1, SEL 0. The tracking preset starts there directly.
+    # DCLK0 falls 5 ps before SCLK at minimum codes, so lock with SEL 0 sits at
+    # coarse 0, fine 0 or 1. The tracking preset starts there directly.
     checks = Checks(dut, "range_end_waits_for_update_enable")
     figures = typical_figures()
     clock = Clock(RANGE_END_PERIOD_PS, RANGE_END_DUTY, RANGE_END_SKEW_PS)
