@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# phase_detector.py    detector offset through rx_ref and rx_fb
+# phase_detector.py    detector decisions and offset between its neighbours
 # -----------------------------------------------------------------------------
 
+import argparse
 import os
 import pathlib
 import re
@@ -17,50 +18,123 @@ MeasurementError = tools.MeasurementError
 
 PERIOD     = 1.25e-9
 DUTY       = 0.45
-FIRST_EDGE = 0.2e-9
-# The latches power up metastable, so only the decision of the last full
-# cycle is read.
-CYCLES     = 3
+FIRST_EDGE = 0.8e-9
+EDGE       = 40e-12
 STEP       = 10e-12
+WORKERS    = 2
+
+# Offset search. The latches power up undecided, so the decision of the last
+# full cycle is read.
+CYCLES     = 4
 RESOLUTION = 0.5e-12
 # The skew range is off centre by a quarter step, so no midpoint is an exact
 # tie, which a noiseless run holds metastable.
 LOW        = -24.125e-12
 HIGH       = 24e-12
-WIRE       = "4f"
-COPIES     = 30
-SEED       = 11
+
+# Decision cases: FB jumps from one side of REF to the other after HOLD
+# cycles, so a detector that fails to re-arm keeps a stale answer.
+HOLD       = 3
+AFTER      = 3
+SETTLE     = 1
+CASE_STEP  = 25e-12
+TIE_PS     = 15.0
+GUARD_PS   = 30.0
+SAMPLE     = 0.1
+CASES = [
+    # period   duty  skews in ps
+    (1.25e-9,  0.40, [25, 100, 300, 350, 450, 575]),
+    (1.25e-9,  0.45, [25, 100, 300, 350, 450, 575]),
+    (1.25e-9,  0.60, [25, 100, 300, 350, 450, 575]),
+    (3.125e-9, 0.40, [150, 1000]),
+    (3.125e-9, 0.60, [150, 1000]),
+]
+
+WIRE       = {"ref": "4f", "fb": "4f", "dclk0": "2f"}
+CLK0_CAP   = "W=10 L=10"
+COPIES         = 30
+MISMATCH_DECKS = 6
+SEED           = 11
 
 
 # -----------------------------------------------------------------------------
 # Measures
 # -----------------------------------------------------------------------------
 
-def decision(time, early, ref_falls, vdd, count=1):
-    """EARLY as a logic level just before the last REF falls, each showing the decision before it."""
-    if len(ref_falls) < count + 1:
-        raise MeasurementError(f"{len(ref_falls)} REF falls, need {count + 1}")
-    levels = tools.levels_at(time, early, ref_falls[-count:])
-    if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
-        raise MeasurementError(f"EARLY is not at a rail when sampled: {levels}")
-    return bool(levels[-1] > 0.5 * vdd)
+def decision(time, early, instants, vdd):
+    """EARLY as a logic level at the last of the given instants."""
+    if len(instants) < 1:
+        raise MeasurementError("no instant to read EARLY at")
+    level = tools.levels_at(time, early, instants[-1:])[0]
+    if 0.2 * vdd < level < 0.8 * vdd:
+        raise MeasurementError(f"EARLY is not at a rail when sampled: {level:.3f} V")
+    return bool(level > 0.5 * vdd)
 
 
-def edge_skew(ref_rises, fb_rises, count=2):
-    """FB rise minus REF rise, averaged over the last pairs; negative means FB is early."""
+def paired_skews(ref_rises, fb_rises, period):
+    """FB rise minus REF rise for each REF rise, NaN where no single FB rise lies within half a period."""
     ref_rises = np.asarray(ref_rises, dtype=float)
     fb_rises = np.asarray(fb_rises, dtype=float)
-    if ref_rises.size < count or fb_rises.size < count:
-        raise MeasurementError(f"{ref_rises.size} REF and {fb_rises.size} FB rises, need {count} each")
-    differences = []
-    for reference in ref_rises[-count:]:
-        nearest = fb_rises[np.argmin(np.abs(fb_rises - reference))]
-        differences.append(nearest - reference)
-    differences = np.array(differences)
-    gaps = np.diff(ref_rises)
-    if np.any(np.abs(differences) > 0.25 * gaps.min()):
-        raise MeasurementError(f"FB and REF edges do not pair up: {differences}")
-    return float(differences.mean())
+    if ref_rises.size == 0 or fb_rises.size == 0:
+        raise MeasurementError(f"{ref_rises.size} REF and {fb_rises.size} FB rises")
+    if period <= 0 or np.any(np.abs(np.diff(ref_rises) - period) > 0.1 * period):
+        raise MeasurementError("REF rises are not spaced by the period")
+    skews = np.full(ref_rises.size, np.nan)
+    for index, reference in enumerate(ref_rises):
+        near = fb_rises[np.abs(fb_rises - reference) < 0.5 * period]
+        if near.size == 1:
+            skews[index] = near[0] - reference
+    return skews
+
+
+def count_wrong(time, early, ref_rises, skews, period, duty, vdd, settle=SETTLE):
+    """Wrong decisions inside and beyond the capture range, and the number judged.
+
+    The decision taken at REF rise k is read just before rise k + 1. It is
+    wrong when EARLY is not at a rail or does not say whether FB rose first.
+    Skews under TIE_PS are not judged. A skew counts as beyond the capture
+    range when it is within GUARD_PS of the shorter of the high and low
+    phases, where FB early by d cannot be told from FB late by one period
+    minus d.
+    """
+    ref_rises = np.asarray(ref_rises, dtype=float)
+    skews = np.asarray(skews, dtype=float)
+    if ref_rises.size != skews.size or ref_rises.size < settle + 2:
+        raise MeasurementError(f"{ref_rises.size} REF rises and {skews.size} skews, need {settle + 2} or more")
+    if not 0 < duty < 1:
+        raise ValueError("duty must lie between 0 and 1")
+    instants = ref_rises[settle + 1:] - SAMPLE * period
+    levels = tools.levels_at(time, early, instants)
+    capture = 1e12 * min(duty, 1 - duty) * period - GUARD_PS
+    inside = beyond = judged = 0
+    for level, skew in zip(levels, 1e12 * skews[settle:-1]):
+        if not np.isfinite(skew) or abs(skew) < TIE_PS:
+            continue
+        judged += 1
+        right = (level > 0.8 * vdd) if skew < 0 else (level < 0.2 * vdd)
+        if not right:
+            if abs(skew) < capture:
+                inside += 1
+            else:
+                beyond += 1
+    return inside, beyond, judged
+
+
+def decision_delay(early_crossings, ref_rises):
+    """Longest time from a REF rise to the next change of EARLY."""
+    early_crossings = np.asarray(early_crossings, dtype=float)
+    ref_rises = np.asarray(ref_rises, dtype=float)
+    if early_crossings.size == 0:
+        raise MeasurementError("EARLY never changes")
+    delays = []
+    for crossing in early_crossings:
+        before = ref_rises[ref_rises < crossing]
+        if before.size == 0:
+            continue
+        delays.append(crossing - before[-1])
+    if not delays:
+        raise MeasurementError("no EARLY change follows a REF rise")
+    return float(max(delays))
 
 
 def bisect_switch(decide, low, high, resolution):
@@ -97,43 +171,73 @@ def bisect_switch(decide, low, high, resolution):
 # Decks
 # -----------------------------------------------------------------------------
 
-def has_adjuster(netlist_path):
+def check_cells(netlist_path):
     text = pathlib.Path(netlist_path).read_text()
-    return re.search(r"^\s*\.subckt\s+phase_adjuster\b", text, re.I | re.M) is not None
+    missing = [cell for cell in ("receiver", "phase_detector", "phase_adjuster", "output_mirror")
+               if not re.search(rf"^\s*\.subckt\s+{cell}\b", text, re.I | re.M)]
+    if missing:
+        raise tools.SimulationError(f"the netlist lacks {', '.join(missing)}")
 
 
-def copy_lines(index, skew, stop, adjuster):
-    ref, fb = f"ref{index}", f"fb{index}"
-    lines = [
-        tools.clock_source(f"sclk{index}", f"sclk{index}", PERIOD, DUTY, FIRST_EDGE, stop, seed=SEED),
-        tools.clock_source(f"dclk{index}", f"dclk{index}", PERIOD, DUTY, FIRST_EDGE + skew, stop, seed=SEED),
+def pwl_clock(name, node, rises, duty, period):
+    """A PWL clock with the given rise times through a kit clkbuf_4."""
+    rises = np.asarray(rises, dtype=float)
+    points = tools.pwl_points(rises, rises + duty * period, EDGE)
+    lines = [f"V{name} {name}_src VSS PWL("]
+    for index in range(0, len(points), 4):
+        lines.append("+ " + " ".join(f"{t} {v}" for t, v in points[index:index + 4]))
+    lines += ["+ )", f"X{name}_buf {name}_src VSS VSS VDD VDD {node} sky130_fd_sc_hd__clkbuf_4"]
+    return "\n".join(lines)
+
+
+def fb_rises(period, count, before, after=None, hold=None):
+    """FB source rises at a skew that changes after hold cycles.
+
+    A jump ahead is made as a jump back of one period less, so no FB pulse
+    is ever shorter than the source's own.
+    """
+    rises = FIRST_EDGE + period * np.arange(count) + before
+    if hold is not None:
+        shift = after - before
+        if shift < 0:
+            shift += period
+        rises[hold:] += shift
+    return rises[rises > EDGE]
+
+
+def copy_lines(index, ref_rises, fb_source_rises, duty, period):
+    ref, fb, dclk0 = f"ref{index}", f"fb{index}", f"dclk0_{index}"
+    return [
+        pwl_clock(f"sclk{index}", f"sclk{index}", ref_rises, duty, period),
+        pwl_clock(f"line{index}", f"line{index}", fb_source_rises, duty, period),
+        f"Xmirror{index} line{index} clk0_{index} {dclk0} VDD VSS output_mirror",
+        f"XCclk0_{index} clk0_{index} VSS sky130_fd_pr__cap_mim_m3_1 {CLK0_CAP} MF=1 m=1",
         f"Xrx_ref{index} sclk{index} {ref} VDD VSS receiver",
-        f"Xrx_fb{index}  dclk{index} {fb} VDD VSS receiver",
-        f"Cwire_{ref} {ref} VSS {WIRE}",
-        f"Cwire_{fb}  {fb} VSS {WIRE}",
+        f"Xrx_fb{index}  {dclk0} {fb} VDD VSS receiver",
+        # SCLK also feeds rx_div and the monitor's own receiver in the top.
+        f"Xrx_div{index} sclk{index} sclk_div{index} VDD VSS receiver",
+        f"Xrx_mon{index} sclk{index} sclk_mon{index} VDD VSS receiver",
+        f"Cwire_{ref} {ref} VSS {WIRE['ref']}",
+        f"Cwire_{fb} {fb} VSS {WIRE['fb']}",
+        f"Cwire_{dclk0} {dclk0} VSS {WIRE['dclk0']}",
         f"Xdetect{index} {ref} {fb} early{index} VDD VSS phase_detector",
+        # Only the adjuster's REF and FB pin loads matter here, so CKI and SEL are tied low.
+        f"Xadjust{index} VSS {ref} {fb} VSS judge{index} ckm{index} VDD VSS phase_adjuster",
         f"Xearly_load{index} early{index} VSS VSS VDD VDD early_buf{index} sky130_fd_sc_hd__buf_2",
     ]
-    # Only the adjuster's REF and FB pin loads matter here, so CKI and SEL are tied low.
-    if adjuster:
-        lines.append(f"Xadjust{index} VSS {ref} {fb} VSS judge{index} ckm{index} VDD VSS phase_adjuster")
-    else:
-        lines += [f"Xref_load{index} {ref} VSS VSS VDD VDD ref_load{index} sky130_fd_sc_hd__inv_1",
-                  f"Xfb_load{index}  {fb} VSS VSS VDD VDD fb_load{index} sky130_fd_sc_hd__inv_1"]
-    return lines
 
 
-def detector_deck(indexes, skews, header_path, adjuster, output="waves.txt"):
-    stop = FIRST_EDGE + (CYCLES - 1 + DUTY) * PERIOD + 50e-12
+def deck(title, header_path, copies, stop, output, step=STEP, pins=False):
+    """copies is a list of (index, REF rises, FB source rises, duty, period)."""
+    body = [f"* {title}", f".include {header_path}", f".include {tools.netlist()}",
+            f".include {tools.kit_cells()}", ".options method=trap", "Vdd VDD 0 {vdd}", "Vss VSS 0 0"]
     vectors = []
-    body = [f"* phase detector against FB skew, {len(skews)} copies",
-            f".include {header_path}", f".include {tools.netlist()}", f".include {tools.kit_cells()}",
-            ".options method=trap",
-            "Vdd VDD 0 {vdd}", "Vss VSS 0 0"]
-    for index, skew in zip(indexes, skews):
-        body += copy_lines(index, skew, stop, adjuster)
-        vectors += [f"v(sclk{index})", f"v(dclk{index})", f"v(early{index})"]
-    body += [".control", "set num_threads=1", f"tran {STEP} {stop}",
+    for index, ref_rises, fb_source_rises, duty, period in copies:
+        body += copy_lines(index, ref_rises, fb_source_rises, duty, period)
+        vectors += [f"v(sclk{index})", f"v(dclk0_{index})", f"v(early{index})"]
+        if pins:
+            vectors += [f"v(ref{index})", f"v(fb{index})"]
+    body += [".control", "set num_threads=1", f"tran {step} {stop}",
              f"wrdata {output} {' '.join(vectors)}", ".endc", ".end"]
     return "\n".join(body) + "\n", vectors
 
@@ -159,11 +263,25 @@ def mismatch_header(folder, seed):
     return str(path)
 
 
-class Detector:
-    """Runs the copies at given skews and reads their decisions.
+def run_deck(folder, name, text, vectors):
+    tools.run_ngspice(text, folder, name)
+    return tools.read_wrdata(pathlib.Path(folder) / f"{name}.txt", vectors)
 
-    The copies are split over one deck for each header, run side by side.
-    Each header carries its own seed, so no two decks draw the same mismatch.
+
+def last_skew(ref_rises, fb_rises, index):
+    pairs = paired_skews(ref_rises, fb_rises, PERIOD)[-2:]
+    if not np.all(np.isfinite(pairs)):
+        raise MeasurementError(f"copy {index}: FB and REF edges do not pair up")
+    return float(pairs.mean())
+
+
+class Detector:
+    """Runs the copies at given skews of DCLK0 against SCLK and reads their decisions.
+
+    The copies are split over one deck for each header, at most WORKERS side
+    by side. Each header carries its own seed, so no two decks draw the same
+    mismatch. The mirror delay is measured once and taken off the programmed
+    skews.
     """
 
     def __init__(self, folder, headers, copies):
@@ -172,48 +290,110 @@ class Detector:
         self.groups = np.array_split(np.arange(copies), min(len(self.headers), copies))
         self.copies = copies
         self.vdd = vdd_of(self.headers[0])
-        self.adjuster = has_adjuster(tools.netlist())
+        check_cells(tools.netlist())
         self.runs = 0
+        self.pin_fixture = np.zeros(copies)
+        self.mirror = np.zeros(copies)
+        self.mirror = self(np.zeros(copies))[1]
 
     def run_group(self, name, header_path, indexes, skews):
-        deck, vectors = detector_deck(indexes, skews, header_path, self.adjuster, f"{name}.txt")
-        tools.run_ngspice(deck, self.folder, name)
-        data = tools.read_wrdata(self.folder / f"{name}.txt", vectors)
+        stop = FIRST_EDGE + (CYCLES - 1 + DUTY) * PERIOD + 0.2e-9
+        count = CYCLES + 1
+        ref_rises = FIRST_EDGE + PERIOD * np.arange(count)
+        copies = [(index, ref_rises, fb_rises(PERIOD, count, skew - self.mirror[index]), DUTY, PERIOD)
+                  for index, skew in zip(indexes, skews)]
+        text, vectors = deck(f"phase detector against FB skew, {len(indexes)} copies",
+                             header_path, copies, stop, f"{name}.txt", pins=True)
+        data = run_deck(self.folder, name, text, vectors)
         time, level = data["time"], 0.5 * self.vdd
-        early, measured = [], []
+        early, measured, pins = [], [], []
         for index in indexes:
-            ref = data[f"v(sclk{index})"]
-            ref_rises = tools.crossings(time, ref, level, "rise")
-            ref_falls = tools.crossings(time, ref, level, "fall")
-            fb_rises = tools.crossings(time, data[f"v(dclk{index})"], level, "rise")
-            early.append(decision(time, data[f"v(early{index})"], ref_falls, self.vdd))
-            measured.append(edge_skew(ref_rises, fb_rises))
-        return early, measured
+            def rises(node):
+                return tools.crossings(time, data[f"v({node})"], level, "rise")
+            ref_rise = rises(f"sclk{index}")
+            early.append(decision(time, data[f"v(early{index})"], ref_rise[-1:] - SAMPLE * PERIOD, self.vdd))
+            measured.append(last_skew(ref_rise, rises(f"dclk0_{index}"), index))
+            pins.append(last_skew(rises(f"ref{index}"), rises(f"fb{index}"), index))
+        return early, measured, pins
 
     def __call__(self, skews):
         skews = np.broadcast_to(np.asarray(skews, dtype=float), (self.copies,))
         names = [f"run{self.runs:02d}_{group}" for group in range(len(self.groups))]
         self.runs += 1
-        with ThreadPoolExecutor(len(self.groups)) as pool:
+        with ThreadPoolExecutor(min(WORKERS, len(self.groups))) as pool:
             results = list(pool.map(lambda job: self.run_group(job[0], job[1], job[2], skews[job[2]]),
                                     zip(names, self.headers, self.groups)))
         early = np.concatenate([np.array(result[0], dtype=bool) for result in results])
         measured = np.concatenate([np.array(result[1], dtype=float) for result in results])
+        pins = np.concatenate([np.array(result[2], dtype=float) for result in results])
+        self.pin_fixture = pins - measured
         return early, measured
 
 
+def search_offsets(detector):
+    """Skews in ps where EARLY flips, as DCLK0 minus SCLK and as FB minus REF at the detector's pins."""
+    offsets = bisect_switch(detector, np.full(detector.copies, LOW), np.full(detector.copies, HIGH), RESOLUTION)
+    return 1e12 * offsets, 1e12 * (offsets + detector.pin_fixture)
+
+
 def measure_offset(folder):
-    """Nominal detector offset in ps: FB minus REF skew at which EARLY flips."""
-    detector = Detector(folder, tools.header(), 1)
-    return 1e12 * float(bisect_switch(detector, [LOW], [HIGH], RESOLUTION)[0])
+    """Nominal detector offset in ps: DCLK0 minus SCLK skew at which EARLY flips."""
+    return float(search_offsets(Detector(folder, tools.header(), 1))[0][0])
 
 
-def measure_mismatch(folder, copies=COPIES, seed=SEED):
-    """Offsets in ps of the given number of detector copies with device mismatch."""
+def measure_mismatch(folder, copies=COPIES, seed=SEED, decks=MISMATCH_DECKS):
+    """Offsets in ps of the given number of detector copies with device mismatch, at the receiver inputs and at the pins."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    detector = Detector(folder, [mismatch_header(folder, seed + 1000 * group) for group in range(2)], copies)
-    return 1e12 * bisect_switch(detector, np.full(copies, LOW), np.full(copies, HIGH), RESOLUTION)
+    headers = [mismatch_header(folder, seed + 1000 * group) for group in range(decks)]
+    return search_offsets(Detector(folder, headers, copies))
+
+
+def case_jobs(mirror, cases=CASES):
+    """One deck for each case copy, because copies in one deck share every time step."""
+    jobs = []
+    for group, (period, duty, skews) in enumerate(cases):
+        count = HOLD + AFTER + 1
+        ref_rises = FIRST_EDGE + period * np.arange(count)
+        stop = ref_rises[-1] + 0.3 * period
+        for skew in skews:
+            for sign in (1, -1):
+                before, after = sign * skew * 1e-12, -sign * skew * 1e-12
+                copy = (0, ref_rises, fb_rises(period, count + 1, before - mirror, after - mirror, HOLD),
+                        duty, period)
+                name = f"case{group}_{skew}{'late' if sign > 0 else 'early'}"
+                text, vectors = deck(f"phase detector decisions, {1 / period / 1e6:.0f} MHz, "
+                                     f"{duty:.0%} duty, FB {skew} ps {'late' if sign > 0 else 'early'} first",
+                                     tools.header(), [copy], stop, f"{name}.txt", CASE_STEP)
+                jobs.append((name, text, vectors, period, duty))
+    return jobs
+
+
+def measure_decisions(folder, mirror, cases=CASES):
+    """Wrong decisions inside and beyond the capture range, the number judged and the decision delay."""
+    folder = pathlib.Path(folder)
+    vdd = vdd_of(tools.header())
+
+    def evaluate(job):
+        name, text, vectors, period, duty = job
+        data = run_deck(folder, name, text, vectors)
+        time, level = data["time"], 0.5 * vdd
+        ref_rise = tools.crossings(time, data["v(sclk0)"], level, "rise")
+        fb_rise = tools.crossings(time, data["v(dclk0_0)"], level, "rise")
+        early = data["v(early0)"]
+        wrong = count_wrong(time, early, ref_rise, paired_skews(ref_rise, fb_rise, period), period, duty, vdd)
+        changes = np.concatenate([tools.crossings(time, early, level, "rise"),
+                                  tools.crossings(time, early, level, "fall")])
+        changes = changes[changes > ref_rise[SETTLE]]
+        delay = decision_delay(changes, ref_rise) if changes.size else 0.0
+        return (*wrong, delay)
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(evaluate, case_jobs(mirror, cases)))
+    totals = np.sum([result[:3] for result in results], axis=0)
+    if totals[2] == 0:
+        raise MeasurementError("no decision was judged")
+    return int(totals[0]), int(totals[1]), int(totals[2]), max(result[3] for result in results)
 
 
 # -----------------------------------------------------------------------------
@@ -221,16 +401,30 @@ def measure_mismatch(folder, copies=COPIES, seed=SEED):
 # -----------------------------------------------------------------------------
 
 def main():
+    parser = argparse.ArgumentParser(description="phase detector bench")
+    parser.add_argument("--mismatch", action="store_true",
+                        help="also run the mismatch copies (PD_MISMATCH=1 does the same)")
+    arguments = parser.parse_args()
     folder = tools.work_folder("phase_detector")
-    if not has_adjuster(tools.netlist()):
-        print("note: phase_adjuster is not in the netlist, kit inverters stand in for its REF and FB pins",
-              file=sys.stderr)
-    tools.figure("pd_offset_ps", measure_offset(folder / "nominal"))
 
-    if os.environ.get("PD_MISMATCH") == "1":
-        offsets = measure_mismatch(folder / "mismatch")
-        tools.figure("pd_mismatch_max_ps", float(np.max(np.abs(offsets))))
-        tools.figure("pd_mismatch_sigma_ps", float(np.std(offsets, ddof=1)))
+    detector = Detector(folder / "nominal", tools.header(), 1)
+    offsets, pins = search_offsets(detector)
+    tools.figure("offset_ps", offsets[0])
+    tools.figure("offset_abs_ps", abs(offsets[0]))
+    tools.figure("pin_offset_ps", pins[0])
+
+    inside, beyond, judged, delay = measure_decisions(folder / "cases", detector.mirror[0])
+    tools.figure("wrong_decisions", inside)
+    tools.figure("wrong_decisions_beyond_capture", beyond)
+    tools.figure("decisions_judged", judged)
+    tools.figure("early_delay_ps", 1e12 * delay)
+
+    if arguments.mismatch or os.environ.get("PD_MISMATCH") == "1":
+        offsets, pins = measure_mismatch(folder / "mismatch")
+        tools.figure("mismatch_max_ps", float(np.max(np.abs(offsets))))
+        tools.figure("mismatch_sigma_ps", float(np.std(offsets, ddof=1)))
+        tools.figure("mismatch_pin_max_ps", float(np.max(np.abs(pins))))
+        tools.figure("mismatch_pin_sigma_ps", float(np.std(pins, ddof=1)))
 
 
 if __name__ == "__main__":

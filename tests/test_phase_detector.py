@@ -42,11 +42,12 @@ def test_levels_reject_bad_input():
         spicetools.levels_at(time, [0.0, 1.8], [])
 
 
-def test_decision_reads_the_last_sample():
+def test_decision_reads_the_last_instant():
     time = np.linspace(0, 4e-9, 4001)
     early = np.where(time < 2.5e-9, 0.0, VDD)
     assert detector.decision(time, early, [1e-9, 2e-9, 3e-9], VDD) is True
     assert detector.decision(time, VDD - early, [1e-9, 2e-9, 3e-9], VDD) is False
+    assert detector.decision(time, early, [3e-9, 2e-9], VDD) is False
 
 
 def test_decision_rejects_a_level_between_rails():
@@ -55,26 +56,119 @@ def test_decision_rejects_a_level_between_rails():
     with pytest.raises(spicetools.MeasurementError):
         detector.decision(time, early, [1e-9, 2e-9, 3e-9], VDD)
     with pytest.raises(spicetools.MeasurementError):
-        detector.decision(time, early, [1e-9], VDD)
+        detector.decision(time, early, [], VDD)
 
 
-@pytest.mark.parametrize("skew", [-7e-12, 13e-12])
-def test_skew_has_the_sign_of_fb_late(skew):
-    time = np.linspace(0, 5e-9, 50001)
-    ref = square(time, 1.25e-9, 0.45, 0.3e-9)
-    fb = square(time, 1.25e-9, 0.45, 0.3e-9 + skew)
+@pytest.mark.parametrize("skew", [-7e-12, 13e-12, -450e-12, 600e-12])
+def test_paired_skews_have_the_sign_of_fb_late(skew):
+    time = np.linspace(0, 8e-9, 80001)
+    ref = square(time, 1.25e-9, 0.45, 0.7e-9)
+    fb = square(time, 1.25e-9, 0.45, 0.7e-9 + skew)
     level = 0.5 * VDD
-    found = detector.edge_skew(spicetools.crossings(time, ref, level, "rise"),
-                               spicetools.crossings(time, fb, level, "rise"))
-    assert found == pytest.approx(skew, abs=0.05e-12)
+    found = detector.paired_skews(spicetools.crossings(time, ref, level, "rise"),
+                                  spicetools.crossings(time, fb, level, "rise"), 1.25e-9)
+    assert found[1:-1] == pytest.approx(skew, abs=0.05e-12)
 
 
-def test_skew_rejects_unpaired_edges():
-    ref = np.array([1e-9, 2e-9, 3e-9])
+def test_paired_skews_leave_a_gap_unpaired():
+    ref = 1e-9 * np.arange(6)
+    fb = np.array([0.1e-9, 1.1e-9, 2.1e-9, 3.9e-9, 4.9e-9, 5.9e-9])
+    found = detector.paired_skews(ref, fb, 1e-9)
+    assert found[[0, 1, 2, 4, 5]] == pytest.approx([0.1e-9, 0.1e-9, 0.1e-9, -0.1e-9, -0.1e-9])
+    assert np.isnan(found[3])
+
+
+def test_paired_skews_reject_bad_input():
+    ref = 1e-9 * np.arange(4)
     with pytest.raises(spicetools.MeasurementError):
-        detector.edge_skew(ref, ref + 0.5e-9)
+        detector.paired_skews(ref, [], 1e-9)
     with pytest.raises(spicetools.MeasurementError):
-        detector.edge_skew(ref, np.array([1e-9]))
+        detector.paired_skews(ref, ref, 2e-9)
+
+
+def test_fb_source_jumps_without_a_short_pulse():
+    period = 1.25e-9
+    late = detector.fb_rises(period, 8, 300e-12, -300e-12, 3)
+    early = detector.fb_rises(period, 8, -300e-12, 300e-12, 3)
+    assert np.diff(late).min() == pytest.approx(period)
+    assert np.diff(late).max() == pytest.approx(2 * period - 600e-12)
+    assert np.diff(early).max() == pytest.approx(period + 600e-12)
+    assert late[0] == pytest.approx(detector.FIRST_EDGE + 300e-12)
+    assert early[-1] == pytest.approx(detector.FIRST_EDGE + 7 * period + 300e-12)
+    assert np.all(detector.fb_rises(period, 4, -detector.FIRST_EDGE - 0.1e-9) > 0)
+
+
+# -----------------------------------------------------------------------------
+# Decisions
+# -----------------------------------------------------------------------------
+
+PERIOD_800 = 1.25e-9
+
+
+def decision_wave(decisions, period=PERIOD_800, delay=0.3e-9, start=1e-9):
+    """EARLY that takes each decision a fixed delay after its REF rise."""
+    ref_rises = start + period * np.arange(len(decisions) + 1)
+    time = np.linspace(0, ref_rises[-1] + period, 20001)
+    early = np.zeros_like(time)
+    for rise, value in zip(ref_rises, decisions):
+        early[time >= rise + delay] = VDD * value
+    return time, early, ref_rises
+
+
+def test_right_decisions_count_none_wrong():
+    skews = np.array([50, 50, -50, -50, 300, -300, np.nan]) * 1e-12
+    time, early, rises = decision_wave([0, 0, 1, 1, 0, 1])
+    assert detector.count_wrong(time, early, rises, skews, PERIOD_800, 0.45, VDD, settle=0) == (0, 0, 6)
+
+
+def test_swapped_sense_counts_every_decision():
+    skews = np.array([50, 50, -50, -50, 300, -300, np.nan]) * 1e-12
+    time, early, rises = decision_wave([1, 1, 0, 0, 1, 0])
+    assert detector.count_wrong(time, early, rises, skews, PERIOD_800, 0.45, VDD, settle=0) == (6, 0, 6)
+
+
+def test_stale_decision_after_a_jump_counts():
+    skews = np.array([-300, -300, -300, 300, 300, 300, np.nan]) * 1e-12
+    time, early, rises = decision_wave([1, 1, 1, 1, 0, 0])
+    assert detector.count_wrong(time, early, rises, skews, PERIOD_800, 0.6, VDD, settle=1) == (1, 0, 5)
+
+
+def test_ties_and_gaps_are_not_judged_and_far_skews_count_apart():
+    skews = np.array([10, -10, np.nan, 480, -560, 100, np.nan]) * 1e-12
+    time, early, rises = decision_wave([1, 0, 1, 1, 0, 1])
+    assert detector.count_wrong(time, early, rises, skews, PERIOD_800, 0.4, VDD, settle=0) == (1, 2, 3)
+    assert detector.count_wrong(time, early, rises, skews, PERIOD_800, 0.45, VDD, settle=0) == (2, 1, 3)
+
+
+def test_undecided_early_is_wrong():
+    skews = np.array([-50, -50, 50, np.nan]) * 1e-12
+    time, early, rises = decision_wave([0.5, 0.5, 0.5])
+    assert detector.count_wrong(time, early, rises, skews, PERIOD_800, 0.45, VDD, settle=0) == (3, 0, 3)
+
+
+def test_count_rejects_bad_input():
+    time, early, rises = decision_wave([0, 1, 0])
+    with pytest.raises(spicetools.MeasurementError):
+        detector.count_wrong(time, early, rises, np.zeros(3), PERIOD_800, 0.45, VDD, settle=0)
+    with pytest.raises(spicetools.MeasurementError):
+        detector.count_wrong(time, early, rises[:2], np.zeros(2), PERIOD_800, 0.45, VDD, settle=1)
+    with pytest.raises(ValueError):
+        detector.count_wrong(time, early, rises, np.zeros(4), PERIOD_800, 1.2, VDD, settle=0)
+
+
+@pytest.mark.parametrize("delays", [[0.2e-9, 0.45e-9], [0.45e-9, 0.2e-9]])
+def test_decision_delay_takes_the_longest(delays):
+    rises = np.array([1e-9, 2.25e-9, 3.5e-9])
+    changes = rises[:2] + np.array(delays)
+    assert detector.decision_delay(changes, rises) == pytest.approx(0.45e-9)
+
+
+def test_decision_delay_rejects_missing_changes():
+    rises = np.array([1e-9, 2.25e-9])
+    with pytest.raises(spicetools.MeasurementError):
+        detector.decision_delay([], rises)
+    with pytest.raises(spicetools.MeasurementError):
+        detector.decision_delay([0.5e-9], rises)
 
 
 # -----------------------------------------------------------------------------
