@@ -85,3 +85,19 @@ crossings: all
 # Main job: the transistor loop at the typical corner
 loop: all
 	signoff sim $(CONFIG) loop --corner tt_27C_1v80
+
+# Whole transistor loop at every corner, side by side, logs under build/loop
+LOOP_CORNERS := tt_27C_1v80 ss_125C_1v71 ff_m40C_1v89
+
+.PHONY: loop-corners
+
+loop-corners: all
+	@mkdir -p $(BUILD)/loop
+	@pids=""; for corner in $(LOOP_CORNERS); do \
+	    nice -n 10 signoff sim $(CONFIG) loop --corner $$corner \
+	        --out $(BUILD)/loop/$$corner > $(BUILD)/loop/$$corner.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(LOOP_CORNERS); do echo "== $$corner"; cat $(BUILD)/loop/$$corner.log; done; \
+	exit $$status

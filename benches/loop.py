@@ -4,12 +4,13 @@
 
 import argparse
 import concurrent.futures
+import dataclasses
 import json
+import math
 import os
 import pathlib
 import re
 import sys
-import time
 
 import numpy as np
 
@@ -17,24 +18,123 @@ from benches import line, loopdeck, loopmeasure, monitor, path, phase_detector
 from benches import spicetools as tools
 from benches.spicetools import MeasurementError, SimulationError
 from model import runs
-from model.figures import BlockFigures, Clock
+from model.control import PRESET_COARSE, PRESET_FINE, PRESET_SEL
+from model.figures import CODES, BlockFigures, Clock
+from model.loop import SCLK_PER_CLKDIV, Loop
 
 PERIOD = 1.25e-9
 DUTY = 0.45
 STEP = 200e-12
-WINDOW_EDGES = 24                 # CLKDIV cycles of the settled window
-SHORTEST_WINDOW_EDGES = 8         # a later lock than planned may shorten it to this
-LOCK_MARGIN_EDGES = 16            # slack on the model's lock time before the window
-RELOCK_MARGIN_EDGES = 10          # slack on the model's relock time before the run ends
-SLICE_CYCLES = 20
-FULL_RUN_MINUTES = 30
-TYPICAL = "tt_27C_1v80"
+WINDOW_EDGES = 16                 # CLKDIV cycles of the settled window
+LOCK_MARGIN_EDGES = 8             # slack on the model's lock time before the window
+RELOCK_MARGIN_EDGES = 8           # slack on the model's relock time before the run ends
+HOST_WRITES = 5                   # CLKDIV edges the start-up host spends before enabling
+MODEL_LIMIT_EDGES = 400
+BLOCK_NICE = 5
 
-# At 800 MHz a code change reaches EARLY within 7 ns at tt (code buffers 0.3 ns,
-# a period to enter the line, 3.1 ns of path, a period to the next REF edge and
-# the resolving flop), inside one CLKDIV period. The bench therefore programs a
+# Fixed stimulus aim: lock near this coarse code, presets this far early
+LOCK_COARSE = 16
+EARLY_PS = 300.0
+EARLY_RANGE_PS = (250.0, 350.0)
+PRESET_SETTLE = 8e-9              # CLK0 edges this long after the preset load count
+
+# At 800 MHz a code change reaches EARLY within 7 ns at tt (code delay 0.3 ns,
+# a period to enter the line, 3.5 ns of path at coarse 16, a period to the next
+# REF edge and the resolving flop), inside one CLKDIV period. The bench therefore programs a
 # decision interval of 2, and the model's replay uses the same.
 INTERVAL = 2
+
+RECORDED = pathlib.Path(__file__).resolve().parent / "loop_figures.json"
+
+
+# -----------------------------------------------------------------------------
+# Fixed stimulus of each corner
+# -----------------------------------------------------------------------------
+@dataclasses.dataclass(frozen=True)
+class CornerStimulus:
+    skew_ps: float
+    coarse: int
+    fine: int
+    sel: int
+    step_ns: float
+    stop_ns: float
+
+    def stimulus(self):
+        return loopdeck.Stimulus(period=PERIOD, duty=DUTY, skew=self.skew_ps * 1e-12,
+                                 step_time=self.step_ns * 1e-9, step=STEP,
+                                 stop=self.stop_ns * 1e-9, preset_coarse=self.coarse,
+                                 preset_fine=self.fine, preset_sel=self.sel,
+                                 interval=INTERVAL)
+
+
+# Derived by derive_stimulus() from the figures recorded in loop_figures.json.
+# Derive them again whenever a netlist on the path changes.
+STIMULUS = {
+    #                               skew_ps  coarse fine sel  step_ns  stop_ns
+    "tt_27C_1v80":  CornerStimulus(1026.5,   14,    0,   0,   622.0,  1062.0),
+    "ss_125C_1v71": CornerStimulus( 889.2,   15,    0,   0,   602.0,  1022.0),
+    "ff_m40C_1v89": CornerStimulus( 331.7,   14,    0,   0,   622.0,  1062.0),
+}
+
+
+def _preset_run(figures, clock, preset):
+    loop = Loop(figures, clock)
+    coarse, fine, sel = preset
+    enable = loop.start(interval=INTERVAL, preset=True,
+                        registers=((PRESET_COARSE, coarse), (PRESET_FINE, fine),
+                                   (PRESET_SEL, sel)))
+    locked = loop.run_until(lambda record: record.lock, MODEL_LIMIT_EDGES)
+    return loop, enable, locked
+
+
+def clock_preset(figures):
+    """Preset coarse code that starts EARLY_PS early and locks near LOCK_COARSE."""
+    aim = (figures.code_ps(LOCK_COARSE, 0) + figures.coarse_unit_ps(LOCK_COARSE) / 2
+           - EARLY_PS)
+    coarse = min(range(CODES), key=lambda code: abs(figures.code_ps(code, 0) - aim))
+    return coarse, 0, 0
+
+
+def derive_stimulus(figures):
+    """Skew, presets, step and stop time of the bench from one corner's figures."""
+    preset = clock_preset(figures)
+    period_ps = PERIOD * 1e12
+    skew = round((figures.path_delay_ps(preset[0], preset[1]) + EARLY_PS) % period_ps, 1)
+    clock = Clock(period_ps, DUTY, skew)
+
+    loop, enable, locked = _preset_run(figures, clock, preset)
+    if locked is None:
+        raise MeasurementError("the model does not lock from the derived presets")
+    for _ in range(LOCK_MARGIN_EDGES + WINDOW_EDGES):
+        loop.step()
+    step_edge = loop.edge
+    loop.clock = clock.with_step(step_edge * SCLK_PER_CLKDIV - SCLK_PER_CLKDIV + 1, STEP * 1e12)
+    flagged = loop.run_until(lambda record: record.lol, MODEL_LIMIT_EDGES)
+    relocked = flagged and loop.run_until(lambda record: record.lock, MODEL_LIMIT_EDGES)
+    if not relocked:
+        raise MeasurementError("the model does not flag and relock the step")
+
+    # The host's writes and the first CLKDIV edge are counted in full before the enable.
+    lock_ns = (HOST_WRITES + 1 + locked.edge - enable) * SCLK_PER_CLKDIV * PERIOD * 1e9
+    settled_ns = (LOCK_MARGIN_EDGES + WINDOW_EDGES) * SCLK_PER_CLKDIV * PERIOD * 1e9
+    relock_ns = ((relocked.edge - step_edge + 1 + RELOCK_MARGIN_EDGES)
+                 * SCLK_PER_CLKDIV * PERIOD * 1e9)
+    step_ns = math.ceil(loopdeck.RESET_RELEASE * 1e9 + lock_ns + settled_ns)
+    return CornerStimulus(skew, preset[0], preset[1], preset[2], float(step_ns),
+                          float(math.ceil(step_ns + relock_ns)))
+
+
+def recorded_figures(corner, path=RECORDED):
+    values = json.loads(pathlib.Path(path).read_text())
+    if corner not in values:
+        raise MeasurementError(f"no recorded figures for {corner}")
+    return BlockFigures.from_dict(values[corner]["figures"])
+
+
+def corner_stimulus(corner):
+    if corner not in STIMULUS:
+        raise SimulationError(f"no fixed stimulus for corner {corner!r}")
+    return STIMULUS[corner]
 
 
 # -----------------------------------------------------------------------------
@@ -47,67 +147,126 @@ def supply():
     return vdd
 
 
-def open_loop_delay(folder, coarse, fine, sel=0):
-    """CLKI to CLK0 through the whole top at fixed codes, in ps.
-
-    The clock is slow enough that every edge leaves the line before the next enters.
-    """
-    period = 12e-9
-    stimulus = loopdeck.Stimulus(period=period, duty=0.5, skew=0.0, step_time=1.0, step=0.0,
-                                 stop=6 * period, preset_coarse=coarse, preset_fine=fine,
-                                 preset_sel=sel)
-    text = loopdeck.open_loop_deck(stimulus, f"kei-deskew open loop, {tools.corner_name()}")
-    tools.run_ngspice(text, folder, "open_loop")
-    wave = tools.read_wrdata(pathlib.Path(folder) / "open_loop.txt", ["clki", "clk0"])
+def open_loop_figures(wave):
+    """Minimum delay, pulse distortion and code delay of the whole top, in ps."""
     vdd = float(np.max(wave["clki"]))
-    clki = tools.crossings(wave["time"], wave["clki"], vdd / 2, "rise")
-    clk0 = tools.crossings(wave["time"], wave["clk0"], vdd / 2, "rise")
-    settled = clki[clki > 2.5 * period]
-    delays = [clk0[clk0 > edge][0] - edge for edge in settled if np.any(clk0 > edge)]
-    if len(delays) < 3:
-        raise MeasurementError("open-loop run gave too few CLK0 edges")
-    return 1e12 * float(np.median(delays))
+    if vdd < 1.0:
+        raise MeasurementError(f"CLKI never reaches a logic high ({vdd:.3g} V)")
+
+    def edges(name, edge):
+        return tools.crossings(wave["time"], wave[name], vdd / 2, edge)
+
+    nominal, write = loopdeck.open_loop_times()
+    clki = edges("clki", "rise")
+    if clki.size != nominal.size:
+        raise MeasurementError(f"{clki.size} CLKI rises, expected {nominal.size}")
+    delays = loopmeasure.ordered_delays(clki, edges("clk0", "rise"), 2 * loopdeck.OPEN_PERIOD)
+    before = slice(1, loopdeck.OPEN_STEP_AFTER - 1)
+    minimum = float(np.mean(delays[before]))
+
+    # Pulse distortion: DCLK0 high time less CLKI's, over the same pulses
+    limit = loopdeck.OPEN_PERIOD
+    dclk0 = edges("dclk0", "rise")
+    dclk0 = dclk0[dclk0 > clki[0]][:clki.size]
+    widths_in = loopmeasure.pulse_widths(clki[before], edges("clki", "fall"), limit)
+    widths_out = loopmeasure.pulse_widths(dclk0[before], edges("dclk0", "fall"), limit)
+    distortion = float(np.mean(widths_out) - np.mean(widths_in))
+
+    # Code delay: SCLK rise to CLKDIV, the logic's own delays, the bridge ramp to
+    # the coarse pin, less CLKI's way to the line input
+    divider = loopmeasure.since_latest(edges("sclk", "rise"),
+                                       edges("clkdiv", "rise")[-1:], PERIOD)
+    driver = loopmeasure.since_latest([write], edges("c0", "rise")[:1], PERIOD)
+    entry = loopmeasure.ordered_delays(clki, edges("ckm", "rise"), loopdeck.OPEN_PERIOD)
+    line_in = float(np.mean(entry[before]))
+    to_line = float(driver[0]) - line_in
+    code_delay = (float(divider[0]) + loopdeck.BRIDGE_DELAY + loopdeck.LOGIC_DELAY + to_line)
+
+    # The CLKI edge before the code reaches the line keeps the old delay; the one after moves.
+    last_old = loopdeck.OPEN_STEP_AFTER - 1
+    if not clki[last_old] < write + to_line < clki[last_old + 1]:
+        raise MeasurementError("the code step does not reach the line between two CLKI edges")
+    if delays.size <= last_old + 1:
+        raise MeasurementError("no CLK0 edge after the code step")
+    if abs(delays[last_old] - minimum) > 10e-12 or delays[last_old + 1] - minimum < 100e-12:
+        raise MeasurementError("CLK0 does not move on the first CLKI edge after the code step")
+    return {"min_delay_ps": minimum * 1e12, "pulse_distortion_ps": distortion * 1e12,
+            "code_delay_ps": code_delay * 1e12}
 
 
-def block_figures(folder):
-    """Block figures at this corner, each block on its own bench deck, run side by side."""
-    folder = pathlib.Path(folder)
-    with concurrent.futures.ProcessPoolExecutor(max_workers=5) as pool:
-        jobs = {
-            "codes":   pool.submit(line.measure_codes, folder / "line"),
-            "trips":   pool.submit(monitor.measure_trips, folder / "monitor"),
-            "path":    pool.submit(path.measure, folder / "path", supply()),
-            "offset":  pool.submit(phase_detector.measure_offset, folder / "detector"),
-            "minimum": pool.submit(open_loop_delay, folder / "open_loop", 0, 0),
-        }
-        results = {name: job.result() for name, job in jobs.items()}
-    codes, trips, adjust = results["codes"], results["trips"], results["path"]
+def open_loop(folder):
+    text = loopdeck.open_loop_deck(f"kei-deskew open loop, {tools.corner_name()}",
+                                   PERIOD, DUTY * PERIOD)
+    tools.run_ngspice(text, folder, "open_loop")
+    wave = tools.read_wrdata(pathlib.Path(folder) / "open_loop.txt", loopdeck.OPEN_WAVES)
+    return open_loop_figures(wave)
 
-    # The line bench starts at its receiver; the whole path adds the adjuster.
-    minimum = results["minimum"]
-    shift = minimum - codes["min_delay_ps"]
-    coarse = np.asarray(codes["coarse_ps"]) + shift
-    fine = np.asarray(codes["fine_ps"]) - codes["fine_ps"][0]
 
-    figures = BlockFigures(
-        coarse_delay_ps=tuple(coarse), fine_delay_ps=tuple(fine), min_delay_ps=minimum,
-        # The detector bench gives DCLK0 minus SCLK where EARLY flips; the
-        # model counts the offset by which DCLK0 leads there.
-        mirror_skew_ps=adjust["mirror_skew_ps"], pd_offset_ps=-results["offset"],
-        # The path bench gives REF rise minus FB fall at the switch, so a
-        # negative figure is a flop that captures ahead of DCLK0's fall.
-        judge_offset_ps=-adjust["judge_offset_ps"],
+def linear_fine(fine_ps):
+    """32 fine delays from the two end codes, the line being uniform by design."""
+    ends = np.asarray(fine_ps, dtype=float)
+    if ends.shape != (2,) or not np.all(np.isfinite(ends)):
+        raise MeasurementError("the fine sweep needs its two end codes")
+    return ends[0] + (ends[1] - ends[0]) * np.arange(CODES) / (CODES - 1)
+
+
+def model_figures(codes, trips, adjust, detector_ps, whole):
+    """Block figures in the model's terms from the benches' own figures.
+
+    Every sign conversion of the bench figures is made here.
+    """
+    if "judge_fall_offset_ps" not in adjust:
+        raise MeasurementError("the path bench gives no judge_fall_offset_ps (SCLK fall less "
+                               "DCLK0 fall where JUDGE switches); the model needs it")
+    fine = np.asarray(codes["fine_ps"], dtype=float)
+    if fine.size == 2:
+        fine = linear_fine(fine)
+
+    # The line bench starts at its receiver; the whole top adds the adjuster.
+    shift = whole["min_delay_ps"] - codes["min_delay_ps"]
+    coarse = np.asarray(codes["coarse_ps"], dtype=float) + shift
+    return BlockFigures(
+        coarse_delay_ps=tuple(coarse), fine_delay_ps=tuple(fine - fine[0]),
+        min_delay_ps=whole["min_delay_ps"], code_delay_ps=whole["code_delay_ps"],
+        pulse_distortion_ps=whole["pulse_distortion_ps"],
+        mirror_skew_ps=adjust["mirror_skew_ps"],
+        # EARLY flips where DCLK0 less SCLK equals the detector figure; the
+        # model delays DCLK0 by its offset, so the sign turns.
+        pd_offset_ps=-detector_ps,
+        # JUDGE switches where SCLK falls this much after DCLK0, so the flop
+        # samples that much late; the model's offset counts sampling early.
+        judge_offset_ps=-adjust["judge_fall_offset_ps"],
         monitor_early_ps=trips["trip_early_ps"], monitor_late_ps=trips["trip_late_ps"])
-    record = {field: getattr(figures, field) for field in
-              ("coarse_delay_ps", "fine_delay_ps", "min_delay_ps", "mirror_skew_ps",
-               "pd_offset_ps", "judge_offset_ps", "monitor_early_ps", "monitor_late_ps")}
-    (folder / "block_figures.json").write_text(json.dumps(record, indent=1))
+
+
+def figures_record(figures):
+    return {field.name: getattr(figures, field.name) for field in dataclasses.fields(figures)}
+
+
+def block_jobs(pool, folder):
+    """Every block bench in its own process."""
+    return {
+        "codes":    pool.submit(line.measure_codes, folder / "line", False),
+        "trips":    pool.submit(monitor.measure_trips, folder / "monitor"),
+        "path":     pool.submit(path.measure, folder / "path", supply()),
+        "detector": pool.submit(phase_detector.measure_offset, folder / "detector"),
+        "whole":    pool.submit(open_loop, folder / "open_loop"),
+    }
+
+
+def block_figures(folder, jobs):
+    results = {name: job.result() for name, job in jobs.items()}
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "bench_figures.json").write_text(json.dumps(
+        {name: value if not isinstance(value, dict) else
+         {key: np.asarray(item).tolist() for key, item in value.items()}
+         for name, value in results.items()}, indent=1))
+    figures = model_figures(results["codes"], results["trips"], results["path"],
+                            results["detector"], results["whole"])
+    (folder / "block_figures.json").write_text(json.dumps(figures_record(figures), indent=1))
     return figures
 
 
-# -----------------------------------------------------------------------------
-# Model bench
-# -----------------------------------------------------------------------------
 def print_blocks(figures):
     coarse = np.asarray(figures.coarse_delay_ps)
     fine = np.asarray(figures.fine_delay_ps)
@@ -117,10 +276,17 @@ def print_blocks(figures):
     tools.figure("pd_offset_ps", figures.pd_offset_ps)
     tools.figure("judge_offset_ps", figures.judge_offset_ps)
     tools.figure("mirror_skew_ps", figures.mirror_skew_ps)
+    tools.figure("pulse_distortion_ps", figures.pulse_distortion_ps)
+    tools.figure("code_delay_ps", figures.code_delay_ps)
 
 
+# -----------------------------------------------------------------------------
+# Model bench
+# -----------------------------------------------------------------------------
 def model_bench(folder):
-    figures = block_figures(folder)
+    folder = pathlib.Path(folder)
+    with concurrent.futures.ProcessPoolExecutor(max_workers=5) as pool:
+        figures = block_figures(folder, block_jobs(pool, folder))
     print_blocks(figures)
     sweep = runs.cold_start_sweep(figures)
     tools.figure("lock_unlocked_points", sweep.unlocked)
@@ -141,24 +307,6 @@ def model_bench(folder):
 # -----------------------------------------------------------------------------
 # Loop bench
 # -----------------------------------------------------------------------------
-def plan(figures):
-    replay = runs.bench_sequence(figures, period_ps=PERIOD * 1e12, duty=DUTY,
-                                 step_ps=STEP * 1e12, settled_edges=WINDOW_EDGES,
-                                 interval=INTERVAL)
-    if replay.lock_cycle is None or replay.relock_cycle is None:
-        raise MeasurementError("the model's replay of the bench sequence does not relock")
-    start = loopdeck.RESET_RELEASE
-    step_time = start + (replay.lock_cycle + 8 * (LOCK_MARGIN_EDGES + WINDOW_EDGES)) * PERIOD
-    relock_cycles = replay.relock_cycle - replay.step_cycle
-    stop = step_time + (relock_cycles + 8 * RELOCK_MARGIN_EDGES) * PERIOD
-    coarse, fine, sel = replay.preset
-    stimulus = loopdeck.Stimulus(period=PERIOD, duty=DUTY, skew=replay.clock.skew_ps * 1e-12,
-                                 step_time=step_time, step=STEP, stop=stop,
-                                 preset_coarse=coarse, preset_fine=fine, preset_sel=sel,
-                                 interval=INTERVAL)
-    return stimulus, replay
-
-
 def analysis_seconds(log):
     match = re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
     if not match:
@@ -166,69 +314,76 @@ def analysis_seconds(log):
     return float(match.group(1))
 
 
-def slice_timing(folder, stimulus):
-    """Seconds of CPU per SCLK cycle, from a short run of the full deck."""
-    stop = loopdeck.RESET_RELEASE + SLICE_CYCLES * PERIOD
-    started = time.process_time()
-    log = tools.run_ngspice(loopdeck.deck(stimulus, "kei-deskew loop slice", stop=stop),
-                            folder, "slice")
-    seconds = analysis_seconds(log)
-    return seconds / (stop / PERIOD), time.process_time() - started
+def transistor_run(folder, stimulus, title):
+    log = tools.run_ngspice(loopdeck.deck(stimulus, title), folder, "loop")
+    return analysis_seconds(log)
 
 
-def loop_bench(folder):
+def loop_bench(folder, whole):
     folder = pathlib.Path(folder)
-    figures = block_figures(folder / "blocks")
-    stimulus, replay = plan(figures)
-    cycles = stimulus.stop / PERIOD
+    corner = tools.corner_name()
+    if corner not in whole:
+        raise SimulationError(f"{corner or 'this corner'} has no whole run in the configuration, "
+                              "and the two-run form is not built")
+    stimulus = corner_stimulus(corner).stimulus()
+    tools.figure("run_cycles", stimulus.stop / PERIOD)
 
-    per_cycle, _ = slice_timing(folder / "slice", stimulus)
-    projected = per_cycle * cycles / 60
-    tools.figure("run_cycles", cycles)
-    tools.figure("slice_seconds_per_cycle", per_cycle)
-    tools.figure("projected_minutes", projected)
-    if projected > FULL_RUN_MINUTES and tools.corner_name() != TYPICAL:
-        print(f"note: the transistor loop at {tools.corner_name()} is projected at "
-              f"{projected:.0f} minutes; this corner takes the two-run form, not built yet",
-              file=sys.stderr)
-        return 0
-
-    # The long run gets scheduling priority over the short benches that share
-    # the machine, so that it ends inside the bench's time limit.
-    log = tools.run_ngspice(loopdeck.deck(stimulus, f"kei-deskew loop, {tools.corner_name()}"),
-                            folder / "run", "loop", priority=10)
-    tools.figure("run_minutes", analysis_seconds(log) / 60)
-    return report(folder / "run", figures, stimulus)
+    # The block benches run beside the transistor run, each in its own process
+    # and at a lower priority, so that they do not hold back the long run.
+    with concurrent.futures.ProcessPoolExecutor(max_workers=1) as single, \
+            concurrent.futures.ProcessPoolExecutor(max_workers=5, initializer=os.nice,
+                                                   initargs=(BLOCK_NICE,)) as pool:
+        run = single.submit(transistor_run, folder / "run", stimulus,
+                            f"kei-deskew loop, {corner}")
+        jobs = block_jobs(pool, folder / "blocks")
+        tools.figure("run_minutes", run.result() / 60)
+        status = transistor_figures(folder / "run", stimulus)
+        if status is None:
+            return 1
+        figures = block_figures(folder / "blocks", jobs)
+    print_blocks(figures)
+    return model_comparison(folder / "run", figures, stimulus, status)
 
 
-def report(folder, figures, stimulus):
+def transistor_figures(folder, stimulus):
+    """Figures of the transistor run alone. None where the run cannot stand."""
     edges, trace = loopdeck.read_trace(folder)
     vdd = float(np.max(edges["sclk"]))
     sclk = tools.crossings(edges["time"], edges["sclk"], vdd / 2, "rise")
     clk0 = tools.crossings(edges["time"], edges["clk0"], vdd / 2, "rise")
     clkdiv = tools.crossings(edges["time"], edges["clkdiv"], vdd / 2, "rise")
+    release = loopdeck.RESET_RELEASE
+    codes = np.column_stack([trace["coarse"], trace["fine"], trace["sel"]])
+    preset = (stimulus.preset_coarse, stimulus.preset_fine, stimulus.preset_sel)
+    after = trace["time"] > release
 
-    lock_time = loopmeasure.first_time(trace["time"], trace["lock"])
-    tools.figure("locked", 1 if lock_time is not None else 0)
-    if lock_time is None:
-        return 0
+    # Starting offset
+    early = -1e12 * loopmeasure.starting_offset(trace["time"][after], codes[after], preset, sclk,
+                                                clk0, PRESET_SETTLE, PERIOD)
+    tools.figure("start_early_ps", early)
+    if not EARLY_RANGE_PS[0] <= early <= EARLY_RANGE_PS[1]:
+        print(f"loop: unable to run: the presets start {early:.0f} ps early, outside "
+              f"{EARLY_RANGE_PS[0]:.0f} to {EARLY_RANGE_PS[1]:.0f}; derive the stimulus again "
+              "from recorded line figures", file=sys.stderr)
+        return None
 
-    # The step time is fixed before the run from the model's lock time. Where the
-    # transistors lock later, the window starts at the first CLKDIV edge after
-    # lock, and its length is printed.
-    start = max(stimulus.step_time - 8 * WINDOW_EDGES * PERIOD,
-                float(clkdiv[clkdiv > lock_time][0]) if np.any(clkdiv > lock_time) else np.inf)
-    window = (start, stimulus.step_time)
-    cycles = (window[1] - window[0]) / (8 * PERIOD)
-    settled = (cycles >= SHORTEST_WINDOW_EDGES
-               and loopmeasure.held(trace["time"], trace["lock"], *window))
-    if settled:
-        tools.figure("window_clkdiv_cycles", cycles)
-    tools.figure("lock_ns", lock_time * 1e9)
-    tools.figure("clk0_runts", loopmeasure.runt_pulses(
-        edges["time"], edges["clk0"], 0.1 * vdd, 0.9 * vdd, PERIOD, start=lock_time))
-
-    if settled:
+    # Lock over the settled window
+    window = (stimulus.step_time - WINDOW_EDGES * SCLK_PER_CLKDIV * PERIOD, stimulus.step_time)
+    lock_time = loopmeasure.first_time(trace["time"], trace["lock"], after=release)
+    locked = lock_time is not None and loopmeasure.held(trace["time"], trace["lock"], *window)
+    tools.figure("locked", int(locked))
+    enable = clkdiv[clkdiv > release]
+    if enable.size < HOST_WRITES:
+        raise MeasurementError("too few CLKDIV edges after reset release")
+    status = {"locked": locked, "enable": float(enable[HOST_WRITES - 1]), "relock": None}
+    if lock_time is not None:
+        tools.figure("lock_ns", (lock_time - release) * 1e9)
+        tools.figure("clk0_runts", loopmeasure.runt_pulses(
+            edges["time"], edges["clk0"], 0.1 * vdd, 0.9 * vdd, PERIOD, start=lock_time))
+    if not locked:
+        print("note: lock did not hold over the whole settled window; no tracking error or "
+              "power is given", file=sys.stderr)
+    else:
         offsets = loopmeasure.edge_offsets(sclk, clk0, *window, PERIOD) * 1e12
         # The detector's mismatch offset comes from its own bench, so the
         # specification's static error is not summed here.
@@ -238,45 +393,80 @@ def report(folder, figures, stimulus):
         tools.figure("dither_ps", dither)
         tools.figure("power_mw", 1e3 * loopmeasure.average_power(
             edges["time"], edges["current"], vdd, *window))
-    else:
-        print("note: lock did not hold over the whole settled window; no static error or "
-              "power is given", file=sys.stderr)
 
-    lol_time = loopmeasure.first_time(trace["time"], trace["lol"], after=stimulus.step_time)
-    tools.figure("lol_flagged", 1 if lol_time is not None else 0)
+    # Step, flag and relock
+    lol_time = loopmeasure.raised_after(trace["time"], trace["lol"], stimulus.step_time)
+    tools.figure("lol_flagged", int(lol_time is not None))
     relock_time = None
     if lol_time is not None:
         relock_time = loopmeasure.first_time(trace["time"], trace["lock"], after=lol_time)
-    tools.figure("relocked", 1 if relock_time is not None else 0)
+    tools.figure("relocked", int(relock_time is not None))
+    if relock_time is not None:
+        tools.figure("relock_ns", (relock_time - stimulus.step_time) * 1e9)
+        status["relock"] = relock_time
+    return status
+
+
+def model_comparison(folder, figures, stimulus, status):
+    """Model replays of the lock and of the relock beside the transistor run."""
+    clock = Clock(PERIOD * 1e12, DUTY, stimulus.skew * 1e12)
+    preset = (stimulus.preset_coarse, stimulus.preset_fine, stimulus.preset_sel)
+    _, enable, locked = _preset_run(figures, clock, preset)
+    if locked is None:
+        print("note: the model's replay does not lock from the presets", file=sys.stderr)
+    else:
+        cycles = (locked.edge - enable) * SCLK_PER_CLKDIV
+        tools.figure("model_lock_ns", (status["enable"] - loopdeck.RESET_RELEASE
+                                       + cycles * PERIOD) * 1e9)
+
+    relock_time = status["relock"]
     if relock_time is None:
         return 0
-    tools.figure("relock_ns", (relock_time - stimulus.step_time) * 1e9)
 
     # Code trajectory from the step to the relock, against the model's replay
+    edges, trace = loopdeck.read_trace(folder)
+    vdd = float(np.max(edges["sclk"]))
+    clkdiv = tools.crossings(edges["time"], edges["clkdiv"], vdd / 2, "rise")
     before = clkdiv[clkdiv <= stimulus.step_time][-1]
-    edges_after = clkdiv[(clkdiv >= before) & (clkdiv <= relock_time + 8 * PERIOD)]
+    edges_after = clkdiv[(clkdiv >= before) & (clkdiv <= relock_time + SCLK_PER_CLKDIV * PERIOD)]
     coarse = loopmeasure.per_cycle(trace["time"], trace["coarse"], edges_after + PERIOD)
     fine = loopmeasure.per_cycle(trace["time"], trace["fine"], edges_after + PERIOD)
     measured = [figures.code_ps(int(c), int(f)) for c, f in zip(coarse, fine)]
     sel = int(loopmeasure.per_cycle(trace["time"], trace["sel"], [before])[0])
     skew = runs.lock_skew(figures, int(coarse[0]), int(fine[0]), PERIOD * 1e12, sel=sel,
                           duty=DUTY)
-    clock = Clock(PERIOD * 1e12, DUTY, skew)
-    agreement, _ = runs.relock_agreement(figures, clock, int(coarse[0]), int(fine[0]), sel,
-                                         True, STEP * 1e12, measured, interval=INTERVAL)
+    agreement, _ = runs.relock_agreement(figures, Clock(PERIOD * 1e12, DUTY, skew),
+                                         int(coarse[0]), int(fine[0]), sel, True, STEP * 1e12,
+                                         measured, interval=INTERVAL)
     tools.figure("model_error_pct", agreement.error_pct)
     tools.figure("model_error_max_ps", agreement.largest_ps)
     return 0
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["model", "loop"])
-    bench = parser.parse_args().bench
-    folder = tools.work_folder(bench)
-    if bench == "model":
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+def derive_command(record_path):
+    values = json.loads(pathlib.Path(record_path).read_text())
+    for corner in values:
+        print(corner, derive_stimulus(BlockFigures.from_dict(values[corner]["figures"])))
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m benches.loop")
+    parser.add_argument("bench", choices=["model", "loop", "derive"])
+    parser.add_argument("--whole", nargs="*", default=[], metavar="CORNER",
+                        help="corners whose transistor loop runs whole")
+    parser.add_argument("--record", default=str(RECORDED),
+                        help="recorded figures that derive reads")
+    options = parser.parse_args(argv)
+    if options.bench == "derive":
+        return derive_command(options.record)
+    folder = tools.work_folder(options.bench)
+    if options.bench == "model":
         return model_bench(folder)
-    return loop_bench(folder)
+    return loop_bench(folder, options.whole)
 
 
 if __name__ == "__main__":

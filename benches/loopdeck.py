@@ -3,7 +3,6 @@
 # -----------------------------------------------------------------------------
 
 import dataclasses
-import os
 import pathlib
 
 import numpy as np
@@ -14,7 +13,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "kei_deskew.spice"
 COSIM = ROOT / "build" / "cosim" / "deskew_cosim.so"
 LOAD_SIDE_UM = 10.0          # 10 x 10 um MIM, about 200 fF: the DQS launch load
-BRIDGE_DELAY = "10p"
+BRIDGE_DELAY = 10e-12
+LOGIC_DELAY = 100e-12
+BRIDGE_RAMP = 100e-12
 MAX_STEP = "20p"
 RESET_RELEASE = 12e-9
 
@@ -25,10 +26,12 @@ INPUT_BITS = (["clk", "rst_n", "update_en", "early", "judge", "mon_early", "mon_
               + [f"preset_fine{bit}" for bit in range(4, -1, -1)]
               + ["preset_sel"]
               + [f"interval{bit}" for bit in range(2, -1, -1)])
-OUTPUT_BITS = (["sel", "lock", "lol", "cal_fail"] + [f"state{bit}" for bit in range(3, -1, -1)]
-               + [f"c{bit}" for bit in range(31, -1, -1)]
-               + [f"f{bit}" for bit in range(31, -1, -1)])
-CODE_BUFFER = "sky130_fd_sc_hd__buf_1"
+STATUS_BITS = ["lock", "lol", "cal_fail"] + [f"state{bit}" for bit in range(3, -1, -1)]
+CODE_BITS = (["sel"] + [f"c{bit}" for bit in range(31, -1, -1)]
+             + [f"f{bit}" for bit in range(31, -1, -1)])
+OUTPUT_BITS = CODE_BITS[:1] + STATUS_BITS + CODE_BITS[1:]
+CODE_DRIVER = "sky130_fd_sc_hd__inv_1"
+LOGIC_INPUTS = ["clkdiv", "early", "judge", "mon_early", "mon_late"]
 TRACE = ["coarse", "fine", "sel", "lock", "lol", "cal_fail", "state"]
 
 
@@ -48,7 +51,7 @@ class Stimulus:
 
 
 # -----------------------------------------------------------------------------
-# Deck
+# Shared pieces
 # -----------------------------------------------------------------------------
 def _sclk_source(stimulus, supply, ground):
     rises, falls = spicetools.edge_times(stimulus.period, stimulus.duty,
@@ -70,10 +73,32 @@ def _constant(name, value):
     return f"V{name} {name} 0 {'{vdd}' if value else '0'}"
 
 
-def deck(stimulus, title, cosim=COSIM, stop=None):
-    stop = stimulus.stop if stop is None else stop
+def _device_under_test():
     coarse_pins = " ".join(f"c{bit}" for bit in range(31, -1, -1))
     fine_pins = " ".join(f"f{bit}" for bit in range(31, -1, -1))
+    lines = ["* Device under test",
+             f"Xdut clki sclk clk0 {coarse_pins}",
+             f"+ {fine_pins}",
+             "+ sel early judge mon_early mon_late clkdiv vdd_ip 0 kei_deskew",
+             f"Xload clk0 0 sky130_fd_pr__cap_mim_m3_1 W={LOAD_SIDE_UM} L={LOAD_SIDE_UM} MF=1",
+             "",
+             "* Logic inputs: the synchroniser flops' pins as kit buffer loads"]
+    for net in LOGIC_INPUTS:
+        lines.append(f"Xin_{net} {net} 0 0 vdd_bench vdd_bench {net}_load sky130_fd_sc_hd__buf_2")
+    return lines
+
+
+def _code_drivers():
+    """One kit inverter per code bit, fed by the inverted bridge node NAME_n."""
+    return [f"Xdrv_{name} {name}_n 0 0 vdd_bench vdd_bench {name} {CODE_DRIVER}"
+            for name in CODE_BITS]
+
+
+# -----------------------------------------------------------------------------
+# Closed loop
+# -----------------------------------------------------------------------------
+def deck(stimulus, title, cosim=COSIM, stop=None):
+    stop = stimulus.stop if stop is None else stop
     lines = [spicetools.deck_preamble(title), f".include {TOP}", ""]
 
     lines += ["* Supplies: the IP alone on vdd_ip, so its power is read apart",
@@ -84,16 +109,7 @@ def deck(stimulus, title, cosim=COSIM, stop=None):
         seed=stimulus.seed, supply="vdd_bench", ground="0"),
         _sclk_source(stimulus, "vdd_bench", "0"), ""]
 
-    lines += ["* Device under test",
-              f"Xdut clki sclk clk0 {coarse_pins}",
-              f"+ {fine_pins}",
-              "+ sel early judge mon_early mon_late clkdiv vdd_ip 0 kei_deskew",
-              f"Xload clk0 0 sky130_fd_pr__cap_mim_m3_1 W={LOAD_SIDE_UM} L={LOAD_SIDE_UM} MF=1",
-              ""]
-
-    lines += ["* Logic inputs: the synchroniser flops' pins as kit buffer loads"]
-    for net in ["clkdiv", "early", "judge", "mon_early", "mon_late"]:
-        lines.append(f"Xin_{net} {net} 0 0 vdd_bench vdd_bench {net}_load sky130_fd_sc_hd__buf_2")
+    lines += _device_under_test()
     lines += ["Vrst rst_n 0 PWL(0 0 {:.4e} 0 {:.4e} {{vdd}})".format(
         RESET_RELEASE, RESET_RELEASE + 100e-12), _constant("update_en", 1),
         _constant("preset_start", 1)]
@@ -105,47 +121,50 @@ def deck(stimulus, title, cosim=COSIM, stop=None):
         lines.append(_constant(f"interval{bit}", (stimulus.interval >> bit) & 1))
     lines.append("")
 
+    # The code bridge drives its rails swapped, so that one kit inverter per bit,
+    # no larger than the logic's own output stage, restores the polarity at the IP.
     analog_in = " ".join(["clkdiv"] + INPUT_BITS[1:])
     digital_in = " ".join(f"d_{name}" for name in INPUT_BITS)
     digital_out = " ".join(f"d_{name}" for name in OUTPUT_BITS)
-    analog_out = " ".join(f"a_{name}" for name in OUTPUT_BITS)
     lines += ["* Logic, compiled by Verilator",
               f"Aadc [{analog_in}]", f"+ [{digital_in}] adc_in",
               f"Alogic [{digital_in}]", f"+ [{digital_out}] logic",
-              f"Adac [{digital_out}]", f"+ [{analog_out}] dac_out",
+              "Astatus [" + " ".join(f"d_{name}" for name in STATUS_BITS) + "]",
+              "+ [" + " ".join(f"a_{name}" for name in STATUS_BITS) + "] dac_status",
+              "Acode [" + " ".join(f"d_{name}" for name in CODE_BITS) + "]",
+              "+ [" + " ".join(f"{name}_n" for name in CODE_BITS) + "] dac_code",
               ".model adc_in adc_bridge(in_low={vdd/2} in_high={vdd/2} "
-              f"rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY})",
-              f'.model logic d_cosim(simulation="{cosim}" delay=100p)',
-              ".model dac_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} "
-              "input_load=1f t_rise=100p t_fall=100p)",
-              ""]
-
-    lines += ["* Codes reach the IP through kit buffers"]
-    for name in [f"c{bit}" for bit in range(32)] + [f"f{bit}" for bit in range(32)] + ["sel"]:
-        lines.append(f"Xbuf_{name} a_{name} 0 0 vdd_bench vdd_bench {name} {CODE_BUFFER}")
+              f"rise_delay={BRIDGE_DELAY:.0e} fall_delay={BRIDGE_DELAY:.0e})",
+              f'.model logic d_cosim(simulation="{cosim}" delay={LOGIC_DELAY:.0e})',
+              ".model dac_status dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} "
+              f"input_load=1f t_rise={BRIDGE_RAMP:.0e} t_fall={BRIDGE_RAMP:.0e})",
+              ".model dac_code dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2} "
+              f"input_load=1f t_rise={BRIDGE_RAMP:.0e} t_fall={BRIDGE_RAMP:.0e})",
+              "",
+              "* Code drivers"]
+    lines += _code_drivers()
     lines.append("")
 
-    coarse_sum = " + ".join(f"v(a_c{bit})" for bit in range(32))
-    fine_sum = " + ".join(f"v(a_f{bit})" for bit in range(32))
+    coarse_sum = " + ".join(f"v(c{bit}_n)" for bit in range(32))
+    fine_sum = " + ".join(f"v(f{bit}_n)" for bit in range(32))
     state_sum = " + ".join(f"{1 << bit}*v(a_state{bit})" for bit in range(4))
-    saved = (["sclk", "clk0", "clkdiv", "vip#branch", "a_sel", "a_lock", "a_lol", "a_cal_fail"]
-             + [f"a_c{bit}" for bit in range(32)] + [f"a_f{bit}" for bit in range(32)]
+    saved = (["sclk", "clk0", "clkdiv", "vip#branch", "sel_n", "a_lock", "a_lol", "a_cal_fail"]
+             + [f"c{bit}_n" for bit in range(32)] + [f"f{bit}_n" for bit in range(32)]
              + [f"a_state{bit}" for bit in range(4)])
     # XSPICE drops trtol to 1 for the whole circuit when any A device is present.
     # The bridges carry explicit delays, so the analog default of 7 is restored.
-    # Bypass skips the static code buffers and idle line units, about a sixth of
-    # the run time. Steps of 40 ps or more slow a 3 ns path by up to 80 ps, so
-    # the step is capped at 20 ps (0.6% slow against 10 ps steps, for 10% more time).
+    # Bypass skips the static code drivers and idle line units. Steps of 40 ps or
+    # more slow a 3 ns path by up to 80 ps, so the step is capped at 20 ps.
     lines += [".csparam vdd={vdd}", ".control", "set num_threads=1", "set xtrtol=7",
               "option method=trap bypass=1",
               "save " + " ".join(saved),
               f"tran 1n {stop:.4e} 0 {MAX_STEP}",
               "wrdata edges.txt v(sclk) v(clk0) v(clkdiv) vip#branch",
               "linearize",
-              f"let coarse = ({coarse_sum})/vdd",
-              f"let fine = ({fine_sum})/vdd",
+              f"let coarse = 32 - ({coarse_sum})/vdd",
+              f"let fine = 32 - ({fine_sum})/vdd",
               f"let state = ({state_sum})/vdd",
-              "let sel = v(a_sel)/vdd", "let lock = v(a_lock)/vdd",
+              "let sel = 1 - v(sel_n)/vdd", "let lock = v(a_lock)/vdd",
               "let lol = v(a_lol)/vdd", "let cal_fail = v(a_cal_fail)/vdd",
               "wrdata trace.txt " + " ".join(TRACE),
               "rusage all",
@@ -168,29 +187,49 @@ def read_trace(folder):
 
 
 # -----------------------------------------------------------------------------
-# Open loop: fixed codes, no logic
+# Open loop: fixed codes, one coarse step, no logic
 # -----------------------------------------------------------------------------
-def open_loop_deck(stimulus, title):
-    coarse_pins = " ".join(f"c{bit}" for bit in range(31, -1, -1))
-    fine_pins = " ".join(f"f{bit}" for bit in range(31, -1, -1))
+
+# CLKI runs slowly enough that every edge leaves the line before the next enters,
+# with the loop's high time. SCLK runs at the loop's rate only to clock the divider.
+OPEN_PERIOD = 3e-9
+OPEN_FIRST = 3e-9
+OPEN_EDGES = 7                # CLKI rises at 3, 6, ... 21 ns
+OPEN_STOP = 24e-9
+OPEN_STEP_AFTER = 4           # the code step falls midway after this CLKI rise
+OPEN_STEP_CODE = 4            # coarse code after the step
+
+
+def open_loop_times():
+    """CLKI rise times and the instant the code bridge starts to switch."""
+    rises = OPEN_FIRST + OPEN_PERIOD * np.arange(OPEN_EDGES)
+    return rises, float(rises[OPEN_STEP_AFTER - 1] + OPEN_PERIOD / 2)
+
+
+def open_loop_deck(title, sclk_period, high_time):
+    rises, write = open_loop_times()
+    duty = high_time / OPEN_PERIOD
+    sclk = Stimulus(period=sclk_period, duty=0.5, skew=0.0, step_time=1.0, step=0.0,
+                    stop=OPEN_STOP, preset_coarse=0, preset_fine=0)
     lines = [spicetools.deck_preamble(title), f".include {TOP}", "",
              "Vip vdd_ip 0 {vdd}", "Vbench vdd_bench 0 {vdd}", "",
-             spicetools.clock_source("clki", "clki", stimulus.period, stimulus.duty,
-                                     stimulus.period, stimulus.stop, seed=stimulus.seed,
+             spicetools.clock_source("clki", "clki", OPEN_PERIOD, duty, OPEN_FIRST, OPEN_STOP,
                                      supply="vdd_bench", ground="0"),
-             _sclk_source(stimulus, "vdd_bench", "0"), "",
-             f"Xdut clki sclk clk0 {coarse_pins}", f"+ {fine_pins}",
-             "+ sel early judge mon_early mon_late clkdiv vdd_ip 0 kei_deskew",
-             f"Xload clk0 0 sky130_fd_pr__cap_mim_m3_1 W={LOAD_SIDE_UM} L={LOAD_SIDE_UM} MF=1"]
-    for net in ["clkdiv", "early", "judge", "mon_early", "mon_late"]:
-        lines.append(f"Xin_{net} {net} 0 0 vdd_bench vdd_bench {net}_load sky130_fd_sc_hd__buf_2")
-    codes = ([(f"c{bit}", bit < stimulus.preset_coarse) for bit in range(32)]
-             + [(f"f{bit}", bit < stimulus.preset_fine) for bit in range(32)]
-             + [("sel", stimulus.preset_sel)])
-    for name, value in codes:
-        lines.append(_constant(f"a_{name}", value))
-        lines.append(f"Xbuf_{name} a_{name} 0 0 vdd_bench vdd_bench {name} {CODE_BUFFER}")
-    lines += [".control", "set num_threads=1", "option method=trap", "save clki clk0",
-              f"tran 10p {stimulus.stop:.4e}", "wrdata open_loop.txt v(clki) v(clk0)",
+             _sclk_source(sclk, "vdd_bench", "0"), ""]
+    lines += _device_under_test()
+    lines += ["", "* Codes: coarse steps from 0 with the bridge's ramp"]
+    ramp = f"PWL(0 {{vdd}} {write:.4e} {{vdd}} {write + BRIDGE_RAMP:.4e} 0)"
+    for name in CODE_BITS:
+        stepped = name.startswith("c") and int(name[1:]) < OPEN_STEP_CODE
+        lines.append(f"V{name}_n {name}_n 0 {ramp if stepped else '{vdd}'}")
+    lines += _code_drivers()
+    lines += ["", ".control", "set num_threads=1", "option method=trap bypass=1",
+              "save clki clk0 sclk clkdiv c0 xdut.ckm xdut.dclk0",
+              f"tran 10p {OPEN_STOP:.4e}",
+              "wrdata open_loop.txt v(clki) v(clk0) v(sclk) v(clkdiv) v(c0) v(xdut.ckm) "
+              "v(xdut.dclk0)",
               "quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+OPEN_WAVES = ["clki", "clk0", "sclk", "clkdiv", "c0", "ckm", "dclk0"]

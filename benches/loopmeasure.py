@@ -17,13 +17,120 @@ def first_time(time, flag, after=-np.inf):
     return float(time[index[0]]) if index.size else None
 
 
+def _trace(time, flag):
+    time = np.asarray(time, dtype=float)
+    flag = np.asarray(flag, dtype=bool)
+    if time.shape != flag.shape or time.size == 0:
+        raise MeasurementError("trace and time differ in length or are empty")
+    return time, flag
+
+
 def held(time, flag, start, stop):
     """True when the flag is set over the whole of [start, stop]."""
-    time = np.asarray(time)
+    time, flag = _trace(time, flag)
+    if stop <= start:
+        raise MeasurementError("the window ends before it starts")
+    if time[0] > start or time[-1] < stop:
+        raise MeasurementError("the trace does not cover the window")
     inside = (time >= start) & (time <= stop)
     if not inside.any():
         raise MeasurementError("no trace samples inside the window")
-    return bool(np.all(np.asarray(flag, dtype=bool)[inside]))
+    return bool(np.all(flag[inside]))
+
+
+def raised_after(time, flag, event):
+    """First time after `event` that a flag rises, if it was low just before the event.
+
+    None where the flag was already high at the event or never rises after it.
+    """
+    time, flag = _trace(time, flag)
+    before = np.nonzero(time < event)[0]
+    if before.size == 0 or time[-1] <= event:
+        raise MeasurementError("the trace does not span the event")
+    if flag[before[-1]]:
+        return None
+    index = np.nonzero(flag & (time >= event))[0]
+    return float(time[index[0]]) if index.size else None
+
+
+def starting_offset(time, codes, preset, sclk, clk0, settle, period):
+    """Mean CLK0 rise less the nearest SCLK rise while the preset codes stand (s).
+
+    codes holds one (coarse, fine, sel) row per trace sample. The span runs from
+    `settle` after the preset codes first appear to the next code change, so that
+    every CLK0 edge in it entered the line with the preset codes.
+    """
+    time = np.asarray(time, dtype=float)
+    codes = np.asarray(codes, dtype=int)
+    if codes.ndim != 2 or codes.shape != (time.size, 3):
+        raise MeasurementError("codes need one (coarse, fine, sel) row per sample")
+    match = np.all(codes == np.asarray(preset, dtype=int), axis=1)
+    first = np.nonzero(match)[0]
+    if first.size == 0:
+        raise MeasurementError(f"the preset codes {tuple(preset)} never appear")
+    later = np.nonzero(~match[first[0]:])[0]
+    if later.size == 0:
+        raise MeasurementError("the codes never leave the preset")
+    start = time[first[0]] + settle
+    stop = time[first[0] + later[0]]
+    clk0 = np.asarray(clk0, dtype=float)
+    chosen = clk0[(clk0 >= start) & (clk0 <= stop)]
+    if chosen.size < 2:
+        raise MeasurementError("fewer than two CLK0 edges while the preset codes stand")
+    sclk_less_clk0 = edge_offsets(chosen, sclk, -np.inf, np.inf, period)
+    return -float(np.mean(sclk_less_clk0))
+
+
+# -----------------------------------------------------------------------------
+# Open-loop deck
+# -----------------------------------------------------------------------------
+def ordered_delays(inputs, outputs, limit):
+    """Each input rise to the output rise of the same order after the first input.
+
+    The last output may still be missing at the end of the run. Any other missing
+    or extra output edge, or a delay outside (0, limit), fails.
+    """
+    inputs = np.sort(np.asarray(inputs, dtype=float))
+    outputs = np.sort(np.asarray(outputs, dtype=float))
+    if inputs.size < 2:
+        raise MeasurementError("fewer than two input edges")
+    outputs = outputs[outputs > inputs[0]]
+    if outputs.size not in (inputs.size - 1, inputs.size):
+        raise MeasurementError(f"{outputs.size} output edges for {inputs.size} input edges")
+    delays = outputs - inputs[:outputs.size]
+    if np.any(delays <= 0) or np.any(delays >= limit):
+        raise MeasurementError("an output edge lies outside its input's slot")
+    return delays
+
+
+def pulse_widths(rises, falls, limit):
+    """Each rise to the first fall after it, which must come within limit."""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.sort(np.asarray(falls, dtype=float))
+    if rises.size == 0:
+        raise MeasurementError("no rising edges")
+    index = np.searchsorted(falls, rises, side="right")
+    if np.any(index >= falls.size):
+        raise MeasurementError("a pulse has no falling edge")
+    widths = falls[index] - rises
+    if np.any(widths >= limit):
+        raise MeasurementError("a pulse is wider than its limit")
+    return widths
+
+
+def since_latest(reference, events, limit):
+    """Each event less the latest reference edge before it, which must lie within limit."""
+    reference = np.sort(np.asarray(reference, dtype=float))
+    events = np.asarray(events, dtype=float)
+    if events.size == 0:
+        raise MeasurementError("no events")
+    index = np.searchsorted(reference, events, side="left") - 1
+    if np.any(index < 0):
+        raise MeasurementError("an event comes before every reference edge")
+    delays = events - reference[index]
+    if np.any(delays >= limit):
+        raise MeasurementError("an event lies too far after its reference edge")
+    return delays
 
 
 def edge_offsets(reference, signal, start, stop, period):

@@ -8,6 +8,7 @@ import math
 
 CODES = 32
 CLOCK_KEYS = ("period_ps", "duty", "skew_ps")
+REQUIRED = {"coarse_delay_ps", "fine_delay_ps", "min_delay_ps", "code_delay_ps"}
 
 
 def _finite(name, value):
@@ -35,12 +36,13 @@ class BlockFigures:
     coarse_delay_ps: tuple
     fine_delay_ps: tuple
     min_delay_ps: float
+    code_delay_ps: float
     mirror_skew_ps: float = 0.0
     pd_offset_ps: float = 0.0
     judge_offset_ps: float = 0.0
+    pulse_distortion_ps: float = 0.0
     monitor_early_ps: float = 100.0
     monitor_late_ps: float = 100.0
-    code_delay_ps: float = 600.0
 
     def __post_init__(self):
         object.__setattr__(self, "coarse_delay_ps", _table("coarse_delay_ps", self.coarse_delay_ps))
@@ -63,7 +65,7 @@ class BlockFigures:
         unknown = set(values) - names - set(CLOCK_KEYS)
         if unknown:
             raise ValueError(f"unknown block figures: {sorted(unknown)}")
-        missing = {"coarse_delay_ps", "fine_delay_ps", "min_delay_ps"} - set(values)
+        missing = REQUIRED - set(values)
         if missing:
             raise ValueError(f"missing block figures: {sorted(missing)}")
         return cls(**{name: value for name, value in values.items() if name in names})
@@ -83,11 +85,15 @@ class BlockFigures:
 
 
 def default_figures(unit_ps, fine_step_ps, min_delay_ps, **overrides):
-    """Uniform lines with ideal blocks, for tests and first estimates."""
+    """Uniform lines with ideal blocks, for tests and first estimates.
+
+    The 600 ps code delay is an estimate for these sets only. A bench passes its own.
+    """
     figures = {
         "coarse_delay_ps": [min_delay_ps + unit_ps * code for code in range(CODES)],
         "fine_delay_ps":   [fine_step_ps * code for code in range(CODES)],
         "min_delay_ps":    min_delay_ps,
+        "code_delay_ps":   600.0,
     }
     figures.update(overrides)
     return BlockFigures(**figures)

@@ -38,14 +38,18 @@ class CodePath:
 # -----------------------------------------------------------------------------
 
 def clk0_pulse(figures, clock, path, cycle):
-    """CLK0 rise and fall launched by CLKI cycle `cycle`."""
+    """CLK0 rise and fall launched by CLKI cycle `cycle`.
+
+    The path widens every high pulse by pulse_distortion_ps, so a positive figure
+    makes the fall, and the judgment taken on it, later.
+    """
     start = cycle * clock.period_ps
     sel = path.at(start)[2]
     source = start + (clock.high_ps if sel else 0.0)
     coarse, fine, _ = path.at(source)
     rise = source + figures.path_delay_ps(coarse, fine)
     high = clock.period_ps - clock.high_ps if sel else clock.high_ps
-    return rise, rise + high
+    return rise, rise + high + figures.pulse_distortion_ps
 
 
 def launching_cycles(figures, clock, time):
@@ -120,8 +124,8 @@ class Loop:
     """Blocks and controller, stepped one CLKDIV edge at a time.
 
     CLKDIV edge k is SCLK rise 8k. The detector, judgment flop and monitor outputs
-    that the controller samples there come from the edges before it, and codes
-    written there reach the line code_delay_ps later.
+    that the controller samples there come from the edges before it. Codes written
+    there act on every CLKI edge that enters code_delay_ps or more after SCLK rise 8k.
     """
 
     def __init__(self, figures, clock, ctrl=None, codes=(0, 0, 0)):

@@ -94,3 +94,122 @@ def test_per_cycle_takes_value_before_edge():
     assert list(loopmeasure.per_cycle(time, trace, [2.5, 5.0])) == [4, 8]
     with pytest.raises(MeasurementError):
         loopmeasure.per_cycle(time, trace, [-1.0])
+
+
+# Lock over the window and the loss-of-lock flag
+def test_held_needs_the_whole_window_covered():
+    time = np.arange(10.0)
+    flag = np.array([0, 0, 1, 1, 1, 1, 1, 1, 1, 1], dtype=bool)
+    assert loopmeasure.held(time, flag, 2, 9)
+    assert not loopmeasure.held(time, flag, 1, 9)
+    with pytest.raises(MeasurementError):
+        loopmeasure.held(time, flag, 5, 12)
+    with pytest.raises(MeasurementError):
+        loopmeasure.held(time, flag, 6, 3)
+    with pytest.raises(MeasurementError):
+        loopmeasure.held(time[:-1], flag, 2, 8)
+
+
+def test_lock_that_drops_inside_the_window_is_not_held():
+    time = np.arange(20.0)
+    flag = np.ones(20, dtype=bool)
+    flag[13] = False
+    assert not loopmeasure.held(time, flag, 10, 16)
+    assert loopmeasure.held(time, flag, 14, 19)
+
+
+def test_flag_counts_only_when_low_before_the_event():
+    time = np.arange(10.0)
+    rises = np.array([0, 0, 0, 0, 0, 0, 1, 1, 0, 0], dtype=bool)
+    assert loopmeasure.raised_after(time, rises, 4.5) == 6.0
+    already = np.array([0, 0, 0, 1, 1, 1, 1, 1, 1, 1], dtype=bool)
+    assert loopmeasure.raised_after(time, already, 4.5) is None
+    assert loopmeasure.raised_after(time, np.zeros(10, dtype=bool), 4.5) is None
+    earlier = np.array([0, 1, 0, 0, 0, 0, 0, 0, 0, 0], dtype=bool)
+    assert loopmeasure.raised_after(time, earlier, 4.5) is None
+
+
+def test_flag_refuses_a_trace_that_misses_the_event():
+    time = np.arange(10.0)
+    flag = np.zeros(10, dtype=bool)
+    with pytest.raises(MeasurementError):
+        loopmeasure.raised_after(time, flag, -1.0)
+    with pytest.raises(MeasurementError):
+        loopmeasure.raised_after(time, flag, 12.0)
+    with pytest.raises(MeasurementError):
+        loopmeasure.raised_after(time[:4], flag, 2.0)
+
+
+# Starting offset
+def preset_run(clk0_after_sclk, preset=(13, 0, 0)):
+    """SCLK rises every period; CLK0 follows at the given offset. Codes: reset, preset, walk."""
+    sclk = 0.3e-9 + PERIOD * np.arange(80)
+    clk0 = sclk + clk0_after_sclk
+    time = np.arange(0, 100e-9, 1e-9)
+    codes = np.zeros((time.size, 3), dtype=int)
+    codes[(time >= 20e-9) & (time < 60e-9)] = preset
+    codes[time >= 60e-9] = (preset[0] + 1, 0, 0)
+    return time, codes, sclk, clk0
+
+
+@pytest.mark.parametrize("offset", [-300e-12, -150e-12, 280e-12])
+def test_starting_offset_is_clk0_less_sclk(offset):
+    time, codes, sclk, clk0 = preset_run(offset)
+    measured = loopmeasure.starting_offset(time, codes, (13, 0, 0), sclk, clk0, 6e-9, PERIOD)
+    assert measured == pytest.approx(offset, abs=1e-15)
+
+
+def test_starting_offset_reads_only_edges_at_the_preset():
+    time, codes, sclk, clk0 = preset_run(-300e-12)
+    clk0 = np.where(clk0 > 61e-9, clk0 + 200e-12, clk0)
+    clk0 = np.where(clk0 < 25e-9, clk0 + 400e-12, clk0)
+    measured = loopmeasure.starting_offset(time, codes, (13, 0, 0), sclk, clk0, 6e-9, PERIOD)
+    assert measured == pytest.approx(-300e-12, abs=1e-15)
+
+
+def test_starting_offset_refuses_garbled_runs():
+    time, codes, sclk, clk0 = preset_run(-300e-12)
+    with pytest.raises(MeasurementError):
+        loopmeasure.starting_offset(time, codes, (12, 0, 0), sclk, clk0, 6e-9, PERIOD)
+    with pytest.raises(MeasurementError):
+        loopmeasure.starting_offset(time, codes[:, :2], (13, 0), sclk, clk0, 6e-9, PERIOD)
+    with pytest.raises(MeasurementError):
+        loopmeasure.starting_offset(time, codes, (13, 0, 0), sclk, clk0, 45e-9, PERIOD)
+    held = codes.copy()
+    held[time >= 60e-9] = (13, 0, 0)
+    with pytest.raises(MeasurementError):
+        loopmeasure.starting_offset(time, held, (13, 0, 0), sclk, clk0, 6e-9, PERIOD)
+
+
+# Open-loop edges
+def test_ordered_delays_pair_edges_longer_than_a_period():
+    inputs = np.arange(6) * 1e-9
+    outputs = inputs + np.array([1.5, 1.5, 1.5, 2.0, 2.0, 2.0]) * 1e-9
+    assert loopmeasure.ordered_delays(inputs, outputs, 3e-9) == pytest.approx(
+        [1.5e-9] * 3 + [2e-9] * 3)
+    assert loopmeasure.ordered_delays(inputs, outputs[:-1], 3e-9).size == 5
+
+
+def test_ordered_delays_refuse_extra_or_lost_edges():
+    inputs = np.arange(6) * 1e-9
+    outputs = inputs + 1.5e-9
+    with pytest.raises(MeasurementError):
+        loopmeasure.ordered_delays(inputs, np.sort(np.append(outputs, 3.7e-9)), 3e-9)
+    with pytest.raises(MeasurementError):
+        loopmeasure.ordered_delays(inputs, outputs[:-2], 3e-9)
+    with pytest.raises(MeasurementError):
+        loopmeasure.ordered_delays(inputs, outputs, 1e-9)
+
+
+def test_pulse_widths_and_latest_edge():
+    rises = np.array([1.0, 4.0, 7.0])
+    assert loopmeasure.pulse_widths(rises, rises + [0.5, 0.6, 0.7], 2.0) == pytest.approx(
+        [0.5, 0.6, 0.7])
+    with pytest.raises(MeasurementError):
+        loopmeasure.pulse_widths(rises, rises[:2] + 0.5, 2.0)
+    reference = np.arange(10.0)
+    assert loopmeasure.since_latest(reference, [3.25, 7.5], 1.0) == pytest.approx([0.25, 0.5])
+    with pytest.raises(MeasurementError):
+        loopmeasure.since_latest(reference, [-0.5], 1.0)
+    with pytest.raises(MeasurementError):
+        loopmeasure.since_latest(reference, [], 1.0)

@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from model import BlockFigures, Clock, CodePath, default_figures
+from model import BlockFigures, Clock, CodePath, Loop, default_figures
 from model.loop import clk0_error, clk0_pulse, fb_high, judgment
 
 
@@ -24,14 +24,14 @@ def test_path_delay_adds_coarse_and_fine_to_minimum():
 
 def test_coarse_table_need_not_hold_the_minimum_delay():
     table = [100.0 * code for code in range(32)]
-    blocks = BlockFigures(table, [0.0] * 32, 450.0)
+    blocks = BlockFigures(table, [0.0] * 32, 450.0, 300.0)
     assert blocks.path_delay_ps(2, 0) == pytest.approx(650.0)
 
 
 def test_figures_from_dict_accept_clock_keys():
     values = {"coarse_delay_ps": [1.0 * code for code in range(32)],
               "fine_delay_ps": [0.1 * code for code in range(32)],
-              "min_delay_ps": 400.0, "pd_offset_ps": 3.0,
+              "min_delay_ps": 400.0, "code_delay_ps": 300.0, "pd_offset_ps": 3.0,
               "period_ps": 1250.0, "duty": 0.45, "skew_ps": 100.0}
     assert BlockFigures.from_dict(values).pd_offset_ps == 3.0
     assert Clock.from_dict(values) == Clock(1250.0, 0.45, 100.0)
@@ -42,11 +42,13 @@ def test_figures_from_dict_accept_clock_keys():
     {"fine_delay_ps": [0.0] * 31 + [math.nan]},
     {"min_delay_ps": None},
     {"pd_ofset_ps": 2.0},
+    {"code_delay_ps": None},
+    {"code_delay_ps": -5.0},
 ])
 def test_garbled_figures_raise(change):
     values = {"coarse_delay_ps": [1.0 * code for code in range(32)],
               "fine_delay_ps": [0.1 * code for code in range(32)],
-              "min_delay_ps": 400.0}
+              "min_delay_ps": 400.0, "code_delay_ps": 300.0}
     values.update(change)
     values = {name: value for name, value in values.items() if value is not None}
     with pytest.raises((ValueError, TypeError)):
@@ -105,6 +107,24 @@ def test_judgment_samples_sclk_on_dclk0_fall(fall_vs_sclk_fall, offset, judged):
     blocks = figures(judge_offset_ps=offset)
     clock = Clock(1000.0, 0.5, 500.0 - fall_vs_sclk_fall)
     assert judgment(blocks, clock, CodePath(), 10_000.0) is judged
+
+
+@pytest.mark.parametrize("distortion, judged", [(0.0, True), (20.0, False), (-20.0, True)])
+def test_wider_pulse_moves_the_judgment_late(distortion, judged):
+    blocks = figures(pulse_distortion_ps=distortion)
+    clock = Clock(1000.0, 0.5, 500.0 + 10.0)
+    assert clk0_pulse(blocks, clock, CodePath(), 10)[1] == pytest.approx(11_000.0 + distortion)
+    assert judgment(blocks, clock, CodePath(), 11_050.0) is judged
+
+
+def test_code_change_acts_from_the_code_delay_on():
+    blocks = figures(code_delay_ps=300.0)
+    clock = Clock(1000.0, 0.5, 800.0)
+    loop = Loop(blocks, clock)
+    loop.step(rst_n=0)
+    loop.path.apply(clock.sclk_rise(0) + blocks.code_delay_ps, (2, 0, 0))
+    assert clk0_pulse(blocks, clock, loop.path, 1)[0] == pytest.approx(1500.0)
+    assert clk0_pulse(blocks, clock, loop.path, 2)[0] == pytest.approx(2700.0)
 
 
 def test_clk0_error_sign_and_wrap():

@@ -91,14 +91,15 @@ def test_dither_at_slow_figures_is_one_fine_step():
 
 
 @pytest.mark.parametrize("fine", range(4, 29))
-def test_fast_200ps_step_relocks_without_recalibration(fine):
+def test_fast_200ps_step_relocks_within_1000_cycles(fine):
+    """Past the walk limit the step recalibrates, which must still relock in time."""
     figures = fast_figures()
     clock = Clock(1250.0, 0.45, lock_skew(figures, 16, fine, 1250.0))
-    records = replay_from_state(figures, clock, 16, fine, 0, True, 200.0, 100)
-    assert not recalibrated(records)
+    records = replay_from_state(figures, clock, 16, fine, 0, True, 200.0, 125)
     flagged = next(record.edge for record in records if record.lol)
     relocked = [record for record in records[flagged:] if record.lock]
-    assert relocked and abs(relocked[-1].error_ps) < 12.0
+    assert relocked and relocked[0].cycle < 1000
+    assert abs(relocked[-1].error_ps) < 12.0
     moved = relocked[-1].code_ps - figures.code_ps(16, fine)
     assert moved == pytest.approx(200.0, abs=12.0)
 

@@ -1,0 +1,164 @@
+# -----------------------------------------------------------------------------
+# test_loop_bench.py    block figure conversions and fixed stimulus
+# -----------------------------------------------------------------------------
+
+import json
+
+import numpy as np
+import pytest
+
+from benches import loop, loopdeck
+from benches.spicetools import MeasurementError, SimulationError
+from model import Clock, CodePath, typical_figures
+from model.loop import fb_high, judgment
+
+VDD = 1.8
+GRID = np.arange(0.0, 24e-9, 1e-12)
+
+
+def pulses(rises, width):
+    """Square wave on GRID with the given rise times and high time."""
+    value = np.zeros(GRID.size)
+    for rise in rises:
+        value[(GRID >= rise) & (GRID < rise + width)] = VDD
+    return value
+
+
+def open_loop_wave(distortion=20e-12, divider=300e-12, driver=120e-12, entry=200e-12,
+                   before=1.35e-9, after=1.85e-9):
+    clki = loopdeck.OPEN_FIRST + 0.1e-9 + loopdeck.OPEN_PERIOD * np.arange(loopdeck.OPEN_EDGES)
+    _, write = loopdeck.open_loop_times()
+    delay = np.where(np.arange(clki.size) < loopdeck.OPEN_STEP_AFTER, before, after)
+    high = loop.DUTY * loop.PERIOD
+    sclk = loop.PERIOD * np.arange(1, 20)
+    return {
+        "time":   GRID,
+        "clki":   pulses(clki, high),
+        "ckm":    pulses(clki + entry, high),
+        "clk0":   pulses(clki + delay, high),
+        "dclk0":  pulses(clki + delay, high + distortion),
+        "sclk":   pulses(sclk, loop.PERIOD / 2),
+        "clkdiv": pulses(sclk[[7, 15]] + divider, 4 * loop.PERIOD),
+        "c0":     np.where(GRID >= write + driver, VDD, 0.0),
+    }
+
+
+# Open-loop figures
+def test_open_loop_figures_known_answer():
+    figures = loop.open_loop_figures(open_loop_wave())
+    assert figures["min_delay_ps"] == pytest.approx(1350.0, abs=1.0)
+    assert figures["pulse_distortion_ps"] == pytest.approx(20.0, abs=1.0)
+    assert figures["code_delay_ps"] == pytest.approx(300.0 + 10.0 + 100.0 + 120.0 - 200.0,
+                                                     abs=2.0)
+
+
+def test_open_loop_figures_keep_signs():
+    figures = loop.open_loop_figures(open_loop_wave(distortion=-20e-12, entry=400e-12))
+    assert figures["pulse_distortion_ps"] == pytest.approx(-20.0, abs=1.0)
+    assert figures["code_delay_ps"] == pytest.approx(130.0, abs=2.0)
+
+
+def test_open_loop_figures_refuse_a_step_that_does_not_move_clk0():
+    with pytest.raises(MeasurementError):
+        loop.open_loop_figures(open_loop_wave(after=1.35e-9))
+    with pytest.raises(MeasurementError):
+        loop.open_loop_figures(open_loop_wave(driver=2e-9))
+    wave = open_loop_wave()
+    wave["clki"] = np.zeros(GRID.size)
+    with pytest.raises(MeasurementError):
+        loop.open_loop_figures(wave)
+
+
+# Conversion into the model's terms
+CODES_PS = {"coarse_ps": [1000.0 + 130.0 * code for code in range(32)],
+            "fine_ps": [1000.0, 1250.0], "min_delay_ps": 1000.0}
+TRIPS = {"trip_early_ps": 95.0, "trip_late_ps": 105.0}
+WHOLE = {"min_delay_ps": 1350.0, "pulse_distortion_ps": 0.0, "code_delay_ps": 330.0}
+
+
+def converted(judge_fall=0.0, detector=0.0, mirror=0.0, **whole):
+    adjust = {"mirror_skew_ps": mirror, "judge_fall_offset_ps": judge_fall}
+    return loop.model_figures(CODES_PS, TRIPS, adjust, detector, {**WHOLE, **whole})
+
+
+def test_lines_move_to_the_whole_top_and_fine_is_filled():
+    figures = converted()
+    assert figures.min_delay_ps == 1350.0 and figures.code_delay_ps == 330.0
+    assert figures.path_delay_ps(0, 0) == pytest.approx(1350.0)
+    assert figures.path_delay_ps(4, 0) == pytest.approx(1350.0 + 4 * 130.0)
+    assert figures.code_ps(0, 31) == pytest.approx(250.0)
+    assert figures.code_ps(0, 1) == pytest.approx(250.0 / 31)
+
+
+def dclk0_fall(figures, clock):
+    """CLK0 edges of cycle 0 at codes 0, with the mirror skew taken off the fall."""
+    return figures.min_delay_ps + clock.high_ps + figures.pulse_distortion_ps \
+        - figures.mirror_skew_ps
+
+
+@pytest.mark.parametrize("judge_fall, sclk_after, judged", [
+    (0.0, 10.0, True), (0.0, -10.0, False), (20.0, 10.0, False), (20.0, 30.0, True),
+    (-20.0, -10.0, True), (-20.0, -30.0, False),
+])
+def test_judge_fall_offset_moves_the_sample_by_its_own_sign(judge_fall, sclk_after, judged):
+    figures = converted(judge_fall=judge_fall)
+    assert figures.judge_offset_ps == pytest.approx(-judge_fall)
+    clock = Clock(1250.0, 0.45, 0.0)
+    fall = dclk0_fall(figures, clock)
+    clock = Clock(1250.0, 0.45, fall + sclk_after - clock.high_ps)
+    assert judgment(figures, clock, CodePath(), fall + 1.0) is judged
+
+
+@pytest.mark.parametrize("distortion, judged", [(0.0, True), (20.0, False), (-20.0, True)])
+def test_dclk0_falling_late_moves_the_judgment_late(distortion, judged):
+    """SCLK falls 10 ps after DCLK0's undistorted fall; 20 ps of widening puts it before."""
+    figures = converted(pulse_distortion_ps=distortion)
+    assert figures.pulse_distortion_ps == distortion
+    clock = Clock(1250.0, 0.45, 0.0)
+    fall = figures.min_delay_ps + clock.high_ps
+    clock = Clock(1250.0, 0.45, fall + 10.0 - clock.high_ps)
+    assert judgment(figures, clock, CodePath(), fall + 40.0) is judged
+
+
+@pytest.mark.parametrize("detector, dclk0_less_sclk, early", [
+    (0.0, -5.0, True), (0.0, 5.0, False), (20.0, 15.0, True), (20.0, 25.0, False),
+    (-20.0, -15.0, False), (-20.0, -25.0, True),
+])
+def test_detector_figure_is_where_early_flips(detector, dclk0_less_sclk, early):
+    figures = converted(detector=detector, mirror=7.0)
+    dclk0 = figures.min_delay_ps - 7.0
+    clock = Clock(1250.0, 0.5, dclk0 - dclk0_less_sclk)
+    assert fb_high(figures, clock, CodePath(), clock.sclk_rise(0)) is early
+
+
+def test_missing_judgment_figure_fails():
+    with pytest.raises(MeasurementError, match="judge_fall_offset_ps"):
+        loop.model_figures(CODES_PS, TRIPS, {"mirror_skew_ps": 0.0, "judge_offset_ps": 5.0},
+                           0.0, WHOLE)
+    with pytest.raises(MeasurementError):
+        loop.linear_fine([1000.0, np.nan])
+
+
+# Fixed stimulus
+def test_derived_stimulus_starts_300ps_early_and_aims_at_coarse_16():
+    figures = typical_figures()
+    derived = loop.derive_stimulus(figures)
+    start = figures.path_delay_ps(derived.coarse, derived.fine) - derived.skew_ps
+    assert (start % 1250.0) - 1250.0 == pytest.approx(-300.0, abs=0.1)
+    aim = figures.code_ps(16, 0) + 55.0 - 300.0
+    assert abs(figures.code_ps(derived.coarse, 0) - aim) <= 55.0
+    assert derived.step_ns < derived.stop_ns
+
+
+def test_constants_match_the_recorded_figures():
+    recorded = json.loads(loop.RECORDED.read_text())
+    for corner, stimulus in loop.STIMULUS.items():
+        assert corner in recorded
+        assert loop.derive_stimulus(loop.recorded_figures(corner)) == stimulus
+
+
+def test_corner_without_a_whole_run_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_125C_1v71")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SimulationError, match="two-run form"):
+        loop.main(["loop", "--whole", "tt_27C_1v80"])
