@@ -5,7 +5,6 @@
 
 import pathlib
 import re
-import sys
 
 import numpy as np
 
@@ -18,13 +17,23 @@ DUTY        = 0.45
 FIRST_EDGE  = 0.5e-9
 SETTLE      = 2
 SPAN        = 300e-12
-COARSE_STEP = 10e-12
+COARSE_STEP = 16e-12
 RESOLUTION  = 1e-12
 REPEAT      = 2
 READ_PHASE  = 0.9
 EDGE        = 40e-12
 WIRE        = "5f"
 STEP        = "10p"
+
+# The CLK0 source leads SCLK's by about the mirror's delay into its 200 fF,
+# so a zero offset lands near zero error at the pins.
+MIRROR_LEAD = 190e-12
+
+# A mismatch sample sweeps only a window around the typical trips (ps of
+# error at the pins) and falls back to the whole span when the window misses.
+TYPICAL_TRIPS = (100e-12, 100e-12)
+WINDOW        = 40e-12
+WINDOW_STEP   = 8e-12
 
 
 # -----------------------------------------------------------------------------
@@ -92,17 +101,43 @@ def bisect_trips(decide, clear, tripped, resolution, measured_clear=None, measur
     if measured_clear.shape != clear.shape or measured_tripped.shape != clear.shape:
         raise ValueError("measured errors must match the bracket's shape")
 
-    while np.max(tripped - clear) > resolution:
-        middle = 0.5 * (clear + tripped)
-        flags, measured = decide(middle)
+    def checked(errors):
+        flags, measured = decide(errors)
         flags = np.asarray(flags, dtype=bool)
         measured = np.asarray(measured, dtype=float)
         if flags.shape != clear.shape or measured.shape != clear.shape:
             raise MeasurementError("decide returned the wrong number of flags or errors")
+        return flags, measured
+
+    seen_trip = np.zeros(clear.shape, dtype=bool)
+    seen_clear = np.zeros(clear.shape, dtype=bool)
+    while np.max(tripped - clear) > resolution:
+        middle = 0.5 * (clear + tripped)
+        flags, measured = checked(middle)
+        seen_trip |= flags
+        seen_clear |= ~flags
         clear = np.where(flags, clear, middle)
         tripped = np.where(flags, middle, tripped)
         measured_clear = np.where(flags, measured_clear, measured)
         measured_tripped = np.where(flags, measured, measured_tripped)
+
+    # An entry whose midpoints all came out the same way rests on an end that
+    # was never decided here, so that end is run once more, one resolution
+    # outside the bracket. The flags can alternate from cycle to cycle within
+    # a fraction of a ps of the trip, and a probe right on the end could read
+    # either state.
+    confirm_trip, confirm_clear = ~seen_trip, ~seen_clear
+    while np.any(confirm_trip | confirm_clear):
+        probes = np.where(confirm_trip, tripped + resolution, clear - resolution)
+        flags, _ = checked(probes)
+        never = confirm_trip & ~flags
+        always = ~confirm_trip & confirm_clear & flags
+        if np.any(never):
+            raise MeasurementError(f"the bracket never trips, not even at {probes[never]}")
+        if np.any(always):
+            raise MeasurementError(f"the bracket trips already at {probes[always]}")
+        confirm_clear &= confirm_trip
+        confirm_trip = np.zeros_like(confirm_trip)
     return 0.5 * (measured_clear + measured_tripped)
 
 
@@ -127,12 +162,12 @@ def vdd_of(header_path):
 
 
 def clk0_source(offsets):
-    """CLK0 through a kit clkbuf_4, its rise moved by its own offset in each SCLK cycle."""
-    rises = FIRST_EDGE + PERIOD * np.arange(len(offsets)) + np.asarray(offsets, dtype=float)
+    """The mirror's input through a kit clkbuf_4, its rise moved by its own offset in each SCLK cycle."""
+    rises = FIRST_EDGE - MIRROR_LEAD + PERIOD * np.arange(len(offsets)) + np.asarray(offsets, dtype=float)
     points = tools.pwl_points(rises, rises + DUTY * PERIOD, EDGE)
     body = " ".join(f"{time} {value}" for time, value in points)
     return "\n".join([f"Vclk0 clk0_src VSS PWL({body})",
-                      "Xclk0_buf clk0_src VSS VSS VDD VDD clk0 sky130_fd_sc_hd__clkbuf_4"])
+                      "Xclk0_buf clk0_src VSS VSS VDD VDD fine_out sky130_fd_sc_hd__clkbuf_4"])
 
 
 def monitor_deck(offsets, output):
@@ -141,15 +176,35 @@ def monitor_deck(offsets, output):
              f".include {tools.header()}", f".include {tools.netlist()}", f".include {tools.kit_cells()}",
              ".options method=trap",
              "Vdd VDD 0 {vdd}", "Vss VSS 0 0",
+             "",
+             "* SCLK and its other receivers",
              tools.clock_source("sclk", "sclk", PERIOD, DUTY, FIRST_EDGE, stop, rise=EDGE),
-             clk0_source(offsets),
              f"Cwire_sclk sclk VSS {WIRE}",
+             "Xrx_ref sclk ref VDD VSS receiver",
+             "Xrx_div sclk sclk_div VDD VSS receiver",
+             "Cwire_ref ref VSS 4f",
+             "Cref_inputs ref VSS 6f",
+             "Cwire_sclk_div sclk_div VSS 2f",
+             "Cdivider_input sclk_div VSS 2f",
+             "",
+             "* CLK0 from the output mirror",
+             clk0_source(offsets),
+             "Cwire_fine_out fine_out VSS 2f",
+             "Xmirror fine_out clk0 dclk0 VDD VSS output_mirror",
+             "Xclk0_load clk0 VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10",
              f"Cwire_clk0 clk0 VSS {WIRE}",
+             "Cwire_dclk0 dclk0 VSS 2f",
+             "Xrx_fb dclk0 fb VDD VSS receiver",
+             "Cwire_fb fb VSS 4f",
+             "Cfb_inputs fb VSS 6f",
+             "",
+             "* monitor and its flag loads",
              "Xmonitor sclk clk0 early late VDD VSS monitor",
              "Xearly_load early VSS VSS VDD VDD early_buf sky130_fd_sc_hd__buf_2",
              "Xlate_load late VSS VSS VDD VDD late_buf sky130_fd_sc_hd__buf_2",
+             "",
              ".control", "set num_threads=1", f"tran {STEP} {stop:.6e}",
-             f"wrdata {output} v(sclk) v(clk0) v(early) v(late)", ".endc", ".end"]
+             f"wrdata {output} v(sclk) v(clk0) v(early) v(late)", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -195,24 +250,59 @@ class Monitor:
         return np.array([early[0], late[1]]), np.array([-errors[0], errors[1]])
 
 
-def measure_trips(folder):
-    """Early and late trip thresholds at this corner, in ps of CLK0 error, with their smaller and larger.
-
-    Keys: trip_early_ps, trip_late_ps, trip_min_ps, trip_max_ps.
-    """
-    monitor = Monitor(folder)
-    offsets = COARSE_STEP * np.arange(-round(SPAN / COARSE_STEP), round(SPAN / COARSE_STEP) + 1)
-    errors, early, late = monitor.sweep(offsets)
+def brackets(offsets, errors, early, late):
+    """Trip brackets of both sides, in programmed offset and in measured error."""
     if np.any(late[errors < 0]) or np.any(early[errors > 0]):
         raise MeasurementError("a flag is set on the wrong side of zero error")
-
-    brackets, measured = [], []
+    programmed, measured = [], []
     for side, flags, sign in ((errors < 0, early, -1.0), (errors > 0, late, 1.0)):
-        brackets.append(trip_bracket(sign * offsets[side], flags[side]))
+        programmed.append(trip_bracket(sign * offsets[side], flags[side]))
         measured.append(trip_bracket(sign * errors[side], flags[side]))
-    clear, tripped = np.transpose(brackets)
-    measured_clear, measured_tripped = np.transpose(measured)
+    return np.transpose(programmed), np.transpose(measured)
 
+
+def straddles(errors, early, late):
+    """True when each side of a sweep holds a clear error below a tripped one."""
+    for side, flags in ((errors < 0, early), (errors > 0, late)):
+        order = np.argsort(np.abs(errors[side]))
+        flags = flags[side][order]
+        if flags.size < 2 or flags[0] or not flags[-1]:
+            return False
+    return True
+
+
+def span_sweep(monitor):
+    steps = round(SPAN / COARSE_STEP)
+    offsets = COARSE_STEP * np.arange(-steps, steps + 1)
+    return (offsets,) + monitor.sweep(offsets)
+
+
+def window_sweep(monitor):
+    """Both windows in one run. The first late offset is run twice and read the second time."""
+    around = np.arange(-WINDOW, WINDOW + 0.5 * WINDOW_STEP, WINDOW_STEP)
+    early_offsets = -(TYPICAL_TRIPS[0] + around[::-1])
+    late_offsets = TYPICAL_TRIPS[1] + around
+    offsets = np.concatenate([early_offsets, late_offsets[:1], late_offsets])
+    judged = np.delete(np.arange(offsets.size), early_offsets.size)
+    return (np.delete(offsets, early_offsets.size),) + monitor.sweep(offsets, judged)
+
+
+def measure_trips(folder, sample=None):
+    """Early and late trip thresholds at this corner, in ps of CLK0 error, with their smaller and larger.
+
+    Keys: trip_early_ps, trip_late_ps, trip_min_ps, trip_max_ps. A mismatch
+    sample (the default when the header says so) first sweeps only near the
+    typical trips.
+    """
+    monitor = Monitor(folder)
+    if tools.mismatch_sample() if sample is None else sample:
+        offsets, errors, early, late = window_sweep(monitor)
+        if not straddles(errors, early, late):
+            offsets, errors, early, late = span_sweep(monitor)
+    else:
+        offsets, errors, early, late = span_sweep(monitor)
+
+    (clear, tripped), (measured_clear, measured_tripped) = brackets(offsets, errors, early, late)
     trips = bisect_trips(monitor.decide, clear, tripped, RESOLUTION, measured_clear, measured_tripped)
     return summary(1e12 * trips[0], 1e12 * trips[1])
 
@@ -228,8 +318,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (tools.SimulationError, MeasurementError) as error:
-        print(f"monitor bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    tools.run_bench(main, "monitor")

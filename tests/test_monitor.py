@@ -137,6 +137,50 @@ def test_bisect_trips_bad_bracket_raises():
         monitor.bisect_trips(decide_with([75.0], 0.0), [80.0], [70.0], 1.0)
 
 
+def counting(decide):
+    def counted(errors):
+        counted.calls += 1
+        return decide(errors)
+    counted.calls = 0
+    return counted
+
+
+@pytest.mark.parametrize("thresholds", [[73.3, 200.0], [200.0, 121.7]])
+def test_bisect_trips_bracket_that_never_trips_raises(thresholds):
+    with pytest.raises(MeasurementError, match="never trips"):
+        monitor.bisect_trips(decide_with(thresholds, 0.0), [70.0, 120.0], [80.0, 130.0], 1.0)
+
+
+@pytest.mark.parametrize("thresholds", [[10.0, 121.7], [73.3, 10.0]])
+def test_bisect_trips_bracket_that_always_trips_raises(thresholds):
+    with pytest.raises(MeasurementError, match="trips already"):
+        monitor.bisect_trips(decide_with(thresholds, 0.0), [70.0, 120.0], [80.0, 130.0], 1.0)
+
+
+def test_bisect_trips_bracket_too_narrow_to_halve_is_checked():
+    with pytest.raises(MeasurementError):
+        monitor.bisect_trips(decide_with([90.0, 90.0], 0.0), [70.0, 120.0], [70.5, 120.5], 1.0)
+    trips = monitor.bisect_trips(decide_with([70.2, 120.2], 0.0), [70.0, 120.0], [70.5, 120.5], 1.0)
+    assert trips == pytest.approx([70.25, 120.25])
+
+
+def test_bisect_trips_accepts_a_trip_within_resolution_outside():
+    decide = counting(decide_with([69.6, 130.4], 0.0))
+    trips = monitor.bisect_trips(decide, [70.0, 120.0], [80.0, 130.0], 1.0)
+    assert trips == pytest.approx([69.6, 130.4], abs=1.0)
+    assert decide.calls == 4 + 1
+
+
+def test_bisect_trips_near_an_end_costs_one_more_run():
+    decide = counting(decide_with([79.9, 120.1], 0.0))
+    trips = monitor.bisect_trips(decide, [70.0, 120.0], [80.0, 130.0], 1.0)
+    assert trips == pytest.approx([79.7, 120.3], abs=0.5)
+    assert decide.calls == 4 + 1
+    decide = counting(decide_with([73.3, 121.7], 0.0))
+    monitor.bisect_trips(decide, [70.0, 120.0], [80.0, 130.0], 1.0)
+    assert decide.calls == 4
+
+
 # -----------------------------------------------------------------------------
 # Figures
 # -----------------------------------------------------------------------------
@@ -162,6 +206,36 @@ def test_summary_rejects_missing_or_negative():
         monitor.summary(float("nan"), 100.0)
     with pytest.raises(MeasurementError):
         monitor.summary(-90.0, 100.0)
+
+
+# -----------------------------------------------------------------------------
+# Sweeps
+# -----------------------------------------------------------------------------
+
+def test_straddles_needs_both_sides():
+    errors = np.array([-120.0, -80.0, 80.0, 120.0])
+    assert monitor.straddles(errors, np.array([1, 0, 0, 0], bool), np.array([0, 0, 0, 1], bool))
+    assert not monitor.straddles(errors, np.array([1, 1, 0, 0], bool), np.array([0, 0, 0, 1], bool))
+    assert not monitor.straddles(errors, np.array([1, 0, 0, 0], bool), np.array([0, 0, 0, 0], bool))
+    assert not monitor.straddles(errors[2:], np.zeros(2, bool), np.array([0, 1], bool))
+
+
+def test_brackets_both_sides_known_answer():
+    offsets = np.array([-130.0, -110.0, -90.0, 90.0, 110.0, 130.0])
+    errors = offsets + np.array([2.0, 2.0, 2.0, -3.0, -3.0, -3.0])
+    early = np.array([1, 1, 0, 0, 0, 0], bool)
+    late = np.array([0, 0, 0, 0, 1, 1], bool)
+    (clear, tripped), (measured_clear, measured_tripped) = monitor.brackets(offsets, errors, early, late)
+    assert clear == pytest.approx([90.0, 90.0])
+    assert tripped == pytest.approx([110.0, 110.0])
+    assert measured_clear == pytest.approx([88.0, 87.0])
+    assert measured_tripped == pytest.approx([108.0, 107.0])
+
+
+def test_brackets_flag_on_wrong_side_raises():
+    offsets = np.array([-100.0, -50.0, 50.0, 100.0])
+    with pytest.raises(MeasurementError):
+        monitor.brackets(offsets, offsets, np.array([1, 0, 0, 0], bool), np.array([1, 0, 0, 1], bool))
 
 
 def test_measure_trips_without_header_raises(monkeypatch, tmp_path):
