@@ -3,8 +3,6 @@
 # line.py    coarse and fine delay line bench
 # -----------------------------------------------------------------------------
 
-import sys
-
 import numpy as np
 
 from benches import spicetools as tools
@@ -14,8 +12,8 @@ MeasurementError = tools.MeasurementError
 CODES = 32
 
 # Typical delays from CLKI to CLK0 (s) and the slow-corner factor that sizes the slots
-MIN_DELAY   = 1.1e-9
-COARSE_UNIT = 110e-12
+MIN_DELAY   = 1.35e-9
+COARSE_UNIT = 135e-12
 FINE_UNIT   = 10e-12
 SLOW        = 2.2
 
@@ -138,8 +136,7 @@ def slots(line, codes):
 
 
 def mismatch_sample():
-    with open(tools.header()) as header:
-        return "MC_MM_SWITCH=1" in header.read().replace(" ", "")
+    return tools.mismatch_sample()
 
 
 def thermometer(code, bit):
@@ -188,18 +185,34 @@ def deck(line, codes, options=TRAN_OPTIONS):
     lines += ["VVDD VDD 0 {vdd}", "VVSS VSS 0 0"]
     lines += pulse_source("clk", "clki", rises, PULSE)
 
-    # Path under test
+    # Path under test, wired as in the top
+    # SCLK is held low and SEL selects the true CKI, so the adjuster passes CKI
+    # through its mux and its judgment flop and the monitor's SCLK side stay still.
     lines += [
         "Xrx_in clki cki VDD VSS receiver",
-        f"Xcoarse cki {coarse_bits} mid VDD VSS coarse_line",
-        f"Xfine mid {fine_bits} ckm VDD VSS fine_line",
-        "Xmirror ckm CLK0 DCLK0 VDD VSS output_mirror",
+        "Xrx_ref VSS ref VDD VSS receiver",
+        "Xadjust cki ref fb VSS judge ckm VDD VSS phase_adjuster",
+        "Xjudge_load judge VSS VSS VDD VDD judge_buf sky130_fd_sc_hd__buf_2",
+        f"Xcoarse ckm {coarse_bits} coarse_out VDD VSS coarse_line",
+        f"Xfine coarse_out {fine_bits} fine_out VDD VSS fine_line",
+        "Xmirror fine_out CLK0 dclk0 VDD VSS output_mirror",
         "Xclk0_load CLK0 VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10",
-        "Xrx_fb DCLK0 fb VDD VSS receiver",
+        "Xmonitor VSS CLK0 mon_early mon_late VDD VSS monitor",
+        "Xrx_fb dclk0 fb VDD VSS receiver",
     ]
 
-    # Detector and mux inputs on FB
-    lines.append("Cfb fb VSS 6f")
+    # Wires, and the detector inputs on REF and FB
+    lines += [
+        "Cwire_cki        cki        VSS 3f",
+        "Cwire_ref        ref        VSS 4f",
+        "Cwire_fb         fb         VSS 4f",
+        "Cwire_ckm        ckm        VSS 2f",
+        "Cwire_coarse_out coarse_out VSS 2f",
+        "Cwire_fine_out   fine_out   VSS 2f",
+        "Cwire_dclk0      dclk0      VSS 2f",
+        "Cdetector_ref    ref        VSS 4f",
+        "Cdetector_fb     fb         VSS 4f",
+    ]
 
     # Code bits
     lines.append("")
@@ -215,6 +228,7 @@ def deck(line, codes, options=TRAN_OPTIONS):
         f"option {options}",
         f"tran {PRINT_STEP:.3g} {stop:.6e}",
         f"wrdata {line}.dat v(clki) v(CLK0)",
+        "rusage all",
         ".endc",
         ".end",
     ]
@@ -240,10 +254,11 @@ def sweep(folder, line, codes):
 
 
 def measure_codes(folder, full=True):
-    """Delay in ps from the receiver input to CLK0 for every coarse code and the fine codes.
+    """Delay in ps from rx_in's input to CLK0 for every coarse code and the fine codes.
 
-    The fine line only switches loads, so its sweep runs once, at coarse code 0,
-    and the longest delay adds its range to coarse code 31.
+    The path runs through the adjuster's mux with SEL low, as in the top. The
+    fine line only switches loads, so its sweep runs once, at coarse code 0, and
+    the longest delay adds its range to coarse code 31.
     """
     coarse = sweep(folder, "coarse", schedule("coarse"))
     fine = sweep(folder, "fine", schedule("fine", full))
@@ -276,8 +291,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (tools.SimulationError, MeasurementError) as error:
-        print(f"line: {error}", file=sys.stderr)
-        sys.exit(1)
+    tools.run_bench(main, "line")

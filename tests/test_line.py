@@ -173,6 +173,7 @@ def test_mismatch_sample_reads_the_header(tmp_path, monkeypatch, switch, expecte
     header = tmp_path / "header.spice"
     header.write_text(f".param MC_MM_SWITCH={switch}\n.option seed=3\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
     assert line.mismatch_sample() is expected
 
 
