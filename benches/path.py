@@ -248,6 +248,7 @@ set wr_singlescale
 option method=trap
 tran 5p {stop:.4e}
 wrdata path.txt {vectors}
+rusage all
 .endc
 .end
 """)
@@ -267,6 +268,7 @@ set wr_singlescale
 option method=trap
 tran 10p {stop:.4e}
 wrdata {name}.txt {saved}
+rusage all
 .endc
 .end
 """)

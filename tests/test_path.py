@@ -226,6 +226,27 @@ def test_sweep_start_puts_the_edge_at_the_offset(step):
         assert delay >= 0.2e-9
 
 
+@pytest.mark.parametrize("threshold, first", [(-37.3e-12, False), (12.6e-12, True)])
+def test_find_decision_narrows_to_the_fine_step(monkeypatch, threshold, first):
+    first_edge, share, calls = 5.1e-9, path.DUTY, []
+
+    def fake_sweep(folder, name, delay, span, vectors, step):
+        start = delay + (path.SETTLE_CYCLES + share) * (path.PERIOD + step) - first_edge
+        while start > 0.5 * path.PERIOD:
+            start -= path.PERIOD + step
+        offsets = start + step * np.arange(int(np.ceil(span / step)) + 1)
+        calls.append((name, step, offsets[0], offsets[-1]))
+        return {"offsets": offsets, "decisions": (offsets > threshold) != first}
+
+    monkeypatch.setattr(path, "judge_sweep", fake_sweep)
+    point = path.find_decision("unused", "walk", first_edge, share, (-100e-12, 100e-12), ("a",),
+                               lambda sweep: (sweep["offsets"], sweep["decisions"]), first)
+    assert point == pytest.approx(threshold, abs=0.6e-12)
+    assert [call[:2] for call in calls] == [("walk_coarse", path.COARSE_WALK), ("walk_fine", path.FINE_WALK)]
+    assert calls[0][2] == pytest.approx(-100e-12, abs=1e-15)
+    assert calls[1][2] < threshold < calls[1][3]
+
+
 def test_judgments_flat_fb_raises():
     time = np.arange(0, 5e-9, 1e-12)
     flat = np.zeros_like(time)
