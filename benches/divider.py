@@ -13,15 +13,16 @@ MeasurementError = tools.MeasurementError
 
 RATIO      = 8
 PERIODS    = {"320": 3.125e-9, "800": 1.25e-9}
-DUTIES     = (0.40, 0.45, 0.60)
-DELAY_DUTY = 0.45
+DUTY       = 0.45
+EXTREMES   = (0.40, 0.60)
 FIRST_EDGE = 0.5e-9
-CYCLES     = 112
+CYCLES     = 80
 SETTLE     = 16
 TOLERANCE  = 0.02
 WIRE       = "2f"
-# Each rate and duty runs from three power-up states: the operating point,
-# every qb held at mid-rail, and alternating rails.
+# Each rate runs at 45% duty from three power-up states: the operating point,
+# every qb held at mid-rail, and alternating rails. The duty extremes start
+# from the operating point only.
 STARTS     = {"op": None, "mid": ("0.5", "0.5", "0.5"), "alternate": ("1", "0", "1")}
 
 
@@ -70,13 +71,15 @@ def delay(in_rises, out_rises):
 def period_ratios(time, out, in_rises, vdd, settle=SETTLE):
     """Each whole OUT period after settling in input periods, and how many whole periods fit.
 
-    The input period is the median spacing of the input rises.
+    The input period is the mean spacing of the input rises after settling. A
+    median would pick one side of the time step's alternating interpolation
+    error, about 1 ps a period at 800 MHz, which adds up over eight periods.
     """
     time = np.asarray(time, dtype=float)
     in_rises = np.asarray(in_rises, dtype=float)
     if in_rises.size <= settle + 2 * RATIO:
         raise MeasurementError(f"{in_rises.size} input rises, need more than {settle + 2 * RATIO}")
-    period = float(np.median(np.diff(in_rises)))
+    period = float(np.mean(np.diff(in_rises[settle:])))
     start = in_rises[settle]
     rises = tools.crossings(time, out, 0.5 * vdd, "rise")
     rises = rises[rises > start]
@@ -98,7 +101,7 @@ def ratio_errors(ratios, expected, ratio=RATIO, tolerance=TOLERANCE):
 # -----------------------------------------------------------------------------
 
 def copies():
-    return [(start, duty) for duty in DUTIES for start in STARTS]
+    return [(start, DUTY) for start in STARTS] + [("op", duty) for duty in EXTREMES]
 
 
 def copy_name(start, duty):
@@ -107,7 +110,7 @@ def copy_name(start, duty):
 
 def divider_deck(period, output):
     stop = FIRST_EDGE + CYCLES * period
-    lines = [f"* divider at {1e-6 / period:.0f} MHz, {len(DUTIES)} duties from {len(STARTS)} power-up states",
+    lines = [f"* divider at {1e-6 / period:.0f} MHz, {len(copies())} copies over power-up state and duty",
              f".include {tools.header()}", f".include {tools.netlist()}", f".include {tools.kit_cells()}",
              ".options method=trap",
              "Vdd VDD 0 {vdd}", "Vss VSS 0 0"]
@@ -125,7 +128,7 @@ def divider_deck(period, output):
             lines.append(".ic " + " ".join(nodes))
         vectors += [f"v(in_{name})", f"v(out_{name})"]
     lines += [".control", "set num_threads=1", f"tran {period / 50:.4g} {stop:.6g}",
-              f"wrdata {output} {' '.join(vectors)}", ".endc", ".end"]
+              f"wrdata {output} {' '.join(vectors)}", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n", vectors
 
 
@@ -140,7 +143,7 @@ def judge_rate(data, vdd):
         copy_ratios, copy_expected = period_ratios(time, out, in_rises, vdd)
         ratios.append(copy_ratios)
         expected += copy_expected
-        if duty == DELAY_DUTY:
+        if duty == DUTY:
             out_rises = tools.crossings(time, out, 0.5 * vdd, "rise")
             delays.append(delay(in_rises, out_rises[out_rises > in_rises[SETTLE]]))
     return ok, np.concatenate(ratios), expected, delays

@@ -46,6 +46,13 @@ def test_divide_by_eight_has_no_errors():
     assert divider.ratio_errors(ratios, expected) == 0
 
 
+def test_alternating_edge_error_does_not_bias_the_ratio():
+    time, in_rises, out = waves(8)
+    wobble = np.where(np.arange(in_rises.size) % 2, 0.9e-12, -0.9e-12)
+    ratios, _ = divider.period_ratios(time, out, in_rises + wobble, VDD)
+    assert ratios == pytest.approx(np.full(ratios.size, 8.0), abs=2e-4)
+
+
 @pytest.mark.parametrize("ratio", [6, 9])
 def test_wrong_ratio_counts_every_period(ratio):
     time, in_rises, out = waves(ratio)
@@ -107,11 +114,18 @@ def test_judge_rate_known_answer():
 
 def test_judge_rate_catches_one_copy():
     def ratio_of(start, duty):
-        return 9 if (start, duty) == ("mid", 0.60) else 8
+        return 9 if (start, duty) == ("op", 0.60) else 8
     ok, ratios, expected, _ = divider.judge_rate(rate_data(ratio_of), VDD)
     assert not ok
     assert ratios.max() == pytest.approx(9.0, abs=1e-3)
     assert divider.ratio_errors(ratios, expected) >= 10
+
+
+def test_copies_cover_every_start_and_both_duty_extremes():
+    copies = divider.copies()
+    assert {start for start, duty in copies} == set(divider.STARTS)
+    assert {duty for start, duty in copies} == {0.40, 0.45, 0.60}
+    assert len({divider.copy_name(*copy) for copy in copies}) == len(copies)
 
 
 def test_missing_output_file_fails(tmp_path):
