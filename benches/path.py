@@ -23,9 +23,9 @@ FALL_STOP = 100e-12
 
 # Each decision point is found by a coarse walk over its whole span, then a
 # fine walk either side of the coarse answer.
-COARSE_WALK = 8e-12
+COARSE_WALK = 10e-12
 FINE_WALK = 1e-12
-FINE_HALF_SPAN = 8e-12
+FINE_HALF_SPAN = 7e-12
 
 # Wires as in the top, and next-stage estimates (F)
 WIRE_CKI = 3e-15
@@ -254,10 +254,10 @@ rusage all
 """)
 
 
-def judge_deck(stop, sclk_delay, name, vectors, step):
-    """SCLK one walk step slower than CLKI, so its edges walk across FB's falling edge."""
+def judge_deck(stop, sclk_rises, sclk_falls, name, vectors):
+    """CLKI as in the path run, and SCLK with its edges placed cycle by cycle."""
     clki = st.clock_source("clki", "clki", PERIOD, DUTY, 0.5e-9, stop, seed=1)
-    sclk = st.clock_source("sclk", "sclk", PERIOD + step, DUTY, sclk_delay, stop, seed=2)
+    sclk = st.edge_source("sclk", "sclk", sclk_rises, sclk_falls)
     sel = "Vsel sel_src VSS 0"
     saved = " ".join(f"v({vector})" for vector in vectors)
     return (st.deck_preamble("judgment flop decision point")
@@ -359,36 +359,43 @@ def measure_path(data, vdd, switch):
     return figures, lags
 
 
-def sweep_start(first_edge, offset, sclk_share, step):
-    """SCLK source delay that puts its edge at sclk_share of a period `offset` after first_edge.
+def walk_edges(first_edge, offsets, sclk_share):
+    """SCLK source edges that put the walking edge `offsets[j]` after cycle j's zero point.
 
-    first_edge is the source time of a zero offset in the settled cycle, and
-    SCLK runs one step slower than CLKI.
+    first_edge is the source time of a zero offset in cycle SETTLE_CYCLES. The
+    walking edge is SCLK's rise (sclk_share 0) or its fall (sclk_share DUTY),
+    and the other edge keeps the duty.
     """
-    slow = PERIOD + step
-    delay = first_edge + offset - sclk_share * slow - SETTLE_CYCLES * slow
-    while delay < 0.2e-9:
-        delay += slow
-    return delay
+    offsets = np.asarray(offsets, dtype=float)
+    walking = first_edge + PERIOD * (np.arange(offsets.size) - SETTLE_CYCLES) + offsets
+    rises = walking - sclk_share * PERIOD
+    if rises[0] < 0.2e-9:
+        raise ValueError("the walk starts too early for the first SCLK rise")
+    return rises, rises + DUTY * PERIOD
 
 
-def judge_sweep(folder, name, delay, span, vectors, step):
-    cycles = int(np.ceil(span / step))
-    stop = delay + (SETTLE_CYCLES + cycles + 2) * (PERIOD + step)
-    st.run_ngspice(judge_deck(stop, delay, name, vectors, step), folder, name)
+def judge_sweep(folder, name, first_edge, sclk_share, offsets, vectors):
+    rises, falls = walk_edges(first_edge, offsets, sclk_share)
+    stop = falls[-1] + 2 * PERIOD
+    st.run_ngspice(judge_deck(stop, rises, falls, name, vectors), folder, name)
     sweep = read_single_scale(folder / f"{name}.txt", list(vectors))
-    after = sweep["time"] > 0.5e-9 + SETTLE_CYCLES * PERIOD
+    after = sweep["time"] > first_edge - 0.5 * PERIOD
     return {key: values[after] for key, values in sweep.items()}
 
 
 def find_decision(folder, name, first_edge, sclk_share, span, vectors, pairing, first):
-    """Decision point of one edge pairing, from a coarse walk and a fine one."""
+    """Decision point of one edge pairing, from a coarse walk and a fine one.
+
+    Both walks settle at the start of the whole span, so JUDGE enters each walk
+    in the state it holds at the smallest offsets. The flop's decision depends
+    on the state it leaves, so the two walks must start alike.
+    """
     low, high = span
     for stage, step in (("coarse", COARSE_WALK), ("fine", FINE_WALK)):
-        delay = sweep_start(first_edge, low, sclk_share, step)
-        sweep = judge_sweep(folder, f"{name}_{stage}", delay, high - low, vectors, step)
-        offsets, decisions = pairing(sweep)
-        point = decision_point(offsets, decisions, first)
+        walk = low + step * np.arange(int(np.ceil((high - low) / step)) + 1)
+        offsets = np.concatenate([np.full(SETTLE_CYCLES, span[0]), walk])
+        sweep = judge_sweep(folder, f"{name}_{stage}", first_edge, sclk_share, offsets, vectors)
+        point = decision_point(*pairing(sweep), first)
         low, high = point - FINE_HALF_SPAN, point + FINE_HALF_SPAN
     return point
 

@@ -102,6 +102,11 @@ def clock_source(name, node, period, duty, delay, stop, rise=40e-12, seed=1, jit
                  supply="VDD", ground="VSS"):
     """A seeded PWL clock through a kit clkbuf_4, so the block sees a real driver."""
     rises, falls = edge_times(period, duty, delay, stop, seed, jitter)
+    return edge_source(name, node, rises, falls, rise, supply, ground)
+
+
+def edge_source(name, node, rises, falls, rise=40e-12, supply="VDD", ground="VSS"):
+    """A PWL clock with the given edges through a kit clkbuf_4."""
     points = pwl_points(rises, falls, rise)
     lines = [f"V{name} {name}_src {ground} PWL("]
     for index in range(0, len(points), 4):

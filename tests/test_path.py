@@ -214,35 +214,36 @@ def test_fall_decision_point_with_rising_order_raises():
         path.decision_point(offsets, decisions)
 
 
-@pytest.mark.parametrize("step", [path.COARSE_WALK, path.FINE_WALK])
-def test_sweep_start_puts_the_edge_at_the_offset(step):
+@pytest.mark.parametrize("share", [0.0, path.DUTY])
+def test_walk_edges_place_the_walking_edge(share):
     first_edge = 4.8e-9
-    for share in (0.0, path.DUTY):
-        delay = path.sweep_start(first_edge, -100e-12, share, step)
-        slow = path.PERIOD + step
-        edges = delay + slow * (np.arange(12) + share)
-        nearest = edges[np.argmin(np.abs(edges - first_edge))]
-        assert nearest - first_edge == pytest.approx(-100e-12, abs=1e-15)
-        assert delay >= 0.2e-9
+    offsets = np.array([-120e-12, -120e-12, -120e-12, -43e-12, -42e-12, -41e-12])
+    rises, falls = path.walk_edges(first_edge, offsets, share)
+    walking = falls if share else rises
+    zero = first_edge + path.PERIOD * (np.arange(6) - path.SETTLE_CYCLES)
+    assert walking - zero == pytest.approx(offsets, abs=1e-16)
+    assert falls - rises == pytest.approx(np.full(6, path.DUTY * path.PERIOD))
+    with pytest.raises(ValueError):
+        path.walk_edges(1e-9, offsets, share)
 
 
 @pytest.mark.parametrize("threshold, first", [(-37.3e-12, False), (12.6e-12, True)])
 def test_find_decision_narrows_to_the_fine_step(monkeypatch, threshold, first):
     first_edge, share, calls = 5.1e-9, path.DUTY, []
 
-    def fake_sweep(folder, name, delay, span, vectors, step):
-        start = delay + (path.SETTLE_CYCLES + share) * (path.PERIOD + step) - first_edge
-        while start > 0.5 * path.PERIOD:
-            start -= path.PERIOD + step
-        offsets = start + step * np.arange(int(np.ceil(span / step)) + 1)
-        calls.append((name, step, offsets[0], offsets[-1]))
-        return {"offsets": offsets, "decisions": (offsets > threshold) != first}
+    def fake_sweep(folder, name, edge, sclk_share, offsets, vectors):
+        assert (edge, sclk_share) == (first_edge, share)
+        settle, walk = offsets[:path.SETTLE_CYCLES], offsets[path.SETTLE_CYCLES:]
+        assert settle == pytest.approx(np.full(path.SETTLE_CYCLES, -100e-12))
+        calls.append((name, walk[1] - walk[0], walk[0], walk[-1]))
+        return {"offsets": walk, "decisions": (walk > threshold) != first}
 
     monkeypatch.setattr(path, "judge_sweep", fake_sweep)
     point = path.find_decision("unused", "walk", first_edge, share, (-100e-12, 100e-12), ("a",),
                                lambda sweep: (sweep["offsets"], sweep["decisions"]), first)
     assert point == pytest.approx(threshold, abs=0.6e-12)
-    assert [call[:2] for call in calls] == [("walk_coarse", path.COARSE_WALK), ("walk_fine", path.FINE_WALK)]
+    assert [call[0] for call in calls] == ["walk_coarse", "walk_fine"]
+    assert [call[1] for call in calls] == pytest.approx([path.COARSE_WALK, path.FINE_WALK])
     assert calls[0][2] == pytest.approx(-100e-12, abs=1e-15)
     assert calls[1][2] < threshold < calls[1][3]
 
