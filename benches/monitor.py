@@ -163,7 +163,8 @@ def vdd_of(header_path):
 
 def clk0_source(offsets):
     """The mirror's input through a kit clkbuf_4, its rise moved by its own offset in each SCLK cycle."""
-    rises = FIRST_EDGE - MIRROR_LEAD + PERIOD * np.arange(len(offsets)) + np.asarray(offsets, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    rises = FIRST_EDGE - MIRROR_LEAD + PERIOD * np.arange(offsets.size) + offsets
     points = tools.pwl_points(rises, rises + DUTY * PERIOD, EDGE)
     body = " ".join(f"{time} {value}" for time, value in points)
     return "\n".join([f"Vclk0 clk0_src VSS PWL({body})",
