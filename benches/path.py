@@ -407,7 +407,10 @@ def measure(folder, vdd):
     judge_fall_offset_ps is SCLK's fall minus DCLK0's fall where JUDGE
     switches, both at the IP's nodes ahead of their receivers. JUDGE reads 1
     above it (SCLK still high when DCLK0 falls), so a positive figure means
-    SCLK must fall that much after DCLK0 to be judged high.
+    SCLK must fall that much after DCLK0 to be judged high. Both are taken
+    walking the offset upwards, from JUDGE high for the rise and low for the
+    fall. Walked the other way, the flop switches 10 to 20 ps further out at
+    tt, because it keeps its state on a marginal sample.
     """
     folder = pathlib.Path(folder)
 
