@@ -18,6 +18,8 @@ MeasurementError = tools.MeasurementError
 
 PERIOD     = 1.25e-9
 DUTY       = 0.45
+# FB's source leads REF by the mirror delay and up to half a period, and
+# its first edge must still fall after time zero.
 FIRST_EDGE = 0.8e-9
 EDGE       = 40e-12
 STEP       = 10e-12
@@ -50,11 +52,13 @@ CASES = [
     (3.125e-9, 0.60, [150, 1000]),
 ]
 
+# Wire loads as in the top deck, and the 200 fF MIM on CLK0
 WIRE       = {"ref": "4f", "fb": "4f", "dclk0": "2f"}
 CLK0_CAP   = "W=10 L=10"
-COPIES         = 30
-MISMATCH_DECKS = 6
-SEED           = 11
+
+# Mismatch copies, one deck and one seed each
+COPIES     = 30
+SEED       = 11
 
 
 # -----------------------------------------------------------------------------
@@ -341,11 +345,11 @@ def measure_offset(folder):
     return float(search_offsets(Detector(folder, tools.header(), 1))[0][0])
 
 
-def measure_mismatch(folder, copies=COPIES, seed=SEED, decks=MISMATCH_DECKS):
+def measure_mismatch(folder, copies=COPIES, seed=SEED):
     """Offsets in ps of the given number of detector copies with device mismatch, at the receiver inputs and at the pins."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    headers = [mismatch_header(folder, seed + 1000 * group) for group in range(decks)]
+    headers = [mismatch_header(folder, seed + 1000 * group) for group in range(copies)]
     return search_offsets(Detector(folder, headers, copies))
 
 

@@ -194,6 +194,28 @@ def test_bisection_finds_each_threshold(thresholds):
     assert found == pytest.approx(thresholds, abs=0.25e-12)
 
 
+class FakeDetector:
+    """Threshold copies whose pins see the skew shifted by the receivers."""
+
+    def __init__(self, thresholds, receivers):
+        self.decide = threshold_detector(thresholds, [0.0] * len(thresholds))
+        self.copies = len(thresholds)
+        self.receivers = np.asarray(receivers)
+        self.pin_fixture = np.zeros(self.copies)
+
+    def __call__(self, skews):
+        self.pin_fixture = self.receivers
+        return self.decide(skews)
+
+
+@pytest.mark.parametrize("thresholds", [[2.1e-12, -6.3e-12], [-6.3e-12, 2.1e-12]])
+def test_offsets_at_inputs_and_at_pins(thresholds):
+    receivers = [0.8e-12, -1.5e-12]
+    offsets, pins = detector.search_offsets(FakeDetector(thresholds, receivers))
+    assert offsets == pytest.approx(1e12 * np.array(thresholds), abs=0.25)
+    assert pins == pytest.approx(1e12 * (np.array(thresholds) + receivers), abs=0.25)
+
+
 def test_bisection_rejects_a_swapped_sense():
     with pytest.raises(spicetools.MeasurementError):
         detector.bisect_switch(threshold_detector([2e-12], [0.0], sense=-1),
@@ -208,7 +230,7 @@ def test_bisection_rejects_a_threshold_out_of_range():
 
 
 # -----------------------------------------------------------------------------
-# Corner header
+# Corner header and cells
 # -----------------------------------------------------------------------------
 
 def test_mismatch_header_switches_mismatch_on(tmp_path, monkeypatch):
@@ -229,6 +251,16 @@ def test_header_without_mismatch_switch_fails(tmp_path, monkeypatch):
         detector.mismatch_header(tmp_path, 23)
     with pytest.raises(spicetools.MeasurementError):
         detector.vdd_of(str(header))
+
+
+def test_netlist_without_a_neighbour_fails(tmp_path):
+    cells = ["receiver", "phase_detector", "phase_adjuster", "output_mirror"]
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} A B\n.ends\n" for cell in cells))
+    detector.check_cells(netlist)
+    netlist.write_text("".join(f".subckt {cell} A B\n.ends\n" for cell in cells[:3]))
+    with pytest.raises(spicetools.SimulationError):
+        detector.check_cells(netlist)
 
 
 # -----------------------------------------------------------------------------
