@@ -91,15 +91,35 @@ def paired_skews(ref_rises, fb_rises, period):
     return skews
 
 
+def high_fraction(rises, falls, period):
+    """Mean high time of a clock as a fraction of the period."""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    highs = []
+    for index, rise in enumerate(rises):
+        after = falls[falls > rise]
+        if after.size == 0:
+            break
+        if index + 1 < rises.size and after[0] > rises[index + 1]:
+            raise MeasurementError("a high phase spans two rises")
+        highs.append(after[0] - rise)
+    if len(highs) < 2:
+        raise MeasurementError(f"{len(highs)} complete high phases, need 2")
+    fraction = float(np.mean(highs)) / period
+    if not 0 < fraction < 1:
+        raise MeasurementError(f"high phase of {fraction:.2f} periods")
+    return fraction
+
+
 def count_wrong(time, early, ref_rises, skews, period, duty, vdd, settle=SETTLE):
     """Wrong decisions inside and beyond the capture range, and the number judged.
 
     The decision taken at REF rise k is read just before rise k + 1. It is
     wrong when EARLY is not at a rail or does not say whether FB rose first.
     Skews under TIE_PS are not judged. A skew counts as beyond the capture
-    range when it is within GUARD_PS of the shorter of the high and low
-    phases, where FB early by d cannot be told from FB late by one period
-    minus d.
+    range when it is within GUARD_PS of the shorter of FB's high and low
+    phases (duty is FB's own, as it reaches the receiver), where FB early by
+    d cannot be told from FB late by one period minus d.
     """
     ref_rises = np.asarray(ref_rises, dtype=float)
     skews = np.asarray(skews, dtype=float)
@@ -384,8 +404,10 @@ def measure_decisions(folder, mirror, cases=CASES):
         time, level = data["time"], 0.5 * vdd
         ref_rise = tools.crossings(time, data["v(sclk0)"], level, "rise")
         fb_rise = tools.crossings(time, data["v(dclk0_0)"], level, "rise")
+        fb_fall = tools.crossings(time, data["v(dclk0_0)"], level, "fall")
         early = data["v(early0)"]
-        wrong = count_wrong(time, early, ref_rise, paired_skews(ref_rise, fb_rise, period), period, duty, vdd)
+        wrong = count_wrong(time, early, ref_rise, paired_skews(ref_rise, fb_rise, period), period,
+                            high_fraction(fb_rise, fb_fall, period), vdd)
         changes = np.concatenate([tools.crossings(time, early, level, "rise"),
                                   tools.crossings(time, early, level, "fall")])
         changes = changes[changes > ref_rise[SETTLE]]

@@ -156,6 +156,25 @@ def test_count_rejects_bad_input():
         detector.count_wrong(time, early, rises, np.zeros(4), PERIOD_800, 1.2, VDD, settle=0)
 
 
+@pytest.mark.parametrize("duty", [0.4, 0.63])
+def test_high_fraction_of_a_clock(duty):
+    time = np.linspace(0, 8e-9, 80001)
+    clock = square(time, 1.25e-9, duty, 0.3e-9)
+    level = 0.5 * VDD
+    found = detector.high_fraction(spicetools.crossings(time, clock, level, "rise"),
+                                   spicetools.crossings(time, clock, level, "fall"), 1.25e-9)
+    assert found == pytest.approx(duty, abs=0.002)
+
+
+def test_high_fraction_rejects_missing_edges():
+    with pytest.raises(spicetools.MeasurementError):
+        detector.high_fraction([1e-9, 2e-9], [1.5e-9], 1e-9)
+    with pytest.raises(spicetools.MeasurementError):
+        detector.high_fraction([1e-9, 2e-9], [], 1e-9)
+    with pytest.raises(spicetools.MeasurementError):
+        detector.high_fraction([1e-9, 2e-9], [2.5e-9, 3.5e-9], 1e-9)
+
+
 @pytest.mark.parametrize("delays", [[0.2e-9, 0.45e-9], [0.45e-9, 0.2e-9]])
 def test_decision_delay_takes_the_longest(delays):
     rises = np.array([1e-9, 2.25e-9, 3.5e-9])
