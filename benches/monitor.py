@@ -50,6 +50,11 @@ def flag_levels(time, value, instants, vdd):
     return levels > 0.5 * vdd
 
 
+def flag_raised(time, value, instants, vdd):
+    """A flag as booleans at the given instants, where anything not clearly low counts as raised."""
+    return tools.levels_at(time, value, instants) > 0.2 * vdd
+
+
 def edge_errors(sclk_rises, clk0_rises, slots, period):
     """CLK0 rise minus SCLK rise for the SCLK edge in each slot; positive means CLK0 is late."""
     sclk_rises = np.asarray(sclk_rises, dtype=float)
@@ -217,7 +222,7 @@ class Monitor:
         self.vdd = vdd_of(tools.header())
         self.runs = 0
 
-    def sweep(self, offsets, judged=None):
+    def sweep(self, offsets, judged=None, read=flag_levels):
         """Errors at the pins, and the EARLY and LATE flags, of the judged offsets (default all).
 
         The first offset is held for SETTLE more cycles ahead of the list.
@@ -239,15 +244,18 @@ class Monitor:
         # Read the flags late in the cycle, after the flop's clock has fallen. A decision
         # taken within a fraction of a ps of the trip needs several hundred ps to resolve.
         instants = FIRST_EDGE + PERIOD * (cycles + READ_PHASE)
-        early = flag_levels(time, data["v(early)"], instants, self.vdd)
-        late = flag_levels(time, data["v(late)"], instants, self.vdd)
+        early = read(time, data["v(early)"], instants, self.vdd)
+        late = read(time, data["v(late)"], instants, self.vdd)
         return errors, early, late
 
     def decide(self, magnitudes):
         """Flags and measured errors for an early and a late error, each held for REPEAT cycles."""
         early_error, late_error = np.asarray(magnitudes, dtype=float)
         offsets = np.repeat([-early_error, late_error], REPEAT)
-        errors, early, late = self.sweep(offsets, [REPEAT - 1, 2 * REPEAT - 1])
+        # Within about a ps of the trip a flag can alternate from cycle to cycle
+        # and still be switching when it is read. That counts as raised, so the
+        # trip is the first error that raises the flag at all.
+        errors, early, late = self.sweep(offsets, [REPEAT - 1, 2 * REPEAT - 1], flag_raised)
         return np.array([early[0], late[1]]), np.array([-errors[0], errors[1]])
 
 

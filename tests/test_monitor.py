@@ -35,6 +35,17 @@ def test_flag_levels_between_rails_raises():
         monitor.flag_levels(time, value, [1e-9], VDD)
 
 
+def test_flag_raised_counts_a_switching_flag():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    value = np.array([0.1, 0.5, VDD, 0.0])
+    flags = monitor.flag_raised(time, value, [0.0, 1e-9, 1.5e-9, 2e-9, 3e-9], VDD)
+    assert flags.tolist() == [False, True, True, True, False]
+    with pytest.raises(MeasurementError):
+        monitor.flag_raised(time, value, [4e-9], VDD)
+    with pytest.raises(MeasurementError):
+        monitor.flag_raised([], [], [1e-9], VDD)
+
+
 def test_flag_levels_outside_waveform_raises():
     with pytest.raises(MeasurementError):
         monitor.flag_levels([0.0, 1e-9], [0.0, 0.0], [2e-9], VDD)
