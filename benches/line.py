@@ -171,7 +171,7 @@ def pulse_source(name, node, rises, width):
 # Deck
 # -----------------------------------------------------------------------------
 
-def deck(line, codes, options=TRAN_OPTIONS):
+def deck(line, codes, options=TRAN_OPTIONS, monitor=True):
     starts, stops = slots(line, codes)
     rises = starts + CODE_LEAD
     # The other line's bits stay low, so they are tied to VSS rather than buffered
@@ -197,9 +197,10 @@ def deck(line, codes, options=TRAN_OPTIONS):
         f"Xfine coarse_out {fine_bits} fine_out VDD VSS fine_line",
         "Xmirror fine_out CLK0 dclk0 VDD VSS output_mirror",
         "Xclk0_load CLK0 VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10",
-        "Xmonitor VSS CLK0 mon_early mon_late VDD VSS monitor",
         "Xrx_fb dclk0 fb VDD VSS receiver",
     ]
+    if monitor:
+        lines.append("Xmonitor VSS CLK0 mon_early mon_late VDD VSS monitor")
 
     # Wires, and the detector inputs on REF and FB
     lines += [
@@ -239,9 +240,9 @@ def deck(line, codes, options=TRAN_OPTIONS):
 # Run
 # -----------------------------------------------------------------------------
 
-def sweep(folder, line, codes):
+def sweep(folder, line, codes, monitor=True):
     """Delay in ps from the receiver input to CLK0 at each code of one line, less the first."""
-    text, starts, stops = deck(line, codes)
+    text, starts, stops = deck(line, codes, monitor=monitor)
     tools.run_ngspice(text, folder, line)
     wave = tools.read_wrdata(f"{folder}/{line}.dat", ["clki", "clk0"])
 
@@ -260,8 +261,11 @@ def measure_codes(folder, full=True):
     fine line only switches loads, so its sweep runs once, at coarse code 0, and
     the longest delay adds its range to coarse code 31.
     """
-    coarse = sweep(folder, "coarse", schedule("coarse"))
-    fine = sweep(folder, "fine", schedule("fine", full))
+    # A mismatch sample (full false) leaves the monitor off CLK0. It loads only
+    # the mirror's output, which moves every code's delay alike (0.2 ps at tt),
+    # and it takes an eighth of the run time.
+    coarse = sweep(folder, "coarse", schedule("coarse"), monitor=full)
+    fine = sweep(folder, "fine", schedule("fine", full), monitor=full)
     minimum = common_start(coarse[0], fine[0], 5.0)
     return {
         "coarse_ps":    coarse,

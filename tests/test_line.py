@@ -181,3 +181,23 @@ def test_missing_header_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent.spice"))
     with pytest.raises(line.tools.SimulationError):
         line.mismatch_sample()
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("monitor", [True, False])
+def test_deck_wires_the_path_as_the_top(tmp_path, monkeypatch, monitor):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / variable).write_text("* stand-in\n")
+        monkeypatch.setenv(variable, str(tmp_path / variable))
+    monkeypatch.setattr(line.tools, "kit_cells", lambda: "kit.spice")
+    text, starts, stops = line.deck("coarse", line.schedule("coarse"), monitor=monitor)
+    cards = {card.split()[0]: card.split() for card in text.splitlines() if card.startswith("X")}
+    assert cards["Xadjust"][1] == "cki" and cards["Xadjust"][6] == "ckm"
+    assert cards["Xcoarse"][1] == "ckm"
+    assert cards["Xmirror"][1:4] == ["fine_out", "CLK0", "dclk0"]
+    assert cards["Xrx_fb"][1] == "dclk0"
+    assert ("Xmonitor" in cards) is monitor
+    assert len(starts) == len(stops) == 33
