@@ -17,7 +17,7 @@ all: netlists cosim
 # Netlists
 netlists: $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-$(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+$(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	$(XSCHEM) -o $(abspath $(dir $@)) $<
 	@test -s $@
