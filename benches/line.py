@@ -261,9 +261,9 @@ def measure_codes(folder, full=True):
     fine line only switches loads, so its sweep runs once, at coarse code 0, and
     the longest delay adds its range to coarse code 31.
     """
-    # A mismatch sample (full false) leaves the monitor off CLK0. It loads only
-    # the mirror's output, which moves every code's delay alike (0.2 ps at tt),
-    # and it takes an eighth of the run time.
+    # A mismatch sample (full false) leaves the monitor off CLK0, which saves an
+    # eighth of the run. Its few fF beside the 200 fF load only the mirror's
+    # output, so they move every code's delay alike and no step or range.
     coarse = sweep(folder, "coarse", schedule("coarse"), monitor=full)
     fine = sweep(folder, "fine", schedule("fine", full), monitor=full)
     minimum = common_start(coarse[0], fine[0], 5.0)
