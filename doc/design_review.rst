@@ -55,11 +55,10 @@ test or run that covers it now. A cover marked pending is not built yet and stan
        with fine-only acquisition, and 110 to 250 time points a cycle put the run past
        30 minutes a corner.
      - high
-     - Coarse-first acquisition shortens the sequence. The run length comes from the
-       model's replay of the bench, and a 20-cycle slice at each corner projects the CPU
-       time; a corner past 30 minutes takes the two-run form.
-     - Bench ``loop`` prints ``slice_seconds_per_cycle`` and ``projected_minutes`` at
-       every corner.
+     - Coarse-first acquisition shortens the sequence. The form of each corner is fixed
+       in the configuration from a recorded timing, and a corner past 30 minutes takes the
+       two-run form.
+     - Bench ``loop`` prints ``run_minutes``. The recorded timings are in the datasheet.
    * - 5
      - tt, 800 MHz, coarse 16: a carry written at a CLKDIV edge sends one edge through
        the old coarse path and the new fine code (110 ps early at tt, 200 ps at ss), and a
@@ -90,10 +89,157 @@ test or run that covers it now. A cover marked pending is not built yet and stan
      - Loop ``static_error_ps`` on the extracted fine line, pending until the fine line is
        drawn.
 
+   * - 8
+     - ss, 800 MHz, interval 3: a preset start goes to reacquisition, which clears the
+       fine code and only walks the coarse code, so no tracking vote falls in a ten-cycle
+       transistor run.
+     - high
+     - A CTRL bit makes a preset start enter tracking with the codes kept, the votes
+       cleared, the monitor disarmed and lock low.
+     - Logic bench case for the tracking preset. The ten-cycle transistor run is pending
+       (two-run form).
+   * - 9
+     - ss: a behavioural fine line would replace the part of the loop that sets half the
+       dither and the mean offset, and at tt the power would leave out the lines.
+     - high
+     - In the settling run only the coarse line and the divider are stand-ins, and the
+       power of a two-run corner comes from the ten-cycle run.
+     - Pending with the two-run form.
+   * - 10
+     - ss with a 185 ps unit instead of 200: fixed presets start 600 ps early, and at
+       153 ps they start in lock while the locked row still passes.
+     - medium
+     - The measured starting offset must lie between 250 and 350 ps early, or the bench
+       fails as unable to run. Skew and presets are derived again from recorded figures.
+     - Bench ``loop`` prints ``start_early_ps`` and exits non-zero outside that band.
+       ``tests/test_loop_bench.py`` holds the stimulus table to the recorded figures.
+   * - 11
+     - Three 30-minute loops, 50 mismatch runs, the block figures taken again and the
+       model-row fault add to about 234 core-minutes.
+     - medium
+     - A mismatch sample runs only the stimulus its row reads, and the datasheet keeps a
+       measured split by bench.
+     - Core-minutes of the final CI run by bench, in the datasheet. Not met yet.
+   * - 12
+     - 800 MHz, 60% duty, FB 500 to 625 ps after REF: REF and FB are never both low, so a
+       level-sensitive arbiter never re-arms.
+     - medium
+     - A static NAND arbiter with no reset phase, sampled by the resolving flop five gate
+       delays after REF rises, with recharge stacks for the phases where both inputs are
+       low.
+     - Bench ``phase_detector`` at 40, 45 and 60% duty, both signs, rows
+       ``detector_rearm`` and ``detector_cases``.
+
 Noted without a fault: at 800 MHz the coarse SAR may end on a later crossing, one or two
 periods more delay. That is a valid lock point.
 
-2 Cases from the second review
+2 Review of the first loop
+==========================
+
+The first closed loop was reviewed by working cases through its benches, logic and model.
+Each case below is fixed or listed in ``signoff/pending``. Figures are from schematic runs
+or from the model, as the cover says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ss_125C_1v71 and ss at -40 C and 1.71 V, 800 MHz, 60% duty, FB 300 ps from REF:
+       the arbiter resets only while REF and FB are both low, its nodes recharge to
+       0.18 to 0.25 V, and EARLY stays at 0 with FB 350 ps early.
+     - breaks lock
+     - The detector was redrawn as a static NAND arbiter with no reset phase, sampled
+       after REF rises, with recharge stacks while both inputs are low.
+     - Bench ``phase_detector``: cases at 40, 45 and 60% duty up to 575 ps either way,
+       with FB from the DCLK0 replica. No wrong decision inside the capture range at tt,
+       ss, ff and at ss -40 C 1.71 V. Rows ``detector_rearm`` and ``detector_cases``.
+   * - 2
+     - 1.5 fF on each coarse forward and return net grows the tt unit from 105 to 133 ps
+       and shrinks the slow corner's fine range.
+     - high
+     - Named wire-load capacitors on every net of every sheet, by one rule of 0.1 fF per
+       micrometre of expected route.
+     - Line, path, monitor and divider benches run again at three corners. The tt unit
+       is 134 ps and the smallest fine range 1.86 coarse units (ss).
+   * - 3
+     - The monitor, path, line and detector benches drove or loaded their block with
+       buffers and ideal capacitors instead of the next stage.
+     - medium
+     - Each bench now drives and loads its block with the cells that do so in the top.
+     - The benches themselves (``benches/monitor.py``, ``path.py``, ``line.py``,
+       ``phase_detector.py``).
+   * - 4
+     - No row judged the divider's ratio or the detector's offset.
+     - medium
+     - Rows of the project's own: ``divider_ratio``, ``detector_offset``,
+       ``detector_rearm``, ``detector_cases``.
+     - ``signoff run`` at every corner.
+   * - 5
+     - tt, 320 MHz, 40% duty, lock at coarse 0, fine 1: with update_en low and SCLK
+       30 ps earlier the range-end branch made six coarse or SEL changes, an error up to
+       790 ps, and never raised lol.
+     - high
+     - At a range end the logic raises lol and holds the codes until update_en rises.
+       Every step of a recalibration after the first lock waits for update_en.
+     - Model test and logic bench case: no code change while update_en is low, lol set,
+       33 ps error.
+   * - 6
+     - In 2,000 random cold starts per corner, a few locks ended at coarse 0 with fine at
+       most 3, with no tracking room toward less delay.
+     - medium
+     - Such a calibration inverts SEL and runs the coarse SAR once more.
+     - Model test over 2,000 seeded cold starts per corner: no such lock at ff, tt or ss
+       figures.
+   * - 7
+     - No relock limit was shown to hold 1,000 SCLK cycles over the specification's
+       disturbances.
+     - medium
+     - Reacquisition limit of four coarse moves.
+     - Model sweep of skew steps, rate and duty changes at each corner's figures. Worst
+       relock 936, 744 and 912 SCLK cycles (ff, tt, ss figures) over 1,792 cases; the CI
+       test runs 108.
+   * - 8
+     - The judgment offset was measured on SCLK's rise, the model took DCLK0's fall
+       without pulse-width distortion, and the code delay was a constant.
+     - medium
+     - The path bench measures SCLK's fall against DCLK0's fall, the open-loop deck gives
+       the distortion and the code delay, and the model takes all three.
+     - Sign tests with known answers in ``tests/test_model_edges.py`` and
+       ``tests/test_loop_bench.py``.
+   * - 9
+     - A test accepted cal_fail at 320 MHz and 50% duty, inside the specification.
+     - low
+     - The test requires lock in under 1,000 SCLK cycles.
+     - ``tests/test_model_sequences.py``.
+   * - 10
+     - ``locked`` counted a lock ever seen, ``lol_flagged`` a flag already high, and the
+       monitor's bisection had no check for a bracket that never trips.
+     - medium
+     - Lock must hold over the whole settled window, lol must be low just before the
+       step, and a bracket that never or always trips is an error.
+     - Known-answer and garbled-input tests in ``tests/test_loopmeasure.py`` and
+       ``tests/test_monitor.py``.
+   * - 11
+     - Figures stood in the README and the pending list with no run behind them.
+     - low
+     - The loop bench prints the model's lock time, lock times count from reset release,
+       the detector's mismatch run goes through its bench script (``--mismatch``), and
+       the crossing runs have a make target.
+     - README and datasheet name the run of each figure.
+   * - 12
+     - The loop bench chose its form from a slice timed under whatever load the machine
+       had.
+     - medium
+     - The form of each corner is fixed in the configuration. The slice timing is gone.
+     - ``signoff/kei_deskew.toml``, bench ``loop``.
+
+3 Cases from the second review
 ==============================
 
 A second reading of the plan, without simulation, raised five cases. The control rules of
@@ -133,7 +279,8 @@ the logic and its model twin carry the fixes below, and each case is a model tes
        edges of a burst.
      - update_en passes a two-flop synchroniser. The host must hold update_en low for at
        least four CLKDIV cycles before the first DQS edge.
-     - Pending: a logic bench case with a carry at that limit.
+     - Logic bench case with a carry at that limit: the last code change reaches the line
+       2.06 CLKDIV cycles after update_en falls.
    * - 5
      - Inverting SEL inverts EARLY at every code, so an inverted retry of a SAR that ended
        at 31 cannot end at 31, cal_fail is never set, and at 714 MHz, 60% duty, 200 ps
