@@ -91,11 +91,39 @@ reset device. The mismatch sigma is now 2.1 ps.
 **Correlated mismatch copies.** The two 30-copy mismatch decks shared one seed, so copy
 k drew the same devices as copy k + 15. Fix: a seed for each deck.
 
-**Stale EARLY at high duty (open).** The arbiter re-arms only while REF and FB are both
-low. With duties that add up to more than 100% (SCLK at 60% with SEL 0) and FB about
-half a period off, they are never both low, so EARLY keeps its last decision. This was
-seen at tt, 60% duty, FB 625 ps off. Not fixed yet. It does not arise near lock, where
-the transistor loop runs, but a SAR trial far from lock can read a stale EARLY.
+**Stale EARLY at high duty.** The arbiter re-armed only while REF and FB were both
+low, a window of 0.4 T less the phase difference at 60% duty. At ss, 800 MHz, FB 300 ps
+off, its nodes recharged only to 0.18 to 0.25 V and EARLY stayed at 0 with FB 350 ps
+early. Fix: a static NAND arbiter with no reset phase, sampled after REF rises.
+
+**Sampling on REF's fall.** The first rework sampled the arbiter on REF's falling edge.
+When FB fell while REF was still high, the arbiter handed the decision to REF, so FB
+350 ps or more early read as late at tt. Fix: the resolving flop samples five gate
+delays after REF rises.
+
+**Slow latch path.** Sampling the NOR latch output, a four-gate path, was slower than
+the flop clock, so a sign change at 25 ps showed one cycle late (three wrong decisions
+at tt). Fix: the latch is gone and the flop samples the FB-side node, a two-gate path.
+
+**Sampling too soon.** A three-gate sampling delay closed the flop before a near tie
+resolved, for an offset of -8.9 ps at ss. Fix: five gates.
+
+**Last winner's head start.** With weak pull-ups alone, the node of the last winner did
+not recover in time at 60% duty at ss, and EARLY held its old value at 25 ps either way
+(five wrong decisions). Fix: 1.26 um recharge stacks while both inputs are low.
+
+**Capture range (open).** FB early by d cannot be told from FB late by one period less
+d. The detector decides correctly up to FB's shorter phase measured at DCLK0, which the
+mirror stretches from 60% to 62 to 63%. The bench counts decisions within 30 ps of that
+limit apart (``wrong_decisions_beyond_capture``, 8 of 198 at each corner, all in the
+575 ps cases). Reacquisition far from lock can reach this zone.
+
+**Detector offset followed SCLK's edge.** With an unloaded SCLK in the detector bench,
+the offset read -7.8 ps. With SCLK loaded by rx_div and the monitor's receivers as in
+the top, it is 0.2 ps.
+
+**Divider ratio read 7.9945.** The median input period fell on one side of an
+alternating 0.9 ps interpolation error. Fix: the bench takes the mean edge spacing.
 
 4 Logic and co-simulation
 =========================
@@ -112,6 +140,24 @@ that the library exists.
 **Lock without alignment went unseen.** A copy of the logic with EARLY inverted still
 raised lock in the logic bench, with a CLK0 error of 618 to 1,560 ps. Fix: every lock
 case also checks the error over 16 edges and that lock stays high.
+
+**Recalibration bypassed update_en.** The range-end branch cleared the first-lock flag
+on which the update_en gate depends, so the whole recalibration ran with update_en low
+and lol unset. Fix: the flag survives a recalibration, lol is raised, and SETTLE holds
+the codes until a change is allowed.
+
+**Locks with no room to track down.** A calibration could end at coarse 0 with fine 3 or
+less, where a small drift reaches the range end. Fix: the fine SAR inverts SEL and runs
+the coarse SAR once more in that case.
+
+**Reset synchroniser dropped host writes.** A plain two-flop release lost the writes
+that a host makes on the first two edges after release. Fix: the register block takes
+rst_n directly and keeps a start written in that window.
+
+**A planted fault that nothing caught.** A SAR bit decided one edge early changed no
+result, because a code reaches EARLY within seven SCLK cycles, so the earlier sample is
+already current. The planted logic fault is now a judgment that ignores update_en, which
+the range-end case catches.
 
 **Reset test blind spot.** The first reset test missed a flop without reset, because
 the start sequence rewrites it. Fix: outputs are checked in IDLE before the start, and
@@ -136,6 +182,30 @@ coarse 16, fine 16 came out 115 ps slow against 10 ps steps, 80 ps slow with 40 
 steps and 19 ps slow with 20 ps steps. Fix: the loop deck caps the step at 20 ps for
 10% more run time. The loop locks against its own detector, so the offset moves its
 lock codes slightly and not its alignment.
+
+**Judgment flop hysteresis (open).** The adjuster's judgment flop keeps its state on a
+marginal sample. Walked from the other side, its switch points at tt move from -33.7 to
+-54.4 ps (rise) and from -44.2 to -55.8 ps (fall). The path bench starts each walk from
+a fixed state and says which way it walks.
+
+**Monitor flags alternate near a trip.** Within about 1 ps of a trip the flags alternate
+from cycle to cycle, and at ss one read was at mid-rail. Fix: a bisection step counts a
+switching flag as raised, and the bracket check confirms one resolution outside it.
+
+**Path bench missed its window.** The fine walk placed SCLK as if the SCLK and CLKI
+buffers had equal delay, but SCLK's buffer drives three receivers and its fall came
+14 ps late. Fix: both walks are placed from lags measured in the same run.
+
+**Decision interval too short at ss.** With an interval of 2 at ss, the fine SAR after
+the 200 ps step ended at fine 2 after a carry, and tracking climbed one step per 40 ns
+without two reversals before the run ended. The code-to-EARLY latency (code delay, a
+path near 4.9 ns, a REF period and the detector) comes close to a CLKDIV period there.
+Fix: the interval is chosen for each corner from the measured longest path.
+
+**Whole runs past 30 minutes.** With wire loads on every sheet the closed-loop deck costs
+about 3.1 s of CPU per SCLK cycle, and a run of 818 to 850 cycles takes about
+45 CPU-minutes at tt and ss, even with inverter code drivers and a shorter window and
+margins.
 
 **Multi-unit coarse jump (open).** A jump from coarse 9 to 31 in one write made one
 extra CLK0 pulse 2.8 ns after the change, seen only with a 1 ps step. It suggests a
