@@ -99,8 +99,8 @@ last code change.
 4.2 Cold start
 --------------
 
-Writing CTRL.enable starts the sequence below. The counts are worst cases in CLKDIV
-cycles with N = 3.
+Writing CTRL with START set begins the sequence below. The counts are worst cases in
+CLKDIV cycles with N = 3.
 
 .. list-table::
    :header-rows: 1
@@ -120,19 +120,30 @@ cycles with N = 3.
    * - coarse checks
      - an end at 0 tries code 0 and, if it reads late, inverts SEL and repeats the SAR
        once; an end at 31 walks the coarse code up from 0 until EARLY falls
-     - up to 96
+     - 16
    * - fine SAR
      - five bits
      - 15
+   * - bottom-of-range rerun
+     - only after a calibration that ends at coarse 0 with fine 3 or less: SEL is
+       inverted and the coarse SAR runs once more, so that every lock has tracking room
+       both ways
+     - 14
    * - lock detect
      - bang-bang tracking until two reversals
-     - 12 or more
+     - 12
+   * - self-test
+     - the coarse code moves by four units (down by four above code 27), the monitor must
+       trip, the code is restored and the monitor must clear
+     - 20
    * - total
      - lock asserted
-     - 55 typical
+     - 105
 
 The SAR may end on a later crossing, one or two periods more delay, at high rates.
-That is a valid lock point. A skew that no code reaches sets cal_fail.
+That is a valid lock point. A skew that no code reaches sets cal_fail. A self-test in
+which the monitor does not trip, or does not clear after the restore, sets
+selftest_fail. Lock is then asserted all the same, and the monitor stays disarmed.
 
 4.3 Tracking
 ------------
@@ -142,12 +153,12 @@ interval after the last move, so the code dithers by one fine step. A move that 
 the fine code at 28 or above raises the coarse code by one and lowers the fine code by
 K (CARRY_K, 14 by default), and one that leaves it at 3 or below does the reverse.
 Fine steps only switch loads and apply at any time. After the first lock every coarse
-change waits for update_en, which the host raises while DQS is idle. The host must
-hold update_en low for at least four CLKDIV cycles before the first DQS edge of a
-burst, because update_en passes a two-flop synchroniser.
+or SEL change waits for update_en, which the host raises while DQS is idle (section 5.6).
 
 At either end of the coarse range the carry is not made and the fine code goes on
-moving. Two votes against the last fine code there drop lock and rerun the cold start.
+moving. Two votes against the last fine code there raise lol, drop lock and rerun the
+calibration, whose every step waits for update_en. A range end reached during a DQS
+burst therefore holds the codes until the burst ends.
 
 4.4 Loss of lock and reacquisition
 ----------------------------------
@@ -156,68 +167,137 @@ A monitor flag seen in 4 of 6 consecutive CLKDIV cycles (MON_PERSIST) sets lol, 
 lock and starts reacquisition. The fine code is cleared, and the first decision sets
 the direction. Walking up, the coarse code rises one unit per decision until EARLY
 reads 0 and then steps back one unit. Walking down, it falls until EARLY reads 1 and
-stays there. The fine SAR and tracking follow. After 12 coarse moves without a
-reversal, or at either end of the range, the whole cold start runs again.
+stays there. The fine SAR and tracking follow. After four coarse moves without a
+reversal, or at either end of the range, the whole calibration runs again. With that
+limit every relock after a skew step of either sign up to a period, or a change of rate
+between 320 and 800 MHz or of duty between 40 and 60%, takes under 1,000 SCLK cycles in
+the model (936, 744 and 912 cycles at worst with the ff, tt and ss block figures of the
+model's test sets, over 1,792 cases).
 
-A preset start (CTRL.preset_start) loads the coarse code, fine code and SEL from the
-PRESET registers and goes straight to reacquisition, with the monitor disarmed until
-the first lock.
+A preset start loads the coarse code, fine code and SEL from the PRESET registers. By
+default it goes straight to reacquisition, with the monitor disarmed until the first
+lock and without the self-test. Two CTRL bits select the other preset starts of
+section 5.3.
 
 5 Registers
 ===========
 
-The register port is synchronous to CLKDIV (reg_addr, reg_wdata, reg_write,
-reg_rdata). The registers are listed below with their reset values.
+The register block of deskew_ctrl is a synchronous port on CLKDIV. A write
+takes place on the rising CLKDIV edge at which ``reg_write`` is high, and
+``reg_rdata`` follows ``reg_addr`` without a clock. Every register is eight
+bits wide on the port. Unused bits read as 0 and ignore writes.
 
-.. list-table::
-   :header-rows: 1
+The register flops are reset by ``rst_n`` directly. The sequencer and its
+outputs leave reset through a two-flop synchroniser, two CLKDIV edges after
+``rst_n`` is released. A write in those two edges is kept, and a start
+written then is carried out on the first edge after the sequencer leaves
+reset. A write must not fall in the CLKDIV cycle in which ``rst_n`` is
+released.
 
-   * - Address
-     - Name
-     - Reset
-     - Fields
-   * - 0
-     - CTRL
-     - 0x00
-     - bit 0 enable (writing 1 starts), bit 1 preset_start
-   * - 1
-     - STATUS
-     - read only
-     - bit 0 lock, 1 lol, 2 cal_fail, 3 selftest_fail, bits 7:4 state
-   * - 2
-     - COARSE
-     - read only
-     - coarse code
-   * - 3
-     - FINE
-     - read only
-     - fine code
-   * - 4
-     - CARRY_K
-     - 14
-     - fine codes moved on a carry
-   * - 5
-     - INTERVAL
-     - 3
-     - decision interval, 1 to 7 CLKDIV cycles (0 reads as 1)
-   * - 6
-     - MON_PERSIST
-     - 0x64
-     - bits 3:0 hits needed, bits 7:4 window length
-   * - 7
-     - PRESET_COARSE
-     - 16
-     - coarse code of a preset start
-   * - 8
-     - PRESET_FINE
-     - 0
-     - fine code of a preset start
-   * - 9
-     - PRESET_SEL
-     - 0
-     - SEL of a preset start
+5.2 Register map
+----------------
 
-The self-test and its selftest_fail flag are not built yet.
+The registers are listed below. Reset values are hexadecimal.
+
+======= ============= ====== ======= ====== ==============================================
+Address Name          Bits   Reset   Access Meaning
+======= ============= ====== ======= ====== ==============================================
+0       CTRL          [3:0]  0x00    RW     Start and preset control (section 5.3)
+1       STATUS        [7:0]  0x00    R      Flags and sequencer state (section 5.4)
+2       COARSE        [4:0]  0x00    R      Coarse code driven on ``coarse[31:0]``
+3       FINE          [4:0]  0x00    R      Fine code driven on ``fine[31:0]``
+4       CARRY_K       [4:0]  0x0E    RW     Fine steps exchanged for one coarse unit (K)
+5       INTERVAL      [2:0]  0x03    RW     Decision interval in CLKDIV cycles, 0 is stored as 1
+6       MON_PERSIST   [7:0]  0x64    RW     Monitor window and hit count (section 5.5)
+7       PRESET_COARSE [4:0]  0x10    RW     Coarse code loaded by a preset start
+8       PRESET_FINE   [4:0]  0x00    RW     Fine code loaded by a preset start
+9       PRESET_SEL    [0]    0x00    RW     SEL loaded by a preset start
+10-15   none          none   0x00    R      Unmapped, reads 0
+======= ============= ====== ======= ====== ==============================================
+
+COARSE and FINE hold the binary codes. The line sees them as thermometer
+codes, so code n sets the n lowest bits of ``coarse[31:0]`` or ``fine[31:0]``.
+
+5.3 CTRL
+--------
+
+A write to CTRL acts on the edge that stores it. It clears lock and, when
+bit 0 is set, clears lol, cal_fail and selftest_fail. The bits are listed
+below.
+
+=== ======== ===============================================================
+Bit Name     Meaning when set
+=== ======== ===============================================================
+0   START    Start. Written as 0, the sequencer stops in IDLE with its codes kept.
+1   PRESET   Preset start. Coarse, fine and SEL are loaded from the presets.
+2   TRACK    With PRESET, tracking starts at the preset codes.
+3   SELFTEST With PRESET, the self-test runs at once from the preset codes.
+=== ======== ===============================================================
+
+The start modes follow from the bits as shown below. SELFTEST takes
+precedence over TRACK.
+
+========== ==================================================================
+CTRL value Start
+========== ==================================================================
+0x01       Cold start: settle, judgment, coarse and fine SAR, tracking to lock, self-test, lock
+0x03       Preset start: reacquisition walk from the preset codes, lock without the self-test
+0x07       Tracking preset: codes kept, votes cleared, monitor disarmed, lock low until two reversals
+0x0B       Self-test preset: self-test from the preset codes, then lock
+========== ==================================================================
+
+5.4 STATUS
+----------
+
+STATUS holds the flags and the sequencer state, as shown below.
+
+====== ============= ==================================================================================
+Bits   Name          Meaning
+====== ============= ==================================================================================
+0      lock          Lock asserted
+1      lol           Loss of lock, set by a monitor trip or a range end and cleared at the next lock
+2      cal_fail      No code reaches SCLK with either SEL
+3      selftest_fail The monitor did not trip on the self-test step, or did not clear after the restore
+[7:4]  state         Sequencer state, coded as below
+====== ============= ==================================================================================
+
+The state codes are listed below.
+
+==== ======== ================================================
+Code State    Activity
+==== ======== ================================================
+0    IDLE     Waiting for a start
+1    SETTLE   Codes at 0, four cycles before judgment
+2    JUDGE    Majority of three JUDGE samples sets SEL
+3    CSAR     Coarse successive approximation
+4    CZERO    Coarse code 0 tried after a SAR result of 0
+5    CWALK    Upward coarse walk after every trial read early
+6    FSAR     Fine successive approximation
+7    TRACK    Tracking until two reversals
+8    LOCKED   Locked tracking, monitor armed
+9    REACQ    Reacquisition walk of the coarse code
+10   SELFTEST Coarse step of four units and restore
+==== ======== ================================================
+
+5.5 MON_PERSIST
+---------------
+
+MON_PERSIST sets how many monitor flags trip a relock. Bits [7:4] give the
+window W in CLKDIV cycles and bits [3:0] the number of hits H within that
+window. The reset value 0x64 trips on 4 flags in 6 consecutive cycles. The
+monitor is armed only in LOCKED, and it stays disarmed after a failed
+self-test.
+
+5.6 Host rules
+--------------
+
+After the first lock, every coarse or SEL change waits for ``update_en``.
+This covers carries, the reacquisition walk, the self-test steps and every
+step of a recalibration. ``update_en`` passes through a two-flop
+synchroniser, so a coarse change can still be written on the two CLKDIV edges
+after it falls. The host must therefore lower ``update_en`` at least four
+CLKDIV cycles before DQS. Fine steps only switch loads and are applied at any
+time.
 
 6 Verification
 ==============
