@@ -29,7 +29,7 @@ clean:
 COSIM_DIR   := $(BUILD)/cosim
 COSIM_SO    := $(COSIM_DIR)/deskew_cosim.so
 COSIM_SRC   := cosim/deskew_cosim.sv rtl/deskew_ctrl.sv
-COSIM_PORTS := VL_DATA(,stimulus,21,0)VL_DATA(8,status,7,0)VL_DATA(,coarse,31,0)VL_DATA(,fine,31,0)
+COSIM_PORTS := VL_DATA(,stimulus,23,0)VL_DATA(16,status,8,0)VL_DATA(,coarse,31,0)VL_DATA(,fine,31,0)
 
 .PHONY: reset-test cosim-smoke
 
@@ -81,6 +81,17 @@ crossings: all
 	        || status=1; \
 	    cat $(BUILD)/crossings/$$bench.log; \
 	done; exit $$status
+
+# Self-test preset on the whole transistor deck at tt, from a scratch configuration
+SELFTEST_DIR := $(BUILD)/selftest
+
+.PHONY: selftest-run
+
+selftest-run: all
+	@mkdir -p $(SELFTEST_DIR)
+	python3 -m benches.selftest config $(CONFIG) > $(SELFTEST_DIR)/kei_deskew_selftest.toml
+	nice -n 10 signoff sim $(SELFTEST_DIR)/kei_deskew_selftest.toml selftest \
+	    --corner tt_27C_1v80 --out $(SELFTEST_DIR)/tt_27C_1v80
 
 # Main job: the transistor loop at the typical corner
 loop: all

@@ -21,18 +21,27 @@ RESET_RELEASE = 12e-9
 
 # Vector bits of the co-simulated logic, most significant first in each list
 INPUT_BITS = (["clk", "rst_n", "update_en", "early", "judge", "mon_early", "mon_late",
-               "preset_start"]
+               "preset_start", "preset_track", "preset_selftest"]
               + [f"preset_coarse{bit}" for bit in range(4, -1, -1)]
               + [f"preset_fine{bit}" for bit in range(4, -1, -1)]
               + ["preset_sel"]
               + [f"interval{bit}" for bit in range(2, -1, -1)])
-STATUS_BITS = ["lock", "lol", "cal_fail"] + [f"state{bit}" for bit in range(3, -1, -1)]
+STATUS_BITS = (["lock", "lol", "cal_fail", "selftest_fail"]
+               + [f"state{bit}" for bit in range(3, -1, -1)])
 CODE_BITS = (["sel"] + [f"c{bit}" for bit in range(31, -1, -1)]
              + [f"f{bit}" for bit in range(31, -1, -1)])
 OUTPUT_BITS = CODE_BITS[:1] + STATUS_BITS + CODE_BITS[1:]
 CODE_DRIVER = "sky130_fd_sc_hd__inv_1"
 LOGIC_INPUTS = ["clkdiv", "early", "judge", "mon_early", "mon_late"]
 TRACE = ["coarse", "fine", "sel", "lock", "lol", "cal_fail", "state"]
+FLAGS = ["mon_early", "mon_late", "selftest_fail"]
+
+# CTRL bits 2 and 3 that the host adds to its preset start
+STARTS = {
+    "preset":   (0, 0),
+    "track":    (1, 0),
+    "selftest": (0, 1),
+}
 
 
 @dataclasses.dataclass
@@ -97,8 +106,11 @@ def _code_drivers():
 # -----------------------------------------------------------------------------
 # Closed loop
 # -----------------------------------------------------------------------------
-def deck(stimulus, title, cosim=COSIM, stop=None):
+def deck(stimulus, title, cosim=COSIM, stop=None, start="preset", flags=False):
+    if start not in STARTS:
+        raise ValueError(f"start must be one of {', '.join(STARTS)}, not {start!r}")
     stop = stimulus.stop if stop is None else stop
+    track, selftest = STARTS[start]
     lines = [spicetools.deck_preamble(title), f".include {TOP}", ""]
 
     lines += ["* Supplies: the IP alone on vdd_ip, so its power is read apart",
@@ -112,7 +124,8 @@ def deck(stimulus, title, cosim=COSIM, stop=None):
     lines += _device_under_test()
     lines += ["Vrst rst_n 0 PWL(0 0 {:.4e} 0 {:.4e} {{vdd}})".format(
         RESET_RELEASE, RESET_RELEASE + 100e-12), _constant("update_en", 1),
-        _constant("preset_start", 1)]
+        _constant("preset_start", 1), _constant("preset_track", track),
+        _constant("preset_selftest", selftest)]
     for bit in range(5):
         lines.append(_constant(f"preset_coarse{bit}", (stimulus.preset_coarse >> bit) & 1))
         lines.append(_constant(f"preset_fine{bit}", (stimulus.preset_fine >> bit) & 1))
@@ -151,6 +164,8 @@ def deck(stimulus, title, cosim=COSIM, stop=None):
     saved = (["sclk", "clk0", "clkdiv", "vip#branch", "sel_n", "a_lock", "a_lol", "a_cal_fail"]
              + [f"c{bit}_n" for bit in range(32)] + [f"f{bit}_n" for bit in range(32)]
              + [f"a_state{bit}" for bit in range(4)])
+    if flags:
+        saved += ["mon_early", "mon_late", "a_selftest_fail"]
     # XSPICE drops trtol to 1 for the whole circuit when any A device is present.
     # The bridges carry explicit delays, so the analog default of 7 is restored.
     # Bypass skips the static code drivers and idle line units. Steps of 40 ps or
@@ -159,16 +174,20 @@ def deck(stimulus, title, cosim=COSIM, stop=None):
               "option method=trap bypass=1",
               "save " + " ".join(saved),
               f"tran 1n {stop:.4e} 0 {MAX_STEP}",
-              "wrdata edges.txt v(sclk) v(clk0) v(clkdiv) vip#branch",
-              "linearize",
+              "wrdata edges.txt v(sclk) v(clk0) v(clkdiv) vip#branch"]
+    # The flags switch at SCLK rate, so they are written before the 1 ns linearize.
+    if flags:
+        lines += ["let early_flag = v(mon_early)/vdd", "let late_flag = v(mon_late)/vdd",
+                  "let test_flag = v(a_selftest_fail)/vdd",
+                  "wrdata flags.txt early_flag late_flag test_flag"]
+    lines += ["linearize",
               f"let coarse = 32 - ({coarse_sum})/vdd",
               f"let fine = 32 - ({fine_sum})/vdd",
               f"let state = ({state_sum})/vdd",
               "let sel = 1 - v(sel_n)/vdd", "let lock = v(a_lock)/vdd",
               "let lol = v(a_lol)/vdd", "let cal_fail = v(a_cal_fail)/vdd",
               "wrdata trace.txt " + " ".join(TRACE),
-              "rusage all",
-              "quit", ".endc", ".end", ""]
+              "rusage all", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -184,6 +203,14 @@ def read_trace(folder):
     for name in ["sel", "lock", "lol", "cal_fail"]:
         trace[name] = trace[name] > 0.5
     return edges, trace
+
+
+def read_flags(folder):
+    """Monitor flags and selftest_fail as booleans at the simulator's own time points."""
+    flags = spicetools.read_wrdata(pathlib.Path(folder) / "flags.txt", FLAGS)
+    for name in FLAGS:
+        flags[name] = flags[name] > 0.5
+    return flags
 
 
 # -----------------------------------------------------------------------------

@@ -7,8 +7,8 @@
 // them (narrow ports first), and the Makefile checks that order on each build.
 
 module deskew_cosim (
-    input  logic [21:0] stimulus,
-    output logic [7:0]  status,
+    input  logic [23:0] stimulus,
+    output logic [8:0]  status,
     output logic [31:0] coarse,
     output logic [31:0] fine
 );
@@ -18,22 +18,24 @@ module deskew_cosim (
     // -------------------------------------------------------------------------
 
     logic       clk, rst_n, update_en, early, judge, mon_early, mon_late;
-    logic       preset_start, preset_sel;
+    logic       preset_start, preset_track, preset_selftest, preset_sel;
     logic [4:0] preset_coarse, preset_fine;
     logic [2:0] interval;
 
-    assign clk           = stimulus[21];
-    assign rst_n         = stimulus[20];
-    assign update_en     = stimulus[19];
-    assign early         = stimulus[18];
-    assign judge         = stimulus[17];
-    assign mon_early     = stimulus[16];
-    assign mon_late      = stimulus[15];
-    assign preset_start  = stimulus[14];
-    assign preset_coarse = stimulus[13:9];
-    assign preset_fine   = stimulus[8:4];
-    assign preset_sel    = stimulus[3];
-    assign interval      = stimulus[2:0];
+    assign clk             = stimulus[23];
+    assign rst_n           = stimulus[22];
+    assign update_en       = stimulus[21];
+    assign early           = stimulus[20];
+    assign judge           = stimulus[19];
+    assign mon_early       = stimulus[18];
+    assign mon_late        = stimulus[17];
+    assign preset_start    = stimulus[16];
+    assign preset_track    = stimulus[15];
+    assign preset_selftest = stimulus[14];
+    assign preset_coarse   = stimulus[13:9];
+    assign preset_fine     = stimulus[8:4];
+    assign preset_sel      = stimulus[3];
+    assign interval        = stimulus[2:0];
 
     // -------------------------------------------------------------------------
     // Start-up host
@@ -61,7 +63,10 @@ module deskew_cosim (
             3'd1:    begin reg_addr = 4'd8; reg_wdata = {3'd0, preset_fine};   end
             3'd2:    begin reg_addr = 4'd9; reg_wdata = {7'd0, preset_sel};    end
             3'd3:    begin reg_addr = 4'd5; reg_wdata = {5'd0, interval};      end
-            3'd4:    begin reg_addr = 4'd0; reg_wdata = {6'd0, preset_start, 1'b1}; end
+            3'd4:    begin
+                reg_addr  = 4'd0;
+                reg_wdata = {4'd0, preset_selftest, preset_track, preset_start, 1'b1};
+            end
             default: begin reg_addr = 4'd1; reg_wdata = 8'd0;                  end
         endcase
     end
@@ -97,6 +102,6 @@ module deskew_cosim (
     // The state is read through STATUS once the host is done. Until then the
     // port serves the host's writes and the controller is still in IDLE.
     assign state  = (host_step == HOST_DONE) ? reg_rdata[7:4] : 4'd0;
-    assign status = {sel, lock, lol, cal_fail, state};
+    assign status = {sel, lock, lol, cal_fail, selftest_fail, state};
 
 endmodule

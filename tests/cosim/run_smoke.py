@@ -16,8 +16,8 @@ FOLDER = ROOT / "build" / "cosim-smoke"
 LIBRARY = ROOT / "build" / "cosim" / "deskew_cosim.so"
 
 REQUIRED = ["smoke_coarse_changes", "smoke_fine_changes", "smoke_coarse_end",
-            "smoke_fine_end", "smoke_state_end", "smoke_lock_time",
-            "smoke_simulated_us"]
+            "smoke_fine_end", "smoke_state_end", "smoke_selftest_fail_end",
+            "smoke_lock_time", "smoke_simulated_us"]
 FIGURE = re.compile(r"^(smoke_\w+) = (.*)$", re.MULTILINE)
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
 STATE_LOCKED = 8
@@ -102,6 +102,11 @@ def main():
     walked = figures["smoke_coarse_changes"] > 0 and figures["smoke_fine_changes"] > 0
     if not walked or figures["smoke_state_end"] != STATE_LOCKED:
         print("codes did not walk to a lock")
+        return 1
+
+    # The monitor inputs are tied low, so the cold start's self-test must fail.
+    if round(figures["smoke_selftest_fail_end"]) != 1:
+        print("selftest_fail did not rise with the monitor inputs held low")
         return 1
     return 0
 

@@ -18,6 +18,7 @@ smoke_fine_changes = 16
 smoke_coarse_end = 25
 smoke_fine_end = 18
 smoke_state_end = 8
+smoke_selftest_fail_end = 1
 smoke_lock_time = 6.95e-07
 smoke_simulated_us = 1.2
 """

@@ -1,0 +1,235 @@
+# -----------------------------------------------------------------------------
+# selftest.py    self-test preset on the whole transistor deck
+# -----------------------------------------------------------------------------
+
+import argparse
+import pathlib
+import resource
+import sys
+
+import numpy as np
+
+from benches import loopdeck
+from benches import spicetools as tools
+from benches.spicetools import MeasurementError, SimulationError
+
+PERIOD = 1.25e-9
+DUTY = 0.45
+INTERVAL = 2
+STOP = 200e-9
+SETTLE = 8e-9                 # CLK0 edges this long after a code change count
+HOLD = 2e-9                   # a coarse code must stand this long to be seen
+STATE_LOCKED = 8
+STATE_SELFTEST = 10
+TEST_STEP = 4
+
+CELLS = ["receiver", "phase_adjuster", "coarse_line", "fine_line", "output_mirror",
+         "phase_detector", "divider", "monitor"]
+
+
+# -----------------------------------------------------------------------------
+# Lock codes of each corner
+# -----------------------------------------------------------------------------
+
+# Codes that the tt loop run held in lock at this skew before its step
+# (coarse 16, fine dithering 7 and 8, SEL 0).
+LOCK_CODES = {
+    #               skew_ps  coarse fine sel
+    "tt_27C_1v80": (1026.5,  16,    7,   0),
+}
+
+
+def corner_stimulus(corner):
+    if corner not in LOCK_CODES:
+        raise SimulationError(f"no lock codes for corner {corner!r}")
+    skew_ps, coarse, fine, sel = LOCK_CODES[corner]
+    return loopdeck.Stimulus(period=PERIOD, duty=DUTY, skew=skew_ps * 1e-12,
+                             step_time=2 * STOP, step=0.0, stop=STOP, preset_coarse=coarse,
+                             preset_fine=fine, preset_sel=sel, interval=INTERVAL)
+
+
+# -----------------------------------------------------------------------------
+# Measures
+# -----------------------------------------------------------------------------
+def selftest_span(time, state, lock):
+    """Entry into SELFTEST and the first lock after it (s)."""
+    time = np.asarray(time, dtype=float)
+    state = np.asarray(state)
+    lock = np.asarray(lock, dtype=bool)
+    if not time.size or state.shape != time.shape or lock.shape != time.shape:
+        raise MeasurementError("the state trace is empty or differs in length from its time")
+    entered = np.nonzero(state == STATE_SELFTEST)[0]
+    if entered.size == 0:
+        raise MeasurementError("the sequencer never enters SELFTEST")
+    locked = np.nonzero((state == STATE_LOCKED) & lock & (time > time[entered[0]]))[0]
+    if locked.size == 0:
+        raise MeasurementError("no lock after the self-test")
+    return float(time[entered[0]]), float(time[locked[0]])
+
+
+def settled_codes(time, codes, start, stop, hold=HOLD):
+    """Codes that stand at least `hold` inside [start, stop], in order, with their first times.
+
+    Shorter runs are the bridge ramps between two codes, caught by the trace grid.
+    """
+    time = np.asarray(time, dtype=float)
+    codes = np.asarray(codes)
+    if codes.shape != time.shape or time.size < 2:
+        raise MeasurementError("the code trace is too short or differs in length from its time")
+    inside = np.nonzero((time >= start) & (time <= stop))[0]
+    if inside.size < 2:
+        raise MeasurementError("no code samples inside the span")
+    time, codes = time[inside], codes[inside]
+    breaks = np.nonzero(np.diff(codes))[0] + 1
+    starts = np.concatenate([[0], breaks])
+    ends = np.concatenate([breaks, [codes.size]])
+    seen = []
+    for first, after in zip(starts, ends):
+        span = time[after - 1] - time[first]
+        if span >= hold and (not seen or seen[-1][0] != codes[first]):
+            seen.append((int(codes[first]), float(time[first])))
+    return seen
+
+
+def coarse_moves(seen):
+    """Step and restore of the coarse code from the codes seen in the self-test."""
+    if len(seen) != 3:
+        codes = ", ".join(str(code) for code, _ in seen)
+        raise MeasurementError(f"the self-test shows coarse codes {codes or 'none'}, "
+                               "expected a move and a restore")
+    (before, _), (moved, move_time), (after, restore_time) = seen
+    return {"step": moved - before, "restored": after == before,
+            "move_time": move_time, "restore_time": restore_time}
+
+
+def flag_seen(time, flag, start, stop):
+    """True when the flag is high at any sample inside [start, stop]."""
+    time = np.asarray(time, dtype=float)
+    flag = np.asarray(flag, dtype=bool)
+    if flag.shape != time.shape or time.size == 0:
+        raise MeasurementError("the flag trace is empty or differs in length from its time")
+    if stop <= start:
+        raise MeasurementError("the flag window ends before it starts")
+    if time[0] > start or time[-1] < stop:
+        raise MeasurementError("the flag trace does not cover the window")
+    return bool(np.any(flag[(time >= start) & (time <= stop)]))
+
+
+def clk0_phase(sclk, clk0, period):
+    """CLK0 rise less the nearest SCLK rise, unwrapped along the run (s).
+
+    A shift of up to half a period from one CLK0 edge to the next keeps its sign.
+    """
+    sclk = np.sort(np.asarray(sclk, dtype=float))
+    clk0 = np.asarray(clk0, dtype=float)
+    if sclk.size < 2 or clk0.size < 2:
+        raise MeasurementError("too few SCLK or CLK0 edges")
+    index = np.clip(np.searchsorted(sclk, clk0), 1, sclk.size - 1)
+    before, after = sclk[index - 1], sclk[index]
+    nearest = np.where(clk0 - before <= after - clk0, before, after)
+    return np.unwrap(clk0 - nearest, period=period)
+
+
+def mean_phase(clk0, phase, start, stop):
+    """Mean CLK0 phase over the edges inside [start, stop]."""
+    clk0 = np.asarray(clk0, dtype=float)
+    chosen = np.asarray(phase)[(clk0 >= start) & (clk0 <= stop)]
+    if chosen.size < 2:
+        raise MeasurementError("fewer than two CLK0 edges inside the span")
+    return float(np.mean(chosen))
+
+
+# -----------------------------------------------------------------------------
+# Run
+# -----------------------------------------------------------------------------
+def run(folder, corner):
+    stimulus = corner_stimulus(corner)
+    text = loopdeck.deck(stimulus, f"kei-deskew self-test preset, {corner}",
+                         start="selftest", flags=True)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    tools.run_ngspice(text, folder, "selftest")
+    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
+    minutes = (spent.ru_utime + spent.ru_stime - used.ru_utime - used.ru_stime) / 60
+    return minutes
+
+
+def figures(folder, stimulus):
+    edges, trace = loopdeck.read_trace(folder)
+    flags = loopdeck.read_flags(folder)
+    vdd = float(np.max(edges["sclk"]))
+    sclk = tools.crossings(edges["time"], edges["sclk"], vdd / 2, "rise")
+    clk0 = tools.crossings(edges["time"], edges["clk0"], vdd / 2, "rise")
+
+    # Self-test span and its coarse codes
+    entry, lock_time = selftest_span(trace["time"], trace["state"], trace["lock"])
+    seen = settled_codes(trace["time"], trace["coarse"], entry, lock_time)
+    print("coarse codes seen: " + " ".join(str(code) for code, _ in seen), file=sys.stderr)
+    moves = coarse_moves(seen)
+    if seen[0][0] != stimulus.preset_coarse:
+        raise MeasurementError(f"the self-test starts at coarse {seen[0][0]}, "
+                               f"not at the preset {stimulus.preset_coarse}")
+    tools.figure("coarse_before", seen[0][0])
+    tools.figure("coarse_moved", seen[1][0])
+    tools.figure("coarse_step", moves["step"])
+    tools.figure("coarse_restored", int(moves["restored"]))
+
+    # Monitor while moved and after the restore
+    late, early = flags["mon_late"], flags["mon_early"]
+    moved_side, other_side = (late, early) if moves["step"] > 0 else (early, late)
+    moved_span = (moves["move_time"], moves["restore_time"])
+    cleared_span = (moves["restore_time"] + SETTLE, lock_time)
+    either = late | early
+    tools.figure("monitor_tripped", int(flag_seen(flags["time"], moved_side, *moved_span)))
+    tools.figure("monitor_wrong_side", int(flag_seen(flags["time"], other_side, *moved_span)))
+    tools.figure("monitor_cleared", int(not flag_seen(flags["time"], either, *cleared_span)))
+
+    # Controller's verdict and the lock after it
+    fail_after = flags["selftest_fail"][flags["time"] >= entry]
+    tools.figure("selftest_fail", int(np.any(fail_after)))
+    after_lock = trace["time"] >= lock_time
+    tools.figure("lock_ns", (lock_time - loopdeck.RESET_RELEASE) * 1e9)
+    tools.figure("lock_held", int(np.all(trace["lock"][after_lock])
+                                  and not np.any(trace["lol"][after_lock])))
+
+    # CLK0 shift, moved span less the restored span
+    phase = clk0_phase(sclk, clk0, PERIOD)
+    moved = mean_phase(clk0, phase, moves["move_time"] + SETTLE, moves["restore_time"])
+    restored = mean_phase(clk0, phase, *cleared_span)
+    tools.figure("clk0_offset_ps", restored * 1e12)
+    tools.figure("clk0_shift_ps", (moved - restored) * 1e12)
+
+
+def bench(corner):
+    folder = tools.work_folder("selftest")
+    tools.figure("run_cycles", STOP / PERIOD)
+    tools.figure("cpu_minutes", run(folder, corner))
+    figures(folder, corner_stimulus(corner))
+    return 0
+
+
+# -----------------------------------------------------------------------------
+# Scratch configuration
+# -----------------------------------------------------------------------------
+def configuration(base):
+    """The project's configuration with a bench entry for this run appended."""
+    cells = ", ".join(f'"{cell}"' for cell in CELLS)
+    entry = ["", "[[bench]]", 'name    = "selftest"',
+             'command = "python3 -m benches.selftest run"', f"cell    = [{cells}]",
+             "minutes = 40", ""]
+    return pathlib.Path(base).read_text().rstrip("\n") + "\n" + "\n".join(entry)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m benches.selftest")
+    parser.add_argument("command", choices=["run", "config"])
+    parser.add_argument("base", nargs="?", default="signoff/kei_deskew.toml",
+                        help="configuration that config extends")
+    options = parser.parse_args(argv)
+    if options.command == "config":
+        sys.stdout.write(configuration(options.base))
+        return 0
+    return bench(tools.corner_name())
+
+
+if __name__ == "__main__":
+    tools.run_bench(main, "selftest")
