@@ -34,6 +34,8 @@ def test_parse_figures_rejects_missing_and_empty():
     with pytest.raises(ValueError):
         run_smoke.parse_figures(LOG.replace("smoke_state_end = 8\n", ""))
     with pytest.raises(ValueError):
+        run_smoke.parse_figures(LOG.replace("smoke_selftest_fail_end = 1\n", ""))
+    with pytest.raises(ValueError):
         run_smoke.parse_figures(LOG.replace("= 6.95e-07", "= "))
 
 
