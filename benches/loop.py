@@ -27,10 +27,11 @@ DUTY = 0.45
 STEP = 200e-12
 WINDOW_EDGES = 16                 # CLKDIV cycles of the settled window
 LOCK_MARGIN_EDGES = 8             # slack on the model's lock time before the window
-RELOCK_MARGIN_EDGES = 8           # slack on the model's relock time before the run ends
+RELOCK_MARGIN_EDGES = 12          # slack on the model's relock time before the run ends
 HOST_WRITES = 5                   # CLKDIV edges the start-up host spends before enabling
 MODEL_LIMIT_EDGES = 400
 BLOCK_NICE = 5
+BLOCK_WORKERS = 1                 # block benches beside one transistor run
 
 # Fixed stimulus aim: lock near this coarse code, presets this far early
 LOCK_COARSE = 16
@@ -38,11 +39,14 @@ EARLY_PS = 300.0
 EARLY_RANGE_PS = (250.0, 350.0)
 PRESET_SETTLE = 8e-9              # CLK0 edges this long after the preset load count
 
-# At 800 MHz a code change reaches EARLY within 7 ns at tt (code delay 0.3 ns,
-# a period to enter the line, 3.5 ns of path at coarse 16, a period to the next
-# REF edge and the resolving flop), inside one CLKDIV period. The bench therefore programs a
-# decision interval of 2, and the model's replay uses the same.
-INTERVAL = 2
+# Decision interval
+CLKDIV_PERIOD = SCLK_PER_CLKDIV * PERIOD
+INTERVAL_RANGE = (2, 7)
+
+# The stop time covers the model's relock with the detector offset moved this
+# many fine steps either way. The ss run at 0675bf3 locked five fine steps above
+# the model's replay, and a lock point near a carry adds tracking moves to the relock.
+OFFSET_SPREAD_STEPS = 6
 
 RECORDED = pathlib.Path(__file__).resolve().parent / "loop_figures.json"
 
@@ -56,6 +60,7 @@ class CornerStimulus:
     coarse: int
     fine: int
     sel: int
+    interval: int
     step_ns: float
     stop_ns: float
 
@@ -64,23 +69,23 @@ class CornerStimulus:
                                  step_time=self.step_ns * 1e-9, step=STEP,
                                  stop=self.stop_ns * 1e-9, preset_coarse=self.coarse,
                                  preset_fine=self.fine, preset_sel=self.sel,
-                                 interval=INTERVAL)
+                                 interval=self.interval)
 
 
 # Derived by derive_stimulus() from the figures recorded in loop_figures.json.
 # Derive them again whenever a netlist on the path changes.
 STIMULUS = {
-    #                               skew_ps  coarse fine sel  step_ns  stop_ns
-    "tt_27C_1v80":  CornerStimulus(1026.5,   14,    0,   0,   622.0,  1062.0),
-    "ss_125C_1v71": CornerStimulus( 889.2,   15,    0,   0,   602.0,  1022.0),
-    "ff_m40C_1v89": CornerStimulus( 331.7,   14,    0,   0,   622.0,  1062.0),
+    #                               skew_ps  coarse fine sel  interval  step_ns  stop_ns
+    "tt_27C_1v80":  CornerStimulus(1026.5,   14,    0,   0,   2,        662.0,  1182.0),
+    "ss_125C_1v71": CornerStimulus( 889.2,   15,    0,   0,   2,        742.0,  1302.0),
+    "ff_m40C_1v89": CornerStimulus( 331.7,   14,    0,   0,   2,        682.0,  1222.0),
 }
 
 
-def _preset_run(figures, clock, preset):
+def _preset_run(figures, clock, preset, interval):
     loop = Loop(figures, clock)
     coarse, fine, sel = preset
-    enable = loop.start(interval=INTERVAL, preset=True,
+    enable = loop.start(interval=interval, preset=True,
                         registers=((PRESET_COARSE, coarse), (PRESET_FINE, fine),
                                    (PRESET_SEL, sel)))
     locked = loop.run_until(lambda record: record.lock, MODEL_LIMIT_EDGES)
@@ -95,17 +100,42 @@ def clock_preset(figures):
     return coarse, 0, 0
 
 
-def derive_stimulus(figures):
-    """Skew, presets, step and stop time of the bench from one corner's figures."""
-    preset = clock_preset(figures)
-    period_ps = PERIOD * 1e12
-    skew = round((figures.path_delay_ps(preset[0], preset[1]) + EARLY_PS) % period_ps, 1)
-    clock = Clock(period_ps, DUTY, skew)
+def decision_path_ps(figures, path_ps, early_delay_ps):
+    """Code write to a resolved EARLY: code delay, path, a REF period and the EARLY delay."""
+    if not math.isfinite(early_delay_ps) or early_delay_ps <= 0:
+        raise MeasurementError(f"the detector's EARLY delay is not a positive figure: "
+                               f"{early_delay_ps!r}")
+    return figures.code_delay_ps + path_ps + PERIOD * 1e12 + early_delay_ps
 
-    loop, enable, locked = _preset_run(figures, clock, preset)
+
+def decision_interval(longest_ps):
+    """Smallest interval whose last CLKDIV edge before the decision comes after longest_ps.
+
+    The synchroniser samples EARLY one edge before the decision, so a code
+    written at edge k must resolve by edge k + interval - 1.
+    """
+    if not math.isfinite(longest_ps) or longest_ps <= 0:
+        raise MeasurementError(f"no decision path to fit: {longest_ps!r}")
+    interval = max(INTERVAL_RANGE[0], 1 + math.ceil(longest_ps / (CLKDIV_PERIOD * 1e12)))
+    if interval > INTERVAL_RANGE[1]:
+        raise MeasurementError(f"a decision path of {longest_ps:.0f} ps needs an interval of "
+                               f"{interval}, beyond the register's {INTERVAL_RANGE[1]}")
+    return interval
+
+
+def replay_sequence(figures, clock, preset, interval, step_after=None):
+    """Model replay of the bench: lock, settled window, step, flag and relock.
+
+    step_after counts CLKDIV edges from the enable to the step, by default the
+    lock margin and the settled window after the lock. Returns the lock, step and
+    relock edges from the enable, and the longest path over the run in ps.
+    """
+    loop, enable, locked = _preset_run(figures, clock, preset, interval)
     if locked is None:
         raise MeasurementError("the model does not lock from the derived presets")
-    for _ in range(LOCK_MARGIN_EDGES + WINDOW_EDGES):
+    if step_after is None:
+        step_after = locked.edge - enable + LOCK_MARGIN_EDGES + WINDOW_EDGES
+    while loop.edge < enable + step_after:
         loop.step()
     step_edge = loop.edge
     loop.clock = clock.with_step(step_edge * SCLK_PER_CLKDIV - SCLK_PER_CLKDIV + 1, STEP * 1e12)
@@ -113,22 +143,59 @@ def derive_stimulus(figures):
     relocked = flagged and loop.run_until(lambda record: record.lock, MODEL_LIMIT_EDGES)
     if not relocked:
         raise MeasurementError("the model does not flag and relock the step")
+    longest = max(figures.path_delay_ps(record.coarse, record.fine)
+                  for record in loop.records[enable:])
+    return locked.edge - enable, step_edge - enable, relocked.edge - enable, longest
+
+
+def spread_figures(figures):
+    """The figures with the detector offset moved by every whole fine step up to
+    OFFSET_SPREAD_STEPS each way, the recorded figures first."""
+    step = (figures.fine_delay_ps[-1] - figures.fine_delay_ps[0]) / (CODES - 1)
+    shifts = [shift for shift in range(-OFFSET_SPREAD_STEPS, OFFSET_SPREAD_STEPS + 1) if shift]
+    return [figures] + [dataclasses.replace(figures, pd_offset_ps=figures.pd_offset_ps + shift * step)
+                        for shift in shifts]
+
+
+def derive_stimulus(figures, early_delay_ps):
+    """Skew, presets, interval, step and stop time of the bench from one corner's figures."""
+    preset = clock_preset(figures)
+    period_ps = PERIOD * 1e12
+    skew = round((figures.path_delay_ps(preset[0], preset[1]) + EARLY_PS) % period_ps, 1)
+    clock = Clock(period_ps, DUTY, skew)
+    variants = spread_figures(figures)
+
+    # Interval from the longest code of the shortest-interval replays
+    longest = max(replay_sequence(variant, clock, preset, INTERVAL_RANGE[0])[3]
+                  for variant in variants)
+    interval = decision_interval(decision_path_ps(figures, longest, early_delay_ps))
+
+    # One step time for every variant, after the latest lock
+    lock_edges = max(replay_sequence(variant, clock, preset, interval)[0] for variant in variants)
+    step_after = lock_edges + LOCK_MARGIN_EDGES + WINDOW_EDGES
+    relock_edges = max(replay[2] - replay[1] for replay in
+                       (replay_sequence(variant, clock, preset, interval, step_after)
+                        for variant in variants))
 
     # The host's writes and the first CLKDIV edge are counted in full before the enable.
-    lock_ns = (HOST_WRITES + 1 + locked.edge - enable) * SCLK_PER_CLKDIV * PERIOD * 1e9
-    settled_ns = (LOCK_MARGIN_EDGES + WINDOW_EDGES) * SCLK_PER_CLKDIV * PERIOD * 1e9
-    relock_ns = ((relocked.edge - step_edge + 1 + RELOCK_MARGIN_EDGES)
-                 * SCLK_PER_CLKDIV * PERIOD * 1e9)
+    edge_ns = SCLK_PER_CLKDIV * PERIOD * 1e9
+    lock_ns = (HOST_WRITES + 1 + lock_edges) * edge_ns
+    settled_ns = (LOCK_MARGIN_EDGES + WINDOW_EDGES) * edge_ns
+    relock_ns = (relock_edges + 1 + RELOCK_MARGIN_EDGES) * edge_ns
     step_ns = math.ceil(loopdeck.RESET_RELEASE * 1e9 + lock_ns + settled_ns)
-    return CornerStimulus(skew, preset[0], preset[1], preset[2], float(step_ns),
+    return CornerStimulus(skew, preset[0], preset[1], preset[2], interval, float(step_ns),
                           float(math.ceil(step_ns + relock_ns)))
 
 
-def recorded_figures(corner, path=RECORDED):
+def recorded_corner(corner, path=RECORDED):
+    """Block figures and the detector's EARLY delay in ps recorded for one corner."""
     values = json.loads(pathlib.Path(path).read_text())
     if corner not in values:
         raise MeasurementError(f"no recorded figures for {corner}")
-    return BlockFigures.from_dict(values[corner]["figures"])
+    record = values[corner]
+    if "early_delay_ps" not in record:
+        raise MeasurementError(f"no recorded EARLY delay for {corner}")
+    return BlockFigures.from_dict(record["figures"]), float(record["early_delay_ps"])
 
 
 def corner_stimulus(corner):
@@ -328,10 +395,11 @@ def loop_bench(folder, whole):
     stimulus = corner_stimulus(corner).stimulus()
     tools.figure("run_cycles", stimulus.stop / PERIOD)
 
-    # The block benches run beside the transistor run, each in its own process
-    # and at a lower priority, so that they do not hold back the long run.
+    # The block benches run one after another beside the transistor run and at a
+    # lower priority, so that three corners side by side hold two cores each.
     with concurrent.futures.ProcessPoolExecutor(max_workers=1) as single, \
-            concurrent.futures.ProcessPoolExecutor(max_workers=5, initializer=os.nice,
+            concurrent.futures.ProcessPoolExecutor(max_workers=BLOCK_WORKERS,
+                                                   initializer=os.nice,
                                                    initargs=(BLOCK_NICE,)) as pool:
         run = single.submit(transistor_run, folder / "run", stimulus,
                             f"kei-deskew loop, {corner}")
@@ -340,7 +408,14 @@ def loop_bench(folder, whole):
         status = transistor_figures(folder / "run", stimulus)
         if status is None:
             return 1
-        figures = block_figures(folder / "blocks", jobs)
+
+        # A failed block bench leaves the model rows without figures, so they fail
+        # as not measured, while the transistor rows keep theirs.
+        try:
+            figures = block_figures(folder / "blocks", jobs)
+        except (SimulationError, MeasurementError, ValueError) as error:
+            print(f"loop: no model figures, a block bench failed: {error}", file=sys.stderr)
+            return 0
     print_blocks(figures)
     return model_comparison(folder / "run", figures, stimulus, status)
 
@@ -411,7 +486,7 @@ def model_comparison(folder, figures, stimulus, status):
     """Model replays of the lock and of the relock beside the transistor run."""
     clock = Clock(PERIOD * 1e12, DUTY, stimulus.skew * 1e12)
     preset = (stimulus.preset_coarse, stimulus.preset_fine, stimulus.preset_sel)
-    _, enable, locked = _preset_run(figures, clock, preset)
+    _, enable, locked = _preset_run(figures, clock, preset, stimulus.interval)
     if locked is None:
         print("note: the model's replay does not lock from the presets", file=sys.stderr)
     else:
@@ -437,7 +512,7 @@ def model_comparison(folder, figures, stimulus, status):
                           duty=DUTY)
     agreement, _ = runs.relock_agreement(figures, Clock(PERIOD * 1e12, DUTY, skew),
                                          int(coarse[0]), int(fine[0]), sel, True, STEP * 1e12,
-                                         measured, interval=INTERVAL)
+                                         measured, interval=stimulus.interval)
     tools.figure("model_error_pct", agreement.error_pct)
     tools.figure("model_error_max_ps", agreement.largest_ps)
     return 0
@@ -449,7 +524,7 @@ def model_comparison(folder, figures, stimulus, status):
 def derive_command(record_path):
     values = json.loads(pathlib.Path(record_path).read_text())
     for corner in values:
-        print(corner, derive_stimulus(BlockFigures.from_dict(values[corner]["figures"])))
+        print(corner, derive_stimulus(*recorded_corner(corner, record_path)))
     return 0
 
 

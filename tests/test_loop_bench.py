@@ -142,19 +142,90 @@ def test_missing_judgment_figure_fails():
 # Fixed stimulus
 def test_derived_stimulus_starts_300ps_early_and_aims_at_coarse_16():
     figures = typical_figures()
-    derived = loop.derive_stimulus(figures)
+    derived = loop.derive_stimulus(figures, 600.0)
     start = figures.path_delay_ps(derived.coarse, derived.fine) - derived.skew_ps
     assert (start % 1250.0) - 1250.0 == pytest.approx(-300.0, abs=0.1)
     aim = figures.code_ps(16, 0) + 55.0 - 300.0
     assert abs(figures.code_ps(derived.coarse, 0) - aim) <= 55.0
+    assert derived.interval == 2
     assert derived.step_ns < derived.stop_ns
+
+
+def test_a_slow_early_delay_lengthens_the_interval_and_the_run():
+    figures = typical_figures()
+    short = loop.derive_stimulus(figures, 600.0)
+    long = loop.derive_stimulus(figures, 6000.0)
+    assert (short.skew_ps, short.coarse) == (long.skew_ps, long.coarse)
+    assert long.interval == 3
+    assert long.step_ns > short.step_ns and long.stop_ns - long.step_ns > \
+        short.stop_ns - short.step_ns
 
 
 def test_constants_match_the_recorded_figures():
     recorded = json.loads(loop.RECORDED.read_text())
     for corner, stimulus in loop.STIMULUS.items():
         assert corner in recorded
-        assert loop.derive_stimulus(loop.recorded_figures(corner)) == stimulus
+        assert loop.derive_stimulus(*loop.recorded_corner(corner)) == stimulus
+
+
+# Decision interval
+def test_decision_path_sums_its_four_terms():
+    figures = typical_figures()
+    path = figures.path_delay_ps(16, 4)
+    assert loop.decision_path_ps(figures, path, 700.0) == pytest.approx(
+        600.0 + 540.0 + 16 * 110.0 + 32.0 + 1250.0 + 700.0)
+
+
+@pytest.mark.parametrize("early", [0.0, -300.0, float("nan")])
+def test_decision_path_refuses_a_missing_early_delay(early):
+    with pytest.raises(MeasurementError):
+        loop.decision_path_ps(typical_figures(), 4000.0, early)
+
+
+@pytest.mark.parametrize("longest, interval", [
+    (3000.0, 2), (9999.0, 2), (10000.0, 2), (10001.0, 3), (19000.0, 3), (20001.0, 4),
+    (60000.0, 7),
+])
+def test_interval_leaves_one_edge_for_the_synchroniser(longest, interval):
+    assert loop.decision_interval(longest) == interval
+
+
+@pytest.mark.parametrize("longest", [60001.0, 0.0, -5.0, float("nan"), float("inf")])
+def test_interval_refuses_paths_it_cannot_hold(longest):
+    with pytest.raises(MeasurementError):
+        loop.decision_interval(longest)
+
+
+def test_offset_spread_moves_only_the_detector_figure():
+    figures = typical_figures(pd_offset_ps=3.0)
+    spread = loop.spread_figures(figures)
+    assert spread[0] == figures
+    offsets = sorted(variant.pd_offset_ps for variant in spread)
+    steps = loop.OFFSET_SPREAD_STEPS
+    assert len(offsets) == 2 * steps + 1
+    assert offsets[0] == pytest.approx(3.0 - steps * 8.0)
+    assert offsets[-1] == pytest.approx(3.0 + steps * 8.0)
+    assert np.diff(offsets) == pytest.approx(np.full(2 * steps, 8.0))
+    assert all(variant.coarse_delay_ps == figures.coarse_delay_ps for variant in spread)
+
+
+def test_recorded_corner_needs_figures_and_early_delay(tmp_path):
+    record = json.loads(loop.RECORDED.read_text())
+    corner = next(iter(record))
+    path = tmp_path / "figures.json"
+    path.write_text(json.dumps(record))
+    figures, early = loop.recorded_corner(corner, path)
+    assert early == record[corner]["early_delay_ps"] and early > 0
+    assert figures.min_delay_ps == record[corner]["figures"]["min_delay_ps"]
+    with pytest.raises(MeasurementError, match="no recorded figures"):
+        loop.recorded_corner("xx_0C_0v00", path)
+    del record[corner]["early_delay_ps"]
+    path.write_text(json.dumps(record))
+    with pytest.raises(MeasurementError, match="EARLY delay"):
+        loop.recorded_corner(corner, path)
+    path.write_text("{ not json")
+    with pytest.raises(ValueError):
+        loop.recorded_corner(corner, path)
 
 
 def test_corner_without_a_whole_run_fails(monkeypatch, tmp_path):
