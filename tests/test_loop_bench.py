@@ -233,3 +233,72 @@ def test_corner_without_a_whole_run_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SimulationError, match="two-run form"):
         loop.main(["loop", "--whole", "tt_27C_1v80"])
+
+
+# Model comparison on a trace made by the model itself
+def model_trace(folder, figures, records, step_time, first_edge, codes):
+    """edges.txt and trace.txt with CLKDIV rising every 10 ns from first_edge and the
+    codes of records[k] written 0.5 ns after edge k."""
+    period = loop.PERIOD
+    count = len(records)
+    stop = first_edge + (count + 2) * loop.CLKDIV_PERIOD
+    time = np.arange(0.0, stop, 50e-12)
+    clkdiv = ((time - first_edge) % loop.CLKDIV_PERIOD < loop.CLKDIV_PERIOD / 2) \
+        & (time >= first_edge)
+    sclk = (time % period) < period / 2
+    edges = np.column_stack([time, VDD * sclk, time, VDD * sclk, time, VDD * clkdiv,
+                             time, np.zeros(time.size)])
+    np.savetxt(folder / "edges.txt", edges)
+
+    rows = [(0.0, *codes)]
+    for index, record in enumerate(records):
+        rows.append((first_edge + index * loop.CLKDIV_PERIOD + 0.5e-9, record.coarse,
+                     record.fine, record.sel))
+    trace = []
+    for (start, coarse, fine, sel), (end, *_) in zip(rows, rows[1:] + [(stop, 0, 0, 0)]):
+        for instant in (start, end - 1e-12):
+            trace.append([instant, coarse, instant, fine, instant, sel, instant, 0.0,
+                          instant, 0.0, instant, 0.0, instant, 8.0])
+    np.savetxt(folder / "trace.txt", np.array(trace))
+
+
+def comparison(tmp_path, capsys, step_ps=200.0):
+    from model.runs import lock_skew, replay_from_state
+    figures = typical_figures()
+    codes = (16, 12, 0)
+    skew = lock_skew(figures, 16, 12, 1250.0, sel=0, duty=loop.DUTY)
+    records = replay_from_state(figures, Clock(1250.0, loop.DUTY, skew), *codes, True,
+                                step_ps, 30, interval=2)
+    first_edge, step_time = 300e-9, 301e-9
+    model_trace(tmp_path, figures, records, step_time, first_edge, codes)
+    stimulus = loopdeck.Stimulus(period=loop.PERIOD, duty=loop.DUTY, skew=1e-9,
+                                 step_time=step_time, step=loop.STEP, stop=700e-9,
+                                 preset_coarse=14, preset_fine=0, interval=2)
+    status = {"enable": 80e-9, "relock": first_edge + 24 * loop.CLKDIV_PERIOD}
+    assert loop.model_comparison(tmp_path, figures, stimulus, status) == 0
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_model_comparison_of_the_model_own_trace_is_exact(tmp_path, capsys):
+    printed = comparison(tmp_path, capsys)
+    assert float(printed["model_error_pct"]) == pytest.approx(0.0, abs=1e-9)
+    assert float(printed["model_error_max_ps"]) == pytest.approx(0.0, abs=1e-9)
+    # enable at 80 ns, reset released at 12 ns, the model's lock 29 edges later
+    assert float(printed["model_lock_ns"]) == pytest.approx(68.0 + 290.0, abs=0.5)
+
+
+def test_model_comparison_sees_a_larger_step(tmp_path, capsys):
+    printed = comparison(tmp_path, capsys, step_ps=300.0)
+    assert float(printed["model_error_max_ps"]) == pytest.approx(174.0, abs=5.0)
+    assert float(printed["model_error_pct"]) == pytest.approx(17.8, abs=0.5)
+
+
+def test_model_comparison_needs_the_trace(tmp_path, capsys):
+    comparison(tmp_path, capsys)
+    (tmp_path / "trace.txt").write_text("garbled\n")
+    stimulus = loopdeck.Stimulus(period=loop.PERIOD, duty=loop.DUTY, skew=1e-9,
+                                 step_time=301e-9, step=loop.STEP, stop=700e-9,
+                                 preset_coarse=14, preset_fine=0, interval=2)
+    with pytest.raises(MeasurementError):
+        loop.model_comparison(tmp_path, typical_figures(), stimulus,
+                              {"enable": 80e-9, "relock": 540e-9})
