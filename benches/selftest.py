@@ -31,8 +31,8 @@ CELLS = ["receiver", "phase_adjuster", "coarse_line", "fine_line", "output_mirro
 # Lock codes of each corner
 # -----------------------------------------------------------------------------
 
-# Codes that the tt loop run held in lock at this skew before its step
-# (coarse 16, fine dithering 7 and 8, SEL 0).
+# The whole tt loop run at 0675bf3 held these codes in lock before its step,
+# with the fine code dithering between 7 and 8.
 LOCK_CODES = {
     #               skew_ps  coarse fine sel
     "tt_27C_1v80": (1026.5,  16,    7,   0),
@@ -174,13 +174,16 @@ def figures(folder, stimulus):
     tools.figure("coarse_restored", int(moves["restored"]))
 
     # Monitor while moved and after the restore
-    late, early = flags["mon_late"], flags["mon_early"]
-    moved_side, other_side = (late, early) if moves["step"] > 0 else (early, late)
+    # A step near half a period leaves CLK0 outside the window on both sides, so
+    # either flag counts as a trip, as it does in the controller.
     moved_span = (moves["move_time"], moves["restore_time"])
     cleared_span = (moves["restore_time"] + SETTLE, lock_time)
-    either = late | early
-    tools.figure("monitor_tripped", int(flag_seen(flags["time"], moved_side, *moved_span)))
-    tools.figure("monitor_wrong_side", int(flag_seen(flags["time"], other_side, *moved_span)))
+    late = flag_seen(flags["time"], flags["mon_late"], *moved_span)
+    early = flag_seen(flags["time"], flags["mon_early"], *moved_span)
+    either = flags["mon_late"] | flags["mon_early"]
+    tools.figure("monitor_late", int(late))
+    tools.figure("monitor_early", int(early))
+    tools.figure("monitor_tripped", int(late or early))
     tools.figure("monitor_cleared", int(not flag_seen(flags["time"], either, *cleared_span)))
 
     # Controller's verdict and the lock after it

@@ -183,7 +183,8 @@ def test_figures_of_a_passing_run(tmp_path, capsys):
     figures = printed(capsys)
     assert figures["coarse_before"] == 16 and figures["coarse_moved"] == 20
     assert figures["coarse_step"] == 4 and figures["coarse_restored"] == 1
-    assert figures["monitor_tripped"] == 1 and figures["monitor_wrong_side"] == 0
+    assert figures["monitor_tripped"] == 1
+    assert figures["monitor_late"] == 1 and figures["monitor_early"] == 0
     assert figures["monitor_cleared"] == 1 and figures["selftest_fail"] == 0
     assert figures["lock_held"] == 1
     assert figures["lock_ns"] == pytest.approx(LOCK - loopdeck.RESET_RELEASE / NS)
@@ -191,12 +192,20 @@ def test_figures_of_a_passing_run(tmp_path, capsys):
     assert figures["clk0_offset_ps"] == pytest.approx(OFFSET_PS, abs=0.5)
 
 
-def test_figures_catch_the_wrong_flag_and_a_failure(tmp_path, capsys):
+def test_figures_name_the_flag_and_a_failure(tmp_path, capsys):
     write_run(tmp_path, flag_side="early", fail=True)
     selftest.figures(tmp_path, selftest.corner_stimulus("tt_27C_1v80"))
     figures = printed(capsys)
-    assert figures["monitor_tripped"] == 0 and figures["monitor_wrong_side"] == 1
+    assert figures["monitor_tripped"] == 1
+    assert figures["monitor_late"] == 0 and figures["monitor_early"] == 1
     assert figures["selftest_fail"] == 1
+
+
+def test_figures_of_a_monitor_that_never_trips(tmp_path, capsys):
+    write_run(tmp_path, flag_side="none")
+    selftest.figures(tmp_path, selftest.corner_stimulus("tt_27C_1v80"))
+    figures = printed(capsys)
+    assert figures["monitor_tripped"] == 0 and figures["monitor_cleared"] == 1
 
 
 def test_figures_catch_a_flag_that_stays_up(tmp_path, capsys):
