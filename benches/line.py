@@ -11,26 +11,31 @@ MeasurementError = tools.MeasurementError
 
 CODES = 32
 
-# Typical delays from CLKI to CLK0 (s) and the slow-corner factor that sizes the slots
+# Typical delays from CLKI to CLK0 (s)
 MIN_DELAY   = 1.35e-9
 COARSE_UNIT = 135e-12
 FINE_UNIT   = 10e-12
-SLOW        = 2.2
 
-# One pulse per code setting
+# One pulse per code setting, in a slot sized from the corner's own minimum delay
 PULSE       = 0.5e-9
-MARGIN      = 0.5e-9
-FIRST_EDGE  = 3e-9
+MARGIN      = 0.2e-9
+FIRST_EDGE  = 1.5e-9
+HEADROOM    = 1.3
+SLOW        = 2.2
 PRINT_STEP  = 0.5e-9
 
-# Codes change well ahead of the measured edge. A coarse unit keeps both of its
+# Codes change ahead of the measured edge. A coarse unit keeps both of its
 # paths on for a while after a change, and an edge inside that window is early.
-CODE_LEAD   = 2.5e-9
+CODE_LEAD   = 0.8e-9
 
-# The default charge tolerance (10 fC) is larger than a gate's charge, so the step
-# control barely acts and code 31 comes out 650 ps short. At 0.1 fC it is 25 ps
-# long against a 1 ps maximum step, at about the cost of trtol=1.
+# The glitch bench shares these options. With the default charge tolerance
+# (10 fC) the step control barely acts and code 31 comes out 650 ps short.
 TRAN_OPTIONS = "method=trap chgtol=1e-16 bypass=1"
+
+# The line decks keep the default charge tolerance and cap the step instead,
+# which costs about the same while an edge travels and far less in between.
+LINE_OPTIONS = "method=trap bypass=1"
+MAX_STEP     = 20e-12
 
 
 # -----------------------------------------------------------------------------
@@ -48,8 +53,12 @@ def _series(delays, count=None):
     return values
 
 
-def edge_delays(reference, output, starts, stops):
-    """Delay from the one reference rise in each slot to the one output rise after it."""
+def edge_delays(reference, output, starts, stops, output_falls=None):
+    """Delay from the one reference rise in each slot to the one output rise after it.
+
+    With output_falls given, the output must also fall back once inside the slot,
+    so the whole pulse has left the line before the next code is applied.
+    """
     reference = np.asarray(reference, dtype=float)
     output = np.asarray(output, dtype=float)
     if len(starts) != len(stops):
@@ -62,6 +71,12 @@ def edge_delays(reference, output, starts, stops):
         later = output[(output > chosen[0]) & (output < stop)]
         if later.size != 1:
             raise MeasurementError(f"{later.size} output rises after the reference at {chosen[0]:.4g} s")
+        if output_falls is not None:
+            falls = np.asarray(output_falls, dtype=float)
+            cleared = falls[(falls > later[0]) & (falls < stop)]
+            if cleared.size != 1:
+                raise MeasurementError(f"output pulse of the slot at {start:.4g} s does not end "
+                                       f"inside it ({cleared.size} falls)")
         delays.append(later[0] - chosen[0])
     return np.array(delays)
 
@@ -122,17 +137,30 @@ def schedule(line, full=True):
     raise ValueError(f"line must be 'coarse' or 'fine', not {line!r}")
 
 
-def slots(line, codes):
-    """Start and stop time of each code's slot, sized for the slow corner."""
+def slots(line, codes, scale=SLOW):
+    """Start and stop time of each code's slot.
+
+    The expected delay at each code is the typical one times scale, and the slot
+    holds HEADROOM times that after its rising edge.
+    """
+    if not (np.isfinite(scale) and scale > 0):
+        raise MeasurementError(f"slot scale must be positive, not {scale}")
     unit = COARSE_UNIT if line == "coarse" else FINE_UNIT
     starts, stops = [], []
     time = FIRST_EDGE - CODE_LEAD
     for code in codes:
-        length = CODE_LEAD + PULSE + SLOW * (MIN_DELAY + unit * code) + MARGIN
+        length = CODE_LEAD + PULSE + HEADROOM * scale * (MIN_DELAY + unit * code) + MARGIN
         starts.append(time)
         stops.append(time + length)
         time += length
     return np.array(starts), np.array(stops)
+
+
+def corner_scale(minimum):
+    """Measured code-0 delay (s) over the typical one, which sizes the sweep slots."""
+    if not (np.isfinite(minimum) and minimum > 0):
+        raise MeasurementError(f"code-0 delay must be positive, not {minimum}")
+    return minimum / MIN_DELAY
 
 
 def mismatch_sample():
@@ -171,8 +199,9 @@ def pulse_source(name, node, rises, width):
 # Deck
 # -----------------------------------------------------------------------------
 
-def deck(line, codes, options=TRAN_OPTIONS, monitor=True):
-    starts, stops = slots(line, codes)
+def deck(line, codes, options=LINE_OPTIONS, monitor=True, scale=SLOW, max_step=MAX_STEP,
+         name=None):
+    starts, stops = slots(line, codes, scale)
     rises = starts + CODE_LEAD
     # The other line's bits stay low, so they are tied to VSS rather than buffered
     swept = "C" if line == "coarse" else "F"
@@ -227,8 +256,8 @@ def deck(line, codes, options=TRAN_OPTIONS, monitor=True):
         ".control",
         "set num_threads=1",
         f"option {options}",
-        f"tran {PRINT_STEP:.3g} {stop:.6e}",
-        f"wrdata {line}.dat v(clki) v(CLK0)",
+        f"tran {PRINT_STEP:.3g} {stop:.6e} 0 {max_step:.3g}",
+        f"wrdata {name or line}.dat v(clki) v(CLK0)",
         "rusage all",
         ".endc",
         ".end",
@@ -240,18 +269,25 @@ def deck(line, codes, options=TRAN_OPTIONS, monitor=True):
 # Run
 # -----------------------------------------------------------------------------
 
-def sweep(folder, line, codes, monitor=True):
-    """Delay in ps from the receiver input to CLK0 at each code of one line, less the first."""
-    text, starts, stops = deck(line, codes, monitor=monitor)
-    tools.run_ngspice(text, folder, line)
-    wave = tools.read_wrdata(f"{folder}/{line}.dat", ["clki", "clk0"])
+def edges(folder, line, codes, monitor=True, scale=SLOW, name=None):
+    """Delay in s from the receiver input to CLK0 in every slot of one deck."""
+    name = name or line
+    text, starts, stops = deck(line, codes, monitor=monitor, scale=scale, name=name)
+    tools.run_ngspice(text, folder, name)
+    wave = tools.read_wrdata(f"{folder}/{name}.dat", ["clki", "clk0"])
 
     vdd = float(np.max(wave["clki"]))
     if vdd < 1.0:
         raise MeasurementError(f"clock input never reaches a logic high ({vdd:.3g} V)")
     reference = tools.crossings(wave["time"], wave["clki"], vdd / 2, "rise")
     output = tools.crossings(wave["time"], wave["clk0"], vdd / 2, "rise")
-    return edge_delays(reference, output, starts, stops)[1:] * 1e12
+    falls = tools.crossings(wave["time"], wave["clk0"], vdd / 2, "fall")
+    return edge_delays(reference, output, starts, stops, falls)
+
+
+def sweep(folder, line, codes, monitor=True, scale=SLOW):
+    """Delay in ps at each code of one line, less the first setting."""
+    return edges(folder, line, codes, monitor, scale)[1:] * 1e12
 
 
 def measure_codes(folder, full=True):
@@ -261,11 +297,14 @@ def measure_codes(folder, full=True):
     fine line only switches loads, so its sweep runs once, at coarse code 0, and
     the longest delay adds its range to coarse code 31.
     """
+    # Slots sized from one code-0 edge straight after the operating point
+    scale = corner_scale(edges(folder, "fine", [0], monitor=False, name="probe")[0])
+
     # A mismatch sample (full false) leaves the monitor off CLK0, which saves an
     # eighth of the run. Its few fF beside the 200 fF load only the mirror's
     # output, so they move every code's delay alike and no step or range.
-    coarse = sweep(folder, "coarse", schedule("coarse"), monitor=full)
-    fine = sweep(folder, "fine", schedule("fine", full), monitor=full)
+    coarse = sweep(folder, "coarse", schedule("coarse"), monitor=full, scale=scale)
+    fine = sweep(folder, "fine", schedule("fine", full), monitor=full, scale=scale)
     minimum = common_start(coarse[0], fine[0], 5.0)
     return {
         "coarse_ps":    coarse,

@@ -46,6 +46,24 @@ def test_edge_delays_extra_output_raises():
         line.edge_delays(np.array([1e-9]), np.array([1.2e-9, 1.3e-9]), [0.5e-9], [10e-9])
 
 
+def test_edge_delays_require_the_pulse_to_end_in_its_slot():
+    reference = np.array([1e-9, 11e-9])
+    output = np.array([1.6e-9, 11.7e-9])
+    falls = np.array([2.1e-9, 12.2e-9])
+    starts, stops = [0.5e-9, 10.5e-9], [10.5e-9, 20.5e-9]
+    assert line.edge_delays(reference, output, starts, stops, falls) == pytest.approx([0.6e-9, 0.7e-9])
+    with pytest.raises(MeasurementError):
+        line.edge_delays(reference, output, starts, stops, np.array([2.1e-9, 20.6e-9]))
+    with pytest.raises(MeasurementError):
+        line.edge_delays(reference, output, starts, stops, np.array([2.1e-9]))
+
+
+def test_edge_delays_fall_before_the_output_rise_does_not_count():
+    reference = np.array([1e-9])
+    with pytest.raises(MeasurementError):
+        line.edge_delays(reference, np.array([1.6e-9]), [0.5e-9], [10e-9], np.array([1.2e-9]))
+
+
 def test_edge_delays_unequal_slots_raise():
     with pytest.raises(MeasurementError):
         line.edge_delays(np.array([1e-9]), np.array([1.2e-9]), [0.5e-9], [])
@@ -139,14 +157,45 @@ def test_schedule_covers_every_code():
 
 
 def test_slots_follow_each_other_and_grow_with_the_code():
-    starts, stops = line.slots("coarse", range(32))
+    starts, stops = line.slots("coarse", range(32), 1.0)
     assert np.all(stops > starts)
     assert starts[1:] == pytest.approx(stops[:-1])
     lengths = stops - starts
     assert np.all(np.diff(lengths) > 0)
-    # Every slot holds the slow-corner delay after its rising edge
-    slow = line.SLOW * (line.MIN_DELAY + line.COARSE_UNIT * np.arange(32))
-    assert np.all(lengths - line.CODE_LEAD - slow > line.PULSE)
+
+
+@pytest.mark.parametrize("scale", [0.7, 1.0, 1.6])
+def test_slots_hold_the_scaled_delay_and_the_pulse(scale):
+    codes = np.arange(32)
+    starts, stops = line.slots("coarse", codes, scale)
+    expected = scale * (line.MIN_DELAY + line.COARSE_UNIT * codes)
+    after_edge = stops - starts - line.CODE_LEAD
+    assert np.all(after_edge > line.HEADROOM * expected + line.PULSE)
+    assert np.diff(after_edge) == pytest.approx(line.HEADROOM * scale * line.COARSE_UNIT)
+
+
+def test_fine_slots_are_shorter_than_coarse():
+    coarse = np.diff(line.slots("coarse", [5, 31], 1.0)[0])
+    fine = np.diff(line.slots("fine", [5, 31], 1.0)[0])
+    assert fine[0] < coarse[0]
+
+
+@pytest.mark.parametrize("scale", [0.0, -1.0, np.nan])
+def test_slots_bad_scale_raises(scale):
+    with pytest.raises(MeasurementError):
+        line.slots("coarse", range(4), scale)
+
+
+def test_corner_scale_known_answer():
+    assert line.corner_scale(line.MIN_DELAY) == pytest.approx(1.0)
+    assert line.corner_scale(2.7e-9) == pytest.approx(2.0)
+    assert line.corner_scale(0.675e-9) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("minimum", [0.0, -1.35e-9, np.nan, np.inf])
+def test_corner_scale_bad_delay_raises(minimum):
+    with pytest.raises(MeasurementError):
+        line.corner_scale(minimum)
 
 
 def test_common_start_known_answer():
@@ -201,3 +250,17 @@ def test_deck_wires_the_path_as_the_top(tmp_path, monkeypatch, monitor):
     assert cards["Xrx_fb"][1] == "dclk0"
     assert ("Xmonitor" in cards) is monitor
     assert len(starts) == len(stops) == 33
+
+
+def test_deck_caps_the_step_and_names_its_output(tmp_path, monkeypatch):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / variable).write_text("* stand-in\n")
+        monkeypatch.setenv(variable, str(tmp_path / variable))
+    monkeypatch.setattr(line.tools, "kit_cells", lambda: "kit.spice")
+    text, starts, stops = line.deck("fine", [0, 0], scale=1.5, name="probe")
+    tran = [card.split() for card in text.splitlines() if card.startswith("tran ")]
+    assert len(tran) == 1 and float(tran[0][2]) == pytest.approx(stops[-1])
+    assert float(tran[0][4]) == pytest.approx(line.MAX_STEP)
+    assert "wrdata probe.dat v(clki) v(CLK0)" in text
+    assert f"option {line.LINE_OPTIONS}" in text
+    assert stops == pytest.approx(line.slots("fine", [0, 0], 1.5)[1])
