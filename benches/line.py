@@ -16,12 +16,16 @@ MIN_DELAY   = 1.35e-9
 COARSE_UNIT = 135e-12
 FINE_UNIT   = 10e-12
 
-# One pulse per code setting, in a slot sized from the corner's own minimum delay
+# Slot scale for the code-0 probe, which must hold the slowest corner, and the
+# headroom of sweep slots sized from the probe
+SLOW        = 2.2
+HEADROOM    = 1.3
+
+# One pulse per code setting. A 0.3 ns pulse does not come through the fine
+# line at code 31, so the pulse stays at 0.5 ns.
 PULSE       = 0.5e-9
 MARGIN      = 0.2e-9
 FIRST_EDGE  = 1.5e-9
-HEADROOM    = 1.3
-SLOW        = 2.2
 PRINT_STEP  = 0.5e-9
 
 # Codes change ahead of the measured edge. A coarse unit keeps both of its
@@ -29,11 +33,11 @@ PRINT_STEP  = 0.5e-9
 CODE_LEAD   = 0.8e-9
 
 # The glitch bench shares these options. With the default charge tolerance
-# (10 fC) the step control barely acts and code 31 comes out 650 ps short.
+# (10 fC) and no step cap, code 31 comes out 650 ps short.
 TRAN_OPTIONS = "method=trap chgtol=1e-16 bypass=1"
 
-# The line decks keep the default charge tolerance and cap the step instead,
-# which costs about the same while an edge travels and far less in between.
+# The line decks cap the step at 20 ps under the default charge tolerance. This
+# rejects far fewer steps than 0.1 fC, and no coarse step moved by more than 2 ps.
 LINE_OPTIONS = "method=trap bypass=1"
 MAX_STEP     = 20e-12
 
