@@ -32,14 +32,11 @@ PRINT_STEP  = 0.5e-9
 # paths on for a while after a change, and an edge inside that window is early.
 CODE_LEAD   = 0.8e-9
 
-# The glitch bench shares these options. With the default charge tolerance
-# (10 fC) and no step cap, code 31 comes out 650 ps short.
+# The default charge tolerance (10 fC) is larger than a gate's charge, so the step
+# control barely acts and code 31 comes out 650 ps short. At 0.1 fC it is 25 ps
+# long against a 1 ps maximum step. A 20 ps step cap under the default tolerance
+# costs a third less but moved fine steps by 1.4 ps at the typical corner.
 TRAN_OPTIONS = "method=trap chgtol=1e-16 bypass=1"
-
-# The line decks cap the step at 20 ps under the default charge tolerance. This
-# rejects far fewer steps than 0.1 fC, and no coarse step moved by more than 2 ps.
-LINE_OPTIONS = "method=trap bypass=1"
-MAX_STEP     = 20e-12
 
 
 # -----------------------------------------------------------------------------
@@ -203,8 +200,7 @@ def pulse_source(name, node, rises, width):
 # Deck
 # -----------------------------------------------------------------------------
 
-def deck(line, codes, options=LINE_OPTIONS, monitor=True, scale=SLOW, max_step=MAX_STEP,
-         name=None):
+def deck(line, codes, options=TRAN_OPTIONS, monitor=True, scale=SLOW, name=None):
     starts, stops = slots(line, codes, scale)
     rises = starts + CODE_LEAD
     # The other line's bits stay low, so they are tied to VSS rather than buffered
@@ -260,7 +256,7 @@ def deck(line, codes, options=LINE_OPTIONS, monitor=True, scale=SLOW, max_step=M
         ".control",
         "set num_threads=1",
         f"option {options}",
-        f"tran {PRINT_STEP:.3g} {stop:.6e} 0 {max_step:.3g}",
+        f"tran {PRINT_STEP:.3g} {stop:.6e}",
         f"wrdata {name or line}.dat v(clki) v(CLK0)",
         "rusage all",
         ".endc",

@@ -252,7 +252,7 @@ def test_deck_wires_the_path_as_the_top(tmp_path, monkeypatch, monitor):
     assert len(starts) == len(stops) == 33
 
 
-def test_deck_caps_the_step_and_names_its_output(tmp_path, monkeypatch):
+def test_deck_runs_to_the_last_slot_and_names_its_output(tmp_path, monkeypatch):
     for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         (tmp_path / variable).write_text("* stand-in\n")
         monkeypatch.setenv(variable, str(tmp_path / variable))
@@ -260,7 +260,6 @@ def test_deck_caps_the_step_and_names_its_output(tmp_path, monkeypatch):
     text, starts, stops = line.deck("fine", [0, 0], scale=1.5, name="probe")
     tran = [card.split() for card in text.splitlines() if card.startswith("tran ")]
     assert len(tran) == 1 and float(tran[0][2]) == pytest.approx(stops[-1])
-    assert float(tran[0][4]) == pytest.approx(line.MAX_STEP)
     assert "wrdata probe.dat v(clki) v(CLK0)" in text
-    assert f"option {line.LINE_OPTIONS}" in text
+    assert f"option {line.TRAN_OPTIONS}" in text
     assert stops == pytest.approx(line.slots("fine", [0, 0], 1.5)[1])
