@@ -11,31 +11,28 @@ MeasurementError = tools.MeasurementError
 
 CODES = 32
 
-# Typical delays from CLKI to CLK0 (s)
+# Typical delays from CLKI to CLK0 (s) and the slow-corner factor that sizes the slots
 MIN_DELAY   = 1.35e-9
 COARSE_UNIT = 135e-12
 FINE_UNIT   = 10e-12
-
-# Slot scale for the code-0 probe, which must hold the slowest corner, and the
-# headroom of sweep slots sized from the probe
 SLOW        = 2.2
-HEADROOM    = 1.3
 
-# One pulse per code setting. A 0.3 ns pulse does not come through the fine
-# line at code 31, so the pulse stays at 0.5 ns.
+# One pulse per code setting. A 0.3 ns pulse did not come through the fine line
+# at code 31 (typical corner).
 PULSE       = 0.5e-9
-MARGIN      = 0.2e-9
-FIRST_EDGE  = 1.5e-9
+MARGIN      = 0.5e-9
+FIRST_EDGE  = 3e-9
 PRINT_STEP  = 0.5e-9
 
-# Codes change ahead of the measured edge. A coarse unit keeps both of its
+# Codes change well ahead of the measured edge. A coarse unit keeps both of its
 # paths on for a while after a change, and an edge inside that window is early.
-CODE_LEAD   = 0.8e-9
+CODE_LEAD   = 2.5e-9
 
 # The default charge tolerance (10 fC) is larger than a gate's charge, so the step
 # control barely acts and code 31 comes out 650 ps short. At 0.1 fC it is 25 ps
-# long against a 1 ps maximum step. A 20 ps step cap under the default tolerance
-# costs a third less but moved fine steps by 1.4 ps at the typical corner.
+# long against a 1 ps maximum step, at about the cost of trtol=1. A 20 ps step
+# cap under the default tolerance cost a third less, but moved a fine step by
+# 1.4 ps and a coarse step by 3 ps at the typical corner.
 TRAN_OPTIONS = "method=trap chgtol=1e-16 bypass=1"
 
 
@@ -138,30 +135,17 @@ def schedule(line, full=True):
     raise ValueError(f"line must be 'coarse' or 'fine', not {line!r}")
 
 
-def slots(line, codes, scale=SLOW):
-    """Start and stop time of each code's slot.
-
-    The expected delay at each code is the typical one times scale, and the slot
-    holds HEADROOM times that after its rising edge.
-    """
-    if not (np.isfinite(scale) and scale > 0):
-        raise MeasurementError(f"slot scale must be positive, not {scale}")
+def slots(line, codes):
+    """Start and stop time of each code's slot, sized for the slow corner."""
     unit = COARSE_UNIT if line == "coarse" else FINE_UNIT
     starts, stops = [], []
     time = FIRST_EDGE - CODE_LEAD
     for code in codes:
-        length = CODE_LEAD + PULSE + HEADROOM * scale * (MIN_DELAY + unit * code) + MARGIN
+        length = CODE_LEAD + PULSE + SLOW * (MIN_DELAY + unit * code) + MARGIN
         starts.append(time)
         stops.append(time + length)
         time += length
     return np.array(starts), np.array(stops)
-
-
-def corner_scale(minimum):
-    """Measured code-0 delay (s) over the typical one, which sizes the sweep slots."""
-    if not (np.isfinite(minimum) and minimum > 0):
-        raise MeasurementError(f"code-0 delay must be positive, not {minimum}")
-    return minimum / MIN_DELAY
 
 
 def mismatch_sample():
@@ -200,8 +184,8 @@ def pulse_source(name, node, rises, width):
 # Deck
 # -----------------------------------------------------------------------------
 
-def deck(line, codes, options=TRAN_OPTIONS, monitor=True, scale=SLOW, name=None):
-    starts, stops = slots(line, codes, scale)
+def deck(line, codes, options=TRAN_OPTIONS, monitor=True):
+    starts, stops = slots(line, codes)
     rises = starts + CODE_LEAD
     # The other line's bits stay low, so they are tied to VSS rather than buffered
     swept = "C" if line == "coarse" else "F"
@@ -257,7 +241,7 @@ def deck(line, codes, options=TRAN_OPTIONS, monitor=True, scale=SLOW, name=None)
         "set num_threads=1",
         f"option {options}",
         f"tran {PRINT_STEP:.3g} {stop:.6e}",
-        f"wrdata {name or line}.dat v(clki) v(CLK0)",
+        f"wrdata {line}.dat v(clki) v(CLK0)",
         "rusage all",
         ".endc",
         ".end",
@@ -269,12 +253,11 @@ def deck(line, codes, options=TRAN_OPTIONS, monitor=True, scale=SLOW, name=None)
 # Run
 # -----------------------------------------------------------------------------
 
-def edges(folder, line, codes, monitor=True, scale=SLOW, name=None):
-    """Delay in s from the receiver input to CLK0 in every slot of one deck."""
-    name = name or line
-    text, starts, stops = deck(line, codes, monitor=monitor, scale=scale, name=name)
-    tools.run_ngspice(text, folder, name)
-    wave = tools.read_wrdata(f"{folder}/{name}.dat", ["clki", "clk0"])
+def sweep(folder, line, codes, monitor=True):
+    """Delay in ps from the receiver input to CLK0 at each code of one line, less the first."""
+    text, starts, stops = deck(line, codes, monitor=monitor)
+    tools.run_ngspice(text, folder, line)
+    wave = tools.read_wrdata(f"{folder}/{line}.dat", ["clki", "clk0"])
 
     vdd = float(np.max(wave["clki"]))
     if vdd < 1.0:
@@ -282,12 +265,7 @@ def edges(folder, line, codes, monitor=True, scale=SLOW, name=None):
     reference = tools.crossings(wave["time"], wave["clki"], vdd / 2, "rise")
     output = tools.crossings(wave["time"], wave["clk0"], vdd / 2, "rise")
     falls = tools.crossings(wave["time"], wave["clk0"], vdd / 2, "fall")
-    return edge_delays(reference, output, starts, stops, falls)
-
-
-def sweep(folder, line, codes, monitor=True, scale=SLOW):
-    """Delay in ps at each code of one line, less the first setting."""
-    return edges(folder, line, codes, monitor, scale)[1:] * 1e12
+    return edge_delays(reference, output, starts, stops, falls)[1:] * 1e12
 
 
 def measure_codes(folder, full=True):
@@ -297,14 +275,11 @@ def measure_codes(folder, full=True):
     fine line only switches loads, so its sweep runs once, at coarse code 0, and
     the longest delay adds its range to coarse code 31.
     """
-    # Slots sized from one code-0 edge straight after the operating point
-    scale = corner_scale(edges(folder, "fine", [0], monitor=False, name="probe")[0])
-
     # A mismatch sample (full false) leaves the monitor off CLK0, which saves an
     # eighth of the run. Its few fF beside the 200 fF load only the mirror's
     # output, so they move every code's delay alike and no step or range.
-    coarse = sweep(folder, "coarse", schedule("coarse"), monitor=full, scale=scale)
-    fine = sweep(folder, "fine", schedule("fine", full), monitor=full, scale=scale)
+    coarse = sweep(folder, "coarse", schedule("coarse"), monitor=full)
+    fine = sweep(folder, "fine", schedule("fine", full), monitor=full)
     minimum = common_start(coarse[0], fine[0], 5.0)
     return {
         "coarse_ps":    coarse,

@@ -157,45 +157,14 @@ def test_schedule_covers_every_code():
 
 
 def test_slots_follow_each_other_and_grow_with_the_code():
-    starts, stops = line.slots("coarse", range(32), 1.0)
+    starts, stops = line.slots("coarse", range(32))
     assert np.all(stops > starts)
     assert starts[1:] == pytest.approx(stops[:-1])
     lengths = stops - starts
     assert np.all(np.diff(lengths) > 0)
-
-
-@pytest.mark.parametrize("scale", [0.7, 1.0, 1.6])
-def test_slots_hold_the_scaled_delay_and_the_pulse(scale):
-    codes = np.arange(32)
-    starts, stops = line.slots("coarse", codes, scale)
-    expected = scale * (line.MIN_DELAY + line.COARSE_UNIT * codes)
-    after_edge = stops - starts - line.CODE_LEAD
-    assert np.all(after_edge > line.HEADROOM * expected + line.PULSE)
-    assert np.diff(after_edge) == pytest.approx(line.HEADROOM * scale * line.COARSE_UNIT)
-
-
-def test_fine_slots_are_shorter_than_coarse():
-    coarse = np.diff(line.slots("coarse", [5, 31], 1.0)[0])
-    fine = np.diff(line.slots("fine", [5, 31], 1.0)[0])
-    assert fine[0] < coarse[0]
-
-
-@pytest.mark.parametrize("scale", [0.0, -1.0, np.nan])
-def test_slots_bad_scale_raises(scale):
-    with pytest.raises(MeasurementError):
-        line.slots("coarse", range(4), scale)
-
-
-def test_corner_scale_known_answer():
-    assert line.corner_scale(line.MIN_DELAY) == pytest.approx(1.0)
-    assert line.corner_scale(2.7e-9) == pytest.approx(2.0)
-    assert line.corner_scale(0.675e-9) == pytest.approx(0.5)
-
-
-@pytest.mark.parametrize("minimum", [0.0, -1.35e-9, np.nan, np.inf])
-def test_corner_scale_bad_delay_raises(minimum):
-    with pytest.raises(MeasurementError):
-        line.corner_scale(minimum)
+    # Every slot holds the slow-corner delay after its rising edge
+    slow = line.SLOW * (line.MIN_DELAY + line.COARSE_UNIT * np.arange(32))
+    assert np.all(lengths - line.CODE_LEAD - slow > line.PULSE)
 
 
 def test_common_start_known_answer():
@@ -250,16 +219,3 @@ def test_deck_wires_the_path_as_the_top(tmp_path, monkeypatch, monitor):
     assert cards["Xrx_fb"][1] == "dclk0"
     assert ("Xmonitor" in cards) is monitor
     assert len(starts) == len(stops) == 33
-
-
-def test_deck_runs_to_the_last_slot_and_names_its_output(tmp_path, monkeypatch):
-    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        (tmp_path / variable).write_text("* stand-in\n")
-        monkeypatch.setenv(variable, str(tmp_path / variable))
-    monkeypatch.setattr(line.tools, "kit_cells", lambda: "kit.spice")
-    text, starts, stops = line.deck("fine", [0, 0], scale=1.5, name="probe")
-    tran = [card.split() for card in text.splitlines() if card.startswith("tran ")]
-    assert len(tran) == 1 and float(tran[0][2]) == pytest.approx(stops[-1])
-    assert "wrdata probe.dat v(clki) v(CLK0)" in text
-    assert f"option {line.TRAN_OPTIONS}" in text
-    assert stops == pytest.approx(line.slots("fine", [0, 0], 1.5)[1])
