@@ -102,10 +102,15 @@ LOOP_CORNERS := tt_27C_1v80 ss_125C_1v71 ff_m40C_1v89
 
 .PHONY: loop-corners
 
+# The configuration runs only tt whole, so a copy names every corner.
+WHOLE_CONFIG := $(BUILD)/loop/kei_deskew_whole.toml
+
 loop-corners: all
 	@mkdir -p $(BUILD)/loop
+	sed 's/--whole tt_27C_1v80"/--whole $(LOOP_CORNERS)"/' $(CONFIG) > $(WHOLE_CONFIG)
+	@grep -q -- '--whole $(LOOP_CORNERS)"' $(WHOLE_CONFIG)
 	@pids=""; for corner in $(LOOP_CORNERS); do \
-	    nice -n 10 signoff sim $(CONFIG) loop --corner $$corner \
+	    nice -n 10 signoff sim $(WHOLE_CONFIG) loop --corner $$corner \
 	        --out $(BUILD)/loop/$$corner > $(BUILD)/loop/$$corner.log 2>&1 & \
 	    pids="$$pids $$!"; \
 	done; \

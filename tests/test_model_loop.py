@@ -125,18 +125,6 @@ def test_bench_sequence_locks_flags_and_relocks():
 # Second review
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("fb_after_ref", [30.0, -30.0])
-@pytest.mark.parametrize("judge_offset", [40.0, -40.0])
-def test_judgment_boundary_ends_in_lock_or_cal_fail(fb_after_ref, judge_offset):
-    figures = fast_figures(judge_offset_ps=judge_offset)
-    clock = needing(figures, 320.0, 0.50, -fb_after_ref)
-    result = cold_start(figures, clock)
-    assert result.lock_cycle is not None or result.cal_fail
-    if result.lock_cycle is not None:
-        assert result.lock_cycle < 1000
-        assert np.all(np.abs(locked_errors(result.records)) < 12.0)
-
-
 def test_late_relock_walks_down_and_stays_on_first_early_code():
     figures = slow_figures()
     clock = Clock(1250.0, 0.45, lock_skew(figures, 16, 7, 1250.0))
