@@ -302,10 +302,12 @@ time.
 6 Verification
 ==============
 
-Every figure is judged by the ``signoff`` command against the specification's limits.
-The benches below run at tt_27C_1v80, ss_125C_1v71 and ff_m40C_1v89 on schematic
-netlists, with junction areas and estimated wire loads. The measured figures, each with
-its source, are tabled in the README.
+Every figure is judged by the ``signoff`` command against the specification's limits
+and the project's own rows. The benches below run at tt_27C_1v80, ss_125C_1v71 and
+ff_m40C_1v89 on schematic netlists, with junction areas and estimated wire loads on every
+net (0.1 fF per micrometre of expected route, 0.3 fF between neighbouring devices and
+1.5 fF between line units). Each bench drives and loads its block with the cells that do
+so in the top.
 
 .. list-table::
    :header-rows: 1
@@ -314,31 +316,178 @@ its source, are tabled in the README.
      - What it runs
      - Figures
    * - line
-     - receiver, coarse line, fine line and output mirror into 200 fF, one edge per code
-       (20 mismatch samples at tt)
+     - adjuster, coarse line, fine line and output mirror into 200 fF and the monitor,
+       DCLK0 into rx_fb, one pulse per code (20 mismatch samples at tt)
      - fine_step_ps, fine_range_coarse, range_ns, coarse4_ps
    * - monitor
-     - CLK0 swept against SCLK at 800 MHz, both signs (30 mismatch samples at tt)
+     - CLK0 from the output mirror swept against SCLK at 800 MHz, both signs (30 mismatch
+       samples at tt)
      - trip_min_ps, trip_max_ps
+   * - path
+     - receivers, adjuster and mirror with the detector on REF and FB; the judgment flop's
+       switch on SCLK's fall against DCLK0's fall
+     - judge_fall_offset_ps, mirror_skew_ps, insertion and receiver delays
+   * - phase_detector
+     - REF through rx_ref, FB from the DCLK0 replica through rx_fb, at 40, 45 and 60% duty,
+       FB jumping across REF by 25 to 575 ps either way, and 150 and 1,000 ps at 320 MHz
+     - offset_abs_ps, wrong_decisions, decisions_judged
+   * - divider
+     - the divider through rx_div from three power-up states and at 40, 45 and 60% duty,
+       320 and 800 MHz
+     - ratio_errors
    * - model
      - block figures measured at the corner, then the model's cold-start sweep over
        320 to 800 MHz, 40 to 60% duty and 24 skews
      - lock_cycles
    * - loop
-     - block figures, a 20-cycle slice of the whole deck, then at tt the closed
-       transistor loop with the logic co-simulated: presets 300 ps early at 800 MHz and
-       45% duty, lock, 24 CLKDIV cycles, SCLK delayed by 200 ps, relock
+     - the closed transistor loop with the logic co-simulated, presets about 300 ps early
+       at 800 MHz and 45% duty, lock, 16 CLKDIV cycles, SCLK delayed by 200 ps, relock;
+       block figures beside the run for the model's replay
      - locked, relocked, lol_flagged, power_mw, model_error_pct, tracking_error_ps
    * - logic
      - deskew_ctrl in Icarus, its loops closed around the model, and the reset test
      - failures, calibration_failure_flagged, reset_unknown_outputs
 
-The loop bench programs a decision interval of 2 CLKDIV cycles, which the path allows at
-800 MHz at tt (a code change reaches EARLY within about 7 ns), and the model replays the
-sequence with the same interval. The closed-loop deck caps the time step at 20 ps, which
-makes the path about 0.6% slow against 10 ps steps. The loop locks against its own
-detector, so this moves its lock codes and not its alignment.
+The loop bench starts from a stimulus fixed for each corner (skew, presets, decision
+interval, step and stop times), derived from recorded block figures. The measured
+starting offset must lie between 250 and 350 ps early, or the bench fails as unable to
+run. The form of each corner is fixed in the configuration. The closed-loop deck caps the
+time step at 20 ps, which makes the path about 0.6% slow against 10 ps steps. The loop
+locks against its own detector, so this moves its lock codes and not its alignment.
 
-The detector's mismatch offset is measured by the phase_detector bench with 30 copies
-in one deck (6.4 ps worst at tt, in a run of that bench with PD_MISMATCH=1 outside CI, schematic). It is not yet summed into a static error, because the
-specification takes that row with the extracted fine line.
+Three faults are planted in copies of the project and must each fail a row: the judgment
+ignoring update_en in the logic (row logic_bench), the divider's third stage clocked from
+the first (divider_ratio, 150 ratio errors at tt), and two coarse enables swapped
+(cold_lock, 1,616 SCLK cycles at tt against 848 without the fault).
+
+7 Results
+=========
+
+7.1 Closed loop at three corners
+--------------------------------
+
+The whole transistor loop ran at the three corners through ``make loop-corners`` on
+commit e4ea2bd (schematic netlists, logic co-simulated). Its figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_m40C_1v89
+   * - decision interval (CLKDIV cycles)
+     - 2
+     - 2
+     - 2
+   * - starting offset, CLK0 early (ps)
+     - 325
+     - 345
+     - 313
+   * - lock (ns after reset release), model's replay
+     - 351, 391
+     - 471, 331
+     - 421, 360
+   * - lol flagged, relocked, relock (ns after the step)
+     - yes, yes, 332
+     - yes, yes, 472
+     - yes, yes, 361
+   * - mean offset, dither peak to peak, tracking error (ps)
+     - 8.1, 12.1, 14.2
+     - 9.5, 12.6, 15.8
+     - 7.6, 11.6, 13.4
+   * - power while locked (mW)
+     - 3.83
+     - 3.71
+     - 4.09
+   * - model error after the step (%), largest (ps)
+     - 2.5, 17.8
+     - 2.4, 35.3
+     - 14.5, 161.3
+   * - CPU time of the transistor run (minutes)
+     - 51.5
+     - 52.3
+     - 59.0
+
+Each whole run takes over 30 CPU-minutes, so by the plan's rule each corner takes the
+two-run form, which is not built yet. CI runs tt whole for the row lock_typical. The
+model's replay checked the ss stop time over detector offsets of up to six fine steps
+either way. With K = 14 a carry at ss moves 151 ps against a 176 ps coarse unit, so lock
+and relock at ss take a few more tracking moves.
+
+7.2 Self-test on transistors
+----------------------------
+
+``make selftest-run`` started the whole transistor deck at tt through the self-test
+preset at the lock codes of the tt loop run (coarse 16, fine 7, SEL 0), on commit
+8bbe636. The coarse code moved from 16 to 20 and back, CLK0 moved by 536 ps (the model's
+four-unit figure is 538 ps), both monitor flags rose and cleared after the restore,
+selftest_fail stayed low and lock rose 91 ns after reset release. The run took 8.3
+CPU-minutes.
+
+7.3 Crossing corners
+--------------------
+
+``make crossings`` ran each block's shortest bench at the crossings that the ranges
+allow, on netlists of commit 8bbe636 (schematic). The figures are listed below with the
+specification's rows or the project's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss -40 C 1.71 V
+     - ff 125 C 1.71 V
+     - ss 125 C 1.71 V, res and cap low
+     - ff -40 C 1.89 V, res and cap high
+   * - fine step, largest (ps), under 30
+     - 13.5
+     - 11.4
+     - 13.2
+     - 10.5
+   * - fine range (coarse units), at least 1.2
+     - 1.63
+     - 2.34
+     - 1.85
+     - 2.04
+   * - coarse plus fine range (ns), at least 1.875
+     - 5.88
+     - 4.17
+     - 5.80
+     - 3.50
+   * - four-unit shift (ps), at least 250
+     - 716
+     - 497
+     - 700
+     - 421
+   * - monitor trips (ps), 55 to 180
+     - 96.9, 116.3
+     - 77.4, 91.2
+     - 69.8, 90.0
+     - 113.9, 121.8
+   * - divider ratio errors, 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - detector offset (ps), under 5
+     - 2.9
+     - 2.0
+     - 3.5
+     - 0.6
+   * - detector wrong decisions, 0
+     - 0
+     - 0
+     - 2
+     - 0
+   * - judgment offset on SCLK's fall (ps)
+     - -61.7
+     - -38.2
+     - -68.8
+     - -30.8
+
+The two wrong decisions at ss with low passives come from the 60% duty case in which FB
+jumps from 453 ps late to 447 ps early, 3.7 ps inside the capture limit at that corner.
+EARLY keeps the stale answer there, as it does beyond the capture limit at the other
+crossings. It is listed as open.
+

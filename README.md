@@ -23,45 +23,39 @@ control with carries into the coarse code.
 
 ## Results
 
-The figures below come from one `signoff run` of `signoff/kei_deskew.toml` on a clean
-clone (the CI command, `bash .ci/run`), on schematic netlists with junction areas and
-estimated wire loads; nothing is extracted yet. The loop figures at tt come from the
-closed transistor loop (bench `loop`), the cold-start count from the model fed with
-block figures measured at each corner (bench `model`). The static error row needs the
-extracted fine line, so the loop prints its schematic tracking error under another name.
+The closed transistor loop, with every analog block on schematic transistors and the
+logic co-simulated, was run whole at the three corners by `make loop-corners` on commit
+e4ea2bd (800 MHz, 45% duty, presets about 300 ps early, a 200 ps SCLK step after a
+16-cycle settled window). Lock times count from reset release. The model's figures come
+from the same bench, which measures the blocks at the corner beside the transistor run.
 
 | Figure | Specification | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | Source |
 |---|---|---|---|---|---|
-| lock from presets 300 ps off, 800 MHz, 45% | locks | locked | two-run form, not built | two-run form, not built | loop, schematic |
-| relock after a 200 ps SCLK step | relocks | RElocked | not run | not run | loop, schematic |
-| loss of lock flagged by the monitor | flagged | flagged | not run | not run | loop, schematic |
-| tracking error, mean plus half the dither (ps) | static error under 45 with the extracted fine line and detector mismatch | 6.6 | not run | not run | loop, schematic |
-| power at 800 MHz while locked (mW) | under 6 at tt | 3.60 | | | loop, schematic |
-| model against transistors after the step (%) | under 20 | 10.6 | not run | not run | loop and model |
-| CLK0 runt pulses after lock | none | 0 | | | loop, schematic |
-| fine step, largest (ps) | under 30 | 10.5 | 12.3 | 8.9 | line, schematic |
-| fine range over the largest coarse step | at least 1.2 | 2.23 | 2.01 | 2.34 | line, schematic |
-| fine range, worst of 20 mismatch samples | at least 1.2 | 2.05 | | | line, schematic |
-| coarse plus fine range (ns) | at least 1.875 | 3.54 | 4.66 | 2.76 | line, schematic |
-| CLK0 shift for four coarse units, smallest (ps) | at least 250 | 422 | 554 | 328 | line, schematic |
-| monitor trip, smaller and larger (ps) | 55 to 180 | 101.0, 101.7 | 108.5, 109.2 | 88.6, 88.6 | monitor, schematic |
-| monitor trip, smallest of 30 mismatch samples (ps) | at least 55 | 83.6 | | | monitor, schematic |
-| cold-start lock, worst over rate, duty and skew (SCLK cycles) | under 1,000 | 680 | 680 | 680 | model, block figures of the corner |
-| logic bench failures, calibration failure flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic (RTL in Icarus around the model) |
+| measured starting offset, CLK0 early (ps) | 250 to 350 | 325 | 345 | 313 | loop, schematic |
+| lock from presets (ns after release) | locks | 351 | 471 | 421 | loop, schematic |
+| model's replay of the same lock (ns) | | 391 | 331 | 360 | model, corner's block figures |
+| loss of lock flagged by the monitor after the step | flagged | yes | yes | yes | loop, schematic |
+| relock after the 200 ps step (ns after the step) | relocks | 332 | 472 | 361 | loop, schematic |
+| tracking error, mean plus half the dither (ps) | static error under 45 with the extracted fine line and detector mismatch | 14.2 | 15.8 | 13.4 | loop, schematic |
+| power at 800 MHz while locked (mW) | under 6 at tt | 3.83 | 3.71 | 4.09 | loop, schematic |
+| model against transistors after the step (%) | under 20 | 2.5 | 2.4 | 14.5 | loop and model |
+| CLK0 runt pulses after lock | none | 0 | 0 | 0 | loop, schematic |
+| CPU time of the transistor run (minutes) | | 51.5 | 52.3 | 59.0 | loop |
 
-The 20-cycle slices of the whole transistor deck gave 3.84, 3.45 and 4.01
-seconds of CPU per SCLK cycle at tt, ss and ff (measured while the other benches shared
-the machine), which project 63, 57 and 70 minutes for runs of 985, 985 and
-1,049 SCLK cycles. Every corner is past 30 minutes, so ss and ff take the specification's
-two-run form, which is not built yet. The typical corner still runs whole, because its row
-lock_typical holds the first closed loop. Open items are listed in `signoff/pending`.
+Every whole run takes over 30 CPU-minutes, so by the plan's rule every corner takes the
+specification's two-run form, which is not built yet. CI therefore runs the loop whole at
+tt alone, where the row lock_typical holds it, and the loop rows at ss and ff stand in
+`signoff/pending` with these runs as their record. The static error row needs the drawn
+fine line and the detector's mismatch offset, so the loop prints its schematic tracking
+error under another name. The block figures of the final CI run are tabled in the
+datasheet, section 7.
 
 ## Setting up and running
 
 Two commands set everything up on a fresh machine of this project's kind (SKY130 in
 `$PDK_ROOT`, ngspice 45, xschem, Verilator, Icarus Verilog and the `signoff` command
-on the path). The first runs the main job, the transistor loop at the typical corner,
-and prints its figures:
+on the path). The first runs the main job, the transistor loop at the typical corner
+(about an hour of CPU), and prints its figures:
 
     bash .ci/setup && make loop
 
@@ -72,6 +66,11 @@ The second passes the tests (the model's pytest suite, then `signoff run` on
 
 `.ci/run` installs the Python packages (numpy, scipy, pytest, matplotlib, cocotb),
 builds the netlists and the co-simulation library from source and runs `make test`.
+Longer runs are make targets outside CI: `make loop-corners` (the whole transistor loop at
+the three corners side by side, about an hour of wall time and 200 core-minutes),
+`make crossings` (each block's shortest bench at four crossing corners, about
+20 minutes) and `make selftest-run` (the self-test on transistors at tt, about
+8 CPU-minutes).
 
 ## Sign-off
 
@@ -82,12 +81,6 @@ that failed is listed in `signoff/pending`, which holds every row, cell and faul
 the specification that is not met or not built yet, each with its reason.
 
 ## Layout of the repository
-
-Lock at tt in that run: lock rose 363 ns after reset release (the model's replay gave
-372 ns), the 24 CLKDIV cycles before the step gave a mean CLK0-to-SCLK offset of
--2.0 ps with 9.2 ps of dither, and lock rose again 361 ns after the step. The
-transistor run took 59 minutes of CPU. `doc/lock_transient.png` and
-`doc/tuning_curves.png` are drawn by `doc/plots.py` from that run.
 
 | Folder | Contents |
 |---|---|
