@@ -355,6 +355,12 @@ run. The form of each corner is fixed in the configuration. The closed-loop deck
 time step at 20 ps, which makes the path about 0.6% slow against 10 ps steps. The loop
 locks against its own detector, so this moves its lock codes and not its alignment.
 
+The detector's mismatch offset was measured once at tt through its bench script with 30
+copies and fixed seeds (``python3 -m benches.phase_detector --mismatch``, commit 5126d17,
+schematic): 6.0 ps at worst and 3.0 ps sigma from DCLK0 against SCLK with the receivers,
+4.9 ps and 2.2 ps at the detector's own pins. It is not summed into a static error yet,
+because the specification takes that row with the extracted fine line.
+
 Three faults are planted in copies of the project and must each fail a row: the judgment
 ignoring update_en in the logic (row logic_bench), the divider's third stage clocked from
 the first (divider_ratio, 150 ratio errors at tt), and two coarse enables swapped
