@@ -497,3 +497,74 @@ jumps from 453 ps late to 447 ps early, 3.7 ps inside the capture limit at that 
 EARLY keeps the stale answer there, as it does beyond the capture limit at the other
 crossings. It is listed as open.
 
+7.4 Block figures and CI time
+-----------------------------
+
+The final CI run (``bash .ci/run`` on a clean clone of commit f660c00, schematic
+netlists) gave the block figures below. Its tt loop repeated the figures of
+section 7.1 exactly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_m40C_1v89
+   * - fine step, largest (ps)
+     - 11.3
+     - 12.9
+     - 10.0
+   * - fine range (coarse units), worst of 20 mismatch samples at tt
+     - 1.98, 1.83
+     - 1.86
+     - 2.07
+   * - coarse unit, mean (ps)
+     - 134.6
+     - 176.4
+     - 105.0
+   * - coarse plus fine range (ns)
+     - 4.45
+     - 5.80
+     - 3.48
+   * - four-unit shift, smallest (ps)
+     - 535
+     - 702
+     - 419
+   * - monitor trips (ps), smallest of 30 mismatch samples at tt
+     - 95.8, 107.2, 73.9
+     - 100.6, 114.5
+     - 83.5, 95.5
+   * - detector offset (ps)
+     - 0.15
+     - 0.30
+     - 1.62
+   * - cold-start lock, worst (SCLK cycles, model)
+     - 848
+     - 824
+     - 848
+
+The run took 68.9 minutes of wall time and 360 core-minutes (user and system time of
+the whole run), against a budget of 150. The split by bench below is ngspice's own
+analysis time, which follows wall time on a loaded machine, so it is approximate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Core-minutes
+   * - line, three corners and 20 mismatch samples
+     - 204
+   * - loop, tt whole with its block figures (ss and ff stop at once)
+     - 65
+   * - model, three corners
+     - 45
+   * - planted faults (the coarse-line fault reruns the model bench)
+     - 35
+   * - monitor, three corners and 30 mismatch samples
+     - 9
+   * - divider, three corners
+     - 5
+   * - detector, logic, tests and builds
+     - the rest
+

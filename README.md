@@ -48,7 +48,9 @@ tt alone, where the row lock_typical holds it, and the loop rows at ss and ff st
 `signoff/pending` with these runs as their record. The static error row needs the drawn
 fine line and the detector's mismatch offset, so the loop prints its schematic tracking
 error under another name. The block figures of the final CI run are tabled in the
-datasheet, section 7.
+datasheet, section 7. That run (a clean clone of commit f660c00) passed 451 tests and
+ended in SIGNOFF OPEN, with every failing row on `signoff/pending` and the three planted
+faults caught. It took 69 minutes and 360 core-minutes, over the 150 budgeted.
 
 ## Setting up and running
 
