@@ -196,11 +196,16 @@ switching flag as raised, and the bracket check confirms one resolution outside 
 buffers had equal delay, but SCLK's buffer drives three receivers and its fall came
 14 ps late. Fix: both walks are placed from lags measured in the same run.
 
-**Decision interval too short at ss.** With an interval of 2 at ss, the fine SAR after
-the 200 ps step ended at fine 2 after a carry, and tracking climbed one step per 40 ns
-without two reversals before the run ended. The code-to-EARLY latency (code delay, a
-path near 4.9 ns, a REF period and the detector) comes close to a CLKDIV period there.
-Fix: the interval is chosen for each corner from the measured longest path.
+**No relock at ss before the run ended.** A whole run at ss locked and flagged the step,
+but tracking was still climbing one fine step per 40 ns when the run stopped. Every
+decision agreed with the measured sign, so the decision interval of 2 was not the cause.
+The model's lock point at ss lay about five fine steps below the transistors', so its
+replay, which set the stop time, skipped a carry that the transistors took. Fix: the
+stop time covers the model's relock with the detector offset moved by up to six fine
+steps either way, and the relock margin is 12 CLKDIV cycles. The interval is checked for
+each corner against the longest decision path and is 2 at every corner. With K = 14 a
+carry at ss moves 151 ps against a 176 ps unit, so lock and relock at ss take a few more
+tracking moves (not changed).
 
 **Whole runs past 30 minutes.** With wire loads on every sheet the closed-loop deck costs
 about 3.1 s of CPU per SCLK cycle, and a run of 818 to 850 cycles takes about
