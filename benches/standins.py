@@ -1,0 +1,164 @@
+# -----------------------------------------------------------------------------
+# standins.py    behavioural coarse line and divider for the settling run
+# -----------------------------------------------------------------------------
+
+import numpy as np
+
+from benches.spicetools import MeasurementError
+
+CODES = 32
+LINE_IMPEDANCE = 1000         # ohm, matched at each delay line's far end
+CONTROL_DELAY = 250e-12       # divider control update after each SCLK edge
+CONTROL_RAMP = 50e-12
+DIGITAL_DELAY = 1e-12
+GATE_LEAD_PS = 60.0           # previous code's rise ahead of this code's edges
+
+# A delay line sets a breakpoint wherever its input bends, which would copy every
+# edge's time points to all 62 taps. The tolerances switch that off, and the
+# output is interpolated from the stored input at the circuit's own points, so
+# the deck needs a step cap: at 20 ps the line bench's codes came within 1 ps.
+LINE_TOLERANCES = "REL=1e9 ABS=1e9"
+
+
+# -----------------------------------------------------------------------------
+# Coarse line
+# -----------------------------------------------------------------------------
+def code_offsets(rise_ps, fall_ps):
+    """Rise and fall delay of each coarse code over code 0's, in ps."""
+    rise = np.asarray(rise_ps, dtype=float)
+    fall = np.asarray(fall_ps, dtype=float)
+    if rise.shape != (CODES,) or fall.shape != (CODES,):
+        raise MeasurementError(f"the stand-in needs {CODES} rise and fall delays")
+    if not (np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))):
+        raise MeasurementError("the coarse delays hold non-finite values")
+    rise, fall = rise - rise[0], fall - fall[0]
+    if np.any(rise[1:] <= 0) or np.any(fall[1:] <= 0):
+        raise MeasurementError("a coarse code is not slower than code 0")
+    lead = np.minimum(rise[1:], fall[1:]) - np.concatenate([[0.0], rise[1:-1]])
+    if np.any(lead < GATE_LEAD_PS):
+        raise MeasurementError("a code's edges come too close to the previous code's rise "
+                               "for the stand-in to tell them apart")
+    return rise, fall
+
+
+def _fraction(node):
+    return f"v({node},VSS)/v(VDD,VSS)"
+
+
+def _weight(code):
+    """1 at this thermometer code and 0 at any other, linear in the bits."""
+    if code == 0:
+        return f"(1-{_fraction('C0')})"
+    return f"({_fraction(f'C{code - 1}')}-{_fraction(f'C{code}')})"
+
+
+def _edges(code):
+    """Tap of one code: rises from its rise line, falls from its fall line.
+
+    The choice is made by the previous code's rise line, which moves a coarse
+    unit before both edges of this code, so it switches while both lines agree.
+    """
+    if code == 0:
+        return _fraction("IN")
+    gate = _fraction("IN" if code == 1 else f"rise{code - 1}")
+    rise, fall = _fraction(f"rise{code}"), _fraction(f"fall{code}")
+    return f"({gate}*{rise}+(1-{gate})*{fall})"
+
+
+def coarse_standin(rise_ps, fall_ps, name="coarse_standin"):
+    """Subcircuit with the coarse line's pins, delays from its bench at this corner.
+
+    rise_ps and fall_ps are the bench's CLKI-to-CLK0 delays of every coarse code.
+    A real coarse unit loads the input, and a real unit in turnaround drives the
+    output, so the fine line sees the line's own source. Code 0 passes through
+    that unit alone, as in the line, and every other code adds its measured
+    delay over code 0 through one delay line for each edge.
+    """
+    rise, fall = code_offsets(rise_ps, fall_ps)
+    bits = " ".join(f"C{bit}" for bit in range(CODES - 1, -1, -1))
+    lines = [f".subckt {name} IN {bits} OUT VDD VSS",
+             "",
+             "* Input load",
+             "Xinput IN VDD VSS input_fwd input_ret VDD VSS coarse_unit",
+             "Cinput_fwd input_fwd VSS 1.5f",
+             "Cinput_ret input_ret VSS 1.5f",
+             "",
+             "* Delay lines, matched at the far end"]
+    lines.append("Etap tap VSS IN VSS 1")
+    for code in range(1, CODES):
+        for edge, delays in (("rise", rise), ("fall", fall)):
+            node = f"{edge}{code}"
+            lines += [f"T{node} tap VSS {node} VSS Z0={LINE_IMPEDANCE} "
+                      f"TD={delays[code]:.3f}p {LINE_TOLERANCES}",
+                      f"R{node} {node} VSS {LINE_IMPEDANCE}"]
+    terms = [f"{_weight(code)}*{_edges(code)}" for code in range(CODES)]
+    lines += ["", "* Code select",
+              "Bselect drive VSS V = v(VDD,VSS)*("]
+    lines += [f"+ {'+' if index else ' '}{term}" for index, term in enumerate(terms)]
+    lines += ["+ )",
+              "",
+              "* Output unit in turnaround",
+              "Xoutput drive VDD VSS output_fwd OUT VDD VSS coarse_unit",
+              "Coutput_fwd output_fwd VSS 1.5f",
+              f".ends {name}"]
+    return "\n".join(lines) + "\n"
+
+
+# -----------------------------------------------------------------------------
+# Divider
+# -----------------------------------------------------------------------------
+def divider_standin(delay_ps, name="divider_standin"):
+    """Divide-by-8 whose OUT edges are IN's rising edges moved by the divider's delay.
+
+    A digital counter chooses, in the phase of the delayed input that keeps the
+    output still, whether OUT follows that input, its inverse or a constant, so
+    the output edge is the input edge itself and carries no bridge time step.
+    Both OUT edges take the rising delay, since the logic uses only CLKDIV's rise.
+    """
+    if not np.isfinite(delay_ps) or delay_ps <= 0:
+        raise MeasurementError(f"the divider delay is not a positive figure: {delay_ps!r}")
+    control = delay_ps * 1e-12 + CONTROL_DELAY
+    lines = [f".subckt {name} IN OUT VDD VSS",
+             "",
+             "* Input load: a first stage's gates",
+             "Xload IN VSS VSS VDD VDD load_out sky130_fd_sc_hd__inv_1",
+             "",
+             "* Input moved by the divider's delay",
+             "Etap tap VSS IN VSS 1",
+             f"Tdelay tap VSS moved VSS Z0={LINE_IMPEDANCE} TD={delay_ps:.3f}p {LINE_TOLERANCES}",
+             f"Rdelay moved VSS {LINE_IMPEDANCE}",
+             "",
+             "* Counter of IN's rising edges",
+             "Aclock [IN] [clock] sample",
+             "Abit0 qb0 clock NULL NULL q0 qb0 count_flop",
+             "Acarry1 [q1 q0] sum1 count_xor",
+             "Abit1 sum1 clock NULL NULL q1 qb1 count_flop",
+             "Aboth [q1 q0] carry2 count_and",
+             "Acarry2 [q2 carry2] sum2 count_xor",
+             "Abit2 sum2 clock NULL NULL q2 qb2 count_flop",
+             "Aseven [q0 q1 q2] seven count_and",
+             "Athree [q0 q1 qb2] three count_and",
+             "Alow clock low count_inv",
+             "",
+             "* Output levels: constant A, plus B times the moved input",
+             "Alevel qb2 level_d control_buffer",
+             "Arise [seven low] rise_d control_and",
+             "Afall [three low] fall_d control_and",
+             "Aanalog [level_d rise_d fall_d] [level rise fall] control_dac",
+             "Bout OUT VSS V = v(VDD,VSS)*(v(level)+(v(rise)-v(fall))*v(moved,VSS)/v(VDD,VSS))",
+             "",
+             ".model sample adc_bridge(in_low={vdd/2} in_high={vdd/2} "
+             f"rise_delay={DIGITAL_DELAY:.0e} fall_delay={DIGITAL_DELAY:.0e})",
+             f".model count_flop d_dff(clk_delay={DIGITAL_DELAY:.0e} rise_delay={DIGITAL_DELAY:.0e} "
+             f"fall_delay={DIGITAL_DELAY:.0e} ic=0)",
+             f".model count_xor d_xor(rise_delay={DIGITAL_DELAY:.0e} fall_delay={DIGITAL_DELAY:.0e})",
+             f".model count_and d_and(rise_delay={DIGITAL_DELAY:.0e} fall_delay={DIGITAL_DELAY:.0e})",
+             f".model count_inv d_inverter(rise_delay={DIGITAL_DELAY:.0e} "
+             f"fall_delay={DIGITAL_DELAY:.0e})",
+             f".model control_buffer d_buffer(rise_delay={control:.4e} fall_delay={control:.4e})",
+             f".model control_and d_and(rise_delay={control - DIGITAL_DELAY:.4e} "
+             f"fall_delay={control - DIGITAL_DELAY:.4e})",
+             f".model control_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 "
+             f"t_rise={CONTROL_RAMP:.0e} t_fall={CONTROL_RAMP:.0e})",
+             f".ends {name}"]
+    return "\n".join(lines) + "\n"

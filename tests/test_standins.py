@@ -1,0 +1,129 @@
+# -----------------------------------------------------------------------------
+# test_standins.py    stand-in coarse line and divider against known delays
+# -----------------------------------------------------------------------------
+
+import re
+
+import numpy as np
+import pytest
+
+from benches import spicetools, standins
+from benches.spicetools import MeasurementError
+
+VDD = 1.8
+RISE_PS = 1000.0 + 130.0 * np.arange(32)
+FALL_PS = 990.0 + 129.5 * np.arange(32)
+
+# Test doubles of the kit pieces: a unit in turnaround passes FWD_IN to RET_OUT
+DOUBLES = """
+.subckt coarse_unit FWD_IN RET_IN EN FWD_OUT RET_OUT VDD VSS
+Bpass RET_OUT VSS V = v(FWD_IN,VSS)
+Rpass RET_OUT VSS 1meg
+Rhigh FWD_OUT VDD 1
+.ends
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+Cgate A VGND 2f
+.ends
+"""
+
+
+def select_value(text, code, taps):
+    """The stand-in's output in volts at a code and given tap voltages."""
+    body = text[text.index("Bselect drive VSS V ="):text.index("* Output unit")]
+    expression = "".join(line[1:] for line in body.splitlines()[1:] if line.startswith("+"))
+    expression = "(" + expression
+    bits = {f"C{bit}": VDD if bit < code else 0.0 for bit in range(32)}
+    values = dict(bits, VDD=VDD, **taps)
+    numeric = re.sub(r"v\((\w+),VSS\)", lambda match: repr(values[match.group(1)]), expression)
+    return eval(numeric) * VDD
+
+
+# Offsets and text
+def test_offsets_are_over_code_zero():
+    rise, fall = standins.code_offsets(RISE_PS, FALL_PS)
+    assert rise[5] == pytest.approx(650.0) and fall[5] == pytest.approx(647.5)
+
+
+def test_delay_lines_carry_the_offsets_of_their_edge():
+    text = standins.coarse_standin(RISE_PS, FALL_PS)
+    assert re.search(r"^Trise7 tap VSS rise7 VSS .* TD=910\.000p", text, re.M)
+    assert re.search(r"^Tfall7 tap VSS fall7 VSS .* TD=906\.500p", text, re.M)
+    assert len(re.findall(r"^T(rise|fall)\d+ ", text, re.M)) == 62
+
+
+@pytest.mark.parametrize("code", [1, 2, 16, 31])
+def test_select_takes_the_rise_line_while_the_previous_code_is_high(code):
+    text = standins.coarse_standin(RISE_PS, FALL_PS)
+    taps = {"IN": 0.3, **{f"rise{k}": 0.0 for k in range(1, 32)},
+            **{f"fall{k}": 0.0 for k in range(1, 32)}}
+    taps[f"rise{code}"], taps[f"fall{code}"] = 0.9, 1.5
+    gate = "IN" if code == 1 else f"rise{code - 1}"
+    taps[gate] = VDD
+    assert select_value(text, code, taps) == pytest.approx(0.9)
+    taps[gate] = 0.0
+    assert select_value(text, code, taps) == pytest.approx(1.5)
+
+
+def test_code_zero_passes_the_input():
+    text = standins.coarse_standin(RISE_PS, FALL_PS)
+    taps = {"IN": 1.1, **{f"rise{k}": 0.5 for k in range(1, 32)},
+            **{f"fall{k}": 0.5 for k in range(1, 32)}}
+    assert select_value(text, 0, taps) == pytest.approx(1.1)
+
+
+@pytest.mark.parametrize("rise, fall", [(RISE_PS[:31], FALL_PS[:31]),
+                                        (RISE_PS, np.append(FALL_PS[:31], np.nan)),
+                                        (RISE_PS, np.full(32, 990.0)),
+                                        (RISE_PS, 990.0 + 126.0 * np.arange(32))])
+def test_offsets_refuse_short_garbled_flat_or_crowded_delays(rise, fall):
+    with pytest.raises(MeasurementError):
+        standins.code_offsets(rise, fall)
+
+
+@pytest.mark.parametrize("delay", [0.0, -5.0, float("nan")])
+def test_divider_refuses_a_delay_that_is_not_positive(delay):
+    with pytest.raises(MeasurementError):
+        standins.divider_standin(delay)
+
+
+# Simulated against an ideal clock
+def clock_deck(standin, instance, probes, period, stop, codes=None):
+    rises = 1e-9 + period * np.arange(int(stop / period))
+    points = spicetools.pwl_points(rises, rises + 0.45 * period, 40e-12, vhigh=str(VDD))
+    source = "Vin in 0 PWL(" + " ".join(f"{t} {v}" for t, v in points) + ")"
+    lines = ["* stand-in test", ".param vdd=1.8", "Vdd VDD 0 1.8", source, DOUBLES, standin,
+             instance]
+    for bit in range(32):
+        lines.append(f"Vc{bit} c{bit} 0 {VDD if codes is not None and bit < codes else 0}")
+    lines += [".control", f"tran 1p {stop} 0 20p",
+              "wrdata out.txt " + " ".join(f"v({probe})" for probe in probes),
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def edges(folder, names, edge):
+    wave = spicetools.read_wrdata(folder / "out.txt", names)
+    return [spicetools.crossings(wave["time"], wave[name], VDD / 2, edge) for name in names]
+
+
+@pytest.mark.parametrize("code", [1, 20, 31])
+def test_coarse_standin_delays_each_edge_by_its_own_offset(tmp_path, code):
+    bits = " ".join(f"c{bit}" for bit in range(31, -1, -1))
+    deck = clock_deck(standins.coarse_standin(RISE_PS, FALL_PS),
+                      f"X1 in {bits} out VDD 0 coarse_standin", ["in", "out"], 6e-9, 30e-9,
+                      codes=code)
+    spicetools.run_ngspice(deck, tmp_path, "coarse")
+    for edge, delays in (("rise", RISE_PS), ("fall", FALL_PS)):
+        reference, output = edges(tmp_path, ["in", "out"], edge)
+        moved = output[output > reference[0]][:3] - reference[:3]
+        assert moved == pytest.approx([(delays[code] - delays[0]) * 1e-12] * 3, abs=1e-12)
+
+
+def test_divider_standin_divides_by_eight_after_its_delay(tmp_path):
+    deck = clock_deck(standins.divider_standin(247.0), "X1 in out VDD 0 divider_standin",
+                      ["in", "out"], 1.25e-9, 60e-9)
+    spicetools.run_ngspice(deck, tmp_path, "divider")
+    reference, output = edges(tmp_path, ["in", "out"], "rise")
+    assert np.diff(output) == pytest.approx([8 * 1.25e-9] * (output.size - 1), abs=1e-12)
+    latest = [reference[reference < time][-1] for time in output]
+    assert np.asarray(output) - latest == pytest.approx([247e-12] * output.size, abs=1e-12)
