@@ -118,7 +118,7 @@ def plan():
 
 
 def bit_source(name, values, times):
-    """A toggling code bit through its kit buffer, or a rail when it never changes."""
+    """A toggling code bit through its kit inverter, or a rail when it never changes."""
     if all(value == values[0] for value in values):
         return [], "VDD" if values[0] else "VSS"
     return line.code_source(name, values, times), name

@@ -157,16 +157,17 @@ def thermometer(code, bit):
 
 
 def code_source(name, values, times):
-    """PWL source for one code bit, then a kit buffer."""
-    points = [f"0 {{vdd*{values[0]}}}"]
-    for index in range(1, len(values)):
-        if values[index] != values[index - 1]:
+    """PWL source for one code bit, inverted, then a kit inverter like the logic's output."""
+    levels = [1 - value for value in values]
+    points = [f"0 {{vdd*{levels[0]}}}"]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
             start = times[index]
-            points.append(f"{start:.6e} {{vdd*{values[index - 1]}}}")
-            points.append(f"{start + 50e-12:.6e} {{vdd*{values[index]}}}")
+            points.append(f"{start:.6e} {{vdd*{levels[index - 1]}}}")
+            points.append(f"{start + 50e-12:.6e} {{vdd*{levels[index]}}}")
     lines = [f"V{name} {name}_src VSS PWL("]
     lines += [f"+ {' '.join(points[index:index + 4])}" for index in range(0, len(points), 4)]
-    lines += ["+ )", f"X{name}_buf {name}_src VSS VSS VDD VDD {name} sky130_fd_sc_hd__buf_2"]
+    lines += ["+ )", f"X{name}_drv {name}_src VSS VSS VDD VDD {name} sky130_fd_sc_hd__inv_1"]
     return lines
 
 
@@ -254,7 +255,7 @@ def deck(line, codes, options=TRAN_OPTIONS, monitor=True):
 # -----------------------------------------------------------------------------
 
 def sweep(folder, line, codes, monitor=True):
-    """Delay in ps from the receiver input to CLK0 at each code of one line, less the first."""
+    """Rise and fall delays in ps from the receiver input to CLK0 at each code, less the first."""
     text, starts, stops = deck(line, codes, monitor=monitor)
     tools.run_ngspice(text, folder, line)
     wave = tools.read_wrdata(f"{folder}/{line}.dat", ["clki", "clk0"])
@@ -262,14 +263,19 @@ def sweep(folder, line, codes, monitor=True):
     vdd = float(np.max(wave["clki"]))
     if vdd < 1.0:
         raise MeasurementError(f"clock input never reaches a logic high ({vdd:.3g} V)")
-    reference = tools.crossings(wave["time"], wave["clki"], vdd / 2, "rise")
-    output = tools.crossings(wave["time"], wave["clk0"], vdd / 2, "rise")
-    falls = tools.crossings(wave["time"], wave["clk0"], vdd / 2, "fall")
-    return edge_delays(reference, output, starts, stops, falls)[1:] * 1e12
+    edges = {(name, edge): tools.crossings(wave["time"], wave[name], vdd / 2, edge)
+             for name in ("clki", "clk0") for edge in ("rise", "fall")}
+    rises = edge_delays(edges["clki", "rise"], edges["clk0", "rise"], starts, stops,
+                        edges["clk0", "fall"])
+    falls = edge_delays(edges["clki", "fall"], edges["clk0", "fall"], starts, stops)
+    return rises[1:] * 1e12, falls[1:] * 1e12
 
 
 def measure_codes(folder, full=True):
     """Delay in ps from rx_in's input to CLK0 for every coarse code and the fine codes.
+
+    The coarse sweep also gives each code's falling-edge delay, which the
+    settling run's stand-in line takes.
 
     The path runs through the adjuster's mux with SEL low, as in the top. The
     fine line only switches loads, so its sweep runs once, at coarse code 0, and
@@ -278,14 +284,15 @@ def measure_codes(folder, full=True):
     # A mismatch sample (full false) leaves the monitor off CLK0, which saves an
     # eighth of the run. Its few fF beside the 200 fF load only the mirror's
     # output, so they move every code's delay alike and no step or range.
-    coarse = sweep(folder, "coarse", schedule("coarse"), monitor=full)
-    fine = sweep(folder, "fine", schedule("fine", full), monitor=full)
+    coarse, coarse_falls = sweep(folder, "coarse", schedule("coarse"), monitor=full)
+    fine, _ = sweep(folder, "fine", schedule("fine", full), monitor=full)
     minimum = common_start(coarse[0], fine[0], 5.0)
     return {
-        "coarse_ps":    coarse,
-        "fine_ps":      fine,
-        "min_delay_ps": minimum,
-        "max_delay_ps": coarse[-1] + fine[-1] - fine[0],
+        "coarse_ps":      coarse,
+        "coarse_fall_ps": coarse_falls,
+        "fine_ps":        fine,
+        "min_delay_ps":   minimum,
+        "max_delay_ps":   coarse[-1] + fine[-1] - fine[0],
     }
 
 

@@ -112,4 +112,5 @@ def test_bit_source_ties_a_constant_bit_to_a_rail():
     assert glitch.bit_source("C3", [1, 1, 1], [0, 1, 2]) == ([], "VDD")
     assert glitch.bit_source("C30", [0, 0], [0, 1]) == ([], "VSS")
     lines, net = glitch.bit_source("C16", [0, 1, 0], [0, 1e-9, 2e-9])
-    assert net == "C16" and any("buf_2" in text for text in lines)
+    assert net == "C16" and any("inv_1" in text for text in lines)
+    assert "0 {vdd*1}" in lines[1] and "{vdd*0}" in lines[1]
