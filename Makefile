@@ -102,12 +102,13 @@ LOOP_CORNERS := tt_27C_1v80 ss_125C_1v71 ff_m40C_1v89
 
 .PHONY: loop-corners
 
-# The configuration runs only tt whole, so a copy names every corner.
+# The configuration fixes the run form of each corner, so a copy names every corner whole.
 WHOLE_CONFIG := $(BUILD)/loop/kei_deskew_whole.toml
 
 loop-corners: all
 	@mkdir -p $(BUILD)/loop
-	sed 's/--whole tt_27C_1v80"/--whole $(LOOP_CORNERS)"/' $(CONFIG) > $(WHOLE_CONFIG)
+	sed 's/"python3 -m benches.loop loop[^"]*"/"python3 -m benches.loop loop --whole $(LOOP_CORNERS)"/' \
+	    $(CONFIG) > $(WHOLE_CONFIG)
 	@grep -q -- '--whole $(LOOP_CORNERS)"' $(WHOLE_CONFIG)
 	@pids=""; for corner in $(LOOP_CORNERS); do \
 	    nice -n 10 signoff sim $(WHOLE_CONFIG) loop --corner $$corner \

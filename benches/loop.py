@@ -14,7 +14,7 @@ import sys
 
 import numpy as np
 
-from benches import line, loopdeck, loopmeasure, monitor, path, phase_detector
+from benches import divider, line, loopdeck, loopmeasure, monitor, path, phase_detector, standins
 from benches import spicetools as tools
 from benches.spicetools import MeasurementError, SimulationError
 from model import runs
@@ -32,6 +32,10 @@ HOST_WRITES = 5                   # CLKDIV edges the start-up host spends before
 MODEL_LIMIT_EDGES = 400
 BLOCK_NICE = 5
 BLOCK_WORKERS = 1                 # block benches beside one transistor run
+
+# Short transistor run of the two-run form
+SHORT_EDGES = 10                  # CLKDIV cycles after the preset load
+SHORT_FINE_STEPS = 4              # phase error of its preset
 
 # Fixed stimulus aim: lock near this coarse code, presets this far early
 LOCK_COARSE = 16
@@ -310,10 +314,17 @@ def figures_record(figures):
     return {field.name: getattr(figures, field.name) for field in dataclasses.fields(figures)}
 
 
-def block_jobs(pool, folder):
-    """Every block bench in its own process."""
+def _done(value):
+    future = concurrent.futures.Future()
+    future.set_result(value)
+    return future
+
+
+def block_jobs(pool, folder, codes=None):
+    """Every block bench in its own process; codes already measured are passed in."""
     return {
-        "codes":    pool.submit(line.measure_codes, folder / "line", False),
+        "codes":    pool.submit(line.measure_codes, folder / "line", False) if codes is None
+                    else _done(codes),
         "trips":    pool.submit(monitor.measure_trips, folder / "monitor"),
         "path":     pool.submit(path.measure, folder / "path", supply()),
         "detector": pool.submit(phase_detector.measure_offset, folder / "detector"),
@@ -381,21 +392,26 @@ def analysis_seconds(log):
     return float(match.group(1))
 
 
-def transistor_run(folder, stimulus, title):
+def transistor_run(folder, stimulus, title, top=loopdeck.TOP, start="preset"):
     # The long run gets scheduling priority over the short benches that share the
     # machine in CI, so that it ends inside the bench's time limit.
-    log = tools.run_ngspice(loopdeck.deck(stimulus, title), folder, "loop", priority=10)
+    text = loopdeck.deck(stimulus, title, top=top, start=start)
+    log = tools.run_ngspice(text, folder, "loop", priority=10)
     return analysis_seconds(log)
 
 
 def loop_bench(folder, whole):
     folder = pathlib.Path(folder)
     corner = tools.corner_name()
-    if corner not in whole:
-        raise SimulationError(f"{corner or 'this corner'} has no whole run in the configuration, "
-                              "and the two-run form is not built")
     stimulus = corner_stimulus(corner).stimulus()
     tools.figure("run_cycles", stimulus.stop / PERIOD)
+    if corner in whole:
+        return whole_run(folder, corner, stimulus)
+    return two_runs(folder, corner, stimulus)
+
+
+def whole_run(folder, corner, stimulus):
+    print(f"run form: whole transistor run at {corner}")
 
     # The block benches run one after another beside the transistor run and at a
     # lower priority, so that three corners side by side hold two cores each.
@@ -410,34 +426,140 @@ def loop_bench(folder, whole):
         status = transistor_figures(folder / "run", stimulus)
         if status is None:
             return 1
-
-        # A failed block bench leaves the model rows without figures, so they fail
-        # as not measured, while the transistor rows keep theirs.
-        try:
-            figures = block_figures(folder / "blocks", jobs)
-        except (SimulationError, MeasurementError, ValueError) as error:
-            print(f"loop: no model figures, a block bench failed: {error}", file=sys.stderr)
-            return 0
+        figures = model_figures_or_none(folder / "blocks", jobs)
+    if figures is None:
+        return 0
     print_blocks(figures)
     return model_comparison(folder / "run", figures, stimulus, status)
 
 
-def transistor_figures(folder, stimulus):
-    """Figures of the transistor run alone. None where the run cannot stand."""
-    edges, trace = loopdeck.read_trace(folder)
-    vdd = float(np.max(edges["sclk"]))
-    sclk = tools.crossings(edges["time"], edges["sclk"], vdd / 2, "rise")
-    clk0 = tools.crossings(edges["time"], edges["clk0"], vdd / 2, "rise")
-    clkdiv = tools.crossings(edges["time"], edges["clkdiv"], vdd / 2, "rise")
-    release = loopdeck.RESET_RELEASE
-    codes = np.column_stack([trace["coarse"], trace["fine"], trace["sel"]])
-    preset = (stimulus.preset_coarse, stimulus.preset_fine, stimulus.preset_sel)
-    after = trace["time"] > release
+def model_figures_or_none(folder, jobs):
+    # A failed block bench leaves the model rows without figures, so they fail
+    # as not measured, while the transistor rows keep theirs.
+    try:
+        return block_figures(folder, jobs)
+    except (SimulationError, MeasurementError, ValueError) as error:
+        print(f"loop: no model figures, a block bench failed: {error}", file=sys.stderr)
+        return None
 
-    # Starting offset
-    early = -1e12 * loopmeasure.starting_offset(trace["time"][after], codes[after], preset, sclk,
-                                                clk0, PRESET_SETTLE, PERIOD)
+
+# -----------------------------------------------------------------------------
+# Two-run form
+# -----------------------------------------------------------------------------
+def divider_delay(folder):
+    """Divider delay at the loop's rate in ps, for its stand-in."""
+    divides, _, _, delays = divider.run_rate(folder, "800", divider.corner_vdd())
+    if not divides:
+        raise MeasurementError("the divider does not divide by 8 at the loop's rate")
+    return float(np.mean(delays)) * 1e12
+
+
+def settling_standins(codes, divider_ps):
+    return (standins.coarse_standin(codes["coarse_ps"], codes["coarse_fall_ps"])
+            + standins.divider_standin(divider_ps))
+
+
+def short_stimulus(stimulus, codes):
+    """The short run's stimulus: the settling run's lock codes, fine steps off, no skew step."""
+    coarse, fine, sel = codes
+    offset = SHORT_FINE_STEPS if fine + SHORT_FINE_STEPS < CODES else -SHORT_FINE_STEPS
+    stop = (loopdeck.RESET_RELEASE
+            + (HOST_WRITES + 1 + SHORT_EDGES + 1) * SCLK_PER_CLKDIV * PERIOD)
+    return dataclasses.replace(stimulus, preset_coarse=coarse, preset_fine=fine + offset,
+                               preset_sel=sel, step_time=2 * stop, step=0.0, stop=stop)
+
+
+def two_runs(folder, corner, stimulus):
+    print(f"run form: settling run with stand-in coarse line and divider at {corner}, "
+          "then a short transistor run")
+
+    # The stand-ins are fitted to the line and divider benches of this run.
+    with concurrent.futures.ProcessPoolExecutor(max_workers=2) as pool:
+        codes = pool.submit(line.measure_codes, folder / "blocks" / "line", False)
+        divider_ps = pool.submit(divider_delay, folder / "blocks" / "divider")
+        codes, divider_ps = codes.result(), divider_ps.result()
+    tools.figure("divider_delay_ps", divider_ps)
+    top = loopdeck.settling_top(folder / "settling" / "settling_top.spice",
+                                settling_standins(codes, divider_ps))
+
+    with concurrent.futures.ProcessPoolExecutor(max_workers=1) as single, \
+            concurrent.futures.ProcessPoolExecutor(max_workers=BLOCK_WORKERS,
+                                                   initializer=os.nice,
+                                                   initargs=(BLOCK_NICE,)) as pool:
+        run = single.submit(transistor_run, folder / "settling", stimulus,
+                            f"kei-deskew settling run, {corner}", top)
+        jobs = block_jobs(pool, folder / "blocks", codes)
+        tools.figure("settling_minutes", run.result() / 60)
+        status = transistor_figures(folder / "settling", stimulus, power=False)
+        if status is None:
+            return 1
+
+        # The short run starts from the codes that held the lock.
+        short = None
+        if status["locked"]:
+            short = short_stimulus(stimulus, status["codes"])
+            run = single.submit(transistor_run, folder / "short", short,
+                                f"kei-deskew short run, {corner}", start="track")
+        else:
+            print("note: the settling run did not lock, so the short run has no codes",
+                  file=sys.stderr)
+        figures = model_figures_or_none(folder / "blocks", jobs)
+        if short is not None:
+            tools.figure("short_minutes", run.result() / 60)
+            short_figures(folder / "short", short)
+    if figures is None:
+        return 0
+    print_blocks(figures)
+    return model_comparison(folder / "settling", figures, stimulus, status)
+
+
+def run_edges(edges):
+    vdd = float(np.max(edges["sclk"]))
+    return {name: tools.crossings(edges["time"], edges[name], vdd / 2, "rise")
+            for name in ("sclk", "clk0", "clkdiv")}, vdd
+
+
+def correction_figures(trace, edges, preset):
+    """Starting offset, and whether the first code move corrects it, from one run."""
+    after = trace["time"] > loopdeck.RESET_RELEASE
+    codes = np.column_stack([trace["coarse"], trace["fine"], trace["sel"]])
+    offset = loopmeasure.starting_offset(trace["time"][after], codes[after], preset,
+                                         edges["sclk"], edges["clk0"], PRESET_SETTLE, PERIOD)
+    move = loopmeasure.first_move(trace["time"][after], codes[after], preset)
+    return offset, int(move is not None and move == -np.sign(offset))
+
+
+def short_figures(folder, stimulus):
+    """Division, correction sign and power of the short transistor run."""
+    waves, trace = loopdeck.read_trace(folder)
+    edges, vdd = run_edges(waves)
+    preset = (stimulus.preset_coarse, stimulus.preset_fine, stimulus.preset_sel)
+    late, corrected = correction_figures(trace, edges, preset)
+    tools.figure("short_start_late_ps", late * 1e12)
+    tools.figure("correction_sign_ok", corrected)
+    clkdiv = edges["clkdiv"][edges["clkdiv"] > loopdeck.RESET_RELEASE]
+    tools.figure("division_errors", loopmeasure.division_errors(
+        edges["sclk"], clkdiv, SCLK_PER_CLKDIV, SHORT_EDGES))
+    enable = clkdiv[HOST_WRITES - 1]
+    tools.figure("power_mw", 1e3 * loopmeasure.average_power(
+        waves["time"], waves["current"], vdd, enable,
+        enable + SHORT_EDGES * SCLK_PER_CLKDIV * PERIOD))
+
+
+def transistor_figures(folder, stimulus, power=True):
+    """Figures of the transistor run alone. None where the run cannot stand."""
+    waves, trace = loopdeck.read_trace(folder)
+    edges, vdd = run_edges(waves)
+    sclk, clk0, clkdiv = edges["sclk"], edges["clk0"], edges["clkdiv"]
+    release = loopdeck.RESET_RELEASE
+    preset = (stimulus.preset_coarse, stimulus.preset_fine, stimulus.preset_sel)
+
+    # Starting offset and the first correction
+    late, corrected = correction_figures(trace, edges, preset)
+    early = -1e12 * late
     tools.figure("start_early_ps", early)
+    if power:
+        tools.figure("correction_sign_ok", corrected)
     if not EARLY_RANGE_PS[0] <= early <= EARLY_RANGE_PS[1]:
         print(f"loop: unable to run: the presets start {early:.0f} ps early, outside "
               f"{EARLY_RANGE_PS[0]:.0f} to {EARLY_RANGE_PS[1]:.0f}; derive the stimulus again "
@@ -452,11 +574,14 @@ def transistor_figures(folder, stimulus):
     enable = clkdiv[clkdiv > release]
     if enable.size < HOST_WRITES:
         raise MeasurementError("too few CLKDIV edges after reset release")
-    status = {"locked": locked, "enable": float(enable[HOST_WRITES - 1]), "relock": None}
+    codes = np.column_stack([trace["coarse"], trace["fine"], trace["sel"]])
+    status = {"locked": locked, "enable": float(enable[HOST_WRITES - 1]), "relock": None,
+              "codes": tuple(int(value) for value in
+                             loopmeasure.per_cycle(trace["time"], codes, [window[1]])[0])}
     if lock_time is not None:
         tools.figure("lock_ns", (lock_time - release) * 1e9)
         tools.figure("clk0_runts", loopmeasure.runt_pulses(
-            edges["time"], edges["clk0"], 0.1 * vdd, 0.9 * vdd, PERIOD, start=lock_time))
+            waves["time"], waves["clk0"], 0.1 * vdd, 0.9 * vdd, PERIOD, start=lock_time))
     if not locked:
         print("note: lock did not hold over the whole settled window; no tracking error or "
               "power is given", file=sys.stderr)
@@ -468,8 +593,13 @@ def transistor_figures(folder, stimulus):
         tools.figure("tracking_error_ps", total)
         tools.figure("mean_offset_ps", mean)
         tools.figure("dither_ps", dither)
-        tools.figure("power_mw", 1e3 * loopmeasure.average_power(
-            edges["time"], edges["current"], vdd, *window))
+        if power:
+            tools.figure("power_mw", 1e3 * loopmeasure.average_power(
+                waves["time"], waves["current"], vdd, *window))
+    if power:
+        division = clkdiv[clkdiv > release]
+        tools.figure("division_errors", loopmeasure.division_errors(
+            sclk, division, SCLK_PER_CLKDIV, SHORT_EDGES))
 
     # Step, flag and relock
     lol_time = loopmeasure.raised_after(trace["time"], trace["lol"], stimulus.step_time)

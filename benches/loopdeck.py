@@ -106,12 +106,12 @@ def _code_drivers():
 # -----------------------------------------------------------------------------
 # Closed loop
 # -----------------------------------------------------------------------------
-def deck(stimulus, title, cosim=COSIM, stop=None, start="preset", flags=False):
+def deck(stimulus, title, cosim=COSIM, stop=None, start="preset", flags=False, top=TOP):
     if start not in STARTS:
         raise ValueError(f"start must be one of {', '.join(STARTS)}, not {start!r}")
     stop = stimulus.stop if stop is None else stop
     track, selftest = STARTS[start]
-    lines = [spicetools.deck_preamble(title), f".include {TOP}", ""]
+    lines = [spicetools.deck_preamble(title), f".include {top}", ""]
 
     lines += ["* Supplies: the IP alone on vdd_ip, so its power is read apart",
               "Vip vdd_ip 0 {vdd}", "Vbench vdd_bench 0 {vdd}", ""]
@@ -189,6 +189,28 @@ def deck(stimulus, title, cosim=COSIM, stop=None, start="preset", flags=False):
               "wrdata trace.txt " + " ".join(TRACE),
               "rusage all", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+# -----------------------------------------------------------------------------
+# Settling top: coarse line and divider as stand-ins
+# -----------------------------------------------------------------------------
+STANDIN_INSTANCES = {
+    "coarse_out VDD VSS coarse_line": "coarse_out VDD VSS coarse_standin",
+    "sclk_div CLKDIV VDD VSS divider": "sclk_div CLKDIV VDD VSS divider_standin",
+}
+
+
+def settling_top(path, standins, top=TOP):
+    """The analog top with the coarse line and divider instances on their stand-ins."""
+    text = pathlib.Path(top).read_text()
+    for real, standin in STANDIN_INSTANCES.items():
+        if text.count(real + "\n") != 1:
+            raise spicetools.SimulationError(f"the top does not hold exactly one '{real}'")
+        text = text.replace(real + "\n", standin + "\n")
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(standins + "\n" + text)
+    return path
 
 
 # -----------------------------------------------------------------------------

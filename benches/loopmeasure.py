@@ -81,6 +81,43 @@ def starting_offset(time, codes, preset, sclk, clk0, settle, period):
     return -float(np.mean(sclk_less_clk0))
 
 
+def first_move(time, codes, preset):
+    """Direction of the first code change after the preset codes appear: +1 for more delay.
+
+    A fine change gives the direction while the coarse code stays; a coarse change
+    gives it otherwise. None where the codes never leave the preset.
+    """
+    time = np.asarray(time, dtype=float)
+    codes = np.asarray(codes, dtype=int)
+    if codes.ndim != 2 or codes.shape != (time.size, 3):
+        raise MeasurementError("codes need one (coarse, fine, sel) row per sample")
+    preset = np.asarray(preset, dtype=int)
+    match = np.all(codes == preset, axis=1)
+    first = np.nonzero(match)[0]
+    if first.size == 0:
+        raise MeasurementError(f"the preset codes {tuple(preset)} never appear")
+    later = np.nonzero(~match[first[0]:])[0]
+    if later.size == 0:
+        return None
+    coarse, fine, sel = codes[first[0] + later[0]]
+    if sel != preset[2]:
+        raise MeasurementError("SEL changes on the first move, so its direction is not a code step")
+    change = coarse - preset[0] if coarse != preset[0] else fine - preset[1]
+    return int(np.sign(change))
+
+
+def division_errors(reference, divided, ratio, least):
+    """Periods of the divided clock that do not hold exactly `ratio` reference rises."""
+    reference = np.sort(np.asarray(reference, dtype=float))
+    divided = np.sort(np.asarray(divided, dtype=float))
+    if divided.size < least + 1:
+        raise MeasurementError(f"{max(divided.size - 1, 0)} divided periods, need {least}")
+    if reference.size == 0 or reference[0] > divided[0] or reference[-1] < divided[-1]:
+        raise MeasurementError("the reference edges do not span the divided clock")
+    counts = np.diff(np.searchsorted(reference, divided, side="left"))
+    return int(np.count_nonzero(counts != ratio))
+
+
 # -----------------------------------------------------------------------------
 # Open-loop deck
 # -----------------------------------------------------------------------------

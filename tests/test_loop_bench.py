@@ -10,7 +10,7 @@ import pytest
 from benches import loop, loopdeck
 from benches.spicetools import MeasurementError, SimulationError
 from model import Clock, CodePath, typical_figures
-from model.loop import fb_high, judgment
+from model.loop import SCLK_PER_CLKDIV, fb_high, judgment
 
 VDD = 1.8
 GRID = np.arange(0.0, 24e-9, 1e-12)
@@ -228,11 +228,34 @@ def test_recorded_corner_needs_figures_and_early_delay(tmp_path):
         loop.recorded_corner(corner, path)
 
 
-def test_corner_without_a_whole_run_fails(monkeypatch, tmp_path):
+@pytest.mark.parametrize("whole, form", [(["tt_27C_1v80"], "two_runs"),
+                                         (["ss_125C_1v71"], "whole_run"), ([], "two_runs")])
+def test_run_form_follows_the_configuration(monkeypatch, tmp_path, whole, form):
     monkeypatch.setenv("SIGNOFF_CORNER", "ss_125C_1v71")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SimulationError, match="two-run form"):
-        loop.main(["loop", "--whole", "tt_27C_1v80"])
+    chosen = []
+    monkeypatch.setattr(loop, "whole_run", lambda *args: chosen.append("whole_run") or 0)
+    monkeypatch.setattr(loop, "two_runs", lambda *args: chosen.append("two_runs") or 0)
+    assert loop.main(["loop", "--whole"] + whole) == 0
+    assert chosen == [form]
+
+
+def test_corner_without_a_stimulus_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_CORNER", "nokit_corner")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SimulationError, match="no fixed stimulus"):
+        loop.main(["loop"])
+
+
+@pytest.mark.parametrize("fine, preset_fine", [(10, 14), (27, 31), (28, 24), (31, 27)])
+def test_short_run_starts_four_fine_steps_off_the_lock(fine, preset_fine):
+    stimulus = loop.corner_stimulus("tt_27C_1v80").stimulus()
+    short = loop.short_stimulus(stimulus, (16, fine, 1))
+    assert (short.preset_coarse, short.preset_fine, short.preset_sel) == (16, preset_fine, 1)
+    assert short.skew == stimulus.skew and short.step_time > short.stop
+    clkdiv = SCLK_PER_CLKDIV * loop.PERIOD
+    enable = loopdeck.RESET_RELEASE + (loop.HOST_WRITES + 1) * clkdiv
+    assert short.stop >= enable + loop.SHORT_EDGES * clkdiv
 
 
 # Model comparison on a trace made by the model itself
@@ -302,3 +325,19 @@ def test_model_comparison_needs_the_trace(tmp_path, capsys):
     with pytest.raises(MeasurementError):
         loop.model_comparison(tmp_path, typical_figures(), stimulus,
                               {"enable": 80e-9, "relock": 540e-9})
+
+
+# Settling top
+def test_settling_top_puts_the_stand_ins_in_place(tmp_path):
+    text = loopdeck.settling_top(tmp_path / "top.spice", "* stand-ins\n").read_text()
+    assert text.startswith("* stand-ins\n")
+    assert "coarse_out VDD VSS coarse_standin\n" in text and " coarse_line\n" not in text
+    assert "sclk_div CLKDIV VDD VSS divider_standin\n" in text and " divider\n" not in text
+    assert "fine_line\n" in text and "phase_detector\n" in text
+
+
+def test_settling_top_refuses_a_top_without_the_instances(tmp_path):
+    top = tmp_path / "old_top.spice"
+    top.write_text(loopdeck.TOP.read_text().replace("VDD VSS divider\n", "VDD VSS divider2\n"))
+    with pytest.raises(SimulationError):
+        loopdeck.settling_top(tmp_path / "top.spice", "", top=top)

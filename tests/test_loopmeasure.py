@@ -181,6 +181,56 @@ def test_starting_offset_refuses_garbled_runs():
         loopmeasure.starting_offset(time, held, (13, 0, 0), sclk, clk0, 6e-9, PERIOD)
 
 
+# First correction
+@pytest.mark.parametrize("after, direction", [((13, 3, 0), 1), ((13, 1, 0), -1),
+                                              ((12, 30, 0), -1), ((14, 0, 0), 1)])
+def test_first_move_gives_the_direction_of_the_first_change(after, direction):
+    time, codes, _, _ = preset_run(0.0, preset=(13, 2, 0))
+    codes[time >= 60e-9] = after
+    codes[time >= 80e-9] = (13, 20, 0)
+    assert loopmeasure.first_move(time, codes, (13, 2, 0)) == direction
+
+
+def test_first_move_of_a_preset_that_never_changes_is_none():
+    time, codes, _, _ = preset_run(0.0, preset=(13, 2, 0))
+    codes[time >= 60e-9] = (13, 2, 0)
+    assert loopmeasure.first_move(time, codes, (13, 2, 0)) is None
+
+
+def test_first_move_refuses_garbled_runs():
+    time, codes, _, _ = preset_run(0.0, preset=(13, 2, 0))
+    with pytest.raises(MeasurementError):
+        loopmeasure.first_move(time, codes, (12, 2, 0))
+    with pytest.raises(MeasurementError):
+        loopmeasure.first_move(time[:-1], codes, (13, 2, 0))
+    codes[time >= 60e-9] = (13, 3, 1)
+    with pytest.raises(MeasurementError):
+        loopmeasure.first_move(time, codes, (13, 2, 0))
+
+
+# Division
+def test_division_counts_periods_that_are_not_eight():
+    sclk = PERIOD * np.arange(200)
+    clkdiv = sclk[3::8] + 250e-12
+    assert loopmeasure.division_errors(sclk, clkdiv, 8, 10) == 0
+    assert loopmeasure.division_errors(sclk, clkdiv, 4, 10) == clkdiv.size - 1
+    skipped = np.delete(clkdiv, 5)
+    assert loopmeasure.division_errors(sclk, skipped, 8, 10) == 1
+    extra = np.sort(np.append(clkdiv, clkdiv[7] + 4 * PERIOD))
+    assert loopmeasure.division_errors(sclk, extra, 8, 10) == 2
+
+
+def test_division_refuses_short_or_unspanned_runs():
+    sclk = PERIOD * np.arange(200)
+    clkdiv = sclk[3::8] + 250e-12
+    with pytest.raises(MeasurementError):
+        loopmeasure.division_errors(sclk, clkdiv[:10], 8, 10)
+    with pytest.raises(MeasurementError):
+        loopmeasure.division_errors(sclk[50:], clkdiv, 8, 10)
+    with pytest.raises(MeasurementError):
+        loopmeasure.division_errors([], clkdiv, 8, 10)
+
+
 # Open-loop edges
 def test_ordered_delays_pair_edges_longer_than_a_period():
     inputs = np.arange(6) * 1e-9
