@@ -8,6 +8,7 @@ from benches.spicetools import MeasurementError
 
 CODES = 32
 LINE_IMPEDANCE = 1000         # ohm, matched at each delay line's far end
+SUM_RESISTANCE = 1            # ohm, low enough that the output unit's gates add no delay
 CONTROL_DELAY = 250e-12       # divider control update after each SCLK edge
 CONTROL_RAMP = 50e-12
 DIGITAL_DELAY = 1e-12
@@ -91,11 +92,12 @@ def coarse_standin(rise_ps, fall_ps, name="coarse_standin"):
             lines += [f"T{node} tap VSS {node} VSS Z0={LINE_IMPEDANCE} "
                       f"TD={delays[code]:.3f}p {LINE_TOLERANCES}",
                       f"R{node} {node} VSS {LINE_IMPEDANCE}"]
-    terms = [f"{_weight(code)}*{_edges(code)}" for code in range(CODES)]
-    lines += ["", "* Code select",
-              "Bselect drive VSS V = v(VDD,VSS)*("]
-    lines += [f"+ {'+' if index else ' '}{term}" for index, term in enumerate(terms)]
-    lines += ["+ )",
+    # One small source for each code, summed as currents into one resistor, so
+    # that each source depends on six nodes rather than one on all 96.
+    lines += ["", "* Code select"]
+    lines += [f"Bselect{code} VSS drive I = v(VDD,VSS)/{SUM_RESISTANCE}*{_weight(code)}*{_edges(code)}"
+              for code in range(CODES)]
+    lines += [f"Rselect drive VSS {SUM_RESISTANCE}",
               "",
               "* Output unit in turnaround",
               "Xoutput drive VDD VSS output_fwd OUT VDD VSS coarse_unit",

@@ -29,13 +29,14 @@ Cgate A VGND 2f
 
 def select_value(text, code, taps):
     """The stand-in's output in volts at a code and given tap voltages."""
-    body = text[text.index("Bselect drive VSS V ="):text.index("* Output unit")]
-    expression = "".join(line[1:] for line in body.splitlines()[1:] if line.startswith("+"))
-    expression = "(" + expression
     bits = {f"C{bit}": VDD if bit < code else 0.0 for bit in range(32)}
     values = dict(bits, VDD=VDD, **taps)
-    numeric = re.sub(r"v\((\w+),VSS\)", lambda match: repr(values[match.group(1)]), expression)
-    return eval(numeric) * VDD
+    current = 0.0
+    for expression in re.findall(r"^Bselect\d+ VSS drive I = (.*)$", text, re.M):
+        numeric = re.sub(r"v\((\w+),VSS\)", lambda match: repr(values[match.group(1)]), expression)
+        current += eval(numeric)
+    resistance = float(re.search(r"^Rselect drive VSS (\S+)$", text, re.M).group(1))
+    return current * resistance
 
 
 # Offsets and text
