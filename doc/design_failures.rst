@@ -217,3 +217,16 @@ extra CLK0 pulse 2.8 ns after the change, seen only with a 1 ps step. It suggest
 marginal race in the coarse unit's enables. Only the coarse SAR before the first lock
 jumps by several units, while DQS is not launched yet; after the first lock the coarse
 code moves one unit at a time. The glitch bench has no multi-unit case yet.
+
+**Stand-in line narrowed its pulses.** The first stand-in coarse line took each code's
+rising edge from one delay line and its falling edge from another by OR-ing or AND-ing
+the two. Where the two edges of a code fall within a few picoseconds of each other, the
+product crosses mid-rail late, and code 1 came out 28 ps late on its rise and 21 ps
+early on its fall at tt. Fix: the previous code's rise line, which moves more than
+60 ps ahead of both edges, chooses between the two lines while they agree. The codes
+now come within 1 ps of the line bench at tt with the loop deck's 20 ps step cap.
+
+**Stand-in divider counted on the wrong edge.** XSPICE's digital models and bridges
+take a 1 ns output delay unless told otherwise, so the counter of the stand-in divider
+changed half a period late and CLKDIV came out at 4, 1 and 3 SCLK periods. Fix: every
+digital model and bridge of the stand-in sets its delays explicitly.
