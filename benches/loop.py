@@ -538,9 +538,9 @@ def short_figures(folder, stimulus):
     tools.figure("short_start_late_ps", late * 1e12)
     tools.figure("correction_sign_ok", corrected)
     clkdiv = edges["clkdiv"][edges["clkdiv"] > loopdeck.RESET_RELEASE]
-    tools.figure("division_errors", loopmeasure.division_errors(
-        edges["sclk"], clkdiv, SCLK_PER_CLKDIV, SHORT_EDGES))
     enable = clkdiv[HOST_WRITES - 1]
+    tools.figure("division_errors", loopmeasure.division_errors(
+        edges["sclk"], clkdiv[HOST_WRITES - 1:], SCLK_PER_CLKDIV, SHORT_EDGES))
     tools.figure("power_mw", 1e3 * loopmeasure.average_power(
         waves["time"], waves["current"], vdd, enable,
         enable + SHORT_EDGES * SCLK_PER_CLKDIV * PERIOD))
@@ -597,9 +597,9 @@ def transistor_figures(folder, stimulus, power=True):
             tools.figure("power_mw", 1e3 * loopmeasure.average_power(
                 waves["time"], waves["current"], vdd, *window))
     if power:
-        division = clkdiv[clkdiv > release]
+        # Counted from the enable, after the divider's power-up periods
         tools.figure("division_errors", loopmeasure.division_errors(
-            sclk, division, SCLK_PER_CLKDIV, SHORT_EDGES))
+            sclk, enable[HOST_WRITES - 1:], SCLK_PER_CLKDIV, SHORT_EDGES))
 
     # Step, flag and relock
     lol_time = loopmeasure.raised_after(trace["time"], trace["lol"], stimulus.step_time)
