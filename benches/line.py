@@ -6,6 +6,7 @@
 import numpy as np
 
 from benches import spicetools as tools
+from benches import standins
 
 MeasurementError = tools.MeasurementError
 
@@ -185,7 +186,8 @@ def pulse_source(name, node, rises, width):
 # Deck
 # -----------------------------------------------------------------------------
 
-def deck(line, codes, options=TRAN_OPTIONS, monitor=True):
+def deck(line, codes, options=TRAN_OPTIONS, monitor=True, standin=None):
+    """The line deck; with standin, the given subcircuit text takes the coarse line's place."""
     starts, stops = slots(line, codes)
     rises = starts + CODE_LEAD
     # The other line's bits stay low, so they are tied to VSS rather than buffered
@@ -207,7 +209,8 @@ def deck(line, codes, options=TRAN_OPTIONS, monitor=True):
         "Xrx_ref VSS ref VDD VSS receiver",
         "Xadjust cki ref fb VSS judge ckm VDD VSS phase_adjuster",
         "Xjudge_load judge VSS VSS VDD VDD judge_buf sky130_fd_sc_hd__buf_2",
-        f"Xcoarse ckm {coarse_bits} coarse_out VDD VSS coarse_line",
+        f"Xcoarse ckm {coarse_bits} coarse_out VDD VSS "
+        f"{'coarse_standin' if standin else 'coarse_line'}",
         f"Xfine coarse_out {fine_bits} fine_out VDD VSS fine_line",
         "Xmirror fine_out CLK0 dclk0 VDD VSS output_mirror",
         "Xclk0_load CLK0 VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10",
@@ -235,14 +238,17 @@ def deck(line, codes, options=TRAN_OPTIONS, monitor=True):
         lines += code_source(f"{swept}{bit}", [thermometer(code, bit) for code in codes], starts)
 
     stop = stops[-1]
+    cap = f" 0 {standins.STEP_CAP}" if standin else ""
+    if standin:
+        lines += ["", standin]
     lines += [
         "",
-        ".save v(clki) v(CLK0)",
+        ".save v(clki) v(CLK0) v(ckm) v(coarse_out)",
         ".control",
         "set num_threads=1",
         f"option {options}",
-        f"tran {PRINT_STEP:.3g} {stop:.6e}",
-        f"wrdata {line}.dat v(clki) v(CLK0)",
+        f"tran {PRINT_STEP:.3g} {stop:.6e}{cap}",
+        f"wrdata {line}.dat v(clki) v(CLK0) v(ckm) v(coarse_out)",
         "rusage all",
         ".endc",
         ".end",
@@ -254,28 +260,33 @@ def deck(line, codes, options=TRAN_OPTIONS, monitor=True):
 # Run
 # -----------------------------------------------------------------------------
 
-def sweep(folder, line, codes, monitor=True):
-    """Rise and fall delays in ps from the receiver input to CLK0 at each code, less the first."""
-    text, starts, stops = deck(line, codes, monitor=monitor)
+def sweep(folder, line, codes, monitor=True, standin=None):
+    """Delays in ps at each code, less the first: rise and fall from the receiver input to
+    CLK0, and rise and fall across the coarse line alone (ckm to coarse_out)."""
+    text, starts, stops = deck(line, codes, monitor=monitor, standin=standin)
     tools.run_ngspice(text, folder, line)
-    wave = tools.read_wrdata(f"{folder}/{line}.dat", ["clki", "clk0"])
+    names = ["clki", "clk0", "ckm", "coarse_out"]
+    wave = tools.read_wrdata(f"{folder}/{line}.dat", names)
 
     vdd = float(np.max(wave["clki"]))
     if vdd < 1.0:
         raise MeasurementError(f"clock input never reaches a logic high ({vdd:.3g} V)")
     edges = {(name, edge): tools.crossings(wave["time"], wave[name], vdd / 2, edge)
-             for name in ("clki", "clk0") for edge in ("rise", "fall")}
-    rises = edge_delays(edges["clki", "rise"], edges["clk0", "rise"], starts, stops,
-                        edges["clk0", "fall"])
-    falls = edge_delays(edges["clki", "fall"], edges["clk0", "fall"], starts, stops)
-    return rises[1:] * 1e12, falls[1:] * 1e12
+             for name in names for edge in ("rise", "fall")}
+    delays = {}
+    for key, source, sink in (("", "clki", "clk0"), ("line_", "ckm", "coarse_out")):
+        delays[key + "rise"] = edge_delays(edges[source, "rise"], edges[sink, "rise"], starts,
+                                           stops, edges[sink, "fall"])[1:] * 1e12
+        delays[key + "fall"] = edge_delays(edges[source, "fall"], edges[sink, "fall"], starts,
+                                           stops)[1:] * 1e12
+    return delays
 
 
 def measure_codes(folder, full=True):
     """Delay in ps from rx_in's input to CLK0 for every coarse code and the fine codes.
 
-    The coarse sweep also gives each code's falling-edge delay, which the
-    settling run's stand-in line takes.
+    The coarse sweep also gives each code's rise and fall across the coarse line
+    alone, which the settling run's stand-in line takes.
 
     The path runs through the adjuster's mux with SEL low, as in the top. The
     fine line only switches loads, so its sweep runs once, at coarse code 0, and
@@ -284,15 +295,17 @@ def measure_codes(folder, full=True):
     # A mismatch sample (full false) leaves the monitor off CLK0, which saves an
     # eighth of the run. Its few fF beside the 200 fF load only the mirror's
     # output, so they move every code's delay alike and no step or range.
-    coarse, coarse_falls = sweep(folder, "coarse", schedule("coarse"), monitor=full)
-    fine, _ = sweep(folder, "fine", schedule("fine", full), monitor=full)
-    minimum = common_start(coarse[0], fine[0], 5.0)
+    coarse = sweep(folder, "coarse", schedule("coarse"), monitor=full)
+    fine = sweep(folder, "fine", schedule("fine", full), monitor=full)["rise"]
+    minimum = common_start(coarse["rise"][0], fine[0], 5.0)
     return {
-        "coarse_ps":      coarse,
-        "coarse_fall_ps": coarse_falls,
+        "coarse_ps":      coarse["rise"],
+        "coarse_fall_ps": coarse["fall"],
+        "line_rise_ps":   coarse["line_rise"],
+        "line_fall_ps":   coarse["line_fall"],
         "fine_ps":        fine,
         "min_delay_ps":   minimum,
-        "max_delay_ps":   coarse[-1] + fine[-1] - fine[0],
+        "max_delay_ps":   coarse["rise"][-1] + fine[-1] - fine[0],
     }
 
 

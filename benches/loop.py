@@ -454,9 +454,10 @@ def divider_delay(folder):
     return float(np.mean(delays)) * 1e12
 
 
-def settling_standins(codes, divider_ps):
-    return (standins.coarse_standin(codes["coarse_ps"], codes["coarse_fall_ps"])
-            + standins.divider_standin(divider_ps))
+def standin_check(folder, codes, coarse):
+    """Largest error in ps of the stand-in line against the line's own sweep."""
+    delays = line.sweep(folder, "coarse", standins.CHECK_CODES, monitor=False, standin=coarse)
+    return standins.fit_error(codes, delays["rise"], delays["fall"])
 
 
 def short_stimulus(stimulus, codes):
@@ -479,8 +480,9 @@ def two_runs(folder, corner, stimulus):
         divider_ps = pool.submit(divider_delay, folder / "blocks" / "divider")
         codes, divider_ps = codes.result(), divider_ps.result()
     tools.figure("divider_delay_ps", divider_ps)
+    coarse = standins.coarse_standin(*standins.line_fit(codes))
     top = loopdeck.settling_top(folder / "settling" / "settling_top.spice",
-                                settling_standins(codes, divider_ps))
+                                coarse + standins.divider_standin(divider_ps))
 
     with concurrent.futures.ProcessPoolExecutor(max_workers=1) as single, \
             concurrent.futures.ProcessPoolExecutor(max_workers=BLOCK_WORKERS,
@@ -489,6 +491,7 @@ def two_runs(folder, corner, stimulus):
         run = single.submit(transistor_run, folder / "settling", stimulus,
                             f"kei-deskew settling run, {corner}", top)
         jobs = block_jobs(pool, folder / "blocks", codes)
+        check = pool.submit(standin_check, folder / "blocks" / "standin", codes, coarse)
         tools.figure("settling_minutes", run.result() / 60)
         status = transistor_figures(folder / "settling", stimulus, power=False)
         if status is None:
@@ -504,6 +507,10 @@ def two_runs(folder, corner, stimulus):
             print("note: the settling run did not lock, so the short run has no codes",
                   file=sys.stderr)
         figures = model_figures_or_none(folder / "blocks", jobs)
+        try:
+            tools.figure("standin_error_ps", check.result())
+        except (SimulationError, MeasurementError, ValueError) as error:
+            print(f"loop: the stand-in check failed: {error}", file=sys.stderr)
         if short is not None:
             tools.figure("short_minutes", run.result() / 60)
             short_figures(folder / "short", short)

@@ -17,8 +17,10 @@ GATE_LEAD_PS = 60.0           # previous code's rise ahead of this code's edges
 # A delay line sets a breakpoint wherever its input bends, which would copy every
 # edge's time points to all 62 taps. The tolerances switch that off, and the
 # output is interpolated from the stored input at the circuit's own points, so
-# the deck needs a step cap: at 20 ps the line bench's codes came within 1 ps.
+# a deck with the stand-in caps its time step.
 LINE_TOLERANCES = "REL=1e9 ABS=1e9"
+STEP_CAP = "20p"
+CHECK_CODES = [0, 0, 1, 2, 8, 15, 16, 24, 30, 31]   # the first settles the path
 
 
 # -----------------------------------------------------------------------------
@@ -40,6 +42,20 @@ def code_offsets(rise_ps, fall_ps):
         raise MeasurementError("a code's edges come too close to the previous code's rise "
                                "for the stand-in to tell them apart")
     return rise, fall
+
+
+def line_fit(codes):
+    """Rise and fall delays in ps of every code for the stand-in, from the line bench.
+
+    Rises are taken from CLKI to CLK0, the edge that the loop aligns. Falls keep the
+    pulse width that the coarse line itself gives at coarse_out. Falls taken from
+    CLKI to CLK0 would count twice the fine line's and mirror's response to the
+    narrower pulses of high codes, which made them 10 ps early at code 31 at ss.
+    """
+    rise = np.asarray(codes["coarse_ps"], dtype=float)
+    width = (np.asarray(codes["line_fall_ps"], dtype=float)
+             - np.asarray(codes["line_rise_ps"], dtype=float))
+    return rise, rise + width
 
 
 def _fraction(node):
@@ -69,7 +85,8 @@ def _edges(code):
 def coarse_standin(rise_ps, fall_ps, name="coarse_standin"):
     """Subcircuit with the coarse line's pins, delays from its bench at this corner.
 
-    rise_ps and fall_ps are the bench's CLKI-to-CLK0 delays of every coarse code.
+    rise_ps and fall_ps are the rise and fall delays of every code, as fitted by
+    line_fit from the line bench.
     A real coarse unit loads the input, and a real unit in turnaround drives the
     output, so the fine line sees the line's own source. Code 0 passes through
     that unit alone, as in the line, and every other code adds its measured
@@ -104,6 +121,22 @@ def coarse_standin(rise_ps, fall_ps, name="coarse_standin"):
               "Coutput_fwd output_fwd VSS 1.5f",
               f".ends {name}"]
     return "\n".join(lines) + "\n"
+
+
+def fit_error(codes, check_rise, check_fall):
+    """Largest difference in ps between CLKI-to-CLK0 delays with the stand-in, in
+    CHECK_CODES order, and with the line."""
+    chosen = CHECK_CODES[1:]
+    rise = np.asarray(check_rise, dtype=float)
+    fall = np.asarray(check_fall, dtype=float)
+    if rise.shape != (len(chosen),) or fall.shape != (len(chosen),):
+        raise MeasurementError(f"the stand-in check needs {len(chosen)} rise and fall delays")
+    line_rise = np.asarray(codes["coarse_ps"], dtype=float)[chosen]
+    line_fall = np.asarray(codes["coarse_fall_ps"], dtype=float)[chosen]
+    errors = np.concatenate([rise - line_rise, fall - line_fall])
+    if not np.all(np.isfinite(errors)):
+        raise MeasurementError("the stand-in check holds non-finite delays")
+    return float(np.max(np.abs(errors)))
 
 
 # -----------------------------------------------------------------------------

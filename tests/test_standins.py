@@ -128,3 +128,33 @@ def test_divider_standin_divides_by_eight_after_its_delay(tmp_path):
     assert np.diff(output) == pytest.approx([8 * 1.25e-9] * (output.size - 1), abs=1e-12)
     latest = [reference[reference < time][-1] for time in output]
     assert np.asarray(output) - latest == pytest.approx([247e-12] * output.size, abs=1e-12)
+
+
+# Fit check
+def check_delays(rise_error=0.0, fall_error=0.0):
+    chosen = standins.CHECK_CODES[1:]
+    rise = RISE_PS[chosen] + np.where(np.arange(len(chosen)) == 3, rise_error, 0.0)
+    fall = FALL_PS[chosen] + np.where(np.arange(len(chosen)) == 5, fall_error, 0.0)
+    return {"coarse_ps": RISE_PS, "coarse_fall_ps": FALL_PS}, rise, fall
+
+
+@pytest.mark.parametrize("rise_error, fall_error, largest", [(2.5, -0.5, 2.5), (0.5, -4.0, 4.0),
+                                                             (0.0, 0.0, 0.0)])
+def test_fit_error_is_the_largest_of_either_edge(rise_error, fall_error, largest):
+    assert standins.fit_error(*check_delays(rise_error, fall_error)) == pytest.approx(largest)
+
+
+def test_fit_error_refuses_short_or_garbled_checks():
+    codes, rise, fall = check_delays()
+    with pytest.raises(MeasurementError):
+        standins.fit_error(codes, rise[:-1], fall)
+    with pytest.raises(MeasurementError):
+        standins.fit_error(codes, rise, np.append(fall[:-1], np.nan))
+
+
+def test_line_fit_keeps_the_rises_to_clk0_and_the_line_own_pulse_width():
+    codes = {"coarse_ps": RISE_PS, "line_rise_ps": RISE_PS - 900.0,
+             "line_fall_ps": RISE_PS - 900.0 - 2.0 * np.arange(32)}
+    rise, fall = standins.line_fit(codes)
+    assert rise == pytest.approx(RISE_PS)
+    assert fall - rise == pytest.approx(-2.0 * np.arange(32))
