@@ -35,7 +35,11 @@ BLOCK_WORKERS = 1                 # block benches beside one transistor run
 
 # Short transistor run of the two-run form
 SHORT_EDGES = 10                  # CLKDIV cycles after the preset load
-SHORT_FINE_STEPS = 4              # phase error of its preset
+# The preset is this many fine steps off the settling run's lock codes. The
+# transistor line in the closed loop sat two fine steps from the stand-in at ss,
+# and the run must start at least three fine steps off.
+SHORT_FINE_STEPS = 6
+SHORT_LEAST_STEPS = 3
 
 # Fixed stimulus aim: lock near this coarse code, presets this far early
 LOCK_COARSE = 16
@@ -513,7 +517,8 @@ def two_runs(folder, corner, stimulus):
             print(f"loop: the stand-in check failed: {error}", file=sys.stderr)
         if short is not None:
             tools.figure("short_minutes", run.result() / 60)
-            short_figures(folder / "short", short)
+            fine = np.asarray(codes["fine_ps"], dtype=float)
+            short_figures(folder / "short", short, (fine[-1] - fine[0]) / (CODES - 1))
     if figures is None:
         return 0
     print_blocks(figures)
@@ -536,13 +541,14 @@ def correction_figures(trace, edges, preset):
     return offset, int(move is not None and move == -np.sign(offset))
 
 
-def short_figures(folder, stimulus):
-    """Division, correction sign and power of the short transistor run."""
+def short_figures(folder, stimulus, fine_step_ps):
+    """Division, correction sign, starting error and power of the short transistor run."""
     waves, trace = loopdeck.read_trace(folder)
     edges, vdd = run_edges(waves)
     preset = (stimulus.preset_coarse, stimulus.preset_fine, stimulus.preset_sel)
     late, corrected = correction_figures(trace, edges, preset)
     tools.figure("short_start_late_ps", late * 1e12)
+    tools.figure("short_start_steps", abs(late * 1e12) / fine_step_ps)
     tools.figure("correction_sign_ok", corrected)
     clkdiv = edges["clkdiv"][edges["clkdiv"] > loopdeck.RESET_RELEASE]
     enable = clkdiv[HOST_WRITES - 1]

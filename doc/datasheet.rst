@@ -340,10 +340,12 @@ so in the top.
        320 to 800 MHz, 40 to 60% duty and 24 skews
      - lock_cycles
    * - loop
-     - the closed transistor loop with the logic co-simulated, presets about 300 ps early
-       at 800 MHz and 45% duty, lock, 16 CLKDIV cycles, SCLK delayed by 200 ps, relock;
-       block figures beside the run for the model's replay
-     - locked, relocked, lol_flagged, power_mw, model_error_pct, tracking_error_ps
+     - the closed loop with the logic co-simulated, presets about 300 ps early at 800 MHz
+       and 45% duty, lock, 16 CLKDIV cycles, SCLK delayed by 200 ps, relock, in the
+       two-run form below; block figures beside the runs for the stand-ins and the
+       model's replay
+     - locked, relocked, lol_flagged, power_mw, model_error_pct, tracking_error_ps,
+       division_errors, correction_sign_ok
    * - logic
      - deskew_ctrl in Icarus, its loops closed around the model, and the reset test
      - failures, calibration_failure_flagged, reset_unknown_outputs
@@ -351,9 +353,32 @@ so in the top.
 The loop bench starts from a stimulus fixed for each corner (skew, presets, decision
 interval, step and stop times), derived from recorded block figures. The measured
 starting offset must lie between 250 and 350 ps early, or the bench fails as unable to
-run. The form of each corner is fixed in the configuration. The closed-loop deck caps the
-time step at 20 ps, which makes the path about 0.6% slow against 10 ps steps. The loop
-locks against its own detector, so this moves its lock codes and not its alignment.
+run. The closed-loop deck caps the time step at 20 ps, which makes the path about 0.6%
+slow against 10 ps steps. The loop locks against its own detector, so this moves its
+lock codes and not its alignment.
+
+The form of each corner is fixed in the configuration. A whole transistor run took over
+30 CPU-minutes at every corner (section 7.2), so every corner takes the two-run form.
+
+- The settling run goes through the whole sequence with the coarse line and the divider
+  replaced by stand-ins, and every other block on transistors. It gives locked,
+  relocked, lol_flagged, the tracking error and the model's comparison.
+- The short run is the whole transistor deck for ten CLKDIV cycles, started through the
+  tracking preset (CTRL = 0x07) at the settling run's lock codes with the fine code six
+  steps off. It gives the power, division_errors (CLKDIV periods that are not exactly
+  eight SCLK periods), correction_sign_ok (the first code move reduces the measured
+  starting offset) and the starting error in fine steps, which must be at least three.
+
+The stand-ins are fitted in the same bench run. The coarse line's stand-in keeps a real
+coarse unit on its input and a real unit in turnaround on its output, so the adjuster
+and the fine line see the line's own load and source. Between the two, the rising and
+falling delays of each code over code 0 are delay lines chosen by the thermometer code.
+The rising delays are the line bench's from CLKI to CLK0, and the falls keep the pulse
+width that the coarse line gives at its own output. Each run checks the stand-in in the
+line bench's deck at nine codes from 0 to 31 and prints its largest error on either edge
+(standin_error_ps, at most 5 ps). The divider's stand-in passes SCLK's rising edges,
+moved by the divider's delay at 800 MHz from the divider bench, and a digital counter
+chooses which of them reach CLKDIV, so no edge is quantized to the time step.
 
 The detector's mismatch offset was measured once at tt through its bench script with 30
 copies and fixed seeds (``python3 -m benches.phase_detector --mismatch``, commit 5126d17,

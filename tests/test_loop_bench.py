@@ -247,8 +247,8 @@ def test_corner_without_a_stimulus_fails(monkeypatch, tmp_path):
         loop.main(["loop"])
 
 
-@pytest.mark.parametrize("fine, preset_fine", [(10, 14), (27, 31), (28, 24), (31, 27)])
-def test_short_run_starts_four_fine_steps_off_the_lock(fine, preset_fine):
+@pytest.mark.parametrize("fine, preset_fine", [(10, 16), (25, 31), (26, 20), (31, 25)])
+def test_short_run_starts_six_fine_steps_off_the_lock(fine, preset_fine):
     stimulus = loop.corner_stimulus("tt_27C_1v80").stimulus()
     short = loop.short_stimulus(stimulus, (16, fine, 1))
     assert (short.preset_coarse, short.preset_fine, short.preset_sel) == (16, preset_fine, 1)
