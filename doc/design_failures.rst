@@ -230,3 +230,15 @@ now come within 1 ps of the line bench at tt with the loop deck's 20 ps step cap
 take a 1 ns output delay unless told otherwise, so the counter of the stand-in divider
 changed half a period late and CLKDIV came out at 4, 1 and 3 SCLK periods. Fix: every
 digital model and bridge of the stand-in sets its delays explicitly.
+
+**CI over its budget (open).** The whole CI takes well over its 150 core-minutes. The
+largest single cost is the coarse line's sweep, 33 pulses through 706 transistors, about
+6 CPU-minutes at tt, which runs in the line bench at three corners and in 20 mismatch
+samples, and again in the model and loop benches at each corner. A whole closed loop
+also takes over 30 CPU-minutes at every corner, and the settling run with stand-ins
+about 35, because the fine line, detector, monitor and code drivers stay on transistors.
+Attempts: shorter slots, a 20 ps step cap and 0.3 ns pulses in the line bench moved its
+figures by more than 1 ps or 2%; a sweep of nine ngspice settings against a tight
+reference found none both cheaper and closer (datasheet, section 7.6); the code bits of
+the line decks now pass through kit inverters instead of buffers, 128 transistors fewer.
+Not fixed.
