@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from benches import loopdeck
+from benches import loop, loopdeck
 from benches import spicetools as tools
 from benches.spicetools import MeasurementError, SimulationError
 
@@ -32,17 +32,18 @@ CELLS = ["receiver", "phase_adjuster", "coarse_line", "fine_line", "output_mirro
 # -----------------------------------------------------------------------------
 
 # The whole tt loop run at 0675bf3 held these codes in lock before its step,
-# with the fine code dithering between 7 and 8.
+# with the fine code dithering between 7 and 8. The skew is the loop bench's.
 LOCK_CODES = {
-    #               skew_ps  coarse fine sel
-    "tt_27C_1v80": (1026.5,  16,    7,   0),
+    #               coarse fine sel
+    "tt_27C_1v80": (16,    7,   0),
 }
 
 
 def corner_stimulus(corner):
     if corner not in LOCK_CODES:
         raise SimulationError(f"no lock codes for corner {corner!r}")
-    skew_ps, coarse, fine, sel = LOCK_CODES[corner]
+    coarse, fine, sel = LOCK_CODES[corner]
+    skew_ps = loop.corner_stimulus(corner).skew_ps
     return loopdeck.Stimulus(period=PERIOD, duty=DUTY, skew=skew_ps * 1e-12,
                              step_time=2 * STOP, step=0.0, stop=STOP, preset_coarse=coarse,
                              preset_fine=fine, preset_sel=sel, interval=INTERVAL)
