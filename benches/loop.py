@@ -39,7 +39,6 @@ SHORT_EDGES = 10                  # CLKDIV cycles after the preset load
 # transistor line in the closed loop sat two fine steps from the stand-in at ss,
 # and the run must start at least three fine steps off.
 SHORT_FINE_STEPS = 6
-SHORT_LEAST_STEPS = 3
 
 # Fixed stimulus aim: lock near this coarse code, presets this far early
 LOCK_COARSE = 16
@@ -497,7 +496,7 @@ def two_runs(folder, corner, stimulus):
         jobs = block_jobs(pool, folder / "blocks", codes)
         check = pool.submit(standin_check, folder / "blocks" / "standin", codes, coarse)
         tools.figure("settling_minutes", run.result() / 60)
-        status = transistor_figures(folder / "settling", stimulus, power=False)
+        status = transistor_figures(folder / "settling", stimulus, whole=False)
         if status is None:
             return 1
 
@@ -559,8 +558,11 @@ def short_figures(folder, stimulus, fine_step_ps):
         enable + SHORT_EDGES * SCLK_PER_CLKDIV * PERIOD))
 
 
-def transistor_figures(folder, stimulus, power=True):
-    """Figures of the transistor run alone. None where the run cannot stand."""
+def transistor_figures(folder, stimulus, whole=True):
+    """Figures of the transistor run alone. None where the run cannot stand.
+
+    A settling run leaves power, division and the first correction to the short run.
+    """
     waves, trace = loopdeck.read_trace(folder)
     edges, vdd = run_edges(waves)
     sclk, clk0, clkdiv = edges["sclk"], edges["clk0"], edges["clkdiv"]
@@ -571,7 +573,7 @@ def transistor_figures(folder, stimulus, power=True):
     late, corrected = correction_figures(trace, edges, preset)
     early = -1e12 * late
     tools.figure("start_early_ps", early)
-    if power:
+    if whole:
         tools.figure("correction_sign_ok", corrected)
     if not EARLY_RANGE_PS[0] <= early <= EARLY_RANGE_PS[1]:
         print(f"loop: unable to run: the presets start {early:.0f} ps early, outside "
@@ -606,10 +608,10 @@ def transistor_figures(folder, stimulus, power=True):
         tools.figure("tracking_error_ps", total)
         tools.figure("mean_offset_ps", mean)
         tools.figure("dither_ps", dither)
-        if power:
+        if whole:
             tools.figure("power_mw", 1e3 * loopmeasure.average_power(
                 waves["time"], waves["current"], vdd, *window))
-    if power:
+    if whole:
         # Counted from the enable, after the divider's power-up periods
         tools.figure("division_errors", loopmeasure.division_errors(
             sclk, enable[HOST_WRITES - 1:], SCLK_PER_CLKDIV, SHORT_EDGES))
