@@ -85,12 +85,13 @@ def _edges(code):
 def coarse_standin(rise_ps, fall_ps, name="coarse_standin"):
     """Subcircuit with the coarse line's pins, delays from its bench at this corner.
 
-    rise_ps and fall_ps are the rise and fall delays of every code, as fitted by
-    line_fit from the line bench.
-    A real coarse unit loads the input, and a real unit in turnaround drives the
-    output, so the fine line sees the line's own source. Code 0 passes through
-    that unit alone, as in the line, and every other code adds its measured
-    delay over code 0 through one delay line for each edge.
+    rise_ps and fall_ps are the rise and fall delays of every code, as line_fit
+    gives them. A real coarse unit loads the input, and a real unit in turnaround
+    drives the output, so the fine line sees the line's own source. Code 0 passes
+    through that unit alone, as in the line, and every other code adds its
+    measured delay over code 0 through one delay line for each edge. The delay
+    lines, their terminations and the select sources are the behavioural model
+    itself, not parts of the kit.
     """
     rise, fall = code_offsets(rise_ps, fall_ps)
     bits = " ".join(f"C{bit}" for bit in range(CODES - 1, -1, -1))
