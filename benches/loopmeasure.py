@@ -112,7 +112,9 @@ def division_errors(reference, divided, ratio, least):
     divided = np.sort(np.asarray(divided, dtype=float))
     if divided.size < least + 1:
         raise MeasurementError(f"{max(divided.size - 1, 0)} divided periods, need {least}")
-    if reference.size == 0 or reference[0] > divided[0] or reference[-1] < divided[-1]:
+    # The last divided rise may end the run before the next reference rise, so the
+    # reference need only reach the start of the last period.
+    if reference.size == 0 or reference[0] > divided[0] or reference[-1] < divided[-2]:
         raise MeasurementError("the reference edges do not span the divided clock")
     counts = np.diff(np.searchsorted(reference, divided, side="left"))
     return int(np.count_nonzero(counts != ratio))

@@ -220,6 +220,12 @@ def test_division_counts_periods_that_are_not_eight():
     assert loopmeasure.division_errors(sclk, extra, 8, 10) == 2
 
 
+def test_division_counts_a_last_period_that_ends_the_run():
+    sclk = PERIOD * np.arange(200)
+    clkdiv = sclk[3::8] + 250e-12
+    assert loopmeasure.division_errors(sclk[sclk < clkdiv[-1]], clkdiv, 8, 10) == 0
+
+
 def test_division_refuses_short_or_unspanned_runs():
     sclk = PERIOD * np.arange(200)
     clkdiv = sclk[3::8] + 250e-12
@@ -227,6 +233,8 @@ def test_division_refuses_short_or_unspanned_runs():
         loopmeasure.division_errors(sclk, clkdiv[:10], 8, 10)
     with pytest.raises(MeasurementError):
         loopmeasure.division_errors(sclk[50:], clkdiv, 8, 10)
+    with pytest.raises(MeasurementError):
+        loopmeasure.division_errors(sclk[sclk < clkdiv[-3]], clkdiv, 8, 10)
     with pytest.raises(MeasurementError):
         loopmeasure.division_errors([], clkdiv, 8, 10)
 
