@@ -394,8 +394,73 @@ the first (divider_ratio, 150 ratio errors at tt), and two coarse enables swappe
 7 Results
 =========
 
-7.1 Closed loop at three corners
---------------------------------
+7.1 Closed loop in the two-run form
+-----------------------------------
+
+The loop bench ran in the two-run form at the three corners in the final CI run (a
+clean clone of commit 32f5573, schematic netlists, logic co-simulated). Its figures are
+listed below. Every settling-run figure comes from the run with the stand-in coarse line
+and divider, and every short-run figure from the whole transistor deck. The model's
+replay uses the block figures measured in the same bench run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_m40C_1v89
+   * - settling run: starting offset, CLK0 early (ps)
+     - 323
+     - 331
+     - 320
+   * - settling run: lock (ns after reset release), model's replay
+     - 360, 399
+     - 340, 339
+     - 419, 359
+   * - settling run: lol flagged, relocked, relock (ns after the step)
+     - yes, yes, 340
+     - yes, yes, 480
+     - yes, yes, 360
+   * - settling run: mean offset, dither peak to peak, tracking error (ps)
+     - 1.4, 6.7, 4.7
+     - 6.1, 13.7, 13.0
+     - 7.9, 6.6, 11.2
+   * - settling run: model error after the step (%), largest (ps)
+     - 0.0, 0.0
+     - 0.4, 10.7
+     - 14.4, 161.3
+   * - settling run: CLK0 runt pulses after lock
+     - 0
+     - 0
+     - 0
+   * - stand-in line against the line, largest error (ps)
+     - 3.4
+     - 3.2
+     - 1.8
+   * - short run: starting error, CLK0 late (ps, fine steps)
+     - 50.3, 5.7
+     - 46.8, 4.4
+     - 59.8, 8.3
+   * - short run: first move corrects it, CLKDIV periods not 8 SCLK
+     - yes, 0
+     - yes, 0
+     - yes, 0
+   * - short run: power at 800 MHz (mW)
+     - 3.77
+     - 3.64
+     - 4.11
+   * - CPU time, settling and short run (minutes)
+     - 41.4, 8.2
+     - 42.6, 7.8
+     - 47.0, 8.5
+
+The model error at ff, 14.4% with a largest difference of 161 ps, is close to that of
+the whole run at ff (14.5% and 161 ps, section 7.2). The power row is judged at tt on
+the short run.
+
+7.2 Whole transistor runs
+-------------------------
 
 The whole transistor loop ran at the three corners through ``make loop-corners`` on
 commit e4ea2bd (schematic netlists, logic co-simulated). Its figures are listed below.
@@ -440,13 +505,12 @@ commit e4ea2bd (schematic netlists, logic co-simulated). Its figures are listed 
      - 52.3
      - 59.0
 
-Each whole run takes over 30 CPU-minutes, so by the plan's rule each corner takes the
-two-run form, which is not built yet. CI runs tt whole for the row lock_typical. The
-model's replay checked the ss stop time over detector offsets of up to six fine steps
-either way. With K = 14 a carry at ss moves 151 ps against a 176 ps coarse unit, so lock
-and relock at ss take a few more tracking moves.
+Each whole run takes over 30 CPU-minutes, so every corner takes the two-run form in CI.
+The model's replay checked the ss stop time over detector offsets of up to six fine
+steps either way. With K = 14 a carry at ss moves 151 ps against a 176 ps coarse unit,
+so lock and relock at ss take a few more tracking moves.
 
-7.2 Self-test on transistors
+7.3 Self-test on transistors
 ----------------------------
 
 ``make selftest-run`` started the whole transistor deck at tt through the self-test
@@ -456,7 +520,7 @@ four-unit figure is 538 ps), both monitor flags rose and cleared after the resto
 selftest_fail stayed low and lock rose 91 ns after reset release. The run took 8.3
 CPU-minutes.
 
-7.3 Crossing corners
+7.4 Crossing corners
 --------------------
 
 ``make crossings`` ran each block's shortest bench at the crossings that the ranges
@@ -522,12 +586,11 @@ jumps from 453 ps late to 447 ps early, 3.7 ps inside the capture limit at that 
 EARLY keeps the stale answer there, as it does beyond the capture limit at the other
 crossings. It is listed as open.
 
-7.4 Block figures and CI time
+7.5 Block figures and CI time
 -----------------------------
 
-The final CI run (``bash .ci/run`` on a clean clone of commit f660c00, schematic
-netlists) gave the block figures below. Its tt loop repeated the figures of
-section 7.1 exactly.
+The final CI run (``bash .ci/run`` on a clean clone of commit 32f5573, schematic
+netlists) gave the block figures below.
 
 .. list-table::
    :header-rows: 1
@@ -538,58 +601,125 @@ section 7.1 exactly.
      - ff_m40C_1v89
    * - fine step, largest (ps)
      - 11.3
-     - 12.9
-     - 10.0
+     - 13.1
+     - 9.9
    * - fine range (coarse units), worst of 20 mismatch samples at tt
-     - 1.98, 1.83
-     - 1.86
+     - 2.02, 1.84
+     - 1.87
      - 2.07
    * - coarse unit, mean (ps)
-     - 134.6
+     - 134.4
      - 176.4
      - 105.0
    * - coarse plus fine range (ns)
-     - 4.45
+     - 4.44
      - 5.80
      - 3.48
    * - four-unit shift, smallest (ps)
-     - 535
+     - 534
      - 702
      - 419
    * - monitor trips (ps), smallest of 30 mismatch samples at tt
      - 95.8, 107.2, 73.9
      - 100.6, 114.5
      - 83.5, 95.5
-   * - detector offset (ps)
-     - 0.15
-     - 0.30
-     - 1.62
+   * - detector offset (ps), wrong decisions of 198
+     - 0.15, 0
+     - 0.30, 0
+     - 1.62, 0
+   * - divider delay at 320 MHz (ps), ratio errors
+     - 250, 0
+     - 343, 0
+     - 216, 0
    * - cold-start lock, worst (SCLK cycles, model)
      - 848
      - 824
      - 848
 
-The run took 68.9 minutes of wall time and 360 core-minutes (user and system time of
-the whole run), against a budget of 150. The split by bench below is ngspice's own
-analysis time, which follows wall time on a loaded machine, so it is approximate.
+The run took 82 minutes of wall time and 500 core-minutes (user and system time of
+the whole run), against a budget of 150. Every failing item was on the pending list,
+and the three planted faults were caught. The split by bench below is ngspice's own
+analysis time. It follows wall time on a loaded machine, so it adds up to more than
+the core-minutes and is only a guide to the shares.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Core-minutes
+     - Minutes
    * - line, three corners and 20 mismatch samples
-     - 204
-   * - loop, tt whole with its block figures (ss and ff stop at once)
+     - 226
+   * - loop, settling runs at three corners
+     - 131
+   * - loop, block benches, stand-in fits and checks at three corners
      - 65
+   * - loop, short runs at three corners
+     - 25
    * - model, three corners
-     - 45
+     - 53
    * - planted faults (the coarse-line fault reruns the model bench)
-     - 35
+     - 31
    * - monitor, three corners and 30 mismatch samples
-     - 9
+     - 10
    * - divider, three corners
      - 5
    * - detector, logic, tests and builds
      - the rest
 
+7.6 Simulator settings of the line bench
+----------------------------------------
+
+The coarse deck of the line bench (33 pulses through the 706 transistors of the coarse
+line) is the largest single cost of CI, so its ngspice settings were swept once at tt,
+outside the bench, on the netlists of commit 8bbe636 (schematic, code bits through
+kit buffers). Each set is compared below with a reference at reltol = 1e-4 without
+bypass, which took 29 CPU-minutes. Every set uses the trapezoidal method.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - CPU (s)
+     - Largest step, error (ps)
+     - Range, error (ps)
+   * - chgtol = 1e-16, bypass (the bench's own)
+     - 491
+     - 4.0
+     - 16.7
+   * - chgtol = 1e-15, bypass
+     - 321
+     - 7.1
+     - 42.8
+   * - chgtol = 1e-16, bypass, reltol = 2e-3
+     - 339
+     - 7.8
+     - 32.2
+   * - default chgtol, no bypass
+     - 230
+     - 149
+     - 51.1
+   * - chgtol = 1e-16, no bypass
+     - 651
+     - 1.7
+     - 14.4
+   * - default chgtol, bypass, 20 ps step cap
+     - 516
+     - 1.5
+     - 28.6
+   * - default chgtol, bypass, 15 ps step cap
+     - 674
+     - 0.9
+     - 13.8
+   * - default chgtol, bypass, 10 ps step cap
+     - 945
+     - 0.5
+     - 5.1
+   * - chgtol = 1e-16, bypass, Sparse 1.3 in place of KLU
+     - 843
+     - 3.8
+     - 13.8
+
+No set is both cheaper than the bench's own and closer to the reference. The bench's
+settings give the largest coarse step 3% high (135.2 ps in the reference) and the range
+0.4% long, which moves the fine range over the largest coarse step by 3% toward its
+limit.

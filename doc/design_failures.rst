@@ -236,7 +236,8 @@ largest single cost is the coarse line's sweep, 33 pulses through 706 transistor
 6 CPU-minutes at tt, which runs in the line bench at three corners and in 20 mismatch
 samples, and again in the model and loop benches at each corner. A whole closed loop
 also takes over 30 CPU-minutes at every corner, and the settling run with stand-ins
-about 35, because the fine line, detector, monitor and code drivers stay on transistors.
+took 41 to 47 in the final CI run, because the fine line, detector, monitor and code
+drivers stay on transistors.
 Attempts: shorter slots, a 20 ps step cap and 0.3 ns pulses in the line bench moved its
 figures by more than 1 ps or 2%; a sweep of nine ngspice settings against a tight
 reference found none both cheaper and closer (datasheet, section 7.6); the code bits of

@@ -23,41 +23,51 @@ control with carries into the coarse code.
 
 ## Results
 
-The closed transistor loop, with every analog block on schematic transistors and the
-logic co-simulated, was run whole at the three corners by `make loop-corners` on commit
-e4ea2bd (800 MHz, 45% duty, presets about 300 ps early, a 200 ps SCLK step after a
-16-cycle settled window). Lock times count from reset release. The model's figures come
-from the same bench, which measures the blocks at the corner beside the transistor run.
+CI runs the closed loop at the three corners in the specification's two-run form,
+because a whole transistor run takes over 30 CPU-minutes at every corner. The settling
+run has every analog block on schematic transistors except the coarse line and the
+divider, which are stand-ins fitted to their own benches in the same run, and it
+co-simulates the logic (800 MHz, 45% duty, presets about 300 ps early, a 200 ps SCLK
+step after a 16-cycle settled window). The short run is the whole transistor deck for
+ten CLKDIV cycles, started through the tracking preset at the settling run's lock codes
+with the fine code six steps off. Lock times count from reset release. The figures below
+come from the final CI run, on a clean clone of commit 32f5573 (schematic; the model's
+replay from the model with the block figures of the same run).
 
-| Figure | Specification | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | Source |
-|---|---|---|---|---|---|
-| measured starting offset, CLK0 early (ps) | 250 to 350 | 325 | 345 | 313 | loop, schematic |
-| lock from presets (ns after release) | locks | 351 | 471 | 421 | loop, schematic |
-| model's replay of the same lock (ns) | | 391 | 331 | 360 | model, corner's block figures |
-| loss of lock flagged by the monitor after the step | flagged | yes | yes | yes | loop, schematic |
-| relock after the 200 ps step (ns after the step) | relocks | 332 | 472 | 361 | loop, schematic |
-| tracking error, mean plus half the dither (ps) | static error under 45 with the extracted fine line and detector mismatch | 14.2 | 15.8 | 13.4 | loop, schematic |
-| power at 800 MHz while locked (mW) | under 6 at tt | 3.83 | 3.71 | 4.09 | loop, schematic |
-| model against transistors after the step (%) | under 20 | 2.5 | 2.4 | 14.5 | loop and model |
-| CLK0 runt pulses after lock | none | 0 | 0 | 0 | loop, schematic |
-| CPU time of the transistor run (minutes) | | 51.5 | 52.3 | 59.0 | loop |
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 |
+|---|---|---|---|
+| settling run: starting offset, CLK0 early (ps) | 323 | 331 | 320 |
+| settling run: lock (ns after reset release), model's replay | 360, 399 | 340, 339 | 419, 359 |
+| settling run: lol flagged, relocked, relock (ns after the step) | yes, yes, 340 | yes, yes, 480 | yes, yes, 360 |
+| settling run: mean offset, dither peak to peak, tracking error (ps) | 1.4, 6.7, 4.7 | 6.1, 13.7, 13.0 | 7.9, 6.6, 11.2 |
+| settling run: model error after the step (%), largest (ps) | 0.0, 0.0 | 0.4, 10.7 | 14.4, 161.3 |
+| settling run: CLK0 runt pulses after lock | 0 | 0 | 0 |
+| stand-in line against the line, largest error (ps) | 3.4 | 3.2 | 1.8 |
+| short run: starting error, CLK0 late (ps, fine steps) | 50.3, 5.7 | 46.8, 4.4 | 59.8, 8.3 |
+| short run: first move corrects it, CLKDIV periods not 8 SCLK | yes, 0 | yes, 0 | yes, 0 |
+| short run: power at 800 MHz (mW) | 3.77 | 3.64 | 4.11 |
+| CPU time, settling and short run (minutes) | 41.4, 8.2 | 42.6, 7.8 | 47.0, 8.5 |
 
-Every whole run takes over 30 CPU-minutes, so by the plan's rule every corner takes the
-specification's two-run form, which is not built yet. CI therefore runs the loop whole at
-tt alone, where the row lock_typical holds it, and the loop rows at ss and ff stand in
-`signoff/pending` with these runs as their record. The static error row needs the drawn
-fine line and the detector's mismatch offset, so the loop prints its schematic tracking
-error under another name. The block figures of the final CI run are tabled in the
-datasheet, section 7. That run (a clean clone of commit f660c00) passed 451 tests and
-ended in SIGNOFF OPEN, with every failing row on `signoff/pending` and the three planted
-faults caught. It took 69 minutes and 360 core-minutes, over the 150 budgeted.
+The whole transistor loop, with the real coarse line and divider, was also run at the
+three corners by `make loop-corners` on commit e4ea2bd. It locked, flagged the step and
+relocked at every corner, with tracking errors of 14.2, 15.8 and 13.4 ps, power of 3.83,
+3.71 and 4.09 mW and model errors of 2.5, 2.4 and 14.5% (tt, ss, ff), in 51.5 to
+59.0 CPU-minutes a run. The static error row needs the drawn fine line and the detector's
+mismatch offset, so the loop prints its schematic tracking error under another name.
+The block figures are tabled in the datasheet, section 7.
+
+That CI run passed 492 tests and ended in SIGNOFF OPEN, with every failing row on
+`signoff/pending` (the static error and the three rows of the logic's flow) and the three
+planted faults caught. It took 82 minutes of wall time and 500 core-minutes, well over
+the 150 budgeted; the split and the attempts to cut it are in the datasheet,
+sections 7.5 and 7.6.
 
 ## Setting up and running
 
 Two commands set everything up on a fresh machine of this project's kind (SKY130 in
 `$PDK_ROOT`, ngspice 45, xschem, Verilator, Icarus Verilog and the `signoff` command
-on the path). The first runs the main job, the transistor loop at the typical corner
-(about an hour of CPU), and prints its figures:
+on the path). The first runs the main job, the loop bench at the typical corner in its
+two runs (about an hour of CPU), and prints its figures:
 
     bash .ci/setup && make loop
 
