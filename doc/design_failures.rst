@@ -223,8 +223,15 @@ rising edge from one delay line and its falling edge from another by OR-ing or A
 the two. Where the two edges of a code fall within a few picoseconds of each other, the
 product crosses mid-rail late, and code 1 came out 28 ps late on its rise and 21 ps
 early on its fall at tt. Fix: the previous code's rise line, which moves more than
-60 ps ahead of both edges, chooses between the two lines while they agree. The codes
-now come within 1 ps of the line bench at tt with the loop deck's 20 ps step cap.
+60 ps ahead of both edges, chooses between the two lines while they agree.
+
+**Stand-in falls early at ss.** With both edges fitted to the line bench's CLKI-to-CLK0
+delays, the stand-in's falls came up to 10 ps early at code 31 at ss, growing with the
+code, while its rises stayed within 1 ps. The pulse narrows by about 2 ps a code there,
+and the fine line and mirror answer a narrower pulse with an earlier fall, so fitting the
+falls at CLK0 counted that response twice. Fix: the falls keep the pulse width that the
+coarse line gives at coarse_out, and the rises stay fitted at CLK0. The check in each
+loop run gave 3.4, 3.2 and 1.8 ps at tt, ss and ff in the final CI run.
 
 **Stand-in divider counted on the wrong edge.** XSPICE's digital models and bridges
 take a 1 ns output delay unless told otherwise, so the counter of the stand-in divider
