@@ -82,6 +82,25 @@ crossings: all
 	    cat $(BUILD)/crossings/$$bench.log; \
 	done; exit $$status
 
+# Line bench with every coarse code swept beside the taps, at every corner
+SWEEP_CONFIG := $(BUILD)/line_sweep/kei_deskew_sweep.toml
+
+.PHONY: line-sweep
+
+line-sweep: all
+	@mkdir -p $(BUILD)/line_sweep
+	sed 's/"python3 -m benches.line"/"python3 -m benches.line --sweep"/' \
+	    $(CONFIG) > $(SWEEP_CONFIG)
+	@grep -q -- 'benches.line --sweep"' $(SWEEP_CONFIG)
+	@pids=""; for corner in $(LOOP_CORNERS); do \
+	    nice -n 10 signoff sim $(SWEEP_CONFIG) line --corner $$corner --samples 0 \
+	        --out $(BUILD)/line_sweep/$$corner > $(BUILD)/line_sweep/$$corner.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(LOOP_CORNERS); do echo "== $$corner"; cat $(BUILD)/line_sweep/$$corner.log; done; \
+	exit $$status
+
 # Self-test preset on the whole transistor deck at tt, from a scratch configuration
 SELFTEST_DIR := $(BUILD)/selftest
 

@@ -3,6 +3,8 @@
 # line.py    coarse and fine delay line bench
 # -----------------------------------------------------------------------------
 
+import sys
+
 import numpy as np
 
 from benches import spicetools as tools
@@ -24,6 +26,16 @@ PULSE       = 0.5e-9
 MARGIN      = 0.5e-9
 FIRST_EDGE  = 3e-9
 PRINT_STEP  = 0.5e-9
+
+# The coarse line is measured from one pulse that passes every unit (code 31): code
+# k's edge runs forward to unit k, turns there and comes back the way that pulse
+# does, so its delay is the pulse's forward taps up to unit k, unit k's turnaround
+# and the pulse's return taps from unit k. The turnaround is taken at units 31 and
+# 30, one of each edge parity; code 0 is measured as it is. The first slot settles
+# the path from the operating point. Against the sweep of every code, this came
+# within the sweep's own spread between runs (datasheet, section 7.7).
+TAP_SCHEDULE = [0, 0, CODES - 1, CODES - 2]
+TAPS = [f"fwd{unit}" for unit in range(1, CODES)] + [f"ret{unit}" for unit in range(1, CODES)]
 
 # Codes change well ahead of the measured edge. A coarse unit keeps both of its
 # paths on for a while after a change, and an edge inside that window is early.
@@ -123,6 +135,65 @@ def common_start(first, second, tolerance):
     return (first + second) / 2
 
 
+def single_crossing(times, after, stop, what):
+    """The one crossing in (after, stop)."""
+    chosen = np.asarray(times, dtype=float)
+    chosen = chosen[(chosen > after) & (chosen < stop)]
+    if chosen.size != 1:
+        raise MeasurementError(f"{chosen.size} {what} between {after:.4g} and {stop:.4g} s")
+    return float(chosen[0])
+
+
+def path_times(edges, edge, start, stop):
+    """CLKI, ckm, coarse_out and CLK0 crossings of one edge in one slot, in path order."""
+    times = [start]
+    for name in ("clki", "ckm", "coarse_out", "clk0"):
+        times.append(single_crossing(edges[name, edge], times[-1], stop, f"{name} {edge}s"))
+    return times[1:]
+
+
+def tap_arrivals(rises, falls, after, stop, first_rises):
+    """Times at which a pulse passes one tap node: its rising edge's wave, then its
+    falling edge's. An inverting stage count makes the rising edge a fall there."""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    rises = rises[(rises > after) & (rises < stop)]
+    falls = falls[(falls > after) & (falls < stop)]
+    if rises.size != 1 or falls.size != 1:
+        raise MeasurementError(f"a tap node crosses {rises.size} times up and {falls.size} "
+                               f"down in the slot ending at {stop:.4g} s, not once each")
+    first, second = (rises[0], falls[0]) if first_rises else (falls[0], rises[0])
+    if not first < second:
+        raise MeasurementError(f"a tap node sees the falling edge's wave before the rising "
+                               f"edge's, in the slot ending at {stop:.4g} s")
+    return float(first), float(second)
+
+
+def tap_line_delays(start, end, forward, back, turn_odd, turn_even):
+    """Delay across the coarse line at codes 1 to 31 from one pulse through every unit.
+
+    start and end are the pulse's times at the line's input and output, forward[k-1]
+    and back[k-1] its times at unit k's forward input and return output, and
+    turn_odd and turn_even the time from a unit's forward input to its return
+    output when that unit turns the edge, for odd and even units.
+    """
+    forward = np.asarray(forward, dtype=float)
+    back = np.asarray(back, dtype=float)
+    if forward.shape != (CODES - 1,) or back.shape != (CODES - 1,):
+        raise MeasurementError(f"the taps need {CODES - 1} forward and return times")
+    if not (np.all(np.isfinite(forward)) and np.all(np.isfinite(back))
+            and np.isfinite(turn_odd) and np.isfinite(turn_even)):
+        raise MeasurementError("the taps hold non-finite times")
+    if np.any(np.diff(forward) <= 0) or np.any(np.diff(back) >= 0):
+        raise MeasurementError("the pulse does not pass the units forward in order and back "
+                               "in reverse")
+    if not (start < forward[0] and back[0] < end) or turn_odd <= 0 or turn_even <= 0:
+        raise MeasurementError("the taps do not lie between the line's input and output")
+    unit = np.arange(1, CODES)
+    turn = np.where(unit % 2 == 1, turn_odd, turn_even)
+    return (forward - start) + turn + (end - back)
+
+
 # -----------------------------------------------------------------------------
 # Code schedule
 # -----------------------------------------------------------------------------
@@ -186,13 +257,16 @@ def pulse_source(name, node, rises, width):
 # Deck
 # -----------------------------------------------------------------------------
 
-def deck(line, codes, options=TRAN_OPTIONS, monitor=True, standin=None):
-    """The line deck; with standin, the given subcircuit text takes the coarse line's place."""
+def deck(line, codes, options=TRAN_OPTIONS, monitor=True, standin=None, taps=False):
+    """The line deck; with standin, the given subcircuit text takes the coarse line's place,
+    and with taps, the coarse line's inner nodes are written to taps.dat."""
     starts, stops = slots(line, codes)
     rises = starts + CODE_LEAD
     # The other line's bits stay low, so they are tied to VSS rather than buffered
     swept = "C" if line == "coarse" else "F"
-    coarse_bits = " ".join(f"C{bit}" if swept == "C" else "VSS" for bit in range(CODES - 1, -1, -1))
+    if taps and (swept != "C" or standin):
+        raise ValueError("taps are read on the coarse line's own sweep only")
+    coarse_bits = " ".join(f"C{bit}" for bit in range(CODES - 1, -1, -1))
     fine_bits = " ".join(f"F{bit}" if swept == "F" else "VSS" for bit in range(CODES - 1, -1, -1))
 
     lines = [tools.deck_preamble(f"{line} line, code sweep"), ""]
@@ -204,13 +278,22 @@ def deck(line, codes, options=TRAN_OPTIONS, monitor=True, standin=None):
     # Path under test, wired as in the top
     # SCLK is held low and SEL selects the true CKI, so the adjuster passes CKI
     # through its mux and its judgment flop and the monitor's SCLK side stay still.
+    if swept == "C":
+        coarse = [f"Xcoarse ckm {coarse_bits} coarse_out VDD VSS "
+                  f"{'coarse_standin' if standin else 'coarse_line'}"]
+    else:
+        # At code 0 the coarse line's unit 0 alone carries the edge: it turns it
+        # round, unit 1 stops the forward side, and every other unit is still with
+        # its return output high. The fine sweep keeps unit 0 and ties its return
+        # input high; the code-0 delays of the two sweeps must agree (common_start).
+        coarse = ["Xcoarse ckm VDD VSS coarse_fwd1 coarse_out VDD VSS coarse_unit",
+                  "Cwire_coarse_fwd1 coarse_fwd1 VSS 1.5f"]
     lines += [
         "Xrx_in clki cki VDD VSS receiver",
         "Xrx_ref VSS ref VDD VSS receiver",
         "Xadjust cki ref fb VSS judge ckm VDD VSS phase_adjuster",
         "Xjudge_load judge VSS VSS VDD VDD judge_buf sky130_fd_sc_hd__buf_2",
-        f"Xcoarse ckm {coarse_bits} coarse_out VDD VSS "
-        f"{'coarse_standin' if standin else 'coarse_line'}",
+    ] + coarse + [
         f"Xfine coarse_out {fine_bits} fine_out VDD VSS fine_line",
         "Xmirror fine_out CLK0 dclk0 VDD VSS output_mirror",
         "Xclk0_load CLK0 VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10",
@@ -241,14 +324,16 @@ def deck(line, codes, options=TRAN_OPTIONS, monitor=True, standin=None):
     cap = f" 0 {standins.STEP_CAP}" if standin else ""
     if standin:
         lines += ["", standin]
+    probes = " ".join(f"v(xcoarse.{node})" for node in TAPS) if taps else ""
     lines += [
         "",
-        ".save v(clki) v(CLK0) v(ckm) v(coarse_out)",
+        f".save v(clki) v(CLK0) v(ckm) v(coarse_out) {probes}".rstrip(),
         ".control",
         "set num_threads=1",
         f"option {options}",
         f"tran {PRINT_STEP:.3g} {stop:.6e}{cap}",
         f"wrdata {line}.dat v(clki) v(CLK0) v(ckm) v(coarse_out)",
+    ] + ([f"wrdata taps.dat {probes}"] if taps else []) + [
         "rusage all",
         ".endc",
         ".end",
@@ -282,11 +367,53 @@ def sweep(folder, line, codes, monitor=True, standin=None):
     return delays
 
 
+def tap_sweep(folder, monitor=True):
+    """Rise and fall delays in ps of every coarse code, from CLKI to CLK0 and across
+    the coarse line alone, from the taps of TAP_SCHEDULE."""
+    text, starts, stops = deck("coarse", TAP_SCHEDULE, monitor=monitor, taps=True)
+    tools.run_ngspice(text, folder, "coarse")
+    names = ["clki", "clk0", "ckm", "coarse_out"]
+    wave = tools.read_wrdata(f"{folder}/coarse.dat", names)
+    taps = tools.read_wrdata(f"{folder}/taps.dat", TAPS)
+
+    vdd = float(np.max(wave["clki"]))
+    if vdd < 1.0:
+        raise MeasurementError(f"clock input never reaches a logic high ({vdd:.3g} V)")
+    edges = {(name, edge): tools.crossings(wave["time"], wave[name], vdd / 2, edge)
+             for name in names for edge in ("rise", "fall")}
+    tap_edges = {node: [tools.crossings(taps["time"], taps[node], vdd / 2, edge)
+                        for edge in ("rise", "fall")] for node in TAPS}
+
+    first, whole, short = 1, 2, 3
+    # Tap crossings count from ckm's rise, after the code change has settled
+    after = {slot: path_times(edges, "rise", starts[slot], stops[slot])[1]
+             for slot in (whole, short)}
+
+    def arrivals(node, slot, unit):
+        return tap_arrivals(*tap_edges[node], after[slot], stops[slot], unit % 2 == 0)
+
+    delays = {}
+    for wave_index, edge in enumerate(("rise", "fall")):
+        clki0, ckm0, out0, clk00 = path_times(edges, edge, starts[first], stops[first])
+        clki, ckm, out, clk0 = path_times(edges, edge, starts[whole], stops[whole])
+        forward = [arrivals(f"fwd{unit}", whole, unit)[wave_index] for unit in range(1, CODES)]
+        back = [arrivals(f"ret{unit}", whole, unit)[wave_index] for unit in range(1, CODES)]
+        even = CODES - 2
+        turn_even = (arrivals(f"ret{even}", short, even)[wave_index]
+                     - arrivals(f"fwd{even}", short, even)[wave_index])
+        across = tap_line_delays(ckm, out, forward, back, back[-1] - forward[-1], turn_even)
+        delays["line_" + edge] = np.concatenate([[out0 - ckm0], across]) * 1e12
+        delays[edge] = np.concatenate([[clk00 - clki0],
+                                       across + (ckm - clki) + (clk0 - out)]) * 1e12
+    return delays
+
+
 def measure_codes(folder, full=True):
     """Delay in ps from rx_in's input to CLK0 for every coarse code and the fine codes.
 
-    The coarse sweep also gives each code's rise and fall across the coarse line
-    alone, which the settling run's stand-in line takes.
+    The coarse delays come from the taps of TAP_SCHEDULE, which also give each
+    code's rise and fall across the coarse line alone for the settling run's
+    stand-in line.
 
     The path runs through the adjuster's mux with SEL low, as in the top. The
     fine line only switches loads, so its sweep runs once, at coarse code 0, and
@@ -295,7 +422,7 @@ def measure_codes(folder, full=True):
     # A mismatch sample (full false) leaves the monitor off CLK0, which saves an
     # eighth of the run. Its few fF beside the 200 fF load only the mirror's
     # output, so they move every code's delay alike and no step or range.
-    coarse = sweep(folder, "coarse", schedule("coarse"), monitor=full)
+    coarse = tap_sweep(folder, monitor=full)
     fine = sweep(folder, "fine", schedule("fine", full), monitor=full)["rise"]
     minimum = common_start(coarse["rise"][0], fine[0], 5.0)
     return {
@@ -309,10 +436,33 @@ def measure_codes(folder, full=True):
     }
 
 
-def main():
+def tap_error(taps, swept):
+    """Largest difference in ps between the tap delays and the sweep of every code,
+    rise and fall."""
+    errors = []
+    for edge in ("rise", "fall"):
+        first = np.asarray(taps[edge], dtype=float)
+        second = np.asarray(swept[edge], dtype=float)
+        if first.shape != (CODES,) or second.shape != (CODES,):
+            raise MeasurementError(f"tap and sweep delays need {CODES} codes of each edge")
+        errors.append(first - second)
+    errors = np.concatenate(errors)
+    if not np.all(np.isfinite(errors)):
+        raise MeasurementError("tap or sweep delays hold non-finite values")
+    return float(np.max(np.abs(errors)))
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
     # A mismatch sample is judged on the fine range alone, so it skips the inner fine codes
     full = not mismatch_sample()
-    codes = measure_codes(tools.work_folder("line"), full)
+    folder = tools.work_folder("line")
+    codes = measure_codes(folder, full)
+    if "--sweep" in argv:
+        # Long check: every coarse code swept as it is, against the taps
+        swept = sweep(folder / "sweep", "coarse", schedule("coarse"), monitor=full)
+        tools.figure("tap_error_ps", tap_error({"rise": codes["coarse_ps"],
+                                                "fall": codes["coarse_fall_ps"]}, swept))
     fine = codes["fine_ps"]
 
     if full:

@@ -219,3 +219,137 @@ def test_deck_wires_the_path_as_the_top(tmp_path, monkeypatch, monitor):
     assert cards["Xrx_fb"][1] == "dclk0"
     assert ("Xmonitor" in cards) is monitor
     assert len(starts) == len(stops) == 33
+
+
+def test_tap_deck_writes_every_tap_and_the_fine_deck_keeps_unit_0(tmp_path, monkeypatch):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / variable).write_text("* stand-in\n")
+        monkeypatch.setenv(variable, str(tmp_path / variable))
+    monkeypatch.setattr(line.tools, "kit_cells", lambda: "kit.spice")
+    text, _, _ = line.deck("coarse", line.TAP_SCHEDULE, taps=True)
+    written = [card for card in text.splitlines() if card.startswith("wrdata taps.dat")]
+    assert len(written) == 1 and written[0].count("v(xcoarse.") == 62
+    assert "v(xcoarse.fwd31)" in written[0] and "v(xcoarse.ret1)" in written[0]
+    text, _, _ = line.deck("fine", line.schedule("fine"))
+    cards = {card.split()[0]: card.split() for card in text.splitlines() if card.startswith("X")}
+    # Unit 0 at code 0: return input high, enable low, output into the fine line
+    assert cards["Xcoarse"][1:6] == ["ckm", "VDD", "VSS", "coarse_fwd1", "coarse_out"]
+    assert cards["Xcoarse"][-1] == "coarse_unit"
+    assert cards["Xfine"][1] == "coarse_out"
+    with pytest.raises(ValueError):
+        line.deck("fine", line.schedule("fine"), taps=True)
+
+
+# -----------------------------------------------------------------------------
+# Coarse delays from the taps of one pulse
+# -----------------------------------------------------------------------------
+
+# A pulse through every unit: uneven forward and return unit delays, and a
+# turnaround that differs between odd and even units
+FORWARD_PS = 60.0 + 0.5 * np.arange(31)
+BACK_PS = 70.0 - 0.25 * np.arange(31)
+TURN = {1: 101.0, 0: 104.0}
+
+
+def pulse_taps():
+    """Input, output, forward and return tap times of the pulse through units 1 to 31."""
+    start = 1000.0
+    forward = start + np.cumsum(FORWARD_PS)            # forward[k-1]: unit k's input
+    back = np.empty(31)
+    back[30] = forward[30] + TURN[1]                   # unit 31 turns the long pulse
+    for unit in range(30, 0, -1):
+        back[unit - 1] = back[unit] + BACK_PS[unit]    # unit k's return output
+    end = back[0] + BACK_PS[0]
+    return start, end, forward, back
+
+
+def expected_code(code):
+    """Code k: forward through units 0 to k-1, turn at unit k, back through k-1 to 0."""
+    return FORWARD_PS[:code].sum() + TURN[code % 2] + BACK_PS[:code].sum()
+
+
+def test_tap_line_delays_known_answer():
+    start, end, forward, back = pulse_taps()
+    delays = line.tap_line_delays(start, end, forward, back, TURN[1], TURN[0])
+    assert delays == pytest.approx([expected_code(code) for code in range(1, 32)])
+
+
+def test_tap_line_delays_swapped_turnarounds_move_the_steps():
+    start, end, forward, back = pulse_taps()
+    right = line.tap_line_delays(start, end, forward, back, TURN[1], TURN[0])
+    swapped = line.tap_line_delays(start, end, forward, back, TURN[0], TURN[1])
+    assert np.diff(swapped) != pytest.approx(np.diff(right))
+
+
+@pytest.mark.parametrize("garble", ["swap", "reverse", "nan", "short", "outside"])
+def test_tap_line_delays_garbled_taps_raise(garble):
+    start, end, forward, back = pulse_taps()
+    if garble == "swap":
+        forward, back = back, forward
+    elif garble == "reverse":
+        forward = forward[::-1]
+    elif garble == "nan":
+        back = back.copy()
+        back[7] = np.nan
+    elif garble == "short":
+        forward = forward[:-1]
+    elif garble == "outside":
+        end = back[0] - 1.0
+    with pytest.raises(MeasurementError):
+        line.tap_line_delays(start, end, forward, back, TURN[1], TURN[0])
+
+
+def test_tap_line_delays_negative_turn_raises():
+    start, end, forward, back = pulse_taps()
+    with pytest.raises(MeasurementError):
+        line.tap_line_delays(start, end, forward, back, -TURN[1], TURN[0])
+
+
+@pytest.mark.parametrize("rises, falls, first_rises, expected", [
+    ([0.5, 2.0], [3.0], True, (2.0, 3.0)),     # the crossing at 0.5 is before the pulse
+    ([0.5, 3.5], [2.5], False, (2.5, 3.5)),
+])
+def test_tap_arrivals_follow_the_node_polarity(rises, falls, first_rises, expected):
+    assert line.tap_arrivals(np.array(rises), np.array(falls), 1.0, 4.0,
+                             first_rises) == pytest.approx(expected)
+
+
+def test_tap_arrivals_wrong_polarity_raises():
+    # The node falls first, but the rising edge should arrive as a rise
+    with pytest.raises(MeasurementError):
+        line.tap_arrivals(np.array([3.0]), np.array([2.0]), 1.0, 4.0, True)
+
+
+@pytest.mark.parametrize("rises, falls", [([], [2.0]), ([2.0, 2.5], [3.0]), ([2.0], [])])
+def test_tap_arrivals_missing_or_extra_crossings_raise(rises, falls):
+    with pytest.raises(MeasurementError):
+        line.tap_arrivals(np.array(rises), np.array(falls), 1.0, 4.0, True)
+
+
+def test_path_times_in_path_order():
+    edges = {("clki", "rise"): np.array([1.0, 11.0]), ("ckm", "rise"): np.array([1.2, 11.2]),
+             ("coarse_out", "rise"): np.array([1.9, 11.9]), ("clk0", "rise"): np.array([2.3])}
+    assert line.path_times(edges, "rise", 0.5, 10.5) == pytest.approx([1.0, 1.2, 1.9, 2.3])
+    with pytest.raises(MeasurementError):
+        line.path_times(edges, "rise", 10.5, 20.5)      # no CLK0 edge in the second slot
+
+
+def test_tap_error_known_answer_either_order():
+    base = {"rise": COARSE.copy(), "fall": COARSE + 5.0}
+    moved = {"rise": COARSE.copy(), "fall": COARSE + 5.0}
+    moved["fall"][12] += 3.5
+    moved["rise"][3] -= 2.0
+    assert line.tap_error(moved, base) == pytest.approx(3.5)
+    assert line.tap_error(base, moved) == pytest.approx(3.5)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short"])
+def test_tap_error_garbled_raises(garble):
+    base = {"rise": COARSE.copy(), "fall": COARSE.copy()}
+    other = {"rise": COARSE.copy(), "fall": COARSE.copy()}
+    if garble == "nan":
+        other["rise"][4] = np.nan
+    else:
+        other["fall"] = other["fall"][:-1]
+    with pytest.raises(MeasurementError):
+        line.tap_error(base, other)
