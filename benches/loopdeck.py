@@ -116,10 +116,13 @@ def deck(stimulus, title, cosim=COSIM, stop=None, start="preset", flags=False, t
     lines += ["* Supplies: the IP alone on vdd_ip, so its power is read apart",
               "Vip vdd_ip 0 {vdd}", "Vbench vdd_bench 0 {vdd}", ""]
 
-    lines += ["* Clocks", spicetools.clock_source(
-        "clki", "clki", stimulus.period, stimulus.duty, stimulus.period, stimulus.stop,
-        seed=stimulus.seed, supply="vdd_bench", ground="0"),
-        _sclk_source(stimulus, "vdd_bench", "0"), ""]
+    # Smooth clocks: PWL corners would cost a quarter of the run's time points
+    lines += ["* Clocks", spicetools.smooth_clock(
+        "clki", "clki", stimulus.period, stimulus.duty, stimulus.period,
+        supply="vdd_bench", ground="0"),
+        spicetools.smooth_clock(
+        "sclk", "sclk", stimulus.period, stimulus.duty, stimulus.period + stimulus.skew,
+        step_time=stimulus.step_time, step=stimulus.step, supply="vdd_bench", ground="0"), ""]
 
     lines += _device_under_test()
     lines += ["Vrst rst_n 0 PWL(0 0 {:.4e} 0 {:.4e} {{vdd}})".format(

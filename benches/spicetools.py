@@ -2,6 +2,7 @@
 # spicetools.py    deck helpers shared by the command benches
 # -----------------------------------------------------------------------------
 
+import math
 import os
 import pathlib
 import re
@@ -116,6 +117,50 @@ def edge_source(name, node, rises, falls, rise=40e-12, supply="VDD", ground="VSS
     lines.append(f"X{name}_buf {name}_src {ground} {ground} {supply} {supply} {node} "
                  "sky130_fd_sc_hd__clkbuf_4")
     return "\n".join(lines)
+
+
+# Smooth clock: tanh of a sine. A PWL corner is a breakpoint, after which ngspice
+# restarts from a tenth of its step, and the closed-loop deck spent a quarter of its
+# time points there. The smooth clock crosses half supply where the PWL clock does,
+# with the PWL ramp's slope there, and sets no breakpoint.
+SMOOTH_TAU = 60e-12           # s, width of the start and of the step's phase ramp
+
+
+def smooth_clock_expression(period, duty, first_rise, rise=40e-12, step_time=None, step=0.0):
+    """Waveform, as a share of the supply, of a clock that crosses half supply rising at
+    first_rise + rise/2 and every period after, high for duty of the period.
+
+    With step, every rise from step_time on comes step later: the phase moves in the
+    middle of the low phase before the first such rise. The clock is held low before
+    the middle of the low phase before its first rise.
+    """
+    if period <= 0 or not 0.2 < duty < 0.8 or rise <= 0 or first_rise < period:
+        raise ValueError("a smooth clock needs period > 0, 0.2 < duty < 0.8, rise > 0 "
+                         "and its first rise a period or more after zero")
+    turn = math.pi * (0.5 - duty)             # sine phase at the rising crossing
+    level = math.sin(turn)
+    sharpness = period / (math.pi * rise * math.cos(turn))
+    middle = first_rise + rise / 2
+    low = (1 - duty) * period
+    start = f"0.5*(1+tanh((time-{middle - low / 2:.6e})/{SMOOTH_TAU:.3e}))"
+    shift = ""
+    if step:
+        if step_time is None:
+            raise ValueError("a clock step needs its time")
+        moved = middle + period * math.ceil((step_time + rise / 2 - middle) / period)
+        shift = (f"-{step:.6e}*0.5*(1+tanh((time-{moved - low / 2:.6e})"
+                 f"/{SMOOTH_TAU:.3e}))")
+    phase = f"6.283185307*(time-{middle:.6e}{shift})/{period:.6e}+{turn:.9f}"
+    return (f"{start}*0.5*(1+tanh({sharpness:.6f}*(sin({phase})-{level:.9f})))")
+
+
+def smooth_clock(name, node, period, duty, first_rise, rise=40e-12, step_time=None, step=0.0,
+                 supply="VDD", ground="VSS"):
+    """A smooth clock through a kit clkbuf_4, so the block sees a real driver."""
+    shape = smooth_clock_expression(period, duty, first_rise, rise, step_time, step)
+    return "\n".join([f"B{name} {name}_src {ground} V={{vdd}}*{shape}",
+                      f"X{name}_buf {name}_src {ground} {ground} {supply} {supply} {node} "
+                      "sky130_fd_sc_hd__clkbuf_4"])
 
 
 def deck_preamble(title, include_kit_cells=True):

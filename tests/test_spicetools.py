@@ -2,6 +2,8 @@
 # test_spicetools.py    known answers for the shared deck helpers
 # -----------------------------------------------------------------------------
 
+import math
+
 import numpy as np
 import pytest
 
@@ -150,3 +152,59 @@ def test_run_bench_passes_status_and_other_errors():
     with pytest.raises(SystemExit) as stop:
         spicetools.run_bench(failing(ValueError("x")), "bench", (ValueError,))
     assert stop.value.code == 1
+
+
+# -----------------------------------------------------------------------------
+# Smooth clock
+# -----------------------------------------------------------------------------
+
+def smooth_wave(expression, times):
+    """The expression evaluated as ngspice would, at the given times."""
+    code = compile(expression.replace("time", "t"), "smooth", "eval")
+    return np.array([eval(code, {"sin": math.sin, "tanh": math.tanh, "t": t}) for t in times])
+
+
+def smooth_edges(expression, stop):
+    times = np.arange(0.0, stop, 0.05e-12)
+    wave = smooth_wave(expression, times)
+    return (spicetools.crossings(times, wave, 0.5, "rise"),
+            spicetools.crossings(times, wave, 0.5, "fall"), wave)
+
+
+@pytest.mark.parametrize("duty", [0.45, 0.6])
+def test_smooth_clock_crosses_where_the_pwl_clock_does(duty):
+    expression = spicetools.smooth_clock_expression(1.25e-9, duty, 1.25e-9)
+    rises, falls, wave = smooth_edges(expression, 6e-9)
+    pwl_rises, pwl_falls = spicetools.edge_times(1.25e-9, duty, 1.25e-9, 6e-9)
+    assert rises == pytest.approx(pwl_rises[:rises.size] + 20e-12, abs=0.1e-12)
+    assert falls == pytest.approx(pwl_falls[:falls.size] + 20e-12, abs=0.1e-12)
+    assert rises.size == 4 and falls.size == 4
+    # Low before the first rise, with the PWL ramp's slope at the crossing
+    assert np.max(wave[:int(1.0e-9 / 0.05e-12)]) < 0.01
+    slope = np.max(np.diff(wave)) / 0.05e-12
+    assert slope == pytest.approx(1 / 40e-12, rel=0.02)
+
+
+def test_smooth_clock_step_moves_every_rise_from_its_time():
+    step_time, step = 3.2e-9, 200e-12
+    expression = spicetools.smooth_clock_expression(1.25e-9, 0.45, 1.25e-9,
+                                                     step_time=step_time, step=step)
+    rises, falls, _ = smooth_edges(expression, 7e-9)
+    pwl_rises, pwl_falls = spicetools.edge_times(1.25e-9, 0.45, 1.25e-9, 7e-9)
+    moved = pwl_rises >= step_time
+    expected_rises = np.where(moved, pwl_rises + step, pwl_rises) + 20e-12
+    expected_falls = np.where(moved, pwl_falls + step, pwl_falls) + 20e-12
+    assert rises == pytest.approx(expected_rises[:rises.size], abs=0.1e-12)
+    assert falls == pytest.approx(expected_falls[:falls.size], abs=0.1e-12)
+    assert rises.size == 5
+
+
+@pytest.mark.parametrize("arguments", [
+    dict(period=0.0, duty=0.45, first_rise=1e-9),
+    dict(period=1.25e-9, duty=0.9, first_rise=1.25e-9),
+    dict(period=1.25e-9, duty=0.45, first_rise=0.5e-9),
+    dict(period=1.25e-9, duty=0.45, first_rise=1.25e-9, step=200e-12),
+])
+def test_smooth_clock_bad_arguments_raise(arguments):
+    with pytest.raises(ValueError):
+        spicetools.smooth_clock_expression(**arguments)
