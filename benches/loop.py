@@ -395,10 +395,11 @@ def analysis_seconds(log):
     return float(match.group(1))
 
 
-def transistor_run(folder, stimulus, title, top=loopdeck.TOP, start="preset"):
+def transistor_run(folder, stimulus, title, top=loopdeck.TOP, start="preset",
+                   standin_line=False):
     # The long run gets scheduling priority over the short benches that share the
     # machine in CI, so that it ends inside the bench's time limit.
-    text = loopdeck.deck(stimulus, title, top=top, start=start)
+    text = loopdeck.deck(stimulus, title, top=top, start=start, standin_line=standin_line)
     log = tools.run_ngspice(text, folder, "loop", priority=10)
     return analysis_seconds(log)
 
@@ -492,7 +493,7 @@ def two_runs(folder, corner, stimulus):
                                                    initializer=os.nice,
                                                    initargs=(BLOCK_NICE,)) as pool:
         run = single.submit(transistor_run, folder / "settling", stimulus,
-                            f"kei-deskew settling run, {corner}", top)
+                            f"kei-deskew settling run, {corner}", top, standin_line=True)
         jobs = block_jobs(pool, folder / "blocks", codes)
         check = pool.submit(standin_check, folder / "blocks" / "standin", codes, coarse)
         tools.figure("settling_minutes", run.result() / 60)

@@ -97,16 +97,23 @@ def _device_under_test():
     return lines
 
 
-def _code_drivers():
-    """One kit inverter per code bit, fed by the inverted bridge node NAME_n."""
-    return [f"Xdrv_{name} {name}_n 0 0 vdd_bench vdd_bench {name} {CODE_DRIVER}"
+def _code_drivers(standin_line=False):
+    """One kit inverter per code bit, fed by the inverted bridge node NAME_n.
+
+    A stand-in coarse line reads its code bits in select sources that draw no
+    current, so with standin_line its bits are inverted behaviourally: 32 kit
+    inverters driving no load cost a fifth of the settling run.
+    """
+    return [f"Bdrv_{name} {name} 0 V={{vdd}}-v({name}_n)" if standin_line and name.startswith("c")
+            else f"Xdrv_{name} {name}_n 0 0 vdd_bench vdd_bench {name} {CODE_DRIVER}"
             for name in CODE_BITS]
 
 
 # -----------------------------------------------------------------------------
 # Closed loop
 # -----------------------------------------------------------------------------
-def deck(stimulus, title, cosim=COSIM, stop=None, start="preset", flags=False, top=TOP):
+def deck(stimulus, title, cosim=COSIM, stop=None, start="preset", flags=False, top=TOP,
+         standin_line=False):
     if start not in STARTS:
         raise ValueError(f"start must be one of {', '.join(STARTS)}, not {start!r}")
     stop = stimulus.stop if stop is None else stop
@@ -158,7 +165,7 @@ def deck(stimulus, title, cosim=COSIM, stop=None, start="preset", flags=False, t
               f"input_load=1f t_rise={BRIDGE_RAMP:.0e} t_fall={BRIDGE_RAMP:.0e})",
               "",
               "* Code drivers"]
-    lines += _code_drivers()
+    lines += _code_drivers(standin_line)
     lines.append("")
 
     coarse_sum = " + ".join(f"v(c{bit}_n)" for bit in range(32))

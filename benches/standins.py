@@ -59,7 +59,10 @@ def line_fit(codes):
 
 
 def _fraction(node):
-    return f"v({node},VSS)/v(VDD,VSS)"
+    """A node's voltage as a share of the corner's supply. The decks that hold the
+    stand-in tie VSS to ground, and each read against VSS and VDD made every select
+    source depend on two nodes more, which cost a fifth of the settling run."""
+    return f"v({node})/{{vdd}}"
 
 
 def _weight(code):
@@ -111,9 +114,9 @@ def coarse_standin(rise_ps, fall_ps, name="coarse_standin"):
                       f"TD={delays[code]:.3f}p {LINE_TOLERANCES}",
                       f"R{node} {node} VSS {LINE_IMPEDANCE}"]
     # One small source for each code, summed as currents into one resistor, so
-    # that each source depends on six nodes rather than one on all 96.
+    # that each source depends on five nodes rather than one on all 96.
     lines += ["", "* Code select"]
-    lines += [f"Bselect{code} VSS drive I = v(VDD,VSS)/{SUM_RESISTANCE}*{_weight(code)}*{_edges(code)}"
+    lines += [f"Bselect{code} VSS drive I = {{vdd}}/{SUM_RESISTANCE}*{_weight(code)}*{_edges(code)}"
               for code in range(CODES)]
     lines += [f"Rselect drive VSS {SUM_RESISTANCE}",
               "",

@@ -2,6 +2,8 @@
 # test_selftest.py    measures of the self-test preset bench
 # -----------------------------------------------------------------------------
 
+import re
+
 import numpy as np
 import pytest
 
@@ -263,6 +265,23 @@ def test_deck_start_bits(deck_files):
     assert "Vpreset_track preset_track 0 {vdd}" in tracked
     with pytest.raises(ValueError):
         loopdeck.deck(stimulus, "t", start="cold")
+
+
+def test_deck_code_drivers_and_clocks(deck_files):
+    stimulus = selftest.corner_stimulus("tt_27C_1v80")
+    whole = loopdeck.deck(stimulus, "t")
+    settling = loopdeck.deck(stimulus, "t", standin_line=True)
+    kit = re.compile(r"^Xdrv_(\w+) \1_n 0 0 vdd_bench vdd_bench \1 sky130_fd_sc_hd__inv_1$", re.M)
+    assert len(kit.findall(whole)) == 65
+    # With a stand-in line only its 32 coarse bits lose their kit inverters
+    driven = kit.findall(settling)
+    assert len(driven) == 33 and "sel" in driven and "c0" not in driven and "f31" in driven
+    assert "Bdrv_c17 c17 0 V={vdd}-v(c17_n)" in settling
+    # Both clocks are smooth sources into kit buffers, no PWL
+    for text in (whole, settling):
+        assert re.search(r"^Bclki clki_src 0 V=", text, re.M)
+        assert re.search(r"^Bsclk sclk_src 0 V=", text, re.M)
+        assert not re.search(r"^V(clki|sclk) .*PWL", text, re.M)
 
 
 def test_vector_bits_match_the_wrapper():

@@ -33,7 +33,8 @@ def select_value(text, code, taps):
     values = dict(bits, VDD=VDD, **taps)
     current = 0.0
     for expression in re.findall(r"^Bselect\d+ VSS drive I = (.*)$", text, re.M):
-        numeric = re.sub(r"v\((\w+),VSS\)", lambda match: repr(values[match.group(1)]), expression)
+        numeric = re.sub(r"v\((\w+)\)", lambda match: repr(values[match.group(1)]), expression)
+        numeric = numeric.replace("{vdd}", repr(VDD))
         current += eval(numeric)
     resistance = float(re.search(r"^Rselect drive VSS (\S+)$", text, re.M).group(1))
     return current * resistance
