@@ -37,6 +37,12 @@ PRINT_STEP  = 0.5e-9
 TAP_SCHEDULE = [0, 0, CODES - 1, CODES - 2]
 TAPS = [f"fwd{unit}" for unit in range(1, CODES)] + [f"ret{unit}" for unit in range(1, CODES)]
 
+# The taps assume that code k turns the edge at unit k. A walk through every code
+# on the coarse line alone, its input low, reads each unit's enables once they have
+# settled, so a code wired to the wrong unit moves its delay as it does in the line.
+WALK_HOLD   = 2.5e-9
+WALK_OPTIONS = "method=trap bypass=1"     # settled levels only, no edge timing
+
 # Codes change well ahead of the measured edge. A coarse unit keeps both of its
 # paths on for a while after a change, and an edge inside that window is early.
 CODE_LEAD   = 2.5e-9
@@ -194,6 +200,32 @@ def tap_line_delays(start, end, forward, back, turn_odd, turn_even):
     return (forward - start) + turn + (end - back)
 
 
+def turning_units(forward_on, turn_on, return_high):
+    """The unit that turns each code's edge, from the settled enables of the walk.
+
+    Row k of each table is code k, column j unit j: its forward enable, its
+    turnaround enable, and whether its return input is high. The edge runs forward
+    through every unit whose forward side is on, and the first other unit must turn
+    it, with no unit before it turning and its return input high.
+    """
+    tables = [np.asarray(table, dtype=bool) for table in (forward_on, turn_on, return_high)]
+    if any(table.shape != (CODES, CODES) for table in tables):
+        raise MeasurementError(f"the walk needs {CODES} codes of {CODES} units")
+    forward_on, turn_on, return_high = tables
+    units = []
+    for code in range(CODES):
+        off = np.flatnonzero(~forward_on[code])
+        if off.size == 0:
+            raise MeasurementError(f"code {code} passes every unit forward and none turns it")
+        unit = int(off[0])
+        if not turn_on[code, unit] or np.any(turn_on[code, :unit]):
+            raise MeasurementError(f"code {code} is not turned by unit {unit} alone")
+        if not return_high[code, unit]:
+            raise MeasurementError(f"code {code} turns at unit {unit}, whose return input is low")
+        units.append(unit)
+    return units
+
+
 # -----------------------------------------------------------------------------
 # Code schedule
 # -----------------------------------------------------------------------------
@@ -341,6 +373,52 @@ def deck(line, codes, options=TRAN_OPTIONS, monitor=True, standin=None, taps=Fal
     return "\n".join(lines) + "\n", starts, stops
 
 
+def walk_deck(options=WALK_OPTIONS):
+    """The coarse line alone with its input low, each code held WALK_HOLD in turn."""
+    starts = WALK_HOLD * np.arange(CODES)
+    bits = " ".join(f"C{bit}" for bit in range(CODES - 1, -1, -1))
+    lines = [tools.deck_preamble("coarse line, code walk"), "",
+             "VVDD VDD 0 {vdd}", "VVSS VSS 0 0",
+             f"Xcoarse VSS {bits} coarse_out VDD VSS coarse_line",
+             "Cwire_coarse_out coarse_out VSS 2f", ""]
+    for bit in range(CODES):
+        lines += code_source(f"C{bit}", [thermometer(code, bit) for code in range(CODES)],
+                             starts)
+    probes = " ".join(WALK_PROBES)
+    lines += ["", f".save {probes}", ".control", "set num_threads=1", f"option {options}",
+              f"tran {PRINT_STEP:.3g} {WALK_HOLD * CODES:.6e}", f"wrdata walk.dat {probes}",
+              "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n", starts
+
+
+WALK_PROBES = ([f"v(xcoarse.xu{unit}.en_fwd)" for unit in range(CODES)]
+               + [f"v(xcoarse.xu{unit}.en_turn)" for unit in range(CODES)]
+               + [f"v(xcoarse.ret{unit})" for unit in range(1, CODES)])
+
+
+def walk(folder):
+    """Unit that turns each code's edge, read from the walk."""
+    text, starts = walk_deck()
+    tools.run_ngspice(text, folder, "walk")
+    wave = tools.read_wrdata(f"{folder}/walk.dat", WALK_PROBES)
+    instants = starts + 0.95 * WALK_HOLD
+    levels = {probe: tools.levels_at(wave["time"], wave[probe], instants)
+              for probe in WALK_PROBES}
+    top = max(float(np.max(values)) for values in levels.values())
+    if top < 1.0:
+        raise MeasurementError(f"no unit enable reaches a logic high ({top:.3g} V)")
+
+    def high(probe):
+        return levels[probe] > top / 2
+
+    forward = np.column_stack([high(f"v(xcoarse.xu{unit}.en_fwd)") for unit in range(CODES)])
+    turn = np.column_stack([high(f"v(xcoarse.xu{unit}.en_turn)") for unit in range(CODES)])
+    # Unit j's return input is ret(j+1); the last unit's is tied high
+    back = np.column_stack([high(f"v(xcoarse.ret{unit + 1})") for unit in range(CODES - 1)]
+                           + [np.ones(CODES, dtype=bool)])
+    return turning_units(forward, turn, back)
+
+
 # -----------------------------------------------------------------------------
 # Run
 # -----------------------------------------------------------------------------
@@ -369,7 +447,12 @@ def sweep(folder, line, codes, monitor=True, standin=None):
 
 def tap_sweep(folder, monitor=True):
     """Rise and fall delays in ps of every coarse code, from CLKI to CLK0 and across
-    the coarse line alone, from the taps of TAP_SCHEDULE."""
+    the coarse line alone, from the taps of TAP_SCHEDULE and the code walk."""
+    units = walk(folder)
+    for code in TAP_SCHEDULE:
+        if units[code] != code:
+            raise MeasurementError(f"code {code} turns at unit {units[code]}, and the taps "
+                                   "need it at its own unit")
     text, starts, stops = deck("coarse", TAP_SCHEDULE, monitor=monitor, taps=True)
     tools.run_ngspice(text, folder, "coarse")
     names = ["clki", "clk0", "ckm", "coarse_out"]
@@ -402,9 +485,12 @@ def tap_sweep(folder, monitor=True):
         turn_even = (arrivals(f"ret{even}", short, even)[wave_index]
                      - arrivals(f"fwd{even}", short, even)[wave_index])
         across = tap_line_delays(ckm, out, forward, back, back[-1] - forward[-1], turn_even)
-        delays["line_" + edge] = np.concatenate([[out0 - ckm0], across]) * 1e12
-        delays[edge] = np.concatenate([[clk00 - clki0],
+        # Delays by turning unit, then each code takes its own unit's
+        line_by_unit = np.concatenate([[out0 - ckm0], across]) * 1e12
+        path_by_unit = np.concatenate([[clk00 - clki0],
                                        across + (ckm - clki) + (clk0 - out)]) * 1e12
+        delays["line_" + edge] = line_by_unit[units]
+        delays[edge] = path_by_unit[units]
     return delays
 
 

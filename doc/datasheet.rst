@@ -317,7 +317,9 @@ so in the top.
      - Figures
    * - line
      - adjuster, coarse line, fine line and output mirror into 200 fF and the monitor,
-       DCLK0 into rx_fb, one pulse per code (20 mismatch samples at tt)
+       DCLK0 into rx_fb; the coarse codes from the taps of one pulse through every unit
+       (section 7.7), the fine codes one pulse each on coarse unit 0 (20 mismatch
+       samples at tt, the fine line at its end codes)
      - fine_step_ps, fine_range_coarse, range_ns, coarse4_ps
    * - monitor
      - CLK0 from the output mirror swept against SCLK at 800 MHz, both signs (30 mismatch
@@ -355,7 +357,13 @@ interval, step and stop times), derived from recorded block figures. The measure
 starting offset must lie between 250 and 350 ps early, or the bench fails as unable to
 run. The closed-loop deck caps the time step at 20 ps, which makes the path about 0.6%
 slow against 10 ps steps. The loop locks against its own detector, so this moves its
-lock codes and not its alignment.
+lock codes and not its alignment. Its clocks are smooth (the hyperbolic tangent of a
+sine, through the kit's clkbuf_4), crossing half supply where the PWL clocks did with
+the PWL ramp's slope there. A PWL corner is a breakpoint, after which ngspice restarts
+from a tenth of its step: on the first 80 ns of the tt settling deck (commit 32f5573,
+outside the bench) smooth clocks cut the time points by a quarter and the CPU time by a
+fifth, and made the path from CLKI to CLK0 3.8 ps (rise) and 2.7 ps (fall) slower at
+fixed codes, with SCLK and CLKI at the IP's pins 4 to 6 ps later.
 
 The form of each corner is fixed in the configuration. A whole transistor run took over
 30 CPU-minutes at every corner (section 7.2), so every corner takes the two-run form.
@@ -723,3 +731,61 @@ No set is both cheaper than the bench's own and closer to the reference. The ben
 settings give the largest coarse step 3% high (135.2 ps in the reference) and the range
 0.4% long, which moves the fine range over the largest coarse step by 3% toward its
 limit.
+
+7.7 Coarse delays from taps
+---------------------------
+
+The line bench takes the coarse delays from one pulse at code 31, which passes every
+unit forward and back. Code k's edge runs forward to unit k, turns there and returns
+the way that pulse does, so its delay is the pulse's time to unit k's forward input,
+unit k's turnaround, and the pulse's time from unit k's return output to the line's
+output. The turnaround is measured at units 31 and 30, one of each edge parity, and
+code 0 is measured as it is. Which unit turns each code's edge is not assumed: a walk
+through every code on the coarse line alone, its input low, reads each unit's forward
+and turnaround enables once settled, and each code takes the delay of the unit that
+turns it. A code bit wired to the wrong unit then moves that code's delay as it does in
+the line, and a code that no unit turns cleanly fails the bench. The fine sweep keeps only the coarse line's unit 0, which
+carries the edge at code 0, with its return input tied high as unit 1 holds it; the
+code-0 delays of the two decks must agree within 5 ps in every run.
+
+``make line-sweep`` (commit d596fb2, schematic) ran the line bench with the sweep of
+every coarse code beside the taps, at each corner without mismatch. The figures from
+the sweep were taken from its output with the bench's own measures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_m40C_1v89
+   * - largest difference, taps against sweep, any code, rise or fall (ps)
+     - 4.7
+     - 8.7
+     - 3.9
+   * - largest coarse step, taps / sweep (ps)
+     - 137.1 / 136.0
+     - 179.3 / 178.4
+     - 107.3 / 108.2
+   * - fine range over the largest coarse step, taps / sweep
+     - 2.005 / 2.020
+     - 1.860 / 1.870
+     - 2.091 / 2.073
+   * - four-unit shift, smallest, taps / sweep (ps)
+     - 536.5 / 534.3
+     - 702.6 / 702.2
+     - 419.3 / 419.2
+   * - CPU of the coarse deck, taps / sweep (s)
+     - 58 / 489
+     - 51 / 453
+     - 59 / 538
+
+The differences are within the sweep's own error against a tight reference (4 ps on
+the largest step, section 7.6), and of the size of the difference between two direct
+measurements of code 31 with a different code before it (4.2 ps at tt, rise, and 5.3 ps
+at ss, fall, between the two decks). At ss the falls differ most, by up to 8.7 ps at
+code 29. A mismatch sample's turnaround is taken at units 31
+and 30 only, so the mismatch of the other units' turnaround gates is not in its steps.
+The fine sweep on unit 0 took 67 s against 214 s with the whole line at tt (commit
+32f5573, outside the bench), and its delays agreed within 1.1 ps at every code.
+

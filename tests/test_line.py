@@ -353,3 +353,61 @@ def test_tap_error_garbled_raises(garble):
         other["fall"] = other["fall"][:-1]
     with pytest.raises(MeasurementError):
         line.tap_error(base, other)
+
+
+# -----------------------------------------------------------------------------
+# Code walk
+# -----------------------------------------------------------------------------
+
+def walk_tables(wiring=None):
+    """Settled enables of a line whose unit j takes code bit wiring[j]."""
+    wiring = list(range(32)) if wiring is None else wiring
+    forward = np.zeros((32, 32), dtype=bool)
+    turn = np.zeros((32, 32), dtype=bool)
+    back = np.ones((32, 32), dtype=bool)
+    for code in range(32):
+        enabled = np.array([wiring[unit] < code for unit in range(32)])
+        forward[code], turn[code] = enabled, ~enabled
+    return forward, turn, back
+
+
+def test_turning_units_of_a_right_line():
+    assert line.turning_units(*walk_tables()) == list(range(32))
+
+
+def test_turning_units_of_two_swapped_enables():
+    wiring = list(range(32))
+    wiring[13], wiring[14] = 14, 13
+    units = line.turning_units(*walk_tables(wiring))
+    assert units[14] == 13 and units[13] == 13 and units[15] == 15
+    assert units[:13] == list(range(13)) and units[16:] == list(range(16, 32))
+
+
+@pytest.mark.parametrize("garble", ["all_forward", "no_turn", "early_turn", "return_low", "short"])
+def test_turning_units_garbled_walk_raises(garble):
+    forward, turn, back = walk_tables()
+    if garble == "all_forward":
+        forward[31] = True
+    elif garble == "no_turn":
+        turn[9, 9] = False
+    elif garble == "early_turn":
+        turn[20, 3] = True
+    elif garble == "return_low":
+        back[12, 12] = False
+    elif garble == "short":
+        forward = forward[:31]
+    with pytest.raises(MeasurementError):
+        line.turning_units(forward, turn, back)
+
+
+def test_walk_deck_holds_every_code_on_the_line_alone(tmp_path, monkeypatch):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / variable).write_text("* stand-in\n")
+        monkeypatch.setenv(variable, str(tmp_path / variable))
+    monkeypatch.setattr(line.tools, "kit_cells", lambda: "kit.spice")
+    text, starts = line.walk_deck()
+    cards = {card.split()[0]: card.split() for card in text.splitlines() if card.startswith("X")}
+    assert cards["Xcoarse"][1] == "VSS" and cards["Xcoarse"][-1] == "coarse_line"
+    assert starts == pytest.approx(line.WALK_HOLD * np.arange(32))
+    assert "v(xcoarse.xu31.en_turn)" in text and "v(xcoarse.ret1)" in text
+    assert not any(card.startswith(("Vclk", "Xrx")) for card in text.splitlines())
