@@ -744,9 +744,14 @@ code 0 is measured as it is. Which unit turns each code's edge is not assumed: a
 through every code on the coarse line alone, its input low, reads each unit's forward
 and turnaround enables once settled, and each code takes the delay of the unit that
 turns it. A code bit wired to the wrong unit then moves that code's delay as it does in
-the line, and a code that no unit turns cleanly fails the bench. The fine sweep keeps only the coarse line's unit 0, which
-carries the edge at code 0, with its return input tied high as unit 1 holds it; the
-code-0 delays of the two decks must agree within 5 ps in every run.
+the line, and a code that no unit turns cleanly fails the bench. With the two coarse
+enables of the planted fault swapped, the walk gives code 14 to unit 13, and the model
+bench's cold-start lock took 1,616 SCLK cycles at tt, as with the sweep of every code
+(a copy of commit 814639d with the fault's patch, ``signoff sim ... model``).
+
+The fine sweep keeps only the coarse line's unit 0, which carries the edge at code 0,
+with its return input tied high as unit 1 holds it; the code-0 delays of the two decks
+must agree within 5 ps in every run.
 
 ``make line-sweep`` (commit d596fb2, schematic) ran the line bench with the sweep of
 every coarse code beside the taps, at each corner without mismatch. The figures from
