@@ -747,7 +747,7 @@ turns it. A code bit wired to the wrong unit then moves that code's delay as it 
 the line, and a code that no unit turns cleanly fails the bench. With the two coarse
 enables of the planted fault swapped, the walk gives code 14 to unit 13, and the model
 bench's cold-start lock took 1,616 SCLK cycles at tt, as with the sweep of every code
-(a copy of commit 814639d with the fault's patch, ``signoff sim ... model``).
+(``signoff sim ... model`` on a clone of commit 3479cef with the fault's patch).
 
 The fine sweep keeps only the coarse line's unit 0, which carries the edge at code 0,
 with its return input tied high as unit 1 holds it; the code-0 delays of the two decks

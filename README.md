@@ -81,7 +81,8 @@ builds the netlists and the co-simulation library from source and runs `make tes
 Longer runs are make targets outside CI: `make loop-corners` (the whole transistor loop at
 the three corners side by side, about an hour of wall time and 200 core-minutes),
 `make crossings` (each block's shortest bench at four crossing corners, about
-20 minutes) and `make selftest-run` (the self-test on transistors at tt, about
+20 minutes), `make line-sweep` (the line bench with every coarse code swept beside its
+taps at the three corners, about 12 minutes of wall time) and `make selftest-run` (the self-test on transistors at tt, about
 8 CPU-minutes).
 
 ## Sign-off
