@@ -32,8 +32,8 @@ PRINT_STEP  = 0.5e-9
 # does, so its delay is the pulse's forward taps up to unit k, unit k's turnaround
 # and the pulse's return taps from unit k. The turnaround is taken at units 31 and
 # 30, one of each edge parity; code 0 is measured as it is. The first slot settles
-# the path from the operating point. Against the sweep of every code, this came
-# within the sweep's own spread between runs (datasheet, section 7.7).
+# the path from the operating point. It came within 4.7, 8.7 and 3.9 ps of the sweep
+# of every code at tt, ss and ff (datasheet, section 7.7).
 TAP_SCHEDULE = [0, 0, CODES - 1, CODES - 2]
 TAPS = [f"fwd{unit}" for unit in range(1, CODES)] + [f"ret{unit}" for unit in range(1, CODES)]
 
@@ -294,7 +294,7 @@ def deck(line, codes, options=TRAN_OPTIONS, monitor=True, standin=None, taps=Fal
     and with taps, the coarse line's inner nodes are written to taps.dat."""
     starts, stops = slots(line, codes)
     rises = starts + CODE_LEAD
-    # The other line's bits stay low, so they are tied to VSS rather than buffered
+    # The fine line's bits stay low in the coarse deck, so they are tied to VSS
     swept = "C" if line == "coarse" else "F"
     if taps and (swept != "C" or standin):
         raise ValueError("taps are read on the coarse line's own sweep only")

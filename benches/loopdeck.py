@@ -102,7 +102,8 @@ def _code_drivers(standin_line=False):
 
     A stand-in coarse line reads its code bits in select sources that draw no
     current, so with standin_line its bits are inverted behaviourally: 32 kit
-    inverters driving no load cost a fifth of the settling run.
+    inverters driving no load cost a fifth of the settling deck's CPU time (80 ns
+    at tt).
     """
     return [f"Bdrv_{name} {name} 0 V={{vdd}}-v({name}_n)" if standin_line and name.startswith("c")
             else f"Xdrv_{name} {name}_n 0 0 vdd_bench vdd_bench {name} {CODE_DRIVER}"

@@ -61,7 +61,8 @@ def line_fit(codes):
 def _fraction(node):
     """A node's voltage as a share of the corner's supply. The decks that hold the
     stand-in tie VSS to ground, and each read against VSS and VDD made every select
-    source depend on two nodes more, which cost a fifth of the settling run."""
+    source depend on two nodes more, which cost a fifth of the settling deck's CPU
+    time (80 ns at tt)."""
     return f"v({node})/{{vdd}}"
 
 
