@@ -445,10 +445,14 @@ def sweep(folder, line, codes, monitor=True, standin=None):
     return delays
 
 
-def tap_sweep(folder, monitor=True):
+def tap_sweep(folder, monitor=True, walked=True):
     """Rise and fall delays in ps of every coarse code, from CLKI to CLK0 and across
-    the coarse line alone, from the taps of TAP_SCHEDULE and the code walk."""
-    units = walk(folder)
+    the coarse line alone, from the taps of TAP_SCHEDULE and the code walk.
+
+    Without walked, code k is taken to turn at unit k. Mismatch moves no settled
+    logic level, so a mismatch sample leaves the walk to the nominal runs.
+    """
+    units = walk(folder) if walked else list(range(CODES))
     for code in TAP_SCHEDULE:
         if units[code] != code:
             raise MeasurementError(f"code {code} turns at unit {units[code]}, and the taps "
@@ -494,7 +498,7 @@ def tap_sweep(folder, monitor=True):
     return delays
 
 
-def measure_codes(folder, full=True):
+def measure_codes(folder, full=True, walked=True):
     """Delay in ps from rx_in's input to CLK0 for every coarse code and the fine codes.
 
     The coarse delays come from the taps of TAP_SCHEDULE, which also give each
@@ -508,7 +512,7 @@ def measure_codes(folder, full=True):
     # A mismatch sample (full false) leaves the monitor off CLK0, which saves an
     # eighth of the run. Its few fF beside the 200 fF load only the mirror's
     # output, so they move every code's delay alike and no step or range.
-    coarse = tap_sweep(folder, monitor=full)
+    coarse = tap_sweep(folder, monitor=full, walked=walked)
     fine = sweep(folder, "fine", schedule("fine", full), monitor=full)["rise"]
     minimum = common_start(coarse["rise"][0], fine[0], 5.0)
     return {
@@ -543,7 +547,7 @@ def main(argv=None):
     # A mismatch sample is judged on the fine range alone, so it skips the inner fine codes
     full = not mismatch_sample()
     folder = tools.work_folder("line")
-    codes = measure_codes(folder, full)
+    codes = measure_codes(folder, full, walked=full)
     if "--sweep" in argv:
         # Long check: every coarse code swept as it is, against the taps
         swept = sweep(folder / "sweep", "coarse", schedule("coarse"), monitor=full)
