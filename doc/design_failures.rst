@@ -231,22 +231,45 @@ code, while its rises stayed within 1 ps. The pulse narrows by about 2 ps a code
 and the fine line and mirror answer a narrower pulse with an earlier fall, so fitting the
 falls at CLK0 counted that response twice. Fix: the falls keep the pulse width that the
 coarse line gives at coarse_out, and the rises stay fitted at CLK0. The check in each
-loop run gave 3.4, 3.2 and 1.8 ps at tt, ss and ff in the final CI run.
+loop run gave 3.4, 3.2 and 1.8 ps at tt, ss and ff in the CI run of commit 32f5573.
 
 **Stand-in divider counted on the wrong edge.** XSPICE's digital models and bridges
 take a 1 ns output delay unless told otherwise, so the counter of the stand-in divider
 changed half a period late and CLKDIV came out at 4, 1 and 3 SCLK periods. Fix: every
 digital model and bridge of the stand-in sets its delays explicitly.
 
-**CI over its budget (open).** The whole CI takes well over its 150 core-minutes. The
-largest single cost is the coarse line's sweep, 33 pulses through 706 transistors, about
-6 CPU-minutes at tt, which runs in the line bench at three corners and in 20 mismatch
-samples, and again in the model and loop benches at each corner. A whole closed loop
-also takes over 30 CPU-minutes at every corner, and the settling run with stand-ins
-took 41 to 47 in the final CI run, because the fine line, detector, monitor and code
-drivers stay on transistors.
-Attempts: shorter slots, a 20 ps step cap and 0.3 ns pulses in the line bench moved its
-figures by more than 1 ps or 2%; a sweep of nine ngspice settings against a tight
-reference found none both cheaper and closer (datasheet, section 7.6); the code bits of
-the line decks now pass through kit inverters instead of buffers, 128 transistors fewer.
-Not fixed.
+**CI over its budget (open).** The whole CI takes more than its 150 core-minutes.
+Three attempts, each with its record:
+
+1. Simulator settings (commit 8bbe636, datasheet section 7.6). Shorter slots, a 20 ps
+   step cap and 0.3 ns pulses in the line bench moved its figures by more than 1 ps or
+   2%; of nine ngspice settings swept against a tight reference, none was both cheaper
+   and closer; the code bits of the line decks went through kit inverters instead of
+   buffers, 128 transistors fewer. CI then took 500 core-minutes and 82 minutes of wall
+   time (commit 32f5573), against the budget's 150. The coarse line's sweep, 33 pulses
+   through 706 transistors and 6 to 11 CPU-minutes a run under CI's load, ran 32 times.
+2. Fewer transistor-nanoseconds in the line bench (commits d596fb2, d19e809; datasheet
+   section 7.7). The coarse delays come from the taps of one pulse through every unit,
+   with a code walk for the wiring, and the fine sweep keeps only the coarse unit that
+   carries its edge. The coarse deck fell from 453 to 538 CPU-seconds to 51 to 59 and
+   the fine sweep at tt from 214 to 67, with the taps within 4.7, 8.7 and 3.9 ps of the
+   sweep. This leaves the closed loop as the largest cost.
+3. A cheaper settling deck (commits df1bbf0, 814639d). An 80 ns slice of the tt deck,
+   timed in pairs under the same load, lost a fifth of its CPU time to each of three
+   changes: smooth clocks in place of PWL corners, which restart ngspice's step (147 to
+   119 s; the path 2.7 to 3.8 ps slower at fixed codes); select sources of the stand-in
+   read against ground with the supply as a constant (106 to 87 s); and the stand-in's
+   code bits inverted behaviourally instead of by 32 unloaded kit inverters (80 to 63 s).
+   The settling run fell from 41 to 47 CPU-minutes to 22.6 to 26.0, and the loop bench
+   took 36 to 42 core-minutes a corner, every loop row but the pending static_error met
+   (``signoff sim ... loop`` at
+   the three corners side by side, commit 814639d).
+
+Why the budget stays out of reach with this plan: the settling run must simulate about
+1.2 us at each corner (a lock from 300 ps early at one fine step per two CLKDIV cycles,
+340 to 420 ns; the 160 ns window and its margin; the relock after 200 ps, 340 to 480 ns,
+and its margin), with the fine line, adjuster, detector, monitor, mirror and receivers on
+transistors. At the 20 ps step cap that the path's accuracy needs, the deck costs about
+1.0 to 1.3 CPU-seconds a simulated nanosecond, so the three settling runs alone take
+about 70 core-minutes, the whole loop item of the plan, before the short runs (22), the
+block figures and fits beside them (about 20) and the other benches. Not fixed.
