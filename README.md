@@ -67,7 +67,8 @@ sections 7.5 and 7.6.
 Two commands set everything up on a fresh machine of this project's kind (SKY130 in
 `$PDK_ROOT`, ngspice 45, xschem, Verilator, Icarus Verilog and the `signoff` command
 on the path). The first runs the main job, the loop bench at the typical corner in its
-two runs (about an hour of CPU), and prints its figures:
+two runs (37 CPU-minutes and 31 minutes of wall time at commit 814639d), and prints
+its figures:
 
     bash .ci/setup && make loop
 
