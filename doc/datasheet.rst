@@ -785,12 +785,14 @@ the sweep were taken from its output with the bench's own measures.
      - 51 / 453
      - 59 / 538
 
-The differences are within the sweep's own error against a tight reference (4 ps on
-the largest step, section 7.6), and of the size of the difference between two direct
-measurements of code 31 with a different code before it (4.2 ps at tt, rise, and 5.3 ps
-at ss, fall, between the two decks). At ss the falls differ most, by up to 8.7 ps at
-code 29. A mismatch sample's turnaround is taken at units 31
-and 30 only, so the mismatch of the other units' turnaround gates is not in its steps.
+Code by code, the taps differ from the sweep by up to 4.7, 8.7 and 3.9 ps, most in the
+falls at ss (8.7 ps at code 29). Two direct measurements of code 31, one after code 30
+in the sweep and one after code 0 in the taps' deck, differ by 4.2 ps (tt, rise) and
+5.3 ps (ss, fall). The largest coarse step moves by 1.1 ps at most, within the sweep's
+own 4 ps error on that step against a tight reference (section 7.6). A mismatch sample
+takes the turnaround at units 31 and 30 only, so the mismatch of the other units'
+turnaround gates is not in its steps, and it skips the walk, since mismatch moves no
+settled logic level.
 The fine sweep on unit 0 took 67 s against 214 s with the whole line at tt (commit
 32f5573, outside the bench), and its delays agreed within 1.1 ps at every code.
 
