@@ -239,13 +239,23 @@ def schedule(line, full=True):
     raise ValueError(f"line must be 'coarse' or 'fine', not {line!r}")
 
 
-def slots(line, codes):
+def leads(codes, jumps=False):
+    """Time from each slot's code change to its pulse. With jumps, a change of many
+    units at once waits until the line has settled: enabling 31 units together sent
+    pulses along the line for a whole round trip in mismatch samples at tt."""
+    previous = [0] + list(codes[:-1])
+    extra = [SLOW * COARSE_UNIT * max(abs(code - before) - 1, 0) if jumps else 0.0
+             for code, before in zip(codes, previous)]
+    return CODE_LEAD + np.array(extra)
+
+
+def slots(line, codes, jumps=False):
     """Start and stop time of each code's slot, sized for the slow corner."""
     unit = COARSE_UNIT if line == "coarse" else FINE_UNIT
     starts, stops = [], []
     time = FIRST_EDGE - CODE_LEAD
-    for code in codes:
-        length = CODE_LEAD + PULSE + SLOW * (MIN_DELAY + unit * code) + MARGIN
+    for code, lead in zip(codes, leads(codes, jumps)):
+        length = lead + PULSE + SLOW * (MIN_DELAY + unit * code) + MARGIN
         starts.append(time)
         stops.append(time + length)
         time += length
@@ -289,11 +299,13 @@ def pulse_source(name, node, rises, width):
 # Deck
 # -----------------------------------------------------------------------------
 
-def deck(line, codes, options=TRAN_OPTIONS, monitor=True, standin=None, taps=False):
+def deck(line, codes, options=TRAN_OPTIONS, monitor=True, standin=None, taps=False,
+         whole_line=False):
     """The line deck; with standin, the given subcircuit text takes the coarse line's place,
-    and with taps, the coarse line's inner nodes are written to taps.dat."""
-    starts, stops = slots(line, codes)
-    rises = starts + CODE_LEAD
+    with taps, the coarse line's inner nodes are written to taps.dat, and with
+    whole_line, the fine sweep keeps the whole coarse line at code 0."""
+    starts, stops = slots(line, codes, jumps=taps)
+    rises = starts + leads(codes, jumps=taps)
     # The fine line's bits stay low in the coarse deck, so they are tied to VSS
     swept = "C" if line == "coarse" else "F"
     if taps and (swept != "C" or standin):
@@ -313,6 +325,10 @@ def deck(line, codes, options=TRAN_OPTIONS, monitor=True, standin=None, taps=Fal
     if swept == "C":
         coarse = [f"Xcoarse ckm {coarse_bits} coarse_out VDD VSS "
                   f"{'coarse_standin' if standin else 'coarse_line'}"]
+    elif whole_line:
+        # A mismatch sample draws each device's mismatch in deck order, so the fine
+        # sweep keeps the devices of the coarse sweep to measure the same sample.
+        coarse = [f"Xcoarse ckm {' '.join(['VSS'] * CODES)} coarse_out VDD VSS coarse_line"]
     else:
         # At code 0 the coarse line's unit 0 alone carries the edge: it turns it
         # round, unit 1 stops the forward side, and every other unit is still with
@@ -423,10 +439,11 @@ def walk(folder):
 # Run
 # -----------------------------------------------------------------------------
 
-def sweep(folder, line, codes, monitor=True, standin=None):
+def sweep(folder, line, codes, monitor=True, standin=None, whole_line=False):
     """Delays in ps at each code, less the first: rise and fall from the receiver input to
     CLK0, and rise and fall across the coarse line alone (ckm to coarse_out)."""
-    text, starts, stops = deck(line, codes, monitor=monitor, standin=standin)
+    text, starts, stops = deck(line, codes, monitor=monitor, standin=standin,
+                               whole_line=whole_line)
     tools.run_ngspice(text, folder, line)
     names = ["clki", "clk0", "ckm", "coarse_out"]
     wave = tools.read_wrdata(f"{folder}/{line}.dat", names)
@@ -498,7 +515,7 @@ def tap_sweep(folder, monitor=True, walked=True):
     return delays
 
 
-def measure_codes(folder, full=True, walked=True):
+def measure_codes(folder, full=True):
     """Delay in ps from rx_in's input to CLK0 for every coarse code and the fine codes.
 
     The coarse delays come from the taps of TAP_SCHEDULE, which also give each
@@ -512,8 +529,10 @@ def measure_codes(folder, full=True, walked=True):
     # A mismatch sample (full false) leaves the monitor off CLK0, which saves an
     # eighth of the run. Its few fF beside the 200 fF load only the mirror's
     # output, so they move every code's delay alike and no step or range.
-    coarse = tap_sweep(folder, monitor=full, walked=walked)
-    fine = sweep(folder, "fine", schedule("fine", full), monitor=full)["rise"]
+    sample = mismatch_sample()
+    coarse = tap_sweep(folder, monitor=full, walked=not sample)
+    fine = sweep(folder, "fine", schedule("fine", full), monitor=full,
+                 whole_line=sample)["rise"]
     minimum = common_start(coarse["rise"][0], fine[0], 5.0)
     return {
         "coarse_ps":      coarse["rise"],
@@ -547,7 +566,7 @@ def main(argv=None):
     # A mismatch sample is judged on the fine range alone, so it skips the inner fine codes
     full = not mismatch_sample()
     folder = tools.work_folder("line")
-    codes = measure_codes(folder, full, walked=full)
+    codes = measure_codes(folder, full)
     if "--sweep" in argv:
         # Long check: every coarse code swept as it is, against the taps
         swept = sweep(folder / "sweep", "coarse", schedule("coarse"), monitor=full)

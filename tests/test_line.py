@@ -167,6 +167,18 @@ def test_slots_follow_each_other_and_grow_with_the_code():
     assert np.all(lengths - line.CODE_LEAD - slow > line.PULSE)
 
 
+def test_leads_wait_for_a_jump_of_many_units_only():
+    codes = [0, 0, 31, 30]
+    assert line.leads(codes) == pytest.approx([line.CODE_LEAD] * 4)
+    jumped = line.leads(codes, jumps=True)
+    assert jumped == pytest.approx([line.CODE_LEAD, line.CODE_LEAD,
+                                    line.CODE_LEAD + 30 * line.SLOW * line.COARSE_UNIT,
+                                    line.CODE_LEAD])
+    starts, stops = line.slots("coarse", codes, jumps=True)
+    plain_starts, plain_stops = line.slots("coarse", codes)
+    assert (stops - starts) - (plain_stops - plain_starts) == pytest.approx(jumped - line.CODE_LEAD)
+
+
 def test_common_start_known_answer():
     assert line.common_start(1096.0, 1098.0, 5.0) == pytest.approx(1097.0)
 
@@ -238,6 +250,10 @@ def test_tap_deck_writes_every_tap_and_the_fine_deck_keeps_unit_0(tmp_path, monk
     assert cards["Xfine"][1] == "coarse_out"
     with pytest.raises(ValueError):
         line.deck("fine", line.schedule("fine"), taps=True)
+    # A mismatch sample keeps the coarse deck's devices, the whole line at code 0
+    text, _, _ = line.deck("fine", line.schedule("fine", False), whole_line=True)
+    cards = {card.split()[0]: card.split() for card in text.splitlines() if card.startswith("X")}
+    assert cards["Xcoarse"][-1] == "coarse_line" and cards["Xcoarse"][2:34] == ["VSS"] * 32
 
 
 # -----------------------------------------------------------------------------
