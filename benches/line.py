@@ -32,7 +32,7 @@ PRINT_STEP  = 0.5e-9
 # does, so its delay is the pulse's forward taps up to unit k, unit k's turnaround
 # and the pulse's return taps from unit k. The turnaround is taken at units 31 and
 # 30, one of each edge parity; code 0 is measured as it is. The first slot settles
-# the path from the operating point. It came within 4.7, 8.7 and 3.9 ps of the sweep
+# the path from the operating point. It came within 5.0, 9.5 and 3.3 ps of the sweep
 # of every code at tt, ss and ff (datasheet, section 7.7).
 TAP_SCHEDULE = [0, 0, CODES - 1, CODES - 2]
 TAPS = [f"fwd{unit}" for unit in range(1, CODES)] + [f"ret{unit}" for unit in range(1, CODES)]

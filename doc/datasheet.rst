@@ -749,11 +749,17 @@ enables of the planted fault swapped, the walk gives code 14 to unit 13, and the
 bench's cold-start lock took 1,616 SCLK cycles at tt, as with the sweep of every code
 (``signoff sim ... model`` on a clone of commit 3479cef with the fault's patch).
 
+The code change from 0 to 31 enables 31 units at once, which sends pulses along the line
+for a round trip, so the pulse at code 31 comes 8.9 ns later than a one-unit change
+would need; the figures below are with this wait.
+
 The fine sweep keeps only the coarse line's unit 0, which carries the edge at code 0,
 with its return input tied high as unit 1 holds it; the code-0 delays of the two decks
-must agree within 5 ps in every run.
+must agree within 5 ps in every run. A mismatch sample draws each device's mismatch in
+deck order, so its fine sweep keeps the whole coarse line at code 0, and both decks hold
+the same devices.
 
-``make line-sweep`` (commit d596fb2, schematic) ran the line bench with the sweep of
+``make line-sweep`` (commit b9a0209, schematic) ran the line bench with the sweep of
 every coarse code beside the taps, at each corner without mismatch. The figures from
 the sweep were taken from its output with the bench's own measures.
 
@@ -765,30 +771,30 @@ the sweep were taken from its output with the bench's own measures.
      - ss_125C_1v71
      - ff_m40C_1v89
    * - largest difference, taps against sweep, any code, rise or fall (ps)
-     - 4.7
-     - 8.7
-     - 3.9
+     - 5.0
+     - 9.5
+     - 3.3
    * - largest coarse step, taps / sweep (ps)
-     - 137.1 / 136.0
-     - 179.3 / 178.4
-     - 107.3 / 108.2
+     - 136.4 / 136.0
+     - 179.6 / 178.4
+     - 107.5 / 108.2
    * - fine range over the largest coarse step, taps / sweep
-     - 2.005 / 2.020
-     - 1.860 / 1.870
-     - 2.091 / 2.073
+     - 2.014 / 2.020
+     - 1.858 / 1.870
+     - 2.088 / 2.073
    * - four-unit shift, smallest, taps / sweep (ps)
-     - 536.5 / 534.3
-     - 702.6 / 702.2
+     - 537.2 / 534.3
+     - 703.5 / 702.2
      - 419.3 / 419.2
-   * - CPU of the coarse deck, taps / sweep (s)
-     - 58 / 489
-     - 51 / 453
-     - 59 / 538
+   * - CPU of the coarse deck, taps and walk / sweep (s)
+     - 65 + 14 / 469
+     - 60 + 14 / 439
+     - 68 + 20 / 505
 
-Code by code, the taps differ from the sweep by up to 4.7, 8.7 and 3.9 ps, most in the
-falls at ss (8.7 ps at code 29). Two direct measurements of code 31, one after code 30
-in the sweep and one after code 0 in the taps' deck, differ by 4.2 ps (tt, rise) and
-5.3 ps (ss, fall). The largest coarse step moves by 1.1 ps at most, within the sweep's
+Code by code, the taps differ from the sweep by up to 5.0, 9.5 and 3.3 ps. Two direct
+measurements of code 31, one after code 30 in the sweep and one after code 0 in the
+taps' deck, differ by up to 2.0, 3.8 and 1.1 ps on either edge. The largest coarse step
+moves by 1.2 ps at most, within the sweep's
 own 4 ps error on that step against a tight reference (section 7.6). A mismatch sample
 takes the turnaround at units 31 and 30 only, so the mismatch of the other units'
 turnaround gates is not in its steps, and it skips the walk, since mismatch moves no

@@ -238,6 +238,21 @@ take a 1 ns output delay unless told otherwise, so the counter of the stand-in d
 changed half a period late and CLKDIV came out at 4, 1 and 3 SCLK periods. Fix: every
 digital model and bridge of the stand-in sets its delays explicitly.
 
+**Tap pulse among switching pulses.** The line bench's tap deck moved the coarse code
+from 0 to 31 at once, 2.5 ns before its pulse, as the sweep of every code did for one
+unit at a time. Enabling 31 units together sent pulses along the line for a whole round
+trip (about 4.2 ns at tt) in mismatch samples, so coarse_out rose two or three times
+after ckm and 17 of 20 samples failed in CI (commit 207cdff); the nominal runs passed.
+Fix: a slot whose code moves by more than one unit waits 2.2 coarse units longer for
+each further unit before its pulse (8.9 ns more before code 31).
+
+**Fine sweep on another sample.** The fine sweep on coarse unit 0 alone holds fewer
+devices than the coarse deck, and a mismatch sample draws each device's mismatch in
+deck order, so the two decks of one sample were two different draws of the path. Their
+code-0 delays differed by 6 and 9 ps in two samples, beyond the 5 ps that the bench
+allows (commit 207cdff). Fix: a mismatch sample's fine sweep keeps the whole coarse line
+at code 0, so that both decks hold the same devices in the same order.
+
 **CI over its budget (open).** The whole CI takes more than its 150 core-minutes.
 Three attempts, each with its record:
 
@@ -248,12 +263,12 @@ Three attempts, each with its record:
    buffers, 128 transistors fewer. CI then took 500 core-minutes and 82 minutes of wall
    time (commit 32f5573), against the budget's 150. The coarse line's sweep, 33 pulses
    through 706 transistors and 6 to 11 CPU-minutes a run under CI's load, ran 32 times.
-2. Fewer transistor-nanoseconds in the line bench (commits d596fb2, d19e809; datasheet
-   section 7.7). The coarse delays come from the taps of one pulse through every unit,
+2. Fewer transistor-nanoseconds in the line bench (commits d596fb2, d19e809, b9a0209;
+   datasheet section 7.7). The coarse delays come from the taps of one pulse through every unit,
    with a code walk for the wiring, and the fine sweep keeps only the coarse unit that
-   carries its edge. The coarse deck fell from 453 to 538 CPU-seconds to 51 to 59 and
-   the fine sweep at tt from 214 to 67, with the taps within 4.7, 8.7 and 3.9 ps of the
-   sweep. This leaves the closed loop as the largest cost.
+   carries its edge. The coarse deck fell from 439 to 505 CPU-seconds to 74 to 88 with
+   its walk, and the fine sweep at tt from 214 to 67, with the taps within 5.0, 9.5 and
+   3.3 ps of the sweep. This leaves the closed loop as the largest cost.
 3. A cheaper settling deck (commits df1bbf0, 814639d). An 80 ns slice of the tt deck,
    timed in pairs under the same load, lost a fifth of its CPU time to each of three
    changes: smooth clocks in place of PWL corners, which restart ngspice's step (147 to
