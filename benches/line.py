@@ -32,7 +32,7 @@ PRINT_STEP  = 0.5e-9
 # does, so its delay is the pulse's forward taps up to unit k, unit k's turnaround
 # and the pulse's return taps from unit k. The turnaround is taken at units 31 and
 # 30, one of each edge parity; code 0 is measured as it is. The first slot settles
-# the path from the operating point. It came within 5.0, 9.5 and 3.3 ps of the sweep
+# the path from the operating point. It came within 5.0, 8.1 and 3.3 ps of the sweep
 # of every code at tt, ss and ff (datasheet, section 7.7).
 TAP_SCHEDULE = [0, 0, CODES - 1, CODES - 2]
 TAPS = [f"fwd{unit}" for unit in range(1, CODES)] + [f"ret{unit}" for unit in range(1, CODES)]
@@ -198,6 +198,17 @@ def tap_line_delays(start, end, forward, back, turn_odd, turn_even):
     unit = np.arange(1, CODES)
     turn = np.where(unit % 2 == 1, turn_odd, turn_even)
     return (forward - start) + turn + (end - back)
+
+
+def width_share(widths):
+    """Where each unit's pulse width lies between unit 0's (0) and unit 31's (1)."""
+    widths = np.asarray(widths, dtype=float)
+    if widths.shape != (CODES,) or not np.all(np.isfinite(widths)):
+        raise MeasurementError(f"the pulse widths need {CODES} finite values")
+    span = widths[-1] - widths[0]
+    if abs(span) < 1e-15:
+        return np.zeros(CODES)
+    return (widths - widths[0]) / span
 
 
 def turning_units(forward_on, turn_on, return_high):
@@ -496,7 +507,7 @@ def tap_sweep(folder, monitor=True, walked=True):
     def arrivals(node, slot, unit):
         return tap_arrivals(*tap_edges[node], after[slot], stops[slot], unit % 2 == 0)
 
-    delays = {}
+    parts = {}
     for wave_index, edge in enumerate(("rise", "fall")):
         clki0, ckm0, out0, clk00 = path_times(edges, edge, starts[first], stops[first])
         clki, ckm, out, clk0 = path_times(edges, edge, starts[whole], stops[whole])
@@ -506,12 +517,24 @@ def tap_sweep(folder, monitor=True, walked=True):
         turn_even = (arrivals(f"ret{even}", short, even)[wave_index]
                      - arrivals(f"fwd{even}", short, even)[wave_index])
         across = tap_line_delays(ckm, out, forward, back, back[-1] - forward[-1], turn_even)
-        # Delays by turning unit, then each code takes its own unit's
-        line_by_unit = np.concatenate([[out0 - ckm0], across]) * 1e12
-        path_by_unit = np.concatenate([[clk00 - clki0],
-                                       across + (ckm - clki) + (clk0 - out)]) * 1e12
-        delays["line_" + edge] = line_by_unit[units]
-        delays[edge] = path_by_unit[units]
+        parts[edge] = {"line": np.concatenate([[out0 - ckm0], across]),
+                       "outside": np.array([(ckm0 - clki0) + (clk00 - out0),
+                                            (ckm - clki) + (clk0 - out)])}
+
+    # Delays by turning unit, then each code takes its own unit's. Outside the line,
+    # rises take the path of the pulse at code 31. The fine line and mirror pass a
+    # narrower pulse with an earlier fall, so for falls that path is taken between
+    # code 0's and code 31's as the pulse width at coarse_out lies between theirs;
+    # code 31's alone made the falls of low codes up to 6.6 ps early against the
+    # stand-in check at ss.
+    shares = {"rise": np.append(0.0, np.ones(CODES - 1)),
+              "fall": width_share(parts["fall"]["line"] - parts["rise"]["line"])}
+    delays = {}
+    for edge, part in parts.items():
+        share = shares[edge]
+        outside = part["outside"][0] + share * (part["outside"][1] - part["outside"][0])
+        delays["line_" + edge] = part["line"][units] * 1e12
+        delays[edge] = (part["line"] + outside)[units] * 1e12
     return delays
 
 

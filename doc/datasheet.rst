@@ -749,6 +749,10 @@ enables of the planted fault swapped, the walk gives code 14 to unit 13, and the
 bench's cold-start lock took 1,616 SCLK cycles at tt, as with the sweep of every code
 (``signoff sim ... model`` on a clone of commit 3479cef with the fault's patch).
 
+Outside the line, rises take the path of the pulse at code 31. The fine line and the
+mirror pass a narrower pulse with an earlier fall, so for falls that path is taken
+between code 0's and code 31's in proportion to the pulse width at coarse_out.
+
 The code change from 0 to 31 enables 31 units at once, which sends pulses along the line
 for a round trip, so the pulse at code 31 comes 8.9 ns later than a one-unit change
 would need; the figures below are with this wait.
@@ -761,7 +765,10 @@ the same devices.
 
 ``make line-sweep`` (commit b9a0209, schematic) ran the line bench with the sweep of
 every coarse code beside the taps, at each corner without mismatch. The figures from
-the sweep were taken from its output with the bench's own measures.
+the sweep were taken from its output with the bench's own measures. The largest
+difference was taken again from the same output with the measures of commit 5e1c0de,
+whose falls take the path outside the line by pulse width (below); its simulations are
+the same.
 
 .. list-table::
    :header-rows: 1
@@ -772,7 +779,7 @@ the sweep were taken from its output with the bench's own measures.
      - ff_m40C_1v89
    * - largest difference, taps against sweep, any code, rise or fall (ps)
      - 5.0
-     - 9.5
+     - 8.1
      - 3.3
    * - largest coarse step, taps / sweep (ps)
      - 136.4 / 136.0
@@ -791,7 +798,7 @@ the sweep were taken from its output with the bench's own measures.
      - 60 + 14 / 439
      - 68 + 20 / 505
 
-Code by code, the taps differ from the sweep by up to 5.0, 9.5 and 3.3 ps. Two direct
+Code by code, the taps differ from the sweep by up to 5.0, 8.1 and 3.3 ps. Two direct
 measurements of code 31, one after code 30 in the sweep and one after code 0 in the
 taps' deck, differ by up to 2.0, 3.8 and 1.1 ps on either edge. The largest coarse step
 moves by 1.2 ps at most, within the sweep's

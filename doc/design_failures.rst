@@ -246,6 +246,15 @@ after ckm and 17 of 20 samples failed in CI (commit 207cdff); the nominal runs p
 Fix: a slot whose code moves by more than one unit waits 2.2 coarse units longer for
 each further unit before its pulse (8.9 ns more before code 31).
 
+**Tap falls early at low codes.** The taps gave every code the path outside the line
+(CLKI to ckm, coarse_out to CLK0) of the pulse at code 31. That pulse is about 50 ps
+narrower at coarse_out than code 1's at ss, and the fine line and mirror answer a
+narrower pulse with an earlier fall, so the falls of low codes came up to 6.6 ps early
+and the stand-in check failed at ss with 6.57 ps against its 5 (CI of commit 9169433).
+Fix: for falls, the path outside the line is taken between code 0's and code 31's in
+proportion to the pulse width at coarse_out; the check's waves of that run then gave
+2.51, 3.10 and 1.41 ps at tt, ss and ff.
+
 **Fine sweep on another sample.** The fine sweep on coarse unit 0 alone holds fewer
 devices than the coarse deck, and a mismatch sample draws each device's mismatch in
 deck order, so the two decks of one sample were two different draws of the path. Their
@@ -267,7 +276,7 @@ Three attempts, each with its record:
    datasheet section 7.7). The coarse delays come from the taps of one pulse through every unit,
    with a code walk for the wiring, and the fine sweep keeps only the coarse unit that
    carries its edge. The coarse deck fell from 439 to 505 CPU-seconds to 74 to 88 with
-   its walk, and the fine sweep at tt from 214 to 67, with the taps within 5.0, 9.5 and
+   its walk, and the fine sweep at tt from 214 to 67, with the taps within 5.0, 8.1 and
    3.3 ps of the sweep. This leaves the closed loop as the largest cost.
 3. A cheaper settling deck (commits df1bbf0, 814639d). An 80 ns slice of the tt deck,
    timed in pairs under the same load, lost a fifth of its CPU time to each of three

@@ -427,3 +427,18 @@ def test_walk_deck_holds_every_code_on_the_line_alone(tmp_path, monkeypatch):
     assert starts == pytest.approx(line.WALK_HOLD * np.arange(32))
     assert "v(xcoarse.xu31.en_turn)" in text and "v(xcoarse.ret1)" in text
     assert not any(card.startswith(("Vclk", "Xrx")) for card in text.splitlines())
+
+
+def test_width_share_known_answer_either_sign():
+    widths = -46e-12 - 1.5e-12 * np.arange(32)
+    share = line.width_share(widths)
+    assert share[0] == 0 and share[-1] == pytest.approx(1.0)
+    assert share[10] == pytest.approx(10 / 31)
+    assert line.width_share(-widths) == pytest.approx(share)
+    assert line.width_share(np.full(32, 3e-12)) == pytest.approx(np.zeros(32))
+
+
+@pytest.mark.parametrize("widths", [np.zeros(31), np.append(np.zeros(31), np.nan)])
+def test_width_share_garbled_raises(widths):
+    with pytest.raises(MeasurementError):
+        line.width_share(widths)
