@@ -766,7 +766,7 @@ the same devices.
 ``make line-sweep`` (commit b9a0209, schematic) ran the line bench with the sweep of
 every coarse code beside the taps, at each corner without mismatch. The figures from
 the sweep were taken from its output with the bench's own measures. The largest
-difference was taken again from the same output with the measures of commit 5e1c0de,
+difference was taken again from the same output with the measures of commit fb80a1c,
 whose falls take the path outside the line by pulse width (below); its simulations are
 the same.
 
