@@ -406,7 +406,7 @@ the first (divider_ratio, 150 ratio errors at tt), and two coarse enables swappe
 -----------------------------------
 
 The loop bench ran in the two-run form at the three corners in the final CI run (a
-clean clone of commit 32f5573, schematic netlists, logic co-simulated). Its figures are
+clean clone of commit 1633ef4, schematic netlists, logic co-simulated). Its figures are
 listed below. Every settling-run figure comes from the run with the stand-in coarse line
 and divider, and every short-run figure from the whole transistor deck. The model's
 replay uses the block figures measured in the same bench run.
@@ -419,53 +419,53 @@ replay uses the block figures measured in the same bench run.
      - ss_125C_1v71
      - ff_m40C_1v89
    * - settling run: starting offset, CLK0 early (ps)
-     - 323
-     - 331
-     - 320
+     - 316
+     - 324
+     - 317
    * - settling run: lock (ns after reset release), model's replay
      - 360, 399
      - 340, 339
      - 419, 359
    * - settling run: lol flagged, relocked, relock (ns after the step)
      - yes, yes, 340
-     - yes, yes, 480
+     - yes, yes, 340
      - yes, yes, 360
    * - settling run: mean offset, dither peak to peak, tracking error (ps)
-     - 1.4, 6.7, 4.7
-     - 6.1, 13.7, 13.0
-     - 7.9, 6.6, 11.2
+     - -0.5, 13.1, 7.1
+     - 3.2, 11.1, 8.8
+     - 1.4, 11.9, 7.4
    * - settling run: model error after the step (%), largest (ps)
-     - 0.0, 0.0
-     - 0.4, 10.7
-     - 14.4, 161.3
+     - 2.0, 8.9
+     - 0.6, 10.8
+     - 1.7, 14.5
    * - settling run: CLK0 runt pulses after lock
      - 0
      - 0
      - 0
    * - stand-in line against the line, largest error (ps)
-     - 3.4
-     - 3.2
-     - 1.8
+     - 2.5
+     - 3.1
+     - 1.4
    * - short run: starting error, CLK0 late (ps, fine steps)
-     - 50.3, 5.7
-     - 46.8, 4.4
-     - 59.8, 8.3
+     - 42.2, 4.8
+     - 41.0, 3.8
+     - 49.5, 6.8
    * - short run: first move corrects it, CLKDIV periods not 8 SCLK
      - yes, 0
      - yes, 0
      - yes, 0
    * - short run: power at 800 MHz (mW)
-     - 3.77
-     - 3.64
-     - 4.11
+     - 3.78
+     - 3.63
+     - 4.09
    * - CPU time, settling and short run (minutes)
-     - 41.4, 8.2
-     - 42.6, 7.8
-     - 47.0, 8.5
+     - 24.7, 7.0
+     - 25.0, 6.0
+     - 28.1, 8.0
 
-The model error at ff, 14.4% with a largest difference of 161 ps, is close to that of
-the whole run at ff (14.5% and 161 ps, section 7.2). The power row is judged at tt on
-the short run.
+The model error at ff was 1.7% with a largest difference of 14.5 ps in this run,
+against 14.4% and 161 ps in the CI run of commit 32f5573 and 14.5% and 161 ps in the
+whole run at ff (section 7.2). The power row is judged at tt on the short run.
 
 7.2 Whole transistor runs
 -------------------------
@@ -597,7 +597,7 @@ crossings. It is listed as open.
 7.5 Block figures and CI time
 -----------------------------
 
-The final CI run (``bash .ci/run`` on a clean clone of commit 32f5573, schematic
+The final CI run (``bash .ci/run`` on a clean clone of commit 1633ef4, schematic
 netlists) gave the block figures below.
 
 .. list-table::
@@ -608,24 +608,24 @@ netlists) gave the block figures below.
      - ss_125C_1v71
      - ff_m40C_1v89
    * - fine step, largest (ps)
-     - 11.3
-     - 13.1
+     - 11.1
+     - 13.3
      - 9.9
    * - fine range (coarse units), worst of 20 mismatch samples at tt
-     - 2.02, 1.84
-     - 1.87
-     - 2.07
+     - 2.01, 1.84
+     - 1.86
+     - 2.09
    * - coarse unit, mean (ps)
      - 134.4
-     - 176.4
+     - 176.6
      - 105.0
    * - coarse plus fine range (ns)
      - 4.44
-     - 5.80
+     - 5.81
      - 3.48
    * - four-unit shift, smallest (ps)
-     - 534
-     - 702
+     - 537
+     - 703
      - 419
    * - monitor trips (ps), smallest of 30 mismatch samples at tt
      - 95.8, 107.2, 73.9
@@ -641,36 +641,38 @@ netlists) gave the block figures below.
      - 216, 0
    * - cold-start lock, worst (SCLK cycles, model)
      - 848
-     - 824
+     - 848
      - 848
 
-The run took 82 minutes of wall time and 500 core-minutes (user and system time of
-the whole run), against a budget of 150. Every failing item was on the pending list,
-and the three planted faults were caught. The split by bench below is ngspice's own
-analysis time. It follows wall time on a loaded machine, so it adds up to more than
-the core-minutes and is only a guide to the shares.
+The run took 44 minutes of wall time and 238 core-minutes (user and system time of the
+whole run), against a budget of 150. The CI run of commit 32f5573, before the changes of
+sections 7.7 and 6 (taps, smooth clocks, the stand-in's cheaper select), took 82 minutes
+and 500 core-minutes. Every failing item was on the pending list, and the three planted
+faults were caught. The split by bench below is ngspice's own analysis time. It follows
+wall time on a loaded machine, so it adds up to more than the core-minutes and is only a
+guide to the shares.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Minutes
-   * - line, three corners and 20 mismatch samples
-     - 226
    * - loop, settling runs at three corners
-     - 131
+     - 78
+   * - line, three corners and 20 mismatch samples
+     - 51
    * - loop, block benches, stand-in fits and checks at three corners
-     - 65
-   * - loop, short runs at three corners
-     - 25
+     - 43
    * - model, three corners
-     - 53
-   * - planted faults (the coarse-line fault reruns the model bench)
-     - 31
+     - 30
+   * - loop, short runs at three corners
+     - 21
    * - monitor, three corners and 30 mismatch samples
-     - 10
+     - 15
+   * - planted faults (the coarse-line fault reruns the model bench)
+     - 14
    * - divider, three corners
-     - 5
+     - 7
    * - detector, logic, tests and builds
      - the rest
 

@@ -288,12 +288,15 @@ Three attempts, each with its record:
    took 36 to 42 core-minutes a corner, every loop row but the pending static_error met
    (``signoff sim ... loop`` at
    the three corners side by side, commit 814639d).
+   The final CI run (clean clone of commit 1633ef4) took 238 core-minutes and 44 minutes
+   of wall time, against 500 and 82 before the second attempt.
 
 Why the budget stays out of reach with this plan: the settling run must simulate about
 1.2 us at each corner (a lock from 300 ps early at one fine step per two CLKDIV cycles,
 340 to 420 ns; the 160 ns window and its margin; the relock after 200 ps, 340 to 480 ns,
 and its margin), with the fine line, adjuster, detector, monitor, mirror and receivers on
-transistors. At the 20 ps step cap that the path's accuracy needs, the deck costs about
-1.0 to 1.3 CPU-seconds a simulated nanosecond, so the three settling runs alone take
-about 70 core-minutes, the whole loop item of the plan, before the short runs (22), the
+transistors. At the 20 ps step cap that the path's accuracy needs, the deck cost 1.0 to
+1.3 CPU-seconds a simulated nanosecond in the runs of commit 814639d and 1.2 to 1.4 in
+the final CI run, so the three settling runs alone take 70 to 78 core-minutes, the whole
+loop item of the plan, before the short runs (22), the
 block figures and fits beside them (about 20) and the other benches. Not fixed.

@@ -31,22 +31,22 @@ co-simulates the logic (800 MHz, 45% duty, presets about 300 ps early, a 200 ps 
 step after a 16-cycle settled window). The short run is the whole transistor deck for
 ten CLKDIV cycles, started through the tracking preset at the settling run's lock codes
 with the fine code six steps off. Lock times count from reset release. The figures below
-come from the final CI run, on a clean clone of commit 32f5573 (schematic; the model's
+come from the final CI run, on a clean clone of commit 1633ef4 (schematic; the model's
 replay from the model with the block figures of the same run).
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 |
 |---|---|---|---|
-| settling run: starting offset, CLK0 early (ps) | 323 | 331 | 320 |
+| settling run: starting offset, CLK0 early (ps) | 316 | 324 | 317 |
 | settling run: lock (ns after reset release), model's replay | 360, 399 | 340, 339 | 419, 359 |
-| settling run: lol flagged, relocked, relock (ns after the step) | yes, yes, 340 | yes, yes, 480 | yes, yes, 360 |
-| settling run: mean offset, dither peak to peak, tracking error (ps) | 1.4, 6.7, 4.7 | 6.1, 13.7, 13.0 | 7.9, 6.6, 11.2 |
-| settling run: model error after the step (%), largest (ps) | 0.0, 0.0 | 0.4, 10.7 | 14.4, 161.3 |
+| settling run: lol flagged, relocked, relock (ns after the step) | yes, yes, 340 | yes, yes, 340 | yes, yes, 360 |
+| settling run: mean offset, dither peak to peak, tracking error (ps) | -0.5, 13.1, 7.1 | 3.2, 11.1, 8.8 | 1.4, 11.9, 7.4 |
+| settling run: model error after the step (%), largest (ps) | 2.0, 8.9 | 0.6, 10.8 | 1.7, 14.5 |
 | settling run: CLK0 runt pulses after lock | 0 | 0 | 0 |
-| stand-in line against the line, largest error (ps) | 3.4 | 3.2 | 1.8 |
-| short run: starting error, CLK0 late (ps, fine steps) | 50.3, 5.7 | 46.8, 4.4 | 59.8, 8.3 |
+| stand-in line against the line, largest error (ps) | 2.5 | 3.1 | 1.4 |
+| short run: starting error, CLK0 late (ps, fine steps) | 42.2, 4.8 | 41.0, 3.8 | 49.5, 6.8 |
 | short run: first move corrects it, CLKDIV periods not 8 SCLK | yes, 0 | yes, 0 | yes, 0 |
-| short run: power at 800 MHz (mW) | 3.77 | 3.64 | 4.11 |
-| CPU time, settling and short run (minutes) | 41.4, 8.2 | 42.6, 7.8 | 47.0, 8.5 |
+| short run: power at 800 MHz (mW) | 3.78 | 3.63 | 4.09 |
+| CPU time, settling and short run (minutes) | 24.7, 7.0 | 25.0, 6.0 | 28.1, 8.0 |
 
 The whole transistor loop, with the real coarse line and divider, was also run at the
 three corners by `make loop-corners` on commit e4ea2bd. It locked, flagged the step and
@@ -56,11 +56,11 @@ relocked at every corner, with tracking errors of 14.2, 15.8 and 13.4 ps, power 
 mismatch offset, so the loop prints its schematic tracking error under another name.
 The block figures are tabled in the datasheet, section 7.
 
-That CI run passed 492 tests and ended in SIGNOFF OPEN, with every failing row on
+That CI run passed 531 tests and ended in SIGNOFF OPEN, with every failing row on
 `signoff/pending` (the static error and the three rows of the logic's flow) and the three
-planted faults caught. It took 82 minutes of wall time and 500 core-minutes, well over
-the 150 budgeted; the split and the attempts to cut it are in the datasheet,
-sections 7.5 and 7.6.
+planted faults caught. It took 44 minutes of wall time and 238 core-minutes, over the
+150 budgeted; the split, the line bench's taps and the attempts to cut it are in the
+datasheet, sections 7.5 to 7.7.
 
 ## Setting up and running
 
