@@ -9,7 +9,6 @@ import json
 import math
 import os
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -388,20 +387,13 @@ def model_bench(folder):
 # -----------------------------------------------------------------------------
 # Loop bench
 # -----------------------------------------------------------------------------
-def analysis_seconds(log):
-    match = re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
-    if not match:
-        raise MeasurementError("ngspice did not report its analysis time")
-    return float(match.group(1))
-
-
 def transistor_run(folder, stimulus, title, top=loopdeck.TOP, start="preset",
                    standin_line=False):
+    """Runs one closed-loop deck and returns its CPU seconds."""
     # The long run gets scheduling priority over the short benches that share the
     # machine in CI, so that it ends inside the bench's time limit.
     text = loopdeck.deck(stimulus, title, top=top, start=start, standin_line=standin_line)
-    log = tools.run_ngspice(text, folder, "loop", priority=10)
-    return analysis_seconds(log)
+    return tools.run_ngspice_timed(text, folder, "loop", priority=10)[1]
 
 
 def loop_bench(folder, whole):

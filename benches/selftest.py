@@ -4,7 +4,6 @@
 
 import argparse
 import pathlib
-import resource
 import sys
 
 import numpy as np
@@ -147,11 +146,7 @@ def run(folder, corner):
     stimulus = corner_stimulus(corner)
     text = loopdeck.deck(stimulus, f"kei-deskew self-test preset, {corner}",
                          start="selftest", flags=True)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    tools.run_ngspice(text, folder, "selftest")
-    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
-    minutes = (spent.ru_utime + spent.ru_stime - used.ru_utime - used.ru_stime) / 60
-    return minutes
+    return tools.run_ngspice_timed(text, folder, "selftest")[1] / 60
 
 
 def figures(folder, stimulus):

@@ -6,6 +6,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -173,6 +174,15 @@ def deck_preamble(title, include_kit_cells=True):
 
 # Running ngspice
 def run_ngspice(deck_text, folder, name, priority=0):
+    return run_ngspice_timed(deck_text, folder, name, priority)[0]
+
+
+def run_ngspice_timed(deck_text, folder, name, priority=0):
+    """ngspice's output and the CPU seconds that its process used.
+
+    The CPU time comes from the operating system (os.wait4). ngspice's own
+    "Total analysis time" is wall time and grows with the machine's load.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -182,14 +192,23 @@ def run_ngspice(deck_text, folder, name, priority=0):
     command = ["ngspice", "-b", deck.name]
     if priority:
         command = ["nice", "-n", str(-priority)] + command
-    result = subprocess.run(command, cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(result.stdout)
-    problems = [line for line in result.stdout.splitlines() if NGSPICE_ERROR.match(line)]
-    if result.returncode != 0 or problems:
-        detail = "; ".join(problems[:5]) or f"exit code {result.returncode}"
+    with open(log, "w+") as output:
+        process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        output.seek(0)
+        text = output.read()
+    problems = [line for line in text.splitlines() if NGSPICE_ERROR.match(line)]
+    if process.returncode != 0 or problems:
+        detail = "; ".join(problems[:5]) or f"exit code {process.returncode}"
         raise SimulationError(f"ngspice failed on {deck}: {detail}")
-    return result.stdout
+    return text, usage.ru_utime + usage.ru_stime
+
+
+def child_cpu_minutes():
+    """CPU minutes of every finished child process of this one, from the operating system."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def read_wrdata(path, names):
@@ -260,4 +279,5 @@ def run_bench(main, name, errors=()):
     except (SimulationError, MeasurementError, *errors) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+    figure("bench_cpu_minutes", child_cpu_minutes())
     sys.exit(status or 0)

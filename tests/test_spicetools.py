@@ -4,6 +4,8 @@
 
 import math
 
+from time import monotonic
+
 import numpy as np
 import pytest
 
@@ -103,6 +105,23 @@ def test_failed_measure_is_raised(tmp_path):
             "meas tran x when v(a)=5\nquit\n.endc\n.end\n")
     with pytest.raises(spicetools.SimulationError):
         spicetools.run_ngspice(deck, tmp_path, "meas")
+
+
+def test_timed_run_counts_cpu_not_wall(tmp_path):
+    # A busy loop of a known length, then a sleep that costs no CPU
+    deck = ("* cpu\nV1 a 0 1\nR1 a 0 1k\n.control\nlet n = 0\n"
+            "while n < 200000\nlet n = n + 1\nend\nshell sleep 2\nquit\n.endc\n.end\n")
+    start = monotonic()
+    _, cpu = spicetools.run_ngspice_timed(deck, tmp_path, "cpu")
+    wall = monotonic() - start
+    assert wall > 2.0
+    assert 0.0 < cpu < wall - 1.5
+
+
+def test_timed_run_raises_on_error(tmp_path):
+    deck = "* bad\nV1 a 0 1\nX1 a b nosuch\n.control\ntran 1n 10n\nquit\n.endc\n.end\n"
+    with pytest.raises(spicetools.SimulationError):
+        spicetools.run_ngspice_timed(deck, tmp_path, "bad")
 
 
 # Mismatch samples
