@@ -8,7 +8,13 @@ BUILD   := build
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc \
            --tcl 'set top_is_subckt 1; set undo_type memory'
 
-export HOME ?= /root
+export HOME     ?= /root
+export PDK_ROOT ?= /opt/pdk
+export PDK      ?= sky130A
+
+# A failed recipe leaves no target behind: xschem without the kit exits 10 and
+# still writes a netlist whose devices are all missing.
+.DELETE_ON_ERROR:
 
 .PHONY: all netlists cosim test signoff clean
 
@@ -19,7 +25,10 @@ netlists: $(CELLS:%=$(BUILD)/netlist/%.spice)
 
 $(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	@mkdir -p $(dir $@) $(HOME)/.xschem
+	@test -f $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc \
+	    || { echo "no xschemrc under PDK_ROOT=$(PDK_ROOT) PDK=$(PDK)"; exit 1; }
 	$(XSCHEM) -o $(abspath $(dir $@)) $<
+	@! grep -q 'IS MISSING' $@ || { echo "$@: xschem found no symbol for some devices"; exit 1; }
 	@test -s $@
 
 clean:
@@ -62,8 +71,14 @@ CONFIG := signoff/kei_deskew.toml
 model-test:
 	python3 -m pytest -q
 
+# Every configuration in signoff/ is run whole; the locked limit files are included by them.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: all model-test
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 signoff: all
