@@ -288,3 +288,87 @@ the logic and its model twin carry the fixes below, and each case is a model tes
      - After an end at 31 the coarse code walks up from 0 with SEL kept until EARLY goes
        from 1 to 0. Reaching 31 without that sets cal_fail.
      - Model tests at 714 MHz and with an unreachable skew.
+
+4 Review of the corners
+=======================
+
+The design at the close of the corners was reviewed by running the project's benches,
+model and logic at the recorded corner figures and by reading its CI logs. Each case
+below is fixed or listed in ``signoff/pending``, as the cover says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - tt and ss: SCLK's 20-80% time at the pin is stated nowhere. With the benches'
+       clkbuf_4 SCLK (53.7 ps at tt) against DCLK0 (40.6 ps), rx_ref minus rx_fb is
+       6.1 ps at tt and 7.3 ps at ss, against 2 and 3 ps planned, and the settling runs'
+       threshold sits 3 to 10 ps later than the benches predict.
+     - medium
+     - The pin table states a range for the 20-80% time of SCLK and CLKI. DCLK0's edge at
+       rx_fb is centred on its middle, the loop runs at the middle, and the path bench
+       measures rx_ref's shift at each end, which the static error takes once, with its
+       sign, at the worse end.
+     - COVER_EDGES
+   * - 2
+     - Every corner: the static error is one run's mean offset, one draw within a fine
+       step. The whole runs of commit e4ea2bd and the settling runs disagree by 6 to 9 ps
+       in mean offset with the same dither.
+     - medium
+     - The settling run ends with a held-code ramp of SCLK's delay that reads the loop's
+       threshold on transistors, and the loop bench prints a bound for any skew beside
+       the measured static error.
+     - COVER_BOUND
+   * - 3
+     - ss: the coarse stand-in is checked only on the line bench (3.1 ps), but in the loop
+       deck the transistor line at the short run's codes is 20 to 34 ps shorter than the
+       stand-in.
+     - medium
+     - The short run's offset at its starting codes, less the fine steps that it was
+       started off, is held against the settling run's offset at the lock codes.
+     - COVER_STANDIN
+   * - 4
+     - ss, 125 C, 1.71 V with res and cap low: 30 mismatch samples of the monitor trip
+       down to 35.1 ps, 9 of 29 below 55 ps, and one flag sits at 1.23 V when it is read.
+       A trip at 35 ps raises lol during ordinary tracking.
+     - high
+     - COVER_MONITOR_FIX
+     - COVER_MONITOR
+   * - 5
+     - A machine of two cores, the size that every machine of this kind is guaranteed:
+       238 core-minutes need at least 121 minutes against CI's 120.
+     - high
+     - The settling run holds the whole delay line as stand-ins, runs only as long as its
+       sequence needs, and the line samples, block jobs and faults run only what their
+       rows read. ``.ci/run`` prints its own core-minutes.
+     - COVER_CI
+   * - 6
+     - Every bench: CPU figures were ngspice's "Total analysis time", which is wall time.
+       Three copies of one deck pinned to one core reported 33.7 s each for 11.2 s of CPU,
+       and the CI split ranked the wrong items.
+     - low
+     - Every CPU figure is child CPU from the operating system (os.wait4 in the benches'
+       runner, the shell's times in ``.ci/run``).
+     - ``tests/test_spicetools.py`` (a deck that sleeps reports its CPU, not its wall
+       time); ``bench_cpu_minutes`` of every command bench.
+   * - 7
+     - A fresh machine: with PDK unset, xschem exits 10 and writes netlists whose devices
+       are all missing, which a second ``make`` takes as current; the Python packages are
+       not pinned and the tool versions are not checked.
+     - medium
+     - ``.ci/setup`` installs the Debian packages, pins the Python packages, checks the
+       tool versions and the kit; the Makefile defaults the kit, deletes a failed target
+       and refuses a netlist with missing symbols.
+     - ``env -u PDK HOME= bash .ci/setup`` and ``make netlists`` in a fresh clone.
+   * - 8
+     - A coarse jump of many units (code 9 to 31) gave one extra CLK0 pulse 2.8 ns after
+       the jump (design failures), with no row.
+     - medium
+     - COVER_JUMP_FIX
+     - COVER_JUMP
