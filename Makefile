@@ -137,3 +137,28 @@ loop-corners: all
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for corner in $(LOOP_CORNERS); do echo "== $$corner"; cat $(BUILD)/loop/$$corner.log; done; \
 	exit $$status
+
+# -----------------------------------------------------------------------------
+# Drawn fine line
+# -----------------------------------------------------------------------------
+
+LAYOUT_DIR := $(BUILD)/layout
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-plot
+
+all: layout
+
+layout: $(LAYOUT_DIR)/fine_line.gds
+
+# Magic returns 0 after a script error, so the log's own DRC line is the check.
+$(LAYOUT_DIR)/fine_line.gds: layout/fine_line.tcl
+	@mkdir -p $(LAYOUT_DIR)
+	rm -f $@ $(LAYOUT_DIR)/fine_line.mag
+	cd $(LAYOUT_DIR) && $(MAGIC) $(abspath $<) < /dev/null > fine_line.log 2>&1
+	@grep -qx 'fine_line: Magic DRC 0' $(LAYOUT_DIR)/fine_line.log \
+	    || { tail -20 $(LAYOUT_DIR)/fine_line.log; rm -f $@; exit 1; }
+	@test -s $@
+
+layout-plot: $(LAYOUT_DIR)/fine_line.gds
+	$(PYTHON_EXE) doc/layout_plot.py $< doc/fine_line_layout.png
