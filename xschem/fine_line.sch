@@ -300,29 +300,3 @@ C {devices/lab_pin.sym} 1970 100 0 0 {name=l189 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1970 120 0 0 {name=l190 sig_type=std_logic lab=F[31]}
 C {devices/lab_pin.sym} 2130 100 0 1 {name=l191 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2130 120 0 1 {name=l192 sig_type=std_logic lab=VSS}
-T {estimated wire loads} 40 240 0 0 0.3 0.3 {}
-T {0.1 fF per um of expected route, to VSS. A net between neighbouring devices in a cell is 3 um (0.3 fF)} 40 280 0 0 0.2 0.2 {}
-T {and a net between line units 15 um (1.5 fF). Ports are loaded on the sheet above.} 40 300 0 0 0.2 0.2 {}
-T {Series-stack nodes get none, because their shared diffusion is already in ad and as.} 40 320 0 0 0.2 0.2 {}
-T {A stage node runs 15 um past its next stage and its four loads.} 40 340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 80 440 0 0 {name=C_stage1 m=1 value=1.5f}
-C {devices/lab_pin.sym} 80 410 0 1 {name=l193 lab=stage1}
-C {devices/lab_pin.sym} 80 470 0 1 {name=l194 lab=VSS}
-C {devices/capa.sym} 200 440 0 0 {name=C_stage2 m=1 value=1.5f}
-C {devices/lab_pin.sym} 200 410 0 1 {name=l195 lab=stage2}
-C {devices/lab_pin.sym} 200 470 0 1 {name=l196 lab=VSS}
-C {devices/capa.sym} 320 440 0 0 {name=C_stage3 m=1 value=1.5f}
-C {devices/lab_pin.sym} 320 410 0 1 {name=l197 lab=stage3}
-C {devices/lab_pin.sym} 320 470 0 1 {name=l198 lab=VSS}
-C {devices/capa.sym} 440 440 0 0 {name=C_stage4 m=1 value=1.5f}
-C {devices/lab_pin.sym} 440 410 0 1 {name=l199 lab=stage4}
-C {devices/lab_pin.sym} 440 470 0 1 {name=l200 lab=VSS}
-C {devices/capa.sym} 560 440 0 0 {name=C_stage5 m=1 value=1.5f}
-C {devices/lab_pin.sym} 560 410 0 1 {name=l201 lab=stage5}
-C {devices/lab_pin.sym} 560 470 0 1 {name=l202 lab=VSS}
-C {devices/capa.sym} 680 440 0 0 {name=C_stage6 m=1 value=1.5f}
-C {devices/lab_pin.sym} 680 410 0 1 {name=l203 lab=stage6}
-C {devices/lab_pin.sym} 680 470 0 1 {name=l204 lab=VSS}
-C {devices/capa.sym} 800 440 0 0 {name=C_stage7 m=1 value=1.5f}
-C {devices/lab_pin.sym} 800 410 0 1 {name=l205 lab=stage7}
-C {devices/lab_pin.sym} 800 470 0 1 {name=l206 lab=VSS}

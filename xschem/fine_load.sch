@@ -61,13 +61,3 @@ C {devices/lab_pin.sym} 930 -500 0 0 {name=l23 sig_type=std_logic lab=load}
 C {devices/lab_pin.sym} 970 -500 0 1 {name=l24 sig_type=std_logic lab=VDD}
 T {gate capacitors to both rails: equal load on rising and falling edges} 800 -580 0 0 0.25 0.25 {}
 T {minimum area: one load is one fine step} 800 -560 0 0 0.25 0.25 {}
-T {estimated wire loads} 40 -230 0 0 0.3 0.3 {}
-T {0.1 fF per um of expected route, to VSS. A net between neighbouring devices in a cell is 3 um (0.3 fF)} 40 -190 0 0 0.2 0.2 {}
-T {and a net between line units 15 um (1.5 fF). Ports are loaded on the sheet above.} 40 -170 0 0 0.2 0.2 {}
-T {Series-stack nodes get none, because their shared diffusion is already in ad and as.} 40 -150 0 0 0.2 0.2 {}
-C {devices/capa.sym} 80 -50 0 0 {name=C_load m=1 value=0.3f}
-C {devices/lab_pin.sym} 80 -80 0 1 {name=l25 lab=load}
-C {devices/lab_pin.sym} 80 -20 0 1 {name=l26 lab=VSS}
-C {devices/capa.sym} 200 -50 0 0 {name=C_en_bar m=1 value=0.3f}
-C {devices/lab_pin.sym} 200 -80 0 1 {name=l27 lab=en_bar}
-C {devices/lab_pin.sym} 200 -20 0 1 {name=l28 lab=VSS}
