@@ -8,19 +8,16 @@
 
 set stage_count  8
 set load_count   32
-set stage_pitch  2.2
-set load_pitch   3.64
-set load_origin  [expr {$stage_count * $stage_pitch}]
+set stage_width  3.20
+set load_width   3.64
+set dummy_width  1.33
 
 set rail_vss     {0.00 0.48}
 set rail_vdd     {8.30 8.78}
 set tap_vss      {0.07 0.41}
 set tap_vdd      {8.37 8.71}
 set nwell_span   {3.90 9.00}
-set track_base   9.30
-set track_pitch  0.80
-set track_width  0.40
-set riser_top    [expr {$track_base + 7 * $track_pitch + $track_width}]
+set track_span   {9.30 9.70}
 
 proc rect {layer x1 y1 x2 y2} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -38,21 +35,18 @@ proc tag {name layer x1 y1 x2 y2} {
     label $name c $layer
 }
 
-proc track_y {index} {
-    global track_base track_pitch
-    return [expr {$track_base + ($index - 1) * $track_pitch}]
-}
-
+# Neighbouring tracks carry stages four apart, which switch at different times
+# and so couple without the Miller doubling of consecutive stages.
 # Stub from a contact strip at the rails into the tap strips
 proc to_vss {x1 x2 ytop} { rect li $x1 0.10 $x2 $ytop }
 proc to_vdd {x1 x2 ybot} { rect li $x1 $ybot $x2 8.68 }
 
-# Via stack from a met2 riser at x onto track index
-proc riser {x ybot track} {
-    global riser_top
-    rect m2 [expr {$x - 0.15}] $ybot [expr {$x + 0.15}] $riser_top
-    set y [track_y $track]
-    rect via2 [expr {$x - 0.14}] [expr {$y + 0.06}] [expr {$x + 0.14}] [expr {$y + 0.34}]
+# Met2 riser at x from ybot onto the stage track
+proc riser {x ybot} {
+    global track_span
+    lassign $track_span bottom top
+    rect m2 [expr {$x - 0.15}] $ybot [expr {$x + 0.15}] $top
+    rect via2 [expr {$x - 0.14}] [expr {$bottom + 0.06}] [expr {$x + 0.14}] [expr {$top - 0.06}]
 }
 
 # =============================================================================
@@ -60,10 +54,6 @@ proc riser {x ybot track} {
 # =============================================================================
 
 proc stage {x0 index} {
-    global stage_count stage_pitch
-    set ndiff {0.80 3.20}
-    set pdiff {4.30 7.90}
-
     # devices
     rect ndiff [expr {$x0 + 0.30}] 0.80 [expr {$x0 + 1.28}] 3.20
     rect pdiff [expr {$x0 + 0.30}] 4.30 [expr {$x0 + 1.28}] 7.90
@@ -80,16 +70,18 @@ proc stage {x0 index} {
     rect pdc [expr {$x0 + 1.05}] 4.36 [expr {$x0 + 1.22}] 7.84
     rect li  [expr {$x0 + 1.05}] 0.78 [expr {$x0 + 1.22}] 7.92
 
-    # input contact, wired back to the previous output strip
-    rect pc [expr {$x0 + 0.655}] 3.66 [expr {$x0 + 0.825}] 3.83
-    rect li [expr {$x0 + 0.655}] 3.58 [expr {$x0 + 0.825}] 3.91
+    # input, from the pin or down from the previous stage track
+    set xi [expr {$x0 - 0.615}]
+    rect pc   [expr {$x0 + 0.655}] 3.66 [expr {$x0 + 0.825}] 3.83
+    rect li   [expr {$x0 + 0.655}] 3.58 [expr {$x0 + 0.825}] 3.91
+    rect li   [expr {$x0 - 0.70}] 3.66 [expr {$x0 + 0.825}] 3.83
+    rect mcon [expr {$xi - 0.085}] 3.66 [expr {$xi + 0.085}] 3.83
+    rect m1   [expr {$xi - 0.16}] 3.615 [expr {$xi + 0.16}] 3.875
     if {$index == 1} {
-        rect li [expr {$x0 - 0.70}] 3.66 [expr {$x0 + 0.825}] 3.83
-        rect mcon [expr {$x0 - 0.70}] 3.66 [expr {$x0 - 0.53}] 3.83
-        rect m1 [expr {$x0 - 0.80}] 3.60 [expr {$x0 - 0.43}] 3.89
-        pin IN m1 [expr {$x0 - 0.80}] 3.60 [expr {$x0 - 0.43}] 3.89 1
+        pin IN m1 [expr {$xi - 0.16}] 3.615 [expr {$xi + 0.16}] 3.875 1
     } else {
-        rect li [expr {$x0 - $stage_pitch + 1.05}] 3.66 [expr {$x0 + 0.825}] 3.83
+        rect via [expr {$xi - 0.13}] 3.615 [expr {$xi + 0.13}] 3.875
+        riser $xi 3.53
     }
 
     # output up to its track
@@ -97,36 +89,27 @@ proc stage {x0 index} {
     rect mcon [expr {$x0 + 1.05}] 4.02 [expr {$x0 + 1.22}] 4.19
     rect m1   [expr {$xr - 0.16}] 3.975 [expr {$xr + 0.16}] 4.235
     rect via  [expr {$xr - 0.13}] 3.975 [expr {$xr + 0.13}] 4.235
-    riser $xr 3.945 $index
+    riser $xr 3.945
 }
 
 # =============================================================================
 # Switched load and its dummy
 # =============================================================================
 
-# Front end shared by the load and the dummy, so that both draw the same
-# diffusion and poly.
-proc load_devices {x0} {
+proc switched_load {x0 bit} {
+    # devices
     foreach {left right} {0.30 1.03  1.30 2.34  2.61 3.34} {
         rect ndiff [expr {$x0 + $left}] 2.78 [expr {$x0 + $right}] 3.20
         rect pdiff [expr {$x0 + $left}] 4.30 [expr {$x0 + $right}] 4.72
     }
-    foreach x {0.59 2.90} {
-        rect poly [expr {$x0 + $x}] 2.65 [expr {$x0 + $x + 0.15}] 3.45
-        rect poly [expr {$x0 + $x}] 3.72 [expr {$x0 + $x + 0.15}] 4.85
-    }
+    rect poly [expr {$x0 + 0.59}] 2.65 [expr {$x0 + 0.74}] 4.85
+    rect poly [expr {$x0 + 2.90}] 2.65 [expr {$x0 + 3.05}] 4.85
     rect poly [expr {$x0 + 1.59}] 2.20 [expr {$x0 + 1.74}] 3.45
     rect poly [expr {$x0 + 1.59}] 3.72 [expr {$x0 + 1.74}] 4.85
     foreach x {0.36 0.80 1.36 2.11 2.67 3.11} {
         rect ndc [expr {$x0 + $x}] 2.84 [expr {$x0 + $x + 0.17}] 3.14
         rect pdc [expr {$x0 + $x}] 4.36 [expr {$x0 + $x + 0.17}] 4.66
     }
-}
-
-proc switched_load {x0 bit track} {
-    load_devices $x0
-    rect poly [expr {$x0 + 0.59}] 3.45 [expr {$x0 + 0.74}] 3.72
-    rect poly [expr {$x0 + 2.90}] 3.45 [expr {$x0 + 3.05}] 3.72
 
     # rails: inverter sources and both gate capacitors
     foreach x {0.36 2.67 3.11} {
@@ -166,29 +149,25 @@ proc switched_load {x0 bit track} {
     rect mcon [expr {$x0 + 1.36}] 4.42 [expr {$x0 + 1.53}] 4.59
     rect m1   [expr {$x0 + 1.315}] 2.84 [expr {$x0 + 1.575}] 4.665
     rect via  [expr {$x0 + 1.315}] 4.375 [expr {$x0 + 1.575}] 4.635
-    riser [expr {$x0 + 1.445}] 4.345 $track
+    riser [expr {$x0 + 1.445}] 4.345
 }
 
-# Every terminal of a dummy sits on its own rail.
+# One column, every terminal on its own rail, at the spacing of the loads
 proc dummy {x0} {
-    load_devices $x0
-    foreach {left right} {0.36 0.97  1.36 2.28  2.67 3.28} {
-        rect li [expr {$x0 + $left}] 0.10 [expr {$x0 + $right}] 3.22
-        rect li [expr {$x0 + $left}] 4.28 [expr {$x0 + $right}] 8.68
+    rect ndiff [expr {$x0 + 0.30}] 2.78 [expr {$x0 + 1.03}] 3.20
+    rect pdiff [expr {$x0 + 0.30}] 4.30 [expr {$x0 + 1.03}] 4.72
+    rect poly  [expr {$x0 + 0.59}] 2.10 [expr {$x0 + 0.74}] 3.33
+    rect poly  [expr {$x0 + 0.59}] 4.17 [expr {$x0 + 0.74}] 4.85
+    rect poly  [expr {$x0 + 0.53}] 1.77 [expr {$x0 + 0.80}] 2.10
+    rect poly  [expr {$x0 + 0.53}] 4.85 [expr {$x0 + 0.80}] 5.23
+    rect pc    [expr {$x0 + 0.58}] 1.85 [expr {$x0 + 0.75}] 2.02
+    rect pc    [expr {$x0 + 0.58}] 4.98 [expr {$x0 + 0.75}] 5.15
+    foreach x {0.36 0.80} {
+        rect ndc [expr {$x0 + $x}] 2.84 [expr {$x0 + $x + 0.17}] 3.14
+        rect pdc [expr {$x0 + $x}] 4.36 [expr {$x0 + $x + 0.17}] 4.66
     }
-    rect poly [expr {$x0 + 1.53}] 2.20 [expr {$x0 + 1.80}] 2.53
-    rect pc   [expr {$x0 + 1.58}] 2.28 [expr {$x0 + 1.75}] 2.45
-    foreach x {0.59 1.59 2.90} {
-        rect poly [expr {$x0 + $x - 0.06}] 4.85 [expr {$x0 + $x + 0.21}] 5.23
-        rect pc   [expr {$x0 + $x - 0.01}] 4.98 [expr {$x0 + $x + 0.16}] 5.15
-    }
-    foreach x {0.59 2.90} {
-        rect poly [expr {$x0 + $x}] 2.10 [expr {$x0 + $x + 0.15}] 2.65
-        rect poly [expr {$x0 + $x - 0.06}] 1.77 [expr {$x0 + $x + 0.21}] 2.10
-        rect pc   [expr {$x0 + $x - 0.01}] 1.85 [expr {$x0 + $x + 0.16}] 2.02
-    }
-    rect li [expr {$x0 + 0.36}] 1.77 [expr {$x0 + 3.28}] 2.53
-    rect li [expr {$x0 + 0.36}] 4.90 [expr {$x0 + 3.28}] 5.23
+    rect li [expr {$x0 + 0.36}] 0.10 [expr {$x0 + 0.97}] 3.22
+    rect li [expr {$x0 + 0.36}] 4.28 [expr {$x0 + 0.97}] 8.68
 }
 
 # =============================================================================
@@ -200,19 +179,33 @@ file delete -force fine_line.mag
 load fine_line -silent
 box values 0 0 0 0
 
+# Each stage is followed by its four loads between two dummies, so that every
+# stage net stays short and every load has the same neighbours.
+set x 0.0
+set tracks {}
 for {set index 1} {$index <= $stage_count} {incr index} {
-    stage [expr {($index - 1) * $stage_pitch}] $index
+    set x0 [expr {$x + 1.0}]
+    stage $x0 $index
+    if {$index > 1} {
+        lset tracks end 1 [expr {$x0 - 0.365}]
+    }
+    lappend tracks [list [expr {$x0 + 0.885}] 0]
+    set x [expr {$x + $stage_width}]
+    dummy $x
+    set x [expr {$x + $dummy_width}]
+    for {set bit [expr {$index - 1}]} {$bit < $load_count} {incr bit $stage_count} {
+        switched_load $x $bit
+        set last_riser [expr {$x + 1.445}]
+        set x [expr {$x + $load_width}]
+    }
+    dummy $x
+    set x [expr {$x + $dummy_width}]
 }
-
-dummy $load_origin
-for {set bit 0} {$bit < $load_count} {incr bit} {
-    switched_load [expr {$load_origin + ($bit + 1) * $load_pitch}] $bit [expr {$bit % $stage_count + 1}]
-}
-dummy [expr {$load_origin + ($load_count + 1) * $load_pitch}]
-set right_edge [expr {$load_origin + ($load_count + 2) * $load_pitch}]
+lset tracks end 1 [expr {$last_riser + 0.25}]
+set left_edge 0.0
+set right_edge $x
 
 # rails, taps and well
-set left_edge -1.0
 rect m1 $left_edge [lindex $rail_vss 0] $right_edge [lindex $rail_vss 1]
 rect m1 $left_edge [lindex $rail_vdd 0] $right_edge [lindex $rail_vdd 1]
 rect psd $left_edge [lindex $tap_vss 0] $right_edge [lindex $tap_vss 1]
@@ -226,17 +219,18 @@ rect mcon [expr {$left_edge + 0.12}] 8.455 [expr {$right_edge - 0.12}] 8.625
 rect nwell [expr {$left_edge - 0.20}] [lindex $nwell_span 0] [expr {$right_edge + 0.20}] [lindex $nwell_span 1]
 
 # stage tracks
-set track_left  [expr {1.135 - 0.25}]
-set track_right [expr {$load_origin + $load_count * $load_pitch + 1.445 + 0.25}]
-for {set index 1} {$index <= $stage_count} {incr index} {
-    set y [track_y $index]
-    rect m3 $track_left $y $track_right [expr {$y + $track_width}]
+lassign $track_span bottom top
+set index 1
+foreach span $tracks {
+    lassign $span left right
+    rect m3 $left $bottom $right $top
     if {$index < $stage_count} {
-        tag stage$index m3 $track_left $y [expr {$track_left + 0.4}] [expr {$y + $track_width}]
+        tag stage$index m3 $left $bottom [expr {$left + 0.4}] $top
+    } else {
+        pin OUT m3 [expr {$right - 0.4}] $bottom $right $top 34
     }
+    incr index
 }
-set y [track_y $stage_count]
-pin OUT m3 [expr {$track_right - 0.4}] $y $track_right [expr {$y + $track_width}] 34
 pin VDD m1 $left_edge [lindex $rail_vdd 0] [expr {$left_edge + 0.5}] [lindex $rail_vdd 1] 35
 pin VSS m1 $left_edge [lindex $rail_vss 0] [expr {$left_edge + 0.5}] [lindex $rail_vss 1] 36
 
@@ -249,8 +243,6 @@ drc check
 drc catchup
 puts "fine_line: Magic DRC [drc listall count total]"
 
-box values 0 0 0 0
-set bbox [box values]
 gds write fine_line.gds
 save fine_line.mag
 quit -noprompt
