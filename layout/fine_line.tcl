@@ -35,9 +35,7 @@ proc tag {name layer x1 y1 x2 y2} {
     label $name c $layer
 }
 
-# Neighbouring tracks carry stages four apart, which switch at different times
-# and so couple without the Miller doubling of consecutive stages.
-# Stub from a contact strip at the rails into the tap strips
+# Contact strip down or up into its tap strip
 proc to_vss {x1 x2 ytop} { rect li $x1 0.10 $x2 $ytop }
 proc to_vdd {x1 x2 ybot} { rect li $x1 $ybot $x2 8.68 }
 
