@@ -28,6 +28,7 @@ FINE_WALK = 1e-12
 FINE_HALF_SPAN = 7e-12
 
 # Wires as in the top, and next-stage estimates (F)
+WIRE_SCLK = 5e-15
 WIRE_CKI = 3e-15
 WIRE_REF = 4e-15
 WIRE_FB = 4e-15
@@ -37,6 +38,10 @@ WIRE_DCLK0 = 2e-15
 WIRE_SCLK_DIV = 2e-15
 MONITOR_FLOP = 3e-15
 LOGIC_INPUT = 2e-15
+
+EDGE_CYCLES = 4
+EDGE_LOW = 0.2
+EDGE_HIGH = 0.8
 
 WAVES = ["clki", "cki", "sclk", "ref", "dclk0", "fb", "ckm", "clk0", "judge", "i(vref_probe)"]
 
@@ -123,6 +128,24 @@ def worst_magnitude(values):
     return float(values[np.argmax(np.abs(values))])
 
 
+def transition_times(time, value, vdd, edge="rise", after=0.0, before=np.inf):
+    """20-80% time of every whole edge of the given sense that starts inside the window (s)."""
+    low, high = EDGE_LOW * vdd, EDGE_HIGH * vdd
+    starts = st.crossings(time, value, low if edge == "rise" else high, edge)
+    ends = st.crossings(time, value, high if edge == "rise" else low, edge)
+    times = []
+    for index, start in enumerate(starts):
+        if not after < start < before:
+            continue
+        later = ends[ends > start]
+        following = starts[index + 1] if index + 1 < starts.size else np.inf
+        if later.size and later[0] < following:
+            times.append(later[0] - start)
+    if not times:
+        raise MeasurementError(f"no whole {edge} edge between {after:.3e} and {before:.3e} s")
+    return np.array(times)
+
+
 def _sampled(time, clock_falls, data_edges, judge, level, period, what):
     """Data edge minus clock fall, and JUDGE read just before the next clock fall."""
     data_edges = _times(data_edges, what)
@@ -202,6 +225,7 @@ VSS VSS 0 0
 Xsel_buf sel_src VSS VSS VDD VDD sel sky130_fd_sc_hd__buf_2
 
 * receivers
+Cwire_sclk sclk VSS {WIRE_SCLK}
 Xrx_in  clki  cki  VDD VSS receiver
 Vref_probe sclk sclk_rx 0
 Xrx_ref sclk_rx ref VDD VSS receiver
@@ -274,6 +298,45 @@ rusage all
 """)
 
 
+def sclk_load(name):
+    """SCLK's pin load as the top connects it, with REF loaded by the detector and adjuster."""
+    return f"""
+Cwire_sclk_{name} sclk_{name} VSS {WIRE_SCLK}
+Xrx_ref_{name} sclk_{name} ref_{name} VDD VSS receiver
+Xrx_div_{name} sclk_{name} div_{name} VDD VSS receiver
+Cwire_div_{name} div_{name} VSS {WIRE_SCLK_DIV + LOGIC_INPUT}
+Xmon_rx_{name} sclk_{name} mon_{name} VDD VSS receiver
+Cmon_{name} mon_{name} VSS {MONITOR_FLOP}
+Cwire_ref_{name} ref_{name} VSS {WIRE_REF}
+Xdetect_{name} ref_{name} VSS early_{name} VDD VSS phase_detector
+Xadj_{name} VSS ref_{name} VSS VSS judge_{name} ckm_{name} VDD VSS phase_adjuster
+"""
+
+
+def edge_deck(stop, drives):
+    """SCLK through each kit buffer of `drives` (end name to cell) into its own pin load."""
+    lines = [st.deck_preamble("SCLK edge range at the pin"), "VDD VDD 0 {vdd}", "VSS VSS 0 0"]
+    vectors = []
+    for name, cell in drives.items():
+        lines.append(st.clock_source(f"sclk_{name}", f"sclk_{name}", PERIOD, DUTY, 0.5e-9, stop,
+                                     seed=2, drive=cell))
+        lines.append(sclk_load(name))
+        vectors += [f"sclk_{name}", f"ref_{name}"]
+    saved = " ".join(f"v({vector})" for vector in vectors)
+    lines.append(f"""
+.control
+set num_threads=1
+set wr_singlescale
+option method=trap
+tran 5p {stop:.4e}
+wrdata edges.txt {saved}
+rusage all
+.endc
+.end
+""")
+    return "\n".join(lines), vectors
+
+
 def read_single_scale(path, names):
     """wrdata with wr_singlescale: one time column, then one column a vector."""
     if not os.path.isfile(path):
@@ -322,6 +385,10 @@ def measure_path(data, vdd, switch):
     figures["receiver_delay_ps"] = max(delays) * 1e12
     figures["receiver_duty_ps"] = worst_magnitude(distortion) * 1e12
     figures["receiver_fb_ref_ps"] = (rising["fb"] - rising["ref"]) * 1e12
+    figures["ref_fb_difference_ps"] = (rising["ref"] - rising["fb"]) * 1e12
+    figures["ref_fb_difference_abs_ps"] = abs(figures["ref_fb_difference_ps"])
+    figures["dclk0_edge_ps"] = transition_times(
+        data["time"], data["dclk0"], vdd, "rise", start, switch).mean() * 1e12
     figures["receiver_input_ff"] = input_capacitance(
         data["time"], data["i(vref_probe)"], edges(data, "sclk", level, "rise", start, switch),
         vdd, PERIOD) * 1e15
@@ -400,7 +467,50 @@ def find_decision(folder, name, first_edge, sclk_share, span, vectors, pairing, 
     return point
 
 
-def measure(folder, vdd):
+def edge_figures(data, vdd, names):
+    """SCLK's 20-80% rise time and rx_ref's rising delay for each drive (ps)."""
+    level = vdd / 2
+    start = 0.5e-9 + SETTLE_CYCLES * PERIOD
+    rise_times, delays = {}, {}
+    for name in names:
+        sclk = f"sclk_{name}"
+        rise_times[name] = 1e12 * transition_times(data["time"], data[sclk], vdd, "rise",
+                                                   start).mean()
+        delays[name] = 1e12 * edge_delays(edges(data, sclk, level, "rise", start),
+                                          edges(data, f"ref_{name}", level, "rise", start),
+                                          0.4 * PERIOD).mean()
+    return rise_times, delays
+
+
+def edge_shifts(delays):
+    """rx_ref's delay at each end of the range less its delay at the middle (ps)."""
+    missing = {"slow", "middle", "fast"} - set(delays)
+    if missing:
+        raise MeasurementError(f"no rx_ref delay for the {', '.join(sorted(missing))} drive")
+    values = [delays[name] for name in ("slow", "middle", "fast")]
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("rx_ref delays must be finite")
+    return {"slow_ps": float(delays["slow"] - delays["middle"]),
+            "fast_ps": float(delays["fast"] - delays["middle"])}
+
+
+def measure_edges(folder, vdd, drives=None):
+    """SCLK rise times and rx_ref delays with SCLK driven by each end and the middle."""
+    drives = dict(st.SCLK_DRIVES if drives is None else drives)
+    stop = 0.5e-9 + (SETTLE_CYCLES + EDGE_CYCLES) * PERIOD
+    text, vectors = edge_deck(stop, drives)
+    st.run_ngspice(text, folder, "edges")
+    data = read_single_scale(pathlib.Path(folder) / "edges.txt", vectors)
+    return edge_figures(data, vdd, list(drives))
+
+
+def sclk_edge_shift(folder, vdd):
+    """Shift of rx_ref's delay at the slow and fast ends of the SCLK range against the
+    middle, positive when later (ps)."""
+    return edge_shifts(measure_edges(folder, vdd)[1])
+
+
+def measure(folder, vdd, rising_walk=True):
     """Path figures at this corner.
 
     judge_offset_ps is REF's rise minus FB's fall where JUDGE switches.
@@ -410,7 +520,8 @@ def measure(folder, vdd):
     SCLK must fall that much after DCLK0 to be judged high. Both are taken
     walking the offset upwards, from JUDGE high for the rise and low for the
     fall. Walked the other way, the flop switches 10 to 20 ps further out at
-    tt, because it keeps its state on a marginal sample.
+    tt, because it keeps its state on a marginal sample. Without rising_walk
+    judge_offset_ps is left out.
     """
     folder = pathlib.Path(folder)
 
@@ -427,9 +538,10 @@ def measure(folder, vdd):
     def rising(sweep):
         return judgments(sweep["time"], sweep["fb"], sweep["ref"], sweep["judge"], vdd, PERIOD)
 
-    figures["judge_offset_ps"] = 1e12 * find_decision(
-        folder, "judge", sclk_rise + lags["ref_fb"], 0.0, (SWEEP_START, SWEEP_STOP),
-        ("fb", "ref", "judge"), rising, True)
+    if rising_walk:
+        figures["judge_offset_ps"] = 1e12 * find_decision(
+            folder, "judge", sclk_rise + lags["ref_fb"], 0.0, (SWEEP_START, SWEEP_STOP),
+            ("fb", "ref", "judge"), rising, True)
 
     # SCLK fall across DCLK0 fall
     def falling(sweep):
@@ -445,11 +557,19 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not np.isfinite(vdd):
         raise st.SimulationError("SIGNOFF_VDD is not set: run the bench through signoff")
-    figures = measure(st.work_folder(), vdd)
+    folder = st.work_folder()
+    figures = measure(folder, vdd)
     for name in ["receiver_delay_ps", "receiver_duty_ps", "receiver_input_ff", "mux_mismatch_ps",
                  "mirror_skew_ps", "judge_offset_ps", "insertion_ps", "mirror_skew_fall_ps",
-                 "receiver_fb_ref_ps", "judge_fall_offset_ps"]:
+                 "receiver_fb_ref_ps", "judge_fall_offset_ps", "dclk0_edge_ps",
+                 "ref_fb_difference_ps", "ref_fb_difference_abs_ps"]:
         st.figure(name, figures[name])
+
+    rise_times, delays = measure_edges(folder / "edges", vdd)
+    for name in ("slow", "middle", "fast"):
+        st.figure(f"sclk_edge_{name}_ps", rise_times.get(name))
+    for name, value in edge_shifts(delays).items():
+        st.figure(f"sclk_shift_{name}", value)
 
 
 if __name__ == "__main__":

@@ -77,6 +77,16 @@ def mismatch_sample():
 
 
 # Clock sources
+# Kit clock buffers that drive SCLK into its pin load at the ends and the middle
+# of the pin table's edge range
+SCLK_DRIVES = {
+    "slow":   "sky130_fd_sc_hd__clkbuf_2",
+    "middle": "sky130_fd_sc_hd__clkbuf_4",
+    "fast":   "sky130_fd_sc_hd__clkbuf_16",
+}
+MIDDLE_DRIVE = SCLK_DRIVES["middle"]
+
+
 def edge_times(period, duty, delay, stop, seed=1, jitter=0.0):
     """Rising and falling edge times of a clock, with seeded Gaussian edge jitter."""
     if period <= 0 or not 0 < duty < 1 or stop <= delay:
@@ -101,22 +111,22 @@ def pwl_points(rises, falls, rise, vhigh="{vdd}"):
 
 
 def clock_source(name, node, period, duty, delay, stop, rise=40e-12, seed=1, jitter=0.0,
-                 supply="VDD", ground="VSS"):
-    """A seeded PWL clock through a kit clkbuf_4, so the block sees a real driver."""
+                 supply="VDD", ground="VSS", drive=MIDDLE_DRIVE):
+    """A seeded PWL clock through a kit clock buffer, so the block sees a real driver."""
     rises, falls = edge_times(period, duty, delay, stop, seed, jitter)
-    return edge_source(name, node, rises, falls, rise, supply, ground)
+    return edge_source(name, node, rises, falls, rise, supply, ground, drive)
 
 
-def edge_source(name, node, rises, falls, rise=40e-12, supply="VDD", ground="VSS"):
-    """A PWL clock with the given edges through a kit clkbuf_4."""
+def edge_source(name, node, rises, falls, rise=40e-12, supply="VDD", ground="VSS",
+                drive=MIDDLE_DRIVE):
+    """A PWL clock with the given edges through a kit clock buffer."""
     points = pwl_points(rises, falls, rise)
     lines = [f"V{name} {name}_src {ground} PWL("]
     for index in range(0, len(points), 4):
         chunk = " ".join(f"{t} {v}" for t, v in points[index:index + 4])
         lines.append(f"+ {chunk}")
     lines.append("+ )")
-    lines.append(f"X{name}_buf {name}_src {ground} {ground} {supply} {supply} {node} "
-                 "sky130_fd_sc_hd__clkbuf_4")
+    lines.append(f"X{name}_buf {name}_src {ground} {ground} {supply} {supply} {node} {drive}")
     return "\n".join(lines)
 
 
@@ -156,12 +166,11 @@ def smooth_clock_expression(period, duty, first_rise, rise=40e-12, step_time=Non
 
 
 def smooth_clock(name, node, period, duty, first_rise, rise=40e-12, step_time=None, step=0.0,
-                 supply="VDD", ground="VSS"):
-    """A smooth clock through a kit clkbuf_4, so the block sees a real driver."""
+                 supply="VDD", ground="VSS", drive=MIDDLE_DRIVE):
+    """A smooth clock through a kit clock buffer, so the block sees a real driver."""
     shape = smooth_clock_expression(period, duty, first_rise, rise, step_time, step)
     return "\n".join([f"B{name} {name}_src {ground} V={{vdd}}*{shape}",
-                      f"X{name}_buf {name}_src {ground} {ground} {supply} {supply} {node} "
-                      "sky130_fd_sc_hd__clkbuf_4"])
+                      f"X{name}_buf {name}_src {ground} {ground} {supply} {supply} {node} {drive}"])
 
 
 def deck_preamble(title, include_kit_cells=True):

@@ -292,3 +292,105 @@ def test_read_single_scale_garbled_file_raises(tmp_path):
     short.write_text("0 1\n1e-12 2\n")
     with pytest.raises(MeasurementError):
         path.read_single_scale(short, ["a", "b"])
+
+
+# -----------------------------------------------------------------------------
+# SCLK edge range
+# -----------------------------------------------------------------------------
+
+def ramp_clock(time, rises, rise_time, vdd=VDD):
+    """Clock whose rising 0-100% ramp lasts rise_time (20-80% is 0.6 of it); falls take 20 ps."""
+    points_t, points_v = [time[0]], [0.0]
+    for up in rises:
+        points_t += [up - rise_time / 2, up + rise_time / 2, up + 0.45 * PERIOD - 10e-12,
+                     up + 0.45 * PERIOD + 10e-12]
+        points_v += [0.0, vdd, vdd, 0.0]
+    points_t.append(time[-1])
+    points_v.append(0.0)
+    return np.interp(time, points_t, points_v)
+
+
+def test_transition_times_known_answer():
+    time = np.arange(0, 6e-9, 0.5e-12)
+    rises = 0.5e-9 + PERIOD * np.arange(4)
+    wave = ramp_clock(time, rises, 90e-12)
+    assert path.transition_times(time, wave, VDD, "rise") == pytest.approx(np.full(4, 54e-12), abs=0.5e-12)
+    assert path.transition_times(time, wave, VDD, "fall") == pytest.approx(np.full(4, 12e-12), abs=0.5e-12)
+    window = path.transition_times(time, wave, VDD, "rise", 1e-9, 3e-9)
+    assert window.size == 2
+
+
+def test_transition_times_without_whole_edge_raise():
+    time = np.arange(0, 2e-9, 1e-12)
+    partial = np.clip((time - 1e-9) / 1e-9, 0, 0.5) * VDD
+    with pytest.raises(MeasurementError):
+        path.transition_times(time, partial, VDD, "rise")
+    with pytest.raises(MeasurementError):
+        path.transition_times(time, np.full_like(time, np.nan), VDD, "rise")
+
+
+def edge_data(edges_ps, delays_ps):
+    time = np.arange(0, 0.5e-9 + 8 * PERIOD, 0.5e-12)
+    rises = 0.5e-9 + PERIOD * np.arange(7)
+    data = {"time": time}
+    for name, edge in edges_ps.items():
+        data[f"sclk_{name}"] = ramp_clock(time, rises, edge * 1e-12 / 0.6)
+        data[f"ref_{name}"] = clock(time, rises + delays_ps[name] * 1e-12, rises + 0.45 * PERIOD)
+    return data
+
+
+@pytest.mark.parametrize("slow, fast", [(14.3, -12.5), (-6.0, 9.0)])
+def test_edge_figures_and_shifts_keep_their_sign(slow, fast):
+    edges_ps = {"slow": 94.6, "middle": 53.8, "fast": 24.2}
+    delays_ps = {"slow": 88.0 + slow, "middle": 88.0, "fast": 88.0 + fast}
+    rise_times, delays = path.edge_figures(edge_data(edges_ps, delays_ps), VDD, list(edges_ps))
+    for name in edges_ps:
+        assert rise_times[name] == pytest.approx(edges_ps[name], abs=0.5)
+        assert delays[name] == pytest.approx(delays_ps[name], abs=0.2)
+    shifts = path.edge_shifts(delays)
+    assert shifts["slow_ps"] == pytest.approx(slow, abs=0.3)
+    assert shifts["fast_ps"] == pytest.approx(fast, abs=0.3)
+
+
+def test_edge_shifts_missing_or_garbled_fail():
+    with pytest.raises(MeasurementError):
+        path.edge_shifts({"slow": 90.0, "middle": 80.0})
+    with pytest.raises(MeasurementError):
+        path.edge_shifts({"slow": 90.0, "middle": np.nan, "fast": 70.0})
+
+
+def test_edge_figures_missing_waveform_fails():
+    data = edge_data({"middle": 53.8}, {"middle": 88.0})
+    del data["ref_middle"]
+    with pytest.raises(KeyError):
+        path.edge_figures(data, VDD, ["middle"])
+
+
+def test_edge_deck_drives_each_end_with_its_buffer(monkeypatch, tmp_path):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / variable).write_text("*\n")
+        monkeypatch.setenv(variable, str(tmp_path / variable))
+    monkeypatch.setattr(path.st, "kit_cells", lambda: "kit.spice")
+    text, vectors = path.edge_deck(5e-9, path.st.SCLK_DRIVES)
+    for name, cell in path.st.SCLK_DRIVES.items():
+        assert f"sclk_{name} {cell}" in text
+        assert f"Cwire_sclk_{name} sclk_{name} VSS {path.WIRE_SCLK}" in text
+    assert path.st.SCLK_DRIVES["middle"] == "sky130_fd_sc_hd__clkbuf_4"
+    assert vectors == ["sclk_slow", "ref_slow", "sclk_middle", "ref_middle", "sclk_fast", "ref_fast"]
+
+
+@pytest.mark.parametrize("rising_walk", [True, False])
+def test_measure_leaves_out_the_rising_walk_on_request(monkeypatch, rising_walk):
+    calls = []
+    monkeypatch.setattr(path.st, "run_ngspice", lambda *arguments: None)
+    monkeypatch.setattr(path, "path_deck", lambda stop, switch: "")
+    monkeypatch.setattr(path, "read_single_scale", lambda *arguments: {})
+    monkeypatch.setattr(path, "measure_path", lambda data, vdd, switch: (
+        {"mirror_skew_ps": -1.5}, {"ref_fb": 0.3e-9, "sclk_dclk0": 0.4e-9}))
+    monkeypatch.setattr(path, "find_decision",
+                        lambda folder, name, *rest: calls.append(name) or -40e-12)
+    figures = path.measure("unused", VDD, rising_walk=rising_walk) if not rising_walk \
+        else path.measure("unused", VDD)
+    assert calls == (["judge", "judge_fall"] if rising_walk else ["judge_fall"])
+    assert ("judge_offset_ps" in figures) == rising_walk
+    assert figures["judge_fall_offset_ps"] == pytest.approx(-40.0)
