@@ -56,9 +56,14 @@ CASES = [
 WIRE       = {"ref": "4f", "fb": "4f", "dclk0": "2f"}
 CLK0_CAP   = "W=10 L=10"
 
-# Mismatch copies, one deck and one seed each
+# Mismatch copies, all in one deck with one seed. FB is ramped against REF
+# at RAMP_STEP a cycle, so each copy's switch point comes from one transient.
 COPIES     = 30
 SEED       = 11
+RAMP_LOW   = -12e-12
+RAMP_HIGH  = 12e-12
+RAMP_STEP  = 1e-12
+RAMP_SETTLE = 3
 
 
 # -----------------------------------------------------------------------------
@@ -189,6 +194,47 @@ def bisect_switch(decide, low, high, resolution):
     if np.any(stuck):
         raise MeasurementError(f"copies {np.nonzero(stuck)[0]} switch outside the skew range")
     return 0.5 * (low + high) + fixture
+
+
+def ramp_switch(skews, early):
+    """Skew where EARLY turns from 1 (FB early) to 0 on a rising ramp.
+
+    Midway between the last cycle judged early and the first judged late.
+    The ramp must rise every cycle and EARLY must change exactly once.
+    """
+    skews = np.asarray(skews, dtype=float)
+    early = np.asarray(early, dtype=bool)
+    if skews.ndim != 1 or skews.shape != early.shape or skews.size < 2:
+        raise MeasurementError("a ramp needs equal skews and decisions, two or more")
+    if not np.all(np.isfinite(skews)) or np.any(np.diff(skews) <= 0):
+        raise MeasurementError("the measured skew does not rise every cycle")
+    changes = np.nonzero(early[1:] != early[:-1])[0]
+    if not early[0] or early[-1]:
+        raise MeasurementError("EARLY does not turn from 1 to 0 inside the ramp")
+    if changes.size != 1:
+        raise MeasurementError(f"EARLY changes {changes.size} times on the ramp")
+    index = changes[0]
+    return float(0.5 * (skews[index] + skews[index + 1]))
+
+
+def ramp_decisions(time, early, ref_rises, vdd, settle=RAMP_SETTLE):
+    """EARLY after each REF rise from the settle cycle on, read just before the next rise."""
+    ref_rises = np.asarray(ref_rises, dtype=float)
+    if ref_rises.size < settle + 3:
+        raise MeasurementError(f"{ref_rises.size} REF rises, need {settle + 3} or more")
+    levels = tools.levels_at(time, early, ref_rises[settle + 1:] - SAMPLE * PERIOD)
+    between = (levels > 0.2 * vdd) & (levels < 0.8 * vdd)
+    if np.any(between):
+        raise MeasurementError(f"EARLY is not at a rail when sampled: {levels[between][0]:.3f} V")
+    return levels > 0.5 * vdd
+
+
+def ramp_skews(low=RAMP_LOW, high=RAMP_HIGH, step=RAMP_STEP, settle=RAMP_SETTLE):
+    """Programmed skew of every cycle: settle cycles at low, then a rise to high."""
+    if high <= low or step <= 0:
+        raise ValueError("a ramp needs low < high and a positive step")
+    walk = low + step * np.arange(int(np.floor((high - low) / step + 1e-9)) + 1)
+    return np.concatenate([np.full(settle, low), walk])
 
 
 # -----------------------------------------------------------------------------
@@ -365,12 +411,76 @@ def measure_offset(folder):
     return float(search_offsets(Detector(folder, tools.header(), 1))[0][0])
 
 
+def read_columns(path, names):
+    """wrdata with wr_singlescale: one time column, then one column a vector."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"missing simulation output {path}")
+    values = np.fromfile(path, sep=" ")
+    columns = len(names) + 1
+    if values.size < 2 * columns or values.size % columns or not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{path} does not hold {columns} finite columns")
+    table = values.reshape(-1, columns)
+    data = {"time": table[:, 0]}
+    data.update({name: table[:, index + 1] for index, name in enumerate(names)})
+    return data
+
+
+def ramp_deck(header_path, copies, mirror, skews):
+    """Every copy in one deck, FB's source placed so that DCLK0 less SCLK follows skews."""
+    count = skews.size + 1
+    ref_rises = FIRST_EDGE + PERIOD * np.arange(count)
+    fb_source = FIRST_EDGE + PERIOD * np.arange(count) + np.append(skews, skews[-1]) - mirror
+    stop = ref_rises[-1] + 0.3 * PERIOD
+    body = [f"* phase detector mismatch, {copies} copies, FB ramped against REF",
+            f".include {header_path}", f".include {tools.netlist()}",
+            f".include {tools.kit_cells()}", ".options method=trap", "Vdd VDD 0 {vdd}", "Vss VSS 0 0"]
+    vectors = []
+    for index in range(copies):
+        body += copy_lines(index, ref_rises, fb_source, DUTY, PERIOD)
+        vectors += [f"sclk{index}", f"dclk0_{index}", f"ref{index}", f"fb{index}", f"early{index}"]
+    body += [".control", "set num_threads=1", "set wr_singlescale", f"tran {STEP} {stop}",
+             f"wrdata ramp.txt {' '.join(f'v({vector})' for vector in vectors)}",
+             "rusage all", ".endc", ".end"]
+    return "\n".join(body) + "\n", vectors
+
+
+def ramp_offsets(data, copies, vdd):
+    """Each copy's switch point as DCLK0 minus SCLK and as FB minus REF at the pins (s)."""
+    time, level = data["time"], 0.5 * vdd
+    offsets, pins = [], []
+    for index in range(copies):
+        def rises(node):
+            return tools.crossings(time, data[node], level, "rise")
+        ref_rises, pin_rises = rises(f"sclk{index}"), rises(f"ref{index}")
+        if pin_rises.size != ref_rises.size:
+            raise MeasurementError(f"copy {index}: {ref_rises.size} SCLK and {pin_rises.size} REF rises")
+        early = ramp_decisions(time, data[f"early{index}"], ref_rises, vdd)
+        cycles = slice(RAMP_SETTLE, RAMP_SETTLE + early.size)
+        skews = paired_skews(ref_rises, rises(f"dclk0_{index}"), PERIOD)[cycles]
+        at_pins = paired_skews(pin_rises, rises(f"fb{index}"), PERIOD)[cycles]
+        try:
+            offsets.append(ramp_switch(skews, early))
+            pins.append(ramp_switch(at_pins, early))
+        except MeasurementError as error:
+            raise MeasurementError(f"copy {index}: {error}") from error
+    return np.array(offsets), np.array(pins)
+
+
 def measure_mismatch(folder, copies=COPIES, seed=SEED):
-    """Offsets in ps of the given number of detector copies with device mismatch, at the receiver inputs and at the pins."""
+    """Offsets in ps of the given number of detector copies with device mismatch, at the receiver inputs and at the pins.
+
+    Every copy sits in one deck under one seed, and each instance draws its
+    own mismatch. The nominal mirror delay places the ramp.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    headers = [mismatch_header(folder, seed + 1000 * group) for group in range(copies)]
-    return search_offsets(Detector(folder, headers, copies))
+    vdd = vdd_of(tools.header())
+    mirror = Detector(folder / "mirror", tools.header(), 1).mirror[0]
+    text, vectors = ramp_deck(mismatch_header(folder, seed), copies, mirror, ramp_skews())
+    tools.run_ngspice(text, folder, "ramp")
+    offsets, pins = ramp_offsets(read_columns(folder / "ramp.txt", vectors), copies, vdd)
+    return 1e12 * offsets, 1e12 * pins
 
 
 def case_jobs(mirror, cases=CASES):

@@ -328,3 +328,111 @@ def test_divider_delay_is_from_the_latest_input_rise():
     assert divider.delay(in_rises, out_rises) == pytest.approx(0.3e-9)
     with pytest.raises(spicetools.MeasurementError):
         divider.delay(in_rises, [])
+
+
+# -----------------------------------------------------------------------------
+# Mismatch ramp
+# -----------------------------------------------------------------------------
+
+def ramp_answers(threshold, skews):
+    return np.asarray(skews) < threshold
+
+
+@pytest.mark.parametrize("threshold", [3.3e-12, -4.6e-12])
+def test_ramp_switch_known_answer(threshold):
+    skews = 1e-12 * np.arange(-12, 13) + 0.02e-12
+    found = detector.ramp_switch(skews, ramp_answers(threshold, skews))
+    assert found == pytest.approx(threshold, abs=0.5e-12)
+    assert np.sign(found) == np.sign(threshold)
+
+
+def test_ramp_switch_takes_the_measured_skew():
+    skews = 1e-12 * np.arange(-12, 13) + 2e-12
+    early = ramp_answers(1e-12, 1e-12 * np.arange(-12, 13))
+    assert detector.ramp_switch(skews, early) == pytest.approx(3.5e-12)
+
+
+def test_ramp_switch_rejects_swapped_sense_and_no_crossing():
+    skews = 1e-12 * np.arange(-12, 13)
+    with pytest.raises(spicetools.MeasurementError):
+        detector.ramp_switch(skews, ~ramp_answers(2e-12, skews))
+    with pytest.raises(spicetools.MeasurementError):
+        detector.ramp_switch(skews, ramp_answers(30e-12, skews))
+
+
+def test_ramp_switch_rejects_chatter_and_garbled_input():
+    skews = 1e-12 * np.arange(-12, 13)
+    early = ramp_answers(0.0, skews)
+    early[3] = False
+    with pytest.raises(spicetools.MeasurementError):
+        detector.ramp_switch(skews, early)
+    with pytest.raises(spicetools.MeasurementError):
+        detector.ramp_switch(skews[::-1], ramp_answers(0.0, skews))
+    with pytest.raises(spicetools.MeasurementError):
+        detector.ramp_switch(skews[:-1], ramp_answers(0.0, skews))
+    garbled = skews.copy()
+    garbled[5] = np.nan
+    with pytest.raises(spicetools.MeasurementError):
+        detector.ramp_switch(garbled, ramp_answers(0.0, skews))
+
+
+def test_ramp_skews_settle_then_rise():
+    skews = detector.ramp_skews(-12e-12, 12e-12, 1e-12, 3)
+    assert skews[:3] == pytest.approx([-12e-12] * 3)
+    assert skews[3:] == pytest.approx(1e-12 * np.arange(-12, 13))
+    with pytest.raises(ValueError):
+        detector.ramp_skews(1e-12, -1e-12, 1e-12, 3)
+
+
+def pulses(time, rises, width, edge=20e-12):
+    """Trapezoid pulses starting low, half supply at each rise and width later."""
+    points_t, points_v = [time[0]], [0.0]
+    for rise in rises:
+        points_t += [rise - edge / 2, rise + edge / 2, rise + width - edge / 2, rise + width + edge / 2]
+        points_v += [0.0, VDD, VDD, 0.0]
+    points_t.append(time[-1])
+    points_v.append(0.0)
+    return np.interp(time, points_t, points_v)
+
+
+def ramp_waves(threshold, skews):
+    """SCLK, DCLK0 at the programmed skews, and EARLY from a threshold detector."""
+    period = detector.PERIOD
+    time = np.linspace(0, (skews.size + 1.5) * period, 40001)
+    rises = 0.5e-9 + period * np.arange(skews.size + 1)
+    shifted = rises + np.append(skews, skews[-1])
+    early = np.zeros_like(time)
+    for rise, skew in zip(rises, skews):
+        early[(time > rise + 0.2 * period) & (time < rise + 1.05 * period)] = (
+            VDD if skew < threshold else 0.0)
+    return time, pulses(time, rises, 0.45 * period), pulses(time, shifted, 0.45 * period), early
+
+
+@pytest.mark.parametrize("threshold", [2.4e-12, -3.6e-12])
+def test_ramp_offsets_from_waveforms(threshold):
+    skews = detector.ramp_skews(-12e-12, 12e-12, 1e-12, 3)
+    time, sclk, dclk0, early = ramp_waves(threshold, skews)
+    data = {"time": time, "sclk0": sclk, "dclk0_0": dclk0, "ref0": sclk, "fb0": dclk0,
+            "early0": early}
+    offsets, pins = detector.ramp_offsets(data, 1, VDD)
+    assert offsets[0] == pytest.approx(threshold, abs=0.5e-12)
+    assert pins[0] == pytest.approx(threshold, abs=0.5e-12)
+
+
+def test_ramp_offsets_missing_vector_fails():
+    skews = detector.ramp_skews(-12e-12, 12e-12, 1e-12, 3)
+    time, sclk, dclk0, early = ramp_waves(1e-12, skews)
+    data = {"time": time, "sclk0": sclk, "dclk0_0": dclk0, "ref0": sclk, "early0": early}
+    with pytest.raises(KeyError):
+        detector.ramp_offsets(data, 1, VDD)
+
+
+def test_read_columns_garbled_or_missing(tmp_path):
+    with pytest.raises(spicetools.MeasurementError):
+        detector.read_columns(tmp_path / "none.txt", ["a"])
+    good = tmp_path / "good.txt"
+    good.write_text("0 1 2\n1e-9 3 4\n")
+    data = detector.read_columns(good, ["a", "b"])
+    assert data["b"] == pytest.approx([2, 4])
+    with pytest.raises(spicetools.MeasurementError):
+        detector.read_columns(good, ["a", "b", "c"])
