@@ -53,7 +53,7 @@ CASES = [
 ]
 
 # Wire loads as in the top deck, and the 200 fF MIM on CLK0
-WIRE       = {"ref": "4f", "fb": "4f", "dclk0": "2f"}
+WIRE       = {"sclk": "5f", "ref": "4f", "fb": "4f", "dclk0": "2f"}
 CLK0_CAP   = "W=10 L=10"
 
 # Mismatch copies, all in one deck with one seed. FB is ramped against REF
@@ -64,6 +64,9 @@ RAMP_LOW   = -12e-12
 RAMP_HIGH  = 12e-12
 RAMP_STEP  = 1e-12
 RAMP_SETTLE = 3
+# Each copy's ramp is placed from its own mirror delay, measured in a deck of
+# the same copies under the same seed, so it must start this close to RAMP_LOW.
+RAMP_PLACED = 1e-12
 
 
 # -----------------------------------------------------------------------------
@@ -287,6 +290,7 @@ def copy_lines(index, ref_rises, fb_source_rises, duty, period):
         # SCLK also feeds rx_div and the monitor's own receiver in the top.
         f"Xrx_div{index} sclk{index} sclk_div{index} VDD VSS receiver",
         f"Xrx_mon{index} sclk{index} sclk_mon{index} VDD VSS receiver",
+        f"Cwire_sclk{index} sclk{index} VSS {WIRE['sclk']}",
         f"Cwire_{ref} {ref} VSS {WIRE['ref']}",
         f"Cwire_{fb} {fb} VSS {WIRE['fb']}",
         f"Cwire_{dclk0} {dclk0} VSS {WIRE['dclk0']}",
@@ -427,16 +431,18 @@ def read_columns(path, names):
 
 
 def ramp_deck(header_path, copies, mirror, skews):
-    """Every copy in one deck, FB's source placed so that DCLK0 less SCLK follows skews."""
+    """Every copy in one deck, each FB source placed by its own mirror delay so that
+    DCLK0 less SCLK follows skews."""
     count = skews.size + 1
     ref_rises = FIRST_EDGE + PERIOD * np.arange(count)
-    fb_source = FIRST_EDGE + PERIOD * np.arange(count) + np.append(skews, skews[-1]) - mirror
+    mirror = np.broadcast_to(np.asarray(mirror, dtype=float), (copies,))
     stop = ref_rises[-1] + 0.3 * PERIOD
     body = [f"* phase detector mismatch, {copies} copies, FB ramped against REF",
             f".include {header_path}", f".include {tools.netlist()}",
             f".include {tools.kit_cells()}", ".options method=trap", "Vdd VDD 0 {vdd}", "Vss VSS 0 0"]
     vectors = []
     for index in range(copies):
+        fb_source = ref_rises + np.append(skews, skews[-1]) - mirror[index]
         body += copy_lines(index, ref_rises, fb_source, DUTY, PERIOD)
         vectors += [f"sclk{index}", f"dclk0_{index}", f"ref{index}", f"fb{index}", f"early{index}"]
     body += [".control", "set num_threads=1", "set wr_singlescale", f"tran {STEP} {stop}",
@@ -445,8 +451,11 @@ def ramp_deck(header_path, copies, mirror, skews):
     return "\n".join(body) + "\n", vectors
 
 
-def ramp_offsets(data, copies, vdd):
-    """Each copy's switch point as DCLK0 minus SCLK and as FB minus REF at the pins (s)."""
+def ramp_offsets(data, copies, vdd, start=None):
+    """Each copy's switch point as DCLK0 minus SCLK and as FB minus REF at the pins (s).
+
+    With start, every copy's measured skew must begin within RAMP_PLACED of it.
+    """
     time, level = data["time"], 0.5 * vdd
     offsets, pins = [], []
     for index in range(copies):
@@ -458,6 +467,9 @@ def ramp_offsets(data, copies, vdd):
         early = ramp_decisions(time, data[f"early{index}"], ref_rises, vdd)
         cycles = slice(RAMP_SETTLE, RAMP_SETTLE + early.size)
         skews = paired_skews(ref_rises, rises(f"dclk0_{index}"), PERIOD)[cycles]
+        if start is not None and not abs(skews[0] - start) <= RAMP_PLACED:
+            raise MeasurementError(f"copy {index}: the ramp starts at {1e12 * skews[0]:.2f} ps, "
+                                   f"not at {1e12 * start:.2f} ps")
         at_pins = paired_skews(pin_rises, rises(f"fb{index}"), PERIOD)[cycles]
         try:
             offsets.append(ramp_switch(skews, early))
@@ -471,15 +483,19 @@ def measure_mismatch(folder, copies=COPIES, seed=SEED):
     """Offsets in ps of the given number of detector copies with device mismatch, at the receiver inputs and at the pins.
 
     Every copy sits in one deck under one seed, and each instance draws its
-    own mismatch. The nominal mirror delay places the ramp.
+    own mismatch. A short deck of the same copies under the same seed gives
+    each copy's mirror delay, which places its ramp.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = vdd_of(tools.header())
-    mirror = Detector(folder / "mirror", tools.header(), 1).mirror[0]
-    text, vectors = ramp_deck(mismatch_header(folder, seed), copies, mirror, ramp_skews())
-    tools.run_ngspice(text, folder, "ramp")
-    offsets, pins = ramp_offsets(read_columns(folder / "ramp.txt", vectors), copies, vdd)
+    header_path = mismatch_header(folder, seed)
+    mirror = Detector(folder / "mirror", header_path, copies).mirror
+    skews = ramp_skews()
+    text, vectors = ramp_deck(header_path, copies, mirror, skews)
+    seconds = tools.run_ngspice_timed(text, folder, "ramp")[1]
+    print(f"mismatch ramp: {copies} copies, {seconds / 60:.2f} CPU minutes", file=sys.stderr)
+    offsets, pins = ramp_offsets(read_columns(folder / "ramp.txt", vectors), copies, vdd, skews[0])
     return 1e12 * offsets, 1e12 * pins
 
 

@@ -436,3 +436,13 @@ def test_read_columns_garbled_or_missing(tmp_path):
     assert data["b"] == pytest.approx([2, 4])
     with pytest.raises(spicetools.MeasurementError):
         detector.read_columns(good, ["a", "b", "c"])
+
+
+def test_ramp_offsets_misplaced_ramp_fails():
+    skews = detector.ramp_skews(-12e-12, 12e-12, 1e-12, 3)
+    time, sclk, dclk0, early = ramp_waves(1.4e-12, skews)
+    data = {"time": time, "sclk0": sclk, "dclk0_0": dclk0, "ref0": sclk, "fb0": dclk0,
+            "early0": early}
+    assert detector.ramp_offsets(data, 1, VDD, -12e-12)[0][0] == pytest.approx(1.4e-12, abs=0.5e-12)
+    with pytest.raises(spicetools.MeasurementError):
+        detector.ramp_offsets(data, 1, VDD, -9e-12)
