@@ -108,7 +108,7 @@ C {devices/lab_pin.sym} 920 -330 0 1 {name=l54 lab=VDD}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l55 lab=drv2}
 C {devices/lab_pin.sym} 920 -270 0 1 {name=l56 lab=drv3r}
 C {devices/lab_pin.sym} 920 -300 0 1 {name=l57 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -180 0 0 {name=MN3R L=0.15 W=2.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 900 -180 0 0 {name=MN3R L=0.15 W=2.75 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
