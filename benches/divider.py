@@ -25,6 +25,9 @@ WIRE       = "2f"
 # from the operating point only.
 STARTS     = {"op": None, "mid": ("0.5", "0.5", "0.5"), "alternate": ("1", "0", "1")}
 
+# The copy that a delay alone needs
+DELAY_COPY = [("op", DUTY)]
+
 
 # -----------------------------------------------------------------------------
 # Measures
@@ -108,14 +111,26 @@ def copy_name(start, duty):
     return f"{start}_{round(100 * duty)}"
 
 
-def divider_deck(period, output):
+def chosen_copies(chosen=None):
+    """The given copies, every copy by default; each must be one of copies()."""
+    if chosen is None:
+        return copies()
+    chosen = list(chosen)
+    unknown = [copy for copy in chosen if copy not in copies()]
+    if not chosen or unknown:
+        raise ValueError(f"no such divider copies: {unknown or 'none given'}")
+    return chosen
+
+
+def divider_deck(period, output, chosen=None):
     stop = FIRST_EDGE + CYCLES * period
-    lines = [f"* divider at {1e-6 / period:.0f} MHz, {len(copies())} copies over power-up state and duty",
+    chosen = chosen_copies(chosen)
+    lines = [f"* divider at {1e-6 / period:.0f} MHz, {len(chosen)} copies over power-up state and duty",
              f".include {tools.header()}", f".include {tools.netlist()}", f".include {tools.kit_cells()}",
              ".options method=trap",
              "Vdd VDD 0 {vdd}", "Vss VSS 0 0"]
     vectors = []
-    for start, duty in copies():
+    for start, duty in chosen:
         name = copy_name(start, duty)
         levels = STARTS[start]
         lines += [tools.clock_source(f"sclk_{name}", f"sclk_{name}", period, duty, FIRST_EDGE, stop),
@@ -132,10 +147,10 @@ def divider_deck(period, output):
     return "\n".join(lines) + "\n", vectors
 
 
-def judge_rate(data, vdd):
-    """Swing check, period ratios, expected period count and delays of every copy in one run."""
+def judge_rate(data, vdd, chosen=None):
+    """Swing check, period ratios, expected period count and delays of the copies in one run."""
     time, ok, ratios, expected, delays = data["time"], True, [], 0, []
-    for start, duty in copies():
+    for start, duty in chosen_copies(chosen):
         name = copy_name(start, duty)
         in_rises = tools.crossings(time, data[f"v(in_{name})"], 0.5 * vdd, "rise")
         out = data[f"v(out_{name})"]
@@ -149,15 +164,19 @@ def judge_rate(data, vdd):
     return ok, np.concatenate(ratios), expected, delays
 
 
-def read_rate(folder, rate, vdd):
-    vectors = [f"v({node}_{copy_name(start, duty)})" for start, duty in copies() for node in ("in", "out")]
-    return judge_rate(tools.read_wrdata(pathlib.Path(folder) / f"divider_{rate}.txt", vectors), vdd)
+def read_rate(folder, rate, vdd, chosen=None):
+    vectors = [f"v({node}_{copy_name(start, duty)})" for start, duty in chosen_copies(chosen)
+               for node in ("in", "out")]
+    return judge_rate(tools.read_wrdata(pathlib.Path(folder) / f"divider_{rate}.txt", vectors),
+                      vdd, chosen)
 
 
-def run_rate(folder, rate, vdd):
-    deck, _ = divider_deck(PERIODS[rate], f"divider_{rate}.txt")
+def run_rate(folder, rate, vdd, chosen=None):
+    """One rate's run of the chosen copies, every copy by default. A delay alone
+    needs only DELAY_COPY."""
+    deck, _ = divider_deck(PERIODS[rate], f"divider_{rate}.txt", chosen)
     tools.run_ngspice(deck, folder, f"divider_{rate}")
-    return read_rate(folder, rate, vdd)
+    return read_rate(folder, rate, vdd, chosen)
 
 
 # -----------------------------------------------------------------------------

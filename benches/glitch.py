@@ -174,11 +174,10 @@ def main():
     tools.run_ngspice(deck(settings, times, stop), folder, "glitch")
     wave = tools.read_wrdata(folder / "glitch.dat", ["clki", "clk0"])
 
-    vdd = float(np.max(wave["clki"]))
-    if vdd < 1.0:
-        raise MeasurementError(f"clock input never reaches a logic high ({vdd:.3g} V)")
-    reference = tools.crossings(wave["time"], wave["clki"], vdd / 2, "rise")
-    output = tools.crossings(wave["time"], wave["clk0"], vdd / 2, "rise")
+    vdd = line.supply()
+    edges = line.clock_edges(wave, ["clki", "clk0"], vdd)
+    reference = edges["clki", "rise"]
+    output = edges["clk0", "rise"]
 
     # Steady positions
     # The base delay pairs edges by count, because nothing changes before the first output edge.

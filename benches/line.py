@@ -3,6 +3,7 @@
 # line.py    coarse and fine delay line bench
 # -----------------------------------------------------------------------------
 
+import os
 import sys
 
 import numpy as np
@@ -34,7 +35,14 @@ PRINT_STEP  = 0.5e-9
 # 30, one of each edge parity; code 0 is measured as it is. The first slot settles
 # the path from the operating point. It came within 5.0, 8.1 and 3.3 ps of the sweep
 # of every code at tt, ss and ff (datasheet, section 7.7).
-TAP_SCHEDULE = [0, 0, CODES - 1, CODES - 2]
+# The deck starts at code 31 from the operating point, because a change from code 0
+# to 31 needs 8.9 ns for the line to fill at the slow corner.
+TAP_SCHEDULE = [CODES - 1, CODES - 1, CODES - 2, 0]
+TAP_WHOLE, TAP_SHORT, TAP_FIRST, TAP_FINE = 1, 2, 3, 4
+
+# Without the full fine sweep, the fine line's end codes share the tap deck at coarse
+# code 0, so that a mismatch sample is one draw in one deck.
+TAP_FINE_CODES = [0, 0, 0, 0, CODES - 1]
 TAPS = [f"fwd{unit}" for unit in range(1, CODES)] + [f"ret{unit}" for unit in range(1, CODES)]
 
 # The taps assume that code k turns the edge at unit k. A walk through every code
@@ -253,20 +261,25 @@ def schedule(line, full=True):
 def leads(codes, jumps=False):
     """Time from each slot's code change to its pulse. With jumps, a change of many
     units at once waits until the line has settled: enabling 31 units together sent
-    pulses along the line for a whole round trip in mismatch samples at tt."""
-    previous = [0] + list(codes[:-1])
+    pulses along the line for a whole round trip in mismatch samples at tt. The
+    first code is set from the operating point."""
+    previous = list(codes[:1]) + list(codes[:-1])
     extra = [SLOW * COARSE_UNIT * max(abs(code - before) - 1, 0) if jumps else 0.0
              for code, before in zip(codes, previous)]
     return CODE_LEAD + np.array(extra)
 
 
-def slots(line, codes, jumps=False):
-    """Start and stop time of each code's slot, sized for the slow corner."""
+def slots(line, codes, jumps=False, fine=None):
+    """Start and stop time of each code's slot, sized for the slow corner. fine gives
+    the fine code of each slot of a coarse sweep."""
     unit = COARSE_UNIT if line == "coarse" else FINE_UNIT
+    fine = [0] * len(codes) if fine is None else list(fine)
+    if len(fine) != len(codes):
+        raise ValueError("a fine code is needed for every slot")
     starts, stops = [], []
     time = FIRST_EDGE - CODE_LEAD
-    for code, lead in zip(codes, leads(codes, jumps)):
-        length = lead + PULSE + SLOW * (MIN_DELAY + unit * code) + MARGIN
+    for code, fine_code, lead in zip(codes, fine, leads(codes, jumps)):
+        length = lead + PULSE + SLOW * (MIN_DELAY + unit * code + FINE_UNIT * fine_code) + MARGIN
         starts.append(time)
         stops.append(time + length)
         time += length
@@ -275,6 +288,33 @@ def slots(line, codes, jumps=False):
 
 def mismatch_sample():
     return tools.mismatch_sample()
+
+
+def supply():
+    """The corner's supply in V, from SIGNOFF_VDD."""
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise tools.SimulationError("SIGNOFF_VDD is not set: run the bench through signoff")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+    if not np.isfinite(vdd) or vdd <= 0:
+        raise MeasurementError(f"SIGNOFF_VDD is not a supply: {text!r}")
+    return vdd
+
+
+def clock_edges(wave, names, vdd):
+    """Rising and falling crossings of each node at half the supply.
+
+    Half the clock's maximum would sit above half the supply by its overshoot
+    (0.947 V at tt), which moved the coarse line's code-0 delay by 4 ps on rises.
+    """
+    top = float(np.max(wave["clki"]))
+    if top < 0.9 * vdd:
+        raise MeasurementError(f"clock input never reaches a logic high ({top:.3g} V)")
+    return {(name, edge): tools.crossings(wave["time"], wave[name], vdd / 2, edge)
+            for name in names for edge in ("rise", "fall")}
 
 
 def thermometer(code, bit):
@@ -311,18 +351,21 @@ def pulse_source(name, node, rises, width):
 # -----------------------------------------------------------------------------
 
 def deck(line, codes, options=TRAN_OPTIONS, monitor=True, standin=None, taps=False,
-         whole_line=False):
+         fine=None):
     """The line deck; with standin, the given subcircuit text takes the coarse line's place,
-    with taps, the coarse line's inner nodes are written to taps.dat, and with
-    whole_line, the fine sweep keeps the whole coarse line at code 0."""
-    starts, stops = slots(line, codes, jumps=taps)
+    with taps, the coarse line's inner nodes are written to taps.dat, and with fine, the
+    coarse sweep sets that fine code in each slot."""
+    starts, stops = slots(line, codes, jumps=taps, fine=fine)
     rises = starts + leads(codes, jumps=taps)
-    # The fine line's bits stay low in the coarse deck, so they are tied to VSS
     swept = "C" if line == "coarse" else "F"
     if taps and (swept != "C" or standin):
         raise ValueError("taps are read on the coarse line's own sweep only")
+    if fine is not None and swept != "C":
+        raise ValueError("fine codes are set in a coarse sweep only")
+    # The fine line's bits stay low in a coarse deck without fine codes, so they are tied to VSS
+    fine_driven = swept == "F" or (fine is not None and any(fine))
     coarse_bits = " ".join(f"C{bit}" for bit in range(CODES - 1, -1, -1))
-    fine_bits = " ".join(f"F{bit}" if swept == "F" else "VSS" for bit in range(CODES - 1, -1, -1))
+    fine_bits = " ".join(f"F{bit}" if fine_driven else "VSS" for bit in range(CODES - 1, -1, -1))
 
     lines = [tools.deck_preamble(f"{line} line, code sweep"), ""]
 
@@ -336,10 +379,6 @@ def deck(line, codes, options=TRAN_OPTIONS, monitor=True, standin=None, taps=Fal
     if swept == "C":
         coarse = [f"Xcoarse ckm {coarse_bits} coarse_out VDD VSS "
                   f"{'coarse_standin' if standin else 'coarse_line'}"]
-    elif whole_line:
-        # A mismatch sample draws each device's mismatch in deck order, so the fine
-        # sweep keeps the devices of the coarse sweep to measure the same sample.
-        coarse = [f"Xcoarse ckm {' '.join(['VSS'] * CODES)} coarse_out VDD VSS coarse_line"]
     else:
         # At code 0 the coarse line's unit 0 alone carries the edge: it turns it
         # round, unit 1 stops the forward side, and every other unit is still with
@@ -378,6 +417,9 @@ def deck(line, codes, options=TRAN_OPTIONS, monitor=True, standin=None, taps=Fal
     lines.append("")
     for bit in range(CODES):
         lines += code_source(f"{swept}{bit}", [thermometer(code, bit) for code in codes], starts)
+    if swept == "C" and fine_driven:
+        for bit in range(CODES):
+            lines += code_source(f"F{bit}", [thermometer(code, bit) for code in fine], starts)
 
     stop = stops[-1]
     cap = f" 0 {standins.STEP_CAP}" if standin else ""
@@ -431,12 +473,13 @@ def walk(folder):
     instants = starts + 0.95 * WALK_HOLD
     levels = {probe: tools.levels_at(wave["time"], wave[probe], instants)
               for probe in WALK_PROBES}
+    vdd = supply()
     top = max(float(np.max(values)) for values in levels.values())
-    if top < 1.0:
+    if top < 0.9 * vdd:
         raise MeasurementError(f"no unit enable reaches a logic high ({top:.3g} V)")
 
     def high(probe):
-        return levels[probe] > top / 2
+        return levels[probe] > vdd / 2
 
     forward = np.column_stack([high(f"v(xcoarse.xu{unit}.en_fwd)") for unit in range(CODES)])
     turn = np.column_stack([high(f"v(xcoarse.xu{unit}.en_turn)") for unit in range(CODES)])
@@ -450,20 +493,14 @@ def walk(folder):
 # Run
 # -----------------------------------------------------------------------------
 
-def sweep(folder, line, codes, monitor=True, standin=None, whole_line=False):
+def sweep(folder, line, codes, monitor=True, standin=None):
     """Delays in ps at each code, less the first: rise and fall from the receiver input to
     CLK0, and rise and fall across the coarse line alone (ckm to coarse_out)."""
-    text, starts, stops = deck(line, codes, monitor=monitor, standin=standin,
-                               whole_line=whole_line)
+    text, starts, stops = deck(line, codes, monitor=monitor, standin=standin)
     tools.run_ngspice(text, folder, line)
     names = ["clki", "clk0", "ckm", "coarse_out"]
     wave = tools.read_wrdata(f"{folder}/{line}.dat", names)
-
-    vdd = float(np.max(wave["clki"]))
-    if vdd < 1.0:
-        raise MeasurementError(f"clock input never reaches a logic high ({vdd:.3g} V)")
-    edges = {(name, edge): tools.crossings(wave["time"], wave[name], vdd / 2, edge)
-             for name in names for edge in ("rise", "fall")}
+    edges = clock_edges(wave, names, supply())
     delays = {}
     for key, source, sink in (("", "clki", "clk0"), ("line_", "ckm", "coarse_out")):
         delays[key + "rise"] = edge_delays(edges[source, "rise"], edges[sink, "rise"], starts,
@@ -473,33 +510,34 @@ def sweep(folder, line, codes, monitor=True, standin=None, whole_line=False):
     return delays
 
 
-def tap_sweep(folder, monitor=True, walked=True):
+def tap_sweep(folder, monitor=True, walked=True, fine=False):
     """Rise and fall delays in ps of every coarse code, from CLKI to CLK0 and across
     the coarse line alone, from the taps of TAP_SCHEDULE and the code walk.
 
     Without walked, code k is taken to turn at unit k. Mismatch moves no settled
-    logic level, so a mismatch sample leaves the walk to the nominal runs.
+    logic level, so a mismatch sample leaves the walk to the nominal runs. With
+    fine, the deck also runs fine code 31 at coarse code 0, and the rises from
+    CLKI to CLK0 at fine codes 0 and 31 come back as "fine".
     """
     units = walk(folder) if walked else list(range(CODES))
     for code in TAP_SCHEDULE:
         if units[code] != code:
             raise MeasurementError(f"code {code} turns at unit {units[code]}, and the taps "
                                    "need it at its own unit")
-    text, starts, stops = deck("coarse", TAP_SCHEDULE, monitor=monitor, taps=True)
+    schedule = TAP_SCHEDULE + ([0] if fine else [])
+    text, starts, stops = deck("coarse", schedule, monitor=monitor, taps=True,
+                               fine=TAP_FINE_CODES if fine else None)
     tools.run_ngspice(text, folder, "coarse")
     names = ["clki", "clk0", "ckm", "coarse_out"]
     wave = tools.read_wrdata(f"{folder}/coarse.dat", names)
     taps = tools.read_wrdata(f"{folder}/taps.dat", TAPS)
 
-    vdd = float(np.max(wave["clki"]))
-    if vdd < 1.0:
-        raise MeasurementError(f"clock input never reaches a logic high ({vdd:.3g} V)")
-    edges = {(name, edge): tools.crossings(wave["time"], wave[name], vdd / 2, edge)
-             for name in names for edge in ("rise", "fall")}
+    vdd = supply()
+    edges = clock_edges(wave, names, vdd)
     tap_edges = {node: [tools.crossings(taps["time"], taps[node], vdd / 2, edge)
                         for edge in ("rise", "fall")] for node in TAPS}
 
-    first, whole, short = 1, 2, 3
+    first, whole, short = TAP_FIRST, TAP_WHOLE, TAP_SHORT
     # Tap crossings count from ckm's rise, after the code change has settled
     after = {slot: path_times(edges, "rise", starts[slot], stops[slot])[1]
              for slot in (whole, short)}
@@ -535,6 +573,10 @@ def tap_sweep(folder, monitor=True, walked=True):
         outside = part["outside"][0] + share * (part["outside"][1] - part["outside"][0])
         delays["line_" + edge] = part["line"][units] * 1e12
         delays[edge] = (part["line"] + outside)[units] * 1e12
+    if fine:
+        chosen = [TAP_FIRST, TAP_FINE]
+        delays["fine"] = edge_delays(edges["clki", "rise"], edges["clk0", "rise"],
+                                     starts[chosen], stops[chosen], edges["clk0", "fall"]) * 1e12
     return delays
 
 
@@ -546,16 +588,20 @@ def measure_codes(folder, full=True):
     stand-in line.
 
     The path runs through the adjuster's mux with SEL low, as in the top. The
-    fine line only switches loads, so its sweep runs once, at coarse code 0, and
-    the longest delay adds its range to coarse code 31.
+    fine line only switches loads, so it is measured at coarse code 0, and the
+    longest delay adds its range to coarse code 31. With full, every fine code
+    is swept in a deck of its own; otherwise fine codes 0 and 31 are taken in
+    the tap deck.
     """
     # A mismatch sample (full false) leaves the monitor off CLK0, which saves an
     # eighth of the run. Its few fF beside the 200 fF load only the mirror's
     # output, so they move every code's delay alike and no step or range.
     sample = mismatch_sample()
-    coarse = tap_sweep(folder, monitor=full, walked=not sample)
-    fine = sweep(folder, "fine", schedule("fine", full), monitor=full,
-                 whole_line=sample)["rise"]
+    coarse = tap_sweep(folder, monitor=full, walked=not sample, fine=not full)
+    if full:
+        fine = sweep(folder, "fine", schedule("fine"), monitor=full)["rise"]
+    else:
+        fine = coarse["fine"]
     minimum = common_start(coarse["rise"][0], fine[0], 5.0)
     return {
         "coarse_ps":      coarse["rise"],

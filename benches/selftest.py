@@ -152,7 +152,10 @@ def run(folder, corner):
 def figures(folder, stimulus):
     edges, trace = loopdeck.read_trace(folder)
     flags = loopdeck.read_flags(folder)
-    vdd = float(np.max(edges["sclk"]))
+    vdd = loop.supply()
+    top = float(np.max(edges["sclk"]))
+    if top < 0.9 * vdd:
+        raise MeasurementError(f"SCLK never reaches a logic high ({top:.3g} V)")
     sclk = tools.crossings(edges["time"], edges["sclk"], vdd / 2, "rise")
     clk0 = tools.crossings(edges["time"], edges["clk0"], vdd / 2, "rise")
 

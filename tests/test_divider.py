@@ -128,6 +128,41 @@ def test_copies_cover_every_start_and_both_duty_extremes():
     assert len({divider.copy_name(*copy) for copy in copies}) == len(copies)
 
 
+def test_judge_rate_of_the_delay_copy_alone():
+    data = rate_data(lambda start, duty: 9 if (start, duty) == ("op", 0.60) else 8)
+    ok, ratios, expected, delays = divider.judge_rate(data, VDD, divider.DELAY_COPY)
+    assert ok and len(delays) == 1
+    assert divider.ratio_errors(ratios, expected) == 0
+    assert delays[0] == pytest.approx(300e-12, abs=2e-12)
+    ok, ratios, expected, _ = divider.judge_rate(data, VDD, [("op", 0.60)])
+    assert not ok and divider.ratio_errors(ratios, expected) >= 10
+
+
+@pytest.mark.parametrize("chosen", [[], [("op", 0.5)], [("cold", 0.45)]])
+def test_unknown_copies_raise(chosen):
+    with pytest.raises(ValueError):
+        divider.chosen_copies(chosen)
+
+
+def test_deck_of_the_delay_copy_holds_one_divider(tmp_path, monkeypatch):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / variable).write_text("* stand-in\n")
+        monkeypatch.setenv(variable, str(tmp_path / variable))
+    monkeypatch.setattr(divider.tools, "kit_cells", lambda: "kit.spice")
+    text, vectors = divider.divider_deck(divider.PERIODS["800"], "out.txt", divider.DELAY_COPY)
+    assert [card.split()[0] for card in text.splitlines() if card.startswith("Xdivide")] == ["Xdivide_op_45"]
+    assert vectors == ["v(in_op_45)", "v(out_op_45)"]
+    text, vectors = divider.divider_deck(divider.PERIODS["800"], "out.txt")
+    assert sum(card.startswith("Xdivide") for card in text.splitlines()) == len(divider.copies())
+
+
+def test_delay_copy_file_missing_a_column_fails(tmp_path):
+    # Columns for one copy where two are read
+    (tmp_path / "divider_800.txt").write_text("0 0 0 0\n1e-9 1.8 1e-9 0\n")
+    with pytest.raises(MeasurementError):
+        divider.read_rate(tmp_path, "800", VDD, [("op", 0.45), ("mid", 0.45)])
+
+
 def test_missing_output_file_fails(tmp_path):
     with pytest.raises(MeasurementError):
         divider.read_rate(tmp_path, "800", VDD)

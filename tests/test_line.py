@@ -179,6 +179,22 @@ def test_leads_wait_for_a_jump_of_many_units_only():
     assert (stops - starts) - (plain_stops - plain_starts) == pytest.approx(jumped - line.CODE_LEAD)
 
 
+def test_leads_take_the_first_code_as_set_from_the_operating_point():
+    jumped = line.leads([31, 31, 30, 2], jumps=True)
+    assert jumped == pytest.approx([line.CODE_LEAD] * 3
+                                   + [line.CODE_LEAD + 27 * line.SLOW * line.COARSE_UNIT])
+
+
+def test_slots_grow_with_the_fine_code_of_a_coarse_sweep():
+    codes = [0, 0, 0]
+    plain_starts, plain_stops = line.slots("coarse", codes)
+    starts, stops = line.slots("coarse", codes, fine=[0, 31, 5])
+    extra = (stops - starts) - (plain_stops - plain_starts)
+    assert extra == pytest.approx(line.SLOW * line.FINE_UNIT * np.array([0, 31, 5]))
+    with pytest.raises(ValueError):
+        line.slots("coarse", codes, fine=[0, 31])
+
+
 def test_common_start_known_answer():
     assert line.common_start(1096.0, 1098.0, 5.0) == pytest.approx(1097.0)
 
@@ -250,10 +266,81 @@ def test_tap_deck_writes_every_tap_and_the_fine_deck_keeps_unit_0(tmp_path, monk
     assert cards["Xfine"][1] == "coarse_out"
     with pytest.raises(ValueError):
         line.deck("fine", line.schedule("fine"), taps=True)
-    # A mismatch sample keeps the coarse deck's devices, the whole line at code 0
-    text, _, _ = line.deck("fine", line.schedule("fine", False), whole_line=True)
+    # Without fine codes the coarse deck ties the fine bits low
+    text, _, _ = line.deck("coarse", line.TAP_SCHEDULE, taps=True)
     cards = {card.split()[0]: card.split() for card in text.splitlines() if card.startswith("X")}
-    assert cards["Xcoarse"][-1] == "coarse_line" and cards["Xcoarse"][2:34] == ["VSS"] * 32
+    assert cards["Xfine"][2:34] == ["VSS"] * 32
+
+
+def pwl_levels(text, name):
+    """Voltages (in units of vdd) of one code source's PWL, in order."""
+    cards = text.splitlines()
+    start = cards.index(f"V{name} {name}_src VSS PWL(")
+    points = []
+    for card in cards[start + 1:]:
+        if card == "+ )":
+            break
+        points += card[2:].split()
+    return [float(value.strip("{}").split("*")[1]) for value in points[1::2]]
+
+
+def test_tap_deck_of_a_sample_holds_the_fine_codes(tmp_path, monkeypatch):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / variable).write_text("* stand-in\n")
+        monkeypatch.setenv(variable, str(tmp_path / variable))
+    monkeypatch.setattr(line.tools, "kit_cells", lambda: "kit.spice")
+    codes = line.TAP_SCHEDULE + [0]
+    text, starts, stops = line.deck("coarse", codes, taps=True, fine=line.TAP_FINE_CODES)
+    assert len(starts) == len(stops) == 5
+    cards = {card.split()[0]: card.split() for card in text.splitlines() if card.startswith("X")}
+    assert cards["Xcoarse"][-1] == "coarse_line"
+    assert cards["Xfine"][2:34] == [f"F{bit}" for bit in range(31, -1, -1)]
+    # Sources are inverted before their kit inverter. The coarse line starts at
+    # code 31 and the fine line at 0, and the fine line alone reaches 31 at the end.
+    assert pwl_levels(text, "C31")[0] == 1 and pwl_levels(text, "C30")[0] == 0
+    assert pwl_levels(text, "C0")[0] == 0 and pwl_levels(text, "C0")[-1] == 1
+    assert pwl_levels(text, "F31") == [1] and pwl_levels(text, "F30")[-1] == 0
+    assert pwl_levels(text, "F0")[0] == 1 and pwl_levels(text, "F0")[-1] == 0
+    with pytest.raises(ValueError):
+        line.deck("fine", line.schedule("fine"), fine=[0] * 33)
+
+
+# -----------------------------------------------------------------------------
+# Supply and crossing levels
+# -----------------------------------------------------------------------------
+
+def test_supply_reads_the_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    assert line.supply() == pytest.approx(1.71)
+
+
+def test_supply_missing_raises(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(line.tools.SimulationError):
+        line.supply()
+
+
+@pytest.mark.parametrize("text", ["", "one", "nan", "0", "-1.8"])
+def test_supply_garbled_raises(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_VDD", text)
+    with pytest.raises(MeasurementError):
+        line.supply()
+
+
+def test_clock_edges_cross_at_half_the_supply_not_half_the_peak():
+    # A ramp overshooting to 2.0 V with a 1.8 V supply crosses 0.9 V at 0.45 ns
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    wave = {"time": time, "clki": np.array([0.0, 2.0, 2.0, 0.0])}
+    edges = line.clock_edges(wave, ["clki"], 1.8)
+    assert edges["clki", "rise"] == pytest.approx([0.45e-9])
+    assert edges["clki", "fall"] == pytest.approx([2.55e-9])
+
+
+def test_clock_edges_of_a_weak_clock_raise():
+    time = np.array([0.0, 1e-9, 2e-9])
+    wave = {"time": time, "clki": np.array([0.0, 1.5, 0.0])}
+    with pytest.raises(MeasurementError):
+        line.clock_edges(wave, ["clki"], 1.8)
 
 
 # -----------------------------------------------------------------------------

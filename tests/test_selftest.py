@@ -23,6 +23,11 @@ SHIFT_PS = 536.0
 OFFSET_PS = 28.0
 
 
+@pytest.fixture(autouse=True)
+def corner_supply(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+
+
 def state_trace(stop=200):
     time = np.arange(stop + 1) * NS
     state = np.zeros(time.size, dtype=int)
@@ -54,7 +59,8 @@ def square(rises, high, stop, step=10 * PS, ramp=40 * PS):
     return time, 1.8 * np.clip(level, 0.0, 1.0)
 
 
-def write_run(folder, flag_side="late", fail=False, shift_ps=SHIFT_PS):
+def write_run(folder, flag_side="late", fail=False, shift_ps=SHIFT_PS, overshoot=0.0,
+              clk0_ramp=40 * PS):
     time, state, lock = state_trace()
     coarse = coarse_trace(time)
     zeros = np.zeros(time.size)
@@ -65,7 +71,8 @@ def write_run(folder, flag_side="late", fail=False, shift_ps=SHIFT_PS):
     sclk, clk0 = clock_edges(shift_ps)
     stop = 200 * NS
     wave_time, sclk_wave = square(sclk, 0.45 * PERIOD, stop)
-    _, clk0_wave = square(clk0, 0.45 * PERIOD, stop)
+    sclk_wave[sclk_wave >= 1.8] += overshoot
+    _, clk0_wave = square(clk0, 0.45 * PERIOD, stop, ramp=clk0_ramp)
     columns = [sclk_wave, clk0_wave, np.zeros(wave_time.size), np.full(wave_time.size, -2e-3)]
     np.savetxt(folder / "edges.txt", np.column_stack(
         [value for column in columns for value in (wave_time, column)]))
@@ -192,6 +199,25 @@ def test_figures_of_a_passing_run(tmp_path, capsys):
     assert figures["lock_ns"] == pytest.approx(LOCK - loopdeck.RESET_RELEASE / NS)
     assert figures["clk0_shift_ps"] == pytest.approx(SHIFT_PS, abs=0.5)
     assert figures["clk0_offset_ps"] == pytest.approx(OFFSET_PS, abs=0.5)
+
+
+def test_figures_cross_at_half_the_supply_under_overshoot(tmp_path, capsys):
+    # Half of a 2.2 V peak would move SCLK's rises 4.4 ps late and CLK0's 22 ps
+    write_run(tmp_path, overshoot=0.4, clk0_ramp=200 * PS)
+    selftest.figures(tmp_path, selftest.corner_stimulus("tt_27C_1v80"))
+    figures = printed(capsys)
+    assert figures["clk0_offset_ps"] == pytest.approx(OFFSET_PS, abs=0.5)
+    assert figures["clk0_shift_ps"] == pytest.approx(SHIFT_PS, abs=0.5)
+
+
+def test_figures_need_the_corner_supply(tmp_path, monkeypatch):
+    write_run(tmp_path)
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(SimulationError):
+        selftest.figures(tmp_path, selftest.corner_stimulus("tt_27C_1v80"))
+    monkeypatch.setenv("SIGNOFF_VDD", "2.5")
+    with pytest.raises(MeasurementError):
+        selftest.figures(tmp_path, selftest.corner_stimulus("tt_27C_1v80"))
 
 
 def test_figures_name_the_flag_and_a_failure(tmp_path, capsys):
