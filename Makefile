@@ -112,6 +112,20 @@ selftest-run: all
 	nice -n 10 signoff sim $(SELFTEST_DIR)/kei_deskew_selftest.toml selftest \
 	    --corner tt_27C_1v80 --out $(SELFTEST_DIR)/tt_27C_1v80
 
+# Coarse code steps and carries at 800 MHz at every corner, from a scratch configuration
+GLITCH_DIR := $(BUILD)/glitch
+
+.PHONY: glitch
+
+glitch: all
+	@mkdir -p $(GLITCH_DIR)
+	python3 -m benches.glitch config $(CONFIG) > $(GLITCH_DIR)/kei_deskew_glitch.toml
+	@status=0; for corner in $(LOOP_CORNERS); do \
+	    nice -n 10 signoff sim $(GLITCH_DIR)/kei_deskew_glitch.toml glitch --corner $$corner \
+	        --out $(GLITCH_DIR)/$$corner > $(GLITCH_DIR)/$$corner.log 2>&1 || status=1; \
+	    echo "== $$corner"; cat $(GLITCH_DIR)/$$corner.log; \
+	done; exit $$status
+
 # Main job: the transistor loop at the typical corner
 loop: all
 	signoff sim $(CONFIG) loop --corner tt_27C_1v80

@@ -3,6 +3,10 @@
 # glitch.py    CLK0 during coarse code steps and carries
 # -----------------------------------------------------------------------------
 
+import argparse
+import pathlib
+import sys
+
 import numpy as np
 
 from benches import line, loopmeasure
@@ -70,6 +74,17 @@ def largest_shift(reference, output, positions):
     positions = np.asarray(positions, dtype=float)
     shifts = [np.min(np.abs(nearest_delay(reference, edge, positions) - positions)) for edge in output]
     return float(np.max(shifts))
+
+
+def section_runts(time, value, vdd, window, delay):
+    """CLK0 runts of the edges that enter inside the window."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    first, last = window[0] + delay, window[1] + delay
+    inside = (time >= first) & (time <= last)
+    if inside.sum() < 2:
+        raise MeasurementError(f"no CLK0 samples in [{first:.4g}, {last:.4g}] s")
+    return loopmeasure.runt_pulses(time[inside], value[inside], 0.1 * vdd, 0.9 * vdd, PERIOD)
 
 
 def missing_pulses(reference, output, delay, cutoff):
@@ -168,7 +183,7 @@ def deck(settings, times, stop):
 # Run
 # -----------------------------------------------------------------------------
 
-def main():
+def bench():
     settings, times, windows, stop = plan()
     folder = tools.work_folder("glitch")
     tools.run_ngspice(deck(settings, times, stop), folder, "glitch")
@@ -203,10 +218,11 @@ def main():
     if settled.size == 0:
         raise MeasurementError("the run ends before any edge leaves the line")
     missing = missing_pulses(reference, output, base, settled[-1] + PERIOD / 2)
-    runts = loopmeasure.runt_pulses(wave["time"], wave["clk0"], 0.1 * vdd, 0.9 * vdd, PERIOD,
-                                    start=windows["step"][0])
+    runts = {name: section_runts(wave["time"], wave["clk0"], vdd, windows[name], base)
+             for name in ("step", "carry")}
 
-    tools.figure("glitch_runts", runts)
+    tools.figure("glitch_step_runts", runts["step"])
+    tools.figure("glitch_carry_runts", runts["carry"])
     tools.figure("glitch_shift_max_ps", 1e12 * max(shifts))
     tools.figure("glitch_missing_pulses", missing)
     tools.figure("glitch_step_ps", 1e12 * steps["step"])
@@ -214,5 +230,35 @@ def main():
     return 0
 
 
+# -----------------------------------------------------------------------------
+# Scratch configuration
+# -----------------------------------------------------------------------------
+
+CELLS = ["receiver", "coarse_line", "fine_line", "output_mirror"]
+
+
+def configuration(base):
+    """The project's configuration with a bench entry for this run appended."""
+    cells = ", ".join(f'"{cell}"' for cell in CELLS)
+    entry = ["", "[[bench]]", 'name    = "glitch"', 'command = "python3 -m benches.glitch run"',
+             f"cell    = [{cells}]", "minutes = 60", ""]
+    return pathlib.Path(base).read_text().rstrip("\n") + "\n" + "\n".join(entry)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m benches.glitch")
+    parser.add_argument("command", choices=["run", "config"])
+    parser.add_argument("base", nargs="?", default="signoff/kei_deskew.toml",
+                        help="configuration that config extends")
+    options = parser.parse_args(argv)
+    if options.command == "config":
+        sys.stdout.write(configuration(options.base))
+        return 0
+    return bench()
+
+
 if __name__ == "__main__":
+    # The configuration goes to stdout alone, without run_bench's CPU figure
+    if sys.argv[1:2] == ["config"]:
+        sys.exit(main())
     tools.run_bench(main, "glitch")

@@ -234,4 +234,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
+    # The configuration goes to stdout alone, without run_bench's CPU figure
+    if sys.argv[1:2] == ["config"]:
+        sys.exit(main())
     tools.run_bench(main, "selftest")

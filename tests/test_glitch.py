@@ -2,6 +2,9 @@
 # test_glitch.py    known answers for the glitch bench measures
 # -----------------------------------------------------------------------------
 
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -114,3 +117,66 @@ def test_bit_source_ties_a_constant_bit_to_a_rail():
     lines, net = glitch.bit_source("C16", [0, 1, 0], [0, 1e-9, 2e-9])
     assert net == "C16" and any("inv_1" in text for text in lines)
     assert "0 {vdd*1}" in lines[1] and "{vdd*0}" in lines[1]
+
+
+# -----------------------------------------------------------------------------
+# Runts by section
+# -----------------------------------------------------------------------------
+
+def clock_wave(rises, width, stop, step=5e-12, ramp=40e-12, vdd=1.8):
+    time = np.arange(0, stop, step)
+    level = np.zeros(time.size)
+    for rise in rises:
+        up = np.clip((time - rise) / ramp + 0.5, 0, 1)
+        down = np.clip((rise + width - time) / ramp + 0.5, 0, 1)
+        level = np.maximum(level, np.minimum(up, down))
+    return time, vdd * level
+
+
+def test_section_runts_count_a_narrow_pulse_in_its_own_window():
+    rises = list(INPUT[:20]) + [INPUT[10] + 0.7e-9]
+    time, value = clock_wave(np.sort(rises), 0.45 * PERIOD, 30e-9)
+    # The extra pulse overlaps the next one and narrows it, inside the second window only
+    assert glitch.section_runts(time, value, 1.8, (0.5e-9, 9e-9), BASE) == 0
+    assert glitch.section_runts(time, value, 1.8, (9e-9, 20e-9), 0.0) >= 1
+
+
+def test_section_runts_count_a_pulse_that_misses_the_rail():
+    time, value = clock_wave(INPUT[:10], 0.45 * PERIOD, 14e-9)
+    assert glitch.section_runts(time, value, 1.8, (0, 13e-9), 0.0) == 0
+    value[(time > INPUT[4] - 0.2e-9) & (time < INPUT[4] + 0.9e-9)] *= 0.8
+    assert glitch.section_runts(time, value, 1.8, (0, 13e-9), 0.0) == 1
+    assert glitch.section_runts(time, value, 1.8, (6.7e-9, 13e-9), 0.0) == 0
+
+
+def test_section_runts_empty_window_raises():
+    time, value = clock_wave(INPUT[:4], 0.45 * PERIOD, 6e-9)
+    with pytest.raises(MeasurementError):
+        glitch.section_runts(time, value, 1.8, (10e-9, 12e-9), 0.0)
+
+
+# -----------------------------------------------------------------------------
+# Scratch configuration
+# -----------------------------------------------------------------------------
+
+def test_configuration_appends_the_bench(tmp_path):
+    base = tmp_path / "base.toml"
+    base.write_text('[[bench]]\nname = "line"\n')
+    text = glitch.configuration(base)
+    assert text.startswith('[[bench]]\nname = "line"\n')
+    assert text.count("[[bench]]") == 2
+    assert 'command = "python3 -m benches.glitch run"' in text
+    assert '"coarse_line", "fine_line"' in text
+
+
+def test_configuration_of_a_missing_base_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        glitch.configuration(tmp_path / "absent.toml")
+
+
+def test_configuration_command_prints_the_configuration_alone(tmp_path):
+    base = tmp_path / "base.toml"
+    base.write_text('[[bench]]\nname = "line"\n')
+    result = subprocess.run([sys.executable, "-m", "benches.glitch", "config", str(base)],
+                            capture_output=True, text=True, check=True)
+    assert result.stdout == glitch.configuration(base)

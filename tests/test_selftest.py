@@ -3,6 +3,8 @@
 # -----------------------------------------------------------------------------
 
 import re
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -326,3 +328,11 @@ def test_configuration_appends_the_bench(tmp_path):
     assert 'command = "python3 -m benches.selftest run"' in text
     with pytest.raises(FileNotFoundError):
         selftest.configuration(tmp_path / "missing.toml")
+
+
+def test_configuration_command_prints_the_configuration_alone(tmp_path):
+    base = tmp_path / "base.toml"
+    base.write_text('[[bench]]\nname = "line"\n')
+    result = subprocess.run([sys.executable, "-m", "benches.selftest", "config", str(base)],
+                            capture_output=True, text=True, check=True)
+    assert result.stdout == selftest.configuration(base)
