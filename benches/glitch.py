@@ -33,6 +33,20 @@ TOGGLE = 1
 HOLD   = 7
 TAIL   = 3
 
+# A multi-unit jump, as the coarse search makes before the first lock: coarse 9 to 31
+# in one write at several phases, each back to 9 after a hold. The hold at 31 outlasts
+# the slow corner's delay there (about ten periods), so every counted edge leaves
+# before the code falls again, and the fall loses the edges beyond unit 9.
+JUMP_FROM   = (9, 20)
+JUMP_TO     = (31, 20)
+JUMP_PHASES = 4
+JUMP_UP     = 16
+JUMP_DOWN   = 10
+# The clock stops for longer than the slow corner's delay at code 31 after the last
+# jump, so the first edges after the gap pair by count and give that code's delay.
+JUMP_GAP    = 16e-9
+JUMP_TAIL   = 4
+
 TRAN_OPTIONS = line.TRAN_OPTIONS
 
 
@@ -132,6 +146,70 @@ def plan():
     return settings, np.array(times), windows, time + HOLD * PERIOD
 
 
+def jump_plan():
+    """Code settings and their times, jump instants, clock rises and stop of the jump deck."""
+    settings, times, jumps = [JUMP_FROM], [0.0], []
+    time = FIRST_EDGE + JUMP_DOWN * PERIOD
+    for index in range(JUMP_PHASES):
+        jump = time + index * PERIOD / JUMP_PHASES
+        jumps.append(jump)
+        settings.append(JUMP_TO)
+        times.append(jump)
+        if index < JUMP_PHASES - 1:
+            settings.append(JUMP_FROM)
+            times.append(jump + JUMP_UP * PERIOD)
+        time += (JUMP_UP + JUMP_DOWN) * PERIOD
+    last = jumps[-1] + JUMP_UP * PERIOD
+    before = FIRST_EDGE + PERIOD * np.arange(int((last - FIRST_EDGE) / PERIOD) + 1)
+    resume = before[-1] + JUMP_GAP
+    after = resume + PERIOD * np.arange(JUMP_TAIL)
+    stop = after[-1] + JUMP_GAP
+    return settings, np.array(times), np.array(jumps), np.concatenate([before, after]), stop
+
+
+def jump_pulse_errors(reference, output, jumps, early, late, period=PERIOD):
+    """Output rises less input rises around each jump from delay early to delay late.
+
+    The input window runs from a period before the first edge that can still be in
+    the line at the jump to two periods after it, its ends midway between input
+    rises, and the output window is the same span moved by early at its start and
+    late at its end. A swallowed pulse counts -1 and an extra one +1.
+    """
+    reference = np.sort(np.asarray(reference, dtype=float))
+    output = np.asarray(output, dtype=float)
+    if reference.size < 2 or not early > 0 or not late > early:
+        raise MeasurementError("the jump count needs input rises and a delay that grows")
+    errors = []
+    for jump in np.asarray(jumps, dtype=float):
+        index = np.searchsorted(reference, jump - early - period)
+        after = np.searchsorted(reference, jump + 2 * period)
+        if index < 1 or after >= reference.size:
+            raise MeasurementError(f"too few input rises around the jump at {jump:.4g} s")
+        first = (reference[index - 1] + reference[index]) / 2
+        last = (reference[after] + reference[after + 1]) / 2 if after + 1 < reference.size \
+            else reference[after] + period / 2
+        inputs = np.sum((reference > first) & (reference < last))
+        outputs = np.sum((output > first + early) & (output < last + late))
+        errors.append(int(outputs - inputs))
+    return errors
+
+
+def gap_delay(resumed, output, period=PERIOD):
+    """Median delay of the output rises after a clock gap, paired by count with the
+    input rises that resume the clock. A first edge after a gap can run a few tens of
+    ps off the others, so only a spread above a quarter period fails."""
+    resumed = np.asarray(resumed, dtype=float)
+    output = np.asarray(output, dtype=float)
+    after = output[output > resumed[0]]
+    if resumed.size < 2 or after.size != resumed.size:
+        raise MeasurementError(f"{after.size} output rises after the gap for {resumed.size} "
+                               "input rises")
+    delays = after - resumed
+    if np.ptp(delays) > period / 4:
+        raise MeasurementError("the delays after the gap are not steady")
+    return float(np.median(delays))
+
+
 def bit_source(name, values, times):
     """A toggling code bit through its kit inverter, or a rail when it never changes."""
     if all(value == values[0] for value in values):
@@ -139,12 +217,16 @@ def bit_source(name, values, times):
     return line.code_source(name, values, times), name
 
 
-def deck(settings, times, stop):
-    lines = [tools.deck_preamble("coarse code steps and carries at 800 MHz"), ""]
+def deck(settings, times, stop, rises=None, title="coarse code steps and carries at 800 MHz",
+         output="glitch.dat"):
+    lines = [tools.deck_preamble(title), ""]
 
     # Supplies and clock
     lines += ["VVDD VDD 0 {vdd}", "VVSS VSS 0 0"]
-    lines.append(tools.clock_source("clk", "clki", PERIOD, DUTY, FIRST_EDGE, stop))
+    if rises is None:
+        lines.append(tools.clock_source("clk", "clki", PERIOD, DUTY, FIRST_EDGE, stop))
+    else:
+        lines.append(tools.edge_source("clk", "clki", rises, np.asarray(rises) + DUTY * PERIOD))
 
     # Code bits
     nets = {}
@@ -172,7 +254,7 @@ def deck(settings, times, stop):
         "set num_threads=1",
         f"option {TRAN_OPTIONS}",
         f"tran {PERIOD / 4:.4g} {stop:.6e}",
-        "wrdata glitch.dat v(clki) v(CLK0)",
+        f"wrdata {output} v(clki) v(CLK0)",
         ".endc",
         ".end",
     ]
@@ -183,7 +265,7 @@ def deck(settings, times, stop):
 # Run
 # -----------------------------------------------------------------------------
 
-def bench():
+def steps_and_carries():
     settings, times, windows, stop = plan()
     folder = tools.work_folder("glitch")
     tools.run_ngspice(deck(settings, times, stop), folder, "glitch")
@@ -227,6 +309,38 @@ def bench():
     tools.figure("glitch_missing_pulses", missing)
     tools.figure("glitch_step_ps", 1e12 * steps["step"])
     tools.figure("glitch_carry_ps", 1e12 * steps["carry"])
+
+
+def jump_bench():
+    settings, times, jumps, rises, stop = jump_plan()
+    folder = tools.work_folder("glitch")
+    text = deck(settings, times, stop, rises, "coarse jumps from 9 to 31 at 800 MHz", "jump.dat")
+    tools.run_ngspice(text, folder, "jump")
+    wave = tools.read_wrdata(folder / "jump.dat", ["clki", "clk0"])
+    vdd = line.supply()
+    edges = line.clock_edges(wave, ["clki", "clk0"], vdd)
+    reference, output = edges["clki", "rise"], edges["clk0", "rise"]
+    if output.size == 0:
+        raise MeasurementError("CLK0 never rises")
+
+    # Delays at codes 9 and 31, each from edges paired by count
+    guess = output[0] - reference[0]
+    early = steady_delay(reference, output, FIRST_EDGE + guess, jumps[0], guess, PERIOD)
+    late = gap_delay(rises[-JUMP_TAIL:], output)
+    if late > (JUMP_UP - 3) * PERIOD:
+        raise MeasurementError(f"code 31's delay ({late:.4g} s) outlasts the hold after a jump")
+
+    errors = jump_pulse_errors(reference[reference < resume], output, jumps, early, late)
+    runts = section_runts(wave["time"], wave["clk0"], vdd, (jumps[0], rises[-JUMP_TAIL - 1]), early)
+    tools.figure("glitch_jump_extra_pulses", max(max(errors), 0))
+    tools.figure("glitch_jump_missing_pulses", max(-min(errors), 0))
+    tools.figure("glitch_jump_runts", runts)
+    tools.figure("glitch_jump_ps", 1e12 * (late - early))
+
+
+def bench():
+    steps_and_carries()
+    jump_bench()
     return 0
 
 

@@ -180,3 +180,71 @@ def test_configuration_command_prints_the_configuration_alone(tmp_path):
     result = subprocess.run([sys.executable, "-m", "benches.glitch", "config", str(base)],
                             capture_output=True, text=True, check=True)
     assert result.stdout == glitch.configuration(base)
+
+
+# -----------------------------------------------------------------------------
+# Multi-unit jump
+# -----------------------------------------------------------------------------
+
+EARLY = 2.0e-9
+LATE = 5.3e-9
+
+
+def test_jump_plan_holds_each_jump_and_stops_the_clock_after_the_last():
+    settings, times, jumps, rises, stop = glitch.jump_plan()
+    assert len(jumps) == glitch.JUMP_PHASES
+    assert settings[0] == glitch.JUMP_FROM and settings[-1] == glitch.JUMP_TO
+    assert np.all(np.diff(times) > 0)
+    phases = np.round(((jumps - glitch.FIRST_EDGE) % PERIOD) / PERIOD * glitch.JUMP_PHASES)
+    assert sorted(phases % glitch.JUMP_PHASES) == list(range(glitch.JUMP_PHASES))
+    gaps = np.diff(rises)
+    assert np.sum(gaps > 1.5 * PERIOD) == 1 and gaps.max() == pytest.approx(glitch.JUMP_GAP)
+    assert stop > rises[-1] + glitch.JUMP_GAP / 2
+    downs = [time for setting, time in zip(settings, times) if setting == glitch.JUMP_FROM][1:]
+    assert np.array(downs) - jumps[:-1] == pytest.approx(glitch.JUMP_UP * PERIOD)
+
+
+def jump_edges(jump, extra=None, swallowed=None):
+    """Inputs every period; outputs at EARLY before the jump and LATE after it."""
+    reference = 1e-9 + PERIOD * np.arange(30)
+    delay = np.where(reference < jump, EARLY, LATE)
+    output = reference + delay
+    if swallowed is not None:
+        output = np.delete(output, swallowed)
+    if extra is not None:
+        output = np.sort(np.append(output, extra))
+    return reference, output
+
+
+def test_jump_pulse_errors_of_a_clean_jump_are_zero():
+    reference, output = jump_edges(10.3e-9)
+    assert glitch.jump_pulse_errors(reference, output, [10.3e-9], EARLY, LATE) == [0]
+
+
+def test_jump_pulse_errors_count_an_extra_and_a_swallowed_pulse():
+    jump = 10.3e-9
+    reference, output = jump_edges(jump, extra=jump + 2.8e-9)
+    assert glitch.jump_pulse_errors(reference, output, [jump], EARLY, LATE) == [1]
+    reference, output = jump_edges(jump, swallowed=8)
+    assert glitch.jump_pulse_errors(reference, output, [jump], EARLY, LATE) == [-1]
+
+
+def test_jump_pulse_errors_need_a_growing_delay_and_edges_around():
+    reference, output = jump_edges(10.3e-9)
+    with pytest.raises(MeasurementError):
+        glitch.jump_pulse_errors(reference, output, [10.3e-9], LATE, EARLY)
+    with pytest.raises(MeasurementError):
+        glitch.jump_pulse_errors(reference, output, [60e-9], EARLY, LATE)
+
+
+def test_gap_delay_pairs_by_count():
+    resumed = 50e-9 + PERIOD * np.arange(4)
+    output = np.concatenate([[30e-9, 31.25e-9], resumed + LATE + [20e-12, 0, 0, 0]])
+    assert glitch.gap_delay(resumed, output) == pytest.approx(LATE, abs=1e-12)
+
+
+@pytest.mark.parametrize("output", [np.array([]), 50e-9 + LATE + PERIOD * np.arange(3),
+                                    50e-9 + LATE + PERIOD * np.array([0, 1, 2, 3.5])])
+def test_gap_delay_missing_or_unsteady_edges_raise(output):
+    with pytest.raises(MeasurementError):
+        glitch.gap_delay(50e-9 + PERIOD * np.arange(4), output)
