@@ -35,14 +35,17 @@ PRINT_STEP  = 0.5e-9
 # 30, one of each edge parity; code 0 is measured as it is. The first slot settles
 # the path from the operating point. It came within 5.0, 8.1 and 3.3 ps of the sweep
 # of every code at tt, ss and ff (datasheet, section 7.7).
-# The deck starts at code 31 from the operating point, because a change from code 0
-# to 31 needs 8.9 ns for the line to fill at the slow corner.
-TAP_SCHEDULE = [CODES - 1, CODES - 1, CODES - 2, 0]
-TAP_WHOLE, TAP_SHORT, TAP_FIRST, TAP_FINE = 1, 2, 3, 4
+TAP_SCHEDULE = [0, 0, CODES - 1, CODES - 2]
+TAP_FIRST, TAP_WHOLE, TAP_SHORT = 1, 2, 3
 
-# Without the full fine sweep, the fine line's end codes share the tap deck at coarse
-# code 0, so that a mismatch sample is one draw in one deck.
-TAP_FINE_CODES = [0, 0, 0, 0, CODES - 1]
+# A mismatch sample takes the fine line's end codes in its tap deck at coarse code 0,
+# so that one deck holds one draw. Its deck starts at code 31 from the operating
+# point, because in mismatch samples the change from code 0 to 31 sent pulses round
+# the line and needs 8.9 ns to settle at the slow corner. The settling slot is kept:
+# at code 31 its delay was 28 ps off the next slot's at tt.
+SAMPLE_SCHEDULE = [CODES - 1, CODES - 1, CODES - 2, 0, 0]
+SAMPLE_FINE     = [0, 0, 0, 0, CODES - 1]
+SAMPLE_WHOLE, SAMPLE_SHORT, SAMPLE_FIRST, SAMPLE_FINE_SLOT = 1, 2, 3, 4
 TAPS = [f"fwd{unit}" for unit in range(1, CODES)] + [f"ret{unit}" for unit in range(1, CODES)]
 
 # The taps assume that code k turns the edge at unit k. A walk through every code
@@ -307,8 +310,9 @@ def supply():
 def clock_edges(wave, names, vdd):
     """Rising and falling crossings of each node at half the supply.
 
-    Half the clock's maximum would sit above half the supply by its overshoot
-    (0.947 V at tt), which moved the coarse line's code-0 delay by 4 ps on rises.
+    Half the clock's maximum sits above half the supply by its overshoot (0.947 V
+    at tt), which moved ckm to coarse_out at code 0 by 4.0 ps on rises and 1.7 ps
+    on falls.
     """
     top = float(np.max(wave["clki"]))
     if top < 0.9 * vdd:
@@ -512,7 +516,8 @@ def sweep(folder, line, codes, monitor=True, standin=None):
 
 def tap_sweep(folder, monitor=True, walked=True, fine=False):
     """Rise and fall delays in ps of every coarse code, from CLKI to CLK0 and across
-    the coarse line alone, from the taps of TAP_SCHEDULE and the code walk.
+    the coarse line alone, from the taps of TAP_SCHEDULE (SAMPLE_SCHEDULE with
+    fine) and the code walk.
 
     Without walked, code k is taken to turn at unit k. Mismatch moves no settled
     logic level, so a mismatch sample leaves the walk to the nominal runs. With
@@ -520,13 +525,13 @@ def tap_sweep(folder, monitor=True, walked=True, fine=False):
     CLKI to CLK0 at fine codes 0 and 31 come back as "fine".
     """
     units = walk(folder) if walked else list(range(CODES))
-    for code in TAP_SCHEDULE:
+    schedule = SAMPLE_SCHEDULE if fine else TAP_SCHEDULE
+    for code in schedule:
         if units[code] != code:
             raise MeasurementError(f"code {code} turns at unit {units[code]}, and the taps "
                                    "need it at its own unit")
-    schedule = TAP_SCHEDULE + ([0] if fine else [])
     text, starts, stops = deck("coarse", schedule, monitor=monitor, taps=True,
-                               fine=TAP_FINE_CODES if fine else None)
+                               fine=SAMPLE_FINE if fine else None)
     tools.run_ngspice(text, folder, "coarse")
     names = ["clki", "clk0", "ckm", "coarse_out"]
     wave = tools.read_wrdata(f"{folder}/coarse.dat", names)
@@ -537,7 +542,10 @@ def tap_sweep(folder, monitor=True, walked=True, fine=False):
     tap_edges = {node: [tools.crossings(taps["time"], taps[node], vdd / 2, edge)
                         for edge in ("rise", "fall")] for node in TAPS}
 
-    first, whole, short = TAP_FIRST, TAP_WHOLE, TAP_SHORT
+    if fine:
+        first, whole, short = SAMPLE_FIRST, SAMPLE_WHOLE, SAMPLE_SHORT
+    else:
+        first, whole, short = TAP_FIRST, TAP_WHOLE, TAP_SHORT
     # Tap crossings count from ckm's rise, after the code change has settled
     after = {slot: path_times(edges, "rise", starts[slot], stops[slot])[1]
              for slot in (whole, short)}
@@ -574,7 +582,7 @@ def tap_sweep(folder, monitor=True, walked=True, fine=False):
         delays["line_" + edge] = part["line"][units] * 1e12
         delays[edge] = (part["line"] + outside)[units] * 1e12
     if fine:
-        chosen = [TAP_FIRST, TAP_FINE]
+        chosen = [SAMPLE_FIRST, SAMPLE_FINE_SLOT]
         delays["fine"] = edge_delays(edges["clki", "rise"], edges["clk0", "rise"],
                                      starts[chosen], stops[chosen], edges["clk0", "fall"]) * 1e12
     return delays
@@ -589,19 +597,19 @@ def measure_codes(folder, full=True):
 
     The path runs through the adjuster's mux with SEL low, as in the top. The
     fine line only switches loads, so it is measured at coarse code 0, and the
-    longest delay adds its range to coarse code 31. With full, every fine code
-    is swept in a deck of its own; otherwise fine codes 0 and 31 are taken in
-    the tap deck.
+    longest delay adds its range to coarse code 31. A mismatch sample takes fine
+    codes 0 and 31 in its tap deck; otherwise the fine codes (every one with full)
+    are swept in a deck of their own, with unit 0 alone of the coarse line.
     """
     # A mismatch sample (full false) leaves the monitor off CLK0, which saves an
     # eighth of the run. Its few fF beside the 200 fF load only the mirror's
     # output, so they move every code's delay alike and no step or range.
     sample = mismatch_sample()
-    coarse = tap_sweep(folder, monitor=full, walked=not sample, fine=not full)
-    if full:
-        fine = sweep(folder, "fine", schedule("fine"), monitor=full)["rise"]
-    else:
+    coarse = tap_sweep(folder, monitor=full, walked=not sample, fine=sample)
+    if sample:
         fine = coarse["fine"]
+    else:
+        fine = sweep(folder, "fine", schedule("fine", full), monitor=full)["rise"]
     minimum = common_start(coarse["rise"][0], fine[0], 5.0)
     return {
         "coarse_ps":      coarse["rise"],

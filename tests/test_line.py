@@ -289,8 +289,8 @@ def test_tap_deck_of_a_sample_holds_the_fine_codes(tmp_path, monkeypatch):
         (tmp_path / variable).write_text("* stand-in\n")
         monkeypatch.setenv(variable, str(tmp_path / variable))
     monkeypatch.setattr(line.tools, "kit_cells", lambda: "kit.spice")
-    codes = line.TAP_SCHEDULE + [0]
-    text, starts, stops = line.deck("coarse", codes, taps=True, fine=line.TAP_FINE_CODES)
+    text, starts, stops = line.deck("coarse", line.SAMPLE_SCHEDULE, taps=True,
+                                    fine=line.SAMPLE_FINE)
     assert len(starts) == len(stops) == 5
     cards = {card.split()[0]: card.split() for card in text.splitlines() if card.startswith("X")}
     assert cards["Xcoarse"][-1] == "coarse_line"
