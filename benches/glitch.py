@@ -326,6 +326,7 @@ def jump_bench():
     # Delays at codes 9 and 31, each from edges paired by count
     guess = output[0] - reference[0]
     early = steady_delay(reference, output, FIRST_EDGE + guess, jumps[0], guess, PERIOD)
+    resume = rises[-JUMP_TAIL]
     late = gap_delay(rises[-JUMP_TAIL:], output)
     if late > (JUMP_UP - 3) * PERIOD:
         raise MeasurementError(f"code 31's delay ({late:.4g} s) outlasts the hold after a jump")

@@ -248,3 +248,76 @@ def test_gap_delay_pairs_by_count():
 def test_gap_delay_missing_or_unsteady_edges_raise(output):
     with pytest.raises(MeasurementError):
         glitch.gap_delay(50e-9 + PERIOD * np.arange(4), output)
+
+
+def square_wave(time, rises, width, ramp=40e-12, vdd=1.8):
+    level = np.zeros(time.size)
+    for rise in rises:
+        up = np.clip((time - rise) / ramp + 0.5, 0, 1)
+        down = np.clip((rise + width - time) / ramp + 0.5, 0, 1)
+        level = np.maximum(level, np.minimum(up, down))
+    return vdd * level
+
+
+def write_jump_run(folder, extra=None):
+    """A jump deck's output: CLK0 at EARLY while the code is 9 and LATE at 31."""
+    settings, times, jumps, rises, stop = glitch.jump_plan()
+    codes = [setting[0] for setting in settings]
+    at = np.searchsorted(times, rises, side="right") - 1
+    delays = np.where(np.array(codes)[at] == glitch.JUMP_TO[0], LATE, EARLY)
+    output = rises + delays
+    # A fall of the code loses the edges beyond unit 9
+    kept = [output[0]]
+    for edge in output[1:]:
+        if edge > kept[-1] + PERIOD / 2:
+            kept.append(edge)
+    if extra is not None:
+        kept = sorted(kept + [jumps[extra] + 4.2e-9])
+    time = np.arange(0, stop, 10e-12)
+    columns = [square_wave(time, rises, glitch.DUTY * PERIOD),
+               square_wave(time, np.array(kept), 0.3 * PERIOD)]
+    path = folder / "glitch"
+    path.mkdir(exist_ok=True)
+    np.savetxt(path / "jump.dat", np.column_stack([value for column in columns
+                                                    for value in (time, column)]))
+
+
+@pytest.fixture
+def jump_run(tmp_path, monkeypatch, capsys):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / variable).write_text("* stand-in\n")
+        monkeypatch.setenv(variable, str(tmp_path / variable))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(glitch.tools, "kit_cells", lambda: "kit.spice")
+    monkeypatch.setattr(glitch.tools, "run_ngspice", lambda *args, **kwargs: "")
+
+    def run(extra=None):
+        write_jump_run(tmp_path, extra)
+        glitch.jump_bench()
+        printed = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
+        return {name: float(value) for name, value in printed}
+    return run
+
+
+def test_jump_bench_of_a_clean_line(jump_run):
+    figures = jump_run()
+    assert figures["glitch_jump_extra_pulses"] == 0
+    assert figures["glitch_jump_missing_pulses"] == 0
+    assert figures["glitch_jump_runts"] == 0
+    assert figures["glitch_jump_ps"] == pytest.approx(1e12 * (LATE - EARLY), abs=1)
+
+
+def test_jump_bench_counts_an_extra_pulse(jump_run):
+    assert jump_run(extra=1)["glitch_jump_extra_pulses"] == 1
+
+
+def test_jump_bench_without_output_or_with_a_dead_clock_fails(tmp_path, jump_run):
+    with pytest.raises(MeasurementError):
+        glitch.jump_bench()
+    write_jump_run(tmp_path)
+    data = np.loadtxt(tmp_path / "glitch" / "jump.dat")
+    data[:, 1] *= 0.5
+    np.savetxt(tmp_path / "glitch" / "jump.dat", data)
+    with pytest.raises(MeasurementError):
+        glitch.jump_bench()
