@@ -3,6 +3,10 @@
 # glitch.py    CLK0 during coarse code steps and carries
 # -----------------------------------------------------------------------------
 
+import argparse
+import pathlib
+import sys
+
 import numpy as np
 
 from benches import line, loopmeasure
@@ -28,6 +32,20 @@ TOGGLE = 1
 # meet the next change inside the line, so they are left out.
 HOLD   = 7
 TAIL   = 3
+
+# A multi-unit jump, as the coarse search makes before the first lock: coarse 9 to 31
+# in one write at several phases, each back to 9 after a hold. The hold at 31 outlasts
+# the slow corner's delay there (about ten periods), so every counted edge leaves
+# before the code falls again, and the fall loses the edges beyond unit 9.
+JUMP_FROM   = (9, 20)
+JUMP_TO     = (31, 20)
+JUMP_PHASES = 4
+JUMP_UP     = 16
+JUMP_DOWN   = 10
+# The clock stops for longer than the slow corner's delay at code 31 after the last
+# jump, so the first edges after the gap pair by count and give that code's delay.
+JUMP_GAP    = 16e-9
+JUMP_TAIL   = 4
 
 TRAN_OPTIONS = line.TRAN_OPTIONS
 
@@ -70,6 +88,17 @@ def largest_shift(reference, output, positions):
     positions = np.asarray(positions, dtype=float)
     shifts = [np.min(np.abs(nearest_delay(reference, edge, positions) - positions)) for edge in output]
     return float(np.max(shifts))
+
+
+def section_runts(time, value, vdd, window, delay):
+    """CLK0 runts of the edges that enter inside the window."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    first, last = window[0] + delay, window[1] + delay
+    inside = (time >= first) & (time <= last)
+    if inside.sum() < 2:
+        raise MeasurementError(f"no CLK0 samples in [{first:.4g}, {last:.4g}] s")
+    return loopmeasure.runt_pulses(time[inside], value[inside], 0.1 * vdd, 0.9 * vdd, PERIOD)
 
 
 def missing_pulses(reference, output, delay, cutoff):
@@ -117,6 +146,70 @@ def plan():
     return settings, np.array(times), windows, time + HOLD * PERIOD
 
 
+def jump_plan():
+    """Code settings and their times, jump instants, clock rises and stop of the jump deck."""
+    settings, times, jumps = [JUMP_FROM], [0.0], []
+    time = FIRST_EDGE + JUMP_DOWN * PERIOD
+    for index in range(JUMP_PHASES):
+        jump = time + index * PERIOD / JUMP_PHASES
+        jumps.append(jump)
+        settings.append(JUMP_TO)
+        times.append(jump)
+        if index < JUMP_PHASES - 1:
+            settings.append(JUMP_FROM)
+            times.append(jump + JUMP_UP * PERIOD)
+        time += (JUMP_UP + JUMP_DOWN) * PERIOD
+    last = jumps[-1] + JUMP_UP * PERIOD
+    before = FIRST_EDGE + PERIOD * np.arange(int((last - FIRST_EDGE) / PERIOD) + 1)
+    resume = before[-1] + JUMP_GAP
+    after = resume + PERIOD * np.arange(JUMP_TAIL)
+    stop = after[-1] + JUMP_GAP
+    return settings, np.array(times), np.array(jumps), np.concatenate([before, after]), stop
+
+
+def jump_pulse_errors(reference, output, jumps, early, late, period=PERIOD):
+    """Output rises less input rises around each jump from delay early to delay late.
+
+    The input window runs from a period before the first edge that can still be in
+    the line at the jump to two periods after it, its ends midway between input
+    rises, and the output window is the same span moved by early at its start and
+    late at its end. A swallowed pulse counts -1 and an extra one +1.
+    """
+    reference = np.sort(np.asarray(reference, dtype=float))
+    output = np.asarray(output, dtype=float)
+    if reference.size < 2 or not early > 0 or not late > early:
+        raise MeasurementError("the jump count needs input rises and a delay that grows")
+    errors = []
+    for jump in np.asarray(jumps, dtype=float):
+        index = np.searchsorted(reference, jump - early - period)
+        after = np.searchsorted(reference, jump + 2 * period)
+        if index < 1 or after >= reference.size:
+            raise MeasurementError(f"too few input rises around the jump at {jump:.4g} s")
+        first = (reference[index - 1] + reference[index]) / 2
+        last = (reference[after] + reference[after + 1]) / 2 if after + 1 < reference.size \
+            else reference[after] + period / 2
+        inputs = np.sum((reference > first) & (reference < last))
+        outputs = np.sum((output > first + early) & (output < last + late))
+        errors.append(int(outputs - inputs))
+    return errors
+
+
+def gap_delay(resumed, output, period=PERIOD):
+    """Median delay of the output rises after a clock gap, paired by count with the
+    input rises that resume the clock. A first edge after a gap can run a few tens of
+    ps off the others, so only a spread above a quarter period fails."""
+    resumed = np.asarray(resumed, dtype=float)
+    output = np.asarray(output, dtype=float)
+    after = output[output > resumed[0]]
+    if resumed.size < 2 or after.size != resumed.size:
+        raise MeasurementError(f"{after.size} output rises after the gap for {resumed.size} "
+                               "input rises")
+    delays = after - resumed
+    if np.ptp(delays) > period / 4:
+        raise MeasurementError("the delays after the gap are not steady")
+    return float(np.median(delays))
+
+
 def bit_source(name, values, times):
     """A toggling code bit through its kit inverter, or a rail when it never changes."""
     if all(value == values[0] for value in values):
@@ -124,12 +217,16 @@ def bit_source(name, values, times):
     return line.code_source(name, values, times), name
 
 
-def deck(settings, times, stop):
-    lines = [tools.deck_preamble("coarse code steps and carries at 800 MHz"), ""]
+def deck(settings, times, stop, rises=None, title="coarse code steps and carries at 800 MHz",
+         output="glitch.dat"):
+    lines = [tools.deck_preamble(title), ""]
 
     # Supplies and clock
     lines += ["VVDD VDD 0 {vdd}", "VVSS VSS 0 0"]
-    lines.append(tools.clock_source("clk", "clki", PERIOD, DUTY, FIRST_EDGE, stop))
+    if rises is None:
+        lines.append(tools.clock_source("clk", "clki", PERIOD, DUTY, FIRST_EDGE, stop))
+    else:
+        lines.append(tools.edge_source("clk", "clki", rises, np.asarray(rises) + DUTY * PERIOD))
 
     # Code bits
     nets = {}
@@ -157,7 +254,7 @@ def deck(settings, times, stop):
         "set num_threads=1",
         f"option {TRAN_OPTIONS}",
         f"tran {PERIOD / 4:.4g} {stop:.6e}",
-        "wrdata glitch.dat v(clki) v(CLK0)",
+        f"wrdata {output} v(clki) v(CLK0)",
         ".endc",
         ".end",
     ]
@@ -168,17 +265,16 @@ def deck(settings, times, stop):
 # Run
 # -----------------------------------------------------------------------------
 
-def main():
+def steps_and_carries():
     settings, times, windows, stop = plan()
     folder = tools.work_folder("glitch")
     tools.run_ngspice(deck(settings, times, stop), folder, "glitch")
     wave = tools.read_wrdata(folder / "glitch.dat", ["clki", "clk0"])
 
-    vdd = float(np.max(wave["clki"]))
-    if vdd < 1.0:
-        raise MeasurementError(f"clock input never reaches a logic high ({vdd:.3g} V)")
-    reference = tools.crossings(wave["time"], wave["clki"], vdd / 2, "rise")
-    output = tools.crossings(wave["time"], wave["clk0"], vdd / 2, "rise")
+    vdd = line.supply()
+    edges = line.clock_edges(wave, ["clki", "clk0"], vdd)
+    reference = edges["clki", "rise"]
+    output = edges["clk0", "rise"]
 
     # Steady positions
     # The base delay pairs edges by count, because nothing changes before the first output edge.
@@ -204,16 +300,80 @@ def main():
     if settled.size == 0:
         raise MeasurementError("the run ends before any edge leaves the line")
     missing = missing_pulses(reference, output, base, settled[-1] + PERIOD / 2)
-    runts = loopmeasure.runt_pulses(wave["time"], wave["clk0"], 0.1 * vdd, 0.9 * vdd, PERIOD,
-                                    start=windows["step"][0])
+    runts = {name: section_runts(wave["time"], wave["clk0"], vdd, windows[name], base)
+             for name in ("step", "carry")}
 
-    tools.figure("glitch_runts", runts)
+    tools.figure("glitch_step_runts", runts["step"])
+    tools.figure("glitch_carry_runts", runts["carry"])
     tools.figure("glitch_shift_max_ps", 1e12 * max(shifts))
     tools.figure("glitch_missing_pulses", missing)
     tools.figure("glitch_step_ps", 1e12 * steps["step"])
     tools.figure("glitch_carry_ps", 1e12 * steps["carry"])
+
+
+def jump_bench():
+    settings, times, jumps, rises, stop = jump_plan()
+    folder = tools.work_folder("glitch")
+    text = deck(settings, times, stop, rises, "coarse jumps from 9 to 31 at 800 MHz", "jump.dat")
+    tools.run_ngspice(text, folder, "jump")
+    wave = tools.read_wrdata(folder / "jump.dat", ["clki", "clk0"])
+    vdd = line.supply()
+    edges = line.clock_edges(wave, ["clki", "clk0"], vdd)
+    reference, output = edges["clki", "rise"], edges["clk0", "rise"]
+    if output.size == 0:
+        raise MeasurementError("CLK0 never rises")
+
+    # Delays at codes 9 and 31, each from edges paired by count
+    guess = output[0] - reference[0]
+    early = steady_delay(reference, output, FIRST_EDGE + guess, jumps[0], guess, PERIOD)
+    resume = rises[-JUMP_TAIL]
+    late = gap_delay(rises[-JUMP_TAIL:], output)
+    if late > (JUMP_UP - 3) * PERIOD:
+        raise MeasurementError(f"code 31's delay ({late:.4g} s) outlasts the hold after a jump")
+
+    errors = jump_pulse_errors(reference[reference < resume], output, jumps, early, late)
+    runts = section_runts(wave["time"], wave["clk0"], vdd, (jumps[0], rises[-JUMP_TAIL - 1]), early)
+    tools.figure("glitch_jump_extra_pulses", max(max(errors), 0))
+    tools.figure("glitch_jump_missing_pulses", max(-min(errors), 0))
+    tools.figure("glitch_jump_runts", runts)
+    tools.figure("glitch_jump_ps", 1e12 * (late - early))
+
+
+def bench():
+    steps_and_carries()
+    jump_bench()
     return 0
 
 
+# -----------------------------------------------------------------------------
+# Scratch configuration
+# -----------------------------------------------------------------------------
+
+CELLS = ["receiver", "coarse_line", "fine_line", "output_mirror"]
+
+
+def configuration(base):
+    """The project's configuration with a bench entry for this run appended."""
+    cells = ", ".join(f'"{cell}"' for cell in CELLS)
+    entry = ["", "[[bench]]", 'name    = "glitch"', 'command = "python3 -m benches.glitch run"',
+             f"cell    = [{cells}]", "minutes = 60", ""]
+    return pathlib.Path(base).read_text().rstrip("\n") + "\n" + "\n".join(entry)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m benches.glitch")
+    parser.add_argument("command", choices=["run", "config"])
+    parser.add_argument("base", nargs="?", default="signoff/kei_deskew.toml",
+                        help="configuration that config extends")
+    options = parser.parse_args(argv)
+    if options.command == "config":
+        sys.stdout.write(configuration(options.base))
+        return 0
+    return bench()
+
+
 if __name__ == "__main__":
+    # The configuration goes to stdout alone, without run_bench's CPU figure
+    if sys.argv[1:2] == ["config"]:
+        sys.exit(main())
     tools.run_bench(main, "glitch")

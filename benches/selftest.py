@@ -152,7 +152,10 @@ def run(folder, corner):
 def figures(folder, stimulus):
     edges, trace = loopdeck.read_trace(folder)
     flags = loopdeck.read_flags(folder)
-    vdd = float(np.max(edges["sclk"]))
+    vdd = loop.supply()
+    top = float(np.max(edges["sclk"]))
+    if top < 0.9 * vdd:
+        raise MeasurementError(f"SCLK never reaches a logic high ({top:.3g} V)")
     sclk = tools.crossings(edges["time"], edges["sclk"], vdd / 2, "rise")
     clk0 = tools.crossings(edges["time"], edges["clk0"], vdd / 2, "rise")
 
@@ -231,4 +234,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
+    # The configuration goes to stdout alone, without run_bench's CPU figure
+    if sys.argv[1:2] == ["config"]:
+        sys.exit(main())
     tools.run_bench(main, "selftest")
