@@ -27,11 +27,11 @@ C {devices/lab_pin.sym} 260 -810 0 1 {name=l5 lab=drive}
 C {devices/lab_pin.sym} 220 -780 0 0 {name=l6 lab=A}
 C {devices/lab_pin.sym} 260 -750 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 260 -780 0 1 {name=l8 lab=VSS}
-T {res_high_po 0.35 x 9 um, about 9.3 kOhm} 520 -1060 0 0 0.25 0.25 {}
-T {with its heads. The RC product spreads} 520 -1040 0 0 0.25 0.25 {}
-T {about 1.4 times over corners, a gate} 520 -1020 0 0 0.25 0.25 {}
-T {delay 2.8 times} 520 -1000 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 600 -880 0 0 {name=R1 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+T {res_high_po 0.35 x 6 um sets the trip} 520 -1060 0 0 0.25 0.25 {}
+T {near 100 ps with the sense-amplifier} 520 -1040 0 0 0.25 0.25 {}
+T {flop. The RC product spreads far less} 520 -1020 0 0 0.25 0.25 {}
+T {over corners than a gate delay} 520 -1000 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 600 -880 0 0 {name=R1 W=0.35 L=6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -910 0 1 {name=l9 lab=drive}
 C {devices/lab_pin.sym} 600 -850 0 1 {name=l10 lab=rc}
 C {devices/lab_pin.sym} 580 -880 0 0 {name=l11 lab=VSS}
@@ -46,9 +46,10 @@ C {devices/lab_pin.sym} 600 -670 0 1 {name=l12 lab=VSS}
 C {devices/lab_pin.sym} 560 -640 0 0 {name=l13 lab=rc}
 C {devices/lab_pin.sym} 600 -610 0 1 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 600 -640 0 1 {name=l15 lab=VSS}
-T {receiving inverter,} 960 -1010 0 0 0.25 0.25 {}
-T {as in the replica} 960 -990 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -900 0 0 {name=M4 L=0.15 W=0.84 nf=1 mult=1
+T {receiving inverter, as in the replica.} 960 -1010 0 0 0.25 0.25 {}
+T {1.68/0.84 um cuts its threshold spread} 960 -990 0 0 0.25 0.25 {}
+T {on the slow RC edge} 960 -970 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -900 0 0 {name=M4 L=0.15 W=1.68 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -56,7 +57,7 @@ C {devices/lab_pin.sym} 1020 -930 0 1 {name=l16 lab=VDD}
 C {devices/lab_pin.sym} 980 -900 0 0 {name=l17 lab=rc}
 C {devices/lab_pin.sym} 1020 -870 0 1 {name=l18 lab=Y}
 C {devices/lab_pin.sym} 1020 -900 0 1 {name=l19 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -780 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -780 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

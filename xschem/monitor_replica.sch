@@ -11,6 +11,7 @@ C {devices/iopin.sym} 40 -1000 0 1 {name=p3 lab=VDD}
 C {devices/iopin.sym} 40 -970 0 1 {name=p4 lab=VSS}
 T {the offset's two inverters without R and C,} 200 -1060 0 0 0.25 0.25 {}
 T {so their delays cancel in the trip} 200 -1040 0 0 0.25 0.25 {}
+T {1.68/0.84 um output stage, as in the offset} 200 -1020 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 -900 0 0 {name=M1 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -27,7 +28,7 @@ C {devices/lab_pin.sym} 260 -810 0 1 {name=l5 lab=drive}
 C {devices/lab_pin.sym} 220 -780 0 0 {name=l6 lab=A}
 C {devices/lab_pin.sym} 260 -750 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 260 -780 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -900 0 0 {name=M3 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 -900 0 0 {name=M3 L=0.15 W=1.68 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -35,7 +36,7 @@ C {devices/lab_pin.sym} 420 -930 0 1 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 380 -900 0 0 {name=l10 lab=drive}
 C {devices/lab_pin.sym} 420 -870 0 1 {name=l11 lab=Y}
 C {devices/lab_pin.sym} 420 -900 0 1 {name=l12 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -780 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 400 -780 0 0 {name=M4 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
