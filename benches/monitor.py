@@ -29,11 +29,19 @@ STEP        = "10p"
 # so a zero offset lands near zero error at the pins.
 MIRROR_LEAD = 190e-12
 
-# A mismatch sample sweeps only a window around the typical trips (ps of
-# error at the pins) and falls back to the whole span when the window misses.
-TYPICAL_TRIPS = (100e-12, 100e-12)
-WINDOW        = 40e-12
+# Every run first sweeps a window around the typical trips (in programmed
+# offset) and falls back to the whole span when the window misses.
+TYPICAL_TRIPS = (120e-12, 110e-12)
+WINDOW        = 48e-12
 WINDOW_STEP   = 8e-12
+
+# SCLK drivers at the middle and both ends of the pin's edge range
+SCLK_BUFFERS = {"middle": "sky130_fd_sc_hd__clkbuf_4",
+                "slow":   "sky130_fd_sc_hd__clkbuf_2",
+                "fast":   "sky130_fd_sc_hd__clkbuf_16"}
+
+# The ends sweep a narrower window around the middle's trips.
+END_WINDOW = 24e-12
 
 
 # -----------------------------------------------------------------------------
@@ -166,6 +174,16 @@ def vdd_of(header_path):
     return float(found[-1])
 
 
+def sclk_source(buffer, stop):
+    """SCLK through the given kit clock buffer."""
+    if buffer not in SCLK_BUFFERS.values():
+        raise ValueError(f"unknown SCLK buffer {buffer}")
+    rises, falls = tools.edge_times(PERIOD, DUTY, FIRST_EDGE, stop)
+    body = " ".join(f"{time} {value}" for time, value in tools.pwl_points(rises, falls, EDGE))
+    return "\n".join([f"Vsclk sclk_src VSS PWL({body})",
+                      f"Xsclk_buf sclk_src VSS VSS VDD VDD sclk {buffer}"])
+
+
 def clk0_source(offsets):
     """The mirror's input through a kit clkbuf_4, its rise moved by its own offset in each SCLK cycle."""
     offsets = np.asarray(offsets, dtype=float)
@@ -176,7 +194,7 @@ def clk0_source(offsets):
                       "Xclk0_buf clk0_src VSS VSS VDD VDD fine_out sky130_fd_sc_hd__clkbuf_4"])
 
 
-def monitor_deck(offsets, output):
+def monitor_deck(offsets, output, buffer=SCLK_BUFFERS["middle"]):
     stop = FIRST_EDGE + len(offsets) * PERIOD
     lines = [f"* monitor trip search, {len(offsets)} SCLK cycles",
              f".include {tools.header()}", f".include {tools.netlist()}", f".include {tools.kit_cells()}",
@@ -184,7 +202,7 @@ def monitor_deck(offsets, output):
              "Vdd VDD 0 {vdd}", "Vss VSS 0 0",
              "",
              "* SCLK and its other receivers",
-             tools.clock_source("sclk", "sclk", PERIOD, DUTY, FIRST_EDGE, stop, rise=EDGE),
+             sclk_source(buffer, stop),
              f"Cwire_sclk sclk VSS {WIRE}",
              "Xrx_ref sclk ref VDD VSS receiver",
              "Xrx_div sclk sclk_div VDD VSS receiver",
@@ -217,8 +235,9 @@ def monitor_deck(offsets, output):
 class Monitor:
     """Runs the monitor through a list of CLK0 offsets, one SCLK cycle each."""
 
-    def __init__(self, folder):
+    def __init__(self, folder, buffer=SCLK_BUFFERS["middle"]):
         self.folder = pathlib.Path(folder)
+        self.buffer = buffer
         self.vdd = vdd_of(tools.header())
         self.runs = 0
 
@@ -232,7 +251,8 @@ class Monitor:
         cycles = SETTLE + judged
         name = f"run{self.runs:02d}"
         self.runs += 1
-        deck = monitor_deck(np.concatenate([np.full(SETTLE, offsets[0]), offsets]), f"{name}.txt")
+        deck = monitor_deck(np.concatenate([np.full(SETTLE, offsets[0]), offsets]), f"{name}.txt",
+                            self.buffer)
         tools.run_ngspice(deck, self.folder, name)
         vectors = ["v(sclk)", "v(clk0)", "v(early)", "v(late)"]
         data = tools.read_wrdata(self.folder / f"{name}.txt", vectors)
@@ -286,34 +306,64 @@ def span_sweep(monitor):
     return (offsets,) + monitor.sweep(offsets)
 
 
-def window_sweep(monitor):
+def window_sweep(monitor, centre=TYPICAL_TRIPS, window=WINDOW):
     """Both windows in one run. The first late offset is run twice and read the second time."""
-    around = np.arange(-WINDOW, WINDOW + 0.5 * WINDOW_STEP, WINDOW_STEP)
-    early_offsets = -(TYPICAL_TRIPS[0] + around[::-1])
-    late_offsets = TYPICAL_TRIPS[1] + around
+    around = np.arange(-window, window + 0.5 * WINDOW_STEP, WINDOW_STEP)
+    early_offsets = -(centre[0] + around[::-1])
+    late_offsets = centre[1] + around
     offsets = np.concatenate([early_offsets, late_offsets[:1], late_offsets])
     judged = np.delete(np.arange(offsets.size), early_offsets.size)
     return (np.delete(offsets, early_offsets.size),) + monitor.sweep(offsets, judged)
 
 
+def search(monitor, centre, window):
+    """Early and late trips in measured error, and the same trips in programmed offset."""
+    offsets, errors, early, late = window_sweep(monitor, centre, window)
+    if not straddles(errors, early, late):
+        offsets, errors, early, late = span_sweep(monitor)
+    (clear, tripped), (measured_clear, measured_tripped) = brackets(offsets, errors, early, late)
+    trips = bisect_trips(monitor.decide, clear, tripped, RESOLUTION, measured_clear, measured_tripped)
+    return trips, trips - 0.5 * (measured_clear + measured_tripped) + 0.5 * (clear + tripped)
+
+
 def measure_trips(folder, sample=None):
     """Early and late trip thresholds at this corner, in ps of CLK0 error, with their smaller and larger.
 
-    Keys: trip_early_ps, trip_late_ps, trip_min_ps, trip_max_ps. A mismatch
-    sample (the default when the header says so) first sweeps only near the
-    typical trips.
+    Keys: trip_early_ps, trip_late_ps, trip_min_ps, trip_max_ps. SCLK comes
+    through the middle buffer. Nominal runs and mismatch samples search alike,
+    so sample is accepted for the callers and no longer changes the search.
     """
-    monitor = Monitor(folder)
-    if tools.mismatch_sample() if sample is None else sample:
-        offsets, errors, early, late = window_sweep(monitor)
-        if not straddles(errors, early, late):
-            offsets, errors, early, late = span_sweep(monitor)
-    else:
-        offsets, errors, early, late = span_sweep(monitor)
-
-    (clear, tripped), (measured_clear, measured_tripped) = brackets(offsets, errors, early, late)
-    trips = bisect_trips(monitor.decide, clear, tripped, RESOLUTION, measured_clear, measured_tripped)
+    trips, _ = search(Monitor(folder), TYPICAL_TRIPS, WINDOW)
     return summary(1e12 * trips[0], 1e12 * trips[1])
+
+
+def measure_ends(folder):
+    """Trips of the middle and both ends of the SCLK edge range, and the worst over all three.
+
+    Keys: trip_min_ps and trip_max_ps over all three, and trip_early_ps,
+    trip_late_ps, trip_min_ps and trip_max_ps of each end, prefixed by its name.
+    """
+    trips, programmed = search(Monitor(folder), TYPICAL_TRIPS, WINDOW)
+    results = {"middle": trips}
+    for end in ("slow", "fast"):
+        monitor = Monitor(pathlib.Path(folder) / end, SCLK_BUFFERS[end])
+        results[end] = search(monitor, programmed, END_WINDOW)[0]
+    return worst_over(results)
+
+
+def worst_over(results):
+    """The judged figures over every end, and each end's own, from trips in seconds."""
+    if set(results) != set(SCLK_BUFFERS):
+        raise MeasurementError(f"trips of {sorted(results)}, need {sorted(SCLK_BUFFERS)}")
+    figures, lowest, highest = {}, [], []
+    for end in SCLK_BUFFERS:
+        own = summary(1e12 * results[end][0], 1e12 * results[end][1])
+        figures.update({f"{end}_{name}": value for name, value in own.items()})
+        lowest.append(own["trip_min_ps"])
+        highest.append(own["trip_max_ps"])
+    figures["trip_min_ps"] = min(lowest)
+    figures["trip_max_ps"] = max(highest)
+    return figures
 
 
 # -----------------------------------------------------------------------------
@@ -321,9 +371,12 @@ def measure_trips(folder, sample=None):
 # -----------------------------------------------------------------------------
 
 def main():
-    trips = measure_trips(tools.work_folder("monitor"))
-    for name in ("trip_min_ps", "trip_max_ps", "trip_early_ps", "trip_late_ps"):
+    trips = measure_ends(tools.work_folder("monitor"))
+    for name in ("trip_min_ps", "trip_max_ps"):
         tools.figure(name, trips[name])
+    for end in SCLK_BUFFERS:
+        for name in ("trip_early_ps", "trip_late_ps"):
+            tools.figure(f"{end}_{name}", trips[f"{end}_{name}"])
 
 
 if __name__ == "__main__":

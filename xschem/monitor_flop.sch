@@ -208,10 +208,10 @@ C {devices/lab_pin.sym} 1260 -590 0 1 {name=l91 lab=right}
 C {devices/lab_pin.sym} 1260 -620 0 1 {name=l92 lab=VDD}
 T {bridge and late latch pair} 1000 -1180 0 0 0.25 0.25 {}
 T {A D edge inside the evaluation turns off the input that was leading, which left both} 1000 -1160 0 0 0.25 0.25 {}
-T {sense nodes near mid-rail until the reset at ss hot. The 0.42/1.0 um bridge keeps a} 1000 -1140 0 0 0.25 0.25 {}
+T {sense nodes near mid-rail until the reset at ss hot. The 0.42/0.5 um bridge keeps a} 1000 -1140 0 0 0.25 0.25 {}
 T {path through the other input, and the pair clocked two gates later finishes the} 1000 -1120 0 0 0.25 0.25 {}
 T {decision whatever D does by then.} 1000 -1100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=M24 L=1.0 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=M24 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -251,7 +251,7 @@ C {devices/lab_pin.sym} 1340 -210 0 1 {name=l109 lab=clock_late}
 C {devices/lab_pin.sym} 1300 -180 0 0 {name=l110 lab=clock_bar}
 C {devices/lab_pin.sym} 1340 -150 0 1 {name=l111 lab=VSS}
 C {devices/lab_pin.sym} 1340 -180 0 1 {name=l112 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 -300 0 0 {name=M29 L=0.15 W=1.0 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1480 -300 0 0 {name=M29 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -259,7 +259,7 @@ C {devices/lab_pin.sym} 1500 -330 0 1 {name=l113 lab=high_n}
 C {devices/lab_pin.sym} 1460 -300 0 0 {name=l114 lab=low_n}
 C {devices/lab_pin.sym} 1500 -270 0 1 {name=l115 lab=late_tail}
 C {devices/lab_pin.sym} 1500 -300 0 1 {name=l116 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 -420 0 0 {name=M30 L=0.15 W=1.0 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1480 -420 0 0 {name=M30 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -267,7 +267,7 @@ C {devices/lab_pin.sym} 1500 -450 0 1 {name=l117 lab=low_n}
 C {devices/lab_pin.sym} 1460 -420 0 0 {name=l118 lab=high_n}
 C {devices/lab_pin.sym} 1500 -390 0 1 {name=l119 lab=late_tail}
 C {devices/lab_pin.sym} 1500 -420 0 1 {name=l120 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 -180 0 0 {name=M31 L=0.15 W=1.68 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1480 -180 0 0 {name=M31 L=0.15 W=3.36 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
