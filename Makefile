@@ -77,9 +77,10 @@ CROSSING_BENCHES := path line phase_detector divider monitor
 crossings: all
 	@mkdir -p $(BUILD)/crossings
 	@status=0; for bench in $(CROSSING_BENCHES); do \
-	    signoff sim benches/crossings.toml $$bench > $(BUILD)/crossings/$$bench.log 2>&1 \
-	        || status=1; \
-	    cat $(BUILD)/crossings/$$bench.log; \
+	    signoff sim benches/crossings.toml $$bench --out $(BUILD)/crossings/$$bench \
+	        > $(BUILD)/crossings/$$bench.log 2>&1 || status=1; \
+	    cat $(BUILD)/crossings/$$bench.log $(BUILD)/crossings/$$bench/spec/table.md; \
+	    if grep -q '| FAIL' $(BUILD)/crossings/$$bench/spec/table.md; then status=1; fi; \
 	done; exit $$status
 
 # Line bench with every coarse code swept beside the taps, at every corner

@@ -253,3 +253,97 @@ def test_measure_trips_without_header_raises(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(spicetools.SimulationError):
         monitor.measure_trips(tmp_path)
+
+
+# -----------------------------------------------------------------------------
+# SCLK range
+# -----------------------------------------------------------------------------
+
+def test_sclk_source_names_its_buffer_and_edges():
+    for buffer in monitor.SCLK_BUFFERS.values():
+        text = monitor.sclk_source(buffer, monitor.FIRST_EDGE + 2.5 * monitor.PERIOD)
+        assert text.splitlines()[-1].split()[-1] == buffer
+    text = monitor.sclk_source(monitor.SCLK_BUFFERS["slow"], monitor.FIRST_EDGE + 1.5 * monitor.PERIOD)
+    times = [float(value) for value in text.split("PWL(")[1].split(")")[0].split()[0::2]]
+    assert times[1] == pytest.approx(monitor.FIRST_EDGE)
+    assert times[5] == pytest.approx(monitor.FIRST_EDGE + monitor.PERIOD)
+    assert times[3] == pytest.approx(monitor.FIRST_EDGE + monitor.DUTY * monitor.PERIOD)
+
+
+def test_sclk_source_unknown_buffer_raises():
+    with pytest.raises(ValueError):
+        monitor.sclk_source("sky130_fd_sc_hd__clkbuf_1", 10e-9)
+
+
+def test_monitor_deck_drives_sclk_through_the_buffer(monkeypatch, tmp_path):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{variable}.spice"
+        path.write_text("* empty\n")
+        monkeypatch.setenv(variable, str(path))
+    deck = monitor.monitor_deck(np.zeros(3), "out.txt", monitor.SCLK_BUFFERS["fast"])
+    line = [text for text in deck.splitlines() if text.startswith("Xsclk_buf")]
+    assert line == ["Xsclk_buf sclk_src VSS VSS VDD VDD sclk sky130_fd_sc_hd__clkbuf_16"]
+
+
+def ends(middle, slow, fast):
+    return {"middle": np.array(middle) * 1e-12, "slow": np.array(slow) * 1e-12,
+            "fast": np.array(fast) * 1e-12}
+
+
+def test_worst_over_takes_the_worst_end_in_any_order():
+    figures = monitor.worst_over(ends([100.0, 110.0], [85.0, 140.0], [120.0, 95.0]))
+    assert figures["trip_min_ps"] == pytest.approx(85.0)
+    assert figures["trip_max_ps"] == pytest.approx(140.0)
+    assert figures["slow_trip_early_ps"] == pytest.approx(85.0)
+    assert figures["fast_trip_late_ps"] == pytest.approx(95.0)
+    figures = monitor.worst_over(ends([100.0, 110.0], [120.0, 95.0], [85.0, 140.0]))
+    assert figures["trip_min_ps"] == pytest.approx(85.0)
+    assert figures["trip_max_ps"] == pytest.approx(140.0)
+    assert figures["fast_trip_early_ps"] == pytest.approx(85.0)
+
+
+def test_worst_over_missing_or_bad_end_raises():
+    results = ends([100.0, 110.0], [85.0, 140.0], [120.0, 95.0])
+    del results["fast"]
+    with pytest.raises(MeasurementError):
+        monitor.worst_over(results)
+    with pytest.raises(MeasurementError):
+        monitor.worst_over(ends([100.0, 110.0], [-85.0, 140.0], [120.0, 95.0]))
+
+
+class Fixture:
+    """A monitor whose flags trip at fixed errors, with measured error shifted from the offset."""
+
+    def __init__(self, early_trip, late_trip, shift):
+        self.early_trip, self.late_trip, self.shift = early_trip, late_trip, shift
+        self.sweeps = []
+
+    def measured(self, offsets):
+        return np.where(offsets < 0, offsets - self.shift, offsets + self.shift)
+
+    def sweep(self, offsets, judged=None, read=None):
+        offsets = np.asarray(offsets, dtype=float)
+        offsets = offsets if judged is None else offsets[np.asarray(judged)]
+        self.sweeps.append(offsets)
+        errors = self.measured(offsets)
+        return errors, errors < -self.early_trip, errors > self.late_trip
+
+    def decide(self, magnitudes):
+        early_error, late_error = magnitudes
+        errors = self.measured(np.array([-early_error, late_error]))
+        return np.array([errors[0] < -self.early_trip, errors[1] > self.late_trip]), np.abs(errors)
+
+
+def test_search_known_trips_and_programmed_offsets():
+    fixture = Fixture(93.3e-12, 131.7e-12, 20e-12)
+    trips, programmed = monitor.search(fixture, (75e-12, 110e-12), 24e-12)
+    assert trips * 1e12 == pytest.approx([93.3, 131.7], abs=1.0)
+    assert programmed * 1e12 == pytest.approx([73.3, 111.7], abs=1.0)
+    assert len(fixture.sweeps[0]) == 2 * 7
+
+
+def test_search_window_that_misses_falls_back_to_the_span():
+    fixture = Fixture(131.7e-12, 93.3e-12, 0.0)
+    trips, _ = monitor.search(fixture, (75e-12, 140e-12), 24e-12)
+    assert trips * 1e12 == pytest.approx([131.7, 93.3], abs=1.0)
+    assert len(fixture.sweeps[1]) == 2 * round(monitor.SPAN / monitor.COARSE_STEP) + 1
