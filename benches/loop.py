@@ -220,11 +220,15 @@ def supply():
     return vdd
 
 
-def open_loop_figures(wave):
-    """Minimum delay, pulse distortion and code delay of the whole top, in ps."""
-    vdd = float(np.max(wave["clki"]))
-    if vdd < 1.0:
-        raise MeasurementError(f"CLKI never reaches a logic high ({vdd:.3g} V)")
+def open_loop_figures(wave, vdd):
+    """Minimum delay, pulse distortion and code delay of the whole top, in ps.
+
+    Every edge is taken at half the corner's supply, since the clocks' overshoot
+    lifts their maximum above it.
+    """
+    top = float(np.max(wave["clki"]))
+    if top < vdd / 2:
+        raise MeasurementError(f"CLKI never reaches half supply ({top:.3g} V)")
 
     def edges(name, edge):
         return tools.crossings(wave["time"], wave[name], vdd / 2, edge)
@@ -272,7 +276,7 @@ def open_loop(folder):
                                    PERIOD, DUTY * PERIOD)
     tools.run_ngspice(text, folder, "open_loop")
     wave = tools.read_wrdata(pathlib.Path(folder) / "open_loop.txt", loopdeck.OPEN_WAVES)
-    return open_loop_figures(wave)
+    return open_loop_figures(wave, supply())
 
 
 def linear_fine(fine_ps):
@@ -467,18 +471,22 @@ def short_stimulus(stimulus, codes):
 
 
 def two_runs(folder, corner, stimulus):
-    print(f"run form: settling run with stand-in coarse line and divider at {corner}, "
+    print(f"run form: settling run with stand-in delay line and divider at {corner}, "
           "then a short transistor run")
 
     # The stand-ins are fitted to the line and divider benches of this run.
     with concurrent.futures.ProcessPoolExecutor(max_workers=2) as pool:
-        codes = pool.submit(line.measure_codes, folder / "blocks" / "line", False)
+        codes = pool.submit(line.measure_codes, folder / "blocks" / "line", True)
         divider_ps = pool.submit(divider_delay, folder / "blocks" / "divider")
-        codes, divider_ps = codes.result(), divider_ps.result()
+        bases = pool.submit(standins.fit_fine, folder / "blocks" / "fine_fit", supply())
+        codes, divider_ps, bases = codes.result(), divider_ps.result(), bases.result()
     tools.figure("divider_delay_ps", divider_ps)
+    tools.figure("fine_standin_rise_ps", bases[0])
+    tools.figure("fine_standin_fall_ps", bases[1])
     coarse = standins.coarse_standin(*standins.line_fit(codes))
+    fine = standins.fine_standin(codes["fine_ps"], *bases)
     top = loopdeck.settling_top(folder / "settling" / "settling_top.spice",
-                                coarse + standins.divider_standin(divider_ps))
+                                coarse + fine + standins.divider_standin(divider_ps))
 
     with concurrent.futures.ProcessPoolExecutor(max_workers=1) as single, \
             concurrent.futures.ProcessPoolExecutor(max_workers=BLOCK_WORKERS,
@@ -517,10 +525,9 @@ def two_runs(folder, corner, stimulus):
     return model_comparison(folder / "settling", figures, stimulus, status)
 
 
-def run_edges(edges):
-    vdd = float(np.max(edges["sclk"]))
+def run_edges(edges, vdd):
     return {name: tools.crossings(edges["time"], edges[name], vdd / 2, "rise")
-            for name in ("sclk", "clk0", "clkdiv")}, vdd
+            for name in ("sclk", "clk0", "clkdiv")}
 
 
 def correction_figures(trace, edges, preset):
@@ -536,7 +543,8 @@ def correction_figures(trace, edges, preset):
 def short_figures(folder, stimulus, fine_step_ps):
     """Division, correction sign, starting error and power of the short transistor run."""
     waves, trace = loopdeck.read_trace(folder)
-    edges, vdd = run_edges(waves)
+    vdd = supply()
+    edges = run_edges(waves, vdd)
     preset = (stimulus.preset_coarse, stimulus.preset_fine, stimulus.preset_sel)
     late, corrected = correction_figures(trace, edges, preset)
     tools.figure("short_start_late_ps", late * 1e12)
@@ -557,7 +565,8 @@ def transistor_figures(folder, stimulus, whole=True):
     A settling run leaves power, division and the first correction to the short run.
     """
     waves, trace = loopdeck.read_trace(folder)
-    edges, vdd = run_edges(waves)
+    vdd = supply()
+    edges = run_edges(waves, vdd)
     sclk, clk0, clkdiv = edges["sclk"], edges["clk0"], edges["clkdiv"]
     release = loopdeck.RESET_RELEASE
     preset = (stimulus.preset_coarse, stimulus.preset_fine, stimulus.preset_sel)
@@ -640,8 +649,7 @@ def model_comparison(folder, figures, stimulus, status):
 
     # Code trajectory from the step to the relock, against the model's replay
     edges, trace = loopdeck.read_trace(folder)
-    vdd = float(np.max(edges["sclk"]))
-    clkdiv = tools.crossings(edges["time"], edges["clkdiv"], vdd / 2, "rise")
+    clkdiv = tools.crossings(edges["time"], edges["clkdiv"], supply() / 2, "rise")
     before = clkdiv[clkdiv <= stimulus.step_time][-1]
     edges_after = clkdiv[(clkdiv >= before) & (clkdiv <= relock_time + SCLK_PER_CLKDIV * PERIOD)]
     coarse = loopmeasure.per_cycle(trace["time"], trace["coarse"], edges_after + PERIOD)

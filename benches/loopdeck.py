@@ -100,12 +100,13 @@ def _device_under_test():
 def _code_drivers(standin_line=False):
     """One kit inverter per code bit, fed by the inverted bridge node NAME_n.
 
-    A stand-in coarse line reads its code bits in select sources that draw no
-    current, so with standin_line its bits are inverted behaviourally: 32 kit
-    inverters driving no load cost a fifth of the settling deck's CPU time (80 ns
-    at tt).
+    The stand-in lines read their code bits in select sources that draw no
+    current, so with standin_line their bits are inverted behaviourally: the
+    coarse line's 32 kit inverters driving no load cost a fifth of the settling
+    deck's CPU time (80 ns at tt). SEL drives the adjuster's transistors and keeps
+    its inverter.
     """
-    return [f"Bdrv_{name} {name} 0 V={{vdd}}-v({name}_n)" if standin_line and name.startswith("c")
+    return [f"Bdrv_{name} {name} 0 V={{vdd}}-v({name}_n)" if standin_line and name != "sel"
             else f"Xdrv_{name} {name}_n 0 0 vdd_bench vdd_bench {name} {CODE_DRIVER}"
             for name in CODE_BITS]
 
@@ -203,16 +204,17 @@ def deck(stimulus, title, cosim=COSIM, stop=None, start="preset", flags=False, t
 
 
 # -----------------------------------------------------------------------------
-# Settling top: coarse line and divider as stand-ins
+# Settling top: delay line and divider as stand-ins
 # -----------------------------------------------------------------------------
 STANDIN_INSTANCES = {
     "coarse_out VDD VSS coarse_line": "coarse_out VDD VSS coarse_standin",
+    "fine_out VDD VSS fine_line": "fine_out VDD VSS fine_standin",
     "sclk_div CLKDIV VDD VSS divider": "sclk_div CLKDIV VDD VSS divider_standin",
 }
 
 
 def settling_top(path, standins, top=TOP):
-    """The analog top with the coarse line and divider instances on their stand-ins."""
+    """The analog top with the line and divider instances on their stand-ins."""
     text = pathlib.Path(top).read_text()
     for real, standin in STANDIN_INSTANCES.items():
         if text.count(real + "\n") != 1:

@@ -1,9 +1,10 @@
 # -----------------------------------------------------------------------------
-# standins.py    behavioural coarse line and divider for the settling run
+# standins.py    behavioural delay line and divider for the settling run
 # -----------------------------------------------------------------------------
 
 import numpy as np
 
+from benches import spicetools
 from benches.spicetools import MeasurementError
 
 CODES = 32
@@ -21,6 +22,14 @@ GATE_LEAD_PS = 60.0           # previous code's rise ahead of this code's edges
 LINE_TOLERANCES = "REL=1e9 ABS=1e9"
 STEP_CAP = "20p"
 CHECK_CODES = [0, 0, 1, 2, 8, 15, 16, 24, 30, 31]   # the first settles the path
+
+# Fine stand-in fit: code 0's delay line before the correction, and the pulses
+FIT_PROBE_PS = 100.0
+FIT_PERIOD = 3e-9
+FIT_PULSES = 4                # the first settles the path
+FIT_HIGH = 0.45 * 1.25e-9
+FINE_GATE_LEAD_PS = 150.0     # gate after the later of code 0's edges
+FINE_SKEW_PS = 200.0          # largest rise to fall difference the gate can hold
 
 
 # -----------------------------------------------------------------------------
@@ -142,6 +151,169 @@ def fit_error(codes, check_rise, check_fall):
     if not np.all(np.isfinite(errors)):
         raise MeasurementError("the stand-in check holds non-finite delays")
     return float(np.max(np.abs(errors)))
+
+
+# -----------------------------------------------------------------------------
+# Fine line
+# -----------------------------------------------------------------------------
+def _fet(name, kind, drain, gate, source, width):
+    """A device with the fine line's own length and diffusion terms."""
+    return (f"XM{name} {drain} {gate} {source} {source} sky130_fd_pr__{kind}_01v8 L=0.3 "
+            f"W={width} nf=1 ad='{width}*0.29' as='{width}*0.29' pd='2*({width}+0.29)' "
+            f"ps='2*({width}+0.29)' nrd='0.29/{width}' nrs='0.29/{width}' sa=0 sb=0 sd=0 "
+            "mult=1 m=1")
+
+
+# One inverter of the fine line, with its device sizes
+FINE_STAGE = "\n".join([
+    ".subckt fine_standin_stage A Y VDD VSS",
+    _fet("p", "pfet", "Y", "A", "VDD", 3.6),
+    _fet("n", "nfet", "Y", "A", "VSS", 2.4),
+    ".ends fine_standin_stage"])
+
+
+def fine_offsets(fine_ps):
+    """Delay of each fine code over code 0 in ps, from the fine sweep."""
+    fine = np.asarray(fine_ps, dtype=float)
+    if fine.shape != (CODES,) or not np.all(np.isfinite(fine)):
+        raise MeasurementError(f"the fine stand-in needs {CODES} finite fine delays")
+    offsets = fine - fine[0]
+    if np.any(offsets[1:] <= 0):
+        raise MeasurementError("a fine code is not slower than code 0")
+    return offsets
+
+
+def fine_bases(rise_ps, fall_ps):
+    rise, fall = float(rise_ps), float(fall_ps)
+    if not (np.isfinite(rise) and np.isfinite(fall)) or rise <= 0 or fall <= 0:
+        raise MeasurementError(f"the fine stand-in's code 0 delays are not positive: "
+                               f"{rise_ps!r}, {fall_ps!r}")
+    if abs(rise - fall) > FINE_SKEW_PS:
+        raise MeasurementError(f"code 0's rise and fall lines differ by {rise - fall:.0f} ps, "
+                               f"more than the {FINE_SKEW_PS:.0f} ps that the gate can hold")
+    return rise, fall
+
+
+def fine_standin(fine_ps, base_rise_ps, base_fall_ps, name="fine_standin", stage=FINE_STAGE):
+    """Subcircuit with the fine line's pins, each code's delay from the fine sweep.
+
+    Code 0's edges come from one delay line for each edge, whose delays fit_base
+    matches against the fine line itself. A gate, the input moved past the later
+    of the two, picks the rise line until both have risen and the fall line until
+    both have fallen, so it switches while they agree. Every other code adds its
+    delay over code 0 from the fine sweep to both edges, because the fine line
+    only switches loads. The line's first inverter loads the input and its last
+    drives the output, so the coarse line and the mirror see the line's own load
+    and source.
+    """
+    offsets = fine_offsets(fine_ps)
+    rise, fall = fine_bases(base_rise_ps, base_fall_ps)
+    gate = max(rise, fall) + FINE_GATE_LEAD_PS
+    bits = " ".join(f"F{bit}" for bit in range(CODES - 1, -1, -1))
+    lines = [stage, "",
+             f".subckt {name} IN {bits} OUT VDD VSS",
+             "",
+             "* Input load",
+             "Xinput IN input_load VDD VSS fine_standin_stage",
+             "Cinput_load input_load VSS 1.5f",
+             "",
+             "* Code 0, one delay line for each edge",
+             "Etap tap VSS IN VSS 1"]
+    for node, delay in (("rise", rise), ("fall", fall), ("gate", gate)):
+        lines += [f"T{node} tap VSS {node} VSS Z0={LINE_IMPEDANCE} TD={delay:.3f}p "
+                  f"{LINE_TOLERANCES}",
+                  f"R{node} {node} VSS {LINE_IMPEDANCE}"]
+    lines += ["Bcode0 code0 VSS V = {vdd}*(" + f"{_fraction('gate')}*{_fraction('fall')}"
+              f"+(1-{_fraction('gate')})*{_fraction('rise')})",
+              "",
+              "* Codes 1 to 31 over code 0"]
+    for code in range(1, CODES):
+        lines += [f"Tcode{code} code0 VSS code{code} VSS Z0={LINE_IMPEDANCE} "
+                  f"TD={offsets[code]:.3f}p {LINE_TOLERANCES}",
+                  f"Rcode{code} code{code} VSS {LINE_IMPEDANCE}"]
+
+    # The sum is inverted, so that the last inverter restores the polarity.
+    lines += ["", "* Code select"]
+    for code in range(CODES):
+        weight = (f"(1-{_fraction('F0')})" if code == 0
+                  else f"({_fraction(f'F{code - 1}')}-{_fraction(f'F{code}')})")
+        lines.append(f"Bselect{code} VSS drive I = {{vdd}}/{SUM_RESISTANCE}*{weight}"
+                     f"*(1-{_fraction(f'code{code}')})")
+    lines += [f"Rselect drive VSS {SUM_RESISTANCE}",
+              "",
+              "* Output stage",
+              "Xoutput drive OUT VDD VSS fine_standin_stage",
+              f".ends {name}"]
+    return "\n".join(lines) + "\n"
+
+
+def fit_deck(title, standin, vdd):
+    """The fine line and its stand-in at code 0 side by side, each driven as in the top
+    by a coarse unit in turnaround and loaded by the mirror, CLK0's load and rx_fb."""
+    rises = FIT_PERIOD * (1 + np.arange(FIT_PULSES))
+    points = spicetools.pwl_points(rises, rises + FIT_HIGH, 40e-12)
+    low = " ".join(["VSS"] * CODES)
+    lines = [spicetools.deck_preamble(title), "", "VVDD VDD 0 {vdd}", "VVSS VSS 0 0",
+             "Vclk clk_src VSS PWL(" + " ".join(f"{t} {v}" for t, v in points) + ")", ""]
+    for side, cell in (("real", "fine_line"), ("standin", "fine_standin")):
+        lines += [f"* {side.capitalize()} line",
+                  f"Xclk_{side} clk_src VSS VSS VDD VDD clk_{side} sky130_fd_sc_hd__clkbuf_4",
+                  f"Xunit_{side} clk_{side} VDD VSS fwd_{side} in_{side} VDD VSS coarse_unit",
+                  f"Cfwd_{side} fwd_{side} VSS 1.5f",
+                  f"Xline_{side} in_{side} {low} out_{side} VDD VSS {cell}",
+                  f"Xmirror_{side} out_{side} clk0_{side} dclk0_{side} VDD VSS output_mirror",
+                  f"Xload_{side} clk0_{side} VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1",
+                  f"Xrx_fb_{side} dclk0_{side} fb_{side} VDD VSS receiver",
+                  f"Cwire_in_{side} in_{side} VSS 2f",
+                  f"Cwire_out_{side} out_{side} VSS 2f",
+                  f"Cwire_clk0_{side} clk0_{side} VSS 3f",
+                  f"Cwire_dclk0_{side} dclk0_{side} VSS 2f",
+                  f"Cwire_fb_{side} fb_{side} VSS 4f", ""]
+    stop = FIT_PERIOD * (FIT_PULSES + 1)
+    probes = " ".join(f"v({node}_{side})" for side in ("real", "standin")
+                      for node in ("in", "out"))
+    lines += [standin, f".csparam vdd={vdd}", ".control", "set num_threads=1",
+              "option method=trap bypass=1", f"tran 1p {stop:.4e} 0 {STEP_CAP}",
+              f"wrdata fit.txt {probes}", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+FIT_WAVES = ["in_real", "out_real", "in_standin", "out_standin"]
+
+
+def fit_delays(wave, vdd):
+    """Rise and fall delays in ps across each line, real and stand-in, after the first
+    pulse."""
+    delays = {}
+    for side in ("real", "standin"):
+        for edge in ("rise", "fall"):
+            start = spicetools.crossings(wave["time"], wave[f"in_{side}"], vdd / 2, edge)
+            end = spicetools.crossings(wave["time"], wave[f"out_{side}"], vdd / 2, edge)
+            if start.size != FIT_PULSES or end.size != FIT_PULSES:
+                raise MeasurementError(f"the {side} line passes {end.size} of {start.size} "
+                                       f"{edge}s, expected {FIT_PULSES}")
+            moved = (end - start)[1:] * 1e12
+            if np.any(moved <= 0) or np.any(moved > FIT_PERIOD * 1e12 / 2):
+                raise MeasurementError(f"the {side} line's {edge} delay is out of range")
+            delays[side, edge] = float(np.mean(moved))
+    return delays
+
+
+def fit_base(delays, probe_ps=FIT_PROBE_PS):
+    """Code 0's rise and fall delay lines in ps that give the fine line's own edges,
+    from a stand-in whose lines were both probe_ps."""
+    return fine_bases(probe_ps + delays["real", "rise"] - delays["standin", "rise"],
+                      probe_ps + delays["real", "fall"] - delays["standin", "fall"])
+
+
+def fit_fine(folder, vdd):
+    """Code 0's rise and fall delay lines of the fine stand-in in ps, fitted against the
+    fine line."""
+    standin = fine_standin(np.arange(CODES) + 1.0, FIT_PROBE_PS, FIT_PROBE_PS)
+    text = fit_deck(f"fine stand-in fit, {spicetools.corner_name()}", standin, vdd)
+    spicetools.run_ngspice(text, folder, "fit")
+    wave = spicetools.read_wrdata(f"{folder}/fit.txt", FIT_WAVES)
+    return fit_base(fit_delays(wave, vdd))
 
 
 # -----------------------------------------------------------------------------

@@ -45,7 +45,7 @@ def open_loop_wave(distortion=20e-12, divider=300e-12, driver=120e-12, entry=200
 
 # Open-loop figures
 def test_open_loop_figures_known_answer():
-    figures = loop.open_loop_figures(open_loop_wave())
+    figures = loop.open_loop_figures(open_loop_wave(), VDD)
     assert figures["min_delay_ps"] == pytest.approx(1350.0, abs=1.0)
     assert figures["pulse_distortion_ps"] == pytest.approx(20.0, abs=1.0)
     assert figures["code_delay_ps"] == pytest.approx(300.0 + 10.0 + 100.0 + 120.0 - 200.0,
@@ -53,20 +53,34 @@ def test_open_loop_figures_known_answer():
 
 
 def test_open_loop_figures_keep_signs():
-    figures = loop.open_loop_figures(open_loop_wave(distortion=-20e-12, entry=400e-12))
+    figures = loop.open_loop_figures(open_loop_wave(distortion=-20e-12, entry=400e-12), VDD)
     assert figures["pulse_distortion_ps"] == pytest.approx(-20.0, abs=1.0)
     assert figures["code_delay_ps"] == pytest.approx(130.0, abs=2.0)
 
 
 def test_open_loop_figures_refuse_a_step_that_does_not_move_clk0():
     with pytest.raises(MeasurementError):
-        loop.open_loop_figures(open_loop_wave(after=1.35e-9))
+        loop.open_loop_figures(open_loop_wave(after=1.35e-9), VDD)
     with pytest.raises(MeasurementError):
-        loop.open_loop_figures(open_loop_wave(driver=2e-9))
+        loop.open_loop_figures(open_loop_wave(driver=2e-9), VDD)
     wave = open_loop_wave()
     wave["clki"] = np.zeros(GRID.size)
     with pytest.raises(MeasurementError):
-        loop.open_loop_figures(wave)
+        loop.open_loop_figures(wave, VDD)
+
+
+def test_edges_are_taken_at_half_the_supply_not_half_the_overshoot():
+    time = np.arange(0.0, 1e-9, 1e-12)
+    ramp = np.clip((time - 100e-12) / 200e-12, 0.0, 1.0) * 2.0
+    edges = loop.run_edges({"time": time, "sclk": ramp, "clk0": ramp, "clkdiv": ramp}, VDD)
+    assert edges["sclk"] == pytest.approx([190e-12], abs=0.1e-12)
+
+
+def test_open_loop_figures_refuse_a_clock_below_half_supply():
+    wave = open_loop_wave()
+    wave["clki"] = 0.4 * wave["clki"]
+    with pytest.raises(MeasurementError):
+        loop.open_loop_figures(wave, VDD)
 
 
 # Conversion into the model's terms
@@ -285,8 +299,9 @@ def model_trace(folder, figures, records, step_time, first_edge, codes):
     np.savetxt(folder / "trace.txt", np.array(trace))
 
 
-def comparison(tmp_path, capsys, step_ps=200.0):
+def comparison(tmp_path, capsys, monkeypatch, step_ps=200.0):
     from model.runs import lock_skew, replay_from_state
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     figures = typical_figures()
     codes = (16, 12, 0)
     skew = lock_skew(figures, 16, 12, 1250.0, sel=0, duty=loop.DUTY)
@@ -302,22 +317,22 @@ def comparison(tmp_path, capsys, step_ps=200.0):
     return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
 
-def test_model_comparison_of_the_model_own_trace_is_exact(tmp_path, capsys):
-    printed = comparison(tmp_path, capsys)
+def test_model_comparison_of_the_model_own_trace_is_exact(tmp_path, capsys, monkeypatch):
+    printed = comparison(tmp_path, capsys, monkeypatch)
     assert float(printed["model_error_pct"]) == pytest.approx(0.0, abs=1e-9)
     assert float(printed["model_error_max_ps"]) == pytest.approx(0.0, abs=1e-9)
     # enable at 80 ns, reset released at 12 ns, the model's lock 29 edges later
     assert float(printed["model_lock_ns"]) == pytest.approx(68.0 + 290.0, abs=0.5)
 
 
-def test_model_comparison_sees_a_larger_step(tmp_path, capsys):
-    printed = comparison(tmp_path, capsys, step_ps=300.0)
+def test_model_comparison_sees_a_larger_step(tmp_path, capsys, monkeypatch):
+    printed = comparison(tmp_path, capsys, monkeypatch, step_ps=300.0)
     assert float(printed["model_error_max_ps"]) == pytest.approx(174.0, abs=5.0)
     assert float(printed["model_error_pct"]) == pytest.approx(17.8, abs=0.5)
 
 
-def test_model_comparison_needs_the_trace(tmp_path, capsys):
-    comparison(tmp_path, capsys)
+def test_model_comparison_needs_the_trace(tmp_path, capsys, monkeypatch):
+    comparison(tmp_path, capsys, monkeypatch)
     (tmp_path / "trace.txt").write_text("garbled\n")
     stimulus = loopdeck.Stimulus(period=loop.PERIOD, duty=loop.DUTY, skew=1e-9,
                                  step_time=301e-9, step=loop.STEP, stop=700e-9,
@@ -333,7 +348,18 @@ def test_settling_top_puts_the_stand_ins_in_place(tmp_path):
     assert text.startswith("* stand-ins\n")
     assert "coarse_out VDD VSS coarse_standin\n" in text and " coarse_line\n" not in text
     assert "sclk_div CLKDIV VDD VSS divider_standin\n" in text and " divider\n" not in text
-    assert "fine_line\n" in text and "phase_detector\n" in text
+    assert "fine_out VDD VSS fine_standin\n" in text and " fine_line\n" not in text
+    assert "VDD VSS phase_detector\n" in text and "VDD VSS receiver\n" in text
+
+
+@pytest.mark.parametrize("standin_line, drivers", [(False, 65), (True, 1)])
+def test_stand_in_lines_read_their_codes_without_kit_drivers(standin_line, drivers):
+    lines = loopdeck._code_drivers(standin_line)
+    assert len(lines) == 65
+    assert sum(line.startswith("Xdrv_") for line in lines) == drivers
+    assert any(line.startswith("Xdrv_sel ") for line in lines)
+    if standin_line:
+        assert "Bdrv_f7 f7 0 V={vdd}-v(f7_n)" in lines
 
 
 def test_settling_top_refuses_a_top_without_the_instances(tmp_path):

@@ -159,3 +159,92 @@ def test_line_fit_keeps_the_rises_to_clk0_and_the_line_own_pulse_width():
     rise, fall = standins.line_fit(codes)
     assert rise == pytest.approx(RISE_PS)
     assert fall - rise == pytest.approx(-2.0 * np.arange(32))
+
+
+# Fine line
+FINE_PS = 700.0 + 8.0 * np.arange(32) + 0.5 * (np.arange(32) % 3)
+
+# Test double of the fine line's inverter: an ideal inversion
+IDEAL_STAGE = """.subckt fine_standin_stage A Y VDD VSS
+Binvert Y VSS V = v(VDD,VSS)-v(A,VSS)
+.ends fine_standin_stage"""
+
+
+@pytest.mark.parametrize("code", [0, 5, 31])
+def test_fine_standin_delays_each_edge_by_its_base_and_the_code_offset(tmp_path, code):
+    bits = " ".join(f"c{bit}" for bit in range(31, -1, -1))
+    deck = clock_deck(standins.fine_standin(FINE_PS, 300.0, 340.0, stage=IDEAL_STAGE),
+                      f"X1 in {bits} out VDD 0 fine_standin", ["in", "out"], 2.5e-9, 15e-9,
+                      codes=code)
+    spicetools.run_ngspice(deck, tmp_path, "fine")
+    for edge, base in (("rise", 300.0), ("fall", 340.0)):
+        reference, output = edges(tmp_path, ["in", "out"], edge)
+        moved = output[output > reference[0]][:3] - reference[:3]
+        # Two delay lines in series each interpolate a 40 ps ramp at 20 ps steps.
+        expected = (base + FINE_PS[code] - FINE_PS[0]) * 1e-12
+        assert moved == pytest.approx([expected] * 3, abs=1.5e-12)
+
+
+def test_fine_standin_lines_hold_the_offsets_over_code_zero():
+    text = standins.fine_standin(FINE_PS, 300.0, 340.0)
+    assert re.search(r"^Trise tap VSS rise VSS .* TD=300\.000p", text, re.M)
+    assert re.search(r"^Tfall tap VSS fall VSS .* TD=340\.000p", text, re.M)
+    assert re.search(r"^Tgate tap VSS gate VSS .* TD=490\.000p", text, re.M)
+    assert re.search(r"^Tcode4 code0 VSS code4 VSS .* TD=32\.500p", text, re.M)
+    assert len(re.findall(r"^Tcode\d+ ", text, re.M)) == 31
+    assert ".subckt fine_standin_stage A Y VDD VSS" in text
+
+
+@pytest.mark.parametrize("fine", [FINE_PS[:31], np.append(FINE_PS[:31], np.nan),
+                                  np.full(32, 700.0), FINE_PS[::-1]])
+def test_fine_offsets_refuse_short_garbled_flat_or_falling_delays(fine):
+    with pytest.raises(MeasurementError):
+        standins.fine_offsets(fine)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.0, 300.0), (300.0, -1.0), (float("nan"), 300.0),
+                                        (300.0, 520.0), (520.0, 300.0)])
+def test_fine_bases_refuse_lines_the_gate_cannot_hold(rise, fall):
+    with pytest.raises(MeasurementError):
+        standins.fine_bases(rise, fall)
+
+
+def fit(real_rise, real_fall, standin_rise, standin_fall):
+    return {("real", "rise"): real_rise, ("real", "fall"): real_fall,
+            ("standin", "rise"): standin_rise, ("standin", "fall"): standin_fall}
+
+
+def test_fit_base_corrects_each_edge_by_its_own_error():
+    rise, fall = standins.fit_base(fit(722.0, 752.0, 252.0, 147.0), probe_ps=100.0)
+    assert (rise, fall) == (pytest.approx(570.0), pytest.approx(705.0))
+    rise, fall = standins.fit_base(fit(752.0, 722.0, 147.0, 252.0), probe_ps=100.0)
+    assert (rise, fall) == (pytest.approx(705.0), pytest.approx(570.0))
+
+
+def test_fit_base_refuses_a_line_faster_than_the_stand_in_stages():
+    with pytest.raises(MeasurementError):
+        standins.fit_base(fit(100.0, 752.0, 252.0, 147.0), probe_ps=100.0)
+
+
+def fit_wave(passed=standins.FIT_PULSES, delay=700e-12):
+    time = np.arange(0.0, standins.FIT_PERIOD * (standins.FIT_PULSES + 1), 1e-12)
+    rises = standins.FIT_PERIOD * (1 + np.arange(standins.FIT_PULSES))
+
+    def pulses(starts):
+        value = np.zeros(time.size)
+        for start in starts:
+            value[(time >= start) & (time < start + standins.FIT_HIGH)] = VDD
+        return value
+
+    return {"time": time, "in_real": pulses(rises), "out_real": pulses(rises[:passed] + delay),
+            "in_standin": pulses(rises), "out_standin": pulses(rises + delay - 50e-12)}
+
+
+def test_fit_delays_known_answer_and_missing_pulses():
+    delays = standins.fit_delays(fit_wave(), VDD)
+    assert delays["real", "rise"] == pytest.approx(700.0, abs=1.0)
+    assert delays["standin", "fall"] == pytest.approx(650.0, abs=1.0)
+    with pytest.raises(MeasurementError):
+        standins.fit_delays(fit_wave(passed=standins.FIT_PULSES - 1), VDD)
+    with pytest.raises(MeasurementError):
+        standins.fit_delays(fit_wave(delay=2e-9), VDD)
