@@ -78,13 +78,26 @@ class CornerStimulus:
                                  interval=self.interval)
 
 
-# Derived by derive_stimulus() from the figures recorded in loop_figures.json.
-# Derive them again whenever a netlist on the path changes.
+# Lock after reset release and relock after the step, in ns, of each corner's
+# settling run in the CI run of commit 1633ef4 (tt locked at 360 ns there and at
+# 372 ns in another run, and the later is kept). The step follows the settled
+# window of this lock, and the run stops once the relock has held.
+RECORDED_RUN = {
+    #                lock_ns  relock_ns
+    "tt_27C_1v80":  (372.0,   340.0),
+    "ss_125C_1v71": (340.0,   340.0),
+    "ff_m40C_1v89": (419.0,   360.0),
+}
+RUN_MARGIN_EDGES = 4              # CLKDIV cycles of slack on each recorded time
+RELOCK_HOLD_EDGES = 8             # CLKDIV cycles that lock must hold after the relock
+
+# Derived by derive_stimulus() from the figures recorded in loop_figures.json and
+# RECORDED_RUN. Derive them again whenever a netlist on the path changes.
 STIMULUS = {
     #                               skew_ps  coarse fine sel  interval  step_ns  stop_ns
-    "tt_27C_1v80":  CornerStimulus(1026.5,   14,    0,   0,   2,        662.0,  1182.0),
-    "ss_125C_1v71": CornerStimulus( 889.2,   15,    0,   0,   2,        742.0,  1302.0),
-    "ff_m40C_1v89": CornerStimulus( 331.7,   14,    0,   0,   2,        682.0,  1222.0),
+    "tt_27C_1v80":  CornerStimulus(1026.5,   14,    0,   0,   2,        584.0,  1044.0),
+    "ss_125C_1v71": CornerStimulus( 889.2,   15,    0,   0,   2,        552.0,  1012.0),
+    "ff_m40C_1v89": CornerStimulus( 331.7,   14,    0,   0,   2,        631.0,  1111.0),
 }
 
 
@@ -163,8 +176,25 @@ def spread_figures(figures):
                         for shift in shifts]
 
 
-def derive_stimulus(figures, early_delay_ps):
-    """Skew, presets, interval, step and stop time of the bench from one corner's figures."""
+def run_times(lock_ns, relock_ns):
+    """Step and stop time in ns from a recorded lock and relock of the transistor run."""
+    if not (math.isfinite(lock_ns) and math.isfinite(relock_ns)) or lock_ns <= 0 \
+            or relock_ns <= 0:
+        raise MeasurementError(f"no recorded lock and relock to place the step: "
+                               f"{lock_ns!r}, {relock_ns!r}")
+    edge_ns = SCLK_PER_CLKDIV * PERIOD * 1e9
+    step_ns = math.ceil(loopdeck.RESET_RELEASE * 1e9 + lock_ns
+                        + (RUN_MARGIN_EDGES + WINDOW_EDGES) * edge_ns)
+    return float(step_ns), float(math.ceil(step_ns + relock_ns
+                                           + (RUN_MARGIN_EDGES + RELOCK_HOLD_EDGES) * edge_ns))
+
+
+def derive_stimulus(figures, early_delay_ps, recorded=None):
+    """Skew, presets, interval, step and stop time of the bench from one corner's figures.
+
+    With recorded, the transistor run's (lock_ns, relock_ns), the step and stop
+    follow them; without, the model's replays give a first estimate.
+    """
     preset = clock_preset(figures)
     period_ps = PERIOD * 1e12
     skew = round((figures.path_delay_ps(preset[0], preset[1]) + EARLY_PS) % period_ps, 1)
@@ -189,8 +219,10 @@ def derive_stimulus(figures, early_delay_ps):
     settled_ns = (LOCK_MARGIN_EDGES + WINDOW_EDGES) * edge_ns
     relock_ns = (relock_edges + 1 + RELOCK_MARGIN_EDGES) * edge_ns
     step_ns = math.ceil(loopdeck.RESET_RELEASE * 1e9 + lock_ns + settled_ns)
-    return CornerStimulus(skew, preset[0], preset[1], preset[2], interval, float(step_ns),
-                          float(math.ceil(step_ns + relock_ns)))
+    times = (float(step_ns), float(math.ceil(step_ns + relock_ns)))
+    if recorded is not None:
+        times = run_times(*recorded)
+    return CornerStimulus(skew, preset[0], preset[1], preset[2], interval, *times)
 
 
 def recorded_corner(corner, path=RECORDED):
@@ -623,7 +655,8 @@ def transistor_figures(folder, stimulus, whole=True):
     tools.figure("lol_flagged", int(lol_time is not None))
     relock_time = None
     if lol_time is not None:
-        relock_time = loopmeasure.first_time(trace["time"], trace["lock"], after=lol_time)
+        relock_time = loopmeasure.held_lock(trace["time"], trace["lock"], lol_time,
+                                            RELOCK_HOLD_EDGES * SCLK_PER_CLKDIV * PERIOD)
     tools.figure("relocked", int(relock_time is not None))
     if relock_time is not None:
         tools.figure("relock_ns", (relock_time - stimulus.step_time) * 1e9)
@@ -672,7 +705,8 @@ def model_comparison(folder, figures, stimulus, status):
 def derive_command(record_path):
     values = json.loads(pathlib.Path(record_path).read_text())
     for corner in values:
-        print(corner, derive_stimulus(*recorded_corner(corner, record_path)))
+        print(corner, derive_stimulus(*recorded_corner(corner, record_path),
+                                      RECORDED_RUN.get(corner)))
     return 0
 
 

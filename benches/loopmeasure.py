@@ -38,6 +38,16 @@ def held(time, flag, start, stop):
     return bool(np.all(flag[inside]))
 
 
+def held_lock(time, flag, after, hold):
+    """First time at or after `after` that a flag is set, where it then stays set for
+    `hold`; None where it never rises, drops within `hold` or the trace ends first."""
+    time, flag = _trace(time, flag)
+    rise = first_time(time, flag, after)
+    if rise is None or time[-1] < rise + hold:
+        return None
+    return rise if held(time, flag, rise, rise + hold) else None
+
+
 def raised_after(time, flag, event):
     """First time after `event` that a flag rises, if it was low just before the event.
 

@@ -179,7 +179,25 @@ def test_constants_match_the_recorded_figures():
     recorded = json.loads(loop.RECORDED.read_text())
     for corner, stimulus in loop.STIMULUS.items():
         assert corner in recorded
-        assert loop.derive_stimulus(*loop.recorded_corner(corner)) == stimulus
+        assert loop.derive_stimulus(*loop.recorded_corner(corner),
+                                    loop.RECORDED_RUN[corner]) == stimulus
+
+
+def test_step_follows_the_recorded_lock_and_the_stop_the_recorded_relock():
+    step, stop = loop.run_times(372.0, 340.0)
+    assert step == 12.0 + 372.0 + 40.0 + 160.0
+    assert stop == step + 340.0 + 40.0 + 80.0
+    later, _ = loop.run_times(400.0, 340.0)
+    assert later == step + 28.0
+    _, longer = loop.run_times(372.0, 400.0)
+    assert longer == stop + 60.0
+
+
+@pytest.mark.parametrize("lock, relock", [(float("nan"), 340.0), (372.0, 0.0),
+                                          (-5.0, 340.0)])
+def test_run_times_refuse_a_missing_record(lock, relock):
+    with pytest.raises(MeasurementError):
+        loop.run_times(lock, relock)
 
 
 # Decision interval

@@ -271,3 +271,31 @@ def test_pulse_widths_and_latest_edge():
         loopmeasure.since_latest(reference, [-0.5], 1.0)
     with pytest.raises(MeasurementError):
         loopmeasure.since_latest(reference, [], 1.0)
+
+
+# Relock that holds
+def lock_trace(rises, falls, stop=400.0):
+    time = np.arange(0.0, stop, 1.0)
+    flag = np.zeros(time.size, dtype=bool)
+    for rise, fall in zip(rises, falls):
+        flag[(time >= rise) & (time < fall)] = True
+    return time, flag
+
+
+def test_held_lock_is_the_first_rise_that_holds():
+    time, flag = lock_trace([100.0], [400.0])
+    assert loopmeasure.held_lock(time, flag, 50.0, 80.0) == 100.0
+    assert loopmeasure.held_lock(time, flag, 150.0, 80.0) == 150.0
+
+
+@pytest.mark.parametrize("rises, falls, stop", [([100.0], [150.0], 400.0),
+                                                ([100.0, 200.0], [150.0, 400.0], 400.0),
+                                                ([100.0], [400.0], 150.0), ([], [], 400.0)])
+def test_held_lock_refuses_a_lock_that_drops_or_outruns_the_trace(rises, falls, stop):
+    time, flag = lock_trace(rises, falls, stop)
+    assert loopmeasure.held_lock(time, flag, 50.0, 80.0) is None
+
+
+def test_held_lock_refuses_a_garbled_trace():
+    with pytest.raises(MeasurementError):
+        loopmeasure.held_lock(np.arange(5.0), np.ones(4, dtype=bool), 0.0, 1.0)
