@@ -254,11 +254,14 @@ def read_flags(folder):
 
 # CLKI runs slowly enough that every edge leaves the line before the next enters,
 # with the loop's high time. SCLK runs at the loop's rate only to clock the divider.
+# CLKI carries only the edges that are measured: the first settles the path, and
+# the last is the first after the code step. The run ends a period and a half
+# after it, which holds the slow corner's path at coarse code 4 (2.4 ns).
 OPEN_PERIOD = 3e-9
 OPEN_FIRST = 3e-9
-OPEN_EDGES = 7                # CLKI rises at 3, 6, ... 21 ns
-OPEN_STOP = 24e-9
 OPEN_STEP_AFTER = 4           # the code step falls midway after this CLKI rise
+OPEN_EDGES = OPEN_STEP_AFTER + 1
+OPEN_STOP = OPEN_FIRST + OPEN_PERIOD * (OPEN_EDGES - 1) + 1.5 * OPEN_PERIOD
 OPEN_STEP_CODE = 4            # coarse code after the step
 
 
@@ -275,8 +278,8 @@ def open_loop_deck(title, sclk_period, high_time):
                     stop=OPEN_STOP, preset_coarse=0, preset_fine=0)
     lines = [spicetools.deck_preamble(title), f".include {TOP}", "",
              "Vip vdd_ip 0 {vdd}", "Vbench vdd_bench 0 {vdd}", "",
-             spicetools.clock_source("clki", "clki", OPEN_PERIOD, duty, OPEN_FIRST, OPEN_STOP,
-                                     supply="vdd_bench", ground="0"),
+             spicetools.edge_source("clki", "clki", rises, rises + duty * OPEN_PERIOD,
+                                    supply="vdd_bench", ground="0"),
              _sclk_source(sclk, "vdd_bench", "0"), ""]
     lines += _device_under_test()
     lines += ["", "* Codes: coarse steps from 0 with the bridge's ramp"]
