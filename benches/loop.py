@@ -550,11 +550,54 @@ def two_runs(folder, corner, stimulus):
         if short is not None:
             tools.figure("short_minutes", run.result() / 60)
             fine = np.asarray(codes["fine_ps"], dtype=float)
-            short_figures(folder / "short", short, (fine[-1] - fine[0]) / (CODES - 1))
+            late = short_figures(folder / "short", short, (fine[-1] - fine[0]) / (CODES - 1))
+            loop_check(folder / "settling", stimulus, status["codes"], late, fine,
+                       short.preset_fine)
     if figures is None:
         return 0
     print_blocks(figures)
     return model_comparison(folder / "settling", figures, stimulus, status)
+
+
+def settled_window(stimulus):
+    return (stimulus.step_time - WINDOW_EDGES * SCLK_PER_CLKDIV * PERIOD, stimulus.step_time)
+
+
+def lock_offset(folder, stimulus, codes):
+    """The settling run's CLK0 less SCLK in ps over the settled window, at the lock
+    codes alone."""
+    waves, trace = loopdeck.read_trace(folder)
+    edges = run_edges(waves, supply())
+    table = np.column_stack([trace["coarse"], trace["fine"], trace["sel"]])
+    return 1e12 * loopmeasure.offset_at_codes(trace["time"], table, codes, edges["sclk"],
+                                              edges["clk0"], *settled_window(stimulus),
+                                              PRESET_SETTLE, PERIOD)
+
+
+def standin_loop_error(short_late_ps, fine_ps, start_fine, lock_fine, lock_offset_ps):
+    """Transistor line less stand-in line in ps, in the loop deck: the short run's
+    starting offset less the fine steps it was started off, against the settling
+    run's offset at the lock codes."""
+    fine = np.asarray(fine_ps, dtype=float)
+    if fine.shape != (CODES,) or not np.all(np.isfinite(fine)):
+        raise MeasurementError(f"the loop check needs {CODES} finite fine delays")
+    if not (math.isfinite(short_late_ps) and math.isfinite(lock_offset_ps)):
+        raise MeasurementError("the loop check needs both runs' offsets")
+    return short_late_ps - (fine[start_fine] - fine[lock_fine]) - lock_offset_ps
+
+
+def loop_check(folder, stimulus, codes, short_late_ps, fine_ps, start_fine):
+    """Both stand-in lines against the transistor line in the loop deck itself."""
+    try:
+        offset = lock_offset(folder, stimulus, codes)
+        error = standin_loop_error(short_late_ps, fine_ps, start_fine, codes[1], offset)
+    except (SimulationError, MeasurementError) as error:
+        print(f"loop: the stand-ins cannot be checked in the loop deck: {error}",
+              file=sys.stderr)
+        return
+    tools.figure("lock_offset_ps", offset)
+    tools.figure("standin_loop_shift_ps", error)
+    tools.figure("standin_loop_error_ps", abs(error))
 
 
 def run_edges(edges, vdd):
@@ -573,7 +616,8 @@ def correction_figures(trace, edges, preset):
 
 
 def short_figures(folder, stimulus, fine_step_ps):
-    """Division, correction sign, starting error and power of the short transistor run."""
+    """Division, correction sign, starting error and power of the short transistor run.
+    Returns the starting error, CLK0 late, in ps."""
     waves, trace = loopdeck.read_trace(folder)
     vdd = supply()
     edges = run_edges(waves, vdd)
@@ -589,6 +633,7 @@ def short_figures(folder, stimulus, fine_step_ps):
     tools.figure("power_mw", 1e3 * loopmeasure.average_power(
         waves["time"], waves["current"], vdd, enable,
         enable + SHORT_EDGES * SCLK_PER_CLKDIV * PERIOD))
+    return late * 1e12
 
 
 def transistor_figures(folder, stimulus, whole=True):
@@ -616,7 +661,7 @@ def transistor_figures(folder, stimulus, whole=True):
         return None
 
     # Lock over the settled window
-    window = (stimulus.step_time - WINDOW_EDGES * SCLK_PER_CLKDIV * PERIOD, stimulus.step_time)
+    window = settled_window(stimulus)
     lock_time = loopmeasure.first_time(trace["time"], trace["lock"], after=release)
     locked = lock_time is not None and loopmeasure.held(trace["time"], trace["lock"], *window)
     tools.figure("locked", int(locked))

@@ -91,6 +91,27 @@ def starting_offset(time, codes, preset, sclk, clk0, settle, period):
     return -float(np.mean(sclk_less_clk0))
 
 
+def offset_at_codes(time, codes, target, sclk, clk0, start, stop, settle, period):
+    """Mean CLK0 rise less the nearest SCLK rise (s), over the CLK0 rises in
+    [start, stop] before which the codes stood at target for `settle`."""
+    time = np.asarray(time, dtype=float)
+    codes = np.asarray(codes, dtype=int)
+    if codes.ndim != 2 or codes.shape != (time.size, 3):
+        raise MeasurementError("codes need one (coarse, fine, sel) row per sample")
+    match = np.all(codes == np.asarray(target, dtype=int), axis=1)
+    clk0 = np.asarray(clk0, dtype=float)
+    chosen = []
+    for edge in clk0[(clk0 >= start) & (clk0 <= stop)]:
+        inside = (time >= edge - settle) & (time <= edge)
+        if time[0] <= edge - settle and inside.any() and match[inside].all():
+            chosen.append(edge)
+    if len(chosen) < 2:
+        raise MeasurementError(f"fewer than two CLK0 edges after the codes {tuple(target)} "
+                               "have stood")
+    sclk_less_clk0 = edge_offsets(np.array(chosen), sclk, -np.inf, np.inf, period)
+    return -float(np.mean(sclk_less_clk0))
+
+
 def first_move(time, codes, preset):
     """Direction of the first code change after the preset codes appear: +1 for more delay.
 

@@ -385,3 +385,23 @@ def test_settling_top_refuses_a_top_without_the_instances(tmp_path):
     top.write_text(loopdeck.TOP.read_text().replace("VDD VSS divider\n", "VDD VSS divider2\n"))
     with pytest.raises(SimulationError):
         loopdeck.settling_top(tmp_path / "top.spice", "", top=top)
+
+
+# Stand-ins checked in the loop deck
+FINE_SWEEP = 700.0 + 8.0 * np.arange(32) + 0.5 * (np.arange(32) % 2)
+
+
+@pytest.mark.parametrize("start, lock, late, shift", [(16, 10, 45.0, 45.0 - 48.0 - 2.0),
+                                                      (4, 10, -45.0, -45.0 + 48.0 - 2.0)])
+def test_standin_loop_error_takes_off_the_fine_steps_of_the_start(start, lock, late, shift):
+    error = loop.standin_loop_error(late, FINE_SWEEP, start, lock, 2.0)
+    assert error == pytest.approx(shift)
+
+
+@pytest.mark.parametrize("fine, late, offset", [(FINE_SWEEP[:31], 45.0, 2.0),
+                                                (np.append(FINE_SWEEP[:31], np.nan), 45.0, 2.0),
+                                                (FINE_SWEEP, float("nan"), 2.0),
+                                                (FINE_SWEEP, 45.0, float("inf"))])
+def test_standin_loop_error_refuses_garbled_inputs(fine, late, offset):
+    with pytest.raises(MeasurementError):
+        loop.standin_loop_error(late, fine, 16, 10, offset)

@@ -299,3 +299,30 @@ def test_held_lock_refuses_a_lock_that_drops_or_outruns_the_trace(rises, falls, 
 def test_held_lock_refuses_a_garbled_trace():
     with pytest.raises(MeasurementError):
         loopmeasure.held_lock(np.arange(5.0), np.ones(4, dtype=bool), 0.0, 1.0)
+
+
+# Offset at the lock codes
+def test_offset_at_codes_keeps_only_edges_after_the_codes_have_stood():
+    time = np.arange(0.0, 200e-9, 1e-9)
+    codes = np.tile([16, 10, 0], (time.size, 1))
+    codes[(time >= 100e-9) & (time < 140e-9), 1] = 11
+    sclk = PERIOD * np.arange(1, 160)
+    clk0 = sclk + np.where((sclk >= 100e-9) & (sclk < 141e-9), 30e-12, -5e-12)
+    offset = loopmeasure.offset_at_codes(time, codes, (16, 10, 0), sclk, clk0, 20e-9, 190e-9,
+                                         8e-9, PERIOD)
+    assert offset == pytest.approx(-5e-12, abs=0.01e-12)
+    other = loopmeasure.offset_at_codes(time, codes, (16, 11, 0), sclk, clk0, 20e-9, 190e-9,
+                                        8e-9, PERIOD)
+    assert other == pytest.approx(30e-12, abs=0.01e-12)
+
+
+def test_offset_at_codes_refuses_codes_that_never_stand():
+    time = np.arange(0.0, 200e-9, 1e-9)
+    codes = np.tile([16, 10, 0], (time.size, 1))
+    sclk = PERIOD * np.arange(1, 160)
+    with pytest.raises(MeasurementError):
+        loopmeasure.offset_at_codes(time, codes, (16, 12, 0), sclk, sclk, 20e-9, 190e-9,
+                                    8e-9, PERIOD)
+    with pytest.raises(MeasurementError):
+        loopmeasure.offset_at_codes(time, codes[:, :2], (16, 10), sclk, sclk, 20e-9, 190e-9,
+                                    8e-9, PERIOD)
