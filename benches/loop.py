@@ -68,14 +68,18 @@ class CornerStimulus:
     sel: int
     interval: int
     step_ns: float
-    stop_ns: float
+    hold_ns: float
+    ramp_ps: float
 
     def stimulus(self):
-        return loopdeck.Stimulus(period=PERIOD, duty=DUTY, skew=self.skew_ps * 1e-12,
+        """The settling run: the logic held from hold_ns, then the held-code ramp."""
+        held = loopdeck.Stimulus(period=PERIOD, duty=DUTY, skew=self.skew_ps * 1e-12,
                                  step_time=self.step_ns * 1e-9, step=STEP,
-                                 stop=self.stop_ns * 1e-9, preset_coarse=self.coarse,
+                                 stop=self.hold_ns * 1e-9, preset_coarse=self.coarse,
                                  preset_fine=self.fine, preset_sel=self.sel,
-                                 interval=self.interval)
+                                 interval=self.interval, hold_time=self.hold_ns * 1e-9,
+                                 ramp=self.ramp_ps * 1e-12)
+        return dataclasses.replace(held, stop=loopdeck.ramp_times(held)[-1])
 
 
 # Lock after reset release and relock after the step, in ns, of each corner's
@@ -91,13 +95,16 @@ RECORDED_RUN = {
 RUN_MARGIN_EDGES = 4              # CLKDIV cycles of slack on each recorded time
 RELOCK_HOLD_EDGES = 8             # CLKDIV cycles that lock must hold after the relock
 
+# The held-code ramp runs SCLK's delay this many of the largest fine steps each way.
+RAMP_STEPS = 1.5
+
 # Derived by derive_stimulus() from the figures recorded in loop_figures.json and
 # RECORDED_RUN. Derive them again whenever a netlist on the path changes.
 STIMULUS = {
-    #                               skew_ps  coarse fine sel  interval  step_ns  stop_ns
-    "tt_27C_1v80":  CornerStimulus(1026.5,   14,    0,   0,   2,        584.0,  1044.0),
-    "ss_125C_1v71": CornerStimulus( 889.2,   15,    0,   0,   2,        552.0,  1012.0),
-    "ff_m40C_1v89": CornerStimulus( 331.7,   14,    0,   0,   2,        631.0,  1111.0),
+    #                               skew_ps  coarse fine sel  interval  step_ns  hold_ns  ramp_ps
+    "tt_27C_1v80":  CornerStimulus(1026.5,   14,    0,   0,   2,        584.0,   1044.0,  18.1),
+    "ss_125C_1v71": CornerStimulus( 889.2,   15,    0,   0,   2,        552.0,   1012.0,  21.3),
+    "ff_m40C_1v89": CornerStimulus( 331.7,   14,    0,   0,   2,        631.0,   1111.0,  15.5),
 }
 
 
@@ -222,7 +229,8 @@ def derive_stimulus(figures, early_delay_ps, recorded=None):
     times = (float(step_ns), float(math.ceil(step_ns + relock_ns)))
     if recorded is not None:
         times = run_times(*recorded)
-    return CornerStimulus(skew, preset[0], preset[1], preset[2], interval, *times)
+    ramp = round(RAMP_STEPS * float(np.max(np.diff(figures.fine_delay_ps))), 1)
+    return CornerStimulus(skew, preset[0], preset[1], preset[2], interval, *times, ramp)
 
 
 def recorded_corner(corner, path=RECORDED):
@@ -428,7 +436,8 @@ def transistor_run(folder, stimulus, title, top=loopdeck.TOP, start="preset",
     """Runs one closed-loop deck and returns its CPU seconds."""
     # The long run gets scheduling priority over the short benches that share the
     # machine in CI, so that it ends inside the bench's time limit.
-    text = loopdeck.deck(stimulus, title, top=top, start=start, standin_line=standin_line)
+    text = loopdeck.deck(stimulus, title, top=top, start=start, standin_line=standin_line,
+                         standin_fine=standin_line)
     return tools.run_ngspice_timed(text, folder, "loop", priority=10)[1]
 
 
@@ -499,7 +508,8 @@ def short_stimulus(stimulus, codes):
     stop = (loopdeck.RESET_RELEASE
             + (HOST_WRITES + 1 + SHORT_EDGES + 1) * SCLK_PER_CLKDIV * PERIOD)
     return dataclasses.replace(stimulus, preset_coarse=coarse, preset_fine=fine + offset,
-                               preset_sel=sel, step_time=2 * stop, step=0.0, stop=stop)
+                               preset_sel=sel, step_time=2 * stop, step=0.0, stop=stop,
+                               hold_time=None, ramp=0.0)
 
 
 def two_runs(folder, corner, stimulus):
@@ -528,10 +538,16 @@ def two_runs(folder, corner, stimulus):
                             f"kei-deskew settling run, {corner}", top, standin_line=True)
         jobs = block_jobs(pool, folder / "blocks", codes)
         check = pool.submit(standin_check, folder / "blocks" / "standin", codes, coarse)
+        jobs_static = {
+            "mismatch": pool.submit(detector_mismatch, folder / "blocks" / "mismatch"),
+            "shift":    pool.submit(edge_shift, folder / "blocks" / "shift", supply()),
+            "detector": jobs["detector"],
+        }
         tools.figure("settling_minutes", run.result() / 60)
         status = transistor_figures(folder / "settling", stimulus, whole=False)
         if status is None:
             return 1
+        thresholds = ramp_figures(folder / "settling", stimulus)
 
         # The short run starts from the codes that held the lock.
         short = None
@@ -553,6 +569,8 @@ def two_runs(folder, corner, stimulus):
             late = short_figures(folder / "short", short, (fine[-1] - fine[0]) / (CODES - 1))
             loop_check(folder / "settling", stimulus, status["codes"], late, fine,
                        short.preset_fine)
+        if status["locked"]:
+            static_figures(status, thresholds, codes["fine_ps"], jobs_static)
     if figures is None:
         return 0
     print_blocks(figures)
@@ -561,6 +579,75 @@ def two_runs(folder, corner, stimulus):
 
 def settled_window(stimulus):
     return (stimulus.step_time - WINDOW_EDGES * SCLK_PER_CLKDIV * PERIOD, stimulus.step_time)
+
+
+def ramp_figures(folder, stimulus):
+    """The loop's threshold in ps from the held-code ramp, in each direction of the
+    offset, or None where the ramp cannot be read."""
+    try:
+        waves, _ = loopdeck.read_trace(folder)
+        early = loopdeck.read_ramp(folder)
+        vdd = supply()
+        edges = run_edges(waves, vdd)
+        _, fall, bottom, rise, _ = loopdeck.ramp_times(stimulus)
+        rising, start_rising = loopmeasure.ramp_threshold(
+            edges["sclk"], edges["clk0"], early["time"], early["early"], vdd / 2, fall,
+            bottom, PERIOD)
+        falling, start_falling = loopmeasure.ramp_threshold(
+            edges["sclk"], edges["clk0"], early["time"], early["early"], vdd / 2, bottom,
+            rise, PERIOD)
+    except (SimulationError, MeasurementError, ValueError) as error:
+        print(f"loop: no threshold from the held-code ramp: {error}", file=sys.stderr)
+        return None
+    if start_rising == start_falling:
+        print("loop: EARLY starts both sweeps of the held-code ramp alike, so the "
+              "threshold cannot be read", file=sys.stderr)
+        return None
+    tools.figure("threshold_rising_ps", rising * 1e12)
+    tools.figure("threshold_falling_ps", falling * 1e12)
+    tools.figure("threshold_hysteresis_ps", (rising - falling) * 1e12)
+    tools.figure("threshold_ps", max(rising, falling, key=abs) * 1e12)
+    return [rising * 1e12, falling * 1e12]
+
+
+def detector_mismatch(folder):
+    """Offsets in ps of the detector's fixed-seed mismatch copies, DCLK0 less SCLK."""
+    offsets = phase_detector.measure_mismatch(folder)
+    if isinstance(offsets, tuple):
+        offsets = offsets[0]
+    return np.asarray(offsets, dtype=float)
+
+
+def edge_shift(folder, vdd):
+    """rx_ref's delay at each end of the SCLK edge range less the middle, in ps."""
+    measure = getattr(path, "sclk_edge_shift", None)
+    if measure is None:
+        raise MeasurementError("the path bench has no sclk_edge_shift here, so the SCLK "
+                               "edge shift is not measured")
+    return measure(folder, vdd)
+
+
+def static_figures(status, thresholds, fine_ps, jobs):
+    """Static error with its terms, and its bound for any skew, from the settling run."""
+    try:
+        shifts = jobs["shift"].result()
+        mismatch = loopmeasure.largest_mismatch(jobs["mismatch"].result(),
+                                                jobs["detector"].result(),
+                                                phase_detector.COPIES)
+        total, terms = loopmeasure.static_error_terms(status["offsets"], shifts, mismatch)
+    except (SimulationError, MeasurementError, ValueError) as error:
+        print(f"loop: no static error: {error}", file=sys.stderr)
+        return
+    for name, value in terms.items():
+        tools.figure(f"static_{name}_ps", value)
+    tools.figure("static_error_ps", total)
+    if thresholds is None:
+        print("loop: no static error bound without the threshold", file=sys.stderr)
+        return
+    step = loopmeasure.step_near(fine_ps, status["codes"][1])
+    tools.figure("static_step_ps", step)
+    tools.figure("static_error_bound_ps",
+                 loopmeasure.static_error_bound(thresholds, shifts, step, mismatch))
 
 
 def lock_offset(folder, stimulus, codes):
@@ -684,6 +771,7 @@ def transistor_figures(folder, stimulus, whole=True):
         # The detector's mismatch offset comes from its own bench, so the
         # specification's static error is not summed here.
         total, mean, dither = loopmeasure.static_error(offsets)
+        status["offsets"] = offsets
         tools.figure("tracking_error_ps", total)
         tools.figure("mean_offset_ps", mean)
         tools.figure("dither_ps", dither)
@@ -698,9 +786,12 @@ def transistor_figures(folder, stimulus, whole=True):
     # Step, flag and relock
     lol_time = loopmeasure.raised_after(trace["time"], trace["lol"], stimulus.step_time)
     tools.figure("lol_flagged", int(lol_time is not None))
+    # The held logic keeps lock as it was, so the relock is judged before the hold.
     relock_time = None
+    running = trace["time"] <= (stimulus.hold_time or np.inf)
     if lol_time is not None:
-        relock_time = loopmeasure.held_lock(trace["time"], trace["lock"], lol_time,
+        relock_time = loopmeasure.held_lock(trace["time"][running], trace["lock"][running],
+                                            lol_time,
                                             RELOCK_HOLD_EDGES * SCLK_PER_CLKDIV * PERIOD)
     tools.figure("relocked", int(relock_time is not None))
     if relock_time is not None:
@@ -768,7 +859,9 @@ def main(argv=None):
     folder = tools.work_folder(options.bench)
     if options.bench == "model":
         return model_bench(folder)
-    return loop_bench(folder, options.whole)
+    status = loop_bench(folder, options.whole)
+    tools.figure("bench_cpu_minutes", tools.child_cpu_minutes())
+    return status
 
 
 if __name__ == "__main__":

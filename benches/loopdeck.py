@@ -57,6 +57,55 @@ class Stimulus:
     preset_sel: int = 0
     interval: int = 3
     seed: int = 1
+    hold_time: float = None       # logic clock held low from here, s
+    ramp: float = 0.0             # held-code ramp of SCLK's delay, each way, s
+
+
+# -----------------------------------------------------------------------------
+# Held-code ramp
+# -----------------------------------------------------------------------------
+RAMP_RATE = 0.5e-12           # SCLK delay a REF cycle
+RAMP_START = 20e-9            # after the hold, so that the last code write reaches CLK0
+RAMP_SETTLE = 10e-9           # at the ramp's top before it falls
+RAMP_CORNER = 0.2e-9          # width of the ramp's rounded corners
+RAMP_TAIL = 5e-9
+
+
+def ramp_times(stimulus):
+    """Step to the ramp's top, start of its fall, its bottom, its top again and the
+    end of the run."""
+    if stimulus.hold_time is None or not stimulus.ramp > 0:
+        raise ValueError("a held-code ramp needs its hold time and a positive size")
+    leg = 2 * stimulus.ramp / (RAMP_RATE / stimulus.period)
+    top = stimulus.hold_time + RAMP_START
+    fall = top + RAMP_SETTLE
+    return top, fall, fall + leg, fall + 2 * leg, fall + 2 * leg + RAMP_TAIL
+
+
+def _softplus(start):
+    """Zero before start and time less start after it, with a rounded corner."""
+    x = f"(time-{start:.6e})"
+    return f"(0.5*({x}+abs({x}))+{RAMP_CORNER:.1e}*ln(1+exp(-abs({x})/{RAMP_CORNER:.1e})))"
+
+
+def ramp_delay(stimulus):
+    """SCLK's added source delay in s: a step up to the ramp's size, a fall to minus
+    that size and a rise back, at RAMP_RATE. Smooth, so that it sets no breakpoint."""
+    top, fall, bottom, rise, _ = ramp_times(stimulus)
+    slope = RAMP_RATE / stimulus.period
+    step = f"{stimulus.ramp:.4e}*0.5*(1+tanh((time-{top:.6e})/{spicetools.SMOOTH_TAU:.3e}))"
+    return (f"({step}-{slope:.6e}*{_softplus(fall)}+{2 * slope:.6e}*{_softplus(bottom)}"
+            f"-{slope:.6e}*{_softplus(rise)})")
+
+
+def _sclk(stimulus):
+    shape = spicetools.smooth_clock_expression(stimulus.period, stimulus.duty,
+                                               stimulus.period + stimulus.skew,
+                                               step_time=stimulus.step_time, step=stimulus.step)
+    if stimulus.hold_time is not None:
+        shape = shape.replace("time", f"(time-{ramp_delay(stimulus)})")
+    return "\n".join([f"Bsclk sclk_src 0 V={{vdd}}*{shape}",
+                      "Xsclk_buf sclk_src 0 0 vdd_bench vdd_bench sclk sky130_fd_sc_hd__clkbuf_4"])
 
 
 # -----------------------------------------------------------------------------
@@ -97,16 +146,18 @@ def _device_under_test():
     return lines
 
 
-def _code_drivers(standin_line=False):
+def _code_drivers(standin_line=False, standin_fine=False):
     """One kit inverter per code bit, fed by the inverted bridge node NAME_n.
 
-    The stand-in lines read their code bits in select sources that draw no
-    current, so with standin_line their bits are inverted behaviourally: the
-    coarse line's 32 kit inverters driving no load cost a fifth of the settling
-    deck's CPU time (80 ns at tt). SEL drives the adjuster's transistors and keeps
-    its inverter.
+    A stand-in line reads its code bits in select sources that draw no current,
+    so the bits of the coarse stand-in (standin_line) and of the fine stand-in
+    (standin_fine) are inverted behaviourally: 32 kit inverters driving no load
+    cost a fifth of the settling deck's CPU time (80 ns at tt).
     """
-    return [f"Bdrv_{name} {name} 0 V={{vdd}}-v({name}_n)" if standin_line and name != "sel"
+    def behavioural(name):
+        return (standin_line and name.startswith("c")) or (standin_fine and name.startswith("f"))
+
+    return [f"Bdrv_{name} {name} 0 V={{vdd}}-v({name}_n)" if behavioural(name)
             else f"Xdrv_{name} {name}_n 0 0 vdd_bench vdd_bench {name} {CODE_DRIVER}"
             for name in CODE_BITS]
 
@@ -115,7 +166,7 @@ def _code_drivers(standin_line=False):
 # Closed loop
 # -----------------------------------------------------------------------------
 def deck(stimulus, title, cosim=COSIM, stop=None, start="preset", flags=False, top=TOP,
-         standin_line=False):
+         standin_line=False, standin_fine=False):
     if start not in STARTS:
         raise ValueError(f"start must be one of {', '.join(STARTS)}, not {start!r}")
     stop = stimulus.stop if stop is None else stop
@@ -128,10 +179,7 @@ def deck(stimulus, title, cosim=COSIM, stop=None, start="preset", flags=False, t
     # Smooth clocks: PWL corners would cost a quarter of the run's time points
     lines += ["* Clocks", spicetools.smooth_clock(
         "clki", "clki", stimulus.period, stimulus.duty, stimulus.period,
-        supply="vdd_bench", ground="0"),
-        spicetools.smooth_clock(
-        "sclk", "sclk", stimulus.period, stimulus.duty, stimulus.period + stimulus.skew,
-        step_time=stimulus.step_time, step=stimulus.step, supply="vdd_bench", ground="0"), ""]
+        supply="vdd_bench", ground="0"), _sclk(stimulus), ""]
 
     lines += _device_under_test()
     lines += ["Vrst rst_n 0 PWL(0 0 {:.4e} 0 {:.4e} {{vdd}})".format(
@@ -146,9 +194,18 @@ def deck(stimulus, title, cosim=COSIM, stop=None, start="preset", flags=False, t
         lines.append(_constant(f"interval{bit}", (stimulus.interval >> bit) & 1))
     lines.append("")
 
+    # The held-code ramp stops the logic with its codes kept. Its clock is gated
+    # only at the bridge, so CLKDIV keeps its load and its measured edges.
+    clock = "clkdiv"
+    if stimulus.hold_time is not None:
+        lines += ["* Logic clock, held low from the ramp's hold time",
+                  f"Bclk_logic clk_logic 0 V=v(clkdiv)*0.5*(1-tanh((time-"
+                  f"{stimulus.hold_time:.6e})/{spicetools.SMOOTH_TAU:.3e}))", ""]
+        clock = "clk_logic"
+
     # The code bridge drives its rails swapped, so that one kit inverter per bit,
     # no larger than the logic's own output stage, restores the polarity at the IP.
-    analog_in = " ".join(["clkdiv"] + INPUT_BITS[1:])
+    analog_in = " ".join([clock] + INPUT_BITS[1:])
     digital_in = " ".join(f"d_{name}" for name in INPUT_BITS)
     digital_out = " ".join(f"d_{name}" for name in OUTPUT_BITS)
     lines += ["* Logic, compiled by Verilator",
@@ -167,7 +224,7 @@ def deck(stimulus, title, cosim=COSIM, stop=None, start="preset", flags=False, t
               f"input_load=1f t_rise={BRIDGE_RAMP:.0e} t_fall={BRIDGE_RAMP:.0e})",
               "",
               "* Code drivers"]
-    lines += _code_drivers(standin_line)
+    lines += _code_drivers(standin_line, standin_fine)
     lines.append("")
 
     coarse_sum = " + ".join(f"v(c{bit}_n)" for bit in range(32))
@@ -178,6 +235,8 @@ def deck(stimulus, title, cosim=COSIM, stop=None, start="preset", flags=False, t
              + [f"a_state{bit}" for bit in range(4)])
     if flags:
         saved += ["mon_early", "mon_late", "a_selftest_fail"]
+    if stimulus.hold_time is not None:
+        saved.append("early")
     # XSPICE drops trtol to 1 for the whole circuit when any A device is present.
     # The bridges carry explicit delays, so the analog default of 7 is restored.
     # Bypass skips the static code drivers and idle line units. Steps of 40 ps or
@@ -188,6 +247,8 @@ def deck(stimulus, title, cosim=COSIM, stop=None, start="preset", flags=False, t
               f"tran 1n {stop:.4e} 0 {MAX_STEP}",
               "wrdata edges.txt v(sclk) v(clk0) v(clkdiv) vip#branch"]
     # The flags switch at SCLK rate, so they are written before the 1 ns linearize.
+    if stimulus.hold_time is not None:
+        lines.append("wrdata ramp.txt v(early)")
     if flags:
         lines += ["let early_flag = v(mon_early)/vdd", "let late_flag = v(mon_late)/vdd",
                   "let test_flag = v(a_selftest_fail)/vdd",
@@ -238,6 +299,11 @@ def read_trace(folder):
     for name in ["sel", "lock", "lol", "cal_fail"]:
         trace[name] = trace[name] > 0.5
     return edges, trace
+
+
+def read_ramp(folder):
+    """EARLY at the simulator's own time points, written for the held-code ramp."""
+    return spicetools.read_wrdata(pathlib.Path(folder) / "ramp.txt", ["early"])
 
 
 def read_flags(folder):

@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from benches.spicetools import MeasurementError, crossings
+from benches.spicetools import MeasurementError, crossings, levels_at
 
 
 def first_time(time, flag, after=-np.inf):
@@ -266,3 +266,86 @@ def per_cycle(time, trace, edges):
     if np.any(index < 0):
         raise MeasurementError("an edge lies before the trace starts")
     return np.asarray(trace)[index]
+
+
+# -----------------------------------------------------------------------------
+# Threshold and static error
+# -----------------------------------------------------------------------------
+READ_LEAD = 0.1               # EARLY is read this share of a period before a SCLK rise
+
+
+def ramp_threshold(sclk, clk0, early_time, early, level, start, stop, period):
+    """CLK0 less SCLK (s) where EARLY first changes over one sweep of the held-code
+    ramp, and EARLY at the sweep's start.
+
+    EARLY is read just before each SCLK rise, where it holds the decision that the
+    rise before made, so that decision is paired with that rise's offset.
+    """
+    sclk = np.asarray(sclk, dtype=float)
+    rises = sclk[(sclk >= start) & (sclk <= stop)]
+    if rises.size < 3:
+        raise MeasurementError("too few SCLK rises in the ramp's sweep")
+    offsets = edge_offsets(rises[:-1], clk0, -np.inf, np.inf, period)
+    decided = levels_at(early_time, early, rises[1:] - READ_LEAD * period) > level
+    changes = np.nonzero(decided[1:] != decided[:-1])[0]
+    if changes.size == 0:
+        raise MeasurementError("EARLY does not change over the ramp's sweep")
+    first = changes[0]
+    return float((offsets[first] + offsets[first + 1]) / 2), bool(decided[0])
+
+
+def edge_shifts(shifts):
+    """SCLK edge shift at the slow and fast ends of the pin range, in ps."""
+    try:
+        ends = [float(shifts["slow_ps"]), float(shifts["fast_ps"])]
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasurementError(f"the SCLK edge shift lacks an end: {error}") from error
+    if not np.all(np.isfinite(ends)):
+        raise MeasurementError("the SCLK edge shift holds non-finite values")
+    return ends
+
+
+def worse_end(value, shifts):
+    """The end's shift, sign kept, that takes value furthest from zero."""
+    return max(edge_shifts(shifts), key=lambda shift: abs(value + shift))
+
+
+def largest_mismatch(offsets, nominal, copies):
+    """Largest distance in ps of a mismatch copy's offset from the nominal offset."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.shape != (copies,) or not np.all(np.isfinite(offsets)) \
+            or not np.isfinite(nominal):
+        raise MeasurementError(f"the detector mismatch needs {copies} finite offsets and "
+                               "the nominal offset")
+    return float(np.max(np.abs(offsets - nominal)))
+
+
+def static_error_terms(offsets, shifts, mismatch):
+    """Static error in ps and its terms: the mean offset, the SCLK edge shift at the
+    worse end (sign kept), half the peak-to-peak dither and the mismatch offset."""
+    _, mean, dither = static_error(offsets)
+    terms = {"mean": mean, "edge_shift": worse_end(mean, shifts), "half_dither": dither / 2,
+             "mismatch": abs(mismatch)}
+    return abs(mean + terms["edge_shift"]) + dither / 2 + abs(mismatch), terms
+
+
+def step_near(fine_ps, code, span=2):
+    """Largest fine step in ps between codes within span of code."""
+    fine = np.asarray(fine_ps, dtype=float)
+    if fine.ndim != 1 or fine.size < 2 or not np.all(np.isfinite(fine)):
+        raise MeasurementError("the fine sweep is missing or garbled")
+    if not 0 <= code < fine.size:
+        raise MeasurementError(f"fine code {code} lies outside the sweep")
+    low, high = max(code - span, 0), min(code + span, fine.size - 1)
+    return float(np.max(np.abs(np.diff(fine[low:high + 1]))))
+
+
+def static_error_bound(thresholds, shifts, step, mismatch):
+    """Bound in ps for any skew: the threshold plus the edge shift, worse end and worse
+    direction, in magnitude, plus the fine step and the mismatch offset."""
+    thresholds = np.asarray(thresholds, dtype=float)
+    if thresholds.size == 0 or not np.all(np.isfinite(thresholds)) or not np.isfinite(step):
+        raise MeasurementError("the bound needs the thresholds and the fine step")
+    worst = max(abs(threshold + shift) for threshold in thresholds
+                for shift in edge_shifts(shifts))
+    return worst + abs(step) + abs(mismatch)

@@ -162,7 +162,7 @@ def test_derived_stimulus_starts_300ps_early_and_aims_at_coarse_16():
     aim = figures.code_ps(16, 0) + 55.0 - 300.0
     assert abs(figures.code_ps(derived.coarse, 0) - aim) <= 55.0
     assert derived.interval == 2
-    assert derived.step_ns < derived.stop_ns
+    assert derived.step_ns < derived.hold_ns
 
 
 def test_a_slow_early_delay_lengthens_the_interval_and_the_run():
@@ -171,8 +171,8 @@ def test_a_slow_early_delay_lengthens_the_interval_and_the_run():
     long = loop.derive_stimulus(figures, 6000.0)
     assert (short.skew_ps, short.coarse) == (long.skew_ps, long.coarse)
     assert long.interval == 3
-    assert long.step_ns > short.step_ns and long.stop_ns - long.step_ns > \
-        short.stop_ns - short.step_ns
+    assert long.step_ns > short.step_ns and long.hold_ns - long.step_ns > \
+        short.hold_ns - short.step_ns
 
 
 def test_constants_match_the_recorded_figures():
@@ -370,14 +370,15 @@ def test_settling_top_puts_the_stand_ins_in_place(tmp_path):
     assert "VDD VSS phase_detector\n" in text and "VDD VSS receiver\n" in text
 
 
-@pytest.mark.parametrize("standin_line, drivers", [(False, 65), (True, 1)])
-def test_stand_in_lines_read_their_codes_without_kit_drivers(standin_line, drivers):
-    lines = loopdeck._code_drivers(standin_line)
+@pytest.mark.parametrize("coarse, fine, drivers", [(False, False, 65), (True, False, 33),
+                                                   (False, True, 33), (True, True, 1)])
+def test_stand_in_lines_read_their_codes_without_kit_drivers(coarse, fine, drivers):
+    lines = loopdeck._code_drivers(coarse, fine)
     assert len(lines) == 65
     assert sum(line.startswith("Xdrv_") for line in lines) == drivers
     assert any(line.startswith("Xdrv_sel ") for line in lines)
-    if standin_line:
-        assert "Bdrv_f7 f7 0 V={vdd}-v(f7_n)" in lines
+    assert ("Bdrv_f7 f7 0 V={vdd}-v(f7_n)" in lines) is fine
+    assert ("Bdrv_c7 c7 0 V={vdd}-v(c7_n)" in lines) is coarse
 
 
 def test_settling_top_refuses_a_top_without_the_instances(tmp_path):
@@ -405,3 +406,100 @@ def test_standin_loop_error_takes_off_the_fine_steps_of_the_start(start, lock, l
 def test_standin_loop_error_refuses_garbled_inputs(fine, late, offset):
     with pytest.raises(MeasurementError):
         loop.standin_loop_error(late, fine, 16, 10, offset)
+
+
+# Held-code ramp
+def ramp_stimulus(ramp=18e-12):
+    return loopdeck.Stimulus(period=loop.PERIOD, duty=loop.DUTY, skew=1e-9, step_time=500e-9,
+                             step=loop.STEP, stop=900e-9, preset_coarse=14, preset_fine=0,
+                             hold_time=700e-9, ramp=ramp)
+
+
+def test_ramp_delay_steps_up_then_falls_and_rises_at_its_rate(tmp_path):
+    from benches import spicetools
+    stimulus = ramp_stimulus()
+    top, fall, bottom, rise, end = loopdeck.ramp_times(stimulus)
+    deck = "\n".join(["* ramp", f"Bdelay delay 0 V=1e12*{loopdeck.ramp_delay(stimulus)}",
+                      "Rdelay delay 0 1k", ".control", f"tran 0.1n {end:.4e}",
+                      "wrdata ramp.txt v(delay)", "quit", ".endc", ".end", ""])
+    spicetools.run_ngspice(deck, tmp_path, "ramp")
+    wave = spicetools.read_wrdata(tmp_path / "ramp.txt", ["delay"])
+    at = dict(zip(["before", "top", "bottom", "end"], spicetools.levels_at(
+        wave["time"], wave["delay"], [top - 1e-9, fall - 5e-9, bottom, end])))
+    assert at["before"] == pytest.approx(0.0, abs=0.01)
+    assert at["top"] == pytest.approx(18.0, abs=0.01)
+    assert at["bottom"] == pytest.approx(-18.0, abs=0.15)
+    assert at["end"] == pytest.approx(18.0, abs=0.05)
+    sweep = (wave["time"] > fall) & (wave["time"] < rise + 3e-9)
+    slope = np.diff(wave["delay"][sweep]) / np.diff(wave["time"][sweep]) * loop.PERIOD
+    assert np.max(np.abs(slope)) <= 0.5 + 1e-6
+    first, second = spicetools.levels_at(wave["time"], wave["delay"], [fall + 5e-9, fall + 25e-9])
+    assert (second - first) / 16 == pytest.approx(-0.5, abs=1e-3)
+
+
+def test_ramp_follows_the_hold_and_refuses_a_missing_one():
+    stimulus = ramp_stimulus()
+    top, fall, bottom, rise, end = loopdeck.ramp_times(stimulus)
+    leg = 2 * 18e-12 / 0.5e-12 * loop.PERIOD
+    assert top == pytest.approx(720e-9) and fall == pytest.approx(730e-9)
+    assert bottom - fall == pytest.approx(leg) and rise - bottom == pytest.approx(leg)
+    with pytest.raises(ValueError):
+        loopdeck.ramp_times(ramp_stimulus(ramp=0.0))
+
+
+def test_settling_stimulus_ends_after_its_ramp_and_the_short_run_has_none():
+    corner = loop.corner_stimulus("tt_27C_1v80")
+    stimulus = corner.stimulus()
+    assert stimulus.hold_time == pytest.approx(corner.hold_ns * 1e-9)
+    assert stimulus.stop == pytest.approx(loopdeck.ramp_times(stimulus)[-1])
+    short = loop.short_stimulus(stimulus, (16, 10, 0))
+    assert short.hold_time is None and short.ramp == 0.0
+
+
+# Static error from the block jobs
+def done(value):
+    return loop._done(value)
+
+
+def failed(error):
+    future = loop.concurrent.futures.Future()
+    future.set_exception(error)
+    return future
+
+
+def static_jobs(shift=None):
+    shift = done({"slow_ps": 4.0, "fast_ps": -3.0}) if shift is None else shift
+    copies = np.zeros(loop.phase_detector.COPIES)
+    copies[7] = 6.5
+    return {"shift": shift, "mismatch": done(copies), "detector": done(0.5)}
+
+
+def test_static_figures_print_each_term_and_the_bound(capsys):
+    status = {"offsets": np.array([-4.0, 8.0, -4.0, 8.0]), "codes": (16, 18, 0)}
+    fine = 8.0 * np.arange(32)
+    loop.static_figures(status, [3.0, -1.0], fine, static_jobs())
+    printed = {key: float(value) for key, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert printed["static_mean_ps"] == pytest.approx(2.0)
+    assert printed["static_edge_shift_ps"] == pytest.approx(4.0)
+    assert printed["static_half_dither_ps"] == pytest.approx(6.0)
+    assert printed["static_mismatch_ps"] == pytest.approx(6.0)
+    assert printed["static_error_ps"] == pytest.approx(6.0 + 6.0 + 6.0)
+    assert printed["static_error_bound_ps"] == pytest.approx(7.0 + 8.0 + 6.0)
+
+
+def test_static_figures_without_the_edge_shift_print_nothing(capsys):
+    status = {"offsets": np.array([-4.0, 8.0]), "codes": (16, 18, 0)}
+    jobs = static_jobs(failed(MeasurementError("no sclk_edge_shift")))
+    loop.static_figures(status, [3.0, -1.0], 8.0 * np.arange(32), jobs)
+    captured = capsys.readouterr()
+    assert captured.out == "" and "no static error" in captured.err
+
+
+def test_edge_shift_calls_the_path_bench_and_fails_without_it(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop.path, "sclk_edge_shift",
+                        lambda folder, vdd: {"slow_ps": vdd, "fast_ps": -vdd}, raising=False)
+    assert loop.edge_shift(tmp_path, 1.8) == {"slow_ps": 1.8, "fast_ps": -1.8}
+    monkeypatch.delattr(loop.path, "sclk_edge_shift")
+    with pytest.raises(MeasurementError):
+        loop.edge_shift(tmp_path, 1.8)

@@ -326,3 +326,101 @@ def test_offset_at_codes_refuses_codes_that_never_stand():
     with pytest.raises(MeasurementError):
         loopmeasure.offset_at_codes(time, codes[:, :2], (16, 10), sclk, sclk, 20e-9, 190e-9,
                                     8e-9, PERIOD)
+
+
+# Held-code ramp threshold
+def ramp_wave(threshold, rising=True, count=60):
+    """SCLK rises every period with CLK0 offset moving 0.5 ps a cycle, and EARLY, read
+    before the next rise, high while the offset lies on the early side."""
+    sclk = PERIOD * np.arange(1, count + 1)
+    step = 0.5e-12 if rising else -0.5e-12
+    offsets = (-15e-12 if rising else 15e-12) + step * np.arange(count)
+    clk0 = sclk + offsets
+    time = np.arange(0.0, sclk[-1] + PERIOD, 10e-12)
+    early = np.zeros(time.size)
+    for rise, offset in zip(sclk, offsets):
+        early[(time >= rise + 0.2e-9) & (time < rise + PERIOD + 0.2e-9)] = \
+            1.8 if offset < threshold else 0.0
+    return sclk, clk0, time, early
+
+
+@pytest.mark.parametrize("threshold, rising", [(3.2e-12, True), (3.2e-12, False),
+                                               (-6.1e-12, True), (-6.1e-12, False)])
+def test_ramp_threshold_is_the_offset_where_early_changes(threshold, rising):
+    sclk, clk0, time, early = ramp_wave(threshold, rising)
+    found, started = loopmeasure.ramp_threshold(sclk, clk0, time, early, 0.9, 0.0, 1e-6,
+                                                PERIOD)
+    assert found == pytest.approx(threshold, abs=0.3e-12)
+    assert started is rising
+
+
+def test_ramp_threshold_refuses_a_sweep_where_early_stays():
+    sclk, clk0, time, early = ramp_wave(50e-12)
+    with pytest.raises(MeasurementError):
+        loopmeasure.ramp_threshold(sclk, clk0, time, early, 0.9, 0.0, 1e-6, PERIOD)
+    with pytest.raises(MeasurementError):
+        loopmeasure.ramp_threshold(sclk[:2], clk0, time, early, 0.9, 0.0, 1e-6, PERIOD)
+
+
+# Static error and its bound
+SHIFTS = {"slow_ps": 4.0, "fast_ps": -3.0}
+
+
+@pytest.mark.parametrize("mean, shift", [(2.0, 4.0), (-2.0, -3.0), (0.0, 4.0)])
+def test_worse_end_keeps_the_sign_of_the_end_that_adds(mean, shift):
+    assert loopmeasure.worse_end(mean, SHIFTS) == shift
+    swapped = {"slow_ps": SHIFTS["fast_ps"], "fast_ps": SHIFTS["slow_ps"]}
+    assert loopmeasure.worse_end(mean, swapped) == shift
+
+
+@pytest.mark.parametrize("shifts", [{"slow_ps": 4.0}, {"slow_ps": 4.0, "fast_ps": np.nan},
+                                    None, {"slow_ps": "x", "fast_ps": 1.0}])
+def test_edge_shifts_refuse_a_missing_or_garbled_end(shifts):
+    with pytest.raises(MeasurementError):
+        loopmeasure.edge_shifts(shifts)
+
+
+def test_static_error_terms_known_answer():
+    offsets = np.array([-4.0, 8.0, -4.0, 8.0])
+    total, terms = loopmeasure.static_error_terms(offsets, SHIFTS, -5.0)
+    assert terms == {"mean": pytest.approx(2.0), "edge_shift": 4.0,
+                     "half_dither": pytest.approx(6.0), "mismatch": 5.0}
+    assert total == pytest.approx(6.0 + 6.0 + 5.0)
+    total, terms = loopmeasure.static_error_terms(-offsets, SHIFTS, 5.0)
+    assert terms["edge_shift"] == -3.0 and total == pytest.approx(5.0 + 6.0 + 5.0)
+
+
+def test_largest_mismatch_is_taken_from_the_nominal_offset():
+    offsets = np.array([1.0, -4.0, 6.5, 0.0])
+    assert loopmeasure.largest_mismatch(offsets, 0.5, 4) == pytest.approx(6.0)
+    assert loopmeasure.largest_mismatch(-offsets, 0.5, 4) == pytest.approx(7.0)
+    with pytest.raises(MeasurementError):
+        loopmeasure.largest_mismatch(offsets[:3], 0.5, 4)
+    with pytest.raises(MeasurementError):
+        loopmeasure.largest_mismatch(np.append(offsets[:3], np.nan), 0.5, 4)
+
+
+def test_step_near_looks_two_codes_either_way():
+    fine = 8.0 * np.arange(32)
+    fine[20:] += 5.0
+    assert loopmeasure.step_near(fine, 18) == pytest.approx(13.0)
+    assert loopmeasure.step_near(fine, 22) == pytest.approx(8.0)
+    assert loopmeasure.step_near(fine, 0) == pytest.approx(8.0)
+    with pytest.raises(MeasurementError):
+        loopmeasure.step_near(fine, 32)
+    with pytest.raises(MeasurementError):
+        loopmeasure.step_near([np.nan, 1.0], 0)
+
+
+@pytest.mark.parametrize("thresholds, worst", [([3.0, -1.0], 7.0), ([-1.0, 3.0], 7.0),
+                                               ([-6.0, 1.0], 9.0)])
+def test_bound_takes_the_worse_end_and_direction(thresholds, worst):
+    bound = loopmeasure.static_error_bound(thresholds, SHIFTS, 12.0, -6.0)
+    assert bound == pytest.approx(worst + 12.0 + 6.0)
+
+
+def test_bound_refuses_missing_thresholds():
+    with pytest.raises(MeasurementError):
+        loopmeasure.static_error_bound([], SHIFTS, 12.0, 6.0)
+    with pytest.raises(MeasurementError):
+        loopmeasure.static_error_bound([np.nan], SHIFTS, 12.0, 6.0)
