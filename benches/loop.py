@@ -38,6 +38,11 @@ SHORT_EDGES = 10                  # CLKDIV cycles after the preset load
 # transistor line in the closed loop sat two fine steps from the stand-in at ss,
 # and the run must start at least three fine steps off.
 SHORT_FINE_STEPS = 6
+# The divider gives its first CLKDIV rise on SCLK's first rise (2.7 ns at tt, about
+# 1.9 ns at ff), and every period after it is eight SCLK periods, so the short run
+# releases reset before it and the host's writes start on that edge. The enable,
+# on the fifth CLKDIV rise after release, then comes at most five periods after it.
+SHORT_RELEASE = 1.5e-9
 
 # Fixed stimulus aim: lock near this coarse code, presets this far early
 LOCK_COARSE = 16
@@ -505,11 +510,10 @@ def short_stimulus(stimulus, codes):
     """The short run's stimulus: the settling run's lock codes, fine steps off, no skew step."""
     coarse, fine, sel = codes
     offset = SHORT_FINE_STEPS if fine + SHORT_FINE_STEPS < CODES else -SHORT_FINE_STEPS
-    stop = (loopdeck.RESET_RELEASE
-            + (HOST_WRITES + 1 + SHORT_EDGES + 1) * SCLK_PER_CLKDIV * PERIOD)
+    stop = SHORT_RELEASE + (HOST_WRITES + SHORT_EDGES + 1) * SCLK_PER_CLKDIV * PERIOD
     return dataclasses.replace(stimulus, preset_coarse=coarse, preset_fine=fine + offset,
                                preset_sel=sel, step_time=2 * stop, step=0.0, stop=stop,
-                               hold_time=None, ramp=0.0)
+                               hold_time=None, ramp=0.0, release=SHORT_RELEASE)
 
 
 def two_runs(folder, corner, stimulus):
@@ -630,10 +634,11 @@ def edge_shift(folder, vdd):
 def static_figures(status, thresholds, fine_ps, jobs):
     """Static error with its terms, and its bound for any skew, from the settling run."""
     try:
-        shifts = jobs["shift"].result()
         mismatch = loopmeasure.largest_mismatch(jobs["mismatch"].result(),
                                                 jobs["detector"].result(),
                                                 phase_detector.COPIES)
+        tools.figure("detector_mismatch_ps", mismatch)
+        shifts = jobs["shift"].result()
         total, terms = loopmeasure.static_error_terms(status["offsets"], shifts, mismatch)
     except (SimulationError, MeasurementError, ValueError) as error:
         print(f"loop: no static error: {error}", file=sys.stderr)
@@ -692,9 +697,9 @@ def run_edges(edges, vdd):
             for name in ("sclk", "clk0", "clkdiv")}
 
 
-def correction_figures(trace, edges, preset):
+def correction_figures(trace, edges, preset, release):
     """Starting offset, and whether the first code move corrects it, from one run."""
-    after = trace["time"] > loopdeck.RESET_RELEASE
+    after = trace["time"] > release
     codes = np.column_stack([trace["coarse"], trace["fine"], trace["sel"]])
     offset = loopmeasure.starting_offset(trace["time"][after], codes[after], preset,
                                          edges["sclk"], edges["clk0"], PRESET_SETTLE, PERIOD)
@@ -709,11 +714,11 @@ def short_figures(folder, stimulus, fine_step_ps):
     vdd = supply()
     edges = run_edges(waves, vdd)
     preset = (stimulus.preset_coarse, stimulus.preset_fine, stimulus.preset_sel)
-    late, corrected = correction_figures(trace, edges, preset)
+    late, corrected = correction_figures(trace, edges, preset, stimulus.release)
     tools.figure("short_start_late_ps", late * 1e12)
     tools.figure("short_start_steps", abs(late * 1e12) / fine_step_ps)
     tools.figure("correction_sign_ok", corrected)
-    clkdiv = edges["clkdiv"][edges["clkdiv"] > loopdeck.RESET_RELEASE]
+    clkdiv = edges["clkdiv"][edges["clkdiv"] > stimulus.release]
     enable = clkdiv[HOST_WRITES - 1]
     tools.figure("division_errors", loopmeasure.division_errors(
         edges["sclk"], clkdiv[HOST_WRITES - 1:], SCLK_PER_CLKDIV, SHORT_EDGES))
@@ -732,11 +737,11 @@ def transistor_figures(folder, stimulus, whole=True):
     vdd = supply()
     edges = run_edges(waves, vdd)
     sclk, clk0, clkdiv = edges["sclk"], edges["clk0"], edges["clkdiv"]
-    release = loopdeck.RESET_RELEASE
+    release = stimulus.release
     preset = (stimulus.preset_coarse, stimulus.preset_fine, stimulus.preset_sel)
 
     # Starting offset and the first correction
-    late, corrected = correction_figures(trace, edges, preset)
+    late, corrected = correction_figures(trace, edges, preset, release)
     early = -1e12 * late
     tools.figure("start_early_ps", early)
     if whole:

@@ -59,6 +59,7 @@ class Stimulus:
     seed: int = 1
     hold_time: float = None       # logic clock held low from here, s
     ramp: float = 0.0             # held-code ramp of SCLK's delay, each way, s
+    release: float = RESET_RELEASE
 
 
 # -----------------------------------------------------------------------------
@@ -183,7 +184,7 @@ def deck(stimulus, title, cosim=COSIM, stop=None, start="preset", flags=False, t
 
     lines += _device_under_test()
     lines += ["Vrst rst_n 0 PWL(0 0 {:.4e} 0 {:.4e} {{vdd}})".format(
-        RESET_RELEASE, RESET_RELEASE + 100e-12), _constant("update_en", 1),
+        stimulus.release, stimulus.release + 100e-12), _constant("update_en", 1),
         _constant("preset_start", 1), _constant("preset_track", track),
         _constant("preset_selftest", selftest)]
     for bit in range(5):

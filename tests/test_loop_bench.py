@@ -286,8 +286,10 @@ def test_short_run_starts_six_fine_steps_off_the_lock(fine, preset_fine):
     assert (short.preset_coarse, short.preset_fine, short.preset_sel) == (16, preset_fine, 1)
     assert short.skew == stimulus.skew and short.step_time > short.stop
     clkdiv = SCLK_PER_CLKDIV * loop.PERIOD
-    enable = loopdeck.RESET_RELEASE + (loop.HOST_WRITES + 1) * clkdiv
-    assert short.stop >= enable + loop.SHORT_EDGES * clkdiv
+    assert short.release == loop.SHORT_RELEASE < stimulus.release
+    latest_enable = short.release + loop.HOST_WRITES * clkdiv
+    assert short.stop >= latest_enable + (loop.SHORT_EDGES + 1) * clkdiv
+    assert short.stop == pytest.approx(loop.SHORT_RELEASE + 160e-9)
 
 
 # Model comparison on a trace made by the model itself
@@ -493,7 +495,7 @@ def test_static_figures_without_the_edge_shift_print_nothing(capsys):
     jobs = static_jobs(failed(MeasurementError("no sclk_edge_shift")))
     loop.static_figures(status, [3.0, -1.0], 8.0 * np.arange(32), jobs)
     captured = capsys.readouterr()
-    assert captured.out == "" and "no static error" in captured.err
+    assert captured.out == "detector_mismatch_ps = 6\n" and "no static error" in captured.err
 
 
 def test_edge_shift_calls_the_path_bench_and_fails_without_it(monkeypatch, tmp_path):
