@@ -501,8 +501,11 @@ def divider_delay(folder):
 
 
 def standin_check(folder, codes, coarse):
-    """Largest error in ps of the stand-in line against the line's own sweep."""
-    delays = line.sweep(folder, "coarse", standins.CHECK_CODES, monitor=False, standin=coarse)
+    """Largest error in ps of the stand-in line against the line's own sweep.
+
+    The check keeps the monitor on CLK0, as the full sweep that the stand-ins are
+    fitted to does, so that both see the same load."""
+    delays = line.sweep(folder, "coarse", standins.CHECK_CODES, monitor=True, standin=coarse)
     return standins.fit_error(codes, delays["rise"], delays["fall"])
 
 
