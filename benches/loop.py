@@ -46,6 +46,13 @@ SHORT_RELEASE = 1.5e-9
 
 # Fixed stimulus aim: lock near this coarse code, presets this far early
 LOCK_COARSE = 16
+
+# The stand-in line, fitted to the line bench, sat 4.8 ps late in the loop deck at
+# tt (3.4 ps from the coarse stand-in, 1.4 from the fine), and its error grows
+# with the fine code. Its fine code 0 lines therefore move by the difference from
+# the transistor line at these codes near the aimed lock, with the loop's clocks,
+# code drivers and loads and no logic.
+LOOP_FIT_CODES = (LOCK_COARSE, 8, 0)
 EARLY_PS = 300.0
 EARLY_RANGE_PS = (250.0, 350.0)
 PRESET_SETTLE = 8e-9              # CLK0 edges this long after the preset load count
@@ -509,6 +516,30 @@ def standin_check(folder, codes, coarse):
     return standins.fit_error(codes, delays["rise"], delays["fall"])
 
 
+def fixed_offset(folder, stimulus, top, standin_line):
+    """CLK0 less SCLK in ps at LOOP_FIT_CODES, in the loop deck without its logic."""
+    folder = pathlib.Path(folder)
+    text = loopdeck.fixed_code_deck(f"kei-deskew fixed codes, {tools.corner_name()}",
+                                    stimulus, LOOP_FIT_CODES, top=top,
+                                    standin_line=standin_line)
+    tools.run_ngspice(text, folder, "fixed")
+    wave = tools.read_wrdata(folder / "fixed.txt", loopdeck.FIXED_WAVES)
+    vdd = supply()
+    sclk = tools.crossings(wave["time"], wave["sclk"], vdd / 2, "rise")
+    clk0 = tools.crossings(wave["time"], wave["clk0"], vdd / 2, "rise")
+    offsets = loopmeasure.edge_offsets(sclk, clk0, loopdeck.FIXED_SETTLE,
+                                       loopdeck.FIXED_STOP - PERIOD, PERIOD)
+    return 1e12 * float(np.mean(offsets))
+
+
+def corrected_bases(bases, real_ps, standin_ps):
+    """The fine stand-in's code 0 lines moved by the transistor line's offset less the
+    stand-ins' in the loop deck."""
+    if not (math.isfinite(real_ps) and math.isfinite(standin_ps)):
+        raise MeasurementError("the loop-deck fit needs both offsets")
+    return standins.fine_bases(*(base + real_ps - standin_ps for base in bases))
+
+
 def short_stimulus(stimulus, codes):
     """The short run's stimulus: the settling run's lock codes, fine steps off, no skew step."""
     coarse, fine, sel = codes
@@ -530,12 +561,24 @@ def two_runs(folder, corner, stimulus):
         bases = pool.submit(standins.fit_fine, folder / "blocks" / "fine_fit", supply())
         codes, divider_ps, bases = codes.result(), divider_ps.result(), bases.result()
     tools.figure("divider_delay_ps", divider_ps)
+    coarse = standins.coarse_standin(*standins.line_fit(codes))
+    divider_text = standins.divider_standin(divider_ps)
+
+    # Fit once more under the loop deck's own clocks, code drivers and loads
+    fitted = loopdeck.settling_top(folder / "fit" / "settling_top.spice",
+                                   coarse + standins.fine_standin(codes["fine_ps"], *bases)
+                                   + divider_text)
+    with concurrent.futures.ProcessPoolExecutor(max_workers=2) as pool:
+        real = pool.submit(fixed_offset, folder / "fit" / "real", stimulus, loopdeck.TOP, False)
+        standin = pool.submit(fixed_offset, folder / "fit" / "standin", stimulus, fitted, True)
+        real, standin = real.result(), standin.result()
+    tools.figure("standin_fixed_error_ps", standin - real)
+    bases = corrected_bases(bases, real, standin)
     tools.figure("fine_standin_rise_ps", bases[0])
     tools.figure("fine_standin_fall_ps", bases[1])
-    coarse = standins.coarse_standin(*standins.line_fit(codes))
     fine = standins.fine_standin(codes["fine_ps"], *bases)
     top = loopdeck.settling_top(folder / "settling" / "settling_top.spice",
-                                coarse + fine + standins.divider_standin(divider_ps))
+                                coarse + fine + divider_text)
 
     with concurrent.futures.ProcessPoolExecutor(max_workers=1) as single, \
             concurrent.futures.ProcessPoolExecutor(max_workers=BLOCK_WORKERS,

@@ -289,6 +289,41 @@ def settling_top(path, standins, top=TOP):
 
 
 # -----------------------------------------------------------------------------
+# Fixed codes: the loop's clocks, loads and code drivers, no logic
+# -----------------------------------------------------------------------------
+FIXED_STOP = 30e-9
+FIXED_SETTLE = 15e-9          # CLK0 edges after this count
+
+
+def fixed_code_deck(title, stimulus, codes, top=TOP, standin_line=False):
+    """The closed-loop deck with the logic replaced by constant codes (coarse, fine, sel)."""
+    coarse, fine, sel = codes
+    lines = [spicetools.deck_preamble(title), f".include {top}", "",
+             "Vip vdd_ip 0 {vdd}", "Vbench vdd_bench 0 {vdd}", "",
+             "* Clocks", spicetools.smooth_clock(
+                 "clki", "clki", stimulus.period, stimulus.duty, stimulus.period,
+                 supply="vdd_bench", ground="0"), _sclk(dataclasses.replace(
+                     stimulus, step=0.0, hold_time=None)), ""]
+    lines += _device_under_test()
+    lines += ["", "* Codes, held"]
+    for name in CODE_BITS:
+        if name == "sel":
+            high = bool(sel)
+        else:
+            high = int(name[1:]) < (coarse if name.startswith("c") else fine)
+        lines.append(f"V{name}_n {name}_n 0 {'0' if high else '{vdd}'}")
+    lines += _code_drivers(standin_line, standin_line)
+    lines += ["", ".csparam vdd={vdd}", ".control", "set num_threads=1", "set xtrtol=7",
+              "option method=trap bypass=1", "save sclk clk0",
+              f"tran 1n {FIXED_STOP:.4e} 0 {MAX_STEP}", "wrdata fixed.txt v(sclk) v(clk0)",
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+FIXED_WAVES = ["sclk", "clk0"]
+
+
+# -----------------------------------------------------------------------------
 # Trace
 # -----------------------------------------------------------------------------
 def read_trace(folder):

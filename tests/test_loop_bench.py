@@ -505,3 +505,30 @@ def test_edge_shift_calls_the_path_bench_and_fails_without_it(monkeypatch, tmp_p
     monkeypatch.delattr(loop.path, "sclk_edge_shift")
     with pytest.raises(MeasurementError):
         loop.edge_shift(tmp_path, 1.8)
+
+
+# Fit in the loop deck
+@pytest.mark.parametrize("real, standin, moved", [(-9.7, -4.9, -4.8), (-4.9, -9.7, 4.8)])
+def test_corrected_bases_move_both_lines_by_the_loop_deck_error(real, standin, moved):
+    rise, fall = loop.corrected_bases((569.5, 705.4), real, standin)
+    assert rise == pytest.approx(569.5 + moved) and fall == pytest.approx(705.4 + moved)
+
+
+def test_corrected_bases_refuse_a_missing_offset():
+    with pytest.raises(MeasurementError):
+        loop.corrected_bases((569.5, 705.4), float("nan"), -4.9)
+
+
+def test_fixed_code_deck_holds_the_codes_and_drives_them_as_the_loop_does(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(header))
+    stimulus = loop.corner_stimulus("tt_27C_1v80").stimulus()
+    text = loopdeck.fixed_code_deck("t", stimulus, (16, 8, 1), standin_line=True)
+    assert "Vc15_n c15_n 0 0\n" in text and "Vc16_n c16_n 0 {vdd}\n" in text
+    assert "Vf7_n f7_n 0 0\n" in text and "Vf8_n f8_n 0 {vdd}\n" in text
+    assert "Vsel_n sel_n 0 0\n" in text and "Xdrv_sel " in text and "Xdrv_c0 " not in text
+    assert "Alogic" not in text
+    real = loopdeck.fixed_code_deck("t", stimulus, (16, 8, 0))
+    assert "Xdrv_f0 " in real and "Vsel_n sel_n 0 {vdd}\n" in real
