@@ -104,8 +104,13 @@ RECORDED_RUN = {
     "ss_125C_1v71": (340.0,   340.0),
     "ff_m40C_1v89": (419.0,   360.0),
 }
-RUN_MARGIN_EDGES = 4              # CLKDIV cycles of slack on each recorded time
+RUN_MARGIN_EDGES = 4              # CLKDIV cycles of slack on the recorded lock
 RELOCK_HOLD_EDGES = 8             # CLKDIV cycles that lock must hold after the relock
+
+# Slack on the recorded relock. Where the lock point sits on the threshold, the
+# votes alternate and no move is made: a tt run at 4376142 held fine code 14 for
+# 16 CLKDIV cycles after its fine SAR and relocked 458 ns after the step.
+RELOCK_MARGIN_RUN_EDGES = 16
 
 # The held-code ramp runs SCLK's delay this many of the largest fine steps each way.
 RAMP_STEPS = 1.5
@@ -114,9 +119,9 @@ RAMP_STEPS = 1.5
 # RECORDED_RUN. Derive them again whenever a netlist on the path changes.
 STIMULUS = {
     #                               skew_ps  coarse fine sel  interval  step_ns  hold_ns  ramp_ps
-    "tt_27C_1v80":  CornerStimulus(1026.5,   14,    0,   0,   2,        584.0,   1044.0,  18.1),
-    "ss_125C_1v71": CornerStimulus( 889.2,   15,    0,   0,   2,        552.0,   1012.0,  21.3),
-    "ff_m40C_1v89": CornerStimulus( 331.7,   14,    0,   0,   2,        631.0,   1111.0,  15.5),
+    "tt_27C_1v80":  CornerStimulus(1026.5,   14,    0,   0,   2,        584.0,   1164.0,  18.1),
+    "ss_125C_1v71": CornerStimulus( 889.2,   15,    0,   0,   2,        552.0,   1132.0,  21.3),
+    "ff_m40C_1v89": CornerStimulus( 331.7,   14,    0,   0,   2,        631.0,   1231.0,  15.5),
 }
 
 
@@ -204,8 +209,8 @@ def run_times(lock_ns, relock_ns):
     edge_ns = SCLK_PER_CLKDIV * PERIOD * 1e9
     step_ns = math.ceil(loopdeck.RESET_RELEASE * 1e9 + lock_ns
                         + (RUN_MARGIN_EDGES + WINDOW_EDGES) * edge_ns)
-    return float(step_ns), float(math.ceil(step_ns + relock_ns
-                                           + (RUN_MARGIN_EDGES + RELOCK_HOLD_EDGES) * edge_ns))
+    return float(step_ns), float(math.ceil(step_ns + relock_ns + (RELOCK_MARGIN_RUN_EDGES
+                                                                  + RELOCK_HOLD_EDGES) * edge_ns))
 
 
 def derive_stimulus(figures, early_delay_ps, recorded=None):

@@ -186,7 +186,7 @@ def test_constants_match_the_recorded_figures():
 def test_step_follows_the_recorded_lock_and_the_stop_the_recorded_relock():
     step, stop = loop.run_times(372.0, 340.0)
     assert step == 12.0 + 372.0 + 40.0 + 160.0
-    assert stop == step + 340.0 + 40.0 + 80.0
+    assert stop == step + 340.0 + 160.0 + 80.0
     later, _ = loop.run_times(400.0, 340.0)
     assert later == step + 28.0
     _, longer = loop.run_times(372.0, 400.0)
