@@ -38,9 +38,21 @@ SHORT_EDGES = 10                  # CLKDIV cycles after the preset load
 # transistor line in the closed loop sat two fine steps from the stand-in at ss,
 # and the run must start at least three fine steps off.
 SHORT_FINE_STEPS = 6
+# The divider gives its first CLKDIV rise on SCLK's first rise (2.7 ns at tt, about
+# 1.9 ns at ff), and every period after it is eight SCLK periods, so the short run
+# releases reset before it and the host's writes start on that edge. The enable,
+# on the fifth CLKDIV rise after release, then comes at most five periods after it.
+SHORT_RELEASE = 1.5e-9
 
 # Fixed stimulus aim: lock near this coarse code, presets this far early
 LOCK_COARSE = 16
+
+# The stand-in line, fitted to the line bench, sat 4.8 ps late in the loop deck at
+# tt (3.4 ps from the coarse stand-in, 1.4 from the fine), and its error grows
+# with the fine code. Its fine code 0 lines therefore move by the difference from
+# the transistor line at these codes near the aimed lock, with the loop's clocks,
+# code drivers and loads and no logic.
+LOOP_FIT_CODES = (LOCK_COARSE, 8, 0)
 EARLY_PS = 300.0
 EARLY_RANGE_PS = (250.0, 350.0)
 PRESET_SETTLE = 8e-9              # CLK0 edges this long after the preset load count
@@ -68,23 +80,48 @@ class CornerStimulus:
     sel: int
     interval: int
     step_ns: float
-    stop_ns: float
+    hold_ns: float
+    ramp_ps: float
 
     def stimulus(self):
-        return loopdeck.Stimulus(period=PERIOD, duty=DUTY, skew=self.skew_ps * 1e-12,
+        """The settling run: the logic held from hold_ns, then the held-code ramp."""
+        held = loopdeck.Stimulus(period=PERIOD, duty=DUTY, skew=self.skew_ps * 1e-12,
                                  step_time=self.step_ns * 1e-9, step=STEP,
-                                 stop=self.stop_ns * 1e-9, preset_coarse=self.coarse,
+                                 stop=self.hold_ns * 1e-9, preset_coarse=self.coarse,
                                  preset_fine=self.fine, preset_sel=self.sel,
-                                 interval=self.interval)
+                                 interval=self.interval, hold_time=self.hold_ns * 1e-9,
+                                 ramp=self.ramp_ps * 1e-12)
+        return dataclasses.replace(held, stop=loopdeck.ramp_times(held)[-1])
 
 
-# Derived by derive_stimulus() from the figures recorded in loop_figures.json.
-# Derive them again whenever a netlist on the path changes.
+# Lock after reset release and relock after the step, in ns, of each corner's
+# settling run in the CI run of commit 1633ef4 (tt locked at 360 ns there and at
+# 372 ns in another run, and the later is kept). The step follows the settled
+# window of this lock, and the run stops once the relock has held.
+RECORDED_RUN = {
+    #                lock_ns  relock_ns
+    "tt_27C_1v80":  (372.0,   340.0),
+    "ss_125C_1v71": (340.0,   340.0),
+    "ff_m40C_1v89": (419.0,   360.0),
+}
+RUN_MARGIN_EDGES = 4              # CLKDIV cycles of slack on the recorded lock
+RELOCK_HOLD_EDGES = 8             # CLKDIV cycles that lock must hold after the relock
+
+# Slack on the recorded relock. Where the lock point sits on the threshold, the
+# votes alternate and no move is made: a tt run at 4376142 held fine code 14 for
+# 16 CLKDIV cycles after its fine SAR and relocked 458 ns after the step.
+RELOCK_MARGIN_RUN_EDGES = 16
+
+# The held-code ramp runs SCLK's delay this many of the largest fine steps each way.
+RAMP_STEPS = 1.5
+
+# Derived by derive_stimulus() from the figures recorded in loop_figures.json and
+# RECORDED_RUN. Derive them again whenever a netlist on the path changes.
 STIMULUS = {
-    #                               skew_ps  coarse fine sel  interval  step_ns  stop_ns
-    "tt_27C_1v80":  CornerStimulus(1026.5,   14,    0,   0,   2,        662.0,  1182.0),
-    "ss_125C_1v71": CornerStimulus( 889.2,   15,    0,   0,   2,        742.0,  1302.0),
-    "ff_m40C_1v89": CornerStimulus( 331.7,   14,    0,   0,   2,        682.0,  1222.0),
+    #                               skew_ps  coarse fine sel  interval  step_ns  hold_ns  ramp_ps
+    "tt_27C_1v80":  CornerStimulus(1026.5,   14,    0,   0,   2,        584.0,   1164.0,  18.1),
+    "ss_125C_1v71": CornerStimulus( 889.2,   15,    0,   0,   2,        552.0,   1132.0,  21.3),
+    "ff_m40C_1v89": CornerStimulus( 331.7,   14,    0,   0,   2,        631.0,   1231.0,  15.5),
 }
 
 
@@ -163,8 +200,25 @@ def spread_figures(figures):
                         for shift in shifts]
 
 
-def derive_stimulus(figures, early_delay_ps):
-    """Skew, presets, interval, step and stop time of the bench from one corner's figures."""
+def run_times(lock_ns, relock_ns):
+    """Step and stop time in ns from a recorded lock and relock of the transistor run."""
+    if not (math.isfinite(lock_ns) and math.isfinite(relock_ns)) or lock_ns <= 0 \
+            or relock_ns <= 0:
+        raise MeasurementError(f"no recorded lock and relock to place the step: "
+                               f"{lock_ns!r}, {relock_ns!r}")
+    edge_ns = SCLK_PER_CLKDIV * PERIOD * 1e9
+    step_ns = math.ceil(loopdeck.RESET_RELEASE * 1e9 + lock_ns
+                        + (RUN_MARGIN_EDGES + WINDOW_EDGES) * edge_ns)
+    return float(step_ns), float(math.ceil(step_ns + relock_ns + (RELOCK_MARGIN_RUN_EDGES
+                                                                  + RELOCK_HOLD_EDGES) * edge_ns))
+
+
+def derive_stimulus(figures, early_delay_ps, recorded=None):
+    """Skew, presets, interval, step and stop time of the bench from one corner's figures.
+
+    With recorded, the transistor run's (lock_ns, relock_ns), the step and stop
+    follow them; without, the model's replays give a first estimate.
+    """
     preset = clock_preset(figures)
     period_ps = PERIOD * 1e12
     skew = round((figures.path_delay_ps(preset[0], preset[1]) + EARLY_PS) % period_ps, 1)
@@ -189,8 +243,11 @@ def derive_stimulus(figures, early_delay_ps):
     settled_ns = (LOCK_MARGIN_EDGES + WINDOW_EDGES) * edge_ns
     relock_ns = (relock_edges + 1 + RELOCK_MARGIN_EDGES) * edge_ns
     step_ns = math.ceil(loopdeck.RESET_RELEASE * 1e9 + lock_ns + settled_ns)
-    return CornerStimulus(skew, preset[0], preset[1], preset[2], interval, float(step_ns),
-                          float(math.ceil(step_ns + relock_ns)))
+    times = (float(step_ns), float(math.ceil(step_ns + relock_ns)))
+    if recorded is not None:
+        times = run_times(*recorded)
+    ramp = round(RAMP_STEPS * float(np.max(np.diff(figures.fine_delay_ps))), 1)
+    return CornerStimulus(skew, preset[0], preset[1], preset[2], interval, *times, ramp)
 
 
 def recorded_corner(corner, path=RECORDED):
@@ -220,11 +277,15 @@ def supply():
     return vdd
 
 
-def open_loop_figures(wave):
-    """Minimum delay, pulse distortion and code delay of the whole top, in ps."""
-    vdd = float(np.max(wave["clki"]))
-    if vdd < 1.0:
-        raise MeasurementError(f"CLKI never reaches a logic high ({vdd:.3g} V)")
+def open_loop_figures(wave, vdd):
+    """Minimum delay, pulse distortion and code delay of the whole top, in ps.
+
+    Every edge is taken at half the corner's supply, since the clocks' overshoot
+    lifts their maximum above it.
+    """
+    top = float(np.max(wave["clki"]))
+    if top < vdd / 2:
+        raise MeasurementError(f"CLKI never reaches half supply ({top:.3g} V)")
 
     def edges(name, edge):
         return tools.crossings(wave["time"], wave[name], vdd / 2, edge)
@@ -272,7 +333,7 @@ def open_loop(folder):
                                    PERIOD, DUTY * PERIOD)
     tools.run_ngspice(text, folder, "open_loop")
     wave = tools.read_wrdata(pathlib.Path(folder) / "open_loop.txt", loopdeck.OPEN_WAVES)
-    return open_loop_figures(wave)
+    return open_loop_figures(wave, supply())
 
 
 def linear_fine(fine_ps):
@@ -392,7 +453,8 @@ def transistor_run(folder, stimulus, title, top=loopdeck.TOP, start="preset",
     """Runs one closed-loop deck and returns its CPU seconds."""
     # The long run gets scheduling priority over the short benches that share the
     # machine in CI, so that it ends inside the bench's time limit.
-    text = loopdeck.deck(stimulus, title, top=top, start=start, standin_line=standin_line)
+    text = loopdeck.deck(stimulus, title, top=top, start=start, standin_line=standin_line,
+                         standin_fine=standin_line)
     return tools.run_ngspice_timed(text, folder, "loop", priority=10)[1]
 
 
@@ -451,34 +513,77 @@ def divider_delay(folder):
 
 
 def standin_check(folder, codes, coarse):
-    """Largest error in ps of the stand-in line against the line's own sweep."""
-    delays = line.sweep(folder, "coarse", standins.CHECK_CODES, monitor=False, standin=coarse)
+    """Largest error in ps of the stand-in line against the line's own sweep.
+
+    The check keeps the monitor on CLK0, as the full sweep that the stand-ins are
+    fitted to does, so that both see the same load."""
+    delays = line.sweep(folder, "coarse", standins.CHECK_CODES, monitor=True, standin=coarse)
     return standins.fit_error(codes, delays["rise"], delays["fall"])
+
+
+def fixed_offset(folder, stimulus, top, standin_line):
+    """CLK0 less SCLK in ps at LOOP_FIT_CODES, in the loop deck without its logic."""
+    folder = pathlib.Path(folder)
+    text = loopdeck.fixed_code_deck(f"kei-deskew fixed codes, {tools.corner_name()}",
+                                    stimulus, LOOP_FIT_CODES, top=top,
+                                    standin_line=standin_line)
+    tools.run_ngspice(text, folder, "fixed")
+    wave = tools.read_wrdata(folder / "fixed.txt", loopdeck.FIXED_WAVES)
+    vdd = supply()
+    sclk = tools.crossings(wave["time"], wave["sclk"], vdd / 2, "rise")
+    clk0 = tools.crossings(wave["time"], wave["clk0"], vdd / 2, "rise")
+    offsets = loopmeasure.edge_offsets(sclk, clk0, loopdeck.FIXED_SETTLE,
+                                       loopdeck.FIXED_STOP - PERIOD, PERIOD)
+    return 1e12 * float(np.mean(offsets))
+
+
+def corrected_bases(bases, real_ps, standin_ps):
+    """The fine stand-in's code 0 lines moved by the transistor line's offset less the
+    stand-ins' in the loop deck."""
+    if not (math.isfinite(real_ps) and math.isfinite(standin_ps)):
+        raise MeasurementError("the loop-deck fit needs both offsets")
+    return standins.fine_bases(*(base + real_ps - standin_ps for base in bases))
 
 
 def short_stimulus(stimulus, codes):
     """The short run's stimulus: the settling run's lock codes, fine steps off, no skew step."""
     coarse, fine, sel = codes
     offset = SHORT_FINE_STEPS if fine + SHORT_FINE_STEPS < CODES else -SHORT_FINE_STEPS
-    stop = (loopdeck.RESET_RELEASE
-            + (HOST_WRITES + 1 + SHORT_EDGES + 1) * SCLK_PER_CLKDIV * PERIOD)
+    stop = SHORT_RELEASE + (HOST_WRITES + SHORT_EDGES + 1) * SCLK_PER_CLKDIV * PERIOD
     return dataclasses.replace(stimulus, preset_coarse=coarse, preset_fine=fine + offset,
-                               preset_sel=sel, step_time=2 * stop, step=0.0, stop=stop)
+                               preset_sel=sel, step_time=2 * stop, step=0.0, stop=stop,
+                               hold_time=None, ramp=0.0, release=SHORT_RELEASE)
 
 
 def two_runs(folder, corner, stimulus):
-    print(f"run form: settling run with stand-in coarse line and divider at {corner}, "
+    print(f"run form: settling run with stand-in delay line and divider at {corner}, "
           "then a short transistor run")
 
     # The stand-ins are fitted to the line and divider benches of this run.
     with concurrent.futures.ProcessPoolExecutor(max_workers=2) as pool:
-        codes = pool.submit(line.measure_codes, folder / "blocks" / "line", False)
+        codes = pool.submit(line.measure_codes, folder / "blocks" / "line", True)
         divider_ps = pool.submit(divider_delay, folder / "blocks" / "divider")
-        codes, divider_ps = codes.result(), divider_ps.result()
+        bases = pool.submit(standins.fit_fine, folder / "blocks" / "fine_fit", supply())
+        codes, divider_ps, bases = codes.result(), divider_ps.result(), bases.result()
     tools.figure("divider_delay_ps", divider_ps)
     coarse = standins.coarse_standin(*standins.line_fit(codes))
+    divider_text = standins.divider_standin(divider_ps)
+
+    # Fit once more under the loop deck's own clocks, code drivers and loads
+    fitted = loopdeck.settling_top(folder / "fit" / "settling_top.spice",
+                                   coarse + standins.fine_standin(codes["fine_ps"], *bases)
+                                   + divider_text)
+    with concurrent.futures.ProcessPoolExecutor(max_workers=2) as pool:
+        real = pool.submit(fixed_offset, folder / "fit" / "real", stimulus, loopdeck.TOP, False)
+        standin = pool.submit(fixed_offset, folder / "fit" / "standin", stimulus, fitted, True)
+        real, standin = real.result(), standin.result()
+    tools.figure("standin_fixed_error_ps", standin - real)
+    bases = corrected_bases(bases, real, standin)
+    tools.figure("fine_standin_rise_ps", bases[0])
+    tools.figure("fine_standin_fall_ps", bases[1])
+    fine = standins.fine_standin(codes["fine_ps"], *bases)
     top = loopdeck.settling_top(folder / "settling" / "settling_top.spice",
-                                coarse + standins.divider_standin(divider_ps))
+                                coarse + fine + divider_text)
 
     with concurrent.futures.ProcessPoolExecutor(max_workers=1) as single, \
             concurrent.futures.ProcessPoolExecutor(max_workers=BLOCK_WORKERS,
@@ -488,10 +593,16 @@ def two_runs(folder, corner, stimulus):
                             f"kei-deskew settling run, {corner}", top, standin_line=True)
         jobs = block_jobs(pool, folder / "blocks", codes)
         check = pool.submit(standin_check, folder / "blocks" / "standin", codes, coarse)
+        jobs_static = {
+            "mismatch": pool.submit(detector_mismatch, folder / "blocks" / "mismatch"),
+            "shift":    pool.submit(edge_shift, folder / "blocks" / "shift", supply()),
+            "detector": jobs["detector"],
+        }
         tools.figure("settling_minutes", run.result() / 60)
         status = transistor_figures(folder / "settling", stimulus, whole=False)
         if status is None:
             return 1
+        thresholds = ramp_figures(folder / "settling", stimulus)
 
         # The short run starts from the codes that held the lock.
         short = None
@@ -510,22 +621,136 @@ def two_runs(folder, corner, stimulus):
         if short is not None:
             tools.figure("short_minutes", run.result() / 60)
             fine = np.asarray(codes["fine_ps"], dtype=float)
-            short_figures(folder / "short", short, (fine[-1] - fine[0]) / (CODES - 1))
+            late = short_figures(folder / "short", short, (fine[-1] - fine[0]) / (CODES - 1))
+            loop_check(folder / "settling", stimulus, status["codes"], late, fine,
+                       short.preset_fine)
+        if status["locked"]:
+            static_figures(status, thresholds, codes["fine_ps"], jobs_static)
     if figures is None:
         return 0
     print_blocks(figures)
     return model_comparison(folder / "settling", figures, stimulus, status)
 
 
-def run_edges(edges):
-    vdd = float(np.max(edges["sclk"]))
+def settled_window(stimulus):
+    return (stimulus.step_time - WINDOW_EDGES * SCLK_PER_CLKDIV * PERIOD, stimulus.step_time)
+
+
+def ramp_figures(folder, stimulus):
+    """The loop's threshold in ps from the held-code ramp, in each direction of the
+    offset, or None where the ramp cannot be read."""
+    try:
+        waves, _ = loopdeck.read_trace(folder)
+        early = loopdeck.read_ramp(folder)
+        vdd = supply()
+        edges = run_edges(waves, vdd)
+        _, fall, bottom, rise, _ = loopdeck.ramp_times(stimulus)
+        rising, start_rising = loopmeasure.ramp_threshold(
+            edges["sclk"], edges["clk0"], early["time"], early["early"], vdd / 2, fall,
+            bottom, PERIOD)
+        falling, start_falling = loopmeasure.ramp_threshold(
+            edges["sclk"], edges["clk0"], early["time"], early["early"], vdd / 2, bottom,
+            rise, PERIOD)
+    except (SimulationError, MeasurementError, ValueError) as error:
+        print(f"loop: no threshold from the held-code ramp: {error}", file=sys.stderr)
+        return None
+    if start_rising == start_falling:
+        print("loop: EARLY starts both sweeps of the held-code ramp alike, so the "
+              "threshold cannot be read", file=sys.stderr)
+        return None
+    tools.figure("threshold_rising_ps", rising * 1e12)
+    tools.figure("threshold_falling_ps", falling * 1e12)
+    tools.figure("threshold_hysteresis_ps", (rising - falling) * 1e12)
+    tools.figure("threshold_ps", max(rising, falling, key=abs) * 1e12)
+    return [rising * 1e12, falling * 1e12]
+
+
+def detector_mismatch(folder):
+    """Offsets in ps of the detector's fixed-seed mismatch copies, DCLK0 less SCLK."""
+    offsets = phase_detector.measure_mismatch(folder)
+    if isinstance(offsets, tuple):
+        offsets = offsets[0]
+    return np.asarray(offsets, dtype=float)
+
+
+def edge_shift(folder, vdd):
+    """rx_ref's delay at each end of the SCLK edge range less the middle, in ps."""
+    measure = getattr(path, "sclk_edge_shift", None)
+    if measure is None:
+        raise MeasurementError("the path bench has no sclk_edge_shift here, so the SCLK "
+                               "edge shift is not measured")
+    return measure(folder, vdd)
+
+
+def static_figures(status, thresholds, fine_ps, jobs):
+    """Static error with its terms, and its bound for any skew, from the settling run."""
+    try:
+        mismatch = loopmeasure.largest_mismatch(jobs["mismatch"].result(),
+                                                jobs["detector"].result(),
+                                                phase_detector.COPIES)
+        tools.figure("detector_mismatch_ps", mismatch)
+        shifts = jobs["shift"].result()
+        total, terms = loopmeasure.static_error_terms(status["offsets"], shifts, mismatch)
+    except (SimulationError, MeasurementError, ValueError) as error:
+        print(f"loop: no static error: {error}", file=sys.stderr)
+        return
+    for name, value in terms.items():
+        tools.figure(f"static_{name}_ps", value)
+    tools.figure("static_error_ps", total)
+    if thresholds is None:
+        print("loop: no static error bound without the threshold", file=sys.stderr)
+        return
+    step = loopmeasure.step_near(fine_ps, status["codes"][1])
+    tools.figure("static_step_ps", step)
+    tools.figure("static_error_bound_ps",
+                 loopmeasure.static_error_bound(thresholds, shifts, step, mismatch))
+
+
+def lock_offset(folder, stimulus, codes):
+    """The settling run's CLK0 less SCLK in ps over the settled window, at the lock
+    codes alone."""
+    waves, trace = loopdeck.read_trace(folder)
+    edges = run_edges(waves, supply())
+    table = np.column_stack([trace["coarse"], trace["fine"], trace["sel"]])
+    return 1e12 * loopmeasure.offset_at_codes(trace["time"], table, codes, edges["sclk"],
+                                              edges["clk0"], *settled_window(stimulus),
+                                              PRESET_SETTLE, PERIOD)
+
+
+def standin_loop_error(short_late_ps, fine_ps, start_fine, lock_fine, lock_offset_ps):
+    """Transistor line less stand-in line in ps, in the loop deck: the short run's
+    starting offset less the fine steps it was started off, against the settling
+    run's offset at the lock codes."""
+    fine = np.asarray(fine_ps, dtype=float)
+    if fine.shape != (CODES,) or not np.all(np.isfinite(fine)):
+        raise MeasurementError(f"the loop check needs {CODES} finite fine delays")
+    if not (math.isfinite(short_late_ps) and math.isfinite(lock_offset_ps)):
+        raise MeasurementError("the loop check needs both runs' offsets")
+    return short_late_ps - (fine[start_fine] - fine[lock_fine]) - lock_offset_ps
+
+
+def loop_check(folder, stimulus, codes, short_late_ps, fine_ps, start_fine):
+    """Both stand-in lines against the transistor line in the loop deck itself."""
+    try:
+        offset = lock_offset(folder, stimulus, codes)
+        error = standin_loop_error(short_late_ps, fine_ps, start_fine, codes[1], offset)
+    except (SimulationError, MeasurementError) as error:
+        print(f"loop: the stand-ins cannot be checked in the loop deck: {error}",
+              file=sys.stderr)
+        return
+    tools.figure("lock_offset_ps", offset)
+    tools.figure("standin_loop_shift_ps", error)
+    tools.figure("standin_loop_error_ps", abs(error))
+
+
+def run_edges(edges, vdd):
     return {name: tools.crossings(edges["time"], edges[name], vdd / 2, "rise")
-            for name in ("sclk", "clk0", "clkdiv")}, vdd
+            for name in ("sclk", "clk0", "clkdiv")}
 
 
-def correction_figures(trace, edges, preset):
+def correction_figures(trace, edges, preset, release):
     """Starting offset, and whether the first code move corrects it, from one run."""
-    after = trace["time"] > loopdeck.RESET_RELEASE
+    after = trace["time"] > release
     codes = np.column_stack([trace["coarse"], trace["fine"], trace["sel"]])
     offset = loopmeasure.starting_offset(trace["time"][after], codes[after], preset,
                                          edges["sclk"], edges["clk0"], PRESET_SETTLE, PERIOD)
@@ -534,21 +759,24 @@ def correction_figures(trace, edges, preset):
 
 
 def short_figures(folder, stimulus, fine_step_ps):
-    """Division, correction sign, starting error and power of the short transistor run."""
+    """Division, correction sign, starting error and power of the short transistor run.
+    Returns the starting error, CLK0 late, in ps."""
     waves, trace = loopdeck.read_trace(folder)
-    edges, vdd = run_edges(waves)
+    vdd = supply()
+    edges = run_edges(waves, vdd)
     preset = (stimulus.preset_coarse, stimulus.preset_fine, stimulus.preset_sel)
-    late, corrected = correction_figures(trace, edges, preset)
+    late, corrected = correction_figures(trace, edges, preset, stimulus.release)
     tools.figure("short_start_late_ps", late * 1e12)
     tools.figure("short_start_steps", abs(late * 1e12) / fine_step_ps)
     tools.figure("correction_sign_ok", corrected)
-    clkdiv = edges["clkdiv"][edges["clkdiv"] > loopdeck.RESET_RELEASE]
+    clkdiv = edges["clkdiv"][edges["clkdiv"] > stimulus.release]
     enable = clkdiv[HOST_WRITES - 1]
     tools.figure("division_errors", loopmeasure.division_errors(
         edges["sclk"], clkdiv[HOST_WRITES - 1:], SCLK_PER_CLKDIV, SHORT_EDGES))
     tools.figure("power_mw", 1e3 * loopmeasure.average_power(
         waves["time"], waves["current"], vdd, enable,
         enable + SHORT_EDGES * SCLK_PER_CLKDIV * PERIOD))
+    return late * 1e12
 
 
 def transistor_figures(folder, stimulus, whole=True):
@@ -557,13 +785,14 @@ def transistor_figures(folder, stimulus, whole=True):
     A settling run leaves power, division and the first correction to the short run.
     """
     waves, trace = loopdeck.read_trace(folder)
-    edges, vdd = run_edges(waves)
+    vdd = supply()
+    edges = run_edges(waves, vdd)
     sclk, clk0, clkdiv = edges["sclk"], edges["clk0"], edges["clkdiv"]
-    release = loopdeck.RESET_RELEASE
+    release = stimulus.release
     preset = (stimulus.preset_coarse, stimulus.preset_fine, stimulus.preset_sel)
 
     # Starting offset and the first correction
-    late, corrected = correction_figures(trace, edges, preset)
+    late, corrected = correction_figures(trace, edges, preset, release)
     early = -1e12 * late
     tools.figure("start_early_ps", early)
     if whole:
@@ -575,7 +804,7 @@ def transistor_figures(folder, stimulus, whole=True):
         return None
 
     # Lock over the settled window
-    window = (stimulus.step_time - WINDOW_EDGES * SCLK_PER_CLKDIV * PERIOD, stimulus.step_time)
+    window = settled_window(stimulus)
     lock_time = loopmeasure.first_time(trace["time"], trace["lock"], after=release)
     locked = lock_time is not None and loopmeasure.held(trace["time"], trace["lock"], *window)
     tools.figure("locked", int(locked))
@@ -598,6 +827,7 @@ def transistor_figures(folder, stimulus, whole=True):
         # The detector's mismatch offset comes from its own bench, so the
         # specification's static error is not summed here.
         total, mean, dither = loopmeasure.static_error(offsets)
+        status["offsets"] = offsets
         tools.figure("tracking_error_ps", total)
         tools.figure("mean_offset_ps", mean)
         tools.figure("dither_ps", dither)
@@ -612,9 +842,13 @@ def transistor_figures(folder, stimulus, whole=True):
     # Step, flag and relock
     lol_time = loopmeasure.raised_after(trace["time"], trace["lol"], stimulus.step_time)
     tools.figure("lol_flagged", int(lol_time is not None))
+    # The held logic keeps lock as it was, so the relock is judged before the hold.
     relock_time = None
+    running = trace["time"] <= (stimulus.hold_time or np.inf)
     if lol_time is not None:
-        relock_time = loopmeasure.first_time(trace["time"], trace["lock"], after=lol_time)
+        relock_time = loopmeasure.held_lock(trace["time"][running], trace["lock"][running],
+                                            lol_time,
+                                            RELOCK_HOLD_EDGES * SCLK_PER_CLKDIV * PERIOD)
     tools.figure("relocked", int(relock_time is not None))
     if relock_time is not None:
         tools.figure("relock_ns", (relock_time - stimulus.step_time) * 1e9)
@@ -640,8 +874,7 @@ def model_comparison(folder, figures, stimulus, status):
 
     # Code trajectory from the step to the relock, against the model's replay
     edges, trace = loopdeck.read_trace(folder)
-    vdd = float(np.max(edges["sclk"]))
-    clkdiv = tools.crossings(edges["time"], edges["clkdiv"], vdd / 2, "rise")
+    clkdiv = tools.crossings(edges["time"], edges["clkdiv"], supply() / 2, "rise")
     before = clkdiv[clkdiv <= stimulus.step_time][-1]
     edges_after = clkdiv[(clkdiv >= before) & (clkdiv <= relock_time + SCLK_PER_CLKDIV * PERIOD)]
     coarse = loopmeasure.per_cycle(trace["time"], trace["coarse"], edges_after + PERIOD)
@@ -664,7 +897,8 @@ def model_comparison(folder, figures, stimulus, status):
 def derive_command(record_path):
     values = json.loads(pathlib.Path(record_path).read_text())
     for corner in values:
-        print(corner, derive_stimulus(*recorded_corner(corner, record_path)))
+        print(corner, derive_stimulus(*recorded_corner(corner, record_path),
+                                      RECORDED_RUN.get(corner)))
     return 0
 
 
@@ -681,7 +915,9 @@ def main(argv=None):
     folder = tools.work_folder(options.bench)
     if options.bench == "model":
         return model_bench(folder)
-    return loop_bench(folder, options.whole)
+    status = loop_bench(folder, options.whole)
+    tools.figure("bench_cpu_minutes", tools.child_cpu_minutes())
+    return status
 
 
 if __name__ == "__main__":

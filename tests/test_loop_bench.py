@@ -45,7 +45,7 @@ def open_loop_wave(distortion=20e-12, divider=300e-12, driver=120e-12, entry=200
 
 # Open-loop figures
 def test_open_loop_figures_known_answer():
-    figures = loop.open_loop_figures(open_loop_wave())
+    figures = loop.open_loop_figures(open_loop_wave(), VDD)
     assert figures["min_delay_ps"] == pytest.approx(1350.0, abs=1.0)
     assert figures["pulse_distortion_ps"] == pytest.approx(20.0, abs=1.0)
     assert figures["code_delay_ps"] == pytest.approx(300.0 + 10.0 + 100.0 + 120.0 - 200.0,
@@ -53,20 +53,34 @@ def test_open_loop_figures_known_answer():
 
 
 def test_open_loop_figures_keep_signs():
-    figures = loop.open_loop_figures(open_loop_wave(distortion=-20e-12, entry=400e-12))
+    figures = loop.open_loop_figures(open_loop_wave(distortion=-20e-12, entry=400e-12), VDD)
     assert figures["pulse_distortion_ps"] == pytest.approx(-20.0, abs=1.0)
     assert figures["code_delay_ps"] == pytest.approx(130.0, abs=2.0)
 
 
 def test_open_loop_figures_refuse_a_step_that_does_not_move_clk0():
     with pytest.raises(MeasurementError):
-        loop.open_loop_figures(open_loop_wave(after=1.35e-9))
+        loop.open_loop_figures(open_loop_wave(after=1.35e-9), VDD)
     with pytest.raises(MeasurementError):
-        loop.open_loop_figures(open_loop_wave(driver=2e-9))
+        loop.open_loop_figures(open_loop_wave(driver=2e-9), VDD)
     wave = open_loop_wave()
     wave["clki"] = np.zeros(GRID.size)
     with pytest.raises(MeasurementError):
-        loop.open_loop_figures(wave)
+        loop.open_loop_figures(wave, VDD)
+
+
+def test_edges_are_taken_at_half_the_supply_not_half_the_overshoot():
+    time = np.arange(0.0, 1e-9, 1e-12)
+    ramp = np.clip((time - 100e-12) / 200e-12, 0.0, 1.0) * 2.0
+    edges = loop.run_edges({"time": time, "sclk": ramp, "clk0": ramp, "clkdiv": ramp}, VDD)
+    assert edges["sclk"] == pytest.approx([190e-12], abs=0.1e-12)
+
+
+def test_open_loop_figures_refuse_a_clock_below_half_supply():
+    wave = open_loop_wave()
+    wave["clki"] = 0.4 * wave["clki"]
+    with pytest.raises(MeasurementError):
+        loop.open_loop_figures(wave, VDD)
 
 
 # Conversion into the model's terms
@@ -148,7 +162,7 @@ def test_derived_stimulus_starts_300ps_early_and_aims_at_coarse_16():
     aim = figures.code_ps(16, 0) + 55.0 - 300.0
     assert abs(figures.code_ps(derived.coarse, 0) - aim) <= 55.0
     assert derived.interval == 2
-    assert derived.step_ns < derived.stop_ns
+    assert derived.step_ns < derived.hold_ns
 
 
 def test_a_slow_early_delay_lengthens_the_interval_and_the_run():
@@ -157,15 +171,33 @@ def test_a_slow_early_delay_lengthens_the_interval_and_the_run():
     long = loop.derive_stimulus(figures, 6000.0)
     assert (short.skew_ps, short.coarse) == (long.skew_ps, long.coarse)
     assert long.interval == 3
-    assert long.step_ns > short.step_ns and long.stop_ns - long.step_ns > \
-        short.stop_ns - short.step_ns
+    assert long.step_ns > short.step_ns and long.hold_ns - long.step_ns > \
+        short.hold_ns - short.step_ns
 
 
 def test_constants_match_the_recorded_figures():
     recorded = json.loads(loop.RECORDED.read_text())
     for corner, stimulus in loop.STIMULUS.items():
         assert corner in recorded
-        assert loop.derive_stimulus(*loop.recorded_corner(corner)) == stimulus
+        assert loop.derive_stimulus(*loop.recorded_corner(corner),
+                                    loop.RECORDED_RUN[corner]) == stimulus
+
+
+def test_step_follows_the_recorded_lock_and_the_stop_the_recorded_relock():
+    step, stop = loop.run_times(372.0, 340.0)
+    assert step == 12.0 + 372.0 + 40.0 + 160.0
+    assert stop == step + 340.0 + 160.0 + 80.0
+    later, _ = loop.run_times(400.0, 340.0)
+    assert later == step + 28.0
+    _, longer = loop.run_times(372.0, 400.0)
+    assert longer == stop + 60.0
+
+
+@pytest.mark.parametrize("lock, relock", [(float("nan"), 340.0), (372.0, 0.0),
+                                          (-5.0, 340.0)])
+def test_run_times_refuse_a_missing_record(lock, relock):
+    with pytest.raises(MeasurementError):
+        loop.run_times(lock, relock)
 
 
 # Decision interval
@@ -254,8 +286,10 @@ def test_short_run_starts_six_fine_steps_off_the_lock(fine, preset_fine):
     assert (short.preset_coarse, short.preset_fine, short.preset_sel) == (16, preset_fine, 1)
     assert short.skew == stimulus.skew and short.step_time > short.stop
     clkdiv = SCLK_PER_CLKDIV * loop.PERIOD
-    enable = loopdeck.RESET_RELEASE + (loop.HOST_WRITES + 1) * clkdiv
-    assert short.stop >= enable + loop.SHORT_EDGES * clkdiv
+    assert short.release == loop.SHORT_RELEASE < stimulus.release
+    latest_enable = short.release + loop.HOST_WRITES * clkdiv
+    assert short.stop >= latest_enable + (loop.SHORT_EDGES + 1) * clkdiv
+    assert short.stop == pytest.approx(loop.SHORT_RELEASE + 160e-9)
 
 
 # Model comparison on a trace made by the model itself
@@ -285,8 +319,9 @@ def model_trace(folder, figures, records, step_time, first_edge, codes):
     np.savetxt(folder / "trace.txt", np.array(trace))
 
 
-def comparison(tmp_path, capsys, step_ps=200.0):
+def comparison(tmp_path, capsys, monkeypatch, step_ps=200.0):
     from model.runs import lock_skew, replay_from_state
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     figures = typical_figures()
     codes = (16, 12, 0)
     skew = lock_skew(figures, 16, 12, 1250.0, sel=0, duty=loop.DUTY)
@@ -302,22 +337,22 @@ def comparison(tmp_path, capsys, step_ps=200.0):
     return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
 
-def test_model_comparison_of_the_model_own_trace_is_exact(tmp_path, capsys):
-    printed = comparison(tmp_path, capsys)
+def test_model_comparison_of_the_model_own_trace_is_exact(tmp_path, capsys, monkeypatch):
+    printed = comparison(tmp_path, capsys, monkeypatch)
     assert float(printed["model_error_pct"]) == pytest.approx(0.0, abs=1e-9)
     assert float(printed["model_error_max_ps"]) == pytest.approx(0.0, abs=1e-9)
     # enable at 80 ns, reset released at 12 ns, the model's lock 29 edges later
     assert float(printed["model_lock_ns"]) == pytest.approx(68.0 + 290.0, abs=0.5)
 
 
-def test_model_comparison_sees_a_larger_step(tmp_path, capsys):
-    printed = comparison(tmp_path, capsys, step_ps=300.0)
+def test_model_comparison_sees_a_larger_step(tmp_path, capsys, monkeypatch):
+    printed = comparison(tmp_path, capsys, monkeypatch, step_ps=300.0)
     assert float(printed["model_error_max_ps"]) == pytest.approx(174.0, abs=5.0)
     assert float(printed["model_error_pct"]) == pytest.approx(17.8, abs=0.5)
 
 
-def test_model_comparison_needs_the_trace(tmp_path, capsys):
-    comparison(tmp_path, capsys)
+def test_model_comparison_needs_the_trace(tmp_path, capsys, monkeypatch):
+    comparison(tmp_path, capsys, monkeypatch)
     (tmp_path / "trace.txt").write_text("garbled\n")
     stimulus = loopdeck.Stimulus(period=loop.PERIOD, duty=loop.DUTY, skew=1e-9,
                                  step_time=301e-9, step=loop.STEP, stop=700e-9,
@@ -333,7 +368,19 @@ def test_settling_top_puts_the_stand_ins_in_place(tmp_path):
     assert text.startswith("* stand-ins\n")
     assert "coarse_out VDD VSS coarse_standin\n" in text and " coarse_line\n" not in text
     assert "sclk_div CLKDIV VDD VSS divider_standin\n" in text and " divider\n" not in text
-    assert "fine_line\n" in text and "phase_detector\n" in text
+    assert "fine_out VDD VSS fine_standin\n" in text and " fine_line\n" not in text
+    assert "VDD VSS phase_detector\n" in text and "VDD VSS receiver\n" in text
+
+
+@pytest.mark.parametrize("coarse, fine, drivers", [(False, False, 65), (True, False, 33),
+                                                   (False, True, 33), (True, True, 1)])
+def test_stand_in_lines_read_their_codes_without_kit_drivers(coarse, fine, drivers):
+    lines = loopdeck._code_drivers(coarse, fine)
+    assert len(lines) == 65
+    assert sum(line.startswith("Xdrv_") for line in lines) == drivers
+    assert any(line.startswith("Xdrv_sel ") for line in lines)
+    assert ("Bdrv_f7 f7 0 V={vdd}-v(f7_n)" in lines) is fine
+    assert ("Bdrv_c7 c7 0 V={vdd}-v(c7_n)" in lines) is coarse
 
 
 def test_settling_top_refuses_a_top_without_the_instances(tmp_path):
@@ -341,3 +388,147 @@ def test_settling_top_refuses_a_top_without_the_instances(tmp_path):
     top.write_text(loopdeck.TOP.read_text().replace("VDD VSS divider\n", "VDD VSS divider2\n"))
     with pytest.raises(SimulationError):
         loopdeck.settling_top(tmp_path / "top.spice", "", top=top)
+
+
+# Stand-ins checked in the loop deck
+FINE_SWEEP = 700.0 + 8.0 * np.arange(32) + 0.5 * (np.arange(32) % 2)
+
+
+@pytest.mark.parametrize("start, lock, late, shift", [(16, 10, 45.0, 45.0 - 48.0 - 2.0),
+                                                      (4, 10, -45.0, -45.0 + 48.0 - 2.0)])
+def test_standin_loop_error_takes_off_the_fine_steps_of_the_start(start, lock, late, shift):
+    error = loop.standin_loop_error(late, FINE_SWEEP, start, lock, 2.0)
+    assert error == pytest.approx(shift)
+
+
+@pytest.mark.parametrize("fine, late, offset", [(FINE_SWEEP[:31], 45.0, 2.0),
+                                                (np.append(FINE_SWEEP[:31], np.nan), 45.0, 2.0),
+                                                (FINE_SWEEP, float("nan"), 2.0),
+                                                (FINE_SWEEP, 45.0, float("inf"))])
+def test_standin_loop_error_refuses_garbled_inputs(fine, late, offset):
+    with pytest.raises(MeasurementError):
+        loop.standin_loop_error(late, fine, 16, 10, offset)
+
+
+# Held-code ramp
+def ramp_stimulus(ramp=18e-12):
+    return loopdeck.Stimulus(period=loop.PERIOD, duty=loop.DUTY, skew=1e-9, step_time=500e-9,
+                             step=loop.STEP, stop=900e-9, preset_coarse=14, preset_fine=0,
+                             hold_time=700e-9, ramp=ramp)
+
+
+def test_ramp_delay_steps_up_then_falls_and_rises_at_its_rate(tmp_path):
+    from benches import spicetools
+    stimulus = ramp_stimulus()
+    top, fall, bottom, rise, end = loopdeck.ramp_times(stimulus)
+    deck = "\n".join(["* ramp", f"Bdelay delay 0 V=1e12*{loopdeck.ramp_delay(stimulus)}",
+                      "Rdelay delay 0 1k", ".control", f"tran 0.1n {end:.4e}",
+                      "wrdata ramp.txt v(delay)", "quit", ".endc", ".end", ""])
+    spicetools.run_ngspice(deck, tmp_path, "ramp")
+    wave = spicetools.read_wrdata(tmp_path / "ramp.txt", ["delay"])
+    at = dict(zip(["before", "top", "bottom", "end"], spicetools.levels_at(
+        wave["time"], wave["delay"], [top - 1e-9, fall - 5e-9, bottom, end])))
+    assert at["before"] == pytest.approx(0.0, abs=0.01)
+    assert at["top"] == pytest.approx(18.0, abs=0.01)
+    assert at["bottom"] == pytest.approx(-18.0, abs=0.15)
+    assert at["end"] == pytest.approx(18.0, abs=0.05)
+    sweep = (wave["time"] > fall) & (wave["time"] < rise + 3e-9)
+    slope = np.diff(wave["delay"][sweep]) / np.diff(wave["time"][sweep]) * loop.PERIOD
+    assert np.max(np.abs(slope)) <= 0.5 + 1e-6
+    first, second = spicetools.levels_at(wave["time"], wave["delay"], [fall + 5e-9, fall + 25e-9])
+    assert (second - first) / 16 == pytest.approx(-0.5, abs=1e-3)
+
+
+def test_ramp_follows_the_hold_and_refuses_a_missing_one():
+    stimulus = ramp_stimulus()
+    top, fall, bottom, rise, end = loopdeck.ramp_times(stimulus)
+    leg = 2 * 18e-12 / 0.5e-12 * loop.PERIOD
+    assert top == pytest.approx(720e-9) and fall == pytest.approx(730e-9)
+    assert bottom - fall == pytest.approx(leg) and rise - bottom == pytest.approx(leg)
+    with pytest.raises(ValueError):
+        loopdeck.ramp_times(ramp_stimulus(ramp=0.0))
+
+
+def test_settling_stimulus_ends_after_its_ramp_and_the_short_run_has_none():
+    corner = loop.corner_stimulus("tt_27C_1v80")
+    stimulus = corner.stimulus()
+    assert stimulus.hold_time == pytest.approx(corner.hold_ns * 1e-9)
+    assert stimulus.stop == pytest.approx(loopdeck.ramp_times(stimulus)[-1])
+    short = loop.short_stimulus(stimulus, (16, 10, 0))
+    assert short.hold_time is None and short.ramp == 0.0
+
+
+# Static error from the block jobs
+def done(value):
+    return loop._done(value)
+
+
+def failed(error):
+    future = loop.concurrent.futures.Future()
+    future.set_exception(error)
+    return future
+
+
+def static_jobs(shift=None):
+    shift = done({"slow_ps": 4.0, "fast_ps": -3.0}) if shift is None else shift
+    copies = np.zeros(loop.phase_detector.COPIES)
+    copies[7] = 6.5
+    return {"shift": shift, "mismatch": done(copies), "detector": done(0.5)}
+
+
+def test_static_figures_print_each_term_and_the_bound(capsys):
+    status = {"offsets": np.array([-4.0, 8.0, -4.0, 8.0]), "codes": (16, 18, 0)}
+    fine = 8.0 * np.arange(32)
+    loop.static_figures(status, [3.0, -1.0], fine, static_jobs())
+    printed = {key: float(value) for key, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert printed["static_mean_ps"] == pytest.approx(2.0)
+    assert printed["static_edge_shift_ps"] == pytest.approx(4.0)
+    assert printed["static_half_dither_ps"] == pytest.approx(6.0)
+    assert printed["static_mismatch_ps"] == pytest.approx(6.0)
+    assert printed["static_error_ps"] == pytest.approx(6.0 + 6.0 + 6.0)
+    assert printed["static_error_bound_ps"] == pytest.approx(7.0 + 8.0 + 6.0)
+
+
+def test_static_figures_without_the_edge_shift_print_nothing(capsys):
+    status = {"offsets": np.array([-4.0, 8.0]), "codes": (16, 18, 0)}
+    jobs = static_jobs(failed(MeasurementError("no sclk_edge_shift")))
+    loop.static_figures(status, [3.0, -1.0], 8.0 * np.arange(32), jobs)
+    captured = capsys.readouterr()
+    assert captured.out == "detector_mismatch_ps = 6\n" and "no static error" in captured.err
+
+
+def test_edge_shift_calls_the_path_bench_and_fails_without_it(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop.path, "sclk_edge_shift",
+                        lambda folder, vdd: {"slow_ps": vdd, "fast_ps": -vdd}, raising=False)
+    assert loop.edge_shift(tmp_path, 1.8) == {"slow_ps": 1.8, "fast_ps": -1.8}
+    monkeypatch.delattr(loop.path, "sclk_edge_shift")
+    with pytest.raises(MeasurementError):
+        loop.edge_shift(tmp_path, 1.8)
+
+
+# Fit in the loop deck
+@pytest.mark.parametrize("real, standin, moved", [(-9.7, -4.9, -4.8), (-4.9, -9.7, 4.8)])
+def test_corrected_bases_move_both_lines_by_the_loop_deck_error(real, standin, moved):
+    rise, fall = loop.corrected_bases((569.5, 705.4), real, standin)
+    assert rise == pytest.approx(569.5 + moved) and fall == pytest.approx(705.4 + moved)
+
+
+def test_corrected_bases_refuse_a_missing_offset():
+    with pytest.raises(MeasurementError):
+        loop.corrected_bases((569.5, 705.4), float("nan"), -4.9)
+
+
+def test_fixed_code_deck_holds_the_codes_and_drives_them_as_the_loop_does(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(header))
+    stimulus = loop.corner_stimulus("tt_27C_1v80").stimulus()
+    text = loopdeck.fixed_code_deck("t", stimulus, (16, 8, 1), standin_line=True)
+    assert "Vc15_n c15_n 0 0\n" in text and "Vc16_n c16_n 0 {vdd}\n" in text
+    assert "Vf7_n f7_n 0 0\n" in text and "Vf8_n f8_n 0 {vdd}\n" in text
+    assert "Vsel_n sel_n 0 0\n" in text and "Xdrv_sel " in text and "Xdrv_c0 " not in text
+    assert "Alogic" not in text
+    real = loopdeck.fixed_code_deck("t", stimulus, (16, 8, 0))
+    assert "Xdrv_f0 " in real and "Vsel_n sel_n 0 {vdd}\n" in real
