@@ -4,6 +4,7 @@
 # -----------------------------------------------------------------------------
 
 import argparse
+import math
 import os
 import pathlib
 import re
@@ -278,11 +279,11 @@ def fb_rises(period, count, before, after=None, hold=None):
     return rises[rises > EDGE]
 
 
-def copy_lines(index, ref_rises, fb_source_rises, duty, period):
+def copy_lines(index, ref_rises, fb_source_rises, duty, period, fb_clock=None):
     ref, fb, dclk0 = f"ref{index}", f"fb{index}", f"dclk0_{index}"
     return [
         pwl_clock(f"sclk{index}", f"sclk{index}", ref_rises, duty, period),
-        pwl_clock(f"line{index}", f"line{index}", fb_source_rises, duty, period),
+        fb_clock or pwl_clock(f"line{index}", f"line{index}", fb_source_rises, duty, period),
         f"Xmirror{index} line{index} clk0_{index} {dclk0} VDD VSS output_mirror",
         f"XCclk0_{index} clk0_{index} VSS sky130_fd_pr__cap_mim_m3_1 {CLK0_CAP} MF=1 m=1",
         f"Xrx_ref{index} sclk{index} {ref} VDD VSS receiver",
@@ -430,25 +431,54 @@ def read_columns(path, names):
     return data
 
 
-def ramp_deck(header_path, copies, mirror, skews):
+def ramp_clock(name, first_rise, period, duty, start, rate, ramp_from):
+    """Smooth clock through a kit clkbuf_4 whose rises come `start` late, and from
+    ramp_from on later still by `rate` seconds a second.
+
+    A PWL corner is a breakpoint, and thirty sources with their own corners
+    cost several times the run, so FB's sources set none.
+    """
+    turn = math.pi * (0.5 - duty)
+    level = math.sin(turn)
+    sharpness = period / (math.pi * EDGE * math.cos(turn))
+    middle = first_rise + EDGE / 2 + start
+    gate = f"0.5*(1+tanh((time-{middle - (1 - duty) * period / 2:.6e})/{tools.SMOOTH_TAU:.3e}))"
+    shift = f"{start:.6e}+{rate:.6e}*max(0,time-{ramp_from:.6e})"
+    phase = f"6.283185307*(time-{first_rise + EDGE / 2:.6e}-({shift}))/{period:.6e}+{turn:.9f}"
+    shape = f"{gate}*0.5*(1+tanh({sharpness:.6f}*(sin({phase})-{level:.9f})))"
+    return "\n".join([f"B{name} {name}_src VSS V={{vdd}}*{shape}",
+                      f"X{name}_buf {name}_src VSS VSS VDD VDD {name} sky130_fd_sc_hd__clkbuf_4"])
+
+
+def ramp_deck(header_path, copies, mirror, low, rate, cycles, title):
     """Every copy in one deck, each FB source placed by its own mirror delay so that
-    DCLK0 less SCLK follows skews."""
-    count = skews.size + 1
-    ref_rises = FIRST_EDGE + PERIOD * np.arange(count)
+    DCLK0 less SCLK starts at low and rises by rate a second from cycle RAMP_SETTLE."""
+    count = cycles + 1
+    ref_rises = FIRST_EDGE + PERIOD * (1 + np.arange(count))
     mirror = np.broadcast_to(np.asarray(mirror, dtype=float), (copies,))
     stop = ref_rises[-1] + 0.3 * PERIOD
-    body = [f"* phase detector mismatch, {copies} copies, FB ramped against REF",
-            f".include {header_path}", f".include {tools.netlist()}",
+    body = [f"* {title}", f".include {header_path}", f".include {tools.netlist()}",
             f".include {tools.kit_cells()}", ".options method=trap", "Vdd VDD 0 {vdd}", "Vss VSS 0 0"]
     vectors = []
     for index in range(copies):
-        fb_source = ref_rises + np.append(skews, skews[-1]) - mirror[index]
-        body += copy_lines(index, ref_rises, fb_source, DUTY, PERIOD)
+        fb_clock = ramp_clock(f"line{index}", ref_rises[0], PERIOD, DUTY, low - mirror[index], rate,
+                              ref_rises[min(RAMP_SETTLE, cycles)])
+        body += copy_lines(index, ref_rises, None, DUTY, PERIOD, fb_clock)
         vectors += [f"sclk{index}", f"dclk0_{index}", f"ref{index}", f"fb{index}", f"early{index}"]
     body += [".control", "set num_threads=1", "set wr_singlescale", f"tran {STEP} {stop}",
              f"wrdata ramp.txt {' '.join(f'v({vector})' for vector in vectors)}",
              "rusage all", ".endc", ".end"]
     return "\n".join(body) + "\n", vectors
+
+
+def mirror_delays(data, copies, vdd):
+    """DCLK0 less SCLK of each copy over its last two cycles with FB's source in phase (s)."""
+    time, level = data["time"], 0.5 * vdd
+    delays = []
+    for index in range(copies):
+        delays.append(last_skew(tools.crossings(time, data[f"sclk{index}"], level, "rise"),
+                                tools.crossings(time, data[f"dclk0_{index}"], level, "rise"), index))
+    return np.array(delays)
 
 
 def ramp_offsets(data, copies, vdd, start=None):
@@ -490,9 +520,15 @@ def measure_mismatch(folder, copies=COPIES, seed=SEED):
     folder.mkdir(parents=True, exist_ok=True)
     vdd = vdd_of(tools.header())
     header_path = mismatch_header(folder, seed)
-    mirror = Detector(folder / "mirror", header_path, copies).mirror
+    zero = np.zeros(copies)
+    text, vectors = ramp_deck(header_path, copies, zero, 0.0, 0.0, CYCLES,
+                              f"phase detector mirror delays, {copies} copies")
+    tools.run_ngspice(text, folder / "mirror", "ramp")
+    mirror = mirror_delays(read_columns(folder / "mirror" / "ramp.txt", vectors), copies, vdd)
+
     skews = ramp_skews()
-    text, vectors = ramp_deck(header_path, copies, mirror, skews)
+    text, vectors = ramp_deck(header_path, copies, mirror, skews[0], RAMP_STEP / PERIOD,
+                              skews.size, f"phase detector mismatch, {copies} copies, FB ramped")
     seconds = tools.run_ngspice_timed(text, folder, "ramp")[1]
     print(f"mismatch ramp: {copies} copies, {seconds / 60:.2f} CPU minutes", file=sys.stderr)
     offsets, pins = ramp_offsets(read_columns(folder / "ramp.txt", vectors), copies, vdd, skews[0])

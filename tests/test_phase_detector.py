@@ -446,3 +446,26 @@ def test_ramp_offsets_misplaced_ramp_fails():
     assert detector.ramp_offsets(data, 1, VDD, -12e-12)[0][0] == pytest.approx(1.4e-12, abs=0.5e-12)
     with pytest.raises(spicetools.MeasurementError):
         detector.ramp_offsets(data, 1, VDD, -9e-12)
+
+
+def ramp_source_rises(start, rate, ramp_from, first_rise=2.05e-9, cycles=12):
+    text = detector.ramp_clock("line0", first_rise, detector.PERIOD, detector.DUTY, start, rate,
+                               ramp_from)
+    shape = text.splitlines()[0].split("V={vdd}*", 1)[1]
+    time = np.arange(0, first_rise + cycles * detector.PERIOD, 0.2e-12)
+    wave = eval(shape, {"tanh": np.tanh, "sin": np.sin, "max": np.maximum, "time": time})
+    return spicetools.crossings(time, wave, 0.5, "rise")
+
+
+def test_ramp_clock_places_and_ramps_its_rises():
+    period, half_edge = detector.PERIOD, detector.EDGE / 2
+    steady = ramp_source_rises(-30e-12, 0.0, 0.0)
+    expected = 2.05e-9 + half_edge - 30e-12 + period * np.arange(steady.size)
+    assert steady == pytest.approx(expected, abs=0.05e-12)
+    ramp_from = 2.05e-9 + 3 * period
+    ramped = ramp_source_rises(-30e-12, 1e-12 / period, ramp_from)
+    moved = 1e12 * (ramped - steady)
+    assert moved[:3] == pytest.approx([0, 0, 0], abs=0.05)
+    assert np.diff(moved[4:]) == pytest.approx(np.ones(moved.size - 5), abs=0.05)
+    late = ramp_source_rises(-30e-12, -1e-12 / period, ramp_from)
+    assert np.all(np.diff(1e12 * (late - steady)[4:]) < -0.9)
