@@ -119,9 +119,9 @@ RAMP_STEPS = 1.5
 # RECORDED_RUN. Derive them again whenever a netlist on the path changes.
 STIMULUS = {
     #                               skew_ps  coarse fine sel  interval  step_ns  hold_ns  ramp_ps
-    "tt_27C_1v80":  CornerStimulus(1026.5,   14,    0,   0,   2,        584.0,   1164.0,  18.1),
-    "ss_125C_1v71": CornerStimulus( 889.2,   15,    0,   0,   2,        552.0,   1132.0,  21.3),
-    "ff_m40C_1v89": CornerStimulus( 331.7,   14,    0,   0,   2,        631.0,   1231.0,  15.5),
+    "tt_27C_1v80":  CornerStimulus(1233.3,   14,    0,   0,   2,        584.0,   1164.0,  19.4),
+    "ss_125C_1v71": CornerStimulus(1142.2,   15,    0,   0,   2,        552.0,   1132.0,  20.6),
+    "ff_m40C_1v89": CornerStimulus( 491.6,   14,    0,   0,   2,        631.0,   1231.0,  15.5),
 }
 
 
@@ -213,11 +213,13 @@ def run_times(lock_ns, relock_ns):
                                                                   + RELOCK_HOLD_EDGES) * edge_ns))
 
 
-def derive_stimulus(figures, early_delay_ps, recorded=None):
+def derive_stimulus(figures, early_delay_ps, recorded=None, largest_step_ps=None):
     """Skew, presets, interval, step and stop time of the bench from one corner's figures.
 
     With recorded, the transistor run's (lock_ns, relock_ns), the step and stop
-    follow them; without, the model's replays give a first estimate.
+    follow them; without, the model's replays give a first estimate. The ramp
+    spans largest_step_ps, the line bench's largest fine step, where it is given,
+    since figures may hold a fine line interpolated from its end codes.
     """
     preset = clock_preset(figures)
     period_ps = PERIOD * 1e12
@@ -246,7 +248,9 @@ def derive_stimulus(figures, early_delay_ps, recorded=None):
     times = (float(step_ns), float(math.ceil(step_ns + relock_ns)))
     if recorded is not None:
         times = run_times(*recorded)
-    ramp = round(RAMP_STEPS * float(np.max(np.diff(figures.fine_delay_ps))), 1)
+    if largest_step_ps is None:
+        largest_step_ps = float(np.max(np.diff(figures.fine_delay_ps)))
+    ramp = round(RAMP_STEPS * largest_step_ps, 1)
     return CornerStimulus(skew, preset[0], preset[1], preset[2], interval, *times, ramp)
 
 
@@ -259,6 +263,14 @@ def recorded_corner(corner, path=RECORDED):
     if "early_delay_ps" not in record:
         raise MeasurementError(f"no recorded EARLY delay for {corner}")
     return BlockFigures.from_dict(record["figures"]), float(record["early_delay_ps"])
+
+
+def recorded_fine_step(corner, path=RECORDED):
+    """Largest fine step in ps recorded from the line bench for one corner."""
+    record = json.loads(pathlib.Path(path).read_text()).get(corner, {})
+    if "fine_step_ps" not in record:
+        raise MeasurementError(f"no recorded largest fine step for {corner}")
+    return float(record["fine_step_ps"])
 
 
 def corner_stimulus(corner):
@@ -389,7 +401,7 @@ def block_jobs(pool, folder, codes=None):
         "codes":    pool.submit(line.measure_codes, folder / "line", False) if codes is None
                     else _done(codes),
         "trips":    pool.submit(monitor.measure_trips, folder / "monitor"),
-        "path":     pool.submit(path.measure, folder / "path", supply()),
+        "path":     pool.submit(path.measure, folder / "path", supply(), rising_walk=False),
         "detector": pool.submit(phase_detector.measure_offset, folder / "detector"),
         "whole":    pool.submit(open_loop, folder / "open_loop"),
     }
@@ -506,7 +518,8 @@ def model_figures_or_none(folder, jobs):
 # -----------------------------------------------------------------------------
 def divider_delay(folder):
     """Divider delay at the loop's rate in ps, for its stand-in."""
-    divides, _, _, delays = divider.run_rate(folder, "800", divider.corner_vdd())
+    divides, _, _, delays = divider.run_rate(folder, "800", divider.corner_vdd(),
+                                               divider.DELAY_COPY)
     if not divides:
         raise MeasurementError("the divider does not divide by 8 at the loop's rate")
     return float(np.mean(delays)) * 1e12
@@ -675,11 +688,7 @@ def detector_mismatch(folder):
 
 def edge_shift(folder, vdd):
     """rx_ref's delay at each end of the SCLK edge range less the middle, in ps."""
-    measure = getattr(path, "sclk_edge_shift", None)
-    if measure is None:
-        raise MeasurementError("the path bench has no sclk_edge_shift here, so the SCLK "
-                               "edge shift is not measured")
-    return measure(folder, vdd)
+    return path.sclk_edge_shift(folder, vdd)
 
 
 def static_figures(status, thresholds, fine_ps, jobs):
@@ -898,7 +907,8 @@ def derive_command(record_path):
     values = json.loads(pathlib.Path(record_path).read_text())
     for corner in values:
         print(corner, derive_stimulus(*recorded_corner(corner, record_path),
-                                      RECORDED_RUN.get(corner)))
+                                      RECORDED_RUN.get(corner),
+                                      recorded_fine_step(corner, record_path)))
     return 0
 
 
