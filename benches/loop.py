@@ -104,6 +104,13 @@ RECORDED_RUN = {
     "ss_125C_1v71": (340.0,   340.0),
     "ff_m40C_1v89": (419.0,   360.0),
 }
+# Skew in ps of a settling run and how early its presets started (ps), where the
+# model's path put the start outside EARLY_RANGE_PS: the ss run of the extracted
+# fine line's first stimulus started 358 ps early. The skew moves by the miss.
+RECORDED_START = {
+    #                skew_ps  start_early_ps
+    "ss_125C_1v71": (1142.2,  358.4),
+}
 RUN_MARGIN_EDGES = 4              # CLKDIV cycles of slack on the recorded lock
 RELOCK_HOLD_EDGES = 8             # CLKDIV cycles that lock must hold after the relock
 
@@ -120,7 +127,7 @@ RAMP_STEPS = 1.5
 STIMULUS = {
     #                               skew_ps  coarse fine sel  interval  step_ns  hold_ns  ramp_ps
     "tt_27C_1v80":  CornerStimulus(1233.3,   14,    0,   0,   2,        584.0,   1164.0,  19.4),
-    "ss_125C_1v71": CornerStimulus(1142.2,   15,    0,   0,   2,        552.0,   1132.0,  20.6),
+    "ss_125C_1v71": CornerStimulus(1083.8,   15,    0,   0,   2,        552.0,   1132.0,  20.6),
     "ff_m40C_1v89": CornerStimulus( 491.6,   14,    0,   0,   2,        631.0,   1231.0,  15.5),
 }
 
@@ -213,17 +220,22 @@ def run_times(lock_ns, relock_ns):
                                                                   + RELOCK_HOLD_EDGES) * edge_ns))
 
 
-def derive_stimulus(figures, early_delay_ps, recorded=None, largest_step_ps=None):
+def derive_stimulus(figures, early_delay_ps, recorded=None, largest_step_ps=None,
+                    started=None):
     """Skew, presets, interval, step and stop time of the bench from one corner's figures.
 
     With recorded, the transistor run's (lock_ns, relock_ns), the step and stop
     follow them; without, the model's replays give a first estimate. The ramp
     spans largest_step_ps, the line bench's largest fine step, where it is given,
-    since figures may hold a fine line interpolated from its end codes.
+    since figures may hold a fine line interpolated from its end codes. With
+    started, a run's (skew_ps, start_early_ps), the skew is moved so that the
+    presets start EARLY_PS early.
     """
     preset = clock_preset(figures)
     period_ps = PERIOD * 1e12
     skew = round((figures.path_delay_ps(preset[0], preset[1]) + EARLY_PS) % period_ps, 1)
+    if started is not None:
+        skew = round((started[0] + EARLY_PS - started[1]) % period_ps, 1)
     clock = Clock(period_ps, DUTY, skew)
     variants = spread_figures(figures)
 
@@ -908,7 +920,8 @@ def derive_command(record_path):
     for corner in values:
         print(corner, derive_stimulus(*recorded_corner(corner, record_path),
                                       RECORDED_RUN.get(corner),
-                                      recorded_fine_step(corner, record_path)))
+                                      recorded_fine_step(corner, record_path),
+                                      RECORDED_START.get(corner)))
     return 0
 
 

@@ -180,7 +180,20 @@ def test_constants_match_the_recorded_figures():
     for corner, stimulus in loop.STIMULUS.items():
         assert corner in recorded
         assert loop.derive_stimulus(*loop.recorded_corner(corner), loop.RECORDED_RUN[corner],
-                                    loop.recorded_fine_step(corner)) == stimulus
+                                    loop.recorded_fine_step(corner),
+                                    loop.RECORDED_START.get(corner)) == stimulus
+
+
+def test_a_recorded_start_moves_the_skew_by_its_miss():
+    figures, early = loop.recorded_corner("tt_27C_1v80")
+    aimed = loop.derive_stimulus(figures, early, (372.0, 340.0), 13.0)
+    late = loop.derive_stimulus(figures, early, (372.0, 340.0), 13.0, (1000.0, 360.0))
+    early_start = loop.derive_stimulus(figures, early, (372.0, 340.0), 13.0, (1000.0, 240.0))
+    assert late.skew_ps == pytest.approx(940.0)
+    assert early_start.skew_ps == pytest.approx(1060.0)
+    wrapped = loop.derive_stimulus(figures, early, (372.0, 340.0), 13.0, (1240.0, 200.0))
+    assert wrapped.skew_ps == pytest.approx(90.0)
+    assert (late.coarse, late.step_ns) == (aimed.coarse, aimed.step_ns)
 
 
 def test_step_follows_the_recorded_lock_and_the_stop_the_recorded_relock():
