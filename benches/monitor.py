@@ -371,7 +371,16 @@ def worst_over(results):
 # -----------------------------------------------------------------------------
 
 def main():
-    trips = measure_ends(tools.work_folder("monitor"))
+    # A mismatch sample searches the middle of the SCLK range alone: the ends
+    # tripled a sample's CPU, and the 30 samples of one corner then took 36
+    # core-minutes. The nominal run measures the ends' shift.
+    folder = tools.work_folder("monitor")
+    if tools.mismatch_sample():
+        trips = measure_trips(folder)
+        for name in ("trip_min_ps", "trip_max_ps", "trip_early_ps", "trip_late_ps"):
+            tools.figure(name, trips[name])
+        return
+    trips = measure_ends(folder)
     for name in ("trip_min_ps", "trip_max_ps"):
         tools.figure(name, trips[name])
     for end in SCLK_BUFFERS:
