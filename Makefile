@@ -80,7 +80,8 @@ crossings: all
 	    signoff sim benches/crossings.toml $$bench --out $(BUILD)/crossings/$$bench \
 	        > $(BUILD)/crossings/$$bench.log 2>&1 || status=1; \
 	    cat $(BUILD)/crossings/$$bench.log $(BUILD)/crossings/$$bench/spec/table.md; \
-	    if grep -q '| FAIL' $(BUILD)/crossings/$$bench/spec/table.md; then status=1; fi; \
+	    awk -F'|' 'NR > 2 && $$(NF - 1) !~ /^ met/ { missed = 1 } END { exit missed }' \
+	        $(BUILD)/crossings/$$bench/spec/table.md || status=1; \
 	done; exit $$status
 
 # Line bench with every coarse code swept beside the taps, at every corner

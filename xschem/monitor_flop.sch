@@ -79,10 +79,9 @@ C {devices/lab_pin.sym} 380 -780 0 0 {name=l30 lab=d_bar}
 C {devices/lab_pin.sym} 420 -750 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 420 -780 0 1 {name=l32 lab=VSS}
 T {sense amplifier, reset while CK is low} 460 -1060 0 0 0.25 0.25 {}
-T {Compares D with its inverse, so both edges are steep at the decision and a few} 460 -1040 0 0 0.25 0.25 {}
-T {mV of pair offset is a fraction of a ps. The master latch of a transmission-gate} 460 -1020 0 0 0.25 0.25 {}
-T {flop decides on a node that its closing gate leaves almost still, which spread} 460 -1000 0 0 0.25 0.25 {}
-T {the trip by 35 ps over mismatch at ss hot.} 460 -980 0 0 0.25 0.25 {}
+T {Compares D with its inverse, so the decision sees two steep edges. The master} 460 -1040 0 0 0.25 0.25 {}
+T {latch of a transmission-gate flop decides on a node that its closing gate leaves} 460 -1020 0 0 0.25 0.25 {}
+T {almost still, which spread the trip by 35 ps over mismatch at ss hot.} 460 -1000 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 -600 0 0 {name=M9 L=0.15 W=1.68 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
