@@ -4,7 +4,6 @@
 # -----------------------------------------------------------------------------
 
 import argparse
-import pathlib
 import sys
 
 import numpy as np
@@ -354,10 +353,7 @@ CELLS = ["receiver", "coarse_line", "fine_line", "output_mirror"]
 
 def configuration(base):
     """The project's configuration with a bench entry for this run appended."""
-    cells = ", ".join(f'"{cell}"' for cell in CELLS)
-    entry = ["", "[[bench]]", 'name    = "glitch"', 'command = "python3 -m benches.glitch run"',
-             f"cell    = [{cells}]", "minutes = 60", ""]
-    return pathlib.Path(base).read_text().rstrip("\n") + "\n" + "\n".join(entry)
+    return tools.scratch_configuration(base, "glitch", CELLS, 60)
 
 
 def main(argv=None):

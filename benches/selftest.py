@@ -3,7 +3,6 @@
 # -----------------------------------------------------------------------------
 
 import argparse
-import pathlib
 import sys
 
 import numpy as np
@@ -214,11 +213,7 @@ def bench(corner):
 # -----------------------------------------------------------------------------
 def configuration(base):
     """The project's configuration with a bench entry for this run appended."""
-    cells = ", ".join(f'"{cell}"' for cell in CELLS)
-    entry = ["", "[[bench]]", 'name    = "selftest"',
-             'command = "python3 -m benches.selftest run"', f"cell    = [{cells}]",
-             "minutes = 40", ""]
-    return pathlib.Path(base).read_text().rstrip("\n") + "\n" + "\n".join(entry)
+    return tools.scratch_configuration(base, "selftest", CELLS, 40)
 
 
 def main(argv=None):

@@ -281,6 +281,15 @@ def figure(name, value):
 
 
 # Command line
+def scratch_configuration(base, bench, cells, minutes):
+    """The project's configuration with one more bench entry, for a make target."""
+    listed = ", ".join(f'"{cell}"' for cell in cells)
+    entry = ["", "[[bench]]", f'name    = "{bench}"',
+             f'command = "python3 -m benches.{bench} run"', f"cell    = [{listed}]",
+             f"minutes = {minutes}", ""]
+    return pathlib.Path(base).read_text().rstrip("\n") + "\n" + "\n".join(entry)
+
+
 def run_bench(main, name, errors=()):
     """Run a bench's main and exit 1 when a simulation or a measurement fails."""
     try:
