@@ -173,7 +173,6 @@ loop-corners: all
 # Drawn fine line
 # -----------------------------------------------------------------------------
 
-PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
 LAYOUT_DIR := $(BUILD)/layout
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
