@@ -458,7 +458,8 @@ def ramp_deck(header_path, copies, mirror, low, rate, cycles, title):
     count = cycles + 1
     ref_rises = FIRST_EDGE + PERIOD * (1 + np.arange(count))
     mirror = np.broadcast_to(np.asarray(mirror, dtype=float), (copies,))
-    stop = ref_rises[-1] + 0.3 * PERIOD
+    # DCLK0's last rise comes 0.46 ns after REF's at ss, past 0.3 of a period
+    stop = ref_rises[-1] + 0.6 * PERIOD
     body = [f"* {title}", f".include {header_path}", f".include {tools.netlist()}",
             f".include {tools.kit_cells()}", ".options method=trap", "Vdd VDD 0 {vdd}", "Vss VSS 0 0"]
     vectors = []
