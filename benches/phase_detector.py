@@ -59,13 +59,14 @@ CLK0_CAP   = "W=10 L=10"
 
 # Mismatch copies, all in one deck with one seed. FB is ramped against REF
 # at RAMP_STEP a cycle, so each copy's switch point comes from one transient.
-# A 2 ps step reads each switch point within 1 ps and halves the ramp, which
-# took 10.8 CPU-minutes a corner at 1 ps.
+# A copy at ss switched beyond -12 ps, so the ramp spans 21 ps either way. A
+# 3 ps step reads each switch point within 1.5 ps in 18 cycles, where 1 ps
+# steps over 12 ps each way took 28 cycles and 10.8 CPU-minutes a corner.
 COPIES     = 30
 SEED       = 11
-RAMP_LOW   = -12e-12
-RAMP_HIGH  = 12e-12
-RAMP_STEP  = 2e-12
+RAMP_LOW   = -21e-12
+RAMP_HIGH  = 21e-12
+RAMP_STEP  = 3e-12
 RAMP_SETTLE = 3
 # Each copy's ramp is placed from its own mirror delay, measured in a deck of
 # the same copies under the same seed, so it must start this close to RAMP_LOW.
