@@ -83,6 +83,37 @@ The analog top, kei_deskew, has the pins below. Codes come from deskew_ctrl.
      - supply
      - 1.8 V core supply
 
+CLK0's alignment moves with SCLK's edge at the pin, because a receiver's delay grows
+by about a third of its input's 20-80% time. SCLK and CLKI must therefore arrive with
+20-80% times inside the range below, which is the range of the kit's clkbuf_2 to
+clkbuf_16 driving the pin's own load. DCLK0's edge at rx_fb is centred on the middle
+of the range, and the static error is stated at its worse end (section 7.9). The
+figures come from the path bench on the schematic netlists (commit 498dbdf).
+
+.. list-table::
+   :header-rows: 1
+
+   * - 20-80% time (ps)
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_m40C_1v89
+   * - SCLK and CLKI, slow end
+     - 94.6
+     - 112.7
+     - 88.8
+   * - SCLK and CLKI, middle (the benches' drive)
+     - 53.8
+     - 68.7
+     - 47.9
+   * - SCLK and CLKI, fast end
+     - 24.2
+     - 33.1
+     - 20.0
+   * - DCLK0 at rx_fb
+     - 54.1
+     - 70.2
+     - 40.7
+
 4 Operation
 ===========
 
