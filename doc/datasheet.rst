@@ -334,11 +334,15 @@ time.
 ==============
 
 Every figure is judged by the ``signoff`` command against the specification's limits
-and the project's own rows. The benches below run at tt_27C_1v80, ss_125C_1v71 and
-ff_m40C_1v89 on schematic netlists, with junction areas and estimated wire loads on every
-net (0.1 fF per micrometre of expected route, 0.3 fF between neighbouring devices and
-1.5 fF between line units). Each bench drives and loads its block with the cells that do
-so in the top.
+and the project's own rows, in two configurations: ``signoff/kei_deskew.toml`` for the
+whole IP and ``signoff/fine_line.toml`` for the drawn fine line. The benches below run at
+tt_27C_1v80, ss_125C_1v71 and ff_m40C_1v89. The fine line is simulated from its extracted
+layout (capacitance only) wherever it appears. The other blocks are schematic netlists
+with junction areas and estimated wire loads on every net (0.1 fF per micrometre of
+expected route, 0.3 fF between neighbouring devices and 1.5 fF between line units). Each
+bench drives and loads its block with the cells that do so in the top, and SCLK comes
+through the kit's clkbuf_4, the middle of the pin range (section 3), unless a bench
+names an end.
 
 .. list-table::
    :header-rows: 1
@@ -346,20 +350,28 @@ so in the top.
    * - Bench
      - What it runs
      - Figures
+   * - fine (configuration fine_line)
+     - the extracted fine line alone, driven by a coarse unit's return NAND in turnaround
+       through a kit clkbuf_4 and loaded by the mirror's first stage, every code, both
+       edges, with DRC in the kit's KLayout deck and in Magic, LVS and extraction
+     - fine_step_ps
    * - line
      - adjuster, coarse line, fine line and output mirror into 200 fF and the monitor,
        DCLK0 into rx_fb; the coarse codes from the taps of one pulse through every unit
        (section 7.7), the fine codes one pulse each on coarse unit 0 (20 mismatch
-       samples at tt, the fine line at its end codes)
+       samples at tt, each in one deck with its fine end codes)
      - fine_step_ps, fine_range_coarse, range_ns, coarse4_ps
    * - monitor
-     - CLK0 from the output mirror swept against SCLK at 800 MHz, both signs (30 mismatch
-       samples at tt)
+     - CLK0 from the output mirror swept against SCLK at 800 MHz, both signs, with SCLK
+       from clkbuf_4 and from both ends of the pin range, clkbuf_2 and clkbuf_16 (30
+       mismatch samples at tt, at the middle of the range)
      - trip_min_ps, trip_max_ps
    * - path
      - receivers, adjuster and mirror with the detector on REF and FB; the judgment flop's
-       switch on SCLK's fall against DCLK0's fall
-     - judge_fall_offset_ps, mirror_skew_ps, insertion and receiver delays
+       switch on SCLK's fall against DCLK0's fall; rx_ref with SCLK from each end and the
+       middle of the pin range
+     - ref_fb_difference_abs_ps, sclk_shift_slow_ps, sclk_shift_fast_ps,
+       judge_fall_offset_ps, mirror_skew_ps
    * - phase_detector
      - REF through rx_ref, FB from the DCLK0 replica through rx_fb, at 40, 45 and 60% duty,
        FB jumping across REF by 25 to 575 ps either way, and 150 and 1,000 ps at 320 MHz
@@ -374,61 +386,82 @@ so in the top.
      - lock_cycles
    * - loop
      - the closed loop with the logic co-simulated, presets about 300 ps early at 800 MHz
-       and 45% duty, lock, 16 CLKDIV cycles, SCLK delayed by 200 ps, relock, in the
-       two-run form below; block figures beside the runs for the stand-ins and the
-       model's replay
-     - locked, relocked, lol_flagged, power_mw, model_error_pct, tracking_error_ps,
-       division_errors, correction_sign_ok
+       and 45% duty, lock, 16 CLKDIV cycles, SCLK delayed by 200 ps, relock, the held-code
+       ramp, in the two-run form below; block figures beside the runs for the stand-ins,
+       the static error and the model's replay
+     - locked, relocked, lol_flagged, static_error_ps, static_error_bound_ps, power_mw,
+       model_error_pct, division_errors, correction_sign_ok, standin_loop_error_ps
    * - logic
      - deskew_ctrl in Icarus, its loops closed around the model, and the reset test
      - failures, calibration_failure_flagged, reset_unknown_outputs
 
+The glitch bench (a coarse unit step and a carry at 16 phases of CKM, and a jump from
+code 9 to 31 at four phases) runs outside CI as ``make glitch``, because it would add 13
+to 30 core-minutes at three corners.
+
 The loop bench starts from a stimulus fixed for each corner (skew, presets, decision
-interval, step and stop times), derived from recorded block figures. The measured
+interval, step, hold and ramp), derived from recorded block figures in
+``benches/loop_figures.json`` and from the lock and relock of a recorded run. The measured
 starting offset must lie between 250 and 350 ps early, or the bench fails as unable to
-run. The closed-loop deck caps the time step at 20 ps, which makes the path about 0.6%
-slow against 10 ps steps. The loop locks against its own detector, so this moves its
-lock codes and not its alignment. Its clocks are smooth (the hyperbolic tangent of a
-sine, through the kit's clkbuf_4), crossing half supply where the PWL clocks did with
-the PWL ramp's slope there. A PWL corner is a breakpoint, after which ngspice restarts
-from a tenth of its step: on the first 80 ns of the tt settling deck (commit 32f5573,
-outside the bench) smooth clocks cut the time points by a quarter and the CPU time by a
-fifth, and made the path from CLKI to CLK0 3.8 ps (rise) and 2.7 ps (fall) slower at
-fixed codes, with SCLK and CLKI at the IP's pins 4 to 6 ps later.
+run. A corner whose run started outside that window has its skew moved by the recorded
+miss. The step follows the recorded lock by 4 CLKDIV cycles and the 16-cycle settled
+window, and the logic is held 16 CLKDIV cycles plus the 8 that lock must hold after the
+recorded relock. The closed-loop deck caps the time step at 20 ps, which makes the path
+about 0.6% slow against 10 ps steps. The loop locks against its own detector, so this
+moves its lock codes and not its alignment. Its clocks are smooth (the hyperbolic tangent
+of a sine, through the kit's clkbuf_4), crossing half supply where PWL clocks do with the
+PWL ramp's slope there, because a PWL corner is a breakpoint after which ngspice restarts
+from a tenth of its step.
 
 The form of each corner is fixed in the configuration. A whole transistor run took over
 30 CPU-minutes at every corner (section 7.2), so every corner takes the two-run form.
 
-- The settling run goes through the whole sequence with the coarse line and the divider
-  replaced by stand-ins, and every other block on transistors. It gives locked,
-  relocked, lol_flagged, the tracking error and the model's comparison.
+- The settling run goes through the whole sequence with the delay line (coarse and fine)
+  and the divider replaced by stand-ins, and every other block on transistors. It gives
+  locked, relocked, lol_flagged, the static error and its bound, and the model's
+  comparison.
 - The short run is the whole transistor deck for ten CLKDIV cycles, started through the
   tracking preset (CTRL = 0x07) at the settling run's lock codes with the fine code six
-  steps off. It gives the power, division_errors (CLKDIV periods that are not exactly
-  eight SCLK periods), correction_sign_ok (the first code move reduces the measured
-  starting offset) and the starting error in fine steps, which must be at least three.
+  steps off. Reset is released before the divider's first CLKDIV rise. It gives the
+  power, division_errors (CLKDIV periods that are not exactly eight SCLK periods),
+  correction_sign_ok (the first code move reduces the measured starting offset) and the
+  starting error in fine steps, which must be at least three.
 
 The stand-ins are fitted in the same bench run. The coarse line's stand-in keeps a real
-coarse unit on its input and a real unit in turnaround on its output, so the adjuster
-and the fine line see the line's own load and source. Between the two, the rising and
-falling delays of each code over code 0 are delay lines chosen by the thermometer code.
-The rising delays are the line bench's from CLKI to CLK0, and the falls keep the pulse
-width that the coarse line gives at its own output. Each run checks the stand-in in the
-line bench's deck at nine codes from 0 to 31 and prints its largest error on either edge
-(standin_error_ps, at most 5 ps). The divider's stand-in passes SCLK's rising edges,
-moved by the divider's delay at 800 MHz from the divider bench, and a digital counter
-chooses which of them reach CLKDIV, so no edge is quantized to the time step.
+coarse unit on its input and a real unit in turnaround on its output. Between the two,
+the rising and falling delays of each code over code 0 are delay lines chosen by the
+thermometer code. The rising delays are the line bench's from CLKI to CLK0, and the
+falls keep the pulse width that the coarse line gives at its own output. The fine line's
+stand-in keeps the fine line's first and last inverters, with a delay line for each edge
+at code 0 and the fine sweep's rising delay of each code over code 0 on both edges. Its
+code-0 lines are fitted to the fine line at code 0, then moved by the offset between the
+transistor line and the stand-ins in a fixed-code deck with the loop's own clocks, code
+drivers and loads (coarse 16, fine 8, no logic). The divider's stand-in passes SCLK's
+rising edges, moved by the divider's delay at 800 MHz, and a digital counter chooses
+which of them reach CLKDIV, so no edge is quantized to the time step. Every stand-in is
+checked twice: the coarse stand-in in the line bench's deck at nine codes
+(standin_error_ps, at most 5 ps), and both stand-ins in the loop deck, where the short
+run's offset at its starting codes, less the fine steps that it was started off, must
+agree with the settling run's offset at the lock codes within 5 ps
+(standin_loop_error_ps).
 
-The detector's mismatch offset was measured once at tt through its bench script with 30
-copies and fixed seeds (``python3 -m benches.phase_detector --mismatch``, commit 5126d17,
-schematic): 6.0 ps at worst and 3.0 ps sigma from DCLK0 against SCLK with the receivers,
-4.9 ps and 2.2 ps at the detector's own pins. It is not summed into a static error yet,
-because the specification takes that row with the extracted fine line.
+The settling run ends with a held-code ramp. The logic's clock is held low at its bridge,
+so the codes stay, SCLK's source delay steps to 1.5 of the largest fine step and is
+ramped down to minus that and back at 0.5 ps a REF cycle, and EARLY is read before every
+SCLK rise. The CLK0-to-SCLK offset where EARLY changes is the loop's threshold, on
+transistors, in each direction. The static error and its bound are formed from it as
+section 7.9 describes, with the detector's mismatch offset from 30 fixed-seed copies in
+one deck through rx_ref and rx_fb with their loads, each with FB ramped across REF
+in 3 ps steps from its own measured mirror delay, and the SCLK edge shift from the path
+bench's deck, both run beside the settling run.
 
-Three faults are planted in copies of the project and must each fail a row: the judgment
+Four faults are planted in copies of the project and must each fail a row: the judgment
 ignoring update_en in the logic (row logic_bench), the divider's third stage clocked from
-the first (divider_ratio, 150 ratio errors at tt), and two coarse enables swapped
-(cold_lock, 1,616 SCLK cycles at tt against 848 without the fault).
+the first (divider_ratio_typical, 150 ratio errors at tt), two coarse enables swapped
+(cold_lock_typical, 1,664 SCLK cycles at tt against 848 without the fault, on the
+schematic fine line), and in the layout a missing contact on the p gate of fine load 13
+(LVS of ``signoff/fine_line.toml``). The two typical-corner rows hold the figures of
+divider_ratio and cold_lock at tt alone, so that a fault reruns one corner.
 
 7 Results
 =========
@@ -436,11 +469,12 @@ the first (divider_ratio, 150 ratio errors at tt), and two coarse enables swappe
 7.1 Closed loop in the two-run form
 -----------------------------------
 
-The loop bench ran in the two-run form at the three corners in the final CI run (a
-clean clone of commit 1633ef4, schematic netlists, logic co-simulated). Its figures are
-listed below. Every settling-run figure comes from the run with the stand-in coarse line
-and divider, and every short-run figure from the whole transistor deck. The model's
-replay uses the block figures measured in the same bench run.
+The loop bench ran in the two-run form at the three corners in the final CI runs (clean
+clones of commit 36d0e45, schematic blocks with the extracted fine line, logic
+co-simulated). Its figures are listed below. Every settling-run figure comes from the run
+with the stand-in delay line and divider, and every short-run figure from the whole
+transistor deck. The model's replay uses the block figures measured in the same bench
+run. CPU is child CPU from the operating system.
 
 .. list-table::
    :header-rows: 1
@@ -450,59 +484,79 @@ replay uses the block figures measured in the same bench run.
      - ss_125C_1v71
      - ff_m40C_1v89
    * - settling run: starting offset, CLK0 early (ps)
-     - 316
-     - 324
-     - 317
+     - 329
+     - 300
+     - 318
    * - settling run: lock (ns after reset release), model's replay
-     - 360, 399
-     - 340, 339
-     - 419, 359
+     - 360, 360
+     - 340, 340
+     - 420, 359
    * - settling run: lol flagged, relocked, relock (ns after the step)
-     - yes, yes, 340
-     - yes, yes, 340
-     - yes, yes, 360
-   * - settling run: mean offset, dither peak to peak, tracking error (ps)
-     - -0.5, 13.1, 7.1
-     - 3.2, 11.1, 8.8
-     - 1.4, 11.9, 7.4
+     - yes, yes, 339
+     - yes, yes, 341
+     - yes, yes, 361
+   * - settling run: mean offset, dither peak to peak (ps)
+     - 0.2, 12.4
+     - -1.0, 11.3
+     - -3.0, 15.9
+   * - settling run: held-code threshold, rising and falling offset (ps)
+     - 1.1, 2.1
+     - -0.8, -1.0
+     - 0.5, 2.1
+   * - settling run: static error, its bound for any skew (ps)
+     - 30.2, 37.8
+     - 37.5, 45.5
+     - 27.3, 29.1
    * - settling run: model error after the step (%), largest (ps)
-     - 2.0, 8.9
-     - 0.6, 10.8
-     - 1.7, 14.5
+     - 0.0, 0.0
+     - 0.5, 10.2
+     - 2.9, 30.4
    * - settling run: CLK0 runt pulses after lock
      - 0
      - 0
      - 0
-   * - stand-in line against the line, largest error (ps)
-     - 2.5
-     - 3.1
-     - 1.4
+   * - coarse stand-in against the line on the line bench, largest error (ps)
+     - 3.5
+     - 3.7
+     - 4.2
+   * - both stand-ins against the transistor line in the loop deck (ps)
+     - 2.0
+     - 2.2
+     - 3.4
    * - short run: starting error, CLK0 late (ps, fine steps)
-     - 42.2, 4.8
-     - 41.0, 3.8
-     - 49.5, 6.8
+     - 52.5, 5.4
+     - 62.0, 5.4
+     - 40.1, 5.1
    * - short run: first move corrects it, CLKDIV periods not 8 SCLK
      - yes, 0
      - yes, 0
      - yes, 0
    * - short run: power at 800 MHz (mW)
-     - 3.78
-     - 3.63
-     - 4.09
-   * - CPU time, settling and short run (minutes)
-     - 24.7, 7.0
-     - 25.0, 6.0
-     - 28.1, 8.0
+     - 4.27
+     - 4.05
+     - 4.62
+   * - CPU, settling and short run (minutes)
+     - 9.1, 4.8
+     - 10.0, 4.4
+     - 12.3, 5.4
+   * - CPU, whole loop bench with its block benches (minutes)
+     - 30.2
+     - 30.1
+     - 35.9
 
-The model error at ff was 1.7% with a largest difference of 14.5 ps in this run,
-against 14.4% and 161 ps in the CI run of commit 32f5573 and 14.5% and 161 ps in the
-whole run at ff (section 7.2). The power row is judged at tt on the short run.
+The power row is judged at tt on the short run. Power rose from 3.78 mW (commit 1633ef4)
+with the extracted fine line's wiring, the replica's own predriver and the monitor's
+sense-amplifier flops (0.84 mW with its receivers). At tt the model's replay gave the
+transistor run's codes at every CLKDIV edge after the step, so its error is 0.0%. At ff
+the dither spans two fine steps (15.9 ps) in the settled window.
 
 7.2 Whole transistor runs
 -------------------------
 
 The whole transistor loop ran at the three corners through ``make loop-corners`` on
-commit e4ea2bd (schematic netlists, logic co-simulated). Its figures are listed below.
+commit e4ea2bd (schematic netlists, logic co-simulated), before the fine line was drawn
+and before the stimulus was derived again from its extracted figures. It has not been
+run since. Its figures are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -625,11 +679,90 @@ jumps from 453 ps late to 447 ps early, 3.7 ps inside the capture limit at that 
 EARLY keeps the stale answer there, as it does beyond the capture limit at the other
 crossings. It is listed as open.
 
+``make crossings`` ran again on a clean clone of commit 36d0e45 (7.4 minutes of wall
+time on six cores, 35 core-minutes), after the fine line was drawn, the replica got its
+own predriver and the monitor was redrawn with sense-amplifier flops. The crossings
+configuration names no layout, so its line bench simulated the fine line's schematic,
+which has had no wire loads since it was drawn. ``benches/crossings.toml`` now holds the
+monitor's three rows, with monitor_mismatch (30 samples at the middle of the SCLK range)
+at the two passive crossings. The figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss -40 C 1.71 V
+     - ff 125 C 1.71 V
+     - ss 125 C 1.71 V, res and cap low
+     - ff -40 C 1.89 V, res and cap high
+   * - fine step, largest (ps), under 30
+     - 12.2
+     - 10.7
+     - 12.0
+     - 9.0
+   * - fine range (coarse units), at least 1.2
+     - 1.45
+     - 2.11
+     - 1.66
+     - 1.84
+   * - coarse plus fine range (ns), at least 1.875
+     - 5.84
+     - 4.13
+     - 5.77
+     - 3.46
+   * - four-unit shift (ps), at least 250
+     - 717
+     - 497
+     - 704
+     - 420
+   * - monitor trips over the SCLK range (ps), 55 to 180
+     - 112.5, 173.7
+     - 74.6, 117.4
+     - 80.8, 141.5
+     - 103.3, 132.8
+   * - monitor, smallest trip of the mismatch samples (ps), at least 55
+     - not run
+     - not run
+     - 86.5 (29 of 30)
+     - 108.4 (29 of 30)
+   * - divider ratio errors, 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - detector offset (ps), under 5
+     - 5.1
+     - 3.1
+     - 3.4
+     - 1.8
+   * - detector wrong decisions, 0
+     - 0
+     - 0
+     - 2
+     - 0
+   * - rx_ref less rx_fb at the middle of the SCLK range (ps), project row 3
+     - -3.7
+     - 4.0
+     - 4.2
+     - -0.8
+   * - judgment offset on SCLK's fall (ps)
+     - -60.8
+     - -37.5
+     - -70.8
+     - -29.7
+
+The smallest of the 58 measured monitor samples trips at 86.5 ps, against 35.1 ps with
+the previous monitor at ss with low passives. Two samples gave no trip: at ss with low
+passives sample 6 did not trip up to 145 ps, and at ff with high passives sample 19
+tripped at 159 ps already, at the end of the bench's search. monitor_mismatch is
+therefore not measured at the crossings. The detector's offset at ss -40 C and rx_ref
+less rx_fb at three crossings miss their rows. These misses are listed as open.
+
 7.5 Block figures and CI time
 -----------------------------
 
-The final CI run (``bash .ci/run`` on a clean clone of commit 1633ef4, schematic
-netlists) gave the block figures below.
+The final CI runs (clean clones of commit 36d0e45, schematic blocks with the extracted
+fine line) gave the block figures below.
 
 .. list-table::
    :header-rows: 1
@@ -638,74 +771,81 @@ netlists) gave the block figures below.
      - tt_27C_1v80
      - ss_125C_1v71
      - ff_m40C_1v89
-   * - fine step, largest (ps)
-     - 11.1
-     - 13.3
-     - 9.9
+   * - fine step, largest, line bench (ps)
+     - 12.65
+     - 13.68
+     - 10.45
+   * - fine step, largest, fine bench on the line alone (ps)
+     - 13.56
+     - 15.08
+     - 11.65
    * - fine range (coarse units), worst of 20 mismatch samples at tt
-     - 2.01, 1.84
-     - 1.86
-     - 2.09
+     - 2.19, 2.01
+     - 1.98
+     - 2.24
    * - coarse unit, mean (ps)
-     - 134.4
+     - 134.5
      - 176.6
-     - 105.0
+     - 105.1
    * - coarse plus fine range (ns)
-     - 4.44
-     - 5.81
-     - 3.48
+     - 4.47
+     - 5.83
+     - 3.50
    * - four-unit shift, smallest (ps)
      - 537
      - 703
-     - 419
-   * - monitor trips (ps), smallest of 30 mismatch samples at tt
-     - 95.8, 107.2, 73.9
-     - 100.6, 114.5
-     - 83.5, 95.5
+     - 420
+   * - monitor trips over the SCLK range (ps), smallest of 30 mismatch samples at tt
+     - 94.6, 134.6, 100.9
+     - 106.3, 157.7
+     - 78.2, 111.8
    * - detector offset (ps), wrong decisions of 198
-     - 0.15, 0
-     - 0.30, 0
-     - 1.62, 0
+     - 1.33, 0
+     - 2.48, 0
+     - 1.51, 0
+   * - rx_ref less rx_fb at the middle of the SCLK range (ps)
+     - -0.01
+     - -1.85
+     - 2.51
    * - divider delay at 320 MHz (ps), ratio errors
      - 250, 0
      - 343, 0
      - 216, 0
    * - cold-start lock, worst (SCLK cycles, model)
      - 848
-     - 848
+     - 824
      - 848
 
-The run took 44 minutes of wall time and 238 core-minutes (user and system time of the
-whole run), against a budget of 150. The CI run of commit 32f5573, before the changes of
-sections 7.7 and 6 (taps, smooth clocks, the stand-in's cheaper select), took 82 minutes
-and 500 core-minutes. Every failing item was on the pending list, and the three planted
-faults were caught. The split by bench below is ngspice's own analysis time. It follows
-wall time on a loaded machine, so it adds up to more than the core-minutes and is only a
-guide to the shares.
+The CI run on six cores (``taskset -c 2-7``) printed 164.0 core-minutes of child CPU,
+from the shell's own count of its finished children, and 33.6 minutes of wall time.
+``/usr/bin/time`` around it gave 9,429 s of user and 410 s of system time, the same
+164 minutes. The budget is 200 core-minutes, so that a machine of two
+cores ends inside its 120 minutes. The split below is each command bench's own child CPU
+(``bench_cpu_minutes``) from the six-core run. The model and detector benches, the
+logic bench, the faults and the rest print no figure of their own, so their share is
+the whole run's less the benches'.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Minutes
-   * - loop, settling runs at three corners
-     - 78
+     - Core-minutes
+   * - loop, three corners (settling and short runs, stand-in fits and checks, block
+       benches, detector mismatch copies)
+     - 96.2
    * - line, three corners and 20 mismatch samples
-     - 51
-   * - loop, block benches, stand-in fits and checks at three corners
-     - 43
-   * - model, three corners
-     - 30
-   * - loop, short runs at three corners
-     - 21
+     - 27.2
    * - monitor, three corners and 30 mismatch samples
-     - 15
-   * - planted faults (the coarse-line fault reruns the model bench)
-     - 14
+     - 13.4
    * - divider, three corners
-     - 7
-   * - detector, logic, tests and builds
-     - the rest
+     - 2.7
+   * - path, three corners
+     - 2.6
+   * - model, phase_detector, logic, faults, the fine line's configuration, builds,
+       tests and set-up (by difference)
+     - 21.9
+   * - whole run
+     - 164.0
 
 7.6 Simulator settings of the line bench
 ----------------------------------------
@@ -842,3 +982,130 @@ settled logic level.
 The fine sweep on unit 0 took 67 s against 214 s with the whole line at tt (commit
 32f5573, outside the bench), and its delays agreed within 1.1 ps at every code.
 
+
+7.8 Drawn fine line
+-------------------
+
+The fine line is drawn in Magic by ``layout/fine_line.tcl`` (``make layout``). Each of the
+eight stages is followed by its own four loads (bits k-1, k+7, k+15 and k+23 of stage k)
+between one-column dummies, so every load has the same diffusion and poly neighbours
+0.6 um away and every stage net stays local. The block is 163.4 by 9.8 um (1,597.5 um2)
+and holds 240 transistors, the schematic's 208 and 32 dummies tied to the rails. Every
+port is labelled on metal in the top cell. ``signoff run signoff/fine_line.toml`` passed
+DRC in the kit's KLayout deck and in Magic with no error, LVS and the capacitance-only
+extraction on commit 04500ad, and caught the planted layout fault by LVS. The extracted
+stage nets carry 7.4 fF each, against the 1.5 fF estimated on the schematic. The figure
+below is drawn from the GDS by ``doc/layout_plot.py`` (``make layout-plot``) and shows
+stage 1 with its dummies and four loads.
+
+.. image:: fine_line_layout.png
+
+The fine bench and the line bench gave the figures below, extracted on commits 04500ad
+(fine) and 39c3d4d (line), schematic with the estimated wire loads on commit 8f746c3.
+The extracted line is 20 to 25% slower, so the loop's stimulus was derived again from
+the extracted figures (``benches/loop_figures.json``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, extracted / schematic
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_m40C_1v89
+   * - fine bench: largest step (ps)
+     - 13.56 / 12.06
+     - 15.08 / 14.21
+     - 11.65 / 10.29
+   * - fine bench: mean step (ps)
+     - 9.27 / 8.43
+     - 11.30 / 10.08
+     - 7.34 / 6.85
+   * - fine bench: range (ps)
+     - 287.1 / 258.1
+     - 348.2 / 309.5
+     - 227.3 / 210.6
+   * - fine bench: delay at code 0 (ps)
+     - 925.8 / 747.2
+     - 1151.5 / 928.4
+     - 727.3 / 588.9
+   * - line bench: largest fine step (ps)
+     - 12.96 / 11.10
+     - 13.76 / 13.35
+     - 10.31 / 9.90
+   * - line bench: fine range (coarse units)
+     - 2.21 / 2.01
+     - 1.98 / 1.86
+     - 2.24 / 2.09
+   * - line bench: coarse plus fine range (ns)
+     - 4.47 / 4.44
+     - 5.83 / 5.81
+     - 3.50 / 3.48
+   * - line bench: CLKI to CLK0 at minimum codes (ps)
+     - 1546 / 1352
+     - 1942 / 1700
+     - 1214 / 1065
+
+The steps alternate between two sizes because a load on a stage whose output rises costs
+more than one on a falling output: 11.7 to 12.4 ps against 6.9 to 8.1 ps on the
+extracted line at tt, with 8.2 and 3.3 ps for the loads on OUT. The stages' pull-up is
+weaker than their pull-down (3.6 against 2.4 um), and which stages rise swaps between the
+two clock edges, so sizing the loads per stage would even one edge and worsen the other.
+Inverters with about equal rise and fall drive would even both. That change is not made.
+
+7.9 Static error and its bound
+------------------------------
+
+The static error is taken in the settling run after calibration, over the 16-cycle
+settled window, as the mean CLK0-to-SCLK offset plus half the peak-to-peak dither, plus
+the detector's largest mismatch offset. The mean offset takes rx_ref's shift at the
+worse end of the SCLK pin range, with its sign. One run's mean offset is one draw within
+a fine step, so the loop bench also prints a bound that holds for any skew: the held-code
+threshold plus the edge shift at the worse end, in magnitude, plus the largest fine step
+within two codes of the lock code, plus the mismatch offset. The mismatch term is the
+largest distance of 30 fixed-seed copies from the nominal offset, read within 1.5 ps by
+the 3 ps ramp. The table gives the terms from the loop bench (schematic blocks, extracted
+fine line) in the final CI runs of commit 36d0e45 (section 7.1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term (ps)
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_m40C_1v89
+   * - mean offset
+     - 0.16
+     - -1.00
+     - -2.98
+   * - rx_ref's shift at the worse end (slow at tt and ss, fast at ff)
+     - 14.33
+     - 18.47
+     - -10.01
+   * - half the dither
+     - 6.19
+     - 5.67
+     - 7.95
+   * - detector mismatch offset (worst of 30 copies)
+     - 9.52
+     - 14.37
+     - 6.40
+   * - static error, row static_error (at most 45, stretch 25)
+     - 30.2
+     - 37.5
+     - 27.3
+   * - held-code threshold, rising and falling offset
+     - 1.12, 2.14
+     - -0.78, -1.04
+     - 0.50, 2.12
+   * - largest fine step near the lock code
+     - 11.81
+     - 13.47
+     - 9.87
+   * - bound for any skew, row static_error_bound (at most 45)
+     - 37.8
+     - 45.5
+     - 29.1
+
+The bound misses its row at ss by 0.5 ps and stays open. Its largest terms are the SCLK
+edge (18.5 ps at the slow end) and the detector mismatch (14.4 ps, against 8 ps planned),
+and neither was set by the loop. The stretch row is missed at every corner.

@@ -26,6 +26,14 @@ slower than rx_ref, an error that the loop cannot calibrate out. Fix: the mirror
 output stages were doubled, giving about 37 ps edges. rx_fb minus rx_ref is within
 2 ps at tt.
 
+**Replica edge against SCLK's.** DCLK0 reached rx_fb with a 40.9 ps edge against
+SCLK's 53.8 ps from the benches' clkbuf_4 (tt), so rx_ref ran 6.1 ps behind rx_fb. A
+slower last stage on the shared predriver delays DCLK0 by about 0.8 ps per ps of slower
+edge: 12/6 um centred the edge but put CLK0 9.9 ps ahead of DCLK0, past the 8 ps budget.
+Fix: the replica has a small predriver of its own and a weaker last stage, so its slower
+edge starts earlier. rx_ref minus rx_fb is -0.01, -1.85 and 2.51 ps at tt, ss and ff with
+the mirror skew at 2.2, 0.5 and -1.4 ps (path bench, commit 498dbdf).
+
 **Polarity mux mismatch.** A one-inverter branch against a two-inverter branch gave
 37 ps between the SEL paths at tt, and a cross-coupled pair still left 28 ps at ss.
 Fix: an always-on pass gate ahead of the single inverter matches the first inverter of
@@ -262,7 +270,47 @@ code-0 delays differed by 6 and 9 ps in two samples, beyond the 5 ps that the be
 allows (commit 207cdff). Fix: a mismatch sample's fine sweep keeps the whole coarse line
 at code 0, so that both decks hold the same devices in the same order.
 
-**CI over its budget (open).** The whole CI takes more than its 150 core-minutes.
+**Line sample started by a 31-unit jump.** A mismatch sample whose tap deck started
+at code 0 and jumped to 31 sent four CLK0 rises through the slot, with 994 time points
+against the nominal run's 606. Fix: a sample's tap deck starts with code 31 set.
+
+**Fine stand-in falls 136 ps early.** The first fine-line stand-in used one delay line
+for both edges, and its output inverter then gave rises and falls 105 ps apart against
+the fine line's 31 ps (tt). Fix: code 0 has a delay line for each edge, fitted to the
+fine line at code 0 in a deck of its own (0.2 ps on rises and 0.7 ps on falls after the
+fit).
+
+**Stand-ins late in the loop deck.** With both lines as stand-ins fitted on the line
+bench, the short run's offset at the lock codes sat 5.0 ps from the settling run's at tt,
+at the limit of the stand-in row. Fixed-code decks at coarse 16 put 3.4 to 5.6 ps of it on
+the coarse stand-in, growing with the fine code, and 0.9 to 1.4 ps on the fine stand-in.
+Fix: the fine stand-in's code-0 lines move by the offset between the transistor line and
+the stand-ins in a fixed-code deck with the loop's own clocks, code drivers and loads, at
+coarse 16, fine 8. The row then read 0.64 ps at tt on the schematic fine line.
+
+**Relock not held before the hold.** With the run stopped 4 CLKDIV cycles after the
+recorded relock, a tt run held fine code 14 for 16 cycles after its fine SAR, because its
+votes alternated on the threshold, and relocked 458 ns after the step against 340
+recorded. Fix: 16 cycles of slack on the recorded relock.
+
+**Presets outside their window at ss.** With the extracted fine line the stimulus
+derived from the model's path started the ss run 358 ps early, outside 250 to 350 ps.
+Fix: the skew of a corner whose run missed moves by the recorded miss (300 ps early in
+the next run).
+
+**Scratch configurations with a figure in them.** Once every command bench printed its
+child CPU, ``selftest config`` wrote that figure into the configuration that it
+generates, which then failed validation. Fix: the configuration commands print the
+configuration alone.
+
+**Static error bound at ss (open).** The bound for any skew came to 45.5 ps at ss
+against the project's 45 ps row (final CI runs of commit 36d0e45): 17.7 ps of
+threshold with the slow end's edge shift, 13.5 ps of fine step near the lock code and
+14.4 ps of detector mismatch, where 8 ps was planned. The static error itself is 37.5 ps
+there. Not fixed: the detector's mismatch through its receivers and the receivers'
+slope sensitivity are the terms to cut.
+
+**CI over its budget (fixed).** The whole CI took more than its 150 core-minutes.
 Three attempts, each with its record:
 
 1. Simulator settings (commit 8bbe636, datasheet section 7.6). Shorter slots, a 20 ps
@@ -299,4 +347,68 @@ transistors. At the 20 ps step cap that the path's accuracy needs, the deck cost
 1.3 CPU-seconds a simulated nanosecond in the runs of commit 814639d and 1.2 to 1.4 in
 the final CI run, so the three settling runs alone take 70 to 78 core-minutes, the whole
 loop item of the plan, before the short runs (22), the
-block figures and fits beside them (about 20) and the other benches. Not fixed.
+block figures and fits beside them (about 20) and the other benches. The budget was
+then raised to 200 core-minutes, within which a two-core machine ends in its 120 minutes,
+and the plan was changed: the settling run holds the whole delay line as a stand-in, runs
+only as long as its sequence needs, and every sample, block job and fault runs only what
+its row reads (datasheet, section 7.5).
+
+6 Drawn fine line
+=================
+
+**Coupled stage tracks.** The first floorplan put all 32 loads in one row, with eight
+125 um metal-3 stage tracks 0.4 um apart. Neighbouring stages switch opposite ways, so
+each pair coupled about 14 fF doubled, and the extracted line took 2.3 ns at code 0 (tt).
+Interleaving the tracks brought it to 1.65 ns only. Fix: each stage is followed by its
+own four loads between dummies, so every stage net stays local (926 ps at code 0 on the
+fine bench at tt).
+
+**Magic drew over its own output.** The script loaded the previous run's ``.mag`` and
+painted over it, so a fixed error came back. Fix: the script deletes the ``.mag`` first,
+and the make target checks the script's own DRC count.
+
+**A script procedure named like a command.** A Tcl procedure named ``load`` hid Magic's
+command of that name. Fix: the procedure was renamed.
+
+7 Monitor
+=========
+
+**Trip spread under mismatch.** At ss, 125 C, 1.71 V with res and cap low, 30 samples
+tripped down to 35.1 ps. With mismatch switched on in one group at a time (seeds 2 and
+5), the flops alone moved the early trip to 50 and 51 ps, while the receivers, offsets
+and replicas moved it by 4 ps at most: the transmission-gate master latch decided on a
+node that its closing gate leaves almost still. Fix: sense-amplifier flops.
+
+**Late decision of the sense amplifier.** The first sense-amplifier flops tripped at 150
+to 220 ps, because their decision comes well after the clock. Fix: two more gates on D
+than on the clock, and a 6 um offset resistor in place of 9 um.
+
+**Slow flop clock.** The offset's small output inverter drove the sense amplifier with a
+150 ps clock edge. Fix: a clock buffer in the flop.
+
+**Stalled sense nodes.** A D edge during evaluation turned the leading input off, and
+the sense nodes sat at mid-rail for hundreds of picoseconds. Fix: an always-on bridge
+between the pair's drains and a late latch pair clocked two gates after the clock. At ss
+hot a sample can still stall near its trip (sample 16 at ss with res and cap low read
+1.06 V with SCLK from both ends of its range, ``signoff sim`` on commit 73c9b30), which
+stays open.
+
+**Hysteresis of the output latch.** A NAND latch on the sense nodes loaded them by its
+own state and gave at least one 16 ps sweep step of hysteresis at ss hot. Fix: output
+inverters and a NOR latch.
+
+8 Phase detector mismatch
+=========================
+
+**Thirty PWL sources.** Thirty copies with FB from PWL sources set thirty sets of
+breakpoints, and the deck had run under half its time after 15 CPU-minutes. Fix: FB's
+sources are smooth clocks with a phase ramp.
+
+**One placement for every copy.** Mismatch of each copy's mirror path moved it by -13
+to +10 ps, and with one shared placement 2 of 30 copies switched outside the ramp. Fix:
+a short deck of the same copies measures each copy's mirror delay and places its ramp.
+
+**Copy beyond the ramp at ss.** A ramp of 12 ps either way held every copy at tt, but at
+ss copy 19 switched 16.9 ps early and copy 12 left the ramp. The mirror deck also stopped
+before DCLK0's last rise at ss. Fix: a ramp of 21 ps either way in 3 ps steps, and the
+decks run 0.6 of a period past the last REF rise.

@@ -315,7 +315,9 @@ below is fixed or listed in ``signoff/pending``, as the cover says.
        rx_fb is centred on its middle, the loop runs at the middle, and the path bench
        measures rx_ref's shift at each end, which the static error takes once, with its
        sign, at the worse end.
-     - COVER_EDGES
+     - Bench ``path`` at every corner: rx_ref minus rx_fb at the middle (row ref_fb_edges,
+       at most 3 ps) and rx_ref's shift at each end; the loop bench adds the shift to the
+       static error and its bound.
    * - 2
      - Every corner: the static error is one run's mean offset, one draw within a fine
        step. The whole runs of commit e4ea2bd and the settling runs disagree by 6 to 9 ps
@@ -324,7 +326,8 @@ below is fixed or listed in ``signoff/pending``, as the cover says.
      - The settling run ends with a held-code ramp of SCLK's delay that reads the loop's
        threshold on transistors, and the loop bench prints a bound for any skew beside
        the measured static error.
-     - COVER_BOUND
+     - Bench ``loop``: threshold_ps from the held-code ramp and static_error_bound_ps (row
+       static_error_bound, at most 45 ps), open at ss in ``signoff/pending``.
    * - 3
      - ss: the coarse stand-in is checked only on the line bench (3.1 ps), but in the loop
        deck the transistor line at the short run's codes is 20 to 34 ps shorter than the
@@ -332,14 +335,18 @@ below is fixed or listed in ``signoff/pending``, as the cover says.
      - medium
      - The short run's offset at its starting codes, less the fine steps that it was
        started off, is held against the settling run's offset at the lock codes.
-     - COVER_STANDIN
+     - Bench ``loop``: standin_loop_error_ps (row standin_loop_fit, at most 5 ps) at every
+       corner.
    * - 4
      - ss, 125 C, 1.71 V with res and cap low: 30 mismatch samples of the monitor trip
        down to 35.1 ps, 9 of 29 below 55 ps, and one flag sits at 1.23 V when it is read.
        A trip at 35 ps raises lol during ordinary tracking.
      - high
-     - COVER_MONITOR_FIX
-     - COVER_MONITOR
+     - Sense-amplifier flops with a bridge and a late latch pair, and a 6 um offset
+       resistor. The monitor bench also runs at both ends of the SCLK range.
+     - ``make crossings``: monitor_trip_low, monitor_trip_high and monitor_mismatch (30
+       samples) at both passive crossings. 58 of 60 samples trip at 86.5 ps or more, and
+       two give no trip in the bench's search (``monitor_crossing`` in ``signoff/pending``).
    * - 5
      - A machine of two cores, the size that every machine of this kind is guaranteed:
        238 core-minutes need at least 121 minutes against CI's 120.
@@ -347,7 +354,8 @@ below is fixed or listed in ``signoff/pending``, as the cover says.
      - The settling run holds the whole delay line as stand-ins, runs only as long as its
        sequence needs, and the line samples, block jobs and faults run only what their
        rows read. ``.ci/run`` prints its own core-minutes.
-     - COVER_CI
+     - ``.ci/run``'s last line but one, on a two-core run under ``taskset -c 0,1``
+       (datasheet, section 7.5).
    * - 6
      - Every bench: CPU figures were ngspice's "Total analysis time", which is wall time.
        Three copies of one deck pinned to one core reported 33.7 s each for 11.2 s of CPU,
@@ -370,5 +378,7 @@ below is fixed or listed in ``signoff/pending``, as the cover says.
      - A coarse jump of many units (code 9 to 31) gave one extra CLK0 pulse 2.8 ns after
        the jump (design failures), with no row.
      - medium
-     - COVER_JUMP_FIX
-     - COVER_JUMP
+     - None yet. A jump of many units happens only in calibration, before lock is
+       asserted, and the host launches no DQS until lock.
+     - ``make glitch``: a jump from code 9 to 31 at four phases counts extra and missing
+       CLK0 pulses (one extra pulse at tt). Listed as ``coarse_jump`` in ``signoff/pending``.

@@ -25,71 +25,79 @@ control with carries into the coarse code.
 
 CI runs the closed loop at the three corners in the specification's two-run form,
 because a whole transistor run takes over 30 CPU-minutes at every corner. The settling
-run has every analog block on schematic transistors except the coarse line and the
-divider, which are stand-ins fitted to their own benches in the same run, and it
-co-simulates the logic (800 MHz, 45% duty, presets about 300 ps early, a 200 ps SCLK
-step after a 16-cycle settled window). The short run is the whole transistor deck for
-ten CLKDIV cycles, started through the tracking preset at the settling run's lock codes
-with the fine code six steps off. Lock times count from reset release. The figures below
-come from the final CI run, on a clean clone of commit 1633ef4 (schematic; the model's
-replay from the model with the block figures of the same run).
+run has the delay line (coarse and fine) and the divider as stand-ins fitted to their own
+benches in the same run, every other analog block on schematic transistors, and the
+logic co-simulated (800 MHz, 45% duty, presets about 300 ps early, a 200 ps SCLK step
+after a 16-cycle settled window, then a held-code ramp of SCLK's delay that reads the
+loop's threshold). The short run is the whole transistor deck, with the extracted fine
+line, for ten CLKDIV cycles, started through the tracking preset at the settling run's
+lock codes with the fine code six steps off. Lock times count from reset release. The
+figures below come from the final CI runs, on clean clones of commit 36d0e45 (schematic
+blocks with the extracted fine line; the model's replay from the model with the block
+figures of the same run).
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 |
 |---|---|---|---|
-| settling run: starting offset, CLK0 early (ps) | 316 | 324 | 317 |
-| settling run: lock (ns after reset release), model's replay | 360, 399 | 340, 339 | 419, 359 |
-| settling run: lol flagged, relocked, relock (ns after the step) | yes, yes, 340 | yes, yes, 340 | yes, yes, 360 |
-| settling run: mean offset, dither peak to peak, tracking error (ps) | -0.5, 13.1, 7.1 | 3.2, 11.1, 8.8 | 1.4, 11.9, 7.4 |
-| settling run: model error after the step (%), largest (ps) | 2.0, 8.9 | 0.6, 10.8 | 1.7, 14.5 |
-| settling run: CLK0 runt pulses after lock | 0 | 0 | 0 |
-| stand-in line against the line, largest error (ps) | 2.5 | 3.1 | 1.4 |
-| short run: starting error, CLK0 late (ps, fine steps) | 42.2, 4.8 | 41.0, 3.8 | 49.5, 6.8 |
-| short run: first move corrects it, CLKDIV periods not 8 SCLK | yes, 0 | yes, 0 | yes, 0 |
-| short run: power at 800 MHz (mW) | 3.78 | 3.63 | 4.09 |
-| CPU time, settling and short run (minutes) | 24.7, 7.0 | 25.0, 6.0 | 28.1, 8.0 |
+| settling run: starting offset, CLK0 early (ps) | 329 | 300 | 318 |
+| settling run: lock (ns after reset release), model's replay | 360, 360 | 340, 340 | 420, 359 |
+| settling run: lol flagged, relocked, relock (ns after the step) | yes, yes, 339 | yes, yes, 341 | yes, yes, 361 |
+| settling run: mean offset, dither peak to peak (ps) | 0.2, 12.4 | -1.0, 11.3 | -3.0, 15.9 |
+| static error, row at most 45 (ps) | 30.2 | 37.5 | 27.3 |
+| static error's bound for any skew, row at most 45 (ps) | 37.8 | 45.5, missed | 29.1 |
+| settling run: model error after the step (%), largest (ps) | 0.0, 0.0 | 0.5, 10.2 | 2.9, 30.4 |
+| stand-ins against the transistor line in the loop deck (ps) | 2.0 | 2.2 | 3.4 |
+| short run: starting error (fine steps), first move corrects it | 5.4, yes | 5.4, yes | 5.1, yes |
+| short run: power at 800 MHz (mW) | 4.27 | 4.05 | 4.62 |
 
-The whole transistor loop, with the real coarse line and divider, was also run at the
-three corners by `make loop-corners` on commit e4ea2bd. It locked, flagged the step and
-relocked at every corner, with tracking errors of 14.2, 15.8 and 13.4 ps, power of 3.83,
-3.71 and 4.09 mW and model errors of 2.5, 2.4 and 14.5% (tt, ss, ff), in 51.5 to
-59.0 CPU-minutes a run. The static error row needs the drawn fine line and the detector's
-mismatch offset, so the loop prints its schematic tracking error under another name.
-The block figures are tabled in the datasheet, section 7.
+The static error takes rx_ref's shift at the worse end of the SCLK edge range (14.3,
+18.5 and -10.0 ps) and the detector's worst mismatch copy (9.5, 14.4 and 6.4 ps), as the
+datasheet, section 7.9, sets out. The fine line is drawn in Magic and passes DRC, LVS and
+its own fine_step row in `signoff/fine_line.toml` (SIGNOFF PASS, largest step 13.6, 15.1
+and 11.7 ps extracted). The whole transistor loop was last run at the three corners by
+`make loop-corners` on commit e4ea2bd, before the fine line was drawn (datasheet,
+section 7.2).
 
-That CI run passed 531 tests and ended in SIGNOFF OPEN, with every failing row on
-`signoff/pending` (the static error and the three rows of the logic's flow) and the three
-planted faults caught. It took 44 minutes of wall time and 238 core-minutes, over the
-150 budgeted; the split, the line bench's taps and the attempts to cut it are in the
-datasheet, sections 7.5 to 7.7.
+`bash .ci/run` passed on a clean clone of commit 36d0e45 with a copy of the steering
+files beside it, restricted to six cores (`taskset -c 2-7`): 678 tests passed, the fine
+line's configuration ended in SIGNOFF PASS and the whole IP's in SIGNOFF OPEN, with every
+failing row on `signoff/pending` (the static error's bound at ss and the three rows of
+the logic's flow) and the three planted faults of the IP and the layout fault caught. It
+printed 164.0 core-minutes of child CPU and 33.6 minutes of wall time.
+The split by bench is in the datasheet, section 7.5.
 
 ## Setting up and running
 
 Two commands set everything up on a fresh machine of this project's kind (SKY130 in
 `$PDK_ROOT`, ngspice 45, xschem, Verilator, Icarus Verilog and the `signoff` command
 on the path). The first runs the main job, the loop bench at the typical corner in its
-two runs (37 CPU-minutes and 31 minutes of wall time at commit 814639d), and prints
-its figures:
+two runs (30 core-minutes of child CPU at commit 36d0e45), and prints its figures:
 
     bash .ci/setup && make loop
 
-The second passes the tests (the model's pytest suite, then `signoff run` on
-`signoff/kei_deskew.toml`, then the list of open items):
+The second passes the tests (the model's pytest suite, then `signoff run` on every
+configuration in `signoff/`, then the list of open items, then its own core-minutes and
+wall time):
 
     bash .ci/run
 
-`.ci/run` installs the Python packages (numpy, scipy, pytest, matplotlib, cocotb),
-builds the netlists and the co-simulation library from source and runs `make test`.
+`.ci/setup` installs the Debian packages the run uses, pins the Python packages to
+the versions the project is tested with and checks the tools' versions and the kit,
+each failing with its own message. `.ci/run` calls it, builds the netlists, the fine
+line's layout and the co-simulation library from source, and runs `make test`.
 Longer runs are make targets outside CI: `make loop-corners` (the whole transistor loop at
 the three corners side by side, about an hour of wall time and 200 core-minutes),
 `make crossings` (each block's shortest bench at four crossing corners, about
 20 minutes), `make line-sweep` (the line bench with every coarse code swept beside its
-taps at the three corners, about 12 minutes of wall time) and `make selftest-run` (the self-test on transistors at tt, about
-8 CPU-minutes).
+taps at the three corners, about 12 minutes of wall time), `make selftest-run` (the
+self-test on transistors at tt, about 8 CPU-minutes), `make glitch` (coarse steps,
+carries and a multi-unit jump at the three corners) and `make layout-plot` (the fine
+line's picture in the datasheet from its layout).
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges every figure against the
-specification's limits in `signoff/kei_deskew.limits.toml`. Its last line is the
+specification's limits in `signoff/kei_deskew.limits.toml` and
+`signoff/fine_line.limits.toml`. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is listed in `signoff/pending`, which holds every row, cell and fault of
 the specification that is not met or not built yet, each with its reason.
@@ -99,6 +107,7 @@ the specification that is not met or not built yet, each with its reason.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics and symbols |
+| `layout/` | the Magic script that draws the fine line |
 | `spice/` | the analog top, kei_deskew, above the leaf cells |
 | `rtl/` | deskew_ctrl in SystemVerilog |
 | `cosim/` | the wrapper that ngspice co-simulates through d_cosim and Verilator |
