@@ -535,14 +535,14 @@ run. CPU is child CPU from the operating system.
      - 4.27
      - 4.05
      - 4.62
-   * - CPU, settling and short run (minutes)
-     - 9.1, 4.8
-     - 10.0, 4.4
-     - 12.3, 5.4
-   * - CPU, whole loop bench with its block benches (minutes)
-     - 30.2
-     - 30.1
-     - 35.9
+   * - CPU, settling and short run (minutes, two-core run)
+     - 5.0, 2.5
+     - 4.8, 2.4
+     - 7.2, 3.0
+   * - CPU, whole loop bench with its block benches (minutes, two-core run)
+     - 17.8
+     - 16.8
+     - 22.3
 
 The power row is judged at tt on the short run. Power rose from 3.78 mW (commit 1633ef4)
 with the extracted fine line's wiring, the replica's own predriver and the monitor's
@@ -816,14 +816,17 @@ fine line) gave the block figures below.
      - 824
      - 848
 
-The CI run on six cores (``taskset -c 2-7``) printed 164.0 core-minutes of child CPU,
-from the shell's own count of its finished children, and 33.6 minutes of wall time.
-``/usr/bin/time`` around it gave 9,429 s of user and 410 s of system time, the same
-164 minutes. The budget is 200 core-minutes, so that a machine of two
-cores ends inside its 120 minutes. The split below is each command bench's own child CPU
-(``bench_cpu_minutes``) from the six-core run. The model and detector benches, the
-logic bench, the faults and the rest print no figure of their own, so their share is
-the whole run's less the benches'.
+The final CI run, on two cores (``taskset -c 0,1``) as a machine of this kind may be,
+printed 99.5 core-minutes of child CPU, from the shell's own count of its finished
+children, and 50.5 minutes of wall time. ``/usr/bin/time`` around it gave 5,809 s of user
+and 162 s of system time, the same 99.5 minutes. The budget is 200 core-minutes and
+115 minutes on two cores. A run of the same commit on six cores (``taskset -c 2-7``),
+which shared the machine with an earlier two-core run and other simulations, printed the
+same figures in 33.6 minutes and 164.0 core-minutes: CPU time grows when the cores'
+neighbours are busy, so core-minutes from a loaded machine overstate the cost. The split
+below is each command bench's own child CPU (``bench_cpu_minutes``) in the two-core run.
+The model and detector benches, the logic bench, the faults and the rest print no
+figure of their own, so their share is the whole run's less the benches'.
 
 .. list-table::
    :header-rows: 1
@@ -832,20 +835,20 @@ the whole run's less the benches'.
      - Core-minutes
    * - loop, three corners (settling and short runs, stand-in fits and checks, block
        benches, detector mismatch copies)
-     - 96.2
+     - 56.9
    * - line, three corners and 20 mismatch samples
-     - 27.2
+     - 14.3
    * - monitor, three corners and 30 mismatch samples
-     - 13.4
-   * - divider, three corners
-     - 2.7
+     - 9.0
    * - path, three corners
-     - 2.6
+     - 2.0
+   * - divider, three corners
+     - 1.4
    * - model, phase_detector, logic, faults, the fine line's configuration, builds,
        tests and set-up (by difference)
-     - 21.9
+     - 16.0
    * - whole run
-     - 164.0
+     - 99.5
 
 7.6 Simulator settings of the line bench
 ----------------------------------------

@@ -58,19 +58,23 @@ and 11.7 ps extracted). The whole transistor loop was last run at the three corn
 section 7.2).
 
 `bash .ci/run` passed on a clean clone of commit 36d0e45 with a copy of the steering
-files beside it, restricted to six cores (`taskset -c 2-7`): 678 tests passed, the fine
-line's configuration ended in SIGNOFF PASS and the whole IP's in SIGNOFF OPEN, with every
-failing row on `signoff/pending` (the static error's bound at ss and the three rows of
-the logic's flow) and the three planted faults of the IP and the layout fault caught. It
-printed 164.0 core-minutes of child CPU and 33.6 minutes of wall time.
-The split by bench is in the datasheet, section 7.5.
+files beside it, restricted to two cores (`taskset -c 0,1`), as a machine of this kind
+may be: 678 tests passed, the fine line's configuration ended in SIGNOFF PASS and the
+whole IP's in SIGNOFF OPEN, with every failing row on `signoff/pending` (the static
+error's bound at ss and the three rows of the logic's flow) and the three planted faults
+of the IP and the layout fault caught. It printed 99.5 core-minutes of child CPU and
+50.5 minutes of wall time, against a budget of 200 core-minutes and 115 minutes. A run
+of the same commit on six cores, sharing the machine with other simulations, gave the
+same figures in 33.6 minutes and 164.0 core-minutes, since CPU time grows when the
+cores' neighbours are busy. The split by bench is in the datasheet, section 7.5.
 
 ## Setting up and running
 
 Two commands set everything up on a fresh machine of this project's kind (SKY130 in
 `$PDK_ROOT`, ngspice 45, xschem, Verilator, Icarus Verilog and the `signoff` command
 on the path). The first runs the main job, the loop bench at the typical corner in its
-two runs (30 core-minutes of child CPU at commit 36d0e45), and prints its figures:
+two runs (17.8 core-minutes of child CPU in the two-core CI run of commit 36d0e45), and
+prints its figures:
 
     bash .ci/setup && make loop
 
