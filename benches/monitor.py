@@ -19,6 +19,7 @@ SETTLE      = 2
 SPAN        = 300e-12
 COARSE_STEP = 16e-12
 RESOLUTION  = 1e-12
+REACH       = 32e-12
 REPEAT      = 2
 READ_PHASE  = 0.9
 EDGE        = 40e-12
@@ -97,13 +98,15 @@ def trip_bracket(magnitudes, tripped):
     return magnitudes[first - 1], magnitudes[first]
 
 
-def bisect_trips(decide, clear, tripped, resolution, measured_clear=None, measured_tripped=None):
+def bisect_trips(decide, clear, tripped, resolution, measured_clear=None, measured_tripped=None,
+                 reach=None):
     """Trip errors between a clear and a tripped error for each entry, halving until resolution.
 
     decide(errors) returns the flags and the errors measured at the monitor's
     pins. The result is the midpoint of the last bracket in measured error, so
     the clock buffers' own skew drops out. The measured errors of the first
-    bracket default to the given ones.
+    bracket default to the given ones. An end that decide contradicts moves
+    outward in doubling steps, at most reach (default REACH) from where it began.
     """
     clear = np.array(clear, dtype=float, ndmin=1)
     tripped = np.array(tripped, dtype=float, ndmin=1)
@@ -113,6 +116,8 @@ def bisect_trips(decide, clear, tripped, resolution, measured_clear=None, measur
     measured_tripped = tripped.copy() if measured_tripped is None else np.array(measured_tripped, dtype=float, ndmin=1)
     if measured_clear.shape != clear.shape or measured_tripped.shape != clear.shape:
         raise ValueError("measured errors must match the bracket's shape")
+    reach = REACH if reach is None else reach
+    lowest, highest = clear - reach, tripped + reach
 
     def checked(errors):
         flags, measured = decide(errors)
@@ -124,34 +129,49 @@ def bisect_trips(decide, clear, tripped, resolution, measured_clear=None, measur
 
     seen_trip = np.zeros(clear.shape, dtype=bool)
     seen_clear = np.zeros(clear.shape, dtype=bool)
-    while np.max(tripped - clear) > resolution:
-        middle = 0.5 * (clear + tripped)
-        flags, measured = checked(middle)
-        seen_trip |= flags
-        seen_clear |= ~flags
-        clear = np.where(flags, clear, middle)
-        tripped = np.where(flags, middle, tripped)
-        measured_clear = np.where(flags, measured_clear, measured)
-        measured_tripped = np.where(flags, measured, measured_tripped)
+    widening = np.full(clear.shape, 2 * resolution)
+    while True:
+        while np.max(tripped - clear) > resolution:
+            middle = 0.5 * (clear + tripped)
+            flags, measured = checked(middle)
+            seen_trip |= flags
+            seen_clear |= ~flags
+            clear = np.where(flags, clear, middle)
+            tripped = np.where(flags, middle, tripped)
+            measured_clear = np.where(flags, measured_clear, measured)
+            measured_tripped = np.where(flags, measured, measured_tripped)
 
-    # An entry whose midpoints all came out the same way rests on an end that
-    # was never decided here, so that end is run once more, one resolution
-    # outside the bracket. The flags can alternate from cycle to cycle within
-    # a fraction of a ps of the trip, and a probe right on the end could read
-    # either state.
-    confirm_trip, confirm_clear = ~seen_trip, ~seen_clear
-    while np.any(confirm_trip | confirm_clear):
+        # An entry whose midpoints all came out the same way rests on an end that
+        # was never decided here, so that end is run once more, one resolution
+        # outside the bracket. The flop keeps its state on a marginal decision,
+        # so a sweep that reached an end from the other side can disagree with
+        # decide there by several ps.
+        confirm_trip = ~seen_trip
+        confirm_clear = ~seen_clear & ~confirm_trip
+        if not np.any(confirm_trip | confirm_clear):
+            return 0.5 * (measured_clear + measured_tripped)
         probes = np.where(confirm_trip, tripped + resolution, clear - resolution)
-        flags, _ = checked(probes)
+        flags, measured = checked(probes)
         never = confirm_trip & ~flags
-        always = ~confirm_trip & confirm_clear & flags
-        if np.any(never):
+        always = confirm_clear & flags
+        seen_trip |= confirm_trip & flags
+        seen_clear |= confirm_clear & ~flags
+
+        # The contradicted end becomes the far end of a wider bracket.
+        far_trip = tripped + widening
+        far_clear = clear - widening
+        if np.any(never & (far_trip > highest)):
             raise MeasurementError(f"the bracket never trips, not even at {probes[never]}")
-        if np.any(always):
+        if np.any(always & (far_clear < lowest)):
             raise MeasurementError(f"the bracket trips already at {probes[always]}")
-        confirm_clear &= confirm_trip
-        confirm_trip = np.zeros_like(confirm_trip)
-    return 0.5 * (measured_clear + measured_tripped)
+        shift = measured - probes
+        clear = np.where(never, probes, np.where(always, far_clear, clear))
+        measured_clear = np.where(never, measured, np.where(always, far_clear + shift, measured_clear))
+        tripped = np.where(always, probes, np.where(never, far_trip, tripped))
+        measured_tripped = np.where(always, measured, np.where(never, far_trip + shift, measured_tripped))
+        seen_trip &= ~never
+        seen_clear &= ~always
+        widening = np.where(never | always, 2 * widening, widening)
 
 
 def summary(early_ps, late_ps):
@@ -241,17 +261,18 @@ class Monitor:
         self.vdd = vdd_of(tools.header())
         self.runs = 0
 
-    def sweep(self, offsets, judged=None, read=flag_levels):
+    def sweep(self, offsets, judged=None, read=flag_levels, lead=None):
         """Errors at the pins, and the EARLY and LATE flags, of the judged offsets (default all).
 
-        The first offset is held for SETTLE more cycles ahead of the list.
+        SETTLE more cycles at the lead offset (default the first) go ahead of the list.
         """
         offsets = np.asarray(offsets, dtype=float)
         judged = np.arange(offsets.size) if judged is None else np.asarray(judged, dtype=int)
+        lead = offsets[0] if lead is None else lead
         cycles = SETTLE + judged
         name = f"run{self.runs:02d}"
         self.runs += 1
-        deck = monitor_deck(np.concatenate([np.full(SETTLE, offsets[0]), offsets]), f"{name}.txt",
+        deck = monitor_deck(np.concatenate([np.full(SETTLE, lead), offsets]), f"{name}.txt",
                             self.buffer)
         tools.run_ngspice(deck, self.folder, name)
         vectors = ["v(sclk)", "v(clk0)", "v(early)", "v(late)"]
@@ -274,8 +295,9 @@ class Monitor:
         offsets = np.repeat([-early_error, late_error], REPEAT)
         # Within about a ps of the trip a flag can alternate from cycle to cycle
         # and still be switching when it is read. That counts as raised, so the
-        # trip is the first error that raises the flag at all.
-        errors, early, late = self.sweep(offsets, [REPEAT - 1, 2 * REPEAT - 1], flag_raised)
+        # trip is the first error that raises the flag at all. The flop keeps
+        # its state on a marginal decision, so both flags start clear, at zero error.
+        errors, early, late = self.sweep(offsets, [REPEAT - 1, 2 * REPEAT - 1], flag_raised, lead=0.0)
         return np.array([early[0], late[1]]), np.array([-errors[0], errors[1]])
 
 
@@ -300,20 +322,24 @@ def straddles(errors, early, late):
     return True
 
 
-def span_sweep(monitor):
-    steps = round(SPAN / COARSE_STEP)
-    offsets = COARSE_STEP * np.arange(-steps, steps + 1)
-    return (offsets,) + monitor.sweep(offsets)
-
-
-def window_sweep(monitor, centre=TYPICAL_TRIPS, window=WINDOW):
-    """Both windows in one run. The first late offset is run twice and read the second time."""
-    around = np.arange(-window, window + 0.5 * WINDOW_STEP, WINDOW_STEP)
-    early_offsets = -(centre[0] + around[::-1])
-    late_offsets = centre[1] + around
+def outward_sweep(monitor, early_errors, late_errors):
+    """Both sides in one run, each from its smallest error out, as a growing error
+    reaches the flop in service. The first late offset is run twice and read the second time."""
+    early_offsets = -np.asarray(early_errors, dtype=float)
+    late_offsets = np.asarray(late_errors, dtype=float)
     offsets = np.concatenate([early_offsets, late_offsets[:1], late_offsets])
     judged = np.delete(np.arange(offsets.size), early_offsets.size)
     return (np.delete(offsets, early_offsets.size),) + monitor.sweep(offsets, judged)
+
+
+def span_sweep(monitor):
+    errors = COARSE_STEP * np.arange(1, round(SPAN / COARSE_STEP) + 1)
+    return outward_sweep(monitor, errors, errors)
+
+
+def window_sweep(monitor, centre=TYPICAL_TRIPS, window=WINDOW):
+    around = np.arange(-window, window + 0.5 * WINDOW_STEP, WINDOW_STEP)
+    return outward_sweep(monitor, centre[0] + around, centre[1] + around)
 
 
 def search(monitor, centre, window):

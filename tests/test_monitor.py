@@ -159,13 +159,31 @@ def counting(decide):
 @pytest.mark.parametrize("thresholds", [[73.3, 200.0], [200.0, 121.7]])
 def test_bisect_trips_bracket_that_never_trips_raises(thresholds):
     with pytest.raises(MeasurementError, match="never trips"):
-        monitor.bisect_trips(decide_with(thresholds, 0.0), [70.0, 120.0], [80.0, 130.0], 1.0)
+        monitor.bisect_trips(decide_with(thresholds, 0.0), [70.0, 120.0], [80.0, 130.0], 1.0,
+                             reach=32.0)
 
 
 @pytest.mark.parametrize("thresholds", [[10.0, 121.7], [73.3, 10.0]])
 def test_bisect_trips_bracket_that_always_trips_raises(thresholds):
     with pytest.raises(MeasurementError, match="trips already"):
-        monitor.bisect_trips(decide_with(thresholds, 0.0), [70.0, 120.0], [80.0, 130.0], 1.0)
+        monitor.bisect_trips(decide_with(thresholds, 0.0), [70.0, 120.0], [80.0, 130.0], 1.0,
+                             reach=32.0)
+
+
+@pytest.mark.parametrize("thresholds", [[85.4, 121.7], [73.3, 114.6], [91.0, 111.2]])
+def test_bisect_trips_widens_an_end_that_decide_contradicts(thresholds):
+    trips = monitor.bisect_trips(decide_with(thresholds, 2.0), [70.0, 120.0], [80.0, 130.0], 1.0,
+                                 reach=32.0)
+    assert trips == pytest.approx(np.add(thresholds, 2.0), abs=1.0)
+
+
+def test_bisect_trips_widens_no_further_than_its_reach():
+    with pytest.raises(MeasurementError, match="never trips"):
+        monitor.bisect_trips(decide_with([95.0, 121.7], 0.0), [70.0, 120.0], [80.0, 130.0], 1.0,
+                             reach=8.0)
+    trips = monitor.bisect_trips(decide_with([95.0, 121.7], 0.0), [70.0, 120.0], [80.0, 130.0],
+                                 1.0, reach=32.0)
+    assert trips == pytest.approx([95.0, 121.7], abs=1.0)
 
 
 def test_bisect_trips_bracket_too_narrow_to_halve_is_checked():
@@ -346,4 +364,35 @@ def test_search_window_that_misses_falls_back_to_the_span():
     fixture = Fixture(131.7e-12, 93.3e-12, 0.0)
     trips, _ = monitor.search(fixture, (75e-12, 140e-12), 24e-12)
     assert trips * 1e12 == pytest.approx([131.7, 93.3], abs=1.0)
-    assert len(fixture.sweeps[1]) == 2 * round(monitor.SPAN / monitor.COARSE_STEP) + 1
+    assert len(fixture.sweeps[1]) == 2 * round(monitor.SPAN / monitor.COARSE_STEP)
+
+
+class Recorder(monitor.Monitor):
+    """A monitor whose runs are recorded, with every flag clear."""
+
+    def __init__(self):
+        self.calls = []
+
+    def sweep(self, offsets, judged=None, read=None, lead=None):
+        offsets = np.asarray(offsets, dtype=float)
+        self.calls.append((offsets, judged, lead))
+        count = len(offsets) if judged is None else len(judged)
+        return np.zeros(count), np.zeros(count, dtype=bool), np.zeros(count, dtype=bool)
+
+
+def test_outward_sweep_runs_each_side_from_its_smallest_error():
+    recorder = Recorder()
+    offsets, _, _, _ = monitor.window_sweep(recorder, (100e-12, 120e-12), 16e-12)
+    deck_offsets, judged, _ = recorder.calls[0]
+    assert 1e12 * offsets == pytest.approx([-84, -92, -100, -108, -116, 104, 112, 120, 128, 136])
+    assert 1e12 * deck_offsets[5:7] == pytest.approx([104, 104])
+    assert list(judged) == [0, 1, 2, 3, 4, 6, 7, 8, 9, 10]
+
+
+def test_decide_starts_both_flags_clear():
+    recorder = Recorder()
+    recorder.decide(np.array([90e-12, 110e-12]))
+    offsets, judged, lead = recorder.calls[0]
+    assert lead == 0.0
+    assert 1e12 * offsets == pytest.approx([-90] * monitor.REPEAT + [110] * monitor.REPEAT)
+    assert list(judged) == [monitor.REPEAT - 1, 2 * monitor.REPEAT - 1]
