@@ -469,3 +469,17 @@ def test_ramp_clock_places_and_ramps_its_rises():
     assert np.diff(moved[4:]) == pytest.approx(np.ones(moved.size - 5), abs=0.05)
     late = ramp_source_rises(-30e-12, -1e-12 / period, ramp_from)
     assert np.all(np.diff(1e12 * (late - steady)[4:]) < -0.9)
+
+
+def test_ramp_deck_keeps_only_the_nodes_it_writes(monkeypatch, tmp_path):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{variable}.spice"
+        path.write_text("* stand-in\n")
+        monkeypatch.setenv(variable, str(path))
+    monkeypatch.setattr(detector.tools, "kit_cells", lambda: "kit.spice")
+    text, vectors = detector.ramp_deck("header.spice", 2, [0.0, 1e-12], -3e-12, 1e-3, 4, "ramp")
+    saved = [line for line in text.splitlines() if line.startswith(".save")]
+    written = [line for line in text.splitlines() if line.startswith("wrdata")]
+    assert len(saved) == 1 and len(written) == 1
+    assert saved[0].split()[1:] == written[0].split()[2:] == [f"v({vector})" for vector in vectors]
+    assert len(vectors) == 2 * 5
