@@ -469,7 +469,7 @@ def ramp_deck(header_path, copies, mirror, low, rate, cycles, title):
                               ref_rises[min(RAMP_SETTLE, cycles)])
         body += copy_lines(index, ref_rises, None, DUTY, PERIOD, fb_clock)
         vectors += [f"sclk{index}", f"dclk0_{index}", f"ref{index}", f"fb{index}", f"early{index}"]
-    # Thirty copies with every node kept took 4.4 GB, so only the read nodes are kept.
+    # Keeping only the read nodes cut the ramp deck's 4.6 GB at ss by 0.4 GB.
     saved = " ".join(f"v({vector})" for vector in vectors)
     body += [f".save {saved}", ".control", "set num_threads=1", "set wr_singlescale",
              f"tran {STEP} {stop}", f"wrdata ramp.txt {saved}",

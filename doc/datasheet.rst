@@ -723,8 +723,8 @@ at the two passive crossings. The figures are listed below.
    * - monitor, smallest trip of the mismatch samples (ps), at least 55
      - not run
      - not run
-     - 86.5 (29 of 30)
-     - 108.4 (29 of 30)
+     - 86.5 (30 of 30, commit d7ea5c4)
+     - 108.4 (30 of 30, commit d7ea5c4)
    * - divider ratio errors, 0
      - 0
      - 0
@@ -751,12 +751,17 @@ at the two passive crossings. The figures are listed below.
      - -70.8
      - -29.7
 
-The smallest of the 58 measured monitor samples trips at 86.5 ps, against 35.1 ps with
-the previous monitor at ss with low passives. Two samples gave no trip: at ss with low
-passives sample 6 did not trip up to 145 ps, and at ff with high passives sample 19
-tripped at 159 ps already, at the end of the bench's search. monitor_mismatch is
-therefore not measured at the crossings. The detector's offset at ss -40 C and rx_ref
-less rx_fb at three crossings miss their rows. These misses are listed as open.
+On commit 36d0e45 two of the 60 monitor samples gave no trip: at ss with low passives
+sample 6 did not trip up to 145 ps, and at ff with high passives sample 19 tripped at
+159 ps already. Both were the bench's own contradictions (design failures, "Monitor bench
+brackets contradicted"). With the bench mended, ``signoff sim benches/crossings.toml
+monitor`` on commit d7ea5c4 (schematic, five cores) measured every sample. The smallest
+trips were 86.5 ps (ss with low passives, sample 16) and 108.4 ps (ff with high
+passives), against 35.1 ps with the previous monitor, so monitor_mismatch is met at both
+passive crossings. The nominal trips of that run moved by at most 1.0 ps from the table
+(81.8 ps low at ss with low passives), and monitor_trip_high is 173.7 ps at ss -40 C
+against 180. The detector's offset at ss -40 C and rx_ref less rx_fb at three crossings
+miss their rows. These misses are listed as open.
 
 7.5 Block figures and CI time
 -----------------------------

@@ -397,6 +397,17 @@ stays open.
 own state and gave at least one 16 ps sweep step of hysteresis at ss hot. Fix: output
 inverters and a NOR latch.
 
+**Monitor bench brackets contradicted.** At the two passive crossings the bench raised
+on 2 of 60 samples (``make crossings``, commit 36d0e45). Its window sweep reached the
+early trip from the tripped side, and a flag that held its state on a marginal decision
+tripped there at 89.7 ps while the bisection, from a clear flag, found no trip at 90.7 ps
+(ss with low passives, sample 6). At ff with high passives (sample 19) the late flag
+tripped 1 ps below the span sweep's clear end after the jump from the early side. Fix:
+both sweeps run each side from its smallest error out, as a growing error reaches the
+monitor in service, the bisection starts both flags clear at zero error, and an end that
+the bisection contradicts moves outward in doubling steps, at most 32 ps. Samples 6 and
+19 then tripped at 91.2 and 109.6 ps, and all 60 samples were measured (commit d7ea5c4).
+
 8 Phase detector mismatch
 =========================
 
