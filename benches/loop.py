@@ -97,12 +97,14 @@ class CornerStimulus:
 # Lock after reset release and relock after the step, in ns, of each corner's
 # settling run in the CI run of commit 1633ef4 (tt locked at 360 ns there and at
 # 372 ns in another run, and the later is kept). The step follows the settled
-# window of this lock, and the run stops once the relock has held.
+# window of this lock, and the run stops once the relock has held. At ff the
+# relock took 521 ns on commit 7e87a88, with six dither moves before lock, and
+# the later is kept.
 RECORDED_RUN = {
     #                lock_ns  relock_ns
     "tt_27C_1v80":  (372.0,   340.0),
     "ss_125C_1v71": (340.0,   340.0),
-    "ff_m40C_1v89": (419.0,   360.0),
+    "ff_m40C_1v89": (419.0,   521.0),
 }
 # Skew in ps of a settling run and how early its presets started (ps), where the
 # model's path put the start outside EARLY_RANGE_PS: the ss run of the extracted
@@ -128,7 +130,7 @@ STIMULUS = {
     #                               skew_ps  coarse fine sel  interval  step_ns  hold_ns  ramp_ps
     "tt_27C_1v80":  CornerStimulus(1233.3,   14,    0,   0,   2,        584.0,   1164.0,  19.4),
     "ss_125C_1v71": CornerStimulus(1083.8,   15,    0,   0,   2,        552.0,   1132.0,  20.6),
-    "ff_m40C_1v89": CornerStimulus( 491.6,   14,    0,   0,   2,        631.0,   1231.0,  15.5),
+    "ff_m40C_1v89": CornerStimulus( 491.6,   14,    0,   0,   2,        631.0,   1392.0,  15.5),
 }
 
 

@@ -303,12 +303,23 @@ child CPU, ``selftest config`` wrote that figure into the configuration that it
 generates, which then failed validation. Fix: the configuration commands print the
 configuration alone.
 
-**Static error bound at ss (open).** The bound for any skew came to 45.5 ps at ss
+**Static error bound at ss (fixed).** The bound for any skew came to 45.5 ps at ss
 against the project's 45 ps row (final CI runs of commit 36d0e45): 17.7 ps of
 threshold with the slow end's edge shift, 13.5 ps of fine step near the lock code and
-14.4 ps of detector mismatch, where 8 ps was planned. The static error itself is 37.5 ps
-there. Not fixed: the detector's mismatch through its receivers and the receivers'
-slope sensitivity are the terms to cut.
+14.4 ps of detector mismatch, where 8 ps was planned. The static error itself was
+37.5 ps there. The CI run's own ramp data split the 30 copies' spread at ss into 3.2 ps
+rms at the detector's pins and 3.1 ps rms through the receivers. Fix: every mutex width
+doubled (``xschem/phase_detector.sch``). In scratch runs of the mismatch deck at ss the
+pins' share fell to 1.9 ps rms (2.5 um stacks and 1.7 um pairs; four times the first
+widths gave 1.2 ps), and the worst copy, set by its receivers, moved from 14.4 to
+11.3 ps from the nominal offset. The loop bench on commit 7e87a88 then gave a bound of
+42.5 ps at ss (static error 34.5 ps), with the detector bench's offset, decisions and
+capture unchanged at ss.
+
+**Relock past the run's end at ff.** With the widened mutex the ff settling run relocked
+521 ns after the step, after six dither moves in lock detect, where the recorded relock
+was 360 ns, and the run ended 1 ns before lock had held for 8 CLKDIV cycles. Fix: the
+recorded relock at ff is now the later one, and the ff run is 161 ns longer.
 
 **CI over its budget (fixed).** The whole CI took more than its 150 core-minutes.
 Three attempts, each with its record:
