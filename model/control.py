@@ -12,12 +12,12 @@ class State(enum.IntEnum):
     JUDGE = 2
     CSAR = 3
     CZERO = 4
-    CWALK = 5
     FSAR = 6
     TRACK = 7
     LOCKED = 8
     REACQ = 9
     SELFTEST = 10
+    KSEARCH = 11
 
 
 class Walk(enum.IntEnum):
@@ -30,6 +30,7 @@ class Test(enum.IntEnum):
     MOVE = 0
     TRIP = 1
     CLEAR = 2
+    DIRECTION = 3
 
 
 # Register map
@@ -43,12 +44,18 @@ MON_PERSIST = 6
 PRESET_COARSE = 7
 PRESET_FINE = 8
 PRESET_SEL = 9
+CHECKS = 10
 
 # CTRL bits
 CTRL_START = 0x01
 CTRL_PRESET = 0x02
 CTRL_TRACK = 0x04
 CTRL_SELFTEST = 0x08
+
+# CHECKS bits
+CHECKS_K_KEPT = 0x01
+CHECKS_TEST_RUNNING = 0x02
+CHECKS_TEST_DONE = 0x04
 
 RESET_REGISTERS = {
     CTRL:          0x00,
@@ -77,7 +84,13 @@ CARRY_HIGH = 28
 CARRY_LOW = 3
 TEST_TOP = 27
 TEST_STEP = 4
+TEST_HALF = 2
 CODE_MAX = 31
+K_MIN = 1
+K_MAX = 24
+K_BELOW = 3
+K_ABOVE = 4
+K_SPLIT = 15
 UP = 1
 DOWN = -1
 
@@ -124,6 +137,37 @@ def thermometer(code):
     return (1 << code) - 1
 
 
+def written_value(address, data):
+    """Value stored by a register write: masked, and held to the legal range."""
+    if address == CARRY_K:
+        return min(max(data, K_MIN), K_MAX)
+    value = data & WRITE_MASKS[address]
+    if address == MON_PERSIST and not value & 0x0F:
+        value |= 0x01
+    return value
+
+
+def cold_start_bound(interval=3):
+    """Most CLKDIV edges that a cold start spends in each state before lock.
+
+    A second pass and a bottom-of-range rerun exclude each other, so two coarse
+    SARs and two code-0 trials at most, and one fine SAR plus the first bit of
+    another. Lock detect allows five moves, two beyond a clean lock, for the
+    mismatch of a carry. The release edges count when the start is written
+    during the reset release.
+    """
+    return {
+        State.SETTLE:   SETTLE_CYCLES,
+        State.JUDGE:    3 * interval,
+        State.CSAR:     2 * 5 * interval,
+        State.CZERO:    2 * interval,
+        State.FSAR:     6 * interval,
+        State.KSEARCH:  3 * interval,
+        State.TRACK:    5 * 2 * interval,
+        State.IDLE:     RESET_SYNC_EDGES,
+    }
+
+
 # -----------------------------------------------------------------------------
 # Controller
 # -----------------------------------------------------------------------------
@@ -150,6 +194,10 @@ class DeskewCtrl:
         self.lock = self.lol = self.cal_fail = self.selftest_fail = 0
         self.first_lock = 0
         self.test_armed = 0
+        self.test_done = 0
+        self.k_kept = 0
+        self.measure_k = 0
+        self.trip = 0
         self.age = 0
 
         self.sar_bit = 0
@@ -166,6 +214,9 @@ class DeskewCtrl:
         self.test = Test.MOVE
         self.test_down = 0
         self.history = 0
+        self.k_lower = 0
+        self.k_base = 0
+        self.k_fine = 0
 
     def load(self, coarse_code, fine_code, sel, locked, update_en=1):
         """Start in tracking at given codes, as a replay of a run caught at that point."""
@@ -192,6 +243,10 @@ class DeskewCtrl:
             return self.fine_code
         if address == INTERVAL:
             return self.interval
+        if address == CHECKS:
+            return (self.k_kept * CHECKS_K_KEPT
+                    | int(self.state == State.SELFTEST) * CHECKS_TEST_RUNNING
+                    | self.test_done * CHECKS_TEST_DONE)
         return self.registers.get(address, 0)
 
     def outputs(self, reg_addr=0):
@@ -234,7 +289,7 @@ class DeskewCtrl:
         elif running:
             self.held_start = 0
         if inputs.reg_write and inputs.reg_addr in WRITE_MASKS:
-            self.registers[inputs.reg_addr] = inputs.reg_wdata & WRITE_MASKS[inputs.reg_addr]
+            self.registers[inputs.reg_addr] = written_value(inputs.reg_addr, inputs.reg_wdata)
         self.released = min(self.released + 1, RESET_SYNC_EDGES)
 
         return self.outputs(inputs.reg_addr)
@@ -246,7 +301,7 @@ class DeskewCtrl:
             self.state = State.IDLE
             return False
         self.cal_fail = self.selftest_fail = self.lol = self.first_lock = 0
-        self.test_armed = 0
+        self.test_armed = self.test_done = self.k_kept = self.measure_k = 0
         if data & CTRL_PRESET:
             self.coarse_code = self.registers[PRESET_COARSE]
             self.fine_code = self.registers[PRESET_FINE]
@@ -278,12 +333,13 @@ class DeskewCtrl:
         """Acts on one edge. Returns True when the age counter is cleared."""
         decide = self.age >= self.interval - 1
         state = self.state
+        tripped, self.trip = self.trip, 0
 
         if state == State.SETTLE:
             return self._settle()
 
         if state in (State.TRACK, State.LOCKED):
-            return self._track(decide)
+            return self._track(decide, tripped)
 
         if state == State.REACQ:
             return self._reacquire(decide and self.coarse_allowed)
@@ -303,6 +359,7 @@ class DeskewCtrl:
                 self.sel = 0 if ones >= 2 else 1
                 self.second_pass = 0
                 self.rerun = 0
+                self.measure_k = 1
                 self._enter_csar()
             else:
                 self.judge_count += 1
@@ -314,8 +371,7 @@ class DeskewCtrl:
                 self.sar_bit -= 1
                 self.coarse_code = result | (1 << self.sar_bit)
             elif result == CODE_MAX:
-                self.state = State.CWALK
-                self.coarse_code = 0
+                self._missed()
             elif result == 0:
                 self.state = State.CZERO
                 self.coarse_code = 0
@@ -327,19 +383,10 @@ class DeskewCtrl:
             if self.early_s:
                 self._enter_fsar()
             else:
-                self._late_at_zero()
+                self._missed()
 
-        elif state == State.CWALK:
-            if self.early_s:
-                if self.coarse_code < CODE_MAX:
-                    self.coarse_code += 1
-                else:
-                    self._fail()
-            elif self.coarse_code > 0:
-                self.coarse_code -= 1
-                self._enter_fsar()
-            else:
-                self._late_at_zero()
+        elif state == State.KSEARCH:
+            self._k_search()
 
         return True
 
@@ -358,21 +405,34 @@ class DeskewCtrl:
 
     def _fine_sar(self, decide):
         kept = self.sar_result | (1 << self.sar_bit) if self.early_s else self.sar_result
-        bottom = self.sar_bit == 0 and self.coarse_code == 0 and kept <= CARRY_LOW and not self.rerun
-        if not decide or (bottom and not self.coarse_allowed):
+        last = self.sar_bit == 0
+        if self.measure_k:
+            # A calibration at coarse 0 whose first fine trial reads late ends below
+            # fine 16, where the search has no neighbour, so it reruns at once.
+            low = self.sar_bit == 4 and not self.early_s and not self.second_pass
+        else:
+            low = last and kept <= CARRY_LOW
+        bottom = self.coarse_code == 0 and low and not self.rerun
+        searched = last and self.measure_k and self._k_neighbour(kept) is not None
+        if not decide or ((bottom or searched) and not self.coarse_allowed):
             return False
 
         result = self._kept_bit()
-        if self.sar_bit > 0:
-            self.sar_bit -= 1
-            self.fine_code = result | (1 << self.sar_bit)
-        elif bottom:
+        if bottom:
             # No room to track down at coarse 0, so the other SEL is tried once.
             self.sel ^= 1
             self.rerun = 1
+            self.measure_k = 1
             self._enter_csar()
+        elif self.sar_bit > 0:
+            self.sar_bit -= 1
+            self.fine_code = result | (1 << self.sar_bit)
+        elif searched:
+            self.fine_code = result
+            self._enter_k_search()
         else:
             self.fine_code = result
+            self.k_kept |= self.measure_k
             self._enter_track()
         return True
 
@@ -381,9 +441,19 @@ class DeskewCtrl:
             self.sar_result |= 1 << self.sar_bit
         return self.sar_result
 
-    def _late_at_zero(self):
+    def _missed(self):
+        """A SAR that found no crossing: SEL is inverted once, then cal_fail.
+
+        A miss in the bottom-of-range rerun goes back to the first SEL, whose
+        crossing lay at coarse 0, and runs the fine SAR there.
+        """
         if self.second_pass:
             self._fail()
+        elif self.rerun:
+            self.sel ^= 1
+            self.second_pass = 1
+            self.coarse_code = 0
+            self._enter_fsar()
         else:
             self.sel ^= 1
             self.second_pass = 1
@@ -411,15 +481,63 @@ class DeskewCtrl:
         self.reversals = 0
 
     # -------------------------------------------------------------------------
+    # Carry size search
+    # -------------------------------------------------------------------------
+
+    def _k_neighbour(self, fine):
+        """Neighbour coarse code whose crossing lies nearer the middle of the fine range."""
+        if fine <= K_SPLIT and self.coarse_code > 0:
+            return -1
+        if fine > K_SPLIT and self.coarse_code < CODE_MAX:
+            return 1
+        return None
+
+    def _k_trial(self, offset):
+        return clamp(self.k_base + offset)
+
+    def _enter_k_search(self):
+        # The window is searched upward in fine code at either neighbour: below
+        # it holds K from the register's K - 3 up, above from K + 4 down.
+        carry_k = self.registers[CARRY_K]
+        self.k_fine = self.fine_code
+        self.k_lower = int(self._k_neighbour(self.fine_code) < 0)
+        if self.k_lower:
+            self.k_base = self.fine_code + carry_k - K_BELOW
+            self.coarse_code -= 1
+        else:
+            self.k_base = self.fine_code - carry_k - K_ABOVE
+            self.coarse_code += 1
+        self.state = State.KSEARCH
+        self.sar_bit, self.sar_result = 2, 0
+        self.fine_code = self._k_trial(1 << 2)
+
+    def _k_search(self):
+        result = self._kept_bit()
+        if self.sar_bit > 0:
+            self.sar_bit -= 1
+            self.fine_code = self._k_trial(result | (1 << self.sar_bit))
+            return
+        crossing = self.k_base + result
+        if 0 < result < 7 and 1 <= crossing <= CODE_MAX - 1:
+            measured = crossing - self.k_fine if self.k_lower else self.k_fine - crossing
+            self.registers[CARRY_K] = min(max(measured, K_MIN), K_MAX)
+            self.k_kept = 0
+        else:
+            self.k_kept = 1
+        self.coarse_code += 1 if self.k_lower else -1
+        self.fine_code = self.k_fine
+        self._enter_track()
+
+    # -------------------------------------------------------------------------
     # Tracking, carry and monitor
     # -------------------------------------------------------------------------
 
-    def _track(self, decide):
+    def _track(self, decide, tripped):
         if self.state == State.LOCKED:
+            # The trip decision is registered and acted on one edge later.
             shifted = self._shift_history()
-            hits = self.registers[MON_PERSIST] & 0x0F
-            if (self.first_lock and not self.selftest_fail
-                    and bin(shifted).count("1") >= hits):
+            self.trip = int(bin(shifted).count("1") >= (self.registers[MON_PERSIST] & 0x0F))
+            if tripped and self.first_lock and not self.selftest_fail:
                 self.lol, self.lock = 1, 0
                 self.history = 0
                 self.state = State.REACQ
@@ -449,14 +567,14 @@ class DeskewCtrl:
         if self.state == State.TRACK and reversal:
             if not self.reversals:
                 self.reversals = 1
-            elif self.test_armed:
-                self.test_armed = 0
-                self.state = State.SELFTEST
-                self.test = Test.MOVE
             else:
                 self.state = State.LOCKED
                 self.lock = self.first_lock = 1
                 self.lol = 0
+                if self.test_armed:
+                    self.test_armed = 0
+                    self.state = State.SELFTEST
+                    self.test = Test.MOVE
         return True
 
     def _move(self, direction):
@@ -480,13 +598,26 @@ class DeskewCtrl:
     # -------------------------------------------------------------------------
 
     def _self_test(self, decide):
+        # The half step names its flag (up makes CLK0 late). The whole step can
+        # come near half a period at ss, where either flag may trip, so either counts.
         flagged = self.mon_early_s | self.mon_late_s
+        expected = self.mon_early_s if self.test_down else self.mon_late_s
+        sign = -1 if self.test_down else 1
 
         if self.test == Test.MOVE:
             if not self.upd_s:
                 return False
             self.test_down = int(self.coarse_code > TEST_TOP)
-            self.coarse_code += -TEST_STEP if self.test_down else TEST_STEP
+            self.coarse_code += -TEST_HALF if self.test_down else TEST_HALF
+            self.test = Test.DIRECTION
+            return True
+
+        if self.test == Test.DIRECTION:
+            if not (decide and self.upd_s):
+                return False
+            if not expected:
+                self.selftest_fail = 1
+            self.coarse_code += sign * (TEST_STEP - TEST_HALF)
             self.test = Test.TRIP
             return True
 
@@ -495,7 +626,7 @@ class DeskewCtrl:
                 return False
             if not flagged:
                 self.selftest_fail = 1
-            self.coarse_code += TEST_STEP if self.test_down else -TEST_STEP
+            self.coarse_code -= sign * TEST_STEP
             self.test = Test.CLEAR
             return True
 
@@ -503,7 +634,7 @@ class DeskewCtrl:
             return False
         if flagged:
             self.selftest_fail = 1
-        self.lock = self.first_lock = 1
+        self.lock = self.first_lock = self.test_done = 1
         self.lol = 0
         self.previous_vote = None
         self.state = State.LOCKED
@@ -531,6 +662,7 @@ class DeskewCtrl:
         if not continuing:
             if self.walk_up:
                 self.coarse_code -= 1
+            self.measure_k = 0
             self._enter_fsar()
             return True
 

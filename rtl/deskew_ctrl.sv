@@ -32,12 +32,12 @@ module deskew_ctrl (
     localparam logic [3:0] JUDGE    = 4'd2;
     localparam logic [3:0] CSAR     = 4'd3;
     localparam logic [3:0] CZERO    = 4'd4;
-    localparam logic [3:0] CWALK    = 4'd5;
     localparam logic [3:0] FSAR     = 4'd6;
     localparam logic [3:0] TRACK    = 4'd7;
     localparam logic [3:0] LOCKED   = 4'd8;
     localparam logic [3:0] REACQ    = 4'd9;
     localparam logic [3:0] SELFTEST = 4'd10;
+    localparam logic [3:0] KSEARCH  = 4'd11;
 
     localparam logic [3:0] ADDR_CTRL          = 4'd0;
     localparam logic [3:0] ADDR_STATUS        = 4'd1;
@@ -49,6 +49,7 @@ module deskew_ctrl (
     localparam logic [3:0] ADDR_PRESET_COARSE = 4'd7;
     localparam logic [3:0] ADDR_PRESET_FINE   = 4'd8;
     localparam logic [3:0] ADDR_PRESET_SEL    = 4'd9;
+    localparam logic [3:0] ADDR_CHECKS        = 4'd10;
 
     localparam logic [1:0] WALK_CLEAR = 2'd0;
     localparam logic [1:0] WALK_FIRST = 2'd1;
@@ -57,12 +58,19 @@ module deskew_ctrl (
     localparam logic [1:0] TEST_MOVE  = 2'd0;
     localparam logic [1:0] TEST_TRIP  = 2'd1;
     localparam logic [1:0] TEST_CLEAR = 2'd2;
+    localparam logic [1:0] TEST_NAMED = 2'd3;
 
     localparam logic [3:0] WALK_LIMIT  = 4'd4;
     localparam logic [2:0] SETTLE_WAIT = 3'd3;
     localparam logic [4:0] CARRY_LOW   = 5'd3;
     localparam logic [4:0] TEST_TOP    = 5'd27;
     localparam logic [4:0] TEST_STEP   = 5'd4;
+    localparam logic [4:0] TEST_HALF   = 5'd2;
+    localparam logic [4:0] K_MIN       = 5'd1;
+    localparam logic [4:0] K_MAX       = 5'd24;
+    localparam logic [4:0] K_BELOW     = 5'd3;
+    localparam logic [4:0] K_ABOVE     = 5'd4;
+    localparam logic [4:0] K_SPLIT     = 5'd15;
 
     localparam int CTRL_START    = 0;
     localparam int CTRL_PRESET   = 1;
@@ -129,10 +137,16 @@ module deskew_ctrl (
     logic ctrl_write;
     assign ctrl_write = reg_write && (reg_addr == ADDR_CTRL);
 
+    logic       k_store;
+    logic [4:0] k_measured;
+
     // The register block is reset by rst_n itself, so that a write in the two
     // cycles before the sequencer leaves reset is kept. Its flops change only
     // on a write. A start written then is held and acted on at release.
-    // INTERVAL stores 1 for a written 0, so it reads back as used.
+    // INTERVAL stores 1 for a written 0, so it reads back as used. CARRY_K and
+    // the MON_PERSIST hit count are held to their legal ranges, because K = 0 or
+    // above 24 makes a carry loop and no hit at all trips the monitor every cycle.
+    // A host write takes precedence over the carry size search.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             ctrl          <= 4'd0;
@@ -147,15 +161,20 @@ module deskew_ctrl (
             if (reg_write) begin
                 case (reg_addr)
                     ADDR_CTRL:          ctrl          <= reg_wdata[3:0];
-                    ADDR_CARRY_K:       carry_k       <= reg_wdata[4:0];
+                    ADDR_CARRY_K:       carry_k       <= (reg_wdata < {3'd0, K_MIN}) ? K_MIN
+                                                       : (reg_wdata > {3'd0, K_MAX}) ? K_MAX
+                                                       : reg_wdata[4:0];
                     ADDR_INTERVAL:      interval      <= (reg_wdata[2:0] == 3'd0) ? 3'd1 : reg_wdata[2:0];
-                    ADDR_MON_PERSIST:   mon_persist   <= reg_wdata;
+                    ADDR_MON_PERSIST:   mon_persist   <= {reg_wdata[7:1],
+                                                          reg_wdata[0] || (reg_wdata[3:0] == 4'd0)};
                     ADDR_PRESET_COARSE: preset_coarse <= reg_wdata[4:0];
                     ADDR_PRESET_FINE:   preset_fine   <= reg_wdata[4:0];
                     ADDR_PRESET_SEL:    preset_sel    <= reg_wdata[0];
                     default: ;
                 endcase
             end
+            if (k_store && !(reg_write && reg_addr == ADDR_CARRY_K))
+                carry_k <= k_measured;
             if (ctrl_write)
                 held_start <= !running && reg_wdata[CTRL_START];
             else if (running)
@@ -177,6 +196,13 @@ module deskew_ctrl (
     logic        selftest_fail_q, selftest_fail_next;
     logic        first_lock, first_lock_next;
     logic        test_armed, test_armed_next;
+    logic        test_done, test_done_next;
+    logic        k_kept, k_kept_next;
+    logic        measure_k, measure_k_next;
+    logic        trip_q, trip_next;
+    logic        k_lower, k_lower_next;
+    logic signed [7:0] k_base, k_base_next;
+    logic [4:0]  k_fine, k_fine_next;
     logic [2:0]  age, age_next;
     logic [2:0]  sar_bit, sar_bit_next;
     logic [4:0]  sar_result, sar_result_next;
@@ -222,6 +248,12 @@ module deskew_ctrl (
     logic               flagged;
     logic               trip;
     logic               bottom;
+    logic               fine_low;
+    logic               searched;
+    logic               missed;
+    logic               k_valid;
+    logic signed [7:0]  k_crossing;
+    logic signed [7:0]  k_size;
     logic [14:0]        window_mask;
     logic [14:0]        history_shift;
     logic [4:0]         sar_kept;
@@ -242,6 +274,14 @@ module deskew_ctrl (
         selftest_fail_next = selftest_fail_q;
         first_lock_next    = first_lock;
         test_armed_next    = test_armed;
+        test_done_next     = test_done;
+        k_kept_next        = k_kept;
+        measure_k_next     = measure_k;
+        k_lower_next       = k_lower;
+        k_base_next        = k_base;
+        k_fine_next        = k_fine;
+        k_store            = 1'b0;
+        missed             = 1'b0;
         sar_bit_next       = sar_bit;
         sar_result_next    = sar_result;
         pass_next          = pass;
@@ -268,7 +308,23 @@ module deskew_ctrl (
         step_ready     = decide && coarse_allowed;
         flagged        = mon_early_s || mon_late_s;
         sar_kept       = early_s ? (sar_result | (5'd1 << sar_bit)) : sar_result;
-        bottom         = (coarse_code == 5'd0) && (sar_kept <= CARRY_LOW) && !rerun;
+
+        // A calibration at coarse 0 whose first fine trial reads late ends below
+        // fine 16, where the carry size search has no neighbour, so it reruns at once.
+        fine_low       = measure_k ? (sar_bit == 3'd4 && !early_s && !pass)
+                                   : (sar_bit == 3'd0 && sar_kept <= CARRY_LOW);
+        bottom         = (coarse_code == 5'd0) && fine_low && !rerun;
+        searched       = (sar_bit == 3'd0) && measure_k
+                         && ((sar_kept <= K_SPLIT) ? (coarse_code != 5'd0) : (coarse_code != 5'd31));
+
+        // carry size from the crossing found one coarse unit away
+        k_crossing     = k_base + $signed({3'd0, sar_kept});
+        k_valid        = (sar_kept != 5'd0) && (sar_kept != 5'd7)
+                         && (k_crossing >= 8'sd1) && (k_crossing <= 8'sd30);
+        k_size         = k_lower ? k_crossing - $signed({3'd0, k_fine})
+                                 : $signed({3'd0, k_fine}) - k_crossing;
+        k_measured     = (k_size < $signed({3'd0, K_MIN})) ? K_MIN
+                       : (k_size > $signed({3'd0, K_MAX})) ? K_MAX : k_size[4:0];
         moved          = early_s ? $signed({3'd0, fine_code}) + 8'sd1
                                  : $signed({3'd0, fine_code}) - 8'sd1;
         range_end      = early_s ? (fine_code == 5'd31 && coarse_code == 5'd31)
@@ -276,10 +332,12 @@ module deskew_ctrl (
         reversal       = move_valid && (move_prev != early_s);
 
         // monitor window of W cycles, H hits trip it
+        // The hit count is registered and acted on one edge later, because the
+        // count over 15 bits into the next-state logic does not fit one cycle.
         window_mask   = 15'h7fff >> (4'd15 - mon_persist[7:4]);
         history_shift = {history, flagged} & window_mask;
-        trip          = (state == LOCKED) && first_lock && !selftest_fail_q
-                        && (count_ones(history_shift) >= mon_persist[3:0]);
+        trip_next     = (state == LOCKED) && (count_ones(history_shift) >= mon_persist[3:0]);
+        trip          = (state == LOCKED) && first_lock && !selftest_fail_q && trip_q;
 
         case (state)
 
@@ -312,6 +370,7 @@ module deskew_ctrl (
                         state_next      = CSAR;
                         pass_next       = 1'b0;
                         rerun_next      = 1'b0;
+                        measure_k_next  = 1'b1;
                         coarse_next     = 5'd16;
                         fine_next       = 5'd0;
                         sar_bit_next    = 3'd4;
@@ -332,8 +391,7 @@ module deskew_ctrl (
                         sar_bit_next = sar_bit - 3'd1;
                         coarse_next  = sar_kept | (5'd1 << (sar_bit - 3'd1));
                     end else if (sar_kept == 5'd31) begin
-                        state_next  = CWALK;
-                        coarse_next = 5'd0;
+                        missed = 1'b1;
                     end else if (sar_kept == 5'd0) begin
                         state_next  = CZERO;
                         coarse_next = 5'd0;
@@ -355,73 +413,74 @@ module deskew_ctrl (
                         fine_next       = 5'd16;
                         sar_bit_next    = 3'd4;
                         sar_result_next = 5'd0;
-                    end else if (!pass) begin
-                        sel_next        = !sel_q;
-                        pass_next       = 1'b1;
-                        state_next      = CSAR;
-                        coarse_next     = 5'd16;
-                        fine_next       = 5'd0;
-                        sar_bit_next    = 3'd4;
-                        sar_result_next = 5'd0;
                     end else begin
-                        cal_fail_next = 1'b1;
-                        state_next    = IDLE;
-                    end
-                end
-            end
-
-            // walk up from code 0 when every trial read early
-            CWALK: begin
-                if (step_ready) begin
-                    age_clear = 1'b1;
-                    if (early_s) begin
-                        if (coarse_code != 5'd31) begin
-                            coarse_next = coarse_code + 5'd1;
-                        end else begin
-                            cal_fail_next = 1'b1;
-                            state_next    = IDLE;
-                        end
-                    end else if (coarse_code != 5'd0) begin
-                        coarse_next     = coarse_code - 5'd1;
-                        state_next      = FSAR;
-                        fine_next       = 5'd16;
-                        sar_bit_next    = 3'd4;
-                        sar_result_next = 5'd0;
-                    end else if (!pass) begin
-                        sel_next        = !sel_q;
-                        pass_next       = 1'b1;
-                        state_next      = CSAR;
-                        coarse_next     = 5'd16;
-                        fine_next       = 5'd0;
-                        sar_bit_next    = 3'd4;
-                        sar_result_next = 5'd0;
-                    end else begin
-                        cal_fail_next = 1'b1;
-                        state_next    = IDLE;
+                        missed = 1'b1;
                     end
                 end
             end
 
             // fine successive approximation
-            // A result at coarse 0 within the carry threshold leaves no room to
-            // track down, so SEL is inverted and the coarse SAR runs once more.
+            // A lock at coarse 0 low in the fine range leaves no room to track
+            // down, so SEL is inverted and the coarse SAR runs once more.
             FSAR: begin
-                if (decide && !(sar_bit == 3'd0 && bottom && !coarse_allowed)) begin
+                if (decide && !((bottom || searched) && !coarse_allowed)) begin
                     age_clear       = 1'b1;
                     sar_result_next = sar_kept;
-                    if (sar_bit != 3'd0) begin
-                        sar_bit_next = sar_bit - 3'd1;
-                        fine_next    = sar_kept | (5'd1 << (sar_bit - 3'd1));
-                    end else if (bottom) begin
+                    if (bottom) begin
                         sel_next        = !sel_q;
                         rerun_next      = 1'b1;
+                        measure_k_next  = 1'b1;
                         state_next      = CSAR;
                         coarse_next     = 5'd16;
                         fine_next       = 5'd0;
                         sar_bit_next    = 3'd4;
                         sar_result_next = 5'd0;
+                    end else if (sar_bit != 3'd0) begin
+                        sar_bit_next = sar_bit - 3'd1;
+                        fine_next    = sar_kept | (5'd1 << (sar_bit - 3'd1));
+                    end else if (searched) begin
+                        // below, the window holds K from the register's K - 3 up,
+                        // above, from K + 4 down, both searched upward in fine code
+                        k_fine_next     = sar_kept;
+                        k_lower_next    = (sar_kept <= K_SPLIT);
+                        if (sar_kept <= K_SPLIT) begin
+                            k_base_next = $signed({3'd0, sar_kept}) + $signed({3'd0, carry_k})
+                                          - $signed({3'd0, K_BELOW});
+                            coarse_next = coarse_code - 5'd1;
+                        end else begin
+                            k_base_next = $signed({3'd0, sar_kept}) - $signed({3'd0, carry_k})
+                                          - $signed({3'd0, K_ABOVE});
+                            coarse_next = coarse_code + 5'd1;
+                        end
+                        fine_next       = clamp_code(k_base_next + 8'sd4);
+                        state_next      = KSEARCH;
+                        sar_bit_next    = 3'd2;
+                        sar_result_next = 5'd0;
                     end else begin
                         fine_next       = sar_kept;
+                        k_kept_next     = k_kept || measure_k;
+                        state_next      = TRACK;
+                        vote_valid_next = 1'b0;
+                        move_valid_next = 1'b0;
+                        reversals_next  = 1'b0;
+                    end
+                end
+            end
+
+            // carry size search one coarse unit away, three bits
+            KSEARCH: begin
+                if (step_ready) begin
+                    age_clear       = 1'b1;
+                    sar_result_next = sar_kept;
+                    if (sar_bit != 3'd0) begin
+                        sar_bit_next = sar_bit - 3'd1;
+                        fine_next    = clamp_code(k_base + $signed({3'd0, sar_kept
+                                                   | (5'd1 << (sar_bit - 3'd1))}));
+                    end else begin
+                        k_store         = k_valid;
+                        k_kept_next     = !k_valid;
+                        coarse_next     = k_lower ? coarse_code + 5'd1 : coarse_code - 5'd1;
+                        fine_next       = k_fine;
                         state_next      = TRACK;
                         vote_valid_next = 1'b0;
                         move_valid_next = 1'b0;
@@ -461,18 +520,20 @@ module deskew_ctrl (
                         end else begin
                             fine_next   = clamp_code(moved);
                         end
+                        // lock is asserted before the self-test, which waits for update_en
                         if (state == TRACK && reversal) begin
                             if (!reversals) begin
                                 reversals_next = 1'b1;
-                            end else if (test_armed) begin
-                                test_armed_next = 1'b0;
-                                state_next      = SELFTEST;
-                                test_phase_next = TEST_MOVE;
                             end else begin
                                 lock_next       = 1'b1;
                                 first_lock_next = 1'b1;
                                 lol_next        = 1'b0;
                                 state_next      = LOCKED;
+                                if (test_armed) begin
+                                    test_armed_next = 1'b0;
+                                    state_next      = SELFTEST;
+                                    test_phase_next = TEST_MOVE;
+                                end
                             end
                         end
                     end
@@ -511,6 +572,7 @@ module deskew_ctrl (
                     end else begin
                         if (walk_up)
                             coarse_next = coarse_code - 5'd1;
+                        measure_k_next  = 1'b0;
                         state_next      = FSAR;
                         fine_next       = 5'd16;
                         sar_bit_next    = 3'd4;
@@ -519,15 +581,28 @@ module deskew_ctrl (
                 end
             end
 
-            // coarse step of four, monitor must trip, then clear on restore
+            // coarse step of two, then four, and restore
             // Every coarse move here waits for update_en, even before the first lock.
+            // The half step must trip the flag of its own direction. The whole step
+            // can come near half a period at ss, where either flag may trip, so
+            // either counts there.
             SELFTEST: begin
                 case (test_phase)
                     TEST_MOVE: begin
                         if (upd_s) begin
                             test_down_next  = coarse_code > TEST_TOP;
-                            coarse_next     = (coarse_code > TEST_TOP) ? coarse_code - TEST_STEP
-                                                                       : coarse_code + TEST_STEP;
+                            coarse_next     = (coarse_code > TEST_TOP) ? coarse_code - TEST_HALF
+                                                                       : coarse_code + TEST_HALF;
+                            test_phase_next = TEST_NAMED;
+                            age_clear       = 1'b1;
+                        end
+                    end
+                    TEST_NAMED: begin
+                        if (decide && upd_s) begin
+                            if (test_down ? !mon_early_s : !mon_late_s)
+                                selftest_fail_next = 1'b1;
+                            coarse_next     = test_down ? coarse_code - (TEST_STEP - TEST_HALF)
+                                                        : coarse_code + (TEST_STEP - TEST_HALF);
                             test_phase_next = TEST_TRIP;
                             age_clear       = 1'b1;
                         end
@@ -546,6 +621,7 @@ module deskew_ctrl (
                         if (decide) begin
                             if (flagged)
                                 selftest_fail_next = 1'b1;
+                            test_done_next  = 1'b1;
                             lock_next       = 1'b1;
                             first_lock_next = 1'b1;
                             lol_next        = 1'b0;
@@ -563,6 +639,30 @@ module deskew_ctrl (
 
         endcase
 
+        // A SAR that found no crossing inverts SEL once, then sets cal_fail. A miss
+        // in the bottom-of-range rerun goes back to the first SEL, whose crossing
+        // lay at coarse 0, and runs the fine SAR there.
+        if (missed) begin
+            if (pass) begin
+                cal_fail_next = 1'b1;
+                state_next    = IDLE;
+            end else begin
+                sel_next        = !sel_q;
+                pass_next       = 1'b1;
+                sar_bit_next    = 3'd4;
+                sar_result_next = 5'd0;
+                if (rerun) begin
+                    state_next  = FSAR;
+                    coarse_next = 5'd0;
+                    fine_next   = 5'd16;
+                end else begin
+                    state_next  = CSAR;
+                    coarse_next = 5'd16;
+                    fine_next   = 5'd0;
+                end
+            end
+        end
+
         // a CTRL write, or one held over the reset release, overrides the sequencer
         start_write = ctrl_write || held_start;
         start_data  = ctrl_write ? reg_wdata[3:0] : ctrl;
@@ -577,6 +677,9 @@ module deskew_ctrl (
                 lol_next           = 1'b0;
                 first_lock_next    = 1'b0;
                 test_armed_next    = 1'b0;
+                test_done_next     = 1'b0;
+                k_kept_next        = 1'b0;
+                measure_k_next     = 1'b0;
                 age_clear          = 1'b1;
                 if (start_data[CTRL_PRESET]) begin
                     coarse_next = preset_coarse;
@@ -625,6 +728,13 @@ module deskew_ctrl (
             selftest_fail_q <= 1'b0;
             first_lock      <= 1'b0;
             test_armed      <= 1'b0;
+            test_done       <= 1'b0;
+            k_kept          <= 1'b0;
+            measure_k       <= 1'b0;
+            trip_q          <= 1'b0;
+            k_lower         <= 1'b0;
+            k_base          <= 8'sd0;
+            k_fine          <= 5'd0;
             age             <= 3'd0;
             sar_bit         <= 3'd0;
             sar_result      <= 5'd0;
@@ -656,6 +766,13 @@ module deskew_ctrl (
             selftest_fail_q <= selftest_fail_next;
             first_lock      <= first_lock_next;
             test_armed      <= test_armed_next;
+            test_done       <= test_done_next;
+            k_kept          <= k_kept_next;
+            measure_k       <= measure_k_next;
+            trip_q          <= trip_next;
+            k_lower         <= k_lower_next;
+            k_base          <= k_base_next;
+            k_fine          <= k_fine_next;
             age             <= age_next;
             sar_bit         <= sar_bit_next;
             sar_result      <= sar_result_next;
@@ -699,6 +816,7 @@ module deskew_ctrl (
             ADDR_PRESET_COARSE: reg_rdata = {3'd0, preset_coarse};
             ADDR_PRESET_FINE:   reg_rdata = {3'd0, preset_fine};
             ADDR_PRESET_SEL:    reg_rdata = {7'd0, preset_sel};
+            ADDR_CHECKS:        reg_rdata = {5'd0, test_done, state == SELFTEST, k_kept};
             default:            reg_rdata = 8'd0;
         endcase
     end

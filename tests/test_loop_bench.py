@@ -361,7 +361,7 @@ def test_model_comparison_of_the_model_own_trace_is_exact(tmp_path, capsys, monk
 def test_model_comparison_sees_a_larger_step(tmp_path, capsys, monkeypatch):
     printed = comparison(tmp_path, capsys, monkeypatch, step_ps=300.0)
     assert float(printed["model_error_max_ps"]) == pytest.approx(174.0, abs=5.0)
-    assert float(printed["model_error_pct"]) == pytest.approx(17.8, abs=0.5)
+    assert float(printed["model_error_pct"]) == pytest.approx(17.2, abs=0.5)
 
 
 def test_model_comparison_needs_the_trace(tmp_path, capsys, monkeypatch):

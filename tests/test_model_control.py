@@ -57,11 +57,28 @@ def test_reset_values_read_back():
 
 def test_register_writes_are_masked_and_interval_zero_reads_one():
     ctrl = DeskewCtrl()
-    for address, data in ((4, 0xFF), (5, 0x08), (7, 0xE5), (9, 0xFE)):
+    for address, data in ((4, 0x13), (5, 0x08), (7, 0xE5), (9, 0xFE)):
         ctrl.step(CtrlInputs(reg_addr=address, reg_wdata=data, reg_write=1))
-    assert [ctrl.read(address) for address in (4, 5, 7, 9)] == [31, 1, 5, 0]
-    ctrl.step(CtrlInputs(reg_addr=1, reg_wdata=0xFF, reg_write=1))
-    assert ctrl.read(1) == 0
+    assert [ctrl.read(address) for address in (4, 5, 7, 9)] == [19, 1, 5, 0]
+    for address in (1, 10):
+        ctrl.step(CtrlInputs(reg_addr=address, reg_wdata=0xFF, reg_write=1))
+        assert ctrl.read(address) == 0
+
+
+@pytest.mark.parametrize("data, stored", [(0, 1), (1, 1), (24, 24), (25, 24), (0x20, 24),
+                                          (0xFF, 24), (16, 16)])
+def test_carry_size_writes_are_held_to_1_through_24(data, stored):
+    ctrl = DeskewCtrl()
+    ctrl.step(CtrlInputs(reg_addr=control.CARRY_K, reg_wdata=data, reg_write=1))
+    assert ctrl.read(control.CARRY_K) == stored
+
+
+@pytest.mark.parametrize("data, stored", [(0x60, 0x61), (0x00, 0x01), (0xF0, 0xF1),
+                                          (0x64, 0x64), (0x31, 0x31), (0x12, 0x12)])
+def test_monitor_hit_count_zero_is_stored_as_one(data, stored):
+    ctrl = DeskewCtrl()
+    ctrl.step(CtrlInputs(reg_addr=control.MON_PERSIST, reg_wdata=data, reg_write=1))
+    assert ctrl.read(control.MON_PERSIST) == stored
 
 
 def test_status_holds_flags_and_state():
@@ -148,24 +165,25 @@ def test_zero_sar_result_tries_code_zero_then_inverts_sel():
     assert sum(1 for out in trace if out.state == State.CSAR and out.coarse_code == 16) == 6
 
 
-def test_every_trial_early_walks_up_from_zero():
+def test_sar_end_at_31_still_early_inverts_sel_and_repeats():
+    # Every trial of the first SAR reads early; with SEL inverted 930 ps are needed.
     ctrl = started()
-    early_then_late = plant(520.0)
-    trace = run(ctrl, lambda out: CtrlInputs(early=int(out.state != State.CWALK
-                                                       and out.state != State.FSAR) or
-                                             early_then_late(out).early),
+    needed = plant(930.0)
+    trace = run(ctrl, lambda out: CtrlInputs(early=1 if out.sel == 0 else needed(out).early,
+                                             judge=1),
                 200, until=lambda out: out.state == State.TRACK)
-    walk = [out.coarse_code for out in trace if out.state == State.CWALK]
-    assert walk[0] == 0 and max(walk) == 6
-    assert trace[-1].coarse_code == 5
+    first_pass = [out for out in trace if out.state == State.CSAR and out.sel == 0]
+    assert [out.coarse_code for out in first_pass][-1] == 31
+    assert (trace[-1].coarse_code, trace[-1].fine_code, trace[-1].sel) == (9, 3, 1)
+    assert sum(1 for out in trace if out.state == State.CSAR) == 30
 
 
-def test_walk_to_31_still_early_sets_cal_fail():
+def test_second_sar_end_at_31_sets_cal_fail():
     ctrl = started()
     trace = run(ctrl, lambda out: CtrlInputs(early=1), 400, until=lambda out: out.cal_fail)
-    walk = [out.coarse_code for out in trace if out.state == State.CWALK]
-    assert walk[-1] == 31 and trace[-1].state == State.IDLE and trace[-1].cal_fail
-    assert len(trace) == 1 + 3 + 9 + 15 + 32 * 3
+    assert trace[-1].state == State.IDLE and trace[-1].cal_fail and trace[-1].coarse_code == 31
+    assert sum(1 for out in trace if out.state == State.CSAR) == 30
+    assert len(trace) == 3 + 9 + 30 + 1
 
 
 def test_new_start_clears_cal_fail():
@@ -188,7 +206,8 @@ def test_lock_on_second_reversal_with_two_votes_a_move():
     moves = [index for index in range(1, len(fines)) if fines[index] != fines[index - 1]]
     assert [track[index].fine_code for index in moves] == [8, 7, 8]
     assert [moves[0], moves[1] - moves[0], moves[2] - moves[1]] == [6, 6, 6]
-    assert track[-1].state == State.LOCKED and track[-1].lock
+    assert track[-1].state == State.SELFTEST and track[-1].lock
+    assert all(not out.lock for out in track[:-1])
 
 
 def test_dither_is_one_step():
@@ -309,11 +328,23 @@ def test_monitor_needs_four_hits_in_six(flags, trips):
     ctrl = DeskewCtrl()
     ctrl.load(12, 10, 0, locked=True)
     states = []
-    for flag in flags + (0,):
+    for flag in flags + (0, 0):
         states.append(ctrl.step(CtrlInputs(early=1, mon_late=flag)).state)
     assert (State.REACQ in states) == trips
     if trips:
         assert ctrl.lol == 1 and ctrl.lock == 0
+
+
+@pytest.mark.parametrize("hits", [1, 4])
+def test_monitor_trip_acts_one_edge_after_the_counted_hit(hits):
+    """The flag is synchronised on edge 0, counted on edge `hits`, and the trip
+    registered there acts on the edge after."""
+    ctrl = DeskewCtrl()
+    ctrl.load(12, 10, 0, locked=True)
+    ctrl.registers[control.MON_PERSIST] = 0x60 | hits
+    states = [ctrl.step(CtrlInputs(early=1, mon_early=1)).state for _ in range(hits + 2)]
+    assert states[:hits + 1] == [State.LOCKED] * (hits + 1)
+    assert states[hits + 1] == State.REACQ
 
 
 def test_monitor_is_disarmed_in_track():
@@ -326,7 +357,7 @@ def test_monitor_is_disarmed_in_track():
 def tripped(coarse=12):
     ctrl = DeskewCtrl()
     ctrl.load(coarse, 10, 0, locked=True)
-    for _ in range(5):
+    for _ in range(6):
         out = ctrl.step(CtrlInputs(mon_early=1, early=1))
     assert out.state == State.REACQ
     return ctrl, out
@@ -401,34 +432,69 @@ def test_lock_clears_loss_of_lock():
 # Self-test
 # -----------------------------------------------------------------------------
 
-def monitor_plant(needed_ps, trips=True, clears=True):
+def monitor_plant(needed_ps, trips=True, clears=True, swapped=False):
     """Ideal line whose monitor flags an error beyond 100 ps, optionally broken."""
     def inputs(out, **extra):
         error = out.coarse_code * 100 + out.fine_code * 10 - needed_ps
-        flag = int(abs(error) > 100.0)
+        late, early = int(error > 100.0), int(error < -100.0)
         if not trips:
-            flag = 0
-        if not clears:
-            flag = 1 if out.state == State.SELFTEST else flag
-        return CtrlInputs(early=int(error <= 0), judge=1, mon_late=flag, **extra)
+            late = early = 0
+        if not clears and out.state == State.SELFTEST:
+            late = early = 1
+        if swapped:
+            late, early = early, late
+        return CtrlInputs(early=int(error <= 0), judge=1, mon_late=late, mon_early=early,
+                          **extra)
     return inputs
 
 
 def through_self_test(needed_ps, **plant):
     ctrl = started()
-    trace = run(ctrl, monitor_plant(needed_ps, **plant), 400, until=lambda out: out.lock)
+    trace = run(ctrl, monitor_plant(needed_ps, **plant), 400,
+                until=lambda out: out.lock and out.state == State.LOCKED)
     return ctrl, trace, [out for out in trace if out.state == State.SELFTEST]
 
 
-@pytest.mark.parametrize("needed, moved", [(975.0, 13), (2975.0, 25)])
-def test_self_test_moves_four_units_and_restores(needed, moved):
+@pytest.mark.parametrize("needed, half, moved", [(975.0, 11, 13), (2975.0, 27, 25)])
+def test_self_test_moves_two_then_four_units_and_restores(needed, half, moved):
     ctrl, trace, test = through_self_test(needed)
     start = test[0].coarse_code
-    assert {out.coarse_code for out in test} == {start, moved}
+    codes = [out.coarse_code for out in test]
+    assert [code for index, code in enumerate(codes) if code != codes[index - 1]] == [
+        half, moved, start]
     assert test[-1].coarse_code == start and trace[-1].coarse_code == start
     assert trace[-1].lock == 1 and trace[-1].state == State.LOCKED
     assert trace[-1].selftest_fail == 0 and ctrl.read(control.STATUS) & 0x08 == 0
-    assert len(test) <= 8
+    assert len(test) <= 11
+    assert all(out.lock for out in test)
+    assert ctrl.read(control.CHECKS) == control.CHECKS_TEST_DONE | control.CHECKS_K_KEPT
+
+
+def test_lock_is_asserted_before_the_self_test_and_checks_show_it_running():
+    ctrl = started()
+    plant = monitor_plant(975.0)
+    trace = run(ctrl, plant, 400, until=lambda out: out.lock)
+    assert trace[-1].state == State.SELFTEST
+    assert ctrl.read(control.CHECKS) & control.CHECKS_TEST_RUNNING
+    assert not ctrl.read(control.CHECKS) & control.CHECKS_TEST_DONE
+    run(ctrl, plant, 40, until=lambda out: out.state == State.LOCKED)
+    assert ctrl.read(control.CHECKS) & 0x06 == control.CHECKS_TEST_DONE
+
+
+@pytest.mark.parametrize("needed", [975.0, 2975.0])
+def test_self_test_fails_when_the_flags_are_swapped(needed):
+    ctrl, trace, test = through_self_test(needed, swapped=True)
+    assert trace[-1].lock == 1 and trace[-1].selftest_fail == 1
+
+
+def test_whole_step_passes_on_either_flag():
+    # Near half a period the whole step reads as the other direction.
+    ctrl = started(PRESET_COARSE=12, PRESET_FINE=5)
+    ctrl.step(CtrlInputs(reg_addr=control.CTRL, reg_wdata=0x0B, reg_write=1))
+    trace = run(ctrl, lambda out: CtrlInputs(mon_late=int(out.coarse_code == 14),
+                                             mon_early=int(out.coarse_code == 16)), 16,
+                until=lambda out: out.lock)
+    assert trace[-1].lock and trace[-1].coarse_code == 12 and not trace[-1].selftest_fail
 
 
 @pytest.mark.parametrize("plant", [dict(trips=False), dict(clears=False)])
@@ -446,9 +512,9 @@ def test_self_test_coarse_moves_wait_for_update_enable():
     run(ctrl, plant, 400, until=lambda out: out.state == State.SELFTEST)
     start = ctrl.coarse_code
     held = run(ctrl, lambda out: plant(out, update_en=0), 30)
-    assert {out.coarse_code for out in held} <= {start, start + 4}
+    assert {out.coarse_code for out in held} <= {start, start + 2}
     assert held[-1].state == State.SELFTEST
-    trace = run(ctrl, plant, 30, until=lambda out: out.lock)
+    trace = run(ctrl, plant, 30, until=lambda out: out.state == State.LOCKED)
     assert trace[-1].lock and trace[-1].coarse_code == start and not trace[-1].selftest_fail
 
 
@@ -477,9 +543,9 @@ def test_self_test_preset_runs_from_the_preset_codes():
     ctrl = started(PRESET_COARSE=29, PRESET_FINE=5)
     out = ctrl.step(CtrlInputs(reg_addr=control.CTRL, reg_wdata=0x0B, reg_write=1))
     assert (out.state, out.coarse_code, out.fine_code) == (State.SELFTEST, 29, 5)
-    trace = run(ctrl, lambda out: CtrlInputs(mon_early=int(out.coarse_code != 29)), 12,
+    trace = run(ctrl, lambda out: CtrlInputs(mon_early=int(out.coarse_code != 29)), 16,
                 until=lambda out: out.lock)
-    assert [out.coarse_code for out in trace][:2] == [25, 25]
+    assert [out.coarse_code for out in trace][:4] == [27, 27, 27, 25]
     assert trace[-1].lock and trace[-1].coarse_code == 29 and not trace[-1].selftest_fail
 
 

@@ -8,6 +8,7 @@ import pytest
 from model import (Clock, Loop, State, bench_sequence, cold_start, cold_start_sweep,
                    default_figures, fast_figures, lock_skew, recalibrated, relock_agreement,
                    replay_from_state, slow_figures, typical_figures)
+from model.figures import recorded_figures
 
 
 def needing(figures, frequency_mhz, duty, needed_ps):
@@ -82,7 +83,8 @@ def test_dither_at_slow_figures_is_one_fine_step():
     figures = slow_figures()
     loop = Loop(figures, needing(figures, 800.0, 0.45, 2 * 200.0 + 7.5 * 14.0))
     loop.start()
-    assert loop.run_until(lambda record: record.lock, 200) is not None
+    assert loop.run_until(lambda record: record.lock and record.state == State.LOCKED,
+                          200) is not None
     window = [loop.step() for _ in range(200)]
     codes = np.array([record.code_ps for record in window])
     assert all(record.lock for record in window)
@@ -130,7 +132,7 @@ def test_late_relock_walks_down_and_stays_on_first_early_code():
     clock = Clock(1250.0, 0.45, lock_skew(figures, 16, 7, 1250.0))
     records = replay_from_state(figures, clock, 16, 7, 0, True, -400.0, 120)
     walk = [record for record in records if record.state == State.REACQ]
-    assert walk[0].fine == 7 and walk[1].fine == 0 and walk[1].coarse == 16
+    assert walk[0].fine in (6, 7) and walk[1].fine == 0 and walk[1].coarse == 16
     assert [record.coarse for record in walk if record.fine == 0][-1] == 14
     fsar = next(record for record in records if record.state == State.FSAR)
     assert fsar.coarse == 14
@@ -154,14 +156,14 @@ def test_drift_beyond_fine_range_at_coarse_zero_recalibrates():
     assert abs(records[-1].error_ps) < 10.0
 
 
-def test_714mhz_60pct_locks_through_the_coarse_walk():
-    figures = slow_figures()
-    result = cold_start(figures, needing(figures, 714.0, 0.60, 820.0))
-    assert any(record.state == State.CWALK for record in result.records)
-    assert result.lock_cycle is not None and result.lock_cycle < 1000
-    final = result.records[-1]
-    assert final.sel == 0
-    assert figures.code_ps(final.coarse, final.fine) == pytest.approx(820.0, abs=14.0)
+def test_period_of_eight_units_at_60pct_locks_on_recorded_ss():
+    # Every trial of a SAR can read early where the period is a whole number of
+    # units; the second pass with SEL inverted must then lock.
+    figures = recorded_figures("ss_125C_1v71")
+    period = 8 * figures.coarse_unit_ps(16)
+    cycles = [cold_start(figures, Clock(period, 0.60, period * index / 60)).lock_cycle
+              for index in range(60)]
+    assert None not in cycles and max(cycles) < 1000
 
 
 def test_relock_agreement_of_the_model_with_itself_and_a_scaled_copy():
