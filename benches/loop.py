@@ -10,6 +10,7 @@ import math
 import os
 import pathlib
 import sys
+import time
 
 import numpy as np
 
@@ -453,19 +454,25 @@ def model_bench(folder):
     with concurrent.futures.ProcessPoolExecutor(max_workers=5) as pool:
         figures = block_figures(folder, block_jobs(pool, folder))
     print_blocks(figures)
-    sweep = runs.cold_start_sweep(figures)
-    tools.figure("lock_unlocked_points", sweep.unlocked)
-    tools.figure("lock_points", sweep.total)
-    if sweep.unlocked:
-        print(f"note: {sweep.unlocked} of {sweep.total} cold starts did not lock within "
-              "4000 cycles", file=sys.stderr)
+
+    # cold start over the grid and a seeded random sweep
+    started = time.process_time()
+    cycles, grid, sweep = runs.lock_cycles_figure(figures)
+    tools.figure("lock_sweep_cpu_s", round(time.process_time() - started, 2))
+    tools.figure("lock_unlocked_points", grid.unlocked + sweep.unlocked)
+    tools.figure("lock_points", grid.total + sweep.total)
+    tools.figure("lock_grid_cycles", grid.worst_lock_cycles or 4000)
+    tools.figure("lock_random_cycles", sweep.worst_lock_cycles or 4000)
+    if cycles is None:
+        print(f"note: {grid.unlocked + sweep.unlocked} of {grid.total + sweep.total} cold "
+              "starts did not lock within 4000 cycles", file=sys.stderr)
         tools.figure("lock_cycles", 4000)
     else:
-        tools.figure("lock_cycles", sweep.worst_lock_cycles)
-    worst = sweep.worst_point
-    if worst:
-        print(f"worst cold start: {worst[0]:.0f} MHz, duty {worst[1]:.2f}, skew {worst[2]:.0f} ps",
-              file=sys.stderr)
+        tools.figure("lock_cycles", cycles)
+    for name, worst in (("grid", grid.worst_point), ("random", sweep.worst_point)):
+        if worst:
+            print(f"worst {name} cold start: {worst[0]:.1f} MHz, duty {worst[1]:.4f}, "
+                  f"skew {worst[2]:.1f} ps, {worst[3]} cycles", file=sys.stderr)
     return 0
 
 

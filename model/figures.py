@@ -4,9 +4,13 @@
 
 import bisect
 import dataclasses
+import json
 import math
+import pathlib
 
 CODES = 32
+RECORDED = pathlib.Path(__file__).resolve().parents[1] / "benches" / "loop_figures.json"
+CORNERS = ("tt_27C_1v80", "ss_125C_1v71", "ff_m40C_1v89")
 CLOCK_KEYS = ("period_ps", "duty", "skew_ps")
 REQUIRED = {"coarse_delay_ps", "fine_delay_ps", "min_delay_ps", "code_delay_ps"}
 
@@ -99,7 +103,19 @@ def default_figures(unit_ps, fine_step_ps, min_delay_ps, **overrides):
     return BlockFigures(**figures)
 
 
-# Corner-like sets
+def recorded_figures(corner, path=RECORDED):
+    """Block figures recorded at one corner by the model bench (benches/loop.py)."""
+    values = json.loads(pathlib.Path(path).read_text())
+    if corner not in values or "figures" not in values[corner]:
+        raise ValueError(f"no recorded block figures for {corner} in {path}")
+    return BlockFigures.from_dict(values[corner]["figures"])
+
+
+def mean_fine_step_ps(figures):
+    return (figures.fine_delay_ps[-1] - figures.fine_delay_ps[0]) / (CODES - 1)
+
+
+# Synthetic sets for known-answer tests
 def fast_figures(**overrides):
     return default_figures(72.0, 5.5, 380.0, **overrides)
 

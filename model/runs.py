@@ -10,13 +10,19 @@ import numpy as np
 from model.compare import trajectory_agreement
 from model.control import (CARRY_LOW, INTERVAL, PRESET_COARSE, PRESET_FINE, PRESET_SEL,
                            DeskewCtrl, State)
-from model.figures import CODES, Clock
+from model.figures import CODES, Clock, mean_fine_step_ps
 from model.loop import SCLK_PER_CLKDIV, Loop
 
 SWEEP_MHZ = (320.0, 440.0, 560.0, 680.0, 800.0)
 SWEEP_DUTIES = (0.40, 0.50, 0.60)
 SWEEP_SKEWS = 24
 RELOCK_LIMIT_CYCLES = 1000
+RANDOM_STARTS = 1000
+RANDOM_SEED = 1
+SETTLED_EDGES = 16
+ERROR_STEPS = 1.5
+SPEC_MHZ = (320.0, 800.0)
+SPEC_DUTIES = (0.40, 0.60)
 
 
 def trajectory(records):
@@ -53,26 +59,36 @@ class ColdStart:
     records: list
     start_edge: int
     selftest_fail: bool = False
+    settled_error_ps: object = None
 
     @property
     def trajectory(self):
         return trajectory(self.records)
 
 
-def cold_start(figures, clock, interval=3, limit_cycles=4000, update_en=1):
+def cold_start(figures, clock, interval=3, limit_cycles=4000, update_en=1, settled_edges=0):
     """From reset through a cold start until lock or cal_fail.
 
     lock_cycle counts SCLK cycles from the edge that writes CTRL.enable, or is None.
+    With settled_edges, the run goes on through the self-test that follows lock
+    and that many edges more, and settled_error_ps is the worst |CLK0 - SCLK| there.
     """
     loop = Loop(figures, clock)
     start = loop.start(interval=interval)
     ended = loop.run_until(lambda record: record.lock or record.cal_fail,
                            limit_cycles // SCLK_PER_CLKDIV, update_en)
-    lock_cycle = None
+    lock_cycle, settled = None, None
     if ended is not None and ended.lock:
         lock_cycle = (ended.edge - start) * SCLK_PER_CLKDIV
+        if settled_edges:
+            tested = ended.state == State.LOCKED or loop.run_until(
+                lambda record: record.state == State.LOCKED, limit_cycles // SCLK_PER_CLKDIV,
+                update_en)
+            if tested:
+                window = [loop.step(update_en=update_en) for _ in range(settled_edges)]
+                settled = max(abs(record.error_ps) for record in window)
     return ColdStart(lock_cycle, bool(ended is not None and ended.cal_fail),
-                     loop.records, start, bool(loop.ctrl.selftest_fail))
+                     loop.records, start, bool(loop.ctrl.selftest_fail), settled)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -114,37 +130,72 @@ class RandomStarts:
     bottom_locks: int
     selftest_failures: int
     points: list
+    past_limit: int = 0
+    worst_point: object = None
+    state_edges: dict = dataclasses.field(default_factory=dict)
 
     @property
     def total(self):
         return len(self.points)
 
 
-def random_cold_starts(figures, starts=2000, seed=1, frequencies_mhz=(320.0, 800.0),
-                       duties=(0.40, 0.60), limit_cycles=4000):
+def edges_by_state(result):
+    """CLKDIV edges spent in each state from the enabling write to lock."""
+    lock = next(record.edge for record in result.records if record.lock)
+    counts = {}
+    for record in result.records[result.start_edge:lock]:
+        counts[record.state] = counts.get(record.state, 0) + 1
+    return counts
+
+
+def random_cold_starts(figures, starts=RANDOM_STARTS, seed=RANDOM_SEED,
+                       frequencies_mhz=SPEC_MHZ, duties=SPEC_DUTIES, limit_cycles=4000,
+                       settled_edges=SETTLED_EDGES):
     """Cold starts at random rate, duty and skew, drawn uniformly with a fixed seed.
 
-    points holds (MHz, duty, skew ps, lock cycle or None, coarse, fine, sel) at the
-    end of each run. A bottom lock is a lock at coarse 0 with the fine code at or
-    below the carry threshold, which leaves no room to track down.
+    points holds (MHz, duty, skew ps, lock cycle or None, coarse, fine, sel, settled
+    error ps or None) at the end of each run. A bottom lock is a lock at coarse 0
+    with the fine code at or below the carry threshold, which leaves no room to
+    track down. past_limit counts the runs whose error after the self-test exceeds
+    1.5 mean fine steps, or that never finish it.
     """
     generator = random.Random(seed)
-    points, bottom, failed_tests = [], 0, 0
+    limit = ERROR_STEPS * mean_fine_step_ps(figures)
+    points, bottom, failed_tests, past, spent = [], 0, 0, 0, {}
     for _ in range(starts):
         frequency = generator.uniform(*frequencies_mhz)
         duty = generator.uniform(*duties)
         period = 1e6 / frequency
         skew = generator.uniform(0.0, period)
-        result = cold_start(figures, Clock(period, duty, skew), limit_cycles=limit_cycles)
-        final = result.records[-1]
-        points.append((frequency, duty, skew, result.lock_cycle, final.coarse, final.fine,
-                       final.sel))
-        if result.lock_cycle is not None and final.coarse == 0 and final.fine <= CARRY_LOW:
+        result = cold_start(figures, Clock(period, duty, skew), limit_cycles=limit_cycles,
+                            settled_edges=settled_edges)
+        lock = next((record for record in result.records if record.lock), result.records[-1])
+        points.append((frequency, duty, skew, result.lock_cycle, lock.coarse, lock.fine,
+                       lock.sel, result.settled_error_ps))
+        if result.lock_cycle is not None and lock.coarse == 0 and lock.fine <= CARRY_LOW:
             bottom += 1
+        if result.lock_cycle is not None:
+            for state, count in edges_by_state(result).items():
+                spent[state] = max(spent.get(state, 0), count)
+            if settled_edges:
+                past += result.settled_error_ps is None or result.settled_error_ps > limit
         failed_tests += result.selftest_fail
-    cycles = [point[3] for point in points if point[3] is not None]
-    return RandomStarts(max(cycles) if cycles else None, len(points) - len(cycles), bottom,
-                        failed_tests, points)
+    locked = [point for point in points if point[3] is not None]
+    worst = max(locked, key=lambda point: point[3]) if locked else None
+    return RandomStarts(worst[3] if worst else None, len(points) - len(locked), bottom,
+                        failed_tests, points, past, worst, spent)
+
+
+def lock_cycles_figure(figures, starts=RANDOM_STARTS, seed=RANDOM_SEED):
+    """Cold-start figure: the worst of the grid and of the seeded random sweep.
+
+    Returns (cycles or None when a point does not lock, grid, random sweep).
+    """
+    grid = cold_start_sweep(figures)
+    sweep = random_cold_starts(figures, starts=starts, seed=seed, settled_edges=0)
+    if grid.unlocked or sweep.unlocked:
+        return None, grid, sweep
+    return max(grid.worst_lock_cycles, sweep.worst_lock_cycles), grid, sweep
 
 
 # -----------------------------------------------------------------------------
@@ -337,18 +388,20 @@ def relock_agreement(figures, clock, coarse, fine, sel, locked, step_ps, measure
 # -----------------------------------------------------------------------------
 
 def main():
-    """Full cold-start and relock sweeps at the three corner-like figure sets."""
-    from model.figures import fast_figures, slow_figures, typical_figures
+    """Full cold-start and relock sweeps on the recorded figures of each corner."""
+    from model.figures import CORNERS, recorded_figures
 
     starts = tuple((coarse, fine, sel) for coarse in (1, 4, 10, 16, 22, 27, 30)
                    for fine in (6, 20) for sel in (0, 1))
     steps = (0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
-    for name, figures in (("ff", fast_figures()), ("tt", typical_figures()),
-                          ("ss", slow_figures())):
+    for corner in CORNERS:
+        name, figures = corner[:2], recorded_figures(corner)
         cold = random_cold_starts(figures)
         print(f"{name}_cold_worst_cycles = {cold.worst_lock_cycles}")
+        print(f"{name}_cold_worst_point = {cold.worst_point}")
         print(f"{name}_cold_unlocked = {cold.unlocked}")
         print(f"{name}_cold_bottom_locks = {cold.bottom_locks}")
+        print(f"{name}_cold_past_error_limit = {cold.past_limit}")
         print(f"{name}_cold_selftest_failures = {cold.selftest_failures}")
         relocks = relock_sweep(figures, starts=starts, skew_steps=steps, frequencies_mhz=SWEEP_MHZ)
         print(f"{name}_relock_worst_cycles = {relocks.worst_cycles}")
