@@ -9,15 +9,20 @@ import os
 import cocotb
 from cocotb.triggers import Timer
 
-from model.control import (CARRY_K, COARSE, CTRL, CTRL_PRESET, CTRL_SELFTEST, CTRL_START,
+from model.control import (CARRY_K, CHECKS, CHECKS_K_KEPT, CHECKS_TEST_DONE,
+                           CHECKS_TEST_RUNNING, COARSE, CTRL, CTRL_PRESET, CTRL_SELFTEST,
+                           CTRL_START,
                            CTRL_TRACK, FINE, INTERVAL, MON_PERSIST, PRESET_COARSE, PRESET_FINE,
-                           PRESET_SEL, STATUS, CtrlInputs, State)
-from model.figures import Clock, default_figures, typical_figures
+                           PRESET_SEL, STATUS, CtrlInputs, State, cold_start_bound)
+from model.figures import (CORNERS, Clock, default_figures, mean_fine_step_ps,
+                           recorded_figures, typical_figures)
 from model.loop import SCLK_PER_CLKDIV, Loop
 from model.runs import bench_setup, lock_skew
 
 HALF_PERIOD_NS = 5
 LOCK_LIMIT_CYCLES = 1000
+BOUND_CYCLES = sum(cold_start_bound().values()) * SCLK_PER_CLKDIV
+TEST_EDGES = 40
 SETTLED_EDGES = 16
 ERROR_STEPS = 1.5
 STEP_PS = 200.0
@@ -35,6 +40,7 @@ RESET_VALUES = {
     PRESET_COARSE: 16,
     PRESET_FINE:   0,
     PRESET_SEL:    0,
+    CHECKS:        0,
 }
 
 
@@ -104,6 +110,7 @@ class RtlLoop:
         self.model = Loop(figures, clock)
         self.records = []
         self.monitor = None
+        self.swapped = False
         dut.clk.value = 0
 
     @property
@@ -120,6 +127,8 @@ class RtlLoop:
         sampled, now, error = model.sampled_inputs()
         if self.monitor is not None:
             sampled.update(mon_early=self.monitor, mon_late=self.monitor)
+        if self.swapped:
+            sampled.update(mon_early=sampled["mon_late"], mon_late=sampled["mon_early"])
         inputs = CtrlInputs(**host, **sampled)
         for name, value in dataclasses.asdict(inputs).items():
             getattr(dut, name).value = value
@@ -178,58 +187,148 @@ async def read_register(dut, address):
 
 
 def fine_step_ps(figures):
-    return (figures.fine_delay_ps[-1] - figures.fine_delay_ps[0]) / (len(figures.fine_delay_ps) - 1)
+    return mean_fine_step_ps(figures)
+
+
+def sel_flips(records):
+    chosen = [record["sel"] for record in records
+              if record["state"] not in (None, State.IDLE, State.SETTLE, State.JUDGE)]
+    return sum(1 for before, after in zip(chosen, chosen[1:]) if before != after)
+
+
+async def locked_cold_start(checks, rtl, label, error_limit=None):
+    """Cold start, lock within the bound, the self-test after it, then a settled window.
+
+    Returns the records from lock to the end of the window, or None without a lock.
+    """
+    start = await rtl.start()
+    locked = await rtl.run_until(lambda record: record["lock"],
+                                 LOCK_LIMIT_CYCLES // SCLK_PER_CLKDIV)
+    cycles = None if locked is None else (locked["edge"] - start) * SCLK_PER_CLKDIV
+    if not checks.check("lock", cycles is not None and cycles <= BOUND_CYCLES,
+                        "%s: no lock within %d SCLK cycles" % (label, LOCK_LIMIT_CYCLES)
+                        if cycles is None else "%s: lock after %d SCLK cycles, bound %d"
+                        % (label, cycles, BOUND_CYCLES)):
+        return None
+    tested = await rtl.run_until(lambda record: record["state"] == State.LOCKED, TEST_EDGES)
+    checks.check("self_test_after_lock", tested is not None and not tested["selftest_fail"],
+                 "%s: self-test %s" % (label, "did not end" if tested is None else
+                                       "failed" if tested["selftest_fail"] else "passed"))
+    settled = [await rtl.step() for _ in range(SETTLED_EDGES)]
+    limit = error_limit or ERROR_STEPS * fine_step_ps(rtl.figures)
+    worst = max(abs(record["error_ps"]) for record in settled)
+    checks.check("locked_error", worst <= limit,
+                 "%s: worst |CLK0 - SCLK| %.1f ps over %d edges after the self-test, "
+                 "limit %.1f ps" % (label, worst, SETTLED_EDGES, limit))
+    dropped = sum(1 for record in rtl.records[locked["edge"]:] if not record["lock"])
+    checks.check("lock_held", dropped == 0,
+                 "%s: lock low on %d edges after lock" % (label, dropped))
+    flips = sel_flips(rtl.records)
+    checks.check("sel_flips", flips <= 1, "%s: SEL changed %d times after the judgment"
+                 % (label, flips))
+    return rtl.records[locked["edge"]:]
 
 
 # -----------------------------------------------------------------------------
 # Cold start
 # -----------------------------------------------------------------------------
 
-async def cold_start_case(dut, frequency_mhz, duty):
-    case = "cold_start_%d_%d" % (frequency_mhz, round(duty * 100))
-    checks = Checks(dut, case)
-    period = 1e6 / frequency_mhz
-    figures = typical_figures()
-    limit = ERROR_STEPS * fine_step_ps(figures)
+COLD_STARTS = ((320.0, 0.50), (800.0, 0.45), (560.0, 0.60))
 
+
+async def cold_start_case(dut, name, corner, frequency_mhz, duty):
+    checks = Checks(dut, name)
+    period = 1e6 / frequency_mhz
+    figures = recorded_figures(corner)
     for fraction in SKEW_FRACTIONS:
         skew = fraction * period
-        label = "skew %.0f ps" % skew
         rtl = RtlLoop(dut, figures, Clock(period, duty, skew))
-        start = await rtl.start()
-        locked = await rtl.run_until(lambda record: record["lock"],
-                                     LOCK_LIMIT_CYCLES // SCLK_PER_CLKDIV)
-        if not checks.check("lock", locked is not None,
-                            "%s: no lock within %d SCLK cycles" % (label, LOCK_LIMIT_CYCLES)
-                            if locked is None else
-                            "%s: lock after %d SCLK cycles" % (label, (locked["edge"] - start)
-                                                              * SCLK_PER_CLKDIV)):
-            continue
+        await locked_cold_start(checks, rtl, "skew %.0f ps" % skew)
+    checks.close()
 
-        settled = [await rtl.step() for _ in range(SETTLED_EDGES)]
-        worst = max(abs(record["error_ps"]) for record in settled)
-        checks.check("locked_error", worst <= limit,
-                     "%s: worst |CLK0 - SCLK| %.1f ps over %d edges, limit %.1f ps"
-                     % (label, worst, SETTLED_EDGES, limit))
-        dropped = sum(1 for record in settled if not record["lock"])
-        checks.check("lock_held", dropped == 0,
-                     "%s: lock low on %d of %d edges after lock" % (label, dropped, SETTLED_EDGES))
+
+def cold_start_test(corner, frequency_mhz, duty):
+    name = "cold_start_%s_%d_%d" % (corner[:2], frequency_mhz, round(duty * 100))
+
+    async def case(dut):
+        await cold_start_case(dut, name, corner, frequency_mhz, duty)
+    case.__name__ = case.__qualname__ = name
+    return name, cocotb.test()(case)
+
+
+for _corner in CORNERS:
+    for _frequency, _duty in COLD_STARTS:
+        _name, _case = cold_start_test(_corner, _frequency, _duty)
+        globals()[_name] = _case
+
+
+# -----------------------------------------------------------------------------
+# Cases on the recorded corner figures
+# -----------------------------------------------------------------------------
+
+SS = "ss_125C_1v71"
+FF = "ff_m40C_1v89"
+
+
+async def k_search_case(dut, name, corner, clock, low, high):
+    checks = Checks(dut, name)
+    rtl = RtlLoop(dut, recorded_figures(corner), clock)
+    records = await locked_cold_start(checks, rtl, name)
+    if records is not None:
+        searched = sum(1 for record in rtl.records if record["state"] == State.KSEARCH)
+        carry_k = await read_register(dut, CARRY_K)
+        kept = await read_register(dut, CHECKS) & CHECKS_K_KEPT
+        checks.check("carry_size", searched and not kept and low <= carry_k <= high,
+                     "K %d after %d search edges, kept flag %d, expected %d to %d"
+                     % (carry_k, searched, kept, low, high))
     checks.close()
 
 
 @cocotb.test()
-async def cold_start_320_50(dut):
-    await cold_start_case(dut, 320.0, 0.50)
+async def carry_size_ss_582mhz(dut):
+    # With K fixed at 14 the carry after this lock overshot by two fine steps.
+    await k_search_case(dut, "carry_size_ss_582mhz", SS, Clock.from_mhz(581.7, 0.462, 544.6),
+                        15, 16)
 
 
 @cocotb.test()
-async def cold_start_800_45(dut):
-    await cold_start_case(dut, 800.0, 0.45)
+async def carry_size_ss_coarse_0_fine_10(dut):
+    # The first calibration ends at coarse 0 below fine 16, so SEL is inverted
+    # once and K is measured at the lock that follows.
+    figures = recorded_figures(SS)
+    period = 2500.0
+    name = "carry_size_ss_coarse_0_fine_10"
+    await k_search_case(dut, name, SS, Clock(period, 0.40, lock_skew(figures, 0, 10, period)),
+                        15, 16)
 
 
 @cocotb.test()
-async def cold_start_560_60(dut):
-    await cold_start_case(dut, 560.0, 0.60)
+async def carry_size_ff_coarse_31(dut):
+    # A crossing at coarse 31 ends the SAR a period lower, where K is measured.
+    figures = recorded_figures(FF)
+    period = 3125.0
+    name = "carry_size_ff_coarse_31"
+    await k_search_case(dut, name, FF, Clock(period, 0.50, lock_skew(figures, 31, 10, period)),
+                        13, 14)
+
+
+@cocotb.test()
+async def cold_start_ss_347mhz(dut):
+    # A one-unit coarse walk, a bottom result, a SEL flip and an early carry took
+    # 992 cycles with the self-test before lock.
+    checks = Checks(dut, "cold_start_ss_347mhz")
+    rtl = RtlLoop(dut, recorded_figures(SS), Clock.from_mhz(346.87, 0.4329, 68.0))
+    await locked_cold_start(checks, rtl, "ss, 346.87 MHz")
+    checks.close()
+
+
+@cocotb.test()
+async def judgment_ss_2780ps(dut):
+    # SEL 0 leaves 97% of the period to cover here, SEL 1 only 53%.
+    checks = Checks(dut, "judgment_ss_2780ps")
+    rtl = RtlLoop(dut, recorded_figures(SS), Clock(2780.2, 0.436, 1617.0))
+    await locked_cold_start(checks, rtl, "ss, 2780.2 ps")
+    checks.close()
 
 
 # -----------------------------------------------------------------------------
@@ -305,10 +404,9 @@ async def calibration_failure(dut):
 # Preset start, SCLK step and relock
 # -----------------------------------------------------------------------------
 
-@cocotb.test()
-async def preset_step_relock(dut):
-    checks = Checks(dut, "preset_step_relock")
-    figures = typical_figures()
+async def preset_step_relock_case(dut, name, corner):
+    checks = Checks(dut, name)
+    figures = recorded_figures(corner)
     clock, preset = bench_setup(figures, period_ps=1250.0, duty=0.45, early_ps=300.0)
     rtl = RtlLoop(dut, figures, clock)
     coarse, fine, sel = preset
@@ -353,6 +451,17 @@ async def preset_step_relock(dut):
     checks.close()
 
 
+for _corner in CORNERS:
+    _name = "preset_step_relock_" + _corner[:2]
+
+    def _preset_test(name=_name, corner=_corner):
+        async def case(dut):
+            await preset_step_relock_case(dut, name, corner)
+        case.__name__ = case.__qualname__ = name
+        return cocotb.test()(case)
+    globals()[_name] = _preset_test()
+
+
 # -----------------------------------------------------------------------------
 # Register block
 # -----------------------------------------------------------------------------
@@ -363,17 +472,18 @@ REGISTER_WRITES = {
     STATUS:        ((0xFF, 0x00),),
     COARSE:        ((0xFF, 0x00),),
     FINE:          ((0xFF, 0x00),),
-    CARRY_K:       ((0xFF, 0x1F), (0x05, 0x05)),
+    CARRY_K:       ((0xFF, 0x18), (0x05, 0x05), (0x00, 0x01), (0x19, 0x18), (0x18, 0x18)),
     INTERVAL:      ((0x00, 0x01), (0xFF, 0x07), (0x05, 0x05)),
-    MON_PERSIST:   ((0x31, 0x31), (0xFF, 0xFF)),
+    MON_PERSIST:   ((0x31, 0x31), (0xFF, 0xFF), (0x60, 0x61), (0xF0, 0xF1)),
     PRESET_COARSE: ((0xFF, 0x1F), (0x0B, 0x0B)),
     PRESET_FINE:   ((0xFF, 0x1F), (0x06, 0x06)),
     PRESET_SEL:    ((0xFF, 0x01), (0xFE, 0x00)),
+    CHECKS:        ((0xFF, 0x00),),
 }
 REGISTER_NAMES = {CTRL: "ctrl", STATUS: "status", COARSE: "coarse", FINE: "fine",
                   CARRY_K: "carry_k", INTERVAL: "interval", MON_PERSIST: "mon_persist",
                   PRESET_COARSE: "preset_coarse", PRESET_FINE: "preset_fine",
-                  PRESET_SEL: "preset_sel"}
+                  PRESET_SEL: "preset_sel", CHECKS: "checks"}
 
 
 async def register_case(dut, address):
@@ -410,7 +520,7 @@ async def register_unmapped(dut):
     checks = Checks(dut, "register_unmapped")
     rtl = RtlLoop(dut, typical_figures(), Clock(1250.0, 0.5, 300.0))
     await rtl.step(rst_n=0)
-    for address in range(10, 16):
+    for address in range(11, 16):
         await rtl.write(address, 0xFF)
         value = await read_register(dut, address)
         checks.check("read_%d" % address, value == 0,
@@ -570,12 +680,13 @@ async def carry_at_update_enable_limit(dut):
 # Self-test and presets
 # -----------------------------------------------------------------------------
 
-async def self_test_case(dut, name, monitor, expect_fail):
+async def self_test_case(dut, name, monitor, expect_fail, swapped=False):
     checks = Checks(dut, name)
-    figures = typical_figures()
+    figures = recorded_figures("tt_27C_1v80")
     period = 1e6 / 560.0
     rtl = RtlLoop(dut, figures, Clock(period, 0.5, 0.37 * period))
     rtl.monitor = monitor
+    rtl.swapped = swapped
     start = await rtl.start()
     locked = await rtl.run_until(lambda record: record["lock"],
                                  LOCK_LIMIT_CYCLES // SCLK_PER_CLKDIV)
@@ -585,17 +696,32 @@ async def self_test_case(dut, name, monitor, expect_fail):
                         % ((locked["edge"] - start) * SCLK_PER_CLKDIV)):
         checks.close()
         return
+    running = await read_register(dut, CHECKS)
+    checks.check("running", locked["state"] == State.SELFTEST
+                 and running & (CHECKS_TEST_RUNNING | CHECKS_TEST_DONE) == CHECKS_TEST_RUNNING,
+                 "state %s and CHECKS 0x%02x on the lock edge" % (locked["state"].name, running))
 
+    ended = await rtl.run_until(lambda record: record["state"] == State.LOCKED, TEST_EDGES)
+    if not checks.check("ended", ended is not None, "self-test still running after %d edges"
+                        % TEST_EDGES):
+        checks.close()
+        return
     test = [record for record in rtl.records if record["state"] == State.SELFTEST]
-    codes = sorted({record["coarse"] for record in test})
-    checks.check("coarse_step", len(codes) == 2 and codes[1] - codes[0] == 4
-                 and locked["coarse"] == test[0]["coarse"],
-                 "coarse codes in the self-test %s, %d at lock" % (codes, locked["coarse"]))
-    checks.check("selftest_fail", locked["selftest_fail"] == int(expect_fail),
-                 "selftest_fail %d at lock, expected %d" % (locked["selftest_fail"], expect_fail))
+    codes = [record["coarse"] for record in test]
+    changes = [code for index, code in enumerate(codes) if index and code != codes[index - 1]]
+    step = 1 if locked["coarse"] <= 27 else -1
+    expected = [locked["coarse"] + 2 * step, locked["coarse"] + 4 * step, locked["coarse"]]
+    checks.check("coarse_steps", changes == expected and all(record["lock"] for record in test),
+                 "coarse codes in the self-test %s from %d at lock, expected %s"
+                 % (changes, locked["coarse"], expected))
+    checks.check("selftest_fail", ended["selftest_fail"] == int(expect_fail),
+                 "selftest_fail %d after the test, expected %d"
+                 % (ended["selftest_fail"], expect_fail))
     status = await read_register(dut, STATUS)
-    checks.check("status", bool(status & 0x08) == expect_fail and status & 0x01,
-                 "STATUS 0x%02x" % status)
+    done = await read_register(dut, CHECKS)
+    checks.check("status", bool(status & 0x08) == expect_fail and status & 0x01
+                 and done & (CHECKS_TEST_RUNNING | CHECKS_TEST_DONE) == CHECKS_TEST_DONE,
+                 "STATUS 0x%02x, CHECKS 0x%02x" % (status, done))
     checks.close()
 
 
@@ -607,6 +733,41 @@ async def self_test_pass(dut):
 @cocotb.test()
 async def self_test_monitor_never_trips(dut):
     await self_test_case(dut, "self_test_monitor_never_trips", 0, True)
+
+
+@cocotb.test()
+async def self_test_flags_swapped(dut):
+    # With early and late exchanged, the two-unit step trips the wrong flag.
+    await self_test_case(dut, "self_test_flags_swapped", None, True, swapped=True)
+
+
+@cocotb.test()
+async def monitor_trip_is_registered(dut):
+    # The fourth hit is counted on the fourth edge after the flag is synchronised,
+    # and the trip registered there drops lock on the edge after.
+    checks = Checks(dut, "monitor_trip_is_registered")
+    figures = recorded_figures("tt_27C_1v80")
+    period = 1250.0
+    rtl = RtlLoop(dut, figures, Clock(period, 0.5, lock_skew(figures, 12, 9, period) + 2.0))
+    await rtl.start(registers=((PRESET_COARSE, 12), (PRESET_FINE, 9), (PRESET_SEL, 0)),
+                    ctrl=CTRL_START | CTRL_PRESET | CTRL_SELFTEST)
+    rtl.monitor = None
+    locked = await rtl.run_until(lambda record: record["lock"] and
+                                 record["state"] == State.LOCKED, TEST_EDGES)
+    if not checks.check("lock", locked is not None and not locked["selftest_fail"],
+                        "no clean lock after the self-test preset"):
+        checks.close()
+        return
+    for _ in range(4):
+        await rtl.step()
+    rtl.monitor = 1
+    trace = [await rtl.step() for _ in range(8)]
+    dropped = next((index for index, record in enumerate(trace) if not record["lock"]), None)
+    checks.check("trip_edge", dropped == 5 and trace[dropped]["lol"]
+                 and trace[dropped]["state"] == State.REACQ,
+                 "lock dropped %s edges after the first flagged input, expected 5"
+                 % dropped)
+    checks.close()
 
 
 @cocotb.test()
