@@ -150,9 +150,9 @@ def written_value(address, data):
 def cold_start_bound(interval=3):
     """Most CLKDIV edges that a cold start spends in each state before lock.
 
-    A second pass and a bottom-of-range rerun exclude each other, so two coarse
-    SARs and two code-0 trials at most, and one fine SAR plus the first bit of
-    another. Lock detect allows five moves, two beyond a clean lock, for the
+    A second pass and a bottom-of-range rerun exclude each other, and a miss in
+    the rerun goes straight to the fine SAR, so two coarse SARs and two code-0
+    trials at most, and one fine SAR plus the first bit of another. Lock detect allows five moves, two beyond a clean lock, for the
     mismatch of a carry. The release edges count when the start is written
     during the reset release.
     """

@@ -186,6 +186,48 @@ def random_cold_starts(figures, starts=RANDOM_STARTS, seed=RANDOM_SEED,
                         failed_tests, points, past, worst, spent)
 
 
+def remaining_delay_ps(figures, clock, sel):
+    """Delay-equivalent code that the first crossing needs after SEL is chosen."""
+    source = clock.high_ps if sel else 0.0
+    return (clock.skew_ps + figures.mirror_skew_ps - figures.pd_offset_ps - source
+            - figures.min_delay_ps) % clock.period_ps
+
+
+@dataclasses.dataclass(frozen=True)
+class Remaining:
+    worst_share: float
+    worst_point: tuple
+    points: list
+
+
+def judged_remaining(figures, starts=RANDOM_STARTS, seed=RANDOM_SEED, frequencies_mhz=SPEC_MHZ,
+                     duties=SPEC_DUTIES, bias_ps=0.0, fine_steps=4):
+    """Delay left to cover after the judgment, over the random sweep's clocks.
+
+    points holds (MHz, duty, skew ps, SEL, remaining ps, allowance ps), where the
+    allowance is 0.6 T plus the judgment's late bias plus fine_steps mean fine
+    steps. worst_share is the largest remaining delay as a share of its allowance.
+    """
+    generator = random.Random(seed)
+    step = mean_fine_step_ps(figures)
+    points = []
+    for _ in range(starts):
+        frequency = generator.uniform(*frequencies_mhz)
+        duty = generator.uniform(*duties)
+        period = 1e6 / frequency
+        clock = Clock(period, duty, generator.uniform(0.0, period))
+        loop = Loop(figures, clock)
+        loop.start()
+        judged = loop.run_until(lambda record: record.state == State.CSAR, 64)
+        if judged is None:
+            raise ValueError("the judgment did not end within 64 edges")
+        points.append((frequency, duty, clock.skew_ps, judged.sel,
+                       remaining_delay_ps(figures, clock, judged.sel),
+                       0.6 * period + bias_ps + fine_steps * step))
+    worst = max(points, key=lambda point: point[4] / point[5])
+    return Remaining(worst[4] / worst[5], worst, points)
+
+
 def lock_cycles_figure(figures, starts=RANDOM_STARTS, seed=RANDOM_SEED):
     """Cold-start figure: the worst of the grid and of the seeded random sweep.
 
@@ -403,6 +445,10 @@ def main():
         print(f"{name}_cold_bottom_locks = {cold.bottom_locks}")
         print(f"{name}_cold_past_error_limit = {cold.past_limit}")
         print(f"{name}_cold_selftest_failures = {cold.selftest_failures}")
+        remaining = judged_remaining(figures)
+        worst = remaining.worst_point
+        print(f"{name}_judged_remaining_worst_ps = {worst[4]:.1f} against {worst[5]:.1f} "
+              f"at {worst[0]:.1f} MHz, duty {worst[1]:.3f}, skew {worst[2]:.1f} ps, SEL {worst[3]}")
         relocks = relock_sweep(figures, starts=starts, skew_steps=steps, frequencies_mhz=SWEEP_MHZ)
         print(f"{name}_relock_worst_cycles = {relocks.worst_cycles}")
         print(f"{name}_relock_failures = {relocks.failures} of {relocks.total}")

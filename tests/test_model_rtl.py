@@ -59,16 +59,20 @@ def stimulus(seed, edges):
                           reg_wdata=1 if edge == 1 else generator.choice(
                               [1, 1, 1, 3, 3, 7, 11, 15, 5, 0, 2]))
         elif draw < 0.012:
-            inputs.update(reg_addr=generator.choice([4, 5, 6, 7, 8, 9, 1, 2, 12]), reg_write=1)
+            inputs.update(reg_addr=generator.choice([4, 5, 6, 7, 8, 9, 1, 2, 10, 12]),
+                          reg_write=1)
         elif draw < 0.013:
             inputs.update(reg_addr=6, reg_write=1,
                           reg_wdata=generator.choice([0x64, 0x31, 0x11, 0x00, 0xF8]))
 
+        searching = ctrl.state == State.KSEARCH
         out = ctrl.step(CtrlInputs(**inputs))
         visited.add(out.state)
         for flag in ("cal_fail", "selftest_fail"):
             if getattr(out, flag):
                 visited.add(flag)
+        if searching and out.state == State.TRACK:
+            visited.add("k_kept" if ctrl.k_kept else "k_measured")
         lines.append(" ".join(str(inputs[name]) for name in FIELDS))
         expected.append(f"{out.reg_rdata} {out.coarse} {out.fine} {out.sel} {out.lock} "
                         f"{out.lol} {out.cal_fail} {out.selftest_fail}")
@@ -83,7 +87,7 @@ def test_twin_matches_rtl_edge_for_edge(seed, tmp_path):
     assert RTL.is_file(), f"missing {RTL}"
 
     lines, expected, visited = stimulus(seed, 20000)
-    wanted = set(State) | {"cal_fail", "selftest_fail"}
+    wanted = set(State) | {"cal_fail", "selftest_fail", "k_kept", "k_measured"}
     assert visited == wanted, f"stimulus left out {wanted - visited}"
     (tmp_path / "stimulus.txt").write_text("\n".join(lines) + "\n")
     subprocess.run([iverilog, "-g2012", "-o", "lockstep", str(BENCH), str(RTL)],

@@ -16,8 +16,8 @@ from model.figures import CORNERS as RECORDED_CORNERS
 from model.figures import mean_fine_step_ps, recorded_figures
 from model.loop import SCLK_PER_CLKDIV, Record
 from model.runs import (ERROR_STEPS, RANDOM_STARTS, RELOCK_LIMIT_CYCLES, SETTLED_EDGES,
-                        disturbances, edges_by_state, lock_cycles_figure, random_cold_starts,
-                        relock_cycles, relock_sweep)
+                        disturbances, edges_by_state, judged_remaining, lock_cycles_figure,
+                        random_cold_starts, relock_cycles, relock_sweep, remaining_delay_ps)
 
 CORNERS = {"ff": fast_figures, "tt": typical_figures, "ss": slow_figures}
 SS = "ss_125C_1v71"
@@ -127,6 +127,17 @@ def test_edges_by_state_adds_up_to_the_lock_cycle():
     assert spent[State.JUDGE] == 9 and spent[State.KSEARCH] == 9
 
 
+@pytest.mark.parametrize("grid_cycles, random_cycles", [(744, 848), (848, 744)])
+def test_lock_figure_takes_the_larger_in_either_order(monkeypatch, grid_cycles, random_cycles):
+    from model import runs
+
+    def fake(cycles):
+        return lambda *args, **options: runs.Sweep(cycles, 0, [], None)
+    monkeypatch.setattr(runs, "cold_start_sweep", fake(grid_cycles))
+    monkeypatch.setattr(runs, "random_cold_starts", fake(random_cycles))
+    assert runs.lock_cycles_figure(None)[0] == 848
+
+
 def test_lock_figure_is_the_worst_of_grid_and_random_sweep():
     figures = recorded_figures(SS)
     cycles, grid, sweep = lock_cycles_figure(figures, starts=50, seed=5)
@@ -197,6 +208,27 @@ def test_random_cold_starts_flip_sel_at_most_once(corner):
     for point in recorded_sweep(corner).points[:200]:
         result = cold_start(figures, Clock.from_mhz(*point[:3]))
         assert sel_flips(result.records) <= 1, point
+
+
+def test_remaining_delay_known_answers():
+    figures = typical_figures()
+    clock = Clock(2000.0, 0.40, figures.min_delay_ps + 300.0)
+    assert remaining_delay_ps(figures, clock, 0) == pytest.approx(300.0)
+    assert remaining_delay_ps(figures, clock, 1) == pytest.approx(1500.0)
+    late = Clock(2000.0, 0.40, figures.min_delay_ps - 100.0)
+    assert remaining_delay_ps(figures, late, 0) == pytest.approx(1900.0)
+
+
+def test_ideal_judgment_leaves_at_most_the_allowance():
+    result = judged_remaining(typical_figures(), starts=300)
+    assert len(result.points) == 300 and {point[3] for point in result.points} == {0, 1}
+    assert result.worst_share == max(point[4] / point[5] for point in result.points)
+    assert max(point[4] * point[0] / 1e6 for point in result.points) <= 0.6
+
+
+def test_early_judgment_leaves_up_to_a_period():
+    result = judged_remaining(typical_figures(judge_offset_ps=60.0), starts=300)
+    assert result.worst_share > 1.0
 
 
 def test_random_cold_starts_are_seeded_and_cover_the_ranges():
