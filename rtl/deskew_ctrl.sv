@@ -254,6 +254,9 @@ module deskew_ctrl (
     logic               k_valid;
     logic signed [7:0]  k_crossing;
     logic signed [7:0]  k_size;
+    logic [4:0]         k_next_bit;
+    logic [4:0]         k_trial_early;
+    logic [4:0]         k_trial_late;
     logic [14:0]        window_mask;
     logic [14:0]        history_shift;
     logic [4:0]         sar_kept;
@@ -316,6 +319,12 @@ module deskew_ctrl (
         bottom         = (coarse_code == 5'd0) && fine_low && !rerun;
         searched       = (sar_bit == 3'd0) && measure_k
                          && ((sar_kept <= K_SPLIT) ? (coarse_code != 5'd0) : (coarse_code != 5'd31));
+
+        // next trial for either reading, so that EARLY only selects
+        k_next_bit     = (sar_bit == 3'd0) ? 5'd0 : (5'd1 << (sar_bit - 3'd1));
+        k_trial_early  = clamp_code(k_base + $signed({3'd0, sar_result | (5'd1 << sar_bit)
+                                                      | k_next_bit}));
+        k_trial_late   = clamp_code(k_base + $signed({3'd0, sar_result | k_next_bit}));
 
         // carry size from the crossing found one coarse unit away
         k_crossing     = k_base + $signed({3'd0, sar_kept});
@@ -474,8 +483,7 @@ module deskew_ctrl (
                     sar_result_next = sar_kept;
                     if (sar_bit != 3'd0) begin
                         sar_bit_next = sar_bit - 3'd1;
-                        fine_next    = clamp_code(k_base + $signed({3'd0, sar_kept
-                                                   | (5'd1 << (sar_bit - 3'd1))}));
+                        fine_next    = early_s ? k_trial_early : k_trial_late;
                     end else begin
                         k_store         = k_valid;
                         k_kept_next     = !k_valid;
