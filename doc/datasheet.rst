@@ -130,8 +130,10 @@ last code change.
 4.2 Cold start
 --------------
 
-Writing CTRL with START set begins the sequence below. The counts are worst cases in
-CLKDIV cycles with N = 3.
+Writing CTRL with START set begins the sequence below. The counts are bounds in CLKDIV
+cycles with N = 3 over the whole sequence. The coarse SAR and the code-0 trial allow two
+passes each and the fine SAR one SAR and the first bit of another. Lock detect allows
+five moves, two more than a clean lock needs, for the mismatch of a carry.
 
 .. list-table::
    :header-rows: 1
@@ -139,6 +141,9 @@ CLKDIV cycles with N = 3.
    * - Step
      - Action
      - Cycles
+   * - reset release
+     - a start written in the two edges before the sequencer leaves reset waits for it
+     - 2
    * - settle
      - coarse 0, fine 0, SEL 0
      - 4
@@ -146,35 +151,64 @@ CLKDIV cycles with N = 3.
      - majority of three JUDGE samples sets SEL
      - 9
    * - coarse SAR
-     - five bits, fine at 0; a bit is kept while EARLY reads 1
-     - 15
-   * - coarse checks
-     - an end at 0 tries code 0 and, if it reads late, inverts SEL and repeats the SAR
-       once; an end at 31 walks the coarse code up from 0 until EARLY falls
-     - 16
+     - five bits from code 16 with fine at 0, a bit kept while EARLY reads 1
+     - 30
+   * - code-0 trial
+     - code 0 tried after a SAR result of 0
+     - 6
    * - fine SAR
-     - five bits
-     - 15
-   * - bottom-of-range rerun
-     - only after a calibration that ends at coarse 0 with fine 3 or less: SEL is
-       inverted and the coarse SAR runs once more, so that every lock has tracking room
-       both ways
-     - 14
+     - five bits from code 16
+     - 18
+   * - carry size search
+     - three bits at the neighbouring coarse code
+     - 9
    * - lock detect
      - bang-bang tracking until two reversals
-     - 12
-   * - self-test
-     - the coarse code moves by four units (down by four above code 27), the monitor must
-       trip, the code is restored and the monitor must clear
-     - 20
+     - 30
    * - total
      - lock asserted
-     - 105
+     - 108
 
 The SAR may end on a later crossing, one or two periods more delay, at high rates.
-That is a valid lock point. A skew that no code reaches sets cal_fail. A self-test in
-which the monitor does not trip, or does not clear after the restore, sets
-selftest_fail. Lock is then asserted all the same, and the monitor stays disarmed.
+That is a valid lock point. A coarse SAR result of 31, or a code-0 trial that reads
+late, is a miss. The first miss inverts SEL and repeats the coarse SAR. A second miss sets
+cal_fail and returns the sequencer to IDLE.
+
+A calibration at coarse 0 whose first fine trial (fine 16) reads late ends below fine
+16, with little room to track down and no coarse neighbour below for the
+carry size search. SEL is therefore inverted at once and the coarse SAR runs again.
+This bottom-of-range rerun is taken at most once after each judgment and never in a
+second pass. A miss during the rerun returns SEL to its first value and runs the fine
+SAR at coarse 0.
+
+A carry exchanges one coarse unit for K fine steps (section 4.3), and the ratio of the
+two differs between corners. K is therefore measured after the fine SAR of every
+calibration, one coarse unit away from its result. With a fine result of 15 or less
+the search runs at the coarse code below, and otherwise at the code above. Its three
+bits search eight fine codes, which stand for K from the register's K - 3 to K + 4. A
+result at either end of that window does not count, and neither does a crossing
+outside fine 1 to 30. A result that counts is clamped to 1 to 24 and written to
+CARRY_K. Otherwise, and when the fine result has no neighbour (coarse 0 with fine
+below 16), the register's K is kept and CHECKS bit 0 is set. The codes then return to
+the fine SAR's result and tracking starts.
+
+Lock is asserted at the second reversal. The self-test follows in the first update_en
+window, with lock high and the monitor disarmed. STATUS shows state 10 while it runs,
+and CHECKS bit 2 is set when it ends. The coarse code moves two units up (down above
+code 27), and the flag of that direction must trip, MON_LATE for a move up and
+MON_EARLY for a move down. The code then moves two units further, and either flag must
+trip there, because four units (about 706 ps at ss) exceed half a period at ss above
+about 708 MHz. The code is restored, and both flags must be clear at the next decision.
+A miss at any of the three checks sets selftest_fail. Lock stays asserted, and the
+monitor stays disarmed.
+
+The bound of 108 CLKDIV cycles is 864 SCLK cycles. The model bench
+(``signoff sim signoff/kei_deskew.toml model --corner C``), run on branch logic with
+the recorded figures of ``benches/loop_figures.json``, gave a lock_cycles figure of 744
+SCLK cycles at tt, ss and ff. That figure is the worse of a 360-point grid and of 1,000
+seeded random cold starts over 320 to 800 MHz, 40 to 60% duty and a skew anywhere in one
+period. In the random starts the measured K was 13 to 15 at tt, 15 or 16 at ss and 13
+or 14 at ff, and no search kept the register's K.
 
 4.3 Tracking
 ------------
@@ -182,9 +216,10 @@ selftest_fail. Lock is then asserted all the same, and the monitor stays disarme
 While locked, the fine code moves one step after two agreeing votes, each a whole
 interval after the last move, so the code dithers by one fine step. A move that leaves
 the fine code at 28 or above raises the coarse code by one and lowers the fine code by
-K (CARRY_K, 14 by default), and one that leaves it at 3 or below does the reverse.
-Fine steps only switch loads and apply at any time. After the first lock every coarse
-or SEL change waits for update_en, which the host raises while DQS is idle (section 5.6).
+K (CARRY_K, 14 after reset and measured in every calibration), and one that leaves it
+at 3 or below does the reverse. Fine steps only switch loads and apply at any time.
+After the first lock every coarse or SEL change waits for update_en, which the host
+raises while DQS is idle (section 5.7).
 
 At either end of the coarse range the carry is not made and the fine code goes on
 moving. Two votes against the last fine code there raise lol, drop lock and rerun the
@@ -195,15 +230,22 @@ burst therefore holds the codes until the burst ends.
 ----------------------------------
 
 A monitor flag seen in 4 of 6 consecutive CLKDIV cycles (MON_PERSIST) sets lol, drops
-lock and starts reacquisition. The fine code is cleared, and the first decision sets
-the direction. Walking up, the coarse code rises one unit per decision until EARLY
-reads 0 and then steps back one unit. Walking down, it falls until EARLY reads 1 and
-stays there. The fine SAR and tracking follow. After four coarse moves without a
-reversal, or at either end of the range, the whole calibration runs again. With that
-limit every relock after a skew step of either sign up to a period, or a change of rate
-between 320 and 800 MHz or of duty between 40 and 60%, takes under 1,000 SCLK cycles in
-the model (936, 744 and 912 cycles at worst with the ff, tt and ss block figures of the
-model's test sets, over 1,792 cases).
+lock and starts reacquisition. The hit count is registered, so lock drops one CLKDIV
+edge after the edge on which the count is reached. The fine code is cleared, and the
+first decision sets the direction. Walking up, the coarse code rises one unit per
+decision until EARLY reads 0 and then steps back one unit. Walking down, it falls until
+EARLY reads 1 and stays there. The fine SAR and tracking follow, without the carry size
+search and without the self-test. A fine result of 3 or less at coarse 0 takes the
+bottom-of-range rerun of section 4.2, unless one has been taken since the last
+judgment. After four coarse moves without a reversal, or at either end of the range,
+the whole calibration runs again.
+
+With that limit, ``python3 -m model.runs`` on branch logic, with the recorded figures
+of each corner, gave a worst relock of 728, 824 and 848 SCLK cycles at tt, ss and ff.
+Each corner has 1,792 cases (skew steps of either sign up to a period, rate changes
+between 320 and 800 MHz and duty changes between 40 and 60%), and none failed. The
+model's phase detector does not have the capture limit of the transistor detector, so
+these figures do not cover a walk that a large early error starts downward.
 
 A preset start loads the coarse code, fine code and SEL from the PRESET registers. By
 default it goes straight to reacquisition, with the monitor disarmed until the first
@@ -212,6 +254,9 @@ section 5.3.
 
 5 Registers
 ===========
+
+5.1 Register port
+-----------------
 
 The register block of deskew_ctrl is a synchronous port on CLKDIV. A write
 takes place on the rising CLKDIV edge at which ``reg_write`` is high, and
@@ -238,23 +283,40 @@ Address Name          Bits   Reset   Access Meaning
 2       COARSE        [4:0]  0x00    R      Coarse code driven on ``coarse[31:0]``
 3       FINE          [4:0]  0x00    R      Fine code driven on ``fine[31:0]``
 4       CARRY_K       [4:0]  0x0E    RW     Fine steps exchanged for one coarse unit (K)
-5       INTERVAL      [2:0]  0x03    RW     Decision interval in CLKDIV cycles, 0 is stored as 1
-6       MON_PERSIST   [7:0]  0x64    RW     Monitor window and hit count (section 5.5)
+5       INTERVAL      [2:0]  0x03    RW     Decision interval in CLKDIV cycles
+6       MON_PERSIST   [7:0]  0x64    RW     Monitor window and hit count (section 5.6)
 7       PRESET_COARSE [4:0]  0x10    RW     Coarse code loaded by a preset start
 8       PRESET_FINE   [4:0]  0x00    RW     Fine code loaded by a preset start
 9       PRESET_SEL    [0]    0x00    RW     SEL loaded by a preset start
-10-15   none          none   0x00    R      Unmapped, reads 0
+10      CHECKS        [2:0]  0x00    R      Carry size and self-test progress (section 5.5)
+11-15   none          none   0x00    R      Unmapped, reads 0
 ======= ============= ====== ======= ====== ==============================================
 
 COARSE and FINE hold the binary codes. The line sees them as thermometer
 codes, so code n sets the n lowest bits of ``coarse[31:0]`` or ``fine[31:0]``.
 
+Three fields have a legal range, and a write outside it is stored as shown below. K =
+0 or above 24 would make a carry loop, and a hit count of 0 would trip the monitor on
+every cycle.
+
+=========== ================= =========== ================= =======
+Register    Field             Legal range Written           Stored
+=========== ================= =========== ================= =======
+CARRY_K     [4:0]             1 to 24     0                 1
+CARRY_K     [4:0]             1 to 24     25 to 255         24
+INTERVAL    [2:0]             1 to 7      0 in bits [2:0]   1
+MON_PERSIST hit count [3:0]   1 to 15     0 in bits [3:0]   1
+=========== ================= =========== ================= =======
+
+CARRY_K is also written by the carry size search of every calibration (section 4.2).
+A host write on the same edge takes precedence, and the next calibration replaces it.
+
 5.3 CTRL
 --------
 
 A write to CTRL acts on the edge that stores it. It clears lock and, when
-bit 0 is set, clears lol, cal_fail and selftest_fail. The bits are listed
-below.
+bit 0 is set, clears lol, cal_fail, selftest_fail, k_kept and test_done.
+The bits are listed below.
 
 === ======== ===============================================================
 Bit Name     Meaning when set
@@ -268,14 +330,14 @@ Bit Name     Meaning when set
 The start modes follow from the bits as shown below. SELFTEST takes
 precedence over TRACK.
 
-========== ==================================================================
+========== ===================================================================================
 CTRL value Start
-========== ==================================================================
-0x01       Cold start: settle, judgment, coarse and fine SAR, tracking to lock, self-test, lock
+========== ===================================================================================
+0x01       Cold start: calibration with the carry size search, tracking to lock, then the self-test
 0x03       Preset start: reacquisition walk from the preset codes, lock without the self-test
 0x07       Tracking preset: codes kept, votes cleared, monitor disarmed, lock low until two reversals
 0x0B       Self-test preset: self-test from the preset codes, then lock
-========== ==================================================================
+========== ===================================================================================
 
 5.4 STATUS
 ----------
@@ -288,38 +350,57 @@ Bits   Name          Meaning
 0      lock          Lock asserted
 1      lol           Loss of lock, set by a monitor trip or a range end and cleared at the next lock
 2      cal_fail      No code reaches SCLK with either SEL
-3      selftest_fail The monitor did not trip on the self-test step, or did not clear after the restore
+3      selftest_fail A self-test step did not trip its flag, or a flag stayed set after the restore
 [7:4]  state         Sequencer state, coded as below
 ====== ============= ==================================================================================
 
-The state codes are listed below.
+The state codes are listed below. Code 5 is not used, and codes 12 to 15 do not occur.
 
-==== ======== ================================================
+==== ======== ========================================================
 Code State    Activity
-==== ======== ================================================
+==== ======== ========================================================
 0    IDLE     Waiting for a start
 1    SETTLE   Codes at 0, four cycles before judgment
 2    JUDGE    Majority of three JUDGE samples sets SEL
 3    CSAR     Coarse successive approximation
 4    CZERO    Coarse code 0 tried after a SAR result of 0
-5    CWALK    Upward coarse walk after every trial read early
 6    FSAR     Fine successive approximation
 7    TRACK    Tracking until two reversals
 8    LOCKED   Locked tracking, monitor armed
 9    REACQ    Reacquisition walk of the coarse code
-10   SELFTEST Coarse step of four units and restore
-==== ======== ================================================
+10   SELFTEST Coarse steps of two and four units, then the restore
+11   KSEARCH  Carry size search at the neighbouring coarse code
+==== ======== ========================================================
 
-5.5 MON_PERSIST
+5.5 CHECKS
+----------
+
+CHECKS shows the outcome of the carry size search and the progress of the self-test.
+Its bits are listed below, and bits [7:3] read 0.
+
+=== ============ ====================================================================
+Bit Name         Meaning when set
+=== ============ ====================================================================
+0   k_kept       The last calibration kept the register's K (section 4.2)
+1   test_running Self-test running, as STATUS state 10
+2   test_done    Self-test ended since the last start, with its result in selftest_fail
+=== ============ ====================================================================
+
+A search that counts clears k_kept, and a calibration whose search does not count or
+does not run sets it. A reacquisition leaves it unchanged unless it takes the
+bottom-of-range rerun, which calibrates again.
+
+5.6 MON_PERSIST
 ---------------
 
-MON_PERSIST sets how many monitor flags trip a relock. Bits [7:4] give the
-window W in CLKDIV cycles and bits [3:0] the number of hits H within that
-window. The reset value 0x64 trips on 4 flags in 6 consecutive cycles. The
-monitor is armed only in LOCKED, and it stays disarmed after a failed
-self-test.
+MON_PERSIST sets how many monitor flags trip a relock. Bits [7:4] give the window W in
+CLKDIV cycles (0 to 15) and bits [3:0] the number of hits H within that window (1 to
+15). The reset value 0x64 trips on 4 flags in 6 consecutive cycles. The window is stored
+as written, and a hit count above it never trips, so H must not exceed W. The monitor is
+armed only in LOCKED after the first lock. It is not armed during the self-test, and it
+stays disarmed after a failed self-test.
 
-5.6 Host rules
+5.7 Host rules
 --------------
 
 After the first lock, every coarse or SEL change waits for ``update_en``.
@@ -329,6 +410,10 @@ synchroniser, so a coarse change can still be written on the two CLKDIV edges
 after it falls. The host must therefore lower ``update_en`` at least four
 CLKDIV cycles before DQS. Fine steps only switch loads and are applied at any
 time.
+
+The self-test of a cold start moves the coarse code while lock is asserted, and a
+moved code is held while ``update_en`` is low. The host must therefore launch no DQS
+after a cold start until CHECKS bit 2 is set.
 
 6 Verification
 ==============
