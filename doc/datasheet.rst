@@ -174,8 +174,8 @@ That is a valid lock point. A coarse SAR result of 31, or a code-0 trial that re
 late, is a miss. The first miss inverts SEL and repeats the coarse SAR. A second miss sets
 cal_fail and returns the sequencer to IDLE.
 
-A calibration at coarse 0 whose first fine trial (fine 16) reads late ends below fine
-16, with little room to track down and no coarse neighbour below for the
+A calibration at coarse 0 whose first fine trial (fine 16) reads late can only end
+below fine 16, with little room to track down and no coarse neighbour below for the
 carry size search. SEL is therefore inverted at once and the coarse SAR runs again.
 This bottom-of-range rerun is taken at most once after each judgment and never in a
 second pass. A miss during the rerun returns SEL to its first value and runs the fine
