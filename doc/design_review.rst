@@ -382,3 +382,129 @@ below is fixed or listed in ``signoff/pending``, as the cover says.
        asserted, and the host launches no DQS until lock.
      - ``make glitch``: a jump from code 9 to 31 at four phases counts extra and missing
        CLK0 pulses (one extra pulse at tt). Listed as ``coarse_jump`` in ``signoff/pending``.
+
+5 Review of the logic on the recorded figures
+=============================================
+
+The logic and model of commit 7d22626 were reviewed by running them with the recorded
+tt, ss and ff figures of ``benches/loop_figures.json``, and the model's twin gave the
+same codes as the RTL on every edge of over 400 RTL runs. The recorded figures were
+taken again with the extracted fine line after that commit (commit 7b5d3c5), and on
+commit 7e87a88 several of the review's figures came out smaller, as the rows below say.
+Figures marked before are from the model on commit 7e87a88 and those marked after from
+the model on branch logic, both on the recorded figures. Each case below is fixed in the
+RTL and the twin together, or left open as the cover says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ss, 581.7 MHz, 46.2% duty, 544.6 ps of skew: with K fixed at 14 a carry moves
+       about 150 ps against a 175 ps coarse unit. Lock rises at coarse 2, fine 18, and
+       the error reaches 27.2 ps over the next 16 edges against 16.1 ps (1.5 fine
+       steps). 52 of 1,000 seeded random cold starts at ss went past that limit and 5 at
+       ff. Before and after, this start settles within 6.6 ps. Before, 9 random starts
+       at ss and none at tt or ff went past the limit over 16 edges after lock.
+     - high
+     - K is measured in every calibration by a three-bit search one coarse unit away
+       from the fine SAR's result. A search that ends at an end of its window, or whose
+       crossing lies outside fine 1 to 30, keeps the register's K and sets CHECKS bit 0.
+       The bottom-of-range rerun is decided on the first fine trial at coarse 0, and a
+       coarse SAR that ends at 31 is a miss. Adapting K from the votes after a carry was
+       not taken, because it follows the dither and only rises.
+     - Logic bench cases ``carry_size_ss_582mhz``, ``carry_size_ss_coarse_0_fine_10``
+       and ``carry_size_ff_coarse_31``, with the planted fault
+       ``carry_size_never_stored``. Model tests
+       ``test_ss_581mhz_lock_settles_with_the_measured_carry_size``,
+       ``test_ss_coarse_0_fine_10_reruns_and_measures_k``,
+       ``test_ff_crossing_at_coarse_31_locks_a_period_lower_with_a_measured_k`` and
+       ``test_random_cold_starts_settle_within_one_and_a_half_fine_steps``. After, no
+       random start went past the limit at tt, ss or ff (14.6, 17.2 and 11.7 ps) over 16
+       edges after the self-test. The ss
+       case at coarse 0, fine 10 locks at coarse 23, fine 5, SEL 1 with K = 15 and 9.1 ps
+       of error, and the ff crossing at coarse 31 locks a period lower at coarse 1 with
+       K = 14 and 4.4 ps.
+   * - 2
+     - ss, 346.87 MHz, 43.29% duty, 68 ps of skew: model and RTL took 992 SCLK cycles
+       to lock (a one-unit coarse walk, a fine result at the bottom, a SEL flip and a
+       second SAR, an immediate carry and six moves to recover from it), with the
+       self-test before lock. The datasheet's 848 cycles came from a 360-point grid
+       only. Before, this start took 608 cycles.
+     - high
+     - Lock is asserted before the self-test, which runs in the first update_en window
+       with STATUS and CHECKS showing it. The twin bounds the count state by state at
+       108 CLKDIV cycles (864 SCLK cycles), and the model bench's lock_cycles is the
+       worse of the grid and a seeded random sweep of 1,000 cold starts.
+     - ``test_cold_start_bound_holds_state_by_state``,
+       ``test_ss_347mhz_cold_start_stays_inside_the_bound``,
+       ``test_lock_figure_takes_the_larger_in_either_order``,
+       ``test_lock_is_asserted_before_the_self_test_and_checks_show_it_running`` and the
+       logic bench case ``cold_start_ss_347mhz``. The model bench on branch logic gave
+       lock_cycles 744 at every corner. Before, the random sweep's worst was 848, 824
+       and 848 and the grid's 848, 824 and 824 at tt, ss and ff. After, the ss case
+       takes 576 cycles.
+   * - 3
+     - ss, T = 2,780.2 ps, 43.6% duty, 1,617 ps of skew: the judgment flop resolves
+       before DCLK0's fall (judge_offset_ps 45, 66 and 32 at tt, ss and ff), so SEL 0 is
+       chosen with 2,697 ps left to cover (97% of T), where SEL 1 needs 1,485 ps (53%).
+       Lock still follows because the lines are longer than a 320 MHz period.
+     - medium
+     - None in the logic, where the case must lock and flip SEL at most once. The
+       sample is to be biased late in the circuit. A rule that inverts SEL beyond 0.6 T was
+       not taken, because at tt, 750 MHz and 60% duty it undoes the bottom-of-range
+       rerun forever.
+     - Logic bench case ``judgment_ss_2780ps`` and model test
+       ``test_ss_judgment_case_locks_with_at_most_one_sel_flip``. After, the case locks
+       with no SEL flip. Every logic bench cold start checks SEL flips, and so does
+       ``test_random_cold_starts_flip_sel_at_most_once``. The model's sweep of the delay
+       left after the judgment still reaches about a period, 2,593, 2,378 and 2,694 ps
+       against 1,597, 1,473 and 1,652 ps (0.6 T plus four fine steps) at tt, ss and ff.
+       The circuit's bias is open.
+   * - 4
+     - A yosys map of deskew_ctrl timed in OpenSTA at ss_100C_1v60 with a 10 ns clock
+       (ideal clock, no wire load, no derate) gave -1.74 ns of worst slack and -65 ns in
+       total, from mon_persist through the window mask, the 15-bit count and the trip
+       into next-state logic with a fanout of 15 to 17.
+     - high
+     - The trip decision is registered and acted on one CLKDIV edge later, with the
+       same edge in the twin.
+     - Logic bench case ``monitor_trip_is_registered`` and model test
+       ``test_monitor_trip_acts_one_edge_after_the_counted_hit``. The same map gave
+       -1.736 ns worst and -64.66 ns total before (1,058 cells, 9,385 um2), -0.318 and
+       -2.15 ns with the trip registered, and -0.146 and -0.22 ns on branch logic
+       (1,437 cells, 11,956 um2). The remaining path runs from early_s (fanout 40)
+       through the tracking carry into the fine output flops and is open.
+   * - 5
+     - ``typical_figures()`` had a 540 ps minimum delay (1,351 ps measured at tt), a
+       600 ps code delay (334 ps measured) and zero offsets, and the pytest sweeps used
+       synthetic sets too, so cases 1 to 3 never showed there.
+     - medium
+     - The logic bench's closed-loop cases and the model sweeps run on the recorded
+       figures of each corner, which name the run that made them. Synthetic sets stay
+       for known-answer tests.
+     - Logic bench cold starts (``cold_start_tt_320_50`` and the others at each corner)
+       and preset relocks on the recorded figures, and the model tests on the recorded
+       corners in ``tests/test_model_sequences.py``. The logic bench through signoff on
+       branch logic gave no failure in 335 checks.
+   * - 6
+     - Either monitor flag passed the self-test's trip check, so swapped early and late
+       outputs went unseen. A MON_PERSIST hit count of 0 gave endless reacquisition,
+       and a carry size of 0 or above 24 gave carry loops.
+     - medium
+     - The self-test steps two units, where the flag of that direction must trip, then
+       two more, where either flag counts, and restores. CARRY_K writes are held to 1
+       to 24, and a hit count of 0 is stored as 1 (datasheet, section 5.2).
+     - Logic bench cases ``self_test_flags_swapped``, ``register_carry_k`` and
+       ``register_mon_persist``, with the planted fault ``selftest_either_flag``. Model
+       tests ``test_self_test_fails_when_the_flags_are_swapped``,
+       ``test_self_test_moves_two_then_four_units_and_restores``,
+       ``test_whole_step_passes_on_either_flag``,
+       ``test_carry_size_writes_are_held_to_1_through_24`` and
+       ``test_monitor_hit_count_zero_is_stored_as_one``. A hit count above the window
+       still never trips and is not held, which is open.
