@@ -171,6 +171,29 @@ the range-end case catches.
 the start sequence rewrites it. Fix: outputs are checked in IDLE before the start, and
 a copy with the reset removed reports one unknown output.
 
+**Self-test direction on the whole step.** A self-test that required the four-unit step
+to trip the flag of its own direction failed 209 of 1,000 seeded model cold starts at
+ss. Four units are about 706 ps there, more than half a period above about 708 MHz, so
+CLK0 then lies nearer the next SCLK edge and the other flag trips. Fix: the direction is
+checked on a two-unit step, and the four-unit step accepts either flag.
+
+**Bottom-of-range rerun used up the second pass.** The widened rerun first counted as
+the second pass, so a rerun that missed set cal_fail. The model gave 7 cal_fail in 2,000
+cold starts on a synthetic ss set. Fix: the rerun and the second pass exclude each
+other, and a miss during the rerun returns to the first SEL, whose crossing lay at
+coarse 0, and runs the fine SAR there.
+
+**Cold-start bound over 125 cycles.** With the rerun decided at the end of the fine
+SAR, the worst sequence held a whole fine SAR before the rerun's coarse SAR, fine SAR
+and carry size search, and the state-by-state bound went over 125 CLKDIV cycles. Fix:
+the rerun is decided on the first fine trial, so the bound holds one fine SAR and one
+first bit, 108 cycles in all.
+
+**SEL flips counted on register writes.** The logic bench's SEL-flip count also read
+the edges on which the case wrote a register. STATUS is not read on those edges, so
+their state is unknown, and the count took flips that the judgment had not made. Fix:
+the count skips edges without a state and the states up to the end of the judgment.
+
 5 Simulation of the loop
 ========================
 
