@@ -193,8 +193,8 @@ below 16), the register's K is kept and CHECKS bit 0 is set. The codes then retu
 the fine SAR's result and tracking starts.
 
 Lock is asserted at the second reversal. The self-test follows in the first update_en
-window, with lock high and the monitor disarmed. STATUS shows state 10 while it runs,
-and CHECKS bit 2 is set when it ends. The coarse code moves two units up (down above
+window, with lock high and the monitor disarmed. While it runs, STATUS shows state 10
+and CHECKS bit 1 is set, and CHECKS bit 2 is set when it ends. The coarse code moves two units up (down above
 code 27), and the flag of that direction must trip, MON_LATE for a move up and
 MON_EARLY for a move down. The code then moves two units further, and either flag must
 trip there, because four units (about 706 ps at ss) exceed half a period at ss above
