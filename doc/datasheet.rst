@@ -194,13 +194,13 @@ the fine SAR's result and tracking starts.
 
 Lock is asserted at the second reversal. The self-test follows in the first update_en
 window, with lock high and the monitor disarmed. While it runs, STATUS shows state 10
-and CHECKS bit 1 is set, and CHECKS bit 2 is set when it ends. The coarse code moves two units up (down above
-code 27), and the flag of that direction must trip, MON_LATE for a move up and
-MON_EARLY for a move down. The code then moves two units further, and either flag must
-trip there, because four units (about 706 ps at ss) exceed half a period at ss above
-about 708 MHz. The code is restored, and both flags must be clear at the next decision.
-A miss at any of the three checks sets selftest_fail. Lock stays asserted, and the
-monitor stays disarmed.
+and CHECKS bit 1 is set, and CHECKS bit 2 is set when it ends. The coarse code moves two
+units up (down above code 27), and the flag of that direction must trip, MON_LATE for a
+move up and MON_EARLY for a move down. The code then moves two units further, and either
+flag must trip there, because four units (about 706 ps at ss) exceed half a period at ss
+above about 708 MHz. The code is restored, and both flags must be clear at the next
+decision. A miss at any of the three checks sets selftest_fail. Lock stays asserted, and
+the monitor stays disarmed.
 
 The bound of 108 CLKDIV cycles is 864 SCLK cycles. The model bench
 (``signoff sim signoff/kei_deskew.toml model --corner C``), run on branch logic with
