@@ -84,6 +84,12 @@ test: all model-test
 signoff: all
 	signoff run $(CONFIG)
 
+# Logic through the stock OpenROAD flow, results under build/flow
+.PHONY: flow
+
+flow:
+	bash flow/run.sh
+
 # Crossings: each block's shortest bench at the corners the ranges allow
 CROSSING_BENCHES := path line phase_detector divider monitor
 
