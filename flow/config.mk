@@ -24,15 +24,15 @@ export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan and placement
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
+export CORE_UTILIZATION = 30
 
 # The straps' via stacks at the core edge broke met3 spacing to the pins at
 # the default 1 um margin.
 export CORE_MARGIN = 4
 
 # Padding cuts the first routing pass's violations by a third and the CPU time
-# of global and detailed routing by 40%.
+# of global and detailed routing by 40%. It counts in the placer's
+# utilization, which comes to about 60%.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 

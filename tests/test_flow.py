@@ -6,7 +6,7 @@ import json
 
 import pytest
 
-from benches.flow import (FlowError, count_drc_report, parse_figures, parse_route_metrics,
+from benches.flow import (FlowError, count_drc_report, parse_figures, parse_route_metrics, read,
                           route_violations, worst_slack)
 
 FIGURES = """setup_slack_ns slow 0.4210
@@ -116,3 +116,8 @@ def test_route_violations_disagree_raise():
         route_violations(DRC_REPORT, metrics(0))
     with pytest.raises(FlowError):
         route_violations("", metrics(3))
+
+
+def test_missing_report_raises(tmp_path):
+    with pytest.raises(FlowError):
+        read(tmp_path / "5_route_drc.rpt")
