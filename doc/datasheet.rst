@@ -466,9 +466,13 @@ names an end.
        320 and 800 MHz
      - ratio_errors
    * - model
-     - block figures measured at the corner, then the model's cold-start sweep over
-       320 to 800 MHz, 40 to 60% duty and 24 skews
+     - block figures measured at the corner, then the model's cold starts over a grid of
+       320 to 800 MHz, 40 to 60% duty and 24 skews and over 1,000 seeded random points
      - lock_cycles
+   * - flow
+     - deskew_ctrl through the stock OpenROAD flow for sky130hd (``flow/run.sh``), timed
+       at the kit's slow and fast Liberty corners with a 5% derate, routed and extracted
+     - setup_slack_ns, hold_slack_ns, route_violations, cells, area_um2
    * - loop
      - the closed loop with the logic co-simulated, presets about 300 ps early at 800 MHz
        and 45% duty, lock, 16 CLKDIV cycles, SCLK delayed by 200 ps, relock, the held-code
@@ -540,12 +544,13 @@ one deck through rx_ref and rx_fb with their loads, each with FB ramped across R
 in 3 ps steps from its own measured mirror delay, and the SCLK edge shift from the path
 bench's deck, both run beside the settling run.
 
-Four faults are planted in copies of the project and must each fail a row: the judgment
-ignoring update_en in the logic (row logic_bench), the divider's third stage clocked from
-the first (divider_ratio_typical, 150 ratio errors at tt), two coarse enables swapped
-(cold_lock_typical, 1,664 SCLK cycles at tt against 848 without the fault, on the
-schematic fine line), and in the layout a missing contact on the p gate of fine load 13
-(LVS of ``signoff/fine_line.toml``). The two typical-corner rows hold the figures of
+Six faults are planted in copies of the project and must each fail a row. Three are in
+the logic and fail logic_bench: the judgment ignoring update_en, a self-test half step
+that accepts either monitor flag, and a carry size search that never stores K. The
+divider's third stage clocked from the first fails divider_ratio_typical (150 ratio
+errors at tt). Two coarse enables swapped fail cold_lock_typical (1,680 SCLK cycles at
+tt against 744 without the fault, model bench on commit 4188c9b). In the layout a
+missing contact on the p gate of fine load 13 fails LVS of ``signoff/fine_line.toml``. The two typical-corner rows hold the figures of
 divider_ratio and cold_lock at tt alone, so that a fault reruns one corner.
 
 7 Results
@@ -685,15 +690,19 @@ run since. Its figures are listed below.
 
 Each whole run takes over 30 CPU-minutes, so every corner takes the two-run form in CI.
 The model's replay checked the ss stop time over detector offsets of up to six fine
-steps either way. With K = 14 a carry at ss moves 151 ps against a 176 ps coarse unit,
-so lock and relock at ss take a few more tracking moves.
+steps either way. These runs took K = 14, which at ss moved a carry by 151 ps against a
+176 ps coarse unit. The logic has measured K in every calibration since commit ffa0140
+(section 4.2).
 
 7.3 Self-test on transistors
 ----------------------------
 
-``make selftest-run`` started the whole transistor deck at tt through the self-test
-preset at the lock codes of the tt loop run (coarse 16, fine 7, SEL 0), on commit
-8bbe636. The coarse code moved from 16 to 20 and back, CLK0 moved by 536 ps (the model's
+This record is of the self-test before commit ffa0140, a single move of four units
+before lock. The present self-test, after lock with a two-unit and then a four-unit move
+(section 4.2), has no transistor record yet, and ``make selftest-run`` still reads the
+previous sequence. ``make selftest-run`` started the whole transistor deck at tt through
+the self-test preset at the lock codes of the tt loop run (coarse 16, fine 7, SEL 0), on
+commit 8bbe636. The coarse code moved from 16 to 20 and back, CLK0 moved by 536 ps (the model's
 four-unit figure is 538 ps), both monitor flags rose and cleared after the restore,
 selftest_fail stayed low and lock rose 91 ns after reset release. The run took 8.3
 CPU-minutes.
@@ -1202,3 +1211,40 @@ fine line) in the final CI runs of commit 36d0e45 (section 7.1).
 The bound misses its row at ss by 0.5 ps and stays open. Its largest terms are the SCLK
 edge (18.5 ps at the slow end) and the detector mismatch (14.4 ps, against 8 ps planned),
 and neither was set by the loop. The stretch row is missed at every corner.
+
+7.10 Logic through the stock flow
+---------------------------------
+
+``flow/run.sh`` runs the stock OpenROAD-flow-scripts flow for sky130hd on
+``rtl/deskew_ctrl.sv``, read through Yosys's built-in read_slang, with the flow's
+``config.mk`` and SDC beside it. CLKDIV is constrained at 100 MHz (800 MHz SCLK) with a
+5% derate on early and late paths. The synchronisers' first stages take asynchronous
+inputs (rst_n, update_en, EARLY, JUDGE and the monitor flags), which are bounded at 2 ns
+and excluded from hold. The flow repairs and times the kit's slow (ss_100C_1v60) and
+fast (ff_n40C_1v95) Liberty corners in one run, both outside the IP's 1.71 to 1.89 V.
+The flow bench of ``signoff/kei_deskew.toml`` on commit 1352662 gave the figures below,
+from the routed layout with OpenRCX extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow corner
+     - fast corner
+   * - setup slack (ns), row flow_setup at least 0
+     - 0.61
+     - 1.67
+   * - hold slack (ns), row flow_hold at least 0
+     - 0.33
+     - 0.09
+   * - power at 100 MHz, vectorless estimate of OpenSTA (mW)
+     - 4.3
+     - 6.2
+
+Detailed routing ends with no violation (row flow_routing). The block holds 2,012 cells
+without taps and fill, in 16,282 um2 of cell area, against about 500 cells planned. The
+plan did not count the 62 registered code outputs, the 32 register bits, the 14-bit
+monitor history, the carry size search or the flow's repair buffers. The power figure
+takes OpenSTA's default switching activity, not a workload, and is no measure of the
+logic's power in service. The run took 5.7 core-minutes of child CPU on one thread,
+mostly in global and detailed routing.

@@ -331,13 +331,16 @@ against the project's 45 ps row (final CI runs of commit 36d0e45): 17.7 ps of
 threshold with the slow end's edge shift, 13.5 ps of fine step near the lock code and
 14.4 ps of detector mismatch, where 8 ps was planned. The static error itself was
 37.5 ps there. The CI run's own ramp data split the 30 copies' spread at ss into 3.2 ps
-rms at the detector's pins and 3.1 ps rms through the receivers. Fix: every mutex width
-doubled (``xschem/phase_detector.sch``). In scratch runs of the mismatch deck at ss the
-pins' share fell to 1.9 ps rms (2.5 um stacks and 1.7 um pairs; four times the first
-widths gave 1.2 ps), and the worst copy, set by its receivers, moved from 14.4 to
-11.3 ps from the nominal offset. The loop bench on commit 7e87a88 then gave a bound of
-42.5 ps at ss (static error 34.5 ps), with the detector bench's offset, decisions and
-capture unchanged at ss.
+rms at the detector's pins and 3.1 ps rms through the receivers. A first fix doubled
+every mutex width. In scratch runs of the mismatch deck at ss the pins' share fell to
+1.9 ps rms (four times the first widths gave 1.2 ps), the worst copy, set by its
+receivers, moved from 14.4 to 11.3 ps from the nominal offset, and the loop bench on
+commit 7e87a88 gave a bound of 42.5 ps at ss. The wider PMOS stacks loaded REF and FB,
+though, and the two-core CI run of commit ec00e7c failed ref_fb_edges at ff with 3.45 ps
+against 3 (2.51 ps before). Fix: only the cross-coupled pairs and the NMOS inputs are
+doubled, and the PMOS stacks and pull-ups keep their first widths. That variant gave
+1.3 ps rms at the pins and the same worst copy in the scratch deck at ss, and 2.63 ps of
+rx_ref less rx_fb at ff on the path bench.
 
 **Relock past the run's end at ff.** With the widened mutex the ff settling run relocked
 521 ns after the step, after six dither moves in lock detect, where the recorded relock
