@@ -169,6 +169,28 @@ loop-corners: all
 	for corner in $(LOOP_CORNERS); do echo "== $$corner"; cat $(BUILD)/loop/$$corner.log; done; \
 	exit $$status
 
+# Relock with CLK0 late: after the relock the settling run advances SCLK by the
+# step and runs to a second relock. The corners run one after another, because
+# each holds two cores. LATE_FORM=whole runs the whole transistor loop instead.
+LATE_DIR    := $(BUILD)/loop_late
+LATE_CONFIG := $(LATE_DIR)/kei_deskew_late.toml
+LATE_FORM   ?= settling
+LATE_WHOLE  := $(if $(filter whole,$(LATE_FORM)), --whole $(LOOP_CORNERS))
+
+.PHONY: loop-late
+
+loop-late: all
+	@mkdir -p $(LATE_DIR)
+	sed -e 's/"python3 -m benches.loop loop[^"]*"/"python3 -m benches.loop loop --late-step$(LATE_WHOLE)"/' \
+	    -e '/^name    = "loop"/,/^minutes/s/^minutes = .*/minutes = 200/' \
+	    $(CONFIG) > $(LATE_CONFIG)
+	@grep -q -- '--late-step$(LATE_WHOLE)"' $(LATE_CONFIG)
+	@status=0; for corner in $(LOOP_CORNERS); do \
+	    nice -n 10 signoff sim $(LATE_CONFIG) loop --corner $$corner --samples 0 \
+	        --out $(LATE_DIR)/$$corner > $(LATE_DIR)/$$corner.log 2>&1 || status=1; \
+	    echo "== $$corner"; cat $(LATE_DIR)/$$corner.log; \
+	done; exit $$status
+
 # -----------------------------------------------------------------------------
 # Drawn fine line
 # -----------------------------------------------------------------------------

@@ -83,14 +83,22 @@ class CornerStimulus:
     hold_ns: float
     ramp_ps: float
 
-    def stimulus(self):
-        """The settling run: the logic held from hold_ns, then the held-code ramp."""
+    def stimulus(self, late_step=False):
+        """The settling run: the logic held from hold_ns, then the held-code ramp.
+
+        With late_step, SCLK is advanced by STEP where the logic would be held, and
+        the hold comes as long again after that as it came after the delay step.
+        """
+        hold_ns, advance = self.hold_ns, {}
+        if late_step:
+            hold_ns = 2 * self.hold_ns - self.step_ns
+            advance = {"advance_time": self.hold_ns * 1e-9, "advance": STEP}
         held = loopdeck.Stimulus(period=PERIOD, duty=DUTY, skew=self.skew_ps * 1e-12,
                                  step_time=self.step_ns * 1e-9, step=STEP,
-                                 stop=self.hold_ns * 1e-9, preset_coarse=self.coarse,
+                                 stop=hold_ns * 1e-9, preset_coarse=self.coarse,
                                  preset_fine=self.fine, preset_sel=self.sel,
-                                 interval=self.interval, hold_time=self.hold_ns * 1e-9,
-                                 ramp=self.ramp_ps * 1e-12)
+                                 interval=self.interval, hold_time=hold_ns * 1e-9,
+                                 ramp=self.ramp_ps * 1e-12, **advance)
         return dataclasses.replace(held, stop=loopdeck.ramp_times(held)[-1])
 
 
@@ -482,10 +490,10 @@ def transistor_run(folder, stimulus, title, top=loopdeck.TOP, start="preset",
     return tools.run_ngspice_timed(text, folder, "loop", priority=10)[1]
 
 
-def loop_bench(folder, whole):
+def loop_bench(folder, whole, late_step=False):
     folder = pathlib.Path(folder)
     corner = tools.corner_name()
-    stimulus = corner_stimulus(corner).stimulus()
+    stimulus = corner_stimulus(corner).stimulus(late_step)
     tools.figure("run_cycles", stimulus.stop / PERIOD)
     if corner in whole:
         return whole_run(folder, corner, stimulus)
@@ -577,7 +585,8 @@ def short_stimulus(stimulus, codes):
     stop = SHORT_RELEASE + (HOST_WRITES + SHORT_EDGES + 1) * SCLK_PER_CLKDIV * PERIOD
     return dataclasses.replace(stimulus, preset_coarse=coarse, preset_fine=fine + offset,
                                preset_sel=sel, step_time=2 * stop, step=0.0, stop=stop,
-                               hold_time=None, ramp=0.0, release=SHORT_RELEASE)
+                               hold_time=None, ramp=0.0, release=SHORT_RELEASE,
+                               advance_time=None, advance=0.0)
 
 
 def two_runs(folder, corner, stimulus):
@@ -865,7 +874,8 @@ def transistor_figures(folder, stimulus, whole=True):
     tools.figure("lol_flagged", int(lol_time is not None))
     # The held logic keeps lock as it was, so the relock is judged before the hold.
     relock_time = None
-    running = trace["time"] <= (stimulus.hold_time or np.inf)
+    running = trace["time"] <= min(stimulus.hold_time or np.inf,
+                                   stimulus.advance_time or np.inf)
     if lol_time is not None:
         relock_time = loopmeasure.held_lock(trace["time"][running], trace["lock"][running],
                                             lol_time,
@@ -874,7 +884,29 @@ def transistor_figures(folder, stimulus, whole=True):
     if relock_time is not None:
         tools.figure("relock_ns", (relock_time - stimulus.step_time) * 1e9)
         status["relock"] = relock_time
+    if stimulus.advance:
+        late_relock_figures(trace, stimulus)
     return status
+
+
+def late_relock_figures(trace, stimulus):
+    """Flag and relock after SCLK's advance, which leaves CLK0 late."""
+    time, lock = trace["time"], trace["lock"]
+    lol_time = loopmeasure.raised_after(time, trace["lol"], stimulus.advance_time)
+    tools.figure("late_lol_flagged", int(lol_time is not None))
+    relock_time = None
+    if lol_time is not None:
+        running = time <= (stimulus.hold_time or np.inf)
+        relock_time = loopmeasure.held_lock(time[running], lock[running], lol_time,
+                                            RELOCK_HOLD_EDGES * SCLK_PER_CLKDIV * PERIOD)
+    tools.figure("late_relocked", int(relock_time is not None))
+    if relock_time is not None:
+        tools.figure("late_relock_ns", (relock_time - stimulus.advance_time) * 1e9)
+        codes = np.column_stack([trace["coarse"], trace["fine"], trace["sel"]])
+        coarse, fine, sel = loopmeasure.per_cycle(time, codes, [relock_time])[0]
+        tools.figure("late_relock_coarse", int(coarse))
+        tools.figure("late_relock_fine", int(fine))
+        tools.figure("late_relock_sel", int(sel))
 
 
 def model_comparison(folder, figures, stimulus, status):
@@ -930,6 +962,8 @@ def main(argv=None):
     parser.add_argument("bench", choices=["model", "loop", "derive"])
     parser.add_argument("--whole", nargs="*", default=[], metavar="CORNER",
                         help="corners whose transistor loop runs whole")
+    parser.add_argument("--late-step", action="store_true",
+                        help="advance SCLK by the step once the relock has held")
     parser.add_argument("--record", default=str(RECORDED),
                         help="recorded figures that derive reads")
     options = parser.parse_args(argv)
@@ -938,7 +972,7 @@ def main(argv=None):
     folder = tools.work_folder(options.bench)
     if options.bench == "model":
         return model_bench(folder)
-    status = loop_bench(folder, options.whole)
+    status = loop_bench(folder, options.whole, options.late_step)
     tools.figure("bench_cpu_minutes", tools.child_cpu_minutes())
     return status
 

@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import dataclasses
+import math
 import pathlib
 
 import numpy as np
@@ -60,6 +61,8 @@ class Stimulus:
     hold_time: float = None       # logic clock held low from here, s
     ramp: float = 0.0             # held-code ramp of SCLK's delay, each way, s
     release: float = RESET_RELEASE
+    advance_time: float = None    # SCLK source advanced from here on, s
+    advance: float = 0.0          # s
 
 
 # -----------------------------------------------------------------------------
@@ -99,12 +102,29 @@ def ramp_delay(stimulus):
             f"-{slope:.6e}*{_softplus(rise)})")
 
 
+def advance_shift(stimulus, rise=40e-12):
+    """SCLK's source advance in s as a smooth step in the middle of the low phase
+    before the first rise at or after advance_time."""
+    if stimulus.advance_time is None or stimulus.advance_time <= stimulus.step_time:
+        raise ValueError("an SCLK advance needs its time, after the delay step")
+    first = stimulus.period + stimulus.skew + rise / 2 + stimulus.step
+    rises = math.ceil((stimulus.advance_time - first) / stimulus.period)
+    middle = first + rises * stimulus.period - (1 - stimulus.duty) * stimulus.period / 2
+    return (f"{stimulus.advance:.4e}*0.5*(1+tanh((time-{middle:.6e})"
+            f"/{spicetools.SMOOTH_TAU:.3e}))")
+
+
 def _sclk(stimulus):
     shape = spicetools.smooth_clock_expression(stimulus.period, stimulus.duty,
                                                stimulus.period + stimulus.skew,
                                                step_time=stimulus.step_time, step=stimulus.step)
+    warped = "time"
     if stimulus.hold_time is not None:
-        shape = shape.replace("time", f"(time-{ramp_delay(stimulus)})")
+        warped += f"-{ramp_delay(stimulus)}"
+    if stimulus.advance:
+        warped += f"+{advance_shift(stimulus)}"
+    if warped != "time":
+        shape = shape.replace("time", f"({warped})")
     return "\n".join([f"Bsclk sclk_src 0 V={{vdd}}*{shape}",
                       "Xsclk_buf sclk_src 0 0 vdd_bench vdd_bench sclk sky130_fd_sc_hd__clkbuf_4"])
 
@@ -303,7 +323,7 @@ def fixed_code_deck(title, stimulus, codes, top=TOP, standin_line=False):
              "* Clocks", spicetools.smooth_clock(
                  "clki", "clki", stimulus.period, stimulus.duty, stimulus.period,
                  supply="vdd_bench", ground="0"), _sclk(dataclasses.replace(
-                     stimulus, step=0.0, hold_time=None)), ""]
+                     stimulus, step=0.0, hold_time=None, advance=0.0)), ""]
     lines += _device_under_test()
     lines += ["", "* Codes, held"]
     for name in CODE_BITS:
