@@ -3,6 +3,7 @@
 # path.py    receiver, phase adjuster and output mirror timing
 # -----------------------------------------------------------------------------
 
+import dataclasses
 import os
 import pathlib
 
@@ -40,6 +41,19 @@ MONITOR_FLOP = 3e-15
 LOGIC_INPUT = 2e-15
 
 EDGE_CYCLES = 4
+
+# Judgment cases beyond the loop's own clock, each at both ends of the SCLK range.
+# The late bias puts the switch point after DCLK0's fall, so the walk spans more
+# late offsets than early ones.
+JUDGE_CASES = {
+    #          period     duty
+    "800":    (1.25e-9,   0.45),
+    "320_40": (3.125e-9,  0.40),
+    "320_60": (3.125e-9,  0.60),
+}
+CASE_START = -100e-12
+CASE_STOP = 300e-12
+LAG_CYCLES = 4
 EDGE_LOW = 0.2
 EDGE_HIGH = 0.8
 
@@ -278,10 +292,17 @@ rusage all
 """)
 
 
-def judge_deck(stop, sclk_rises, sclk_falls, name, vectors):
+@dataclasses.dataclass(frozen=True)
+class JudgeClock:
+    period: float = PERIOD
+    duty: float = DUTY
+    drive: str = st.MIDDLE_DRIVE
+
+
+def judge_deck(stop, sclk_rises, sclk_falls, name, vectors, clock=JudgeClock()):
     """CLKI as in the path run, and SCLK with its edges placed cycle by cycle."""
-    clki = st.clock_source("clki", "clki", PERIOD, DUTY, 0.5e-9, stop, seed=1)
-    sclk = st.edge_source("sclk", "sclk", sclk_rises, sclk_falls)
+    clki = st.clock_source("clki", "clki", clock.period, clock.duty, 0.5e-9, stop, seed=1)
+    sclk = st.edge_source("sclk", "sclk", sclk_rises, sclk_falls, drive=clock.drive)
     sel = "Vsel sel_src VSS 0"
     saved = " ".join(f"v({vector})" for vector in vectors)
     return (st.deck_preamble("judgment flop decision point")
@@ -426,31 +447,32 @@ def measure_path(data, vdd, switch):
     return figures, lags
 
 
-def walk_edges(first_edge, offsets, sclk_share):
+def walk_edges(first_edge, offsets, sclk_share, period=PERIOD, duty=DUTY):
     """SCLK source edges that put the walking edge `offsets[j]` after cycle j's zero point.
 
     first_edge is the source time of a zero offset in cycle SETTLE_CYCLES. The
-    walking edge is SCLK's rise (sclk_share 0) or its fall (sclk_share DUTY),
+    walking edge is SCLK's rise (sclk_share 0) or its fall (sclk_share duty),
     and the other edge keeps the duty.
     """
     offsets = np.asarray(offsets, dtype=float)
-    walking = first_edge + PERIOD * (np.arange(offsets.size) - SETTLE_CYCLES) + offsets
-    rises = walking - sclk_share * PERIOD
+    walking = first_edge + period * (np.arange(offsets.size) - SETTLE_CYCLES) + offsets
+    rises = walking - sclk_share * period
     if rises[0] < 0.2e-9:
         raise ValueError("the walk starts too early for the first SCLK rise")
-    return rises, rises + DUTY * PERIOD
+    return rises, rises + duty * period
 
 
-def judge_sweep(folder, name, first_edge, sclk_share, offsets, vectors):
-    rises, falls = walk_edges(first_edge, offsets, sclk_share)
-    stop = falls[-1] + 2 * PERIOD
-    st.run_ngspice(judge_deck(stop, rises, falls, name, vectors), folder, name)
-    sweep = read_single_scale(folder / f"{name}.txt", list(vectors))
-    after = sweep["time"] > first_edge - 0.5 * PERIOD
+def judge_sweep(folder, name, first_edge, sclk_share, offsets, vectors, clock=JudgeClock()):
+    rises, falls = walk_edges(first_edge, offsets, sclk_share, clock.period, clock.duty)
+    stop = falls[-1] + 2 * clock.period
+    st.run_ngspice(judge_deck(stop, rises, falls, name, vectors, clock), folder, name)
+    sweep = read_single_scale(pathlib.Path(folder) / f"{name}.txt", list(vectors))
+    after = sweep["time"] > first_edge - 0.5 * clock.period
     return {key: values[after] for key, values in sweep.items()}
 
 
-def find_decision(folder, name, first_edge, sclk_share, span, vectors, pairing, first):
+def find_decision(folder, name, first_edge, sclk_share, span, vectors, pairing, first,
+                  clock=JudgeClock()):
     """Decision point of one edge pairing, from a coarse walk and a fine one.
 
     Both walks settle at the start of the whole span, so JUDGE enters each walk
@@ -461,7 +483,8 @@ def find_decision(folder, name, first_edge, sclk_share, span, vectors, pairing, 
     for stage, step in (("coarse", COARSE_WALK), ("fine", FINE_WALK)):
         walk = low + step * np.arange(int(np.ceil((high - low) / step)) + 1)
         offsets = np.concatenate([np.full(SETTLE_CYCLES, span[0]), walk])
-        sweep = judge_sweep(folder, f"{name}_{stage}", first_edge, sclk_share, offsets, vectors)
+        sweep = judge_sweep(folder, f"{name}_{stage}", first_edge, sclk_share, offsets, vectors,
+                            clock)
         point = decision_point(*pairing(sweep), first)
         low, high = point - FINE_HALF_SPAN, point + FINE_HALF_SPAN
     return point
@@ -508,6 +531,64 @@ def sclk_edge_shift(folder, vdd):
     """Shift of rx_ref's delay at the slow and fast ends of the SCLK range against the
     middle, positive when later (ps)."""
     return edge_shifts(measure_edges(folder, vdd)[1])
+
+
+def fall_lag(time, sclk, dclk0, vdd, period, after):
+    """Mean delay from each SCLK fall after `after` to the next DCLK0 fall, within a period."""
+    level = vdd / 2
+    falls = st.crossings(time, sclk, level, "fall")
+    return float(edge_delays(falls[falls > after], st.crossings(time, dclk0, level, "fall"),
+                             period).mean())
+
+
+def least_late(figures):
+    """The case whose JUDGE switch point lies least late after DCLK0's fall, as (name, ps)."""
+    if not figures:
+        raise MeasurementError("no judgment case measured")
+    values = {name: float(value) for name, value in figures.items()}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise MeasurementError("every judgment case needs a finite switch point")
+    name = min(values, key=values.get)
+    return name, values[name]
+
+
+def judge_case(folder, vdd, period, duty, drives=None):
+    """SCLK fall less DCLK0 fall where JUDGE switches, at one rate and duty, for each
+    SCLK drive (ps).
+
+    A first run with SCLK in phase with CLKI gives the lag from SCLK's fall to
+    DCLK0's, and the walks are placed from it.
+    """
+    folder = pathlib.Path(folder)
+    drives = dict(st.SCLK_DRIVES if drives is None else drives)
+    start = 0.5e-9 + SETTLE_CYCLES * period
+    stop = start + LAG_CYCLES * period
+    rises, falls = st.edge_times(period, duty, 0.5e-9, stop, seed=1)
+    clock = JudgeClock(period, duty)
+    st.run_ngspice(judge_deck(stop, rises, falls, "lag", ("sclk", "dclk0"), clock), folder, "lag")
+    data = read_single_scale(folder / "lag.txt", ["sclk", "dclk0"])
+    lag = fall_lag(data["time"], data["sclk"], data["dclk0"], vdd, period, start)
+
+    def falling(sweep):
+        return fall_judgments(sweep["time"], sweep["dclk0"], sweep["sclk"], sweep["judge"], vdd,
+                              period)
+
+    points = {}
+    for end, cell in drives.items():
+        points[end] = 1e12 * find_decision(
+            folder, f"judge_{end}", start + duty * period + lag, duty, (CASE_START, CASE_STOP),
+            ("dclk0", "sclk", "judge"), falling, False, JudgeClock(period, duty, cell))
+    return points
+
+
+def measure_judgment(folder, vdd, cases=None):
+    """judge_fall_CASE_END_ps for every case of JUDGE_CASES and SCLK drive."""
+    cases = JUDGE_CASES if cases is None else cases
+    figures = {}
+    for name, (period, duty) in cases.items():
+        for end, value in judge_case(pathlib.Path(folder) / name, vdd, period, duty).items():
+            figures[f"judge_fall_{name}_{end}_ps"] = value
+    return figures
 
 
 def measure(folder, vdd, rising_walk=True):
@@ -564,6 +645,12 @@ def main():
                  "receiver_fb_ref_ps", "judge_fall_offset_ps", "dclk0_edge_ps",
                  "ref_fb_difference_ps", "ref_fb_difference_abs_ps"]:
         st.figure(name, figures[name])
+
+    cases = measure_judgment(folder / "cases", vdd)
+    for name, value in cases.items():
+        st.figure(name, value)
+    least = least_late(cases)
+    st.figure("judge_fall_least_ps", least[1])
 
     rise_times, delays = measure_edges(folder / "edges", vdd)
     for name in ("slow", "middle", "fast"):

@@ -231,8 +231,9 @@ def test_walk_edges_place_the_walking_edge(share):
 def test_find_decision_narrows_to_the_fine_step(monkeypatch, threshold, first):
     first_edge, share, calls = 5.1e-9, path.DUTY, []
 
-    def fake_sweep(folder, name, edge, sclk_share, offsets, vectors):
+    def fake_sweep(folder, name, edge, sclk_share, offsets, vectors, clock):
         assert (edge, sclk_share) == (first_edge, share)
+        assert clock == path.JudgeClock()
         settle, walk = offsets[:path.SETTLE_CYCLES], offsets[path.SETTLE_CYCLES:]
         assert settle == pytest.approx(np.full(path.SETTLE_CYCLES, -100e-12))
         calls.append((name, walk[1] - walk[0], walk[0], walk[-1]))
@@ -394,3 +395,98 @@ def test_measure_leaves_out_the_rising_walk_on_request(monkeypatch, rising_walk)
     assert calls == (["judge", "judge_fall"] if rising_walk else ["judge_fall"])
     assert ("judge_offset_ps" in figures) == rising_walk
     assert figures["judge_fall_offset_ps"] == pytest.approx(-40.0)
+
+
+# -----------------------------------------------------------------------------
+# Judgment cases
+# -----------------------------------------------------------------------------
+
+def test_walk_edges_keep_the_case_period_and_duty():
+    period, duty, first_edge = 3.125e-9, 0.6, 12e-9
+    offsets = np.array([-100e-12] * 3 + [-100e-12, 150e-12, 290e-12])
+    rises, falls = path.walk_edges(first_edge, offsets, duty, period, duty)
+    zero = first_edge + period * (np.arange(6) - path.SETTLE_CYCLES)
+    assert falls - zero == pytest.approx(offsets, abs=1e-16)
+    assert falls - rises == pytest.approx(np.full(6, duty * period))
+
+
+@pytest.mark.parametrize("period, duty", [(1.25e-9, 0.45), (3.125e-9, 0.4)])
+def test_fall_lag_known_answer(period, duty):
+    time = np.arange(0, 12 * period, 1e-12)
+    rises = 0.5e-9 + period * np.arange(10)
+    sclk = clock(time, rises, rises + duty * period)
+    late = rises + 1.37e-9
+    dclk0 = clock(time, late, late + duty * period - 30e-12)
+    lag = path.fall_lag(time, sclk, dclk0, VDD, period, 2e-9)
+    assert lag == pytest.approx((1.37e-9 - 30e-12) % period, abs=1e-12)
+
+
+def test_fall_lag_reads_falling_edges():
+    """DCLK0's pulse is narrower than SCLK's, so pairing rises would give 20 ps more."""
+    time = np.arange(0, 10e-9, 1e-12)
+    rises = 0.5e-9 + PERIOD * np.arange(7)
+    sclk = clock(time, rises, rises + 0.45 * PERIOD)
+    dclk0 = clock(time, rises + 300e-12, rises + 0.45 * PERIOD + 280e-12)
+    assert path.fall_lag(time, sclk, dclk0, VDD, PERIOD, 1e-9) == pytest.approx(280e-12, abs=1e-12)
+
+
+def test_fall_lag_missing_waveform_fails():
+    time = np.arange(0, 10e-9, 1e-12)
+    rises = 0.5e-9 + PERIOD * np.arange(7)
+    sclk = clock(time, rises, rises + 0.45 * PERIOD)
+    with pytest.raises(MeasurementError):
+        path.fall_lag(time, sclk, np.zeros_like(time), VDD, PERIOD, 1e-9)
+    with pytest.raises(MeasurementError):
+        path.fall_lag(time, sclk, sclk, VDD, PERIOD, 20e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_late_picks_the_smallest_in_either_order(order):
+    cases = list({"800_slow": 61.5, "320_40_fast": 48.2, "320_60_middle": 75.0}.items())[::order]
+    assert path.least_late(dict(cases)) == ("320_40_fast", pytest.approx(48.2))
+    assert path.least_late({"a": -3.0, "b": 2.0}) == ("a", pytest.approx(-3.0))
+
+
+def test_least_late_missing_or_garbled_fails():
+    with pytest.raises(MeasurementError):
+        path.least_late({})
+    with pytest.raises(MeasurementError):
+        path.least_late({"800_slow": float("nan"), "800_fast": 40.0})
+
+
+def test_judge_case_places_each_walk_from_the_lag(monkeypatch, tmp_path):
+    period, duty, lag = 3.125e-9, 0.4, 0.8e-9
+    calls = []
+    monkeypatch.setattr(path.st, "run_ngspice", lambda *arguments: None)
+    monkeypatch.setattr(path, "judge_deck", lambda *arguments: "")
+    monkeypatch.setattr(path, "read_single_scale", lambda *arguments: {
+        "time": np.zeros(2), "sclk": np.zeros(2), "dclk0": np.zeros(2)})
+    monkeypatch.setattr(path, "fall_lag", lambda *arguments: lag)
+
+    def fake_decision(folder, name, first_edge, share, span, vectors, pairing, first, clock):
+        calls.append((name, first_edge, share, span, first, clock))
+        return {"sky130_fd_sc_hd__clkbuf_2": 71e-12, "sky130_fd_sc_hd__clkbuf_16": 64e-12}[clock.drive]
+
+    monkeypatch.setattr(path, "find_decision", fake_decision)
+    drives = {"slow": "sky130_fd_sc_hd__clkbuf_2", "fast": "sky130_fd_sc_hd__clkbuf_16"}
+    points = path.judge_case(tmp_path, VDD, period, duty, drives)
+    assert points == pytest.approx({"slow": 71.0, "fast": 64.0})
+    fall = 0.5e-9 + path.SETTLE_CYCLES * period + duty * period
+    for name, first_edge, share, span, first, clock_used in calls:
+        assert first_edge == pytest.approx(fall + lag)
+        assert share == duty and first is False
+        assert span == (path.CASE_START, path.CASE_STOP)
+        assert (clock_used.period, clock_used.duty) == (period, duty)
+    assert [call[0] for call in calls] == ["judge_slow", "judge_fast"]
+
+
+def test_judge_deck_uses_the_case_clock_and_drive(monkeypatch, tmp_path):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / variable).write_text("*\n")
+        monkeypatch.setenv(variable, str(tmp_path / variable))
+    monkeypatch.setattr(path.st, "kit_cells", lambda: "kit.spice")
+    rises = np.array([1e-9, 4.125e-9])
+    text = path.judge_deck(8e-9, rises, rises + 1.25e-9, "walk", ("sclk",),
+                           path.JudgeClock(3.125e-9, 0.4, "sky130_fd_sc_hd__clkbuf_2"))
+    assert "sclk sky130_fd_sc_hd__clkbuf_2" in text
+    assert "clki sky130_fd_sc_hd__clkbuf_4" in text

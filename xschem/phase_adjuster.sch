@@ -275,7 +275,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -530 0 1 {name=l129 lab=VDD}
-C {devices/lab_pin.sym} 880 -500 0 0 {name=l130 lab=fbd}
+C {devices/lab_pin.sym} 880 -500 0 0 {name=l130 lab=fbl}
 C {devices/lab_pin.sym} 920 -470 0 1 {name=l131 lab=fbp}
 C {devices/lab_pin.sym} 920 -500 0 1 {name=l132 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -380 0 0 {name=MNf2 L=0.15 W=0.42 nf=1 mult=1
@@ -283,7 +283,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -410 0 1 {name=l133 lab=fbp}
-C {devices/lab_pin.sym} 880 -380 0 0 {name=l134 lab=fbd}
+C {devices/lab_pin.sym} 880 -380 0 0 {name=l134 lab=fbl}
 C {devices/lab_pin.sym} 920 -350 0 1 {name=l135 lab=VSS}
 C {devices/lab_pin.sym} 920 -380 0 1 {name=l136 lab=VSS}
 T {REF and FB each see one inverter driving one inverter, so rx_ref and rx_fb carry equal load} 240 -540 0 0 0.25 0.25 {}
@@ -451,6 +451,86 @@ C {devices/lab_pin.sym} 1620 -160 0 1 {name=l213 lab=JUDGE}
 C {devices/lab_pin.sym} 1580 -130 0 0 {name=l214 lab=sa}
 C {devices/lab_pin.sym} 1620 -100 0 1 {name=l215 lab=VSS}
 C {devices/lab_pin.sym} 1620 -130 0 1 {name=l216 lab=VSS}
+T {JUDGMENT CLOCK DELAY} 1400 -600 0 0 0.3 0.3 {}
+T {Four minimum inverters delay the flop's clock by 120, 167 and 91 ps at tt, ss and ff.} 1400 -570 0 0 0.25 0.25 {}
+T {The sample then lands after DCLK0's fall by more than the flop's early capture, CLK0's} 1400 -550 0 0 0.25 0.25 {}
+T {pulse narrowing, the SCLK edge shift and the flop's mismatch, so no SEL leaves a whole period to cover.} 1400 -530 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1450 -500 0 0 {name=MPj1 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1470 -530 0 1 {name=l300 lab=VDD}
+C {devices/lab_pin.sym} 1430 -500 0 0 {name=l301 lab=fbd}
+C {devices/lab_pin.sym} 1470 -470 0 1 {name=l302 lab=fbj1}
+C {devices/lab_pin.sym} 1470 -500 0 1 {name=l303 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1450 -380 0 0 {name=MNj1 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1470 -410 0 1 {name=l304 lab=fbj1}
+C {devices/lab_pin.sym} 1430 -380 0 0 {name=l305 lab=fbd}
+C {devices/lab_pin.sym} 1470 -350 0 1 {name=l306 lab=VSS}
+C {devices/lab_pin.sym} 1470 -380 0 1 {name=l307 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1650 -500 0 0 {name=MPj2 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1670 -530 0 1 {name=l308 lab=VDD}
+C {devices/lab_pin.sym} 1630 -500 0 0 {name=l309 lab=fbj1}
+C {devices/lab_pin.sym} 1670 -470 0 1 {name=l310 lab=fbj2}
+C {devices/lab_pin.sym} 1670 -500 0 1 {name=l311 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1650 -380 0 0 {name=MNj2 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1670 -410 0 1 {name=l312 lab=fbj2}
+C {devices/lab_pin.sym} 1630 -380 0 0 {name=l313 lab=fbj1}
+C {devices/lab_pin.sym} 1670 -350 0 1 {name=l314 lab=VSS}
+C {devices/lab_pin.sym} 1670 -380 0 1 {name=l315 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1850 -500 0 0 {name=MPj3 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1870 -530 0 1 {name=l316 lab=VDD}
+C {devices/lab_pin.sym} 1830 -500 0 0 {name=l317 lab=fbj2}
+C {devices/lab_pin.sym} 1870 -470 0 1 {name=l318 lab=fbj3}
+C {devices/lab_pin.sym} 1870 -500 0 1 {name=l319 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1850 -380 0 0 {name=MNj3 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1870 -410 0 1 {name=l320 lab=fbj3}
+C {devices/lab_pin.sym} 1830 -380 0 0 {name=l321 lab=fbj2}
+C {devices/lab_pin.sym} 1870 -350 0 1 {name=l322 lab=VSS}
+C {devices/lab_pin.sym} 1870 -380 0 1 {name=l323 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2050 -500 0 0 {name=MPj4 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2070 -530 0 1 {name=l324 lab=VDD}
+C {devices/lab_pin.sym} 2030 -500 0 0 {name=l325 lab=fbj3}
+C {devices/lab_pin.sym} 2070 -470 0 1 {name=l326 lab=fbl}
+C {devices/lab_pin.sym} 2070 -500 0 1 {name=l327 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2050 -380 0 0 {name=MNj4 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2070 -410 0 1 {name=l328 lab=fbl}
+C {devices/lab_pin.sym} 2030 -380 0 0 {name=l329 lab=fbj3}
+C {devices/lab_pin.sym} 2070 -350 0 1 {name=l330 lab=VSS}
+C {devices/lab_pin.sym} 2070 -380 0 1 {name=l331 lab=VSS}
+C {devices/capa.sym} 1880 420 0 0 {name=C_fbj1 m=1 value=0.3f}
+C {devices/lab_pin.sym} 1880 390 0 1 {name=l332 lab=fbj1}
+C {devices/lab_pin.sym} 1880 450 0 1 {name=l333 lab=VSS}
+C {devices/capa.sym} 2000 420 0 0 {name=C_fbj2 m=1 value=0.3f}
+C {devices/lab_pin.sym} 2000 390 0 1 {name=l334 lab=fbj2}
+C {devices/lab_pin.sym} 2000 450 0 1 {name=l335 lab=VSS}
+C {devices/capa.sym} 2120 420 0 0 {name=C_fbj3 m=1 value=0.3f}
+C {devices/lab_pin.sym} 2120 390 0 1 {name=l336 lab=fbj3}
+C {devices/lab_pin.sym} 2120 450 0 1 {name=l337 lab=VSS}
+C {devices/capa.sym} 2240 420 0 0 {name=C_fbl m=1 value=0.3f}
+C {devices/lab_pin.sym} 2240 390 0 1 {name=l338 lab=fbl}
+C {devices/lab_pin.sym} 2240 450 0 1 {name=l339 lab=VSS}
 T {estimated wire loads} 40 240 0 0 0.3 0.3 {}
 T {0.1 fF per um of expected route, to VSS. A net between neighbouring devices in a cell is 3 um (0.3 fF)} 40 280 0 0 0.2 0.2 {}
 T {and a net between line units 15 um (1.5 fF). Ports are loaded on the sheet above.} 40 300 0 0 0.2 0.2 {}
