@@ -191,6 +191,21 @@ loop-late: all
 	    echo "== $$corner"; cat $(LATE_DIR)/$$corner.log; \
 	done; exit $$status
 
+# Cold start through the judgment at ff, 320 MHz, 60% duty, settling form
+COLD_DIR   := $(BUILD)/coldstart
+COLD_EDGES ?= 80
+
+.PHONY: coldstart-run
+
+coldstart-run: all
+	@mkdir -p $(COLD_DIR)
+	python3 -m benches.coldstart config $(CONFIG) \
+	    | sed 's/"python3 -m benches.coldstart run"/"python3 -m benches.coldstart run --edges $(COLD_EDGES)"/' \
+	    > $(COLD_DIR)/kei_deskew_coldstart.toml
+	@grep -q -- '--edges $(COLD_EDGES)"' $(COLD_DIR)/kei_deskew_coldstart.toml
+	nice -n 10 signoff sim $(COLD_DIR)/kei_deskew_coldstart.toml coldstart \
+	    --corner ff_m40C_1v89 --samples 0 --out $(COLD_DIR)/ff_m40C_1v89
+
 # -----------------------------------------------------------------------------
 # Drawn fine line
 # -----------------------------------------------------------------------------

@@ -42,6 +42,7 @@ STARTS = {
     "preset":   (0, 0),
     "track":    (1, 0),
     "selftest": (0, 1),
+    "cold":     (0, 0),
 }
 
 
@@ -205,7 +206,7 @@ def deck(stimulus, title, cosim=COSIM, stop=None, start="preset", flags=False, t
     lines += _device_under_test()
     lines += ["Vrst rst_n 0 PWL(0 0 {:.4e} 0 {:.4e} {{vdd}})".format(
         stimulus.release, stimulus.release + 100e-12), _constant("update_en", 1),
-        _constant("preset_start", 1), _constant("preset_track", track),
+        _constant("preset_start", int(start != "cold")), _constant("preset_track", track),
         _constant("preset_selftest", selftest)]
     for bit in range(5):
         lines.append(_constant(f"preset_coarse{bit}", (stimulus.preset_coarse >> bit) & 1))

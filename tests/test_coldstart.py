@@ -1,0 +1,48 @@
+# -----------------------------------------------------------------------------
+# test_coldstart.py    cold-start bench measures
+# -----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from benches import coldstart, loopdeck
+from benches.spicetools import MeasurementError
+from model.control import State
+
+
+def trace(sel_after_judgment, csar_at=300e-9, flip_at=None):
+    time = np.arange(0.0, 600e-9, 1e-9)
+    state = np.where(time < 100e-9, State.SETTLE, State.JUDGE)
+    state = np.where(time >= csar_at, State.CSAR, state)
+    sel = np.where(time >= csar_at - 5e-9, sel_after_judgment, 0)
+    if flip_at is not None:
+        sel = np.where(time >= flip_at, 1 - sel_after_judgment, sel)
+    return time, state, sel
+
+
+@pytest.mark.parametrize("chosen", [0, 1])
+def test_judged_sel_known_answer(chosen):
+    time, state, sel = trace(chosen)
+    assert coldstart.judged_sel(time, state, sel, 12e-9) == chosen
+
+
+def test_judged_sel_ignores_a_later_flip():
+    """A bottom-of-range rerun flips SEL well after the judgment."""
+    time, state, sel = trace(1, flip_at=450e-9)
+    assert coldstart.judged_sel(time, state, sel, 12e-9) == 1
+
+
+def test_judged_sel_without_coarse_sar_fails():
+    time, state, sel = trace(1, csar_at=700e-9)
+    with pytest.raises(MeasurementError):
+        coldstart.judged_sel(time, state, sel, 12e-9)
+    with pytest.raises(MeasurementError):
+        coldstart.judged_sel(time[:10], state, sel, 12e-9)
+
+
+def test_stimulus_is_a_cold_start_at_the_case_clock():
+    run = coldstart.stimulus(40)
+    assert (run.period, run.duty, run.skew) == (coldstart.PERIOD, coldstart.DUTY, coldstart.SKEW)
+    assert run.step == 0.0 and run.hold_time is None and run.advance == 0.0
+    edges = (run.stop - loopdeck.RESET_RELEASE) / (8 * run.period)
+    assert edges == pytest.approx(40 + 6)
