@@ -61,7 +61,12 @@ def launching_cycles(figures, clock, time):
 
 
 def fb_high(figures, clock, path, time):
-    """Detector view of DCLK0 at a REF edge: level set by the latest edge before it."""
+    """Detector view of DCLK0 at a REF edge: level set by the latest edge before it.
+
+    FB that leads REF by more than its own high phase has fallen again and reads
+    late, as on the detector bench, whose FB 575 ps early at 800 MHz and 40% duty
+    reads late. The high phase is CLK0's, with the path's pulse distortion.
+    """
     shift = figures.pd_offset_ps - figures.mirror_skew_ps
     latest, level = -math.inf, False
     for cycle in launching_cycles(figures, clock, time):

@@ -189,3 +189,38 @@ def test_lock_skew_with_inverted_clki_holds_lock():
     assert {record.fine for record in records} <= {9, 10}
     with pytest.raises(ValueError):
         lock_skew(figures, 12, 9, 1250.0, sel=1)
+
+
+# -----------------------------------------------------------------------------
+# Detector capture limit, recorded ss figures
+# -----------------------------------------------------------------------------
+
+def recorded(corner):
+    from model.judgment import corner_figures
+    return corner_figures(corner)
+
+
+@pytest.mark.parametrize("duty, sel", [(0.40, 0), (0.60, 1)])
+def test_fb_left_500ps_early_at_ss_walks_down_to_a_recalibration(duty, sel):
+    """FB has fallen again before REF rises, so EARLY reads late, as on transistors,
+    where the walk went 574, 398, 222 and 46 ps late."""
+    figures = recorded("ss_125C_1v71")
+    clock = Clock(1250.0, duty, lock_skew(figures, 16, 0, 1250.0, sel, duty) + 500.0)
+    records = replay_from_state(figures, clock, 16, 0, sel, True, 0.0, 60)
+    walk = [record for record in records if record.state == State.REACQ]
+    assert sorted({record.coarse for record in walk}, reverse=True) == [16, 15, 14, 13, 12]
+    late = [[record.error_ps for record in walk if record.coarse == code][-1]
+            for code in (15, 14, 13, 12)]
+    assert late == pytest.approx([574.0, 398.0, 222.0, 46.0], abs=8.0)
+    assert recalibrated(records)
+
+
+@pytest.mark.parametrize("lead, early", [(440.0, 1), (490.0, 0)])
+def test_detector_reads_fb_by_its_own_high_phase(lead, early):
+    figures = recorded("ss_125C_1v71")
+    high = 0.4 * 1250.0 + figures.pulse_distortion_ps
+    assert 440.0 < high < 490.0
+    clock = Clock(1250.0, 0.40, lock_skew(figures, 16, 0, 1250.0) + lead)
+    loop = Loop(figures, clock, codes=(16, 0, 0))
+    loop.edge = 40
+    assert loop.sampled_inputs()[0]["early"] == early

@@ -1,0 +1,60 @@
+# -----------------------------------------------------------------------------
+# test_model_judgment.py    delay left after the half-period judgment
+# -----------------------------------------------------------------------------
+
+import dataclasses
+
+import pytest
+
+from model import judgment
+from model.figures import Clock, typical_figures
+from model.runs import lock_skew
+
+
+@pytest.mark.parametrize("sel, duty", [(0, 0.45), (1, 0.45), (1, 0.6)])
+def test_remaining_delay_known_answer(sel, duty):
+    figures = typical_figures(mirror_skew_ps=3.0, pd_offset_ps=-2.0)
+    clock = Clock(2000.0, duty, lock_skew(figures, 9, 13, 2000.0, sel, duty))
+    assert judgment.remaining_ps(figures, clock, sel) == pytest.approx(figures.code_ps(9, 13))
+    other = judgment.remaining_ps(figures, clock, 1 - sel)
+    assert other != pytest.approx(figures.code_ps(9, 13))
+
+
+def test_bound_takes_only_a_late_bias():
+    figures = typical_figures()
+    clock = Clock(1250.0, 0.5, 0.0)
+    step = (figures.fine_delay_ps[-1] - figures.fine_delay_ps[0]) / 31
+    base = 0.6 * 1250.0 + 4 * step
+    early = dataclasses.replace(figures, judge_offset_ps=45.0)
+    late = dataclasses.replace(figures, judge_offset_ps=-45.0)
+    assert judgment.bound_ps(early, clock) == pytest.approx(base)
+    assert judgment.bound_ps(late, clock) == pytest.approx(base + 45.0)
+
+
+@pytest.mark.parametrize("offset, beyond", [(65.9, True), (-60.0, False)])
+def test_early_sample_leaves_a_whole_period_at_ss(offset, beyond):
+    """The recorded ss figures with their own early sample, and with a late one."""
+    figures = judgment.corner_figures("ss_125C_1v71", judge_offset_ps=offset)
+    points = judgment.sweep(figures, frequencies_mhz=(320.0, 800.0), duties=(0.4, 0.6), skews=48)
+    worst = judgment.worst(points)
+    assert (worst.margin_ps < 0) == beyond
+    if beyond:
+        assert worst.remaining_ps > 0.9 * 1e6 / worst.frequency_mhz
+
+
+def test_worst_picks_the_least_margin_in_either_order():
+    points = [judgment.Point(320.0, 0.4, 0.0, 0, 1500.0, 1900.0),
+              judgment.Point(800.0, 0.6, 0.0, 1, 900.0, 1000.0)]
+    assert judgment.worst(points).frequency_mhz == 800.0
+    assert judgment.worst(points[::-1]).frequency_mhz == 800.0
+    with pytest.raises(ValueError):
+        judgment.worst([])
+
+
+def test_offsets_parse_and_reject():
+    assert judgment.offsets(["ss_125C_1v71=-58.5"]) == {"ss_125C_1v71": -58.5}
+    for bad in (["ss=-58"], ["tt_27C_1v80"], ["tt_27C_1v80=x"]):
+        with pytest.raises(ValueError):
+            judgment.offsets(bad)
+    with pytest.raises(ValueError):
+        judgment.corner_figures("nowhere")
