@@ -17,10 +17,12 @@ PERIOD = 1.25e-9
 DUTY = 0.45
 SETTLE_CYCLES = 3
 MODE_CYCLES = 6
+# The judgment flop's clock is delayed inside the adjuster, so both switch points
+# lie late of FB's and DCLK0's falls and each walk spans mostly late offsets.
 SWEEP_START = -120e-12
-SWEEP_STOP = 40e-12
+SWEEP_STOP = 280e-12
 FALL_START = -100e-12
-FALL_STOP = 100e-12
+FALL_STOP = 300e-12
 
 # Each decision point is found by a coarse walk over its whole span, then a
 # fine walk either side of the coarse answer.
@@ -42,17 +44,16 @@ LOGIC_INPUT = 2e-15
 
 EDGE_CYCLES = 4
 
-# Judgment cases beyond the loop's own clock, each at both ends of the SCLK range.
-# The late bias puts the switch point after DCLK0's fall, so the walk spans more
-# late offsets than early ones.
+# Judgment cases beyond the loop's own clock, each at both ends of the SCLK range
 JUDGE_CASES = {
     #          period     duty
     "800":    (1.25e-9,   0.45),
     "320_40": (3.125e-9,  0.40),
     "320_60": (3.125e-9,  0.60),
 }
-CASE_START = -100e-12
-CASE_STOP = 300e-12
+# Each case walks this far either side of the loop clock's own switch point, which
+# covers the SCLK edge shift at both ends.
+CASE_HALF_SPAN = 40e-12
 LAG_CYCLES = 4
 EDGE_LOW = 0.2
 EDGE_HIGH = 0.8
@@ -552,22 +553,19 @@ def least_late(figures):
     return name, values[name]
 
 
-def judge_case(folder, vdd, period, duty, drives=None):
+def judge_case(folder, vdd, period, duty, centre, drives=None):
     """SCLK fall less DCLK0 fall where JUDGE switches, at one rate and duty, for each
-    SCLK drive (ps).
+    SCLK drive (ps). The walks span CASE_HALF_SPAN either side of centre (s).
 
-    A first run with SCLK in phase with CLKI gives the lag from SCLK's fall to
-    DCLK0's, and the walks are placed from it.
+    For each drive, a first run with SCLK's source in phase with CLKI gives the
+    lag from SCLK's fall at the pin to DCLK0's, and the walks are placed from it,
+    so that the fine walk lands where the coarse one found the switch point.
     """
     folder = pathlib.Path(folder)
     drives = dict(st.SCLK_DRIVES if drives is None else drives)
     start = 0.5e-9 + SETTLE_CYCLES * period
     stop = start + LAG_CYCLES * period
     rises, falls = st.edge_times(period, duty, 0.5e-9, stop, seed=1)
-    clock = JudgeClock(period, duty)
-    st.run_ngspice(judge_deck(stop, rises, falls, "lag", ("sclk", "dclk0"), clock), folder, "lag")
-    data = read_single_scale(folder / "lag.txt", ["sclk", "dclk0"])
-    lag = fall_lag(data["time"], data["sclk"], data["dclk0"], vdd, period, start)
 
     def falling(sweep):
         return fall_judgments(sweep["time"], sweep["dclk0"], sweep["sclk"], sweep["judge"], vdd,
@@ -575,18 +573,35 @@ def judge_case(folder, vdd, period, duty, drives=None):
 
     points = {}
     for end, cell in drives.items():
+        clock = JudgeClock(period, duty, cell)
+        name = f"lag_{end}"
+        st.run_ngspice(judge_deck(stop, rises, falls, name, ("sclk", "dclk0"), clock), folder,
+                       name)
+        data = read_single_scale(folder / f"{name}.txt", ["sclk", "dclk0"])
+        lag = fall_lag(data["time"], data["sclk"], data["dclk0"], vdd, period, start)
         points[end] = 1e12 * find_decision(
-            folder, f"judge_{end}", start + duty * period + lag, duty, (CASE_START, CASE_STOP),
-            ("dclk0", "sclk", "judge"), falling, False, JudgeClock(period, duty, cell))
+            folder, f"judge_{end}", start + duty * period + lag, duty,
+            (centre - CASE_HALF_SPAN, centre + CASE_HALF_SPAN), ("dclk0", "sclk", "judge"),
+            falling, False, clock)
     return points
 
 
-def measure_judgment(folder, vdd, cases=None):
-    """judge_fall_CASE_END_ps for every case of JUDGE_CASES and SCLK drive."""
+def measure_judgment(folder, vdd, loop_point_ps, cases=None):
+    """judge_fall_CASE_END_ps for every case of JUDGE_CASES and SCLK drive.
+
+    loop_point_ps is judge_fall_offset_ps, the loop clock's own case at the middle
+    drive, which is kept rather than measured again.
+    """
     cases = JUDGE_CASES if cases is None else cases
     figures = {}
     for name, (period, duty) in cases.items():
-        for end, value in judge_case(pathlib.Path(folder) / name, vdd, period, duty).items():
+        drives = dict(st.SCLK_DRIVES)
+        if (period, duty) == (PERIOD, DUTY):
+            figures[f"judge_fall_{name}_middle_ps"] = loop_point_ps
+            del drives["middle"]
+        points = judge_case(pathlib.Path(folder) / name, vdd, period, duty,
+                            1e-12 * loop_point_ps, drives)
+        for end, value in points.items():
             figures[f"judge_fall_{name}_{end}_ps"] = value
     return figures
 
@@ -646,7 +661,7 @@ def main():
                  "ref_fb_difference_ps", "ref_fb_difference_abs_ps"]:
         st.figure(name, figures[name])
 
-    cases = measure_judgment(folder / "cases", vdd)
+    cases = measure_judgment(folder / "cases", vdd, figures["judge_fall_offset_ps"])
     for name, value in cases.items():
         st.figure(name, value)
     least = least_late(cases)

@@ -469,13 +469,13 @@ def test_judge_case_places_each_walk_from_the_lag(monkeypatch, tmp_path):
 
     monkeypatch.setattr(path, "find_decision", fake_decision)
     drives = {"slow": "sky130_fd_sc_hd__clkbuf_2", "fast": "sky130_fd_sc_hd__clkbuf_16"}
-    points = path.judge_case(tmp_path, VDD, period, duty, drives)
+    points = path.judge_case(tmp_path, VDD, period, duty, 70e-12, drives)
     assert points == pytest.approx({"slow": 71.0, "fast": 64.0})
     fall = 0.5e-9 + path.SETTLE_CYCLES * period + duty * period
     for name, first_edge, share, span, first, clock_used in calls:
         assert first_edge == pytest.approx(fall + lag)
         assert share == duty and first is False
-        assert span == (path.CASE_START, path.CASE_STOP)
+        assert span == pytest.approx((70e-12 - path.CASE_HALF_SPAN, 70e-12 + path.CASE_HALF_SPAN))
         assert (clock_used.period, clock_used.duty) == (period, duty)
     assert [call[0] for call in calls] == ["judge_slow", "judge_fast"]
 
@@ -490,3 +490,18 @@ def test_judge_deck_uses_the_case_clock_and_drive(monkeypatch, tmp_path):
                            path.JudgeClock(3.125e-9, 0.4, "sky130_fd_sc_hd__clkbuf_2"))
     assert "sclk sky130_fd_sc_hd__clkbuf_2" in text
     assert "clki sky130_fd_sc_hd__clkbuf_4" in text
+
+
+def test_measure_judgment_keeps_the_loop_case_and_walks_the_rest(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_case(folder, vdd, period, duty, centre, drives):
+        calls.append((folder.name, centre, sorted(drives)))
+        return {end: 60.0 + index for index, end in enumerate(sorted(drives))}
+
+    monkeypatch.setattr(path, "judge_case", fake_case)
+    figures = path.measure_judgment(tmp_path, VDD, 81.5)
+    assert figures["judge_fall_800_middle_ps"] == 81.5
+    assert calls[0] == ("800", pytest.approx(81.5e-12), ["fast", "slow"])
+    assert [call[2] for call in calls[1:]] == [["fast", "middle", "slow"]] * 2
+    assert len(figures) == 9
