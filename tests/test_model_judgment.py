@@ -58,3 +58,19 @@ def test_offsets_parse_and_reject():
             judgment.offsets(bad)
     with pytest.raises(ValueError):
         judgment.corner_figures("nowhere")
+
+
+# The path bench's least late switch point of each corner with the delayed flop clock
+# (slow end of the SCLK range), as the model's judge offset.
+BIASED = {"tt_27C_1v80": -77.5, "ss_125C_1v71": -95.8, "ff_m40C_1v89": -64.1}
+
+
+@pytest.mark.parametrize("corner", sorted(BIASED))
+def test_late_sample_keeps_every_point_under_its_bound(corner):
+    figures = judgment.corner_figures(corner, judge_offset_ps=BIASED[corner])
+    points = judgment.sweep(figures, frequencies_mhz=(320.0, 560.0, 800.0),
+                            duties=(0.4, 0.5, 0.6), skews=64)
+    worst = judgment.worst(points)
+    assert worst.margin_ps > 0
+    assert max(point.remaining_ps * point.frequency_mhz * 1e-6 for point in points) < 0.7
+    assert figures.code_ps(31, 31) > max(point.remaining_ps for point in points)
