@@ -452,9 +452,9 @@ C {devices/lab_pin.sym} 1580 -130 0 0 {name=l214 lab=sa}
 C {devices/lab_pin.sym} 1620 -100 0 1 {name=l215 lab=VSS}
 C {devices/lab_pin.sym} 1620 -130 0 1 {name=l216 lab=VSS}
 T {JUDGMENT CLOCK DELAY} 1400 -600 0 0 0.3 0.3 {}
-T {Four minimum inverters delay the flop's clock by 120, 167 and 91 ps at tt, ss and ff.} 1400 -570 0 0 0.25 0.25 {}
-T {The sample then lands after DCLK0's fall by more than the flop's early capture, CLK0's} 1400 -550 0 0 0.25 0.25 {}
-T {pulse narrowing, the SCLK edge shift and the flop's mismatch, so no SEL leaves a whole period to cover.} 1400 -530 0 0 0.25 0.25 {}
+T {Four minimum inverters after fbd delay the flop's clock and leave FB's load as it was.} 1400 -570 0 0 0.25 0.25 {}
+T {They move the switch point 134, 181 and 103 ps later at tt, ss and ff, to 64 to 127 ps after} 1400 -550 0 0 0.25 0.25 {}
+T {DCLK0's fall at either SCLK end. That covers CLK0's pulse narrowing, so no SEL leaves a whole period to cover.} 1400 -530 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1450 -500 0 0 {name=MPj1 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
