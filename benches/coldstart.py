@@ -114,7 +114,7 @@ def bench(corner, stop_edges):
     folder = tools.work_folder("coldstart")
     top = settling_top(folder, corner)
     run = stimulus(stop_edges)
-    text = loopdeck.deck(run, f"kei-deskew cold start, {corner}", top=top, start="cold",
+    text = loopdeck.deck(run, f"kei-deskew cold start, {corner}", top=top, start="calibrate",
                          standin_line=True, standin_fine=True)
     cpu = tools.run_ngspice_timed(text, folder / "settling", "loop", priority=10)[1]
     tools.figure("run_minutes", cpu / 60)

@@ -37,12 +37,13 @@ LOGIC_INPUTS = ["clkdiv", "early", "judge", "mon_early", "mon_late"]
 TRACE = ["coarse", "fine", "sel", "lock", "lol", "cal_fail", "state"]
 FLAGS = ["mon_early", "mon_late", "selftest_fail"]
 
-# CTRL bits 2 and 3 that the host adds to its preset start
+# CTRL bits 2 and 3 that the host adds to its preset start. A calibrate start
+# writes no preset bit, so the logic runs its whole cold-start calibration.
 STARTS = {
-    "preset":   (0, 0),
-    "track":    (1, 0),
-    "selftest": (0, 1),
-    "cold":     (0, 0),
+    "preset":    (0, 0),
+    "track":     (1, 0),
+    "selftest":  (0, 1),
+    "calibrate": (0, 0),
 }
 
 
@@ -206,7 +207,7 @@ def deck(stimulus, title, cosim=COSIM, stop=None, start="preset", flags=False, t
     lines += _device_under_test()
     lines += ["Vrst rst_n 0 PWL(0 0 {:.4e} 0 {:.4e} {{vdd}})".format(
         stimulus.release, stimulus.release + 100e-12), _constant("update_en", 1),
-        _constant("preset_start", int(start != "cold")), _constant("preset_track", track),
+        _constant("preset_start", int(start != "calibrate")), _constant("preset_track", track),
         _constant("preset_selftest", selftest)]
     for bit in range(5):
         lines.append(_constant(f"preset_coarse{bit}", (stimulus.preset_coarse >> bit) & 1))
