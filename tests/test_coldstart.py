@@ -46,3 +46,16 @@ def test_stimulus_is_a_cold_start_at_the_case_clock():
     assert run.step == 0.0 and run.hold_time is None and run.advance == 0.0
     edges = (run.stop - loopdeck.RESET_RELEASE) / (8 * run.period)
     assert edges == pytest.approx(40 + 6)
+
+
+def test_calibrate_start_writes_no_preset_bit(monkeypatch, tmp_path):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / variable).write_text("*\n")
+        monkeypatch.setenv(variable, str(tmp_path / variable))
+    run = coldstart.stimulus(20)
+    cold = loopdeck.deck(run, "t", start="calibrate", standin_line=True, standin_fine=True)
+    preset = loopdeck.deck(run, "t", standin_line=True, standin_fine=True)
+    assert "Vpreset_start preset_start 0 0\n" in cold
+    assert "Vpreset_start preset_start 0 {vdd}\n" in preset
+    assert "Vpreset_track preset_track 0 0\n" in cold
+    assert cold.replace("preset_start 0 0\n", "preset_start 0 {vdd}\n") == preset
