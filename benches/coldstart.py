@@ -19,8 +19,9 @@ CELLS = ["receiver", "phase_adjuster", "coarse_line", "fine_line", "output_mirro
          "phase_detector", "divider", "monitor"]
 MINUTES = 150
 
-# ff, 320 MHz, 60% duty: the early sample of commit 7e87a88 chose SEL 1 from
-# about 3,036 ps of skew on, which left 99% of a period to cover.
+# ff, 320 MHz, 60% duty. With the early judgment sample of commit 7e87a88 the
+# model chose SEL 1 from about 3,036 ps of skew on, which left 99% of a period to
+# cover, and the transistor run at this skew chose SEL 1 as well.
 PERIOD = 3.125e-9
 DUTY = 0.60
 SKEW = 3060e-12
