@@ -337,10 +337,13 @@ every mutex width. In scratch runs of the mismatch deck at ss the pins' share fe
 receivers, moved from 14.4 to 11.3 ps from the nominal offset, and the loop bench on
 commit 7e87a88 gave a bound of 42.5 ps at ss. The wider PMOS stacks loaded REF and FB,
 though, and the two-core CI run of commit ec00e7c failed ref_fb_edges at ff with 3.45 ps
-against 3 (2.51 ps before). Fix: only the cross-coupled pairs and the NMOS inputs are
-doubled, and the PMOS stacks and pull-ups keep their first widths. That variant gave
-1.3 ps rms at the pins and the same worst copy in the scratch deck at ss, and 2.63 ps of
-rx_ref less rx_fb at ff on the path bench.
+against 3 (2.51 ps before). Doubling only the cross-coupled pairs and the NMOS inputs
+kept rx_ref less rx_fb at 2.63 ps, but the weak pull-ups then handed the grant over too
+late and the detector bench gave 2 wrong decisions at tt and ss (detector_rearm). Fix:
+the pairs, the NMOS inputs and the weak pull-ups are doubled, and the PMOS recharge
+stacks keep their first widths. In the scratch deck at ss that gave 1.3 ps rms at the
+pins and the same worst copy (11.3 ps), the detector bench gave no wrong decision at any
+corner, and the path bench gave 2.51 ps of rx_ref less rx_fb at ff.
 
 **Relock past the run's end at ff.** With the widened mutex the ff settling run relocked
 521 ns after the step, after six dither moves in lock detect, where the recorded relock
