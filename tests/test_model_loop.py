@@ -156,6 +156,17 @@ def test_drift_beyond_fine_range_at_coarse_zero_recalibrates():
     assert abs(records[-1].error_ps) < 10.0
 
 
+# A listed miss (signoff/pending, synthetic_714mhz): since the SAR's end at 31 takes the
+# second pass, the synthetic slow set ends in cal_fail here, where the coarse walk locked.
+@pytest.mark.xfail(strict=True, reason="ends in cal_fail on the synthetic slow figures")
+def test_714mhz_60pct_locks_on_the_synthetic_slow_figures():
+    figures = slow_figures()
+    result = cold_start(figures, needing(figures, 714.0, 0.60, 820.0))
+    assert result.lock_cycle is not None and result.lock_cycle < 1000
+    final = result.records[-1]
+    assert figures.code_ps(final.coarse, final.fine) == pytest.approx(820.0, abs=14.0)
+
+
 def test_period_of_eight_units_at_60pct_locks_on_recorded_ss():
     # Every trial of a SAR can read early where the period is a whole number of
     # units; the second pass with SEL inverted must then lock.
