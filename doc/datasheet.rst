@@ -1248,3 +1248,86 @@ monitor history, the carry size search or the flow's repair buffers. The power f
 takes OpenSTA's default switching activity, not a workload, and is no measure of the
 logic's power in service. The run took 5.7 core-minutes of child CPU on one thread,
 mostly in global and detailed routing.
+
+7.11 Judgment window
+--------------------
+
+The judgment flop samples SCLK on DCLK0's fall. Four minimum inverters on its clock
+bias the sample late, so that SEL is never chosen with most of a period left to cover.
+The path bench places DCLK0's fall against SCLK's and gives the switch point, SCLK's
+fall less DCLK0's fall, for each clock case and SCLK drive. The figures below are from
+the path bench on commit 45e8e8f (schematic, tt on commit 5a7de9d), each given as slow,
+middle and fast drive. Before the bias every switch point lay 27 to 86 ps early.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case (ps late)
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_m40C_1v89
+   * - 800 MHz, 45% duty
+     - 78.0, 87.5, 95.6
+     - 99.7, 114.3, 127.1
+     - 64.1, 70.6, 76.4
+   * - 320 MHz, 40% and 60% duty
+     - 77.0, 86.9, 95.2
+     - 95.8, 109.8, 122.8
+     - 65.0, 70.7, 76.4
+
+The bias must exceed the largest early offset, three sigma of the flop's mismatch, the
+SCLK edge shift and CLK0's pulse narrowing (29, 35 and 24 ps at tt, ss and ff). A script
+outside the benches measured the flop's mismatch over 16 seeds at 800 MHz, slow SCLK end:
+14.2 ps rms at ss and 5.9 ps at ff, so the bias needed is 164 ps at ss and 78 ps at ff,
+against 181 and 103 ps of shift. tt was not measured, and no bench holds the mismatch.
+The model's sweep (``python3 -m model.judgment``, 3,360 points a corner on the recorded
+figures) then leaves at most 0.64 of a period after the judgment, at least 56.6 ps inside
+its bound of 0.6 of a period plus the bias plus four fine steps at every corner.
+
+``make coldstart-run`` ran the settling form from a cold start at ff_m40C_1v89, 320 MHz,
+60% duty and 3,060 ps of skew, where the early sample chose SEL 1. The judgment chose
+SEL 0 on transistors, and the loop locked at coarse 17, fine 9, 1,292 ns after reset
+release, with a tracking error of 6.9 ps (9.8 CPU-minutes). With the early sample the
+same run chose SEL 1 and locked on SEL 0 after a second SAR, 300 ns later. It ran at one
+skew only.
+
+7.12 Relock with CLK0 late
+--------------------------
+
+``make loop-late`` runs the settling form with a second step that advances SCLK by
+200 ps once the first relock has held, so that CLK0 is then late. It stays outside CI
+because it adds about 580 ns to every run. It ran at every corner on the branch that
+biased the judgment (commit b27b738 and its parents, schematic, extracted fine line; the
+tt run with the previous adjuster netlist, which the settling run never uses for a
+judgment).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_m40C_1v89
+   * - lock (ns after reset release)
+     - 360
+     - 340
+     - 420
+   * - relock after the 200 ps delay (ns)
+     - 339
+     - 341
+     - 361
+   * - relock after the 200 ps advance (ns)
+     - 318
+     - 320
+     - 361
+   * - codes at the second relock (coarse, fine, SEL)
+     - 16, 6, 0
+     - 16, 10, 0
+     - 16, 14, 0
+   * - CPU of the bench (minutes)
+     - 20.1
+     - 19.1
+     - 26.9
+
+Every run flagged each step and relocked. The whole transistor form of the target
+(``LATE_FORM=whole``) has not been run.

@@ -60,6 +60,16 @@ read at 0.9 of the cycle, where the logic's synchroniser samples them.
 the same kit buffer and 5 fF wire load as SCLK. The real mirror moves the trips by
 about 4 ps at tt.
 
+**Judgment sampled early.** The judgment flop resolved SCLK 27 to 86 ps before DCLK0's
+fall, so at ss and 320 MHz SEL 0 could be chosen with 97% of a period left to cover.
+Fix: four minimum inverters delay the flop's clock, which moved the switch point 103 to
+181 ps later (datasheet, section 7.11).
+
+**Judgment walks outside their span.** With the bias in, the path bench's rising walk
+no longer held the switch point ("sweep never crosses the decision point"), and the
+walks of the slow and fast SCLK drives, placed from the middle drive's lag, missed it
+too. Fix: wider walks, and a lag run of its own for each drive.
+
 2 Delay lines
 =============
 

@@ -508,3 +508,41 @@ RTL and the twin together, or left open as the cover says.
        ``test_carry_size_writes_are_held_to_1_through_24`` and
        ``test_monitor_hit_count_zero_is_stored_as_one``. A hit count above the window
        still never trips and is not held, which is open.
+   * - 7
+     - The judgment flop resolved SCLK before DCLK0's fall (switch points 56.8, 86.3
+       and 36.1 ps early at tt, ss and ff at worst over the cases and SCLK ends). At
+       ss, 320 MHz, SEL 0 could be chosen with 97% of a period left to cover.
+     - high
+     - Four minimum inverters delay the judgment flop's clock. The switch point moved
+       134, 181 and 103 ps later, to between 64 and 128 ps late over 800 MHz at 45%
+       and 320 MHz at 40 and 60%, both SCLK ends and every corner (path bench,
+       schematic). The bias covers the largest early offset, three sigma of the flop's
+       mismatch at ss and ff (a script outside the benches, 16 seeds) and CLK0's pulse
+       narrowing.
+     - Path bench figures ``judge_fall_<case>_<end>_ps`` and ``judge_fall_least_ps``
+       with ``tests/test_path.py``. Model sweep ``python3 -m model.judgment`` with
+       ``test_late_sample_keeps_every_point_under_its_bound``: least margin 70.4, 84.1
+       and 56.6 ps at tt, ss and ff, where the early sample left a whole period.
+       ``make coldstart-run`` at ff, 320 MHz, 60% duty and 3,060 ps chose SEL 0 and
+       locked at 1,292 ns (1,592 ns with the early sample, which chose SEL 1). The
+       flop's mismatch has no bench (open).
+   * - 8
+     - At 800 MHz at ss with 40% duty (or 60% with SEL 1), FB left 500 ps early read
+       late on transistors, and the model was thought to walk up instead.
+     - medium
+     - On the recorded figures the model's detector already reads late once FB leads by
+       more than its own high phase. It walks down through 571, 395, 217 and 42 ps
+       late, hits the walk limit and recalibrates, against 574, 398, 222 and 46 ps on
+       transistors. The upward walk and the 912-cycle relock came from the synthetic
+       slow figures, which have no pulse distortion.
+     - ``test_fb_left_500ps_early_at_ss_walks_down_to_a_recalibration`` in
+       ``tests/test_model_loop.py``. The relock sweep on the recorded figures (1,792
+       cases a corner) gave 696, 744 and 720 SCLK cycles at worst at tt, ss and ff, with
+       no failure.
+   * - 9
+     - No relock with CLK0 late had run on transistors.
+     - medium
+     - ``make loop-late`` runs the settling form with a second step that advances SCLK by
+       200 ps after the relock has held.
+     - At tt, ss and ff every run locked, flagged and relocked after both steps (318,
+       320 and 361 ns after the advance), datasheet section 7.12.
