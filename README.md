@@ -93,9 +93,13 @@ the three corners side by side, about an hour of wall time and 200 core-minutes)
 `make crossings` (each block's shortest bench at four crossing corners, about
 20 minutes), `make line-sweep` (the line bench with every coarse code swept beside its
 taps at the three corners, about 12 minutes of wall time), `make selftest-run` (the
-self-test on transistors at tt, about 8 CPU-minutes), `make glitch` (coarse steps,
-carries and a multi-unit jump at the three corners) and `make layout-plot` (the fine
-line's picture in the datasheet from its layout).
+self-test on transistors at tt, which still reads the self-test of before commit ffa0140
+and is open), `make glitch` (coarse steps, carries and a multi-unit jump at the three
+corners), `make loop-late` (the settling run with a second step that leaves CLK0 late,
+about 20 to 27 CPU-minutes a corner), `make coldstart-run` (a cold start on transistors
+at ff, 320 MHz and 60% duty, where the judgment chooses SEL, about 10 CPU-minutes),
+`make flow` (deskew_ctrl through the stock OpenROAD flow alone, about 6 minutes) and
+`make layout-plot` (the fine line's picture in the datasheet from its layout).
 
 ## Sign-off
 
@@ -114,6 +118,7 @@ the specification that is not met or not built yet, each with its reason.
 | `layout/` | the Magic script that draws the fine line |
 | `spice/` | the analog top, kei_deskew, above the leaf cells |
 | `rtl/` | deskew_ctrl in SystemVerilog |
+| `flow/` | the script, settings and constraints that take deskew_ctrl through the stock OpenROAD flow |
 | `cosim/` | the wrapper that ngspice co-simulates through d_cosim and Verilator |
 | `model/` | the edge-by-edge Python model and its twin of the controller |
 | `benches/` | command benches run by `signoff` |
