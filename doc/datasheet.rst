@@ -559,9 +559,9 @@ divider_ratio and cold_lock at tt alone, so that a fault reruns one corner.
 7.1 Closed loop in the two-run form
 -----------------------------------
 
-The loop bench ran in the two-run form at the three corners in the final CI runs (clean
-clones of commit 36d0e45, schematic blocks with the extracted fine line, logic
-co-simulated). Its figures are listed below. Every settling-run figure comes from the run
+The loop bench ran in the two-run form at the three corners in the final CI run (a clean
+clone of commit 00f4237 on two cores, schematic blocks with the extracted fine line,
+logic co-simulated). Its figures are listed below. Every settling-run figure comes from the run
 with the stand-in delay line and divider, and every short-run figure from the whole
 transistor deck. The model's replay uses the block figures measured in the same bench
 run. CPU is child CPU from the operating system.
@@ -574,45 +574,45 @@ run. CPU is child CPU from the operating system.
      - ss_125C_1v71
      - ff_m40C_1v89
    * - settling run: starting offset, CLK0 early (ps)
-     - 329
-     - 300
-     - 318
+     - 330
+     - 301
+     - 317
    * - settling run: lock (ns after reset release), model's replay
      - 360, 360
      - 340, 340
      - 420, 359
    * - settling run: lol flagged, relocked, relock (ns after the step)
-     - yes, yes, 339
-     - yes, yes, 341
-     - yes, yes, 361
+     - yes, yes, 349
+     - yes, yes, 351
+     - yes, yes, 371
    * - settling run: mean offset, dither peak to peak (ps)
-     - 0.2, 12.4
-     - -1.0, 11.3
-     - -3.0, 15.9
+     - 0.3, 11.9
+     - -0.9, 11.1
+     - -1.1, 15.2
    * - settling run: held-code threshold, rising and falling offset (ps)
-     - 1.1, 2.1
-     - -0.8, -1.0
-     - 0.5, 2.1
+     - 1.1, 2.2
+     - -0.8, -0.8
+     - 0.9, 3.2
    * - settling run: static error, its bound for any skew (ps)
-     - 30.2, 37.8
-     - 37.5, 45.5
-     - 27.3, 29.1
+     - 25.9, 33.9
+     - 33.0, 40.8
+     - 24.5, 29.5
    * - settling run: model error after the step (%), largest (ps)
-     - 0.0, 0.0
-     - 0.5, 10.2
-     - 2.9, 30.4
+     - 0.6, 7.1
+     - 0.5, 10.0
+     - 2.8, 31.0
    * - settling run: CLK0 runt pulses after lock
      - 0
      - 0
      - 0
    * - coarse stand-in against the line on the line bench, largest error (ps)
-     - 3.5
-     - 3.7
+     - 2.7
+     - 3.2
      - 4.2
    * - both stand-ins against the transistor line in the loop deck (ps)
-     - 2.0
-     - 2.2
-     - 3.4
+     - 2.5
+     - 2.6
+     - 0.9
    * - short run: starting error, CLK0 late (ps, fine steps)
      - 52.5, 5.4
      - 62.0, 5.4
@@ -622,23 +622,23 @@ run. CPU is child CPU from the operating system.
      - yes, 0
      - yes, 0
    * - short run: power at 800 MHz (mW)
-     - 4.27
-     - 4.05
-     - 4.62
+     - 4.35
+     - 4.12
+     - 4.69
    * - CPU, settling and short run (minutes, two-core run)
-     - 5.0, 2.5
-     - 4.8, 2.4
-     - 7.2, 3.0
+     - 6.3, 2.5
+     - 5.7, 2.3
+     - 8.3, 4.7
    * - CPU, whole loop bench with its block benches (minutes, two-core run)
-     - 17.8
-     - 16.8
-     - 22.3
+     - 20.0
+     - 18.9
+     - 27.3
 
 The power row is judged at tt on the short run. Power rose from 3.78 mW (commit 1633ef4)
 with the extracted fine line's wiring, the replica's own predriver and the monitor's
-sense-amplifier flops (0.84 mW with its receivers). At tt the model's replay gave the
-transistor run's codes at every CLKDIV edge after the step, so its error is 0.0%. At ff
-the dither spans two fine steps (15.9 ps) in the settled window.
+sense-amplifier flops (0.84 mW with its receivers). At ff the dither spans two fine steps
+(15.2 ps) in the settled window. The ff run holds the logic 161 ns longer than the other
+corners, because its recorded relock is the later of two runs (521 ns).
 
 7.2 Whole transistor runs
 -------------------------
@@ -860,8 +860,8 @@ miss their rows. These misses are listed as open.
 7.5 Block figures and CI time
 -----------------------------
 
-The final CI runs (clean clones of commit 36d0e45, schematic blocks with the extracted
-fine line) gave the block figures below.
+The final CI run (a clean clone of commit 00f4237 on two cores, schematic blocks with the
+extracted fine line) gave the block figures below.
 
 .. list-table::
    :header-rows: 1
@@ -871,19 +871,19 @@ fine line) gave the block figures below.
      - ss_125C_1v71
      - ff_m40C_1v89
    * - fine step, largest, line bench (ps)
-     - 12.65
-     - 13.68
-     - 10.45
+     - 12.86
+     - 13.83
+     - 10.49
    * - fine step, largest, fine bench on the line alone (ps)
      - 13.56
      - 15.08
      - 11.65
    * - fine range (coarse units), worst of 20 mismatch samples at tt
-     - 2.19, 2.01
+     - 2.20, 2.00
      - 1.98
-     - 2.24
+     - 2.23
    * - coarse unit, mean (ps)
-     - 134.5
+     - 134.4
      - 176.6
      - 105.1
    * - coarse plus fine range (ns)
@@ -892,37 +892,40 @@ fine line) gave the block figures below.
      - 3.50
    * - four-unit shift, smallest (ps)
      - 537
-     - 703
+     - 704
      - 420
    * - monitor trips over the SCLK range (ps), smallest of 30 mismatch samples at tt
      - 94.6, 134.6, 100.9
      - 106.3, 157.7
      - 78.2, 111.8
    * - detector offset (ps), wrong decisions of 198
-     - 1.33, 0
+     - 0.95, 0
      - 2.48, 0
-     - 1.51, 0
-   * - rx_ref less rx_fb at the middle of the SCLK range (ps)
-     - -0.01
-     - -1.85
+     - 1.52, 0
+   * - rx_ref less rx_fb at the middle of the SCLK range (ps), magnitude
+     - 0.13
+     - 2.45
      - 2.51
    * - divider delay at 320 MHz (ps), ratio errors
      - 250, 0
      - 343, 0
      - 216, 0
-   * - cold-start lock, worst (SCLK cycles, model)
-     - 848
-     - 824
-     - 848
+   * - cold-start lock, worst of the grid and 1,000 random points (SCLK cycles, model)
+     - 744
+     - 744
+     - 744
+   * - judgment switch point on the loop's clock (ps late), model's judge offset
+     - 87.5
+     - 114.2
+     - 70.6
 
 The final CI run, on two cores (``taskset -c 0,1``) as a machine of this kind may be,
-printed 99.5 core-minutes of child CPU, from the shell's own count of its finished
-children, and 50.5 minutes of wall time. ``/usr/bin/time`` around it gave 5,809 s of user
-and 162 s of system time, the same 99.5 minutes. The budget is 200 core-minutes and
-115 minutes on two cores. A run of the same commit on six cores (``taskset -c 2-7``),
-which shared the machine with an earlier two-core run and other simulations, printed the
-same figures in 33.6 minutes and 164.0 core-minutes: CPU time grows when the cores'
-neighbours are busy, so core-minutes from a loaded machine overstate the cost. The split
+printed 131.2 core-minutes of child CPU, from the shell's own count of its finished
+children, and 66.6 minutes of wall time. ``/usr/bin/time`` around it gave 7,668 s of user
+and 202 s of system time, the same 131.2 minutes. The budget is 200 core-minutes and
+115 minutes on two cores. The run of commit 36d0e45 took 99.5 core-minutes. The flow
+bench, the path bench's judgment cases, the ff run's longer hold and the logic's two new
+planted faults added most of the difference. The run had the machine to itself. The split
 below is each command bench's own child CPU (``bench_cpu_minutes``) in the two-core run.
 The model and detector benches, the logic bench, the faults and the rest print no
 figure of their own, so their share is the whole run's less the benches'.
@@ -934,20 +937,22 @@ figure of their own, so their share is the whole run's less the benches'.
      - Core-minutes
    * - loop, three corners (settling and short runs, stand-in fits and checks, block
        benches, detector mismatch copies)
-     - 56.9
+     - 66.2
    * - line, three corners and 20 mismatch samples
-     - 14.3
+     - 18.5
+   * - path, three corners, with the judgment cases at both SCLK ends
+     - 10.7
    * - monitor, three corners and 30 mismatch samples
-     - 9.0
-   * - path, three corners
-     - 2.0
+     - 9.5
+   * - flow, deskew_ctrl through the stock OpenROAD flow
+     - 6.1
    * - divider, three corners
-     - 1.4
+     - 1.5
    * - model, phase_detector, logic, faults, the fine line's configuration, builds,
        tests and set-up (by difference)
-     - 16.0
+     - 18.7
    * - whole run
-     - 99.5
+     - 131.2
 
 7.6 Simulator settings of the line bench
 ----------------------------------------
@@ -1166,7 +1171,7 @@ threshold plus the edge shift at the worse end, in magnitude, plus the largest f
 within two codes of the lock code, plus the mismatch offset. The mismatch term is the
 largest distance of 30 fixed-seed copies from the nominal offset, read within 1.5 ps by
 the 3 ps ramp. The table gives the terms from the loop bench (schematic blocks, extracted
-fine line) in the final CI runs of commit 36d0e45 (section 7.1).
+fine line) in the final CI run of commit 00f4237 (section 7.1).
 
 .. list-table::
    :header-rows: 1
@@ -1176,41 +1181,44 @@ fine line) in the final CI runs of commit 36d0e45 (section 7.1).
      - ss_125C_1v71
      - ff_m40C_1v89
    * - mean offset
-     - 0.16
-     - -1.00
-     - -2.98
+     - 0.26
+     - -0.87
+     - -1.15
    * - rx_ref's shift at the worse end (slow at tt and ss, fast at ff)
-     - 14.33
-     - 18.47
-     - -10.01
+     - 14.36
+     - 18.54
+     - -10.02
    * - half the dither
-     - 6.19
-     - 5.67
-     - 7.95
+     - 5.95
+     - 5.57
+     - 7.60
    * - detector mismatch offset (worst of 30 copies)
-     - 9.52
-     - 14.37
-     - 6.40
+     - 5.30
+     - 9.72
+     - 5.77
    * - static error, row static_error (at most 45, stretch 25)
-     - 30.2
-     - 37.5
-     - 27.3
+     - 25.9
+     - 33.0
+     - 24.5
    * - held-code threshold, rising and falling offset
-     - 1.12, 2.14
-     - -0.78, -1.04
-     - 0.50, 2.12
+     - 1.13, 2.24
+     - -0.83, -0.76
+     - 0.88, 3.23
    * - largest fine step near the lock code
-     - 11.81
-     - 13.47
-     - 9.87
+     - 11.98
+     - 13.32
+     - 9.64
    * - bound for any skew, row static_error_bound (at most 45)
-     - 37.8
-     - 45.5
-     - 29.1
+     - 33.9
+     - 40.8
+     - 29.5
 
-The bound misses its row at ss by 0.5 ps and stays open. Its largest terms are the SCLK
-edge (18.5 ps at the slow end) and the detector mismatch (14.4 ps, against 8 ps planned),
-and neither was set by the loop. The stretch row is missed at every corner.
+The bound is met at every corner. On commit 36d0e45 it was 45.5 ps at ss, with 14.4 ps of
+detector mismatch. The mutex's pairs, NMOS inputs and weak pull-ups were then doubled
+(design failures, "Static error bound at ss"), and the worst copy now sits 9.7 ps from
+the nominal offset at ss, still above the 8 ps planned, since the receivers' own
+mismatch sets it. The largest term is the SCLK edge (18.5 ps at the slow end), which the
+loop does not set. The stretch row is met at ff (24.5 ps) and missed at tt and ss.
 
 7.10 Logic through the stock flow
 ---------------------------------
@@ -1222,7 +1230,8 @@ and neither was set by the loop. The stretch row is missed at every corner.
 inputs (rst_n, update_en, EARLY, JUDGE and the monitor flags), which are bounded at 2 ns
 and excluded from hold. The flow repairs and times the kit's slow (ss_100C_1v60) and
 fast (ff_n40C_1v95) Liberty corners in one run, both outside the IP's 1.71 to 1.89 V.
-The flow bench of ``signoff/kei_deskew.toml`` on commit 1352662 gave the figures below,
+The flow bench of ``signoff/kei_deskew.toml`` in the final CI run of commit 00f4237 gave
+the figures below,
 from the routed layout with OpenRCX extraction.
 
 .. list-table::

@@ -266,7 +266,8 @@ the logic and its model twin carry the fixes below, and each case is a model tes
        late code and the fine SAR, which only adds delay, ends 180 ps late.
      - Fine is cleared before the walk. A downward walk stays on the first code that
        reads early; only an upward walk steps back.
-     - Model relock test with CLK0 late. A transistor relock with CLK0 late is pending.
+     - Model relock test with CLK0 late, and on transistors ``make loop-late`` (row 9 of
+       section 5).
    * - 3
      - A lock at coarse 0 cannot carry below 0. Drift then leaves CLK0 80 ps late, under
        the monitor's trip, with lock still asserted.
@@ -327,7 +328,8 @@ below is fixed or listed in ``signoff/pending``, as the cover says.
        threshold on transistors, and the loop bench prints a bound for any skew beside
        the measured static error.
      - Bench ``loop``: threshold_ps from the held-code ramp and static_error_bound_ps (row
-       static_error_bound, at most 45 ps), open at ss in ``signoff/pending``.
+       static_error_bound, at most 45 ps), met at every corner since the mutex was
+       widened (40.8 ps at ss in the final CI run of commit 00f4237).
    * - 3
      - ss: the coarse stand-in is checked only on the line bench (3.1 ps), but in the loop
        deck the transistor line at the short run's codes is 20 to 34 ps shorter than the
@@ -345,8 +347,9 @@ below is fixed or listed in ``signoff/pending``, as the cover says.
      - Sense-amplifier flops with a bridge and a late latch pair, and a 6 um offset
        resistor. The monitor bench also runs at both ends of the SCLK range.
      - ``make crossings``: monitor_trip_low, monitor_trip_high and monitor_mismatch (30
-       samples) at both passive crossings. 58 of 60 samples trip at 86.5 ps or more, and
-       two give no trip in the bench's search (``monitor_crossing`` in ``signoff/pending``).
+       samples) at both passive crossings. All 60 samples trip at 86.5 ps or more, once
+       the bench runs each side from its smallest error and starts its bisection with
+       both flags clear (commit d7ea5c4).
    * - 5
      - A machine of two cores, the size that every machine of this kind is guaranteed:
        238 core-minutes need at least 121 minutes against CI's 120.
@@ -464,8 +467,9 @@ RTL and the twin together, or left open as the cover says.
        with no SEL flip. Every logic bench cold start checks SEL flips, and so does
        ``test_random_cold_starts_flip_sel_at_most_once``. The model's sweep of the delay
        left after the judgment still reaches about a period, 2,593, 2,378 and 2,694 ps
-       against 1,597, 1,473 and 1,652 ps (0.6 T plus four fine steps) at tt, ss and ff.
-       The circuit's bias is open.
+       against 1,597, 1,473 and 1,652 ps (0.6 T plus four fine steps) at tt, ss and ff
+       with the early sample. The circuit's bias of row 7 brings every point inside its
+       bound.
    * - 4
      - A yosys map of deskew_ctrl timed in OpenSTA at ss_100C_1v60 with a 10 ns clock
        (ideal clock, no wire load, no derate) gave -1.74 ns of worst slack and -65 ns in
@@ -478,8 +482,8 @@ RTL and the twin together, or left open as the cover says.
        ``test_monitor_trip_acts_one_edge_after_the_counted_hit``. The same map gave
        -1.736 ns worst and -64.66 ns total before (1,058 cells, 9,385 um2), -0.318 and
        -2.15 ns with the trip registered, and -0.146 and -0.22 ns on branch logic
-       (1,437 cells, 11,956 um2). The remaining path runs from early_s (fanout 40)
-       through the tracking carry into the fine output flops and is open.
+       (1,437 cells, 11,956 um2). In the stock flow with a 5% derate the routed block
+       has 0.61 ns of setup slack at the slow corner (datasheet, section 7.10).
    * - 5
      - ``typical_figures()`` had a 540 ps minimum delay (1,351 ps measured at tt), a
        600 ps code delay (334 ps measured) and zero offsets, and the pytest sweeps used

@@ -32,48 +32,48 @@ after a 16-cycle settled window, then a held-code ramp of SCLK's delay that read
 loop's threshold). The short run is the whole transistor deck, with the extracted fine
 line, for ten CLKDIV cycles, started through the tracking preset at the settling run's
 lock codes with the fine code six steps off. Lock times count from reset release. The
-figures below come from the final CI runs, on clean clones of commit 36d0e45 (schematic
+figures below come from the final CI run, on a clean clone of commit 00f4237 (schematic
 blocks with the extracted fine line; the model's replay from the model with the block
 figures of the same run).
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 |
 |---|---|---|---|
-| settling run: starting offset, CLK0 early (ps) | 329 | 300 | 318 |
+| settling run: starting offset, CLK0 early (ps) | 330 | 301 | 317 |
 | settling run: lock (ns after reset release), model's replay | 360, 360 | 340, 340 | 420, 359 |
-| settling run: lol flagged, relocked, relock (ns after the step) | yes, yes, 339 | yes, yes, 341 | yes, yes, 361 |
-| settling run: mean offset, dither peak to peak (ps) | 0.2, 12.4 | -1.0, 11.3 | -3.0, 15.9 |
-| static error, row at most 45 (ps) | 30.2 | 37.5 | 27.3 |
-| static error's bound for any skew, row at most 45 (ps) | 37.8 | 45.5, missed | 29.1 |
-| settling run: model error after the step (%), largest (ps) | 0.0, 0.0 | 0.5, 10.2 | 2.9, 30.4 |
-| stand-ins against the transistor line in the loop deck (ps) | 2.0 | 2.2 | 3.4 |
-| short run: starting error (fine steps), first move corrects it | 5.4, yes | 5.4, yes | 5.1, yes |
-| short run: power at 800 MHz (mW) | 4.27 | 4.05 | 4.62 |
+| settling run: lol flagged, relocked, relock (ns after the step) | yes, yes, 349 | yes, yes, 351 | yes, yes, 371 |
+| settling run: mean offset, dither peak to peak (ps) | 0.3, 11.9 | -0.9, 11.1 | -1.1, 15.2 |
+| static error, row at most 45 (ps) | 25.9 | 33.0 | 24.5 |
+| static error's bound for any skew, row at most 45 (ps) | 33.9 | 40.8 | 29.5 |
+| settling run: model error after the step (%), largest (ps) | 0.6, 7.1 | 0.5, 10.0 | 2.8, 31.0 |
+| stand-ins against the transistor line in the loop deck (ps) | 2.5 | 2.6 | 0.9 |
+| short run: starting error (fine steps), first move corrects it | 5.4, yes | 5.4, yes | 5.2, yes |
+| short run: power at 800 MHz (mW) | 4.35 | 4.12 | 4.69 |
+| model: cold-start lock, worst of the grid and 1,000 random points (SCLK cycles) | 744 | 744 | 744 |
 
 The static error takes rx_ref's shift at the worse end of the SCLK edge range (14.3,
-18.5 and -10.0 ps) and the detector's worst mismatch copy (9.5, 14.4 and 6.4 ps), as the
+18.5 and -10.0 ps) and the detector's worst mismatch copy (5.3, 9.7 and 5.8 ps), as the
 datasheet, section 7.9, sets out. The fine line is drawn in Magic and passes DRC, LVS and
 its own fine_step row in `signoff/fine_line.toml` (SIGNOFF PASS, largest step 13.6, 15.1
 and 11.7 ps extracted). The whole transistor loop was last run at the three corners by
 `make loop-corners` on commit e4ea2bd, before the fine line was drawn (datasheet,
 section 7.2).
 
-`bash .ci/run` passed on a clean clone of commit 36d0e45 with a copy of the steering
+`bash .ci/run` passed on a clean clone of commit 00f4237 with a copy of the steering
 files beside it, restricted to two cores (`taskset -c 0,1`), as a machine of this kind
-may be: 678 tests passed, the fine line's configuration ended in SIGNOFF PASS and the
-whole IP's in SIGNOFF OPEN, with every failing row on `signoff/pending` (the static
-error's bound at ss and the three rows of the logic's flow) and the three planted faults
-of the IP and the layout fault caught. It printed 99.5 core-minutes of child CPU and
-50.5 minutes of wall time, against a budget of 200 core-minutes and 115 minutes. A run
-of the same commit on six cores, sharing the machine with other simulations, gave the
-same figures in 33.6 minutes and 164.0 core-minutes, since CPU time grows when the
-cores' neighbours are busy. The split by bench is in the datasheet, section 7.5.
+may be. The tests passed, both configurations ended in SIGNOFF PASS (35 of 35 items of
+the whole IP, among them the flow's three rows, with deskew_ctrl routed in the stock
+OpenROAD flow at 0.61 ns of setup and 0.09 ns of hold slack), and the five planted faults
+of the IP and the layout fault were caught. The items that are not built or not met
+without a row of their own stand on `signoff/pending`, which the run prints. It printed
+131.2 core-minutes of child CPU and 66.6 minutes of wall time, against a budget of 200
+core-minutes and 115 minutes. The split by bench is in the datasheet, section 7.5.
 
 ## Setting up and running
 
 Two commands set everything up on a fresh machine of this project's kind (SKY130 in
 `$PDK_ROOT`, ngspice 45, xschem, Verilator, Icarus Verilog and the `signoff` command
 on the path). The first runs the main job, the loop bench at the typical corner in its
-two runs (17.8 core-minutes of child CPU in the two-core CI run of commit 36d0e45), and
+two runs (20.0 core-minutes of child CPU in the two-core CI run of commit 00f4237), and
 prints its figures:
 
     bash .ci/setup && make loop
