@@ -12,6 +12,8 @@ from model.control import (CARRY_LOW, INTERVAL, PRESET_COARSE, PRESET_FINE, PRES
                            DeskewCtrl, State)
 from model.figures import CODES, Clock, mean_fine_step_ps
 from model.loop import SCLK_PER_CLKDIV, Loop
+from model import judgment
+from model.judgment import remaining_ps as remaining_delay_ps
 
 SWEEP_MHZ = (320.0, 440.0, 560.0, 680.0, 800.0)
 SWEEP_DUTIES = (0.40, 0.50, 0.60)
@@ -186,13 +188,6 @@ def random_cold_starts(figures, starts=RANDOM_STARTS, seed=RANDOM_SEED,
                         failed_tests, points, past, worst, spent)
 
 
-def remaining_delay_ps(figures, clock, sel):
-    """Delay-equivalent code that the first crossing needs after SEL is chosen."""
-    source = clock.high_ps if sel else 0.0
-    return (clock.skew_ps + figures.mirror_skew_ps - figures.pd_offset_ps - source
-            - figures.min_delay_ps) % clock.period_ps
-
-
 @dataclasses.dataclass(frozen=True)
 class Remaining:
     worst_share: float
@@ -201,29 +196,24 @@ class Remaining:
 
 
 def judged_remaining(figures, starts=RANDOM_STARTS, seed=RANDOM_SEED, frequencies_mhz=SPEC_MHZ,
-                     duties=SPEC_DUTIES, bias_ps=0.0, fine_steps=4):
+                     duties=SPEC_DUTIES):
     """Delay left to cover after the judgment, over the random sweep's clocks.
 
     points holds (MHz, duty, skew ps, SEL, remaining ps, allowance ps), where the
-    allowance is 0.6 T plus the judgment's late bias plus fine_steps mean fine
-    steps. worst_share is the largest remaining delay as a share of its allowance.
+    allowance is judgment.bound_ps: 0.6 T plus the figures' late bias plus four
+    fine steps. worst_share is the largest remaining delay as a share of its allowance.
     """
     generator = random.Random(seed)
-    step = mean_fine_step_ps(figures)
     points = []
     for _ in range(starts):
         frequency = generator.uniform(*frequencies_mhz)
         duty = generator.uniform(*duties)
         period = 1e6 / frequency
         clock = Clock(period, duty, generator.uniform(0.0, period))
-        loop = Loop(figures, clock)
-        loop.start()
-        judged = loop.run_until(lambda record: record.state == State.CSAR, 64)
-        if judged is None:
-            raise ValueError("the judgment did not end within 64 edges")
-        points.append((frequency, duty, clock.skew_ps, judged.sel,
-                       remaining_delay_ps(figures, clock, judged.sel),
-                       0.6 * period + bias_ps + fine_steps * step))
+        sel = judgment.judged_sel(figures, clock)
+        points.append((frequency, duty, clock.skew_ps, sel,
+                       remaining_delay_ps(figures, clock, sel),
+                       judgment.bound_ps(figures, clock)))
     worst = max(points, key=lambda point: point[4] / point[5])
     return Remaining(worst[4] / worst[5], worst, points)
 
