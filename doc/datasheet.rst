@@ -925,7 +925,10 @@ children, and 66.6 minutes of wall time. ``/usr/bin/time`` around it gave 7,668 
 and 202 s of system time, the same 131.2 minutes. The budget is 200 core-minutes and
 115 minutes on two cores. The run of commit 36d0e45 took 99.5 core-minutes. The flow
 bench, the path bench's judgment cases, the ff run's longer hold and the logic's two new
-planted faults added most of the difference. The run had the machine to itself. The split
+planted faults added most of the difference. The run had the machine to itself. A later
+run of commit 8dd301d, whose one change moves the model's judgment sweep into one module,
+passed on eight cores with every figure of ``spec/values.csv`` identical, in 23.2 minutes
+and 138.4 core-minutes. The split
 below is each command bench's own child CPU (``bench_cpu_minutes``) in the two-core run.
 The model and detector benches, the logic bench, the faults and the rest print no
 figure of their own, so their share is the whole run's less the benches'.

@@ -66,7 +66,9 @@ OpenROAD flow at 0.61 ns of setup and 0.09 ns of hold slack), and the five plant
 of the IP and the layout fault were caught. The items that are not built or not met
 without a row of their own stand on `signoff/pending`, which the run prints. It printed
 131.2 core-minutes of child CPU and 66.6 minutes of wall time, against a budget of 200
-core-minutes and 115 minutes. The split by bench is in the datasheet, section 7.5.
+core-minutes and 115 minutes. A later run of commit 8dd301d on eight cores passed with
+the same figures in 23.2 minutes and 138.4 core-minutes. The split by bench is in the
+datasheet, section 7.5.
 
 ## Setting up and running
 
