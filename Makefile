@@ -34,6 +34,20 @@ $(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 clean:
 	rm -rf $(BUILD)
 
+# Netlists of every cell against those of an earlier revision: make netlist-compare BEFORE=REV
+.PHONY: netlist-compare
+
+netlist-compare: netlists
+	@test -n "$(BEFORE)" || { echo "name the earlier revision: make netlist-compare BEFORE=REV"; exit 1; }
+	rm -rf $(BUILD)/before && mkdir -p $(BUILD)/before/netlist
+	git archive $(BEFORE) xschem | tar -x -C $(BUILD)/before
+	for cell in $(CELLS); do \
+	    xschem -n -s -q -x --rcfile $(BUILD)/before/xschem/xschemrc \
+	        --tcl 'set top_is_subckt 1; set undo_type memory' \
+	        -o $(abspath $(BUILD)/before/netlist) $(BUILD)/before/xschem/$$cell.sch || exit 1; \
+	done
+	python3 -m benches.netlists --pdk-root $(PDK_ROOT) $(BUILD)/before/netlist $(BUILD)/netlist $(CELLS)
+
 # Co-simulation library and logic tests
 COSIM_DIR   := $(BUILD)/cosim
 COSIM_SO    := $(COSIM_DIR)/deskew_cosim.so
