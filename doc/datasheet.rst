@@ -305,7 +305,9 @@ Register    Field             Legal range Written           Stored
 CARRY_K     [4:0]             1 to 24     0                 1
 CARRY_K     [4:0]             1 to 24     25 to 255         24
 INTERVAL    [2:0]             1 to 7      0 in bits [2:0]   1
-MON_PERSIST hit count [3:0]   1 to 15     0 in bits [3:0]   1
+MON_PERSIST window [7:4]      1 to 15     0 in bits [7:4]   1
+MON_PERSIST hit count [3:0]   1 to W      0 in bits [3:0]   1
+MON_PERSIST hit count [3:0]   1 to W      above W           W
 =========== ================= =========== ================= =======
 
 CARRY_K is also written by the carry size search of every calibration (section 4.2).
@@ -394,9 +396,10 @@ bottom-of-range rerun, which calibrates again.
 ---------------
 
 MON_PERSIST sets how many monitor flags trip a relock. Bits [7:4] give the window W in
-CLKDIV cycles (0 to 15) and bits [3:0] the number of hits H within that window (1 to
-15). The reset value 0x64 trips on 4 flags in 6 consecutive cycles. The window is stored
-as written, and a hit count above it never trips, so H must not exceed W. The monitor is
+CLKDIV cycles (1 to 15) and bits [3:0] the number of hits H within that window (1 to
+W). The reset value 0x64 trips on 4 flags in 6 consecutive cycles. A window of 0 is
+stored as 1, and a hit count above the window is stored as W, because it could never
+trip. The monitor is
 armed only in LOCKED after the first lock. It is not armed during the self-test, and it
 stays disarmed after a failed self-test.
 

@@ -142,8 +142,10 @@ def written_value(address, data):
     if address == CARRY_K:
         return min(max(data, K_MIN), K_MAX)
     value = data & WRITE_MASKS[address]
-    if address == MON_PERSIST and not value & 0x0F:
-        value |= 0x01
+    if address == MON_PERSIST:
+        window = max(value >> 4, 1)
+        hits = min(max(value & 0x0F, 1), window)
+        value = (window << 4) | hits
     return value
 
 

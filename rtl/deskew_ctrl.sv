@@ -139,13 +139,20 @@ module deskew_ctrl (
 
     logic       k_store;
     logic [4:0] k_measured;
+    logic [3:0] persist_window, persist_hits;
+
+    assign persist_window = (reg_wdata[7:4] == 4'd0) ? 4'd1 : reg_wdata[7:4];
+    assign persist_hits   = (reg_wdata[3:0] == 4'd0)         ? 4'd1
+                          : (reg_wdata[3:0] > persist_window) ? persist_window
+                          : reg_wdata[3:0];
 
     // The register block is reset by rst_n itself, so that a write in the two
     // cycles before the sequencer leaves reset is kept. Its flops change only
     // on a write. A start written then is held and acted on at release.
     // INTERVAL stores 1 for a written 0, so it reads back as used. CARRY_K and
-    // the MON_PERSIST hit count are held to their legal ranges, because K = 0 or
-    // above 24 makes a carry loop and no hit at all trips the monitor every cycle.
+    // MON_PERSIST are held to their legal ranges, because K = 0 or above 24 makes
+    // a carry loop, no hit at all trips the monitor every cycle and more hits
+    // than the window holds never trip it.
     // A host write takes precedence over the carry size search.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -165,8 +172,7 @@ module deskew_ctrl (
                                                        : (reg_wdata > {3'd0, K_MAX}) ? K_MAX
                                                        : reg_wdata[4:0];
                     ADDR_INTERVAL:      interval      <= (reg_wdata[2:0] == 3'd0) ? 3'd1 : reg_wdata[2:0];
-                    ADDR_MON_PERSIST:   mon_persist   <= {reg_wdata[7:1],
-                                                          reg_wdata[0] || (reg_wdata[3:0] == 4'd0)};
+                    ADDR_MON_PERSIST:   mon_persist   <= {persist_window, persist_hits};
                     ADDR_PRESET_COARSE: preset_coarse <= reg_wdata[4:0];
                     ADDR_PRESET_FINE:   preset_fine   <= reg_wdata[4:0];
                     ADDR_PRESET_SEL:    preset_sel    <= reg_wdata[0];

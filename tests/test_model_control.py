@@ -73,9 +73,11 @@ def test_carry_size_writes_are_held_to_1_through_24(data, stored):
     assert ctrl.read(control.CARRY_K) == stored
 
 
-@pytest.mark.parametrize("data, stored", [(0x60, 0x61), (0x00, 0x01), (0xF0, 0xF1),
-                                          (0x64, 0x64), (0x31, 0x31), (0x12, 0x12)])
-def test_monitor_hit_count_zero_is_stored_as_one(data, stored):
+@pytest.mark.parametrize("data, stored", [(0x60, 0x61), (0x00, 0x11), (0xF0, 0xF1),
+                                          (0x64, 0x64), (0x31, 0x31), (0x12, 0x11),
+                                          (0x28, 0x22), (0x05, 0x11), (0x6F, 0x66),
+                                          (0xFF, 0xFF)])
+def test_monitor_persist_is_held_to_hits_within_the_window(data, stored):
     ctrl = DeskewCtrl()
     ctrl.step(CtrlInputs(reg_addr=control.MON_PERSIST, reg_wdata=data, reg_write=1))
     assert ctrl.read(control.MON_PERSIST) == stored
