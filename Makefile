@@ -163,9 +163,14 @@ glitch: all
 	    echo "== $$corner"; cat $(GLITCH_DIR)/$$corner.log; \
 	done; exit $$status
 
-# Main job: the transistor loop at the typical corner
+# Main job: the transistor loop at the typical corner, in the form CI runs
+LOOP_DIR := $(BUILD)/loop_main
+
 loop: all
-	signoff sim $(CONFIG) loop --corner tt_27C_1v80
+	@echo "loop: settling run and short run at tt_27C_1v80, about 20 CPU-minutes" \
+	    "(12 minutes on two cores); a progress line every three minutes"
+	python3 -m benches.progress $(LOOP_DIR) -- \
+	    signoff sim $(CONFIG) loop --corner tt_27C_1v80 --out $(LOOP_DIR)
 
 # Whole transistor loop at every corner, side by side, logs under build/loop
 LOOP_CORNERS := tt_27C_1v80 ss_125C_1v71 ff_m40C_1v89
@@ -177,9 +182,7 @@ WHOLE_CONFIG := $(BUILD)/loop/kei_deskew_whole.toml
 
 loop-corners: all
 	@mkdir -p $(BUILD)/loop
-	sed 's/"python3 -m benches.loop loop[^"]*"/"python3 -m benches.loop loop --whole $(LOOP_CORNERS)"/' \
-	    $(CONFIG) > $(WHOLE_CONFIG)
-	@grep -q -- '--whole $(LOOP_CORNERS)"' $(WHOLE_CONFIG)
+	python3 -m benches.loop whole-config $(CONFIG) $(LOOP_CORNERS) > $(WHOLE_CONFIG)
 	@pids=""; for corner in $(LOOP_CORNERS); do \
 	    nice -n 10 signoff sim $(WHOLE_CONFIG) loop --corner $$corner \
 	        --out $(BUILD)/loop/$$corner > $(BUILD)/loop/$$corner.log 2>&1 & \
@@ -195,16 +198,19 @@ loop-corners: all
 LATE_DIR    := $(BUILD)/loop_late
 LATE_CONFIG := $(LATE_DIR)/kei_deskew_late.toml
 LATE_FORM   ?= settling
-LATE_WHOLE  := $(if $(filter whole,$(LATE_FORM)), --whole $(LOOP_CORNERS))
 
 .PHONY: loop-late
 
 loop-late: all
 	@mkdir -p $(LATE_DIR)
-	sed -e 's/"python3 -m benches.loop loop[^"]*"/"python3 -m benches.loop loop --late-step$(LATE_WHOLE)"/' \
+ifeq ($(LATE_FORM),whole)
+	python3 -m benches.loop whole-config $(CONFIG) $(LOOP_CORNERS) --late-step > $(LATE_CONFIG)
+else
+	sed -e 's/"python3 -m benches.loop loop[^"]*"/"python3 -m benches.loop loop --late-step"/' \
 	    -e '/^name    = "loop"/,/^minutes/s/^minutes = .*/minutes = 200/' \
 	    $(CONFIG) > $(LATE_CONFIG)
-	@grep -q -- '--late-step$(LATE_WHOLE)"' $(LATE_CONFIG)
+	@grep -q -- '--late-step"' $(LATE_CONFIG)
+endif
 	@status=0; for corner in $(LOOP_CORNERS); do \
 	    nice -n 10 signoff sim $(LATE_CONFIG) loop --corner $$corner --samples 0 \
 	        --out $(LATE_DIR)/$$corner > $(LATE_DIR)/$$corner.log 2>&1 || status=1; \

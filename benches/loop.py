@@ -9,6 +9,7 @@ import json
 import math
 import os
 import pathlib
+import re
 import sys
 import time
 
@@ -521,10 +522,20 @@ def whole_run(folder, corner, stimulus):
         run = single.submit(transistor_run, folder / "run", stimulus,
                             f"kei-deskew loop, {corner}")
         jobs = block_jobs(pool, folder / "blocks")
+        jobs_static = static_jobs(pool, folder / "blocks", jobs)
         tools.figure("run_minutes", run.result() / 60)
         status = transistor_figures(folder / "run", stimulus)
         if status is None:
             return 1
+        thresholds = ramp_figures(folder / "run", stimulus)
+        if status["locked"]:
+            try:
+                fine_ps = jobs["codes"].result()["fine_ps"]
+            except (SimulationError, MeasurementError, ValueError) as error:
+                print(f"loop: no static error without the line's codes: {error}",
+                      file=sys.stderr)
+            else:
+                static_figures(status, thresholds, fine_ps, jobs_static)
         figures = model_figures_or_none(folder / "blocks", jobs)
     if figures is None:
         return 0
@@ -636,11 +647,7 @@ def two_runs(folder, corner, stimulus):
                             f"kei-deskew settling run, {corner}", top, standin_line=True)
         jobs = block_jobs(pool, folder / "blocks", codes)
         check = pool.submit(standin_check, folder / "blocks" / "standin", codes, coarse)
-        jobs_static = {
-            "mismatch": pool.submit(detector_mismatch, folder / "blocks" / "mismatch"),
-            "shift":    pool.submit(edge_shift, folder / "blocks" / "shift", supply()),
-            "detector": jobs["detector"],
-        }
+        jobs_static = static_jobs(pool, folder / "blocks", jobs)
         tools.figure("settling_minutes", run.result() / 60)
         status = transistor_figures(folder / "settling", stimulus, whole=False)
         if status is None:
@@ -706,6 +713,15 @@ def ramp_figures(folder, stimulus):
     tools.figure("threshold_hysteresis_ps", (rising - falling) * 1e12)
     tools.figure("threshold_ps", max(rising, falling, key=abs) * 1e12)
     return [rising * 1e12, falling * 1e12]
+
+
+def static_jobs(pool, folder, jobs):
+    """The detector's mismatch copies and rx_ref's edge shift, beside the block benches."""
+    return {
+        "mismatch": pool.submit(detector_mismatch, folder / "mismatch"),
+        "shift":    pool.submit(edge_shift, folder / "shift", supply()),
+        "detector": jobs["detector"],
+    }
 
 
 def detector_mismatch(folder):
@@ -956,6 +972,39 @@ def model_comparison(folder, figures, stimulus, status):
 # -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
+# Rows of the two-run form alone: the whole run has no stand-in and no short run.
+TWO_RUN_ROWS = ("loop_short_start", "standin_fit", "standin_loop_fit")
+LOOP_COMMAND = re.compile(r'"python3 -m benches\.loop loop[^"]*"')
+ROW_NAME     = re.compile(r'^name\s*=\s*"([^"]*)"', re.MULTILINE)
+WHOLE_MINUTES = 200               # three corners side by side take about an hour each
+
+
+def whole_config(text, corners, options=""):
+    """A copy of the configuration whose loop bench runs whole at the given corners,
+    without the rows of the two-run form."""
+    if not corners:
+        raise ValueError("the whole form needs at least one corner")
+    command = f'"python3 -m benches.loop loop{options} --whole {" ".join(corners)}"'
+    text, count = LOOP_COMMAND.subn(command, text)
+    if count != 1:
+        raise ValueError(f"the configuration has {count} loop commands, not one")
+    blocks = re.split(r"(?m)^(?=\[)", text)
+    kept = []
+    dropped = set()
+    for block in blocks:
+        name = ROW_NAME.search(block)
+        if block.startswith("[[bench]]") and command in block:
+            block = re.sub(r"(?m)^minutes\s*=.*$", f"minutes = {WHOLE_MINUTES}", block)
+        if block.startswith("[[spec]]") and name and name.group(1) in TWO_RUN_ROWS:
+            dropped.add(name.group(1))
+            continue
+        kept.append(block)
+    missing = set(TWO_RUN_ROWS) - dropped
+    if missing:
+        raise ValueError(f"the configuration has no row {', '.join(sorted(missing))}")
+    return "".join(kept)
+
+
 def derive_command(record_path):
     values = json.loads(pathlib.Path(record_path).read_text())
     for corner in values:
@@ -968,7 +1017,9 @@ def derive_command(record_path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m benches.loop")
-    parser.add_argument("bench", choices=["model", "loop", "derive"])
+    parser.add_argument("bench", choices=["model", "loop", "derive", "whole-config"])
+    parser.add_argument("config", nargs="?", help="configuration that whole-config copies")
+    parser.add_argument("corners", nargs="*", help="corners that whole-config runs whole")
     parser.add_argument("--whole", nargs="*", default=[], metavar="CORNER",
                         help="corners whose transistor loop runs whole")
     parser.add_argument("--late-step", action="store_true",
@@ -978,6 +1029,11 @@ def main(argv=None):
     options = parser.parse_args(argv)
     if options.bench == "derive":
         return derive_command(options.record)
+    if options.bench == "whole-config":
+        extra = " --late-step" if options.late_step else ""
+        print(whole_config(pathlib.Path(options.config).read_text(), options.corners, extra),
+              end="")
+        return 0
     folder = tools.work_folder(options.bench)
     if options.bench == "model":
         return model_bench(folder)

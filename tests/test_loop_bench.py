@@ -542,3 +542,64 @@ def test_fixed_code_deck_holds_the_codes_and_drives_them_as_the_loop_does(monkey
     assert "Alogic" not in text
     real = loopdeck.fixed_code_deck("t", stimulus, (16, 8, 0))
     assert "Xdrv_f0 " in real and "Vsel_n sel_n 0 {vdd}\n" in real
+
+
+# -----------------------------------------------------------------------------
+# Whole-form configuration
+# -----------------------------------------------------------------------------
+WHOLE_SOURCE = """include = "signoff/kei_deskew.limits.toml"
+
+[[bench]]
+name    = "loop"
+command = "python3 -m benches.loop loop"
+minutes = 100
+
+[[bench]]
+name    = "path"
+command = "python3 -m benches.path"
+minutes = 20
+
+[[spec]]
+name   = "loop_division"
+figure = "loop.division_errors"
+max    = 0
+
+[[spec]]
+name   = "loop_short_start"
+figure = "loop.short_start_steps"
+min    = 3
+
+[[spec]]
+name   = "standin_fit"
+figure = "loop.standin_error_ps"
+max    = 5
+
+[[spec]]
+name   = "standin_loop_fit"
+figure = "loop.standin_loop_error_ps"
+max    = 5
+"""
+
+
+def test_whole_config_drops_the_two_run_rows():
+    text = loop.whole_config(WHOLE_SOURCE, ["tt_27C_1v80", "ff_m40C_1v89"])
+    assert 'command = "python3 -m benches.loop loop --whole tt_27C_1v80 ff_m40C_1v89"' in text
+    assert "standin" not in text and "short_start" not in text
+    assert 'name   = "loop_division"' in text
+    assert "minutes = 200" in text and "minutes = 20\n" in text
+
+
+def test_whole_config_keeps_the_late_step():
+    text = loop.whole_config(WHOLE_SOURCE, ["ss_125C_1v71"], " --late-step")
+    assert '"python3 -m benches.loop loop --late-step --whole ss_125C_1v71"' in text
+
+
+@pytest.mark.parametrize("source, corners", [
+    (WHOLE_SOURCE, []),
+    (WHOLE_SOURCE.replace("benches.loop loop", "benches.other"), ["tt_27C_1v80"]),
+    (WHOLE_SOURCE + '\n[[bench]]\ncommand = "python3 -m benches.loop loop"\n', ["tt_27C_1v80"]),
+    (WHOLE_SOURCE.replace('"standin_fit"', '"standin_check"'), ["tt_27C_1v80"]),
+])
+def test_whole_config_refuses_what_it_cannot_copy(source, corners):
+    with pytest.raises(ValueError):
+        loop.whole_config(source, corners)
