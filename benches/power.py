@@ -114,7 +114,8 @@ def main():
     top.write_text(split_top(loopdeck.TOP.read_text()))
     text = split_deck(f"kei-deskew power by block, {corner}", stimulus, LOCK_CODES[corner],
                       top)
-    log = tools.run_ngspice(text, folder, "power")
+    log, seconds = tools.run_ngspice_timed(text, folder, "power")
+    tools.figure("cpu_minutes", seconds / 60)
     powers = block_power(log, vdd)
     for block, value in powers.items():
         tools.figure(f"{block}_mw", value)
