@@ -240,7 +240,7 @@ PYTHON_EXE ?= python3
 LAYOUT_DIR := $(BUILD)/layout
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot loop-plots
 
 all: layout
 
@@ -257,3 +257,8 @@ $(LAYOUT_DIR)/fine_line.gds: layout/fine_line.tcl
 
 layout-plot: $(LAYOUT_DIR)/fine_line.gds
 	$(PYTHON_EXE) doc/layout_plot.py $< doc/fine_line_layout.png
+
+# Lock transient and tuning curves from make loop-corners: make loop-plots RUN="what made build/loop"
+loop-plots:
+	@test -n "$(RUN)" || { echo "name the run that made build/loop: make loop-plots RUN=..."; exit 1; }
+	python3 doc/plots.py $(BUILD)/loop "$(RUN)"

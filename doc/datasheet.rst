@@ -87,7 +87,7 @@ CLK0's alignment moves with SCLK's edge at the pin, because a receiver's delay g
 by about a third of its input's 20-80% time. SCLK and CLKI must therefore arrive with
 20-80% times inside the range below, which is the range of the kit's clkbuf_2 to
 clkbuf_16 driving the pin's own load. DCLK0's edge at rx_fb is centred on the middle
-of the range, and the static error is stated at its worse end (section 7.9). The
+of the range, and the static error is stated at its worse end (section 9.9). The
 figures come from the path bench on the schematic netlists (commit 498dbdf).
 
 .. list-table::
@@ -114,10 +114,66 @@ figures come from the path bench on the schematic netlists (commit 498dbdf).
      - 70.2
      - 40.7
 
-4 Operation
+4 Operating conditions
+======================
+
+The IP is specified, and every bench is run, under the conditions below. The three
+corners of process, supply and temperature that CI runs are tt_27C_1v80, ss_125C_1v71
+and ff_m40C_1v89. The crossing corners of section 9.4 add the other combinations of
+supply, temperature and the kit's resistor and capacitor corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+   * - VDD
+     - 1.71
+     - 1.80
+     - 1.89
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - SCLK and CLKI frequency
+     - 320
+     -
+     - 800
+     - MHz
+   * - SCLK and CLKI duty cycle
+     - 40
+     -
+     - 60
+     - %
+   * - SCLK and CLKI 20-80% time
+     - section 3
+     -
+     - section 3
+     -
+   * - CLKDIV frequency (SCLK / 8)
+     - 40
+     -
+     - 100
+     - MHz
+   * - CLK0 load
+     -
+     - 200
+     - 200
+     - fF
+
+CLKI and SCLK must come from the same source, so that their periods are equal. The
+skew between them can take any value. A skew that moves by more than the monitor's trip
+threshold while the loop is locked raises the loss-of-lock flag.
+
+5 Operation
 ===========
 
-4.1 Decisions
+5.1 Decisions
 -------------
 
 deskew_ctrl runs on CLKDIV, 40 to 100 MHz. EARLY, JUDGE and the monitor flags enter
@@ -127,7 +183,7 @@ the decision interval (INTERVAL, 3 by default). A code change reaches EARLY with
 11 ns at the slow corner, so no decision is ever taken on a sample from before the
 last code change.
 
-4.2 Cold start
+5.2 Cold start
 --------------
 
 Writing CTRL with START set begins the sequence below. The counts are bounds in CLKDIV
@@ -181,7 +237,7 @@ This bottom-of-range rerun is taken at most once after each judgment and never i
 second pass. A miss during the rerun returns SEL to its first value and runs the fine
 SAR at coarse 0.
 
-A carry exchanges one coarse unit for K fine steps (section 4.3), and the ratio of the
+A carry exchanges one coarse unit for K fine steps (section 5.3), and the ratio of the
 two differs between corners. K is therefore measured after the fine SAR of every
 calibration, one coarse unit away from its result. With a fine result of 15 or less
 the search runs at the coarse code below, and otherwise at the code above. Its three
@@ -210,7 +266,7 @@ seeded random cold starts over 320 to 800 MHz, 40 to 60% duty and a skew anywher
 period. In the random starts the measured K was 13 to 15 at tt, 15 or 16 at ss and 13
 or 14 at ff, and no search kept the register's K.
 
-4.3 Tracking
+5.3 Tracking
 ------------
 
 While locked, the fine code moves one step after two agreeing votes, each a whole
@@ -219,14 +275,14 @@ the fine code at 28 or above raises the coarse code by one and lowers the fine c
 K (CARRY_K, 14 after reset and measured in every calibration), and one that leaves it
 at 3 or below does the reverse. Fine steps only switch loads and apply at any time.
 After the first lock every coarse or SEL change waits for update_en, which the host
-raises while DQS is idle (section 5.7).
+raises while DQS is idle (section 6.7).
 
 At either end of the coarse range the carry is not made and the fine code goes on
 moving. Two votes against the last fine code there raise lol, drop lock and rerun the
 calibration, whose every step waits for update_en. A range end reached during a DQS
 burst therefore holds the codes until the burst ends.
 
-4.4 Loss of lock and reacquisition
+5.4 Loss of lock and reacquisition
 ----------------------------------
 
 A monitor flag seen in 4 of 6 consecutive CLKDIV cycles (MON_PERSIST) sets lol, drops
@@ -236,7 +292,7 @@ first decision sets the direction. Walking up, the coarse code rises one unit pe
 decision until EARLY reads 0 and then steps back one unit. Walking down, it falls until
 EARLY reads 1 and stays there. The fine SAR and tracking follow, without the carry size
 search and without the self-test. A fine result of 3 or less at coarse 0 takes the
-bottom-of-range rerun of section 4.2, unless one has been taken since the last
+bottom-of-range rerun of section 5.2, unless one has been taken since the last
 judgment. After four coarse moves without a reversal, or at either end of the range,
 the whole calibration runs again.
 
@@ -250,12 +306,12 @@ these figures do not cover a walk that a large early error starts downward.
 A preset start loads the coarse code, fine code and SEL from the PRESET registers. By
 default it goes straight to reacquisition, with the monitor disarmed until the first
 lock and without the self-test. Two CTRL bits select the other preset starts of
-section 5.3.
+section 6.3.
 
-5 Registers
+6 Registers
 ===========
 
-5.1 Register port
+6.1 Register port
 -----------------
 
 The register block of deskew_ctrl is a synchronous port on CLKDIV. A write
@@ -270,7 +326,7 @@ written then is carried out on the first edge after the sequencer leaves
 reset. A write must not fall in the CLKDIV cycle in which ``rst_n`` is
 released.
 
-5.2 Register map
+6.2 Register map
 ----------------
 
 The registers are listed below. Reset values are hexadecimal.
@@ -278,17 +334,17 @@ The registers are listed below. Reset values are hexadecimal.
 ======= ============= ====== ======= ====== ==============================================
 Address Name          Bits   Reset   Access Meaning
 ======= ============= ====== ======= ====== ==============================================
-0       CTRL          [3:0]  0x00    RW     Start and preset control (section 5.3)
-1       STATUS        [7:0]  0x00    R      Flags and sequencer state (section 5.4)
+0       CTRL          [3:0]  0x00    RW     Start and preset control (section 6.3)
+1       STATUS        [7:0]  0x00    R      Flags and sequencer state (section 6.4)
 2       COARSE        [4:0]  0x00    R      Coarse code driven on ``coarse[31:0]``
 3       FINE          [4:0]  0x00    R      Fine code driven on ``fine[31:0]``
 4       CARRY_K       [4:0]  0x0E    RW     Fine steps exchanged for one coarse unit (K)
 5       INTERVAL      [2:0]  0x03    RW     Decision interval in CLKDIV cycles
-6       MON_PERSIST   [7:0]  0x64    RW     Monitor window and hit count (section 5.6)
+6       MON_PERSIST   [7:0]  0x64    RW     Monitor window and hit count (section 6.6)
 7       PRESET_COARSE [4:0]  0x10    RW     Coarse code loaded by a preset start
 8       PRESET_FINE   [4:0]  0x00    RW     Fine code loaded by a preset start
 9       PRESET_SEL    [0]    0x00    RW     SEL loaded by a preset start
-10      CHECKS        [2:0]  0x00    R      Carry size and self-test progress (section 5.5)
+10      CHECKS        [2:0]  0x00    R      Carry size and self-test progress (section 6.5)
 11-15   none          none   0x00    R      Unmapped, reads 0
 ======= ============= ====== ======= ====== ==============================================
 
@@ -310,10 +366,10 @@ MON_PERSIST hit count [3:0]   1 to W      0 in bits [3:0]   1
 MON_PERSIST hit count [3:0]   1 to W      above W           W
 =========== ================= =========== ================= =======
 
-CARRY_K is also written by the carry size search of every calibration (section 4.2).
+CARRY_K is also written by the carry size search of every calibration (section 5.2).
 A host write on the same edge takes precedence, and the next calibration replaces it.
 
-5.3 CTRL
+6.3 CTRL
 --------
 
 A write to CTRL acts on the edge that stores it. It clears lock and, when
@@ -341,7 +397,7 @@ CTRL value Start
 0x0B       Self-test preset: self-test from the preset codes, then lock
 ========== ===================================================================================
 
-5.4 STATUS
+6.4 STATUS
 ----------
 
 STATUS holds the flags and the sequencer state, as shown below.
@@ -374,7 +430,7 @@ Code State    Activity
 11   KSEARCH  Carry size search at the neighbouring coarse code
 ==== ======== ========================================================
 
-5.5 CHECKS
+6.5 CHECKS
 ----------
 
 CHECKS shows the outcome of the carry size search and the progress of the self-test.
@@ -383,7 +439,7 @@ Its bits are listed below, and bits [7:3] read 0.
 === ============ ====================================================================
 Bit Name         Meaning when set
 === ============ ====================================================================
-0   k_kept       The last calibration kept the register's K (section 4.2)
+0   k_kept       The last calibration kept the register's K (section 5.2)
 1   test_running Self-test running, as STATUS state 10
 2   test_done    Self-test ended since the last start, with its result in selftest_fail
 === ============ ====================================================================
@@ -392,7 +448,7 @@ A search that counts clears k_kept, and a calibration whose search does not coun
 does not run sets it. A reacquisition leaves it unchanged unless it takes the
 bottom-of-range rerun, which calibrates again.
 
-5.6 MON_PERSIST
+6.6 MON_PERSIST
 ---------------
 
 MON_PERSIST sets how many monitor flags trip a relock. Bits [7:4] give the window W in
@@ -403,7 +459,7 @@ trip. The monitor is
 armed only in LOCKED after the first lock. It is not armed during the self-test, and it
 stays disarmed after a failed self-test.
 
-5.7 Host rules
+6.7 Host rules
 --------------
 
 After the first lock, every coarse or SEL change waits for ``update_en``.
@@ -418,7 +474,7 @@ The self-test of a cold start moves the coarse code while lock is asserted, and 
 moved code is held while ``update_en`` is low. The host must therefore launch no DQS
 after a cold start until CHECKS bit 2 is set.
 
-6 Verification
+8 Verification
 ==============
 
 Every figure is judged by the ``signoff`` command against the specification's limits
@@ -446,7 +502,7 @@ names an end.
    * - line
      - adjuster, coarse line, fine line and output mirror into 200 fF and the monitor,
        DCLK0 into rx_fb; the coarse codes from the taps of one pulse through every unit
-       (section 7.7), the fine codes one pulse each on coarse unit 0 (20 mismatch
+       (section 9.7), the fine codes one pulse each on coarse unit 0 (20 mismatch
        samples at tt, each in one deck with its fine end codes)
      - fine_step_ps, fine_range_coarse, range_ns, coarse4_ps
    * - monitor
@@ -506,7 +562,7 @@ PWL ramp's slope there, because a PWL corner is a breakpoint after which ngspice
 from a tenth of its step.
 
 The form of each corner is fixed in the configuration. A whole transistor run took over
-30 CPU-minutes at every corner (section 7.2), so every corner takes the two-run form.
+30 CPU-minutes at every corner (section 9.2), so every corner takes the two-run form.
 
 - The settling run goes through the whole sequence with the delay line (coarse and fine)
   and the divider replaced by stand-ins, and every other block on transistors. It gives
@@ -542,7 +598,7 @@ so the codes stay, SCLK's source delay steps to 1.5 of the largest fine step and
 ramped down to minus that and back at 0.5 ps a REF cycle, and EARLY is read before every
 SCLK rise. The CLK0-to-SCLK offset where EARLY changes is the loop's threshold, on
 transistors, in each direction. The static error and its bound are formed from it as
-section 7.9 describes, with the detector's mismatch offset from 30 fixed-seed copies in
+section 9.9 describes, with the detector's mismatch offset from 30 fixed-seed copies in
 one deck through rx_ref and rx_fb with their loads, each with FB ramped across REF
 in 3 ps steps from its own measured mirror delay, and the SCLK edge shift from the path
 bench's deck, both run beside the settling run.
@@ -556,10 +612,10 @@ tt against 744 without the fault, model bench on commit 4188c9b). In the layout 
 missing contact on the p gate of fine load 13 fails LVS of ``signoff/fine_line.toml``. The two typical-corner rows hold the figures of
 divider_ratio and cold_lock at tt alone, so that a fault reruns one corner.
 
-7 Results
+9 Results
 =========
 
-7.1 Closed loop in the two-run form
+9.1 Closed loop in the two-run form
 -----------------------------------
 
 The loop bench ran in the two-run form at the three corners in the final CI run (a clean
@@ -643,7 +699,7 @@ sense-amplifier flops (0.84 mW with its receivers). At ff the dither spans two f
 (15.2 ps) in the settled window. The ff run holds the logic 161 ns longer than the other
 corners, because its recorded relock is the later of two runs (521 ns).
 
-7.2 Whole transistor runs
+9.2 Whole transistor runs
 -------------------------
 
 The whole transistor loop ran at the three corners through ``make loop-corners`` on
@@ -695,14 +751,14 @@ Each whole run takes over 30 CPU-minutes, so every corner takes the two-run form
 The model's replay checked the ss stop time over detector offsets of up to six fine
 steps either way. These runs took K = 14, which at ss moved a carry by 151 ps against a
 176 ps coarse unit. The logic has measured K in every calibration since commit ffa0140
-(section 4.2).
+(section 5.2).
 
-7.3 Self-test on transistors
+9.3 Self-test on transistors
 ----------------------------
 
 This record is of the self-test before commit ffa0140, a single move of four units
 before lock. The present self-test, after lock with a two-unit and then a four-unit move
-(section 4.2), has no transistor record yet, and ``make selftest-run`` still reads the
+(section 5.2), has no transistor record yet, and ``make selftest-run`` still reads the
 previous sequence. ``make selftest-run`` started the whole transistor deck at tt through
 the self-test preset at the lock codes of the tt loop run (coarse 16, fine 7, SEL 0), on
 commit 8bbe636. The coarse code moved from 16 to 20 and back, CLK0 moved by 536 ps (the model's
@@ -710,7 +766,7 @@ four-unit figure is 538 ps), both monitor flags rose and cleared after the resto
 selftest_fail stayed low and lock rose 91 ns after reset release. The run took 8.3
 CPU-minutes.
 
-7.4 Crossing corners
+9.4 Crossing corners
 --------------------
 
 ``make crossings`` ran each block's shortest bench at the crossings that the ranges
@@ -860,7 +916,7 @@ passive crossings. The nominal trips of that run moved by at most 1.0 ps from th
 against 180. The detector's offset at ss -40 C and rx_ref less rx_fb at three crossings
 miss their rows. These misses are listed as open.
 
-7.5 Block figures and CI time
+9.5 Block figures and CI time
 -----------------------------
 
 The final CI run (a clean clone of commit 00f4237 on two cores, schematic blocks with the
@@ -960,7 +1016,7 @@ figure of their own, so their share is the whole run's less the benches'.
    * - whole run
      - 131.2
 
-7.6 Simulator settings of the line bench
+9.6 Simulator settings of the line bench
 ----------------------------------------
 
 The coarse deck of the line bench (33 pulses through the 706 transistors of the coarse
@@ -1018,7 +1074,7 @@ settings give the largest coarse step 3% high (135.2 ps in the reference) and th
 0.4% long, which moves the fine range over the largest coarse step by 3% toward its
 limit.
 
-7.7 Coarse delays from taps
+9.7 Coarse delays from taps
 ---------------------------
 
 The line bench takes the coarse delays from one pulse at code 31, which passes every
@@ -1088,7 +1144,7 @@ Code by code, the taps differ from the sweep by up to 5.0, 8.1 and 3.3 ps. Two d
 measurements of code 31, one after code 30 in the sweep and one after code 0 in the
 taps' deck, differ by up to 2.0, 3.8 and 1.1 ps on either edge. The largest coarse step
 moves by 1.2 ps at most, within the sweep's
-own 4 ps error on that step against a tight reference (section 7.6). A mismatch sample
+own 4 ps error on that step against a tight reference (section 9.6). A mismatch sample
 takes the turnaround at units 31 and 30 only, so the mismatch of the other units'
 turnaround gates is not in its steps, and it skips the walk, since mismatch moves no
 settled logic level.
@@ -1096,7 +1152,7 @@ The fine sweep on unit 0 took 67 s against 214 s with the whole line at tt (comm
 32f5573, outside the bench), and its delays agreed within 1.1 ps at every code.
 
 
-7.8 Drawn fine line
+9.8 Drawn fine line
 -------------------
 
 The fine line is drawn in Magic by ``layout/fine_line.tcl`` (``make layout``). Each of the
@@ -1165,7 +1221,7 @@ weaker than their pull-down (3.6 against 2.4 um), and which stages rise swaps be
 two clock edges, so sizing the loads per stage would even one edge and worsen the other.
 Inverters with about equal rise and fall drive would even both. That change is not made.
 
-7.9 Static error and its bound
+9.9 Static error and its bound
 ------------------------------
 
 The static error is taken in the settling run after calibration, over the 16-cycle
@@ -1177,7 +1233,7 @@ threshold plus the edge shift at the worse end, in magnitude, plus the largest f
 within two codes of the lock code, plus the mismatch offset. The mismatch term is the
 largest distance of 30 fixed-seed copies from the nominal offset, read within 1.5 ps by
 the 3 ps ramp. The table gives the terms from the loop bench (schematic blocks, extracted
-fine line) in the final CI run of commit 00f4237 (section 7.1).
+fine line) in the final CI run of commit 00f4237 (section 9.1).
 
 .. list-table::
    :header-rows: 1
@@ -1226,7 +1282,7 @@ the nominal offset at ss, still above the 8 ps planned, since the receivers' own
 mismatch sets it. The largest term is the SCLK edge (18.5 ps at the slow end), which the
 loop does not set. The stretch row is met at ff (24.5 ps) and missed at tt and ss.
 
-7.10 Logic through the stock flow
+9.10 Logic through the stock flow
 ---------------------------------
 
 ``flow/run.sh`` runs the stock OpenROAD-flow-scripts flow for sky130hd on
@@ -1264,7 +1320,7 @@ takes OpenSTA's default switching activity, not a workload, and is no measure of
 logic's power in service. The run took 5.7 core-minutes of child CPU on one thread,
 mostly in global and detailed routing.
 
-7.11 Judgment window
+9.11 Judgment window
 --------------------
 
 The judgment flop samples SCLK on DCLK0's fall. Four minimum inverters on its clock
@@ -1306,7 +1362,7 @@ release, with a tracking error of 6.9 ps (9.8 CPU-minutes). With the early sampl
 same run chose SEL 1 and locked on SEL 0 after a second SAR, 300 ns later. It ran at one
 skew only.
 
-7.12 Relock with CLK0 late
+9.12 Relock with CLK0 late
 --------------------------
 
 ``make loop-late`` runs the settling form with a second step that advances SCLK by

@@ -63,7 +63,7 @@ about 4 ps at tt.
 **Judgment sampled early.** The judgment flop resolved SCLK 27 to 86 ps before DCLK0's
 fall, so at ss and 320 MHz SEL 0 could be chosen with 97% of a period left to cover.
 Fix: four minimum inverters delay the flop's clock, which moved the switch point 103 to
-181 ps later (datasheet, section 7.11).
+181 ps later (datasheet, section 9.11).
 
 **Judgment walks outside their span.** With the bias in, the path bench's rising walk
 no longer held the switch point ("sweep never crosses the decision point"), and the
@@ -363,7 +363,7 @@ recorded relock at ff is now the later one, and the ff run is 161 ns longer.
 **CI over its budget (fixed).** The whole CI took more than its 150 core-minutes.
 Three attempts, each with its record:
 
-1. Simulator settings (commit 8bbe636, datasheet section 7.6). Shorter slots, a 20 ps
+1. Simulator settings (commit 8bbe636, datasheet section 9.6). Shorter slots, a 20 ps
    step cap and 0.3 ns pulses in the line bench moved its figures by more than 1 ps or
    2%; of nine ngspice settings swept against a tight reference, none was both cheaper
    and closer; the code bits of the line decks went through kit inverters instead of
@@ -371,7 +371,7 @@ Three attempts, each with its record:
    time (commit 32f5573), against the budget's 150. The coarse line's sweep, 33 pulses
    through 706 transistors and 6 to 11 CPU-minutes a run under CI's load, ran 32 times.
 2. Fewer transistor-nanoseconds in the line bench (commits d596fb2, d19e809, b9a0209;
-   datasheet section 7.7). The coarse delays come from the taps of one pulse through every unit,
+   datasheet section 9.7). The coarse delays come from the taps of one pulse through every unit,
    with a code walk for the wiring, and the fine sweep keeps only the coarse unit that
    carries its edge. The coarse deck fell from 439 to 505 CPU-seconds to 74 to 88 with
    its walk, and the fine sweep at tt from 214 to 67, with the taps within 5.0, 8.1 and
@@ -401,7 +401,7 @@ block figures and fits beside them (about 20) and the other benches. The budget 
 then raised to 200 core-minutes, within which a two-core machine ends in its 120 minutes,
 and the plan was changed: the settling run holds the whole delay line as a stand-in, runs
 only as long as its sequence needs, and every sample, block job and fault runs only what
-its row reads (datasheet, section 7.5).
+its row reads (datasheet, section 9.5).
 
 6 Drawn fine line
 =================

@@ -358,7 +358,7 @@ below is fixed or listed in ``signoff/pending``, as the cover says.
        sequence needs, and the line samples, block jobs and faults run only what their
        rows read. ``.ci/run`` prints its own core-minutes.
      - ``.ci/run``'s last line but one, on a two-core run under ``taskset -c 0,1``
-       (datasheet, section 7.5).
+       (datasheet, section 9.5).
    * - 6
      - Every bench: CPU figures were ngspice's "Total analysis time", which is wall time.
        Three copies of one deck pinned to one core reported 33.7 s each for 11.2 s of CPU,
@@ -483,7 +483,7 @@ RTL and the twin together, or left open as the cover says.
        -1.736 ns worst and -64.66 ns total before (1,058 cells, 9,385 um2), -0.318 and
        -2.15 ns with the trip registered, and -0.146 and -0.22 ns on branch logic
        (1,437 cells, 11,956 um2). In the stock flow with a 5% derate the routed block
-       has 0.61 ns of setup slack at the slow corner (datasheet, section 7.10).
+       has 0.61 ns of setup slack at the slow corner (datasheet, section 9.10).
    * - 5
      - ``typical_figures()`` had a 540 ps minimum delay (1,351 ps measured at tt), a
        600 ps code delay (334 ps measured) and zero offsets, and the pytest sweeps used
@@ -503,7 +503,7 @@ RTL and the twin together, or left open as the cover says.
      - medium
      - The self-test steps two units, where the flag of that direction must trip, then
        two more, where either flag counts, and restores. CARRY_K writes are held to 1
-       to 24, and a hit count of 0 is stored as 1 (datasheet, section 5.2).
+       to 24, and a hit count of 0 is stored as 1 (datasheet, section 6.2).
      - Logic bench cases ``self_test_flags_swapped``, ``register_carry_k`` and
        ``register_mon_persist``, with the planted fault ``selftest_either_flag``. Model
        tests ``test_self_test_fails_when_the_flags_are_swapped``,
@@ -549,4 +549,4 @@ RTL and the twin together, or left open as the cover says.
      - ``make loop-late`` runs the settling form with a second step that advances SCLK by
        200 ps after the relock has held.
      - At tt, ss and ff every run locked, flagged and relocked after both steps (318,
-       320 and 361 ns after the advance), datasheet section 7.12.
+       320 and 361 ns after the advance), datasheet section 9.12.

@@ -14,12 +14,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from benches import loopdeck, spicetools  # noqa: E402
+from benches import loop, loopdeck, spicetools  # noqa: E402
 
 PERIOD = 1.25e-9
 
 
-def lock_transient(run, out, label):
+def lock_transient(run, out, label, step_time):
     edges, trace = loopdeck.read_trace(run)
     vdd = float(np.max(edges["sclk"]))
     sclk = spicetools.crossings(edges["time"], edges["sclk"], vdd / 2, "rise")
@@ -43,35 +43,55 @@ def lock_transient(run, out, label):
     axes[2].set_yticks([])
     axes[2].legend(loc="upper right")
     axes[2].set_xlabel("time (ns)")
+    for axis in axes:
+        axis.axvline(step_time * 1e9, color="grey", linewidth=0.8, linestyle="--")
+    axes[1].annotate("200 ps SCLK step", (step_time * 1e9, 300), xytext=(4, 0),
+                     textcoords="offset points", fontsize=8)
     figure.suptitle(label, fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
 
 def tuning_curves(blocks, out, label):
-    figures = json.loads(pathlib.Path(blocks).read_text())
+    """Coarse and fine tuning at every corner; blocks maps a corner to its block figures."""
     figure, axes = plt.subplots(1, 2, figsize=(7, 3))
-    axes[0].plot(np.array(figures["coarse_delay_ps"]) / 1000, ".-")
+    for corner, path in blocks.items():
+        figures = json.loads(pathlib.Path(path).read_text())
+        axes[0].plot(np.array(figures["coarse_delay_ps"]) / 1000, ".-", markersize=3,
+                     label=corner)
+        axes[1].plot(figures["fine_delay_ps"], ".-", markersize=3, label=corner)
     axes[0].set_xlabel("coarse code")
     axes[0].set_ylabel("CLKI to CLK0 (ns)")
-    axes[1].plot(figures["fine_delay_ps"], ".-")
     axes[1].set_xlabel("fine code")
     axes[1].set_ylabel("added delay (ps)")
+    axes[0].legend(fontsize=7)
     figure.suptitle(label, fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
 
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+CORNERS = ("tt_27C_1v80", "ss_125C_1v71", "ff_m40C_1v89")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("loop_folder", help="the loop bench's folder of one corner")
+    parser.add_argument("loop_runs", help="folder of make loop-corners, build/loop")
     parser.add_argument("label", help="the run that made the data, printed on each plot")
     arguments = parser.parse_args()
-    folder = pathlib.Path(arguments.loop_folder)
+    root = pathlib.Path(arguments.loop_runs)
     here = pathlib.Path(__file__).resolve().parent
-    lock_transient(folder / "run", here / "lock_transient.png", arguments.label)
-    tuning_curves(folder / "blocks" / "block_figures.json", here / "tuning_curves.png",
-                  arguments.label)
+
+    def folder(corner):
+        return root / corner / "spec" / "loop" / corner / "loop"
+
+    step_time = loop.corner_stimulus(CORNERS[0]).stimulus(False).step_time
+    lock_transient(folder(CORNERS[0]) / "run", here / "lock_transient.png",
+                   f"{arguments.label}, {CORNERS[0]}", step_time)
+    tuning_curves({corner: folder(corner) / "blocks" / "block_figures.json"
+                   for corner in CORNERS}, here / "tuning_curves.png", arguments.label)
 
 
 if __name__ == "__main__":

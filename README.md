@@ -52,11 +52,11 @@ figures of the same run).
 
 The static error takes rx_ref's shift at the worse end of the SCLK edge range (14.3,
 18.5 and -10.0 ps) and the detector's worst mismatch copy (5.3, 9.7 and 5.8 ps), as the
-datasheet, section 7.9, sets out. The fine line is drawn in Magic and passes DRC, LVS and
+datasheet, section 9.9, sets out. The fine line is drawn in Magic and passes DRC, LVS and
 its own fine_step row in `signoff/fine_line.toml` (SIGNOFF PASS, largest step 13.6, 15.1
 and 11.7 ps extracted). The whole transistor loop was last run at the three corners by
 `make loop-corners` on commit e4ea2bd, before the fine line was drawn (datasheet,
-section 7.2).
+section 9.2).
 
 `bash .ci/run` passed on a clean clone of commit 00f4237 with a copy of the steering
 files beside it, restricted to two cores (`taskset -c 0,1`), as a machine of this kind
@@ -68,7 +68,7 @@ without a row of their own stand on `signoff/pending`, which the run prints. It 
 131.2 core-minutes of child CPU and 66.6 minutes of wall time, against a budget of 200
 core-minutes and 115 minutes. A later run of commit 8dd301d on eight cores passed with
 the same figures in 23.2 minutes and 138.4 core-minutes. The split by bench is in the
-datasheet, section 7.5.
+datasheet, section 9.5.
 
 ## Setting up and running
 
