@@ -474,6 +474,11 @@ The self-test of a cold start moves the coarse code while lock is asserted, and 
 moved code is held while ``update_en`` is low. The host must therefore launch no DQS
 after a cold start until CHECKS bit 2 is set.
 
+Before the first lock, the coarse search moves the code by many units at once. A jump
+from code 9 to 31 at a quarter or half of a period gave one extra full-width CLK0 pulse
+4.2 ns after the write (``make glitch``, tt, schematic). Such jumps happen only in
+calibration, so CLK0 must not launch DQS while lock is low.
+
 8 Verification
 ==============
 
