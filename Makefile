@@ -167,10 +167,13 @@ glitch: all
 LOOP_DIR := $(BUILD)/loop_main
 
 loop: all
-	@echo "loop: settling run and short run at tt_27C_1v80, about 20 CPU-minutes" \
-	    "(12 minutes on two cores); a progress line every three minutes"
+	@echo "loop: settling run and short run at tt_27C_1v80, about 21 CPU-minutes" \
+	    "(12 minutes on two idle cores); a progress line every three minutes"
+	rm -rf $(LOOP_DIR)
 	python3 -m benches.progress $(LOOP_DIR) -- \
 	    signoff sim $(CONFIG) loop --corner tt_27C_1v80 --out $(LOOP_DIR)
+	@echo "Open items, not met or not built yet (signoff/pending):"
+	@cat signoff/pending
 
 # Whole transistor loop at every corner, side by side, logs under build/loop
 LOOP_CORNERS := tt_27C_1v80 ss_125C_1v71 ff_m40C_1v89
