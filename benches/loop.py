@@ -419,10 +419,11 @@ def _done(value):
     return future
 
 
-def block_jobs(pool, folder, codes=None):
-    """Every block bench in its own process; codes already measured are passed in."""
+def block_jobs(pool, folder, codes=None, full=False):
+    """Every block bench in its own process; codes already measured are passed in.
+    With full, every fine code is swept, as the static error bound needs."""
     return {
-        "codes":    pool.submit(line.measure_codes, folder / "line", False) if codes is None
+        "codes":    pool.submit(line.measure_codes, folder / "line", full) if codes is None
                     else _done(codes),
         "trips":    pool.submit(monitor.measure_trips, folder / "monitor"),
         "path":     pool.submit(path.measure, folder / "path", supply(), rising_walk=False),
@@ -521,7 +522,7 @@ def whole_run(folder, corner, stimulus):
                                                    initargs=(BLOCK_NICE,)) as pool:
         run = single.submit(transistor_run, folder / "run", stimulus,
                             f"kei-deskew loop, {corner}")
-        jobs = block_jobs(pool, folder / "blocks")
+        jobs = block_jobs(pool, folder / "blocks", full=True)
         jobs_static = static_jobs(pool, folder / "blocks", jobs)
         tools.figure("run_minutes", run.result() / 60)
         status = transistor_figures(folder / "run", stimulus)
@@ -755,7 +756,11 @@ def static_figures(status, thresholds, fine_ps, jobs):
     if thresholds is None:
         print("loop: no static error bound without the threshold", file=sys.stderr)
         return
-    step = loopmeasure.step_near(fine_ps, status["codes"][1])
+    try:
+        step = loopmeasure.step_near(fine_ps, status["codes"][1])
+    except MeasurementError as error:
+        print(f"loop: no static error bound: {error}", file=sys.stderr)
+        return
     tools.figure("static_step_ps", step)
     tools.figure("static_error_bound_ps",
                  loopmeasure.static_error_bound(thresholds, shifts, step, mismatch))
