@@ -1,0 +1,22 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -60 -40 60 40 {}
+L 4 -80 0 -60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=CK dir=in}
+T {CK} -55 -6 0 0 0.2 0.2 {}
+L 4 60 0 80 0 {}
+B 5 77.5 -2.5 82.5 2.5 {name=QB dir=out}
+T {QB} 55 -6 0 1 0.2 0.2 {}
+L 4 0 -60 0 -40 {}
+B 5 -2.5 -62.5 2.5 -57.5 {name=VDD dir=inout}
+L 4 0 40 0 60 {}
+B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
+T {@symname} -55 45 0 0 0.2 0.2 {}
+T {@name} 5 -75 0 0 0.2 0.2 {}
