@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {detector_flop.sch   resolving flop of the phase detector} 40 -1060 0 0 0.4 0.4 {}
-T {D is sampled five gate delays after CLK rises. Q follows D until then, and holds through CLK low.} 40 -1000 0 0 0.25 0.25 {}
+T {D is sampled five gate delays after CLK rises, and Q holds that sample until the next one.} 40 -1000 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 80 -940 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 80 -910 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} 60 -700 0 0 {name=p3 lab=D}
