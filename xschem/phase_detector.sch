@@ -72,10 +72,10 @@ N 460 -630 460 -600 {lab=x}
 N 340 -550 340 -600 {lab=x}
 N 220 -600 340 -600 {lab=x}
 N 340 -600 460 -600 {lab=x}
-N 460 -600 500 -600 {lab=x}
-C {devices/capa.sym} 500 -570 0 0 {name=C_x m=1 value=0.3f}
-C {devices/lab_pin.sym} 500 -540 0 0 {name=l11 sig_type=std_logic lab=VSS}
-N 500 -600 520 -600 {lab=x}
+N 460 -600 480 -600 {lab=x}
+C {devices/capa.sym} 480 -570 0 0 {name=C_x m=1 value=0.3f}
+C {devices/lab_pin.sym} 480 -540 0 1 {name=l11 sig_type=std_logic lab=VSS}
+N 480 -600 520 -600 {lab=x}
 C {devices/lab_wire.sym} 520 -600 0 0 {name=l12 sig_type=std_logic lab=x}
 C {sky130_fd_pr/pfet_01v8.sym} 760 -700 0 0 {name=M8 L=0.6 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -137,10 +137,10 @@ N 1020 -630 1020 -600 {lab=y}
 N 900 -550 900 -600 {lab=y}
 N 780 -600 900 -600 {lab=y}
 N 900 -600 1020 -600 {lab=y}
-N 1020 -600 1060 -600 {lab=y}
-C {devices/capa.sym} 1060 -570 0 0 {name=C_y m=1 value=0.3f}
-C {devices/lab_pin.sym} 1060 -540 0 0 {name=l23 sig_type=std_logic lab=VSS}
-N 1060 -600 1080 -600 {lab=y}
+N 1020 -600 1040 -600 {lab=y}
+C {devices/capa.sym} 1040 -570 0 0 {name=C_y m=1 value=0.3f}
+C {devices/lab_pin.sym} 1040 -540 0 1 {name=l23 sig_type=std_logic lab=VSS}
+N 1040 -600 1080 -600 {lab=y}
 C {devices/lab_wire.sym} 1080 -600 0 0 {name=l24 sig_type=std_logic lab=y}
 N 520 -600 560 -600 {lab=x}
 N 560 -600 560 -840 {lab=x}
@@ -157,7 +157,6 @@ N 280 -700 300 -700 {lab=y}
 N 1080 -340 280 -340 {lab=y}
 N 280 -340 280 -420 {lab=y}
 N 280 -420 300 -420 {lab=y}
-N 1060 -600 1080 -600 {lab=y}
 C {sky130_fd_pr/pfet_01v8.sym} 580 -260 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -182,7 +181,7 @@ N 600 -230 600 -200 {lab=xb}
 N 600 -200 600 -170 {lab=xb}
 N 600 -200 660 -200 {lab=xb}
 C {devices/capa.sym} 660 -170 0 0 {name=C_xb m=1 value=0.3f}
-C {devices/lab_pin.sym} 660 -140 0 0 {name=l27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 660 -140 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 660 -200 0 0 {name=l28 sig_type=std_logic lab=xb}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -260 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -208,7 +207,7 @@ N 1120 -230 1120 -200 {lab=yb}
 N 1120 -200 1120 -170 {lab=yb}
 N 1120 -200 1180 -200 {lab=yb}
 C {devices/capa.sym} 1180 -170 0 0 {name=C_yb m=1 value=0.3f}
-C {devices/lab_pin.sym} 1180 -140 0 0 {name=l31 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1180 -140 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 1180 -200 0 0 {name=l32 sig_type=std_logic lab=yb}
 C {detector_flop.sym} 1420 -560 0 0 {name=xref}
 C {detector_flop.sym} 1420 -260 0 0 {name=xfb}
@@ -230,7 +229,7 @@ N 1480 -570 1560 -570 {lab=EARLY}
 C {devices/opin.sym} 1560 -570 0 0 {name=p5 lab=EARLY}
 N 1480 -270 1540 -270 {lab=late}
 C {devices/capa.sym} 1540 -240 0 0 {name=C_late m=1 value=0.3f}
-C {devices/lab_pin.sym} 1540 -210 0 0 {name=l39 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1540 -210 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 1540 -270 0 0 {name=l40 sig_type=std_logic lab=late}
 T {Weak 0.84/0.6 um input pull-ups slow the hand-over of the grant when} 160 -980 0 0 0.25 0.25 {}
 T {the holder falls, so yb stays valid until the resolving flop has closed.} 160 -960 0 0 0.25 0.25 {}
