@@ -27,7 +27,7 @@ T {res_high_po 0.35 x 6 um sets the trip} 340 -550 0 0 0.25 0.25 {}
 T {near 100 ps with the sense-amplifier} 340 -530 0 0 0.25 0.25 {}
 T {flop. The RC product spreads far less} 340 -510 0 0 0.25 0.25 {}
 T {over corners than a gate delay} 340 -490 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 380 -240 3 0 {name=R1 W=0.35 L=6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 380 -240 3 1 {name=R1 W=0.35 L=6 model=res_high_po spiceprefix=X mult=1}
 
 T {gate capacitor 1 x 1 um, about 9 fF.} 560 10 0 0 0.25 0.25 {}
 T {Oxide thickness holds within 4% over} 560 30 0 0 0.25 0.25 {}
@@ -57,6 +57,7 @@ C {devices/capa.sym} 300 -170 0 0 {name=C_drive m=1 value=0.3f}
 C {devices/capa.sym} 470 -170 0 0 {name=C_rc m=1 value=0.3f}
 C {devices/lab_wire.sym} 290 -240 0 0 {name=l7 lab=drive}
 C {devices/lab_wire.sym} 460 -240 0 0 {name=l8 lab=rc}
+C {devices/lab_pin.sym} 380 -260 0 0 {name=l9 lab=VSS}
 
 T {estimated wire loads} 40 120 0 0 0.3 0.3 {}
 T {0.1 fF per um of expected route, to VSS. A net between neighbouring devices in a cell is 3 um (0.3 fF)} 40 160 0 0 0.2 0.2 {}
@@ -73,7 +74,6 @@ N 60 -400 780 -400 {lab=VDD}
 N 220 -150 220 -20 {lab=VSS}
 N 780 -150 780 -20 {lab=VSS}
 N 60 -20 780 -20 {lab=VSS}
-N 380 -220 380 -20 {lab=VSS}
 N 300 -140 300 -20 {lab=VSS}
 N 470 -140 470 -20 {lab=VSS}
 N 600 -50 600 -20 {lab=VSS}

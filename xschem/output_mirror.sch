@@ -79,7 +79,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -140 0 1 {name=l12 lab=VSS}
-T {quarter of the CLK0 load, same MIM type} 1440 -60 0 0 0.25 0.25 {}
+T {quarter of the CLK0 load, same MIM type} 1600 -80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -140 0 0 {name=C1 model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
 
 C {devices/capa.sym} 400 -480 0 0 {name=C_drv1 m=1 value=0.3f}
