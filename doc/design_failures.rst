@@ -403,6 +403,15 @@ and the plan was changed: the settling run holds the whole delay line as a stand
 only as long as its sequence needs, and every sample, block job and fault runs only what
 its row reads (datasheet, section 9.5).
 
+**Whole form lost every figure.** The first ``make loop-corners`` of this design
+(commit 75f831c) ran all three whole transistor runs, about 38 minutes each, and then
+stopped at every corner with "fine code 6 lies outside the sweep". The whole form swept
+only fine codes 0 and 31 for its block figures, while the static error bound needs the
+step beside the lock code, and the error escaped the bound's own handling, so no row
+got a figure. Fix: the whole form sweeps every fine code, as the two-run form does, and
+a bound that cannot be formed is reported while the other figures stand (commit
+d077dcb).
+
 6 Drawn fine line
 =================
 
