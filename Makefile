@@ -257,3 +257,21 @@ $(LAYOUT_DIR)/fine_line.gds: layout/fine_line.tcl
 
 layout-plot: $(LAYOUT_DIR)/fine_line.gds
 	$(PYTHON_EXE) doc/layout_plot.py $< doc/fine_line_layout.png
+
+# Random jitter estimate of the CLKI to CLK0 path at every corner, from a scratch
+# configuration; the corners run one after another, each on two workers.
+JITTER_DIR    := $(BUILD)/jitter
+JITTER_CONFIG := $(JITTER_DIR)/kei_deskew_jitter.toml
+
+.PHONY: jitter
+
+jitter: all
+	@mkdir -p $(JITTER_DIR)
+	python3 -m benches.jitter config $(CONFIG) > $(JITTER_CONFIG)
+	@status=0; for corner in $(LOOP_CORNERS); do \
+	    nice -n 10 signoff sim $(JITTER_CONFIG) jitter --corner $$corner --samples 0 \
+	        --out $(JITTER_DIR)/$$corner > $(JITTER_DIR)/$$corner.log 2>&1 || status=1; \
+	    echo "== $$corner"; cat $(JITTER_DIR)/$$corner.log; \
+	done; exit $$status
+	python3 -m benches.jitter collect $(JITTER_DIR) \
+	    --run "make jitter at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', uncommitted')"

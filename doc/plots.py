@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# plots.py    datasheet plots from a loop bench run folder
+# plots.py    datasheet plots from bench results
 # -----------------------------------------------------------------------------
 
 import argparse
@@ -62,13 +62,39 @@ def tuning_curves(blocks, out, label):
     figure.savefig(out, dpi=90)
 
 
+def jitter_by_source(record_path, out):
+    """Random jitter by block at each corner from make jitter's jitter.json."""
+    record = json.loads(pathlib.Path(record_path).read_text())
+    blocks = record["blocks"] + ["path"]
+    corners = list(record["corners"])
+    width = 0.8 / len(corners)
+    figure, axes = plt.subplots(figsize=(7, 3.2))
+    for index, corner in enumerate(corners):
+        values = [record["corners"][corner]["rms_ps"][block] for block in blocks]
+        axes.bar(np.arange(len(blocks)) + (index - (len(corners) - 1) / 2) * width, values,
+                 width, label=corner)
+    axes.set_xticks(np.arange(len(blocks)))
+    axes.set_xticklabels([block.replace("_", " ") for block in blocks], fontsize=8)
+    axes.set_ylabel("rms jitter, one CLK0 rise (ps)")
+    axes.legend(fontsize=8)
+    axes.set_title(f"Random jitter, {record['label']}\n{record['run']}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
 def main():
+    here = pathlib.Path(__file__).resolve().parent
+    if sys.argv[1:2] == ["jitter"]:
+        parser = argparse.ArgumentParser(prog="plots.py jitter")
+        parser.add_argument("record", help="build/jitter/jitter.json of the run to draw")
+        arguments = parser.parse_args(sys.argv[2:])
+        jitter_by_source(arguments.record, here / "jitter_by_source.png")
+        return
     parser = argparse.ArgumentParser()
     parser.add_argument("loop_folder", help="the loop bench's folder of one corner")
     parser.add_argument("label", help="the run that made the data, printed on each plot")
     arguments = parser.parse_args()
     folder = pathlib.Path(arguments.loop_folder)
-    here = pathlib.Path(__file__).resolve().parent
     lock_transient(folder / "run", here / "lock_transient.png", arguments.label)
     tuning_curves(folder / "blocks" / "block_figures.json", here / "tuning_curves.png",
                   arguments.label)
