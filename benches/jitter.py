@@ -39,7 +39,8 @@ DITHER_PS = {
 }
 DITHER_SOURCE = "loop bench dither_ps, settling runs of the CI run of commit 00f4237, schematic"
 
-# Run length and time step
+# Run length and time step. The step cap of 10 ps keeps the three corners near
+# 30 CPU-minutes. At tt a 5 ps cap gave a path estimate 2.5% lower.
 SETTLE_CYCLES = 3             # CLKI cycles before the first kick
 TAIL_CYCLES = 5               # after the last kick, longer than the slowest path
 MAX_STEP = 10e-12
