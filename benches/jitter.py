@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import argparse
+import concurrent.futures
 import dataclasses
 import json
 import math
@@ -17,7 +18,6 @@ from benches.spicetools import MeasurementError, SimulationError
 
 PERIOD = 1.25e-9
 DUTY = 0.45
-BOLTZMANN = 1.380649e-23
 
 CELLS = ["receiver", "phase_adjuster", "coarse_line", "fine_line", "output_mirror"]
 BLOCKS = ["rx_in", "phase_adjuster", "coarse_line", "fine_line", "output_mirror"]
@@ -69,7 +69,7 @@ class Node:
     block: str
     after: str                # the node whose edge drives this one
     weight: int = 0           # nodes it stands for; 0 where it is not kicked
-    charge: float = 0.2e-15   # kick charge at the smaller share, C
+    charge: float = 0.2e-15   # kick charge of the single-size run, C
 
 
 def path_nodes(coarse):
@@ -101,6 +101,8 @@ def path_nodes(coarse):
     for name in [f"xfine.stage{stage}" for stage in range(1, 8)] + ["fine_out"]:
         nodes.append(Node(name, "fine_line", previous, 1))
         previous = name
+    # The mirror's larger nodes take more charge, so that every kick moves its node
+    # by a few tens of millivolts, well above the simulator's edge noise.
     for name, charge in [("xmirror.drv1", 0.2e-15), ("xmirror.drv2", 0.6e-15),
                          ("xmirror.drv3", 2e-15), ("clk0", 10e-15)]:
         nodes.append(Node(name, "output_mirror", previous, 1, charge))
@@ -481,8 +483,6 @@ RUNS = {"reference": 0.0, "single": KICK_SIZES[0], "double": KICK_SIZES[1]}
 
 def simulate(folder, corner, codes, nodes, vdd):
     """Pilot, the unkicked and kicked runs and the noise deck. Returns CPU seconds."""
-    import concurrent.futures
-
     names = ["clki"] + [node.name for node in nodes]
     title = f"kei-deskew path jitter, {corner}"
 
