@@ -19,7 +19,6 @@ SETTLE = 8e-9                 # CLK0 edges this long after a code change count
 HOLD = 2e-9                   # a coarse code must stand this long to be seen
 STATE_LOCKED = 8
 STATE_SELFTEST = 10
-TEST_STEP = 4
 
 CELLS = ["receiver", "phase_adjuster", "coarse_line", "fine_line", "output_mirror",
          "phase_detector", "divider", "monitor"]
@@ -91,14 +90,15 @@ def settled_codes(time, codes, start, stop, hold=HOLD):
 
 
 def coarse_moves(seen):
-    """Step and restore of the coarse code from the codes seen in the self-test."""
-    if len(seen) != 3:
+    """Half step, whole step and restore of the coarse code seen in the self-test."""
+    if len(seen) != 4:
         codes = ", ".join(str(code) for code, _ in seen)
         raise MeasurementError(f"the self-test shows coarse codes {codes or 'none'}, "
-                               "expected a move and a restore")
-    (before, _), (moved, move_time), (after, restore_time) = seen
-    return {"step": moved - before, "restored": after == before,
-            "move_time": move_time, "restore_time": restore_time}
+                               "expected a half step, a whole step and a restore")
+    (before, _), (half, half_time), (whole, whole_time), (after, restore_time) = seen
+    return {"half_step": half - before, "whole_step": whole - before,
+            "restored": after == before, "half_time": half_time,
+            "whole_time": whole_time, "restore_time": restore_time}
 
 
 def flag_seen(time, flag, start, stop):
@@ -167,21 +167,26 @@ def figures(folder, stimulus):
         raise MeasurementError(f"the self-test starts at coarse {seen[0][0]}, "
                                f"not at the preset {stimulus.preset_coarse}")
     tools.figure("coarse_before", seen[0][0])
-    tools.figure("coarse_moved", seen[1][0])
-    tools.figure("coarse_step", moves["step"])
+    tools.figure("coarse_half", seen[1][0])
+    tools.figure("coarse_whole", seen[2][0])
+    tools.figure("half_step", moves["half_step"])
+    tools.figure("whole_step", moves["whole_step"])
     tools.figure("coarse_restored", int(moves["restored"]))
 
-    # Monitor while moved and after the restore
-    # A step near half a period leaves CLK0 outside the window on both sides, so
-    # either flag counts as a trip, as it does in the controller.
-    moved_span = (moves["move_time"], moves["restore_time"])
+    # Monitor on each step and after the restore
+    # The half step must trip the flag of its direction (up makes CLK0 late). The
+    # whole step can come near half a period, so either flag counts there. Each
+    # span starts SETTLE after its step, so a flag left from the step before is
+    # not counted.
+    half_span = (moves["half_time"] + SETTLE, moves["whole_time"])
+    whole_span = (moves["whole_time"] + SETTLE, moves["restore_time"])
     cleared_span = (moves["restore_time"] + SETTLE, lock_time)
-    late = flag_seen(flags["time"], flags["mon_late"], *moved_span)
-    early = flag_seen(flags["time"], flags["mon_early"], *moved_span)
+    named = "mon_late" if moves["half_step"] > 0 else "mon_early"
     either = flags["mon_late"] | flags["mon_early"]
-    tools.figure("monitor_late", int(late))
-    tools.figure("monitor_early", int(early))
-    tools.figure("monitor_tripped", int(late or early))
+    tools.figure("half_late", int(flag_seen(flags["time"], flags["mon_late"], *half_span)))
+    tools.figure("half_early", int(flag_seen(flags["time"], flags["mon_early"], *half_span)))
+    tools.figure("half_named", int(flag_seen(flags["time"], flags[named], *half_span)))
+    tools.figure("whole_tripped", int(flag_seen(flags["time"], either, *whole_span)))
     tools.figure("monitor_cleared", int(not flag_seen(flags["time"], either, *cleared_span)))
 
     # Controller's verdict and the lock after it
@@ -192,12 +197,14 @@ def figures(folder, stimulus):
     tools.figure("lock_held", int(np.all(trace["lock"][after_lock])
                                   and not np.any(trace["lol"][after_lock])))
 
-    # CLK0 shift, moved span less the restored span
+    # CLK0 shift of each step from the restored span
     phase = clk0_phase(sclk, clk0, PERIOD)
-    moved = mean_phase(clk0, phase, moves["move_time"] + SETTLE, moves["restore_time"])
+    half = mean_phase(clk0, phase, *half_span)
+    whole = mean_phase(clk0, phase, *whole_span)
     restored = mean_phase(clk0, phase, *cleared_span)
     tools.figure("clk0_offset_ps", restored * 1e12)
-    tools.figure("clk0_shift_ps", (moved - restored) * 1e12)
+    tools.figure("clk0_half_shift_ps", (half - restored) * 1e12)
+    tools.figure("clk0_whole_shift_ps", (whole - restored) * 1e12)
 
 
 def bench(corner):

@@ -2,6 +2,7 @@
 # test_selftest.py    measures of the self-test preset bench
 # -----------------------------------------------------------------------------
 
+import dataclasses
 import re
 import subprocess
 import sys
@@ -20,7 +21,8 @@ PERIOD = selftest.PERIOD
 # -----------------------------------------------------------------------------
 # Synthetic run
 # -----------------------------------------------------------------------------
-ENTRY, MOVE, RESTORE, LOCK = 53, 63, 83, 103        # ns
+ENTRY, HALF, WHOLE, RESTORE, LOCK = 53, 63, 83, 103, 123        # ns
+HALF_SHIFT_PS = 268.0
 SHIFT_PS = 536.0
 OFFSET_PS = 28.0
 
@@ -38,18 +40,24 @@ def state_trace(stop=200):
     return time, state, state == selftest.STATE_LOCKED
 
 
-def coarse_trace(time, before=16, moved=20):
+def coarse_trace(time, before=16, half=18, whole=20):
     coarse = np.full(time.size, before)
-    coarse[(time >= MOVE * NS) & (time < RESTORE * NS)] = moved
-    coarse[np.argmin(np.abs(time - MOVE * NS)) - 1] = (before + moved) // 2
+    coarse[(time >= HALF * NS) & (time < WHOLE * NS)] = half
+    coarse[(time >= WHOLE * NS) & (time < RESTORE * NS)] = whole
+    # One grid point on the bridge ramp into each step
+    coarse[np.argmin(np.abs(time - HALF * NS)) - 1] = before + 1
+    coarse[np.argmin(np.abs(time - WHOLE * NS)) - 1] = half + 1
     return coarse
 
 
-def clock_edges(shift_ps, stop=200 * NS):
+def clock_edges(shift_ps, half_shift_ps=None, stop=200 * NS):
+    if half_shift_ps is None:
+        half_shift_ps = shift_ps / 2
     sclk = np.arange(1, int(stop / PERIOD)) * PERIOD
-    offset = np.where((sclk >= MOVE * NS + 4 * NS) & (sclk < RESTORE * NS + 4 * NS),
-                      OFFSET_PS + shift_ps, OFFSET_PS) * PS
-    return sclk, sclk + offset
+    offset = np.full(sclk.size, OFFSET_PS)
+    offset[(sclk >= HALF * NS + 4 * NS) & (sclk < WHOLE * NS + 4 * NS)] += half_shift_ps
+    offset[(sclk >= WHOLE * NS + 4 * NS) & (sclk < RESTORE * NS + 4 * NS)] += shift_ps
+    return sclk, sclk + offset * PS
 
 
 def square(rises, high, stop, step=10 * PS, ramp=40 * PS):
@@ -61,16 +69,16 @@ def square(rises, high, stop, step=10 * PS, ramp=40 * PS):
     return time, 1.8 * np.clip(level, 0.0, 1.0)
 
 
-def write_run(folder, flag_side="late", fail=False, shift_ps=SHIFT_PS, overshoot=0.0,
-              clk0_ramp=40 * PS):
+def write_run(folder, half_flag="late", whole_flag="late", fail=False, down=False,
+              overshoot=0.0, clk0_ramp=40 * PS):
     time, state, lock = state_trace()
-    coarse = coarse_trace(time)
+    coarse = coarse_trace(time, 29, 27, 25) if down else coarse_trace(time)
     zeros = np.zeros(time.size)
     columns = [coarse, zeros + 7, zeros, lock.astype(float), zeros, zeros, state]
     np.savetxt(folder / "trace.txt", np.column_stack(
         [value for column in columns for value in (time, column)]))
 
-    sclk, clk0 = clock_edges(shift_ps)
+    sclk, clk0 = clock_edges(-SHIFT_PS if down else SHIFT_PS)
     stop = 200 * NS
     wave_time, sclk_wave = square(sclk, 0.45 * PERIOD, stop)
     sclk_wave[sclk_wave >= 1.8] += overshoot
@@ -79,11 +87,15 @@ def write_run(folder, flag_side="late", fail=False, shift_ps=SHIFT_PS, overshoot
     np.savetxt(folder / "edges.txt", np.column_stack(
         [value for column in columns for value in (wave_time, column)]))
 
+    # Each flag rises 5 ns after the step that trips it and falls 5 ns after it ends
     flag_time = np.arange(0, stop, 0.1 * NS)
-    raised = ((flag_time >= MOVE * NS + 5 * NS) & (flag_time < RESTORE * NS + 5 * NS)).astype(float)
-    early = raised if flag_side == "early" else 0 * raised
-    late = raised if flag_side == "late" else 0 * raised
-    failed = (flag_time >= RESTORE * NS).astype(float) if fail else 0 * raised
+    half_span = (flag_time >= HALF * NS + 5 * NS) & (flag_time < WHOLE * NS + 5 * NS)
+    whole_span = (flag_time >= WHOLE * NS + 5 * NS) & (flag_time < RESTORE * NS + 5 * NS)
+    early = ((half_span & (half_flag == "early"))
+             | (whole_span & (whole_flag == "early"))).astype(float)
+    late = ((half_span & (half_flag == "late"))
+            | (whole_span & (whole_flag == "late"))).astype(float)
+    failed = ((flag_time >= RESTORE * NS) & fail).astype(float)
     columns = [early, late, failed]
     np.savetxt(folder / "flags.txt", np.column_stack(
         [value for column in columns for value in (flag_time, column)]))
@@ -121,9 +133,8 @@ def test_span_needs_the_state_and_a_lock():
 def test_codes_skip_the_ramp_between_two_codes():
     time, _, _ = state_trace()
     seen = selftest.settled_codes(time, coarse_trace(time), ENTRY * NS, LOCK * NS)
-    assert [code for code, _ in seen] == [16, 20, 16]
-    assert seen[1][1] == pytest.approx(MOVE * NS)
-    assert seen[2][1] == pytest.approx(RESTORE * NS)
+    assert [code for code, _ in seen] == [16, 18, 20, 16]
+    assert [at / NS for _, at in seen[1:]] == pytest.approx([HALF, WHOLE, RESTORE])
 
 
 def test_codes_reject_garbled_traces():
@@ -134,18 +145,23 @@ def test_codes_reject_garbled_traces():
         selftest.settled_codes(time, coarse_trace(time), 300 * NS, 400 * NS)
 
 
-def test_moves_keep_the_sign_of_the_step():
-    up = selftest.coarse_moves([(16, 0.0), (20, 1.0), (16, 2.0)])
-    assert up["step"] == 4 and up["restored"]
-    assert (up["move_time"], up["restore_time"]) == (1.0, 2.0)
-    down = selftest.coarse_moves([(29, 0.0), (25, 1.0), (29, 2.0)])
-    assert down["step"] == -4 and down["restored"]
-    assert not selftest.coarse_moves([(16, 0.0), (20, 1.0), (17, 2.0)])["restored"]
+def test_moves_keep_the_sign_of_each_step():
+    up = selftest.coarse_moves([(16, 0.0), (18, 1.0), (20, 2.0), (16, 3.0)])
+    assert (up["half_step"], up["whole_step"]) == (2, 4) and up["restored"]
+    assert (up["half_time"], up["whole_time"], up["restore_time"]) == (1.0, 2.0, 3.0)
+    down = selftest.coarse_moves([(29, 0.0), (27, 1.0), (25, 2.0), (29, 3.0)])
+    assert (down["half_step"], down["whole_step"]) == (-2, -4) and down["restored"]
+    # A step of four then two is not read as two then four
+    swapped = selftest.coarse_moves([(16, 0.0), (20, 1.0), (22, 2.0), (16, 3.0)])
+    assert (swapped["half_step"], swapped["whole_step"]) == (4, 6)
+    assert not selftest.coarse_moves([(16, 0.0), (18, 1.0), (20, 2.0), (17, 3.0)])["restored"]
 
 
-def test_moves_need_a_move_and_a_restore():
+def test_moves_need_both_steps_and_a_restore():
     with pytest.raises(MeasurementError):
-        selftest.coarse_moves([(16, 0.0), (20, 1.0)])
+        selftest.coarse_moves([(16, 0.0), (20, 1.0), (16, 2.0)])
+    with pytest.raises(MeasurementError):
+        selftest.coarse_moves([(16, 0.0), (18, 1.0), (20, 2.0), (16, 3.0), (18, 4.0)])
     with pytest.raises(MeasurementError):
         selftest.coarse_moves([])
 
@@ -170,7 +186,7 @@ def test_flag_seen_only_inside_its_window():
 def test_clk0_shift_keeps_size_and_sign(shift_ps):
     sclk, clk0 = clock_edges(shift_ps)
     phase = selftest.clk0_phase(sclk, clk0, PERIOD)
-    moved = selftest.mean_phase(clk0, phase, MOVE * NS + 12 * NS, RESTORE * NS)
+    moved = selftest.mean_phase(clk0, phase, WHOLE * NS + 12 * NS, RESTORE * NS)
     restored = selftest.mean_phase(clk0, phase, RESTORE * NS + 12 * NS, LOCK * NS)
     assert restored / PS == pytest.approx(OFFSET_PS, abs=0.5)
     assert (moved - restored) / PS == pytest.approx(shift_ps, abs=0.5)
@@ -192,15 +208,38 @@ def test_figures_of_a_passing_run(tmp_path, capsys):
     write_run(tmp_path)
     selftest.figures(tmp_path, selftest.corner_stimulus("tt_27C_1v80"))
     figures = printed(capsys)
-    assert figures["coarse_before"] == 16 and figures["coarse_moved"] == 20
-    assert figures["coarse_step"] == 4 and figures["coarse_restored"] == 1
-    assert figures["monitor_tripped"] == 1
-    assert figures["monitor_late"] == 1 and figures["monitor_early"] == 0
+    assert (figures["coarse_before"], figures["coarse_half"], figures["coarse_whole"]) \
+        == (16, 18, 20)
+    assert figures["half_step"] == 2 and figures["whole_step"] == 4
+    assert figures["coarse_restored"] == 1
+    assert figures["half_late"] == 1 and figures["half_early"] == 0
+    assert figures["half_named"] == 1 and figures["whole_tripped"] == 1
     assert figures["monitor_cleared"] == 1 and figures["selftest_fail"] == 0
     assert figures["lock_held"] == 1
     assert figures["lock_ns"] == pytest.approx(LOCK - loopdeck.RESET_RELEASE / NS)
-    assert figures["clk0_shift_ps"] == pytest.approx(SHIFT_PS, abs=0.5)
+    assert figures["clk0_half_shift_ps"] == pytest.approx(HALF_SHIFT_PS, abs=0.5)
+    assert figures["clk0_whole_shift_ps"] == pytest.approx(SHIFT_PS, abs=0.5)
     assert figures["clk0_offset_ps"] == pytest.approx(OFFSET_PS, abs=0.5)
+
+
+def test_figures_of_a_run_down_name_the_early_flag(tmp_path, capsys):
+    write_run(tmp_path, half_flag="early", whole_flag="late", down=True)
+    stimulus = dataclasses.replace(selftest.corner_stimulus("tt_27C_1v80"), preset_coarse=29)
+    selftest.figures(tmp_path, stimulus)
+    figures = printed(capsys)
+    assert figures["half_step"] == -2 and figures["whole_step"] == -4
+    assert figures["half_early"] == 1 and figures["half_late"] == 0
+    assert figures["half_named"] == 1 and figures["whole_tripped"] == 1
+    assert figures["clk0_half_shift_ps"] == pytest.approx(-HALF_SHIFT_PS, abs=0.5)
+    assert figures["clk0_whole_shift_ps"] == pytest.approx(-SHIFT_PS, abs=0.5)
+
+
+def test_figures_of_a_half_step_that_trips_the_other_flag(tmp_path, capsys):
+    write_run(tmp_path, half_flag="early", whole_flag="early")
+    selftest.figures(tmp_path, selftest.corner_stimulus("tt_27C_1v80"))
+    figures = printed(capsys)
+    assert figures["half_early"] == 1 and figures["half_named"] == 0
+    assert figures["whole_tripped"] == 1
 
 
 def test_figures_cross_at_half_the_supply_under_overshoot(tmp_path, capsys):
@@ -209,7 +248,7 @@ def test_figures_cross_at_half_the_supply_under_overshoot(tmp_path, capsys):
     selftest.figures(tmp_path, selftest.corner_stimulus("tt_27C_1v80"))
     figures = printed(capsys)
     assert figures["clk0_offset_ps"] == pytest.approx(OFFSET_PS, abs=0.5)
-    assert figures["clk0_shift_ps"] == pytest.approx(SHIFT_PS, abs=0.5)
+    assert figures["clk0_whole_shift_ps"] == pytest.approx(SHIFT_PS, abs=0.5)
 
 
 def test_figures_need_the_corner_supply(tmp_path, monkeypatch):
@@ -222,20 +261,26 @@ def test_figures_need_the_corner_supply(tmp_path, monkeypatch):
         selftest.figures(tmp_path, selftest.corner_stimulus("tt_27C_1v80"))
 
 
-def test_figures_name_the_flag_and_a_failure(tmp_path, capsys):
-    write_run(tmp_path, flag_side="early", fail=True)
+def test_figures_report_the_controller_failure(tmp_path, capsys):
+    write_run(tmp_path, fail=True)
     selftest.figures(tmp_path, selftest.corner_stimulus("tt_27C_1v80"))
-    figures = printed(capsys)
-    assert figures["monitor_tripped"] == 1
-    assert figures["monitor_late"] == 0 and figures["monitor_early"] == 1
-    assert figures["selftest_fail"] == 1
+    assert printed(capsys)["selftest_fail"] == 1
 
 
 def test_figures_of_a_monitor_that_never_trips(tmp_path, capsys):
-    write_run(tmp_path, flag_side="none")
+    write_run(tmp_path, half_flag="none", whole_flag="none")
     selftest.figures(tmp_path, selftest.corner_stimulus("tt_27C_1v80"))
     figures = printed(capsys)
-    assert figures["monitor_tripped"] == 0 and figures["monitor_cleared"] == 1
+    assert figures["half_named"] == 0 and figures["whole_tripped"] == 0
+    assert figures["monitor_cleared"] == 1
+
+
+def test_figures_of_a_whole_step_that_trips_neither_flag(tmp_path, capsys):
+    # The half step's flag lingers 5 ns into the whole step and must not count there
+    write_run(tmp_path, whole_flag="none")
+    selftest.figures(tmp_path, selftest.corner_stimulus("tt_27C_1v80"))
+    figures = printed(capsys)
+    assert figures["half_named"] == 1 and figures["whole_tripped"] == 0
 
 
 def test_figures_catch_a_flag_that_stays_up(tmp_path, capsys):
