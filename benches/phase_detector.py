@@ -57,12 +57,15 @@ CASES = [
 WIRE       = {"sclk": "5f", "ref": "4f", "fb": "4f", "dclk0": "2f"}
 CLK0_CAP   = "W=10 L=10"
 
-# Mismatch copies, all in one deck with one seed. FB is ramped against REF
+# Mismatch copies, CHUNK to a deck, so that a deck stays near 1.5 GB at ss
+# (thirty in one deck took 4.2 GB). Each deck has its own seed, counting up
+# from SEED, and the decks run one after another. FB is ramped against REF
 # at RAMP_STEP a cycle, so each copy's switch point comes from one transient.
 # A copy at ss switched beyond -12 ps, so the ramp spans 21 ps either way. A
 # 3 ps step reads each switch point within 1.5 ps in 18 cycles, where 1 ps
 # steps over 12 ps each way took 28 cycles and 10.8 CPU-minutes a corner.
 COPIES     = 30
+CHUNK      = 10
 SEED       = 11
 RAMP_LOW   = -21e-12
 RAMP_HIGH  = 21e-12
@@ -515,30 +518,52 @@ def ramp_offsets(data, copies, vdd, start=None):
     return np.array(offsets), np.array(pins)
 
 
-def measure_mismatch(folder, copies=COPIES, seed=SEED):
-    """Offsets in ps of the given number of detector copies with device mismatch, at the receiver inputs and at the pins.
+def mismatch_chunks(copies=COPIES, seed=SEED, size=CHUNK):
+    """Seed, first copy and number of copies of each mismatch deck."""
+    if copies < 1 or size < 1:
+        raise ValueError("mismatch decks need one copy or more")
+    return [(seed + number, first, min(size, copies - first))
+            for number, first in enumerate(range(0, copies, size))]
 
-    Every copy sits in one deck under one seed, and each instance draws its
-    own mismatch. A short deck of the same copies under the same seed gives
-    each copy's mirror delay, which places its ramp.
+
+def measure_chunk(folder, copies, seed, vdd):
+    """Offsets in s of one deck's copies at the receiver inputs and at the pins.
+
+    A short deck of the same copies under the same seed gives each copy's
+    mirror delay, which places its ramp.
     """
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = vdd_of(tools.header())
     header_path = mismatch_header(folder, seed)
     zero = np.zeros(copies)
     text, vectors = ramp_deck(header_path, copies, zero, 0.0, 0.0, CYCLES,
-                              f"phase detector mirror delays, {copies} copies")
+                              f"phase detector mirror delays, {copies} copies, seed {seed}")
     tools.run_ngspice(text, folder / "mirror", "ramp")
     mirror = mirror_delays(read_columns(folder / "mirror" / "ramp.txt", vectors), copies, vdd)
 
     skews = ramp_skews()
-    text, vectors = ramp_deck(header_path, copies, mirror, skews[0], RAMP_STEP / PERIOD,
-                              skews.size, f"phase detector mismatch, {copies} copies, FB ramped")
+    text, vectors = ramp_deck(header_path, copies, mirror, skews[0], RAMP_STEP / PERIOD, skews.size,
+                              f"phase detector mismatch, {copies} copies, seed {seed}, FB ramped")
     seconds = tools.run_ngspice_timed(text, folder, "ramp")[1]
-    print(f"mismatch ramp: {copies} copies, {seconds / 60:.2f} CPU minutes", file=sys.stderr)
-    offsets, pins = ramp_offsets(read_columns(folder / "ramp.txt", vectors), copies, vdd, skews[0])
-    return 1e12 * offsets, 1e12 * pins
+    print(f"mismatch ramp: {copies} copies, seed {seed}, {seconds / 60:.2f} CPU minutes",
+          file=sys.stderr)
+    return ramp_offsets(read_columns(folder / "ramp.txt", vectors), copies, vdd, skews[0])
+
+
+def measure_mismatch(folder, copies=COPIES, seed=SEED, size=CHUNK):
+    """Offsets in ps of the detector copies with device mismatch, at the receiver inputs and at the pins.
+
+    The decks run one after another, each in its own folder under its own seed,
+    and each instance in a deck draws its own mismatch.
+    """
+    folder = pathlib.Path(folder)
+    vdd = vdd_of(tools.header())
+    offsets, pins = [], []
+    for chunk_seed, first, count in mismatch_chunks(copies, seed, size):
+        chunk_folder = folder / f"copies_{first}_{first + count - 1}"
+        chunk_folder.mkdir(parents=True, exist_ok=True)
+        chunk_offsets, chunk_pins = measure_chunk(chunk_folder, count, chunk_seed, vdd)
+        offsets.append(chunk_offsets)
+        pins.append(chunk_pins)
+    return 1e12 * np.concatenate(offsets), 1e12 * np.concatenate(pins)
 
 
 def case_jobs(mirror, cases=CASES):

@@ -2,6 +2,9 @@
 # test_phase_detector.py    known answers for detector and divider measures
 # -----------------------------------------------------------------------------
 
+import pathlib
+import re
+
 import numpy as np
 import pytest
 
@@ -446,6 +449,72 @@ def test_ramp_offsets_misplaced_ramp_fails():
     assert detector.ramp_offsets(data, 1, VDD, -12e-12)[0][0] == pytest.approx(1.4e-12, abs=0.5e-12)
     with pytest.raises(spicetools.MeasurementError):
         detector.ramp_offsets(data, 1, VDD, -9e-12)
+
+
+# -----------------------------------------------------------------------------
+# Mismatch decks
+# -----------------------------------------------------------------------------
+
+def test_chunks_hold_ten_copies_a_seed():
+    assert detector.mismatch_chunks() == [(11, 0, 10), (12, 10, 10), (13, 20, 10)]
+    assert detector.mismatch_chunks(25, 40, 10) == [(40, 0, 10), (41, 10, 10), (42, 20, 5)]
+    assert detector.mismatch_chunks(3, 7, 10) == [(7, 0, 3)]
+    with pytest.raises(ValueError):
+        detector.mismatch_chunks(0)
+
+
+def chunk_threshold(seed, index):
+    """Switch point of each fake copy, in ps, distinct for every seed and index."""
+    return -19.5 + 3.0 * index + 6.0 * (seed - 11)
+
+
+def fake_simulator(monkeypatch, tmp_path, skip_seed=None):
+    """Writes each deck's wrdata from its title and seed instead of running ngspice."""
+    header = tmp_path / "header.sp"
+    header.write_text(".param MC_MM_SWITCH=0\n.param vdd=1.8\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(header))
+    monkeypatch.setattr(detector.tools, "kit_cells", lambda: "kit.spice")
+    decks = []
+
+    def run(text, folder, name):
+        seed = int(re.search(r"header_mismatch_(\d+)\.sp", text).group(1))
+        decks.append((seed, text.splitlines()[0]))
+        written = next(line for line in text.splitlines() if line.startswith("wrdata"))
+        vectors = [vector[2:-1] for vector in written.split()[2:]]
+        mirror = "mirror delays" in text.splitlines()[0]
+        skews = np.zeros(6) if mirror else detector.ramp_skews()
+        columns = []
+        for vector in vectors:
+            index = int(re.search(r"(\d+)$", vector).group(1))
+            time, sclk, dclk0, early = ramp_waves(chunk_threshold(seed, index) * 1e-12, skews)
+            wave = {"sclk": sclk, "ref": sclk, "dclk0_": dclk0, "fb": dclk0, "early": early}
+            columns.append(wave[vector.rstrip("0123456789")])
+        if seed != skip_seed:
+            folder = pathlib.Path(folder)
+            folder.mkdir(parents=True, exist_ok=True)
+            np.savetxt(folder / f"{name}.txt", np.column_stack([time] + columns))
+        return "", 1.0
+
+    monkeypatch.setattr(detector.tools, "run_ngspice", lambda *args: run(*args)[0])
+    monkeypatch.setattr(detector.tools, "run_ngspice_timed", run)
+    return decks
+
+
+def test_mismatch_joins_each_seed_in_copy_order(monkeypatch, tmp_path):
+    decks = fake_simulator(monkeypatch, tmp_path)
+    offsets, pins = detector.measure_mismatch(tmp_path / "mismatch", copies=5, seed=11, size=2)
+    assert offsets == pytest.approx([-19.5, -16.5, -13.5, -10.5, -7.5], abs=0.5)
+    assert pins == pytest.approx(offsets, abs=0.5)
+    assert [seed for seed, _ in decks] == [11, 11, 12, 12, 13, 13]
+    assert "2 copies, seed 11" in decks[0][1] and "1 copies, seed 13" in decks[-1][1]
+    assert (tmp_path / "mismatch" / "copies_4_4" / "ramp.txt").is_file()
+
+
+def test_mismatch_with_a_missing_chunk_output_fails(monkeypatch, tmp_path):
+    fake_simulator(monkeypatch, tmp_path, skip_seed=12)
+    with pytest.raises(spicetools.MeasurementError):
+        detector.measure_mismatch(tmp_path / "mismatch", copies=5, seed=11, size=2)
 
 
 def ramp_source_rises(start, rate, ramp_from, first_rise=2.05e-9, cycles=12):
