@@ -41,8 +41,16 @@ SCLK_BUFFERS = {"middle": "sky130_fd_sc_hd__clkbuf_4",
                 "slow":   "sky130_fd_sc_hd__clkbuf_2",
                 "fast":   "sky130_fd_sc_hd__clkbuf_16"}
 
-# The ends sweep a narrower window around the middle's trips.
-END_WINDOW = 24e-12
+# The ends sweep a narrower window around the middle's trips in programmed
+# offset. It must reach 40 ps, because the slow end moved a mismatch sample's
+# late trip 27 ps from the middle's, and a window that misses reruns the span.
+END_WINDOW = 40e-12
+ENDS       = ("slow", "fast")
+
+# A mismatch sample runs the slow end beside the middle, because the slow end
+# gave the lowest trip at tt. The fast end as well would add about 12
+# core-minutes to the 30 samples of a CI run.
+SAMPLE_ENDS = ("slow",)
 
 
 # -----------------------------------------------------------------------------
@@ -363,26 +371,27 @@ def measure_trips(folder, sample=None):
     return summary(1e12 * trips[0], 1e12 * trips[1])
 
 
-def measure_ends(folder):
-    """Trips of the middle and both ends of the SCLK edge range, and the worst over all three.
+def measure_ends(folder, ends=ENDS):
+    """Trips of the middle and the given ends of the SCLK edge range, and the worst over them.
 
-    Keys: trip_min_ps and trip_max_ps over all three, and trip_early_ps,
-    trip_late_ps, trip_min_ps and trip_max_ps of each end, prefixed by its name.
+    Keys: trip_min_ps and trip_max_ps over every end run, and trip_early_ps,
+    trip_late_ps, trip_min_ps and trip_max_ps of each, prefixed by its name.
     """
     trips, programmed = search(Monitor(folder), TYPICAL_TRIPS, WINDOW)
     results = {"middle": trips}
-    for end in ("slow", "fast"):
+    for end in ends:
         monitor = Monitor(pathlib.Path(folder) / end, SCLK_BUFFERS[end])
         results[end] = search(monitor, programmed, END_WINDOW)[0]
-    return worst_over(results)
+    return worst_over(results, ends)
 
 
-def worst_over(results):
-    """The judged figures over every end, and each end's own, from trips in seconds."""
-    if set(results) != set(SCLK_BUFFERS):
-        raise MeasurementError(f"trips of {sorted(results)}, need {sorted(SCLK_BUFFERS)}")
+def worst_over(results, ends=ENDS):
+    """The judged figures over the middle and the given ends, and each one's own, from trips in seconds."""
+    names = ["middle", *ends]
+    if set(results) != set(names) or not set(ends) <= set(ENDS):
+        raise MeasurementError(f"trips of {sorted(results)}, need {sorted(names)}")
     figures, lowest, highest = {}, [], []
-    for end in SCLK_BUFFERS:
+    for end in names:
         own = summary(1e12 * results[end][0], 1e12 * results[end][1])
         figures.update({f"{end}_{name}": value for name, value in own.items()})
         lowest.append(own["trip_min_ps"])
@@ -397,19 +406,12 @@ def worst_over(results):
 # -----------------------------------------------------------------------------
 
 def main():
-    # A mismatch sample searches the middle of the SCLK range alone: the ends
-    # tripled a sample's CPU, and the 30 samples of one corner then took 36
-    # core-minutes. The nominal run measures the ends' shift.
     folder = tools.work_folder("monitor")
-    if tools.mismatch_sample():
-        trips = measure_trips(folder)
-        for name in ("trip_min_ps", "trip_max_ps", "trip_early_ps", "trip_late_ps"):
-            tools.figure(name, trips[name])
-        return
-    trips = measure_ends(folder)
+    ends = SAMPLE_ENDS if tools.mismatch_sample() else ENDS
+    trips = measure_ends(folder, ends)
     for name in ("trip_min_ps", "trip_max_ps"):
         tools.figure(name, trips[name])
-    for end in SCLK_BUFFERS:
+    for end in ("middle", *ends):
         for name in ("trip_early_ps", "trip_late_ps"):
             tools.figure(f"{end}_{name}", trips[f"{end}_{name}"])
 

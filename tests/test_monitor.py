@@ -329,6 +329,73 @@ def test_worst_over_missing_or_bad_end_raises():
         monitor.worst_over(ends([100.0, 110.0], [-85.0, 140.0], [120.0, 95.0]))
 
 
+def test_worst_over_the_slow_end_alone():
+    results = ends([100.0, 110.0], [85.0, 140.0], [70.0, 95.0])
+    del results["fast"]
+    figures = monitor.worst_over(results, ("slow",))
+    assert figures["trip_min_ps"] == pytest.approx(85.0)
+    assert figures["trip_max_ps"] == pytest.approx(140.0)
+    assert "fast_trip_min_ps" not in figures
+    results = ends([100.0, 110.0], [140.0, 85.0], [70.0, 95.0])
+    del results["fast"]
+    assert monitor.worst_over(results, ("slow",))["slow_trip_late_ps"] == pytest.approx(85.0)
+    # An end that was not asked for, or a missing one, is an error
+    with pytest.raises(MeasurementError):
+        monitor.worst_over(ends([100.0, 110.0], [85.0, 140.0], [70.0, 95.0]), ("slow",))
+    with pytest.raises(MeasurementError):
+        monitor.worst_over({"middle": np.array([100e-12, 110e-12])}, ("slow",))
+
+
+class EndMonitor:
+    """Stands in for Monitor, with trips set by its SCLK buffer."""
+
+    trips = {"sky130_fd_sc_hd__clkbuf_4":  [100e-12, 130e-12],
+             "sky130_fd_sc_hd__clkbuf_2":  [86e-12, 141e-12],
+             "sky130_fd_sc_hd__clkbuf_16": [112e-12, 120e-12]}
+
+    def __init__(self, folder, buffer=monitor.SCLK_BUFFERS["middle"]):
+        self.folder, self.buffer = folder, buffer
+
+
+def fake_search(runs):
+    def search(found, centre, window):
+        runs.append((found.buffer, centre, window))
+        trips = np.array(EndMonitor.trips[found.buffer])
+        return trips, trips - 20e-12
+    return search
+
+
+@pytest.mark.parametrize("run_ends, lowest, highest", [(("slow",), 86.0, 141.0),
+                                                       (("slow", "fast"), 86.0, 141.0),
+                                                       (("fast",), 100.0, 130.0)])
+def test_measure_ends_runs_each_named_end(monkeypatch, tmp_path, run_ends, lowest, highest):
+    runs = []
+    monkeypatch.setattr(monitor, "Monitor", EndMonitor)
+    monkeypatch.setattr(monitor, "search", fake_search(runs))
+    figures = monitor.measure_ends(tmp_path, run_ends)
+    assert [buffer for buffer, _, _ in runs] == [monitor.SCLK_BUFFERS[end]
+                                                 for end in ("middle", *run_ends)]
+    # The ends search around the middle's trips in programmed offset
+    assert all(centre == pytest.approx([80e-12, 110e-12]) for _, centre, _ in runs[1:])
+    assert figures["trip_min_ps"] == pytest.approx(lowest)
+    assert figures["trip_max_ps"] == pytest.approx(highest)
+
+
+@pytest.mark.parametrize("sample, run_ends", [(True, monitor.SAMPLE_ENDS), (False, monitor.ENDS)])
+def test_main_runs_the_sample_ends_in_a_sample(monkeypatch, tmp_path, capsys, sample, run_ends):
+    runs = []
+    monkeypatch.setattr(monitor, "Monitor", EndMonitor)
+    monkeypatch.setattr(monitor, "search", fake_search(runs))
+    monkeypatch.setattr(monitor.tools, "mismatch_sample", lambda: sample)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monitor.main()
+    assert len(runs) == 1 + len(run_ends)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["trip_min_ps"]) == pytest.approx(86.0)
+    assert "slow_trip_early_ps" in printed
+    assert ("fast_trip_early_ps" in printed) == ("fast" in run_ends)
+
+
 class Fixture:
     """A monitor whose flags trip at fixed errors, with measured error shifted from the offset."""
 
