@@ -47,10 +47,6 @@ SCLK_BUFFERS = {"middle": "sky130_fd_sc_hd__clkbuf_4",
 END_WINDOW = 40e-12
 ENDS       = ("slow", "fast")
 
-# A mismatch sample runs the slow end beside the middle, because the slow end
-# gave the lowest trip at tt. The fast end as well would add about 12
-# core-minutes to the 30 samples of a CI run.
-SAMPLE_ENDS = ("slow",)
 
 
 # -----------------------------------------------------------------------------
@@ -406,12 +402,13 @@ def worst_over(results, ends=ENDS):
 # -----------------------------------------------------------------------------
 
 def main():
+    # Mismatch samples run both ends too: the slow end lowers the early trip and
+    # the fast end the late one.
     folder = tools.work_folder("monitor")
-    ends = SAMPLE_ENDS if tools.mismatch_sample() else ENDS
-    trips = measure_ends(folder, ends)
+    trips = measure_ends(folder)
     for name in ("trip_min_ps", "trip_max_ps"):
         tools.figure(name, trips[name])
-    for end in ("middle", *ends):
+    for end in ("middle", *ENDS):
         for name in ("trip_early_ps", "trip_late_ps"):
             tools.figure(f"{end}_{name}", trips[f"{end}_{name}"])
 

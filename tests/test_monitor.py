@@ -381,8 +381,9 @@ def test_measure_ends_runs_each_named_end(monkeypatch, tmp_path, run_ends, lowes
     assert figures["trip_max_ps"] == pytest.approx(highest)
 
 
-@pytest.mark.parametrize("sample, run_ends", [(True, monitor.SAMPLE_ENDS), (False, monitor.ENDS)])
-def test_main_runs_the_sample_ends_in_a_sample(monkeypatch, tmp_path, capsys, sample, run_ends):
+@pytest.mark.parametrize("sample", [True, False])
+def test_main_runs_both_ends_in_a_sample_and_alone(monkeypatch, tmp_path, capsys, sample):
+    run_ends = monitor.ENDS
     runs = []
     monkeypatch.setattr(monitor, "Monitor", EndMonitor)
     monkeypatch.setattr(monitor, "search", fake_search(runs))
