@@ -30,6 +30,10 @@ COARSE_WALK = 10e-12
 FINE_WALK = 1e-12
 FINE_HALF_SPAN = 7e-12
 
+# The walk down starts above the upward switch point and ends well below it.
+DOWN_ABOVE = 30e-12
+DOWN_BELOW = 100e-12
+
 # Wires as in the top, and next-stage estimates (F)
 WIRE_SCLK = 5e-15
 WIRE_CKI = 3e-15
@@ -473,17 +477,21 @@ def judge_sweep(folder, name, first_edge, sclk_share, offsets, vectors, clock=Ju
 
 
 def find_decision(folder, name, first_edge, sclk_share, span, vectors, pairing, first,
-                  clock=JudgeClock()):
+                  clock=JudgeClock(), downward=False):
     """Decision point of one edge pairing, from a coarse walk and a fine one.
 
     Both walks settle at the start of the whole span, so JUDGE enters each walk
-    in the state it holds at the smallest offsets. The flop's decision depends
-    on the state it leaves, so the two walks must start alike.
+    in the state it holds at the smallest offsets, or at the largest when the
+    walks go downward. The flop's decision depends on the state it leaves, so
+    the two walks must start alike.
     """
     low, high = span
+    start = high if downward else low
     for stage, step in (("coarse", COARSE_WALK), ("fine", FINE_WALK)):
         walk = low + step * np.arange(int(np.ceil((high - low) / step)) + 1)
-        offsets = np.concatenate([np.full(SETTLE_CYCLES, span[0]), walk])
+        if downward:
+            walk = walk[::-1]
+        offsets = np.concatenate([np.full(SETTLE_CYCLES, start), walk])
         sweep = judge_sweep(folder, f"{name}_{stage}", first_edge, sclk_share, offsets, vectors,
                             clock)
         point = decision_point(*pairing(sweep), first)
@@ -615,8 +623,9 @@ def measure(folder, vdd, rising_walk=True):
     above it (SCLK still high when DCLK0 falls), so a positive figure means
     SCLK must fall that much after DCLK0 to be judged high. Both are taken
     walking the offset upwards, from JUDGE high for the rise and low for the
-    fall. Walked the other way, the flop switches 10 to 20 ps further out at
-    tt, because it keeps its state on a marginal sample. Without rising_walk
+    fall. The flop keeps its state on a marginal sample, so the fall is walked
+    down from JUDGE high as well: judge_fall_down_offset_ps is that switch
+    point and judge_band_ps the upward one less it. Without rising_walk
     judge_offset_ps is left out.
     """
     folder = pathlib.Path(folder)
@@ -643,9 +652,14 @@ def measure(folder, vdd, rising_walk=True):
     def falling(sweep):
         return fall_judgments(sweep["time"], sweep["dclk0"], sweep["sclk"], sweep["judge"], vdd, PERIOD)
 
-    figures["judge_fall_offset_ps"] = 1e12 * find_decision(
-        folder, "judge_fall", sclk_fall + lags["sclk_dclk0"], DUTY, (FALL_START, FALL_STOP),
-        ("dclk0", "sclk", "judge"), falling, False)
+    upward = find_decision(folder, "judge_fall", sclk_fall + lags["sclk_dclk0"], DUTY,
+                           (FALL_START, FALL_STOP), ("dclk0", "sclk", "judge"), falling, False)
+    downward = find_decision(folder, "judge_fall_down", sclk_fall + lags["sclk_dclk0"], DUTY,
+                             (upward - DOWN_BELOW, upward + DOWN_ABOVE),
+                             ("dclk0", "sclk", "judge"), falling, False, downward=True)
+    figures["judge_fall_offset_ps"] = 1e12 * upward
+    figures["judge_fall_down_offset_ps"] = 1e12 * downward
+    figures["judge_band_ps"] = 1e12 * (upward - downward)
     return figures
 
 
@@ -658,7 +672,8 @@ def main():
     for name in ["receiver_delay_ps", "receiver_duty_ps", "receiver_input_ff", "mux_mismatch_ps",
                  "mirror_skew_ps", "judge_offset_ps", "insertion_ps", "mirror_skew_fall_ps",
                  "receiver_fb_ref_ps", "judge_fall_offset_ps", "dclk0_edge_ps",
-                 "ref_fb_difference_ps", "ref_fb_difference_abs_ps"]:
+                 "ref_fb_difference_ps", "ref_fb_difference_abs_ps", "judge_fall_down_offset_ps",
+                 "judge_band_ps"]:
         st.figure(name, figures[name])
 
     cases = measure_judgment(folder / "cases", vdd, figures["judge_fall_offset_ps"])

@@ -249,6 +249,25 @@ def test_find_decision_narrows_to_the_fine_step(monkeypatch, threshold, first):
     assert calls[1][2] < threshold < calls[1][3]
 
 
+def test_find_decision_walks_down_from_the_top_of_the_span(monkeypatch):
+    """The flop holds its state between 20 and 35 ps, so only the walk down finds 20 ps."""
+    calls = []
+
+    def fake_sweep(folder, name, edge, sclk_share, offsets, vectors, clock):
+        settle, walk = offsets[:path.SETTLE_CYCLES], offsets[path.SETTLE_CYCLES:]
+        assert settle == pytest.approx(np.full(path.SETTLE_CYCLES, 80e-12))
+        assert np.all(np.diff(walk) < 0)
+        calls.append(name)
+        return {"offsets": walk, "decisions": walk > 20.3e-12}
+
+    monkeypatch.setattr(path, "judge_sweep", fake_sweep)
+    point = path.find_decision("unused", "down", 5e-9, path.DUTY, (-50e-12, 80e-12), ("a",),
+                               lambda sweep: (sweep["offsets"], sweep["decisions"]), False,
+                               downward=True)
+    assert point == pytest.approx(20.3e-12, abs=0.6e-12)
+    assert calls == ["down_coarse", "down_fine"]
+
+
 def test_judgments_flat_fb_raises():
     time = np.arange(0, 5e-9, 1e-12)
     flat = np.zeros_like(time)
@@ -389,12 +408,37 @@ def test_measure_leaves_out_the_rising_walk_on_request(monkeypatch, rising_walk)
     monkeypatch.setattr(path, "measure_path", lambda data, vdd, switch: (
         {"mirror_skew_ps": -1.5}, {"ref_fb": 0.3e-9, "sclk_dclk0": 0.4e-9}))
     monkeypatch.setattr(path, "find_decision",
-                        lambda folder, name, *rest: calls.append(name) or -40e-12)
+                        lambda folder, name, *rest, **options: calls.append(name) or -40e-12)
     figures = path.measure("unused", VDD, rising_walk=rising_walk) if not rising_walk \
         else path.measure("unused", VDD)
-    assert calls == (["judge", "judge_fall"] if rising_walk else ["judge_fall"])
+    falls = ["judge_fall", "judge_fall_down"]
+    assert calls == (["judge"] + falls if rising_walk else falls)
     assert ("judge_offset_ps" in figures) == rising_walk
     assert figures["judge_fall_offset_ps"] == pytest.approx(-40.0)
+
+
+def test_measure_walks_the_fall_both_ways(monkeypatch):
+    """A flop that holds its state switches at 52 ps walking up and 37 ps walking down."""
+    spans = {}
+    monkeypatch.setattr(path.st, "run_ngspice", lambda *arguments: None)
+    monkeypatch.setattr(path, "path_deck", lambda stop, switch: "")
+    monkeypatch.setattr(path, "read_single_scale", lambda *arguments: {})
+    monkeypatch.setattr(path, "measure_path", lambda data, vdd, switch: (
+        {}, {"ref_fb": 0.3e-9, "sclk_dclk0": 0.4e-9}))
+
+    def fake_decision(folder, name, edge, share, span, vectors, pairing, first,
+                      clock=path.JudgeClock(), downward=False):
+        spans[name] = (span, downward)
+        return 37e-12 if downward else 52e-12
+
+    monkeypatch.setattr(path, "find_decision", fake_decision)
+    figures = path.measure("unused", VDD, rising_walk=False)
+    assert figures["judge_fall_offset_ps"] == pytest.approx(52.0)
+    assert figures["judge_fall_down_offset_ps"] == pytest.approx(37.0)
+    assert figures["judge_band_ps"] == pytest.approx(15.0)
+    span, downward = spans["judge_fall_down"]
+    assert downward and not spans["judge_fall"][1]
+    assert span[0] < 37e-12 < 52e-12 < span[1]
 
 
 # -----------------------------------------------------------------------------
