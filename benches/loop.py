@@ -388,6 +388,9 @@ def model_figures(codes, trips, adjust, detector_ps, whole):
     if "judge_fall_offset_ps" not in adjust:
         raise MeasurementError("the path bench gives no judge_fall_offset_ps (SCLK fall less "
                                "DCLK0 fall where JUDGE switches); the model needs it")
+    if "judge_band_ps" not in adjust:
+        raise MeasurementError("the path bench gives no judge_band_ps (the judgment flop's "
+                               "switch point walked up less walked down); the model needs it")
     fine = np.asarray(codes["fine_ps"], dtype=float)
     if fine.size == 2:
         fine = linear_fine(fine)
@@ -406,6 +409,7 @@ def model_figures(codes, trips, adjust, detector_ps, whole):
         # JUDGE switches where SCLK falls this much after DCLK0, so the flop
         # samples that much late; the model's offset counts sampling early.
         judge_offset_ps=-adjust["judge_fall_offset_ps"],
+        judge_band_ps=adjust["judge_band_ps"],
         monitor_early_ps=trips["trip_early_ps"], monitor_late_ps=trips["trip_late_ps"])
 
 
@@ -452,6 +456,7 @@ def print_blocks(figures):
     tools.figure("fine_step_mean_ps", float(np.mean(np.diff(fine))))
     tools.figure("pd_offset_ps", figures.pd_offset_ps)
     tools.figure("judge_offset_ps", figures.judge_offset_ps)
+    tools.figure("judge_band_ps", figures.judge_band_ps)
     tools.figure("mirror_skew_ps", figures.mirror_skew_ps)
     tools.figure("pulse_distortion_ps", figures.pulse_distortion_ps)
     tools.figure("code_delay_ps", figures.code_delay_ps)

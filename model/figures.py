@@ -47,6 +47,7 @@ class BlockFigures:
     pulse_distortion_ps: float = 0.0
     monitor_early_ps: float = 100.0
     monitor_late_ps: float = 100.0
+    judge_band_ps: float = 0.0
 
     def __post_init__(self):
         object.__setattr__(self, "coarse_delay_ps", _table("coarse_delay_ps", self.coarse_delay_ps))
@@ -57,6 +58,8 @@ class BlockFigures:
             raise ValueError("min_delay_ps must be positive and code_delay_ps not negative")
         if self.monitor_early_ps <= 0 or self.monitor_late_ps <= 0:
             raise ValueError("monitor thresholds must be positive")
+        if self.judge_band_ps < 0:
+            raise ValueError("judge_band_ps must not be negative")
 
         paths = [self.path_delay_ps(c, f) for c in (0, CODES - 1) for f in (0, CODES - 1)]
         object.__setattr__(self, "shortest_ps", min(paths + [self.min_delay_ps]))

@@ -30,9 +30,10 @@ def remaining_ps(figures, clock, sel):
     return needed % clock.period_ps
 
 
-def judged_sel(figures, clock):
-    """SEL that the controller's judgment chooses from a cold start."""
-    loop = Loop(figures, clock)
+def judged_sel(figures, clock, held=0):
+    """SEL that the controller's judgment chooses from a cold start, with the
+    judgment flop powered up holding `held`."""
+    loop = Loop(figures, clock, judge=held)
     loop.start()
     record = loop.run_until(lambda record: record.state == State.CSAR, JUDGE_LIMIT_EDGES)
     if record is None:
@@ -60,23 +61,32 @@ class Point:
     sel: int
     remaining_ps: float
     bound_ps: float
+    held: int = 0
 
     @property
     def margin_ps(self):
         return self.bound_ps - self.remaining_ps
 
 
+def power_up_states(figures):
+    """The judgment flop's states before the first judgment: either, where it has a band."""
+    return (0, 1) if figures.judge_band_ps else (0,)
+
+
 def sweep(figures, frequencies_mhz=SWEEP_MHZ, duties=SWEEP_DUTIES, skews=SWEEP_SKEWS):
-    """Judgment over rate, duty and skew across a period. Returns every point."""
+    """Judgment over rate, duty and skew across a period, from each power-up state
+    of the flop. Returns every point."""
     points = []
     for frequency in frequencies_mhz:
         for duty in duties:
             period = 1e6 / frequency
             for index in range(skews):
                 clock = Clock(period, duty, period * (index + 0.5) / skews)
-                sel = judged_sel(figures, clock)
-                points.append(Point(frequency, duty, clock.skew_ps, sel,
-                                    remaining_ps(figures, clock, sel), bound_ps(figures, clock)))
+                for held in power_up_states(figures):
+                    sel = judged_sel(figures, clock, held)
+                    points.append(Point(frequency, duty, clock.skew_ps, sel,
+                                        remaining_ps(figures, clock, sel),
+                                        bound_ps(figures, clock), held))
     return points
 
 
@@ -126,10 +136,11 @@ def main(argv=None):
         points = sweep(figures)
         point = worst(points)
         largest = max(points, key=lambda item: item.remaining_ps / (1e6 / item.frequency_mhz))
-        print(f"{corner}: judge_offset_ps {figures.judge_offset_ps:.1f}, {len(points)} points")
+        print(f"{corner}: judge_offset_ps {figures.judge_offset_ps:.1f}, judge_band_ps "
+              f"{figures.judge_band_ps:.1f}, {len(points)} points")
         print(f"  least margin {point.margin_ps:.1f} ps: {point.remaining_ps:.1f} ps left against "
               f"{point.bound_ps:.1f} at {point.frequency_mhz:.0f} MHz, {100 * point.duty:.0f}% "
-              f"duty, skew {point.skew_ps:.1f} ps, SEL {point.sel}")
+              f"duty, skew {point.skew_ps:.1f} ps, SEL {point.sel}, JUDGE {point.held} at power-up")
         print(f"  largest share of a period left {largest.remaining_ps / (1e6 / largest.frequency_mhz):.3f}"
               f" ({largest.remaining_ps:.1f} ps at {largest.frequency_mhz:.0f} MHz, "
               f"{100 * largest.duty:.0f}% duty)")

@@ -78,10 +78,13 @@ def fb_high(figures, clock, path, time):
     return level
 
 
-def judgment(figures, clock, path, time):
+def judgment(figures, clock, path, time, held=False):
     """Judgment flop output at `time`: SCLK sampled on the latest DCLK0 fall.
 
     A positive judge_offset_ps means that the flop captures before its clock edge.
+    The flop keeps its state (held) when SCLK changes within judge_band_ps ahead
+    of that point, so walked up it switches at judge_offset_ps and walked down
+    judge_band_ps earlier.
     """
     latest = -math.inf
     for cycle in launching_cycles(figures, clock, time):
@@ -90,7 +93,11 @@ def judgment(figures, clock, path, time):
             latest = fall
     if latest == -math.inf:
         raise ValueError("no DCLK0 fall before the sample")
-    return clock.sclk_high(latest - figures.judge_offset_ps)
+    sample = latest - figures.judge_offset_ps
+    high = clock.sclk_high(sample)
+    if figures.judge_band_ps and clock.sclk_high(sample - figures.judge_band_ps) != high:
+        return bool(held)
+    return high
 
 
 def clk0_error(figures, clock, path, time):
@@ -133,11 +140,12 @@ class Loop:
     there act on every CLKI edge that enters code_delay_ps or more after SCLK rise 8k.
     """
 
-    def __init__(self, figures, clock, ctrl=None, codes=(0, 0, 0)):
+    def __init__(self, figures, clock, ctrl=None, codes=(0, 0, 0), judge=0):
         self.figures = figures
         self.clock = clock
         self.ctrl = ctrl or DeskewCtrl()
         self.path = CodePath(*codes)
+        self.judge = judge
         self.edge = 0
         self.records = []
 
@@ -148,7 +156,7 @@ class Loop:
         error = clk0_error(figures, clock, path, reference)
         return {
             "early":     int(fb_high(figures, clock, path, reference)),
-            "judge":     int(judgment(figures, clock, path, now)),
+            "judge":     int(judgment(figures, clock, path, now, self.judge)),
             "mon_early": int(error < -figures.monitor_early_ps),
             "mon_late":  int(error > figures.monitor_late_ps),
         }, now, error
@@ -156,6 +164,7 @@ class Loop:
     def step(self, **host):
         """One CLKDIV edge. host holds rst_n, update_en and register-port inputs."""
         sampled, now, error = self.sampled_inputs()
+        self.judge = sampled["judge"]
         out = self.ctrl.step(CtrlInputs(**host, **sampled))
         codes = (out.coarse_code, out.fine_code, out.sel)
         self.path.apply(now + self.figures.code_delay_ps, codes)

@@ -90,8 +90,8 @@ TRIPS = {"trip_early_ps": 95.0, "trip_late_ps": 105.0}
 WHOLE = {"min_delay_ps": 1350.0, "pulse_distortion_ps": 0.0, "code_delay_ps": 330.0}
 
 
-def converted(judge_fall=0.0, detector=0.0, mirror=0.0, **whole):
-    adjust = {"mirror_skew_ps": mirror, "judge_fall_offset_ps": judge_fall}
+def converted(judge_fall=0.0, detector=0.0, mirror=0.0, band=0.0, **whole):
+    adjust = {"mirror_skew_ps": mirror, "judge_fall_offset_ps": judge_fall, "judge_band_ps": band}
     return loop.model_figures(CODES_PS, TRIPS, adjust, detector, {**WHOLE, **whole})
 
 
@@ -123,6 +123,25 @@ def test_judge_fall_offset_moves_the_sample_by_its_own_sign(judge_fall, sclk_aft
     assert judgment(figures, clock, CodePath(), fall + 1.0) is judged
 
 
+@pytest.mark.parametrize("sclk_after, held, judged", [
+    (45.0, False, True), (45.0, True, True), (30.0, False, False), (30.0, True, True),
+    (20.0, False, False), (20.0, True, False),
+])
+def test_judgment_holds_its_state_inside_the_band(sclk_after, held, judged):
+    """Switch point 40 ps late walked up and 15 ps earlier walked down."""
+    figures = converted(judge_fall=40.0, band=15.0)
+    assert figures.judge_band_ps == pytest.approx(15.0)
+    clock = Clock(1250.0, 0.45, 0.0)
+    fall = dclk0_fall(figures, clock)
+    clock = Clock(1250.0, 0.45, fall + sclk_after - clock.high_ps)
+    assert judgment(figures, clock, CodePath(), fall + 1.0, held) is judged
+
+
+def test_negative_band_is_refused():
+    with pytest.raises(ValueError, match="judge_band_ps"):
+        converted(band=-3.0)
+
+
 @pytest.mark.parametrize("distortion, judged", [(0.0, True), (20.0, False), (-20.0, True)])
 def test_dclk0_falling_late_moves_the_judgment_late(distortion, judged):
     """SCLK falls 10 ps after DCLK0's undistorted fall; 20 ps of widening puts it before."""
@@ -148,6 +167,9 @@ def test_detector_figure_is_where_early_flips(detector, dclk0_less_sclk, early):
 def test_missing_judgment_figure_fails():
     with pytest.raises(MeasurementError, match="judge_fall_offset_ps"):
         loop.model_figures(CODES_PS, TRIPS, {"mirror_skew_ps": 0.0, "judge_offset_ps": 5.0},
+                           0.0, WHOLE)
+    with pytest.raises(MeasurementError, match="judge_band_ps"):
+        loop.model_figures(CODES_PS, TRIPS, {"mirror_skew_ps": 0.0, "judge_fall_offset_ps": 5.0},
                            0.0, WHOLE)
     with pytest.raises(MeasurementError):
         loop.linear_fine([1000.0, np.nan])

@@ -74,3 +74,26 @@ def test_late_sample_keeps_every_point_under_its_bound(corner):
     assert worst.margin_ps > 0
     assert max(point.remaining_ps * point.frequency_mhz * 1e-6 for point in points) < 0.7
     assert figures.code_ps(31, 31) > max(point.remaining_ps for point in points)
+
+
+@pytest.mark.parametrize("sclk_after, sels", [(20.0, (1, 1)), (30.0, (1, 0)), (45.0, (0, 0))])
+def test_power_up_state_decides_inside_the_band(sclk_after, sels):
+    """Switch point 40 ps late walked up and 25 ps walked down: SCLK falling 30 ps after
+    DCLK0 keeps whatever JUDGE held, and the SEL chosen follows it."""
+    figures = typical_figures(judge_offset_ps=-40.0, judge_band_ps=15.0)
+    period, duty = 1250.0, 0.45
+    high = period * duty
+    fall = figures.min_delay_ps + high + figures.pulse_distortion_ps - figures.mirror_skew_ps
+    clock = Clock(period, duty, fall + sclk_after - high)
+    assert tuple(judgment.judged_sel(figures, clock, held) for held in (0, 1)) == sels
+    narrow = dataclasses.replace(figures, judge_band_ps=0.0)
+    assert judgment.judged_sel(narrow, clock, 1) == sels[0]
+
+
+def test_sweep_takes_both_power_up_states_only_with_a_band():
+    figures = typical_figures(judge_offset_ps=-40.0, judge_band_ps=15.0)
+    points = judgment.sweep(figures, frequencies_mhz=(800.0,), duties=(0.45,), skews=4)
+    assert [point.held for point in points] == [0, 1] * 4
+    narrow = judgment.sweep(dataclasses.replace(figures, judge_band_ps=0.0),
+                            frequencies_mhz=(800.0,), duties=(0.45,), skews=4)
+    assert [point.held for point in narrow] == [0] * 4
