@@ -15,7 +15,8 @@ from benches.phase_detector import mismatch_header
 MeasurementError = st.MeasurementError
 
 FIRST = 0.5e-9
-LAG_CYCLES = 4
+LAG_SETTLE = 2
+LAG_CYCLES = 2
 DRIVE = st.SCLK_DRIVES["slow"]
 
 # Mismatch copies, all in one deck under one seed
@@ -25,16 +26,16 @@ SEED = 17
 # SCLK's fall walks up across DCLK0's fall from JUDGE low, as on the path bench.
 # The loop clock's nominal switch point is found by a coarse walk over the whole
 # span and a fine one beside it, the slower cases by a fine walk beside that, and
-# the copies by one walk of 54 ps either side, over 3.8 sigma at ss.
+# the copies by one walk of 48 ps either side.
 SPAN = (-20e-12, 220e-12)
 COARSE_STEP = 10e-12
 FINE_STEP = 1e-12
 FINE_HALF_SPAN = 7e-12
 CASE_STEP = 2e-12
-CASE_HALF_SPAN = 16e-12
+CASE_HALF_SPAN = 10e-12
 COPY_STEP = 6e-12
-COPY_HALF_SPAN = 54e-12
-TIME_STEP = 25e-12
+COPY_HALF_SPAN = 48e-12
+STEPS_PER_CYCLE = 50
 SIGMAS = 3
 
 
@@ -118,7 +119,7 @@ Xjudge_buf{index} judge{index} VSS VSS VDD VDD judge_out{index} sky130_fd_sc_hd_
 """
 
 
-def judge_deck(header_path, copies, line_edges, sclk_edges, stop, name):
+def judge_deck(header_path, copies, line_edges, sclk_edges, stop, name, step):
     """`copies` adjusters on shared CLK0 and SCLK sources, each through its own buffer."""
     vectors = []
     for index in range(copies):
@@ -130,7 +131,7 @@ def judge_deck(header_path, copies, line_edges, sclk_edges, stop, name):
             pwl_source("line_src", *line_edges), pwl_source("sclk_src", *sclk_edges)]
     body += [copy_lines(index) for index in range(copies)]
     body += [f".save {saved}", ".control", "set num_threads=1", "set wr_singlescale",
-             "option method=trap", f"tran {TIME_STEP:.0e} {stop:.4e}", f"wrdata {name}.txt {saved}",
+             "option method=trap", f"tran {step:.4e} {stop:.4e}", f"wrdata {name}.txt {saved}",
              "rusage all", ".endc", ".end"]
     return "\n".join(body) + "\n", vectors
 
@@ -149,13 +150,13 @@ def ramp_offsets(low, high, step):
 
 def fall_lag(folder, vdd, period, duty):
     """DCLK0's fall less SCLK's at the IP's nodes with both sources in phase (s)."""
-    stop = FIRST + (path.SETTLE_CYCLES + LAG_CYCLES) * period
+    stop = FIRST + (LAG_SETTLE + LAG_CYCLES) * period
     edges = st.edge_times(period, duty, FIRST, stop)
-    text, vectors = judge_deck(st.header(), 1, edges, edges, stop, "lag")
+    text, vectors = judge_deck(st.header(), 1, edges, edges, stop, "lag", period / STEPS_PER_CYCLE)
     st.run_ngspice(text, folder, "lag")
     data = path.read_single_scale(pathlib.Path(folder) / "lag.txt", vectors)
     return path.fall_lag(data["time"], data["sclk0"], data["dclk0_0"], vdd, period,
-                         FIRST + path.SETTLE_CYCLES * period)
+                         FIRST + LAG_SETTLE * period)
 
 
 def walk(folder, name, header_path, copies, vdd, period, duty, lag, span, step):
@@ -165,7 +166,8 @@ def walk(folder, name, header_path, copies, vdd, period, duty, lag, span, step):
     sclk_edges = path.walk_edges(first_edge, offsets, duty, period, duty)
     stop = sclk_edges[1][-1] + 2 * period
     line_edges = st.edge_times(period, duty, FIRST, stop)
-    text, vectors = judge_deck(header_path, copies, line_edges, sclk_edges, stop, name)
+    text, vectors = judge_deck(header_path, copies, line_edges, sclk_edges, stop, name,
+                               period / STEPS_PER_CYCLE)
     st.run_ngspice(text, folder, name)
     data = path.read_single_scale(pathlib.Path(folder) / f"{name}.txt", vectors)
     return switch_points(data, copies, vdd, period, first_edge - 0.5 * period)

@@ -118,8 +118,8 @@ def test_measure_places_each_walk_beside_the_loop_clock_point(monkeypatch, tmp_p
     spans = {(folder, name): span for folder, name, _, _, span, _ in walks}
     assert spans["800", "coarse"] == pytest.approx(judge.SPAN)
     assert spans["800", "fine"] == pytest.approx((73e-12, 87e-12))
-    assert spans["320_40", "fine"] == pytest.approx((61.3e-12, 93.3e-12))
-    assert spans["mismatch", "mismatch"] == pytest.approx((23.3e-12, 131.3e-12))
+    assert spans["320_40", "fine"] == pytest.approx((67.3e-12, 87.3e-12))
+    assert spans["mismatch", "mismatch"] == pytest.approx((29.3e-12, 125.3e-12))
     assert [entry[2:4] for entry in walks if entry[1] == "mismatch"] == [("mismatch.sp", 3)]
 
 
@@ -127,9 +127,10 @@ def test_deck_gives_each_copy_its_own_buffers_and_no_multiplier(monkeypatch):
     monkeypatch.setattr(judge.st, "netlist", lambda: "cells.spice")
     monkeypatch.setattr(judge.st, "kit_cells", lambda: "kit.spice")
     edges = (np.array([1e-9]), np.array([1.5e-9]))
-    text, vectors = judge.judge_deck("header.sp", 3, edges, edges, 3e-9, "walk")
+    text, vectors = judge.judge_deck("header.sp", 3, edges, edges, 3e-9, "walk", 25e-12)
     assert vectors[-3:] == ["sclk2", "dclk0_2", "judge2"]
     assert len(re.findall(r"^Xsclk_buf\d \S+ .* sky130_fd_sc_hd__clkbuf_2$", text, re.M)) == 3
     assert len(re.findall(r"^Xadj\d ", text, re.M)) == 3
     assert not re.search(r"^X(adj|mirror|rx_\w+|detect)\d.* m=", text, re.M)
     assert ".include header.sp" in text
+    assert "tran 2.5000e-11 3.0000e-09" in text
