@@ -93,10 +93,8 @@ def pwl_source(name, rises, falls):
 
 
 def copy_lines(index):
-    """One adjuster with its receivers, mirror and pin loads as the top connects them.
-
-    CKI and SEL are tied low: only the judgment flop is read.
-    """
+    """One adjuster with its receivers, mirror and pin loads as the top connects them,
+    the lines replaced by a wire and SEL low, as on the path bench."""
     return f"""
 Xsclk_buf{index} sclk_src VSS VSS VDD VDD sclk{index} {DRIVE}
 Cwire_sclk{index} sclk{index} VSS {path.WIRE_SCLK}
@@ -105,8 +103,11 @@ Xrx_div{index} sclk{index} div{index} VDD VSS receiver
 Cwire_div{index} div{index} VSS {path.WIRE_SCLK_DIV + path.LOGIC_INPUT}
 Xrx_mon{index} sclk{index} mon{index} VDD VSS receiver
 Cmon{index} mon{index} VSS {path.MONITOR_FLOP}
-Xline_buf{index} line_src VSS VSS VDD VDD line{index} sky130_fd_sc_hd__clkbuf_4
-Xmirror{index} line{index} clk0_{index} dclk0_{index} VDD VSS output_mirror
+Xclki_buf{index} clki_src VSS VSS VDD VDD clki{index} sky130_fd_sc_hd__clkbuf_4
+Xrx_in{index} clki{index} cki{index} VDD VSS receiver
+Cwire_cki{index} cki{index} VSS {path.WIRE_CKI}
+Cwire_ckm{index} ckm{index} VSS {path.WIRE_CKM}
+Xmirror{index} ckm{index} clk0_{index} dclk0_{index} VDD VSS output_mirror
 XCload{index} clk0_{index} VSS sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
 Cwire_clk0_{index} clk0_{index} VSS {path.WIRE_CLK0}
 Cwire_dclk0_{index} dclk0_{index} VSS {path.WIRE_DCLK0}
@@ -114,13 +115,13 @@ Xrx_fb{index} dclk0_{index} fb{index} VDD VSS receiver
 Cwire_ref{index} ref{index} VSS {path.WIRE_REF}
 Cwire_fb{index} fb{index} VSS {path.WIRE_FB}
 Xdetect{index} ref{index} fb{index} early{index} VDD VSS phase_detector
-Xadj{index} VSS ref{index} fb{index} VSS judge{index} ckm{index} VDD VSS phase_adjuster
+Xadj{index} cki{index} ref{index} fb{index} VSS judge{index} ckm{index} VDD VSS phase_adjuster
 Xjudge_buf{index} judge{index} VSS VSS VDD VDD judge_out{index} sky130_fd_sc_hd__buf_2
 """
 
 
 def judge_deck(header_path, copies, line_edges, sclk_edges, stop, name, step):
-    """`copies` adjusters on shared CLK0 and SCLK sources, each through its own buffer."""
+    """`copies` adjusters on shared CLKI and SCLK sources, each through its own buffer."""
     vectors = []
     for index in range(copies):
         vectors += [f"sclk{index}", f"dclk0_{index}", f"judge{index}"]
@@ -128,7 +129,7 @@ def judge_deck(header_path, copies, line_edges, sclk_edges, stop, name, step):
     body = [f"* judgment flop switch point, {copies} copies", f".include {header_path}",
             f".include {st.netlist()}", f".include {st.kit_cells()}",
             "VDD VDD 0 {vdd}", "VSS VSS 0 0",
-            pwl_source("line_src", *line_edges), pwl_source("sclk_src", *sclk_edges)]
+            pwl_source("clki_src", *line_edges), pwl_source("sclk_src", *sclk_edges)]
     body += [copy_lines(index) for index in range(copies)]
     body += [f".save {saved}", ".control", "set num_threads=1", "set wr_singlescale",
              "option method=trap", f"tran {step:.4e} {stop:.4e}", f"wrdata {name}.txt {saved}",

@@ -131,6 +131,8 @@ def test_deck_gives_each_copy_its_own_buffers_and_no_multiplier(monkeypatch):
     assert vectors[-3:] == ["sclk2", "dclk0_2", "judge2"]
     assert len(re.findall(r"^Xsclk_buf\d \S+ .* sky130_fd_sc_hd__clkbuf_2$", text, re.M)) == 3
     assert len(re.findall(r"^Xadj\d ", text, re.M)) == 3
+    assert re.search(r"^Xadj1 cki1 ref1 fb1 VSS judge1 ckm1 ", text, re.M)
+    assert re.search(r"^Xmirror1 ckm1 clk0_1 dclk0_1 ", text, re.M)
     assert not re.search(r"^X(adj|mirror|rx_\w+|detect)\d.* m=", text, re.M)
     assert ".include header.sp" in text
     assert "tran 2.5000e-11 3.0000e-09" in text
