@@ -35,7 +35,9 @@ CASE_STEP = 2e-12
 CASE_HALF_SPAN = 10e-12
 COPY_STEP = 6e-12
 COPY_HALF_SPAN = 48e-12
-STEPS_PER_CYCLE = 50
+# The edges are as fast at 320 MHz as at 800, so the time step is not scaled
+# with the period: 62.5 ps moved the 320 MHz switch points by 2 to 6 ps.
+TIME_STEP = 25e-12
 SIGMAS = 3
 
 
@@ -153,7 +155,7 @@ def fall_lag(folder, vdd, period, duty):
     """DCLK0's fall less SCLK's at the IP's nodes with both sources in phase (s)."""
     stop = FIRST + (LAG_SETTLE + LAG_CYCLES) * period
     edges = st.edge_times(period, duty, FIRST, stop)
-    text, vectors = judge_deck(st.header(), 1, edges, edges, stop, "lag", period / STEPS_PER_CYCLE)
+    text, vectors = judge_deck(st.header(), 1, edges, edges, stop, "lag", TIME_STEP)
     st.run_ngspice(text, folder, "lag")
     data = path.read_single_scale(pathlib.Path(folder) / "lag.txt", vectors)
     return path.fall_lag(data["time"], data["sclk0"], data["dclk0_0"], vdd, period,
@@ -168,7 +170,7 @@ def walk(folder, name, header_path, copies, vdd, period, duty, lag, span, step):
     stop = sclk_edges[1][-1] + 2 * period
     line_edges = st.edge_times(period, duty, FIRST, stop)
     text, vectors = judge_deck(header_path, copies, line_edges, sclk_edges, stop, name,
-                               period / STEPS_PER_CYCLE)
+                               TIME_STEP)
     st.run_ngspice(text, folder, name)
     data = path.read_single_scale(pathlib.Path(folder) / f"{name}.txt", vectors)
     return switch_points(data, copies, vdd, period, first_edge - 0.5 * period)
