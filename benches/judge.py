@@ -25,8 +25,9 @@ SEED = 17
 
 # SCLK's fall walks up across DCLK0's fall from JUDGE low, as on the path bench.
 # The loop clock's nominal switch point is found by a coarse walk over the whole
-# span and a fine one beside it, the slower cases by a fine walk beside that, and
-# the copies by one walk of 48 ps either side.
+# span and a fine one beside it, any slower case by a fine walk beside that, and
+# the copies by one walk of 48 ps either side. Every walk settles at the bottom
+# of the whole span, because the flop keeps its state on a marginal sample.
 SPAN = (-20e-12, 220e-12)
 COARSE_STEP = 10e-12
 FINE_STEP = 1e-12
@@ -35,9 +36,13 @@ CASE_STEP = 2e-12
 CASE_HALF_SPAN = 10e-12
 COPY_STEP = 6e-12
 COPY_HALF_SPAN = 48e-12
-# The edges are as fast at 320 MHz as at 800, so the time step is not scaled
-# with the period: 62.5 ps moved the 320 MHz switch points by 2 to 6 ps.
-TIME_STEP = 25e-12
+# A 25 ps step put the measured offsets up to 5 ps off the walk, so the path
+# bench's 10 ps is kept.
+TIME_STEP = 10e-12
+
+# The loop clock only: the path bench's 320 MHz cases lie within 4 ps of it and
+# would add a quarter to the run.
+CASES = {"800": (path.PERIOD, path.DUTY)}
 SIGMAS = 3
 
 
@@ -139,12 +144,12 @@ def judge_deck(header_path, copies, line_edges, sclk_edges, stop, name, step):
     return "\n".join(body) + "\n", vectors
 
 
-def ramp_offsets(low, high, step):
-    """Settling cycles at low, then a rise to high."""
-    if high <= low or step <= 0:
-        raise ValueError("a ramp needs low < high and a positive step")
+def ramp_offsets(low, high, step, settle=SPAN[0]):
+    """Settling cycles at settle, then a rise from low to high."""
+    if high <= low or step <= 0 or settle > low:
+        raise ValueError("a ramp needs settle <= low < high and a positive step")
     walk = low + step * np.arange(int(np.floor((high - low) / step + 1e-9)) + 1)
-    return np.concatenate([np.full(path.SETTLE_CYCLES, low), walk])
+    return np.concatenate([np.full(path.SETTLE_CYCLES, settle), walk])
 
 
 # -----------------------------------------------------------------------------
@@ -180,7 +185,7 @@ def measure(folder, vdd, cases=None, copies=COPIES, seed=SEED):
     """Nominal switch point of each clock case and the copies' spread at 800 MHz (ps)."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    cases = path.JUDGE_CASES if cases is None else cases
+    cases = CASES if cases is None else cases
     lags = {name: fall_lag(folder / name, vdd, period, duty)
             for name, (period, duty) in cases.items()}
     loop_case = next(name for name, clock in cases.items() if clock == (path.PERIOD, path.DUTY))

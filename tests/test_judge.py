@@ -89,12 +89,15 @@ def test_late_margin_missing_or_garbled_fails(nominal, spread):
         judge.late_margin(nominal, spread)
 
 
-def test_ramp_settles_low_then_rises():
-    offsets = judge.ramp_offsets(-20e-12, 20e-12, 4e-12)
-    assert offsets[:3] == pytest.approx([-20e-12] * 3)
-    assert offsets[3:] == pytest.approx(np.arange(-20, 21, 4) * 1e-12)
+def test_ramp_settles_at_the_bottom_of_the_span_then_rises():
+    """A walk starting inside the flop's band must enter it from JUDGE low."""
+    offsets = judge.ramp_offsets(60e-12, 80e-12, 4e-12)
+    assert offsets[:3] == pytest.approx([judge.SPAN[0]] * 3)
+    assert offsets[3:] == pytest.approx(np.arange(60, 81, 4) * 1e-12)
     with pytest.raises(ValueError):
         judge.ramp_offsets(20e-12, -20e-12, 4e-12)
+    with pytest.raises(ValueError):
+        judge.ramp_offsets(-40e-12, 20e-12, 4e-12)
 
 
 def test_measure_places_each_walk_beside_the_loop_clock_point(monkeypatch, tmp_path):
@@ -112,7 +115,7 @@ def test_measure_places_each_walk_beside_the_loop_clock_point(monkeypatch, tmp_p
         return np.array(answers[name])
 
     monkeypatch.setattr(judge, "walk", fake_walk)
-    nominal, spread = judge.measure(tmp_path, VDD, copies=3)
+    nominal, spread = judge.measure(tmp_path, VDD, cases=judge.path.JUDGE_CASES, copies=3)
     assert nominal == pytest.approx({"800": 77.3, "320_40": 74.0, "320_60": 79.0})
     assert spread == pytest.approx([70.0, 90.0, 75.0])
     spans = {(folder, name): span for folder, name, _, _, span, _ in walks}
@@ -136,3 +139,7 @@ def test_deck_gives_each_copy_its_own_buffers_and_no_multiplier(monkeypatch):
     assert not re.search(r"^X(adj|mirror|rx_\w+|detect)\d.* m=", text, re.M)
     assert ".include header.sp" in text
     assert "tran 2.5000e-11 3.0000e-09" in text
+
+
+def test_bench_runs_the_loop_clock_only():
+    assert judge.CASES == {"800": (judge.path.PERIOD, judge.path.DUTY)}
