@@ -14,36 +14,36 @@ from benches.phase_detector import mismatch_header
 
 MeasurementError = st.MeasurementError
 
-FIRST = 0.5e-9
-LAG_SETTLE = 2
-LAG_CYCLES = 2
-DRIVE = st.SCLK_DRIVES["slow"]
+FIRST          = 0.5e-9
+LAG_SETTLE     = 2
+LAG_CYCLES     = 2
+DRIVE          = st.SCLK_DRIVES["slow"]
 
 # Mismatch copies, all in one deck under one seed
-COPIES = 10
-SEED = 17
+COPIES         = 10
+SEED           = 17
 
 # SCLK's fall walks up across DCLK0's fall from JUDGE low, as on the path bench.
 # The loop clock's nominal switch point is found by a coarse walk over the whole
 # span and a fine one beside it, any slower case by a fine walk beside that, and
 # the copies by one walk of 48 ps either side. Every walk settles at the bottom
 # of the whole span, because the flop keeps its state on a marginal sample.
-SPAN = (-20e-12, 220e-12)
-COARSE_STEP = 10e-12
-FINE_STEP = 1e-12
+SPAN           = (-20e-12, 220e-12)
+COARSE_STEP    = 10e-12
+FINE_STEP      = 1e-12
 FINE_HALF_SPAN = 7e-12
-CASE_STEP = 2e-12
+CASE_STEP      = 2e-12
 CASE_HALF_SPAN = 10e-12
-COPY_STEP = 6e-12
+COPY_STEP      = 6e-12
 COPY_HALF_SPAN = 48e-12
 # A 25 ps step put the measured offsets up to 5 ps off the walk, so the path
 # bench's 10 ps is kept.
-TIME_STEP = 10e-12
+TIME_STEP      = 10e-12
 
 # The loop clock only: the path bench's 320 MHz cases lie within 4 ps of it and
 # would add a quarter to the run.
-CASES = {"800": (path.PERIOD, path.DUTY)}
-SIGMAS = 3
+CASES          = {"800": (path.PERIOD, path.DUTY)}
+SIGMAS         = 3
 
 
 # -----------------------------------------------------------------------------
