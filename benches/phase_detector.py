@@ -128,11 +128,10 @@ def count_wrong(time, early, ref_rises, skews, period, duty, vdd, settle=SETTLE)
 
     The decision taken at REF rise k is read just before rise k + 1. It is
     wrong when EARLY is not at a rail or does not say whether FB rose first.
-    Skews under TIE_PS are not judged. The mutex sees FB's level at REF's
-    rise, so FB early is read right while FB is still high and FB late while
-    FB has fallen before it. An early skew therefore counts as beyond the
-    capture range within GUARD_PS of FB's high phase, and a late one within
-    GUARD_PS of its low phase (duty is FB's own, as it reaches the receiver).
+    Skews under TIE_PS are not judged. A skew counts as beyond the capture
+    range when it is within GUARD_PS of the shorter of FB's high and low
+    phases (duty is FB's own, as it reaches the receiver), where FB early by
+    d cannot be told from FB late by one period minus d.
     """
     ref_rises = np.asarray(ref_rises, dtype=float)
     skews = np.asarray(skews, dtype=float)
@@ -142,8 +141,7 @@ def count_wrong(time, early, ref_rises, skews, period, duty, vdd, settle=SETTLE)
         raise ValueError("duty must lie between 0 and 1")
     instants = ref_rises[settle + 1:] - SAMPLE * period
     levels = tools.levels_at(time, early, instants)
-    capture_early = 1e12 * duty * period - GUARD_PS
-    capture_late = 1e12 * (1 - duty) * period - GUARD_PS
+    capture = 1e12 * min(duty, 1 - duty) * period - GUARD_PS
     inside = beyond = judged = 0
     for level, skew in zip(levels, 1e12 * skews[settle:-1]):
         if not np.isfinite(skew) or abs(skew) < TIE_PS:
@@ -151,7 +149,7 @@ def count_wrong(time, early, ref_rises, skews, period, duty, vdd, settle=SETTLE)
         judged += 1
         right = (level > 0.8 * vdd) if skew < 0 else (level < 0.2 * vdd)
         if not right:
-            if abs(skew) < (capture_early if skew < 0 else capture_late):
+            if abs(skew) < capture:
                 inside += 1
             else:
                 beyond += 1
