@@ -479,6 +479,49 @@ from code 9 to 31 at a quarter or half of a period gave one extra full-width CLK
 4.2 ns after the write (``make glitch``, tt, schematic). Such jumps happen only in
 calibration, so CLK0 must not launch DQS while lock is low.
 
+7 Summary of results
+====================
+
+7.1 Results at each corner
+--------------------------
+
+RESULTS_TABLE
+
+7.2 Power by block
+------------------
+
+POWER_TABLE
+
+7.3 Lock and relock
+-------------------
+
+LOCK_TABLE
+
+7.4 Random jitter (estimate)
+----------------------------
+
+ngspice's devices are silent in a transient run, so the random jitter below is an
+estimate from device noise and simulated sensitivities, never from the edge spread of a
+transient. The path from CLKI to CLK0 is simulated at each corner's lock codes (coarse
+16 with fine 6, 10 and 13 at tt, ss and ff, the settling runs' codes of the CI run of
+commit 8dd301d) with the loop's clocks and CLK0 into 200 fF. Charge kicks of 0.2 fC (up
+to 10 fC on the mirror's large nodes) at 20, 50 and 80% of each node's swing give the
+CLK0 edge's sensitivity to charge on 25 nodes, against an unkicked run with the same
+time steps. A ``.noise`` analysis at the unkicked run's voltages at each kick instant
+gives the noise current into each node. The white part is the product of the two
+integrated over the edge, and the flicker part is integrated from the loop's tracking
+bandwidth (f_CLKDIV / 30) up. Kicks of twice the charge gave the same path figure within
+4.4%. The bang-bang dither is deterministic and is listed apart.
+
+JITTER_TABLE
+
+.. image:: jitter_by_source.png
+
+7.5 Synchronisers
+-----------------
+
+MTBF_TEXT
+
 8 Verification
 ==============
 
