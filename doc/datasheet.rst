@@ -750,56 +750,69 @@ corners, because its recorded relock is the later of two runs (521 ns).
 9.2 Whole transistor runs
 -------------------------
 
-The whole transistor loop ran at the three corners through ``make loop-corners`` on
-commit e4ea2bd (schematic netlists, logic co-simulated), before the fine line was drawn
-and before the stimulus was derived again from its extracted figures. It has not been
-run since. Its figures are listed below.
+The whole transistor loop, with the real coarse line, the extracted fine line, every
+other block on schematic transistors and the logic co-simulated, ran at the three
+corners through ``make loop-corners`` on commit d077dcb. Later commits redraw the
+sheets with netlists equal in every device and connection (``make netlist-compare``),
+and change benches, documents and the MON_PERSIST write rule, which these runs do not
+exercise. The stimulus is the loop bench's (section 8), and the whole form is judged on
+the rows that apply to it. Every one was met at every corner. The detector's mismatch
+term comes from the 30 copies in one deck that this commit's bench ran (section 9.9).
+The figures are listed below beside the two-run figures of section 9.1.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure (whole run, make loop-corners, d077dcb)
      - tt_27C_1v80
      - ss_125C_1v71
      - ff_m40C_1v89
-   * - decision interval (CLKDIV cycles)
-     - 2
-     - 2
-     - 2
    * - starting offset, CLK0 early (ps)
-     - 325
-     - 345
-     - 313
+     - 330
+     - 293
+     - 317
    * - lock (ns after reset release), model's replay
-     - 351, 391
-     - 471, 331
-     - 421, 360
+     - 352, 351
+     - 332, 331
+     - 411, 350
    * - lol flagged, relocked, relock (ns after the step)
-     - yes, yes, 332
-     - yes, yes, 472
-     - yes, yes, 361
+     - yes, yes, 350
+     - yes, yes, 352
+     - yes, yes, 362
    * - mean offset, dither peak to peak, tracking error (ps)
-     - 8.1, 12.1, 14.2
-     - 9.5, 12.6, 15.8
-     - 7.6, 11.6, 13.4
+     - -0.6, 11.1, 6.1
+     - -2.6, 12.2, 8.8
+     - -2.2, 14.7, 9.6
+   * - static error, row at most 45 (ps)
+     - 24.7
+     - 34.5
+     - 25.4
+   * - static error's bound for any skew, row at most 45 (ps)
+     - 34.8
+     - 40.4
+     - 28.7
    * - power while locked (mW)
-     - 3.83
-     - 3.71
-     - 4.09
+     - 4.39
+     - 4.19
+     - 4.73
    * - model error after the step (%), largest (ps)
-     - 2.5, 17.8
-     - 2.4, 35.3
-     - 14.5, 161.3
+     - 0.7, 7.1
+     - 13.5, 177.7
+     - 2.8, 31.0
+   * - division errors, first correction of the right sign
+     - 0, yes
+     - 0, yes
+     - 0, yes
    * - CPU time of the transistor run (minutes)
-     - 51.5
-     - 52.3
-     - 59.0
+     - 27.2
+     - 25.0
+     - 34.4
 
-Each whole run takes over 30 CPU-minutes, so every corner takes the two-run form in CI.
-The model's replay checked the ss stop time over detector offsets of up to six fine
-steps either way. These runs took K = 14, which at ss moved a carry by 151 ps against a
-176 ps coarse unit. The logic has measured K in every calibration since commit ffa0140
-(section 5.2).
+The three corners ran side by side on four cores in 39.3 minutes of wall time and 119.4
+core-minutes. The largest model error at ss, 177.7 ps, is about one coarse unit (176.6 ps
+at ss), and the mean error stays inside the 20% row. An earlier run of the same target on
+commit 75f831c ran the three transistor runs and then gave no figure (Design failures,
+section 5). The run before that, on commit e4ea2bd, preceded the drawn fine line.
 
 9.3 Self-test on transistors
 ----------------------------
