@@ -13,6 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from benches import loopmeasure
 from benches import spicetools as tools
 
 MeasurementError = tools.MeasurementError
@@ -628,6 +629,7 @@ def main():
 
     detector = Detector(folder / "nominal", tools.header(), 1)
     offsets, pins = search_offsets(detector)
+    nominal = offsets[0]
     tools.figure("offset_ps", offsets[0])
     tools.figure("offset_abs_ps", abs(offsets[0]))
     tools.figure("pin_offset_ps", pins[0])
@@ -641,6 +643,8 @@ def main():
     if arguments.mismatch or os.environ.get("PD_MISMATCH") == "1":
         offsets, pins = measure_mismatch(folder / "mismatch")
         tools.figure("mismatch_max_ps", float(np.max(np.abs(offsets))))
+        tools.figure("mismatch_from_nominal_ps",
+                     loopmeasure.largest_mismatch(offsets, nominal, COPIES))
         tools.figure("mismatch_sigma_ps", float(np.std(offsets, ddof=1)))
         tools.figure("mismatch_pin_max_ps", float(np.max(np.abs(pins))))
         tools.figure("mismatch_pin_sigma_ps", float(np.std(pins, ddof=1)))

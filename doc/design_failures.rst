@@ -482,3 +482,65 @@ a short deck of the same copies measures each copy's mirror delay and places its
 ss copy 19 switched 16.9 ps early and copy 12 left the ramp. The mirror deck also stopped
 before DCLK0's last rise at ss. Fix: a ramp of 21 ps either way in 3 ps steps, and the
 decks run 0.6 of a period past the last REF rise.
+
+**Thirty copies in one deck.** The 30 copies in one deck took 4.2 GB at ss, and with a
+second CI run on the machine the kernel stopped one. Fix: three decks of ten copies
+under seeds 11, 12 and 13, run one after another, at 1.53 GB each (commit f0a7dba).
+The draws changed with the decks, so the worst copy at ss moved from 9.7 to 6.7 ps while
+the spread of the copies stayed near 3.8 ps rms.
+
+9 Budgets out of reach
+======================
+
+Each budget below is the plan's and stands as a row of the project's configuration with
+its three attempts. Every attempt was made on a scratch copy of the sheets, schematic,
+with the benches named, and none was adopted. Figures are at tt, ss and ff unless a
+corner is named.
+
+**Receiver delay, 60 ps.** The receiver takes 91.1, 121.1 and 71.3 ps with its real
+fanout (path bench, commit 75f831c).
+
+1. Wider devices (M1 2.6, M2 1.4, M3 7.0, M4 3.0 um): 92.3, 118.3 and 74.3 ps. The
+   slower fall overshot the duty distortion to +14.5 ps, rx_ref less rx_fb reached
+   4.16 ps at ff and the input grew to 5.07 fF.
+2. Low-Vt NMOS for M2 and M4: 81.0, 107.7 and 62.9 ps, with the duty distortion at
+   -10.05 ps at ss.
+3. Low-Vt NMOS with M3 at 5.2 um: 82.0, 107.1 and 65.2 ps.
+
+Driven by a 23 ps edge, rx_in still takes 74 ps at tt and 98 ps at ss (67 and 88 ps on
+low-Vt NMOS), and the pin's 54 to 69 ps edge adds about a third of itself. With the
+first stage held to about 5 fF and the second driving the REF or FB fanout, two
+inverters cannot reach 60 ps at ss or at tt. The delay is common to rx_ref and rx_fb and
+adds only to the insertion delay, which the line covers.
+
+**Receiver duty distortion, 10 ps.** The receiver's rising less falling delay is -8.6,
+-16.1 and +3.9 ps (path bench, commit 75f831c).
+
+1. The wider devices above: +14.5, +14.4 and +14.5 ps.
+2. Low-Vt NMOS for M2 and M4: -4.8, -10.05 and +3.2 ps.
+3. Low-Vt NMOS with M3 at 5.2 um: +5.0, -5.5 and +6.6 ps, met on the path bench, and
+   the monitor's trips at tt stay at 100.3 and 129.0 ps.
+
+The third attempt meets the budget only on low-Vt NMOS, which the specification keeps
+for places where the slow corner runs out of speed, and it was not run through the
+detector, line, loop and mismatch benches or a new whole-loop record. It is not adopted.
+With standard-Vt devices the fall of two inverters at 125 C and 1.71 V stays about 16 ps
+slower than the rise for any sizing that keeps the input near 5 fF.
+
+**Monitor power, 0.4 mW.** The monitor with its two receivers draws 0.842 mW at tt and
+800 MHz: receivers 0.140, offsets 0.099, replicas 0.065 and the two flops 0.538 mW, of
+which the sense-amplifier cores take 0.175, their input buffers 0.138 and their clock
+buffers 0.203 mW.
+
+1. The flops' input buffers halved: 0.760 mW, trips 109.1 and 149.5 ps at tt and 117.4
+   and 168.8 ps at ss.
+2. The same with the sense amplifiers at about half size: 0.599 mW, trips 88.4 and
+   128.7 ps at tt and 99.3 and 150.6 ps at ss.
+3. The receivers gated by a NAND on an enable, on for one CLKDIV cycle in four: 0.214
+   mW, trips 97.5 and 132.3 ps at tt, and the first enabled cycle after four idle ones
+   flagged as the fourth did.
+
+The receivers, offsets and replicas alone draw 0.30 mW, so sizing the flops cannot reach
+0.4 mW. Gating reaches it, but it needs an enable port on the monitor, a retimer on
+SCLK's fall and logic whose persistence history and self-test count only enabled
+samples, which is a change of the IP's function that was not made.
