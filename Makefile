@@ -104,6 +104,17 @@ signoff: all
 flow:
 	bash flow/run.sh
 
+# Workload power of the routed logic, from a gate-level run of the twin's cold start
+FLOW_RESULTS := $(BUILD)/flow/results/sky130hd/deskew_ctrl/base
+
+.PHONY: logic-power
+
+$(FLOW_RESULTS)/6_final.odb: rtl/deskew_ctrl.sv flow/config.mk flow/deskew_ctrl.sdc
+	bash flow/run.sh
+
+logic-power: $(FLOW_RESULTS)/6_final.odb
+	python3 -m benches.logic_power --out $(BUILD)/logic_power
+
 # Crossings: each block's shortest bench at the corners the ranges allow
 CROSSING_BENCHES := path line phase_detector divider monitor
 
