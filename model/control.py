@@ -12,6 +12,7 @@ class State(enum.IntEnum):
     JUDGE = 2
     CSAR = 3
     CZERO = 4
+    CWALK = 5
     FSAR = 6
     TRACK = 7
     LOCKED = 8
@@ -79,6 +80,7 @@ WRITE_MASKS = {
 SETTLE_CYCLES = 4
 RESET_SYNC_EDGES = 2
 WALK_LIMIT = 4
+WALK_STEP = 2
 AGE_MAX = 7
 CARRY_HIGH = 28
 CARRY_LOW = 3
@@ -154,7 +156,8 @@ def cold_start_bound(interval=3):
 
     A second pass and a bottom-of-range rerun exclude each other, and a miss in
     the rerun goes straight to the fine SAR, so two coarse SARs and two code-0
-    trials at most, and one fine SAR plus the first bit of another. Lock detect allows five moves, two beyond a clean lock, for the
+    trials at most, one coarse walk, and one fine SAR plus the first bit of
+    another. Lock detect allows five moves, two beyond a clean lock, for the
     mismatch of a carry. The release edges count when the start is written
     during the reset release.
     """
@@ -163,6 +166,7 @@ def cold_start_bound(interval=3):
         State.JUDGE:    3 * interval,
         State.CSAR:     2 * 5 * interval,
         State.CZERO:    2 * interval,
+        State.CWALK:    (WALK_LIMIT + 1) * interval,
         State.FSAR:     6 * interval,
         State.KSEARCH:  3 * interval,
         State.TRACK:    5 * 2 * interval,
@@ -387,6 +391,9 @@ class DeskewCtrl:
             else:
                 self._missed()
 
+        elif state == State.CWALK:
+            self._coarse_walk()
+
         elif state == State.KSEARCH:
             self._k_search()
 
@@ -444,13 +451,16 @@ class DeskewCtrl:
         return self.sar_result
 
     def _missed(self):
-        """A SAR that found no crossing: SEL is inverted once, then cal_fail.
+        """A SAR that found no crossing: SEL is inverted once, then the coarse walk.
 
         A miss in the bottom-of-range rerun goes back to the first SEL, whose
         crossing lay at coarse 0, and runs the fine SAR there.
         """
         if self.second_pass:
-            self._fail()
+            self.sel ^= 1
+            self.state = State.CWALK
+            self.coarse_code = self.fine_code = 0
+            self.walk_moves = 0
         elif self.rerun:
             self.sel ^= 1
             self.second_pass = 1
@@ -460,6 +470,23 @@ class DeskewCtrl:
             self.sel ^= 1
             self.second_pass = 1
             self._enter_csar()
+
+    def _coarse_walk(self):
+        """First SEL up from coarse 0 in steps of two codes, then the fine SAR.
+
+        A line several periods long can make every trial of both SARs read alike.
+        The fine range spans about two coarse units, so the fine SAR at the last
+        early code ends at the crossing or within a step of it, and tracking
+        takes up the rest.
+        """
+        if self.early_s and self.walk_moves < WALK_LIMIT:
+            self.coarse_code += WALK_STEP
+            self.walk_moves += 1
+        elif self.early_s or self.coarse_code == 0:
+            self._fail()
+        else:
+            self.coarse_code -= WALK_STEP
+            self._enter_fsar()
 
     def _fail(self):
         self.cal_fail = 1

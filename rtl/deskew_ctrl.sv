@@ -32,6 +32,7 @@ module deskew_ctrl (
     localparam logic [3:0] JUDGE    = 4'd2;
     localparam logic [3:0] CSAR     = 4'd3;
     localparam logic [3:0] CZERO    = 4'd4;
+    localparam logic [3:0] CWALK    = 4'd5;
     localparam logic [3:0] FSAR     = 4'd6;
     localparam logic [3:0] TRACK    = 4'd7;
     localparam logic [3:0] LOCKED   = 4'd8;
@@ -61,6 +62,7 @@ module deskew_ctrl (
     localparam logic [1:0] TEST_NAMED = 2'd3;
 
     localparam logic [3:0] WALK_LIMIT  = 4'd4;
+    localparam logic [4:0] WALK_STEP   = 5'd2;
     localparam logic [2:0] SETTLE_WAIT = 3'd3;
     localparam logic [4:0] CARRY_LOW   = 5'd3;
     localparam logic [4:0] TEST_TOP    = 5'd27;
@@ -434,6 +436,28 @@ module deskew_ctrl (
                 end
             end
 
+            // first SEL up from coarse 0 after both SARs missed
+            // The fine range spans about two coarse units, so the fine SAR at the
+            // last early code ends at the crossing or within a step of it.
+            CWALK: begin
+                if (step_ready) begin
+                    age_clear = 1'b1;
+                    if (early_s && walk_moves != WALK_LIMIT) begin
+                        coarse_next     = coarse_code + WALK_STEP;
+                        walk_moves_next = walk_moves + 4'd1;
+                    end else if (early_s || coarse_code == 5'd0) begin
+                        cal_fail_next = 1'b1;
+                        state_next    = IDLE;
+                    end else begin
+                        coarse_next     = coarse_code - WALK_STEP;
+                        state_next      = FSAR;
+                        fine_next       = 5'd16;
+                        sar_bit_next    = 3'd4;
+                        sar_result_next = 5'd0;
+                    end
+                end
+            end
+
             // fine successive approximation
             // A lock at coarse 0 low in the fine range leaves no room to track
             // down, so SEL is inverted and the coarse SAR runs once more.
@@ -653,13 +677,17 @@ module deskew_ctrl (
 
         endcase
 
-        // A SAR that found no crossing inverts SEL once, then sets cal_fail. A miss
-        // in the bottom-of-range rerun goes back to the first SEL, whose crossing
-        // lay at coarse 0, and runs the fine SAR there.
+        // A SAR that found no crossing inverts SEL once. A second miss walks the
+        // first SEL, because a line several periods long can make every trial of
+        // both SARs read alike. A miss in the bottom-of-range rerun goes back to
+        // the first SEL, whose crossing lay at coarse 0, and runs the fine SAR there.
         if (missed) begin
             if (pass) begin
-                cal_fail_next = 1'b1;
-                state_next    = IDLE;
+                sel_next        = !sel_q;
+                state_next      = CWALK;
+                coarse_next     = 5'd0;
+                fine_next       = 5'd0;
+                walk_moves_next = 4'd0;
             end else begin
                 sel_next        = !sel_q;
                 pass_next       = 1'b1;

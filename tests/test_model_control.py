@@ -180,12 +180,40 @@ def test_sar_end_at_31_still_early_inverts_sel_and_repeats():
     assert sum(1 for out in trace if out.state == State.CSAR) == 30
 
 
-def test_second_sar_end_at_31_sets_cal_fail():
+def test_second_sar_end_at_31_walks_four_moves_then_sets_cal_fail():
     ctrl = started()
     trace = run(ctrl, lambda out: CtrlInputs(early=1), 400, until=lambda out: out.cal_fail)
-    assert trace[-1].state == State.IDLE and trace[-1].cal_fail and trace[-1].coarse_code == 31
+    assert trace[-1].state == State.IDLE and trace[-1].cal_fail and trace[-1].coarse_code == 8
     assert sum(1 for out in trace if out.state == State.CSAR) == 30
-    assert len(trace) == 3 + 9 + 30 + 1
+    walk = [out for out in trace if out.state == State.CWALK]
+    assert sorted({out.coarse_code for out in walk}) == [0, 2, 4, 6, 8]
+    assert all(out.sel == trace[first(trace, State.CSAR)].sel for out in walk)
+    assert len(trace) == 3 + 9 + 30 + 15 + 1
+
+
+def test_walk_steps_back_to_the_last_early_code_for_the_fine_sar():
+    # The first SEL (1) reads early and the second late in every SAR trial.
+    ctrl = started()
+    needed = plant(530.0, judge=0)
+
+    def inputs(out):
+        if out.state in (State.CSAR, State.CZERO):
+            return CtrlInputs(early=out.sel)
+        return needed(out)
+    trace = run(ctrl, inputs, 400, until=lambda out: out.state == State.TRACK)
+    walk = [out.coarse_code for out in trace if out.state == State.CWALK]
+    assert sorted(set(walk)) == [0, 2, 4, 6]
+    assert trace[first(trace, State.FSAR)].coarse_code == 4
+    assert (trace[-1].coarse_code, trace[-1].fine_code, trace[-1].sel) == (4, 13, 1)
+    assert not trace[-1].cal_fail
+
+
+def test_walk_late_at_coarse_0_sets_cal_fail():
+    ctrl = started()
+    trace = run(ctrl, lambda out: CtrlInputs(early=0), 400, until=lambda out: out.cal_fail)
+    walk = [out for out in trace if out.state == State.CWALK]
+    assert len(walk) == 3 and all(out.coarse_code == 0 for out in walk)
+    assert trace[-1].state == State.IDLE
 
 
 def test_new_start_clears_cal_fail():

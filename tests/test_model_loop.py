@@ -156,15 +156,19 @@ def test_drift_beyond_fine_range_at_coarse_zero_recalibrates():
     assert abs(records[-1].error_ps) < 10.0
 
 
-# A listed miss (signoff/pending, synthetic_714mhz): since the SAR's end at 31 takes the
-# second pass, the synthetic slow set ends in cal_fail here, where the coarse walk locked.
-@pytest.mark.xfail(strict=True, reason="ends in cal_fail on the synthetic slow figures")
-def test_714mhz_60pct_locks_on_the_synthetic_slow_figures():
+@pytest.mark.parametrize("frequency, duty, needed", [(714.0, 0.60, 820.0), (720.0, 0.40, 1370.0)])
+def test_both_sars_missing_lock_through_the_coarse_walk(frequency, duty, needed):
+    # Every trial of the first SAR reads early and every trial of the second late.
     figures = slow_figures()
-    result = cold_start(figures, needing(figures, 714.0, 0.60, 820.0))
+    result = cold_start(figures, needing(figures, frequency, duty, needed))
+    states = [record.state for record in result.records]
+    assert State.CWALK in states and states.count(State.CSAR) >= 2 * 5 * 3
     assert result.lock_cycle is not None and result.lock_cycle < 1000
+    period = 1e6 / frequency
     final = result.records[-1]
-    assert figures.code_ps(final.coarse, final.fine) == pytest.approx(820.0, abs=14.0)
+    delay = figures.code_ps(final.coarse, final.fine) + final.sel * duty * period
+    error = (delay - needed) % period
+    assert min(error, period - error) < 14.0
 
 
 def test_period_of_eight_units_at_60pct_locks_on_recorded_ss():

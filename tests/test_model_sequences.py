@@ -116,7 +116,7 @@ def test_cold_start_bound_holds_state_by_state(corner):
 
 def test_cold_start_bound_scales_with_the_interval():
     three, five = cold_start_bound(3), cold_start_bound(5)
-    assert sum(three.values()) == 108
+    assert sum(three.values()) == 123
     assert five[State.CSAR] == 50 and five[State.SETTLE] == three[State.SETTLE]
 
 

@@ -15,7 +15,7 @@ from model.control import (CARRY_K, CHECKS, CHECKS_K_KEPT, CHECKS_TEST_DONE,
                            CTRL_TRACK, FINE, INTERVAL, MON_PERSIST, PRESET_COARSE, PRESET_FINE,
                            PRESET_SEL, STATUS, CtrlInputs, State, cold_start_bound)
 from model.figures import (CORNERS, Clock, default_figures, mean_fine_step_ps,
-                           recorded_figures, typical_figures)
+                           recorded_figures, slow_figures, typical_figures)
 from model.loop import SCLK_PER_CLKDIV, Loop
 from model.runs import bench_setup, lock_skew
 
@@ -370,6 +370,37 @@ async def coarse_sar_320_1000ps(dut):
 @cocotb.test()
 async def coarse_sar_800_400ps(dut):
     await coarse_sar_case(dut, 800.0, 0.45, 400.0, 3)
+
+
+# -----------------------------------------------------------------------------
+# Coarse walk
+# -----------------------------------------------------------------------------
+
+@cocotb.test()
+async def coarse_walk_714mhz(dut):
+    # On the synthetic slow figures at 714 MHz and 60% duty, every trial of the
+    # first SAR reads early and every trial of the second late.
+    checks = Checks(dut, "coarse_walk_714mhz")
+    figures = slow_figures()
+    period = 1e6 / 714.0
+    needed = 820.0
+    rtl = RtlLoop(dut, figures, Clock(period, 0.60, lock_skew(figures, 0, 0, period) + needed))
+
+    start = await rtl.start()
+    locked = await rtl.run_until(lambda record: record["lock"],
+                                 LOCK_LIMIT_CYCLES // SCLK_PER_CLKDIV)
+    walked = any(record["state"] == State.CWALK for record in rtl.records)
+    checks.check("walked", walked, "the coarse walk was %s" % ("taken" if walked else "not taken"))
+    cycles = None if locked is None else (locked["edge"] - start) * SCLK_PER_CLKDIV
+    checks.check("lock", cycles is not None and cycles <= BOUND_CYCLES,
+                 "no lock within %d SCLK cycles" % LOCK_LIMIT_CYCLES if cycles is None
+                 else "lock after %d SCLK cycles, bound %d" % (cycles, BOUND_CYCLES))
+    if locked is not None:
+        code_ps = figures.code_ps(locked["coarse"], locked["fine"])
+        checks.check("locked_code", locked["sel"] == 0 and abs(code_ps - needed) < 14.0,
+                     "locked at %.0f ps with SEL %d, needed %.0f ps with SEL 0"
+                     % (code_ps, locked["sel"], needed))
+    checks.close()
 
 
 # -----------------------------------------------------------------------------
