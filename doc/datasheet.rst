@@ -212,6 +212,9 @@ five moves, two more than a clean lock needs, for the mismatch of a carry.
    * - code-0 trial
      - code 0 tried after a SAR result of 0
      - 6
+   * - coarse walk
+     - after two misses, the first SEL from coarse 0 up two codes a move, at most four moves
+     - 15
    * - fine SAR
      - five bits from code 16
      - 18
@@ -223,11 +226,15 @@ five moves, two more than a clean lock needs, for the mismatch of a carry.
      - 30
    * - total
      - lock asserted
-     - 108
+     - 123
 
 The SAR may end on a later crossing, one or two periods more delay, at high rates.
 That is a valid lock point. A coarse SAR result of 31, or a code-0 trial that reads
-late, is a miss. The first miss inverts SEL and repeats the coarse SAR. A second miss sets
+late, is a miss. The first miss inverts SEL and repeats the coarse SAR. A line several
+periods long can make every trial of both SARs read alike, so a second miss returns to
+the first SEL and walks the coarse code up from 0 two codes a move. The first late
+reading steps back two codes and the fine SAR runs there, because the fine range spans
+about two coarse units. A reading still early after four moves, or late at code 0, sets
 cal_fail and returns the sequencer to IDLE.
 
 A calibration at coarse 0 whose first fine trial (fine 16) reads late can only end
@@ -258,7 +265,7 @@ above about 708 MHz. The code is restored, and both flags must be clear at the n
 decision. A miss at any of the three checks sets selftest_fail. Lock stays asserted, and
 the monitor stays disarmed.
 
-The bound of 108 CLKDIV cycles is 864 SCLK cycles. The model bench
+The bound of 123 CLKDIV cycles is 984 SCLK cycles. The model bench
 (``signoff sim signoff/kei_deskew.toml model --corner C``), run on branch logic with
 the recorded figures of ``benches/loop_figures.json``, gave a lock_cycles figure of 744
 SCLK cycles at tt, ss and ff. That figure is the worse of a 360-point grid and of 1,000
@@ -422,6 +429,7 @@ Code State    Activity
 2    JUDGE    Majority of three JUDGE samples sets SEL
 3    CSAR     Coarse successive approximation
 4    CZERO    Coarse code 0 tried after a SAR result of 0
+5    CWALK    Coarse walk of the first SEL after two SAR misses
 6    FSAR     Fine successive approximation
 7    TRACK    Tracking until two reversals
 8    LOCKED   Locked tracking, monitor armed

@@ -204,6 +204,17 @@ the edges on which the case wrote a register. STATUS is not read on those edges,
 their state is unknown, and the count took flips that the judgment had not made. Fix:
 the count skips edges without a state and the states up to the end of the judgment.
 
+**Both SARs miss on a long line.** On the synthetic slow figures at 714 MHz, 60% duty
+and 820 ps needed, the line spans about 4.7 periods and EARLY repeats every 7 codes.
+Every trial of the first SEL's SAR read early and every trial of the second read late,
+so the calibration ended in cal_fail (model, since commit ffa0140), and a denser scan
+found a second such point at ss, 720 MHz, 40% duty. A binary search loses its bracket
+on a periodic response. Fix: after the second miss the first SEL is walked up from
+coarse 0 two codes a move, at most four moves, and the fine SAR runs at the last early
+code (state CWALK, RTL and twin, commit e49906f). Both cases lock in 816 SCLK cycles,
+and the bound of a cold start became 984 SCLK cycles. A walk of one code a move, up to
+31 codes, locked too but bounded the cold start at 1,632 cycles.
+
 5 Simulation of the loop
 ========================
 
@@ -544,3 +555,23 @@ The receivers, offsets and replicas alone draw 0.30 mW, so sizing the flops cann
 0.4 mW. Gating reaches it, but it needs an enable port on the monitor, a retimer on
 SCLK's fall and logic whose persistence history and self-test count only enabled
 samples, which is a change of the IP's function that was not made.
+
+**Logic size, about 500 cells.** deskew_ctrl routed to 1,993 cells (commit 75f831c) in
+the stock flow: 185 flops, 1,534 gates from synthesis, 17 clock-tree buffers, 15
+clock-load cells, 94 port buffers, 147 repair buffers and 3 tie cells, without taps
+and fill. Each attempt was a whole ``make flow`` run.
+
+1. ABC's area script (ABC_AREA = 1): 2,103 routed cells, 1,967 after synthesis, setup
+   slack 0.835 ns at the slow corner.
+2. Placement without timing drive (GPL_TIMING_DRIVEN = 0, with the coarse walk): 1,989
+   cells and 0.461 ns of setup slack.
+3. No port buffers (DONT_BUFFER_PORTS = 1, with the coarse walk): 1,907 cells, setup
+   slack 0.558 ns, hold slack 0.092 ns, no routing violation. It is kept (commit
+   921fdd2).
+
+The 185 flops hold the 62 registered thermometer outputs that keep the code lines free
+of glitches, the 14-bit monitor history, the register block and the SAR and carry
+search state. The 15-bit hit count, the carry search's adders and clamps, the two 31-bit
+thermometer encoders and the read multiplexer give about 1,500 gates. The plan's 500
+cells did not count them, and no setting of the flow removes function.
+
