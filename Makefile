@@ -266,7 +266,7 @@ loop-plots:
 	@test -n "$(RUN)" || { echo "name the run that made build/loop: make loop-plots RUN=..."; exit 1; }
 	python3 doc/plots.py $(BUILD)/loop "$(RUN)"
 
-# Random jitter estimate of the CLKI to CLK0 path at every corner, from a scratch
+# Random jitter estimate of CLK0 against SCLK at every corner, from a scratch
 # configuration; the corners run one after another, each on two workers.
 JITTER_DIR    := $(BUILD)/jitter
 JITTER_CONFIG := $(JITTER_DIR)/kei_deskew_jitter.toml

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# jitter.py    random jitter estimate of the CLKI to CLK0 path
+# jitter.py    random jitter estimate of CLK0 against SCLK
 # -----------------------------------------------------------------------------
 
 import argparse
@@ -19,8 +19,10 @@ from benches.spicetools import MeasurementError, SimulationError
 PERIOD = 1.25e-9
 DUTY = 0.45
 
-CELLS = ["receiver", "phase_adjuster", "coarse_line", "fine_line", "output_mirror"]
+CELLS = ["receiver", "phase_adjuster", "coarse_line", "fine_line", "output_mirror",
+         "phase_detector"]
 BLOCKS = ["rx_in", "phase_adjuster", "coarse_line", "fine_line", "output_mirror"]
+REFERENCE_BLOCKS = ["rx_ref", "rx_fb"]
 
 # Lock codes (coarse, fine, sel) at the end of the settled window of each corner's
 # settling run in the CI run of commit 8dd301d, where the fine code dithered
@@ -110,6 +112,28 @@ def path_nodes(coarse):
     return nodes
 
 
+def reference_nodes():
+    """The nodes that carry SCLK's rise to REF and DCLK0's rise to FB at the
+    detector's inputs. DCLK0 is held in the noise deck but not kicked, because
+    the mirror's replica stage is counted with the path."""
+    return [Node("xrx_ref.mid", "rx_ref", "sclk", 1),
+            Node("ref", "rx_ref", "xrx_ref.mid", 1, 0.4e-15),
+            Node("dclk0", "rx_fb", "xmirror.drv2"),
+            Node("xrx_fb.mid", "rx_fb", "dclk0", 1),
+            Node("fb", "rx_fb", "xrx_fb.mid", 1, 0.4e-15)]
+
+
+# Edges measured at the end of each side, and the side of each block
+MEASURED = {"clk0": BLOCKS, "ref": ["rx_ref"], "fb": ["rx_fb"]}
+
+
+def measured_edge(block):
+    for name, blocks in MEASURED.items():
+        if block in blocks:
+            return name
+    raise MeasurementError(f"unknown block {block!r}")
+
+
 # -----------------------------------------------------------------------------
 # Decks
 # -----------------------------------------------------------------------------
@@ -119,19 +143,25 @@ def _path(codes):
     coarse, fine, sel = codes
     coarse_pins = " ".join(f"c{bit}" for bit in range(31, -1, -1))
     fine_pins = " ".join(f"f{bit}" for bit in range(31, -1, -1))
-    lines = ["* Path, as in the top; REF and FB held low, the judgment flop is off the path",
+    lines = ["* Path, receivers and detector, as in the top",
              "Xrx_in  clki cki vdd_ip 0 receiver",
-             "Xadjust cki 0 0 sel judge ckm vdd_ip 0 phase_adjuster",
+             "Xrx_ref sclk ref vdd_ip 0 receiver",
+             "Xrx_fb  dclk0 fb vdd_ip 0 receiver",
+             "Xrx_div sclk sclk_div vdd_ip 0 receiver",
+             "Xadjust cki ref fb sel judge ckm vdd_ip 0 phase_adjuster",
              f"Xcoarse ckm {coarse_pins}", "+ coarse_out vdd_ip 0 coarse_line",
              f"Xfine   coarse_out {fine_pins}", "+ fine_out vdd_ip 0 fine_line",
              "Xmirror fine_out clk0 dclk0 vdd_ip 0 output_mirror",
+             "Xdetect ref fb early vdd_ip 0 phase_detector",
              "",
-             "* Loads: the DQS launch load, the monitor's and rx_fb's receivers, wires",
+             "* Loads: the DQS launch load, the monitor's receiver, wires",
              f"Xload clk0 0 sky130_fd_pr__cap_mim_m3_1 W={loopdeck.LOAD_SIDE_UM} "
              f"L={loopdeck.LOAD_SIDE_UM} MF=1",
              "Xmon_rx clk0 mon_tap vdd_ip 0 receiver",
-             "Xrx_fb  dclk0 fb vdd_ip 0 receiver",
+             "Cwire_sclk       sclk       0 5f",
+             "Cwire_sclk_div   sclk_div   0 2f",
              "Cwire_cki        cki        0 3f",
+             "Cwire_ref        ref        0 4f",
              "Cwire_fb         fb         0 4f",
              "Cwire_ckm        ckm        0 2f",
              "Cwire_coarse_out coarse_out 0 2f",
@@ -166,14 +196,17 @@ def kick_source(index, node, kicks):
     return lines
 
 
-def transient_deck(title, codes, cycles, saved, kicks=None):
-    """The path driven by the loop's CLKI for the given cycles; kicks maps a node
-    name to its (time, charge) kicks, and saved names the nodes written out."""
+def transient_deck(title, codes, cycles, saved, kicks=None, skew=0.0):
+    """The path driven by the loop's CLKI for the given cycles, and SCLK skew
+    after CLKI; kicks maps a node name to its (time, charge) kicks, and saved
+    names the nodes written out."""
     stop = cycles * PERIOD
     lines = [tools.deck_preamble(title), "",
              "Vip vdd_ip 0 {vdd}", "Vbench vdd_bench 0 {vdd}", "",
-             "* Clock", tools.smooth_clock("clki", "clki", PERIOD, DUTY, PERIOD,
-                                           supply="vdd_bench", ground="0"), ""]
+             "* Clocks", tools.smooth_clock("clki", "clki", PERIOD, DUTY, PERIOD,
+                                            supply="vdd_bench", ground="0"),
+             tools.smooth_clock("sclk", "sclk", PERIOD, DUTY, PERIOD + skew,
+                                supply="vdd_bench", ground="0"), ""]
     lines += _path(codes)
     if kicks:
         lines += ["", "* Charge kicks"]
@@ -190,15 +223,15 @@ def transient_deck(title, codes, cycles, saved, kicks=None):
     return "\n".join(lines)
 
 
-def noise_deck(title, codes, nodes, instants):
-    """The path with every path node held at its voltage at each instant of the
+def noise_deck(title, codes, names, instants):
+    """The path with every named node held at its voltage at each instant of the
     unkicked run, and the noise current into one node read at each instant.
 
-    instants holds (probed node index, voltages of every node, CLKI first). Each
-    node is held by its own source, whose current a unit transresistance reads, so
-    the probe adds no noise. Cell-internal stack nodes are left free.
+    instants holds (index of the probed name, voltages of every named node), and
+    names starts with CLKI. Each node is held by its own source, whose current a
+    unit transresistance reads, so the probe adds no noise. Cell-internal stack
+    nodes are left free.
     """
-    names = ["clki"] + [node.name for node in nodes]
     lines = [tools.deck_preamble(title), "", "Vip vdd_ip 0 {vdd}", "Vbench vdd_bench 0 {vdd}",
              "", "* Node holds and their current sensors"]
     for index, name in enumerate(names):
@@ -212,7 +245,7 @@ def noise_deck(title, codes, nodes, instants):
         if len(voltages) != len(names):
             raise ValueError("an instant needs one voltage for every held node")
         lines += [f"alter Vhold{index} dc = {value:.6f}" for index, value in enumerate(voltages)]
-        lines += [f"noise v(sense{probe + 1}) Vhold0 dec 1 {NOISE_START:.0e} {NOISE_STOP:.0e}",
+        lines += [f"noise v(sense{probe}) Vhold0 dec 1 {NOISE_START:.0e} {NOISE_STOP:.0e}",
                   "setplot noise1", "wrdata noise.txt onoise_spectrum", "destroy all"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -231,11 +264,11 @@ def signed_crossings(time, value, level):
     return times[order], signs[order]
 
 
-def follow_edge(start, crossings, nodes, limit):
+def follow_edge(start, crossings, nodes, limit, seeds=None):
     """Time and direction of the edge at every node, following one CLKI rise at
     start down the path: each node's edge is its first crossing after the edge of
-    the node that drives it, within limit."""
-    edge = {"clki": (start, 1.0)}
+    the node that drives it, within limit. seeds adds other starting edges."""
+    edge = {"clki": (start, 1.0), **(seeds or {})}
     for node in nodes:
         if node.after not in edge:
             raise MeasurementError(f"{node.name} follows {node.after}, which comes later")
@@ -280,13 +313,16 @@ def level_time(time, value, middle, direction, share, vdd):
 
 def edge_profile(waves, nodes, vdd, cycle):
     """Each node's level times for the CLKI rise of the given cycle, less that rise,
-    and CLK0's delay after it."""
+    and the delays of the measured edges after it. SCLK's edge is its rise nearest
+    that CLKI rise."""
     clki = tools.crossings(waves["time"], waves["clki"], vdd / 2, "rise")
-    if clki.size <= cycle:
-        raise MeasurementError("the pilot run has too few CLKI edges")
+    sclk = tools.crossings(waves["time"], waves["sclk"], vdd / 2, "rise")
+    if clki.size <= cycle or not sclk.size:
+        raise MeasurementError("the pilot run has too few CLKI or SCLK edges")
     crossings = {node.name: signed_crossings(waves["time"], waves[node.name], vdd / 2)
                  for node in nodes}
-    edge = follow_edge(clki[cycle], crossings, nodes, PERIOD / 2)
+    seed = float(sclk[np.argmin(np.abs(sclk - clki[cycle]))])
+    edge = follow_edge(clki[cycle], crossings, nodes, PERIOD / 2, {"sclk": (seed, 1.0)})
     profile = {}
     for node in nodes:
         middle, direction = edge[node.name]
@@ -294,7 +330,21 @@ def edge_profile(waves, nodes, vdd, cycle):
             "direction": direction,
             "offsets": [level_time(waves["time"], waves[node.name], middle, direction, share,
                                    vdd) - clki[cycle] for share in KICK_LEVELS]}
-    return profile, edge["clk0"][0] - clki[cycle]
+    delays = {name: edge[name][0] - clki[cycle] for name in MEASURED if name in edge}
+    return profile, delays
+
+
+def aligned(profile, delays):
+    """The profile and delays with SCLK moved by the skew that brings REF's rise
+    onto FB's, as in lock, and that skew. The receivers see a periodic clock, so
+    REF's side moves by the skew exactly."""
+    skew = (delays["fb"] - delays["ref"]) % PERIOD
+    moved = {name: dict(entry) for name, entry in profile.items()}
+    for node in reference_nodes():
+        if node.block == "rx_ref":
+            moved[node.name]["offsets"] = [offset + skew
+                                           for offset in profile[node.name]["offsets"]]
+    return moved, {**delays, "ref": delays["ref"] + skew}, skew
 
 
 # -----------------------------------------------------------------------------
@@ -428,11 +478,11 @@ def node_variance(times, sensitivity, white, flicker):
     return float(np.trapezoid(squared, grid)), float(np.trapezoid(coherent, grid) ** 2)
 
 
-def block_jitter(contributions):
-    """rms jitter (s) of each block and of the path from (block, weight, white
+def block_jitter(contributions, blocks=BLOCKS, total="path"):
+    """rms jitter (s) of each block and of their total from (block, weight, white
     variance, flicker variance) per kicked node. A node stands for weight alike
     nodes, whose noise is independent."""
-    totals = {block: 0.0 for block in BLOCKS}
+    totals = {block: 0.0 for block in blocks}
     for block, weight, white, flicker in contributions:
         if block not in totals:
             raise MeasurementError(f"unknown block {block!r}")
@@ -441,8 +491,19 @@ def block_jitter(contributions):
                                    "negative variance")
         totals[block] += weight * (white + flicker)
     rms = {block: math.sqrt(value) for block, value in totals.items()}
-    rms["path"] = math.sqrt(sum(totals.values()))
+    rms[total] = math.sqrt(sum(totals.values()))
     return rms
+
+
+def total_jitter(path, side):
+    """rms jitter of CLK0 against SCLK from the path's rms and the reference side's
+    rms by block, all in the same unit. The sources are independent."""
+    values = [path] + [side.get(block) for block in REFERENCE_BLOCKS]
+    if any(value is None or not math.isfinite(value) or value < 0 for value in values):
+        raise MeasurementError("the total needs a finite, non-negative path and "
+                               f"{' and '.join(REFERENCE_BLOCKS)} rms")
+    reference = math.sqrt(sum(side[block] ** 2 for block in REFERENCE_BLOCKS))
+    return reference, math.sqrt(path ** 2 + reference ** 2)
 
 
 # -----------------------------------------------------------------------------
@@ -455,17 +516,13 @@ def read_waves(folder, names):
     return tools.read_wrdata(pathlib.Path(folder) / "waves.txt", names)
 
 
-def clk0_rises(waves, vdd):
-    return tools.crossings(waves["time"], waves["clk0"], vdd / 2, "rise")
-
-
-def transient(folder, title, codes, cycles, saved, kicks=None):
-    text = transient_deck(title, codes, cycles, saved, kicks)
+def transient(folder, title, codes, cycles, saved, kicks=None, skew=0.0):
+    text = transient_deck(title, codes, cycles, saved, kicks, skew)
     return tools.run_ngspice_timed(text, folder, "path")[1]
 
 
-def noise(folder, title, codes, nodes, instants):
-    text = noise_deck(title, codes, nodes, instants)
+def noise(folder, title, codes, names, instants):
+    text = noise_deck(title, codes, names, instants)
     return tools.run_ngspice_timed(text, folder, "noise")[1]
 
 
@@ -481,61 +538,88 @@ def supply():
 RUNS = {"reference": 0.0, "single": KICK_SIZES[0], "double": KICK_SIZES[1]}
 
 
+def held_names(nodes):
+    return ["clki", "sclk"] + [node.name for node in nodes]
+
+
 def simulate(folder, corner, codes, nodes, vdd):
     """Pilot, the unkicked and kicked runs and the noise deck. Returns CPU seconds."""
-    names = ["clki"] + [node.name for node in nodes]
+    names = held_names(nodes)
     title = f"kei-deskew path jitter, {corner}"
 
-    # Pilot: where each node's edge lies after CLKI's rise
+    # Pilot: where each node's edge lies after CLKI's rise, SCLK with CLKI
     cpu = transient(folder / "pilot", title, codes, SETTLE_CYCLES + TAIL_CYCLES + 2, names)
-    plan, first_rise, _ = planned(folder, nodes, vdd)
+    plan, first_rise, _, skew = planned(folder, nodes, vdd)
 
-    # Unkicked and kicked runs with the same kick sources
+    # Unkicked and kicked runs with the same kick sources, REF aligned with FB
     with concurrent.futures.ProcessPoolExecutor(max_workers=2) as pool:
         jobs = [pool.submit(transient, folder / name, title, codes, run_cycles(plan),
-                            names if name == "reference" else ["clki", "clk0"],
-                            kicks_for(plan, first_rise, size))
+                            names if name == "reference" else ["clki"] + list(MEASURED),
+                            kicks_for(plan, first_rise, size), skew)
                 for name, size in RUNS.items()]
         cpu += sum(job.result() for job in jobs)
 
-    # Noise at every kick instant, every path node held at the unkicked run's voltage
+    # Noise at every kick instant, every held node at the unkicked run's voltage
     reference = read_waves(folder / "reference", names)
-    index = {node.name: position for position, node in enumerate(nodes)}
     instants = []
     for time, (_, name, *_) in zip(kick_times(plan, first_rise), plan):
         voltages = [float(tools.levels_at(reference["time"], reference[held], [time])[0])
                     for held in names]
-        instants.append((index[name], voltages))
-    return cpu + noise(folder / "noise", title, codes, nodes, instants)
+        instants.append((names.index(name), voltages))
+    return cpu + noise(folder / "noise", title, codes, names, instants)
 
 
 def planned(folder, nodes, vdd):
-    """The kick plan from the pilot run, CLKI's first rise and CLK0's delay after it."""
-    pilot = read_waves(folder / "pilot", ["clki"] + [node.name for node in nodes])
-    profile, clk0_delay = edge_profile(pilot, nodes, vdd, SETTLE_CYCLES)
+    """The kick plan from the pilot run, CLKI's first rise, the delays of the
+    measured edges after CLKI's rise and SCLK's skew for the later runs."""
+    pilot = read_waves(folder / "pilot", held_names(nodes))
+    profile, delays, skew = aligned(*edge_profile(pilot, nodes, vdd, SETTLE_CYCLES))
     first_rise = float(tools.crossings(pilot["time"], pilot["clki"], vdd / 2, "rise")[0])
-    return kick_plan(nodes, profile), first_rise, clk0_delay
+    return kick_plan(nodes, profile), first_rise, delays, skew
+
+
+def shift_sensitivities(plan, nodes, first_rise, delays, base, kicked, size):
+    """Each kick's edge shift per charge at the end of its own side, and the
+    largest shift of every measured edge that no kick on its side aimed at. The
+    path's kicks move FB too, so they count as aimed at FB."""
+    blocks = {node.name: node.block for node in nodes}
+    edges = [measured_edge(blocks[name]) for _, name, *_ in plan]
+    cycles = np.array([cycle for cycle, *_ in plan])
+    charges = np.array([charge for *_, charge in plan]) * size
+    sensitivity = np.zeros(len(plan))
+    residual = {}
+    for edge in MEASURED:
+        picked = np.array([measured == edge for measured in edges])
+        aimed = picked | (np.array([measured == "clk0" for measured in edges]) if edge == "fb"
+                          else False)
+        targets = first_rise + cycles * PERIOD + delays[edge]
+        if picked.any():
+            sensitivity[picked] = edge_shifts(base[edge], kicked[edge], targets[picked],
+                                              PERIOD / 4) / charges[picked]
+        residual[edge] = untouched_shift(base[edge], kicked[edge], targets[aimed], PERIOD / 4)
+    return sensitivity, residual
 
 
 def analyse(folder, corner, codes, nodes, vdd):
     """The estimate from the run files under folder."""
-    plan, first_rise, clk0_delay = planned(folder, nodes, vdd)
-    targets = np.array([first_rise + cycle * PERIOD + clk0_delay for cycle, *_ in plan])
-    base = clk0_rises(read_waves(folder / "reference", ["clki"] + [node.name for node in nodes]),
-                      vdd)
-    charges = np.array([charge for *_, charge in plan])
+    plan, first_rise, delays, skew = planned(folder, nodes, vdd)
+    runs = {name: read_waves(folder / name, held_names(nodes) if name == "reference"
+                             else ["clki"] + list(MEASURED)) for name in RUNS}
+    rises = {name: {edge: tools.crossings(waves["time"], waves[edge], vdd / 2, "rise")
+                    for edge in MEASURED} for name, waves in runs.items()}
     sensitivity, residual = {}, {}
     for name in ("single", "double"):
-        kicked = clk0_rises(read_waves(folder / name, ["clki", "clk0"]), vdd)
-        sensitivity[name] = edge_shifts(base, kicked, targets, PERIOD / 4) / (charges * RUNS[name])
-        residual[name] = untouched_shift(base, kicked, targets, PERIOD / 4)
+        sensitivity[name], residual[name] = shift_sensitivities(
+            plan, nodes, first_rise, delays, rises["reference"], rises[name], RUNS[name])
     frequencies, densities = read_noise(folder / "noise" / "noise.txt", len(plan))
     result = combine(nodes, plan, sensitivity, frequencies, densities)
-    result.update(corner=corner, codes=list(codes), clk0_delay_ps=clk0_delay * 1e12,
-                  kicks=len(plan), max_step_ps=MAX_STEP * 1e12,
-                  untouched_shift_ps={key: value * 1e12 for key, value in residual.items()},
+    result.update(corner=corner, codes=list(codes), clk0_delay_ps=delays["clk0"] * 1e12,
+                  sclk_skew_ps=skew * 1e12, kicks=len(plan), max_step_ps=MAX_STEP * 1e12,
+                  untouched_shift_ps={f"{edge}_{name}": value * 1e12
+                                      for name, edges in residual.items()
+                                      for edge, value in edges.items()},
                   dither_pp_ps=DITHER_PS[corner], dither_source=DITHER_SOURCE,
-                  reference_edge="not estimated", label=LABEL)
+                  detector="not estimated", label=LABEL)
     return result
 
 
@@ -543,7 +627,7 @@ def bench(corner):
     if corner not in LOCK_CODES:
         raise SimulationError(f"no lock codes for corner {corner!r}")
     codes = LOCK_CODES[corner]
-    nodes = path_nodes(codes[0])
+    nodes = path_nodes(codes[0]) + reference_nodes()
     folder = tools.work_folder("jitter")
     vdd = supply()
     cpu = simulate(folder, corner, codes, nodes, vdd)
@@ -551,11 +635,15 @@ def bench(corner):
     result["cpu_minutes"] = cpu / 60
     tools.figure("kicks", result["kicks"])
     tools.figure("clk0_delay_ps", result["clk0_delay_ps"])
+    tools.figure("sclk_skew_ps", result["sclk_skew_ps"])
     for name, value in result["untouched_shift_ps"].items():
         tools.figure(f"untouched_shift_{name}_ps", value)
     for block in BLOCKS + ["path"]:
         tools.figure(f"rms_{block}_ps", result["rms_ps"][block])
         tools.figure(f"white_{block}_ps", result["white_rms_ps"][block])
+    for block in REFERENCE_BLOCKS + ["reference"]:
+        tools.figure(f"rms_{block}_ps", result["reference_ps"][block])
+    tools.figure("rms_total_ps", result["total_ps"])
     tools.figure("linearity_ratio", result["linearity_ratio"])
     tools.figure("path_cpu_minutes", cpu / 60)
     (folder / "jitter.json").write_text(json.dumps(result, indent=1))
@@ -584,14 +672,28 @@ def combine(nodes, plan, sensitivity, frequencies, densities):
             row[f"sigma_{size}_ps"] = math.sqrt(sum(variance)) * 1e12
             contributions[size].append((node.block, node.weight, *variance))
         rows.append(row)
-    rms = {size: block_jitter(entries) for size, entries in contributions.items()}
-    white_only = block_jitter([(block, weight, white, 0.0)
-                               for block, weight, white, _ in contributions["single"]])
+    def side(entries, blocks, total):
+        return block_jitter([entry for entry in entries if entry[0] in blocks], blocks, total)
+
+    rms, reference = {}, {}
+    for size, entries in contributions.items():
+        rms[size] = side(entries, BLOCKS, "path")
+        reference[size] = side(entries, REFERENCE_BLOCKS, "reference")
+    white_only = side([(block, weight, white, 0.0)
+                       for block, weight, white, _ in contributions["single"]], BLOCKS, "path")
+    _, total = total_jitter(rms["single"]["path"], reference["single"])
+    _, total_double = total_jitter(rms["double"]["path"], reference["double"])
     return {"nodes": rows,
             "rms_ps": {block: value * 1e12 for block, value in rms["single"].items()},
             "rms_double_ps": {block: value * 1e12 for block, value in rms["double"].items()},
             "white_rms_ps": {block: value * 1e12 for block, value in white_only.items()},
-            "linearity_ratio": rms["double"]["path"] / rms["single"]["path"]}
+            "reference_ps": {block: value * 1e12 for block, value in reference["single"].items()},
+            "reference_double_ps": {block: value * 1e12
+                                    for block, value in reference["double"].items()},
+            "total_ps": total * 1e12, "total_double_ps": total_double * 1e12,
+            "linearity_ratio": rms["double"]["path"] / rms["single"]["path"],
+            "reference_linearity_ratio": (reference["double"]["reference"]
+                                          / reference["single"]["reference"])}
 
 
 # -----------------------------------------------------------------------------
@@ -610,10 +712,12 @@ def collect(folder, run):
             raise MeasurementError(f"{corner}: expected one jitter.json under {folder / corner}, "
                                    f"found {len(found)}")
         record = json.loads(found[0].read_text())
-        if record.get("corner") != corner or "rms_ps" not in record:
+        if record.get("corner") != corner or "rms_ps" not in record \
+                or "total_ps" not in record:
             raise MeasurementError(f"{found[0]} is not the result of {corner}")
         corners[corner] = record
-    return {"run": run, "label": LABEL, "blocks": BLOCKS, "corners": corners}
+    return {"run": run, "label": LABEL, "blocks": BLOCKS,
+            "reference_blocks": REFERENCE_BLOCKS, "corners": corners}
 
 
 def main(argv=None):

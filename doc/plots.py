@@ -71,21 +71,29 @@ def tuning_curves(blocks, out, label):
 
 
 def jitter_by_source(record_path, out):
-    """Random jitter by block at each corner from make jitter's jitter.json."""
+    """Random jitter by block at each corner from make jitter's jitter.json: the
+    path's blocks and total, the reference side's receivers, and CLK0 against SCLK."""
     record = json.loads(pathlib.Path(record_path).read_text())
-    blocks = record["blocks"] + ["path"]
+    path = record["blocks"] + ["path"]
+    side = record["reference_blocks"]
+    labels = path + side + ["total"]
     corners = list(record["corners"])
     width = 0.8 / len(corners)
-    figure, axes = plt.subplots(figsize=(7, 3.2))
+    figure, axes = plt.subplots(figsize=(9, 3.4))
     for index, corner in enumerate(corners):
-        values = [record["corners"][corner]["rms_ps"][block] for block in blocks]
-        axes.bar(np.arange(len(blocks)) + (index - (len(corners) - 1) / 2) * width, values,
+        result = record["corners"][corner]
+        values = ([result["rms_ps"][block] for block in path]
+                  + [result["reference_ps"][block] for block in side] + [result["total_ps"]])
+        axes.bar(np.arange(len(labels)) + (index - (len(corners) - 1) / 2) * width, values,
                  width, label=corner)
-    axes.set_xticks(np.arange(len(blocks)))
-    axes.set_xticklabels([block.replace("_", " ") for block in blocks], fontsize=8)
+    for position in (len(path) - 0.5, len(path) + len(side) - 0.5):
+        axes.axvline(position, color="grey", linewidth=0.8, linestyle="--")
+    axes.set_xticks(np.arange(len(labels)))
+    axes.set_xticklabels([label.replace("_", " ") for label in labels], fontsize=8)
     axes.set_ylabel("rms jitter, one CLK0 rise (ps)")
     axes.legend(fontsize=8)
-    axes.set_title(f"Random jitter, {record['label']}\n{record['run']}", fontsize=9)
+    axes.set_title(f"Random jitter of CLK0 against SCLK, {record['label']}\n{record['run']}, "
+                   "detector not estimated, bang-bang dither not included", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 

@@ -235,35 +235,133 @@ def test_kick_plan_one_cycle_each_and_weights_cover_the_line():
 # Collection
 # -----------------------------------------------------------------------------
 
+def corner_record(corner, **fields):
+    return json.dumps({"corner": corner, "rms_ps": {}, "total_ps": 1.0, **fields})
+
+
 def test_collect_needs_every_corner(tmp_path):
     for corner in jitter.CORNERS[:2]:
         folder = tmp_path / corner / "x" / "jitter"
         folder.mkdir(parents=True)
-        (folder / "jitter.json").write_text(json.dumps({"corner": corner, "rms_ps": {}}))
+        (folder / "jitter.json").write_text(corner_record(corner))
     with pytest.raises(MeasurementError):
         jitter.collect(tmp_path, "run")
     folder = tmp_path / jitter.CORNERS[2] / "x" / "jitter"
     folder.mkdir(parents=True)
-    (folder / "jitter.json").write_text(json.dumps({"corner": jitter.CORNERS[0], "rms_ps": {}}))
+    (folder / "jitter.json").write_text(corner_record(jitter.CORNERS[0]))
     with pytest.raises(MeasurementError):
         jitter.collect(tmp_path, "run")
-    (folder / "jitter.json").write_text(json.dumps({"corner": jitter.CORNERS[2], "rms_ps": {}}))
+    (folder / "jitter.json").write_text(json.dumps({"corner": jitter.CORNERS[2],
+                                                    "rms_ps": {}}))
+    with pytest.raises(MeasurementError):
+        jitter.collect(tmp_path, "run")
+    (folder / "jitter.json").write_text(corner_record(jitter.CORNERS[2]))
     record = jitter.collect(tmp_path, "run")
     assert record["run"] == "run" and list(record["corners"]) == jitter.CORNERS
 
 
 def test_combine_integrates_over_the_offsets_not_the_cycles():
-    nodes = [jitter.Node("a", "rx_in", "clki", 2), jitter.Node("b", "fine_line", "a", 1)]
+    nodes = [jitter.Node("a", "rx_in", "clki", 2), jitter.Node("b", "fine_line", "a", 1),
+             jitter.Node("ref", "rx_ref", "sclk", 1), jitter.Node("fb", "rx_fb", "b", 1)]
     frequencies = np.geomspace(jitter.NOISE_START, jitter.NOISE_STOP, 7)
-    densities = np.full((6, 7), 2e-24)
+    densities = np.full((12, 7), 2e-24)
     offsets = [0.0, 10e-12, 20e-12]
-    kicked = [("a", 0.0)] * 3 + [("b", 500e-12)] * 3
+    kicked = [("a", 0.0)] * 3 + [("b", 500e-12)] * 3 + [("ref", 900e-12)] * 3 \
+        + [("fb", 700e-12)] * 3
     plan = [(3 + index, name, 0.5, shift + offsets[index % 3], 0.2e-15)
             for index, (name, shift) in enumerate(kicked)]
-    sensitivity = {"single": np.full(6, 5e3), "double": np.full(6, 5e3)}
+    sensitivity = {"single": np.full(12, 5e3), "double": np.full(12, 5e3)}
+    sensitivity["double"][9:] = 10e3
     result = jitter.combine(nodes, plan, sensitivity, frequencies, densities)
-    node = math.sqrt(1e-24 * 25e6 * 30 * PS)
-    assert result["rms_ps"]["rx_in"] == pytest.approx(math.sqrt(2) * node * 1e12, rel=1e-6)
-    assert result["rms_ps"]["fine_line"] == pytest.approx(node * 1e12, rel=1e-6)
-    assert result["rms_ps"]["path"] == pytest.approx(math.sqrt(3) * node * 1e12, rel=1e-6)
+    node = math.sqrt(1e-24 * 25e6 * 30 * PS) * 1e12
+    assert result["rms_ps"]["rx_in"] == pytest.approx(math.sqrt(2) * node, rel=1e-6)
+    assert result["rms_ps"]["fine_line"] == pytest.approx(node, rel=1e-6)
+    assert result["rms_ps"]["path"] == pytest.approx(math.sqrt(3) * node, rel=1e-6)
     assert result["linearity_ratio"] == pytest.approx(1.0)
+    # The reference side stays out of the path and goes into the total
+    assert "rx_ref" not in result["rms_ps"]
+    assert result["reference_ps"]["rx_ref"] == pytest.approx(node, rel=1e-6)
+    assert result["reference_ps"]["reference"] == pytest.approx(math.sqrt(2) * node, rel=1e-6)
+    assert result["total_ps"] == pytest.approx(math.sqrt(5) * node, rel=1e-6)
+    assert result["reference_double_ps"]["rx_fb"] == pytest.approx(2 * node, rel=1e-6)
+    assert result["reference_linearity_ratio"] == pytest.approx(math.sqrt(5 / 2), rel=1e-6)
+
+
+# -----------------------------------------------------------------------------
+# Reference side
+# -----------------------------------------------------------------------------
+
+def test_total_jitter_known_answer():
+    reference, total = jitter.total_jitter(0.6, {"rx_ref": 0.3, "rx_fb": 0.4})
+    assert reference == pytest.approx(0.5)
+    assert total == pytest.approx(math.sqrt(0.36 + 0.25))
+
+
+def test_total_jitter_catches_a_doubled_side_in_either_order():
+    _, base = jitter.total_jitter(0.0, {"rx_ref": 0.3, "rx_fb": 0.4})
+    _, doubled = jitter.total_jitter(0.0, {"rx_fb": 0.8, "rx_ref": 0.6})
+    assert doubled == pytest.approx(2 * base)
+    _, first = jitter.total_jitter(1.0, {"rx_ref": 0.2, "rx_fb": 0.5})
+    _, second = jitter.total_jitter(1.0, {"rx_ref": 0.5, "rx_fb": 0.2})
+    assert first == pytest.approx(second) == pytest.approx(math.sqrt(1.29))
+
+
+@pytest.mark.parametrize("path, side", [(0.6, {"rx_ref": 0.3}), (0.6, {}),
+                                        (None, {"rx_ref": 0.3, "rx_fb": 0.4}),
+                                        (0.6, {"rx_ref": float("nan"), "rx_fb": 0.4}),
+                                        (0.6, {"rx_ref": -0.3, "rx_fb": 0.4})])
+def test_total_jitter_fails_on_a_missing_or_bad_input(path, side):
+    with pytest.raises(MeasurementError):
+        jitter.total_jitter(path, side)
+
+
+def test_reference_nodes_follow_their_drivers():
+    nodes = jitter.path_nodes(16) + jitter.reference_nodes()
+    order = ["clki", "sclk"] + [node.name for node in nodes]
+    assert all(order.index(node.after) < order.index(node.name) for node in nodes)
+    kicked = {node.block for node in jitter.reference_nodes() if node.weight}
+    assert kicked == set(jitter.REFERENCE_BLOCKS)
+    assert jitter.measured_edge("rx_ref") == "ref"
+    assert jitter.measured_edge("rx_fb") == "fb"
+    assert jitter.measured_edge("coarse_line") == "clk0"
+    with pytest.raises(MeasurementError):
+        jitter.measured_edge("detector")
+
+
+def test_aligned_moves_only_the_sclk_side_onto_fb():
+    profile = {node.name: {"direction": 1.0, "offsets": [1e-12, 2e-12, 3e-12]}
+               for node in jitter.reference_nodes()}
+    delays = {"clk0": 3700e-12, "ref": 100e-12, "fb": 4050e-12}
+    moved, moved_delays, skew = jitter.aligned(profile, delays)
+    assert skew == pytest.approx(200e-12)
+    assert moved["ref"]["offsets"] == pytest.approx([201e-12, 202e-12, 203e-12])
+    assert moved["fb"]["offsets"] == profile["fb"]["offsets"]
+    assert moved_delays["ref"] == pytest.approx(300e-12)
+    assert profile["ref"]["offsets"][0] == 1e-12
+    # FB earlier than REF within the cycle wraps to a skew below one period
+    _, _, late = jitter.aligned(profile, {**delays, "fb": 50e-12})
+    assert late == pytest.approx(jitter.PERIOD - 50e-12)
+
+
+def test_shift_sensitivities_read_each_side_at_its_own_edge():
+    nodes = [jitter.Node("cki", "rx_in", "clki", 1), jitter.Node("ref", "rx_ref", "sclk", 1),
+             jitter.Node("fb", "rx_fb", "cki", 1)]
+    plan = [(3, "cki", 0.5, 0.0, 1e-15), (4, "ref", 0.5, 0.0, 1e-15),
+            (5, "fb", 0.5, 0.0, 1e-15)]
+    delays = {"clk0": 300e-12, "ref": 100e-12, "fb": 500e-12}
+    cycles = np.arange(10) * jitter.PERIOD
+    base = {edge: cycles + delay for edge, delay in delays.items()}
+    kicked = {edge: value.copy() for edge, value in base.items()}
+    kicked["clk0"][3] += 2e-12
+    kicked["fb"][3] += 2e-12
+    kicked["ref"][4] -= 1e-12
+    kicked["fb"][5] += 4e-12
+    kicked["fb"][7] += 0.1e-12
+    sensitivity, residual = jitter.shift_sensitivities(plan, nodes, 0.0, delays, base, kicked,
+                                                       2.0)
+    assert sensitivity == pytest.approx([1e3, -0.5e3, 2e3])
+    assert residual["clk0"] == 0.0 and residual["ref"] == 0.0
+    assert residual["fb"] == pytest.approx(0.1e-12)
+    with pytest.raises(MeasurementError):
+        jitter.shift_sensitivities(plan, nodes, 0.0, delays, base,
+                                   {**kicked, "ref": kicked["ref"][:6]}, 2.0)
