@@ -86,9 +86,7 @@ def path_nodes(coarse):
     half = coarse // 2
     forward = [f"xcoarse.fwd{unit}" for unit in range(1, coarse + 1)]
     back = [f"xcoarse.ret{unit}" for unit in range(coarse, 0, -1)]
-    # The turn NAND's output carries no label on the coarse unit's sheet, so it is
-    # netlisted as net2, the node of C_turn.
-    turn = f"xcoarse.xu{coarse}.net2"
+    turn = f"xcoarse.xu{coarse}.turn"
     kicked = {f"xcoarse.fwd{half}": half, f"xcoarse.fwd{half + 1}": coarse - half,
               f"xcoarse.ret{half + 1}": half, f"xcoarse.ret{half}": coarse - half}
     nodes = [Node("xrx_in.mid", "rx_in", "clki", 1), Node("cki", "rx_in", "xrx_in.mid", 1),

@@ -131,8 +131,9 @@ N 1460 -530 1460 -460 {}
 N 1460 -460 1480 -460 {}
 C {devices/lab_pin.sym} 1680 -600 0 0 {name=l23 sig_type=std_logic lab=RET_IN}
 C {devices/lab_pin.sym} 1480 -380 0 0 {name=l24 sig_type=std_logic lab=RET_IN}
-N 1120 -530 1300 -530 {}
-N 1300 -530 1460 -530 {}
+N 1120 -530 1300 -530 {lab=turn}
+N 1300 -530 1460 -530 {lab=turn}
+C {devices/lab_wire.sym} 1380 -530 0 0 {name=l90 sig_type=std_logic lab=turn}
 C {devices/capa.sym} 1300 -500 0 0 {name=C_turn m=1 value=0.3f}
 N 1300 -470 1300 -450 {lab=VSS}
 C {devices/lab_pin.sym} 1300 -450 0 1 {name=l25 sig_type=std_logic lab=VSS}
