@@ -12,6 +12,7 @@ import time
 REFERENCE = re.compile(rb"Reference value\s*:\s*([-+0-9.eE]+)")
 TRAN      = re.compile(r"^\s*\.?tran\s+\S+\s+(\S+)", re.MULTILINE | re.IGNORECASE)
 TAIL      = 4096
+ACTIVE_SECONDS = 120
 
 # Folders of the loop bench, by the phase that writes them
 PHASES = (
@@ -45,6 +46,14 @@ def stop_time(deck):
     return spice_number(match.group(1)) if match else None
 
 
+def phase_rank(log, root):
+    parts = log.relative_to(root).parts
+    for rank, (folder, _) in enumerate(PHASES):
+        if folder in parts:
+            return rank
+    return len(PHASES)
+
+
 def phase_of(log, root):
     parts = log.relative_to(root).parts
     for folder, name in PHASES:
@@ -59,7 +68,11 @@ def report(root, started):
     logs = [path for path in pathlib.Path(root).rglob("*.log") if path.is_file()]
     if not logs:
         return f"progress: {minutes:.0f} min, setting up"
-    newest = max(logs, key=lambda path: path.stat().st_mtime)
+    # The transistor runs share the time with block benches beside them, so the
+    # run that is still writing comes first.
+    latest = max(path.stat().st_mtime for path in logs)
+    active = [path for path in logs if path.stat().st_mtime > latest - ACTIVE_SECONDS]
+    newest = min(active, key=lambda path: phase_rank(path, root))
     line = f"progress: {minutes:.0f} min, {phase_of(newest, root)}"
     now = simulated_time(newest)
     deck = newest.with_suffix(".sp")

@@ -511,17 +511,70 @@ LOCK_TABLE
 ngspice's devices are silent in a transient run, so the random jitter below is an
 estimate from device noise and simulated sensitivities, never from the edge spread of a
 transient. The path from CLKI to CLK0 is simulated at each corner's lock codes (coarse
-16 with fine 6, 10 and 13 at tt, ss and ff, the settling runs' codes of the CI run of
-commit 8dd301d) with the loop's clocks and CLK0 into 200 fF. Charge kicks of 0.2 fC (up
-to 10 fC on the mirror's large nodes) at 20, 50 and 80% of each node's swing give the
-CLK0 edge's sensitivity to charge on 25 nodes, against an unkicked run with the same
-time steps. A ``.noise`` analysis at the unkicked run's voltages at each kick instant
-gives the noise current into each node. The white part is the product of the two
-integrated over the edge, and the flicker part is integrated from the loop's tracking
-bandwidth (f_CLKDIV / 30) up. Kicks of twice the charge gave the same path figure within
-4.4%. The bang-bang dither is deterministic and is listed apart.
+16 with fine 6, 10 and 13 at tt, ss and ff, the codes that the settling runs of the CI
+run of commit 8dd301d held) with the loop's clocks and CLK0 into 200 fF. Charge kicks
+of 0.2 fC (up to 10 fC on the mirror's large nodes) at 20, 50 and 80% of each node's
+swing give the sensitivity of the CLK0 edge to charge on 25 nodes, against an unkicked
+run with the same time steps. A ``.noise`` analysis with every node held at the
+unkicked run's voltages at each kick instant gives the noise current into the kicked
+node. The white part is the product of the two integrated over the edge, and the
+flicker part is integrated from the loop's tracking bandwidth (f_CLKDIV / 30) up. The
+reference side is estimated the same way on rx_ref and rx_fb with their loads, timed at
+the detector's inputs. Kicks of twice the charge gave the totals within 5%. The figures
+come from ``make jitter`` at commit d054788 (schematic netlists with the extracted fine
+line).
 
-JITTER_TABLE
+The rms jitter of one CLK0 rise is listed below by block. The detector's own input
+noise is not estimated. The bang-bang dither is deterministic and is listed apart,
+from the two-run loop bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rms jitter, estimate (ps)
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_m40C_1v89
+   * - rx_in
+     - 0.057
+     - 0.086
+     - 0.045
+   * - phase_adjuster
+     - 0.118
+     - 0.190
+     - 0.111
+   * - coarse_line
+     - 0.531
+     - 0.849
+     - 0.458
+   * - fine_line
+     - 0.217
+     - 0.330
+     - 0.160
+   * - output_mirror
+     - 0.076
+     - 0.127
+     - 0.061
+   * - path, CLKI to CLK0
+     - 0.593
+     - 0.943
+     - 0.503
+   * - rx_ref (reference edge) and rx_fb (feedback edge)
+     - 0.048, 0.051
+     - 0.073, 0.078
+     - 0.037, 0.039
+   * - total, CLK0 against SCLK
+     - 0.597
+     - 0.949
+     - 0.506
+   * - bang-bang dither, peak to peak, deterministic (ps)
+     - DITHER_TT
+     - DITHER_SS
+     - DITHER_FF
+
+The coarse line gives most of the random jitter, because an edge crosses 2 x 16 NAND
+stages at the lock code. The random part is small beside the dither, which remains the
+main timing term at the pin.
 
 .. image:: jitter_by_source.png
 
