@@ -265,3 +265,17 @@ layout-plot: $(LAYOUT_DIR)/fine_line.gds
 loop-plots:
 	@test -n "$(RUN)" || { echo "name the run that made build/loop: make loop-plots RUN=..."; exit 1; }
 	python3 doc/plots.py $(BUILD)/loop "$(RUN)"
+
+# Synchroniser flops' resolution and MTBF at every corner, from a scratch configuration
+MTBF_DIR := $(BUILD)/mtbf
+
+.PHONY: mtbf
+
+mtbf:
+	@mkdir -p $(MTBF_DIR)
+	python3 -m benches.mtbf config $(CONFIG) > $(MTBF_DIR)/kei_deskew_mtbf.toml
+	@status=0; for corner in $(LOOP_CORNERS); do \
+	    nice -n 10 signoff sim $(MTBF_DIR)/kei_deskew_mtbf.toml mtbf --corner $$corner --samples 0 \
+	        --out $(MTBF_DIR)/$$corner > $(MTBF_DIR)/$$corner.log 2>&1 || status=1; \
+	    echo "== $$corner"; cat $(MTBF_DIR)/$$corner.log; \
+	done; exit $$status
