@@ -24,9 +24,10 @@ RESOLVE       = 1.5e-9        # s, simulated after the sampling edge
 EDGE_WIDTH    = 18e-12        # s, tanh width of a source edge (about 40 ps 10-90%)
 START_SPAN    = (-0.6e-9, 0.6e-9)   # s, data less clock source edge bracketing the balance
 COPIES        = 4
-SEARCH_RUNS   = 11
+SEARCH_RUNS   = 9
 NOMINAL_OFFSETS = np.array([300e-12, 100e-12, 30e-12, 10e-12])   # s, before the balance point
-FIT_BOTTOM    = 1e-15         # s, offsets from the balance point in the log-law fit
+FIT_OFFSETS   = np.array([1e-12, 2.2e-13, 4.6e-14, 1e-14])         # s, before the balance point
+FIT_BOTTOM    = 1e-14         # s, offsets from the balance point in the log-law fit
 FIT_TOP       = 1e-12
 DEGRADE       = 0.10          # setup: clock-to-Q this much above nominal
 YEAR          = 365.25 * 86400
@@ -40,7 +41,9 @@ FLOW_SLACK    = 0.61e-9
 CLKDIV        = {"100": 100e6, "40": 40e6}
 HOST_TOGGLE   = 1e6           # Hz, update_en and rst_n changes at most
 
-SIMULATOR_OPTIONS = ".options method=trap reltol=1e-5 abstol=1e-14 vntol=1e-9"
+# trtol 1 and reltol 1e-6 hold the balance point to within 10 fs from one run to
+# the next at tt, where the default tolerances moved it by about 0.1 ps.
+SIMULATOR_OPTIONS = ".options method=trap reltol=1e-6 abstol=1e-14 vntol=1e-9 trtol=1"
 STEP          = 1e-12
 MAX_STEP      = 20e-12
 
@@ -60,6 +63,8 @@ class Synchroniser:
     wire_q: str = "4f"
 
 
+# Each copy has a clock buffer of its own, because a shared buffer's load, and so
+# the balance point, moved with the number of copies in the run.
 CLOCK_DRIVER = "clkbuf_4"
 CLOCK_WIRE   = "20f"
 
@@ -220,7 +225,7 @@ def outcome(time, clk, pin, q, mode, vdd):
     if crossed.size != 1:
         raise MeasurementError(f"{crossed.size} {edge} edges on the swept pin, expected one")
     start_high = mode == "fall"
-    if (q[0] > vdd / 2) != start_high:
+    if (tools.levels_at(time, q, clock[:1])[0] > vdd / 2) != start_high:
         raise MeasurementError("Q does not start in the state that the first clock edge loads")
     captured = (q[-1] > vdd / 2) != start_high
     if not captured:
@@ -311,12 +316,16 @@ def mtbf_years(resolution, tau, window_s, clock_hz, data_hz):
 # Runs
 # -----------------------------------------------------------------------------
 
+def read_copies(path, count, mode, vdd):
+    vectors = [f"v({node}_c{index})" for index in range(count) for node in ("clk", "pin", "q")]
+    return judge_copies(tools.read_wrdata(path, vectors), count, mode, vdd)
+
+
 def run_copies(folder, sync, mode, offsets, tag, vdd):
     output = f"{tag}.txt"
-    text, vectors = deck(sync, mode, offsets, output)
+    text, _ = deck(sync, mode, offsets, output)
     cpu = tools.run_ngspice_timed(text, folder, tag)[1]
-    data = tools.read_wrdata(pathlib.Path(folder) / output, vectors)
-    return judge_copies(data, len(offsets), mode, vdd), cpu
+    return read_copies(pathlib.Path(folder) / output, len(offsets), mode, vdd), cpu
 
 
 def search(folder, sync, mode, vdd):
@@ -343,21 +352,18 @@ def search(folder, sync, mode, vdd):
 
 
 def characterise(folder, sync, mode, vdd):
-    """Resolution fit on the search's own copies, and the nominal clock-to-Q far from balance.
-
-    The fit takes the search's copies rather than a separate sweep, because a deck
-    with other offsets takes other time steps, which moved the balance point by
-    about 0.1 ps at tt.
-    """
+    """Resolution fit on the search's copies and one run of FIT_OFFSETS, and the nominal
+    clock-to-Q far from balance."""
     low, high, seen, cpu = search(folder, sync, mode, vdd)
     balance = 0.5 * (low + high)
-    results, seconds = run_copies(folder, sync, mode, balance - NOMINAL_OFFSETS,
-                                  f"{sync.name}_{mode}_nominal", vdd)
-    cpu += seconds
-    if not all(result[0] for result in results):
-        raise MeasurementError(f"{sync.name} {mode}: a copy well before the balance point "
-                               "did not capture")
-    seen += [(offset, *result) for offset, result in zip(balance - NOMINAL_OFFSETS, results)]
+    for part, deltas in (("nominal", NOMINAL_OFFSETS), ("fit", FIT_OFFSETS)):
+        offsets = balance - deltas
+        results, seconds = run_copies(folder, sync, mode, offsets, f"{sync.name}_{mode}_{part}", vdd)
+        cpu += seconds
+        if not all(result[0] for result in results):
+            raise MeasurementError(f"{sync.name} {mode}: a copy {1e15 * deltas.min():.0f} fs or "
+                                   "more before the balance point did not capture")
+        seen += [(offset, *result) for offset, result in zip(offsets, results)]
     captured = sorted((balance - offset, delay, pin) for offset, kept, delay, pin in seen
                       if kept and offset < low + 0.5 * (high - low))
     deltas = np.array([row[0] for row in captured])
