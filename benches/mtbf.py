@@ -32,11 +32,12 @@ FIT_TOP       = 1e-12
 DEGRADE       = 0.10          # setup: clock-to-Q this much above nominal
 YEAR          = 365.25 * 86400
 
-# Resolution time left to a single flop: the routed controller's worst setup
-# slack at the kit's slow Liberty corner with the 10 ns clock (flow bench),
-# a lower bound on the slack of every path that starts at these flops.
+# Setup slack of the worst path from each single synchroniser flop at the 10 ns
+# clock, from OpenSTA on the routed controller (6_final.v and .spef, the kit's
+# ss_100C_1v60 Liberty, the flow's SDC with its 5% derate and 0.1 ns uncertainty).
+# A late Q has this long to resolve at 100 MHz, and the longer period on top.
 FLOW_PERIOD   = 10e-9
-FLOW_SLACK    = 0.61e-9
+FLOW_SLACK    = {"early": 0.87e-9, "judge": 6.12e-9, "monitor": 1.47e-9}
 
 CLKDIV        = {"100": 100e6, "40": 40e6}
 HOST_TOGGLE   = 1e6           # Hz, update_en and rst_n changes at most
@@ -398,19 +399,23 @@ def worst(results, key):
 
 
 def mtbf_table(fits):
-    """log10 MTBF in years of each synchronised input at each CLKDIV rate."""
+    """Resolution time and log10 MTBF in years of each synchronised input at each CLKDIV
+    rate. The monitor flags' flops are dfrtp_1 like JUDGE's and take its fits."""
     update = [fits[("update", mode)] for mode in ("rise", "fall")]
     reset = [fits[("reset", "release")]]
+    early = [fits[("early", mode)] for mode in ("rise", "fall")]
+    judge = [fits[("judge", mode)] for mode in ("rise", "fall")]
     second_update = worst(update, "setup")
-    second_reset = worst([fits[("early", mode)] for mode in ("rise", "fall")], "setup")
+    second_reset = worst(early, "setup")
     rows = {}
     for rate, clock_hz in CLKDIV.items():
         period = 1 / clock_hz
-        single = FLOW_SLACK + period - FLOW_PERIOD
+        spare = period - FLOW_PERIOD
         cases = {"update_en": (update, period - worst(update, "nominal") - second_update, HOST_TOGGLE),
                  "rst_n": (reset, period - worst(reset, "nominal") - second_reset, HOST_TOGGLE),
-                 "early": ([fits[("early", mode)] for mode in ("rise", "fall")], single, clock_hz),
-                 "judge": ([fits[("judge", mode)] for mode in ("rise", "fall")], single, clock_hz)}
+                 "early": (early, FLOW_SLACK["early"] + spare, clock_hz),
+                 "judge": (judge, FLOW_SLACK["judge"] + spare, clock_hz),
+                 "monitor": (judge, FLOW_SLACK["monitor"] + spare, clock_hz)}
         for name, (chosen, resolution, data_hz) in cases.items():
             years = min(mtbf_years(resolution, fit["tau"], fit["window"], clock_hz, data_hz)
                         for fit in chosen)

@@ -117,7 +117,7 @@ def test_table_takes_the_worse_edge_in_either_order():
         assert resolution == pytest.approx(10e-9 - 300e-12 - 60e-12)
         assert years == pytest.approx(mtbf.mtbf_years(resolution, 50e-12, 1e-11, 100e6, 1e6))
         resolution, years = rows["judge_40"]
-        assert resolution == pytest.approx(mtbf.FLOW_SLACK + 15e-9)
+        assert resolution == pytest.approx(mtbf.FLOW_SLACK["judge"] + 15e-9)
         assert years == pytest.approx(mtbf.mtbf_years(resolution, 50e-12, 1e-11, 40e6, 40e6))
 
 
