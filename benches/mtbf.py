@@ -270,7 +270,9 @@ def fit_resolution(deltas, clock_to_q, bottom=FIT_BOTTOM, top=FIT_TOP):
     clock_to_q = np.asarray(clock_to_q, dtype=float)
     if deltas.shape != clock_to_q.shape:
         raise MeasurementError("offsets and clock-to-Q delays differ in length")
-    chosen = (deltas >= bottom) & (deltas <= top) & np.isfinite(clock_to_q)
+    # A copy placed at an end of the range lands a rounding error off it
+    inside = (deltas >= bottom * (1 - 1e-6)) & (deltas <= top * (1 + 1e-6))
+    chosen = inside & np.isfinite(clock_to_q)
     if np.count_nonzero(chosen) < 4:
         raise MeasurementError(f"{np.count_nonzero(chosen)} usable points in the log-law fit, need 4")
     slope, intercept = np.polyfit(np.log(deltas[chosen]), clock_to_q[chosen], 1)
@@ -377,8 +379,8 @@ def characterise(folder, sync, mode, vdd):
     nominal = float(clock_to_q[-1])
     return {"tau": tau, "window": window(tau, intercept, nominal), "nominal": nominal,
             "setup": setup_time(pins, clock_to_q, nominal), "residual": residual,
-            "bracket": high - low, "points": int(np.count_nonzero((deltas >= FIT_BOTTOM)
-                                                                  & (deltas <= FIT_TOP))),
+            "bracket": high - low, "points": int(np.count_nonzero(
+                (deltas >= FIT_BOTTOM * (1 - 1e-6)) & (deltas <= FIT_TOP * (1 + 1e-6)))),
             "cpu": cpu}
 
 

@@ -268,3 +268,9 @@ def test_configuration_appends_the_bench(tmp_path):
     text = mtbf.configuration(base)
     assert text.startswith('include = "limits.toml"\n')
     assert 'name    = "mtbf"' in text and 'command = "python3 -m benches.mtbf run"' in text
+
+
+def test_fit_keeps_points_a_rounding_error_off_its_ends():
+    deltas = np.array([1e-14, 4.6e-14, 2.2e-13, 1e-12]) * np.array([1 - 1e-12, 1, 1, 1 + 1e-12])
+    tau, _, _ = mtbf.fit_resolution(deltas, law(deltas))
+    assert tau == pytest.approx(TAU, rel=1e-6)
