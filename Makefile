@@ -294,3 +294,17 @@ jitter: all
 	done; exit $$status
 	python3 -m benches.jitter collect $(JITTER_DIR) \
 	    --run "make jitter at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', uncommitted')"
+
+# Synchroniser flops' resolution and MTBF at every corner, from a scratch configuration
+MTBF_DIR := $(BUILD)/mtbf
+
+.PHONY: mtbf
+
+mtbf:
+	@mkdir -p $(MTBF_DIR)
+	python3 -m benches.mtbf config $(CONFIG) > $(MTBF_DIR)/kei_deskew_mtbf.toml
+	@status=0; for corner in $(LOOP_CORNERS); do \
+	    nice -n 10 signoff sim $(MTBF_DIR)/kei_deskew_mtbf.toml mtbf --corner $$corner --samples 0 \
+	        --out $(MTBF_DIR)/$$corner > $(MTBF_DIR)/$$corner.log 2>&1 || status=1; \
+	    echo "== $$corner"; cat $(MTBF_DIR)/$$corner.log; \
+	done; exit $$status
