@@ -581,7 +581,101 @@ main timing term at the pin.
 7.5 Synchronisers
 -----------------
 
-MTBF_TEXT
+deskew_ctrl runs on CLKDIV. update_en and the reset release pass through two flops,
+EARLY, JUDGE and the monitor flags through one, and the first flop of each is a kit
+sky130_fd_sc_hd__dfrtp cell (dfrtp_4 for EARLY, dfrtp_1 for the others). The
+metastability bench (``make mtbf``, commit 0b4fe80 for ff and bf86b93 for ss and tt)
+simulates each first flop at transistor level with its routed driver and fan-out,
+searches the balance point of data against clock to 1 fs and fits the clock-to-Q delay
+against the logarithm of the offset from 10 fs to 1 ps. The table below gives the
+worse edge's time constant tau and window T_w.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Flop
+     - tt_27C_1v80 tau, T_w (ps)
+     - ss_125C_1v71 tau, T_w (ps)
+     - ff_m40C_1v89 tau, T_w (ps)
+   * - update_meta (dfrtp_1)
+     - 44.0, 19.5
+     - 57.1, 35.3
+     - 26.0, 14.5
+   * - judge_s (dfrtp_1)
+     - 42.4, 21.5
+     - 56.3, 42.7
+     - 26.6, 12.8
+   * - early_s (dfrtp_4, 22 loads)
+     - 43.0, 20.7
+     - 55.9, 38.4
+     - 26.7, 10.8
+   * - rst_meta, reset release
+     - 45.4, 89.8
+     - 55.4, 123.2
+     - 28.6, 105.7
+
+MTBF = exp(t_r / tau) / (T_w f_clk f_data) gives the figures below as powers of ten of
+years. For the two-flop inputs t_r is one CLKDIV period less the first flop's
+clock-to-Q delay and the second's setup time, and update_en and rst_n are taken to
+change at up to 1 MHz. A single flop has only the setup slack of its worst path behind
+it (0.87 ns for early_s, 6.12 ns for judge_s and 1.47 ns for the monitor flags at
+100 MHz, OpenSTA at the kit's ss_100C_1v60 Liberty corner). For those, a detector or
+monitor output that resolves late is taken, as a worst case, to be asynchronous data
+changing at the CLKDIV rate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - log10 MTBF (years)
+     - tt, 100 MHz
+     - tt, 40 MHz
+     - ss, 100 MHz
+     - ss, 40 MHz
+     - ff, 100 MHz
+     - ff, 40 MHz
+   * - update_en (two flops)
+     - 85.0
+     - 233.3
+     - 61.5
+     - 176.0
+     - 152.6
+     - 403.3
+   * - rst_n release (two flops)
+     - 81.2
+     - 225.1
+     - 63.3
+     - 181.3
+     - 136.9
+     - 365.0
+   * - EARLY (one flop), worst case
+     - -3.7
+     - 148.7
+     - -6.3
+     - 111.1
+     - 1.7
+     - 246.7
+   * - JUDGE (one flop), worst case
+     - 50.2
+     - 204.6
+     - 34.5
+     - 151.1
+     - 87.7
+     - 333.8
+   * - MON_EARLY, MON_LATE (one flop), worst case
+     - 2.5
+     - 157.0
+     - -1.4
+     - 115.2
+     - 11.6
+     - 257.7
+
+In normal operation EARLY settles 492, 640 and 843 ps after its SCLK edge at ff, tt and
+ss (phase detector bench). At tt, with CLKDIV 249 ps after SCLK's rise (loop bench),
+it changes 0.39 ns after a CLKDIV edge and 0.86 ns before one, so early_s can only go
+metastable when the detector itself has resolved late by that much. That rate was not
+measured, so the worst case stands: at
+100 MHz it gives EARLY an MTBF of about 15 s at ss and 1.7 h at tt, and the monitor
+flags about 15 days at ss. It is an open item (section 10).
 
 8 Verification
 ==============
