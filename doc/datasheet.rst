@@ -972,14 +972,14 @@ section 5). The run before that, on commit e4ea2bd, preceded the drawn fine line
 9.3 Self-test on transistors
 ----------------------------
 
-This record is of the self-test before commit ffa0140, a single move of four units
-before lock. The present self-test, after lock with a two-unit and then a four-unit move
-(section 5.2), has no transistor record yet, and ``make selftest-run`` still reads the
-previous sequence. ``make selftest-run`` started the whole transistor deck at tt through
-the self-test preset at the lock codes of the tt loop run (coarse 16, fine 7, SEL 0), on
-commit 8bbe636. The coarse code moved from 16 to 20 and back, CLK0 moved by 536 ps (the model's
-four-unit figure is 538 ps), both monitor flags rose and cleared after the restore,
-selftest_fail stayed low and lock rose 91 ns after reset release. The run took 8.3
+``make selftest-run`` starts the whole transistor deck at tt through the self-test
+preset at the lock codes of the tt loop run (coarse 16, fine 7, SEL 0), with the
+extracted fine line. On commit fdaf0d4 the self-test entered at 54 ns, and the coarse
+code went from 16 to 18 at 64 ns, to 20 at 84 ns and back to 16 at 104 ns. The two-unit
+move shifted CLK0 by 268.9 ps, MON_LATE rose 2.9 ns after it and MON_EARLY stayed low,
+so the named flag tripped. The four-unit move shifted CLK0 by 538.2 ps, against the
+model's 538 ps, and both flags were high. Both cleared 2.9 ns after the restore,
+selftest_fail stayed low and lock rose 112 ns after reset release. ngspice took 3.8
 CPU-minutes.
 
 9.4 Crossing corners
@@ -1131,6 +1131,48 @@ passive crossings. The nominal trips of that run moved by at most 1.0 ps from th
 (81.8 ps low at ss with low passives), and monitor_trip_high is 173.7 ps at ss -40 C
 against 180. The detector's offset at ss -40 C and rx_ref less rx_fb at three crossings
 miss their rows. These misses are listed as open.
+
+``benches/crossings.toml`` now holds detector_offset and ref_fb_edges with the limits of
+the CI rows, and simulates the fine line from its extracted layout. The detector and
+path benches ran once at each crossing on the present netlists (commits 56ab6ec and
+75f831c, schematic with the extracted fine line), with the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss -40 C 1.71 V
+     - ff 125 C 1.71 V
+     - ss 125 C 1.71 V, res and cap low
+     - ff -40 C 1.89 V, res and cap high
+   * - detector offset (ps), at most 5
+     - 4.72
+     - 3.06
+     - 3.43
+     - 1.83
+   * - rx_ref less rx_fb (ps), at most 3
+     - -4.37
+     - 3.88
+     - 3.69
+     - -0.81
+   * - detector wrong decisions inside the capture limit, 0
+     - 0
+     - not run
+     - 0
+     - not run
+   * - judgment band (ps)
+     - 18.8
+     - 10.4
+     - 21.7
+     - 9.4
+
+The detector's offset is met at every crossing, and the two wrong decisions at ss with
+low passives are gone since the detector's weak pull-ups were doubled (commit 44107d6).
+ref_fb_edges misses at three crossings by 0.7 to 1.4 ps, so ``make crossings`` fails.
+The miss is open (section 10). The waveforms of the detector case showed that a stale
+EARLY after a large jump follows the time both inputs are low before REF rises, which
+lets the mutex recharge, and not FB's level at REF's rise. The bench's capture rule
+(FB's shorter phase less 30 ps) stands as an approximation of that recharge window.
 
 9.5 Block figures and CI time
 -----------------------------
