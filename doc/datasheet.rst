@@ -711,8 +711,17 @@ names an end.
    * - monitor
      - CLK0 from the output mirror swept against SCLK at 800 MHz, both signs, with SCLK
        from clkbuf_4 and from both ends of the pin range, clkbuf_2 and clkbuf_16 (30
-       mismatch samples at tt, at the middle of the range)
+       mismatch samples at tt, each at the middle and both ends of the range)
      - trip_min_ps, trip_max_ps
+   * - power
+     - the loop deck at each corner's lock codes without logic, 800 MHz and 45% duty,
+       with each block on a supply source of its own, averaged over one CLKDIV period
+     - receivers_mw to monitor_mw, total_mw
+   * - judge
+     - the path bench's judgment fixture at 800 MHz and 45% duty with SCLK from the slow
+       end of the pin range, the switch point walked down from JUDGE high, nominal and
+       in ten mismatch copies under one seed
+     - late_margin_ps
    * - path
      - receivers, adjuster and mirror with the detector on REF and FB; the judgment flop's
        switch on SCLK's fall against DCLK0's fall; rx_ref with SCLK from each end and the
@@ -721,8 +730,9 @@ names an end.
        judge_fall_offset_ps, mirror_skew_ps
    * - phase_detector
      - REF through rx_ref, FB from the DCLK0 replica through rx_fb, at 40, 45 and 60% duty,
-       FB jumping across REF by 25 to 575 ps either way, and 150 and 1,000 ps at 320 MHz
-     - offset_abs_ps, wrong_decisions, decisions_judged
+       FB jumping across REF by 25 to 575 ps either way, and 150 and 1,000 ps at 320 MHz;
+       with PD_MISMATCH=1 also the 30 mismatch copies
+     - offset_abs_ps, wrong_decisions, decisions_judged, mismatch_from_nominal_ps
    * - divider
      - the divider through rx_div from three power-up states and at 40, 45 and 60% duty,
        320 and 800 MHz
@@ -802,7 +812,7 @@ ramped down to minus that and back at 0.5 ps a REF cycle, and EARLY is read befo
 SCLK rise. The CLK0-to-SCLK offset where EARLY changes is the loop's threshold, on
 transistors, in each direction. The static error and its bound are formed from it as
 section 9.9 describes, with the detector's mismatch offset from 30 fixed-seed copies in
-one deck through rx_ref and rx_fb with their loads, each with FB ramped across REF
+three decks of ten (seeds 11, 12 and 13) through rx_ref and rx_fb with their loads, each with FB ramped across REF
 in 3 ps steps from its own measured mirror delay, and the SCLK edge shift from the path
 bench's deck, both run beside the settling run.
 
