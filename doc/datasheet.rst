@@ -1666,3 +1666,44 @@ judgment).
 
 Every run flagged each step and relocked. The whole transistor form of the target
 (``LATE_FORM=whole``) has not been run.
+
+10 Open items
+=============
+
+Everything that is not met or not built stands in ``signoff/pending``, which every CI run
+prints. The plan's budgets below are project rows of ``signoff/kei_deskew.toml``, each
+with three attempts recorded in Design failures, section 9, and none of them is a limit
+of the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Figure, source and run
+     - Target
+   * - receiver delay (row receiver_delay_budget)
+     - RX_DELAY
+     - 60 ps, plan
+   * - receiver duty distortion (row receiver_duty_budget)
+     - RX_DUTY
+     - 10 ps, plan
+   * - monitor power (row monitor_power_budget)
+     - MON_POWER
+     - 0.4 mW, plan
+   * - logic size (row logic_size_budget)
+     - LOGIC_CELLS
+     - about 500 cells, plan
+   * - logic power in service
+     - 1.60 mW at tt and 1.27 mW at ss, gate-level activity through a cold start and 600
+       edges of tracking (``make logic-power``, commit 921fdd2, routed netlist)
+     - 0.4 mW, plan
+   * - ref_fb_edges at the crossings
+     - -4.37, 3.88 and 3.69 ps at ss -40 C, ff 125 C and ss 125 C with low passives
+       (section 9.4, schematic with the extracted fine line)
+     - 3 ps, project row
+   * - EARLY synchroniser at 100 MHz
+     - worst-case MTBF of about 15 s at ss (section 7.5, transistor-level kit flop)
+     - not set
+
+The stretch row of the static error, 25 ps, is printed and gates nothing. It is met at
+STRETCH_MET and missed at STRETCH_MISSED in the two-run form.

@@ -575,3 +575,27 @@ search state. The 15-bit hit count, the carry search's adders and clamps, the tw
 thermometer encoders and the read multiplexer give about 1,500 gates. The plan's 500
 cells did not count them, and no setting of the flow removes function.
 
+
+**rx_ref less rx_fb at the crossings, 3 ps.** The difference reaches -4.37, 3.88 and
+3.69 ps at ss -40 C 1.71 V, ff 125 C 1.71 V and ss 125 C with low passives (path bench,
+commit 75f831c). The replica drives a MIM capacitor so that it tracks CLK0's MIM load,
+while SCLK's edge comes from a kit buffer into gates and wire capacitance, which do not
+follow the capacitor corner. Between the capacitor corners DCLK0's rise moves by 10.6
+to 13.4 ps, and the receiver turns 0.35 to 0.46 ps of delay from each picosecond of
+edge. Each attempt edited a scratch copy of the mirror's netlist, schematic.
+
+1. The replica's MIM replaced by an NMOS and a PMOS gate of L 1 um, W 4.6 um: -0.15,
+   -0.09 and 1.06 ps at tt, ss and ff and 0.32, 0.99, -0.09 and 1.06 ps at the four
+   crossings, met everywhere, but the mirror skew at ff went from -1.36 to -7.48 ps.
+2. The replica's last PMOS on the clock buffer's high-Vt type (W 13 um): -5.60, 4.54 and
+   -3.16 ps at three crossings and a mirror skew of up to -17.6 ps. It failed.
+3. A MIM of 3.4 by 3.4 um with gates of W 2.3 um: -0.36, -1.80 and 1.71 ps at tt, ss
+   and ff and -2.54, 2.31, 1.67 and -0.15 ps at the crossings, with the mirror skew
+   within 5 ps and the detector offset at most 3.24 ps. The path bench's judgment walk
+   then missed its window at ff -40 C 1.89 V with high passives, so that corner gave no
+   figure.
+
+The first and third attempts hold the row at every corner, so the limit is within
+reach of this architecture. Neither is adopted: each changes the mirror, whose skew
+enters the static error, and would need the loop, line and monitor benches and a new
+whole-loop record, which were not run. The item stays open.
