@@ -14,6 +14,9 @@ import numpy as np
 
 KIT_CELLS = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\noption klu\n"
+SINGULAR         = re.compile(r"^\s*warning: singular matrix", re.IGNORECASE)
+STEPPING_STARTED = re.compile(r"^\s*note: starting (dynamic gmin|source) stepping", re.IGNORECASE)
+STEPPING_DONE    = re.compile(r"^\s*note: (dynamic gmin|source) stepping completed", re.IGNORECASE)
 NGSPICE_ERROR = re.compile(
     r"^\s*(error|fatal|.*\berror:|.*could not find|.*unknown subckt|.*singular matrix"
     r"|.*timestep too small|.*no such vector|.*failed!|.*is not available|.*simulation\(s\) aborted)",
@@ -182,6 +185,30 @@ def deck_preamble(title, include_kit_cells=True):
 
 
 # Running ngspice
+def ngspice_problems(text):
+    """Error lines of an ngspice log.
+
+    A singular matrix at the operating point that dynamic gmin or source stepping then
+    resolves is not one: the stepping finds the operating point that the direct solve
+    could not, and the transient starts from it.
+    """
+    lines = text.splitlines()
+    problems = []
+    for index, line in enumerate(lines):
+        if not NGSPICE_ERROR.match(line):
+            continue
+        if SINGULAR.match(line) and resolved_by_stepping(lines[index + 1:index + 4]):
+            continue
+        problems.append(line)
+    return problems
+
+
+def resolved_by_stepping(following):
+    started = [line for line in following if STEPPING_STARTED.match(line)]
+    done = [line for line in following if STEPPING_DONE.match(line)]
+    return bool(started) and bool(done)
+
+
 def run_ngspice(deck_text, folder, name, priority=0):
     return run_ngspice_timed(deck_text, folder, name, priority)[0]
 
@@ -207,7 +234,7 @@ def run_ngspice_timed(deck_text, folder, name, priority=0):
         process.returncode = os.waitstatus_to_exitcode(status)
         output.seek(0)
         text = output.read()
-    problems = [line for line in text.splitlines() if NGSPICE_ERROR.match(line)]
+    problems = ngspice_problems(text)
     if process.returncode != 0 or problems:
         detail = "; ".join(problems[:5]) or f"exit code {process.returncode}"
         raise SimulationError(f"ngspice failed on {deck}: {detail}")

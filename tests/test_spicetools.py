@@ -227,3 +227,29 @@ def test_smooth_clock_step_moves_every_rise_from_its_time():
 def test_smooth_clock_bad_arguments_raise(arguments):
     with pytest.raises(ValueError):
         spicetools.smooth_clock_expression(**arguments)
+
+
+# -----------------------------------------------------------------------------
+# Error lines of a log
+# -----------------------------------------------------------------------------
+RESOLVED_OP = """Warning: redefinition of .subckt receiver, ignored
+Warning: singular matrix:  check node xdut.fb
+
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+"""
+
+
+def test_singular_operating_point_resolved_by_stepping_is_no_problem():
+    assert spicetools.ngspice_problems(RESOLVED_OP) == []
+
+
+@pytest.mark.parametrize("text", [
+    "Warning: singular matrix:  check node xdut.fb\nNote: Starting dynamic gmin stepping\n"
+    "Warning: Dynamic gmin stepping failed\n",
+    "Warning: singular matrix:  check node xdut.fb\n Reference value :  1.2e-07\n",
+    RESOLVED_OP + "Warning: singular matrix:  check node clk0\ndoAnalyses: TRAN:  Timestep too small\n",
+    "Error: no such vector v(clk0)\n",
+])
+def test_singular_matrix_without_stepping_or_a_later_error_is_a_problem(text):
+    assert spicetools.ngspice_problems(text)
