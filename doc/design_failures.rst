@@ -423,6 +423,17 @@ got a figure. Fix: the whole form sweeps every fine code, as the two-run form do
 a bound that cannot be formed is reported while the other figures stand (commit
 d077dcb).
 
+**Singular matrix after the redrawn sheets.** With the sheets redrawn (netlists equal in
+every device and connection), ngspice at ss_125C_1v71 reported "singular matrix: check
+node xdut.fb" or "xmonitor.xfe.low_n" at the operating point of the whole loop, the
+line and the model's open-loop deck, then found the operating point by dynamic gmin
+stepping and ran on. The benches had treated every singular-matrix line as an error, so
+the loop, line and model benches at ss and the whole ss run of ``make loop-corners``
+(commit c396d02) gave no figure. The new netlist order changed the direct solve at the
+operating point, not the circuit. Fix: a singular matrix that gmin or source stepping
+resolves in the lines that follow is not an error, and every other one still is
+(commit 8b2c768).
+
 6 Drawn fine line
 =================
 
