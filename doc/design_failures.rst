@@ -429,8 +429,8 @@ node xdut.fb" or "xmonitor.xfe.low_n" at the operating point of the whole loop, 
 line and the model's open-loop deck, then found the operating point by dynamic gmin
 stepping and ran on. The benches had treated every singular-matrix line as an error, so
 the loop, line and model benches at ss and the whole ss run of ``make loop-corners``
-(commit c396d02) gave no figure. The new netlist order changed the direct solve at the
-operating point, not the circuit. Fix: a singular matrix that gmin or source stepping
+(commit c396d02) gave no figure. The runs of the same corner before the redraw gave no
+such warning. Fix: a singular matrix that gmin or source stepping
 resolves in the lines that follow is not an error, and every other one still is
 (commit 8b2c768).
 
