@@ -74,11 +74,16 @@ datasheet, section 9.5.
 
 Two commands set everything up on a fresh machine of this project's kind (SKY130 in
 `$PDK_ROOT`, ngspice 45, xschem, Verilator, Icarus Verilog and the `signoff` command
-on the path). The first runs the main job, the loop bench at the typical corner in its
-two runs (20.0 core-minutes of child CPU in the two-core CI run of commit 00f4237), and
-prints its figures:
+on the path). The first runs the main job, the loop bench at the typical corner in the
+two-run form that CI uses:
 
     bash .ci/setup && make loop
+
+It takes about 21 CPU-minutes, 12 minutes of wall time on two idle cores, and prints a
+line every three minutes with the phase (block figures, stand-in fit, settling run,
+short run) and the simulated time of the run in progress. It ends with the loop's
+figures, each row's verdict and the open items of `signoff/pending`. Its exit status
+follows `signoff`'s rule: 0 when every row that fails stands on the pending list.
 
 The second passes the tests (the model's pytest suite, then `signoff run` on every
 configuration in `signoff/`, then the list of open items, then its own core-minutes and
@@ -90,18 +95,25 @@ wall time):
 the versions the project is tested with and checks the tools' versions and the kit,
 each failing with its own message. `.ci/run` calls it, builds the netlists, the fine
 line's layout and the co-simulation library from source, and runs `make test`.
-Longer runs are make targets outside CI: `make loop-corners` (the whole transistor loop at
-the three corners side by side, about an hour of wall time and 200 core-minutes),
-`make crossings` (each block's shortest bench at four crossing corners, about
-20 minutes), `make line-sweep` (the line bench with every coarse code swept beside its
-taps at the three corners, about 12 minutes of wall time), `make selftest-run` (the
-self-test on transistors at tt, which still reads the self-test of before commit ffa0140
-and is open), `make glitch` (coarse steps, carries and a multi-unit jump at the three
-corners), `make loop-late` (the settling run with a second step that leaves CLK0 late,
-about 20 to 27 CPU-minutes a corner), `make coldstart-run` (a cold start on transistors
-at ff, 320 MHz and 60% duty, where the judgment chooses SEL, about 10 CPU-minutes),
-`make flow` (deskew_ctrl through the stock OpenROAD flow alone, about 6 minutes) and
-`make layout-plot` (the fine line's picture in the datasheet from its layout).
+
+The longer runs below are make targets outside CI. Their times are from the runs named
+in the datasheet.
+
+| Target | What it runs | Time |
+|---|---|---|
+| `make loop-corners` | the whole transistor loop at the three corners side by side | 40 minutes on four cores, 120 core-minutes |
+| `make crossings` | each block's shortest bench at four crossing corners | about 35 core-minutes |
+| `make line-sweep` | the line bench with every coarse code swept at the three corners | about 12 minutes |
+| `make selftest-run` | the self-test on transistors at tt | about 4 CPU-minutes |
+| `make glitch` | coarse steps, carries and a multi-unit jump at the three corners | 13 to 30 core-minutes |
+| `make loop-late` | the settling run with a second step that leaves CLK0 late | 20 to 27 CPU-minutes a corner |
+| `make coldstart-run` | a cold start on transistors at ff, 320 MHz and 60% duty | about 10 CPU-minutes |
+| `make jitter` | the random jitter estimate from device noise at the three corners | about 41 CPU-minutes |
+| `make mtbf` | the synchronisers' metastability at the three corners | 11 to 19 CPU-minutes a corner |
+| `make flow` | deskew_ctrl through the stock OpenROAD flow | about 6 minutes |
+| `make logic-power` | deskew_ctrl's power with the activity of a gate-level run | seconds after `make flow` |
+| `make netlist-compare BEFORE=REV` | every cell's netlist against an earlier revision | seconds |
+| `make layout-plot`, `make loop-plots RUN=...` | the datasheet's layout picture, lock transient and tuning curves | seconds |
 
 ## Sign-off
 
