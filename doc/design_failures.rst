@@ -610,3 +610,24 @@ The first and third attempts hold the row at every corner, so the limit is withi
 reach of this architecture. Neither is adopted: each changes the mirror, whose skew
 enters the static error, and would need the loop, line and monitor benches and a new
 whole-loop record, which were not run. The item stays open.
+
+**Logic power in service, 0.4 mW.** deskew_ctrl draws 1.603 mW at tt and 1.269 mW at ss
+with the activity of a gate-level run of the routed netlist through a cold start and 600
+edges of tracking (``make logic-power``, commit 921fdd2): 0.680 mW in the clock tree,
+0.763 mW in the registers and 0.160 mW in the gates at tt. The 185 flops clock on every
+100 MHz edge. Each attempt gated groups of flops through the kit's dlclkp_1 on a
+scratch copy of the RTL, enabled when the group's next value differs, and each routed
+with positive slack, no violation and a gate-level run equal to the twin on every edge.
+
+1. The 62 registered thermometer outputs: 1.450 mW at tt. The tree grew to 0.762 mW,
+   because the gated branches need balancing buffers and dummy loads.
+2. The register block and the monitor history: 1.475 mW.
+3. Both, with the SAR and search state, leaving 37 flops on the free-running clock:
+   0.840 mW at tt and 0.679 mW at ss, in 2,134 cells.
+
+The nine synchroniser and reset flops, the decision age, the free-running root of the
+tree and about 0.19 mW of data logic stay, and the tree's balancing cells took about
+0.12 mW in the third attempt, so gating with this flow ends near 0.55 to 0.6 mW by
+estimate. Reaching 0.4 mW would also need less data activity or a slower clock for the
+logic. No attempt is adopted, because the third changes the RTL after the transistor
+record.
