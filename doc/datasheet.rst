@@ -1610,14 +1610,43 @@ middle and fast drive. Before the bias every switch point lay 27 to 86 ps early.
      - 95.8, 109.8, 122.8
      - 65.0, 70.7, 76.4
 
-The bias must exceed the largest early offset, three sigma of the flop's mismatch, the
-SCLK edge shift and CLK0's pulse narrowing (29, 35 and 24 ps at tt, ss and ff). A script
-outside the benches measured the flop's mismatch over 16 seeds at 800 MHz, slow SCLK end:
-14.2 ps rms at ss and 5.9 ps at ff, so the bias needed is 164 ps at ss and 78 ps at ff,
-against 181 and 103 ps of shift. tt was not measured, and no bench holds the mismatch.
-The model's sweep (``python3 -m model.judgment``, 3,360 points a corner on the recorded
-figures) then leaves at most 0.64 of a period after the judgment, at least 56.6 ps inside
-its bound of 0.6 of a period plus the bias plus four fine steps at every corner.
+The bias must exceed the flop's own early offset, three sigma of its mismatch and the
+SCLK edge shift. The judge bench walks SCLK's fall with the slow drive, which carries
+the edge shift, at 800 MHz and 45% duty, nominal and in ten mismatch copies under one
+seed, and row judge_late_margin holds the nominal switch point less three sigma of the
+copies at zero or above. The table below gives its figures (commit 9cefc64, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Judge bench (ps)
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_m40C_1v89
+   * - nominal switch point, slow drive
+     - 77.5
+     - 99.6
+     - 64.4
+   * - copies' sigma, least copy
+     - 7.4, 67.6
+     - 11.6, 84.6
+     - 5.8, 54.2
+   * - late margin, row at least 0
+     - 55.3
+     - 64.8
+     - 47.2
+
+With CLK0's pulse narrowing (29, 35 and 24 ps) taken off as well, 26.4, 29.3 and 23.5 ps
+remain. The 320 MHz cases lie up to 3.9 ps less late at ss and are not in the row.
+
+The flop keeps its state on a marginal sample, so its switch point depends on the
+direction of approach. Walked down from JUDGE high (path bench, commit f691b8e) it
+switches 12.2, 21.7 and 8.3 ps earlier at tt, ss and ff than walked up. The model holds
+this band (``judge_band_ps`` in ``benches/loop_figures.json``) and keeps the flop's
+last state inside it. The model's sweep (``python3 -m model.judgment``, 6,720 points a
+corner on the recorded figures, from either power-up state) leaves at most 0.658 of a
+period after the judgment, at least 54.0 ps inside its bound of 0.6 of a period plus
+the bias plus four fine steps at every corner.
 
 ``make coldstart-run`` ran the settling form from a cold start at ff_m40C_1v89, 320 MHz,
 60% duty and 3,060 ps of skew, where the early sample chose SEL 1. The judgment chose
