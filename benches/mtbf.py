@@ -454,9 +454,7 @@ def main():
 
 def configuration(base):
     """The project's configuration with a bench entry for this run appended."""
-    entry = ["", "[[bench]]", 'name    = "mtbf"', 'command = "python3 -m benches.mtbf run"',
-             "minutes = 30", ""]
-    return pathlib.Path(base).read_text().rstrip("\n") + "\n" + "\n".join(entry)
+    return tools.scratch_configuration(base, "mtbf", [], 30)
 
 
 def command_line(argv=None):

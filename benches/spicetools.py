@@ -312,8 +312,10 @@ def scratch_configuration(base, bench, cells, minutes):
     """The project's configuration with one more bench entry, for a make target."""
     listed = ", ".join(f'"{cell}"' for cell in cells)
     entry = ["", "[[bench]]", f'name    = "{bench}"',
-             f'command = "python3 -m benches.{bench} run"', f"cell    = [{listed}]",
-             f"minutes = {minutes}", ""]
+             f'command = "python3 -m benches.{bench} run"']
+    if cells:
+        entry.append(f"cell    = [{listed}]")
+    entry += [f"minutes = {minutes}", ""]
     return pathlib.Path(base).read_text().rstrip("\n") + "\n" + "\n".join(entry)
 
 
