@@ -916,19 +916,18 @@ corners, because its recorded relock is the later of two runs (521 ns).
 -------------------------
 
 The whole transistor loop, with the real coarse line, the extracted fine line, every
-other block on schematic transistors and the logic co-simulated, ran at the three
-corners through ``make loop-corners`` on commit d077dcb. Later commits redraw the
-sheets with netlists equal in every device and connection (``make netlist-compare``),
-and change benches, documents and the MON_PERSIST write rule, which these runs do not
-exercise. The stimulus is the loop bench's (section 8), and the whole form is judged on
-the rows that apply to it. Every one was met at every corner. The detector's mismatch
-term comes from the 30 copies in one deck that this commit's bench ran (section 9.9).
-The figures are listed below beside the two-run figures of section 9.1.
+other block on schematic transistors and the logic co-simulated, ran through ``make
+loop-corners`` on the final design: tt and ff on commit c396d02, and ss on commit
+8b2c768, whose only change to the run is that a singular matrix resolved at the
+operating point no longer voids it (Design failures, section 5). Later commits change
+benches and documents only. The stimulus is the loop bench's (section 8), and the whole
+form is judged on the rows that apply to it, every one of which was met at every
+corner. The figures are listed below beside the two-run figures of section 9.1.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (whole run, make loop-corners, d077dcb)
+   * - Figure (whole run, make loop-corners)
      - tt_27C_1v80
      - ss_125C_1v71
      - ff_m40C_1v89
@@ -943,41 +942,47 @@ The figures are listed below beside the two-run figures of section 9.1.
    * - lol flagged, relocked, relock (ns after the step)
      - yes, yes, 350
      - yes, yes, 352
-     - yes, yes, 362
+     - yes, yes, 382
    * - mean offset, dither peak to peak, tracking error (ps)
-     - -0.6, 11.1, 6.1
-     - -2.6, 12.2, 8.8
-     - -2.2, 14.7, 9.6
+     - -0.5, 11.2, 6.1
+     - -2.7, 12.3, 8.8
+     - -2.2, 15.6, 10.0
+   * - detector mismatch term (ps)
+     - 3.9
+     - 6.7
+     - 3.4
    * - static error, row at most 45 (ps)
-     - 24.7
-     - 34.5
-     - 25.4
+     - 23.3
+     - 31.5
+     - 23.4
    * - static error's bound for any skew, row at most 45 (ps)
-     - 34.8
-     - 40.4
-     - 28.7
+     - 32.1
+     - 37.4
+     - 25.0
    * - power while locked (mW)
      - 4.39
      - 4.19
-     - 4.73
+     - 4.72
    * - model error after the step (%), largest (ps)
-     - 0.7, 7.1
-     - 13.5, 177.7
-     - 2.8, 31.0
+     - 0.7, 7.3
+     - 13.4, 176.6
+     - 2.8, 31.1
    * - division errors, first correction of the right sign
      - 0, yes
      - 0, yes
      - 0, yes
    * - CPU time of the transistor run (minutes)
-     - 27.2
-     - 25.0
-     - 34.4
+     - 27.9
+     - 26.1
+     - 38.6
 
-The three corners ran side by side on four cores in 39.3 minutes of wall time and 119.4
-core-minutes. The largest model error at ss, 177.7 ps, is about one coarse unit (176.6 ps
-at ss), and the mean error stays inside the 20% row. An earlier run of the same target on
-commit 75f831c ran the three transistor runs and then gave no figure (Design failures,
-section 5). The run before that, on commit e4ea2bd, preceded the drawn fine line.
+tt and ff ran side by side with ss on four cores in 38.8 minutes of wall time and 126.8
+core-minutes, and ss ran again alone in 31.0 minutes and 36.6 core-minutes. The
+largest model error at ss, 176.6 ps, is about one coarse unit (176.6 ps at ss), and the
+mean error stays inside the 20% row. The run stays in states FSAR, TRACK, LOCKED and
+REACQ, so the coarse walk is not exercised. Earlier runs of the target on commits
+75f831c and d077dcb (before the coarse walk) are recorded in Design failures, section
+5, and in the history of this section.
 
 9.3 Self-test on transistors
 ----------------------------
