@@ -493,17 +493,283 @@ calibration, so CLK0 must not launch DQS while lock is low.
 7.1 Results at each corner
 --------------------------
 
-RESULTS_TABLE
+The rows of the specification and the project are listed below with their figures
+from the release run of ``signoff run signoff/kei_deskew.toml --release`` on commit
+8b2c768, a clean clone. Loop, line, path, detector, judge, monitor, power and divider
+figures come from the schematic netlists with the extracted fine line, the model
+bench's from the model fed with block figures of the same run, and the flow's from
+the routed and extracted logic. The fine line's own configuration gives its step from
+the extracted layout alone (section 9.8). A blank means that the row holds the typical
+corner only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_m40C_1v89
+     - Bench
+   * - Lock at 800 MHz, 45% duty, from presets 300 ps off
+     - locks
+     - yes
+     - yes
+     - yes
+     - loop, settling run
+   * - Relock after the 200 ps SCLK step, lol flagged
+     - relocks
+     - yes
+     - yes
+     - yes
+     - loop, settling run
+   * - Static error, mean offset plus half the dither (ps)
+     - < 45
+     - 24.7
+     - 29.8
+     - 22.6
+     - loop, settling run and ramp
+   * - Static error, stretch row (ps)
+     - < 25
+     - 24.7
+     - 29.8
+     - 22.6
+     - loop, settling run and ramp
+   * - Static error's bound for any skew (ps)
+     - <= 45
+     - 33.3
+     - 38.3
+     - 27.5
+     - loop, settling run and ramp
+   * - Fine step, largest (ps)
+     - < 30
+     - 12.6
+     - 13.9
+     - 10.6
+     - line bench
+   * - Fine range (coarse steps)
+     - >= 1.2
+     - 2.19
+     - 1.98
+     - 2.23
+     - line bench
+   * - Fine range, least of 20 mismatch samples (coarse steps)
+     - >= 1.2
+     - 2.01
+     -
+     -
+     - line bench
+   * - Coarse plus fine range (ns)
+     - >= 1.875
+     - 4.47
+     - 5.83
+     - 3.50
+     - line bench
+   * - Self-test shift, four coarse units (ps)
+     - >= 250
+     - 537
+     - 704
+     - 419
+     - line bench
+   * - Monitor trip, lower and upper (ps)
+     - 55 to 180
+     - 94.6, 134.6
+     - 106.3, 157.7
+     - 78.3, 111.8
+     - monitor bench
+   * - Monitor trip, least of 30 mismatch samples (ps)
+     - >= 55
+     - 88.8
+     -
+     -
+     - monitor bench
+   * - Cold-start lock, worst of grid and 1,000 random starts (SCLK cycles)
+     - < 1,000
+     - 744
+     - 744
+     - 744
+     - model bench (model)
+   * - Power at 800 MHz (mW)
+     - < 6
+     - 4.35
+     - 4.12
+     - 4.69
+     - loop, short run
+   * - Model against the transistors after the step (%)
+     - <= 20
+     - 0.6
+     - 0.5
+     - 9.7
+     - loop, settling run and model
+   * - Detector offset (ps)
+     - <= 5
+     - 0.95
+     - 2.48
+     - 1.52
+     - phase detector bench
+   * - Detector wrong decisions, re-arming
+     - 0
+     - 0
+     - 0
+     - 0
+     - phase detector bench
+   * - rx_ref less rx_fb (ps)
+     - <= 3
+     - 0.13
+     - 2.45
+     - 2.51
+     - path bench
+   * - Judgment late margin, less three sigma (ps)
+     - >= 0
+     - 47.0
+     - 57.9
+     - 45.3
+     - judge bench
+   * - Divider ratio errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - divider bench
+   * - Short run: division errors, first move corrects
+     - 0, yes
+     - 0, yes
+     - 0, yes
+     - 0, yes
+     - loop, short run
+   * - Detector's worst mismatch copy from nominal (ps)
+     - <= 8, plan
+     - 3.9
+     - 6.7
+     - 3.4
+     - loop, detector copies
+   * - Receiver delay (ps)
+     - <= 60, plan
+     - 91.1
+     - 121.1
+     - 71.3
+     - path bench
+   * - Receiver duty distortion (ps)
+     - +-10, plan
+     - -8.6
+     - -16.1
+     - +3.9
+     - path bench
+   * - Monitor power with its receivers (mW)
+     - <= 0.4, plan
+     - 0.85
+     -
+     -
+     - power bench
+   * - Logic: setup, hold slack (ns), routing violations
+     - >= 0, >= 0, 0
+     - 0.558, 0.092, 0
+     -
+     -
+     - flow bench (routed, extracted)
+   * - Logic size (cells)
+     - about 500, plan
+     - 1,907
+     -
+     -
+     - flow bench (routed)
+
+Every row is met except the stretch row at ss, which gates nothing, and the four plan
+budgets of section 10, whose three attempts each are recorded. The cold-start figure
+is the model's, and every other figure is a transistor-level simulation.
 
 7.2 Power by block
 ------------------
 
-POWER_TABLE
+The power bench holds the loop deck at each corner's lock codes (coarse 16, fine 6,
+10 and 13) without logic, at 800 MHz and 45% duty, with each block on a supply source
+of its own, and averages each source over one CLKDIV period. The tt figures come from
+the release run of commit 8b2c768 and the ss and ff figures from ``signoff sim
+signoff/kei_deskew.toml power`` on commit afb56da (schematic netlists with the
+extracted fine line). The logic's figure is from ``make logic-power`` (section 9.10).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block (mW)
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_m40C_1v89
+   * - receivers (rx_in, rx_ref, rx_fb, rx_div)
+     - 0.309
+     - 0.288
+     - 0.331
+   * - phase_adjuster
+     - 0.232
+     - 0.215
+     - 0.252
+   * - coarse_line
+     - 0.655
+     - 0.608
+     - 0.708
+   * - fine_line (extracted)
+     - 0.623
+     - 0.603
+     - 0.727
+   * - output_mirror, with CLK0 into 200 fF
+     - 1.502
+     - 1.458
+     - 1.553
+   * - phase_detector
+     - 0.175
+     - 0.165
+     - 0.186
+   * - divider
+     - 0.047
+     - 0.044
+     - 0.049
+   * - monitor, with its receivers
+     - 0.846
+     - 0.792
+     - 0.906
+   * - analog total
+     - 4.388
+     - 4.172
+     - 4.712
+   * - deskew_ctrl at 100 MHz, tracking (routed, kit Liberty tt and ss)
+     - 1.603
+     - 1.269
+     -
+
+The analog total agrees with the loop's short run (4.35, 4.12 and 4.69 mW), which
+holds the power row. The mirror's last stage, which charges the 200 fF load
+(0.52 mW at 1.8 V and 800 MHz), takes the largest share.
 
 7.3 Lock and relock
 -------------------
 
-LOCK_TABLE
+The lock and relock times below count from reset release and from the 200 ps SCLK
+step, at 800 MHz and 45% duty with presets about 300 ps early. The two-run figures come
+from the release run of commit 8b2c768 and the whole-run figures from ``make
+loop-corners`` (section 9.2), both schematic netlists with the extracted fine line. A
+cold start is bounded by the logic at 123 CLKDIV cycles (984 SCLK cycles), and the
+model's worst over its grid and 1,000 random starts is 744 SCLK cycles (model bench,
+same release run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lock, relock (ns)
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_m40C_1v89
+   * - two-run form, settling run
+     - 360, 349
+     - 340, 351
+     - 420, 491
+   * - whole transistor run
+     - 352, 350
+     - 332, 352
+     - 411, 382
+   * - model's replay of the settling run's lock
+     - 360
+     - 340
+     - 359
 
 7.4 Random jitter (estimate)
 ----------------------------
@@ -526,7 +792,7 @@ line).
 
 The rms jitter of one CLK0 rise is listed below by block. The detector's own input
 noise is not estimated. The bang-bang dither is deterministic and is listed apart,
-from the two-run loop bench.
+from the two-run loop bench of the release run of commit 8b2c768.
 
 .. list-table::
    :header-rows: 1
@@ -568,9 +834,9 @@ from the two-run loop bench.
      - 0.949
      - 0.506
    * - bang-bang dither, peak to peak, deterministic (ps)
-     - DITHER_TT
-     - DITHER_SS
-     - DITHER_FF
+     - 11.8
+     - 11.0
+     - 15.0
 
 The coarse line gives most of the random jitter, because an edge crosses 2 x 16 NAND
 stages at the lock code. The random part is small beside the dither, which remains the
@@ -979,8 +1245,8 @@ corner. The figures are listed below beside the two-run figures of section 9.1.
 tt and ff ran side by side with ss on four cores in 38.8 minutes of wall time and 126.8
 core-minutes, and ss ran again alone in 31.0 minutes and 36.6 core-minutes. The
 largest model error at ss, 176.6 ps, is about one coarse unit (176.6 ps at ss), and the
-mean error stays inside the 20% row. The run stays in states FSAR, TRACK, LOCKED and
-REACQ, so the coarse walk is not exercised. Earlier runs of the target on commits
+mean error stays inside the 20% row. After IDLE the runs stay in FSAR, TRACK, LOCKED
+and REACQ, so the coarse walk is not exercised. Earlier runs of the target on commits
 75f831c and d077dcb (before the coarse walk) are recorded in Design failures, section
 5, and in the history of this section.
 
