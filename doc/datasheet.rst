@@ -737,8 +737,8 @@ extracted fine line). The logic's figure is from ``make logic-power`` (section 9
      -
 
 The analog total agrees with the loop's short run (4.35, 4.12 and 4.69 mW), which
-holds the power row. The mirror's last stage, which charges the 200 fF load
-(0.52 mW at 1.8 V and 800 MHz), takes the largest share.
+holds the power row. The output mirror takes the largest share, and charging the 200 fF
+load alone costs 0.52 mW at 1.8 V and 800 MHz.
 
 7.3 Lock and relock
 -------------------
@@ -1971,9 +1971,11 @@ Every run flagged each step and relocked. The whole transistor form of the targe
 =============
 
 Everything that is not met or not built stands in ``signoff/pending``, which every CI run
-prints. The plan's budgets below are project rows of ``signoff/kei_deskew.toml``, each
-with three attempts recorded in Design failures, section 9, and none of them is a limit
-of the specification.
+prints, and the items below are all of them. None is a limit of the specification. The
+first four are the plan's budgets, held by project rows of ``signoff/kei_deskew.toml``
+with three attempts each, recorded in Design failures, section 9, and in
+``doc/attempts/``. The logic's power has three attempts recorded there too. The crossing
+miss has a fix that was not taken, and the EARLY synchroniser has no attempt yet.
 
 .. list-table::
    :header-rows: 1
@@ -1982,28 +1984,31 @@ of the specification.
      - Figure, source and run
      - Target
    * - receiver delay (row receiver_delay_budget)
-     - RX_DELAY
+     - 91.1, 121.1 and 71.3 ps at tt, ss and ff (path bench, release run of
+       commit 8b2c768, schematic)
      - 60 ps, plan
    * - receiver duty distortion (row receiver_duty_budget)
-     - RX_DUTY
+     - -8.6, -16.1 and +3.9 ps (path bench, same run)
      - 10 ps, plan
    * - monitor power (row monitor_power_budget)
-     - MON_POWER
+     - 0.85 mW at tt (power bench, same run)
      - 0.4 mW, plan
    * - logic size (row logic_size_budget)
-     - LOGIC_CELLS
+     - 1,907 routed cells without taps and fill (flow bench, same run)
      - about 500 cells, plan
    * - logic power in service
      - 1.60 mW at tt and 1.27 mW at ss, gate-level activity through a cold start and 600
-       edges of tracking (``make logic-power``, commit 921fdd2, routed netlist)
+       edges of tracking (``make logic-power``, commit 921fdd2, routed netlist); three
+       clock-gating attempts reached 1.45, 1.48 and 0.84 mW at tt
      - 0.4 mW, plan
    * - ref_fb_edges at the crossings
      - -4.37, 3.88 and 3.69 ps at ss -40 C, ff 125 C and ss 125 C with low passives
-       (section 9.4, schematic with the extracted fine line)
+       (section 9.4, schematic with the extracted fine line); a replica load of
+       transistor gates met it everywhere on a scratch netlist and was not adopted
      - 3 ps, project row
    * - EARLY synchroniser at 100 MHz
      - worst-case MTBF of about 15 s at ss (section 7.5, transistor-level kit flop)
      - not set
 
 The stretch row of the static error, 25 ps, is printed and gates nothing. It is met at
-STRETCH_MET and missed at STRETCH_MISSED in the two-run form.
+tt and ff (24.7 and 22.6 ps) and missed at ss (29.8 ps) in the two-run form.
