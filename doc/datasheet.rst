@@ -1097,12 +1097,12 @@ divider_ratio and cold_lock at tt alone, so that a fault reruns one corner.
 9.1 Closed loop in the two-run form
 -----------------------------------
 
-The loop bench ran in the two-run form at the three corners in the final CI run (a clean
-clone of commit 00f4237 on two cores, schematic blocks with the extracted fine line,
-logic co-simulated). Its figures are listed below. Every settling-run figure comes from the run
-with the stand-in delay line and divider, and every short-run figure from the whole
-transistor deck. The model's replay uses the block figures measured in the same bench
-run. CPU is child CPU from the operating system.
+The loop bench ran in the two-run form at the three corners in the release run of
+commit 8b2c768 (a clean clone on eight cores shared with other runs, schematic blocks
+with the extracted fine line, logic co-simulated). Its figures are listed below. Every
+settling-run figure comes from the run with the stand-in delay line and divider, and
+every short-run figure from the whole transistor deck. The model's replay uses the
+block figures measured in the same bench run. CPU is child CPU from the operating system.
 
 .. list-table::
    :header-rows: 1
@@ -1112,8 +1112,8 @@ run. CPU is child CPU from the operating system.
      - ss_125C_1v71
      - ff_m40C_1v89
    * - settling run: starting offset, CLK0 early (ps)
-     - 330
-     - 301
+     - 329
+     - 300
      - 317
    * - settling run: lock (ns after reset release), model's replay
      - 360, 360
@@ -1122,39 +1122,39 @@ run. CPU is child CPU from the operating system.
    * - settling run: lol flagged, relocked, relock (ns after the step)
      - yes, yes, 349
      - yes, yes, 351
-     - yes, yes, 371
+     - yes, yes, 491
    * - settling run: mean offset, dither peak to peak (ps)
-     - 0.3, 11.9
-     - -0.9, 11.1
-     - -1.1, 15.2
+     - 0.6, 11.8
+     - -0.9, 11.0
+     - -1.7, 15.0
    * - settling run: held-code threshold, rising and falling offset (ps)
-     - 1.1, 2.2
-     - -0.8, -0.8
-     - 0.9, 3.2
+     - 1.7, 3.3
+     - -2.3, -0.9
+     - -0.1, 3.8
    * - settling run: static error, its bound for any skew (ps)
-     - 25.9, 33.9
-     - 33.0, 40.8
-     - 24.5, 29.5
+     - 24.7, 33.3
+     - 29.8, 38.3
+     - 22.6, 27.5
    * - settling run: model error after the step (%), largest (ps)
-     - 0.6, 7.1
+     - 0.6, 7.3
      - 0.5, 10.0
-     - 2.8, 31.0
+     - 9.7, 164.9
    * - settling run: CLK0 runt pulses after lock
      - 0
      - 0
      - 0
    * - coarse stand-in against the line on the line bench, largest error (ps)
-     - 2.7
-     - 3.2
+     - 3.6
      - 4.2
+     - 3.7
    * - both stand-ins against the transistor line in the loop deck (ps)
-     - 2.5
-     - 2.6
-     - 0.9
+     - 2.8
+     - 2.4
+     - 1.4
    * - short run: starting error, CLK0 late (ps, fine steps)
-     - 52.5, 5.4
+     - 52.6, 5.4
      - 62.0, 5.4
-     - 40.1, 5.1
+     - 40.0, 5.1
    * - short run: first move corrects it, CLKDIV periods not 8 SCLK
      - yes, 0
      - yes, 0
@@ -1163,20 +1163,19 @@ run. CPU is child CPU from the operating system.
      - 4.35
      - 4.12
      - 4.69
-   * - CPU, settling and short run (minutes, two-core run)
-     - 6.3, 2.5
-     - 5.7, 2.3
-     - 8.3, 4.7
-   * - CPU, whole loop bench with its block benches (minutes, two-core run)
-     - 20.0
-     - 18.9
-     - 27.3
+   * - CPU, settling and short run (minutes)
+     - 6.9, 3.3
+     - 6.6, 2.9
+     - 9.5, 4.5
+   * - CPU, whole loop bench with its block benches (minutes)
+     - 23.0
+     - 21.6
+     - 28.9
 
-The power row is judged at tt on the short run. Power rose from 3.78 mW (commit 1633ef4)
-with the extracted fine line's wiring, the replica's own predriver and the monitor's
-sense-amplifier flops (0.84 mW with its receivers). At ff the dither spans two fine steps
-(15.2 ps) in the settled window. The ff run holds the logic 161 ns longer than the other
-corners, because its recorded relock is the later of two runs (521 ns).
+The power row is judged at tt on the short run. At ff the dither spans two fine steps
+(15.0 ps) in the settled window, and the model's largest error after the step is about
+one coarse unit (105 ps at ff) plus a fine step. The ff run holds the logic 161 ns longer
+than the other corners, because its recorded relock is the later of two runs (521 ns).
 
 9.2 Whole transistor runs
 -------------------------
