@@ -1173,8 +1173,9 @@ block figures measured in the same bench run. CPU is child CPU from the operatin
      - 28.9
 
 The power row is judged at tt on the short run. At ff the dither spans two fine steps
-(15.0 ps) in the settled window, and the model's largest error after the step is about
-one coarse unit (105 ps at ff) plus a fine step. The ff run holds the logic 161 ns longer
+(15.0 ps) in the settled window. The model's largest error after the step at ff,
+164.9 ps, exceeds a coarse unit (105 ps), while its mean error of 9.7% stays inside the
+row. The ff run holds the logic 161 ns longer
 than the other corners, because its recorded relock is the later of two runs (521 ns).
 
 9.2 Whole transistor runs
