@@ -1454,8 +1454,8 @@ lets the mutex recharge, and not FB's level at REF's rise. The bench's capture r
 9.5 Block figures and CI time
 -----------------------------
 
-The final CI run (a clean clone of commit 00f4237 on two cores, schematic blocks with the
-extracted fine line) gave the block figures below.
+The release run of commit 8b2c768 (a clean clone, schematic blocks with the extracted
+fine line) gave the block figures below.
 
 .. list-table::
    :header-rows: 1
@@ -1465,15 +1465,15 @@ extracted fine line) gave the block figures below.
      - ss_125C_1v71
      - ff_m40C_1v89
    * - fine step, largest, line bench (ps)
-     - 12.86
-     - 13.83
-     - 10.49
+     - 12.60
+     - 13.91
+     - 10.64
    * - fine step, largest, fine bench on the line alone (ps)
      - 13.56
      - 15.08
      - 11.65
    * - fine range (coarse units), worst of 20 mismatch samples at tt
-     - 2.20, 2.00
+     - 2.19, 2.01
      - 1.98
      - 2.23
    * - coarse unit, mean (ps)
@@ -1487,11 +1487,12 @@ extracted fine line) gave the block figures below.
    * - four-unit shift, smallest (ps)
      - 537
      - 704
-     - 420
+     - 419
    * - monitor trips over the SCLK range (ps), smallest of 30 mismatch samples at tt
-     - 94.6, 134.6, 100.9
+       over the middle and both ends
+     - 94.6, 134.6, 88.8
      - 106.3, 157.7
-     - 78.2, 111.8
+     - 78.3, 111.8
    * - detector offset (ps), wrong decisions of 198
      - 0.95, 0
      - 2.48, 0
