@@ -1767,9 +1767,10 @@ worse end of the SCLK pin range, with its sign. One run's mean offset is one dra
 a fine step, so the loop bench also prints a bound that holds for any skew: the held-code
 threshold plus the edge shift at the worse end, in magnitude, plus the largest fine step
 within two codes of the lock code, plus the mismatch offset. The mismatch term is the
-largest distance of 30 fixed-seed copies from the nominal offset, read within 1.5 ps by
-the 3 ps ramp. The table gives the terms from the loop bench (schematic blocks, extracted
-fine line) in the final CI run of commit 00f4237 (section 9.1).
+largest distance of 30 fixed-seed copies, in three decks of ten, from the nominal offset,
+read within 1.5 ps by the 3 ps ramp. The table gives the terms from the loop bench
+(schematic blocks, extracted fine line) in the release run of commit 8b2c768 (section
+9.1).
 
 .. list-table::
    :header-rows: 1
@@ -1779,44 +1780,46 @@ fine line) in the final CI run of commit 00f4237 (section 9.1).
      - ss_125C_1v71
      - ff_m40C_1v89
    * - mean offset
-     - 0.26
-     - -0.87
-     - -1.15
+     - 0.57
+     - -0.88
+     - -1.71
    * - rx_ref's shift at the worse end (slow at tt and ss, fast at ff)
      - 14.36
      - 18.54
      - -10.02
    * - half the dither
-     - 5.95
-     - 5.57
-     - 7.60
+     - 5.92
+     - 5.48
+     - 7.49
    * - detector mismatch offset (worst of 30 copies)
-     - 5.30
-     - 9.72
-     - 5.77
+     - 3.87
+     - 6.65
+     - 3.40
    * - static error, row static_error (at most 45, stretch 25)
-     - 25.9
-     - 33.0
-     - 24.5
+     - 24.7
+     - 29.8
+     - 22.6
    * - held-code threshold, rising and falling offset
-     - 1.13, 2.24
-     - -0.83, -0.76
-     - 0.88, 3.23
+     - 1.68, 3.32
+     - -2.29, -0.91
+     - -0.06, 3.78
    * - largest fine step near the lock code
-     - 11.98
-     - 13.32
-     - 9.64
+     - 11.78
+     - 13.34
+     - 9.54
    * - bound for any skew, row static_error_bound (at most 45)
-     - 33.9
-     - 40.8
-     - 29.5
+     - 33.3
+     - 38.3
+     - 27.5
 
 The bound is met at every corner. On commit 36d0e45 it was 45.5 ps at ss, with 14.4 ps of
 detector mismatch. The mutex's pairs, NMOS inputs and weak pull-ups were then doubled
-(design failures, "Static error bound at ss"), and the worst copy now sits 9.7 ps from
-the nominal offset at ss, still above the 8 ps planned, since the receivers' own
-mismatch sets it. The largest term is the SCLK edge (18.5 ps at the slow end), which the
-loop does not set. The stretch row is met at ff (24.5 ps) and missed at tt and ss.
+(Design failures, section 8). With the copies in three decks of ten under their own
+seeds, the worst copy sits 6.7 ps from the nominal offset at ss, against 9.7 ps for the
+thirty copies of one deck before, while the copies' spread stayed near 3.8 ps rms, so
+the change of the term is one of draws, not of the circuit. The largest term is the SCLK
+edge (18.5 ps at the slow end), which the loop does not set. The stretch row is met at
+tt and ff and missed at ss.
 
 9.10 Logic through the stock flow
 ---------------------------------
