@@ -1816,8 +1816,8 @@ The bound is met at every corner. On commit 36d0e45 it was 45.5 ps at ss, with 1
 detector mismatch. The mutex's pairs, NMOS inputs and weak pull-ups were then doubled
 (Design failures, section 8). With the copies in three decks of ten under their own
 seeds, the worst copy sits 6.7 ps from the nominal offset at ss, against 9.7 ps for the
-thirty copies of one deck before, while the copies' spread stayed near 3.8 ps rms, so
-the change of the term is one of draws, not of the circuit. The largest term is the SCLK
+thirty copies of one deck before. The circuit did not change, so the term moved with
+the draws, and the copies' spread at ss is 3.85 ps rms (20 copies in two decks). The largest term is the SCLK
 edge (18.5 ps at the slow end), which the loop does not set. The stretch row is met at
 tt and ff and missed at ss.
 

@@ -508,8 +508,8 @@ decks run 0.6 of a period past the last REF rise.
 **Thirty copies in one deck.** The 30 copies in one deck took 4.2 GB at ss, and with a
 second CI run on the machine the kernel stopped one. Fix: three decks of ten copies
 under seeds 11, 12 and 13, run one after another, at 1.53 GB each (commit f0a7dba).
-The draws changed with the decks, so the worst copy at ss moved from 9.7 to 6.7 ps while
-the spread of the copies stayed near 3.8 ps rms.
+The draws changed with the decks, so the worst copy at ss moved from 9.7 to 6.7 ps
+with the circuit unchanged.
 
 9 Budgets out of reach
 ======================
