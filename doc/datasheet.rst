@@ -1831,8 +1831,8 @@ tt and ff and missed at ss.
 inputs (rst_n, update_en, EARLY, JUDGE and the monitor flags), which are bounded at 2 ns
 and excluded from hold. The flow repairs and times the kit's slow (ss_100C_1v60) and
 fast (ff_n40C_1v95) Liberty corners in one run, both outside the IP's 1.71 to 1.89 V.
-The flow bench of ``signoff/kei_deskew.toml`` in the final CI run of commit 00f4237 gave
-the figures below,
+Port buffers are left out (DONT_BUFFER_PORTS), which removed 94 cells. The flow bench of
+``signoff/kei_deskew.toml`` in the release run of commit 8b2c768 gave the figures below,
 from the routed layout with OpenRCX extraction.
 
 .. list-table::
@@ -1842,22 +1842,45 @@ from the routed layout with OpenRCX extraction.
      - slow corner
      - fast corner
    * - setup slack (ns), row flow_setup at least 0
-     - 0.61
-     - 1.67
+     - 0.558
+     - 1.789
    * - hold slack (ns), row flow_hold at least 0
-     - 0.33
-     - 0.09
+     - 0.427
+     - 0.092
    * - power at 100 MHz, vectorless estimate of OpenSTA (mW)
-     - 4.3
-     - 6.2
+     - 4.07
+     - 5.89
 
-Detailed routing ends with no violation (row flow_routing). The block holds 2,012 cells
-without taps and fill, in 16,282 um2 of cell area, against about 500 cells planned. The
-plan did not count the 62 registered code outputs, the 32 register bits, the 14-bit
-monitor history, the carry size search or the flow's repair buffers. The power figure
-takes OpenSTA's default switching activity, not a workload, and is no measure of the
-logic's power in service. The run took 5.7 core-minutes of child CPU on one thread,
-mostly in global and detailed routing.
+Detailed routing ends with no violation (row flow_routing). The block holds 1,907 cells
+without taps and fill, in 15,345 um2 of cell area, against about 500 cells planned
+(Design failures, section 9). The vectorless power takes OpenSTA's default switching
+activity and is no measure of the logic in service. ``make logic-power`` gives that
+measure: it runs the routed netlist in Icarus with the kit's functional cell models
+through a cold start and 600 CLKDIV edges of tracking, checks every edge against the
+twin, and has OpenROAD read the tracking window's activity on the routed database with
+its parasitics. On commit 921fdd2 it gave the figures below, against the plan's 0.4 mW.
+The gate-level run has no delays, so glitch power is not counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deskew_ctrl at 100 MHz, tracking (mW)
+     - kit tt_025C_1v80
+     - kit ss_100C_1v60
+   * - clock tree
+     - 0.680
+     - 0.548
+   * - registers
+     - 0.763
+     - 0.588
+   * - combinational
+     - 0.160
+     - 0.133
+   * - total
+     - 1.603
+     - 1.269
+
+The flow bench took 9.1 core-minutes of child CPU in the release run.
 
 9.11 Judgment window
 --------------------
