@@ -23,52 +23,37 @@ control with carries into the coarse code.
 
 ## Results
 
-CI runs the closed loop at the three corners in the specification's two-run form,
-because a whole transistor run takes over 30 CPU-minutes at every corner. The settling
-run has the delay line (coarse and fine) and the divider as stand-ins fitted to their own
-benches in the same run, every other analog block on schematic transistors, and the
-logic co-simulated (800 MHz, 45% duty, presets about 300 ps early, a 200 ps SCLK step
-after a 16-cycle settled window, then a held-code ramp of SCLK's delay that reads the
-loop's threshold). The short run is the whole transistor deck, with the extracted fine
-line, for ten CLKDIV cycles, started through the tracking preset at the settling run's
-lock codes with the fine code six steps off. Lock times count from reset release. The
-figures below come from the final CI run, on a clean clone of commit 00f4237 (schematic
-blocks with the extracted fine line; the model's replay from the model with the block
-figures of the same run).
+Every figure below is from a transistor-level simulation of the schematic blocks with
+the extracted fine line and the logic co-simulated, except the cold-start lock, which
+comes from the model fed with the same run's block figures. CI runs the closed loop in
+the specification's two-run form: a settling run with the delay line and divider as
+stand-ins fitted in the same run, then ten CLKDIV cycles of the whole transistor deck
+(800 MHz, 45% duty, presets about 300 ps early, a 200 ps SCLK step after a 16-cycle
+settled window, then a held-code ramp that reads the loop's threshold). The figures come
+from `signoff run signoff/kei_deskew.toml --release` on a clean clone of commit 8b2c768.
 
-| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 |
-|---|---|---|---|
-| settling run: starting offset, CLK0 early (ps) | 330 | 301 | 317 |
-| settling run: lock (ns after reset release), model's replay | 360, 360 | 340, 340 | 420, 359 |
-| settling run: lol flagged, relocked, relock (ns after the step) | yes, yes, 349 | yes, yes, 351 | yes, yes, 371 |
-| settling run: mean offset, dither peak to peak (ps) | 0.3, 11.9 | -0.9, 11.1 | -1.1, 15.2 |
-| static error, row at most 45 (ps) | 25.9 | 33.0 | 24.5 |
-| static error's bound for any skew, row at most 45 (ps) | 33.9 | 40.8 | 29.5 |
-| settling run: model error after the step (%), largest (ps) | 0.6, 7.1 | 0.5, 10.0 | 2.8, 31.0 |
-| stand-ins against the transistor line in the loop deck (ps) | 2.5 | 2.6 | 0.9 |
-| short run: starting error (fine steps), first move corrects it | 5.4, yes | 5.4, yes | 5.2, yes |
-| short run: power at 800 MHz (mW) | 4.35 | 4.12 | 4.69 |
-| model: cold-start lock, worst of the grid and 1,000 random points (SCLK cycles) | 744 | 744 | 744 |
+| Figure | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 |
+|---|---|---|---|---|
+| lock from presets, relock after the step (ns) | locks, relocks | 360, 349 | 340, 351 | 420, 491 |
+| static error (ps) | < 45 (stretch 25) | 24.7 | 29.8 | 22.6 |
+| static error's bound for any skew (ps) | <= 45 | 33.3 | 38.3 | 27.5 |
+| fine step, largest (ps) | < 30 | 12.6 | 13.9 | 10.6 |
+| fine range, coarse steps (least of 20 mismatch samples) | >= 1.2 | 2.19 (2.01) | 1.98 | 2.23 |
+| coarse plus fine range (ns) | >= 1.875 | 4.47 | 5.83 | 3.50 |
+| self-test shift, four units (ps) | >= 250 | 537 | 704 | 419 |
+| monitor trips (ps) (least of 30 mismatch samples) | 55 to 180 (>= 55) | 94.6, 134.6 (88.8) | 106.3, 157.7 | 78.3, 111.8 |
+| cold-start lock, model (SCLK cycles) | < 1,000 | 744 | 744 | 744 |
+| power at 800 MHz (mW) | < 6 at tt | 4.35 | 4.12 | 4.69 |
+| model against transistors after the step (%) | <= 20 | 0.6 | 0.5 | 9.7 |
+| random jitter, CLK0 against SCLK, estimate (ps rms) | | 0.60 | 0.95 | 0.51 |
 
-The static error takes rx_ref's shift at the worse end of the SCLK edge range (14.3,
-18.5 and -10.0 ps) and the detector's worst mismatch copy (5.3, 9.7 and 5.8 ps), as the
-datasheet, section 9.9, sets out. The fine line is drawn in Magic and passes DRC, LVS and
-its own fine_step row in `signoff/fine_line.toml` (SIGNOFF PASS, largest step 13.6, 15.1
-and 11.7 ps extracted). The whole transistor loop was last run at the three corners by
-`make loop-corners` on commit e4ea2bd, before the fine line was drawn (datasheet,
-section 9.2).
-
-`bash .ci/run` passed on a clean clone of commit 00f4237 with a copy of the steering
-files beside it, restricted to two cores (`taskset -c 0,1`), as a machine of this kind
-may be. The tests passed, both configurations ended in SIGNOFF PASS (35 of 35 items of
-the whole IP, among them the flow's three rows, with deskew_ctrl routed in the stock
-OpenROAD flow at 0.61 ns of setup and 0.09 ns of hold slack), and the five planted faults
-of the IP and the layout fault were caught. The items that are not built or not met
-without a row of their own stand on `signoff/pending`, which the run prints. It printed
-131.2 core-minutes of child CPU and 66.6 minutes of wall time, against a budget of 200
-core-minutes and 115 minutes. A later run of commit 8dd301d on eight cores passed with
-the same figures in 23.2 minutes and 138.4 core-minutes. The split by bench is in the
-datasheet, section 9.5.
+The whole transistor loop, with the real coarse line, ran at every corner through
+`make loop-corners` on the final design and met every row that applies to it (lock 352,
+332 and 411 ns, relock 350, 352 and 382 ns, static error 23.3, 31.5 and 23.4 ps, model
+error 0.7, 13.4 and 2.8%). The random jitter is an estimate from device noise and
+simulated sensitivities (`make jitter`), not the spread of a transient. The datasheet,
+`doc/datasheet.rst`, gives every figure with its source and run, the power by block,
+the synchronisers' MTBF, the crossing corners and the open items.
 
 ## Setting up and running
 
