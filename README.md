@@ -51,8 +51,8 @@ The whole transistor loop, with the real coarse line, ran at every corner throug
 `make loop-corners` on the final design and met every row that applies to it (lock 352,
 332 and 411 ns, relock 350, 352 and 382 ns, static error 23.3, 31.5 and 23.4 ps, model
 error 0.7, 13.4 and 2.8%). The random jitter is an estimate from device noise and
-simulated sensitivities (`make jitter`), not the spread of a transient. The datasheet,
-`doc/datasheet.rst`, gives every figure with its source and run, the power by block,
+simulated sensitivities (`make jitter`), not the spread of a transient. The datasheet
+gives every figure with its source and run, the power by block,
 the synchronisers' MTBF, the crossing corners and the open items.
 
 ## Setting up and running
