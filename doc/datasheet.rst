@@ -1514,19 +1514,16 @@ fine line) gave the block figures below.
      - 114.2
      - 70.6
 
-The final CI run, on two cores (``taskset -c 0,1``) as a machine of this kind may be,
-printed 131.2 core-minutes of child CPU, from the shell's own count of its finished
-children, and 66.6 minutes of wall time. ``/usr/bin/time`` around it gave 7,668 s of user
-and 202 s of system time, the same 131.2 minutes. The budget is 200 core-minutes and
-115 minutes on two cores. The run of commit 36d0e45 took 99.5 core-minutes. The flow
-bench, the path bench's judgment cases, the ff run's longer hold and the logic's two new
-planted faults added most of the difference. The run had the machine to itself. A later
-run of commit 8dd301d, whose one change moves the model's judgment sweep into one module,
-passed on eight cores with every figure of ``spec/values.csv`` identical, in 23.2 minutes
-and 138.4 core-minutes. The split
-below is each command bench's own child CPU (``bench_cpu_minutes``) in the two-core run.
-The model and detector benches, the logic bench, the faults and the rest print no
-figure of their own, so their share is the whole run's less the benches'.
+The CI run of commit ede2f1b (``env HOME= CI=true bash .ci/run`` on a clean clone, eight
+cores shared with a release run) passed, with both configurations run and the pending
+list printed. It printed 175.3 core-minutes of child CPU and 32.8 minutes of wall time,
+against a budget of 200 core-minutes. ``/usr/bin/time`` around it gave 10,220 s of user
+and 300 s of system time. The two-core run of commit 00f4237 took 131.2 core-minutes and
+66.6 minutes. Since then the monitor's mismatch samples run both ends of the SCLK range,
+and the judge and power benches and the path bench's downward walk were added. The split
+below is each command bench's own child CPU (``bench_cpu_minutes``). The power bench
+prints no such figure, and the model, detector and logic benches, the faults and the
+rest are counted by difference.
 
 .. list-table::
    :header-rows: 1
@@ -1535,22 +1532,24 @@ figure of their own, so their share is the whole run's less the benches'.
      - Core-minutes
    * - loop, three corners (settling and short runs, stand-in fits and checks, block
        benches, detector mismatch copies)
-     - 66.2
+     - 71.9
+   * - monitor, three corners and 30 mismatch samples at three SCLK drives
+     - 28.9
    * - line, three corners and 20 mismatch samples
-     - 18.5
+     - 17.4
    * - path, three corners, with the judgment cases at both SCLK ends
-     - 10.7
-   * - monitor, three corners and 30 mismatch samples
-     - 9.5
+     - 14.0
    * - flow, deskew_ctrl through the stock OpenROAD flow
-     - 6.1
+     - 10.2
+   * - judge, three corners with ten mismatch copies
+     - 7.5
    * - divider, three corners
-     - 1.5
-   * - model, phase_detector, logic, faults, the fine line's configuration, builds,
-       tests and set-up (by difference)
-     - 18.7
+     - 2.0
+   * - power, model, phase_detector, logic, faults, the fine line's configuration,
+       builds, tests and set-up (by difference)
+     - 23.4
    * - whole run
-     - 131.2
+     - 175.3
 
 9.6 Simulator settings of the line bench
 ----------------------------------------

@@ -55,6 +55,13 @@ simulated sensitivities (`make jitter`), not the spread of a transient. The data
 gives every figure with its source and run, the power by block,
 the synchronisers' MTBF, the crossing corners and the open items.
 
+`bash .ci/run` passed on a clean clone of commit ede2f1b, on eight cores, with 175.3
+core-minutes of child CPU and 32.8 minutes of wall time against a budget of 200
+core-minutes. `signoff/fine_line.toml` ended in SIGNOFF PASS. `signoff/kei_deskew.toml`
+ended in SIGNOFF OPEN: 37 of 41 items passed, and the four that failed are the plan's
+budgets of the datasheet's section 10, which stand on `signoff/pending` with their
+attempts. All five planted faults were caught.
+
 ## Setting up and running
 
 Two commands set everything up on a fresh machine of this project's kind (SKY130 in
