@@ -3,16 +3,14 @@
 # coldstart.py    settling-form cold start through the judgment
 # -----------------------------------------------------------------------------
 
-import argparse
 import concurrent.futures
-import pathlib
 import sys
 
 import numpy as np
 
 from benches import line, loop, loopdeck, loopmeasure, standins
 from benches import spicetools as tools
-from benches.spicetools import MeasurementError, SimulationError
+from benches.spicetools import MeasurementError
 from model.control import State
 
 CELLS = ["receiver", "phase_adjuster", "coarse_line", "fine_line", "output_mirror",
@@ -67,7 +65,7 @@ def settling_top(folder, corner):
     with concurrent.futures.ProcessPoolExecutor(max_workers=2) as pool:
         codes = pool.submit(line.measure_codes, folder / "blocks" / "line", True)
         divider_ps = pool.submit(loop.divider_delay, folder / "blocks" / "divider")
-        bases = pool.submit(standins.fit_fine, folder / "blocks" / "fine_fit", loop.supply())
+        bases = pool.submit(standins.fit_fine, folder / "blocks" / "fine_fit", tools.supply())
         codes, divider_ps, bases = codes.result(), divider_ps.result(), bases.result()
     coarse = standins.coarse_standin(*standins.line_fit(codes))
     divider_text = standins.divider_standin(divider_ps)
@@ -85,7 +83,7 @@ def settling_top(folder, corner):
 
 def figures(folder, run):
     waves, trace = loopdeck.read_trace(folder)
-    vdd = loop.supply()
+    vdd = tools.supply()
     edges = {name: tools.crossings(waves["time"], waves[name], vdd / 2, "rise")
              for name in ("sclk", "clk0")}
     release = run.release
@@ -122,21 +120,14 @@ def bench(corner, stop_edges):
     return figures(folder / "settling", run)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m benches.coldstart")
-    parser.add_argument("command", choices=["run", "config"])
-    parser.add_argument("base", nargs="?", default="signoff/kei_deskew.toml",
-                        help="configuration that config extends")
-    parser.add_argument("--edges", type=int, default=RUN_EDGES,
-                        help="CLKDIV cycles simulated after the enable")
-    options = parser.parse_args(argv)
-    if options.command == "config":
-        sys.stdout.write(tools.scratch_configuration(options.base, "coldstart", CELLS, MINUTES))
-        return 0
-    return bench(tools.corner_name(), options.edges)
+def configuration(base):
+    """The project's configuration with a bench entry for this run appended."""
+    return tools.scratch_configuration(base, "coldstart", CELLS, MINUTES)
 
 
 if __name__ == "__main__":
-    if sys.argv[1:2] == ["config"]:
-        sys.exit(main())
-    tools.run_bench(main, "coldstart", (ValueError,))
+    tools.target_main("coldstart", configuration,
+                      lambda options: bench(tools.corner_name(), options.edges),
+                      options=[(["--edges"], {"type": int, "default": RUN_EDGES,
+                                              "help": "CLKDIV cycles simulated after the enable"})],
+                      errors=(ValueError,))

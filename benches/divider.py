@@ -183,17 +183,9 @@ def run_rate(folder, rate, vdd, chosen=None):
 # Bench
 # -----------------------------------------------------------------------------
 
-def corner_vdd():
-    for line in open(tools.header()):
-        words = line.replace("=", " ").split()
-        if len(words) == 3 and words[0].lower() == ".param" and words[1].lower() == "vdd":
-            return float(words[2])
-    raise MeasurementError("the corner header sets no vdd")
-
-
 def main():
     folder = tools.work_folder("divider")
-    vdd = corner_vdd()
+    vdd = tools.supply()
     results = {rate: run_rate(folder, rate, vdd) for rate in PERIODS}
     ratios = np.concatenate([result[1] for result in results.values()])
     errors = sum(ratio_errors(result[1], result[2]) for result in results.values())

@@ -3,8 +3,6 @@
 # glitch.py    CLK0 during coarse code steps and carries
 # -----------------------------------------------------------------------------
 
-import argparse
-import sys
 
 import numpy as np
 
@@ -270,7 +268,7 @@ def steps_and_carries():
     tools.run_ngspice(deck(settings, times, stop), folder, "glitch")
     wave = tools.read_wrdata(folder / "glitch.dat", ["clki", "clk0"])
 
-    vdd = line.supply()
+    vdd = tools.supply()
     edges = line.clock_edges(wave, ["clki", "clk0"], vdd)
     reference = edges["clki", "rise"]
     output = edges["clk0", "rise"]
@@ -316,7 +314,7 @@ def jump_bench():
     text = deck(settings, times, stop, rises, "coarse jumps from 9 to 31 at 800 MHz", "jump.dat")
     tools.run_ngspice(text, folder, "jump")
     wave = tools.read_wrdata(folder / "jump.dat", ["clki", "clk0"])
-    vdd = line.supply()
+    vdd = tools.supply()
     edges = line.clock_edges(wave, ["clki", "clk0"], vdd)
     reference, output = edges["clki", "rise"], edges["clk0", "rise"]
     if output.size == 0:
@@ -356,20 +354,5 @@ def configuration(base):
     return tools.scratch_configuration(base, "glitch", CELLS, 60)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m benches.glitch")
-    parser.add_argument("command", choices=["run", "config"])
-    parser.add_argument("base", nargs="?", default="signoff/kei_deskew.toml",
-                        help="configuration that config extends")
-    options = parser.parse_args(argv)
-    if options.command == "config":
-        sys.stdout.write(configuration(options.base))
-        return 0
-    return bench()
-
-
 if __name__ == "__main__":
-    # The configuration goes to stdout alone, without run_bench's CPU figure
-    if sys.argv[1:2] == ["config"]:
-        sys.exit(main())
-    tools.run_bench(main, "glitch")
+    tools.target_main("glitch", configuration, lambda options: bench())

@@ -416,13 +416,7 @@ def untouched_shift(reference, kicked, kicked_targets, window):
 def read_noise(path, count):
     """Noise current densities (A^2/Hz) of each instant from the noise deck, as
     (frequencies, densities with one row an instant)."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"missing noise output {path}")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasurementError(f"unreadable noise output {path}: {error}") from error
+    table = tools.read_table(path, "noise output")
     points = int(round(math.log10(NOISE_STOP / NOISE_START))) + 1
     if table.shape != (count * points, 2):
         raise MeasurementError(f"{path} holds {table.shape[0]} rows, expected {count * points}")
@@ -526,15 +520,6 @@ def noise(folder, title, codes, names, instants):
     return tools.run_ngspice_timed(text, folder, "noise")[1]
 
 
-def supply():
-    with open(tools.header()) as text:
-        for line in text:
-            words = line.replace("=", " ").split()
-            if words[:2] == [".param", "vdd"]:
-                return float(words[2])
-    raise MeasurementError("the corner header sets no vdd")
-
-
 RUNS = {"reference": 0.0, "single": KICK_SIZES[0], "double": KICK_SIZES[1]}
 
 
@@ -629,7 +614,7 @@ def bench(corner):
     codes = LOCK_CODES[corner]
     nodes = path_nodes(codes[0]) + reference_nodes()
     folder = tools.work_folder("jitter")
-    vdd = supply()
+    vdd = tools.supply()
     cpu = simulate(folder, corner, codes, nodes, vdd)
     result = analyse(folder, corner, codes, nodes, vdd)
     result["cpu_minutes"] = cpu / 60
@@ -720,25 +705,26 @@ def collect(folder, run):
             "reference_blocks": REFERENCE_BLOCKS, "corners": corners}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m benches.jitter")
-    parser.add_argument("command", choices=["run", "config", "collect"])
-    parser.add_argument("base", nargs="?", default="signoff/kei_deskew.toml",
-                        help="configuration that config extends, or the folder to collect")
-    parser.add_argument("--run", default="", help="the run that collect names")
+def collect_command(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m benches.jitter collect")
+    parser.add_argument("folder", help="the make target's folder of corners")
+    parser.add_argument("--run", default="", help="the run that the record names")
     options = parser.parse_args(argv)
-    if options.command == "config":
-        sys.stdout.write(tools.scratch_configuration(options.base, "jitter", CELLS, 40))
-        return 0
-    if options.command == "collect":
-        record = collect(options.base, options.run)
-        (pathlib.Path(options.base) / "jitter.json").write_text(json.dumps(record, indent=1))
-        return 0
-    return bench(tools.corner_name())
+    record = collect(options.folder, options.run)
+    (pathlib.Path(options.folder) / "jitter.json").write_text(json.dumps(record, indent=1))
+    return 0
+
+
+def configuration(base):
+    """The project's configuration with a bench entry for this run appended."""
+    return tools.scratch_configuration(base, "jitter", CELLS, 40)
 
 
 if __name__ == "__main__":
-    # The configuration goes to stdout alone, without run_bench's CPU figure
-    if sys.argv[1:2] in (["config"], ["collect"]):
-        sys.exit(main())
-    tools.run_bench(main, "jitter")
+    if sys.argv[1:2] == ["collect"]:
+        try:
+            sys.exit(collect_command(sys.argv[2:]))
+        except MeasurementError as error:
+            print(f"jitter: {error}", file=sys.stderr)
+            sys.exit(1)
+    tools.target_main("jitter", configuration, lambda options: bench(tools.corner_name()))

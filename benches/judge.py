@@ -3,7 +3,6 @@
 # judge.py    judgment flop switch point with device mismatch
 # -----------------------------------------------------------------------------
 
-import os
 import pathlib
 
 import numpy as np
@@ -214,9 +213,7 @@ def measure(folder, vdd, cases=None, copies=COPIES, seed=SEED):
 
 
 def main():
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not np.isfinite(vdd):
-        raise st.SimulationError("SIGNOFF_VDD is not set: run the bench through signoff")
+    vdd = st.supply()
     nominal, spread = measure(st.work_folder("judge"), vdd)
     for name, value in nominal.items():
         st.figure(f"switch_{name}_ps", value)

@@ -3,7 +3,6 @@
 # line.py    coarse and fine delay line bench
 # -----------------------------------------------------------------------------
 
-import os
 import sys
 
 import numpy as np
@@ -293,20 +292,6 @@ def mismatch_sample():
     return tools.mismatch_sample()
 
 
-def supply():
-    """The corner's supply in V, from SIGNOFF_VDD."""
-    text = os.environ.get("SIGNOFF_VDD")
-    if text is None:
-        raise tools.SimulationError("SIGNOFF_VDD is not set: run the bench through signoff")
-    try:
-        vdd = float(text)
-    except ValueError:
-        raise MeasurementError(f"SIGNOFF_VDD is not a number: {text!r}") from None
-    if not np.isfinite(vdd) or vdd <= 0:
-        raise MeasurementError(f"SIGNOFF_VDD is not a supply: {text!r}")
-    return vdd
-
-
 def clock_edges(wave, names, vdd):
     """Rising and falling crossings of each node at half the supply.
 
@@ -477,7 +462,7 @@ def walk(folder):
     instants = starts + 0.95 * WALK_HOLD
     levels = {probe: tools.levels_at(wave["time"], wave[probe], instants)
               for probe in WALK_PROBES}
-    vdd = supply()
+    vdd = tools.supply()
     top = max(float(np.max(values)) for values in levels.values())
     if top < 0.9 * vdd:
         raise MeasurementError(f"no unit enable reaches a logic high ({top:.3g} V)")
@@ -504,7 +489,7 @@ def sweep(folder, line, codes, monitor=True, standin=None):
     tools.run_ngspice(text, folder, line)
     names = ["clki", "clk0", "ckm", "coarse_out"]
     wave = tools.read_wrdata(f"{folder}/{line}.dat", names)
-    edges = clock_edges(wave, names, supply())
+    edges = clock_edges(wave, names, tools.supply())
     delays = {}
     for key, source, sink in (("", "clki", "clk0"), ("line_", "ckm", "coarse_out")):
         delays[key + "rise"] = edge_delays(edges[source, "rise"], edges[sink, "rise"], starts,
@@ -537,7 +522,7 @@ def tap_sweep(folder, monitor=True, walked=True, fine=False):
     wave = tools.read_wrdata(f"{folder}/coarse.dat", names)
     taps = tools.read_wrdata(f"{folder}/taps.dat", TAPS)
 
-    vdd = supply()
+    vdd = tools.supply()
     edges = clock_edges(wave, names, vdd)
     tap_edges = {node: [tools.crossings(taps["time"], taps[node], vdd / 2, edge)
                         for edge in ("rise", "fall")] for node in TAPS}

@@ -8,9 +8,9 @@ import math
 import os
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
+from benches import spicetools as tools
 from model import Clock, Loop, State, lock_skew
 from model.control import DeskewCtrl
 from model.figures import recorded_figures
@@ -233,8 +233,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (PowerError, OSError, ValueError) as error:
-        print(f"logic power: {error}", file=sys.stderr)
-        sys.exit(1)
+    tools.run_bench(main, "logic power", (PowerError, OSError, ValueError))

@@ -306,13 +306,6 @@ def corner_stimulus(corner):
 # -----------------------------------------------------------------------------
 # Block figures at this corner
 # -----------------------------------------------------------------------------
-def supply():
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not np.isfinite(vdd):
-        raise SimulationError("SIGNOFF_VDD is not set: run the bench through signoff")
-    return vdd
-
-
 def open_loop_figures(wave, vdd):
     """Minimum delay, pulse distortion and code delay of the whole top, in ps.
 
@@ -369,7 +362,7 @@ def open_loop(folder):
                                    PERIOD, DUTY * PERIOD)
     tools.run_ngspice(text, folder, "open_loop")
     wave = tools.read_wrdata(pathlib.Path(folder) / "open_loop.txt", loopdeck.OPEN_WAVES)
-    return open_loop_figures(wave, supply())
+    return open_loop_figures(wave, tools.supply())
 
 
 def linear_fine(fine_ps):
@@ -430,7 +423,7 @@ def block_jobs(pool, folder, codes=None, full=False):
         "codes":    pool.submit(line.measure_codes, folder / "line", full) if codes is None
                     else _done(codes),
         "trips":    pool.submit(monitor.measure_trips, folder / "monitor"),
-        "path":     pool.submit(path.measure, folder / "path", supply(), rising_walk=False),
+        "path":     pool.submit(path.measure, folder / "path", tools.supply(), rising_walk=False),
         "detector": pool.submit(phase_detector.measure_offset, folder / "detector"),
         "whole":    pool.submit(open_loop, folder / "open_loop"),
     }
@@ -564,7 +557,7 @@ def model_figures_or_none(folder, jobs):
 # -----------------------------------------------------------------------------
 def divider_delay(folder):
     """Divider delay at the loop's rate in ps, for its stand-in."""
-    divides, _, _, delays = divider.run_rate(folder, "800", divider.corner_vdd(),
+    divides, _, _, delays = divider.run_rate(folder, "800", tools.supply(),
                                                divider.DELAY_COPY)
     if not divides:
         raise MeasurementError("the divider does not divide by 8 at the loop's rate")
@@ -588,7 +581,7 @@ def fixed_offset(folder, stimulus, top, standin_line):
                                     standin_line=standin_line)
     tools.run_ngspice(text, folder, "fixed")
     wave = tools.read_wrdata(folder / "fixed.txt", loopdeck.FIXED_WAVES)
-    vdd = supply()
+    vdd = tools.supply()
     sclk = tools.crossings(wave["time"], wave["sclk"], vdd / 2, "rise")
     clk0 = tools.crossings(wave["time"], wave["clk0"], vdd / 2, "rise")
     offsets = loopmeasure.edge_offsets(sclk, clk0, loopdeck.FIXED_SETTLE,
@@ -623,7 +616,7 @@ def two_runs(folder, corner, stimulus):
     with concurrent.futures.ProcessPoolExecutor(max_workers=2) as pool:
         codes = pool.submit(line.measure_codes, folder / "blocks" / "line", True)
         divider_ps = pool.submit(divider_delay, folder / "blocks" / "divider")
-        bases = pool.submit(standins.fit_fine, folder / "blocks" / "fine_fit", supply())
+        bases = pool.submit(standins.fit_fine, folder / "blocks" / "fine_fit", tools.supply())
         codes, divider_ps, bases = codes.result(), divider_ps.result(), bases.result()
     tools.figure("divider_delay_ps", divider_ps)
     coarse = standins.coarse_standin(*standins.line_fit(codes))
@@ -698,7 +691,7 @@ def ramp_figures(folder, stimulus):
     try:
         waves, _ = loopdeck.read_trace(folder)
         early = loopdeck.read_ramp(folder)
-        vdd = supply()
+        vdd = tools.supply()
         edges = run_edges(waves, vdd)
         _, fall, bottom, rise, _ = loopdeck.ramp_times(stimulus)
         rising, start_rising = loopmeasure.ramp_threshold(
@@ -725,7 +718,7 @@ def static_jobs(pool, folder, jobs):
     """The detector's mismatch copies and rx_ref's edge shift, beside the block benches."""
     return {
         "mismatch": pool.submit(detector_mismatch, folder / "mismatch"),
-        "shift":    pool.submit(edge_shift, folder / "shift", supply()),
+        "shift":    pool.submit(edge_shift, folder / "shift", tools.supply()),
         "detector": jobs["detector"],
     }
 
@@ -775,7 +768,7 @@ def lock_offset(folder, stimulus, codes):
     """The settling run's CLK0 less SCLK in ps over the settled window, at the lock
     codes alone."""
     waves, trace = loopdeck.read_trace(folder)
-    edges = run_edges(waves, supply())
+    edges = run_edges(waves, tools.supply())
     table = np.column_stack([trace["coarse"], trace["fine"], trace["sel"]])
     return 1e12 * loopmeasure.offset_at_codes(trace["time"], table, codes, edges["sclk"],
                                               edges["clk0"], *settled_window(stimulus),
@@ -827,7 +820,7 @@ def short_figures(folder, stimulus, fine_step_ps):
     """Division, correction sign, starting error and power of the short transistor run.
     Returns the starting error, CLK0 late, in ps."""
     waves, trace = loopdeck.read_trace(folder)
-    vdd = supply()
+    vdd = tools.supply()
     edges = run_edges(waves, vdd)
     preset = (stimulus.preset_coarse, stimulus.preset_fine, stimulus.preset_sel)
     late, corrected = correction_figures(trace, edges, preset, stimulus.release)
@@ -850,7 +843,7 @@ def transistor_figures(folder, stimulus, whole=True):
     A settling run leaves power, division and the first correction to the short run.
     """
     waves, trace = loopdeck.read_trace(folder)
-    vdd = supply()
+    vdd = tools.supply()
     edges = run_edges(waves, vdd)
     sclk, clk0, clkdiv = edges["sclk"], edges["clk0"], edges["clkdiv"]
     release = stimulus.release
@@ -962,7 +955,7 @@ def model_comparison(folder, figures, stimulus, status):
 
     # Code trajectory from the step to the relock, against the model's replay
     edges, trace = loopdeck.read_trace(folder)
-    clkdiv = tools.crossings(edges["time"], edges["clkdiv"], supply() / 2, "rise")
+    clkdiv = tools.crossings(edges["time"], edges["clkdiv"], tools.supply() / 2, "rise")
     before = clkdiv[clkdiv <= stimulus.step_time][-1]
     edges_after = clkdiv[(clkdiv >= before) & (clkdiv <= relock_time + SCLK_PER_CLKDIV * PERIOD)]
     coarse = loopmeasure.per_cycle(trace["time"], trace["coarse"], edges_after + PERIOD)
@@ -1047,14 +1040,11 @@ def main(argv=None):
     folder = tools.work_folder(options.bench)
     if options.bench == "model":
         return model_bench(folder)
-    status = loop_bench(folder, options.whole, options.late_step)
-    tools.figure("bench_cpu_minutes", tools.child_cpu_minutes())
-    return status
+    return loop_bench(folder, options.whole, options.late_step)
 
 
 if __name__ == "__main__":
-    try:
+    # A record or a configuration goes to stdout alone, without the CPU figure
+    if sys.argv[1:2] in (["derive"], ["whole-config"]):
         sys.exit(main())
-    except (SimulationError, MeasurementError, ValueError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    tools.run_bench(main, "loop", (ValueError,))

@@ -4,7 +4,6 @@
 # -----------------------------------------------------------------------------
 
 import pathlib
-import re
 
 import numpy as np
 
@@ -191,13 +190,6 @@ def summary(early_ps, late_ps):
 # Decks
 # -----------------------------------------------------------------------------
 
-def vdd_of(header_path):
-    found = re.findall(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", pathlib.Path(header_path).read_text(), re.I | re.M)
-    if not found:
-        raise MeasurementError(f"no .param vdd in {header_path}")
-    return float(found[-1])
-
-
 def sclk_source(buffer, stop):
     """SCLK through the given kit clock buffer."""
     if buffer not in SCLK_BUFFERS.values():
@@ -262,7 +254,7 @@ class Monitor:
     def __init__(self, folder, buffer=SCLK_BUFFERS["middle"]):
         self.folder = pathlib.Path(folder)
         self.buffer = buffer
-        self.vdd = vdd_of(tools.header())
+        self.vdd = tools.supply()
         self.runs = 0
 
     def sweep(self, offsets, judged=None, read=flag_levels, lead=None):

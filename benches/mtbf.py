@@ -3,7 +3,6 @@
 # mtbf.py    synchroniser flops' resolution time constant and MTBF
 # -----------------------------------------------------------------------------
 
-import argparse
 import dataclasses
 import functools
 import math
@@ -384,14 +383,6 @@ def characterise(folder, sync, mode, vdd):
             "cpu": cpu}
 
 
-def corner_vdd():
-    for line in open(tools.header()):
-        words = line.replace("=", " ").split()
-        if len(words) == 3 and words[0].lower() == ".param" and words[1].lower() == "vdd":
-            return float(words[2])
-    raise MeasurementError("the corner header sets no vdd")
-
-
 # -----------------------------------------------------------------------------
 # Bench
 # -----------------------------------------------------------------------------
@@ -427,7 +418,7 @@ def mtbf_table(fits):
 
 def main():
     folder = tools.work_folder("mtbf")
-    vdd = corner_vdd()
+    vdd = tools.supply()
     fits = {}
     for key, sync in SYNCHRONISERS.items():
         for mode in sync.modes:
@@ -457,20 +448,5 @@ def configuration(base):
     return tools.scratch_configuration(base, "mtbf", [], 30)
 
 
-def command_line(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m benches.mtbf")
-    parser.add_argument("command", choices=["run", "config"])
-    parser.add_argument("base", nargs="?", default="signoff/kei_deskew.toml",
-                        help="configuration that config extends")
-    options = parser.parse_args(argv)
-    if options.command == "config":
-        sys.stdout.write(configuration(options.base))
-        return 0
-    return main()
-
-
 if __name__ == "__main__":
-    # The configuration goes to stdout alone, without run_bench's CPU figure
-    if sys.argv[1:2] == ["config"]:
-        sys.exit(command_line())
-    tools.run_bench(command_line, "mtbf")
+    tools.target_main("mtbf", configuration, lambda options: main())

@@ -664,9 +664,7 @@ def measure(folder, vdd, rising_walk=True):
 
 
 def main():
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not np.isfinite(vdd):
-        raise st.SimulationError("SIGNOFF_VDD is not set: run the bench through signoff")
+    vdd = st.supply()
     folder = st.work_folder()
     figures = measure(folder, vdd)
     for name in ["receiver_delay_ps", "receiver_duty_ps", "receiver_input_ff", "mux_mismatch_ps",

@@ -324,13 +324,6 @@ def deck(title, header_path, copies, stop, output, step=STEP, pins=False):
     return "\n".join(body) + "\n", vectors
 
 
-def vdd_of(header_path):
-    found = re.findall(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", pathlib.Path(header_path).read_text(), re.I | re.M)
-    if not found:
-        raise MeasurementError(f"no .param vdd in {header_path}")
-    return float(found[-1])
-
-
 def mismatch_header(folder, seed):
     """The corner header with device mismatch on and its own seed."""
     text = pathlib.Path(tools.header()).read_text()
@@ -371,7 +364,7 @@ class Detector:
         self.headers = [headers] if isinstance(headers, str) else list(headers)
         self.groups = np.array_split(np.arange(copies), min(len(self.headers), copies))
         self.copies = copies
-        self.vdd = vdd_of(self.headers[0])
+        self.vdd = tools.supply()
         check_cells(tools.netlist())
         self.runs = 0
         self.pin_fixture = np.zeros(copies)
@@ -556,7 +549,7 @@ def measure_mismatch(folder, copies=COPIES, seed=SEED, size=CHUNK):
     and each instance in a deck draws its own mismatch.
     """
     folder = pathlib.Path(folder)
-    vdd = vdd_of(tools.header())
+    vdd = tools.supply()
     offsets, pins = [], []
     for chunk_seed, first, count in mismatch_chunks(copies, seed, size):
         chunk_folder = folder / f"copies_{first}_{first + count - 1}"
@@ -590,7 +583,7 @@ def case_jobs(mirror, cases=CASES):
 def measure_decisions(folder, mirror, cases=CASES):
     """Wrong decisions inside and beyond the capture range, the number judged and the decision delay."""
     folder = pathlib.Path(folder)
-    vdd = vdd_of(tools.header())
+    vdd = tools.supply()
 
     def evaluate(job):
         name, text, vectors, period, duty = job
@@ -651,8 +644,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (tools.SimulationError, MeasurementError) as error:
-        print(f"phase_detector bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    tools.run_bench(main, "phase_detector")

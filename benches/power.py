@@ -2,9 +2,7 @@
 # power.py    supply power of each block at the lock codes
 # -----------------------------------------------------------------------------
 
-import pathlib
 import re
-import sys
 
 import numpy as np
 
@@ -108,7 +106,7 @@ def main():
     if corner not in LOCK_CODES:
         raise MeasurementError(f"no lock codes for corner {corner!r}")
     folder = tools.work_folder("power")
-    vdd = loop.supply()
+    vdd = tools.supply()
     stimulus = loop.corner_stimulus(corner).stimulus(False)
     top = folder / "split_top.spice"
     top.write_text(split_top(loopdeck.TOP.read_text()))
@@ -124,8 +122,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimulationError, MeasurementError, OSError) as error:
-        print(f"power: {error}", file=sys.stderr)
-        sys.exit(1)
+    tools.run_bench(main, "power", (OSError,))

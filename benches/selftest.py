@@ -2,7 +2,6 @@
 # selftest.py    self-test preset on the whole transistor deck
 # -----------------------------------------------------------------------------
 
-import argparse
 import sys
 
 import numpy as np
@@ -151,7 +150,7 @@ def run(folder, corner):
 def figures(folder, stimulus):
     edges, trace = loopdeck.read_trace(folder)
     flags = loopdeck.read_flags(folder)
-    vdd = loop.supply()
+    vdd = tools.supply()
     top = float(np.max(edges["sclk"]))
     if top < 0.9 * vdd:
         raise MeasurementError(f"SCLK never reaches a logic high ({top:.3g} V)")
@@ -223,20 +222,5 @@ def configuration(base):
     return tools.scratch_configuration(base, "selftest", CELLS, 40)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m benches.selftest")
-    parser.add_argument("command", choices=["run", "config"])
-    parser.add_argument("base", nargs="?", default="signoff/kei_deskew.toml",
-                        help="configuration that config extends")
-    options = parser.parse_args(argv)
-    if options.command == "config":
-        sys.stdout.write(configuration(options.base))
-        return 0
-    return bench(tools.corner_name())
-
-
 if __name__ == "__main__":
-    # The configuration goes to stdout alone, without run_bench's CPU figure
-    if sys.argv[1:2] == ["config"]:
-        sys.exit(main())
-    tools.run_bench(main, "selftest")
+    tools.target_main("selftest", configuration, lambda options: bench(tools.corner_name()))

@@ -2,6 +2,7 @@
 # spicetools.py    deck helpers shared by the command benches
 # -----------------------------------------------------------------------------
 
+import argparse
 import math
 import os
 import pathlib
@@ -67,6 +68,20 @@ def work_folder(name=""):
 
 def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "")
+
+
+def supply():
+    """The corner's supply in V, from SIGNOFF_VDD."""
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise SimulationError("SIGNOFF_VDD is not set: run the bench through signoff")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+    if not np.isfinite(vdd) or vdd <= 0:
+        raise MeasurementError(f"SIGNOFF_VDD is not a supply: {text!r}")
+    return vdd
 
 
 def mismatch_sample():
@@ -247,15 +262,20 @@ def child_cpu_minutes():
     return (usage.ru_utime + usage.ru_stime) / 60
 
 
-def read_wrdata(path, names):
-    """Columns written by `wrdata` (time, value pairs per vector) as a dict of arrays."""
+def read_table(path, what="simulation output"):
+    """A whitespace-separated table of numbers written by ngspice, as a 2-D array."""
     path = pathlib.Path(path)
     if not path.is_file():
-        raise MeasurementError(f"missing simulation output {path}")
+        raise MeasurementError(f"missing {what} {path}")
     try:
-        table = np.loadtxt(path, ndmin=2)
+        return np.loadtxt(path, ndmin=2)
     except ValueError as error:
-        raise MeasurementError(f"unreadable simulation output {path}: {error}") from error
+        raise MeasurementError(f"unreadable {what} {path}: {error}") from error
+
+
+def read_wrdata(path, names):
+    """Columns written by `wrdata` (time, value pairs per vector) as a dict of arrays."""
+    table = read_table(path)
     if table.shape[1] != 2 * len(names) or table.shape[0] < 2:
         raise MeasurementError(
             f"{path} has {table.shape[1]} columns and {table.shape[0]} rows, "
@@ -308,6 +328,9 @@ def figure(name, value):
 
 
 # Command line
+PROJECT_CONFIGURATION = "signoff/kei_deskew.toml"
+
+
 def scratch_configuration(base, bench, cells, minutes):
     """The project's configuration with one more bench entry, for a make target."""
     listed = ", ".join(f'"{cell}"' for cell in cells)
@@ -328,3 +351,22 @@ def run_bench(main, name, errors=()):
         sys.exit(1)
     figure("bench_cpu_minutes", child_cpu_minutes())
     sys.exit(status or 0)
+
+
+def target_main(name, configuration, bench, argv=None, options=(), errors=()):
+    """Command line of a bench that a make target runs from a scratch configuration.
+
+    `config [BASE]` prints BASE with the bench's entry added and nothing else, so no
+    CPU figure follows it. `run` is the entry's command, run through run_bench.
+    """
+    parser = argparse.ArgumentParser(prog=f"python3 -m benches.{name}")
+    parser.add_argument("command", choices=["run", "config"])
+    parser.add_argument("base", nargs="?", default=PROJECT_CONFIGURATION,
+                        help="configuration that config extends")
+    for flags, settings in options:
+        parser.add_argument(*flags, **settings)
+    parsed = parser.parse_args(argv)
+    if parsed.command == "config":
+        sys.stdout.write(configuration(parsed.base))
+        sys.exit(0)
+    run_bench(lambda: bench(parsed), name, errors)

@@ -306,26 +306,8 @@ def test_tap_deck_of_a_sample_holds_the_fine_codes(tmp_path, monkeypatch):
 
 
 # -----------------------------------------------------------------------------
-# Supply and crossing levels
+# Crossing levels
 # -----------------------------------------------------------------------------
-
-def test_supply_reads_the_corner(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
-    assert line.supply() == pytest.approx(1.71)
-
-
-def test_supply_missing_raises(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    with pytest.raises(line.tools.SimulationError):
-        line.supply()
-
-
-@pytest.mark.parametrize("text", ["", "one", "nan", "0", "-1.8"])
-def test_supply_garbled_raises(monkeypatch, text):
-    monkeypatch.setenv("SIGNOFF_VDD", text)
-    with pytest.raises(MeasurementError):
-        line.supply()
-
 
 def test_clock_edges_cross_at_half_the_supply_not_half_the_peak():
     # A ramp overshooting to 2.0 V with a 1.8 V supply crosses 0.9 V at 0.45 ns

@@ -262,7 +262,6 @@ def test_mismatch_header_switches_mismatch_on(tmp_path, monkeypatch):
     text = open(detector.mismatch_header(tmp_path, 23)).read()
     assert ".param MC_MM_SWITCH=1" in text and ".option seed=23" in text
     assert "seed=1 " not in text
-    assert detector.vdd_of(str(header)) == pytest.approx(1.71)
 
 
 def test_header_without_mismatch_switch_fails(tmp_path, monkeypatch):
@@ -271,8 +270,6 @@ def test_header_without_mismatch_switch_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     with pytest.raises(spicetools.SimulationError):
         detector.mismatch_header(tmp_path, 23)
-    with pytest.raises(spicetools.MeasurementError):
-        detector.vdd_of(str(header))
 
 
 def test_netlist_without_a_neighbour_fails(tmp_path):
@@ -474,6 +471,7 @@ def fake_simulator(monkeypatch, tmp_path, skip_seed=None):
     header.write_text(".param MC_MM_SWITCH=0\n.param vdd=1.8\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(header))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setattr(detector.tools, "kit_cells", lambda: "kit.spice")
     decks = []
 

@@ -93,6 +93,35 @@ def test_missing_environment(monkeypatch):
         spicetools.header()
 
 
+def test_supply_reads_the_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    assert spicetools.supply() == pytest.approx(1.71)
+
+
+def test_supply_missing_raises(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(spicetools.SimulationError):
+        spicetools.supply()
+
+
+@pytest.mark.parametrize("text", ["", "one", "nan", "0", "-1.8"])
+def test_supply_garbled_raises(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_VDD", text)
+    with pytest.raises(spicetools.MeasurementError):
+        spicetools.supply()
+
+
+def test_table_names_what_is_missing_or_garbled(tmp_path):
+    with pytest.raises(spicetools.MeasurementError, match="missing noise output"):
+        spicetools.read_table(tmp_path / "none.txt", "noise output")
+    path = tmp_path / "bad.txt"
+    path.write_text("1e4 2e-9\n1e5 x\n")
+    with pytest.raises(spicetools.MeasurementError, match="unreadable simulation output"):
+        spicetools.read_table(path)
+    path.write_text("1e4 2e-9\n1e5 3e-9\n")
+    assert spicetools.read_table(path)[1] == pytest.approx([1e5, 3e-9])
+
+
 # ngspice errors
 def test_ngspice_error_is_raised(tmp_path):
     deck = "* bad\nV1 a 0 1\nX1 a b nosuch\n.control\ntran 1n 10n\nquit\n.endc\n.end\n"
@@ -171,6 +200,40 @@ def test_run_bench_passes_status_and_other_errors():
     with pytest.raises(SystemExit) as stop:
         spicetools.run_bench(failing(ValueError("x")), "bench", (ValueError,))
     assert stop.value.code == 1
+
+
+# Make-target command line
+def target(argv, bench, capsys):
+    def configuration(base):
+        return f"base {base}\n[[bench]]\n"
+    options = [(["--edges"], {"type": int, "default": 80})]
+    with pytest.raises(SystemExit) as stop:
+        spicetools.target_main("glitch", configuration, bench, argv, options)
+    return stop.value.code, capsys.readouterr().out
+
+
+def test_target_config_prints_the_configuration_alone(capsys):
+    status, out = target(["config", "other.toml"], failing(KeyError("ran")), capsys)
+    assert status == 0 and out == "base other.toml\n[[bench]]\n"
+    status, out = target(["config"], failing(KeyError("ran")), capsys)
+    assert out.startswith(f"base {spicetools.PROJECT_CONFIGURATION}\n")
+
+
+def test_target_run_passes_options_and_reports_cpu(capsys):
+    seen = []
+    status, out = target(["run", "--edges", "12"], lambda options: seen.append(options.edges) or 2,
+                         capsys)
+    assert seen == [12] and status == 2
+    assert out.startswith("bench_cpu_minutes = ")
+
+
+def test_target_run_failure_exits_1(capsys):
+    refuse = failing(spicetools.MeasurementError("no edge"))
+    status, out = target(["run"], lambda options: refuse(), capsys)
+    assert status == 1 and "bench_cpu_minutes" not in out
+    with pytest.raises(SystemExit) as stop:
+        spicetools.target_main("glitch", str, lambda options: 0, ["sideways"])
+    assert stop.value.code == 2
 
 
 # -----------------------------------------------------------------------------
