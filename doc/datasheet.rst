@@ -2001,7 +2001,11 @@ prints, and the items below are all of them. None is a limit of the specificatio
 first four are the plan's budgets, held by project rows of ``signoff/kei_deskew.toml``
 with three attempts each, recorded in Design failures, section 9, and in
 ``doc/attempts/``. The logic's power has three attempts recorded there too. The crossing
-miss has a fix that was not taken, and the EARLY synchroniser has no attempt yet.
+miss has a fix that was not taken, and the EARLY synchroniser has no attempt yet. The
+last three are the next work, with the fixes of the architecture plan's sections 4 and
+5: a REF-domain retimer ahead of EARLY's CLKDIV flop, clock gating of the logic with a
+row that holds the blocks and the logic together to 6 mW, and the replica load taken
+through the loop.
 
 .. list-table::
    :header-rows: 1
