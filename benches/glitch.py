@@ -3,7 +3,6 @@
 # glitch.py    CLK0 during coarse code steps and carries
 # -----------------------------------------------------------------------------
 
-
 import numpy as np
 
 from benches import line, loopmeasure
