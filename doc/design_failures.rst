@@ -439,8 +439,8 @@ ss_125C_1v71 (commit 2ee3f05, ``op`` in place of its transient) repeats the warn
 ``xdut.fb``, which rx_fb's output inverter drives. Under the Sparse 1.3 solver instead
 of KLU the same deck reaches the operating point by the direct solve, with no warning
 and no stepping, and raising the direct solve's iteration limit to 500 under KLU does
-not help. KLU meets a zero pivot in the direct solve's first iterations, where every
-transistor is still off, and the node order decides where. The two solvers land on
+not help. KLU finds a zero pivot in the direct solve that Sparse 1.3 does not, which
+is why the node order of the redrawn netlists matters. The two solvers land on
 different states of the bistable nodes (the detector's and the monitor's flops, EARLY
 and MON_EARLY differ by the whole supply), and both are operating points of the
 circuit. The rule therefore stays as it is. Fixing the flops' starting state by initial
