@@ -2005,7 +2005,8 @@ miss has a fix that was not taken, and the EARLY synchroniser has no attempt yet
 last three are the next work, with the fixes of the architecture plan's sections 4 and
 5: a REF-domain retimer ahead of EARLY's CLKDIV flop, clock gating of the logic with a
 row that holds the blocks and the logic together to 6 mW, and the replica load taken
-through the loop.
+through the loop. The four-phase output line, the specification's next mode, is not
+built yet.
 
 .. list-table::
    :header-rows: 1
@@ -2039,6 +2040,10 @@ through the loop.
    * - EARLY synchroniser at 100 MHz
      - worst-case MTBF of about 15 s at ss (section 7.5, transistor-level kit flop)
      - not set
+   * - four-phase output line for the write path
+     - not built; its rows are locked in ``signoff/four_phase.limits.toml``, which no
+       configuration includes yet
+     - specification's next mode
 
 The stretch row of the static error, 25 ps, is printed and gates nothing. It is met at
 tt and ff (24.7 and 22.6 ps) and missed at ss (29.8 ps) in the two-run form.
