@@ -1997,8 +1997,8 @@ Every run flagged each step and relocked. The whole transistor form of the targe
 =============
 
 Everything that is not met or not built stands in ``signoff/pending``, which every CI run
-prints, and the items below are all of them. None is a limit of the specification. The
-first four are the plan's budgets, held by project rows of ``signoff/kei_deskew.toml``
+prints, and the items below are all of them. None of the de-skew loop's items is a limit
+of the specification. The first four are the plan's budgets, held by project rows of ``signoff/kei_deskew.toml``
 with three attempts each, recorded in Design failures, section 9, and in
 ``doc/attempts/``. The logic's power has three attempts recorded there too. The crossing
 miss has a fix that was not taken, and the EARLY synchroniser has no attempt yet. The
