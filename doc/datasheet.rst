@@ -1996,17 +1996,17 @@ Every run flagged each step and relocked. The whole transistor form of the targe
 10 Open items
 =============
 
-Everything that is not met or not built stands in ``signoff/pending``, which every CI run
-prints, and the items below are all of them. None of the de-skew loop's items is a limit
-of the specification. The first four are the plan's budgets, held by project rows of ``signoff/kei_deskew.toml``
-with three attempts each, recorded in Design failures, section 9, and in
-``doc/attempts/``. The logic's power has three attempts recorded there too. The crossing
-miss has a fix that was not taken, and the EARLY synchroniser has no attempt yet. The
-last three are the next work, with the fixes of the architecture plan's sections 4 and
-5: a REF-domain retimer ahead of EARLY's CLKDIV flop, clock gating of the logic with a
-row that holds the blocks and the logic together to 6 mW, and the replica load taken
-through the loop. The four-phase output line, the specification's next mode, is not
-built yet.
+Everything that is not met or not built stands in ``signoff/pending``, which every CI
+run prints, and the items below are all of them. None of the de-skew loop's items is a
+limit of the specification. The first four are the plan's budgets, held by project rows
+of ``signoff/kei_deskew.toml`` with three attempts each, recorded in Design failures,
+section 9, and in ``doc/attempts/``. The logic's power has three attempts recorded there
+too. The crossing miss has a fix that was not taken, and the EARLY synchroniser has no
+attempt yet. The last three are the next work, with the fixes of the architecture plan's
+sections 4 and 5: a REF-domain retimer ahead of EARLY's CLKDIV flop, clock gating of the
+logic with a row that holds the blocks and the logic together to 6 mW, and the replica
+load taken through the loop. The four-phase output line, the specification's next mode,
+is not built yet.
 
 .. list-table::
    :header-rows: 1
