@@ -30,7 +30,8 @@ the specification's two-run form: a settling run with the delay line and divider
 stand-ins fitted in the same run, then ten CLKDIV cycles of the whole transistor deck
 (800 MHz, 45% duty, presets about 300 ps early, a 200 ps SCLK step after a 16-cycle
 settled window, then a held-code ramp that reads the loop's threshold). The figures come
-from `signoff run signoff/kei_deskew.toml --release` on a clean clone of commit 8b2c768.
+from `signoff run signoff/kei_deskew.toml --release` on a clean clone of commit 8b2c768,
+and the release run of commit 682840f gave every one of them again.
 
 | Figure | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 |
 |---|---|---|---|---|
@@ -115,6 +116,9 @@ specification's limits in `signoff/kei_deskew.limits.toml` and
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is listed in `signoff/pending`, which holds every row, cell and fault of
 the specification that is not met or not built yet, each with its reason.
+`signoff/four_phase.limits.toml` holds the locked rows of the four-phase output line
+for the write path, which is not built yet, so no configuration includes it and the
+line stands on the pending list.
 
 ## Layout of the repository
 
