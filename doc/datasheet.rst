@@ -1514,42 +1514,52 @@ fine line) gave the block figures below.
      - 114.2
      - 70.6
 
-The CI run of commit ede2f1b (``env HOME= CI=true bash .ci/run`` on a clean clone, eight
-cores shared with a release run) passed, with both configurations run and the pending
-list printed. It printed 175.3 core-minutes of child CPU and 32.8 minutes of wall time,
-against a budget of 200 core-minutes. ``/usr/bin/time`` around it gave 10,220 s of user
-and 300 s of system time. The two-core run of commit 00f4237 took 131.2 core-minutes and
-66.6 minutes. Since then the monitor's mismatch samples run both ends of the SCLK range,
-and the judge and power benches and the path bench's downward walk were added. The split
-below is each command bench's own child CPU (``bench_cpu_minutes``). The power bench
-prints no such figure, and the model, detector and logic benches, the faults and the
-rest are counted by difference.
+The two-core CI run of commit f2473d4 (``taskset -c 0,1 env HOME= CI=true bash .ci/run``
+on a clean clone, alone on an eight-core AMD EPYC host) passed, with both configurations
+run and the pending list printed. It printed 245.7 core-minutes of child CPU and 124.3
+minutes of wall time, over the budget of 200 core-minutes and 115 minutes on two cores.
+``/usr/bin/time`` around it gave 14,488 s of user and 254 s of system time. The same
+benches took 127.9 core-minutes and 65.1 minutes on the host that ran commit 3a59a12, and
+each bench here took 1.4 to 1.7 times its CPU there (the loop 110.8 against 66.2
+core-minutes on commit 00f4237), so the difference is the host's speed, not the work. The
+CI run of commit ede2f1b on eight shared cores of the earlier host printed 175.3
+core-minutes and 32.8 minutes. The budget miss stands on the pending list. The split
+below is each command bench's own child CPU (``bench_cpu_minutes``) in the two-core run
+of commit f2473d4, and the logic bench, the faults and the rest are counted by
+difference.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Core-minutes
-   * - loop, three corners (settling and short runs, stand-in fits and checks, block
-       benches, detector mismatch copies)
-     - 71.9
+   * - loop, three corners (settling runs of 13.1, 12.4 and 18.2 CPU-minutes at tt, ss
+       and ff, short runs, stand-in fits and checks, block benches, detector mismatch
+       copies)
+     - 110.8
    * - monitor, three corners and 30 mismatch samples at three SCLK drives
-     - 28.9
+     - 38.7
    * - line, three corners and 20 mismatch samples
-     - 17.4
+     - 26.3
    * - path, three corners, with the judgment cases at both SCLK ends
-     - 14.0
+     - 17.2
    * - flow, deskew_ctrl through the stock OpenROAD flow
-     - 10.2
+     - 13.3
+   * - model, three corners
+     - 12.4
    * - judge, three corners with ten mismatch copies
-     - 7.5
+     - 7.3
+   * - phase_detector, three corners
+     - 6.9
    * - divider, three corners
-     - 2.0
-   * - power, model, phase_detector, logic, faults, the fine line's configuration,
-       builds, tests and set-up (by difference)
-     - 23.4
+     - 2.5
+   * - power, tt
+     - 0.8
+   * - logic, faults, the fine line's configuration, builds, tests and set-up (by
+       difference)
+     - 9.6
    * - whole run
-     - 175.3
+     - 245.7
 
 9.6 Simulator settings of the line bench
 ----------------------------------------
@@ -2006,7 +2016,7 @@ attempt yet. The last three are the next work, with the fixes of the architectur
 sections 4 and 5: a REF-domain retimer ahead of EARLY's CLKDIV flop, clock gating of the
 logic with a row that holds the blocks and the logic together to 6 mW, and the replica
 load taken through the loop. The four-phase output line, the specification's next mode,
-is not built yet.
+is not built yet, and the two-core CI runs over its budget on the present host.
 
 .. list-table::
    :header-rows: 1
@@ -2044,6 +2054,9 @@ is not built yet.
      - not built; its rows are locked in ``signoff/four_phase.limits.toml``, which no
        configuration includes yet
      - specification's next mode
+   * - CI time on two cores
+     - 245.7 core-minutes and 124.3 minutes (two-core CI of commit f2473d4, section 9.5)
+     - 200 core-minutes and 115 minutes
 
 The stretch row of the static error, 25 ps, is printed and gates nothing. It is met at
 tt and ff (24.7 and 22.6 ps) and missed at ss (29.8 ps) in the two-run form.
