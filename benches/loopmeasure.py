@@ -112,6 +112,37 @@ def offset_at_codes(time, codes, target, sclk, clk0, start, stop, settle, period
     return -float(np.mean(sclk_less_clk0))
 
 
+def tracking_state(code_ps, early, interval):
+    """Decision phase and votes of a tracking loop after the last of a run of CLKDIV edges.
+
+    code_ps holds the delay-equivalent code after each edge and early EARLY as
+    sampled at each edge. Every decision clears the controller's age, and two
+    agreeing decisions make a move, so decisions fall every `interval` edges from
+    the last move, each taking the EARLY sampled on the edge before it. Returns
+    (age, previous vote, previous move, last EARLY), votes +1 for more delay.
+    """
+    code_ps = np.asarray(code_ps, dtype=float)
+    early = np.asarray(early, dtype=bool)
+    if code_ps.ndim != 1 or code_ps.shape != early.shape or code_ps.size < 2:
+        raise MeasurementError("codes and EARLY need one value per edge, two edges or more")
+    if not np.all(np.isfinite(code_ps)):
+        raise MeasurementError("the code trajectory holds a value that is not finite")
+    if interval < 1:
+        raise MeasurementError(f"no decision interval of {interval}")
+    moves = np.nonzero(np.diff(code_ps))[0] + 1
+    if moves.size == 0:
+        raise MeasurementError("no code move in the edges given, so the decision phase "
+                               "cannot be read")
+    last = int(moves[-1])
+    since = code_ps.size - 1 - last
+    decisions = [last + interval * count for count in range(1, since // interval + 1)]
+    vote = None
+    if decisions:
+        vote = 1 if early[decisions[-1] - 1] else -1
+    move = 1 if code_ps[last] > code_ps[last - 1] else -1
+    return since % interval, vote, move, int(early[-1])
+
+
 def first_move(time, codes, preset):
     """Direction of the first code change after the preset codes appear: +1 for more delay.
 

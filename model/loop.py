@@ -100,6 +100,43 @@ def judgment(figures, clock, path, time, held=False):
     return high
 
 
+@dataclasses.dataclass(frozen=True)
+class Threshold:
+    """The loop's held-code threshold: CLK0 less SCLK in ps where EARLY turns, with
+    the offset rising and with it falling. Unequal figures are hysteresis."""
+
+    rising_ps: float
+    falling_ps: float
+
+    def __post_init__(self):
+        for value in (self.rising_ps, self.falling_ps):
+            if not math.isfinite(value):
+                raise ValueError(f"a threshold must be a finite figure, not {value!r}")
+
+    @property
+    def middle_ps(self):
+        return (self.rising_ps + self.falling_ps) / 2
+
+    @property
+    def band_ps(self):
+        return abs(self.rising_ps - self.falling_ps)
+
+    def early(self, error_ps, previous):
+        """EARLY after the last reading `previous`: an early detector turns late once
+        the offset passes the rising figure, a late one early below the falling one."""
+        if previous:
+            return error_ps <= self.rising_ps
+        return error_ps < self.falling_ps
+
+    def figures(self, figures):
+        """Block figures whose detector turns at the middle of the threshold.
+
+        EARLY is high where CLK0 less SCLK is at most mirror_skew_ps less
+        pd_offset_ps (fb_high).
+        """
+        return dataclasses.replace(figures, pd_offset_ps=figures.mirror_skew_ps - self.middle_ps)
+
+
 def clk0_error(figures, clock, path, time):
     """CLK0 rise nearest to the SCLK rise at `time`, less that time."""
     errors = [clk0_pulse(figures, clock, path, cycle)[0] - time
@@ -140,12 +177,15 @@ class Loop:
     there act on every CLKI edge that enters code_delay_ps or more after SCLK rise 8k.
     """
 
-    def __init__(self, figures, clock, ctrl=None, codes=(0, 0, 0), judge=0):
-        self.figures = figures
+    def __init__(self, figures, clock, ctrl=None, codes=(0, 0, 0), judge=0, threshold=None,
+                 early=0):
+        self.threshold = threshold
+        self.figures = threshold.figures(figures) if threshold else figures
         self.clock = clock
         self.ctrl = ctrl or DeskewCtrl()
         self.path = CodePath(*codes)
         self.judge = judge
+        self.early = early
         self.edge = 0
         self.records = []
 
@@ -154,8 +194,15 @@ class Loop:
         now = clock.sclk_rise(self.edge * SCLK_PER_CLKDIV)
         reference = clock.sclk_rise(self.edge * SCLK_PER_CLKDIV - 1)
         error = clk0_error(figures, clock, path, reference)
+        early = fb_high(figures, clock, path, reference)
+
+        # Inside a threshold's band the detector keeps its last reading. Far from
+        # it fb_high stands, since it reads the wrong way beyond the capture range.
+        threshold = self.threshold
+        if threshold and abs(error - threshold.middle_ps) <= threshold.band_ps:
+            early = threshold.early(error, self.early)
         return {
-            "early":     int(fb_high(figures, clock, path, reference)),
+            "early":     int(early),
             "judge":     int(judgment(figures, clock, path, now, self.judge)),
             "mon_early": int(error < -figures.monitor_early_ps),
             "mon_late":  int(error > figures.monitor_late_ps),
@@ -165,6 +212,7 @@ class Loop:
         """One CLKDIV edge. host holds rst_n, update_en and register-port inputs."""
         sampled, now, error = self.sampled_inputs()
         self.judge = sampled["judge"]
+        self.early = sampled["early"]
         out = self.ctrl.step(CtrlInputs(**host, **sampled))
         codes = (out.coarse_code, out.fine_code, out.sel)
         self.path.apply(now + self.figures.code_delay_ps, codes)

@@ -383,19 +383,55 @@ def bench_sequence(figures, period_ps=1250.0, duty=0.45, step_ps=200.0, settled_
 # Replay from a given state
 # -----------------------------------------------------------------------------
 
+@dataclasses.dataclass(frozen=True)
+class TrackState:
+    """A run's tracking state at the CLKDIV edge that a replay starts from.
+
+    age counts the edges since the last decision, less one, as the controller
+    holds it at that edge. early is EARLY as sampled on the edge before.
+    """
+
+    age: int
+    previous_vote: object
+    previous_move: object
+    early: int
+    threshold: object = None
+
+
+def offset_skew(figures, coarse, fine, period_ps, offset_ps, sel=0, duty=None):
+    """SCLK skew that puts CLK0 offset_ps after SCLK at these codes."""
+    if sel and duty is None:
+        raise ValueError("offset_skew needs the duty when SEL is 1")
+    source = duty * period_ps if sel else 0.0
+    return (source + figures.path_delay_ps(coarse, fine) - offset_ps) % period_ps
+
+
 def replay_from_state(figures, clock, coarse, fine, sel, locked, step_ps, edges,
-                      step_edge=0, interval=3, update_en=1):
+                      step_edge=0, interval=3, update_en=1, state=None, step_cycle=None):
     """Controller loaded in tracking at the given codes, SCLK delayed by step_ps.
 
-    The step applies from the SCLK cycle after CLKDIV edge step_edge. Returns one
-    record per CLKDIV edge, edge 0 first.
+    The step applies from the SCLK cycle after CLKDIV edge step_edge, or from
+    step_cycle where it is given. With state,
+    the controller takes the run's decision phase and votes, and the detector
+    its threshold. Returns one record per CLKDIV edge, edge 0 first.
     """
     ctrl = DeskewCtrl()
     ctrl.load(coarse, fine, sel, locked, update_en)
     if interval != 3:
         ctrl.registers[INTERVAL] = interval
-    loop = Loop(figures, clock.with_step(step_edge * SCLK_PER_CLKDIV + 1, step_ps), ctrl,
-                codes=(coarse, fine, sel))
+    threshold, early = None, 0
+    if state is not None:
+        if not 0 <= state.age < interval:
+            raise ValueError(f"an age of {state.age} does not fit an interval of {interval}")
+        ctrl.age = state.age
+        ctrl.previous_vote = state.previous_vote
+        ctrl.previous_move = state.previous_move
+        ctrl.early_s = early = int(state.early)
+        threshold = state.threshold
+    if step_cycle is None:
+        step_cycle = step_edge * SCLK_PER_CLKDIV + 1
+    loop = Loop(figures, clock.with_step(step_cycle, step_ps), ctrl,
+                codes=(coarse, fine, sel), threshold=threshold, early=early)
     for _ in range(edges):
         loop.step(update_en=update_en)
     return loop.records

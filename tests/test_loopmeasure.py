@@ -424,3 +424,39 @@ def test_bound_refuses_missing_thresholds():
         loopmeasure.static_error_bound([], SHIFTS, 12.0, 6.0)
     with pytest.raises(MeasurementError):
         loopmeasure.static_error_bound([np.nan], SHIFTS, 12.0, 6.0)
+
+
+# Tracking state before a replay
+@pytest.mark.parametrize("codes, early, age, vote, move", [
+    # moved up at edge 2, decisions at 5 (early at 4) and 8 (late at 7)
+    ([10, 10, 11, 11, 11, 11, 11, 11, 11], [0, 0, 0, 0, 1, 0, 0, 0, 1], 0, -1, 1),
+    # moved down at edge 3, one decision at 6 (early at 5), two edges on
+    ([10, 10, 10, 9, 9, 9, 9, 9, 9], [0, 0, 0, 0, 0, 1, 0, 0, 0], 2, 1, -1),
+    # moved up at the last edge, no decision since
+    ([10, 10, 10, 10, 11], [1, 1, 1, 1, 0], 0, None, 1),
+    # moved down one edge before the last
+    ([12, 11, 11], [0, 1, 1], 1, None, -1),
+])
+def test_tracking_state_known_answers(codes, early, age, vote, move):
+    assert loopmeasure.tracking_state(codes, early, 3) == (age, vote, move, early[-1])
+
+
+def test_tracking_state_follows_the_interval():
+    codes = [10, 11] + [11] * 6
+    early = [0, 0, 0, 0, 0, 1, 1, 0]
+    assert loopmeasure.tracking_state(codes, early, 2)[:2] == (0, 1)
+    assert loopmeasure.tracking_state(codes, early, 3)[:2] == (0, 1)
+    assert loopmeasure.tracking_state(codes, early, 4)[:2] == (2, -1)
+    assert loopmeasure.tracking_state(codes, early, 5)[:2] == (1, 1)
+    assert loopmeasure.tracking_state(codes, early, 7)[:2] == (6, None)
+
+
+@pytest.mark.parametrize("codes, early", [
+    ([10] * 8, [0] * 8),                  # no move: the phase cannot be read
+    ([10, 11, 11], [0, 1]),               # lengths differ
+    ([10], [0]),
+    ([10, np.nan, 11], [0, 0, 1]),
+])
+def test_tracking_state_refuses_what_it_cannot_read(codes, early):
+    with pytest.raises(MeasurementError):
+        loopmeasure.tracking_state(codes, early, 3)

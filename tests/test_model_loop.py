@@ -241,3 +241,51 @@ def test_detector_reads_fb_by_its_own_high_phase(lead, early):
     loop = Loop(figures, clock, codes=(16, 0, 0))
     loop.edge = 40
     assert loop.sampled_inputs()[0]["early"] == early
+
+
+# Replay from a run's state
+@pytest.mark.parametrize("rising, falling", [(3.0, -1.0), (-1.0, 3.0), (2.0, 2.0)])
+def test_threshold_turns_where_its_figures_say(rising, falling):
+    from model.loop import Threshold
+    threshold = Threshold(rising, falling)
+    assert threshold.early(rising - 0.1, True) and not threshold.early(rising + 0.1, True)
+    assert threshold.early(falling - 0.1, False) and not threshold.early(falling + 0.1, False)
+
+
+@pytest.mark.parametrize("offset", [-6.0, 1.5, 2.5, 6.0])
+def test_threshold_figures_put_early_at_the_middle(offset):
+    """fb_high reads early exactly where CLK0 less SCLK is below the middle."""
+    from model.loop import CodePath, Threshold, clk0_error, fb_high
+    from model.runs import offset_skew
+    figures = Threshold(5.0, -1.0).figures(typical_figures())
+    clock = Clock(1250.0, 0.45, offset_skew(figures, 16, 12, 1250.0, offset))
+    path = CodePath(16, 12, 0)
+    reference = clock.sclk_rise(799)
+    assert clk0_error(figures, clock, path, reference) == pytest.approx(offset)
+    assert fb_high(figures, clock, path, reference) == (offset < 2.0)
+
+
+def test_threshold_refuses_a_missing_figure():
+    from model.loop import Threshold
+    with pytest.raises(ValueError):
+        Threshold(float("nan"), 1.0)
+
+
+def test_replay_takes_the_run_decision_phase():
+    """A replay due to decide on its first edge moves one interval before a fresh one."""
+    from model.control import UP
+    from model.runs import TrackState, offset_skew
+    figures = typical_figures()
+    clock = Clock(1250.0, 0.45, offset_skew(figures, 16, 12, 1250.0, -30.0))
+    due = TrackState(age=2, previous_vote=UP, previous_move=UP, early=1)
+    fresh = TrackState(age=0, previous_vote=UP, previous_move=UP, early=1)
+
+    def first_move(state):
+        records = replay_from_state(figures, clock, 16, 12, 0, True, 0.0, 8, state=state)
+        return next(index for index, record in enumerate(records) if record.fine != 12)
+
+    assert first_move(due) == 0 and first_move(fresh) == 2
+    with pytest.raises(ValueError):
+        replay_from_state(figures, clock, 16, 12, 0, True, 0.0, 8,
+                          state=TrackState(age=3, previous_vote=None, previous_move=None,
+                                           early=0))
