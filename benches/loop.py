@@ -21,7 +21,8 @@ from benches.spicetools import MeasurementError, SimulationError
 from model import runs
 from model.control import PRESET_COARSE, PRESET_FINE, PRESET_SEL
 from model.figures import CODES, BlockFigures, Clock
-from model.loop import SCLK_PER_CLKDIV, Loop
+from model.compare import trajectory_agreement
+from model.loop import SCLK_PER_CLKDIV, Loop, Threshold
 
 PERIOD = 1.25e-9
 DUTY = 0.45
@@ -61,7 +62,7 @@ PRESET_SETTLE = 8e-9              # CLK0 edges this long after the preset load c
 
 # Decision interval
 CLKDIV_PERIOD = SCLK_PER_CLKDIV * PERIOD
-INTERVAL_RANGE = (2, 7)
+INTERVAL_RANGE = (3, 7)
 
 # The stop time covers the model's relock with the detector offset moved this
 # many fine steps either way. The ss run at 0675bf3 locked five fine steps above
@@ -105,16 +106,14 @@ class CornerStimulus:
 
 
 # Lock after reset release and relock after the step, in ns, of each corner's
-# settling run in the CI run of commit 1633ef4 (tt locked at 360 ns there and at
-# 372 ns in another run, and the later is kept). The step follows the settled
-# window of this lock, and the run stops once the relock has held. At ff the
-# relock took 521 ns on commit 7e87a88, with six dither moves before lock, and
-# the later is kept.
+# whole transistor run at the register's default interval of 3 (make loop-corners
+# on commit ab3a5f5 with the interval at 3). The settling run with its stand-ins
+# follows the same sequence, and its step and stop come from these.
 RECORDED_RUN = {
     #                lock_ns  relock_ns
-    "tt_27C_1v80":  (372.0,   340.0),
-    "ss_125C_1v71": (340.0,   340.0),
-    "ff_m40C_1v89": (419.0,   521.0),
+    "tt_27C_1v80":  (502.0,   492.0),
+    "ss_125C_1v71": (472.0,   492.0),
+    "ff_m40C_1v89": (591.0,   551.0),
 }
 # Skew in ps of a settling run and how early its presets started (ps), where the
 # model's path put the start outside EARLY_RANGE_PS: the ss run of the extracted
@@ -138,9 +137,9 @@ RAMP_STEPS = 1.5
 # RECORDED_RUN. Derive them again whenever a netlist on the path changes.
 STIMULUS = {
     #                               skew_ps  coarse fine sel  interval  step_ns  hold_ns  ramp_ps
-    "tt_27C_1v80":  CornerStimulus(1233.3,   14,    0,   0,   2,        584.0,   1164.0,  19.4),
-    "ss_125C_1v71": CornerStimulus(1083.8,   15,    0,   0,   2,        552.0,   1132.0,  20.6),
-    "ff_m40C_1v89": CornerStimulus( 491.6,   14,    0,   0,   2,        631.0,   1392.0,  15.5),
+    "tt_27C_1v80":  CornerStimulus(1233.3,   14,    0,   0,   3,        714.0,   1446.0,  19.4),
+    "ss_125C_1v71": CornerStimulus(1083.8,   15,    0,   0,   3,        684.0,   1416.0,  20.6),
+    "ff_m40C_1v89": CornerStimulus( 491.6,   14,    0,   0,   3,        803.0,   1594.0,  15.5),
 }
 
 
@@ -539,7 +538,7 @@ def whole_run(folder, corner, stimulus):
     if figures is None:
         return 0
     print_blocks(figures)
-    return model_comparison(folder / "run", figures, stimulus, status)
+    return model_comparison(folder / "run", figures, stimulus, status, thresholds)
 
 
 def model_figures_or_none(folder, jobs):
@@ -678,7 +677,7 @@ def two_runs(folder, corner, stimulus):
     if figures is None:
         return 0
     print_blocks(figures)
-    return model_comparison(folder / "settling", figures, stimulus, status)
+    return model_comparison(folder / "settling", figures, stimulus, status, thresholds)
 
 
 def settled_window(stimulus):
@@ -937,8 +936,40 @@ def late_relock_figures(trace, stimulus):
         tools.figure("late_relock_sel", int(sel))
 
 
-def model_comparison(folder, figures, stimulus, status):
-    """Model replays of the lock and of the relock beside the transistor run."""
+def replay_state(edges, trace, early, stimulus, before, interval, threshold):
+    """The run's tracking state after CLKDIV edge `before`, as the replay takes it."""
+    window = settled_window(stimulus)
+    settled = edges[(edges >= window[0]) & (edges <= before)]
+    codes = np.column_stack([trace["coarse"], trace["fine"]])
+    after = loopmeasure.per_cycle(trace["time"], codes, settled + PERIOD)
+    code_ps = [float(coarse) * 1e6 + float(fine) for coarse, fine in after]
+    sampled = loopmeasure.per_cycle(early["time"], early["early"] > tools.supply() / 2,
+                                    settled)
+    age, vote, move, last = loopmeasure.tracking_state(code_ps, sampled, interval)
+    return runs.TrackState(age, vote, move, last, Threshold(*threshold))
+
+
+def first_delayed_cycle(sclk, step_time, trigger):
+    """SCLK cycle, counted from the rise that starts a CLKDIV edge as 0, from which the
+    step delays SCLK: the rises after the step time up to that one are delayed."""
+    delayed = np.count_nonzero((sclk > step_time) & (sclk <= trigger))
+    return 1 - int(delayed)
+
+
+def parting_edge(model_codes, measured_codes):
+    """First index at which two code trajectories differ, or None where they never do."""
+    for index, (model, measured) in enumerate(zip(model_codes, measured_codes)):
+        if tuple(model) != tuple(measured):
+            return index
+    return None
+
+
+def model_comparison(folder, figures, stimulus, status, threshold):
+    """Model replays of the lock and of the relock beside the transistor run.
+
+    The relock replay starts from the run's own state after the last CLKDIV edge
+    before the step: its codes, its offset at those codes, its decision phase and
+    votes, and its held-code threshold."""
     clock = Clock(PERIOD * 1e12, DUTY, stimulus.skew * 1e12)
     preset = (stimulus.preset_coarse, stimulus.preset_fine, stimulus.preset_sel)
     _, enable, locked = _preset_run(figures, clock, preset, stimulus.interval)
@@ -952,23 +983,46 @@ def model_comparison(folder, figures, stimulus, status):
     relock_time = status["relock"]
     if relock_time is None:
         return 0
+    if threshold is None:
+        raise MeasurementError("the relock replay needs the held-code threshold")
 
-    # Code trajectory from the step to the relock, against the model's replay
-    edges, trace = loopdeck.read_trace(folder)
-    clkdiv = tools.crossings(edges["time"], edges["clkdiv"], tools.supply() / 2, "rise")
+    # Code trajectory from the step to the relock
+    waves, trace = loopdeck.read_trace(folder)
+    vdd = tools.supply()
+    edges = run_edges(waves, vdd)
+    clkdiv = edges["clkdiv"]
     before = clkdiv[clkdiv <= stimulus.step_time][-1]
     edges_after = clkdiv[(clkdiv >= before) & (clkdiv <= relock_time + SCLK_PER_CLKDIV * PERIOD)]
-    coarse = loopmeasure.per_cycle(trace["time"], trace["coarse"], edges_after + PERIOD)
-    fine = loopmeasure.per_cycle(trace["time"], trace["fine"], edges_after + PERIOD)
-    measured = [figures.code_ps(int(c), int(f)) for c, f in zip(coarse, fine)]
-    sel = int(loopmeasure.per_cycle(trace["time"], trace["sel"], [before])[0])
-    skew = runs.lock_skew(figures, int(coarse[0]), int(fine[0]), PERIOD * 1e12, sel=sel,
-                          duty=DUTY)
-    agreement, _ = runs.relock_agreement(figures, Clock(PERIOD * 1e12, DUTY, skew),
-                                         int(coarse[0]), int(fine[0]), sel, True, STEP * 1e12,
-                                         measured, interval=stimulus.interval)
+    table = np.column_stack([trace["coarse"], trace["fine"], trace["sel"]])
+    codes = loopmeasure.per_cycle(trace["time"], table, edges_after + PERIOD)
+    coarse, fine, sel = (int(value) for value in codes[0])
+
+    # The run's state after the edge before the step
+    state = replay_state(clkdiv, trace, loopdeck.read_ramp(folder), stimulus, before,
+                         stimulus.interval, threshold)
+    offset = 1e12 * loopmeasure.offset_at_codes(trace["time"], table, codes[0], edges["sclk"],
+                                                edges["clk0"], *settled_window(stimulus),
+                                                PRESET_SETTLE, PERIOD)
+    tools.figure("step_offset_ps", offset)
+    skew = runs.offset_skew(figures, coarse, fine, PERIOD * 1e12, offset, sel=sel, duty=DUTY)
+    trigger = edges["sclk"][edges["sclk"] < edges_after[1]][-1]
+    replay_clock = Clock(PERIOD * 1e12, DUTY, skew)
+    measured = [figures.code_ps(int(c), int(f)) for c, f, _ in codes[1:]]
+    records = runs.replay_from_state(figures, replay_clock, coarse, fine, sel, True,
+                                     STEP * 1e12, len(measured), interval=stimulus.interval,
+                                     state=state, step_cycle=first_delayed_cycle(
+                                         edges["sclk"], stimulus.step_time, trigger))
+    agreement = trajectory_agreement([record.code_ps for record in records], measured)
     tools.figure("model_error_pct", agreement.error_pct)
     tools.figure("model_error_max_ps", agreement.largest_ps)
+
+    tools.figure("model_edges_compared", len(measured))
+    parted = parting_edge([(record.coarse, record.fine) for record in records],
+                          [(int(c), int(f)) for c, f, _ in codes[1:]])
+    if parted is not None:
+        tools.figure("model_parting_edge", parted + 1)
+        print(f"note: the model's codes part from the run's {parted + 1} CLKDIV edges "
+              "after the last edge before the step", file=sys.stderr)
     return 0
 
 

@@ -183,16 +183,16 @@ def test_derived_stimulus_starts_300ps_early_and_aims_at_coarse_16():
     assert (start % 1250.0) - 1250.0 == pytest.approx(-300.0, abs=0.1)
     aim = figures.code_ps(16, 0) + 55.0 - 300.0
     assert abs(figures.code_ps(derived.coarse, 0) - aim) <= 55.0
-    assert derived.interval == 2
+    assert derived.interval == 3
     assert derived.step_ns < derived.hold_ns
 
 
 def test_a_slow_early_delay_lengthens_the_interval_and_the_run():
     figures = typical_figures()
     short = loop.derive_stimulus(figures, 600.0)
-    long = loop.derive_stimulus(figures, 6000.0)
+    long = loop.derive_stimulus(figures, 16000.0)
     assert (short.skew_ps, short.coarse) == (long.skew_ps, long.coarse)
-    assert long.interval == 3
+    assert long.interval == 4
     assert long.step_ns > short.step_ns and long.hold_ns - long.step_ns > \
         short.hold_ns - short.step_ns
 
@@ -250,7 +250,7 @@ def test_decision_path_refuses_a_missing_early_delay(early):
 
 
 @pytest.mark.parametrize("longest, interval", [
-    (3000.0, 2), (9999.0, 2), (10000.0, 2), (10001.0, 3), (19000.0, 3), (20001.0, 4),
+    (3000.0, 3), (10001.0, 3), (19000.0, 3), (20000.0, 3), (20001.0, 4), (29000.0, 4),
     (60000.0, 7),
 ])
 def test_interval_leaves_one_edge_for_the_synchroniser(longest, interval):
@@ -327,74 +327,144 @@ def test_short_run_starts_six_fine_steps_off_the_lock(fine, preset_fine):
     assert short.stop == pytest.approx(loop.SHORT_RELEASE + 160e-9)
 
 
-# Model comparison on a trace made by the model itself
-def model_trace(folder, figures, records, step_time, first_edge, codes):
-    """edges.txt and trace.txt with CLKDIV rising every 10 ns from first_edge and the
-    codes of records[k] written 0.5 ns after edge k."""
-    period = loop.PERIOD
-    count = len(records)
-    stop = first_edge + (count + 2) * loop.CLKDIV_PERIOD
-    time = np.arange(0.0, stop, 50e-12)
-    clkdiv = ((time - first_edge) % loop.CLKDIV_PERIOD < loop.CLKDIV_PERIOD / 2) \
-        & (time >= first_edge)
-    sclk = (time % period) < period / 2
-    edges = np.column_stack([time, VDD * sclk, time, VDD * sclk, time, VDD * clkdiv,
-                             time, np.zeros(time.size)])
-    np.savetxt(folder / "edges.txt", edges)
-
-    rows = [(0.0, *codes)]
-    for index, record in enumerate(records):
-        rows.append((first_edge + index * loop.CLKDIV_PERIOD + 0.5e-9, record.coarse,
-                     record.fine, record.sel))
-    trace = []
-    for (start, coarse, fine, sel), (end, *_) in zip(rows, rows[1:] + [(stop, 0, 0, 0)]):
-        for instant in (start, end - 1e-12):
-            trace.append([instant, coarse, instant, fine, instant, sel, instant, 0.0,
-                          instant, 0.0, instant, 0.0, instant, 8.0])
-    np.savetxt(folder / "trace.txt", np.array(trace))
+# Model comparison on a run made by the model itself
+RUN_ORIGIN = 100e-9           # s, model time 0 in the run
+RUN_EDGES = 80
+STEP_EDGE = 40                # last CLKDIV edge before the step
+DIVIDER_PS = 100.0            # CLKDIV edge after its SCLK rise
+THRESHOLD = (3.0, -1.0)       # rising and falling, ps
 
 
-def comparison(tmp_path, capsys, monkeypatch, step_ps=200.0):
-    from model.runs import lock_skew, replay_from_state
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+def model_run(step_ps, threshold=THRESHOLD, offset_ps=2.0):
+    """A tracking run of the model with SCLK delayed by step_ps after STEP_EDGE: its
+    clock, loop, and EARLY as sampled at each edge."""
+    from model.control import DeskewCtrl
+    from model.loop import Loop, Threshold
+    from model.runs import offset_skew
     figures = typical_figures()
-    codes = (16, 12, 0)
-    skew = lock_skew(figures, 16, 12, 1250.0, sel=0, duty=loop.DUTY)
-    records = replay_from_state(figures, Clock(1250.0, loop.DUTY, skew), *codes, True,
-                                step_ps, 30, interval=2)
-    first_edge, step_time = 300e-9, 301e-9
-    model_trace(tmp_path, figures, records, step_time, first_edge, codes)
+    skew = offset_skew(figures, 16, 12, 1250.0, offset_ps)
+    clock = Clock(1250.0, loop.DUTY, skew)
+    ctrl = DeskewCtrl()
+    ctrl.load(16, 12, 0, True)
+    run = Loop(figures, clock.with_step(8 * STEP_EDGE + 5, step_ps), ctrl, codes=(16, 12, 0),
+               threshold=Threshold(*threshold))
+    early = []
+    for _ in range(RUN_EDGES):
+        run.step(update_en=1)
+        early.append(run.early)
+    return clock, run, early
+
+
+def piecewise(points, grid):
+    times, values = zip(*sorted(points))
+    return np.interp(grid, times, values)
+
+
+def write_run(folder, run, early):
+    """edges.txt, trace.txt and ramp.txt of the model's run, edges placed exactly."""
+    from model.loop import clk0_pulse
+    seconds = lambda ps: RUN_ORIGIN + ps * 1e-12
+    cycles = range(-4, 8 * RUN_EDGES + 8)
+    sclk = [seconds(run.clock.sclk_rise(cycle)) for cycle in cycles]
+    clk0 = [seconds(clk0_pulse(run.figures, run.clock, run.path, cycle)[0]) for cycle in cycles]
+    clkdiv = [seconds(run.clock.sclk_rise(8 * edge) + DIVIDER_PS) for edge in range(RUN_EDGES)]
+
+    def square(rises):
+        points = []
+        for rise in rises:
+            points += [(rise - 1e-12, 0.0), (rise + 1e-12, VDD), (rise + 400e-12, VDD),
+                       (rise + 402e-12, 0.0)]
+        return points
+
+    waves = [square(sclk), square(clk0), square(clkdiv)]
+    grid = np.unique(np.concatenate([[time for time, _ in wave] for wave in waves]))
+    columns = []
+    for wave in waves:
+        columns += [grid, piecewise(wave, grid)]
+    columns += [grid, np.zeros(grid.size)]
+    np.savetxt(folder / "edges.txt", np.column_stack(columns))
+
+    def steps(changes, stop):
+        rows = []
+        for (start, value), (end, _) in zip(changes, changes[1:] + [(stop, None)]):
+            rows += [(start, value), (end - 1e-12, value)]
+        return rows
+
+    stop = clkdiv[-1] + 20e-9
+    codes = [(0.0, (16, 12, 0))] + [(time + 0.5e-9, (record.coarse, record.fine, record.sel))
+                                    for time, record in zip(clkdiv, run.records)]
+    trace = []
+    for instant, (coarse, fine, sel) in steps(codes, stop):
+        trace.append([instant, coarse, instant, fine, instant, sel, instant, 1.0,
+                      instant, 0.0, instant, 0.0, instant, 8.0])
+    np.savetxt(folder / "trace.txt", np.array(trace))
+    readings = [(0.0, VDD * early[0])] + [(time + 2e-9, VDD * value)
+                                         for time, value in zip(clkdiv, early)]
+    np.savetxt(folder / "ramp.txt", np.array(steps(readings, stop)))
+    return np.array(sclk), np.array(clkdiv)
+
+
+def comparison(tmp_path, capsys, monkeypatch, step_ps=200.0, threshold=THRESHOLD):
+    """The bench's comparison of a model run with a replay stepped by 200 ps."""
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    clock, run, early = model_run(step_ps)
+    sclk, clkdiv = write_run(tmp_path, run, early)
+    step_time = RUN_ORIGIN + (clock.sclk_rise(8 * STEP_EDGE + 5) - 300.0) * 1e-12
+    assert clkdiv[STEP_EDGE] < step_time < clkdiv[STEP_EDGE + 1]
     stimulus = loopdeck.Stimulus(period=loop.PERIOD, duty=loop.DUTY, skew=1e-9,
-                                 step_time=step_time, step=loop.STEP, stop=700e-9,
-                                 preset_coarse=14, preset_fine=0, interval=2)
-    status = {"enable": 80e-9, "relock": first_edge + 24 * loop.CLKDIV_PERIOD}
-    assert loop.model_comparison(tmp_path, figures, stimulus, status) == 0
-    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+                                 step_time=step_time, step=loop.STEP, stop=1e-6,
+                                 preset_coarse=14, preset_fine=0, interval=3)
+    status = {"enable": 80e-9, "relock": clkdiv[STEP_EDGE + 30]}
+    assert loop.model_comparison(tmp_path, typical_figures(), stimulus, status,
+                                 list(threshold)) == 0
+    captured = capsys.readouterr()
+    return dict(line.split(" = ") for line in captured.out.splitlines()), captured.err
 
 
-def test_model_comparison_of_the_model_own_trace_is_exact(tmp_path, capsys, monkeypatch):
-    printed = comparison(tmp_path, capsys, monkeypatch)
+def test_model_comparison_of_the_model_own_run_is_exact(tmp_path, capsys, monkeypatch):
+    printed, notes = comparison(tmp_path, capsys, monkeypatch)
+    assert float(printed["step_offset_ps"]) == pytest.approx(
+        model_run(200.0)[1].records[STEP_EDGE].error_ps, abs=0.1)
     assert float(printed["model_error_pct"]) == pytest.approx(0.0, abs=1e-9)
     assert float(printed["model_error_max_ps"]) == pytest.approx(0.0, abs=1e-9)
-    # enable at 80 ns, reset released at 12 ns, the model's lock 29 edges later
-    assert float(printed["model_lock_ns"]) == pytest.approx(68.0 + 290.0, abs=0.5)
+    assert int(printed["model_edges_compared"]) == 31
+    assert "model_parting_edge" not in printed and "part" not in notes
 
 
-def test_model_comparison_sees_a_larger_step(tmp_path, capsys, monkeypatch):
-    printed = comparison(tmp_path, capsys, monkeypatch, step_ps=300.0)
-    assert float(printed["model_error_max_ps"]) == pytest.approx(174.0, abs=5.0)
-    assert float(printed["model_error_pct"]) == pytest.approx(17.2, abs=0.5)
+def test_model_comparison_parts_where_the_run_steps_further(tmp_path, capsys, monkeypatch):
+    """The replay steps by 200 ps and the run by 300 ps, so the walks part."""
+    printed, notes = comparison(tmp_path, capsys, monkeypatch, step_ps=300.0)
+    assert float(printed["model_error_max_ps"]) > 50.0
+    assert float(printed["model_error_pct"]) > 2.0
+    assert 1 <= int(printed["model_parting_edge"]) <= 30 and "part" in notes
 
 
-def test_model_comparison_needs_the_trace(tmp_path, capsys, monkeypatch):
+def test_model_comparison_needs_the_trace_and_the_threshold(tmp_path, capsys, monkeypatch):
     comparison(tmp_path, capsys, monkeypatch)
-    (tmp_path / "trace.txt").write_text("garbled\n")
     stimulus = loopdeck.Stimulus(period=loop.PERIOD, duty=loop.DUTY, skew=1e-9,
-                                 step_time=301e-9, step=loop.STEP, stop=700e-9,
-                                 preset_coarse=14, preset_fine=0, interval=2)
+                                 step_time=RUN_ORIGIN + 400e-9, step=loop.STEP, stop=1e-6,
+                                 preset_coarse=14, preset_fine=0, interval=3)
+    status = {"enable": 80e-9, "relock": RUN_ORIGIN + 700e-9}
+    with pytest.raises(MeasurementError, match="threshold"):
+        loop.model_comparison(tmp_path, typical_figures(), stimulus, status, None)
+    (tmp_path / "trace.txt").write_text("garbled\n")
     with pytest.raises(MeasurementError):
-        loop.model_comparison(tmp_path, typical_figures(), stimulus,
-                              {"enable": 80e-9, "relock": 540e-9})
+        loop.model_comparison(tmp_path, typical_figures(), stimulus, status, list(THRESHOLD))
+
+
+@pytest.mark.parametrize("delayed, cycle", [(0, 1), (3, -2), (8, -7)])
+def test_first_delayed_cycle_counts_the_rises_after_the_step(delayed, cycle):
+    sclk = 1.25e-9 * np.arange(40)
+    trigger = sclk[30]
+    step_time = trigger - (delayed - 0.5) * 1.25e-9 if delayed else trigger + 0.1e-9
+    assert loop.first_delayed_cycle(sclk, step_time, trigger) == cycle
+
+
+def test_parting_edge_finds_the_first_difference():
+    model = [(16, 12), (16, 13), (16, 14)]
+    assert loop.parting_edge(model, model) is None
+    assert loop.parting_edge(model, [(16, 12), (16, 12), (16, 14)]) == 1
+    assert loop.parting_edge([(16, 11)] + model[1:], model) == 0
 
 
 # Settling top
