@@ -231,9 +231,9 @@ endif
 	    echo "== $$corner"; cat $(LATE_DIR)/$$corner.log; \
 	done; exit $$status
 
-# Cold start through the judgment at ff, 320 MHz, 60% duty, settling form
+# Cold start through the judgment and the self-test at ff, 320 MHz, 60% duty, settling form
 COLD_DIR   := $(BUILD)/coldstart
-COLD_EDGES ?= 80
+COLD_EDGES ?= 130
 
 .PHONY: coldstart-run
 

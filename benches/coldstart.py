@@ -23,8 +23,8 @@ MINUTES = 150
 PERIOD = 3.125e-9
 DUTY = 0.60
 SKEW = 3060e-12
-INTERVAL = 2
-RUN_EDGES = 80                # CLKDIV cycles after the enable
+INTERVAL = 3                  # the register's default
+RUN_EDGES = 130               # CLKDIV cycles after the enable
 HOLD_EDGES = 8                # lock must hold this long after it rises
 SEL_SETTLE = 2e-9             # SEL is read this long after the coarse SAR starts
 
@@ -46,6 +46,22 @@ def judged_sel(time, state, sel, after):
     if read > time[-1]:
         raise MeasurementError("the trace ends before SEL can be read")
     return int(loopmeasure.per_cycle(time, np.asarray(sel, dtype=int), [read])[0])
+
+
+def after_selftest(time, state, after):
+    """First time after `after` that the sequencer leaves SELFTEST, having entered it."""
+    time = np.asarray(time, dtype=float)
+    state = np.asarray(state)
+    if time.size == 0 or time.shape != state.shape:
+        raise MeasurementError("trace and time differ in length or are empty")
+    testing = (state == State.SELFTEST) & (time > after)
+    entered = np.nonzero(testing)[0]
+    if entered.size == 0:
+        raise MeasurementError("the self-test never runs after the lock")
+    left = np.nonzero(~testing[entered[0]:])[0]
+    if left.size == 0:
+        raise MeasurementError("the trace ends inside the self-test")
+    return float(time[entered[0] + left[0]])
 
 
 def stimulus(stop_edges=RUN_EDGES, skew=SKEW):
@@ -101,8 +117,18 @@ def figures(folder, run):
     tools.figure("lock_coarse", int(coarse))
     tools.figure("lock_fine", int(fine))
     tools.figure("lock_sel", int(sel))
-    offsets = loopmeasure.edge_offsets(edges["sclk"], edges["clk0"], lock_time,
-                                       lock_time + hold, PERIOD) * 1e12
+
+    # The tracking window opens at the first lock that holds once the self-test's
+    # steps are over, so that they stay out of the error.
+    ended = after_selftest(trace["time"], trace["state"], lock_time)
+    tools.figure("selftest_end_ns", (ended - release) * 1e9)
+    window = loopmeasure.held_lock(trace["time"], trace["lock"], ended, hold)
+    if window is None:
+        print("note: lock did not hold for the window after the self-test", file=sys.stderr)
+        return 1
+    tools.figure("window_start_ns", (window - release) * 1e9)
+    offsets = loopmeasure.edge_offsets(edges["sclk"], edges["clk0"], window, window + hold,
+                                       PERIOD) * 1e12
     total, mean, dither = loopmeasure.static_error(offsets)
     tools.figure("tracking_error_ps", total)
     tools.figure("mean_offset_ps", mean)

@@ -59,3 +59,26 @@ def test_calibrate_start_writes_no_preset_bit(monkeypatch, tmp_path):
     assert "Vpreset_start preset_start 0 {vdd}\n" in preset
     assert "Vpreset_track preset_track 0 0\n" in cold
     assert cold.replace("preset_start 0 0\n", "preset_start 0 {vdd}\n") == preset
+
+
+def selftest_trace(test_from=400e-9, test_to=600e-9, stop=900e-9):
+    time = np.arange(0.0, stop, 1e-9)
+    state = np.where(time < 300e-9, State.FSAR, State.LOCKED)
+    state = np.where((time >= test_from) & (time < test_to), State.SELFTEST, state)
+    return time, state
+
+
+@pytest.mark.parametrize("test_from, test_to", [(400e-9, 600e-9), (450e-9, 520e-9)])
+def test_window_opens_when_the_self_test_ends(test_from, test_to):
+    time, state = selftest_trace(test_from, test_to)
+    assert coldstart.after_selftest(time, state, 300e-9) == pytest.approx(test_to)
+
+
+def test_a_run_without_a_finished_self_test_fails():
+    time, state = selftest_trace()
+    with pytest.raises(MeasurementError, match="never runs"):
+        coldstart.after_selftest(time, state, 650e-9)
+    with pytest.raises(MeasurementError, match="ends inside"):
+        coldstart.after_selftest(*selftest_trace(test_to=2e-6), 300e-9)
+    with pytest.raises(MeasurementError):
+        coldstart.after_selftest(time[:-1], state, 300e-9)
