@@ -93,6 +93,7 @@ K_MAX = 24
 K_BELOW = 3
 K_ABOVE = 4
 K_SPLIT = 15
+INTERVAL_MIN = 3
 UP = 1
 DOWN = -1
 
@@ -140,10 +141,16 @@ def thermometer(code):
 
 
 def written_value(address, data):
-    """Value stored by a register write: masked, and held to the legal range."""
+    """Value stored by a register write: masked, and held to the legal range.
+
+    An interval below 3 would decide on a stale sample at the longest codes at ss,
+    so 0, 1 and 2 are held at 3.
+    """
     if address == CARRY_K:
         return min(max(data, K_MIN), K_MAX)
     value = data & WRITE_MASKS[address]
+    if address == INTERVAL:
+        value = max(value, INTERVAL_MIN)
     if address == MON_PERSIST:
         window = max(value >> 4, 1)
         hits = min(max(value & 0x0F, 1), window)
@@ -199,8 +206,10 @@ class DeskewCtrl:
         self.coarse_code = self.fine_code = self.sel = 0
         self.lock = self.lol = self.cal_fail = self.selftest_fail = 0
         self.first_lock = 0
+        self.mon_armed = 0
         self.test_armed = 0
         self.test_done = 0
+        self.test_coarse = 0
         self.k_kept = 0
         self.measure_k = 0
         self.trip = 0
@@ -230,14 +239,15 @@ class DeskewCtrl:
         self.released = RESET_SYNC_EDGES
         self.coarse_code, self.fine_code, self.sel = coarse_code, fine_code, sel
         self.state = State.LOCKED if locked else State.TRACK
-        self.lock = self.first_lock = int(bool(locked))
+        self.lock = self.first_lock = self.mon_armed = int(bool(locked))
         self.registers[CTRL] = CTRL_START
         self.update_meta = self.upd_s = update_en
 
     # Register block
     @property
     def interval(self):
-        return self.registers[INTERVAL] or 1
+        """INTERVAL as used, held at 3 or more like the register's writes."""
+        return max(self.registers[INTERVAL], INTERVAL_MIN)
 
     def read(self, address):
         if address == STATUS:
@@ -270,17 +280,19 @@ class DeskewCtrl:
 
         # The sequencer stays in reset for two edges after the release.
         if running:
+            testing = self.state == State.SELFTEST
+            self.history_kept = False
             cleared = self._sequence()
+            if not self.history_kept:
+                self.history = 0
 
             # A CTRL write, or one held over the release, overrides the sequencer.
             if ctrl_write:
-                cleared = self._start(inputs.reg_wdata) or cleared
+                cleared = self._start(inputs.reg_wdata, testing) or cleared
             elif self.held_start:
-                cleared = self._start(self.registers[CTRL]) or cleared
+                cleared = self._start(self.registers[CTRL], testing) or cleared
 
             self.age = 0 if cleared else min(self.age + 1, AGE_MAX)
-            if self.state != State.LOCKED:
-                self.history = 0
 
             # Synchronisers
             self.early_s = inputs.early
@@ -300,13 +312,17 @@ class DeskewCtrl:
 
         return self.outputs(inputs.reg_addr)
 
-    def _start(self, data):
+    def _start(self, data, testing=False):
+        """A CTRL write. A stop keeps the codes, and a stop during the self-test
+        (testing) those of the test's entry."""
         self.lock = 0
         self.history = 0
         if not data & CTRL_START:
+            if testing:
+                self.coarse_code = self._test_entry()
             self.state = State.IDLE
             return False
-        self.cal_fail = self.selftest_fail = self.lol = self.first_lock = 0
+        self.cal_fail = self.selftest_fail = self.lol = self.first_lock = self.mon_armed = 0
         self.test_armed = self.test_done = self.k_kept = self.measure_k = 0
         if data & CTRL_PRESET:
             self.coarse_code = self.registers[PRESET_COARSE]
@@ -562,17 +578,16 @@ class DeskewCtrl:
     # -------------------------------------------------------------------------
 
     def _track(self, decide, tripped):
-        if self.state == State.LOCKED:
-            # The trip decision is registered and acted on one edge later.
+        if self.mon_armed:
+            # Once armed, the monitor acts in TRACK as in LOCKED. The trip decision
+            # is registered and acted on one edge later.
             shifted = self._shift_history()
             self.trip = int(bin(shifted).count("1") >= (self.registers[MON_PERSIST] & 0x0F))
-            if tripped and self.first_lock and not self.selftest_fail:
-                self.lol, self.lock = 1, 0
-                self.history = 0
-                self.state = State.REACQ
-                self.walk = Walk.CLEAR
+            if tripped:
+                self._lose_lock()
                 return True
             self.history = shifted
+            self.history_kept = True
 
         if not decide:
             return False
@@ -597,14 +612,20 @@ class DeskewCtrl:
             if not self.reversals:
                 self.reversals = 1
             else:
+                # The monitor is armed at every lock.
                 self.state = State.LOCKED
-                self.lock = self.first_lock = 1
+                self.lock = self.first_lock = self.mon_armed = 1
                 self.lol = 0
                 if self.test_armed:
                     self.test_armed = 0
                     self.state = State.SELFTEST
                     self.test = Test.MOVE
         return True
+
+    def _lose_lock(self):
+        self.lol, self.lock = 1, 0
+        self.state = State.REACQ
+        self.walk = Walk.CLEAR
 
     def _move(self, direction):
         moved = self.fine_code + direction
@@ -636,6 +657,7 @@ class DeskewCtrl:
         if self.test == Test.MOVE:
             if not self.upd_s:
                 return False
+            self.test_coarse = self.coarse_code
             self.test_down = int(self.coarse_code > TEST_TOP)
             self.coarse_code += -TEST_HALF if self.test_down else TEST_HALF
             self.test = Test.DIRECTION
@@ -655,19 +677,28 @@ class DeskewCtrl:
                 return False
             if not flagged:
                 self.selftest_fail = 1
-            self.coarse_code -= sign * TEST_STEP
+            self.coarse_code = self._test_entry()
             self.test = Test.CLEAR
             return True
 
         if not decide:
             return False
+        # The test ends in tracking with lock low at the codes of its entry, so
+        # lock rises again only after two reversals, and a failed test leaves
+        # the monitor disarmed until that lock.
         if flagged:
             self.selftest_fail = 1
-        self.lock = self.first_lock = self.test_done = 1
-        self.lol = 0
-        self.previous_vote = None
-        self.state = State.LOCKED
+        if self.selftest_fail:
+            self.mon_armed = 0
+        self.test_done = 1
+        self.lock = 0
+        self.coarse_code = self._test_entry()
+        self._enter_track()
         return True
+
+    def _test_entry(self):
+        """Coarse code at the self-test's entry, saved with its first move."""
+        return self.coarse_code if self.test == Test.MOVE else self.test_coarse
 
     # -------------------------------------------------------------------------
     # Reacquisition walk

@@ -73,6 +73,7 @@ module deskew_ctrl (
     localparam logic [4:0] K_BELOW     = 5'd3;
     localparam logic [4:0] K_ABOVE     = 5'd4;
     localparam logic [4:0] K_SPLIT     = 5'd15;
+    localparam logic [2:0] INTERVAL_MIN = 3'd3;
 
     localparam int CTRL_START    = 0;
     localparam int CTRL_PRESET   = 1;
@@ -151,10 +152,11 @@ module deskew_ctrl (
     // The register block is reset by rst_n itself, so that a write in the two
     // cycles before the sequencer leaves reset is kept. Its flops change only
     // on a write. A start written then is held and acted on at release.
-    // INTERVAL stores 1 for a written 0, so it reads back as used. CARRY_K and
-    // MON_PERSIST are held to their legal ranges, because K = 0 or above 24 makes
-    // a carry loop, no hit at all trips the monitor every cycle and more hits
-    // than the window holds never trip it.
+    // INTERVAL, CARRY_K and MON_PERSIST are held to their legal ranges, so they
+    // read back as used. An interval below 3 decides on a stale sample at the
+    // longest codes at ss (10.23 ns from the code write to EARLY), K = 0 or above
+    // 24 makes a carry loop, no hit at all trips the monitor every cycle and more
+    // hits than the window holds never trip it.
     // A host write takes precedence over the carry size search.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -173,7 +175,8 @@ module deskew_ctrl (
                     ADDR_CARRY_K:       carry_k       <= (reg_wdata < {3'd0, K_MIN}) ? K_MIN
                                                        : (reg_wdata > {3'd0, K_MAX}) ? K_MAX
                                                        : reg_wdata[4:0];
-                    ADDR_INTERVAL:      interval      <= (reg_wdata[2:0] == 3'd0) ? 3'd1 : reg_wdata[2:0];
+                    ADDR_INTERVAL:      interval      <= (reg_wdata[2:0] < INTERVAL_MIN) ? INTERVAL_MIN
+                                                       : reg_wdata[2:0];
                     ADDR_MON_PERSIST:   mon_persist   <= {persist_window, persist_hits};
                     ADDR_PRESET_COARSE: preset_coarse <= reg_wdata[4:0];
                     ADDR_PRESET_FINE:   preset_fine   <= reg_wdata[4:0];
@@ -203,8 +206,10 @@ module deskew_ctrl (
     logic        cal_fail_q, cal_fail_next;
     logic        selftest_fail_q, selftest_fail_next;
     logic        first_lock, first_lock_next;
+    logic        mon_armed, mon_armed_next;
     logic        test_armed, test_armed_next;
     logic        test_done, test_done_next;
+    logic [4:0]  test_coarse, test_coarse_next;
     logic        k_kept, k_kept_next;
     logic        measure_k, measure_k_next;
     logic        trip_q, trip_next;
@@ -249,11 +254,17 @@ module deskew_ctrl (
             count_ones = count_ones + {3'd0, bits[i]};
     endfunction
 
+    // the bit under test of a successive approximation, as a mask
+    function automatic logic [4:0] sar_mask(input logic [2:0] bit_index);
+        sar_mask = 5'd1 << bit_index;
+    endfunction
+
     logic               decide;
     logic               age_clear;
     logic               coarse_allowed;
     logic               step_ready;
     logic               flagged;
+    logic               monitored;
     logic               trip;
     logic               bottom;
     logic               fine_low;
@@ -268,11 +279,23 @@ module deskew_ctrl (
     logic [14:0]        window_mask;
     logic [14:0]        history_shift;
     logic [4:0]         sar_kept;
+    logic [4:0]         sar_trial;
+    logic [4:0]         test_entry;
     logic signed [7:0]  moved;
     logic               range_end;
     logic               reversal;
     logic               start_write;
     logic [3:0]         start_data;
+
+    // Entries that several states make. A state names its entry in `entry`,
+    // and one block after the state case writes that entry's first values, so
+    // that every state enters the same way.
+    localparam logic [1:0] ENTRY_NONE  = 2'd0;
+    localparam logic [1:0] ENTRY_CSAR  = 2'd1;
+    localparam logic [1:0] ENTRY_FSAR  = 2'd2;
+    localparam logic [1:0] ENTRY_TRACK = 2'd3;
+
+    logic [1:0] entry;
 
     always_comb begin
         state_next         = state;
@@ -284,8 +307,10 @@ module deskew_ctrl (
         cal_fail_next      = cal_fail_q;
         selftest_fail_next = selftest_fail_q;
         first_lock_next    = first_lock;
+        mon_armed_next     = mon_armed;
         test_armed_next    = test_armed;
         test_done_next     = test_done;
+        test_coarse_next   = test_coarse;
         k_kept_next        = k_kept;
         measure_k_next     = measure_k;
         k_lower_next       = k_lower;
@@ -311,6 +336,7 @@ module deskew_ctrl (
         test_down_next     = test_down;
         history_next       = 14'd0;
         age_clear          = 1'b0;
+        entry              = ENTRY_NONE;
 
         // REACQ and the update_en waits let age run past N-1, so a decision
         // is due at any age from N-1 up
@@ -318,7 +344,11 @@ module deskew_ctrl (
         coarse_allowed = !first_lock || upd_s;
         step_ready     = decide && coarse_allowed;
         flagged        = mon_early_s || mon_late_s;
-        sar_kept       = early_s ? (sar_result | (5'd1 << sar_bit)) : sar_result;
+        sar_kept       = early_s ? (sar_result | sar_mask(sar_bit)) : sar_result;
+        sar_trial      = sar_kept | sar_mask(sar_bit - 3'd1);
+
+        // coarse code at the self-test's entry, saved with its first move
+        test_entry     = (test_phase == TEST_MOVE) ? coarse_code : test_coarse;
 
         // A calibration at coarse 0 whose first fine trial reads late ends below
         // fine 16, where the carry size search has no neighbour, so it reruns at once.
@@ -329,8 +359,8 @@ module deskew_ctrl (
                          && ((sar_kept <= K_SPLIT) ? (coarse_code != 5'd0) : (coarse_code != 5'd31));
 
         // next trial for either reading, so that EARLY only selects
-        k_next_bit     = (sar_bit == 3'd0) ? 5'd0 : (5'd1 << (sar_bit - 3'd1));
-        k_trial_early  = clamp_code(k_base + $signed({3'd0, sar_result | (5'd1 << sar_bit)
+        k_next_bit     = (sar_bit == 3'd0) ? 5'd0 : sar_mask(sar_bit - 3'd1);
+        k_trial_early  = clamp_code(k_base + $signed({3'd0, sar_result | sar_mask(sar_bit)
                                                       | k_next_bit}));
         k_trial_late   = clamp_code(k_base + $signed({3'd0, sar_result | k_next_bit}));
 
@@ -349,12 +379,15 @@ module deskew_ctrl (
         reversal       = move_valid && (move_prev != early_s);
 
         // monitor window of W cycles, H hits trip it
-        // The hit count is registered and acted on one edge later, because the
-        // count over 15 bits into the next-state logic does not fit one cycle.
+        // The monitor acts in TRACK as in LOCKED once armed, which every lock
+        // does and a failed self-test undoes. The hit count is registered and
+        // acted on one edge later, because the count over 15 bits into the
+        // next-state logic does not fit one cycle.
+        monitored     = (state == TRACK || state == LOCKED) && mon_armed;
         window_mask   = 15'h7fff >> (4'd15 - mon_persist[7:4]);
         history_shift = {history, flagged} & window_mask;
-        trip_next     = (state == LOCKED) && (count_ones(history_shift) >= mon_persist[3:0]);
-        trip          = (state == LOCKED) && first_lock && !selftest_fail_q && trip_q;
+        trip_next     = monitored && (count_ones(history_shift) >= mon_persist[3:0]);
+        trip          = monitored && trip_q;
 
         case (state)
 
@@ -383,15 +416,11 @@ module deskew_ctrl (
                 if (step_ready) begin
                     age_clear = 1'b1;
                     if (judge_count == 2'd2) begin
-                        sel_next        = (judge_ones + {1'b0, judge_s}) < 2'd2;
-                        state_next      = CSAR;
-                        pass_next       = 1'b0;
-                        rerun_next      = 1'b0;
-                        measure_k_next  = 1'b1;
-                        coarse_next     = 5'd16;
-                        fine_next       = 5'd0;
-                        sar_bit_next    = 3'd4;
-                        sar_result_next = 5'd0;
+                        sel_next       = (judge_ones + {1'b0, judge_s}) < 2'd2;
+                        pass_next      = 1'b0;
+                        rerun_next     = 1'b0;
+                        measure_k_next = 1'b1;
+                        entry = ENTRY_CSAR;
                     end else begin
                         judge_count_next = judge_count + 2'd1;
                         judge_ones_next  = judge_ones + {1'b0, judge_s};
@@ -406,18 +435,15 @@ module deskew_ctrl (
                     sar_result_next = sar_kept;
                     if (sar_bit != 3'd0) begin
                         sar_bit_next = sar_bit - 3'd1;
-                        coarse_next  = sar_kept | (5'd1 << (sar_bit - 3'd1));
+                        coarse_next  = sar_trial;
                     end else if (sar_kept == 5'd31) begin
                         missed = 1'b1;
                     end else if (sar_kept == 5'd0) begin
                         state_next  = CZERO;
                         coarse_next = 5'd0;
                     end else begin
-                        state_next      = FSAR;
-                        coarse_next     = sar_kept;
-                        fine_next       = 5'd16;
-                        sar_bit_next    = 3'd4;
-                        sar_result_next = 5'd0;
+                        coarse_next = sar_kept;
+                        entry = ENTRY_FSAR;
                     end
                 end
             end
@@ -425,14 +451,10 @@ module deskew_ctrl (
             CZERO: begin
                 if (step_ready) begin
                     age_clear = 1'b1;
-                    if (early_s) begin
-                        state_next      = FSAR;
-                        fine_next       = 5'd16;
-                        sar_bit_next    = 3'd4;
-                        sar_result_next = 5'd0;
-                    end else begin
+                    if (early_s)
+                        entry = ENTRY_FSAR;
+                    else
                         missed = 1'b1;
-                    end
                 end
             end
 
@@ -449,11 +471,8 @@ module deskew_ctrl (
                         cal_fail_next = 1'b1;
                         state_next    = IDLE;
                     end else begin
-                        coarse_next     = coarse_code - WALK_STEP;
-                        state_next      = FSAR;
-                        fine_next       = 5'd16;
-                        sar_bit_next    = 3'd4;
-                        sar_result_next = 5'd0;
+                        coarse_next = coarse_code - WALK_STEP;
+                        entry = ENTRY_FSAR;
                     end
                 end
             end
@@ -466,17 +485,13 @@ module deskew_ctrl (
                     age_clear       = 1'b1;
                     sar_result_next = sar_kept;
                     if (bottom) begin
-                        sel_next        = !sel_q;
-                        rerun_next      = 1'b1;
-                        measure_k_next  = 1'b1;
-                        state_next      = CSAR;
-                        coarse_next     = 5'd16;
-                        fine_next       = 5'd0;
-                        sar_bit_next    = 3'd4;
-                        sar_result_next = 5'd0;
+                        sel_next       = !sel_q;
+                        rerun_next     = 1'b1;
+                        measure_k_next = 1'b1;
+                        entry = ENTRY_CSAR;
                     end else if (sar_bit != 3'd0) begin
                         sar_bit_next = sar_bit - 3'd1;
-                        fine_next    = sar_kept | (5'd1 << (sar_bit - 3'd1));
+                        fine_next    = sar_trial;
                     end else if (searched) begin
                         // below, the window holds K from the register's K - 3 up,
                         // above, from K + 4 down, both searched upward in fine code
@@ -496,12 +511,9 @@ module deskew_ctrl (
                         sar_bit_next    = 3'd2;
                         sar_result_next = 5'd0;
                     end else begin
-                        fine_next       = sar_kept;
-                        k_kept_next     = k_kept || measure_k;
-                        state_next      = TRACK;
-                        vote_valid_next = 1'b0;
-                        move_valid_next = 1'b0;
-                        reversals_next  = 1'b0;
+                        fine_next   = sar_kept;
+                        k_kept_next = k_kept || measure_k;
+                        entry = ENTRY_TRACK;
                     end
                 end
             end
@@ -515,19 +527,18 @@ module deskew_ctrl (
                         sar_bit_next = sar_bit - 3'd1;
                         fine_next    = early_s ? k_trial_early : k_trial_late;
                     end else begin
-                        k_store         = k_valid;
-                        k_kept_next     = !k_valid;
-                        coarse_next     = k_lower ? coarse_code + 5'd1 : coarse_code - 5'd1;
-                        fine_next       = k_fine;
-                        state_next      = TRACK;
-                        vote_valid_next = 1'b0;
-                        move_valid_next = 1'b0;
-                        reversals_next  = 1'b0;
+                        k_store     = k_valid;
+                        k_kept_next = !k_valid;
+                        coarse_next = k_lower ? coarse_code + 5'd1 : coarse_code - 5'd1;
+                        fine_next   = k_fine;
+                        entry = ENTRY_TRACK;
                     end
                 end
             end
 
             // bang-bang tracking with carry
+            // Once armed, the monitor acts in TRACK as in LOCKED, so that an error
+            // that keeps growing before two reversals leads to reacquisition.
             TRACK, LOCKED: begin
                 if (trip) begin
                     lol_next        = 1'b1;
@@ -558,13 +569,16 @@ module deskew_ctrl (
                         end else begin
                             fine_next   = clamp_code(moved);
                         end
-                        // lock is asserted before the self-test, which waits for update_en
+                        // lock is asserted before the self-test, which waits for
+                        // update_en and runs once, at a cold start's first lock
                         if (state == TRACK && reversal) begin
                             if (!reversals) begin
                                 reversals_next = 1'b1;
                             end else begin
+                                // the monitor is armed at every lock
                                 lock_next       = 1'b1;
                                 first_lock_next = 1'b1;
+                                mon_armed_next  = 1'b1;
                                 lol_next        = 1'b0;
                                 state_next      = LOCKED;
                                 if (test_armed) begin
@@ -576,7 +590,7 @@ module deskew_ctrl (
                         end
                     end
                 end
-                if (state == LOCKED && !trip)
+                if (monitored && !trip)
                     history_next = history_shift[13:0];
             end
 
@@ -610,11 +624,8 @@ module deskew_ctrl (
                     end else begin
                         if (walk_up)
                             coarse_next = coarse_code - 5'd1;
-                        measure_k_next  = 1'b0;
-                        state_next      = FSAR;
-                        fine_next       = 5'd16;
-                        sar_bit_next    = 3'd4;
-                        sar_result_next = 5'd0;
+                        measure_k_next = 1'b0;
+                        entry = ENTRY_FSAR;
                     end
                 end
             end
@@ -623,16 +634,18 @@ module deskew_ctrl (
             // Every coarse move here waits for update_en, even before the first lock.
             // The half step must trip the flag of its own direction. The whole step
             // can come near half a period at ss, where either flag may trip, so
-            // either counts there.
+            // either counts there. The test ends in tracking with lock low, so lock
+            // rises again only after two reversals at the restored codes.
             SELFTEST: begin
                 case (test_phase)
                     TEST_MOVE: begin
                         if (upd_s) begin
-                            test_down_next  = coarse_code > TEST_TOP;
-                            coarse_next     = (coarse_code > TEST_TOP) ? coarse_code - TEST_HALF
-                                                                       : coarse_code + TEST_HALF;
-                            test_phase_next = TEST_NAMED;
-                            age_clear       = 1'b1;
+                            test_coarse_next = coarse_code;
+                            test_down_next   = coarse_code > TEST_TOP;
+                            coarse_next      = (coarse_code > TEST_TOP) ? coarse_code - TEST_HALF
+                                                                        : coarse_code + TEST_HALF;
+                            test_phase_next  = TEST_NAMED;
+                            age_clear        = 1'b1;
                         end
                     end
                     TEST_NAMED: begin
@@ -649,8 +662,7 @@ module deskew_ctrl (
                         if (decide && upd_s) begin
                             if (!flagged)
                                 selftest_fail_next = 1'b1;
-                            coarse_next     = test_down ? coarse_code + TEST_STEP
-                                                        : coarse_code - TEST_STEP;
+                            coarse_next = test_entry;
                             test_phase_next = TEST_CLEAR;
                             age_clear       = 1'b1;
                         end
@@ -659,13 +671,14 @@ module deskew_ctrl (
                         if (decide) begin
                             if (flagged)
                                 selftest_fail_next = 1'b1;
-                            test_done_next  = 1'b1;
-                            lock_next       = 1'b1;
-                            first_lock_next = 1'b1;
-                            lol_next        = 1'b0;
-                            vote_valid_next = 1'b0;
-                            state_next      = LOCKED;
-                            age_clear       = 1'b1;
+                            // A failed test leaves the monitor disarmed until the next lock.
+                            if (flagged || selftest_fail_q)
+                                mon_armed_next = 1'b0;
+                            test_done_next = 1'b1;
+                            lock_next      = 1'b0;
+                            coarse_next = test_entry;
+                            entry = ENTRY_TRACK;
+                            age_clear      = 1'b1;
                         end
                     end
                 endcase
@@ -682,30 +695,50 @@ module deskew_ctrl (
         // both SARs read alike. A miss in the bottom-of-range rerun goes back to
         // the first SEL, whose crossing lay at coarse 0, and runs the fine SAR there.
         if (missed) begin
+            sel_next = !sel_q;
             if (pass) begin
-                sel_next        = !sel_q;
                 state_next      = CWALK;
                 coarse_next     = 5'd0;
                 fine_next       = 5'd0;
                 walk_moves_next = 4'd0;
             end else begin
-                sel_next        = !sel_q;
-                pass_next       = 1'b1;
-                sar_bit_next    = 3'd4;
-                sar_result_next = 5'd0;
+                pass_next = 1'b1;
                 if (rerun) begin
-                    state_next  = FSAR;
                     coarse_next = 5'd0;
-                    fine_next   = 5'd16;
+                    entry = ENTRY_FSAR;
                 end else begin
-                    state_next  = CSAR;
-                    coarse_next = 5'd16;
-                    fine_next   = 5'd0;
+                    entry = ENTRY_CSAR;
                 end
             end
         end
 
+        // first values of the entry named above
+        case (entry)
+            ENTRY_CSAR: begin
+                state_next      = CSAR;
+                coarse_next     = 5'd16;
+                fine_next       = 5'd0;
+                sar_bit_next    = 3'd4;
+                sar_result_next = 5'd0;
+            end
+            ENTRY_FSAR: begin
+                state_next      = FSAR;
+                fine_next       = 5'd16;
+                sar_bit_next    = 3'd4;
+                sar_result_next = 5'd0;
+            end
+            ENTRY_TRACK: begin
+                state_next      = TRACK;
+                vote_valid_next = 1'b0;
+                move_valid_next = 1'b0;
+                reversals_next  = 1'b0;
+            end
+            default: ;
+        endcase
+
         // a CTRL write, or one held over the reset release, overrides the sequencer
+        // A stop keeps the codes, and a stop during the self-test keeps those of
+        // its entry.
         start_write = ctrl_write || held_start;
         start_data  = ctrl_write ? reg_wdata[3:0] : ctrl;
         if (start_write) begin
@@ -713,11 +746,14 @@ module deskew_ctrl (
             history_next = 14'd0;
             if (!start_data[CTRL_START]) begin
                 state_next = IDLE;
+                if (state == SELFTEST)
+                    coarse_next = test_entry;
             end else begin
                 cal_fail_next      = 1'b0;
                 selftest_fail_next = 1'b0;
                 lol_next           = 1'b0;
                 first_lock_next    = 1'b0;
+                mon_armed_next     = 1'b0;
                 test_armed_next    = 1'b0;
                 test_done_next     = 1'b0;
                 k_kept_next        = 1'b0;
@@ -769,8 +805,10 @@ module deskew_ctrl (
             cal_fail_q      <= 1'b0;
             selftest_fail_q <= 1'b0;
             first_lock      <= 1'b0;
+            mon_armed       <= 1'b0;
             test_armed      <= 1'b0;
             test_done       <= 1'b0;
+            test_coarse     <= 5'd0;
             k_kept          <= 1'b0;
             measure_k       <= 1'b0;
             trip_q          <= 1'b0;
@@ -807,8 +845,10 @@ module deskew_ctrl (
             cal_fail_q      <= cal_fail_next;
             selftest_fail_q <= selftest_fail_next;
             first_lock      <= first_lock_next;
+            mon_armed       <= mon_armed_next;
             test_armed      <= test_armed_next;
             test_done       <= test_done_next;
+            test_coarse     <= test_coarse_next;
             k_kept          <= k_kept_next;
             measure_k       <= measure_k_next;
             trip_q          <= trip_next;

@@ -188,11 +188,13 @@ def test_derived_stimulus_starts_300ps_early_and_aims_at_coarse_16():
 
 
 def test_a_slow_early_delay_lengthens_the_interval_and_the_run():
+    # INTERVAL holds a written 2 at 3 (the register's legal range starts at 3), so
+    # the longer run needs an early delay that takes the interval to 4.
     figures = typical_figures()
     short = loop.derive_stimulus(figures, 600.0)
-    long = loop.derive_stimulus(figures, 6000.0)
+    long = loop.derive_stimulus(figures, 16000.0)
     assert (short.skew_ps, short.coarse) == (long.skew_ps, long.coarse)
-    assert long.interval == 3
+    assert long.interval == 4
     assert long.step_ns > short.step_ns and long.hold_ns - long.step_ns > \
         short.hold_ns - short.step_ns
 
@@ -361,12 +363,12 @@ def comparison(tmp_path, capsys, monkeypatch, step_ps=200.0):
     codes = (16, 12, 0)
     skew = lock_skew(figures, 16, 12, 1250.0, sel=0, duty=loop.DUTY)
     records = replay_from_state(figures, Clock(1250.0, loop.DUTY, skew), *codes, True,
-                                step_ps, 30, interval=2)
+                                step_ps, 30, interval=3)
     first_edge, step_time = 300e-9, 301e-9
     model_trace(tmp_path, figures, records, step_time, first_edge, codes)
     stimulus = loopdeck.Stimulus(period=loop.PERIOD, duty=loop.DUTY, skew=1e-9,
                                  step_time=step_time, step=loop.STEP, stop=700e-9,
-                                 preset_coarse=14, preset_fine=0, interval=2)
+                                 preset_coarse=14, preset_fine=0, interval=3)
     status = {"enable": 80e-9, "relock": first_edge + 24 * loop.CLKDIV_PERIOD}
     assert loop.model_comparison(tmp_path, figures, stimulus, status) == 0
     return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -376,14 +378,15 @@ def test_model_comparison_of_the_model_own_trace_is_exact(tmp_path, capsys, monk
     printed = comparison(tmp_path, capsys, monkeypatch)
     assert float(printed["model_error_pct"]) == pytest.approx(0.0, abs=1e-9)
     assert float(printed["model_error_max_ps"]) == pytest.approx(0.0, abs=1e-9)
-    # enable at 80 ns, reset released at 12 ns, the model's lock 29 edges later
-    assert float(printed["model_lock_ns"]) == pytest.approx(68.0 + 290.0, abs=0.5)
+    # enable at 80 ns, reset released at 12 ns, the model's lock 43 edges later at
+    # an interval of 3, the smallest that INTERVAL holds
+    assert float(printed["model_lock_ns"]) == pytest.approx(68.0 + 430.0, abs=0.5)
 
 
 def test_model_comparison_sees_a_larger_step(tmp_path, capsys, monkeypatch):
     printed = comparison(tmp_path, capsys, monkeypatch, step_ps=300.0)
     assert float(printed["model_error_max_ps"]) == pytest.approx(174.0, abs=5.0)
-    assert float(printed["model_error_pct"]) == pytest.approx(17.2, abs=0.5)
+    assert float(printed["model_error_pct"]) == pytest.approx(15.0, abs=0.5)
 
 
 def test_model_comparison_needs_the_trace(tmp_path, capsys, monkeypatch):

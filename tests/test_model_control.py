@@ -55,11 +55,27 @@ def test_reset_values_read_back():
     assert ctrl.read(12) == 0
 
 
-def test_register_writes_are_masked_and_interval_zero_reads_one():
+def test_register_writes_are_masked_and_interval_zero_reads_three():
     ctrl = DeskewCtrl()
     for address, data in ((4, 0x13), (5, 0x08), (7, 0xE5), (9, 0xFE)):
         ctrl.step(CtrlInputs(reg_addr=address, reg_wdata=data, reg_write=1))
-    assert [ctrl.read(address) for address in (4, 5, 7, 9)] == [19, 1, 5, 0]
+    assert [ctrl.read(address) for address in (4, 5, 7, 9)] == [19, 3, 5, 0]
+
+
+@pytest.mark.parametrize("data, stored", [(0, 3), (1, 3), (2, 3), (3, 3), (4, 4), (7, 7),
+                                          (0x09, 3), (0xFF, 7)])
+def test_interval_writes_below_three_are_held_at_three(data, stored):
+    """At coarse 31 and fine 31 the decision path is 10.23 ns at ss, so an interval
+    of 2 would decide on a stale sample."""
+    ctrl = DeskewCtrl()
+    ctrl.step(CtrlInputs(reg_addr=control.INTERVAL, reg_wdata=data, reg_write=1))
+    assert ctrl.read(control.INTERVAL) == stored and ctrl.interval == stored
+
+
+def test_interval_set_below_three_directly_is_used_as_three():
+    ctrl = DeskewCtrl()
+    ctrl.registers[control.INTERVAL] = 2
+    assert ctrl.interval == 3 and ctrl.read(control.INTERVAL) == 3
     for address in (1, 10):
         ctrl.step(CtrlInputs(reg_addr=address, reg_wdata=0xFF, reg_write=1))
         assert ctrl.read(address) == 0
@@ -377,11 +393,24 @@ def test_monitor_trip_acts_one_edge_after_the_counted_hit(hits):
     assert states[hits + 1] == State.REACQ
 
 
-def test_monitor_is_disarmed_in_track():
+def test_monitor_is_disarmed_in_track_before_the_first_lock():
     ctrl = DeskewCtrl()
     ctrl.load(12, 10, 0, locked=False)
     states = {ctrl.step(CtrlInputs(early=0, mon_early=1)).state for _ in range(5)}
     assert State.REACQ not in states
+
+
+def test_monitor_acts_in_track_after_a_reacquisition():
+    """After the first lock the monitor trips in TRACK as in LOCKED, so an error
+    that keeps growing before two reversals leads to reacquisition."""
+    ctrl = DeskewCtrl()
+    ctrl.load(12, 10, 0, locked=True)
+    ctrl._lose_lock()
+    ctrl._enter_track()
+    assert ctrl.state == State.TRACK and ctrl.first_lock and ctrl.mon_armed
+    states = [ctrl.step(CtrlInputs(early=1, mon_late=1)).state for _ in range(6)]
+    assert states[:5] == [State.TRACK] * 5 and states[5] == State.REACQ
+    assert ctrl.lol == 1 and ctrl.lock == 0
 
 
 def tripped(coarse=12):
@@ -523,17 +552,66 @@ def test_whole_step_passes_on_either_flag():
     ctrl.step(CtrlInputs(reg_addr=control.CTRL, reg_wdata=0x0B, reg_write=1))
     trace = run(ctrl, lambda out: CtrlInputs(mon_late=int(out.coarse_code == 14),
                                              mon_early=int(out.coarse_code == 16)), 16,
-                until=lambda out: out.lock)
-    assert trace[-1].lock and trace[-1].coarse_code == 12 and not trace[-1].selftest_fail
+                until=lambda out: out.state != State.SELFTEST)
+    assert trace[-1].state == State.TRACK and not trace[-1].lock
+    assert trace[-1].coarse_code == 12 and not trace[-1].selftest_fail
+
+
+def test_self_test_ends_in_tracking_with_lock_low_and_runs_once():
+    """The test restores the codes of its entry and returns to tracking with lock
+    low, so lock rises again only after two reversals, and that lock starts no
+    second test."""
+    ctrl = started()
+    plant = monitor_plant(975.0)
+    trace = run(ctrl, plant, 400, until=lambda out: out.lock)
+    entry = trace[-1].coarse_code
+    trace = run(ctrl, plant, 40, until=lambda out: out.state != State.SELFTEST)
+    ended = trace[-1]
+    assert (ended.state, ended.lock, ended.coarse_code) == (State.TRACK, 0, entry)
+    assert ctrl.history == 0 and ctrl.mon_armed and ctrl.test_done
+    trace = run(ctrl, plant, 60, until=lambda out: out.lock)
+    assert trace[-1].lock and trace[-1].state == State.LOCKED
+    assert len(trace) >= 3 * 2 * ctrl.interval
+    later = run(ctrl, plant, 200)
+    assert all(out.state == State.LOCKED and out.lock for out in later)
 
 
 @pytest.mark.parametrize("plant", [dict(trips=False), dict(clears=False)])
-def test_self_test_failure_is_flagged_and_monitor_disarmed(plant):
+def test_self_test_failure_is_flagged_and_monitor_armed_again_at_the_next_lock(plant):
     ctrl, trace, _ = through_self_test(975.0, **plant)
     assert trace[-1].lock == 1 and trace[-1].selftest_fail == 1
     assert ctrl.read(control.STATUS) & 0x08
+    ended = next(index for index, out in enumerate(trace)
+                 if out.state == State.TRACK and trace[index - 1].state == State.SELFTEST)
+    assert all(not out.lock for out in trace[ended:-1])
     trace = run(ctrl, lambda out: CtrlInputs(early=0, mon_early=1), 20)
-    assert all(out.state == State.LOCKED for out in trace)
+    assert State.REACQ in [out.state for out in trace] and ctrl.lol == 1
+
+
+def test_failed_self_test_leaves_the_monitor_disarmed_in_tracking():
+    ctrl = started()
+    plant = monitor_plant(975.0, trips=False)
+    run(ctrl, plant, 400, until=lambda out: out.lock)
+    trace = run(ctrl, plant, 40, until=lambda out: out.state != State.SELFTEST)
+    assert trace[-1].state == State.TRACK and trace[-1].selftest_fail and not ctrl.mon_armed
+    flagged = run(ctrl, lambda out: CtrlInputs(early=0, mon_late=1), 12)
+    assert all(out.state == State.TRACK and not out.lock for out in flagged)
+
+
+@pytest.mark.parametrize("phase_edges", [1, 2, 4, 7, 9])
+def test_stop_during_the_self_test_keeps_the_codes_of_its_entry(phase_edges):
+    """A stop written while the test holds the coarse code two or four units away
+    restores the code of the test's entry on the edge that stops it."""
+    ctrl = started()
+    plant = monitor_plant(975.0)
+    run(ctrl, plant, 400, until=lambda out: out.lock)
+    entry = (ctrl.coarse_code, ctrl.fine_code, ctrl.sel)
+    run(ctrl, plant, phase_edges)
+    assert ctrl.state == State.SELFTEST
+    out = ctrl.step(plant(ctrl.outputs(), reg_addr=control.CTRL, reg_wdata=0x00, reg_write=1))
+    assert out.state == State.IDLE and (out.coarse_code, out.fine_code, out.sel) == entry
+    held = run(ctrl, plant, 10)
+    assert all((out.coarse_code, out.fine_code, out.sel) == entry for out in held)
 
 
 def test_self_test_coarse_moves_wait_for_update_enable():
@@ -574,9 +652,10 @@ def test_self_test_preset_runs_from_the_preset_codes():
     out = ctrl.step(CtrlInputs(reg_addr=control.CTRL, reg_wdata=0x0B, reg_write=1))
     assert (out.state, out.coarse_code, out.fine_code) == (State.SELFTEST, 29, 5)
     trace = run(ctrl, lambda out: CtrlInputs(mon_early=int(out.coarse_code != 29)), 16,
-                until=lambda out: out.lock)
+                until=lambda out: out.state != State.SELFTEST)
     assert [out.coarse_code for out in trace][:4] == [27, 27, 27, 25]
-    assert trace[-1].lock and trace[-1].coarse_code == 29 and not trace[-1].selftest_fail
+    assert not trace[-1].lock and trace[-1].state == State.TRACK
+    assert trace[-1].coarse_code == 29 and not trace[-1].selftest_fail
 
 
 # -----------------------------------------------------------------------------

@@ -16,7 +16,7 @@ from model.control import (CARRY_K, CHECKS, CHECKS_K_KEPT, CHECKS_TEST_DONE,
                            PRESET_SEL, STATUS, CtrlInputs, State, cold_start_bound)
 from model.figures import (CORNERS, Clock, default_figures, mean_fine_step_ps,
                            recorded_figures, slow_figures, typical_figures)
-from model.loop import SCLK_PER_CLKDIV, Loop
+from model.loop import SCLK_PER_CLKDIV, CodePath, Loop, judgment
 from model.runs import bench_setup, lock_skew
 
 HALF_PERIOD_NS = 5
@@ -125,6 +125,8 @@ class RtlLoop:
         dut, model = self.dut, self.model
         host.setdefault("reg_addr", STATUS)
         sampled, now, error = model.sampled_inputs()
+        # The judgment flop keeps its state inside its band, as in the model's loop.
+        model.judge = sampled["judge"]
         if self.monitor is not None:
             sampled.update(mon_early=self.monitor, mon_late=self.monitor)
         if self.swapped:
@@ -190,6 +192,43 @@ def fine_step_ps(figures):
     return mean_fine_step_ps(figures)
 
 
+def self_test_span(records, locked):
+    """Records of the self-test that starts at the lock record, and the first after it."""
+    span = [record for record in records[locked["edge"]:]]
+    end = next((index for index, record in enumerate(span)
+                if record["state"] != State.SELFTEST), None)
+    return span, end
+
+
+def relocked_after_self_test(records, locked):
+    """The test held lock, ended in TRACK with lock low at its entry codes, and lock
+    rose again only at the LOCKED that follows two reversals."""
+    span, end = self_test_span(records, locked)
+    if end is None or end == 0:
+        return False
+    ended = span[end]
+    relock = next((index for index, record in enumerate(span[end:], end)
+                   if record["lock"]), None)
+    return (all(record["lock"] for record in span[:end])
+            and ended["state"] == State.TRACK and not ended["lock"]
+            and ended["coarse"] == locked["coarse"]
+            and relock is not None and span[relock]["state"] == State.LOCKED
+            and all(record["state"] == State.TRACK for record in span[end:relock]))
+
+
+def self_test_exit(records, locked):
+    span, end = self_test_span(records, locked)
+    if end is None:
+        return "the self-test did not end"
+    relock = next((index for index, record in enumerate(span[end:], end)
+                   if record["lock"]), None)
+    return ("self-test from coarse %d over %d edges, left to %s at coarse %d with lock %d, "
+            "lock again after %s edges in %s"
+            % (locked["coarse"], end, span[end]["state"].name, span[end]["coarse"],
+               span[end]["lock"], None if relock is None else relock - end,
+               None if relock is None else span[relock]["state"].name))
+
+
 def sel_flips(records):
     chosen = [record["sel"] for record in records
               if record["state"] not in (None, State.IDLE, State.SETTLE, State.JUDGE)]
@@ -199,6 +238,8 @@ def sel_flips(records):
 async def locked_cold_start(checks, rtl, label, error_limit=None):
     """Cold start, lock within the bound, the self-test after it, then a settled window.
 
+    The self-test ends in tracking with lock low, and lock rises again after two
+    reversals, into LOCKED and without a second self-test. Lock must hold from there.
     Returns the records from lock to the end of the window, or None without a lock.
     """
     start = await rtl.start()
@@ -214,6 +255,10 @@ async def locked_cold_start(checks, rtl, label, error_limit=None):
     checks.check("self_test_after_lock", tested is not None and not tested["selftest_fail"],
                  "%s: self-test %s" % (label, "did not end" if tested is None else
                                        "failed" if tested["selftest_fail"] else "passed"))
+    if tested is not None:
+        checks.check("relock_after_self_test", relocked_after_self_test(rtl.records, locked),
+                     "%s: %s" % (label, self_test_exit(rtl.records, locked)))
+        locked = tested
     settled = [await rtl.step() for _ in range(SETTLED_EDGES)]
     limit = error_limit or ERROR_STEPS * fine_step_ps(rtl.figures)
     worst = max(abs(record["error_ps"]) for record in settled)
@@ -504,7 +549,8 @@ REGISTER_WRITES = {
     COARSE:        ((0xFF, 0x00),),
     FINE:          ((0xFF, 0x00),),
     CARRY_K:       ((0xFF, 0x18), (0x05, 0x05), (0x00, 0x01), (0x19, 0x18), (0x18, 0x18)),
-    INTERVAL:      ((0x00, 0x01), (0xFF, 0x07), (0x05, 0x05)),
+    INTERVAL:      ((0x00, 0x03), (0x01, 0x03), (0x02, 0x03), (0xFF, 0x07), (0x05, 0x05),
+                    (0x09, 0x03), (0x04, 0x04)),
     MON_PERSIST:   ((0x31, 0x31), (0xFF, 0xFF), (0x60, 0x61), (0xF0, 0xF1), (0x28, 0x22),
                     (0x05, 0x11)),
     PRESET_COARSE: ((0xFF, 0x1F), (0x0B, 0x0B)),
@@ -656,15 +702,19 @@ async def range_end_waits_for_update_enable(dut):
 
 
 CARRY_PRESET = (10, 26, 0)
-CARRY_LOCK_FINE = 31
+CARRY_LOCK_FINE = 26
+CARRY_STEP_PS = 16.0
+CARRY_LOCK_EDGES = 80
 UPDATE_LIMIT_CLKDIV = 4
 
 
 @cocotb.test()
 async def carry_at_update_enable_limit(dut):
-    # Lock is taken at the preset codes through the self-test preset, so that the
-    # carry that follows comes after the first lock. update_en then falls at every
-    # offset around that carry.
+    # Lock is taken next to the carry threshold after the self-test preset, and
+    # SCLK is then delayed by two fine steps, so that the carry that follows comes
+    # after the first lock. update_en then falls at every offset around that carry.
+    # The self-test used to raise lock at once, five fine steps below the lock
+    # point, and the carry followed from there; lock now needs two reversals.
     checks = Checks(dut, "carry_at_update_enable_limit")
     figures = typical_figures()
     period = 1250.0
@@ -678,10 +728,12 @@ async def carry_at_update_enable_limit(dut):
         await rtl.start(registers=((PRESET_COARSE, coarse), (PRESET_FINE, fine),
                                    (PRESET_SEL, sel)),
                         ctrl=CTRL_START | CTRL_PRESET | CTRL_SELFTEST)
-        locked = await rtl.run_until(lambda record: record["lock"], 40)
+        locked = await rtl.run_until(lambda record: record["lock"], CARRY_LOCK_EDGES)
         if locked is None:
             checks.check("lock_%d" % offset, False, "no lock after the self-test preset")
             continue
+        rtl.model.clock = clock.with_step(rtl.edge * SCLK_PER_CLKDIV - SCLK_PER_CLKDIV + 1,
+                                          CARRY_STEP_PS)
         low = rtl.edge + offset
         trace = [locked]
         for _ in range(40):
@@ -822,4 +874,347 @@ async def tracking_preset(dut):
     checks.check("moves", fines[-1] >= 6 and all(record["state"] == State.TRACK
                                                   for record in trace),
                  "fine codes %s over 9 edges with the monitor flagging" % fines)
+    checks.close()
+
+
+# -----------------------------------------------------------------------------
+# Exits of the self-test
+# -----------------------------------------------------------------------------
+
+TT = "tt_27C_1v80"
+EXIT_PERIOD_PS = 1250.0
+EXIT_LOCK = (12, 9, 0)
+EXIT_EDGES = 200
+EXIT_ERROR_PS = 45.0
+
+
+def worst_locked_error(records):
+    """Largest |CLK0 - SCLK| over the edges with lock high, 0 without any."""
+    return max((abs(record["error_ps"]) for record in records if record["lock"]), default=0.0)
+
+
+async def preset_self_test(dut, figures, clock, preset, edges):
+    """Self-test preset (CTRL 0x0B) from the given codes, run for a number of edges."""
+    rtl = RtlLoop(dut, figures, clock)
+    coarse, fine, sel = preset
+    start = await rtl.start(registers=((PRESET_COARSE, coarse), (PRESET_FINE, fine),
+                                       (PRESET_SEL, sel)),
+                            ctrl=CTRL_START | CTRL_PRESET | CTRL_SELFTEST)
+    for _ in range(edges):
+        await rtl.step()
+    return rtl, rtl.records[start:]
+
+
+def test_exit_detail(records):
+    """Edge of the test's exit, its state and lock, the lock after it and its state."""
+    end = next((index for index, record in enumerate(records)
+                if index and record["state"] not in (None, State.SELFTEST)), None)
+    if end is None:
+        return None, None
+    relock = next((index for index, record in enumerate(records[end:], end)
+                   if record["lock"]), None)
+    return end, relock
+
+
+@cocotb.test()
+async def self_test_preset_fine_steps_off(dut):
+    # tt, 800 MHz, lock point at coarse 12, fine 9: the self-test preset started nine
+    # fine steps off raised lock at its end, on edge 14, with -86.5 or +88.3 ps of
+    # error, and held it for 31 edges above 45 ps.
+    checks = Checks(dut, "self_test_preset_fine_steps_off")
+    figures = recorded_figures(TT)
+    coarse, fine, sel = EXIT_LOCK
+    clock = Clock(EXIT_PERIOD_PS, 0.5, lock_skew(figures, coarse, fine, EXIT_PERIOD_PS))
+    for preset in ((coarse, fine - 9, sel), (coarse, fine + 9, sel)):
+        label = "preset coarse %d, fine %d" % preset[:2]
+        rtl, records = await preset_self_test(dut, figures, clock, preset, EXIT_EDGES)
+        end, relock = test_exit_detail(records)
+        checks.check("exit_%d" % preset[1],
+                     end is not None and records[end]["state"] == State.TRACK
+                     and not records[end]["lock"] and records[end]["coarse"] == preset[0]
+                     and relock is not None and records[relock]["state"] == State.LOCKED,
+                     "%s: test left to %s with lock %s at coarse %s, lock again %s edges "
+                     "later" % (label, None if end is None else records[end]["state"].name,
+                                None if end is None else records[end]["lock"],
+                                None if end is None else records[end]["coarse"],
+                                None if end is None or relock is None else relock - end))
+        worst = worst_locked_error(records)
+        high = sum(1 for record in records
+                   if record["lock"] and abs(record["error_ps"]) > EXIT_ERROR_PS)
+        checks.check("locked_error_%d" % preset[1], worst <= EXIT_ERROR_PS,
+                     "%s: worst |CLK0 - SCLK| with lock high %.1f ps, %d edges above %.0f ps"
+                     % (label, worst, high, EXIT_ERROR_PS))
+        # records[0] is the CTRL write, whose read port shows CTRL, not STATUS
+        tests = sum(1 for before, after in zip(records[1:], records[2:])
+                    if after["state"] == State.SELFTEST and before["state"] != State.SELFTEST)
+        checks.check("one_test_%d" % preset[1], tests == 0 and records[1]["state"]
+                     == State.SELFTEST,
+                     "%s: %d self-tests after the one of the start" % (label, tests))
+    checks.close()
+
+
+@cocotb.test()
+async def self_test_preset_coarse_unit_off(dut):
+    # Started one coarse unit off, lock rose with +133.2 or -135.8 ps, the self-test
+    # failed, and lock stayed high for 61 edges with no lol, because a failed
+    # self-test disarmed the monitor for good.
+    checks = Checks(dut, "self_test_preset_coarse_unit_off")
+    figures = recorded_figures(TT)
+    coarse, fine, sel = EXIT_LOCK
+    clock = Clock(EXIT_PERIOD_PS, 0.5, lock_skew(figures, coarse, fine, EXIT_PERIOD_PS))
+    for preset in ((coarse - 1, fine, sel), (coarse + 1, fine, sel)):
+        label = "preset coarse %d, fine %d" % preset[:2]
+        rtl, records = await preset_self_test(dut, figures, clock, preset, EXIT_EDGES)
+        status = await read_register(dut, STATUS)
+        failed = any(record["selftest_fail"] for record in records)
+        checks.check("status_%d" % preset[0], not failed or status & 0x08,
+                     "%s: selftest_fail %d, STATUS 0x%02x" % (label, failed, status))
+        worst = worst_locked_error(records)
+        checks.check("locked_error_%d" % preset[0], worst <= EXIT_ERROR_PS
+                     and any(record["lock"] for record in records),
+                     "%s: worst |CLK0 - SCLK| with lock high %.1f ps, lock %s"
+                     % (label, worst, "reached" if any(record["lock"] for record in records)
+                        else "never reached"))
+        # the monitor is armed again at the lock
+        rtl.monitor = 1
+        trace = [await rtl.step() for _ in range(8)]
+        dropped = next((index for index, record in enumerate(trace) if record["lol"]), None)
+        checks.check("armed_%d" % preset[0], records[-1]["lock"] and dropped is not None
+                     and not trace[dropped]["lock"],
+                     "%s: monitor flagged at lock %d: lol %s"
+                     % (label, records[-1]["lock"], "never" if dropped is None
+                        else "after %d edges" % (dropped + 1)))
+    checks.close()
+
+
+async def stop_in_self_test(checks, dut, figures, clock, moved, label):
+    """Cold start to the self-test, a stop written when the coarse code is `moved`
+    units from the lock, and the codes and error after it."""
+    rtl = RtlLoop(dut, figures, clock)
+    await rtl.start()
+    locked = await rtl.run_until(lambda record: record["lock"],
+                                 LOCK_LIMIT_CYCLES // SCLK_PER_CLKDIV)
+    if locked is None or locked["state"] != State.SELFTEST:
+        checks.check("lock_" + label, False, "no lock into the self-test")
+        return
+    lock_codes = (locked["coarse"], locked["fine"], locked["sel"])
+    reached = await rtl.run_until(lambda record: abs(record["coarse"] - locked["coarse"])
+                                  == moved, TEST_EDGES)
+    if reached is None:
+        checks.check("moved_" + label, False, "the coarse code never moved %d units" % moved)
+        return
+    await rtl.step()
+    stopped = await rtl.write(CTRL, 0x00)
+    after = [await rtl.step() for _ in range(8)]
+    codes = [(record["coarse"], record["fine"], record["sel"]) for record in [stopped] + after]
+    worst = max(abs(record["error_ps"]) for record in after)
+    checks.check("stop_" + label, after[0]["state"] == State.IDLE
+                 and all(code == lock_codes for code in codes) and worst <= EXIT_ERROR_PS,
+                 "stop at coarse %d, lock codes %s: %s after the stop with codes %s, worst "
+                 "|CLK0 - SCLK| %.1f ps" % (reached["coarse"], lock_codes,
+                                             after[0]["state"].name, codes[-1], worst))
+
+
+@cocotb.test()
+async def self_test_stop_keeps_lock_codes(dut):
+    # tt, 560 MHz: a stop written during the four-unit step left IDLE at coarse 23
+    # instead of the lock code 19, CLK0 544.7 ps off.
+    checks = Checks(dut, "self_test_stop_keeps_lock_codes")
+    figures = recorded_figures(TT)
+    period = 1e6 / 560.0
+    clock = Clock(period, 0.5, 0.37 * period)
+    for moved, label in ((4, "whole_step"), (2, "half_step")):
+        await stop_in_self_test(checks, dut, figures, clock, moved, label)
+    checks.close()
+
+
+# -----------------------------------------------------------------------------
+# Monitor in TRACK after the first lock
+# -----------------------------------------------------------------------------
+
+RATE_LOCK = (16, 10, 0)
+RATE_DRIFT_PS = 900.0
+RATE_CHANGE_CYCLES = 2000
+RATE_DRIFT_STEP_CYCLES = 8
+RELOCK_BOUND_CYCLES = 1000
+
+
+def drifting_clock(clock, first_cycle, drift_ps, cycles, every=RATE_DRIFT_STEP_CYCLES):
+    """SCLK's delay ramped by drift_ps over `cycles` SCLK cycles in equal steps."""
+    count = cycles // every
+    steps = tuple((first_cycle + index * every, drift_ps / count) for index in range(count))
+    return Clock(clock.period_ps, clock.duty, clock.skew_ps, clock.steps + steps)
+
+
+@cocotb.test()
+async def track_monitor_slow_rate_change(dut):
+    # A change of rate from 800 to about 590 MHz over 2,000 SCLK cycles moves the
+    # lock point of a path two periods long by about 900 ps. The model's clock keeps
+    # its period and takes the change as that drift of SCLK's delay, 0.45 ps a
+    # cycle, faster than tracking's one fine step in 48 SCLK cycles. After the
+    # first reacquisition the loop sat in TRACK, where nothing acted, and the error
+    # passed 300 ps; it relocked 1,904 SCLK cycles after the change at tt in the
+    # model and not within 2,000 at ff.
+    checks = Checks(dut, "track_monitor_slow_rate_change")
+    coarse, fine, sel = RATE_LOCK
+    for corner in CORNERS:
+        figures = recorded_figures(corner)
+        clock = Clock(EXIT_PERIOD_PS, 0.5, lock_skew(figures, coarse, fine, EXIT_PERIOD_PS))
+        rtl = RtlLoop(dut, figures, clock)
+        await rtl.start(preset=True, registers=((PRESET_COARSE, coarse), (PRESET_FINE, fine),
+                                                (PRESET_SEL, sel)))
+        locked = await rtl.run_until(lambda record: record["lock"], 200)
+        if not checks.check("lock_" + corner[:2], locked is not None,
+                            "%s: no lock after the preset start" % corner[:2]):
+            continue
+        for _ in range(SETTLED_EDGES):
+            await rtl.step()
+        begin = rtl.edge * SCLK_PER_CLKDIV - SCLK_PER_CLKDIV + 1
+        rtl.model.clock = drifting_clock(clock, begin, RATE_DRIFT_PS, RATE_CHANGE_CYCLES)
+        first = rtl.edge
+        end_edge = first + RATE_CHANGE_CYCLES // SCLK_PER_CLKDIV
+        for _ in range(RATE_CHANGE_CYCLES // SCLK_PER_CLKDIV):
+            await rtl.step()
+        relocked = await rtl.run_until(lambda record: record["lock"],
+                                       2 * RELOCK_BOUND_CYCLES // SCLK_PER_CLKDIV)
+        records = rtl.records[first:]
+        from_track = sum(1 for before, after in zip(records, records[1:])
+                         if before["state"] == State.TRACK and after["state"] == State.REACQ)
+        cycles = None if relocked is None else (relocked["edge"] - end_edge) * SCLK_PER_CLKDIV
+        checks.check("relock_" + corner[:2], cycles is not None
+                     and cycles < RELOCK_BOUND_CYCLES,
+                     "%s: %s after the change ends, %d reacquisitions from TRACK, worst "
+                     "|CLK0 - SCLK| while unlocked %.0f ps"
+                     % (corner[:2], "no relock" if cycles is None
+                        else "relock after %d SCLK cycles" % cycles, from_track,
+                        max(abs(record["error_ps"]) for record in records
+                            if not record["lock"])))
+        checks.check("acted_in_track_" + corner[:2], from_track >= 1,
+                     "%s: %d reacquisitions started from TRACK during the change"
+                     % (corner[:2], from_track))
+        if relocked is not None:
+            settled = [await rtl.step() for _ in range(SETTLED_EDGES)]
+            worst = max(abs(record["error_ps"]) for record in settled)
+            limit = ERROR_STEPS * fine_step_ps(figures)
+            checks.check("relock_error_" + corner[:2], worst <= limit,
+                         "%s: worst |CLK0 - SCLK| %.1f ps over %d edges after relock, limit "
+                         "%.1f ps" % (corner[:2], worst, SETTLED_EDGES, limit))
+    checks.close()
+
+
+RELOCK_STEPS_PS = (200.0, -200.0, 400.0, -400.0)
+
+
+@cocotb.test()
+async def track_monitor_quiet_in_relock(dut):
+    # With the monitor acting in TRACK, the fine SAR of a relock must not trip it
+    # again: one reacquisition for each SCLK step, and relock within the bound.
+    checks = Checks(dut, "track_monitor_quiet_in_relock")
+    for corner in CORNERS:
+        figures = recorded_figures(corner)
+        clock, preset = bench_setup(figures, period_ps=EXIT_PERIOD_PS, duty=0.45,
+                                    early_ps=300.0)
+        for step in RELOCK_STEPS_PS:
+            label = "%s_%+d" % (corner[:2], step)
+            rtl = RtlLoop(dut, figures, clock)
+            coarse, fine, sel = preset
+            await rtl.start(preset=True, registers=((PRESET_COARSE, coarse),
+                                                    (PRESET_FINE, fine), (PRESET_SEL, sel)))
+            locked = await rtl.run_until(lambda record: record["lock"], 400)
+            if not checks.check("lock_" + label, locked is not None, "no lock"):
+                continue
+            for _ in range(SETTLED_EDGES):
+                await rtl.step()
+            first = rtl.edge
+            rtl.model.clock = clock.with_step(first * SCLK_PER_CLKDIV - SCLK_PER_CLKDIV + 1,
+                                              step)
+            trace = [await rtl.step() for _ in range(2 * RELOCK_BOUND_CYCLES
+                                                     // SCLK_PER_CLKDIV)]
+            walks = sum(1 for before, after in zip([locked] + trace, trace)
+                        if after["state"] == State.REACQ and before["state"] != State.REACQ)
+            dropped = next((index for index, record in enumerate(trace)
+                            if not record["lock"]), None)
+            relock = None if dropped is None else next(
+                (index for index, record in enumerate(trace[dropped:], dropped)
+                 if record["lock"]), None)
+            cycles = None if relock is None else (relock + 1) * SCLK_PER_CLKDIV
+            checks.check("relock_" + label, walks == 1 and cycles is not None
+                         and cycles < RELOCK_BOUND_CYCLES and trace[-1]["lock"],
+                         "%+.0f ps step: %d reacquisitions, relock %s, lock %d at the end"
+                         % (step, walks, "never" if cycles is None
+                            else "after %d SCLK cycles" % cycles, trace[-1]["lock"]))
+    checks.close()
+
+
+# -----------------------------------------------------------------------------
+# Judgment flop state against the model
+# -----------------------------------------------------------------------------
+
+BAND_RUNS = 10
+BAND_PRESET = (2, 16, 0)
+BAND_TRACK_EDGES = 9
+BAND_EDGES = 120
+
+
+def band_skews(figures, clock_period, duty, runs=BAND_RUNS):
+    """Skews at which SCLK's rise lies inside the judgment flop's band at the
+    minimum codes, while the preset codes judge SCLK high."""
+    minimum, preset = CodePath(0, 0, 0), CodePath(*BAND_PRESET)
+    inside = []
+    for index in range(int(clock_period * 4)):
+        clock = Clock(clock_period, duty, index / 4.0)
+        time = clock.sclk_rise(400)
+        if (judgment(figures, clock, minimum, time, held=False)
+                != judgment(figures, clock, minimum, time, held=True)
+                and judgment(figures, clock, preset, time, held=False)):
+            inside.append(index / 4.0)
+    low, high = min(inside), max(inside)
+    return [low + (high - low) * (run + 0.5) / runs for run in range(runs)]
+
+
+def twin_run(figures, clock, host):
+    """The model's loop with the twin, driven by the same host inputs."""
+    loop = Loop(figures, clock)
+    return [loop.step(**inputs) for inputs in host]
+
+
+@cocotb.test()
+async def judgment_band_agrees_with_model(dut):
+    # Inside the judgment flop's band the flop keeps its last state. The bench's
+    # RtlLoop never stored it, so the RTL saw the power-up 0 where the model saw
+    # its last decision. Here a tracking preset leaves the flop judging SCLK high,
+    # and a cold start then judges with SCLK's rise inside the band.
+    checks = Checks(dut, "judgment_band_agrees_with_model")
+    coarse, fine, sel = BAND_PRESET
+    host = ([dict(rst_n=0)]
+            + [dict(reg_addr=address, reg_wdata=data, reg_write=1)
+               for address, data in ((PRESET_COARSE, coarse), (PRESET_FINE, fine),
+                                     (PRESET_SEL, sel), (CTRL, CTRL_START | CTRL_PRESET
+                                                         | CTRL_TRACK))]
+            + [dict()] * BAND_TRACK_EDGES
+            + [dict(reg_addr=CTRL, reg_wdata=CTRL_START, reg_write=1)]
+            + [dict()] * BAND_EDGES)
+    for corner in CORNERS:
+        figures = recorded_figures(corner)
+        disagreed = []
+        for skew in band_skews(figures, EXIT_PERIOD_PS, 0.5):
+            clock = Clock(EXIT_PERIOD_PS, 0.5, skew)
+            rtl = RtlLoop(dut, figures, clock)
+            for inputs in host:
+                await rtl.step(**inputs)
+            twin = twin_run(figures, clock, host)
+            mismatch = next((index for index, (ours, theirs) in enumerate(zip(rtl.records,
+                                                                                 twin))
+                             if (ours["coarse"], ours["fine"], ours["sel"], ours["lock"])
+                             != (theirs.coarse, theirs.fine, theirs.sel, theirs.lock)), None)
+            if mismatch is not None:
+                disagreed.append("skew %.1f ps at edge %d" % (skew, mismatch))
+            locked = any(record["lock"] for record in rtl.records)
+            checks.check("lock_%s_%.0f" % (corner[:2], skew * 10), locked,
+                         "%s, skew %.1f ps: lock %s" % (corner[:2], skew,
+                                                        "reached" if locked else "not reached"))
+        checks.check("agree_" + corner[:2], not disagreed,
+                     "%s: %d of %d runs disagreed with the model%s"
+                     % (corner[:2], len(disagreed), BAND_RUNS,
+                        ": " + ", ".join(disagreed) if disagreed else ""))
     checks.close()
