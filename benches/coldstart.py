@@ -23,8 +23,8 @@ MINUTES = 150
 PERIOD = 3.125e-9
 DUTY = 0.60
 SKEW = 3060e-12
-INTERVAL = 2
-RUN_EDGES = 80                # CLKDIV cycles after the enable
+INTERVAL = 3                  # INTERVAL holds a written 2 at 3, its smallest legal value
+RUN_EDGES = 120               # CLKDIV cycles after the enable, inside the bound of 123
 HOLD_EDGES = 8                # lock must hold this long after it rises
 SEL_SETTLE = 2e-9             # SEL is read this long after the coarse SAR starts
 

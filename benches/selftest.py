@@ -12,8 +12,12 @@ from benches.spicetools import MeasurementError, SimulationError
 
 PERIOD = 1.25e-9
 DUTY = 0.45
-INTERVAL = 2
-STOP = 200e-9
+# INTERVAL holds a written 2 at 3, its smallest legal value. The self-test ends
+# in tracking with lock low, and lock rises again after two reversals (18 CLKDIV
+# cycles at lock, 30 at most), so the run covers about 54 ns to the entry, 100 ns
+# of test and up to 300 ns of tracking.
+INTERVAL = 3
+STOP = 500e-9
 SETTLE = 8e-9                 # CLK0 edges this long after a code change count
 HOLD = 2e-9                   # a coarse code must stand this long to be seen
 STATE_LOCKED = 8

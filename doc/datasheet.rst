@@ -179,9 +179,11 @@ threshold while the loop is locked raises the loss-of-lock flag.
 deskew_ctrl runs on CLKDIV, 40 to 100 MHz. EARLY, JUDGE and the monitor flags enter
 through one synchroniser flop each, and update_en through two. A code written on
 CLKDIV edge k is judged on edge k+N on the sample taken at edge k+N-1, where N is
-the decision interval (INTERVAL, 3 by default). A code change reaches EARLY within
-11 ns at the slow corner, so no decision is ever taken on a sample from before the
-last code change.
+the decision interval (INTERVAL, 3 by default and at least 3). A code change reaches
+EARLY within 11 ns at the slow corner (10.23 ns at coarse 31 and fine 31), so with
+N = 3 at 100 MHz no decision is ever taken on a sample from before the last code
+change. N = 2 would decide on a stale sample there, so INTERVAL holds a written 0, 1
+or 2 at 3.
 
 5.2 Cold start
 --------------
@@ -256,14 +258,21 @@ below 16), the register's K is kept and CHECKS bit 0 is set. The codes then retu
 the fine SAR's result and tracking starts.
 
 Lock is asserted at the second reversal. The self-test follows in the first update_en
-window, with lock high and the monitor disarmed. While it runs, STATUS shows state 10
-and CHECKS bit 1 is set, and CHECKS bit 2 is set when it ends. The coarse code moves two
-units up (down above code 27), and the flag of that direction must trip, MON_LATE for a
-move up and MON_EARLY for a move down. The code then moves two units further, and either
-flag must trip there, because four units (about 706 ps at ss) exceed half a period at ss
-above about 708 MHz. The code is restored, and both flags must be clear at the next
-decision. A miss at any of the three checks sets selftest_fail. Lock stays asserted, and
-the monitor stays disarmed.
+window, with lock high and the monitor disarmed. It runs once for each cold start, at
+its first lock. While it runs, STATUS shows state 10 and CHECKS bit 1 is set, and CHECKS
+bit 2 is set when it ends. The coarse code at its entry is saved with its first move.
+The coarse code moves two units up (down above code 27), and the flag of that direction
+must trip, MON_LATE for a move up and MON_EARLY for a move down. The code then moves two
+units further, and either flag must trip there, because four units (about 706 ps at ss)
+exceed half a period at ss above about 708 MHz. The saved code is restored, and both
+flags must be clear at the next decision. A miss at any of the three checks sets
+selftest_fail. The test then ends: the monitor's history is cleared, lock falls, and
+tracking resumes at the restored codes with its votes cleared, so lock rises again only
+after two more reversals (18 CLKDIV cycles in the logic bench's cold starts), into
+LOCKED and without a second self-test. A passed test leaves the monitor armed from the
+first lock, so it acts in that tracking; a failed one disarms it until the next lock,
+which arms it again. A stop written to CTRL while the test runs restores the saved code
+on the edge that stops the sequencer (section 6.3).
 
 The bound of 123 CLKDIV cycles is 984 SCLK cycles. The model bench
 (``signoff sim signoff/kei_deskew.toml model --corner C``), run on branch logic with
@@ -293,8 +302,12 @@ burst therefore holds the codes until the burst ends.
 ----------------------------------
 
 A monitor flag seen in 4 of 6 consecutive CLKDIV cycles (MON_PERSIST) sets lol, drops
-lock and starts reacquisition. The hit count is registered, so lock drops one CLKDIV
-edge after the edge on which the count is reached. The fine code is cleared, and the
+lock and starts reacquisition. The monitor is armed at every lock and acts in tracking
+(state 7) as in LOCKED from then on, so an error that keeps growing while a relock
+waits for its two reversals, as under a slow change of rate, starts a reacquisition
+instead of a walk of one fine step per two decisions. Its history is cleared outside
+tracking, so the fine SAR of a relock does not count. The hit count is registered, so
+lock drops one CLKDIV edge after the edge on which the count is reached. The fine code is cleared, and the
 first decision sets the direction. Walking up, the coarse code rises one unit per
 decision until EARLY reads 0 and then steps back one unit. Walking down, it falls until
 EARLY reads 1 and stays there. The fine SAR and tracking follow, without the carry size
@@ -346,7 +359,7 @@ Address Name          Bits   Reset   Access Meaning
 2       COARSE        [4:0]  0x00    R      Coarse code driven on ``coarse[31:0]``
 3       FINE          [4:0]  0x00    R      Fine code driven on ``fine[31:0]``
 4       CARRY_K       [4:0]  0x0E    RW     Fine steps exchanged for one coarse unit (K)
-5       INTERVAL      [2:0]  0x03    RW     Decision interval in CLKDIV cycles
+5       INTERVAL      [2:0]  0x03    RW     Decision interval in CLKDIV cycles, 3 to 7
 6       MON_PERSIST   [7:0]  0x64    RW     Monitor window and hit count (section 6.6)
 7       PRESET_COARSE [4:0]  0x10    RW     Coarse code loaded by a preset start
 8       PRESET_FINE   [4:0]  0x00    RW     Fine code loaded by a preset start
@@ -359,15 +372,16 @@ COARSE and FINE hold the binary codes. The line sees them as thermometer
 codes, so code n sets the n lowest bits of ``coarse[31:0]`` or ``fine[31:0]``.
 
 Three fields have a legal range, and a write outside it is stored as shown below. K =
-0 or above 24 would make a carry loop, and a hit count of 0 would trip the monitor on
-every cycle.
+0 or above 24 would make a carry loop, an interval below 3 would decide on a stale
+sample at the longest codes at ss (section 5.1), and a hit count of 0 would trip the
+monitor on every cycle.
 
 =========== ================= =========== ================= =======
 Register    Field             Legal range Written           Stored
 =========== ================= =========== ================= =======
 CARRY_K     [4:0]             1 to 24     0                 1
 CARRY_K     [4:0]             1 to 24     25 to 255         24
-INTERVAL    [2:0]             1 to 7      0 in bits [2:0]   1
+INTERVAL    [2:0]             3 to 7      0 to 2 in [2:0]   3
 MON_PERSIST window [7:4]      1 to 15     0 in bits [7:4]   1
 MON_PERSIST hit count [3:0]   1 to W      0 in bits [3:0]   1
 MON_PERSIST hit count [3:0]   1 to W      above W           W
@@ -387,6 +401,7 @@ The bits are listed below.
 Bit Name     Meaning when set
 === ======== ===============================================================
 0   START    Start. Written as 0, the sequencer stops in IDLE with its codes kept.
+             During the self-test those are the codes of its entry.
 1   PRESET   Preset start. Coarse, fine and SEL are loaded from the presets.
 2   TRACK    With PRESET, tracking starts at the preset codes.
 3   SELFTEST With PRESET, the self-test runs at once from the preset codes.
@@ -401,7 +416,7 @@ CTRL value Start
 0x01       Cold start: calibration with the carry size search, tracking to lock, then the self-test
 0x03       Preset start: reacquisition walk from the preset codes, lock without the self-test
 0x07       Tracking preset: codes kept, votes cleared, monitor disarmed, lock low until two reversals
-0x0B       Self-test preset: self-test from the preset codes, then lock
+0x0B       Self-test preset: self-test from the preset codes, then tracking, lock after two reversals
 ========== ===================================================================================
 
 6.4 STATUS
@@ -431,7 +446,7 @@ Code State    Activity
 4    CZERO    Coarse code 0 tried after a SAR result of 0
 5    CWALK    Coarse walk of the first SEL after two SAR misses
 6    FSAR     Fine successive approximation
-7    TRACK    Tracking until two reversals
+7    TRACK    Tracking until two reversals, monitor armed after a lock
 8    LOCKED   Locked tracking, monitor armed
 9    REACQ    Reacquisition walk of the coarse code
 10   SELFTEST Coarse steps of two and four units, then the restore
@@ -464,8 +479,9 @@ CLKDIV cycles (1 to 15) and bits [3:0] the number of hits H within that window (
 W). The reset value 0x64 trips on 4 flags in 6 consecutive cycles. A window of 0 is
 stored as 1, and a hit count above the window is stored as W, because it could never
 trip. The monitor is
-armed only in LOCKED after the first lock. It is not armed during the self-test, and it
-stays disarmed after a failed self-test.
+armed at every lock and acts in LOCKED and in tracking (state 7) from then on. A start
+disarms it, it does not act during the self-test, and a failed self-test disarms it
+until the next lock.
 
 6.7 Host rules
 --------------
@@ -479,8 +495,11 @@ CLKDIV cycles before DQS. Fine steps only switch loads and are applied at any
 time.
 
 The self-test of a cold start moves the coarse code while lock is asserted, and a
-moved code is held while ``update_en`` is low. The host must therefore launch no DQS
-after a cold start until CHECKS bit 2 is set.
+moved code is held while ``update_en`` is low. The test then drops lock until two more
+reversals. The host must therefore launch no DQS after a cold start until CHECKS bit 2
+is set and lock has risen again. A stop written during the self-test restores the
+saved coarse code on the edge that stops the sequencer, whatever ``update_en``, so a
+host that stops the sequencer then must do so while DQS is idle.
 
 Before the first lock, the coarse search moves the code by many units at once. A jump
 from code 9 to 31 at a quarter or half of a period gave one extra full-width CLK0 pulse

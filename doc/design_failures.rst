@@ -215,6 +215,49 @@ code (state CWALK, RTL and twin, commit e49906f). Both cases lock in 816 SCLK cy
 and the bound of a cold start became 984 SCLK cycles. A walk of one code a move, up to
 31 codes, locked too but bounded the cold start at 1,632 cycles.
 
+**The self-test ended by setting lock.** At tt, 800 MHz, with the lock point at coarse
+12, fine 9, a self-test preset (CTRL 0x0B) started nine fine steps off raised lock on
+edge 14 with -86.5 or +88.3 ps of error and held it for 31 edges above 45 ps. Started
+one coarse unit off, lock rose with +133.2 or -135.8 ps, the self-test failed, and lock
+stayed high for 61 edges with no lol, because a failed self-test disarmed the monitor
+for good (RTL in the logic bench, commit ab3a5f5). Fix: the self-test runs once, at a
+cold start's first lock or from the preset, and ends by restoring the coarse code of
+its entry, clearing the monitor's history and returning to TRACK with lock low, so
+lock rises again only after two reversals and that lock starts no second test. A
+failed test is reported in STATUS and disarms the monitor only until the next lock,
+which arms it again. Cases self_test_preset_fine_steps_off (worst error with lock high
+now 9.9 and 10.6 ps) and self_test_preset_coarse_unit_off (9.9 and 10.6 ps, lol six
+edges after a flag at the lock that follows a failed test).
+
+**A stop during the self-test left the code four units off.** At tt, 560 MHz, a stop
+written to CTRL during the four-unit step left IDLE at coarse 23 instead of the lock
+code 19, CLK0 544.7 ps off (275.8 ps during the two-unit step), where the datasheet
+promises the codes kept. Fix: the coarse code at the test's entry is saved with its
+first move, and every exit (its end or a stop) leaves through a restore of that code
+on the edge that leaves. Case self_test_stop_keeps_lock_codes (coarse 19 and 7.1 ps
+after either stop).
+
+**An error growing in TRACK was never acted on.** The monitor acted only in LOCKED,
+and lock needs two reversals, so after a reacquisition a slow change of rate left the
+loop walking one fine step per two decisions while the error grew. With the lock point
+drifting 900 ps over 2,000 SCLK cycles at 800 MHz (a change to about 590 MHz with two
+periods in the path), the loop relocked 1,888 and 1,200 SCLK cycles after the change
+at tt and ss and not within 2,000 at ff, with up to 459 ps of error and lock low.
+(The range ends already acted in TRACK.) Fix: once armed at a lock, the monitor acts
+in TRACK as in LOCKED. The same drift now relocks 384, 160 and 368 SCLK cycles after
+the change (case track_monitor_slow_rate_change), and steps of 200 and 400 ps either way
+still take one reacquisition each, so the monitor stays quiet through a relock's fine
+SAR (case track_monitor_quiet_in_relock, relock in 368 to 736 SCLK cycles).
+
+**The logic bench's loop forgot the judgment flop.** The bench's RtlLoop never stored
+the judgment flop's output, which the model's loop does, so inside the flop's band the
+RTL saw the power-up 0 while the model kept its last decision, and a judgment-on-an-edge
+sweep disagreed with the model in 1, 0 and 1 of 10 runs at tt, ss and ff. A cold start
+written after a tracking preset that leaves the flop judging SCLK high, with SCLK's rise
+inside the band at the minimum codes, disagreed in 10 of 10 runs at every corner (SEL
+1 against the model's 0). Fix: RtlLoop stores the flop's output on every edge. Case
+judgment_band_agrees_with_model, 0 of 10 at every corner.
+
 5 Simulation of the loop
 ========================
 

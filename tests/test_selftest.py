@@ -310,8 +310,9 @@ def test_figures_fail_on_missing_or_garbled_files(tmp_path):
 def test_stimulus_holds_the_lock_codes_and_no_step():
     stimulus = selftest.corner_stimulus("tt_27C_1v80")
     assert (stimulus.preset_coarse, stimulus.preset_fine, stimulus.preset_sel) == (16, 7, 0)
-    assert stimulus.interval == 2 and stimulus.step_time > stimulus.stop
-    assert stimulus.stop / PERIOD <= 300
+    assert stimulus.interval == 3 and stimulus.step_time > stimulus.stop
+    # the test, then two reversals of tracking before lock rises again
+    assert stimulus.stop / PERIOD <= 400
     with pytest.raises(SimulationError):
         selftest.corner_stimulus("ss_125C_1v71")
 
