@@ -648,53 +648,53 @@ class DeskewCtrl:
     # -------------------------------------------------------------------------
 
     def _self_test(self, decide):
-        # The half step names its flag (up makes CLK0 late). The whole step can
-        # come near half a period at ss, where either flag may trip, so either counts.
-        flagged = self.mon_early_s | self.mon_late_s
-        expected = self.mon_early_s if self.test_down else self.mon_late_s
-        sign = -1 if self.test_down else 1
-
+        """One edge of the self-test: each phase moves the coarse code to its place
+        from the code of the test's entry once update_en allows, and checks the flags
+        that the code before it set."""
+        ready, missed, code = self._test_step(decide)
+        if not ready:
+            return False
+        if missed:
+            self.selftest_fail = 1
         if self.test == Test.MOVE:
-            if not self.upd_s:
-                return False
             self.test_coarse = self.coarse_code
             self.test_down = int(self.coarse_code > TEST_TOP)
-            self.coarse_code += -TEST_HALF if self.test_down else TEST_HALF
             self.test = Test.DIRECTION
-            return True
-
-        if self.test == Test.DIRECTION:
-            if not (decide and self.upd_s):
-                return False
-            if not expected:
-                self.selftest_fail = 1
-            self.coarse_code += sign * (TEST_STEP - TEST_HALF)
+        elif self.test == Test.DIRECTION:
             self.test = Test.TRIP
-            return True
-
-        if self.test == Test.TRIP:
-            if not (decide and self.upd_s):
-                return False
-            if not flagged:
-                self.selftest_fail = 1
-            self.coarse_code = self._test_entry()
+        elif self.test == Test.TRIP:
             self.test = Test.CLEAR
-            return True
-
-        if not decide:
-            return False
-        # The test ends in tracking with lock low at the codes of its entry, so
-        # lock rises again only after two reversals, and a failed test leaves
-        # the monitor disarmed until that lock.
-        if flagged:
-            self.selftest_fail = 1
-        if self.selftest_fail:
-            self.mon_armed = 0
-        self.test_done = 1
-        self.lock = 0
-        self.coarse_code = self._test_entry()
-        self._enter_track()
+        else:
+            # The test ends in tracking with lock low at the codes of its entry, so
+            # lock rises again only after two reversals, and a failed test leaves
+            # the monitor disarmed until that lock.
+            if self.selftest_fail:
+                self.mon_armed = 0
+            self.test_done = 1
+            self.lock = 0
+            self._enter_track()
+        self.coarse_code = code
         return True
+
+    def _test_step(self, decide):
+        """(ready, missed, coarse code) of the self-test's phase.
+
+        The half step names its flag (up makes CLK0 late). The whole step can come
+        near half a period at ss, where either flag may trip, so either counts. The
+        last decision moves nothing, so it does not wait for update_en.
+        """
+        flagged = self.mon_early_s | self.mon_late_s
+        entry = self._test_entry()
+        if self.test == Test.MOVE:
+            sign = -1 if self.coarse_code > TEST_TOP else 1
+            return self.upd_s, False, entry + sign * TEST_HALF
+        sign = -1 if self.test_down else 1
+        if self.test == Test.DIRECTION:
+            expected = self.mon_early_s if self.test_down else self.mon_late_s
+            return decide and self.upd_s, not expected, entry + sign * TEST_STEP
+        if self.test == Test.TRIP:
+            return decide and self.upd_s, not flagged, entry
+        return decide, bool(flagged), entry
 
     def _test_entry(self):
         """Coarse code at the self-test's entry, saved with its first move."""

@@ -281,6 +281,10 @@ module deskew_ctrl (
     logic [4:0]         sar_kept;
     logic [4:0]         sar_trial;
     logic [4:0]         test_entry;
+    logic               test_down_now;
+    logic               test_ready;
+    logic               test_miss;
+    logic [4:0]         test_code;
     logic signed [7:0]  moved;
     logic               range_end;
     logic               reversal;
@@ -347,8 +351,35 @@ module deskew_ctrl (
         sar_kept       = early_s ? (sar_result | sar_mask(sar_bit)) : sar_result;
         sar_trial      = sar_kept | sar_mask(sar_bit - 3'd1);
 
-        // coarse code at the self-test's entry, saved with its first move
+        // Self-test: each phase moves the coarse code to its place from the code
+        // at the test's entry, saved with its first move, once update_en allows
+        // (the last decision moves nothing, so it does not wait), and checks the
+        // flags that the code before it set: two units, the flag of that
+        // direction; four units, either flag; the entry code, neither.
         test_entry     = (test_phase == TEST_MOVE) ? coarse_code : test_coarse;
+        test_down_now  = (test_phase == TEST_MOVE) ? (coarse_code > TEST_TOP) : test_down;
+        case (test_phase)
+            TEST_MOVE: begin
+                test_ready = upd_s;
+                test_miss  = 1'b0;
+                test_code  = test_down_now ? test_entry - TEST_HALF : test_entry + TEST_HALF;
+            end
+            TEST_NAMED: begin
+                test_ready = decide && upd_s;
+                test_miss  = test_down ? !mon_early_s : !mon_late_s;
+                test_code  = test_down ? test_entry - TEST_STEP : test_entry + TEST_STEP;
+            end
+            TEST_TRIP: begin
+                test_ready = decide && upd_s;
+                test_miss  = !flagged;
+                test_code  = test_entry;
+            end
+            default: begin
+                test_ready = decide;
+                test_miss  = flagged;
+                test_code  = test_entry;
+            end
+        endcase
 
         // A calibration at coarse 0 whose first fine trial reads late ends below
         // fine 16, where the carry size search has no neighbour, so it reruns at once.
@@ -637,51 +668,36 @@ module deskew_ctrl (
             // either counts there. The test ends in tracking with lock low, so lock
             // rises again only after two reversals at the restored codes.
             SELFTEST: begin
-                case (test_phase)
-                    TEST_MOVE: begin
-                        if (upd_s) begin
+                if (test_ready) begin
+                    age_clear = 1'b1;
+                    if (test_miss)
+                        selftest_fail_next = 1'b1;
+                    case (test_phase)
+                        TEST_MOVE: begin
                             test_coarse_next = coarse_code;
-                            test_down_next   = coarse_code > TEST_TOP;
-                            coarse_next      = (coarse_code > TEST_TOP) ? coarse_code - TEST_HALF
-                                                                        : coarse_code + TEST_HALF;
+                            test_down_next   = test_down_now;
+                            coarse_next      = test_code;
                             test_phase_next  = TEST_NAMED;
-                            age_clear        = 1'b1;
                         end
-                    end
-                    TEST_NAMED: begin
-                        if (decide && upd_s) begin
-                            if (test_down ? !mon_early_s : !mon_late_s)
-                                selftest_fail_next = 1'b1;
-                            coarse_next     = test_down ? coarse_code - (TEST_STEP - TEST_HALF)
-                                                        : coarse_code + (TEST_STEP - TEST_HALF);
+                        TEST_NAMED: begin
+                            coarse_next     = test_code;
                             test_phase_next = TEST_TRIP;
-                            age_clear       = 1'b1;
                         end
-                    end
-                    TEST_TRIP: begin
-                        if (decide && upd_s) begin
-                            if (!flagged)
-                                selftest_fail_next = 1'b1;
-                            coarse_next = test_entry;
+                        TEST_TRIP: begin
+                            coarse_next     = test_code;
                             test_phase_next = TEST_CLEAR;
-                            age_clear       = 1'b1;
                         end
-                    end
-                    default: begin
-                        if (decide) begin
-                            if (flagged)
-                                selftest_fail_next = 1'b1;
+                        default: begin
                             // A failed test leaves the monitor disarmed until the next lock.
-                            if (flagged || selftest_fail_q)
+                            if (test_miss || selftest_fail_q)
                                 mon_armed_next = 1'b0;
                             test_done_next = 1'b1;
                             lock_next      = 1'b0;
-                            coarse_next = test_entry;
-                            entry = ENTRY_TRACK;
-                            age_clear      = 1'b1;
+                            coarse_next    = test_code;
+                            entry          = ENTRY_TRACK;
                         end
-                    end
-                endcase
+                    endcase
+                end
             end
 
             default: begin
