@@ -23,8 +23,8 @@ MINUTES = 150
 PERIOD = 3.125e-9
 DUTY = 0.60
 SKEW = 3060e-12
-INTERVAL = 3                  # the register's default
-RUN_EDGES = 130               # CLKDIV cycles after the enable
+INTERVAL = 3                  # the register's default and smallest legal value
+RUN_EDGES = 130               # CLKDIV cycles after the enable: lock, self-test, lock again
 HOLD_EDGES = 8                # lock must hold this long after it rises
 SEL_SETTLE = 2e-9             # SEL is read this long after the coarse SAR starts
 

@@ -429,6 +429,8 @@ def test_model_comparison_of_the_model_own_run_is_exact(tmp_path, capsys, monkey
     assert float(printed["model_error_max_ps"]) == pytest.approx(0.0, abs=1e-9)
     assert int(printed["model_edges_compared"]) == 31
     assert "model_parting_edge" not in printed and "part" not in notes
+    # enable at 80 ns, reset released at 12 ns, the model's lock 43 edges later
+    assert float(printed["model_lock_ns"]) == pytest.approx(68.0 + 430.0, abs=0.5)
 
 
 def test_model_comparison_parts_where_the_run_steps_further(tmp_path, capsys, monkeypatch):
