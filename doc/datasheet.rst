@@ -1047,7 +1047,8 @@ to 30 core-minutes at three corners.
 
 The loop bench starts from a stimulus fixed for each corner (skew, presets, decision
 interval, step, hold and ramp), derived from recorded block figures in
-``benches/loop_figures.json`` and from the lock and relock of a recorded run. The measured
+``benches/loop_figures.json`` and from the lock and relock of the whole runs of section
+9.2, at the register's default interval of 3. The measured
 starting offset must lie between 250 and 350 ps early, or the bench fails as unable to
 run. A corner whose run started outside that window has its skew moved by the recorded
 miss. The step follows the recorded lock by 4 CLKDIV cycles and the 16-cycle settled
@@ -1059,8 +1060,10 @@ of a sine, through the kit's clkbuf_4), crossing half supply where PWL clocks do
 PWL ramp's slope there, because a PWL corner is a breakpoint after which ngspice restarts
 from a tenth of its step.
 
-The form of each corner is fixed in the configuration. A whole transistor run took over
-30 CPU-minutes at every corner (section 9.2), so every corner takes the two-run form.
+The form of each corner is fixed in the configuration from a recorded timing. A whole
+transistor run took 50.6, 51.3 and 69.0 CPU-minutes at tt, ss and ff (section 9.2),
+over 30 at every corner, so every corner takes the two-run form, and the configuration
+states those timings.
 
 - The settling run goes through the whole sequence with the delay line (coarse and fine)
   and the divider replaced by stand-ins, and every other block on transistors. It gives
@@ -1100,6 +1103,17 @@ section 9.9 describes, with the detector's mismatch offset from 30 fixed-seed co
 three decks of ten (seeds 11, 12 and 13) through rx_ref and rx_fb with their loads, each with FB ramped across REF
 in 3 ps steps from its own measured mirror delay, and the SCLK edge shift from the path
 bench's deck, both run beside the settling run.
+
+The model's comparison replays the step from the settling run's own state after the last
+CLKDIV edge before it. The replay takes that edge's codes, their offset measured over the
+settled window, the decision phase and the pending vote (read from the last code move and
+EARLY as sampled at each edge, because every decision clears the controller's count and
+two agreeing decisions move the code), and the held-code threshold with its hysteresis,
+inside whose band the model's detector keeps its last reading. The SCLK cycle from which
+the replay delays SCLK is counted from the run's own edges. model_error_pct is the RMS
+difference of the delay-equivalent code from the step to the relock, as a share of the
+excursion, with the largest difference beside it, and the bench prints the first CLKDIV
+edge where the two code trajectories part.
 
 Six faults are planted in copies of the project and must each fail a row. Three are in
 the logic and fail logic_bench: the judgment ignoring update_en, a self-test half step
@@ -1202,17 +1216,16 @@ than the other corners, because its recorded relock is the later of two runs (52
 
 The whole transistor loop, with the real coarse line, the extracted fine line, every
 other block on schematic transistors and the logic co-simulated, ran through ``make
-loop-corners`` on the final design: tt and ff on commit c396d02, and ss on commit
-8b2c768, whose only change to the run is that a singular matrix resolved at the
-operating point no longer voids it (Design failures, section 5). Later commits change
-benches and documents only. The stimulus is the loop bench's (section 8), and the whole
-form is judged on the rows that apply to it, every one of which was met at every
-corner. The figures are listed below beside the two-run figures of section 9.1.
+loop-corners`` at the register's default interval of 3 on the decks of commit ab3a5f5,
+three corners side by side on eight cores with the model's estimate of the step and
+stop (772, 802 and 862 ns to the step at tt, ss and ff). Every row that applies to the
+whole form was met at every corner, and the stretch row was missed at ss. The lock and
+relock of these runs set the step and stop of the settling runs (section 8).
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (whole run, make loop-corners)
+   * - Figure (whole run, make loop-corners, interval 3)
      - tt_27C_1v80
      - ss_125C_1v71
      - ff_m40C_1v89
@@ -1221,53 +1234,72 @@ corner. The figures are listed below beside the two-run figures of section 9.1.
      - 293
      - 317
    * - lock (ns after reset release), model's replay
-     - 352, 351
-     - 332, 331
-     - 411, 350
+     - 502, 501
+     - 472, 471
+     - 591, 500
    * - lol flagged, relocked, relock (ns after the step)
-     - yes, yes, 350
-     - yes, yes, 352
-     - yes, yes, 382
+     - yes, yes, 492
+     - yes, yes, 492
+     - yes, yes, 551
    * - mean offset, dither peak to peak, tracking error (ps)
-     - -0.5, 11.2, 6.1
-     - -2.7, 12.3, 8.8
-     - -2.2, 15.6, 10.0
-   * - detector mismatch term (ps)
-     - 3.9
-     - 6.7
-     - 3.4
+     - -0.7, 11.1, 6.2
+     - -2.7, 12.0, 8.7
+     - 0.8, 16.1, 8.9
+   * - held-code threshold, rising and falling offset (ps)
+     - 1.5, 1.5
+     - -1.2, -1.3
+     - -1.6, 2.2
+   * - detector mismatch term, edge shift at the worse SCLK end (ps)
+     - 3.9, 14.4
+     - 6.7, -16.0
+     - 3.4, 10.8
    * - static error, row at most 45 (ps)
-     - 23.3
-     - 31.5
-     - 23.4
+     - 23.1
+     - 31.4
+     - 23.1
    * - static error's bound for any skew, row at most 45 (ps)
-     - 32.1
-     - 37.4
-     - 25.0
+     - 31.5
+     - 37.3
+     - 25.9
    * - power while locked (mW)
      - 4.39
      - 4.19
-     - 4.72
-   * - model error after the step (%), largest (ps)
-     - 0.7, 7.3
-     - 13.4, 176.6
-     - 2.8, 31.1
-   * - division errors, first correction of the right sign
-     - 0, yes
-     - 0, yes
-     - 0, yes
+     - 4.73
+   * - model error, replay with a fresh interval count from zero offset (%), largest (ps)
+     - 10.8, 136.7
+     - 11.5, 176.6
+     - 15.8, 164.9
+   * - model error, replay from the run's state (%), largest (ps)
+     - 0.0, 0.0
+     - 0.0, 0.0
+     - 0.4, 5.7
+   * - division errors, first correction of the right sign, CLK0 runts
+     - 0, yes, 0
+     - 0, yes, 0
+     - 0, yes, 0
    * - CPU time of the transistor run (minutes)
-     - 27.9
-     - 26.1
-     - 38.6
+     - 50.6
+     - 51.3
+     - 69.0
 
-tt and ff ran side by side with ss on four cores in 38.8 minutes of wall time and 126.8
-core-minutes, and ss ran again alone in 31.0 minutes and 36.6 core-minutes. The
-largest model error at ss, 176.6 ps, is about one coarse unit (176.6 ps at ss), and the
-mean error stays inside the 20% row. After IDLE the runs stay in FSAR, TRACK, LOCKED
-and REACQ, so the coarse walk is not exercised. Earlier runs of the target on commits
-75f831c and d077dcb (before the coarse walk) are recorded in Design failures, section
-5, and in the history of this section.
+The runs took 50.6, 51.3 and 69.0 CPU-minutes for the transistor deck and 66.9, 66.5
+and 87.2 for the whole bench, over the 30 minutes a corner beyond which the
+specification lets two runs serve, so CI keeps the two-run form at every corner. The
+same target on commit 3a59a12, at an interval of 2 on another host, took 17.6, 16.3 and
+22.9 CPU-minutes. This host runs the decks slower (section 9.5), and eight jobs shared
+its cores here.
+
+The bench of these runs printed the first model error row, from a replay that started
+its interval count afresh at the last CLKDIV edge before the step and put the codes of
+that edge at zero offset. The second row is the loop bench's comparison of commit
+7883f84 run on the same run folders. It starts the replay from the run's state after
+that edge: its codes, their measured offset (3.5, -6.6 and 6.9 ps), the decision phase
+and the last vote read from the code moves and EARLY, and the held-code threshold with
+its hysteresis. At tt and ss the two code trajectories agree on every one of 51 CLKDIV
+edges from the step to the relock. At ff they part 53 edges after it, in the tracking
+after the relock. The earlier replay measured its own start-up. One CLKDIV edge of
+interval phase gave a whole coarse unit of difference at ss, and an assumed zero offset
+with no hysteresis gave the ff figure.
 
 9.3 Self-test on transistors
 ----------------------------
