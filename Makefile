@@ -3,7 +3,7 @@
 # -----------------------------------------------------------------------------
 
 CELLS   := receiver phase_adjuster coarse_line fine_line output_mirror \
-           phase_detector divider monitor
+           phase_detector divider monitor early_retimer
 BUILD   := build
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc \
            --tcl 'set top_is_subckt 1; set undo_type memory'

@@ -133,6 +133,81 @@ T {1.26/0.64 um inverter restores q2} 740 -200 0 0 0.25 0.25 {}
 T {and drives four clock gates of stage 3} 740 -180 0 0 0.25 0.25 {}
 T {1.68/0.84 um inverter gives OUT a full} 1140 -200 0 0 0.25 0.25 {}
 T {swing into the logic clock buffer} 1140 -180 0 0 0.25 0.25 {}
+C {devices/opin.sym} 1900 -400 0 0 {name=p5 lab=PHASE}
+C {devices/lab_pin.sym} 1900 -400 0 0 {name=l101 sig_type=std_logic lab=PHASE}
+T {Phase for the EARLY retimer, high from the first} 1400 -640 0 0 0.25 0.25 {}
+T {IN rise after OUT's to the next (q1 low, q2 and OUT high)} 1400 -620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1420 -500 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1440 -530 0 1 {name=l102 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1400 -500 0 0 {name=l103 sig_type=std_logic lab=q2}
+C {devices/lab_pin.sym} 1440 -470 0 1 {name=l104 sig_type=std_logic lab=q2_q3_b}
+C {devices/lab_pin.sym} 1440 -500 0 1 {name=l105 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 -500 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1540 -530 0 1 {name=l106 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1500 -500 0 0 {name=l107 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1540 -470 0 1 {name=l108 sig_type=std_logic lab=q2_q3_b}
+C {devices/lab_pin.sym} 1540 -500 0 1 {name=l109 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1420 -340 0 0 {name=M9 L=0.15 W=0.64 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1440 -370 0 1 {name=l110 sig_type=std_logic lab=q2_q3_b}
+C {devices/lab_pin.sym} 1400 -340 0 0 {name=l111 sig_type=std_logic lab=q2}
+C {devices/lab_pin.sym} 1440 -310 0 1 {name=l112 sig_type=std_logic lab=nand_mid}
+C {devices/lab_pin.sym} 1440 -340 0 1 {name=l113 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1420 -240 0 0 {name=M10 L=0.15 W=0.64 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1440 -270 0 1 {name=l114 sig_type=std_logic lab=nand_mid}
+C {devices/lab_pin.sym} 1400 -240 0 0 {name=l115 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1440 -210 0 1 {name=l116 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1440 -240 0 1 {name=l117 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 -560 0 0 {name=M11 L=0.15 W=1.26 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 -590 0 1 {name=l118 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1660 -560 0 0 {name=l119 sig_type=std_logic lab=q1}
+C {devices/lab_pin.sym} 1700 -530 0 1 {name=l120 sig_type=std_logic lab=nor_mid}
+C {devices/lab_pin.sym} 1700 -560 0 1 {name=l121 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 -460 0 0 {name=M12 L=0.15 W=1.26 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 -490 0 1 {name=l122 sig_type=std_logic lab=nor_mid}
+C {devices/lab_pin.sym} 1660 -460 0 0 {name=l123 sig_type=std_logic lab=q2_q3_b}
+C {devices/lab_pin.sym} 1700 -430 0 1 {name=l124 sig_type=std_logic lab=PHASE}
+C {devices/lab_pin.sym} 1700 -460 0 1 {name=l125 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 -300 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 -330 0 1 {name=l126 sig_type=std_logic lab=PHASE}
+C {devices/lab_pin.sym} 1660 -300 0 0 {name=l127 sig_type=std_logic lab=q1}
+C {devices/lab_pin.sym} 1700 -270 0 1 {name=l128 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1700 -300 0 1 {name=l129 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 -300 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 -330 0 1 {name=l130 sig_type=std_logic lab=PHASE}
+C {devices/lab_pin.sym} 1760 -300 0 0 {name=l131 sig_type=std_logic lab=q2_q3_b}
+C {devices/lab_pin.sym} 1800 -270 0 1 {name=l132 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1800 -300 0 1 {name=l133 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1580 -240 0 0 {name=C_q2_q3_b m=1 value=0.3f}
+C {devices/lab_pin.sym} 1580 -270 0 1 {name=l134 sig_type=std_logic lab=q2_q3_b}
+C {devices/lab_pin.sym} 1580 -210 0 1 {name=l135 sig_type=std_logic lab=VSS}
+T {minimum 0.42 um PMOS and 0.64 um series NMOS} 1400 -180 0 0 0.25 0.25 {}
+T {keep the added load on q2 and OUT small} 1400 -160 0 0 0.25 0.25 {}
+T {1.26 um series PMOS raise PHASE well inside the} 1660 -140 0 0 0.25 0.25 {}
+T {REF period, 0.42 um NMOS drop it on q1's rise} 1660 -120 0 0 0.25 0.25 {}
 T {estimated wire loads} 40 -100 0 0 0.3 0.3 {}
 T {0.1 fF per um of expected route, to VSS. A net between neighbouring devices in a cell is 3 um (0.3 fF).} 40 -60 0 0 0.2 0.2 {}
-T {q1 and q2 run 10 um to the clock gates of the next stage. OUT is loaded on the sheet above.} 40 -40 0 0 0.2 0.2 {}
+T {q1 and q2 run 10 um to the clock gates of the next stage. OUT and PHASE are loaded on the sheet above.} 40 -40 0 0 0.2 0.2 {}
