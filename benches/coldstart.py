@@ -14,7 +14,7 @@ from benches.spicetools import MeasurementError
 from model.control import State
 
 CELLS = ["receiver", "phase_adjuster", "coarse_line", "fine_line", "output_mirror",
-         "phase_detector", "divider", "monitor"]
+         "phase_detector", "divider", "monitor", "early_retimer"]
 MINUTES = 150
 
 # ff, 320 MHz, 60% duty. With the early judgment sample of commit 7e87a88 the

@@ -136,7 +136,8 @@ def divider_deck(period, output, chosen=None):
         lines += [tools.clock_source(f"sclk_{name}", f"sclk_{name}", period, duty, FIRST_EDGE, stop),
                   f"Xrx_div_{name} sclk_{name} in_{name} VDD VSS receiver",
                   f"Cwire_in_{name} in_{name} VSS {WIRE}",
-                  f"Xdivide_{name} in_{name} out_{name} VDD VSS divider",
+                  f"Xdivide_{name} in_{name} out_{name} phase_{name} VDD VSS divider",
+                  f"Cwire_phase_{name} phase_{name} VSS {WIRE}",
                   f"Xclk_buf_{name} out_{name} VSS VSS VDD VDD clkdiv_{name} sky130_fd_sc_hd__buf_2"]
         if levels:
             nodes = [f"v(xdivide_{name}.qb{stage})={{{share}*vdd}}" for stage, share in enumerate(levels, 1)]

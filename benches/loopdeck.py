@@ -293,7 +293,7 @@ def deck(stimulus, title, cosim=COSIM, stop=None, start="preset", flags=False, t
 STANDIN_INSTANCES = {
     "coarse_out VDD VSS coarse_line": "coarse_out VDD VSS coarse_standin",
     "fine_out VDD VSS fine_line": "fine_out VDD VSS fine_standin",
-    "sclk_div CLKDIV VDD VSS divider": "sclk_div CLKDIV VDD VSS divider_standin",
+    "sclk_div CLKDIV phase VDD VSS divider": "sclk_div CLKDIV phase VDD VSS divider_standin",
 }
 
 

@@ -20,7 +20,7 @@ STATE_LOCKED = 8
 STATE_SELFTEST = 10
 
 CELLS = ["receiver", "phase_adjuster", "coarse_line", "fine_line", "output_mirror",
-         "phase_detector", "divider", "monitor"]
+         "phase_detector", "divider", "monitor", "early_retimer"]
 
 
 # -----------------------------------------------------------------------------

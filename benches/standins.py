@@ -326,11 +326,13 @@ def divider_standin(delay_ps, name="divider_standin"):
     output still, whether OUT follows that input, its inverse or a constant, so
     the output edge is the input edge itself and carries no bridge time step.
     Both OUT edges take the rising delay, since the logic uses only CLKDIV's rise.
+    PHASE is high from the first IN rise after OUT's to the next, CONTROL_DELAY
+    after each, as the divider's own PHASE enables the EARLY retimer.
     """
     if not np.isfinite(delay_ps) or delay_ps <= 0:
         raise MeasurementError(f"the divider delay is not a positive figure: {delay_ps!r}")
     control = delay_ps * 1e-12 + CONTROL_DELAY
-    lines = [f".subckt {name} IN OUT VDD VSS",
+    lines = [f".subckt {name} IN OUT PHASE VDD VSS",
              "",
              "* Input load: a first stage's gates",
              "Xload IN VSS VSS VDD VDD load_out sky130_fd_sc_hd__inv_1",
@@ -351,6 +353,7 @@ def divider_standin(delay_ps, name="divider_standin"):
              "Aseven [q0 q1 q2] seven count_and",
              "Athree [q0 q1 qb2] three count_and",
              "Alow clock low count_inv",
+             "Aone [q0 qb1 qb2] one count_and",
              "",
              "* Output levels: constant A, plus B times the moved input",
              "Alevel qb2 level_d control_buffer",
@@ -358,6 +361,11 @@ def divider_standin(delay_ps, name="divider_standin"):
              "Afall [three low] fall_d control_and",
              "Aanalog [level_d rise_d fall_d] [level rise fall] control_dac",
              "Bout OUT VSS V = v(VDD,VSS)*(v(level)+(v(rise)-v(fall))*v(moved,VSS)/v(VDD,VSS))",
+             "",
+             "* Retimer enable",
+             "Aphase one phase_d phase_buffer",
+             "Aphase_analog [phase_d] [phase_level] control_dac",
+             "Bphase PHASE VSS V = v(VDD,VSS)*v(phase_level)",
              "",
              ".model sample adc_bridge(in_low={vdd/2} in_high={vdd/2} "
              f"rise_delay={DIGITAL_DELAY:.0e} fall_delay={DIGITAL_DELAY:.0e})",
@@ -368,6 +376,8 @@ def divider_standin(delay_ps, name="divider_standin"):
              f".model count_inv d_inverter(rise_delay={DIGITAL_DELAY:.0e} "
              f"fall_delay={DIGITAL_DELAY:.0e})",
              f".model control_buffer d_buffer(rise_delay={control:.4e} fall_delay={control:.4e})",
+             f".model phase_buffer d_buffer(rise_delay={CONTROL_DELAY - DIGITAL_DELAY:.4e} "
+             f"fall_delay={CONTROL_DELAY - DIGITAL_DELAY:.4e})",
              f".model control_and d_and(rise_delay={control - DIGITAL_DELAY:.4e} "
              f"fall_delay={control - DIGITAL_DELAY:.4e})",
              f".model control_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 "

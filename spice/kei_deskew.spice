@@ -31,9 +31,14 @@ Xmirror  fine_out CLK0 dclk0 VDD VSS output_mirror
 * -----------------------------------------------------------------------------
 * Detector, divider and monitor
 * -----------------------------------------------------------------------------
-Xdetect  ref fb EARLY VDD VSS phase_detector
-Xdivide  sclk_div CLKDIV VDD VSS divider
+Xdetect  ref fb early_raw VDD VSS phase_detector
+Xdivide  sclk_div CLKDIV phase VDD VSS divider
 Xmonitor SCLK CLK0 MON_EARLY MON_LATE VDD VSS monitor
+
+* The detector can resolve late at lock, so its decision is retimed on sclk_div,
+* a copy of REF that keeps the ref net's load equal to fb's. PHASE enables the
+* second rise after CLKDIV's, and the logic samples EARLY six REF periods later.
+Xretime  early_raw sclk_div phase EARLY VDD VSS early_retimer
 
 * -----------------------------------------------------------------------------
 * Estimated wire loads
@@ -50,5 +55,7 @@ Cwire_coarse_out coarse_out VSS 2f      $ 20 um
 Cwire_fine_out   fine_out   VSS 2f      $ 20 um
 Cwire_clk0       CLK0       VSS 3f      $ 30 um to the monitor tap
 Cwire_dclk0      dclk0      VSS 2f      $ 20 um
-Cwire_sclk_div   sclk_div   VSS 2f      $ 20 um
+Cwire_sclk_div   sclk_div   VSS 3f      $ 30 um to the divider and the retimer
+Cwire_early_raw  early_raw  VSS 2f      $ 20 um
+Cwire_phase      phase      VSS 2f      $ 20 um
 .ends kei_deskew

@@ -402,7 +402,8 @@ def test_settling_top_puts_the_stand_ins_in_place(tmp_path):
     text = loopdeck.settling_top(tmp_path / "top.spice", "* stand-ins\n").read_text()
     assert text.startswith("* stand-ins\n")
     assert "coarse_out VDD VSS coarse_standin\n" in text and " coarse_line\n" not in text
-    assert "sclk_div CLKDIV VDD VSS divider_standin\n" in text and " divider\n" not in text
+    assert "sclk_div CLKDIV phase VDD VSS divider_standin\n" in text and " divider\n" not in text
+    assert "VDD VSS early_retimer\n" in text
     assert "fine_out VDD VSS fine_standin\n" in text and " fine_line\n" not in text
     assert "VDD VSS phase_detector\n" in text and "VDD VSS receiver\n" in text
 

@@ -122,13 +122,20 @@ def test_coarse_standin_delays_each_edge_by_its_own_offset(tmp_path, code):
 
 
 def test_divider_standin_divides_by_eight_after_its_delay(tmp_path):
-    deck = clock_deck(standins.divider_standin(247.0), "X1 in out VDD 0 divider_standin",
-                      ["in", "out"], 1.25e-9, 60e-9)
+    deck = clock_deck(standins.divider_standin(247.0), "X1 in out phase VDD 0 divider_standin",
+                      ["in", "out", "phase"], 1.25e-9, 60e-9)
     spicetools.run_ngspice(deck, tmp_path, "divider")
-    reference, output = edges(tmp_path, ["in", "out"], "rise")
+    reference, output, rises = edges(tmp_path, ["in", "out", "phase"], "rise")
     assert np.diff(output) == pytest.approx([8 * 1.25e-9] * (output.size - 1), abs=1e-12)
     latest = [reference[reference < time][-1] for time in output]
     assert np.asarray(output) - latest == pytest.approx([247e-12] * output.size, abs=1e-12)
+
+    # PHASE spans the first IN rise after each OUT rise to the second
+    falls = edges(tmp_path, ["in", "out", "phase"], "fall")[2]
+    for time in output[:-1]:
+        after = reference[reference > time - 257e-12]
+        assert rises[rises > time][0] - after[1] == pytest.approx(standins.CONTROL_DELAY, abs=50e-12)
+        assert falls[falls > time][0] - after[2] == pytest.approx(standins.CONTROL_DELAY, abs=50e-12)
 
 
 # Fit check
