@@ -5,6 +5,7 @@
 
 import dataclasses
 import functools
+import itertools
 import math
 import pathlib
 import sys
@@ -61,6 +62,7 @@ class Synchroniser:
     modes: tuple              # rise, fall (D) or release (RESET_B)
     wire_in: str = "5f"
     wire_q: str = "4f"
+    own: bool = False         # a cell of the project's netlist, D CLK EN Q VDD VSS
 
 
 # Each copy has a clock buffer of its own, because a shared buffer's load, and so
@@ -84,7 +86,16 @@ SYNCHRONISERS = {
                            ("rise", "fall"), wire_q="30f"),
     "reset":  Synchroniser("rst_meta", "dfrtp_1", ("buf_2", "buf_4"), (("dfrtp_4", "D"),),
                            ("release",)),
+    "retimer": Synchroniser("early_retimer", "early_retimer", ("buf_2",),
+                            (("clkdlybuf4s15_1", "A"),), ("rise", "fall"), wire_in="2f",
+                            wire_q="10f", own=True),
 }
+
+# The retimer takes EARLY on the second REF rise after CLKDIV's (PHASE), and the
+# CLKDIV flop samples it on the eighth, a CLKDIV insertion delay later. That delay
+# is longer than the retimer's own clock path, so it is left out.
+REF_PER_CLKDIV  = 8
+RETIMER_RISE    = 2
 
 
 # -----------------------------------------------------------------------------
@@ -176,11 +187,14 @@ def copy_lines(sync, mode, index, offset, ports):
     lines += [f"Cwire_pin_{name} pin_{name} VSS {sync.wire_in}",
               instance(f"ck_{name}", CLOCK_DRIVER, {"A": "clk_src", "X": f"clk_{name}"}, ports),
               f"Cwire_clk_{name} clk_{name} VSS {CLOCK_WIRE}"]
-    if mode == "release":
+    if sync.own:
+        lines.append(f"Xflop_{name} pin_{name} clk_{name} VDD q_{name} VDD VSS {sync.cell}")
+    elif mode == "release":
         flop_pins = {"CLK": f"clk_{name}", "D": "VDD", "RESET_B": f"pin_{name}", "Q": f"q_{name}"}
+        lines.append(instance(f"flop_{name}", sync.cell, flop_pins, ports))
     else:
         flop_pins = {"CLK": f"clk_{name}", "D": f"pin_{name}", "RESET_B": "VDD", "Q": f"q_{name}"}
-    lines.append(instance(f"flop_{name}", sync.cell, flop_pins, ports))
+        lines.append(instance(f"flop_{name}", sync.cell, flop_pins, ports))
     lines.append(f"Cwire_q_{name} q_{name} VSS {sync.wire_q}")
     for load, (cell, pin) in enumerate(sync.loads):
         pins = {pin: f"q_{name}"}
@@ -193,10 +207,12 @@ def copy_lines(sync, mode, index, offset, ports):
 def deck(sync, mode, offsets, output):
     path = tools.kit_cells()
     ports = kit_ports(path)
-    cells = [CLOCK_DRIVER, sync.cell, *sync.drivers, *(cell for cell, _ in sync.loads)]
+    cells = [CLOCK_DRIVER, *sync.drivers, *(cell for cell, _ in sync.loads)]
+    cells += [] if sync.own else [sync.cell]
     clock = f"{step(FIRST_RISE)}-{step(FIRST_FALL)}+{step(SAMPLE)}"
     lines = [f"* {sync.name} ({sync.cell}) {mode}, {len(offsets)} copies",
              f".include {tools.header()}", kit_text(path, cells).rstrip("\n"),
+             *([f".include {tools.netlist()}"] if sync.own else []),
              SIMULATOR_OPTIONS,
              "Vdd VDD 0 {vdd}", "Vss VSS 0 0",
              f"Bclk clk_src VSS V={{vdd}}*({clock})"]
@@ -314,6 +330,29 @@ def mtbf_years(resolution, tau, window_s, clock_hz, data_hz):
     return natural / math.log(10)
 
 
+def chain_years(stages, clock_hz, data_hz=None):
+    """log10 MTBF in years of flops in series, each stage (t_r, tau, T_w).
+
+    The first flop sees a data edge inside its window on T_w f_data of its samples,
+    or on every sample when data_hz is None. A later flop fails only when the one
+    before resolves inside its own window, T_w exp(-t_r / tau) of the earlier
+    flop's late outputs, which spread over that flop's tau.
+    """
+    if not stages:
+        raise MeasurementError("a chain needs one flop or more")
+    for resolution, tau, window_s in stages:
+        if not (tau > 0 and window_s > 0 and math.isfinite(resolution)):
+            raise MeasurementError("MTBF needs positive tau and window and a finite resolution")
+    if not clock_hz > 0 or (data_hz is not None and not data_hz > 0):
+        raise MeasurementError("MTBF needs positive rates")
+    resolution, tau, window_s = stages[0]
+    share = 0.0 if data_hz is None else min(0.0, math.log(window_s * data_hz))
+    failing = share - resolution / tau
+    for (_, before, _), (resolution, tau, window_s) in zip(stages, stages[1:]):
+        failing += min(0.0, math.log(window_s / before) - resolution / tau)
+    return (-failing - math.log(clock_hz) - math.log(YEAR)) / math.log(10)
+
+
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
@@ -393,26 +432,39 @@ def worst(results, key):
 
 def mtbf_table(fits):
     """Resolution time and log10 MTBF in years of each synchronised input at each CLKDIV
-    rate. The monitor flags' flops are dfrtp_1 like JUDGE's and take its fits."""
+    rate. The monitor flags' flops are dfrtp_1 like JUDGE's and take its fits.
+
+    update_en and rst_n change at HOST_TOGGLE at most. The detector and monitor
+    outputs have no measured rate, so every sample is taken to sit at the boundary.
+    EARLY's chain is the retimer, which resolves from its enabled rise to the CLKDIV
+    flop's setup window, and early_s behind it.
+    """
     update = [fits[("update", mode)] for mode in ("rise", "fall")]
     reset = [fits[("reset", "release")]]
     early = [fits[("early", mode)] for mode in ("rise", "fall")]
     judge = [fits[("judge", mode)] for mode in ("rise", "fall")]
+    retimer = [fits[("retimer", mode)] for mode in ("rise", "fall")]
     second_update = worst(update, "setup")
     second_reset = worst(early, "setup")
     rows = {}
     for rate, clock_hz in CLKDIV.items():
         period = 1 / clock_hz
         spare = period - FLOW_PERIOD
-        cases = {"update_en": (update, period - worst(update, "nominal") - second_update, HOST_TOGGLE),
-                 "rst_n": (reset, period - worst(reset, "nominal") - second_reset, HOST_TOGGLE),
-                 "early": (early, FLOW_SLACK["early"] + spare, clock_hz),
-                 "judge": (judge, FLOW_SLACK["judge"] + spare, clock_hz),
-                 "monitor": (judge, FLOW_SLACK["monitor"] + spare, clock_hz)}
-        for name, (chosen, resolution, data_hz) in cases.items():
-            years = min(mtbf_years(resolution, fit["tau"], fit["window"], clock_hz, data_hz)
-                        for fit in chosen)
-            rows[f"{name}_{rate}"] = (resolution, years)
+        held = (REF_PER_CLKDIV - RETIMER_RISE) * period / REF_PER_CLKDIV
+        retimed = held - worst(retimer, "nominal") - worst(early, "setup")
+        cases = {"update_en": ([update], [period - worst(update, "nominal") - second_update],
+                               HOST_TOGGLE),
+                 "rst_n": ([reset], [period - worst(reset, "nominal") - second_reset],
+                           HOST_TOGGLE),
+                 "early": ([retimer, early], [retimed, FLOW_SLACK["early"] + spare], None),
+                 "judge": ([judge], [FLOW_SLACK["judge"] + spare], None),
+                 "monitor": ([judge], [FLOW_SLACK["monitor"] + spare], None)}
+        for name, (flops, resolutions, data_hz) in cases.items():
+            years = min(chain_years([(resolution, fit["tau"], fit["window"])
+                                     for resolution, fit in zip(resolutions, chosen)],
+                                    clock_hz, data_hz)
+                        for chosen in itertools.product(*flops))
+            rows[f"{name}_{rate}"] = (resolutions[0], years)
     return rows
 
 
@@ -445,7 +497,7 @@ def main():
 
 def configuration(base):
     """The project's configuration with a bench entry for this run appended."""
-    return tools.scratch_configuration(base, "mtbf", [], 30)
+    return tools.scratch_configuration(base, "mtbf", ["early_retimer"], 40)
 
 
 if __name__ == "__main__":

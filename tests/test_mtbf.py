@@ -111,6 +111,7 @@ def test_table_takes_the_worse_edge_in_either_order():
         fits = {("update", "rise"): first, ("update", "fall"): second,
                 ("judge", "rise"): first, ("judge", "fall"): second,
                 ("early", "rise"): first, ("early", "fall"): second,
+                ("retimer", "rise"): second, ("retimer", "fall"): first,
                 ("reset", "release"): slow}
         rows = mtbf.mtbf_table(fits)
         resolution, years = rows["update_en_100"]
@@ -118,7 +119,49 @@ def test_table_takes_the_worse_edge_in_either_order():
         assert years == pytest.approx(mtbf.mtbf_years(resolution, 50e-12, 1e-11, 100e6, 1e6))
         resolution, years = rows["judge_40"]
         assert resolution == pytest.approx(mtbf.FLOW_SLACK["judge"] + 15e-9)
-        assert years == pytest.approx(mtbf.mtbf_years(resolution, 50e-12, 1e-11, 40e6, 40e6))
+        assert years == pytest.approx(mtbf.chain_years([(resolution, 50e-12, 1e-11)], 40e6))
+
+        # Retimer from its enabled rise, six REF periods, to early_s's setup window
+        resolution, years = rows["early_100"]
+        assert resolution == pytest.approx(7.5e-9 - 300e-12 - 60e-12)
+        assert years == pytest.approx(mtbf.chain_years(
+            [(resolution, 50e-12, 1e-11), (mtbf.FLOW_SLACK["early"], 50e-12, 1e-11)], 100e6))
+
+
+# -----------------------------------------------------------------------------
+# Chains
+# -----------------------------------------------------------------------------
+
+def test_chain_of_one_flop_with_a_rate_is_the_single_flop_figure():
+    assert mtbf.chain_years([(5e-9, TAU, 1e-11)], 100e6, 1e6) == pytest.approx(
+        mtbf.mtbf_years(5e-9, TAU, 1e-11, 100e6, 1e6))
+
+
+def test_chain_at_the_boundary_fails_exp_minus_t_over_tau_of_samples():
+    # 43 tau at 100 MHz is about 1,500 years
+    years = mtbf.chain_years([(43 * TAU, TAU, 1e-11)], 100e6)
+    assert years == pytest.approx((43 / math.log(10)) - 8 - math.log10(mtbf.YEAR))
+    assert 3.0 < years < 3.3
+
+
+def test_second_flop_adds_its_own_resolution_over_the_first_flop_spread():
+    one = mtbf.chain_years([(2e-9, TAU, 1e-11)], 100e6)
+    two = mtbf.chain_years([(2e-9, TAU, 1e-11), (1e-9, 2 * TAU, 2e-11)], 100e6)
+    gained = (1e-9 / (2 * TAU) - math.log(2e-11 / TAU)) / math.log(10)
+    assert two - one == pytest.approx(gained)
+    # A second flop never makes the chain worse
+    assert mtbf.chain_years([(2e-9, TAU, 1e-11), (0.0, TAU, 1.0)], 100e6) == pytest.approx(one)
+
+
+def test_chain_refuses_an_empty_or_garbled_chain():
+    with pytest.raises(MeasurementError):
+        mtbf.chain_years([], 100e6)
+    with pytest.raises(MeasurementError):
+        mtbf.chain_years([(2e-9, -TAU, 1e-11)], 100e6)
+    with pytest.raises(MeasurementError):
+        mtbf.chain_years([(math.nan, TAU, 1e-11)], 100e6)
+    with pytest.raises(MeasurementError):
+        mtbf.chain_years([(2e-9, TAU, 1e-11)], 100e6, 0.0)
 
 
 # -----------------------------------------------------------------------------
