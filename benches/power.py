@@ -17,7 +17,7 @@ BLOCKS = {
     "coarse_line":    ("Xcoarse",),
     "fine_line":      ("Xfine",),
     "output_mirror":  ("Xmirror",),
-    "phase_detector": ("Xdetect",),
+    "phase_detector": ("Xdetect", "Xretime"),
     "divider":        ("Xdivide",),
     "monitor":        ("Xmonitor",),
 }
