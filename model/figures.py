@@ -48,6 +48,7 @@ class BlockFigures:
     monitor_early_ps: float = 100.0
     monitor_late_ps: float = 100.0
     judge_band_ps: float = 0.0
+    early_delay_ps: float = 0.0
 
     def __post_init__(self):
         object.__setattr__(self, "coarse_delay_ps", _table("coarse_delay_ps", self.coarse_delay_ps))
@@ -60,6 +61,8 @@ class BlockFigures:
             raise ValueError("monitor thresholds must be positive")
         if self.judge_band_ps < 0:
             raise ValueError("judge_band_ps must not be negative")
+        if self.early_delay_ps < 0:
+            raise ValueError("early_delay_ps must not be negative")
 
         paths = [self.path_delay_ps(c, f) for c in (0, CODES - 1) for f in (0, CODES - 1)]
         object.__setattr__(self, "shortest_ps", min(paths + [self.min_delay_ps]))
@@ -111,7 +114,10 @@ def recorded_figures(corner, path=RECORDED):
     values = json.loads(pathlib.Path(path).read_text())
     if corner not in values or "figures" not in values[corner]:
         raise ValueError(f"no recorded block figures for {corner} in {path}")
-    return BlockFigures.from_dict(values[corner]["figures"])
+    figures = dict(values[corner]["figures"])
+    if "early_delay_ps" in values[corner]:
+        figures.setdefault("early_delay_ps", values[corner]["early_delay_ps"])
+    return BlockFigures.from_dict(figures)
 
 
 def mean_fine_step_ps(figures):

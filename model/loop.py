@@ -10,6 +10,10 @@ from model.control import CTRL, INTERVAL, CtrlInputs, DeskewCtrl, State
 
 SCLK_PER_CLKDIV = 8
 
+# The EARLY retimer takes the detector's output on this SCLK rise after the one
+# that raises CLKDIV, and holds it until the next CLKDIV edge samples it.
+RETIMER_RISE = 2
+
 
 # -----------------------------------------------------------------------------
 # Code path
@@ -78,6 +82,35 @@ def fb_high(figures, clock, path, time):
     return level
 
 
+def early_reference(figures, clock, edge):
+    """SCLK rise whose detector decision early_s samples at CLKDIV edge `edge`.
+
+    The retimer's rise is RETIMER_RISE after the last CLKDIV edge. It holds the
+    latest decision taken on an earlier rise that has had early_delay_ps to
+    resolve.
+    """
+    taken = (edge - 1) * SCLK_PER_CLKDIV + RETIMER_RISE
+    rise = taken - 1
+    while clock.sclk_rise(rise) + figures.early_delay_ps > clock.sclk_rise(taken):
+        rise -= 1
+    return rise
+
+
+def fresh_interval(decision_path_ps, period_ps, largest=7):
+    """Smallest decision interval whose EARLY sample follows a code write.
+
+    A decision at CLKDIV edge k + N uses early_s's sample from edge k + N - 1,
+    which holds the retimer's rise RETIMER_RISE after edge k + N - 2. A code
+    written at edge k must have reached a resolved EARLY by that rise.
+    """
+    if not (math.isfinite(decision_path_ps) and decision_path_ps > 0 and period_ps > 0):
+        raise ValueError(f"no decision path to fit: {decision_path_ps!r} ps at {period_ps!r} ps")
+    for interval in range(1, largest + 1):
+        if (SCLK_PER_CLKDIV * (interval - 2) + RETIMER_RISE) * period_ps >= decision_path_ps:
+            return interval
+    raise ValueError(f"a decision path of {decision_path_ps:.0f} ps needs an interval beyond {largest}")
+
+
 def judgment(figures, clock, path, time, held=False):
     """Judgment flop output at `time`: SCLK sampled on the latest DCLK0 fall.
 
@@ -135,9 +168,10 @@ class Record:
 class Loop:
     """Blocks and controller, stepped one CLKDIV edge at a time.
 
-    CLKDIV edge k is SCLK rise 8k. The detector, judgment flop and monitor outputs
-    that the controller samples there come from the edges before it. Codes written
-    there act on every CLKI edge that enters code_delay_ps or more after SCLK rise 8k.
+    CLKDIV edge k is SCLK rise 8k. The judgment flop and monitor outputs that the
+    controller samples there come from the edges before it, and EARLY from the
+    retimer (early_reference). Codes written there act on every CLKI edge that
+    enters code_delay_ps or more after SCLK rise 8k.
     """
 
     def __init__(self, figures, clock, ctrl=None, codes=(0, 0, 0), judge=0):
@@ -154,8 +188,9 @@ class Loop:
         now = clock.sclk_rise(self.edge * SCLK_PER_CLKDIV)
         reference = clock.sclk_rise(self.edge * SCLK_PER_CLKDIV - 1)
         error = clk0_error(figures, clock, path, reference)
+        retimed = clock.sclk_rise(early_reference(figures, clock, self.edge))
         return {
-            "early":     int(fb_high(figures, clock, path, reference)),
+            "early":     int(fb_high(figures, clock, path, retimed)),
             "judge":     int(judgment(figures, clock, path, now, self.judge)),
             "mon_early": int(error < -figures.monitor_early_ps),
             "mon_late":  int(error > figures.monitor_late_ps),

@@ -7,7 +7,8 @@ import math
 import pytest
 
 from model import BlockFigures, Clock, CodePath, Loop, default_figures
-from model.loop import clk0_error, clk0_pulse, fb_high, judgment
+from model.loop import (clk0_error, clk0_pulse, early_reference, fb_high, fresh_interval,
+                        judgment)
 
 
 def figures(**overrides):
@@ -132,3 +133,46 @@ def test_clk0_error_sign_and_wrap():
     assert clk0_error(figures(), clock, CodePath(), clock.sclk_rise(10)) == pytest.approx(30.0)
     clock = Clock(1000.0, 0.5, 430.0 + 1000.0)
     assert clk0_error(figures(), clock, CodePath(), clock.sclk_rise(10)) == pytest.approx(70.0)
+
+
+# EARLY retimer
+@pytest.mark.parametrize("edge, rise", [(1, 1), (2, 9), (5, 33)])
+def test_retimer_holds_the_decision_of_the_rise_before_its_own(edge, rise):
+    clock = Clock(1250.0, 0.5, 300.0)
+    assert early_reference(figures(early_delay_ps=830.0), clock, edge) == rise
+
+
+def test_a_slow_detector_moves_the_held_decision_back_a_rise():
+    clock = Clock(1250.0, 0.5, 300.0)
+    assert early_reference(figures(early_delay_ps=1250.0), clock, 2) == 9
+    assert early_reference(figures(early_delay_ps=1250.1), clock, 2) == 8
+    assert early_reference(figures(early_delay_ps=2600.0), clock, 2) == 7
+
+
+def test_loop_samples_early_from_the_retimed_rise():
+    # DCLK0 leads SCLK only from rise 12 on, so the retimer's rise 9 reads late
+    # at CLKDIV edge 2, where rise 15, one before CLKDIV's, reads early.
+    blocks = figures(early_delay_ps=830.0)
+    clock = Clock(1250.0, 0.5, 0.0, steps=((12, 600.0),))
+    loop = Loop(blocks, clock, codes=(0, 0, 0))
+    loop.edge = 2
+    early = loop.sampled_inputs()[0]["early"]
+    assert early == 0
+    assert fb_high(blocks, clock, loop.path, clock.sclk_rise(15))
+
+
+def test_early_delay_must_not_be_negative():
+    with pytest.raises(ValueError):
+        figures(early_delay_ps=-1.0)
+
+
+@pytest.mark.parametrize("path, interval", [(2400.0, 2), (2600.0, 3), (12500.0, 3), (12600.0, 4)])
+def test_fresh_interval_counts_the_retimer_hold(path, interval):
+    assert fresh_interval(path, 1250.0) == interval
+
+
+def test_fresh_interval_refuses_a_missing_path_or_one_beyond_the_register():
+    with pytest.raises(ValueError):
+        fresh_interval(math.nan, 1250.0)
+    with pytest.raises(ValueError):
+        fresh_interval(80000.0, 1250.0)
