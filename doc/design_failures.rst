@@ -644,3 +644,47 @@ tree and about 0.19 mW of data logic stay, and the tree's balancing cells took a
 estimate. Reaching 0.4 mW would also need less data activity or a slower clock for the
 logic. No attempt is adopted, because the third changes the RTL after the transistor
 record.
+
+10 EARLY synchroniser
+=====================
+
+**One CLKDIV flop on EARLY.** The detector's cross-coupled pair resolves with a time
+constant of about 32 ps at tt and 60 to 100 ps at ss, and its resolving flop samples the
+pair five gate delays after REF, so near the detector's balance point that flop goes
+metastable too. A decision 1.15e-17 s from the balance point settled 1.286 ns after REF
+at ss, with a runt through mid-rail at 0.97 ns, about 170 ps before early_s's clock
+edge at 1.455 ns (architecture plan, section 4). At lock the loop sits on that point, so
+every sample that the logic takes may be a near tie, and one flop had an MTBF of the
+order of a day at ss. A second CLKDIV flop needs a decision interval of 4, which takes
+the cold-start bound past 125 CLKDIV cycles. Fix: the retimer early_retimer, a
+master-slave flop in the analog top clocked by sclk_div and enabled by the divider's
+PHASE on the second SCLK rise after CLKDIV's. It takes the decision of the rise before
+and holds it for eight REF periods, and early_s samples it six REF periods after it
+changed. With FB 0.9 fs from the detector's switch point at 800 MHz (near-tie bench,
+commit 27aee6b, schematic), the detector settled 1,029, 1,357 and 701 ps after its REF
+rise at tt, ss and ff, and the retimed EARLY was settled 6.57 ns ahead of early_s's
+setup window at every corner. The chain's MTBF is given in the datasheet, section 7.5.
+
+**Divider started between states.** The near-tie bench first started the divider three
+rises before CLKDIV's rise, with q2 high. The third stage's clock was then high, its
+output node was released against its own evaluating stack, and CLKDIV rose before the
+first SCLK edge, so PHASE enabled the retimer on the wrong rise. Fix: the divider starts
+with q1, q2 and OUT low, where every stage's clock is low and its output node is held.
+
+**Near-tie switch point outside the search range.** FB 12 ps late at tt still read as
+early, because SCLK drives three receivers in the bench and FB one, so the switch point
+lay at 34 ps at tt, 43 ps at ss and 29 ps at ff. Fix: a search range of +-60 ps.
+
+**Near-tie search at the MTBF bench's tolerances.** With reltol 1e-6 and trtol 1, a
+search run took about 35 CPU-seconds at tt, so 19 runs would have taken 11 minutes.
+Fix: reltol 1e-4, and the tie on the first rise after CLKDIV's, which gives 3 s a run.
+Both ends of the last bracket are run again whole and repeat the search's outcomes.
+
+**Decision interval 2 with the retimer.** The model now takes EARLY from the retimer's
+rise, six REF periods before the CLKDIV edge that the one flop sampled. The loop bench
+derives its interval from replays at interval 2 and runs its comparison at interval 2,
+where the sample comes 2.5 ns after the code write, before the code has reached FB. The
+model then does not lock from the bench's presets, and four tests of the loop bench
+fail. Not fixed here: the loop bench's interval rule must count the retimer's hold
+(``model.loop.fresh_interval``) and start at 3, and the logic must hold a write of
+INTERVAL below 3 at 3.
