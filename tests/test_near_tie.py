@@ -112,3 +112,47 @@ def test_tie_search_refuses_a_switch_point_outside_the_range_or_the_wrong_sense(
         near_tie.bisect_tie(lambda skew: skew < 100e-12)
     with pytest.raises(MeasurementError):
         near_tie.bisect_tie(lambda skew: skew > 0.0)
+
+
+# -----------------------------------------------------------------------------
+# One run
+# -----------------------------------------------------------------------------
+
+def run_data(captured=True):
+    """EARLY falls 0.55 to 0.65 ns after the enabled rise, the flop clocks 0.8 ns
+    after rises 0 and 8, and the detector falls 0.95 to 1.05 ns after the tie."""
+    rises = near_tie.ref_rises()
+    enabled, tie = rises[near_tie.ENABLED_RISE], rises[near_tie.TIE_RISE]
+    end = rises[-1] + 1e-9
+    clock = []
+    for rise in rises[[0, 8]]:
+        clock += [(rise + 0.78e-9, 0.0), (rise + 0.82e-9, 1.8), (rise + 1.4e-9, 1.8),
+                  (rise + 1.44e-9, 0.0)]
+    waves = {
+        "clk_flop": [(0, 0.0)] + clock + [(end, 0.0)],
+        "early": [(0, 1.8), (enabled + 0.55e-9, 1.8), (enabled + 0.65e-9, 0.0), (end, 0.0)],
+        "early_raw": [(0, 1.8), (tie + 0.95e-9, 1.8), (tie + 1.05e-9, 0.0), (end, 0.0)],
+        "q": [(0, 1.8), (rises[8] + 1.1e-9, 1.8), (rises[8] + 1.2e-9, 0.0 if captured else 1.8),
+              (end, 0.0 if captured else 1.8)],
+    }
+    data = {}
+    for name, points in waves.items():
+        data["time"], data[name] = wave(points)
+    return data, rises
+
+
+def test_one_run_gives_margin_settling_hold_and_detector_time():
+    data, rises = run_data()
+    result = near_tie.judge_run(data, VDD, rises)
+    assert result["settled"] == pytest.approx(0.64e-9, abs=2e-12)
+    assert result["margin"] == pytest.approx(6 * 1.25e-9 + 0.8e-9 - 1e-9 - 0.64e-9, abs=2e-12)
+    assert result["hold"] == pytest.approx(2 * 1.25e-9 + 0.6e-9 - 0.8e-9, abs=2e-12)
+    assert result["raw"] == pytest.approx(1.04e-9, abs=2e-12)
+    assert result["sample"] == pytest.approx(0.8e-9, abs=2e-12)
+    assert result["early"] is False
+
+
+def test_one_run_refuses_a_flop_that_kept_the_old_state():
+    data, rises = run_data(captured=False)
+    with pytest.raises(MeasurementError):
+        near_tie.judge_run(data, VDD, rises)
