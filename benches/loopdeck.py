@@ -258,8 +258,10 @@ def deck(stimulus, title, cosim=COSIM, stop=None, start="preset", flags=False, t
              + [f"a_state{bit}" for bit in range(4)])
     if flags:
         saved += ["mon_early", "mon_late", "a_selftest_fail"]
+    # The ramp reads the detector's own output on every REF rise, because the EARLY
+    # port holds the retimer's sample for eight REF periods.
     if stimulus.hold_time is not None:
-        saved.append("early")
+        saved.append("xdut.early_raw")
     # XSPICE drops trtol to 1 for the whole circuit when any A device is present.
     # The bridges carry explicit delays, so the analog default of 7 is restored.
     # Bypass skips the static code drivers and idle line units. Steps of 40 ps or
@@ -271,7 +273,7 @@ def deck(stimulus, title, cosim=COSIM, stop=None, start="preset", flags=False, t
               "wrdata edges.txt v(sclk) v(clk0) v(clkdiv) vip#branch"]
     # The flags switch at SCLK rate, so they are written before the 1 ns linearize.
     if stimulus.hold_time is not None:
-        lines.append("wrdata ramp.txt v(early)")
+        lines.append("wrdata ramp.txt v(xdut.early_raw)")
     if flags:
         lines += ["let early_flag = v(mon_early)/vdd", "let late_flag = v(mon_late)/vdd",
                   "let test_flag = v(a_selftest_fail)/vdd",
