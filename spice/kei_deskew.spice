@@ -29,7 +29,7 @@ Xfine    coarse_out F31 F30 F29 F28 F27 F26 F25 F24 F23 F22 F21 F20 F19 F18 F17 
 Xmirror  fine_out CLK0 dclk0 VDD VSS output_mirror
 
 * -----------------------------------------------------------------------------
-* Detector, divider and monitor
+* Detector, retimer, divider and monitor
 * -----------------------------------------------------------------------------
 Xdetect  ref fb early_raw VDD VSS phase_detector
 Xdivide  sclk_div CLKDIV phase VDD VSS divider
