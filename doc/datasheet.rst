@@ -35,7 +35,10 @@ drawn in xschem, except deskew_ctrl, which is synthesised logic.
    CLKI -> rx_in -> phase_adjuster -> coarse_line -> fine_line -> output_mirror -+-> CLK0
                      (SEL, JUDGE)      C[31:0]        F[31:0]                    +-> DCLK0
    SCLK -+-> rx_ref -> REF --------------------------> phase_detector <- FB <- rx_fb
-         +-> rx_div -> divider /8 -> CLKDIV -> deskew_ctrl (EARLY, JUDGE, monitor flags)
+         |                                                   |
+         +-> rx_div -> sclk_div ------------------------> early_retimer -> EARLY
+         |              +-> divider /8 -> CLKDIV, PHASE ------^
+         |                                CLKDIV -> deskew_ctrl (EARLY, JUDGE, monitor flags)
          +-> monitor (SCLK, CLK0) -> MON_EARLY, MON_LATE
 
 3 Pins
@@ -69,7 +72,8 @@ The analog top, kei_deskew, has the pins below. Codes come from deskew_ctrl.
      - 0 passes CLKI, 1 its inverse
    * - EARLY
      - out
-     - 1 when DCLK0 rises before SCLK, so more delay is needed
+     - 1 when DCLK0 rises before SCLK, so more delay is needed; the detector's decision
+       on the first SCLK rise after CLKDIV's, retimed on the second and held for eight
    * - JUDGE
      - out
      - SCLK sampled on the falling edge of DCLK0
@@ -176,12 +180,19 @@ threshold while the loop is locked raises the loss-of-lock flag.
 5.1 Decisions
 -------------
 
-deskew_ctrl runs on CLKDIV, 40 to 100 MHz. EARLY, JUDGE and the monitor flags enter
-through one synchroniser flop each, and update_en through two. A code written on
-CLKDIV edge k is judged on edge k+N on the sample taken at edge k+N-1, where N is
-the decision interval (INTERVAL, 3 by default). A code change reaches EARLY within
-11 ns at the slow corner, so no decision is ever taken on a sample from before the
-last code change.
+deskew_ctrl runs on CLKDIV, 40 to 100 MHz. JUDGE and the monitor flags enter through
+one synchroniser flop each, update_en through two, and EARLY through the retimer in the
+analog top and one flop (section 7.5). A code written on CLKDIV edge k is judged on edge
+k+N on the sample taken at edge k+N-1, where N is the decision interval (INTERVAL, 3 by
+default). That sample holds the decision that the detector took on the first SCLK rise
+after edge k+N-2 and the retimer took on the second. A code change reaches a resolved EARLY
+within 10.23 ns at ss at coarse 31 and fine 31 (code delay, path, one REF period and
+the detector's EARLY delay, block figures of the model bench at commit bff0281,
+schematic), and the retimer's rise
+comes 12.5 ns after edge k at N = 3 and 100 MHz, so no decision is ever taken on a
+sample from before the last code change. At N = 2 that rise comes 2.5 ns after the
+write, so INTERVAL must not be written below 3. The logic does not yet hold such a
+write at 3.
 
 5.2 Cold start
 --------------
@@ -848,13 +859,63 @@ main timing term at the pin.
 -----------------
 
 deskew_ctrl runs on CLKDIV. update_en and the reset release pass through two flops,
-EARLY, JUDGE and the monitor flags through one, and the first flop of each is a kit
-sky130_fd_sc_hd__dfrtp cell (dfrtp_4 for EARLY, dfrtp_1 for the others). The
-metastability bench (``make mtbf``, commit 0b4fe80 for ff and bf86b93 for ss and tt)
-simulates each first flop at transistor level with its routed driver and fan-out,
-searches the balance point of data against clock to 1 fs and fits the clock-to-Q delay
-against the logarithm of the offset from 10 fs to 1 ps. The table below gives the
-worse edge's time constant tau and window T_w.
+JUDGE and the monitor flags through one, and EARLY through the retimer in the analog
+top and then one flop. The logic's first flop of each is a kit sky130_fd_sc_hd__dfrtp
+cell (dfrtp_4 for EARLY, dfrtp_1 for the others).
+
+The detector's cross-coupled pair resolves with a time constant of about 32 ps at tt
+and 60 to 100 ps at ss, and at lock the loop sits on the detector's balance point, so
+EARLY can settle late after any REF rise. The retimer, early_retimer, is a master-slave
+flop clocked by sclk_div, the output of rx_div, so that the ref net keeps the load of
+the fb net. The divider's PHASE output is high from the first SCLK rise after the one
+that raises CLKDIV to the second, and enables the retimer on that second rise. The
+retimer then takes the decision of the first rise, which has resolved in the normal
+case at every corner and rate (EARLY delay 483 to 831 ps against a REF period of at
+least 1.25 ns), and holds it for eight REF periods. early_s samples it on the next
+CLKDIV edge, six REF periods after it changed.
+
+The near-tie bench drives REF and FB at 800 MHz through the receivers, bisects FB's
+skew on the first rise after CLKDIV's to within 1 fs of the detector's switch point,
+and runs the retimer and early_s with the divider's own PHASE. early_s is a dfrtp_4
+behind the flow's clkdlybuf4s15_1, clocked from CLKDIV through one clkbuf_4, which is
+earlier than the routed clock tree. Its setup window is taken as 1 ns, more than the
+kit Liberty's largest dfrtp_4 setup time at ss_100C_1v60 (0.85 ns). The table below
+gives the side of the tie that changes EARLY (near-tie bench, ``signoff sim
+signoff/kei_deskew.toml near_tie``, commit 27aee6b, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Near tie, 800 MHz, FB 0.9 fs from the switch point
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_m40C_1v89
+   * - detector output settled after its REF source rise (ps)
+     - 1,029
+     - 1,357
+     - 701
+   * - retimed EARLY settled after the enabled SCLK source rise (ps)
+     - 549
+     - 740
+     - 421
+   * - retimed EARLY settled ahead of early_s's setup window (ps, row near_tie_margin)
+     - 6,566
+     - 6,577
+     - 6,568
+   * - retimed EARLY change after early_s's clock edge before it (ps)
+     - 2,381
+     - 2,352
+     - 2,389
+   * - bench CPU time (minutes)
+     - 1.19
+     - 1.88
+     - 1.87
+
+The metastability bench (``make mtbf``) simulates each first flop of the logic and the
+retimer at transistor level with its driver and fan-out, searches the balance point of
+data against clock to 1 fs and fits the clock-to-Q delay against the logarithm of the
+offset from 10 fs to 1 ps. The table below gives the larger time constant tau and
+window T_w of the two edges (``make mtbf``, commit cea763b, transistor level).
 
 .. list-table::
    :header-rows: 1
@@ -864,15 +925,19 @@ worse edge's time constant tau and window T_w.
      - ss_125C_1v71 tau, T_w (ps)
      - ff_m40C_1v89 tau, T_w (ps)
    * - update_meta (dfrtp_1)
-     - 44.0, 19.5
+     - 43.4, 19.5
      - 57.1, 35.3
      - 26.0, 14.5
    * - judge_s (dfrtp_1)
-     - 42.4, 21.5
-     - 56.3, 42.7
+     - 43.2, 20.8
+     - 56.5, 42.7
      - 26.6, 12.8
+   * - early_retimer
+     - 49.6, 51.6
+     - 69.5, 67.1
+     - 32.7, 38.3
    * - early_s (dfrtp_4, 22 loads)
-     - 43.0, 20.7
+     - 43.3, 20.4
      - 55.9, 38.4
      - 26.7, 10.8
    * - rst_meta, reset release
@@ -880,14 +945,19 @@ worse edge's time constant tau and window T_w.
      - 55.4, 123.2
      - 28.6, 105.7
 
-MTBF = exp(t_r / tau) / (T_w f_clk f_data) gives the figures below as powers of ten of
-years. For the two-flop inputs t_r is one CLKDIV period less the first flop's
-clock-to-Q delay and the second's setup time, and update_en and rst_n are taken to
-change at up to 1 MHz. A single flop has only the setup slack of its worst path behind
-it (0.87 ns for early_s, 6.12 ns for judge_s and 1.47 ns for the monitor flags at
-100 MHz, OpenSTA at the kit's ss_100C_1v60 Liberty corner). For those, a detector or
-monitor output that resolves late is taken, as a worst case, to be asynchronous data
-changing at the CLKDIV rate.
+The MTBF is 1 / (f_clk P), where P is the share of samples that fail. update_en and
+rst_n change at up to 1 MHz, so a sample meets a data edge inside the first flop's
+window with probability T_w f_data. The detector and monitor outputs have no measured
+rate, so every sample is taken to sit at the boundary. One flop then fails on a share
+exp(-t_r / tau) of its samples. A second flop fails only when the first resolves inside
+the second's window, a share T_w2 exp(-t_r2 / tau2) / tau1 of the first flop's late
+outputs. For the two-flop inputs t_r is one CLKDIV period less the first flop's
+clock-to-Q delay and the second's setup time. For EARLY the retimer's t_r is six REF
+periods less its clock-to-Q delay and early_s's setup time (6.98 ns at ss and 100 MHz),
+and early_s has the setup slack of its worst path behind it. That slack is 0.87 ns for
+early_s, 6.12 ns for judge_s and 1.47 ns for the monitor flags at 100 MHz (OpenSTA at
+the kit's ss_100C_1v60 Liberty corner). The table below gives the worse edge's MTBF as
+powers of ten of years.
 
 .. list-table::
    :header-rows: 1
@@ -899,49 +969,52 @@ changing at the CLKDIV rate.
      - ss, 40 MHz
      - ff, 100 MHz
      - ff, 40 MHz
-   * - update_en (two flops)
-     - 85.0
-     - 233.3
+   * - update_en (two flops, 1 MHz)
+     - 86.5
+     - 237.2
      - 61.5
      - 176.0
      - 152.6
      - 403.3
-   * - rst_n release (two flops)
+   * - rst_n release (two flops, 1 MHz)
      - 81.2
      - 225.1
      - 63.3
      - 181.3
      - 136.9
      - 365.0
-   * - EARLY (one flop), worst case
-     - -3.7
-     - 148.7
-     - -6.3
-     - 111.1
-     - 1.7
-     - 246.7
-   * - JUDGE (one flop), worst case
-     - 50.2
-     - 204.6
-     - 34.5
-     - 151.1
-     - 87.7
-     - 333.8
-   * - MON_EARLY, MON_LATE (one flop), worst case
-     - 2.5
-     - 157.0
-     - -1.4
-     - 115.2
-     - 11.6
-     - 257.7
+   * - EARLY (retimer and early_s, at the boundary)
+     - 56.3
+     - 305.6
+     - 35.1
+     - 222.3
+     - 95.1
+     - 489.1
+   * - JUDGE (one flop, at the boundary)
+     - 46.0
+     - 197.0
+     - 31.5
+     - 147.3
+     - 84.6
+     - 330.3
+   * - MON_EARLY, MON_LATE (one flop, at the boundary)
+     - -0.7
+     - 150.3
+     - -4.2
+     - 111.5
+     - 8.5
+     - 254.3
 
-In normal operation EARLY settles 492, 640 and 843 ps after its SCLK edge at ff, tt and
-ss (phase detector bench). At tt, with CLKDIV 249 ps after SCLK's rise (loop bench),
-it changes 0.39 ns after a CLKDIV edge and 0.86 ns before one, so early_s can only go
-metastable when the detector itself has resolved late by that much. That rate was not
-measured, so the worst case stands: at
-100 MHz it gives EARLY an MTBF of about 15 s at ss and 1.7 h at tt, and the monitor
-flags about 15 days at ss. It is an open item (section 10).
+EARLY, JUDGE and both two-flop inputs reach 1,000 years at every corner and rate. The
+retimer alone, without early_s behind it, gives 10^28.1 years there. One flop on EARLY
+at the boundary would give 10^-8.7 years (about 0.06 s). The monitor flags do not
+reach 1,000 years at 100 MHz at tt and ss when every sample is taken at the boundary:
+1.47 ns is 26 tau at ss, and 1,000 years at 100 MHz needs 43 tau (2.4 ns at ss). The rate at which the monitor's
+samples sit near its trip point is not measured. It is an open item (section 10).
+
+The closed-loop runs of sections 9.1 to 9.3 were made before the retimer was added and
+have not been repeated with it. The loop bench still derives a decision interval of 2
+for its runs, which the retimer's hold makes stale (section 5.1).
 
 8 Verification
 ==============
@@ -2011,11 +2084,12 @@ run prints, and the items below are all of them. None of the de-skew loop's item
 limit of the specification. The first four are the plan's budgets, held by project rows
 of ``signoff/kei_deskew.toml`` with three attempts each, recorded in Design failures,
 section 9, and in ``doc/attempts/``. The logic's power has three attempts recorded there
-too. The crossing miss has a fix that was not taken, and the EARLY synchroniser has no
-attempt yet. The last three are the next work, with the fixes of the architecture plan's
-sections 4 and 5: a REF-domain retimer ahead of EARLY's CLKDIV flop, clock gating of the
-logic with a row that holds the blocks and the logic together to 6 mW, and the replica
-load taken through the loop. The four-phase output line, the specification's next mode,
+too. The crossing miss has a fix that was not taken. EARLY now passes the REF-domain
+retimer of the architecture plan's section 4 and reaches 1,000 years, but the monitor
+flags do not when every sample is taken at the boundary, so the synchroniser item stays
+open. The next work is clock gating of the logic with a row that holds the blocks and
+the logic together to 6 mW (plan, section 5), and the replica load taken through the
+loop. The four-phase output line, the specification's next mode,
 is not built yet, and the two-core CI runs over its budget on the present host.
 
 .. list-table::
@@ -2047,9 +2121,11 @@ is not built yet, and the two-core CI runs over its budget on the present host.
        (section 9.4, schematic with the extracted fine line); a replica load of
        transistor gates met it everywhere on a scratch netlist and was not adopted
      - 3 ps, project row
-   * - EARLY synchroniser at 100 MHz
-     - worst-case MTBF of about 15 s at ss (section 7.5, transistor-level kit flop)
-     - not set
+   * - synchronisers at 100 MHz
+     - EARLY through the retimer 10^35.1 years, the monitor flags 10^-4.2 years with every
+       sample at the boundary, at ss (section 7.5, ``make mtbf``, commit cea763b,
+       transistor level)
+     - 1,000 years at ss, plan
    * - four-phase output line for the write path
      - not built; its rows are locked in ``signoff/four_phase.limits.toml``, which no
        configuration includes yet

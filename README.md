@@ -17,7 +17,10 @@ control with carries into the coarse code.
  CLKI -> rx_in -> phase_adjuster -> coarse_line -> fine_line -> output_mirror -+-> CLK0 (200 fF)
                   (SEL, JUDGE)      C[31:0]        F[31:0]                    +-> DCLK0
  SCLK -+-> rx_ref -> REF --------------------------> phase_detector <- FB <- rx_fb
-       +-> rx_div -> divider /8 -> CLKDIV -> deskew_ctrl (EARLY, JUDGE, monitor flags; codes)
+       |                                                   |
+       +-> rx_div -> sclk_div ------------------------> early_retimer -> EARLY
+       |              +-> divider /8 -> CLKDIV, PHASE ------^
+       |                                CLKDIV -> deskew_ctrl (EARLY, JUDGE, monitor flags; codes)
        +-> monitor (SCLK, CLK0) -> MON_EARLY, MON_LATE
 ```
 
@@ -49,12 +52,13 @@ and the release run of commit 682840f gave every one of them again.
 | random jitter, CLK0 against SCLK, estimate (ps rms) | | 0.60 | 0.95 | 0.51 |
 
 The whole transistor loop, with the real coarse line, ran at every corner through
-`make loop-corners` on the final design and met every row that applies to it (lock 352,
+`make loop-corners` and met every row that applies to it (lock 352,
 332 and 411 ns, relock 350, 352 and 382 ns, static error 23.3, 31.5 and 23.4 ps, model
 error 0.7, 13.4 and 2.8%). The random jitter is an estimate from device noise and
-simulated sensitivities (`make jitter`), not the spread of a transient. The datasheet
-gives every figure with its source and run, the power by block,
-the synchronisers' MTBF, the crossing corners and the open items.
+simulated sensitivities (`make jitter`), not the spread of a transient. The loop
+figures come from runs made before the EARLY retimer was added to the top, and the loop
+has not been run with it. The datasheet gives every figure with its source and run, the
+power by block, the synchronisers' MTBF, the crossing corners and the open items.
 
 `bash .ci/run` passed on a clean clone of commit f2473d4 under `taskset -c 0,1`, with
 245.7 core-minutes of child CPU and 124.3 minutes of wall time. That is over the budget
@@ -104,7 +108,7 @@ in the datasheet.
 | `make loop-late` | the settling run with a second step that leaves CLK0 late | 20 to 27 CPU-minutes a corner |
 | `make coldstart-run` | a cold start on transistors at ff, 320 MHz and 60% duty | about 10 CPU-minutes |
 | `make jitter` | the random jitter estimate from device noise at the three corners | about 41 CPU-minutes |
-| `make mtbf` | the synchronisers' metastability at the three corners | 11 to 19 CPU-minutes a corner |
+| `make mtbf` | the synchronisers' metastability, EARLY's retimer included, at the three corners | 23 to 33 CPU-minutes a corner |
 | `make flow` | deskew_ctrl through the stock OpenROAD flow | about 6 minutes |
 | `make logic-power` | deskew_ctrl's power with the activity of a gate-level run | seconds after `make flow` |
 | `make netlist-compare BEFORE=REV` | every cell's netlist against an earlier revision | seconds |
