@@ -1076,6 +1076,11 @@ names an end.
      - the divider through rx_div from three power-up states and at 40, 45 and 60% duty,
        320 and 800 MHz
      - ratio_errors
+   * - near_tie
+     - REF and FB through the receivers at 800 MHz, FB bisected to within 1 fs of the
+       detector's switch point, the retimer with the divider's PHASE, and early_s
+       (dfrtp_4) on CLKDIV (section 7.5)
+     - margin_ps, detector_settle_ps, retimer_settle_ps, hold_ps
    * - model
      - block figures measured at the corner, then the model's cold starts over a grid of
        320 to 800 MHz, 40 to 60% duty and 24 skews and over 1,000 seeded random points
