@@ -22,7 +22,7 @@ from model import runs
 from model.control import PRESET_COARSE, PRESET_FINE, PRESET_SEL
 from model.figures import CODES, BlockFigures, Clock
 from model.compare import trajectory_agreement
-from model.loop import SCLK_PER_CLKDIV, Loop, Threshold
+from model.loop import SCLK_PER_CLKDIV, Loop, Threshold, fresh_interval
 
 PERIOD = 1.25e-9
 DUTY = 0.45
@@ -170,18 +170,19 @@ def decision_path_ps(figures, path_ps, early_delay_ps):
 
 
 def decision_interval(longest_ps):
-    """Smallest interval whose last CLKDIV edge before the decision comes after longest_ps.
+    """Smallest legal interval whose EARLY sample follows a code write by longest_ps.
 
-    The synchroniser samples EARLY one edge before the decision, so a code
-    written at edge k must resolve by edge k + interval - 1.
+    The logic decides at edge k + interval on early_s's sample from the edge
+    before, which holds the retimer's sample from its rise after edge
+    k + interval - 2 (fresh_interval).
     """
     if not math.isfinite(longest_ps) or longest_ps <= 0:
         raise MeasurementError(f"no decision path to fit: {longest_ps!r}")
-    interval = max(INTERVAL_RANGE[0], 1 + math.ceil(longest_ps / (CLKDIV_PERIOD * 1e12)))
-    if interval > INTERVAL_RANGE[1]:
-        raise MeasurementError(f"a decision path of {longest_ps:.0f} ps needs an interval of "
-                               f"{interval}, beyond the register's {INTERVAL_RANGE[1]}")
-    return interval
+    try:
+        fresh = fresh_interval(longest_ps, PERIOD * 1e12, INTERVAL_RANGE[1])
+    except ValueError as error:
+        raise MeasurementError(f"{error}, the register's largest") from None
+    return max(INTERVAL_RANGE[0], fresh)
 
 
 def replay_sequence(figures, clock, preset, interval, step_after=None):
@@ -937,13 +938,14 @@ def late_relock_figures(trace, stimulus):
 
 
 def replay_state(edges, trace, early, stimulus, before, interval, threshold):
-    """The run's tracking state after CLKDIV edge `before`, as the replay takes it."""
+    """The run's tracking state after CLKDIV edge `before`, as the replay takes it.
+    The votes are read from the retimed EARLY that the logic samples."""
     window = settled_window(stimulus)
     settled = edges[(edges >= window[0]) & (edges <= before)]
     codes = np.column_stack([trace["coarse"], trace["fine"]])
     after = loopmeasure.per_cycle(trace["time"], codes, settled + PERIOD)
     code_ps = [float(coarse) * 1e6 + float(fine) for coarse, fine in after]
-    sampled = loopmeasure.per_cycle(early["time"], early["early"] > tools.supply() / 2,
+    sampled = loopmeasure.per_cycle(early["time"], early["retimed"] > tools.supply() / 2,
                                     settled)
     age, vote, move, last = loopmeasure.tracking_state(code_ps, sampled, interval)
     return runs.TrackState(age, vote, move, last, Threshold(*threshold))

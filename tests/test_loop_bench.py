@@ -250,14 +250,13 @@ def test_decision_path_refuses_a_missing_early_delay(early):
 
 
 @pytest.mark.parametrize("longest, interval", [
-    (3000.0, 3), (10001.0, 3), (19000.0, 3), (20000.0, 3), (20001.0, 4), (29000.0, 4),
-    (60000.0, 7),
+    (3000.0, 3), (12500.0, 3), (12501.0, 4), (22500.0, 4), (22501.0, 5), (52500.0, 7),
 ])
-def test_interval_leaves_one_edge_for_the_synchroniser(longest, interval):
+def test_interval_waits_for_the_retimed_sample(longest, interval):
     assert loop.decision_interval(longest) == interval
 
 
-@pytest.mark.parametrize("longest", [60001.0, 0.0, -5.0, float("nan"), float("inf")])
+@pytest.mark.parametrize("longest", [52501.0, 0.0, -5.0, float("nan"), float("inf")])
 def test_interval_refuses_paths_it_cannot_hold(longest):
     with pytest.raises(MeasurementError):
         loop.decision_interval(longest)
@@ -400,7 +399,8 @@ def write_run(folder, run, early):
     np.savetxt(folder / "trace.txt", np.array(trace))
     readings = [(0.0, VDD * early[0])] + [(time + 2e-9, VDD * value)
                                          for time, value in zip(clkdiv, early)]
-    np.savetxt(folder / "ramp.txt", np.array(steps(readings, stop)))
+    ramp = np.array(steps(readings, stop))
+    np.savetxt(folder / "ramp.txt", np.column_stack([ramp, ramp]))
     return np.array(sclk), np.array(clkdiv)
 
 
@@ -474,7 +474,8 @@ def test_settling_top_puts_the_stand_ins_in_place(tmp_path):
     text = loopdeck.settling_top(tmp_path / "top.spice", "* stand-ins\n").read_text()
     assert text.startswith("* stand-ins\n")
     assert "coarse_out VDD VSS coarse_standin\n" in text and " coarse_line\n" not in text
-    assert "sclk_div CLKDIV VDD VSS divider_standin\n" in text and " divider\n" not in text
+    assert "sclk_div CLKDIV phase VDD VSS divider_standin\n" in text and " divider\n" not in text
+    assert "VDD VSS early_retimer\n" in text
     assert "fine_out VDD VSS fine_standin\n" in text and " fine_line\n" not in text
     assert "VDD VSS phase_detector\n" in text and "VDD VSS receiver\n" in text
 
