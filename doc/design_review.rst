@@ -550,3 +550,117 @@ RTL and the twin together, or left open as the cover says.
        200 ps after the relock has held.
      - At tt, ss and ff every run locked, flagged and relocked after both steps (318,
        320 and 361 ns after the advance), datasheet section 9.12.
+
+5 Review after the release run
+==============================
+
+The design after the release run was reviewed by running ``make loop-corners``, the
+model, the RTL in the project's cocotb harness and hand decks built like the detector
+bench. Each case below is fixed or listed in ``signoff/pending``, as the cover says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The run form was taken from timings that the datasheet contradicted: every corner
+       was said to take over 30 CPU-minutes whole while its table gave 27.9 and 26.1 at
+       tt and ss, and the transistor run used an interval of 2 against the register's
+       default of 3.
+     - medium
+     - The whole runs were timed again at an interval of 3 (50.6, 51.3 and 69.0
+       CPU-minutes at tt, ss and ff, ``make loop-corners``), over 30 at every corner, so
+       the two-run form stays, with the timings stated in the configuration. Every loop
+       run uses the register's default interval.
+     - Datasheet sections 8 and 9.2; the recorded lock and relock of those runs fix the
+       settling runs' step and stop (``test_constants_match_the_recorded_figures``).
+   * - 2
+     - The model's comparison measured its replay's start-up. At ss a fresh interval
+       count put the model one CLKDIV edge behind (11.5%, 176.6 ps, a coarse unit), and
+       at ff the assumed zero offset without hysteresis gave 15.8% and 164.9 ps (whole
+       runs at an interval of 3).
+     - high
+     - The replay starts from the run's state after the last edge before the step: its
+       codes and their measured offset, the decision phase and pending vote, and the
+       held-code threshold with its hysteresis. The bench prints the first edge where
+       the trajectories part. On the same runs the error fell to 0.0, 0.0 and 0.4%.
+     - ``test_model_comparison_of_the_model_own_run_is_exact`` and
+       ``test_model_comparison_parts_where_the_run_steps_further``;
+       ``tests/test_loopmeasure.py`` tracking-state cases; datasheet section 9.2.
+   * - 3
+     - The cold-start run measured its tracking error over a window that held the
+       self-test's steps (374.9 ps on commit 3a59a12), and the figure quoted for it
+       named no commit.
+     - medium
+     - The window opens at the first lock that holds after the self-test has ended.
+     - ``test_window_opens_when_the_self_test_ends``; ``make coldstart-run`` (not run on
+       the final design, open).
+   * - 4
+     - A preset self-test at tt, 800 MHz, started 9 fine steps off, raised lock with 86.5
+       or 88.3 ps of error; started a coarse unit off, lock stayed high with 133 to 136
+       ps, the test failed and the monitor stayed disarmed for good.
+     - high
+     - The self-test runs once per calibration and ends by restoring the saved codes,
+       clearing the monitor's history and returning to TRACK with lock low. A failed
+       test shows in STATUS and the monitor is armed again at the next lock.
+     - Logic cases ``self_test_preset_fine_steps_off`` and
+       ``self_test_preset_coarse_unit_off``, and a relock check in every cold-start case.
+   * - 5
+     - A stop written during the four-unit step at tt, 560 MHz left IDLE at coarse 23
+       instead of 19, CLK0 544.7 ps off.
+     - high
+     - The coarse code at the self-test's entry is saved, and a stop restores it.
+     - Logic case ``self_test_stop_keeps_lock_codes`` (coarse 19, 7.1 ps).
+   * - 6
+     - In TRACK after a reacquisition the monitor and the range checks did not act, so a
+       drifting lock point (900 ps over 2,000 SCLK cycles) left the loop walking one
+       fine step per decision, up to 459 ps off, with no relock at ff within 2,000
+       cycles.
+     - high
+     - Once armed at a lock, the monitor acts in TRACK as in LOCKED.
+     - Logic cases ``track_monitor_slow_rate_change`` (relock after 384, 160 and 368
+       cycles) and ``track_monitor_quiet_in_relock``. The model has no change of period,
+       so the case drifts the lock point instead (open).
+   * - 7
+     - The logic bench's closed loop never stored the judgment flop's output, so inside
+       its band the RTL kept the power-up 0 while the model kept its last decision.
+     - medium
+     - The bench stores the flop's state each edge as the model does.
+     - Logic case ``judgment_band_agrees_with_model`` (0 of 10 runs differ at each corner).
+   * - 8
+     - INTERVAL accepted 1 and 2, and 2 decides on a stale sample at coarse 31, fine 31 at
+       ss (10.23 ns from the code write to EARLY).
+     - medium
+     - A write below 3 is held at 3, in the RTL and the twin.
+     - Logic case ``register_interval``; datasheet section 6.2.
+   * - 9
+     - The detector's pair resolves with a time constant of about 32 ps at tt and 60 to
+       100 ps at ss, and at lock the loop sits on its boundary. A decision 1e-17 s from
+       the boundary settled 1.29 ns after REF at ss, about 170 ps before early_s's clock
+       edge, so one CLKDIV flop on EARLY had an MTBF of the order of seconds at ss with
+       every sample at the boundary. Two CLKDIV flops need an interval of 4, which takes
+       the twin's cold-start bound to 128 CLKDIV cycles against 125.
+     - high
+     - EARLY passes a retimer clocked by sclk_div, a copy of REF that leaves the ref net's
+       load equal to fb's, and enabled by the divider's PHASE on the second SCLK rise
+       after CLKDIV's, so early_s samples it six REF periods after it changed. The
+       interval stays 3, and the model takes EARLY from the retimer's rise.
+     - Bench ``near_tie`` (row near_tie_margin): 6.57 ns of margin before early_s's
+       setup window at every corner, 1 fs from the tie. ``make mtbf``: EARLY's chain
+       10^56.3, 10^35.1 and 10^95.1 years at tt, ss and ff. The model bench's cold start
+       stays at 744 SCLK cycles. The monitor flags miss 1,000 years when every sample
+       is taken at the boundary (pending, synchroniser_monitor).
+   * - 10
+     - The power row read the transistor blocks alone (4.39 mW at tt), while deskew_ctrl
+       draws 1.60 mW in service, 5.99 mW in all against the specification's 6 mW, with no
+       glitch power counted.
+     - high
+     - Not fixed yet. The plan sets a logic budget of 0.6 mW with the kit's clock-gating
+       cell and a row of the project's own, power_with_logic, measured within the power
+       bench's own run.
+     - Pending (logic_power).
