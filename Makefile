@@ -178,8 +178,8 @@ glitch: all
 LOOP_DIR := $(BUILD)/loop_main
 
 loop: all
-	@echo "loop: settling run and short run at tt_27C_1v80, about 21 CPU-minutes" \
-	    "(12 minutes on two idle cores); a progress line every three minutes"
+	@echo "loop: settling run and short run at tt_27C_1v80, about 46 CPU-minutes;" \
+	    "a progress line every three minutes"
 	rm -rf $(LOOP_DIR)
 	python3 -m benches.progress $(LOOP_DIR) -- \
 	    signoff sim $(CONFIG) loop --corner tt_27C_1v80 --out $(LOOP_DIR)

@@ -522,7 +522,9 @@ calibration, so CLK0 must not launch DQS while lock is low.
 
 The rows of the specification and the project are listed below with their figures
 from the release run of ``signoff run signoff/kei_deskew.toml --release`` on commit
-8b2c768, a clean clone. Loop, line, path, detector, judge, monitor, power and divider
+8b2c768, a clean clone, except the loop's, which come from the loop bench runs of commit
+d5c50c6 with the EARLY retimer and an interval of 3 (section 9.1), and the near-tie row
+(section 7.5). Loop, line, path, detector, judge, monitor, power and divider
 figures come from the schematic netlists with the extracted fine line, the model
 bench's from the model fed with block figures of the same run, and the flow's from
 the routed and extracted logic. The fine line's own configuration gives its step from
@@ -552,21 +554,21 @@ corner only.
      - loop, settling run
    * - Static error, mean offset plus half the dither (ps)
      - < 45
-     - 24.7
-     - 29.8
-     - 22.6
+     - 24.1
+     - 31.3
+     - 24.2
      - loop, settling run and ramp
    * - Static error, stretch row (ps)
      - < 25
-     - 24.7
-     - 29.8
-     - 22.6
+     - 24.1
+     - 31.3
+     - 24.2
      - loop, settling run and ramp
    * - Static error's bound for any skew (ps)
      - <= 45
-     - 33.3
-     - 38.3
-     - 27.5
+     - 32.8
+     - 38.2
+     - 26.3
      - loop, settling run and ramp
    * - Fine step, largest (ps)
      - < 30
@@ -618,15 +620,15 @@ corner only.
      - model bench (model)
    * - Power at 800 MHz (mW)
      - < 6
-     - 4.35
-     - 4.12
-     - 4.69
+     - 4.39
+     - 4.16
+     - 4.75
      - loop, short run
    * - Model against the transistors after the step (%)
      - <= 20
-     - 0.6
-     - 0.5
-     - 9.7
+     - 0.0
+     - 0.0
+     - 0.0
      - loop, settling run and model
    * - Detector offset (ps)
      - <= 5
@@ -634,6 +636,12 @@ corner only.
      - 2.48
      - 1.52
      - phase detector bench
+   * - Retimed EARLY ahead of early_s's setup window, 1 fs from the tie (ps)
+     - >= 0
+     - 6,566
+     - 6,577
+     - 6,568
+     - near-tie bench
    * - Detector wrong decisions, re-arming
      - 0
      - 0
@@ -771,12 +779,14 @@ load alone costs 0.52 mW at 1.8 V and 800 MHz.
 -------------------
 
 The lock and relock times below count from reset release and from the 200 ps SCLK
-step, at 800 MHz and 45% duty with presets about 300 ps early. The two-run figures come
-from the release run of commit 8b2c768 and the whole-run figures from ``make
-loop-corners`` (section 9.2), both schematic netlists with the extracted fine line. A
-cold start is bounded by the logic at 123 CLKDIV cycles (984 SCLK cycles), and the
-model's worst over its grid and 1,000 random starts is 744 SCLK cycles (model bench,
-same release run).
+step, at 800 MHz and 45% duty with presets about 300 ps early and an interval of 3. The
+two-run figures come from the loop bench runs of commit d5c50c6 (section 9.1) and the
+whole-run figures from ``make loop-corners`` on the decks of commit ab3a5f5, before the
+EARLY retimer and the controller's new exits (section 9.2), both schematic netlists with
+the extracted fine line. A cold start is bounded by the logic at 123 CLKDIV cycles (984
+SCLK cycles), and the model's worst over its grid and 1,000 random starts is 744 SCLK
+cycles (model bench, release run of commit 8b2c768, and again on commit 0404817 with
+the retimer's decision path).
 
 .. list-table::
    :header-rows: 1
@@ -786,17 +796,17 @@ same release run).
      - ss_125C_1v71
      - ff_m40C_1v89
    * - two-run form, settling run
-     - 360, 349
-     - 340, 351
-     - 420, 491
+     - 510, 489
+     - 480, 489
+     - 600, 519
    * - whole transistor run
-     - 352, 350
-     - 332, 352
-     - 411, 382
+     - 502, 492
+     - 472, 492
+     - 591, 551
    * - model's replay of the settling run's lock
-     - 360
-     - 340
-     - 359
+     - 510
+     - 480
+     - 509
 
 7.4 Random jitter (estimate)
 ----------------------------
@@ -1028,9 +1038,9 @@ reach 1,000 years at 100 MHz at tt and ss when every sample is taken at the boun
 1.47 ns is 26 tau at ss, and 1,000 years at 100 MHz needs 43 tau (2.4 ns at ss). The rate at which the monitor's
 samples sit near its trip point is not measured. It is an open item (section 10).
 
-The closed-loop runs of sections 9.1 to 9.3 were made before the retimer was added and
-have not been repeated with it. The loop bench still derives a decision interval of 2
-for its runs, which the retimer's hold makes stale (section 5.1).
+The loop bench's runs of section 9.1 hold the retimer, and the model replays them with
+EARLY taken from the retimer's rise. The whole runs of section 9.2 and the self-test run
+of section 9.3 were made before the retimer was added.
 
 8 Verification
 ==============
@@ -1205,12 +1215,14 @@ divider_ratio and cold_lock at tt alone, so that a fault reruns one corner.
 9.1 Closed loop in the two-run form
 -----------------------------------
 
-The loop bench ran in the two-run form at the three corners in the release run of
-commit 8b2c768 (a clean clone on eight cores shared with other runs, schematic blocks
-with the extracted fine line, logic co-simulated). Its figures are listed below. Every
-settling-run figure comes from the run with the stand-in delay line and divider, and
-every short-run figure from the whole transistor deck. The model's replay uses the
-block figures measured in the same bench run. CPU is child CPU from the operating system.
+The loop bench ran in the two-run form at the three corners on commit d5c50c6, with the
+EARLY retimer and the register's default interval of 3 (``signoff sim`` on the project's
+configuration, three corners side by side on six cores beside other runs, schematic
+blocks with the extracted fine line, logic co-simulated). Its figures are listed below.
+Every settling-run figure comes from the run with the stand-in delay line and divider,
+and every short-run figure from the whole transistor deck. The model's replay uses the
+block figures measured in the same bench run and starts from the settling run's state
+at the step (section 8). CPU is child CPU from the operating system.
 
 .. list-table::
    :header-rows: 1
@@ -1221,32 +1233,32 @@ block figures measured in the same bench run. CPU is child CPU from the operatin
      - ff_m40C_1v89
    * - settling run: starting offset, CLK0 early (ps)
      - 329
-     - 300
+     - 299
      - 317
    * - settling run: lock (ns after reset release), model's replay
-     - 360, 360
-     - 340, 340
-     - 420, 359
+     - 510, 510
+     - 480, 480
+     - 600, 509
    * - settling run: lol flagged, relocked, relock (ns after the step)
-     - yes, yes, 349
-     - yes, yes, 351
-     - yes, yes, 491
+     - yes, yes, 489
+     - yes, yes, 489
+     - yes, yes, 519
    * - settling run: mean offset, dither peak to peak (ps)
-     - 0.6, 11.8
-     - -0.9, 11.0
-     - -1.7, 15.0
+     - 0.9, 9.9
+     - -0.4, 12.9
+     - -2.9, 16.0
    * - settling run: held-code threshold, rising and falling offset (ps)
-     - 1.7, 3.3
-     - -2.3, -0.9
-     - -0.1, 3.8
+     - 1.8, 2.8
+     - -2.2, -0.9
+     - 1.8, 2.5
    * - settling run: static error, its bound for any skew (ps)
-     - 24.7, 33.3
-     - 29.8, 38.3
-     - 22.6, 27.5
-   * - settling run: model error after the step (%), largest (ps)
-     - 0.6, 7.3
-     - 0.5, 10.0
-     - 9.7, 164.9
+     - 24.1, 32.8
+     - 31.3, 38.2
+     - 24.2, 26.3
+   * - settling run: model error after the step (%), largest (ps), edges compared
+     - 0.0, 0.0, 50
+     - 0.0, 0.0, 50
+     - 0.0, 0.0, 53
    * - settling run: CLK0 runt pulses after lock
      - 0
      - 0
@@ -1256,35 +1268,36 @@ block figures measured in the same bench run. CPU is child CPU from the operatin
      - 4.2
      - 3.7
    * - both stand-ins against the transistor line in the loop deck (ps)
-     - 2.8
-     - 2.4
+     - 2.9
+     - 2.3
      - 1.4
    * - short run: starting error, CLK0 late (ps, fine steps)
-     - 52.6, 5.4
-     - 62.0, 5.4
-     - 40.0, 5.1
+     - 52.7, 5.4
+     - 62.1, 5.4
+     - 48.8, 6.3
    * - short run: first move corrects it, CLKDIV periods not 8 SCLK
      - yes, 0
      - yes, 0
      - yes, 0
    * - short run: power at 800 MHz (mW)
-     - 4.35
-     - 4.12
-     - 4.69
+     - 4.39
+     - 4.16
+     - 4.75
    * - CPU, settling and short run (minutes)
-     - 6.9, 3.3
-     - 6.6, 2.9
-     - 9.5, 4.5
+     - 22.1, 5.6
+     - 20.5, 5.2
+     - 30.0, 6.8
    * - CPU, whole loop bench with its block benches (minutes)
-     - 23.0
-     - 21.6
-     - 28.9
+     - 45.7
+     - 42.7
+     - 58.2
 
 The power row is judged at tt on the short run. At ff the dither spans two fine steps
-(15.0 ps) in the settled window. The model's largest error after the step at ff,
-164.9 ps, exceeds a coarse unit (105 ps), while its mean error of 9.7% stays inside the
-row. The ff run holds the logic 161 ns longer
-than the other corners, because its recorded relock is the later of two runs (521 ns).
+(16.0 ps) in the settled window. The model's replay of the relock agrees with the
+settling run on every CLKDIV edge from the step to the relock at every corner. The
+settling runs took about 1.7 times the CPU that the two-core CI of commit f2473d4
+recorded at an interval of 2 (13.1, 12.4 and 18.2 minutes), because eight jobs shared
+the host's cores here and the runs are about a fifth longer at an interval of 3.
 
 9.2 Whole transistor runs
 -------------------------
@@ -2081,12 +2094,16 @@ corner on the recorded figures, from either power-up state) leaves at most 0.658
 period after the judgment, at least 54.0 ps inside its bound of 0.6 of a period plus
 the bias plus four fine steps at every corner.
 
-``make coldstart-run`` ran the settling form from a cold start at ff_m40C_1v89, 320 MHz,
-60% duty and 3,060 ps of skew, where the early sample chose SEL 1. The judgment chose
-SEL 0 on transistors, and the loop locked at coarse 17, fine 9, 1,292 ns after reset
-release, with a tracking error of 6.9 ps (9.8 CPU-minutes). With the early sample the
-same run chose SEL 1 and locked on SEL 0 after a second SAR, 300 ns later. It ran at one
-skew only.
+``make coldstart-run`` runs the settling form from a cold start at ff_m40C_1v89, 320 MHz,
+60% duty and 3,060 ps of skew, where the early sample chose SEL 1. On commit d5c50c6, at
+an interval of 3 with the EARLY retimer, the judgment chose SEL 0 on transistors and the
+loop locked at coarse 17, fine 10, 1,867 ns after reset release. The self-test followed
+and ended at 2,117 ns, lock rose again after two reversals, and over the window from
+2,567 ns the tracking error was 8.5 ps with a mean offset of -2.2 ps (38.5 CPU-minutes
+for the transistor run). The 6.9 ps recorded earlier for this run came from a commit
+before the self-test moved after lock, with an interval of 2, and names no commit. With
+the early sample the same run chose SEL 1 and locked on SEL 0 after a second SAR, 300
+ns later. It ran at one skew only.
 
 9.12 Relock with CLK0 late
 --------------------------

@@ -598,8 +598,9 @@ bench. Each case below is fixed or listed in ``signoff/pending``, as the cover s
        named no commit.
      - medium
      - The window opens at the first lock that holds after the self-test has ended.
-     - ``test_window_opens_when_the_self_test_ends``; ``make coldstart-run`` (not run on
-       the final design, open).
+     - ``test_window_opens_when_the_self_test_ends``; ``make coldstart-run`` on commit
+       d5c50c6: lock at 1,867 ns, the self-test over at 2,117 ns, and 8.5 ps of tracking
+       error from the lock after it (datasheet section 9.11).
    * - 4
      - A preset self-test at tt, 800 MHz, started 9 fine steps off, raised lock with 86.5
        or 88.3 ps of error; started a coarse unit off, lock stayed high with 133 to 136

@@ -28,37 +28,42 @@ control with carries into the coarse code.
 
 Every figure below is from a transistor-level simulation of the schematic blocks with
 the extracted fine line and the logic co-simulated, except the cold-start lock, which
-comes from the model fed with the same run's block figures. CI runs the closed loop in
-the specification's two-run form: a settling run with the delay line and divider as
-stand-ins fitted in the same run, then ten CLKDIV cycles of the whole transistor deck
-(800 MHz, 45% duty, presets about 300 ps early, a 200 ps SCLK step after a 16-cycle
-settled window, then a held-code ramp that reads the loop's threshold). The figures come
-from `signoff run signoff/kei_deskew.toml --release` on a clean clone of commit 8b2c768,
-and the release run of commit 682840f gave every one of them again.
+comes from the model fed with the same run's block figures. The whole transistor loop
+takes 50 to 69 CPU-minutes a corner on this host, over the 30 a corner beyond which the
+specification lets two runs serve, so CI runs the closed loop in the two-run form: a
+settling run with the delay line and divider as stand-ins fitted in the same run, then
+ten CLKDIV cycles of the whole transistor deck (800 MHz, 45% duty, presets about 300 ps
+early, a 200 ps SCLK step after a 16-cycle settled window, then a held-code ramp that
+reads the loop's threshold), at the register's default interval of 3. The loop figures
+come from the loop bench on commit d5c50c6, with the EARLY retimer. The others come from
+`signoff run signoff/kei_deskew.toml --release` on a clean clone of commit 8b2c768, and
+the release run of commit 682840f gave every one of them again.
 
 | Figure | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 |
 |---|---|---|---|---|
-| lock from presets, relock after the step (ns) | locks, relocks | 360, 349 | 340, 351 | 420, 491 |
-| static error (ps) | < 45 (stretch 25) | 24.7 | 29.8 | 22.6 |
-| static error's bound for any skew (ps) | <= 45 | 33.3 | 38.3 | 27.5 |
+| lock from presets, relock after the step (ns) | locks, relocks | 510, 489 | 480, 489 | 600, 519 |
+| static error (ps) | < 45 (stretch 25) | 24.1 | 31.3 | 24.2 |
+| static error's bound for any skew (ps) | <= 45 | 32.8 | 38.2 | 26.3 |
 | fine step, largest (ps) | < 30 | 12.6 | 13.9 | 10.6 |
 | fine range, coarse steps (least of 20 mismatch samples) | >= 1.2 | 2.19 (2.01) | 1.98 | 2.23 |
 | coarse plus fine range (ns) | >= 1.875 | 4.47 | 5.83 | 3.50 |
 | self-test shift, four units (ps) | >= 250 | 537 | 704 | 419 |
 | monitor trips (ps) (least of 30 mismatch samples) | 55 to 180 (>= 55) | 94.6, 134.6 (88.8) | 106.3, 157.7 | 78.3, 111.8 |
 | cold-start lock, model (SCLK cycles) | < 1,000 | 744 | 744 | 744 |
-| power at 800 MHz (mW) | < 6 at tt | 4.35 | 4.12 | 4.69 |
-| model against transistors after the step (%) | <= 20 | 0.6 | 0.5 | 9.7 |
+| power at 800 MHz (mW) | < 6 at tt | 4.39 | 4.16 | 4.75 |
+| model against transistors after the step (%) | <= 20 | 0.0 | 0.0 | 0.0 |
 | random jitter, CLK0 against SCLK, estimate (ps rms) | | 0.60 | 0.95 | 0.51 |
 
 The whole transistor loop, with the real coarse line, ran at every corner through
-`make loop-corners` and met every row that applies to it (lock 352,
-332 and 411 ns, relock 350, 352 and 382 ns, static error 23.3, 31.5 and 23.4 ps, model
-error 0.7, 13.4 and 2.8%). The random jitter is an estimate from device noise and
-simulated sensitivities (`make jitter`), not the spread of a transient. The loop
-figures come from runs made before the EARLY retimer was added to the top, and the loop
-has not been run with it. The datasheet gives every figure with its source and run, the
-power by block, the synchronisers' MTBF, the crossing corners and the open items.
+`make loop-corners` at an interval of 3 on the decks of commit ab3a5f5, before the
+retimer, and met every row that applies to it (lock 502, 472 and 591 ns, relock 492,
+492 and 551 ns, static error 23.1, 31.4 and 23.1 ps). The model, replayed from each
+run's own state at the step, agreed with it to 0.0, 0.0 and 0.4%. The near-tie bench
+puts the retimed EARLY 6.57 ns ahead of the logic's setup window at every corner, 1 fs
+from the detector's tie. The random jitter is an estimate from device noise and
+simulated sensitivities (`make jitter`), not the spread of a transient. The datasheet
+gives every figure with its source and run, the power by block, the synchronisers' MTBF,
+the crossing corners and the open items.
 
 `bash .ci/run` passed on a clean clone of commit f2473d4 under `taskset -c 0,1`, with
 245.7 core-minutes of child CPU and 124.3 minutes of wall time. That is over the budget
@@ -78,7 +83,7 @@ two-run form that CI uses:
 
     bash .ci/setup && make loop
 
-It takes about 21 CPU-minutes, 12 minutes of wall time on two idle cores, and prints a
+It took 45.7 CPU-minutes on commit d5c50c6 on a host whose cores other runs shared, and prints a
 line every three minutes with the phase (block figures, stand-in fit, settling run,
 short run) and the simulated time of the run in progress. It ends with the loop's
 figures, each row's verdict and the open items of `signoff/pending`. Its exit status
@@ -100,13 +105,13 @@ in the datasheet.
 
 | Target | What it runs | Time |
 |---|---|---|
-| `make loop-corners` | the whole transistor loop at the three corners side by side | 40 minutes on four cores, 120 core-minutes |
+| `make loop-corners` | the whole transistor loop at the three corners side by side | 50 to 69 CPU-minutes a corner, about 70 minutes on eight shared cores |
 | `make crossings` | each block's shortest bench at four crossing corners | about 35 core-minutes |
 | `make line-sweep` | the line bench with every coarse code swept at the three corners | about 12 minutes |
-| `make selftest-run` | the self-test on transistors at tt | about 4 CPU-minutes |
+| `make selftest-run` | the self-test on transistors at tt | about 4 CPU-minutes at an interval of 2, not timed at 3 |
 | `make glitch` | coarse steps, carries and a multi-unit jump at the three corners | 13 to 30 core-minutes |
-| `make loop-late` | the settling run with a second step that leaves CLK0 late | 20 to 27 CPU-minutes a corner |
-| `make coldstart-run` | a cold start on transistors at ff, 320 MHz and 60% duty | about 10 CPU-minutes |
+| `make loop-late` | the settling run with a second step that leaves CLK0 late | 20 to 27 CPU-minutes a corner at an interval of 2, not timed at 3 |
+| `make coldstart-run` | a cold start, the self-test and the lock after it at ff, 320 MHz and 60% duty | about 44 CPU-minutes |
 | `make jitter` | the random jitter estimate from device noise at the three corners | about 41 CPU-minutes |
 | `make mtbf` | the synchronisers' metastability, EARLY's retimer included, at the three corners | 23 to 33 CPU-minutes a corner |
 | `make flow` | deskew_ctrl through the stock OpenROAD flow | about 6 minutes |
