@@ -1653,18 +1653,20 @@ fine line) gave the block figures below.
      - 114.2
      - 70.6
 
-The two-core CI run of commit f2473d4 (``taskset -c 0,1 env HOME= CI=true bash .ci/run``
-on a clean clone, alone on an eight-core AMD EPYC host) passed, with both configurations
-run and the pending list printed. It printed 245.7 core-minutes of child CPU and 124.3
-minutes of wall time, over the budget of 200 core-minutes and 115 minutes on two cores.
-``/usr/bin/time`` around it gave 14,488 s of user and 254 s of system time. The same
-benches took 127.9 core-minutes and 65.1 minutes on the host that ran commit 3a59a12, and
-each bench here took 1.4 to 1.7 times its CPU there (the loop 110.8 against 66.2
-core-minutes on commit 00f4237), so the difference is the host's speed, not the work. The
-CI run of commit ede2f1b on eight shared cores of the earlier host printed 175.3
-core-minutes and 32.8 minutes. The budget miss stands on the pending list. The split
-below is each command bench's own child CPU (``bench_cpu_minutes``) in the two-core run
-of commit f2473d4, and the logic bench, the faults and the rest are counted by
+The CI of commit 04a085d (``taskset -c 2-7 env HOME= CI=true bash .ci/run`` on a clean
+clone, six cores of the eight-core AMD EPYC host, the other two busy with a second CI)
+passed, with both configurations run and the pending list printed. It printed 338.5
+core-minutes of child CPU and 59.6 minutes of wall time on six cores. ``/usr/bin/time``
+around it gave 20,012 s of user and 299 s of system time. The two-core CI of commit
+d46b41c (``taskset -c 0,1``, the same benches) was stopped after 74 minutes, with its loop
+bench done at tt and ss (42.3 and 40.0 core-minutes, settling runs of 19.9 and 18.7) and
+the rest still to run. From the split below a two-core run would need about 280
+core-minutes and 150 minutes, an estimate, over the budget of 200 core-minutes and 115
+minutes and over the 120 minutes that a two-core machine allows. The two-core CI of
+commit f2473d4, at an interval of 2 and without the near-tie bench, printed 245.7
+core-minutes and 124.3 minutes. The budget miss stands on the pending list. The split
+below is each command bench's own child CPU (``bench_cpu_minutes``) in the six-core run
+of commit 04a085d, and the logic bench, the faults and the rest are counted by
 difference.
 
 .. list-table::
@@ -1672,33 +1674,36 @@ difference.
 
    * - Bench
      - Core-minutes
-   * - loop, three corners (settling runs of 13.1, 12.4 and 18.2 CPU-minutes at tt, ss
+   * - loop, three corners (settling runs of 23.9, 21.7 and 31.4 CPU-minutes at tt, ss
        and ff, short runs, stand-in fits and checks, block benches, detector mismatch
        copies)
-     - 110.8
+     - 157.0
    * - monitor, three corners and 30 mismatch samples at three SCLK drives
-     - 38.7
+     - 53.3
    * - line, three corners and 20 mismatch samples
-     - 26.3
+     - 36.7
    * - path, three corners, with the judgment cases at both SCLK ends
-     - 17.2
-   * - flow, deskew_ctrl through the stock OpenROAD flow
-     - 13.3
+     - 25.7
    * - model, three corners
-     - 12.4
+     - 13.9
+   * - flow, deskew_ctrl through the stock OpenROAD flow
+     - 12.0
    * - judge, three corners with ten mismatch copies
-     - 7.3
+     - 10.1
    * - phase_detector, three corners
-     - 6.9
+     - 7.7
    * - divider, three corners
-     - 2.5
+     - 4.5
+   * - near_tie, three corners
+     - 4.1
+   * - fine line's configuration
+     - 1.9
    * - power, tt
-     - 0.8
-   * - logic, faults, the fine line's configuration, builds, tests and set-up (by
-       difference)
-     - 9.6
+     - 1.1
+   * - logic, faults, builds, tests and set-up (by difference)
+     - 10.6
    * - whole run
-     - 245.7
+     - 338.5
 
 9.6 Simulator settings of the line bench
 ----------------------------------------
@@ -2160,7 +2165,7 @@ flags do not when every sample is taken at the boundary, so the synchroniser ite
 open. The next work is clock gating of the logic with a row that holds the blocks and
 the logic together to 6 mW (plan, section 5), and the replica load taken through the
 loop. The four-phase output line, the specification's next mode,
-is not built yet, and the two-core CI runs over its budget on the present host.
+is not built yet, and the CI runs over its two-core budget on the present host (section 9.5).
 
 .. list-table::
    :header-rows: 1
@@ -2201,8 +2206,10 @@ is not built yet, and the two-core CI runs over its budget on the present host.
        configuration includes yet
      - specification's next mode
    * - CI time on two cores
-     - 245.7 core-minutes and 124.3 minutes (two-core CI of commit f2473d4, section 9.5)
+     - about 280 core-minutes and 150 minutes by estimate (six-core CI of commit 04a085d,
+       338.5 core-minutes, and the two-core CI of commit d46b41c stopped after 74
+       minutes, section 9.5)
      - 200 core-minutes and 115 minutes
 
 The stretch row of the static error, 25 ps, is printed and gates nothing. It is met at
-tt and ff (24.7 and 22.6 ps) and missed at ss (29.8 ps) in the two-run form.
+tt and ff (24.1 and 24.2 ps) and missed at ss (31.3 ps) in the two-run form (section 9.1).

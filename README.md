@@ -65,14 +65,14 @@ simulated sensitivities (`make jitter`), not the spread of a transient. The data
 gives every figure with its source and run, the power by block, the synchronisers' MTBF,
 the crossing corners and the open items.
 
-`bash .ci/run` passed on a clean clone of commit f2473d4 under `taskset -c 0,1`, with
-245.7 core-minutes of child CPU and 124.3 minutes of wall time. That is over the budget
-of 200 core-minutes and 115 minutes on two cores, on a host that runs the decks about 1.5
-times slower than the one where commit 3a59a12 took 127.9 core-minutes and 65.1 minutes,
-and the miss stands on the pending list. `signoff/fine_line.toml` ended in SIGNOFF PASS. `signoff/kei_deskew.toml`
-ended in SIGNOFF OPEN: 37 of 41 items passed, and the four that failed are the plan's
-budgets of the datasheet's section 10, which stand on `signoff/pending` with their
-attempts. All five planted faults were caught.
+`bash .ci/run` passed on a clean clone of commit 04a085d on six cores (`taskset -c 2-7`),
+with 338.5 core-minutes of child CPU and 59.6 minutes of wall time. A two-core run would
+need about 280 core-minutes and 150 minutes by estimate (a two-core CI of commit d46b41c
+was stopped after 74 minutes), over the budget of 200 core-minutes and 115 minutes, and
+the miss stands on the pending list. `signoff/fine_line.toml` ended in SIGNOFF PASS.
+`signoff/kei_deskew.toml` ended in SIGNOFF OPEN: 38 of 42 items passed, and the four that
+failed are the plan's budgets of the datasheet's section 10, which stand on
+`signoff/pending` with their attempts. All five planted faults were caught.
 
 ## Setting up and running
 
