@@ -2184,7 +2184,8 @@ is not built yet, and the CI runs over its two-core budget on the present host (
      - 0.85 mW at tt (power bench, same run)
      - 0.4 mW, plan
    * - logic size (row logic_size_budget)
-     - 1,907 routed cells without taps and fill (flow bench, same run)
+     - 1,887 routed cells without taps and fill (flow bench, CI of commit 04a085d); an RTL
+       attempt reached 1,806 and was not kept (``doc/attempts/logic_size_4.rst``)
      - about 500 cells, plan
    * - logic power in service
      - 1.60 mW at tt and 1.27 mW at ss, gate-level activity through a cold start and 600
