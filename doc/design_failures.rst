@@ -728,6 +728,26 @@ rise, six REF periods before the CLKDIV edge that the one flop sampled. The loop
 derives its interval from replays at interval 2 and runs its comparison at interval 2,
 where the sample comes 2.5 ns after the code write, before the code has reached FB. The
 model then does not lock from the bench's presets, and four tests of the loop bench
-fail. Not fixed here: the loop bench's interval rule must count the retimer's hold
-(``model.loop.fresh_interval``) and start at 3, and the logic must hold a write of
-INTERVAL below 3 at 3.
+failed. Fix: the loop bench's interval rule counts the retimer's hold
+(``model.loop.fresh_interval``) and starts at 3, and INTERVAL holds a write below 3 at 3.
+
+11 Model replay and run form
+============================
+
+**Replay measured its own start-up.** The loop bench's model comparison loaded the twin
+at the codes of the last CLKDIV edge before the step with a fresh interval count, and
+put those codes at zero offset with no hysteresis. In the whole runs at an interval of
+3 (``make loop-corners``, decks of commit ab3a5f5) it gave 10.8, 11.5 and 15.8% at tt,
+ss and ff, the ss run one CLKDIV edge out of phase (176.6 ps, a coarse unit). Fix: the
+replay starts from the run's state after that edge (its codes and their measured offset,
+the decision phase and pending vote read from the last code move and EARLY, and the
+held-code threshold with its hysteresis), and counts the step's first delayed SCLK cycle
+from the run's edges. On the same runs it gave 0.0, 0.0 and 0.4%, and on the loop bench
+runs of commit d5c50c6 0.0% at every corner.
+
+**Whole runs over 30 minutes.** The whole transistor loop at an interval of 3 took 50.6,
+51.3 and 69.0 CPU-minutes at tt, ss and ff on this host, where 3a59a12's host had taken
+17.6, 16.3 and 22.9 at an interval of 2. The stand-in code was first taken out of the
+loop bench and then restored from the repository once the timings were in, because two
+runs may serve only over 30 minutes a corner and every corner is over. The two-run form
+stays, with the timings stated in the configuration.
