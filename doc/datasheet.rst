@@ -60,7 +60,7 @@ The analog top, kei_deskew, has the pins below. Codes come from deskew_ctrl.
      - reference clock at the timing node
    * - CLK0
      - out
-     - aligned clock, drives up to 200 fF
+     - aligned clock, drives 200 fF, the load that DCLK0 matches
    * - C[31:0]
      - in
      - coarse code, thermometer: C[i] = 1 for i below the code
@@ -93,6 +93,9 @@ by about a third of its input's 20-80% time. SCLK and CLKI must therefore arrive
 clkbuf_16 driving the pin's own load. DCLK0's edge at rx_fb is centred on the middle
 of the range, and the static error is stated at its worse end (section 9.9). The
 figures come from the path bench on the schematic netlists (commit 498dbdf).
+
+A lighter CLK0 load makes CLK0 early against SCLK, and with a light load the static
+error fails at ss with SCLK at the fast end.
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +168,7 @@ supply, temperature and the kit's resistor and capacitor corners.
      - 100
      - MHz
    * - CLK0 load
-     -
+     - 200
      - 200
      - 200
      - fF
@@ -618,7 +621,7 @@ corner only.
      - 744
      - 744
      - model bench (model)
-   * - Power at 800 MHz (mW)
+   * - Power at 800 MHz, transistor blocks without deskew_ctrl (mW)
      - < 6
      - 4.39
      - 4.16
@@ -709,9 +712,10 @@ corner only.
      -
      - flow bench (routed)
 
-Every row is met except the stretch row at ss, which gates nothing, and the four plan
-budgets of section 10, whose three attempts each are recorded. The cold-start figure
-is the model's, and every other figure is a transistor-level simulation.
+Every row is met except the stretch row at ss, which gates nothing, the power row once
+deskew_ctrl is counted (section 7.2), and the four plan budgets of section 10, whose
+three attempts each are recorded. The cold-start figure is the model's, and every other
+figure is a transistor-level simulation.
 
 7.2 Power by block
 ------------------
@@ -774,6 +778,10 @@ extracted fine line). The logic's figure is from ``make logic-power`` (section 9
 The analog total agrees with the loop's short run (4.35, 4.12 and 4.69 mW), which
 holds the power row. The output mirror takes the largest share, and charging the 200 fF
 load alone costs 0.52 mW at 1.8 V and 800 MHz.
+
+With deskew_ctrl the IP draws 5.99 mW at tt at these codes. The line's power grows with
+the coarse code, so at the later crossings of section 5.2 the IP with its logic fails the
+specification's 6 mW.
 
 7.3 Lock and relock
 -------------------
@@ -2155,10 +2163,11 @@ Every run flagged each step and relocked. The whole transistor form of the targe
 =============
 
 Everything that is not met or not built stands in ``signoff/pending``, which every CI
-run prints, and the items below are all of them. None of the de-skew loop's items is a
-limit of the specification. The first four are the plan's budgets, held by project rows
-of ``signoff/kei_deskew.toml`` with three attempts each, recorded in Design failures,
-section 9, and in ``doc/attempts/``. The logic's power has three attempts recorded there
+run prints, and the items below are all of them. The logic's power is the one item that
+bears on a limit of the specification: with it the IP fails the 6 mW power row at tt at
+the later crossings of section 5.2. The first four are the plan's budgets, held by
+project rows of ``signoff/kei_deskew.toml`` with three attempts each, recorded in Design
+failures, section 9, and in ``doc/attempts/``. The logic's power has three attempts recorded there
 too. The crossing miss has a fix that was not taken. EARLY now passes the REF-domain
 retimer of the architecture plan's section 4 and reaches 1,000 years, but the monitor
 flags do not when every sample is taken at the boundary, so the synchroniser item stays

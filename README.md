@@ -50,7 +50,7 @@ the release run of commit 682840f gave every one of them again.
 | self-test shift, four units (ps) | >= 250 | 537 | 704 | 419 |
 | monitor trips (ps) (least of 30 mismatch samples) | 55 to 180 (>= 55) | 94.6, 134.6 (88.8) | 106.3, 157.7 | 78.3, 111.8 |
 | cold-start lock, model (SCLK cycles) | < 1,000 | 744 | 744 | 744 |
-| power at 800 MHz (mW) | < 6 at tt | 4.39 | 4.16 | 4.75 |
+| power at 800 MHz (mW) | < 6 at tt | 4.39 (blocks alone; with deskew_ctrl 5.99, and over 6 at a later crossing) | 4.16 | 4.75 |
 | model against transistors after the step (%) | <= 20 | 0.0 | 0.0 | 0.0 |
 | random jitter, CLK0 against SCLK, estimate (ps rms) | | 0.60 | 0.95 | 0.51 |
 
