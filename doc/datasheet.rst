@@ -2167,14 +2167,14 @@ run prints, and the items below are all of them. The logic's power is the one it
 bears on a limit of the specification: with it the IP fails the 6 mW power row at tt at
 the later crossings of section 5.2. The first four are the plan's budgets, held by
 project rows of ``signoff/kei_deskew.toml`` with three attempts each, recorded in Design
-failures, section 9, and in ``doc/attempts/``. The logic's power has three attempts recorded there
-too. The crossing miss has a fix that was not taken. EARLY now passes the REF-domain
-retimer of the architecture plan's section 4 and reaches 1,000 years, but the monitor
-flags do not when every sample is taken at the boundary, so the synchroniser item stays
-open. The next work is clock gating of the logic with a row that holds the blocks and
-the logic together to 6 mW (plan, section 5), and the replica load taken through the
-loop. The four-phase output line, the specification's next mode,
-is not built yet, and the CI runs over its two-core budget on the present host (section 9.5).
+failures, section 9, and in ``doc/attempts/``. The logic's power has three attempts
+recorded there too. The crossing miss has a fix that was not taken. EARLY now passes the
+REF-domain retimer of the architecture plan's section 4 and reaches 1,000 years, but the
+monitor flags do not when every sample is taken at the boundary, so the synchroniser
+item stays open. The next work is clock gating of the logic with a row that holds the
+blocks and the logic together to 6 mW (plan, section 5), and the replica load taken
+through the loop. The four-phase output line, the specification's next mode, is not
+built yet, and the CI runs over its two-core budget on the present host (section 9.5).
 
 .. list-table::
    :header-rows: 1

@@ -37,7 +37,9 @@ early, a 200 ps SCLK step after a 16-cycle settled window, then a held-code ramp
 reads the loop's threshold), at the register's default interval of 3. The loop figures
 come from the loop bench on commit d5c50c6, with the EARLY retimer. The others come from
 `signoff run signoff/kei_deskew.toml --release` on a clean clone of commit 8b2c768, and
-the release run of commit 682840f gave every one of them again.
+the release run of commit 682840f gave every one of them again. The power row's 5.99 mW
+adds deskew_ctrl's 1.60 mW at tt (`make logic-power`, commit 921fdd2, routed netlist
+with gate-level activity) to the blocks' 4.39 mW.
 
 | Figure | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 |
 |---|---|---|---|---|
